@@ -1,0 +1,33 @@
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+PYTHON    ?= python3
+CONFIG    := signoff/slice.toml
+
+.PHONY: all netlists test lane psij signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $*.sch
+	@test -s $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+lane: netlists
+	signoff sim $(CONFIG) lane --corner tt
+
+psij: netlists
+	signoff sim $(CONFIG) psij --corner tt
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
