@@ -1,0 +1,1 @@
+"""Benches, measurements and models of the DQ byte slice."""
