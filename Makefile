@@ -3,8 +3,9 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 PYTHON    ?= python3
 CONFIG    := signoff/slice.toml
+JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test lane psij signoff clean
+.PHONY: all netlists test check lane psij signoff clean
 
 all: netlists
 
@@ -27,7 +28,10 @@ psij: netlists
 	signoff sim $(CONFIG) psij --corner tt
 
 signoff: netlists
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
+
+# the README's test command: unit tests, then the whole sign-off run
+check: test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of the slice was reviewed before design work started, by reviewers who had no part in it and worked
+concrete cases through it by hand. A second review of the plan added cases R1 to R5. Every finding is kept
+below with its failing case, its severity, the fix that the design carries (or the reason for none) and the
+test or run that covers it. "Pending" means the part that the run needs is not built yet, and the case stands
+in ``signoff/pending`` under a key without a colon.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - At ss the code-0 strobe delay (up to 250 ps) already lies past the first eye's left edge, while the whole
+       second eye fits inside the sweep, so a longest-run search picks the second eye and reads one UI late.
+     - blocks the lane at ss
+     - Compare at a fixed latency once per bit alignment (0 and 1 UI), accept only runs closed by failing codes
+       at both ends, take the earliest closed alignment.
+     - Pending: logic-bench cases with code 0 inside and before the eye (the logic is not built yet).
+   * - DR2
+     - With four of six pull-ups on for ODT, the other two slices' base legs stay on and ODT reads 40 to 48 ohm.
+     - breaks odt_ohm
+     - ``pu_on`` and ``pd_on`` of ``tx_predriver`` switch the base leg too.
+     - ``zq`` bench: ``odt_ohm`` at every corner and ``off_leak_ua`` of a slice switched off.
+   * - DR3
+     - An open or high ZQ reference flips the comparator at the first compare, so calibration ends at code 0
+       with no time-out.
+     - breaks logic_timeout
+     - A change counts only after a step. Starting in the end state, or no change by the last code, raises
+       ``zq_timeout`` and keeps the reset codes.
+     - Pending: logic-bench cases with open, high and low references.
+   * - DR4
+     - Trimming the pull-down on the pad node with the 240 ohm reference still attached never reaches VDDQ/2.
+     - breaks pulldown_ohm
+     - Second replica on an inner node, pull-up copy at the found code against the pull-down under trim.
+     - ``zq`` bench ``pulldown_ohm`` at every corner. The logic-bench ZQ case on the two-node model is pending.
+   * - DR5
+     - rsil and the transistors together move a leg by up to 2.26 : 1 over corners, more than a base plus five
+       fingers can trim, so ZQ times out at ss.
+     - breaks the impedance rows at ss
+     - Six binary fingers, span of at least 2.3 : 1, LSB of 2 % or less at ff.
+     - ``zq`` bench ``span_ratio`` and ``lsb_pct`` at every corner, then the impedance rows.
+   * - DR6
+     - Delay-line caps behind series switches charge only to VDD - Vt, so rise and fall delays drift apart by
+       95 to 230 ps at ss.
+     - breaks read_eye at some codes
+     - Switch on the bottom plate to VSS, top plate on the node, consecutive codes on alternate nodes.
+     - ``delay`` bench: rise and fall delay at every code and ``rise_fall_max_diff_ps``.
+   * - DR7
+     - The last read word never leaves the demultiplexers, because ck4 stops with the strobe.
+     - blocks the lane
+     - The DRAM bench runs DQS and data one more word (8 UI) after bit 62; the first 63 bits are compared.
+     - ``lane`` bench ``bits_read``. See also R4, which removes the need for the extra word.
+   * - DR8
+     - The rise demultiplexer's first rank closes on the same edge that fires its sampler, so at ff a fast and a
+       slow decision land in different bits.
+     - blocks the lane at ff
+     - Each demultiplexer's first rank is clocked from the opposite strobe edge.
+     - ``demux`` bench with a 10 mV and a full-swing decision; the lane rows.
+   * - DR9
+     - The paper's TIE is ideal minus actual, ours actual minus ideal, so the equations taken as they stand
+       give the wrong sign (200 % error). Fitting TIE at output edge times adds a phase of e^(-jwT).
+     - breaks psij_agreement
+     - Our S(f) is the negative of the paper's expressions, and the ripple is referenced at input edge times.
+     - TIE extractor tests (sign, edge, factor of 2, phase) and the ``psij`` bench.
+   * - DR10
+     - Reads draw 0 to 91 mA of ODT current from VDDQ, which rings at 318 MHz with 1 nF and 0.25 nH to
+       63 to 112 mV pk-pk.
+     - degrades read margin
+     - At least 2 nF on-die with about 0.25 ohm effective series resistance.
+     - ``pdn`` bench with eight DQ reading PRBS, printing VDDQ and VDD pk-pk.
+   * - DR11
+     - A missing or garbled parameter file leaves model reals at 0.0, so read_eye passes on no simulation.
+     - breaks rows silently
+     - The loader checks every file and value and stops non-zero; the block script checks ngspice's exit and
+       every measure.
+     - Pending: model-loader tests with a missing and a garbled file (the model is not built yet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - After a write, the read preamble (1.25 to 2.5 ns, after an unknown flight time) must see the receiver
+       enabled and the divider reset released, with the driver off and ODT on. The controller runs at 5 ns and
+       has no such outputs, so the release lands early (noise clocks the dividers) or late (edges are missed) and
+       the bytes rotate by two or more bits, beyond the 0 and 1 UI that training searches.
+     - blocks reads at some flight times
+     - The controller gets outputs for direction, ODT, receiver enable and divider reset. The release is set in
+       steps of one DQS cycle, trained before centring, and tested at several flight times.
+     - Pending: the logic is not built yet. The transistor lane places these signals from bench sources.
+   * - R2
+     - With an edge-aligned strobe at ff and tt, the sweep starts inside the first eye and ends inside the
+       second, so neither alignment has a run closed at both ends and no centre is found.
+     - blocks centring at tt and ff
+     - When no alignment has a closed run, centre the widest clipped run with the end code as its missing edge.
+       Run centring at every corner with the extracted delays.
+     - Pending: logic-bench case with both runs clipped (the logic is not built yet).
+   * - R3
+     - ODT legs are NANDs of data and enable, so ODT switches off whenever the serialiser sends a 0, and one of
+       DQS_t and DQS_c is never terminated.
+     - breaks odt_ohm in use
+     - ``tx_predriver`` has an ``odt`` input that turns the enabled pull-up legs on and the pull-down side off,
+       whatever the data.
+     - ``zq`` bench measures ODT with the data toggling (``odt_dmod_pct``); the lane reads with ODT from ``odt``.
+   * - R4
+     - When the DRAM stops DQS after the postamble, the last byte stays in the demultiplexer, because the edges
+       that would move it on never come.
+     - loses the last byte of every read
+     - Flush edges generated on chip after the postamble, downstream of the receiver, and a bench DQS that ends
+       at a normal postamble.
+     - Still open and listed in ``signoff/pending``: the lane bench still runs the strobe one word longer (DR7).
+   * - R5
+     - A Gray-pointer FIFO read as soon as data shows can change latency by one clk_ser period during the delay
+       sweep, so the fixed-latency compare fails at every later code and makes a false eye edge.
+     - wrong centre or none
+     - Start FIFO reads at a fixed clk_ser count after the read command, late enough for the slowest first byte
+       and within the FIFO depth. Sweep the flight time over a clk_ser period in the logic bench.
+     - Pending: the logic is not built yet.
