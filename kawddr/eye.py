@@ -1,0 +1,105 @@
+"""Eye of a bit stream folded over its unit interval."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PHASES = 256  # per UI; the search runs from -0.5 to +1.5 UI around each bit
+
+
+class EyeError(ValueError):
+    pass
+
+
+@dataclass
+class Eye:
+    height_mv: float    # min of the ones less max of the zeros at the best phase
+    width_ui: float     # open run through the best phase at the threshold
+    phase_ui: float     # eye centre from the nominal bit start
+    threshold: float    # volts
+    bits: list          # each bit decided at the eye centre
+
+
+def read_waveform(path):
+    """Time and voltage from a two-column text file (ngspice wrdata)."""
+    path = Path(path)
+    if not path.is_file():
+        raise EyeError(f"waveform {path} does not exist")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as problem:
+        raise EyeError(f"waveform {path} is not numeric: {problem}") from None
+    if table.shape[1] != 2 or table.shape[0] < 4:
+        raise EyeError(f"waveform {path} has shape {table.shape}, not rows of time and voltage")
+    return check_waveform(table[:, 0], table[:, 1])
+
+
+def check_waveform(time, volts):
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.shape != volts.shape or time.ndim != 1 or time.size < 4:
+        raise EyeError("time and voltage must be equal one-dimensional arrays of four points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise EyeError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise EyeError("waveform time does not increase")
+    return time, volts
+
+
+def fold(time, volts, start, ui, count):
+    """Samples of each bit at phases -0.5 to +1.5 UI from its nominal start, shape (count, phases)."""
+    time, volts = check_waveform(time, volts)
+    phases = np.arange(-PHASES // 2, PHASES + PHASES // 2) / PHASES
+    instants = start + (np.arange(count)[:, None] + phases[None, :]) * ui
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise EyeError(f"the waveform ({time[0]:.4g} to {time[-1]:.4g} s) does not cover every bit's window")
+    return phases, np.interp(instants, time, volts)
+
+
+def measure(time, volts, bits, start, ui, threshold=None):
+    """Eye of the sent bits, each nominally starting at start + k * ui."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise EyeError("bits must be a non-empty list of 0 and 1")
+    if bits.all() or not bits.any():
+        raise EyeError("an eye needs both ones and zeros")
+    if not ui > 0:
+        raise EyeError(f"unit interval {ui} is not positive")
+    time, volts = check_waveform(time, volts)
+    phases, samples = fold(time, volts, start, ui, bits.size)
+
+    # VERTICAL OPENING
+    lowest_one = samples[bits == 1].min(axis=0)
+    highest_zero = samples[bits == 0].max(axis=0)
+    opening = lowest_one - highest_zero
+    best = int(np.argmax(opening))
+    if threshold is None:
+        threshold = 0.5 * (lowest_one[best] + highest_zero[best])
+
+    # HORIZONTAL OPENING
+    margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
+    width = 0.0
+    centre = phases[best]
+    if margin[best] > 0:
+        step = 1.0 / PHASES
+        left = best
+        while left > 0 and margin[left - 1] > 0:
+            left -= 1
+        right = best
+        while right < margin.size - 1 and margin[right + 1] > 0:
+            right += 1
+        left_edge = phases[left]
+        if left > 0:
+            left_edge -= step * margin[left] / (margin[left] - margin[left - 1])
+        right_edge = phases[right]
+        if right < margin.size - 1:
+            right_edge += step * margin[right] / (margin[right] - margin[right + 1])
+        width = right_edge - left_edge
+        centre = 0.5 * (left_edge + right_edge)
+
+    # DECISIONS AT THE CENTRE
+    instants = start + (np.arange(bits.size) + centre) * ui
+    decided = (np.interp(instants, time, volts) > threshold).astype(int)
+    return Eye(height_mv=1e3 * float(opening[best]), width_ui=float(width), phase_ui=float(centre),
+               threshold=float(threshold), bits=decided.tolist())
