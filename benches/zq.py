@@ -1,0 +1,168 @@
+import sys
+
+from kawddr import spice
+
+CODES = 64
+REFERENCE = 240.0
+SLICES = 6
+ODT_SLICES = 4
+UI = 625e-12
+SETTLE = 1.5e-9
+WINDOWS = 8
+
+
+def names(prefix, high, low=0, suffix=""):
+    return " ".join(f"{prefix}{k}{suffix}" for k in range(high, low - 1, -1))
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in range(5, -1, -1)]
+
+
+def level(net, value):
+    """A static logic level from the bench, through a source resistance."""
+    source = "hi" if value else "0"
+    return f"rs_{net} {source} {net} 1k"
+
+
+def driver(name, d, odt, pu_on, pd_on, pad, supply="vddq", ground="0"):
+    gates = f"{names('pu_g', 6, 0, '_' + name)} {names('pd_g', 6, 0, '_' + name)}"
+    return [f"xp_{name} {d} {odt} {pu_on} {pd_on} {names('pu_code', 5)} {names('pd_code', 5)}\n+ {gates} vddq 0 tx_predriver",
+            f"xt_{name} {gates} {pad} {supply} {ground} tx_slice"]
+
+
+def supplies():
+    return ["vddq vddq 0 {vddq}", "vhi hi 0 {vddq}", "cwire_hi hi 0 10f"]
+
+
+def fixed_codes(pu_code, pd_code):
+    lines = []
+    for k, bit in zip(range(5, -1, -1), bits(pu_code)):
+        lines.append(level(f"pu_code{k}", bit))
+    for k, bit in zip(range(5, -1, -1), bits(pd_code)):
+        lines.append(level(f"pd_code{k}", bit))
+    return lines
+
+
+def swept_codes(sides):
+    lines = []
+    for k in range(5, -1, -1):
+        lines.append(f"vcode{k} code{k} 0 0")
+        for side in sides:
+            lines.append(f"rs_{side}_code{k} code{k} {side}_code{k} 1k")
+    return lines
+
+
+def sweep_control(probes):
+    """Unrolled operating points, one a code; each probe is (name, vector)."""
+    lines = [".control", "op", "set high = $&v(hi)"]
+    for code in range(CODES):
+        for k, bit in zip(range(5, -1, -1), bits(code)):
+            lines.append(f"alter vcode{k} dc = " + ("$high" if bit else "0"))
+        lines.append("op")
+        for name, vector in probes:
+            lines.append(f"let probe = {vector}")
+            lines.append(f'echo "{name}_{code} = $&probe"')
+    lines += [".endc"]
+    return lines
+
+
+def nearest(values, target):
+    return min(range(len(values)), key=lambda code: abs(values[code] - target))
+
+
+def step_pct(ohms, code):
+    steps = [abs(ohms[k] - ohms[k + 1]) / ohms[k] for k in (code - 1, code) if 0 <= k < len(ohms) - 1]
+    return 100 * max(steps)
+
+
+def main():
+    vddq = spice.corner()["vddq"]
+
+    # SLICE CODE SWEEP AND PULL-UP SEARCH
+    # The ZQ engine of the logic does not exist yet, so the bench takes the code whose replica node lies
+    # nearest VDDQ/2, which is where the comparator would flip.
+    parts = supplies() + swept_codes(["pu", "pd"])
+    parts += [level("up_d", 1), level("dn_d", 0), level("on", 1), level("off", 0)]
+    parts += driver("up", "up_d", "off", "on", "on", "up_pad")
+    parts += driver("dn", "dn_d", "off", "on", "on", "dn_pad")
+    parts += ["vup up_pad 0 {vddq/2}", "vdn dn_pad 0 {vddq/2}"]
+    parts += [f"xzq on {names('pu_code', 5)} {names('pd_code', 5)} zq inner vddq 0 zq_replica",
+              "rreference zq 0 240"]
+    parts += sweep_control([("iup", "i(vup)"), ("idn", "i(vdn)"), ("vzq", "v(zq)")])
+    values = spice.run(spice.deck("zq slice sweep", *parts, includes=["zq_replica.sp"]), "zq_sweep")
+    half = vddq / 2
+    up = [half / abs(x) for x in spice.require(values, *[f"iup_{c}" for c in range(CODES)])]
+    down = [half / abs(x) for x in spice.require(values, *[f"idn_{c}" for c in range(CODES)])]
+    zq = spice.require(values, *[f"vzq_{c}" for c in range(CODES)])
+    span = min(up[0] / up[-1], down[0] / down[-1])
+    lsb = max(step_pct(up, nearest(up, REFERENCE)), step_pct(down, nearest(down, REFERENCE)))
+    pu_code = nearest(zq, half)
+
+    # PULL-DOWN SEARCH ON THE INNER NODE
+    parts = supplies() + fixed_codes(pu_code, 0)[:6] + swept_codes(["pd"]) + [level("on", 1)]
+    parts += [f"xzq on {names('pu_code', 5)} {names('pd_code', 5)} zq inner vddq 0 zq_replica",
+              "rreference zq 0 240"]
+    parts += sweep_control([("vinner", "v(inner)")])
+    values = spice.run(spice.deck("zq pull-down search", *parts, includes=["zq_replica.sp"]), "zq_inner")
+    inner = spice.require(values, *[f"vinner_{c}" for c in range(CODES)])
+    pd_code = nearest(inner, half)
+
+    # DRIVER AT THE CALIBRATED CODES
+    parts = supplies() + fixed_codes(pu_code, pd_code)
+    parts += ["vd d_source 0 0", "rs_d d_source d 1k", level("on", 1), level("off", 0)]
+    for index in range(SLICES):
+        parts += driver(f"s{index}", "d", "off", "on", "on", "pad")
+    parts += ["vpad pad 0 {vddq/2}"]
+    parts += driver("leak", "d", "off", "off", "off", "leak_pad", supply="leak_vddq", ground="leak_vssq")
+    parts += ["vleak_pad leak_pad 0 {vddq/2}", "vleak_vddq leak_vddq 0 {vddq}", "vleak_vssq leak_vssq 0 0"]
+    parts += [".control", "op", "set high = $&v(hi)", "alter vd dc = $high", "op",
+              "let probe = i(vpad)", 'echo "ipad_high = $&probe"',
+              "let probe = i(vleak_vddq)", 'echo "leakup_high = $&probe"',
+              "let probe = i(vleak_vssq)", 'echo "leakdown_high = $&probe"',
+              "alter vd dc = 0", "op",
+              "let probe = i(vpad)", 'echo "ipad_low = $&probe"',
+              "let probe = i(vleak_vddq)", 'echo "leakup_low = $&probe"',
+              "let probe = i(vleak_vssq)", 'echo "leakdown_low = $&probe"', ".endc"]
+    values = spice.run(spice.deck("zq driver at calibrated codes", *parts), "zq_driver")
+    high, low = spice.require(values, "ipad_high", "ipad_low")
+    leak = max(abs(x) for x in spice.require(values, "leakup_high", "leakdown_high", "leakup_low", "leakdown_low"))
+
+    # ODT WITH TOGGLING DATA
+    # Four slices terminate with odt set while d toggles every UI; the other two are off on both sides.
+    stop = SETTLE + WINDOWS * UI
+    parts = supplies() + fixed_codes(pu_code, pd_code)
+    parts += [f"vd d_source 0 pulse(0 {{vddq}} {SETTLE - 20e-12:.4g} 40p 40p {UI - 40e-12:.4g} {2 * UI:.4g})",
+              "rs_d d_source d 1k", "cwire_d d 0 5f", level("on", 1), level("off", 0), level("odt", 1)]
+    for index in range(SLICES):
+        if index < ODT_SLICES:
+            parts += driver(f"s{index}", "d", "odt", "on", "on", "pad")
+        else:
+            parts += driver(f"s{index}", "d", "off", "off", "off", "pad")
+    parts += ["vpad pad 0 {vddq/2}", f".tran 1p {stop:.4g}"]
+    for window in range(WINDOWS):
+        start = SETTLE + window * UI
+        parts.append(f".meas tran iodt{window} avg i(vpad) from={start:.4g} to={start + UI:.4g}")
+    values = spice.run(spice.deck("zq odt with toggling data", *parts), "zq_odt")
+    currents = [abs(x) for x in spice.require(values, *[f"iodt{w}" for w in range(WINDOWS)])]
+    mean = sum(currents) / WINDOWS
+    odt = half / mean
+    swing = 100 * (max(currents) - min(currents)) / mean
+
+    spice.report("span_ratio", span)
+    spice.report("lsb_pct", lsb)
+    spice.report("pu_code", pu_code)
+    spice.report("pd_code", pd_code)
+    spice.report("pullup_ohm", half / abs(high))
+    spice.report("pulldown_ohm", half / abs(low))
+    spice.report("odt_ohm", odt)
+    spice.report("odt_dmod_pct", swing)
+    spice.report("off_leak_ua", leak * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"zq bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
