@@ -1,0 +1,90 @@
+import sys
+
+from kawddr.spice import SimulationError, corner, deck, report, require, run
+
+UI = 625e-12
+PERIOD = 2 * UI
+EDGE = 40e-12
+START = 3e-9  # first clk_rise edge; rst is released at 1.5 ns while both strobes idle low
+WORDS = 3
+
+# first 24 bits of PRBS7 (x^7 + x^6 + 1, seed all ones)
+PATTERN = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0]
+
+# CASES: swing of the pad around vref, in volts or as a fraction of vddq
+CASES = {
+    "slow": ("{vref_level+0.01}", "{vref_level-0.01}"),
+    "fast": ("{vddq}", "{0.4*vddq}"),
+}
+
+
+def pad_source(name, node, high, low):
+    """Pad data through the bench driver's source resistance, bit n centred on its sampling edge."""
+    points = [f"0 {low if PATTERN[0] == 0 else high}"]
+    for index, bit in enumerate(PATTERN):
+        centre = START + index * UI
+        level = high if bit else low
+        points.append(f"{centre - UI / 2:.4e} {level}")
+        points.append(f"{centre + UI / 2 - EDGE:.4e} {level}")
+    text = " ".join(points)
+    return [f"V{name} {name}_source 0 PWL({text})", f"R{name} {name}_source {node} 27",
+            f"C{name} {node} 0 200f  $ pad and ESD of the channel end"]
+
+
+def main():
+    corner()
+    parts = [
+        ".param vref_level={0.7*vddq}",
+        "Vdd vdd 0 {vdd}",
+        "Vref vref_source 0 {vref_level}",
+        "Rref vref_source vref 8k  $ output resistance of the vref DAC mid-scale",
+        "Cref vref 0 6p  $ the DAC's decoupling",
+        f"Vclk_rise clk_rise_source 0 PULSE(0 {{vdd}} {START - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        "Rclk_rise clk_rise_source clk_rise 50",
+        f"Vclk_fall clk_fall_source 0 PULSE(0 {{vdd}} {START + UI - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        "Rclk_fall clk_fall_source clk_fall 50",
+        "Vrst rst_source 0 PWL(0 {vdd} 1.5n {vdd} 1.54n 0)",
+        "Rrst rst_source rst 1k",
+        "xdivider clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd 0 rx_strobe_divider",
+    ]
+    for case, (high, low) in CASES.items():
+        parts += pad_source(f"pad_{case}", f"pad_{case}", high, low)
+        parts.append(f"x{case} pad_{case} vref clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall "
+                     f"qr3_{case} qr2_{case} qr1_{case} qr0_{case} qf3_{case} qf2_{case} qf1_{case} qf0_{case} "
+                     "vdd 0 rx_dq")
+        for word in range(1, 5):
+            parts.append(f"Cload_{case}_r{word} qr{word - 1}_{case} 0 10f  $ read FIFO input")
+            parts.append(f"Cload_{case}_f{word} qf{word - 1}_{case} 0 10f  $ read FIFO input")
+
+    # SAMPLE POINTS on the falling edge of ck4_rise, mid-word for both words of byte j
+    measures, expected = [], {}
+    for word in range(WORDS):
+        when = START + (4 * word + 7) * PERIOD  # r(4j+8)
+        for case in CASES:
+            for bit in range(4):
+                for side, offset in [("r", 0), ("f", 1)]:
+                    name = f"q{side}{bit}_{case}_w{word}"
+                    measures.append(f".meas tran {name} find v(q{side}{bit}_{case}) at={when:.4e}")
+                    expected[name] = PATTERN[8 * word + 2 * bit + offset]
+    stop = START + (4 * WORDS + 5) * PERIOD
+    parts += measures
+    parts += [f".tran 2p {stop:.4e}", ".option method=gear"]
+
+    values = run(deck("rx_dq demultiplexer bench", *parts, includes=("rx_dq.sp",)), "demux")
+    levels = require(values, *expected)
+    threshold = corner()["vdd"] / 2
+    errors = 0
+    for (name, bit), level in zip(expected.items(), levels):
+        if (level > threshold) != bool(bit):
+            errors += 1
+            print(f"# {name}: read {level:.3f} V, sent {bit}", file=sys.stderr)
+    report("demux_errors", errors)
+    report("demux_cases", len(CASES))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
