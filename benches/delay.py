@@ -1,0 +1,138 @@
+import csv
+import sys
+
+import numpy as np
+
+from kawddr.delay_code import LARGEST, levels
+from kawddr.spice import SimulationError, corner, deck, read_columns, report, run
+from kawddr.strobe_delay import MeasurementError, crossings, delay_at, figures, nearest_code, paired_delays
+
+UI = 625e-12
+PERIOD = 2 * UI
+EDGE = 40e-12
+FIRST = 200e-12     # first rising crossing of DQS
+WARM = 4            # cycles before the first measured code, so floating bottom plates settle
+WINDOW = 2          # cycles per code
+GROUP = 64          # codes per transient run
+STEP = 5e-12
+AHEAD = 200e-12     # code change ahead of the measured rising crossing
+SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
+LINE_NODE = "xstrobe.xline.n8"
+
+BITS = list(levels(0))
+
+
+def code_sources(codes):
+    """PWL code levels through the logic's output resistance, one code each window."""
+    parts = []
+    for bit in BITS:
+        points = [f"0 {{{levels(codes[0])[bit]}*vdd}}"]
+        for index, code in enumerate(codes[1:], start=1):
+            change = FIRST + (WARM + WINDOW * index) * PERIOD - AHEAD
+            before = levels(codes[index - 1])[bit]
+            points.append(f"{change:.5e} {{{before}*vdd}} {change + EDGE:.5e} {{{levels(code)[bit]}*vdd}}")
+        parts.append(f"V{bit} {bit}_source 0 PWL({' '.join(points)})")
+        parts.append(f"R{bit} {bit}_source {bit} 1k")
+    return parts
+
+
+def strobe_deck(codes, data):
+    stop = FIRST + (WARM + WINDOW * len(codes) + 1) * PERIOD
+    delay = FIRST - EDGE / 2
+    parts = [
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+
+        # DQS from the DRAM driver (40 ohm) against the 60 ohm ODT, as its Thevenin equivalent
+        f"Vdqs_t dqs_t_source 0 PULSE({{0.4*vddq}} {{vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        f"Vdqs_c dqs_c_source 0 PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        "Rdqs_t dqs_t_source dqs_t 24",
+        "Rdqs_c dqs_c_source dqs_c 24",
+        "Cpad_t dqs_t 0 200f  $ pad and ESD",
+        "Cpad_c dqs_c 0 200f  $ pad and ESD",
+
+        "Ven en_source 0 {vdd}",
+        "Ren en_source en 1k",
+        "Vrst rst_source 0 0",
+        "Rrst rst_source rst 1k",
+        *code_sources(codes),
+
+        "Xstrobe dqs_t dqs_c en " + " ".join(BITS)
+        + " rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_dqs",
+
+        # LANE LOAD: the byte's samplers on each strobe, data held near vref
+        "Vdata data_source 0 {0.72*vddq}",
+        "Rdata data_source data 27",
+        "Vref vref_source 0 {0.7*vddq}",
+        "Rref vref_source vref 8k",
+        f"Xrise data vref clk_rise rise_p rise_n vdd vss rx_sampler m={SAMPLERS}",
+        f"Xfall data vref clk_fall fall_p fall_n vdd vss rx_sampler m={SAMPLERS}",
+        "Cck2_rise ck2_rise 0 40f  $ demultiplexer clocks",
+        "Cck4_rise ck4_rise 0 40f",
+        "Cck2_fall ck2_fall 0 40f",
+        "Cck4_fall ck4_fall 0 40f",
+
+        ".control",
+        f"tran {STEP} {stop:.5e} 0 {STEP}",
+        f"wrdata {data} v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({LINE_NODE})",
+        ".endc",
+    ]
+    return deck("DQS strobe path: receiver, delay line, divider and sampler load", *parts, includes=("rx_dqs.sp",))
+
+
+def measure(codes, name):
+    where = corner()
+    data = where["dir"] / f"{name}.data"
+    run(strobe_deck(codes, data.name), name)
+    time, (true, complement, clk_rise, clk_fall, node) = read_columns(data, 5)
+    differential = true - complement
+    half = where["vdd"] / 2
+
+    rising_in = crossings(time, differential, 0.0, True)
+    falling_in = crossings(time, differential, 0.0, False)
+    rise_edges, rise = paired_delays(rising_in, crossings(time, clk_rise, half, True), 2 * PERIOD)
+    fall_edges, fall = paired_delays(falling_in, crossings(time, clk_fall, half, True), 2 * PERIOD)
+    node_edges, node_delay = paired_delays(falling_in, crossings(time, node, half, False), 2 * PERIOD)
+
+    starts = [FIRST + (WARM + WINDOW * index) * PERIOD - PERIOD / 4 for index in range(len(codes))]
+    rise_at = delay_at(starts, rise_edges, rise)
+    fall_at = delay_at([start + UI for start in starts], fall_edges, fall)
+
+    # the falling edge of each window must have left the loaded nodes before the next code change
+    through = delay_at([start + UI for start in starts], node_edges, node_delay)
+    fall_times = delay_at([start + UI for start in starts], node_edges, node_edges)
+    changes = [start + PERIOD / 4 - AHEAD + WINDOW * PERIOD for start in starts]
+    late = [code for code, end, change in zip(codes, fall_times + through, changes) if end >= change]
+    if late:
+        raise MeasurementError(f"code {late[0]}: the falling edge is still in the line at the next code change")
+    return rise_at, fall_at
+
+
+def main():
+    where = corner()
+    codes = list(range(LARGEST + 1))
+    rise, fall = [], []
+    for first in range(0, len(codes), GROUP):
+        group = codes[first:first + GROUP]
+        rise_part, fall_part = measure(group, f"delay_{group[0]}_{group[-1]}")
+        rise += list(rise_part)
+        fall += list(fall_part)
+    rise, fall = np.array(rise), np.array(fall)
+
+    with open(where["dir"] / "delay_codes.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["code", "rise_ps", "fall_ps"])
+        for code in codes:
+            table.writerow([code, f"{rise[code] * 1e12:.2f}", f"{fall[code] * 1e12:.2f}"])
+
+    for name, value in figures(rise, fall).items():
+        report(name, value)
+    report("half_ui_code", nearest_code(rise, fall, UI / 2))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as failure:
+        print(f"delay bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+"""Delay code of the DQS delay line and its row and column thermometer."""
+ROWS = 8
+COLUMNS = 16
+LARGEST = ROWS * COLUMNS - 1  # 127 unit caps; cell (row 7, column 15) is not fitted
+
+
+def levels(code):
+    """Row and column bit levels (0 or 1) for a delay code 0..127, keyed row7..row0 and col15..col0.
+
+    Unit cap u (0..126) sits in row u // 16 and column u % 16 and is on when u < code. A row bit is
+    asserted when the code has reached that row, so row0 is asserted for every code. Column bits give
+    the filled part of the highest row reached, so col15 is never asserted.
+    """
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise TypeError(f"delay code must be an int, not {type(code).__name__}")
+    if not 0 <= code <= LARGEST:
+        raise ValueError(f"delay code {code} is outside 0..{LARGEST}")
+    filled = code % COLUMNS
+    bits = {f"row{row}": int(code >= COLUMNS * row) for row in reversed(range(ROWS))}
+    bits.update({f"col{column}": int(column < filled) for column in reversed(range(COLUMNS))})
+    return bits
+
+
+def node(unit):
+    """Line node (1..8) that carries unit cap 0..126: even units on odd nodes, odd units on even nodes."""
+    if not 0 <= unit < LARGEST:
+        raise ValueError(f"unit cap {unit} is outside 0..{LARGEST - 1}")
+    return 2 * (unit // 32) + 1 + unit % 2
+
+
+def units_on(bits):
+    """Unit caps switched on by a set of levels, by the switch network of each cell.
+
+    A cell's bottom plate reaches ground through its own row switch and then either its column switch
+    or the next row's switch, so a cell is on when row r and (column c or row r + 1) are asserted.
+    """
+    on = set()
+    for unit in range(LARGEST):
+        row, column = divmod(unit, COLUMNS)
+        next_row = bits[f"row{row + 1}"] if row + 1 < ROWS else 0
+        if bits[f"row{row}"] and (bits[f"col{column}"] or next_row):
+            on.add(unit)
+    return on

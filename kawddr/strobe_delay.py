@@ -1,0 +1,83 @@
+"""Edge delays of the strobe path and the delay-line figures taken from them."""
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def crossings(time, wave, level, rising):
+    """Times where wave crosses level in one direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasurementError("time and wave must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasurementError("time or wave holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def paired_delays(inputs, outputs, largest):
+    """Delay of every input edge to the output edge of the same order, for a chain that drops no edge.
+
+    Input edges whose output has not come by the end are left out. Every delay must lie in
+    (0, largest), which catches an extra or a lost edge.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size == 0 or outputs.size == 0:
+        raise MeasurementError("no input or no output edge")
+    if outputs.size > inputs.size:
+        raise MeasurementError(f"{outputs.size} output edges for {inputs.size} input edges")
+    delays = outputs - inputs[:outputs.size]
+    if np.any(delays <= 0) or np.any(delays >= largest):
+        bad = int(np.nonzero((delays <= 0) | (delays >= largest))[0][0])
+        raise MeasurementError(f"edge {bad} pairs to a delay of {delays[bad] * 1e12:.1f} ps")
+    return inputs[:outputs.size], delays
+
+
+def delay_at(starts, inputs, delays):
+    """Delay of the first paired input edge at or after each start time."""
+    result = []
+    for start in starts:
+        after = np.nonzero(inputs >= start)[0]
+        if after.size == 0:
+            raise MeasurementError(f"no paired edge after {start * 1e9:.3f} ns")
+        result.append(delays[after[0]])
+    return np.array(result)
+
+
+def figures(rise, fall):
+    """Delay-line figures in ps from rise and fall delays (s) over codes 0 to N, in code order.
+
+    The range is the smaller of the two edges' ranges, the largest step the larger and the smallest
+    step the smaller, so each figure is the worse edge.
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.shape != fall.shape or rise.ndim != 1 or rise.size < 2:
+        raise MeasurementError("rise and fall must be equal 1-D arrays over two codes or more")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasurementError("a delay is not finite")
+    steps = np.concatenate([np.diff(rise), np.diff(fall)])
+    return {
+        "range_ps": 1e12 * min(rise[-1] - rise[0], fall[-1] - fall[0]),
+        "max_step_ps": 1e12 * steps.max(),
+        "min_step_ps": 1e12 * steps.min(),
+        "rise_fall_max_diff_ps": 1e12 * np.abs(rise - fall).max(),
+        "insertion_ps": 1e12 * max(rise[0], fall[0]),
+    }
+
+
+def nearest_code(rise, fall, added):
+    """Code whose delay above code 0, averaged over both edges, is nearest to added (s)."""
+    mean = (np.asarray(rise) + np.asarray(fall)) / 2
+    return int(np.argmin(np.abs(mean - mean[0] - added)))

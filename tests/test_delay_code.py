@@ -1,0 +1,50 @@
+import pytest
+
+from kawddr.delay_code import LARGEST, levels, node, units_on
+
+
+def asserted(bits, prefix):
+    return sorted(int(name[len(prefix):]) for name, level in bits.items() if name.startswith(prefix) and level)
+
+
+def test_known_codes():
+    assert asserted(levels(0), "row") == [0] and asserted(levels(0), "col") == []
+    assert asserted(levels(37), "row") == [0, 1, 2] and asserted(levels(37), "col") == [0, 1, 2, 3, 4]
+    assert asserted(levels(16), "row") == [0, 1] and asserted(levels(16), "col") == []
+    assert asserted(levels(127), "row") == list(range(8)) and asserted(levels(127), "col") == list(range(15))
+
+
+def test_port_names_in_order():
+    names = list(levels(5))
+    assert names == [f"row{r}" for r in range(7, -1, -1)] + [f"col{c}" for c in range(15, -1, -1)]
+
+
+def test_every_code_switches_exactly_its_count():
+    for code in range(LARGEST + 1):
+        assert units_on(levels(code)) == set(range(code))
+
+
+def test_consecutive_codes_alternate_nodes():
+    parities = [node(unit) % 2 for unit in range(LARGEST)]
+    assert all(a != b for a, b in zip(parities, parities[1:]))
+    counts = [sum(node(unit) == n for unit in range(LARGEST)) for n in range(1, 9)]
+    assert counts == [16] * 7 + [15]
+
+
+@pytest.mark.parametrize("code", [-1, 128, 1000])
+def test_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        levels(code)
+
+
+@pytest.mark.parametrize("code", [3.0, "7", None, True])
+def test_not_an_int_fails(code):
+    with pytest.raises(TypeError):
+        levels(code)
+
+
+def test_missing_bit_fails():
+    bits = levels(20)
+    del bits["row1"]
+    with pytest.raises(KeyError):
+        units_on(bits)

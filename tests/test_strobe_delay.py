@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+from kawddr.strobe_delay import MeasurementError, crossings, delay_at, figures, nearest_code, paired_delays
+
+STEP = 1e-12
+
+
+def square(time, first, period, delay=0.0, fall_delay=None, high=1.0, low=0.0, edge=40e-12):
+    """Trapezoid clock with its rising crossing at first + n * period + delay (and the fall half a period on)."""
+    fall_delay = delay if fall_delay is None else fall_delay
+    wave = np.full_like(time, low)
+    for n in range(int(time[-1] / period) + 1):
+        rise_mid = first + n * period + delay
+        fall_mid = first + n * period + period / 2 + fall_delay
+        up = np.clip((time - rise_mid) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall_mid) / edge + 0.5, 0, 1)
+        wave = np.maximum(wave, low + (high - low) * (up - down) * (time < fall_mid + edge))
+    return wave
+
+
+def test_crossings_known_times():
+    time = np.arange(0, 5e-9, STEP)
+    wave = square(time, 200e-12, 1.25e-9)
+    up = crossings(time, wave, 0.5, True)
+    down = crossings(time, wave, 0.5, False)
+    assert np.allclose(up[:3], [200e-12, 1450e-12, 2700e-12], atol=0.05e-12)
+    assert np.allclose(down[:3], [825e-12, 2075e-12, 3325e-12], atol=0.05e-12)
+
+
+def test_rise_and_fall_delays_come_back_unswapped():
+    time = np.arange(0, 8e-9, STEP)
+    strobe = square(time, 200e-12, 1.25e-9)
+    late_rise = square(time, 200e-12, 1.25e-9, delay=900e-12)
+    # clk_fall rises after a falling strobe edge: its rising crossing is half a period after the strobe's
+    late_fall = square(time, 200e-12 + 625e-12, 1.25e-9, delay=950e-12, fall_delay=950e-12)
+    edges, rise = paired_delays(crossings(time, strobe, 0.5, True), crossings(time, late_rise, 0.5, True), 2.5e-9)
+    falls, fall = paired_delays(crossings(time, strobe, 0.5, False), crossings(time, late_fall, 0.5, True), 2.5e-9)
+    assert np.allclose(rise, 900e-12, atol=0.05e-12)
+    assert np.allclose(fall, 950e-12, atol=0.05e-12)
+    assert delay_at([1e-9], edges, rise)[0] == pytest.approx(900e-12, abs=0.05e-12)
+
+
+def test_extra_output_edge_fails():
+    inputs = np.array([1e-9, 2e-9, 3e-9])
+    with pytest.raises(MeasurementError):
+        paired_delays(inputs, np.array([0.5e-9, 1.8e-9, 2.8e-9]), 2.5e-9)
+    with pytest.raises(MeasurementError):
+        paired_delays(inputs, np.array([1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9]), 2.5e-9)
+
+
+def test_missing_or_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        crossings([0.0, 1.0], [0.0], 0.5, True)
+    with pytest.raises(MeasurementError):
+        crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, True)
+    with pytest.raises(MeasurementError):
+        crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5, True)
+    with pytest.raises(MeasurementError):
+        paired_delays([], [1e-9], 2.5e-9)
+    with pytest.raises(MeasurementError):
+        figures([1e-9, 2e-9], [1e-9])
+    with pytest.raises(MeasurementError):
+        figures([1e-9, np.inf], [1e-9, 2e-9])
+
+
+def test_figures_known_answer():
+    rise = np.array([300, 305, 312, 320]) * 1e-12
+    fall = np.array([302, 308, 311, 318]) * 1e-12
+    got = figures(rise, fall)
+    assert got["range_ps"] == pytest.approx(16)
+    assert got["max_step_ps"] == pytest.approx(8)
+    assert got["min_step_ps"] == pytest.approx(3)
+    assert got["rise_fall_max_diff_ps"] == pytest.approx(3)
+    assert got["insertion_ps"] == pytest.approx(302)
+
+
+def test_figures_pick_the_worse_edge_in_both_orders():
+    slow = np.array([300, 310, 330, 340]) * 1e-12
+    fast = np.array([300, 312, 314, 345]) * 1e-12
+    for rise, fall in [(slow, fast), (fast, slow)]:
+        got = figures(rise, fall)
+        assert got["range_ps"] == pytest.approx(40)
+        assert got["max_step_ps"] == pytest.approx(31)
+        assert got["min_step_ps"] == pytest.approx(2)
+
+
+def test_non_monotonic_step_is_negative():
+    rise = np.array([300, 310, 305]) * 1e-12
+    assert figures(rise, rise)["min_step_ps"] == pytest.approx(-5)
+
+
+def test_nearest_code():
+    rise = 300e-12 + np.arange(128) * 5e-12
+    assert nearest_code(rise, rise + 2e-12, 312.5e-12) in (62, 63)
+    assert nearest_code(rise, rise, 100e-12) == 20
