@@ -76,12 +76,8 @@ def step_pct(ohms, code):
     return 100 * max(steps)
 
 
-def main():
-    vddq = spice.corner()["vddq"]
-
-    # SLICE CODE SWEEP AND PULL-UP SEARCH
-    # The ZQ engine of the logic does not exist yet, so the bench takes the code whose replica node lies
-    # nearest VDDQ/2, which is where the comparator would flip.
+def sweep():
+    """Single-slice resistance of each code, pull-up and pull-down, and the ZQ pad voltage of each pull-up code."""
     parts = supplies() + swept_codes(["pu", "pd"])
     parts += [level("up_d", 1), level("dn_d", 0), level("on", 1), level("off", 0)]
     parts += driver("up", "up_d", "off", "on", "on", "up_pad")
@@ -91,24 +87,39 @@ def main():
               "rreference zq 0 240"]
     parts += sweep_control([("iup", "i(vup)"), ("idn", "i(vdn)"), ("vzq", "v(zq)")])
     values = spice.run(spice.deck("zq slice sweep", *parts, includes=["zq_replica.sp"]), "zq_sweep")
-    half = vddq / 2
+    half = spice.corner()["vddq"] / 2
     up = [half / abs(x) for x in spice.require(values, *[f"iup_{c}" for c in range(CODES)])]
     down = [half / abs(x) for x in spice.require(values, *[f"idn_{c}" for c in range(CODES)])]
     zq = spice.require(values, *[f"vzq_{c}" for c in range(CODES)])
-    span = min(up[0] / up[-1], down[0] / down[-1])
-    lsb = max(step_pct(up, nearest(up, REFERENCE)), step_pct(down, nearest(down, REFERENCE)))
-    pu_code = nearest(zq, half)
+    return up, down, zq
 
-    # PULL-DOWN SEARCH ON THE INNER NODE
+
+def inner_search(pu_code):
+    """Inner-node voltage of each pull-down code against the pull-up copy at pu_code."""
     parts = supplies() + fixed_codes(pu_code, 0)[:6] + swept_codes(["pd"]) + [level("on", 1)]
     parts += [f"xzq on {names('pu_code', 5)} {names('pd_code', 5)} zq inner vddq 0 zq_replica",
               "rreference zq 0 240"]
     parts += sweep_control([("vinner", "v(inner)")])
     values = spice.run(spice.deck("zq pull-down search", *parts, includes=["zq_replica.sp"]), "zq_inner")
-    inner = spice.require(values, *[f"vinner_{c}" for c in range(CODES)])
-    pd_code = nearest(inner, half)
+    return spice.require(values, *[f"vinner_{c}" for c in range(CODES)])
 
-    # DRIVER AT THE CALIBRATED CODES
+
+def calibrate():
+    """Codes as the ZQ search would find them, with the slice sweep they came from.
+
+    The ZQ engine of the logic does not exist yet, so the bench takes the code whose replica node lies
+    nearest VDDQ/2, which is where the comparator would flip.
+    """
+    half = spice.corner()["vddq"] / 2
+    up, down, zq = sweep()
+    pu_code = nearest(zq, half)
+    pd_code = nearest(inner_search(pu_code), half)
+    return pu_code, pd_code, up, down
+
+
+def driver_figures(pu_code, pd_code):
+    """Six slices at the codes, pulling up and then down, and the leakage of a slice with both sides off."""
+    half = spice.corner()["vddq"] / 2
     parts = supplies() + fixed_codes(pu_code, pd_code)
     parts += ["vd d_source 0 0", "rs_d d_source d 1k", level("on", 1), level("off", 0)]
     for index in range(SLICES):
@@ -116,20 +127,24 @@ def main():
     parts += ["vpad pad 0 {vddq/2}"]
     parts += driver("leak", "d", "off", "off", "off", "leak_pad", supply="leak_vddq", ground="leak_vssq")
     parts += ["vleak_pad leak_pad 0 {vddq/2}", "vleak_vddq leak_vddq 0 {vddq}", "vleak_vssq leak_vssq 0 0"]
-    parts += [".control", "op", "set high = $&v(hi)", "alter vd dc = $high", "op",
-              "let probe = i(vpad)", 'echo "ipad_high = $&probe"',
-              "let probe = i(vleak_vddq)", 'echo "leakup_high = $&probe"',
-              "let probe = i(vleak_vssq)", 'echo "leakdown_high = $&probe"',
-              "alter vd dc = 0", "op",
-              "let probe = i(vpad)", 'echo "ipad_low = $&probe"',
-              "let probe = i(vleak_vddq)", 'echo "leakup_low = $&probe"',
-              "let probe = i(vleak_vssq)", 'echo "leakdown_low = $&probe"', ".endc"]
+    parts += [".control", "op", "set high = $&v(hi)"]
+    for state, value in (("high", "$high"), ("low", "0")):
+        parts += [f"alter vd dc = {value}", "op"]
+        for probe, vector in (("ipad", "i(vpad)"), ("leakup", "i(vleak_vddq)"), ("leakdown", "i(vleak_vssq)")):
+            parts += [f"let probe = {vector}", f'echo "{probe}_{state} = $&probe"']
+    parts += [".endc"]
     values = spice.run(spice.deck("zq driver at calibrated codes", *parts), "zq_driver")
     high, low = spice.require(values, "ipad_high", "ipad_low")
     leak = max(abs(x) for x in spice.require(values, "leakup_high", "leakdown_high", "leakup_low", "leakdown_low"))
+    return half / abs(high), half / abs(low), leak
 
-    # ODT WITH TOGGLING DATA
-    # Four slices terminate with odt set while d toggles every UI; the other two are off on both sides.
+
+def odt_figures(pu_code, pd_code):
+    """ODT resistance and its largest change between UIs while d toggles every UI.
+
+    Four slices terminate with odt set, the other two are off on both sides.
+    """
+    half = spice.corner()["vddq"] / 2
     stop = SETTLE + WINDOWS * UI
     parts = supplies() + fixed_codes(pu_code, pd_code)
     parts += [f"vd d_source 0 pulse(0 {{vddq}} {SETTLE - 20e-12:.4g} 40p 40p {UI - 40e-12:.4g} {2 * UI:.4g})",
@@ -146,17 +161,24 @@ def main():
     values = spice.run(spice.deck("zq odt with toggling data", *parts), "zq_odt")
     currents = [abs(x) for x in spice.require(values, *[f"iodt{w}" for w in range(WINDOWS)])]
     mean = sum(currents) / WINDOWS
-    odt = half / mean
-    swing = 100 * (max(currents) - min(currents)) / mean
+    return half / mean, 100 * (max(currents) - min(currents)) / mean
+
+
+def main():
+    pu_code, pd_code, up, down = calibrate()
+    span = min(up[0] / up[-1], down[0] / down[-1])
+    lsb = max(step_pct(up, nearest(up, REFERENCE)), step_pct(down, nearest(down, REFERENCE)))
+    pullup, pulldown, leak = driver_figures(pu_code, pd_code)
+    odt, odt_change = odt_figures(pu_code, pd_code)
 
     spice.report("span_ratio", span)
     spice.report("lsb_pct", lsb)
     spice.report("pu_code", pu_code)
     spice.report("pd_code", pd_code)
-    spice.report("pullup_ohm", half / abs(high))
-    spice.report("pulldown_ohm", half / abs(low))
+    spice.report("pullup_ohm", pullup)
+    spice.report("pulldown_ohm", pulldown)
     spice.report("odt_ohm", odt)
-    spice.report("odt_dmod_pct", swing)
+    spice.report("odt_dmod_pct", odt_change)
     spice.report("off_leak_ua", leak * 1e6)
 
 
