@@ -41,18 +41,18 @@ C {lab_pin.sym} 1820 0 0 0 {name=l18 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1860 30 0 1 {name=l19 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1860 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {W 4u: matched to Mla} 1900 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=Mpa l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=Mpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 0 0 0 {name=l22 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2220 30 0 1 {name=l23 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 2220 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {W 1.5u: PMOS latch, small to keep xa light} 2260 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=Mpb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 2u: PMOS latch, restores xa/xb to full swing} 2260 40 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=Mpb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 0 0 0 {name=l26 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 2580 30 0 1 {name=l27 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2580 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {W 1.5u: matched to Mpa} 2620 40 0 0 0.16 0.16 {}
+T {W 2u: matched to Mpa} 2620 40 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2920 0 0 0 {name=Mra l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2900 0 0 0 {name=l30 sig_type=std_logic lab=clk}
@@ -77,127 +77,83 @@ C {lab_pin.sym} 1100 200 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1140 230 0 1 {name=l43 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1140 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {W 1u: precharge db} 1180 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=Mba1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=Msrp1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 200 0 0 {name=l46 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1500 230 0 1 {name=l47 sig_type=std_logic lab=xai}
+C {lab_pin.sym} 1500 230 0 1 {name=l47 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1500 200 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {W 1u/0.5u: small, equal load on the latch node} 1540 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 200 0 0 {name=Mba1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 170 0 1 {name=l49 sig_type=std_logic lab=xai}
-C {lab_pin.sym} 1820 200 0 0 {name=l50 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1860 230 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1860 200 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=Mba2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2180 200 0 0 {name=l54 sig_type=std_logic lab=xai}
-C {lab_pin.sym} 2220 230 0 1 {name=l55 sig_type=std_logic lab=xas}
-C {lab_pin.sym} 2220 200 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {W 2u/1u: drives the SR latch} 2260 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 200 0 0 {name=Mba2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 170 0 1 {name=l57 sig_type=std_logic lab=xas}
-C {lab_pin.sym} 2540 200 0 0 {name=l58 sig_type=std_logic lab=xai}
+T {W 2.5u: pulls the output up, drives the demux input} 1540 240 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 200 0 0 {name=Msrp2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 170 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 200 0 0 {name=l50 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1860 230 0 1 {name=l51 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1860 200 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {W 2.5u: holds the stored bit} 1900 240 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=Msrp3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 1 {name=l53 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2180 200 0 0 {name=l54 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2220 230 0 1 {name=l55 sig_type=std_logic lab=srp}
+C {lab_pin.sym} 2220 200 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {W 2.5u: feedback, top of the stack} 2260 240 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 200 0 0 {name=Msrp4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 170 0 1 {name=l57 sig_type=std_logic lab=srp}
+C {lab_pin.sym} 2540 200 0 0 {name=l58 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 2580 230 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 200 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 200 0 0 {name=Mbb1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 2.5u: bottom of the stack, on xa/xb} 2620 240 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 200 0 0 {name=Msrn1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 170 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2900 200 0 0 {name=l62 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2940 230 0 1 {name=l63 sig_type=std_logic lab=xbi}
+C {lab_pin.sym} 2940 230 0 1 {name=l63 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2940 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {W 1u/0.5u: small, equal load on the latch node} 2980 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mbb1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l65 sig_type=std_logic lab=xbi}
-C {lab_pin.sym} 380 400 0 0 {name=l66 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 420 430 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 400 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 400 0 0 {name=Mbb2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 370 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 400 0 0 {name=l70 sig_type=std_logic lab=xbi}
-C {lab_pin.sym} 780 430 0 1 {name=l71 sig_type=std_logic lab=xbs}
-C {lab_pin.sym} 780 400 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {W 2u/1u: drives the SR latch} 820 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=Mbb2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 370 0 1 {name=l73 sig_type=std_logic lab=xbs}
-C {lab_pin.sym} 1100 400 0 0 {name=l74 sig_type=std_logic lab=xbi}
+T {W 2.5u: pulls the output up, drives the demux input} 2980 240 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=Msrn2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l66 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 420 430 0 1 {name=l67 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 420 400 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {W 2.5u: holds the stored bit} 460 440 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 400 0 0 {name=Msrn3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 370 0 1 {name=l69 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 740 400 0 0 {name=l70 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 780 430 0 1 {name=l71 sig_type=std_logic lab=srn}
+C {lab_pin.sym} 780 400 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {W 2.5u: feedback, top of the stack} 820 440 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=Msrn4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 370 0 1 {name=l73 sig_type=std_logic lab=srn}
+C {lab_pin.sym} 1100 400 0 0 {name=l74 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1140 430 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 400 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=Msrp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 400 0 0 {name=l78 sig_type=std_logic lab=xas}
-C {lab_pin.sym} 1500 430 0 1 {name=l79 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1500 400 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {W 3u: drives the demux input and route} 1540 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 400 0 0 {name=Msrp2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 370 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 400 0 0 {name=l82 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1860 430 0 1 {name=l83 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1860 400 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {W 3u: as above} 1900 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=Msrp3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 370 0 1 {name=l85 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2180 400 0 0 {name=l86 sig_type=std_logic lab=xas}
-C {lab_pin.sym} 2220 430 0 1 {name=l87 sig_type=std_logic lab=srp}
-C {lab_pin.sym} 2220 400 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {W 1.5u: series pair, equal pull-down} 2260 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 400 0 0 {name=Msrp4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 370 0 1 {name=l89 sig_type=std_logic lab=srp}
-C {lab_pin.sym} 2540 400 0 0 {name=l90 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2580 430 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2580 400 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {W 1.5u: as above} 2620 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 400 0 0 {name=Msrn1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 370 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2900 400 0 0 {name=l94 sig_type=std_logic lab=xbs}
-C {lab_pin.sym} 2940 430 0 1 {name=l95 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2940 400 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {W 3u: drives the demux input and route} 2980 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Msrn2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 600 0 0 {name=l98 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420 630 0 1 {name=l99 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 420 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {W 3u: as above} 460 640 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 600 0 0 {name=Msrn3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 570 0 1 {name=l101 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 740 600 0 0 {name=l102 sig_type=std_logic lab=xbs}
-C {lab_pin.sym} 780 630 0 1 {name=l103 sig_type=std_logic lab=srn}
-C {lab_pin.sym} 780 600 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {W 1.5u: series pair, equal pull-down} 820 640 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 600 0 0 {name=Msrn4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 570 0 1 {name=l105 sig_type=std_logic lab=srn}
-C {lab_pin.sym} 1100 600 0 0 {name=l106 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1140 630 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 600 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {W 1.5u: as above} 1180 640 0 0 0.16 0.16 {}
-C {capa.sym} 1480 600 0 0 {name=Cwire_xa m=1 value=2f}
-C {lab_pin.sym} 1480 570 0 1 {name=l109 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1480 630 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 640 0 0 0.16 0.16 {}
-C {capa.sym} 1840 600 0 0 {name=Cwire_xb m=1 value=2f}
-C {lab_pin.sym} 1840 570 0 1 {name=l111 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1840 630 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {estimated wire load} 1880 640 0 0 0.16 0.16 {}
-C {capa.sym} 2200 600 0 0 {name=Cwire_da m=1 value=1f}
-C {lab_pin.sym} 2200 570 0 1 {name=l113 sig_type=std_logic lab=da}
-C {lab_pin.sym} 2200 630 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {estimated wire load} 2240 640 0 0 0.16 0.16 {}
-C {capa.sym} 2560 600 0 0 {name=Cwire_db m=1 value=1f}
-C {lab_pin.sym} 2560 570 0 1 {name=l115 sig_type=std_logic lab=db}
-C {lab_pin.sym} 2560 630 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 640 0 0 0.16 0.16 {}
-C {capa.sym} 2920 600 0 0 {name=Cwire_tail m=1 value=1f}
-C {lab_pin.sym} 2920 570 0 1 {name=l117 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2920 630 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {estimated wire load} 2960 640 0 0 0.16 0.16 {}
-C {capa.sym} 400 800 0 0 {name=Cwire_outp m=1 value=3f}
-C {lab_pin.sym} 400 770 0 1 {name=l119 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 400 830 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {estimated wire load} 440 840 0 0 0.16 0.16 {}
-C {capa.sym} 760 800 0 0 {name=Cwire_outn m=1 value=3f}
-C {lab_pin.sym} 760 770 0 1 {name=l121 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 760 830 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {estimated wire load} 800 840 0 0 0.16 0.16 {}
-C {capa.sym} 1120 800 0 0 {name=Cwire_clk m=1 value=3f}
-C {lab_pin.sym} 1120 770 0 1 {name=l123 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1120 830 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {estimated wire load} 1160 840 0 0 0.16 0.16 {}
+T {W 2.5u: bottom of the stack, on xa/xb} 1180 440 0 0 0.16 0.16 {}
+C {capa.sym} 1480 400 0 0 {name=Cwire_xa m=1 value=2f}
+C {lab_pin.sym} 1480 370 0 1 {name=l77 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 1480 430 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {estimated wire load} 1520 440 0 0 0.16 0.16 {}
+C {capa.sym} 1840 400 0 0 {name=Cwire_xb m=1 value=2f}
+C {lab_pin.sym} 1840 370 0 1 {name=l79 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1840 430 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {estimated wire load} 1880 440 0 0 0.16 0.16 {}
+C {capa.sym} 2200 400 0 0 {name=Cwire_da m=1 value=1f}
+C {lab_pin.sym} 2200 370 0 1 {name=l81 sig_type=std_logic lab=da}
+C {lab_pin.sym} 2200 430 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {estimated wire load} 2240 440 0 0 0.16 0.16 {}
+C {capa.sym} 2560 400 0 0 {name=Cwire_db m=1 value=1f}
+C {lab_pin.sym} 2560 370 0 1 {name=l83 sig_type=std_logic lab=db}
+C {lab_pin.sym} 2560 430 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {estimated wire load} 2600 440 0 0 0.16 0.16 {}
+C {capa.sym} 2920 400 0 0 {name=Cwire_tail m=1 value=1f}
+C {lab_pin.sym} 2920 370 0 1 {name=l85 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2920 430 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {estimated wire load} 2960 440 0 0 0.16 0.16 {}
+C {capa.sym} 400 600 0 0 {name=Cwire_outp m=1 value=3f}
+C {lab_pin.sym} 400 570 0 1 {name=l87 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 400 630 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {estimated wire load} 440 640 0 0 0.16 0.16 {}
+C {capa.sym} 760 600 0 0 {name=Cwire_outn m=1 value=3f}
+C {lab_pin.sym} 760 570 0 1 {name=l89 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 760 630 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {estimated wire load} 800 640 0 0 0.16 0.16 {}
+C {capa.sym} 1120 600 0 0 {name=Cwire_clk m=1 value=3f}
+C {lab_pin.sym} 1120 570 0 1 {name=l91 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1120 630 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {estimated wire load} 1160 640 0 0 0.16 0.16 {}
