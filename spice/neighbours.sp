@@ -304,8 +304,10 @@ Rpd_off0 vssq pd_g0 r={pd_code - 2*floor(pd_code/2) > 0.5 ? 1g : 10}
 Xslices pu_drive pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 pd_drive pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0 pad vddq vssq tx_slice m=6
 
 * LINE AND DRAM TERMINATION
+* rel=10 thins the breakpoints that the line copies from every edge and reflection. Without it seven
+* neighbours slowed the PDN testbench tenfold for the same waveform.
 Cpad pad vssq 200f
-Tline pad vssq far vssq z0=50 td={delay}
+Tline pad vssq far vssq z0=50 td={delay} rel=10
 Cfar far vssq 200f
 Rterm far termination 60
 .ends neighbour_dq
@@ -511,7 +513,7 @@ Vdram drive vssq
 + {(374-offset)*ui+start+0.5*dram_edge} {vddq})
 Rdram drive far 40
 Cfar far vssq 200f
-Tline far vssq pad vssq z0=50 td={delay}
+Tline far vssq pad vssq z0=50 td={delay} rel=10
 Cpad pad vssq 200f
 
 * ODT GATES
