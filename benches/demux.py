@@ -66,6 +66,21 @@ def main():
                     name = f"q{side}{bit}_{case}_w{word}"
                     measures.append(f".meas tran {name} find v(q{side}{bit}_{case}) at={when:.4e}")
                     expected[name] = PATTERN[8 * word + 2 * bit + offset]
+    # WORD DELAY from the strobe edge that releases word 1 to each output bit that changes
+    releases = {"r": ("clk_fall", 9, START + UI + 8 * PERIOD), "f": ("clk_rise", 10, START + 9 * PERIOD)}
+    delays = {"r": [], "f": []}
+    for side, (clock, count, nominal) in releases.items():
+        measures.append(f".meas tran release_{side} when v({clock})={{vdd/2}} rise={count}")
+        for case in CASES:
+            for bit in range(4):
+                offset = 0 if side == "r" else 1
+                before, after = PATTERN[2 * bit + offset], PATTERN[8 + 2 * bit + offset]
+                if before != after:
+                    name = f"change_q{side}{bit}_{case}"
+                    sense = "rise" if after else "fall"
+                    measures.append(f".meas tran {name} when v(q{side}{bit}_{case})={{vdd/2}} {sense}=1 "
+                                    f"from={nominal - EDGE:.4e}")
+                    delays[side].append(name)
     stop = START + (4 * WORDS + 5) * PERIOD
     parts += measures
     parts += [f".tran 2p {stop:.4e}", ".option method=gear"]
@@ -80,6 +95,10 @@ def main():
             print(f"# {name}: read {level:.3f} V, sent {bit}", file=sys.stderr)
     report("demux_errors", errors)
     report("demux_cases", len(CASES))
+    for side, word in [("r", "rise"), ("f", "fall")]:
+        release, = require(values, f"release_{side}")
+        latest = max(require(values, *delays[side]))
+        report(f"demux_{word}_word_ps", (latest - release) * 1e12)
 
 
 if __name__ == "__main__":

@@ -7,13 +7,33 @@ PERIOD = 2 * UI
 EDGE = 40e-12
 START = 1e-9  # first clk_rise edge
 CYCLES = 5
-NEIGHBOURS = 0  # samplers of other DQ kick the same vref; see the datasheet
 CODE = 29  # tap 101 of 144, 70.1 % of vddq
 STEP = 0.01
 
 # Resolve time: from clk_rise crossing vdd/2 at the sampler to the later of the rising output
 # crossing 90 % and the falling output crossing 10 % of vdd. The NAND latch sets one side first,
 # so the later of the two is the full-swing decision that the demultiplexer sees.
+
+
+# The first rank of rx_demux as the samplers' load, with ck2 held low: d drives one transparent
+# and one closed transmission-gate latch input, plus the route of rx_dq and rx_demux.
+DEMUX_INPUT = [
+    ".subckt demux_input d ck2 vdd vss",
+    "xclock_p ck2b ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+    "xclock_n ck2b ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    "xpass_on_n x_on ck2b d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    "xpass_on_p x_on ck2 d vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+    "xpass_off_n x_off ck2 d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    "xpass_off_p x_off ck2b d vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+    "xgate_on_p xb_on x_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+    "xgate_on_n xb_on x_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    "xgate_off_p xb_off x_off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+    "xgate_off_n xb_off x_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    "Cwire_x_on x_on vss 1f  $ estimated wire load",
+    "Cwire_x_off x_off vss 1f  $ estimated wire load",
+    "Cwire_d d vss 7f  $ estimated wire load, rx_dq route and rx_demux input",
+    ".ends demux_input",
+]
 
 
 def code_sources(code):
@@ -60,23 +80,20 @@ def resolve():
         f"Vpad pad_source 0 PWL({pad_pattern()})",
         f"Vclk_rise clk_rise_source 0 PULSE(0 {{vdd}} {START - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
         f"Vclk_fall clk_fall_source 0 PULSE(0 {{vdd}} {START + UI - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        "* DQ under test, with its demultiplexers as the samplers' loads",
+        *DEMUX_INPUT,
+        "* DQ under test as in rx_dq, each sampler loaded by a demultiplexer input",
         "Rpad pad_source pad 27  $ channel and ODT seen from the pad",
         "Cpad pad 0 200f  $ pad and ESD of the channel end",
         "Rclk_rise clk_rise_source clk_rise 50",
         "Rclk_fall clk_fall_source clk_fall 50",
-        "Vck0 ck_low 0 0",
-        "xdq pad vref clk_rise clk_fall ck_low ck_low ck_low ck_low qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 vdd 0 rx_dq",
+        "Vck_low ck_low 0 0",
+        "xsampler_rise pad vref clk_rise rise_p rise_n vdd 0 rx_sampler",
+        "xsampler_fall pad vref clk_fall fall_p fall_n vdd 0 rx_sampler",
+        "xload_rise rise_p ck_low vdd 0 demux_input",
+        "xload_fall fall_p ck_low vdd 0 demux_input",
+        "Cwire_pad pad 0 10f  $ estimated wire load, as in rx_dq",
+        "Cwire_vref vref 0 10f  $ estimated wire load, as in rx_dq",
     ]
-    for other in range(NEIGHBOURS):
-        parts += [
-            f"Rpad{other} pad_source pad{other} 27",
-            f"Cpad{other} pad{other} 0 200f",
-            f"Rclk_rise{other} clk_rise_source clk_rise{other} 50",
-            f"Rclk_fall{other} clk_fall_source clk_fall{other} 50",
-            f"xrise{other} pad{other} vref clk_rise{other} rise_p{other} rise_n{other} vdd 0 rx_sampler",
-            f"xfall{other} pad{other} vref clk_fall{other} fall_p{other} fall_n{other} vdd 0 rx_sampler",
-        ]
 
     names = {}
     for cycle in range(2, CYCLES + 1):
@@ -84,8 +101,8 @@ def resolve():
         high, low = ("rise_p", "rise_n") if cycle % 2 == 0 else ("rise_n", "rise_p")
         parts += [
             f".meas tran clock_{cycle} when v(clk_rise)={{vdd/2}} rise={cycle}",
-            f".meas tran high_{cycle} when v(xdq.{high})={{0.9*vdd}} rise=1 from={origin:.4e}",
-            f".meas tran low_{cycle} when v(xdq.{low})={{0.1*vdd}} fall=1 from={origin:.4e}",
+            f".meas tran high_{cycle} when v({high})={{0.9*vdd}} rise=1 from={origin:.4e}",
+            f".meas tran low_{cycle} when v({low})={{0.1*vdd}} fall=1 from={origin:.4e}",
         ]
         names[cycle] = (f"clock_{cycle}", f"high_{cycle}", f"low_{cycle}")
     stop = START + CYCLES * PERIOD
@@ -101,7 +118,7 @@ def resolve():
         f"tran 2p {stop:.4e}",
         ".endc",
     ]
-    values = run(deck("rx_sampler resolve and vref kickback", *parts, includes=("rx_dq.sp",)), "resolve")
+    values = run(deck("rx_sampler resolve and vref kickback", *parts), "resolve")
 
     times = {}
     for cycle, keys in names.items():
