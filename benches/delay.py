@@ -12,23 +12,30 @@ PERIOD = 2 * UI
 EDGE = 40e-12
 FIRST = 200e-12     # first rising crossing of DQS
 WARM = 4            # cycles before the first measured code, so floating bottom plates settle
-WINDOW = 2          # cycles per code
+TAIL = 3            # cycles after the last window, so its edges leave the line
 GROUP = 64          # codes per transient run
-STEP = 5e-12
-AHEAD = 200e-12     # code change ahead of the measured rising crossing
+STEP = 10e-12
+AHEAD = 450e-12     # code change ahead of the measured rising crossing, so a new cap's plate has discharged
+MARGIN = 150e-12
 SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
 LINE_NODE = "xstrobe.xline.n8"
 
 BITS = list(levels(0))
 
 
-def code_sources(codes):
+def window_starts(windows):
+    """Measured rising crossing of DQS in each window."""
+    cycles = WARM + np.concatenate([[0], np.cumsum(windows)])
+    return FIRST + cycles * PERIOD
+
+
+def code_sources(codes, starts):
     """PWL code levels through the logic's output resistance, one code each window."""
     parts = []
     for bit in BITS:
         points = [f"0 {{{levels(codes[0])[bit]}*vdd}}"]
         for index, code in enumerate(codes[1:], start=1):
-            change = FIRST + (WARM + WINDOW * index) * PERIOD - AHEAD
+            change = starts[index] - AHEAD
             before = levels(codes[index - 1])[bit]
             points.append(f"{change:.5e} {{{before}*vdd}} {change + EDGE:.5e} {{{levels(code)[bit]}*vdd}}")
         parts.append(f"V{bit} {bit}_source 0 PWL({' '.join(points)})")
@@ -36,8 +43,8 @@ def code_sources(codes):
     return parts
 
 
-def strobe_deck(codes, data):
-    stop = FIRST + (WARM + WINDOW * len(codes) + 1) * PERIOD
+def strobe_deck(codes, starts, data):
+    stop = starts[-1] + TAIL * PERIOD
     delay = FIRST - EDGE / 2
     parts = [
         "Vdd vdd 0 {vdd}",
@@ -55,7 +62,7 @@ def strobe_deck(codes, data):
         "Ren en_source en 1k",
         "Vrst rst_source 0 0",
         "Rrst rst_source rst 1k",
-        *code_sources(codes),
+        *code_sources(codes, starts),
 
         "Xstrobe dqs_t dqs_c en " + " ".join(BITS)
         + " rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_dqs",
@@ -80,41 +87,49 @@ def strobe_deck(codes, data):
     return deck("DQS strobe path: receiver, delay line, divider and sampler load", *parts, includes=("rx_dqs.sp",))
 
 
-def measure(codes, name):
+def measure(codes, windows, name):
+    """Rise and fall delay of each code, and the delay from DQS to the last loaded node of the line."""
     where = corner()
     data = where["dir"] / f"{name}.data"
-    run(strobe_deck(codes, data.name), name)
+    starts = window_starts(windows)
+    run(strobe_deck(codes, starts, data.name), name)
     time, (true, complement, clk_rise, clk_fall, node) = read_columns(data, 5)
     differential = true - complement
     half = where["vdd"] / 2
 
     rising_in = crossings(time, differential, 0.0, True)
     falling_in = crossings(time, differential, 0.0, False)
-    rise_edges, rise = paired_delays(rising_in, crossings(time, clk_rise, half, True), 2 * PERIOD)
-    fall_edges, fall = paired_delays(falling_in, crossings(time, clk_fall, half, True), 2 * PERIOD)
-    node_edges, node_delay = paired_delays(falling_in, crossings(time, node, half, False), 2 * PERIOD)
+    rise_edges, rise = paired_delays(rising_in, crossings(time, clk_rise, half, True), 3 * PERIOD)
+    fall_edges, fall = paired_delays(falling_in, crossings(time, clk_fall, half, True), 3 * PERIOD)
+    node_edges, node_delay = paired_delays(falling_in, crossings(time, node, half, False), 3 * PERIOD)
 
-    starts = [FIRST + (WARM + WINDOW * index) * PERIOD - PERIOD / 4 for index in range(len(codes))]
-    rise_at = delay_at(starts, rise_edges, rise)
-    fall_at = delay_at([start + UI for start in starts], fall_edges, fall)
+    early = starts[:-1] - PERIOD / 4
+    rise_at = delay_at(early, rise_edges, rise)
+    fall_at = delay_at(early + UI, fall_edges, fall)
 
     # the falling edge of each window must have left the loaded nodes before the next code change
-    through = delay_at([start + UI for start in starts], node_edges, node_delay)
-    fall_times = delay_at([start + UI for start in starts], node_edges, node_edges)
-    changes = [start + PERIOD / 4 - AHEAD + WINDOW * PERIOD for start in starts]
-    late = [code for code, end, change in zip(codes, fall_times + through, changes) if end >= change]
+    through = delay_at(early + UI, node_edges, node_delay)
+    entered = delay_at(early + UI, node_edges, node_edges)
+    late = [code for code, end, change in zip(codes, entered + through, starts[1:] - AHEAD) if end >= change]
     if late:
         raise MeasurementError(f"code {late[0]}: the falling edge is still in the line at the next code change")
-    return rise_at, fall_at
+    return rise_at, fall_at, through
 
 
 def main():
     where = corner()
-    codes = list(range(LARGEST + 1))
+
+    # two cycles a code while the falling edge clears the line before the next change, three beyond
+    # separate runs, because a jump from code 0 to 127 swallows the pulse in flight
+    low, high = (measure([code], [3], f"delay_span_{code}")[2][0] for code in (0, LARGEST))
+    codes = np.arange(LARGEST + 1)
+    estimate = low + (high - low) * codes / LARGEST
+    windows = np.where(estimate + MARGIN < PERIOD + UI - AHEAD, 2, 3)
+
     rise, fall = [], []
     for first in range(0, len(codes), GROUP):
-        group = codes[first:first + GROUP]
-        rise_part, fall_part = measure(group, f"delay_{group[0]}_{group[-1]}")
+        group = [int(code) for code in codes[first:first + GROUP]]
+        rise_part, fall_part, _ = measure(group, windows[first:first + GROUP], f"delay_{group[0]}_{group[-1]}")
         rise += list(rise_part)
         fall += list(fall_part)
     rise, fall = np.array(rise), np.array(fall)
