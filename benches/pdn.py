@@ -1,0 +1,154 @@
+import sys
+
+from kawddr.dram import pwl
+from kawddr.prbs import PERIOD, prbs7
+from kawddr.spice import SimulationError, corner, deck, report, require, run
+
+UI = 625e-12
+START = 2e-9
+SETTLE = 1e-9
+STOP = START + (PERIOD + 4) * UI
+ODT_OHM = 60
+OFFSETS = (18, 36, 54, 72, 90, 108, 126)
+
+# Estimated VDD load of the read path (receivers, strobe path, samplers and demultiplexers of nine
+# lanes), taken from the 1.0 pJ/bit serialiser and clock budget at 12.8 Gb/s. Its UI-rate part is a
+# triangle of +-30 %. The VDD-domain cells are not in this bench, so vdd_pkpk_mv is an estimate.
+VDD_CURRENT = 1.0e-12 * 12.8e9 / 1.2
+VDD_RIPPLE = 0.3
+
+# ngspice hands an instance's m down to the subcircuits inside it and stops on one without
+# parameters (tx_predriver, tx_slice), so the multiplier sits on the cell instances themselves.
+ODT_SLICE = """
+.subckt odt_slice pad vddq vssq logic_high
+Rodt logic_high odt 1k
+Rpu_on logic_high pu_on 1k
+Rpd_on pd_on vssq 1k
+Rdata d vssq 1k
+{codes}
+Xpredriver d odt pu_on pd_on pc5 pc4 pc3 pc2 pc1 pc0 dc5 dc4 dc3 dc2 dc1 dc0
++ pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 vddq vssq tx_predriver m=4
+Xslice pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pad vddq vssq tx_slice m=4
+.ends odt_slice
+
+.subckt off_slice pad vddq vssq
+Rodt odt vssq 1k
+Rpu_on pu_on vssq 1k
+Rpd_on pd_on vssq 1k
+Rdata d vssq 1k
+Rcodes codes vssq 1k
+Xpredriver d odt pu_on pd_on codes codes codes codes codes codes codes codes codes codes codes codes
++ pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 vddq vssq tx_predriver m=2
+Xslice pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pad vddq vssq tx_slice m=2
+.ends off_slice
+"""
+
+
+def code_resistors(code):
+    lines = []
+    for bit in range(6):
+        high = (code >> bit) & 1
+        lines.append(f"Rpc{bit} {'logic_high' if high else 'vssq'} pc{bit} 1k")
+        lines.append(f"Rdc{bit} {'logic_high' if high else 'vssq'} dc{bit} 1k")
+    return "\n".join(lines)
+
+
+def vdd_load():
+    points = [(0.0, 0.0), (START - 100e-12, 0.0), (START + 100e-12, VDD_CURRENT)]
+    time = START + 100e-12
+    high = True
+    while time + UI / 2 < STOP:
+        time += UI / 2
+        scale = 1 + VDD_RIPPLE if high else 1 - VDD_RIPPLE
+        points.append((time, VDD_CURRENT * scale))
+        high = not high
+    return "pwl(" + " ".join(f"{t:.6g} {i:.6g}" for t, i in points) + ")"
+
+
+def odt_code(vddq):
+    """Pull-up code whose four slices come closest to 60 ohm at half VDDQ at this corner. The logic's
+    calibration is not run here; the noise only needs the ODT current that a calibrated code gives."""
+    sources = [f"Vcode{bit} code{bit} 0 0" for bit in range(6)]
+    gates = [f"Rgate{bit} code{bit} pu_g{bit} 100" for bit in range(6)]
+    control = [".control"]
+    for code in range(64):
+        control += [f"alter vcode{bit} dc = {0 if (code >> bit) & 1 else vddq}" for bit in range(6)]
+        control += ["op", f"let odt_current{code} = abs(i(vpad))", f"print odt_current{code}"]
+    control.append(".endc")
+    text = deck("ODT resistance of four slices against the pull-up code",
+                "Vsupply vddq 0 {vddq}", "Vpad pad 0 {vddq/2}", "Rbase pu_g6 0 100", "Rdown pd_off 0 100",
+                *sources, *gates,
+                "Xslices pu_g6 pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 pd_off pd_off pd_off pd_off pd_off pd_off pd_off"
+                " pad vddq 0 tx_slice m=4",
+                *control)
+    values = run(text, "pdn_odt_code")
+    currents = require(values, *[f"odt_current{code}" for code in range(64)])
+    resistances = [vddq / 2 / current for current in currents]
+    code = min(range(64), key=lambda index: abs(resistances[index] - ODT_OHM))
+    return code, resistances[code]
+
+
+def main():
+    where = corner()
+    code, odt_ohm = odt_code(where["vddq"])
+    bits = prbs7(PERIOD + 8)
+    drive = pwl(bits, start=START, ui=UI, high=where["vddq"], edge=50e-12)
+    neighbours = "\n".join(
+        f"Xneighbour{index + 1} dram_vddq vddq_die 0 neighbour_dq_read offset={offset} start={START:g} pu_code={code}"
+        for index, offset in enumerate(OFFSETS))
+
+    text = deck(
+        "VDDQ and VDD noise with eight DQ reading PRBS7",
+        ODT_SLICE.format(codes=code_resistors(code)),
+        "* SUPPLIES",
+        "Vboard_vddq board_vddq 0 {vddq}",
+        "Vboard_vdd board_vdd 0 {vdd}",
+        "Vdram dram_vddq 0 {vddq}",
+        "Vlogic logic_high 0 {vddq}",
+        "Xpdn_vddq board_vddq vddq_die pdn_vddq",
+        "Xpdn_vdd board_vdd vdd_die pdn_vdd",
+        "",
+        "* DQ0 WITH FOUR ODT SLICES, TWO OFF, CHANNEL AND DRAM DRIVER",
+        "Xodt pad vddq_die 0 logic_high odt_slice",
+        "Xoff pad vddq_die 0 off_slice",
+        "Xchannel pad far dq_channel",
+        f"Vdrive drive 0 {drive}",
+        "Xdram far drive dram_vddq dram_dq read_at=-1n",
+        "",
+        "* SEVEN NEIGHBOURS",
+        neighbours,
+        "",
+        "* VDD LOAD",
+        f"Iread vdd_die 0 {vdd_load()}",
+        "",
+        f".tran 10p {STOP:g}",
+        ".control", "run",
+        f"meas tran vddq_max max v(vddq_die) from={START + SETTLE:g} to={STOP:g}",
+        f"meas tran vddq_min min v(vddq_die) from={START + SETTLE:g} to={STOP:g}",
+        f"meas tran vdd_max max v(vdd_die) from={START + SETTLE:g} to={STOP:g}",
+        f"meas tran vdd_min min v(vdd_die) from={START + SETTLE:g} to={STOP:g}",
+        f"meas tran vddq_current_avg avg i(vboard_vddq) from={START + SETTLE:g} to={STOP:g}",
+        f"meas tran vddq_current_max max i(vboard_vddq) from={START + SETTLE:g} to={STOP:g}",
+        f"meas tran vddq_current_min min i(vboard_vddq) from={START + SETTLE:g} to={STOP:g}",
+        ".endc",
+        includes=["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp"])
+    values = run(text, "pdn_read")
+    vddq_max, vddq_min, vdd_max, vdd_min, current_avg, current_max, current_min = require(
+        values, "vddq_max", "vddq_min", "vdd_max", "vdd_min",
+        "vddq_current_avg", "vddq_current_max", "vddq_current_min")
+
+    report("odt_code", code)
+    report("odt_ohm", odt_ohm)
+    report("vddq_pkpk_mv", 1e3 * (vddq_max - vddq_min))
+    report("vdd_pkpk_mv", 1e3 * (vdd_max - vdd_min))
+    report("vddq_droop_mv", 1e3 * (where["vddq"] - vddq_min))
+    report("vddq_current_ma", -1e3 * current_avg)
+    report("vddq_current_pkpk_ma", 1e3 * (current_max - current_min))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as failure:
+        print(f"pdn bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
