@@ -2,7 +2,7 @@ import sys
 
 from kawddr.dram import pwl
 from kawddr.prbs import PERIOD, prbs7
-from kawddr.spice import SimulationError, corner, deck, report, require, run
+from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run
 
 UI = 625e-12
 START = 2e-9
@@ -88,8 +88,29 @@ def odt_code(vddq):
     return code, resistances[code]
 
 
+def impedance():
+    """Peak impedance seen from the die and its frequency, for each network."""
+    text = deck("die impedance of the VDDQ and VDD networks",
+                "Vboard_vddq board_vddq 0 {vddq}", "Xpdn_vddq board_vddq vddq_die pdn_vddq",
+                "Iprobe_vddq 0 vddq_die dc 0 ac 1",
+                "Vboard_vdd board_vdd 0 {vdd}", "Xpdn_vdd board_vdd vdd_die pdn_vdd",
+                "Iprobe_vdd 0 vdd_die dc 0 ac 1",
+                ".ac dec 100 10meg 10g",
+                ".control", "run",
+                "meas ac vddq_z_peak max vm(vddq_die)", "meas ac vdd_z_peak max vm(vdd_die)",
+                "let vddq_z = vm(vddq_die)", "let vdd_z = vm(vdd_die)",
+                "wrdata pdn_impedance.txt vddq_z vdd_z",
+                ".endc",
+                includes=["pdn.sp"])
+    folder = corner()["dir"]
+    require(run(text, "pdn_impedance", folder), "vddq_z_peak", "vdd_z_peak")
+    freq, magnitudes = read_columns(folder / "pdn_impedance.txt", 2)
+    return [(magnitude.max(), freq[magnitude.argmax()]) for magnitude in magnitudes]
+
+
 def main():
     where = corner()
+    (vddq_z, vddq_f), (vdd_z, vdd_f) = impedance()
     code, odt_ohm = odt_code(where["vddq"])
     bits = prbs7(PERIOD + 8)
     drive = pwl(bits, start=START, ui=UI, high=where["vddq"], edge=50e-12)
@@ -137,6 +158,10 @@ def main():
         values, "vddq_max", "vddq_min", "vdd_max", "vdd_min",
         "vddq_current_avg", "vddq_current_max", "vddq_current_min")
 
+    report("vddq_z_peak_ohm", vddq_z)
+    report("vddq_z_peak_mhz", vddq_f / 1e6)
+    report("vdd_z_peak_ohm", vdd_z)
+    report("vdd_z_peak_mhz", vdd_f / 1e6)
     report("odt_code", code)
     report("odt_ohm", odt_ohm)
     report("vddq_pkpk_mv", 1e3 * (vddq_max - vddq_min))
