@@ -287,35 +287,35 @@ C {lab_pin.sym} 3020 870 0 0 {name=l197 lab=q0b}
 C {lab_pin.sym} 2980 900 0 0 {name=l198 lab=q0}
 C {lab_pin.sym} 3020 930 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 3020 900 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -900 0 0 {name=Mman l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -900 0 0 {name=Mman l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 -930 0 0 {name=l201 lab=mx}
 C {lab_pin.sym} 3500 -900 0 0 {name=l202 lab=cbi}
 C {lab_pin.sym} 3540 -870 0 0 {name=l203 lab=q0b}
 C {lab_pin.sym} 3540 -900 0 0 {name=l204 lab=vss}
-T {TG 1u/2u: d0 path while ck low, 9u output gate in 25 ps} 3580 -910 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -700 0 0 {name=Mmap l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {TG 1.5u/3u: d0 path while ck low, 15u output gate in 25 ps} 3580 -910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -700 0 0 {name=Mmap l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 -670 0 0 {name=l205 lab=mx}
 C {lab_pin.sym} 3500 -700 0 0 {name=l206 lab=ci}
 C {lab_pin.sym} 3540 -730 0 0 {name=l207 lab=q0b}
 C {lab_pin.sym} 3540 -700 0 0 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -500 0 0 {name=Mmbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -500 0 0 {name=Mmbn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 -530 0 0 {name=l209 lab=mx}
 C {lab_pin.sym} 3500 -500 0 0 {name=l210 lab=ci}
 C {lab_pin.sym} 3540 -470 0 0 {name=l211 lab=lb}
 C {lab_pin.sym} 3540 -500 0 0 {name=l212 lab=vss}
 T {TG 1u/2u: d1 path while ck high} 3580 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -300 0 0 {name=Mmbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -300 0 0 {name=Mmbp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 -270 0 0 {name=l213 lab=mx}
 C {lab_pin.sym} 3500 -300 0 0 {name=l214 lab=cbi}
 C {lab_pin.sym} 3540 -330 0 0 {name=l215 lab=lb}
 C {lab_pin.sym} 3540 -300 0 0 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -100 0 0 {name=Mop l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -100 0 0 {name=Mop l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 -70 0 0 {name=l217 lab=q}
 C {lab_pin.sym} 3500 -100 0 0 {name=l218 lab=mx}
 C {lab_pin.sym} 3540 -130 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 3540 -100 0 0 {name=l220 lab=vdd}
-T {W 6u/3u: drives six pre-driver inputs (about 60 fF) in 40 ps} 3580 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 100 0 0 {name=Mon l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 10u/5u: drives six pre-driver inputs (about 90 fF) in 40 ps} 3580 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 100 0 0 {name=Mon l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 70 0 0 {name=l221 lab=q}
 C {lab_pin.sym} 3500 100 0 0 {name=l222 lab=mx}
 C {lab_pin.sym} 3540 130 0 0 {name=l223 lab=vss}
