@@ -1,0 +1,408 @@
+import os
+import re
+import sys
+from collections import deque
+
+import numpy as np
+
+from kawddr import psij, tie
+from kawddr.delay_code import LARGEST, levels
+from kawddr.spice import ROOT, SimulationError, corner, deck, report, run
+
+UI = 625e-12
+PERIOD = 2 * UI             # DQS at 800 MHz
+EDGE = 40e-12
+FIRST = 200e-12             # first rising crossing of DQS
+DC_STEP = 0.06              # supply extremes of the dc test
+RAMP = 1e-9                 # supply step time of the dc test
+RIPPLE = 0.05
+FREQUENCIES = (10e6, 100e6, 300e6)
+SUPPLY_OHM = 0.5            # source impedance of the rippled VDD
+LOGIC_OHM = 1e3             # output resistance of the logic driving codes, enable and reset
+SAMPLERS = 8                # rise and fall samplers of the byte on each strobe
+SETTLE = 5e-9
+STEP = 10e-12
+RAIL = 0.15                 # a stage output sits within this fraction of VDD from a rail when static
+
+# Simulated length of each ripple run after SETTLE: one ripple period or more, at least 16 DQS cycles.
+# A 20 ps step moved the 10 MHz result by up to 5 %, a 10 ps step by under 1 % against 5 ps.
+TIE_LENGTH = {10e6: 100e-9, 100e6: 20e-9, 300e6: 20e-9}
+
+SUPPLY_NODE = "vdd_path"
+RECEIVER = "xstrobe.xreceiver"  # instance names inside the rx_dqs level
+LINE = "xstrobe.xline"
+RECEIVER_OUT = "xstrobe.strobe"
+OUTPUT = {"rise": "clk_rise", "fall": "clk_fall"}
+
+
+# NETLIST
+
+def subcircuit(text, name):
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise SimulationError(f"subcircuit {name} is not in the netlist")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+def stage_path(lines, start, end, supplies=("vdd", "vss")):
+    """Shortest gate-to-drain path from start to end through the MOS devices of a subcircuit."""
+    drives = {}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xXmM" and re.match(r"sg13_lv_[np]mos$", words[5]):
+            drain, gate, source = words[1:4]
+            for node in (drain, source):
+                if node not in supplies and node != gate:
+                    drives.setdefault(gate, set()).add(node)
+    previous = {start: None}
+    queue = deque([start])
+    while queue:
+        node = queue.popleft()
+        for following in sorted(drives.get(node, ())):
+            if following not in previous:
+                previous[following] = node
+                queue.append(following)
+    if end not in previous:
+        raise SimulationError(f"no chain of stages from {start} to {end}")
+    path = [end]
+    while previous[path[-1]] != start:
+        path.append(previous[path[-1]])
+    return path[::-1]
+
+
+def chain_candidates(netlist):
+    """Every node on the receiver and delay-line path to each strobe output, in order."""
+    for cell in ("rx_dqs_receiver", "dqs_delay_line", "rx_strobe_divider", "rx_sampler"):
+        subcircuit(netlist, cell)
+    _, receiver = subcircuit(netlist, "rx_dqs_receiver")
+    _, line = subcircuit(netlist, "dqs_delay_line")
+    front = [RECEIVER_OUT if node == "out" else f"{RECEIVER}.{node}"
+             for node in stage_path(receiver, "dqs_t", "out")]
+    return {edge: front + [node if node == output else f"{LINE}.{node}"
+                           for node in stage_path(line, "in", output)]
+            for edge, output in OUTPUT.items()}
+
+
+# DECKS
+
+def bench(code, supply, dqs):
+    bits = levels(code)
+    lines = [
+        f"Vsup vsup 0 {supply}",
+        f"Rsup vsup {SUPPLY_NODE} {SUPPLY_OHM}",
+
+        # DQS from the DRAM driver (40 ohm) against the 60 ohm ODT, as its Thevenin equivalent; clean VDDQ
+        f"Vdqs_t dqs_t_source 0 {dqs[0]}",
+        f"Vdqs_c dqs_c_source 0 {dqs[1]}",
+        "Rdqs_t dqs_t_source dqs_t 24",
+        "Rdqs_c dqs_c_source dqs_c 24",
+        "Cpad_t dqs_t 0 200f  $ pad and ESD",
+        "Cpad_c dqs_c 0 200f  $ pad and ESD",
+
+        # the logic's enable, reset and code run on the rippled VDD
+        f"Ren {SUPPLY_NODE} en {LOGIC_OHM}",
+        f"Rrst rst 0 {LOGIC_OHM}",
+        *[f"R{bit} {bit} {SUPPLY_NODE if level else 0} {LOGIC_OHM}" for bit, level in bits.items()],
+        "Xstrobe dqs_t dqs_c en " + " ".join(bits)
+        + f" rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall {SUPPLY_NODE} 0 rx_dqs",
+
+        # LANE LOAD: the byte's samplers on each strobe, data held near vref
+        "Vdata data_source 0 {0.72*vddq}",
+        "Rdata data_source data 27",
+        "Vref vref_source 0 {0.7*vddq}",
+        "Rref vref_source vref 8k",
+        f"Xrise data vref clk_rise rise_p rise_n {SUPPLY_NODE} 0 rx_sampler m={SAMPLERS}",
+        f"Xfall data vref clk_fall fall_p fall_n {SUPPLY_NODE} 0 rx_sampler m={SAMPLERS}",
+        "Cck2_rise ck2_rise 0 40f  $ demultiplexer clocks",
+        "Cck4_rise ck4_rise 0 40f",
+        "Cck2_fall ck2_fall 0 40f",
+        "Cck4_fall ck4_fall 0 40f",
+    ]
+    return lines
+
+
+def dqs_pulses():
+    delay = FIRST - EDGE / 2
+    return (f"PULSE({{0.4*vddq}} {{vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+            f"PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})")
+
+
+def transient(name, code, supply, stop, vectors, folder):
+    output = folder / f"{name}.txt"
+    control = [".control", f"save {' '.join(vectors)}", f"tran 1p {stop:.5e} 0 {STEP}",
+               f"wrdata {output} {' '.join(vectors)}", ".endc"]
+    run(deck(f"PSIJ of the strobe path: {name}", *bench(code, supply, dqs_pulses()), *control,
+             includes=("rx_dqs.sp",)), name)
+    time, columns = tie.read_waveform(output, len(vectors))
+    output.unlink()
+    return time, columns
+
+
+def launches(time, columns):
+    return dict(zip(("rise", "fall"), tie.crossings(time, columns[0] - columns[1], 0.0)))
+
+
+# CENTRING CODE
+
+def strobe_delays(time, columns, vdd):
+    """Mean delay from each DQS edge to the rising edge of its strobe output, rise and fall."""
+    result = {}
+    for (edge, launch), output in zip(launches(time, columns).items(), columns[2:4]):
+        arrivals, _ = tie.crossings(time, output, vdd / 2)
+        if launch.size:
+            arrivals = arrivals[arrivals > launch[0]]
+
+        # the line drops no edge, so the n-th arrival belongs to the n-th launch even past a period
+        count = min(launch.size, arrivals.size)
+        delays = arrivals[:count] - launch[:count]
+        if count < 3 or np.any(delays <= 0) or np.ptp(delays[1:]) > 0.1 * PERIOD:
+            raise SimulationError(f"the strobe path does not pass the {edge} edges one for one")
+        result[edge] = float(np.mean(delays[1:]))
+    return result
+
+
+def centring_code(vdd, folder):
+    """Code whose strobe delay, mean of both edges, is nearest an eye centre after the DQS crossing.
+
+    DQ and DQS leave the DRAM edge-aligned over matched channels, so the read eyes are centred
+    UI/2 + n UI after each DQS crossing. The code is found by secant steps on a few short
+    transistor runs.
+    """
+    vectors = ["v(dqs_t)", "v(dqs_c)", "v(clk_rise)", "v(clk_fall)"]
+    measured = {}
+
+    def delay(code):
+        code = min(max(int(code), 0), LARGEST)
+        if code not in measured:
+            time, columns = transient(f"code{code}", code, "{vdd}", FIRST + 5 * PERIOD, vectors, folder)
+            measured[code] = float(np.mean(list(strobe_delays(time, columns, vdd).values())))
+        return measured[code]
+
+    # the earliest eye centre that the line reaches, as read centring takes the earliest closed alignment
+    target = UI / 2 + max(0, np.ceil((delay(0) - UI / 2) / UI)) * UI
+    low, high = 0, LARGEST
+    if delay(low) < target < delay(high):
+        for _ in range(4):
+            guess = low + round((target - delay(low)) / (delay(high) - delay(low)) * (high - low))
+            guess = min(max(guess, low + 1), high - 1)
+            if high - low <= 1:
+                break
+            if delay(guess) < target:
+                low = guess
+            else:
+                high = guess
+            if high - low <= 1:
+                break
+    code = min(measured, key=lambda code: abs(measured[code] - target))
+    return code, measured[code], target
+
+
+# DC PART
+
+def stage_delays(time, columns, threshold, launch, directions):
+    """Delay of each stage, input crossing to output crossing, averaged over the launched edges.
+
+    Every node is crossed at half the nominal supply, as the TIE is, whatever the supply of the run.
+    """
+    if launch.size < 2:
+        raise SimulationError("the dc test has too few DQS edges in a window")
+    edges = [tie.crossings(time, volts, threshold) for volts in columns]
+    delays = []
+    for start in launch:
+        instants = [start]
+        for (up, down), rising in zip(edges, directions):
+            later = (up if rising else down)
+            later = later[later > instants[-1]]
+            if not later.size:
+                raise SimulationError("a stage output does not switch in the dc test")
+            instants.append(later[0])
+        delays.append(np.diff(instants))
+    return np.mean(delays, axis=0)
+
+
+def supply_steps(vdd):
+    """PWL of the dc test, one run with the supply stepped, and the window of launches at each level."""
+    hold = 8 * PERIOD
+    points, windows, now = [f"0 {vdd:.6f}"], {}, 0.0
+    for label, level in (("nom", vdd), ("max", vdd + DC_STEP), ("min", vdd - DC_STEP)):
+        if label != "nom":
+            points.append(f"{now:.5e} {points[-1].split()[1]}")
+            now += RAMP
+            points.append(f"{now:.5e} {level:.6f}")
+        windows[label] = (now + 2 * PERIOD, now + hold - 2 * PERIOD)
+        now += hold
+    return f"PWL({' '.join(points)})", now, windows
+
+
+# AC PART
+
+def static_psrr(code, nodes, dqs_high, folder):
+    """Operating level and PSRR (node ripple over VDD ripple) of every node, DQS held in one state."""
+    high, low = "dc {vddq}", "dc {0.4*vddq}"
+    name = f"psrr_dqs_{'high' if dqs_high else 'low'}"
+    output = folder / f"{name}.txt"
+    count = len(nodes)
+    control = [".control", "op",
+               *[f"let level{index} = v({node})" for index, node in enumerate(nodes)],
+               *[f"print level{index}" for index in range(count)],
+               "ac dec 40 1e6 1e9",
+               *[f"let psrr{index} = v({node})/v({SUPPLY_NODE})" for index, node in enumerate(nodes)],
+               f"wrdata {output} {' '.join(f'psrr{index}' for index in range(count))}", ".endc"]
+    values = run(deck(f"PSIJ of the strobe path: {name}",
+                      *bench(code, "dc {vdd} ac 1", (high, low) if dqs_high else (low, high)), *control,
+                      includes=("rx_dqs.sp",)), name)
+    if not output.is_file():
+        raise SimulationError(f"{name}: no PSRR table")
+    table = np.loadtxt(output, ndmin=2)
+    output.unlink()
+    if table.shape[1] != 3 * count or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{name}: PSRR table has {table.shape[1]} columns, not {3 * count}")
+    psrr = np.array([table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)])
+    states = []
+    for index, node in enumerate(nodes):
+        if f"level{index}" not in values:
+            raise SimulationError(f"{name}: operating point of {node} missing")
+        states.append(values[f"level{index}"])
+    return table[:, 0], psrr, np.array(states)
+
+
+def interpolate(frequency, values, points):
+    logs, points = np.log10(frequency), np.log10(points)
+    return np.array([np.interp(points, logs, row.real) + 1j * np.interp(points, logs, row.imag)
+                     for row in np.atleast_2d(values)])
+
+
+# TIE PART
+
+def ripple_tie(code, frequency, vdd, latency, folder):
+    """Sensitivity from TIE of clk_rise and clk_fall under ripple on the path's VDD, each against its DQS edge."""
+    vectors = ["v(dqs_t)", "v(dqs_c)", "v(clk_rise)", "v(clk_fall)", f"v({SUPPLY_NODE})"]
+    supply = f"dc {{vdd}} sin({{vdd}} {RIPPLE} {frequency:g} 0 0 0)"
+    time, columns = transient(f"tie_{frequency / 1e6:g}mhz", code, supply, SETTLE + TIE_LENGTH[frequency],
+                              vectors, folder)
+    found = {}
+    for (edge, launch), output in zip(launches(time, columns).items(), columns[2:4]):
+        arrivals, _ = tie.crossings(time, output, vdd / 2)
+        found[edge] = tie.edge_sensitivity(arrivals, launch, frequency, time, columns[4], PERIOD,
+                                           latency=latency[edge], start=SETTLE)
+    return found
+
+
+def plot(grid, curves, points, corner_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
+    for edge, colour in (("rise", "tab:blue"), ("fall", "tab:red")):
+        axes.semilogx(grid, np.abs(curves[edge]), color=colour, label=f"model, {edge}")
+        axes.semilogx(FREQUENCIES, np.abs(points[edge]), "o", color=colour, label=f"TIE of transistors, {edge}")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("|S| (ps/mV)")
+    axes.set_title(f"Strobe-path PSIJ sensitivity, schematic, {corner_name}")
+    axes.set_ylim(bottom=0)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    path = ROOT / "doc" / "img" / "psij.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+# MAIN
+
+def main():
+    where = corner()
+    folder = where["dir"]
+    vdd = where["vdd"]
+    candidates = chain_candidates(where["netlist"].read_text())
+
+    # CENTRING CODE
+    code, centre_delay, target = centring_code(vdd, folder)
+    print(f"centring code {code}: strobe delay {centre_delay * 1e12:.1f} ps against an eye centre at "
+          f"{target * 1e12:.1f} ps")
+
+    # PSRR OF EVERY STAGE IN EACH STATIC STATE
+    every = list(dict.fromkeys(candidates["rise"] + candidates["fall"]))
+    frequency, psrr_high, level_high = static_psrr(code, every, True, folder)
+    _, psrr_low, level_low = static_psrr(code, every, False, folder)
+    logic = [min(abs(level), abs(vdd - level)) < RAIL * vdd and min(abs(other), abs(vdd - other)) < RAIL * vdd
+             and (level > vdd / 2) != (other > vdd / 2) for level, other in zip(level_high, level_low)]
+    nodes = {edge: [node for node in candidates[edge] if logic[every.index(node)]] for edge in OUTPUT}
+    for edge in OUTPUT:
+        if nodes[edge][-1] != OUTPUT[edge]:
+            raise SimulationError(f"{OUTPUT[edge]} does not reach both rails in the static states")
+
+    # DC DELAY CHANGE AT THE SUPPLY EXTREMES
+    vectors = ["v(dqs_t)", "v(dqs_c)"] + [f"v({node})" for node in every]
+    steps, stop, windows = supply_steps(vdd)
+    time, columns = transient("dc_steps", code, steps, stop, vectors, folder)
+    delays = {}
+    for edge, launch in launches(time, columns).items():
+        final = level_high if edge == "rise" else level_low
+        index = [every.index(node) for node in nodes[edge]]
+        for label, (start, end) in windows.items():
+            delays[edge, label] = stage_delays(time, [columns[2 + i] for i in index], vdd / 2,
+                                               launch[(launch > start) & (launch < end)],
+                                               [bool(final[i] > vdd / 2) for i in index])
+
+    # MODEL, EQS. 4 TO 8
+    grid = np.logspace(6, np.log10(300e6), 200)
+    model_points, curves, t_p0 = {}, {}, {}
+    for edge in OUTPUT:
+        index = [every.index(node) for node in nodes[edge]]
+        final = level_high if edge == "rise" else level_low
+        rising = [bool(final[i] > vdd / 2) for i in index]
+        changes = [psij.dc_jitter_sensitivity(slow, fast, vdd + DC_STEP, vdd - DC_STEP)
+                   for slow, fast in zip(delays[edge, "min"], delays[edge, "max"])]
+        parts = psij.dc_parts(changes, rising)
+        output_high = [level_high[i] > vdd / 2 for i in index]
+        psrr_rise = np.array([psrr_high[i] if up else psrr_low[i] for i, up in zip(index, output_high)])
+        psrr_fall = np.array([psrr_low[i] if up else psrr_high[i] for i, up in zip(index, output_high)])
+        psrr_p = np.abs(psrr_rise[:, 0])
+        rise_norm = np.array([psij.normalised(row, peak) for row, peak in zip(psrr_rise, psrr_p)])
+        fall_norm = np.array([psij.normalised(row, peak) for row, peak in zip(psrr_fall, psrr_p)])
+        t_p0[edge] = float(np.sum(delays[edge, "nom"]))
+
+        def model(points):
+            return psij.sensitivity(points, parts, interpolate(frequency, rise_norm, points),
+                                    interpolate(frequency, fall_norm, points), rising, t_p0[edge])
+
+        model_points[edge] = model(np.array(FREQUENCIES))
+        curves[edge] = model(grid)
+        print(f"{edge}: T_p0 {t_p0[edge] * 1e12:.1f} ps over {len(rising)} stages ({sum(rising)} rising), "
+              f"S(0) {-sum(changes):.4f} ps/mV")
+        for node, delay, change, part, up, peak in zip(nodes[edge], delays[edge, "nom"], changes, parts,
+                                                         rising, psrr_p):
+            print(f"  {node:20s} {'rise' if up else 'fall'}  delay {delay * 1e12:6.1f} ps  "
+                  f"dc change {change:.4f}  dc part {part:.4f} ps/mV  PSRR_p {peak:.3f}")
+
+    # TIE UNDER RIPPLE
+    measured_points = {"rise": [], "fall": []}
+    for frequency_hz in FREQUENCIES:
+        found = ripple_tie(code, frequency_hz, vdd, t_p0, folder)
+        for edge in OUTPUT:
+            measured_points[edge].append(found[edge])
+
+    # FIGURES
+    for edge in OUTPUT:
+        for frequency_hz, model_value, tie_value in zip(FREQUENCIES, model_points[edge], measured_points[edge]):
+            print(f"{edge} {frequency_hz / 1e6:g} MHz: model {model_value:.4f}, TIE {tie_value:.4f} ps/mV, "
+                  f"error {abs(model_value - tie_value) / abs(tie_value) * 100:.1f} %")
+    if os.environ.get("KAWDDR_PLOTS") == "1":
+        plot(grid, curves, measured_points, where["name"])
+    report("centring_code", code)
+    report("error_pct", psij.agreement_error([*model_points["rise"], *model_points["fall"]],
+                                             [*measured_points["rise"], *measured_points["fall"]]))
+    report("strobe_peak_ps_per_mv", max(psij.peak(curves["rise"]), psij.peak(curves["fall"])))
+    report("s_tie_rise_10mhz_ps_per_mv", abs(measured_points["rise"][0]))
+    report("s_tie_fall_10mhz_ps_per_mv", abs(measured_points["fall"][0]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, tie.TieError, psij.PsijError) as failure:
+        print(f"psij bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from kawddr import psij
+
+# THREE-STAGE CHAIN, OUTPUT RISING
+# Stage dc changes 0.2, 0.1 and 0.4 ps/mV give dc parts 0.3, 0.3 and 0.4 (the falling middle
+# stage's change goes to the rising stage before it). At 100 MHz with T = 500 ps:
+# A = 0.3 (0.8 - 0.2j) - 0.3 (0.1 + 0.05j) + 0.4 (0.9 - 0.1j) = 0.57 - 0.115j
+# exp(j pi f T) sinc(f T) = 0.995893 (0.987688 + 0.156434j) = 0.983632 + 0.155793j
+# S = -A (0.983632 + 0.155793j) = -0.578586 + 0.024316j
+DIRECTIONS = [True, False, True]
+CHANGES = [0.2, 0.1, 0.4]
+RISE = [[0.8 - 0.2j], [0.7 - 0.3j], [0.9 - 0.1j]]
+FALL = [[0.05 + 0.02j], [0.1 + 0.05j], [0.03 + 0.01j]]
+
+
+def test_dc_jitter_sensitivity_by_hand():
+    assert psij.dc_jitter_sensitivity(520e-12, 496e-12, 1.26, 1.14) == pytest.approx(0.2)
+    with pytest.raises(psij.PsijError):
+        psij.dc_jitter_sensitivity(520e-12, 496e-12, 1.14, 1.26)
+
+
+def test_dc_parts_pair_each_falling_stage_with_its_driver():
+    assert psij.dc_parts(CHANGES, DIRECTIONS) == pytest.approx([0.3, 0.3, 0.4])
+    assert psij.dc_parts([0.1, 0.2], [False, True]) == pytest.approx([0.1, 0.2])
+
+
+def test_stage_directions_alternate_back_from_the_output():
+    assert psij.stage_directions(3, True) == [True, False, True]
+    assert psij.stage_directions(4, True) == [False, True, False, True]
+    assert psij.stage_directions(2, False) == [True, False]
+
+
+def test_chain_known_answer_and_sign():
+    parts = psij.dc_parts(CHANGES, DIRECTIONS)
+    found = psij.sensitivity([100e6], parts, RISE, FALL, DIRECTIONS, 500e-12)
+    assert found[0] == pytest.approx(complex(-0.578586, 0.024316), abs=2e-6)
+    assert found[0].real < 0
+
+
+def test_dc_limit_is_minus_the_summed_delay_change():
+    parts = psij.dc_parts(CHANGES, DIRECTIONS)
+    found = psij.sensitivity([1.0], parts, [[1.0], [1.0], [1.0]], [[0.0], [0.0], [0.0]], DIRECTIONS, 500e-12)
+    assert found[0] == pytest.approx(-0.7, abs=1e-8)
+
+
+def test_falling_first_stage_keeps_its_own_change():
+    parts = psij.dc_parts([0.1, 0.2], [False, True])
+    total = psij.signed_sum(parts, [[1.0], [1.0]], [[0.1j], [0.0]], [False, True])
+    assert total[0] == pytest.approx(0.3 - 0.01j)
+
+
+def test_time_average_uses_half_the_delay():
+    assert psij.time_average(1e9, 500e-12) == pytest.approx(2j / np.pi)
+    assert psij.time_average(2e9, 500e-12) == pytest.approx(0, abs=1e-12)
+    with pytest.raises(psij.PsijError):
+        psij.time_average(1e9, 0.0)
+
+
+def test_normalised_psrr():
+    assert psij.normalised([0.9, 0.45 - 0.45j], 0.9 + 0j) == pytest.approx([1.0, 0.5 - 0.5j])
+    with pytest.raises(psij.PsijError):
+        psij.normalised([0.9], 0.0)
+
+
+def test_agreement_error_picks_the_worst_in_either_order():
+    model = [1.0, 1.0]
+    assert psij.agreement_error(model, [2.0, 1.1]) == pytest.approx(50.0)
+    assert psij.agreement_error(model, [1.1, 2.0]) == pytest.approx(50.0)
+    assert psij.agreement_error([1j, 1.0], [-1j, 1.0]) == pytest.approx(200.0)
+    with pytest.raises(psij.PsijError):
+        psij.agreement_error([1.0], [1.0, 2.0])
+    with pytest.raises(psij.PsijError):
+        psij.agreement_error([np.nan], [1.0])
+
+
+def test_peak_picks_the_largest_in_either_order():
+    assert psij.peak([0.3, -0.9j, 0.5]) == pytest.approx(0.9)
+    assert psij.peak([0.5, 0.3, -0.9j][::-1]) == pytest.approx(0.9)
+    assert psij.peak([-0.9j, 0.3, 0.5]) == pytest.approx(0.9)
+    with pytest.raises(psij.PsijError):
+        psij.peak([])
