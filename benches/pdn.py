@@ -1,8 +1,9 @@
+import re
 import sys
 
 from kawddr.dram import pwl
 from kawddr.prbs import PERIOD, prbs7
-from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run
+from kawddr.spice import ROOT, SimulationError, corner, deck, read_columns, report, require, run
 
 UI = 625e-12
 START = 2e-9
@@ -88,29 +89,47 @@ def odt_code(vddq):
     return code, resistances[code]
 
 
+def bank_units():
+    """Decap units of pdn_vddq and pdn_vdd as spice/pdn.sp sets them."""
+    text = (ROOT / "spice" / "pdn.sp").read_text()
+    units = [re.search(rf"(?m)^\.subckt {name} .*\bunits=(\d+)", text) for name in ("pdn_vddq", "pdn_vdd")]
+    if not all(units):
+        raise SimulationError("spice/pdn.sp does not set the units of both networks")
+    return [int(match.group(1)) for match in units]
+
+
 def impedance():
-    """Peak impedance seen from the die and its frequency, for each network."""
+    """Peak impedance seen from the die and its frequency for each network, and each decap bank alone."""
+    vddq_units, vdd_units = bank_units()
     text = deck("die impedance of the VDDQ and VDD networks",
                 "Vboard_vddq board_vddq 0 {vddq}", "Xpdn_vddq board_vddq vddq_die pdn_vddq",
                 "Iprobe_vddq 0 vddq_die dc 0 ac 1",
                 "Vboard_vdd board_vdd 0 {vdd}", "Xpdn_vdd board_vdd vdd_die pdn_vdd",
                 "Iprobe_vdd 0 vdd_die dc 0 ac 1",
+                "Vbank_vddq bank_vddq 0 dc {vddq} ac 1", f"Xbank_vddq bank_vddq 0 decap_unit m={vddq_units}",
+                "Vbank_vdd bank_vdd 0 dc {vdd} ac 1", f"Xbank_vdd bank_vdd 0 decap_unit m={vdd_units}",
                 ".ac dec 100 10meg 10g",
                 ".control", "run",
+                "let vddq_bank_c = -imag(i(vbank_vddq))/(2*pi*frequency)*1e9",
+                "let vdd_bank_c = -imag(i(vbank_vdd))/(2*pi*frequency)*1e9",
+                "let vddq_bank_r = real(-1/i(vbank_vddq))", "let vdd_bank_r = real(-1/i(vbank_vdd))",
+                "meas ac vddq_bank_nf find vddq_bank_c at=20e6", "meas ac vdd_bank_nf find vdd_bank_c at=20e6",
+                "meas ac vddq_bank_ohm find vddq_bank_r at=300e6", "meas ac vdd_bank_ohm find vdd_bank_r at=300e6",
                 "meas ac vddq_z_peak max vm(vddq_die)", "meas ac vdd_z_peak max vm(vdd_die)",
                 "let vddq_z = vm(vddq_die)", "let vdd_z = vm(vdd_die)",
                 "wrdata pdn_impedance.txt vddq_z vdd_z",
                 ".endc",
                 includes=["pdn.sp"])
     folder = corner()["dir"]
-    require(run(text, "pdn_impedance", folder), "vddq_z_peak", "vdd_z_peak")
+    banks = require(run(text, "pdn_impedance", folder), "vddq_z_peak", "vdd_z_peak",
+                    "vddq_bank_nf", "vdd_bank_nf", "vddq_bank_ohm", "vdd_bank_ohm")[2:]
     freq, magnitudes = read_columns(folder / "pdn_impedance.txt", 2)
-    return [(magnitude.max(), freq[magnitude.argmax()]) for magnitude in magnitudes]
+    return [(magnitude.max(), freq[magnitude.argmax()]) for magnitude in magnitudes], banks
 
 
 def main():
     where = corner()
-    (vddq_z, vddq_f), (vdd_z, vdd_f) = impedance()
+    ((vddq_z, vddq_f), (vdd_z, vdd_f)), banks = impedance()
     code, odt_ohm = odt_code(where["vddq"])
     bits = prbs7(PERIOD + 8)
     drive = pwl(bits, start=START, ui=UI, high=where["vddq"], edge=50e-12)
@@ -158,6 +177,8 @@ def main():
         values, "vddq_max", "vddq_min", "vdd_max", "vdd_min",
         "vddq_current_avg", "vddq_current_max", "vddq_current_min")
 
+    for name, value in zip(("vddq_decap_nf", "vdd_decap_nf", "vddq_decap_esr_ohm", "vdd_decap_esr_ohm"), banks):
+        report(name, value)
     report("vddq_z_peak_ohm", vddq_z)
     report("vddq_z_peak_mhz", vddq_f / 1e6)
     report("vdd_z_peak_ohm", vdd_z)

@@ -10,12 +10,12 @@ C {iopin.sym} -300 -100 0 0 {name=p2 lab=vss}
 C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rdamp w=4e-6 l=11.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=gate}
-T {22 ohm: with about 3 ohm of channel it gives 25 ohm, so 100 units in parallel have 0.25 ohm and the bank's RC stays 500 ps whatever the count} 60 -120 0 0 0.15 0.15 {}
-T {w 4u: carries the ripple current of the unit with the head resistance under 3 ohm} 60 -100 0 0 0.15 0.15 {}
+T {22 ohm: a bank of 110 units has 0.2 ohm (0.28 at ss) and keeps the unit's 440 ps RC whatever the count} 60 -120 0 0 0.15 0.15 {}
+T {w 4u: contact heads stay near 2 ohm of the 22} 60 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mcap l=4u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 20 70 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 130 0 0 {name=l6 lab=vss}
-T {W 400u L 4u: 20 pF of gate in inversion at 1.2 V, so 2 nF is m=100 and 500 pF is m=25} 60 80 0 0 0.15 0.15 {}
-T {ng 40: 10u fingers keep the distributed channel resistance near 3 ohm at L 4u} 60 100 0 0 0.15 0.15 {}
+T {W 400u L 4u: 20 pF of gate in inversion at 1.2 V (19 pF at ss), so 2 nF at ss is 110 units and 500 pF is 27} 60 80 0 0 0.15 0.15 {}
+T {ng 40: 10u fingers keep the channel resistance, which the model leaves out, near 3 ohm at L 4u} 60 100 0 0 0.15 0.15 {}

@@ -1,16 +1,17 @@
 * Supply networks of the slice: package to the board supply and on-die decoupling
 
 * VDDQ
-* 100 decap_unit of 20 pF and 22 ohm: 2.0 nF with 0.22 ohm series resistance, Q about 1.3 at 225 MHz
-.subckt pdn_vddq board die units=100
+* 110 decap_unit of 20 pF and 22 ohm: 2.2 nF with 0.20 ohm series resistance at tt, and still 2.1 nF
+* at ss where the gate capacitance drops 5 %
+.subckt pdn_vddq board die units=110
 Rpackage board n1 50m
 Lpackage n1 die 0.25n
 Xdecap die 0 decap_unit m={units}
 .ends pdn_vddq
 
 * VDD
-* 25 decap_unit: 500 pF with 0.88 ohm series resistance, Q about 1 at 320 MHz
-.subckt pdn_vdd board die units=25
+* 27 decap_unit: 540 pF with 0.81 ohm series resistance at tt, 515 pF at ss
+.subckt pdn_vdd board die units=27
 Rpackage board n1 100m
 Lpackage n1 die 0.5n
 Xdecap die 0 decap_unit m={units}
