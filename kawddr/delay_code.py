@@ -22,17 +22,23 @@ def levels(code):
 
 
 def node(unit):
-    """Line node (1..8) that carries unit cap 0..126: even units on odd nodes, odd units on even nodes."""
+    """Line node (1..8) that carries unit cap 0..126.
+
+    The first 64 units go to n1, n2, n7 and n8 in turn and the rest to n3, n4, n5 and n6, so consecutive
+    codes load odd and even nodes in turn, and the rise-fall skew that the first and last node pairs add
+    with load (of opposite sign) cancels as the code grows.
+    """
     if not 0 <= unit < LARGEST:
         raise ValueError(f"unit cap {unit} is outside 0..{LARGEST - 1}")
-    return 2 * (unit // 32) + 1 + unit % 2
+    order = (1, 2, 7, 8) if unit < 64 else (3, 4, 5, 6)
+    return order[unit % 4]
 
 
 def units_on(bits):
     """Unit caps switched on by a set of levels, by the switch network of each cell.
 
-    A cell's bottom plate reaches ground through its own row switch and then either its column switch
-    or the next row's switch, so a cell is on when row r and (column c or row r + 1) are asserted.
+    A cell's middle node is pulled low by its row and column switches in series or by the next row's
+    switch, and held high otherwise, so a cell is on when row r and (column c or row r + 1) are asserted.
     """
     on = set()
     for unit in range(LARGEST):

@@ -28,7 +28,7 @@ def test_consecutive_codes_alternate_nodes():
     parities = [node(unit) % 2 for unit in range(LARGEST)]
     assert all(a != b for a, b in zip(parities, parities[1:]))
     counts = [sum(node(unit) == n for unit in range(LARGEST)) for n in range(1, 9)]
-    assert counts == [16] * 7 + [15]
+    assert counts == [16] * 5 + [15, 16, 16]
 
 
 @pytest.mark.parametrize("code", [-1, 128, 1000])
