@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 
@@ -127,15 +128,14 @@ def impedance():
     return [(magnitude.max(), freq[magnitude.argmax()]) for magnitude in magnitudes], banks
 
 
-def main():
-    where = corner()
-    ((vddq_z, vddq_f), (vdd_z, vdd_f)), banks = impedance()
-    code, odt_ohm = odt_code(where["vddq"])
-    bits = prbs7(PERIOD + 8)
-    drive = pwl(bits, start=START, ui=UI, high=where["vddq"], edge=50e-12)
+def read_burst(code, offsets, name):
+    """Die supplies while DQ0 and seven neighbours read PRBS7 at the given phases."""
+    vddq = corner()["vddq"]
+    drive = pwl(prbs7(PERIOD + 8), start=START, ui=UI, high=vddq, edge=50e-12)
     neighbours = "\n".join(
         f"Xneighbour{index + 1} dram_vddq vddq_die 0 neighbour_dq_read offset={offset} start={START:g} pu_code={code}"
-        for index, offset in enumerate(OFFSETS))
+        for index, offset in enumerate(offsets))
+    window = f"from={START + SETTLE:g} to={STOP:g}"
 
     text = deck(
         "VDDQ and VDD noise with eight DQ reading PRBS7",
@@ -163,19 +163,30 @@ def main():
         "",
         f".tran 10p {STOP:g}",
         ".control", "run",
-        f"meas tran vddq_max max v(vddq_die) from={START + SETTLE:g} to={STOP:g}",
-        f"meas tran vddq_min min v(vddq_die) from={START + SETTLE:g} to={STOP:g}",
-        f"meas tran vdd_max max v(vdd_die) from={START + SETTLE:g} to={STOP:g}",
-        f"meas tran vdd_min min v(vdd_die) from={START + SETTLE:g} to={STOP:g}",
-        f"meas tran vddq_current_avg avg i(vboard_vddq) from={START + SETTLE:g} to={STOP:g}",
-        f"meas tran vddq_current_max max i(vboard_vddq) from={START + SETTLE:g} to={STOP:g}",
-        f"meas tran vddq_current_min min i(vboard_vddq) from={START + SETTLE:g} to={STOP:g}",
+        f"meas tran vddq_max max v(vddq_die) {window}",
+        f"meas tran vddq_min min v(vddq_die) {window}",
+        f"meas tran vdd_max max v(vdd_die) {window}",
+        f"meas tran vdd_min min v(vdd_die) {window}",
+        f"meas tran vddq_current_avg avg i(vboard_vddq) {window}",
+        f"meas tran vddq_current_max max i(vboard_vddq) {window}",
+        f"meas tran vddq_current_min min i(vboard_vddq) {window}",
+        f"wrdata {name}.txt v(vddq_die) v(vdd_die) i(vboard_vddq)",
         ".endc",
         includes=["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp"])
-    values = run(text, "pdn_read")
-    vddq_max, vddq_min, vdd_max, vdd_min, current_avg, current_max, current_min = require(
-        values, "vddq_max", "vddq_min", "vdd_max", "vdd_min",
-        "vddq_current_avg", "vddq_current_max", "vddq_current_min")
+    values = run(text, name)
+    return require(values, "vddq_max", "vddq_min", "vdd_max", "vdd_min",
+                   "vddq_current_avg", "vddq_current_max", "vddq_current_min")
+
+
+def main():
+    where = corner()
+    ((vddq_z, vddq_f), (vdd_z, vdd_f)), banks = impedance()
+    code, odt_ohm = odt_code(where["vddq"])
+    vddq_max, vddq_min, vdd_max, vdd_min, current_avg, current_max, current_min = read_burst(
+        code, OFFSETS, "pdn_read")
+
+    # Every neighbour on DQ0's phase: the ODT current swings its whole range at once (design review DR10)
+    aligned = read_burst(code, [0] * len(OFFSETS), "pdn_read_aligned")
 
     for name, value in zip(("vddq_decap_nf", "vdd_decap_nf", "vddq_decap_esr_ohm", "vdd_decap_esr_ohm"), banks):
         report(name, value)
@@ -190,6 +201,35 @@ def main():
     report("vddq_droop_mv", 1e3 * (where["vddq"] - vddq_min))
     report("vddq_current_ma", -1e3 * current_avg)
     report("vddq_current_pkpk_ma", 1e3 * (current_max - current_min))
+    report("vddq_aligned_pkpk_mv", 1e3 * (aligned[0] - aligned[1]))
+    report("vddq_aligned_current_pkpk_ma", 1e3 * (aligned[5] - aligned[6]))
+
+    if os.environ.get("KAWDDR_PLOTS") == "1":
+        plot(where)
+
+
+def plot(where):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = where["dir"]
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for name, label in (("pdn_read", "PRBS7 at seven phases"), ("pdn_read_aligned", "all on one phase")):
+        time, (vddq, _, current) = read_columns(folder / f"{name}.txt", 3)
+        axes[0].plot(time * 1e9, vddq * 1e3, label=label, linewidth=0.8)
+        axes[1].plot(time * 1e9, -current * 1e3, linewidth=0.8)
+    axes[0].set_ylabel("die VDDQ (mV)")
+    axes[0].legend(loc="lower right")
+    axes[0].set_title(f"eight DQ reading, pdn bench ({where['name']})")
+    axes[1].set_ylabel("board VDDQ current (mA)")
+    axes[1].set_xlabel("time (ns)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    images = ROOT / "doc" / "img"
+    images.mkdir(parents=True, exist_ok=True)
+    figure.savefig(images / "pdn_vddq.png", dpi=110)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,174 @@
+# Channel, DRAM end and supply networks
+
+These are the parts of the slice's testbench that sit outside the IP: the DQ channel, the DRAM at
+its far end, the seven neighbour DQ loads and the VDDQ and VDD networks with their on-die decap.
+The channel and the DRAM end are the project's own models. No compliance with a standard is claimed.
+Every figure below names the testbench that made it.
+
+## DQ channel
+
+`dq_channel near far` (spice/channel.sp) is the controller package, the board trace and the DRAM
+package in series, with 200 fF of pad and ESD (120 fF pad, 80 fF ESD) at each end. Ground is node 0.
+DQS_t and DQS_c each get their own copy.
+
+Each part is a ladder of RLGC sections. A section has its external inductance and DC resistance in
+series with three parallel R-L pairs (corners at 0.3, 1.2 and 4.8 GHz) for the skin effect, and a
+shunt capacitance with two series R-C branches (corners at 0.5 and 4 GHz) for the dielectric loss.
+The R-L pairs follow sqrt(f) within about 10 % from 0.4 to 6 GHz and bring the matching internal
+inductance with them, so the model stays causal. No LTRA, TXL or CPL element is used, because LTRA
+stalls and TXL and CPL have no valid small-signal analysis in ngspice.
+
+| part | Z0 | delay | sections | R dc | R skin at 800 MHz | tan delta |
+|---|---|---|---|---|---|---|
+| controller package | 45 ohm | 60 ps | 6 of 10 ps | 0.30 ohm | 4.2 ohm | 0.02 |
+| board trace | 50 ohm | 500 ps | 40 of 12.5 ps | 1.60 ohm | 56 ohm | 0.02 |
+| DRAM package | 55 ohm | 50 ps | 5 of 10 ps | 0.25 ohm | 3.5 ohm | 0.02 |
+
+The longest section is a quarter of the 50 ps edge, so the ladder's cut-off (25 GHz) sits far above
+the edge's content. The 51 sections cost about 660 linear elements a channel, which the lane carries
+three times.
+
+### Figures
+
+From `signoff sim signoff/slice.toml channel --corner tt` (model). The channel holds no
+temperature or process dependence, so ss and ff print the same figures.
+
+| figure | value | limit |
+|---|---|---|
+| insertion loss at 800 MHz, 50 ohm ports (`loss_db`) | 5.26 dB | 5.0 to 5.5 dB (specification, row channel_loss) |
+| pulse response, transient against inverse FFT of S21 (`pulse_error_pct`) | 0.03 % of the peak | |
+| pulse peak, one 625 ps bit of 1 V with 50 ps edges (`pulse_peak_v`) | 0.392 V at 1.32 ns | |
+| DC gain, 50 ohm ports (`dc_gain`) | 0.979 | |
+
+The pulse check drives one UI (625 ps between the 50 % points, 50 ps edges) through 50 ohm into
+the channel and a 50 ohm load. The testbench runs an .ac sweep from 0 to 50 GHz in 50 MHz steps,
+multiplies S21/2 with the trapezoid's own spectrum and transforms back (kawddr/pulse.py), then
+compares with the transient over 10 ns. The 20 ns window of the transform holds the whole
+skin-effect tail. The first post-cursor is about 14 % of the main cursor.
+
+![S21 of dq_channel](img/channel_loss.png)
+
+![Pulse response of dq_channel](img/channel_pulse.png)
+
+The images are written by the testbench only when `KAWDDR_PLOTS=1` is set, so CI never rewrites
+them. They were made at tt with `KAWDDR_PLOTS=1 signoff sim signoff/slice.toml channel --corner tt`.
+
+## DRAM end
+
+`dram_dq` (spice/dram.sp) is the DRAM's pin as a testbench part. It terminates the bus with 60 ohm
+to its own supply while the controller writes, and drives with 40 ohm during the read. The change
+happens at `read_at`: over `ramp` the termination's conductance falls to zero while the driver's
+rises, so the solver sees no step. Both are ngspice resistors whose value is an expression of
+time, with a 1 nS floor. The drive level comes from a PWL source that the testbench places on the
+`drive` node, at 0 or VDDQ with real edges (50 ps).
+
+| port | function |
+|---|---|
+| pad | DRAM pin, connects to `far` of dq_channel |
+| drive | open-circuit level of the read driver, from a testbench PWL source |
+| vddq | DRAM supply, which the write termination returns to |
+
+| parameter | default | function |
+|---|---|---|
+| read_at | 1 s | time at which the termination starts to give way to the driver (`-1n` reads from the start) |
+| ramp | 200 ps | length of the change |
+| rterm | 60 ohm | write termination |
+| rdrive | 40 ohm | read driver |
+
+`dram_dqs pad_t pad_c drive_t drive_c vddq` is two dram_dq with the same parameters. The DRAM's DQS
+is edge-aligned with its DQ, so both come from the same start time and UI.
+
+A pattern is written with `kawddr.dram.pwl(bits, start, ui, high, low=0, edge=50e-12)`, which returns
+the PWL value of the drive source. Bit k holds from `start + k*ui` to `start + (k+1)*ui`, each change
+is a linear edge centred on the bit boundary, and the first bit's level holds before `start`.
+`kawddr.dram.strobe(count, preamble=2)` gives the DQS_t bits (low for the preamble, then high on even
+data bits), and DQS_c is its complement. For example:
+
+```
+Vdq_drive dq_drive 0 pwl(...)        from pwl(prbs7(127), 10e-9, 625e-12, vddq)
+Xdram_dq far_dq dq_drive dram_vddq dram_dq read_at=40n
+```
+
+## Neighbour DQ loads
+
+Seven neighbour DQs load the VDDQ network with their own patterns (spice/neighbours.sp). Each plays
+the project's PRBS7 (x^7 + x^6 + 1 from seed 0x7F) at its own phase: bit n sits at
+`start + (n - offset)*ui`, so offsets from 0 to 126 give different sequences. The written pattern
+covers three periods and holds its last level from 254 UI after `start`.
+
+`neighbour_dq termination vddq vssq` is a writing neighbour. Six tx_slice (one instance with m=6,
+which is the same circuit because they share gates and pad) drive 200 fF of pad, a lossless line and
+200 fF into 60 ohm to `termination`, the DRAM supply. Gate sources feed the base legs and the
+selected fingers through 50 ohm with 40 ps edges, and release one side an edge before the bit
+boundary and engage the other an edge after it.
+
+`neighbour_dq_read termination vddq vssq` is the lighter stand-in for a reading DQ. Four tx_slice
+pull-ups at `pu_code` (m=4) terminate a lossless line that a 40 ohm DRAM driver, referenced to the
+DRAM supply, drives with 50 ps edges.
+
+| parameter | default | function |
+|---|---|---|
+| offset | 0 | phase of the PRBS7, in bits |
+| start | 0 | time of bit 0 |
+| ui | 625 ps | bit time |
+| edge | 40 ps | gate edges (neighbour_dq) |
+| dram_edge | 50 ps | DRAM driver edges (neighbour_dq_read) |
+| pu_code, pd_code | 31 | finger codes (pd_code only on neighbour_dq) |
+| delay | 600 ps | line delay |
+
+The lines use `rel=10`, because the T element's breakpoints made seven of them ten times slower.
+
+## Supply networks
+
+`pdn_vddq board die` carries 50 mohm and 0.25 nH of package from the board supply to the die node,
+with 110 decap_unit on the die. `pdn_vdd board die` carries 100 mohm and 0.5 nH, with 27 units. Both
+take a `units` parameter. The return is node 0.
+
+decap_unit (cells/decap_unit.sch) is an sg13_lv_nmos gate (W 400u, L 4u, 40 fingers) in inversion
+behind 22 ohm of rsil, about 20 pF at tt. The series resistor sets the damping. Because every unit
+has the same RC (440 ps), a bank of N units has about 22/N ohm whatever N is, and both networks are
+damped alike (Q near 1.5). The channel resistance of the gate (about 3 ohm by hand) is not in the
+quasi-static model.
+
+### Figures
+
+From `signoff sim signoff/slice.toml pdn --corner CORNER` (schematic: tx_predriver, tx_slice and
+decap_unit as transistors, the rest testbench parts). DQ0 reads through dq_channel into four
+tx_predriver and tx_slice pairs in ODT, with the other two slices off. Seven neighbour_dq_read at
+offsets 18 to 126 read with it. The PRBS7 runs for 131 UI from 2 ns, and pk-pk is taken from 3 ns. The testbench takes about
+four minutes a corner.
+
+| figure | tt | ss | ff | design target |
+|---|---|---|---|---|
+| VDDQ decap (`vddq_decap_nf`) | 2.21 nF | 2.10 nF | 2.33 nF | at least 2 nF |
+| VDDQ decap series resistance at 300 MHz | 0.20 ohm | 0.28 ohm | 0.14 ohm | about 0.25 ohm |
+| VDD decap (`vdd_decap_nf`) | 544 pF | 515 pF | 572 pF | 500 pF |
+| VDD decap series resistance at 300 MHz | 0.81 ohm | 1.14 ohm | 0.56 ohm | |
+| VDDQ peak impedance at the die | 0.53 ohm, 219 MHz | 0.48 ohm, 240 MHz | 0.62 ohm, 209 MHz | |
+| VDD peak impedance at the die | 1.36 ohm, 339 MHz | 1.31 ohm, 447 MHz | 1.55 ohm, 309 MHz | |
+| ODT code and resistance | 30, 60.4 ohm | 61, 59.9 ohm | 6, 60.5 ohm | |
+| VDDQ current, mean and pk-pk | 46.3 mA, 58 mA | 44.1 mA, 57 mA | 48.7 mA, 63 mA | |
+| VDDQ noise (`vddq_pkpk_mv`) | 24.0 mV | 24.4 mV | 24.0 mV | 30 mV pk-pk (DR10) |
+| VDD noise, estimated load (`vdd_pkpk_mv`) | 8.8 mV | 9.1 mV | 9.2 mV | 30 mV pk-pk |
+| VDDQ noise, all eight on one phase (`vddq_aligned_pkpk_mv`) | 53.0 mV | 50.6 mV | 58.4 mV | 30 mV pk-pk, not met |
+| board VDDQ current pk-pk, all on one phase | 153 mA | 133 mA | 175 mA | |
+
+The second run puts every neighbour on DQ0's phase, so the ODT current swings its whole range at
+once. That case misses the 30 mV target by about a factor of two (see the design note on eight DQ
+switching on one phase). The board current overshoots the die's 0 to 90 mA because the package
+inductance rings with the bank.
+
+![Die VDDQ and board current during the read burst at ss](img/pdn_vddq.png)
+
+The plot is written only with `KAWDDR_PLOTS=1`, here at ss.
+
+Notes on these figures:
+
+- The ODT code is the pull-up code whose four slices come closest to 60 ohm at half VDDQ at that
+  corner, found by the testbench itself. The logic's calibration is not run here.
+- The VDD-domain cells are not in this testbench. The VDD load is an estimate (10.7 mA, the 1.0 pJ/bit
+  serialiser and clock budget at 12.8 Gb/s, with a +-30 % triangle at the UI rate), so the VDD figure
+  is a model figure.
+- DQS_t and DQS_c are not in the read burst. Their ODT currents are complementary, so their sum
+  hardly moves.
+- The write burst (neighbour_dq) has not been run in this testbench.
