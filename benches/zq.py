@@ -166,6 +166,8 @@ def odt_figures(pu_code, pd_code):
 
 def main():
     pu_code, pd_code, up, down = calibrate()
+    rows = [f"{code} {up[code]:.2f} {down[code]:.2f}" for code in range(CODES)]
+    (spice.corner()["dir"] / "slice_sweep.txt").write_text("code pullup_ohm pulldown_ohm\n" + "\n".join(rows) + "\n")
     span = min(up[0] / up[-1], down[0] / down[-1])
     lsb = max(step_pct(up, nearest(up, REFERENCE)), step_pct(down, nearest(down, REFERENCE)))
     pullup, pulldown, leak = driver_figures(pu_code, pd_code)

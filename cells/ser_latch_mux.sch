@@ -23,6 +23,7 @@ C {lab_pin.sym} 420 -730 0 0 {name=l5 lab=ckn}
 C {lab_pin.sym} 380 -700 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 420 -670 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 -700 0 0 {name=l8 lab=vss}
+T {W 0.5u: NMOS of the same inverter, edges balanced} 460 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=Mck2p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -470 0 0 {name=l9 lab=ci}
 C {lab_pin.sym} 380 -500 0 0 {name=l10 lab=ckn}
@@ -34,6 +35,7 @@ C {lab_pin.sym} 420 -330 0 0 {name=l13 lab=ci}
 C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=ckn}
 C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -300 0 0 {name=l16 lab=vss}
+T {W 1.5u: NMOS of the same inverter, edges balanced} 460 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=Mcb1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 0 {name=l17 lab=ckbn}
 C {lab_pin.sym} 380 -100 0 0 {name=l18 lab=ckb}
@@ -45,6 +47,7 @@ C {lab_pin.sym} 420 70 0 0 {name=l21 lab=ckbn}
 C {lab_pin.sym} 380 100 0 0 {name=l22 lab=ckb}
 C {lab_pin.sym} 420 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l24 lab=vss}
+T {W 0.5u: NMOS of the same inverter, edges balanced} 460 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mcb2p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 0 {name=l25 lab=cbi}
 C {lab_pin.sym} 380 300 0 0 {name=l26 lab=ckbn}
@@ -56,6 +59,7 @@ C {lab_pin.sym} 420 470 0 0 {name=l29 lab=cbi}
 C {lab_pin.sym} 380 500 0 0 {name=l30 lab=ckbn}
 C {lab_pin.sym} 420 530 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 500 0 0 {name=l32 lab=vss}
+T {W 1.5u: NMOS of the same inverter, edges balanced} 460 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -900 0 0 {name=Mtm0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -930 0 0 {name=l33 lab=m0}
 C {lab_pin.sym} 900 -900 0 0 {name=l34 lab=cbi}
@@ -67,6 +71,7 @@ C {lab_pin.sym} 940 -670 0 0 {name=l37 lab=m0}
 C {lab_pin.sym} 900 -700 0 0 {name=l38 lab=ci}
 C {lab_pin.sym} 940 -730 0 0 {name=l39 lab=d0}
 C {lab_pin.sym} 940 -700 0 0 {name=l40 lab=vdd}
+T {W 1u: PMOS of the same gate, passes the high level} 980 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -500 0 0 {name=Mim0p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -470 0 0 {name=l41 lab=mb0}
 C {lab_pin.sym} 900 -500 0 0 {name=l42 lab=m0}
@@ -78,6 +83,7 @@ C {lab_pin.sym} 940 -330 0 0 {name=l45 lab=mb0}
 C {lab_pin.sym} 900 -300 0 0 {name=l46 lab=m0}
 C {lab_pin.sym} 940 -270 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 940 -300 0 0 {name=l48 lab=vss}
+T {W 0.5u: NMOS of the same inverter, edges balanced} 980 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -100 0 0 {name=Mfm0p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -70 0 0 {name=l49 lab=mf0}
 C {lab_pin.sym} 900 -100 0 0 {name=l50 lab=mb0}
@@ -89,17 +95,19 @@ C {lab_pin.sym} 940 70 0 0 {name=l53 lab=mf0}
 C {lab_pin.sym} 900 100 0 0 {name=l54 lab=mb0}
 C {lab_pin.sym} 940 130 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 940 100 0 0 {name=l56 lab=vss}
+T {W 0.15u: NMOS of the same inverter, edges balanced} 980 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 300 0 0 {name=Mkm0n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 270 0 0 {name=l57 lab=m0}
 C {lab_pin.sym} 900 300 0 0 {name=l58 lab=ci}
 C {lab_pin.sym} 940 330 0 0 {name=l59 lab=mf0}
 C {lab_pin.sym} 940 300 0 0 {name=l60 lab=vss}
-T {TG 0.3u: keeper gate, closed while ck high} 980 290 0 0 0.15 0.15 {}
+T {TG 0.3u: keeper gate, conducts while ck high} 980 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 500 0 0 {name=Mkm0p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 530 0 0 {name=l61 lab=m0}
 C {lab_pin.sym} 900 500 0 0 {name=l62 lab=cbi}
 C {lab_pin.sym} 940 470 0 0 {name=l63 lab=mf0}
 C {lab_pin.sym} 940 500 0 0 {name=l64 lab=vdd}
+T {W 0.3u: PMOS of the same gate, passes the high level} 980 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 700 0 0 {name=Mts0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 670 0 0 {name=l65 lab=s0}
 C {lab_pin.sym} 900 700 0 0 {name=l66 lab=ci}
@@ -111,6 +119,7 @@ C {lab_pin.sym} 940 930 0 0 {name=l69 lab=s0}
 C {lab_pin.sym} 900 900 0 0 {name=l70 lab=cbi}
 C {lab_pin.sym} 940 870 0 0 {name=l71 lab=mb0}
 C {lab_pin.sym} 940 900 0 0 {name=l72 lab=vdd}
+T {W 1u: PMOS of the same gate, passes the high level} 980 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -900 0 0 {name=Mis0p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -870 0 0 {name=l73 lab=q0}
 C {lab_pin.sym} 1420 -900 0 0 {name=l74 lab=s0}
@@ -122,6 +131,7 @@ C {lab_pin.sym} 1460 -730 0 0 {name=l77 lab=q0}
 C {lab_pin.sym} 1420 -700 0 0 {name=l78 lab=s0}
 C {lab_pin.sym} 1460 -670 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1460 -700 0 0 {name=l80 lab=vss}
+T {W 0.5u: NMOS of the same inverter, edges balanced} 1500 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -500 0 0 {name=Mfs0p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -470 0 0 {name=l81 lab=qf0}
 C {lab_pin.sym} 1420 -500 0 0 {name=l82 lab=q0}
@@ -133,17 +143,19 @@ C {lab_pin.sym} 1460 -330 0 0 {name=l85 lab=qf0}
 C {lab_pin.sym} 1420 -300 0 0 {name=l86 lab=q0}
 C {lab_pin.sym} 1460 -270 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1460 -300 0 0 {name=l88 lab=vss}
+T {W 0.15u: NMOS of the same inverter, edges balanced} 1500 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -100 0 0 {name=Mks0n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -130 0 0 {name=l89 lab=s0}
 C {lab_pin.sym} 1420 -100 0 0 {name=l90 lab=cbi}
 C {lab_pin.sym} 1460 -70 0 0 {name=l91 lab=qf0}
 C {lab_pin.sym} 1460 -100 0 0 {name=l92 lab=vss}
-T {TG 0.3u: keeper gate, closed while ck low} 1500 -110 0 0 0.15 0.15 {}
+T {TG 0.3u: keeper gate, conducts while ck low} 1500 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 100 0 0 {name=Mks0p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 130 0 0 {name=l93 lab=s0}
 C {lab_pin.sym} 1420 100 0 0 {name=l94 lab=ci}
 C {lab_pin.sym} 1460 70 0 0 {name=l95 lab=qf0}
 C {lab_pin.sym} 1460 100 0 0 {name=l96 lab=vdd}
+T {W 0.3u: PMOS of the same gate, passes the high level} 1500 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -900 0 0 {name=Mtm1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -930 0 0 {name=l97 lab=m1}
 C {lab_pin.sym} 1940 -900 0 0 {name=l98 lab=cbi}
@@ -155,6 +167,7 @@ C {lab_pin.sym} 1980 -670 0 0 {name=l101 lab=m1}
 C {lab_pin.sym} 1940 -700 0 0 {name=l102 lab=ci}
 C {lab_pin.sym} 1980 -730 0 0 {name=l103 lab=d1}
 C {lab_pin.sym} 1980 -700 0 0 {name=l104 lab=vdd}
+T {W 1u: PMOS of the same gate, passes the high level} 2020 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -500 0 0 {name=Mim1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -470 0 0 {name=l105 lab=mb1}
 C {lab_pin.sym} 1940 -500 0 0 {name=l106 lab=m1}
@@ -166,6 +179,7 @@ C {lab_pin.sym} 1980 -330 0 0 {name=l109 lab=mb1}
 C {lab_pin.sym} 1940 -300 0 0 {name=l110 lab=m1}
 C {lab_pin.sym} 1980 -270 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1980 -300 0 0 {name=l112 lab=vss}
+T {W 0.5u: NMOS of the same inverter, edges balanced} 2020 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -100 0 0 {name=Mfm1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -70 0 0 {name=l113 lab=mf1}
 C {lab_pin.sym} 1940 -100 0 0 {name=l114 lab=mb1}
@@ -177,17 +191,19 @@ C {lab_pin.sym} 1980 70 0 0 {name=l117 lab=mf1}
 C {lab_pin.sym} 1940 100 0 0 {name=l118 lab=mb1}
 C {lab_pin.sym} 1980 130 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1980 100 0 0 {name=l120 lab=vss}
+T {W 0.15u: NMOS of the same inverter, edges balanced} 2020 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 300 0 0 {name=Mkm1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 270 0 0 {name=l121 lab=m1}
 C {lab_pin.sym} 1940 300 0 0 {name=l122 lab=ci}
 C {lab_pin.sym} 1980 330 0 0 {name=l123 lab=mf1}
 C {lab_pin.sym} 1980 300 0 0 {name=l124 lab=vss}
-T {TG 0.3u: keeper gate, closed while ck high} 2020 290 0 0 0.15 0.15 {}
+T {TG 0.3u: keeper gate, conducts while ck high} 2020 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 500 0 0 {name=Mkm1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 530 0 0 {name=l125 lab=m1}
 C {lab_pin.sym} 1940 500 0 0 {name=l126 lab=cbi}
 C {lab_pin.sym} 1980 470 0 0 {name=l127 lab=mf1}
 C {lab_pin.sym} 1980 500 0 0 {name=l128 lab=vdd}
+T {W 0.3u: PMOS of the same gate, passes the high level} 2020 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 700 0 0 {name=Mts1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 670 0 0 {name=l129 lab=s1}
 C {lab_pin.sym} 1940 700 0 0 {name=l130 lab=ci}
@@ -199,6 +215,7 @@ C {lab_pin.sym} 1980 930 0 0 {name=l133 lab=s1}
 C {lab_pin.sym} 1940 900 0 0 {name=l134 lab=cbi}
 C {lab_pin.sym} 1980 870 0 0 {name=l135 lab=mb1}
 C {lab_pin.sym} 1980 900 0 0 {name=l136 lab=vdd}
+T {W 1u: PMOS of the same gate, passes the high level} 2020 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -900 0 0 {name=Mis1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 -870 0 0 {name=l137 lab=q1}
 C {lab_pin.sym} 2460 -900 0 0 {name=l138 lab=s1}
@@ -210,6 +227,7 @@ C {lab_pin.sym} 2500 -730 0 0 {name=l141 lab=q1}
 C {lab_pin.sym} 2460 -700 0 0 {name=l142 lab=s1}
 C {lab_pin.sym} 2500 -670 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 2500 -700 0 0 {name=l144 lab=vss}
+T {W 0.5u: NMOS of the same inverter, edges balanced} 2540 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -500 0 0 {name=Mfs1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 -470 0 0 {name=l145 lab=qf1}
 C {lab_pin.sym} 2460 -500 0 0 {name=l146 lab=q1}
@@ -221,17 +239,19 @@ C {lab_pin.sym} 2500 -330 0 0 {name=l149 lab=qf1}
 C {lab_pin.sym} 2460 -300 0 0 {name=l150 lab=q1}
 C {lab_pin.sym} 2500 -270 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 2500 -300 0 0 {name=l152 lab=vss}
+T {W 0.15u: NMOS of the same inverter, edges balanced} 2540 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -100 0 0 {name=Mks1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2500 -130 0 0 {name=l153 lab=s1}
 C {lab_pin.sym} 2460 -100 0 0 {name=l154 lab=cbi}
 C {lab_pin.sym} 2500 -70 0 0 {name=l155 lab=qf1}
 C {lab_pin.sym} 2500 -100 0 0 {name=l156 lab=vss}
-T {TG 0.3u: keeper gate, closed while ck low} 2540 -110 0 0 0.15 0.15 {}
+T {TG 0.3u: keeper gate, conducts while ck low} 2540 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 100 0 0 {name=Mks1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 130 0 0 {name=l157 lab=s1}
 C {lab_pin.sym} 2460 100 0 0 {name=l158 lab=ci}
 C {lab_pin.sym} 2500 70 0 0 {name=l159 lab=qf1}
 C {lab_pin.sym} 2500 100 0 0 {name=l160 lab=vdd}
+T {W 0.3u: PMOS of the same gate, passes the high level} 2540 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -900 0 0 {name=Mtln l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -930 0 0 {name=l161 lab=l}
 C {lab_pin.sym} 2980 -900 0 0 {name=l162 lab=cbi}
@@ -243,6 +263,7 @@ C {lab_pin.sym} 3020 -670 0 0 {name=l165 lab=l}
 C {lab_pin.sym} 2980 -700 0 0 {name=l166 lab=ci}
 C {lab_pin.sym} 3020 -730 0 0 {name=l167 lab=q1}
 C {lab_pin.sym} 3020 -700 0 0 {name=l168 lab=vdd}
+T {W 1u: PMOS of the same gate, passes the high level} 3060 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -500 0 0 {name=Milp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -470 0 0 {name=l169 lab=lb}
 C {lab_pin.sym} 2980 -500 0 0 {name=l170 lab=l}
@@ -254,6 +275,7 @@ C {lab_pin.sym} 3020 -330 0 0 {name=l173 lab=lb}
 C {lab_pin.sym} 2980 -300 0 0 {name=l174 lab=l}
 C {lab_pin.sym} 3020 -270 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 3020 -300 0 0 {name=l176 lab=vss}
+T {W 1u: NMOS of the same inverter, edges balanced} 3060 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=Mflp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -70 0 0 {name=l177 lab=lf}
 C {lab_pin.sym} 2980 -100 0 0 {name=l178 lab=lb}
@@ -265,17 +287,19 @@ C {lab_pin.sym} 3020 70 0 0 {name=l181 lab=lf}
 C {lab_pin.sym} 2980 100 0 0 {name=l182 lab=lb}
 C {lab_pin.sym} 3020 130 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 3020 100 0 0 {name=l184 lab=vss}
+T {W 0.15u: NMOS of the same inverter, edges balanced} 3060 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=Mkln l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 0 {name=l185 lab=l}
 C {lab_pin.sym} 2980 300 0 0 {name=l186 lab=ci}
 C {lab_pin.sym} 3020 330 0 0 {name=l187 lab=lf}
 C {lab_pin.sym} 3020 300 0 0 {name=l188 lab=vss}
-T {TG 0.3u: keeper gate, closed while ck low} 3060 290 0 0 0.15 0.15 {}
+T {TG 0.3u: keeper gate, conducts while ck high} 3060 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 500 0 0 {name=Mklp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 530 0 0 {name=l189 lab=l}
 C {lab_pin.sym} 2980 500 0 0 {name=l190 lab=cbi}
 C {lab_pin.sym} 3020 470 0 0 {name=l191 lab=lf}
 C {lab_pin.sym} 3020 500 0 0 {name=l192 lab=vdd}
+T {W 0.3u: PMOS of the same gate, passes the high level} 3060 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 700 0 0 {name=Miqp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 730 0 0 {name=l193 lab=q0b}
 C {lab_pin.sym} 2980 700 0 0 {name=l194 lab=q0}
@@ -287,6 +311,7 @@ C {lab_pin.sym} 3020 870 0 0 {name=l197 lab=q0b}
 C {lab_pin.sym} 2980 900 0 0 {name=l198 lab=q0}
 C {lab_pin.sym} 3020 930 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 3020 900 0 0 {name=l200 lab=vss}
+T {W 1u: NMOS of the same inverter, edges balanced} 3060 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -900 0 0 {name=Mman l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 -930 0 0 {name=l201 lab=mx}
 C {lab_pin.sym} 3500 -900 0 0 {name=l202 lab=cbi}
@@ -298,17 +323,19 @@ C {lab_pin.sym} 3540 -670 0 0 {name=l205 lab=mx}
 C {lab_pin.sym} 3500 -700 0 0 {name=l206 lab=ci}
 C {lab_pin.sym} 3540 -730 0 0 {name=l207 lab=q0b}
 C {lab_pin.sym} 3540 -700 0 0 {name=l208 lab=vdd}
+T {W 3u: PMOS of the same gate, passes the high level} 3580 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -500 0 0 {name=Mmbn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 -530 0 0 {name=l209 lab=mx}
 C {lab_pin.sym} 3500 -500 0 0 {name=l210 lab=ci}
 C {lab_pin.sym} 3540 -470 0 0 {name=l211 lab=lb}
 C {lab_pin.sym} 3540 -500 0 0 {name=l212 lab=vss}
-T {TG 1u/2u: d1 path while ck high} 3580 -510 0 0 0.15 0.15 {}
+T {TG 1.5u/3u: d1 path while ck high} 3580 -510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -300 0 0 {name=Mmbp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 -270 0 0 {name=l213 lab=mx}
 C {lab_pin.sym} 3500 -300 0 0 {name=l214 lab=cbi}
 C {lab_pin.sym} 3540 -330 0 0 {name=l215 lab=lb}
 C {lab_pin.sym} 3540 -300 0 0 {name=l216 lab=vdd}
+T {W 3u: PMOS of the same gate, passes the high level} 3580 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -100 0 0 {name=Mop l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 -70 0 0 {name=l217 lab=q}
 C {lab_pin.sym} 3500 -100 0 0 {name=l218 lab=mx}
@@ -320,6 +347,7 @@ C {lab_pin.sym} 3540 70 0 0 {name=l221 lab=q}
 C {lab_pin.sym} 3500 100 0 0 {name=l222 lab=mx}
 C {lab_pin.sym} 3540 130 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 3540 100 0 0 {name=l224 lab=vss}
+T {W 5u: NMOS of the same inverter, edges balanced} 3580 90 0 0 0.15 0.15 {}
 C {capa.sym} 4040 -900 0 0 {name=Cwire1 m=1 value=3f}
 C {lab_pin.sym} 4040 -930 0 0 {name=l225 lab=ci}
 C {lab_pin.sym} 4040 -870 0 0 {name=l226 lab=vss}
