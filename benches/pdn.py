@@ -67,27 +67,35 @@ def vdd_load():
     return "pwl(" + " ".join(f"{t:.6g} {i:.6g}" for t, i in points) + ")"
 
 
-def odt_code(vddq):
-    """Pull-up code whose four slices come closest to 60 ohm at half VDDQ at this corner. The logic's
-    calibration is not run here; the noise only needs the ODT current that a calibrated code gives."""
-    sources = [f"Vcode{bit} code{bit} 0 0" for bit in range(6)]
-    gates = [f"Rgate{bit} code{bit} pu_g{bit} 100" for bit in range(6)]
+def slice_codes(vddq):
+    """Pull-up and pull-down codes whose four slices come closest to 60 ohm at half VDDQ at this
+    corner, which is 240 ohm a slice, so six slices give the 40 ohm driver. The logic's calibration
+    is not run here; the noise only needs the currents that calibrated codes give."""
+    lines = ["Vsupply vddq 0 {vddq}", "Vhalf_up half_up 0 {vddq/2}", "Vhalf_down half_down 0 {vddq/2}",
+             "Rup_base up6 0 100", "Rup_off up_off 0 100", "Rdown_base down6 vddq 100", "Rdown_off down_off vddq 100",
+             "Xup up6 up5 up4 up3 up2 up1 up0 up_off up_off up_off up_off up_off up_off up_off half_up vddq 0 tx_slice m=4",
+             "Xdown down_off down_off down_off down_off down_off down_off down_off down6 down5 down4 down3 down2 down1 down0"
+             " half_down vddq 0 tx_slice m=4"]
+    for bit in range(6):
+        lines += [f"Vcode_up{bit} code_up{bit} 0 0", f"Rup{bit} code_up{bit} up{bit} 100",
+                  f"Vcode_down{bit} code_down{bit} 0 0", f"Rdown{bit} code_down{bit} down{bit} 100"]
     control = [".control"]
     for code in range(64):
-        control += [f"alter vcode{bit} dc = {0 if (code >> bit) & 1 else vddq}" for bit in range(6)]
-        control += ["op", f"let odt_current{code} = abs(i(vpad))", f"print odt_current{code}"]
+        for bit in range(6):
+            on = (code >> bit) & 1
+            control += [f"alter vcode_up{bit} dc = {0 if on else vddq}", f"alter vcode_down{bit} dc = {vddq if on else 0}"]
+        control += ["op", f"let up_current{code} = abs(i(vhalf_up))", f"let down_current{code} = abs(i(vhalf_down))",
+                    f"print up_current{code}", f"print down_current{code}"]
     control.append(".endc")
-    text = deck("ODT resistance of four slices against the pull-up code",
-                "Vsupply vddq 0 {vddq}", "Vpad pad 0 {vddq/2}", "Rbase pu_g6 0 100", "Rdown pd_off 0 100",
-                *sources, *gates,
-                "Xslices pu_g6 pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 pd_off pd_off pd_off pd_off pd_off pd_off pd_off"
-                " pad vddq 0 tx_slice m=4",
-                *control)
-    values = run(text, "pdn_odt_code")
-    currents = require(values, *[f"odt_current{code}" for code in range(64)])
-    resistances = [vddq / 2 / current for current in currents]
-    code = min(range(64), key=lambda index: abs(resistances[index] - ODT_OHM))
-    return code, resistances[code]
+    values = run(deck("resistance of four slices against the pull-up and pull-down codes", *lines, *control),
+                 "pdn_slice_codes")
+    found = []
+    for side in ("up", "down"):
+        currents = require(values, *[f"{side}_current{code}" for code in range(64)])
+        resistances = [vddq / 2 / current for current in currents]
+        code = min(range(64), key=lambda index: abs(resistances[index] - ODT_OHM))
+        found += [code, resistances[code]]
+    return found
 
 
 def bank_units():
@@ -178,15 +186,38 @@ def read_burst(code, offsets, name):
                    "vddq_current_avg", "vddq_current_max", "vddq_current_min")
 
 
+def write_burst(pu_code, pd_code):
+    """Die VDDQ while eight DQ write PRBS7 at different phases into the DRAM termination."""
+    writers = "\n".join(
+        f"Xwriter{index} dram_vddq vddq_die 0 neighbour_dq offset={offset} start={START:g}"
+        f" pu_code={pu_code} pd_code={pd_code}"
+        for index, offset in enumerate((0,) + OFFSETS))
+    window = f"from={START + SETTLE:g} to={STOP:g}"
+    text = deck(
+        "VDDQ noise with eight DQ writing PRBS7",
+        "Vboard_vddq board_vddq 0 {vddq}",
+        "Vdram dram_vddq 0 {vddq}",
+        "Xpdn_vddq board_vddq vddq_die pdn_vddq",
+        writers,
+        f".tran 10p {STOP:g}",
+        ".control", "run",
+        f"meas tran vddq_max max v(vddq_die) {window}",
+        f"meas tran vddq_min min v(vddq_die) {window}",
+        ".endc",
+        includes=["pdn.sp", "neighbours.sp"])
+    return require(run(text, "pdn_write"), "vddq_max", "vddq_min")
+
+
 def main():
     where = corner()
     ((vddq_z, vddq_f), (vdd_z, vdd_f)), banks = impedance()
-    code, odt_ohm = odt_code(where["vddq"])
+    code, odt_ohm, pd_code, pd_ohm = slice_codes(where["vddq"])
     vddq_max, vddq_min, vdd_max, vdd_min, current_avg, current_max, current_min = read_burst(
         code, OFFSETS, "pdn_read")
 
     # Every neighbour on DQ0's phase: the ODT current swings its whole range at once (design review DR10)
     aligned = read_burst(code, [0] * len(OFFSETS), "pdn_read_aligned")
+    write_max, write_min = write_burst(code, pd_code)
 
     for name, value in zip(("vddq_decap_nf", "vdd_decap_nf", "vddq_decap_esr_ohm", "vdd_decap_esr_ohm"), banks):
         report(name, value)
@@ -196,6 +227,8 @@ def main():
     report("vdd_z_peak_mhz", vdd_f / 1e6)
     report("odt_code", code)
     report("odt_ohm", odt_ohm)
+    report("pd_code", pd_code)
+    report("pd_ohm", pd_ohm)
     report("vddq_pkpk_mv", 1e3 * (vddq_max - vddq_min))
     report("vdd_pkpk_mv", 1e3 * (vdd_max - vdd_min))
     report("vddq_droop_mv", 1e3 * (where["vddq"] - vddq_min))
@@ -203,6 +236,7 @@ def main():
     report("vddq_current_pkpk_ma", 1e3 * (current_max - current_min))
     report("vddq_aligned_pkpk_mv", 1e3 * (aligned[0] - aligned[1]))
     report("vddq_aligned_current_pkpk_ma", 1e3 * (aligned[5] - aligned[6]))
+    report("vddq_write_pkpk_mv", 1e3 * (write_max - write_min))
 
     if os.environ.get("KAWDDR_PLOTS") == "1":
         plot(where)
