@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {MOS decoupling unit: 20 pF of thin-oxide gate in series with 25 ohm for damping} -300 -300 0 0 0.4 0.4 {}
+T {MOS decoupling unit: 20 pF of thin-oxide gate in series with 22 ohm for damping} -300 -300 0 0 0.4 0.4 {}
+T {No estimated wire load: the unit is itself a capacitor to vss, and its wiring only adds to it} -300 -260 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -150 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -100 0 0 {name=p2 lab=vss}
 C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rdamp w=4e-6 l=11.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
