@@ -136,7 +136,7 @@ From `signoff sim signoff/slice.toml pdn --corner CORNER` (schematic: tx_predriv
 decap_unit as transistors, the rest testbench parts). DQ0 reads through dq_channel into four
 tx_predriver and tx_slice pairs in ODT, with the other two slices off. Seven neighbour_dq_read at
 offsets 18 to 126 read with it. The PRBS7 runs for 131 UI from 2 ns, and pk-pk is taken from 3 ns. The testbench takes about
-four minutes a corner.
+five minutes a corner.
 
 | figure | tt | ss | ff | design target |
 |---|---|---|---|---|
@@ -146,12 +146,18 @@ four minutes a corner.
 | VDD decap series resistance at 300 MHz | 0.81 ohm | 1.14 ohm | 0.56 ohm | |
 | VDDQ peak impedance at the die | 0.53 ohm, 219 MHz | 0.48 ohm, 240 MHz | 0.62 ohm, 209 MHz | |
 | VDD peak impedance at the die | 1.36 ohm, 339 MHz | 1.31 ohm, 447 MHz | 1.55 ohm, 309 MHz | |
-| ODT code and resistance | 30, 60.4 ohm | 61, 59.9 ohm | 6, 60.5 ohm | |
+| pull-up code, four slices (`odt_code`, `odt_ohm`) | 30, 60.4 ohm | 61, 59.9 ohm | 6, 60.5 ohm | |
+| pull-down code, four slices (`pd_code`, `pd_ohm`) | 30, 59.9 ohm | 62, 59.8 ohm | 10, 60.3 ohm | |
 | VDDQ current, mean and pk-pk | 46.3 mA, 58 mA | 44.1 mA, 57 mA | 48.7 mA, 63 mA | |
 | VDDQ noise (`vddq_pkpk_mv`) | 24.0 mV | 24.4 mV | 24.0 mV | 30 mV pk-pk (DR10) |
 | VDD noise, estimated load (`vdd_pkpk_mv`) | 8.8 mV | 9.1 mV | 9.2 mV | 30 mV pk-pk |
 | VDDQ noise, all eight on one phase (`vddq_aligned_pkpk_mv`) | 53.0 mV | 50.6 mV | 58.4 mV | 30 mV pk-pk, not met |
 | board VDDQ current pk-pk, all on one phase | 153 mA | 133 mA | 175 mA | |
+| VDDQ noise, eight DQ writing (`vddq_write_pkpk_mv`) | 11.6 mV | 15.2 mV | 8.9 mV | |
+
+A third run has eight neighbour_dq writing PRBS7 at offsets 0 to 126 into the DRAM termination,
+with no VDD load. Writes disturb VDDQ less than reads, because the low-state current comes from the
+DRAM's termination and VDDQ only supplies the edges.
 
 The second run puts every neighbour on DQ0's phase, so the ODT current swings its whole range at
 once. That case misses the 30 mV target by about a factor of two (see the design note on eight DQ
@@ -164,11 +170,12 @@ The plot is written only with `KAWDDR_PLOTS=1`, here at ss.
 
 Notes on these figures:
 
-- The ODT code is the pull-up code whose four slices come closest to 60 ohm at half VDDQ at that
-  corner, found by the testbench itself. The logic's calibration is not run here.
+- The codes are those whose four slices come closest to 60 ohm at half VDDQ at that corner (240 ohm
+  a slice), found by the testbench itself with an operating point for each code. The logic's
+  calibration is not run here.
 - The VDD-domain cells are not in this testbench. The VDD load is an estimate (10.7 mA, the 1.0 pJ/bit
   serialiser and clock budget at 12.8 Gb/s, with a +-30 % triangle at the UI rate), so the VDD figure
   is a model figure.
 - DQS_t and DQS_c are not in the read burst. Their ODT currents are complementary, so their sum
   hardly moves.
-- The write burst (neighbour_dq) has not been run in this testbench.
+- The write run has no DQ0 with its channel. All eight writers are neighbour_dq.
