@@ -135,8 +135,8 @@ quasi-static model.
 From `signoff sim signoff/slice.toml pdn --corner CORNER` (schematic: tx_predriver, tx_slice and
 decap_unit as transistors, the rest testbench parts). DQ0 reads through dq_channel into four
 tx_predriver and tx_slice pairs in ODT, with the other two slices off. Seven neighbour_dq_read at
-offsets 18 to 126 read with it. The PRBS7 runs for 131 UI from 2 ns, and pk-pk is taken from 3 ns. The testbench takes about
-five minutes a corner.
+offsets 18 to 126 read with it. The PRBS7 runs for 131 UI from 2 ns, and pk-pk is taken from 3 ns.
+The testbench takes about five minutes a corner.
 
 | figure | tt | ss | ff | design target |
 |---|---|---|---|---|
@@ -155,14 +155,14 @@ five minutes a corner.
 | board VDDQ current pk-pk, all on one phase | 153 mA | 133 mA | 175 mA | |
 | VDDQ noise, eight DQ writing (`vddq_write_pkpk_mv`) | 11.6 mV | 15.2 mV | 8.9 mV | |
 
-A third run has eight neighbour_dq writing PRBS7 at offsets 0 to 126 into the DRAM termination,
-with no VDD load. Writes disturb VDDQ less than reads, because the low-state current comes from the
-DRAM's termination and VDDQ only supplies the edges.
-
 The second run puts every neighbour on DQ0's phase, so the ODT current swings its whole range at
 once. That case misses the 30 mV target by about a factor of two (see the design note on eight DQ
 switching on one phase). The board current overshoots the die's 0 to 90 mA because the package
 inductance rings with the bank.
+
+The third run has eight neighbour_dq writing PRBS7 at offsets 0 to 126 into the DRAM termination,
+with no VDD load. Writes disturb VDDQ less than reads, because the low-state current comes from the
+DRAM's termination and VDDQ only supplies the edges.
 
 ![Die VDDQ and board current during the read burst at ss](img/pdn_vddq.png)
 
