@@ -2,8 +2,8 @@
 
 * RLGC SECTION
 * rac is the skin-effect resistance at 800 MHz. Three parallel R-L pairs with corners at 0.3, 1.2 and
-* 4.8 GHz follow sqrt(f) within about 10 % from 0.4 to 6 GHz and carry the matching internal inductance.
-* Two series R-C branches give a shunt conductance close to omega*c*tand from 0.4 to 8 GHz.
+* 4.8 GHz follow sqrt(f) within 15 % from 0.4 to 6 GHz and carry the matching internal inductance.
+* Two series R-C branches give a shunt conductance within 10 % of omega*c*tand from 0.4 to 4 GHz.
 .subckt rlgc_section a b l=0.625n c=0.25p rdc=0.04 rac=1.4 tand=0.02
 .param twopi=6.283185
 Lext a s0 {l}

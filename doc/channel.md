@@ -14,8 +14,9 @@ DQS_t and DQS_c each get their own copy.
 Each part is a ladder of RLGC sections. A section has its external inductance and DC resistance in
 series with three parallel R-L pairs (corners at 0.3, 1.2 and 4.8 GHz) for the skin effect, and a
 shunt capacitance with two series R-C branches (corners at 0.5 and 4 GHz) for the dielectric loss.
-The R-L pairs follow sqrt(f) within about 10 % from 0.4 to 6 GHz and bring the matching internal
-inductance with them, so the model stays causal. No LTRA, TXL or CPL element is used, because LTRA
+The R-L pairs follow sqrt(f) within 15 % from 0.4 to 6 GHz and bring the matching internal
+inductance with them, so the model stays causal. The R-C branches hold the conductance within 10 % of
+omega C tan(delta) from 0.4 to 4 GHz. No LTRA, TXL or CPL element is used, because LTRA
 stalls and TXL and CPL have no valid small-signal analysis in ngspice.
 
 | part | Z0 | delay | sections | R dc | R skin at 800 MHz | tan delta |
@@ -44,7 +45,8 @@ The pulse check drives one UI (625 ps between the 50 % points, 50 ps edges) thro
 the channel and a 50 ohm load. The testbench runs an .ac sweep from 0 to 50 GHz in 50 MHz steps,
 multiplies S21/2 with the trapezoid's own spectrum and transforms back (kawddr/pulse.py), then
 compares with the transient over 10 ns. The 20 ns window of the transform holds the whole
-skin-effect tail. The first post-cursor is about 14 % of the main cursor.
+skin-effect tail. The first three post-cursors are 14 %, 5 % and 2.6 % of the main cursor (sampled one, two and three UI
+after the peak).
 
 ![S21 of dq_channel](img/channel_loss.png)
 
