@@ -127,9 +127,10 @@ with 110 decap_unit on the die. `pdn_vdd board die` carries 100 mohm and 0.5 nH,
 take a `units` parameter. The return is node 0.
 
 decap_unit (cells/decap_unit.sch) is an sg13_lv_nmos gate (W 400u, L 4u, 40 fingers) in inversion
-behind 22 ohm of rsil, about 20 pF at tt. The series resistor sets the damping. Because every unit
-has the same RC (440 ps), a bank of N units has about 22/N ohm whatever N is, and both networks are
-damped alike (Q near 1.5). The channel resistance of the gate (about 3 ohm by hand) is not in the
+behind 27.5 ohm of rppd, about 20 pF at tt. The series resistor sets the damping. Because every unit
+has the same RC (550 ps), a bank of N units has about 27.5/N ohm whatever N is, and both networks
+are damped alike. rppd holds the damping within 10 % over the corners, where rsil would move it by a
+factor of two. The channel resistance of the gate (about 3 ohm by hand) is not in the
 quasi-static model.
 
 ### Figures
@@ -142,20 +143,20 @@ The testbench takes about five minutes a corner.
 
 | figure | tt | ss | ff | design target |
 |---|---|---|---|---|
-| VDDQ decap (`vddq_decap_nf`) | 2.21 nF | 2.10 nF | 2.33 nF | at least 2 nF |
-| VDDQ decap series resistance at 300 MHz | 0.20 ohm | 0.28 ohm | 0.14 ohm | about 0.25 ohm |
-| VDD decap (`vdd_decap_nf`) | 544 pF | 515 pF | 572 pF | 500 pF |
-| VDD decap series resistance at 300 MHz | 0.81 ohm | 1.14 ohm | 0.56 ohm | |
-| VDDQ peak impedance at the die | 0.53 ohm, 219 MHz | 0.48 ohm, 240 MHz | 0.62 ohm, 209 MHz | |
-| VDD peak impedance at the die | 1.36 ohm, 339 MHz | 1.31 ohm, 447 MHz | 1.55 ohm, 309 MHz | |
+| VDDQ decap (`vddq_decap_nf`) | 2.21 nF | 2.10 nF | 2.32 nF | at least 2 nF |
+| VDDQ decap series resistance at 300 MHz | 0.25 ohm | 0.27 ohm | 0.23 ohm | about 0.25 ohm |
+| VDD decap (`vdd_decap_nf`) | 543 pF | 515 pF | 570 pF | 500 pF |
+| VDD decap series resistance at 300 MHz | 1.02 ohm | 1.12 ohm | 0.93 ohm | |
+| VDDQ peak impedance at the die | 0.48 ohm, 229 MHz | 0.48 ohm, 240 MHz | 0.48 ohm, 224 MHz | |
+| VDD peak impedance at the die | 1.28 ohm, 389 MHz | 1.31 ohm, 437 MHz | 1.26 ohm, 363 MHz | |
 | pull-up code, four slices (`odt_code`, `odt_ohm`) | 30, 60.4 ohm | 61, 59.9 ohm | 6, 60.5 ohm | |
 | pull-down code, four slices (`pd_code`, `pd_ohm`) | 30, 59.9 ohm | 62, 59.8 ohm | 10, 60.3 ohm | |
-| VDDQ current, mean and pk-pk | 46.3 mA, 58 mA | 44.1 mA, 57 mA | 48.7 mA, 63 mA | |
-| VDDQ noise (`vddq_pkpk_mv`) | 24.0 mV | 24.4 mV | 24.0 mV | 30 mV pk-pk (DR10) |
-| VDD noise, estimated load (`vdd_pkpk_mv`) | 8.8 mV | 9.1 mV | 9.2 mV | 30 mV pk-pk |
-| VDDQ noise, all eight on one phase (`vddq_aligned_pkpk_mv`) | 53.0 mV | 50.6 mV | 58.4 mV | 30 mV pk-pk, not met |
-| board VDDQ current pk-pk, all on one phase | 153 mA | 133 mA | 175 mA | |
-| VDDQ noise, eight DQ writing (`vddq_write_pkpk_mv`) | 11.6 mV | 15.2 mV | 8.9 mV | |
+| VDDQ current, mean and pk-pk | 46.3 mA, 58 mA | 44.1 mA, 57 mA | 48.7 mA, 59 mA | |
+| VDDQ noise (`vddq_pkpk_mv`) | 24.5 mV | 24.3 mV | 24.8 mV | 30 mV pk-pk (DR10) |
+| VDD noise, estimated load (`vdd_pkpk_mv`) | 8.9 mV | 9.1 mV | 8.8 mV | 30 mV pk-pk |
+| VDDQ noise, all eight on one phase (`vddq_aligned_pkpk_mv`) | 51.5 mV | 50.6 mV | 52.6 mV | 30 mV pk-pk, not met |
+| board VDDQ current pk-pk, all on one phase | 143 mA | 134 mA | 152 mA | |
+| VDDQ noise, eight DQ writing (`vddq_write_pkpk_mv`) | 14.4 mV | 14.9 mV | 13.5 mV | |
 
 The second run puts every neighbour on DQ0's phase, so the ODT current swings its whole range at
 once. That case misses the 30 mV target by about a factor of two (see the design note on eight DQ
