@@ -35,6 +35,10 @@ RECEIVER_OUT = "xstrobe.strobe"
 OUTPUT = {"rise": "clk_rise", "fall": "clk_fall"}
 
 
+class LostEdges(SimulationError):
+    pass
+
+
 # NETLIST
 
 def subcircuit(text, name):
@@ -157,7 +161,7 @@ def strobe_delays(time, columns, vdd):
         count = min(launch.size, arrivals.size)
         delays = arrivals[:count] - launch[:count]
         if count < 3 or np.any(delays <= 0) or np.ptp(delays[1:]) > 0.1 * PERIOD:
-            raise SimulationError(f"the strobe path does not pass the {edge} edges one for one")
+            raise LostEdges(f"the strobe path does not pass the {edge} edges one for one")
         result[edge] = float(np.mean(delays[1:]))
     return result
 
@@ -166,35 +170,43 @@ def centring_code(vdd, folder):
     """Code whose strobe delay, mean of both edges, is nearest an eye centre after the DQS crossing.
 
     DQ and DQS leave the DRAM edge-aligned over matched channels, so the read eyes are centred
-    UI/2 + n UI after each DQS crossing. The code is found by secant steps on a few short
-    transistor runs.
+    UI/2 + n UI after each DQS crossing. The code is found on a few short transistor runs. A code
+    whose line cannot pass every edge at 800 MHz counts as too slow.
     """
     vectors = ["v(dqs_t)", "v(dqs_c)", "v(clk_rise)", "v(clk_fall)"]
     measured = {}
 
     def delay(code):
-        code = min(max(int(code), 0), LARGEST)
         if code not in measured:
             time, columns = transient(f"code{code}", code, "{vdd}", FIRST + 5 * PERIOD, vectors, folder)
-            measured[code] = float(np.mean(list(strobe_delays(time, columns, vdd).values())))
+            try:
+                measured[code] = float(np.mean(list(strobe_delays(time, columns, vdd).values())))
+            except LostEdges:
+                measured[code] = np.inf
         return measured[code]
 
     # the earliest eye centre that the line reaches, as read centring takes the earliest closed alignment
+    if not np.isfinite(delay(0)):
+        raise SimulationError("the strobe path loses edges at code 0")
     target = UI / 2 + max(0, np.ceil((delay(0) - UI / 2) / UI)) * UI
+
+    # secant steps while both ends pass every edge, halving while the slow end loses edges
     low, high = 0, LARGEST
-    if delay(low) < target < delay(high):
-        for _ in range(4):
-            guess = low + round((target - delay(low)) / (delay(high) - delay(low)) * (high - low))
-            guess = min(max(guess, low + 1), high - 1)
+    if delay(high) > target:
+        for _ in range(8):
             if high - low <= 1:
                 break
+            if np.isfinite(delay(high)):
+                guess = low + round((target - delay(low)) / (delay(high) - delay(low)) * (high - low))
+            else:
+                guess = (low + high) // 2
+            guess = min(max(guess, low + 1), high - 1)
             if delay(guess) < target:
                 low = guess
             else:
                 high = guess
-            if high - low <= 1:
-                break
     code = min(measured, key=lambda code: abs(measured[code] - target))
+    print(f"code 0: strobe delay {measured[0] * 1e12:.1f} ps")
     return code, measured[code], target
 
 
@@ -373,10 +385,11 @@ def main():
         curves[edge] = model(grid)
         print(f"{edge}: T_p0 {t_p0[edge] * 1e12:.1f} ps over {len(rising)} stages ({sum(rising)} rising), "
               f"S(0) {-sum(changes):.4f} ps/mV")
-        for node, delay, change, part, up, peak in zip(nodes[edge], delays[edge, "nom"], changes, parts,
-                                                         rising, psrr_p):
-            print(f"  {node:20s} {'rise' if up else 'fall'}  delay {delay * 1e12:6.1f} ps  "
-                  f"dc change {change:.4f}  dc part {part:.4f} ps/mV  PSRR_p {peak:.3f}")
+        shape = interpolate(frequency, np.where(np.array(rising)[:, None], rise_norm, fall_norm), [FREQUENCIES[-1]])
+        for node, delay, change, part, up, value in zip(nodes[edge], delays[edge, "nom"], changes, parts, rising,
+                                                        shape[:, 0]):
+            print(f"  {node:20s} {'rise' if up else 'fall'}  delay {delay * 1e12:6.1f} ps  dc change {change:.4f}  "
+                  f"dc part {part:.4f} ps/mV  PSRR' at 300 MHz {abs(value):.3f} {np.angle(value, deg=True):6.1f} deg")
 
     # TIE UNDER RIPPLE
     measured_points = {"rise": [], "fall": []}

@@ -1,0 +1,144 @@
+# Supply-induced jitter of the read strobe path
+
+The read strobe path (rx_dqs_receiver, then dqs_delay_line at the centring code) runs from VDD,
+and every millivolt of VDD ripple moves the strobe edges at the samplers. We budget this jitter as
+a complex sensitivity S(f) in ps/mV, built from four parts as in Sun, Lee and Hwang, A Generalized
+Power Supply Induced Jitter Model Based on Power Supply Rejection Ratio Response (Section II,
+eq. 4, and Section III-B, eqs. 5 to 8):
+
+- the dc delay change of every stage between the supply extremes (VDD ± 60 mV),
+- the .ac PSRR of every stage in each of its two static states (DQS high and DQS low),
+- a signed sum over the chain, separately for rising and falling edges,
+- the time average of the ripple over the chain delay, a sinc of the propagation delay.
+
+S(f) is then checked against the TIE of the transistors under 50 mV of sinusoidal ripple on VDD
+at 10, 100 and 300 MHz, edge by edge. The model code is `kawddr/psij.py`, the TIE extractor
+`kawddr/tie.py`, and the `psij` bench (`benches/psij.py`) makes every figure below.
+
+## Sign convention
+
+The paper's TIE is ideal minus actual edge time, so a higher supply gives a positive TIE. Our TIE
+is actual minus ideal (positive when late), so our S(f) is the negative of every expression in
+the paper, and a strobe path that speeds up with VDD has a negative real part at low frequency.
+S(f) is the TIE phasor over the ripple phasor, both with the ripple referred to the time of the
+DQS edge that launched each strobe edge. Referring it to the strobe edge itself would add a factor
+exp(-jωT), which at 300 MHz and T = 0.9 ns is a rotation of about 100°.
+
+## Model
+
+For an edge of the chain (rise: DQS rising to clk_rise rising, fall: DQS falling to clk_fall
+rising) stage k has a delay τ_k, and its output either rises or falls. The dc delay change of the
+stage, measured at half the nominal supply, is
+
+    ΔT_k = (T_pd,max − T_pd,min) / (V_dd,max − V_dd,min)        (eqs. 3 and 7)
+
+A falling stage has no PSRR at dc, so the delay change it shows comes from the level of its input,
+which the rising stage before it sets. As eq. 6 does for stages #1 to #7 of the paper, the falling
+stage's change goes to that rising stage, and the pair shares one dc part:
+
+    (PSRR_p / Slope)_k = ΔT_k + ΔT_k+1      for a rising stage k followed by a falling one
+
+A falling first stage (the receiver's internal node on the rise edge) keeps its own change, with
+its own rising-state PSRR as the frequency shape. The normalised PSRR of each stage is its .ac
+output ripple over the VDD ripple, divided by its dc value in the state where the output is high:
+
+    PSRR'_rise,k(ω) = PSRR_k(ω, output high) / PSRR_p,k
+    PSRR'_fall,k(ω) = PSRR_k(ω, output low) / PSRR_p,k
+
+The signed sum (eq. 5) adds a rising stage and subtracts a falling one:
+
+    A(ω) = Σ_rising (PSRR_p/Slope)_k PSRR'_rise,k(ω) − Σ_falling (PSRR_p/Slope)_k PSRR'_fall,k(ω)
+
+and the chain's sensitivity (eq. 8 with eq. 4's time average over the chain delay T_p0) is, in
+our late-positive sign,
+
+    S(f) = −A(ω) exp(jωT_p0/2) sinc(ωT_p0/2),    sinc(x) = sin(x)/x
+
+numpy's `np.sinc` is normalised, so the code writes the time average as
+`np.exp(1j*np.pi*f*T) * np.sinc(f*T)`.
+
+## Bench
+
+The testbench is the rx_dqs level (receiver, delay line, divider and the strobe wire loads) with
+eight rx_sampler on each strobe output and 40 fF on each divider output.
+
+- VDD of the path comes through 0.5 Ω from a source that carries the ripple. The enable, reset
+  and the delay code come from the logic on the same VDD, through 1 kΩ.
+- DQS is the Thevenin equivalent of a 40 Ω DRAM driver against 60 Ω of ODT (24 Ω, 0.4 VDDQ to
+  VDDQ), differential, 800 MHz, 40 ps edges, with 200 fF of pad on each leg. VDDQ is clean.
+- Centring code. DQ and DQS arrive edge-aligned, so the eye centres lie UI/2 + n UI after a DQS
+  crossing. Read centring takes the earliest closed alignment, so the bench takes the earliest
+  centre that the line reaches and finds the code whose strobe delay (mean of both edges) is
+  nearest to it, by secant steps on short transistor runs. Until the logic's trained code is
+  available, this stands in for it.
+- Stages are found from the netlists: the gate-to-drain path from dqs_t to the receiver output
+  and from the line input to clk_rise and clk_fall, keeping the nodes that sit within 15 % of a
+  rail in both static states.
+- dc test: one transient with VDD stepped from nominal to +60 mV and then −60 mV, each held for
+  eight DQS periods. Every node is crossed at half the nominal supply.
+- PSRR: .op and .ac from 1 MHz to 1 GHz with DQS held high, then held low.
+- TIE: one transient per ripple frequency with 50 mV on the VDD source, 100 ns at 10 MHz and
+  20 ns at 100 and 300 MHz after 5 ns of settling, at a 10 ps largest step. A 20 ps step moved the
+  result by up to 5 % in development, a 10 ps step by under 1 % against 5 ps.
+
+The extractor finds the rising and falling threshold crossings by linear interpolation, pairs
+each strobe edge with its DQS edge through the chain delay, takes the TIE against an ideal clock
+of the DQS period and fits a cos + b sin + offset + drift at the DQS edge times, for the TIE and
+for the VDD ripple at the path. S is the ratio of the two phasors.
+
+## Results
+
+Schematic (transistors with kit junction models and estimated wire loads), `psij` bench run by
+`signoff sim signoff/slice.toml psij --corner CORNER`.
+
+| corner | centring code | T_p0 rise / fall (ps) | S(0) rise / fall (ps/mV) | error_pct (%) | strobe_peak_ps_per_mv |
+|---|---|---|---|---|---|
+| tt (1.20 V, 27 °C) | 66 | 937 / 942 | −1.64 / −1.63 | 17.9 | 1.64 |
+| ss (1.14 V, 105 °C) | 21 | 942 / 938 | −1.82 / −1.79 | 17.8 | 1.82 |
+| ff (1.26 V, −40 °C) | 127 | 920 / 916 | −1.46 / −1.44 | 15.7 | 1.46 |
+
+The three corners were run while the delay line was still being sized. The ss run used the line
+of commit a38f29c, the ff run that of ff0734d, and the tt run that of ff0734d with the sampler of
+f48ecf9. At ff the line does not reach the 937.5 ps centre, so the bench takes code 127.
+
+S(f) at tt against the TIE, in ps/mV:
+
+| edge | f (MHz) | model | TIE | error (%) |
+|---|---|---|---|---|
+| rise | 10 | −1.640 − 0.044j | −1.662 − 0.043j | 1.3 |
+| rise | 100 | −1.559 − 0.429j | −1.518 − 0.523j | 6.4 |
+| rise | 300 | −0.989 − 1.030j | −0.802 − 1.211j | 17.9 |
+| fall | 10 | −1.629 − 0.045j | −1.647 − 0.047j | 1.1 |
+| fall | 100 | −1.545 − 0.437j | −1.511 − 0.531j | 6.2 |
+| fall | 300 | −0.959 − 1.044j | −0.774 − 1.216j | 17.6 |
+
+error_pct is the largest |S_model − S_TIE| / |S_TIE| over the three frequencies and both edges
+(the specification's row psij_agreement, at most 20 %). strobe_peak_ps_per_mv is the largest
+|S_model| from 1 to 300 MHz (the stretch row psij_strobe, at most 1 ps/mV, which the
+specification states on the extracted layout; these figures are from the schematic).
+
+![|S| over frequency](img/psij.png)
+
+The figure is written by the bench when `KAWDDR_PLOTS=1` is set.
+
+## What the figures show
+
+- The dc parts agree within 2 %. The error grows with frequency and is mostly a phase error: at
+  300 MHz the TIE leads the model by about 10°. The sensitivity of each stage sits late in its own
+  transition (the output crossing depends most on the supply near the crossing), while eq. 8
+  averages the ripple evenly over the whole chain delay. The PSRR roll-off of the loaded line
+  nodes adds 1 to 5° of lag per stage to the model, which the TIE does not show.
+- The rising stages carry the dc change. The falling stages show 0.02 to 0.09 ps/mV of their own,
+  and their PSRR in the low state is about 0.01 at 300 MHz.
+- The code-0 strobe delay is 528 ps at tt (rise and fall alike), more than UI/2, so the earliest
+  reachable eye centre is at 937.5 ps and the chain is about 0.94 ns long. Its dc sensitivity is
+  then 1.4 to 1.8 ps/mV over the corners, above the 1 ps/mV stretch row. A code-0 delay below UI/2
+  would centre at 312.5 ps and cut the path and its sensitivity to about a third (design review
+  finding DR1).
+
+## Not done
+
+- The extracted delay line is not in this bench yet. The figures are from the schematic.
+- The DQ and DQS launch paths and the two-slope differential form (Section III-C, eq. 11) are not
+  built yet.
+- The code is the bench's own centring code, not the code trained by the logic.
