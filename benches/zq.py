@@ -1,6 +1,6 @@
 import sys
 
-from kawddr import spice
+from kawddr import spice, trim
 
 CODES = 64
 REFERENCE = 240.0
@@ -67,15 +67,6 @@ def sweep_control(probes):
     return lines
 
 
-def nearest(values, target):
-    return min(range(len(values)), key=lambda code: abs(values[code] - target))
-
-
-def step_pct(ohms, code):
-    steps = [abs(ohms[k] - ohms[k + 1]) / ohms[k] for k in (code - 1, code) if 0 <= k < len(ohms) - 1]
-    return 100 * max(steps)
-
-
 def sweep():
     """Single-slice resistance of each code, pull-up and pull-down, and the ZQ pad voltage of each pull-up code."""
     parts = supplies() + swept_codes(["pu", "pd"])
@@ -112,8 +103,8 @@ def calibrate():
     """
     half = spice.corner()["vddq"] / 2
     up, down, zq = sweep()
-    pu_code = nearest(zq, half)
-    pd_code = nearest(inner_search(pu_code), half)
+    pu_code = trim.nearest_code(zq, half)
+    pd_code = trim.nearest_code(inner_search(pu_code), half)
     return pu_code, pd_code, up, down
 
 
@@ -168,8 +159,8 @@ def main():
     pu_code, pd_code, up, down = calibrate()
     rows = [f"{code} {up[code]:.2f} {down[code]:.2f}" for code in range(CODES)]
     (spice.corner()["dir"] / "slice_sweep.txt").write_text("code pullup_ohm pulldown_ohm\n" + "\n".join(rows) + "\n")
-    span = min(up[0] / up[-1], down[0] / down[-1])
-    lsb = max(step_pct(up, nearest(up, REFERENCE)), step_pct(down, nearest(down, REFERENCE)))
+    span = min(trim.span_ratio(up), trim.span_ratio(down))
+    lsb = max(trim.step_pct(ohms, trim.nearest_code(ohms, REFERENCE)) for ohms in (up, down))
     pullup, pulldown, leak = driver_figures(pu_code, pd_code)
     odt, odt_change = odt_figures(pu_code, pd_code)
 
