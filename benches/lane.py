@@ -1,0 +1,431 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kawddr import delay_code, dram, eye, prbs, spice
+from kawddr.spice import SimulationError, report, require
+
+UI = 625e-12
+WORD = 8 * UI
+EDGE = 40e-12
+CLOCK_OHM = 50.0
+STATIC_OHM = 1e3
+WRITE_BITS = 64
+READ_BITS = 63
+EXTRA_BITS = 8
+NEIGHBOURS = 7
+LEVELS = ["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp",
+          "tx_dq.sp", "tx_dqs.sp", "rx_dq.sp", "rx_dqs.sp", "slice_lane.sp"]
+
+# SERIALISER AND DEMULTIPLEXER TIMING
+TX_LATENCY_UI = 10         # bit 0 of a word leaves the serialiser this long after the ck200 edge that latches it
+TX_DATA_LEAD_UI = 4        # word inputs change on the ck200 falling edge before
+RX_READ_EDGE = 8           # byte j is read at clk_rise edge 4j + 8 after the release, mid-word for both words
+RX_WORD_ORDER = ["qr0", "qf0", "qr1", "qf1", "qr2", "qf2", "qr3", "qf3"]
+
+# SEQUENCE
+CLOCK_START = 0.3e-9        # first rising edge of ck200, ck400 and ck800
+FIRST_WORD = 1              # word 0 is the write preamble
+OFF_WORD = FIRST_WORD + 9   # the last word sent, a postamble
+TURN_UI = 2                 # driver off and ODT on, after the last bit leaves the serialiser
+DRAM_READ_AFTER = 1.5 * UI  # termination to driver, after the turnaround
+READ_PREAMBLE_UI = 4
+ENABLE_UI = 1.0             # receiver enable, into the preamble at the pad
+RELEASE_UI = 2.5            # divider reset release, into the preamble at the pad
+SETTLE_UI = 4
+
+
+def includes():
+    return [f".include {spice.ROOT / 'spice' / name}" for name in LEVELS]
+
+
+def delay_bits(code):
+    """Row and column levels of a delay code, row7..row0 and col15..col0."""
+    bits = delay_code.levels(code)
+    return [bits[f"row{row}"] for row in range(7, -1, -1)], [bits[f"col{col}"] for col in range(15, -1, -1)]
+
+
+def lane_deck(title, *parts):
+    return spice.deck(title, *includes(), *parts)
+
+
+def source(name, node, wave, ohm):
+    return [f"V{name} {node}_src 0 {wave}", f"R{name} {node}_src {node} {ohm}"]
+
+
+def static(name, node, level):
+    return source(name, node, f"dc {level}", STATIC_OHM)
+
+
+def steps(points, edge=EDGE):
+    """PWL of a logic level that steps at the given (time, value) changes with linear edges."""
+    text = [f"0 {points[0][1]}"]
+    for (time, value), (_, before) in zip(points[1:], points[:-1]):
+        text.append(f"{time - edge / 2:.6g} {before} {time + edge / 2:.6g} {value}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def smooth_bits(name, node, bits, start, high):
+    """Bench driver node for a bit stream at one UI a bit: tanh edges of 40 ps (10 to 90 %) centred on the
+    boundaries, the first level held before start. Smooth edges leave the time step to the circuit, where
+    a PWL corner at every boundary would cut it."""
+    tau = EDGE / 2.197
+    terms = [f"{bits[0]}"]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            sign = "+" if bits[index] else "-"
+            terms.append(f"{sign}0.5*(1+tanh((time-{start + index * UI:.6g})/{tau:.4g}))")
+    lines = [f"B{name} {node} 0 V={{{high}}}*({terms[0]}"]
+    lines += [f"+ {term}" for term in terms[1:]]
+    lines[-1] += ")"
+    return lines
+
+
+def clock(name, node, period, delay, invert):
+    """Bench clock with rising edges (falling if inverted) centred at delay + k * period, 40 ps edges."""
+    gain = 2.197 * period / (2 * math.pi * EDGE)
+    sign = "-" if invert else ""
+    return [f"B{name} {node}_src 0 V={{vdd}}*0.5*(1+tanh({sign}{gain:.5g}*sin(2*pi*(time-{delay:.6g})/{period:.6g})))",
+            f"R{name} {node}_src {node} {CLOCK_OHM}"]
+
+
+def crossings(time, volts, level, rising=True):
+    above = volts > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def print_nodes(nodes):
+    """Control lines that print each node voltage as `node = value`."""
+    return [f"let {node} = v({node})" for node in nodes] + ["print " + " ".join(nodes)]
+
+
+def code_bits(value, width=6):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+# CODE SWEEPS
+# The logic that finds ZQ, Vref and delay codes on the model is not written yet, so the lane takes them from
+# short transistor sweeps of the blocks here, before the lane run.
+
+def sweep_zq(vddq):
+    """Pull-up and pull-down codes of one tx_slice nearest 240 ohm against the bench reference."""
+    lines = ["Vq vq 0 {vddq}", "Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vddq}",
+             "Rhigh high_src high 100"]
+    for code in range(64):
+        bits = code_bits(code)
+        up = " ".join(["low"] + ["low" if bit else "high" for bit in bits])
+        lines += [f"Xup{code} {up} {' '.join(['low'] * 7)} up{code} vq 0 tx_slice",
+                  f"Rup{code} up{code} 0 240"]
+        down = " ".join(["high"] + ["high" if bit else "low" for bit in bits])
+        lines += [f"Xdown{code} {' '.join(['high'] * 7)} {down} down{code} vq 0 tx_slice",
+                  f"Rdown{code} down{code} vq 240"]
+    nodes = [f"up{code}" for code in range(64)] + [f"down{code}" for code in range(64)]
+    lines += [".control", "op", *print_nodes(nodes), ".endc"]
+    values = spice.run(lane_deck("ZQ code sweep of tx_slice against 240 ohm", *lines), "lane_zq")
+    up = np.array(require(values, *[f"up{code}" for code in range(64)]))
+    down = np.array(require(values, *[f"down{code}" for code in range(64)]))
+    pull_up = 240 * (vddq - up) / up
+    pull_down = 240 * down / (vddq - down)
+    return int(np.argmin(abs(pull_up - 240))), int(np.argmin(abs(pull_down - 240)))
+
+
+def sweep_vref(pull_up_code, vddq):
+    """DAC code nearest the centre of the read levels: VDDQ and the DRAM's 40 ohm against the ODT."""
+    bits = code_bits(pull_up_code)
+    gates = " ".join(["low"] + ["low" if bit else "high" for bit in bits]) + " " + " ".join(["low"] * 7)
+    lines = ["Vq vq 0 {vddq}", "Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vddq}",
+             "Rhigh high_src high 100", "Rdrive read 0 40"]
+    lines += [f"Xodt{slice_} {gates} read vq 0 tx_slice" for slice_ in range(4)]
+    for bit in range(6):
+        lines += [f"Vcode{bit} code{bit}_src 0 0", f"Rcode{bit} code{bit}_src code{bit} {STATIC_OHM}"]
+    lines.append("Xdac code5 code4 code3 code2 code1 code0 vref vq 0 rx_vref_dac")
+    lines += [".control", "op", *print_nodes(["read"]), "set high = $&v(vq)"]
+    for code in range(64):
+        for index, bit in enumerate(code_bits(code)):
+            lines.append(f"alter vcode{5 - index} dc = {'$high' if bit else 0}")
+        lines += ["op", f"let vref{code} = v(vref)", f"print vref{code}"]
+    lines.append(".endc")
+    values = spice.run(lane_deck("Vref DAC sweep against the read levels", *lines), "lane_vref")
+    (low,) = require(values, "read")
+    taps = np.array(require(values, *[f"vref{code}" for code in range(64)]))
+    centre = 0.5 * (vddq + low)
+    return int(np.argmin(abs(taps - centre))), low
+
+
+def strobe_deck(codes):
+    """rx_dqs at each code on one DQS pad pair behind the channel, the DRAM driving a strobe."""
+    start = 0.3e-9
+    lines = ["Vq vq 0 {vddq}", "Vd vd 0 {vdd}"]
+    bits = [1] * 2 + [0] * 2 + [1 - index % 2 for index in range(8)]
+    complement = [1] * 4 + [index % 2 for index in range(8)]
+    lines += smooth_bits("drive_t", "drive_t", bits, start, "vddq")
+    lines += smooth_bits("drive_c", "drive_c", complement, start, "vddq")
+    lines += ["Xdram far_t far_c drive_t drive_c vq dram_dqs read_at=0.05n",
+              "Xch_t pad_t far_t dq_channel", "Xch_c pad_c far_c dq_channel",
+              "Rodt_t pad_t vq 60", "Rodt_c pad_c vq 60"]
+    lines += static("en", "en", "{vdd}")
+    lines += source("rst", "rst", steps([(0, "{vdd}"), (start + 3 * UI, 0)]), STATIC_OHM)
+    lines += ["Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vdd}", "Rhigh high_src high 100"]
+    for index, code in enumerate(codes):
+        rows, cols = delay_bits(code)
+        pins = " ".join("high" if bit else "low" for bit in rows + cols)
+        lines.append(f"Xs{index} pad_t pad_c en {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
+                     f"c2f{index} c4f{index} vd 0 rx_dqs")
+    saves = " ".join(f"v(rise{index})" for index in range(len(codes)))
+    lines += [".options method=trap", ".control", f"tran 10p {start + 12 * UI:.6g}",
+              f"wrdata strobe.txt v(drive_t,drive_c) v(pad_t,pad_c) {saves}", ".endc"]
+    return lines, start + 4 * UI
+
+
+def strobe_delays(codes, vdd, name):
+    """Delay from the strobe crossing at the pad to clk_rise, at the third rising edge, and the flight time."""
+    lines, first_edge = strobe_deck(codes)
+    spice.run(lane_deck("Strobe path delay sweep", *lines), name)
+    time, columns = spice.read_columns(spice.corner()["dir"] / "strobe.txt", 2 + len(codes))
+    launched = crossings(time, columns[0], 0.0, rising=True)
+    edges = crossings(time, columns[1], 0.0, rising=True)
+    launched = launched[launched > first_edge - UI / 2]
+    edges = edges[edges > first_edge - UI / 2]
+    if edges.size < 3 or launched.size < 3:
+        raise SimulationError("the strobe at the pad has too few rising edges")
+    flight = edges[2] - launched[2]
+    delays = []
+    for column in columns[2:]:
+        # pair strobe and clk_rise edges in order, since the delay can pass a strobe period
+        rise = crossings(time, column, vdd / 2, rising=True)
+        rise = rise[rise > edges[0]]
+        if rise.size < 3:
+            raise SimulationError("clk_rise has fewer than three edges")
+        pairs = rise[:3] - edges[:3]
+        if np.ptp(pairs[1:]) > 20e-12 or np.any(pairs <= 0):
+            raise SimulationError(f"clk_rise does not follow the strobe: delays {np.round(pairs * 1e12)} ps")
+        delays.append(pairs[2])
+    return np.array(delays), flight
+
+
+def sweep_delay(vdd):
+    """Delay code that puts clk_rise half a UI after the strobe crossing at the pad (or a whole UI later)."""
+    coarse = [0, 42, 85, 127]
+    delays, flight = strobe_delays(coarse, vdd, "lane_delay")
+    target = UI / 2
+    while target < delays[0]:
+        target += UI
+    if target > delays[-1]:
+        raise SimulationError(f"delay range {delays[0] * 1e12:.0f} to {delays[-1] * 1e12:.0f} ps misses "
+                              f"{target * 1e12:.0f} ps")
+    if np.any(np.diff(delays) <= 0):
+        raise SimulationError("strobe delay does not rise with the code")
+    return int(round(np.interp(target, delays, coarse))), flight
+
+
+# LANE
+
+def lane(codes, where):
+    vdd, vddq = where["vdd"], where["vddq"]
+    pu_code, pd_code, vref_code, delay_code = codes
+    sent = prbs.prbs7(WRITE_BITS + READ_BITS + EXTRA_BITS)
+    word_time = lambda word: CLOCK_START + word * WORD
+    # A node named like a parameter (vdd) on a subcircuit line of 100 ports or more is replaced by the value.
+    lines = ["Vvdd vdd_board 0 {vdd}", "Vvddq vddq_board 0 {vddq}", "Vdram dram_vddq 0 {vddq}"]
+
+    # clocks
+    for prefix, shift in (("", 0.0), ("dqs_", UI / 2)):
+        for name, period in (("ck200", 8 * UI), ("ck400", 4 * UI), ("ck800", 2 * UI)):
+            lines += clock(f"{prefix}{name}", f"{prefix}{name}", period, CLOCK_START + shift, False)
+            lines += clock(f"{prefix}{name}b", f"{prefix}{name}b", period, CLOCK_START + shift, True)
+
+    # write words
+    words = {FIRST_WORD + index: sent[8 * index:8 * index + 8] for index in range(WRITE_BITS // 8)}
+    for bit in range(8):
+        dq = [(0, 1)] + [(word_time(word) - TX_DATA_LEAD_UI * UI, words.get(word, [1] * 8)[bit])
+                         for word in range(1, OFF_WORD + 1)]
+        strobe_t = [(0, 0)] + [(word_time(word) - TX_DATA_LEAD_UI * UI, 1 - bit % 2 if word in words else 0)
+                               for word in range(1, OFF_WORD + 1)]
+        for name, points in (("d", dq), ("dt", strobe_t), ("dc", [(time, 1 - value) for time, value in strobe_t])):
+            points = [(time, f"{{vdd*{value}}}") for time, value in points]
+            lines += source(f"{name}{bit}", f"{name}{bit}", steps(points), CLOCK_OHM)
+
+    # turnaround
+    turn = word_time(FIRST_WORD + WRITE_BITS // 8) + (TX_LATENCY_UI + TURN_UI) * UI
+    on_off = lambda before, after: steps([(0, before), (turn, after)])
+    for slice_ in range(6):
+        odt = slice_ < 4
+        for prefix in ("", "dqs_"):
+            lines += source(f"{prefix}odt{slice_}", f"{prefix}odt{slice_}",
+                            on_off(0, "{vdd}" if odt else 0), STATIC_OHM)
+            lines += source(f"{prefix}pu_on{slice_}", f"{prefix}pu_on{slice_}",
+                            on_off("{vdd}", "{vdd}" if odt else 0), STATIC_OHM)
+            lines += source(f"{prefix}pd_on{slice_}", f"{prefix}pd_on{slice_}", on_off("{vdd}", 0), STATIC_OHM)
+
+    # read at the DRAM
+    read_at = turn + DRAM_READ_AFTER
+    preamble = read_at + 0.5 * UI
+    first_read = preamble + READ_PREAMBLE_UI * UI
+    count = READ_BITS + EXTRA_BITS
+    idle = int(np.ceil(first_read / UI)) + 1
+    start = first_read - idle * UI
+    read_bits = sent[WRITE_BITS:WRITE_BITS + count]
+    strobe = dram.strobe(count, READ_PREAMBLE_UI)
+    lead = [1] * (idle - READ_PREAMBLE_UI)
+    lines += smooth_bits("drive_dq", "drive_dq", [1] * idle + read_bits + [1] * 4, start, "vddq")
+    lines += smooth_bits("drive_t", "drive_t", lead + strobe + [0] * 4, start, "vddq")
+    lines += smooth_bits("drive_c", "drive_c", lead + [1 - bit for bit in strobe] + [1] * 4, start, "vddq")
+    lines += [f"Xdram_dq far drive_dq dram_vddq dram_dq read_at={read_at:.6g}",
+              f"Xdram_dqs far_t far_c drive_t drive_c dram_vddq dram_dqs read_at={read_at:.6g}",
+              "Xch_dq pad far dq_channel", "Xch_t pad_t far_t dq_channel", "Xch_c pad_c far_c dq_channel"]
+
+    # receiver enable and divider release in the read preamble, placed by the bench
+    flight = where["flight"]
+    enable = preamble + flight + ENABLE_UI * UI
+    release = preamble + flight + RELEASE_UI * UI
+    lines += source("rcv_en", "rcv_en", steps([(0, 0), (enable, "{vdd}")]), STATIC_OHM)
+    lines += source("div_rst", "div_rst", steps([(0, "{vdd}"), (release, 0)]), STATIC_OHM)
+
+    # codes
+    rows, cols = delay_bits(delay_code)
+    for name, bits in (("pu_code", code_bits(pu_code)), ("pd_code", code_bits(pd_code)),
+                       ("vref_code", code_bits(vref_code)), ("row", rows), ("col", cols)):
+        for index, bit in enumerate(bits):
+            lines += static(f"{name}{len(bits) - 1 - index}", f"{name}{len(bits) - 1 - index}", "{vdd}" if bit else 0)
+
+    # neighbours on VDDQ, each at its own phase of the pattern
+    for neighbour in range(NEIGHBOURS):
+        lines.append(f"Xneighbour{neighbour} dram_vddq vddq_die 0 neighbour_dq offset={18 * (neighbour + 1)} "
+                     f"start={CLOCK_START + TX_LATENCY_UI * UI:.6g} pu_code={pu_code} pd_code={pd_code}")
+
+    ports = ["pad", "pad_t", "pad_c"]
+    ports += [f"d{bit}" for bit in range(8)] + [f"dt{bit}" for bit in range(8)] + [f"dc{bit}" for bit in range(8)]
+    ports += ["ck200", "ck200b", "ck400", "ck400b", "ck800", "ck800b"]
+    ports += ["dqs_ck200", "dqs_ck200b", "dqs_ck400", "dqs_ck400b", "dqs_ck800", "dqs_ck800b"]
+    for prefix in ("", "dqs_"):
+        ports += [f"{prefix}{name}{slice_}" for name in ("odt", "pu_on", "pd_on") for slice_ in range(5, -1, -1)]
+    ports += ["rcv_en", "div_rst"]
+    ports += [f"pu_code{bit}" for bit in range(5, -1, -1)] + [f"pd_code{bit}" for bit in range(5, -1, -1)]
+    ports += [f"vref_code{bit}" for bit in range(5, -1, -1)]
+    ports += [f"row{bit}" for bit in range(7, -1, -1)] + [f"col{bit}" for bit in range(15, -1, -1)]
+    ports += ["qr3", "qr2", "qr1", "qr0", "qf3", "qf2", "qf1", "qf0", "ck4_rise", "ck4_fall"]
+    ports += ["vddq_die", "vdd_board", "0", "vddq_board", "0"]
+    lines.append("Xlane " + " ".join(ports) + " slice_lane")
+
+    stop = first_read + flight + (count + SETTLE_UI) * UI
+    probes = ["v(pad)", "v(far)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
+    currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
+                "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
+    lines += [".options method=trap", ".control",
+              "save " + " ".join(probes + currents),
+              f"tran 20p {stop:.6g}",
+              "wrdata lane.txt " + " ".join(probes + currents), ".endc"]
+    spice.run(lane_deck("Lane: PRBS7 written through DQ0 and read back", *lines), "lane")
+    time, columns = spice.read_columns(where["dir"] / "lane.txt", len(probes) + len(currents))
+    return dict(zip(probes + currents, columns)), time, dict(first_read=first_read, release=release, turn=turn,
+                                                             sent=sent)
+
+
+def write_figures(time, waves, sent, vdd, vddq):
+    near, far = waves["v(pad)"], waves["v(far)"]
+    # the pad idles high before bit 0, which is a zero
+    begin = CLOCK_START + FIRST_WORD * WORD + (TX_LATENCY_UI - 4) * UI
+    window = (time > begin) & (time < begin + (WRITE_BITS + 8) * UI)
+    middle = 0.5 * (far[window].max() + far[window].min())
+    near_edge = crossings(time, near, middle, rising=False)
+    far_edge = crossings(time, far, middle, rising=False)
+    near_edge, far_edge = near_edge[near_edge > begin], far_edge[far_edge > begin]
+    if near_edge.size == 0 or far_edge.size == 0:
+        raise SimulationError("the written pattern never reaches the pads")
+    written = sent[:WRITE_BITS]
+    best = None
+    for alignment in (0, 1):
+        found = eye.measure(time, far, written, far_edge[0] + alignment * UI, UI)
+        errors = sum(a != b for a, b in zip(found.bits, written))
+        if best is None or errors < best[0]:
+            best = (errors, alignment, found)
+    errors, alignment, found = best
+
+    # energy over the written bits, DQS shared by eight DQ
+    start = near_edge[0] + (alignment - 0.5) * UI
+    span = (time >= start) & (time <= start + WRITE_BITS * UI)
+    integral = lambda name: np.trapezoid(waves[name][span], time[span])
+    dq = vdd * integral("@r.xlane.rgrid_dq_vdd[i]") + vddq * integral("@r.xlane.rgrid_dq_vddq[i]")
+    dqs = vdd * integral("@r.xlane.rgrid_dqs_vdd[i]") + vddq * integral("@r.xlane.rgrid_dqs_vddq[i]")
+    energy = (dq + dqs / 8) / WRITE_BITS
+    return errors, alignment, found, energy, far_edge[0]
+
+
+def read_figures(time, waves, sent, release, vdd):
+    edges = crossings(time, waves["v(xlane.clk_rise)"], vdd / 2, rising=True)
+    edges = edges[edges > release]
+    received = []
+    for instant in edges[RX_READ_EDGE - 1::4]:
+        received += [int(np.interp(instant, time, waves[f"v({name})"]) > vdd / 2) for name in RX_WORD_ORDER]
+    # at alignment 1 the strobe samples one UI late, so the first byte starts at read bit 1
+    stream = sent[WRITE_BITS:]
+    if len(received) < READ_BITS:
+        raise SimulationError(f"only {len(received)} bits left the demultiplexers")
+    errors = {alignment: sum(received[index] != stream[index + alignment] for index in range(READ_BITS))
+              for alignment in (0, 1)}
+    alignment = min(errors, key=errors.get)
+    return errors[alignment], alignment, READ_BITS
+
+
+def plot(time, far, sent, start, found, vddq):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4))
+    for index in range(WRITE_BITS):
+        centre = start + (index + found.phase_ui) * UI
+        span = (time > centre - UI) & (time < centre + UI)
+        axes.plot((time[span] - centre) / UI, far[span], color="tab:blue", linewidth=0.6, alpha=0.6)
+    axes.axhline(found.threshold, color="gray", linewidth=0.8)
+    axes.set_xlabel("time from eye centre (UI)")
+    axes.set_ylabel("far-end pad (V)")
+    axes.set_title(f"Write eye, {spice.corner()['name']}: {found.height_mv:.0f} mV, {found.width_ui:.2f} UI")
+    axes.set_xlim(-1, 1)
+    figure.tight_layout()
+    target = spice.ROOT / "doc" / "img" / "write_eye.png"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=120)
+
+
+def main():
+    where = spice.corner()
+    vdd, vddq = where["vdd"], where["vddq"]
+
+    pu_code, pd_code = sweep_zq(vddq)
+    vref_code, _ = sweep_vref(pu_code, vddq)
+    delay_code, where["flight"] = sweep_delay(vdd)
+    for name, value in (("zq_pu_code", pu_code), ("zq_pd_code", pd_code), ("vref_code", vref_code),
+                        ("delay_code", delay_code)):
+        report(name, value)
+
+    waves, time, plan = lane((pu_code, pd_code, vref_code, delay_code), where)
+    sent = plan["sent"]
+    write_errors, write_alignment, found, energy, start = write_figures(time, waves, sent, vdd, vddq)
+    read_errors, read_alignment, bits_read = read_figures(time, waves, sent, plan["release"], vdd)
+
+    report("bit_errors", write_errors + read_errors)
+    report("write_bit_errors", write_errors)
+    report("read_bit_errors", read_errors)
+    report("bits_written", WRITE_BITS)
+    report("bits_read", bits_read)
+    report("read_alignment_ui", read_alignment)
+    report("write_eye_height_mv", found.height_mv)
+    report("write_eye_width_ui", found.width_ui)
+    report("write_energy_pj", energy * 1e12)
+    if os.environ.get("KAWDDR_PLOTS") == "1":
+        plot(time, waves["v(far)"], sent, start + write_alignment * UI, found, vddq)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, eye.EyeError) as problem:
+        print(f"lane bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

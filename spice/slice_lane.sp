@@ -1,0 +1,57 @@
+* DQ0 lane of the byte slice with both DQS directions
+
+.subckt slice_lane dq_pad dqs_pad_t dqs_pad_c
++ d0 d1 d2 d3 d4 d5 d6 d7 dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
++ ck200 ck200b ck400 ck400b ck800 ck800b
++ dqs_ck200 dqs_ck200b dqs_ck400 dqs_ck400b dqs_ck800 dqs_ck800b
++ odt5 odt4 odt3 odt2 odt1 odt0 pu_on5 pu_on4 pu_on3 pu_on2 pu_on1 pu_on0
++ pd_on5 pd_on4 pd_on3 pd_on2 pd_on1 pd_on0
++ dqs_odt5 dqs_odt4 dqs_odt3 dqs_odt2 dqs_odt1 dqs_odt0
++ dqs_pu_on5 dqs_pu_on4 dqs_pu_on3 dqs_pu_on2 dqs_pu_on1 dqs_pu_on0
++ dqs_pd_on5 dqs_pd_on4 dqs_pd_on3 dqs_pd_on2 dqs_pd_on1 dqs_pd_on0
++ rcv_en div_rst
++ pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
++ pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ row7 row6 row5 row4 row3 row2 row1 row0
++ col15 col14 col13 col12 col11 col10 col9 col8 col7 col6 col5 col4 col3 col2 col1 col0
++ qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 ck4_rise ck4_fall
++ vddq_die vdd vss vddq vssq
+
+* SUPPLY NETWORK
+Xpdn_vddq vddq vddq_die pdn_vddq
+Xpdn_vdd vdd vdd_die pdn_vdd
+
+* Each launch path has its own supply branch, so the bench can read its current. Estimated grid resistance.
+Rgrid_dq_vdd vdd_die vdd_dq 0.1
+Rgrid_dq_vddq vddq_die vddq_dq 0.05
+Rgrid_dqs_vdd vdd_die vdd_dqs 0.1
+Rgrid_dqs_vddq vddq_die vddq_dqs 0.05
+
+* WRITE
+Xtx_dq d0 d1 d2 d3 d4 d5 d6 d7 ck200 ck200b ck400 ck400b ck800 ck800b
++ odt5 odt4 odt3 odt2 odt1 odt0 pu_on5 pu_on4 pu_on3 pu_on2 pu_on1 pu_on0
++ pd_on5 pd_on4 pd_on3 pd_on2 pd_on1 pd_on0
++ pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ dq_pad vdd_dq vss vddq_dq vssq tx_dq
+Xtx_dqs dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
++ dqs_ck200 dqs_ck200b dqs_ck400 dqs_ck400b dqs_ck800 dqs_ck800b
++ dqs_odt5 dqs_odt4 dqs_odt3 dqs_odt2 dqs_odt1 dqs_odt0
++ dqs_pu_on5 dqs_pu_on4 dqs_pu_on3 dqs_pu_on2 dqs_pu_on1 dqs_pu_on0
++ dqs_pd_on5 dqs_pd_on4 dqs_pd_on3 dqs_pd_on2 dqs_pd_on1 dqs_pd_on0
++ pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ dqs_pad_t dqs_pad_c vdd_dqs vss vddq_dqs vssq tx_dqs
+
+* READ
+Xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref vddq_die vssq rx_vref_dac
+Xrx_dqs dqs_pad_t dqs_pad_c rcv_en row7 row6 row5 row4 row3 row2 row1 row0
++ col15 col14 col13 col12 col11 col10 col9 col8 col7 col6 col5 col4 col3 col2 col1 col0
++ div_rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd_die vss rx_dqs
+Xrx_dq dq_pad vref clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall
++ qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 vdd_die vss rx_dq
+
+* WIRES
+Cwire_clk_rise clk_rise vss 4f  $ estimated wire load
+Cwire_clk_fall clk_fall vss 4f  $ estimated wire load
+Cwire_vref vref vssq 6f  $ estimated wire load
+.ends slice_lane
