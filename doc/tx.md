@@ -51,11 +51,10 @@ pull-down lets go. Leg gates are scaled with the leg they drive, down to minimum
 | gap_rising_ps (pull-down released to pull-up engaged) | 141 | 202 | 101 |
 | gap_falling_ps (pull-up released to pull-down engaged) | 116 | 163 | 85 |
 
-These come from `PYTHONPATH=. python3 benches/tx_predriver.py` at each corner (schematic, run by hand like
-benches/tx_dq.py below): six pre-drivers
-and slices at the calibrated codes into 50 ohm to VDDQ and 200 fF, with d driven through 200 ohm with 60 ps
-edges. Pad delays are taken at 72 % of VDDQ (the mid-level of that load), gaps between the base gates at half
-VDDQ.
+These come from `PYTHONPATH=. python3 benches/tx_predriver.py` at each corner (schematic), run by hand like
+benches/tx_dq.py below. The bench drives six pre-drivers and slices at the calibrated codes into 50 ohm to
+VDDQ and 200 fF, with d driven through 200 ohm with 60 ps edges. Pad delays are taken at 72 % of VDDQ (the
+mid-level of that load), and the gaps between the base gates at half VDDQ.
 
 ## Slice
 
@@ -179,3 +178,5 @@ smaller. 40 bits prove no error rate.
 - The write eye at ss is taken from 40 bits into the channel model alone, not from the lane.
 - No Monte Carlo mismatch run of the finger weights or of the interlock.
 - PSIJ of the launch path (last ser_latch_mux, tx_predriver, tx_slice) is not extracted yet.
+- benches/tx_dq.py and benches/tx_predriver.py have no entry in signoff/slice.toml, so signoff does not run
+  them.
