@@ -1,0 +1,144 @@
+# Read path
+
+Each DQ is read by two StrongARM samplers that share the pad and vref. The rise sampler fires on
+clk_rise and the fall sampler on clk_fall, both from the strobe delay line. Each sampler holds its
+decision in a NAND SR latch for a whole strobe period and feeds a 1:4 latch demultiplexer. The
+rise demultiplexer is clocked by the fall divider (ck2_fall, ck4_fall) and the fall demultiplexer
+by the rise divider, so every decision is taken into the first rank one UI after its sampler
+fired, whatever the decision's amplitude. One rx_vref_dac per byte sets vref from an rppd ladder.
+
+All figures below come from the schematics (transistors with kit junction models and estimated
+wire loads). No block of the read path is drawn yet.
+
+## Ports
+
+| block | ports | supply |
+|---|---|---|
+| rx_dq (spice) | pad vref clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 vdd vss | VDD |
+| rx_sampler | inp inn clk outp outn vdd vss | VDD |
+| rx_demux | d ck2 ck4 q3 q2 q1 q0 vdd vss | VDD |
+| rx_strobe_divider | clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
+| rx_vref_dac | code5 code4 code3 code2 code1 code0 vref vddq vssq | VDDQ |
+
+outp is high when inp was above inn at the clk edge. rst is active high.
+
+## Bit order and timing
+
+After rst falls, r1 and f1 are the first clk_rise and clk_fall edges and r(k), f(k) the k-th.
+A byte is the eight UI sampled at r(4j+1), f(4j+1), ..., r(4j+4), f(4j+4):
+
+| UI of the byte | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| output | qr0 | qf0 | qr1 | qf1 | qr2 | qf2 | qr3 | qf3 |
+| sampled at | r(4j+1) | f(4j+1) | r(4j+2) | f(4j+2) | r(4j+3) | f(4j+3) | r(4j+4) | f(4j+4) |
+
+- qr3..qr0 change together shortly after f(4j+5), on the rising edge of ck4_fall, and hold for 5 ns.
+- qf3..qf0 change together shortly after r(4j+6), on the rising edge of ck4_rise, one UI later.
+- Both words are stable across the falling edge of ck4_rise (at r(4j+8)), where the logic should
+  take them. The demux bench samples them there.
+- The last byte of a burst leaves the demultiplexers three strobe edges after its last bit was
+  sampled (r(4j+5), f(4j+5) and r(4j+6) after f(4j+4)), plus the divider and latch delay. The
+  strobe must keep toggling for at least these three edges after the last data bit, which the
+  8 UI of extra strobe in the lane covers.
+- Byte 0 starts on the first clk_rise edge after rst falls. Strobe pulses of a toggling preamble
+  count as edges, so the preamble must hold a multiple of four clk_rise edges, or rst must be
+  released after it, for bytes to start on bit 0. A shift by whole strobe periods is outside the
+  0 and 1 UI alignments that read centring tries.
+
+The delay from the releasing strobe edge to the outputs is printed by the demux bench as
+demux_rise_word_ps (from f(4j+5)) and demux_fall_word_ps (from r(4j+6)).
+
+The word boundary follows from the reset state of the dividers. rst sets ck2_rise, ck4_rise and
+ck4_fall low and ck2_fall high. With ck2_fall preset high, the rise demultiplexer's words start on
+r(4j+1) like the fall demultiplexer's, so the two words of a byte cover the same eight UI.
+
+## Blocks
+
+### rx_sampler
+
+An NMOS input pair (28 um / 0.2 um each) on a 6 um clocked tail integrates onto the drains of an
+NMOS/PMOS cross-coupled latch (8 um / 0.25 um NMOS, 3 um PMOS). Four PMOS precharge the latch
+outputs xa, xb and the pair's drains while clk is low. xa and xb drive the NAND SR latch directly,
+through the PMOS and the bottom NMOS of each NAND stack, so the load on xa and xb does not depend
+on the bit that the latch holds.
+
+The offset is set as much by the latch NMOS as by the input pair, because the pair's integration
+gain before regeneration is only a few. The tail is kept moderate so that the pair stays in
+saturation longer, and the latch NMOS are long. A design run outside the benches (20 mismatch
+seeds at ss, inputs ramped by 1 mV a cycle through matched 27 ohm, 200 fF sources) gave 4.1 mV
+sigma and 9.2 mV at worst, above the 3 mV target. The sampler bench judges the resolve time with
+mismatch, which includes the offset.
+
+### rx_demux
+
+Fifteen transmission-gate latches with weak clocked keepers form two ranks. The first rank, on
+ck2, takes d on the rising edge of ck2 (two latches) and on the falling edge, retimed to the
+rising edge (three latches). The second rank does the same for each of the two streams on ck4.
+ck4 edges fall at ck2 falling edges, half way through the first rank's outputs, so the second rank
+has a full strobe period of setup and hold. Four output inverters drive q3..q0.
+
+### rx_strobe_divider
+
+Four toggle flip-flops: ck2 on each strobe, ck4 on the falling edge of its ck2. In reset, every
+master latch forces its output low (NOR) and every slave its inverted output high (NAND). This
+state is consistent for either clock level, so the release of rst causes no toggle whether the
+idle strobe is high or low, and the first strobe edge after release is the first toggle. rst must
+fall while the strobes are idle, before the preamble. Only release with both strobes low was
+simulated.
+
+### rx_vref_dac
+
+The ladder is 144 identical rppd units (1 um x 0.6 um): 72 below tap 0, 63 between taps and 9
+above tap 63, so tap k is (72 + k)/144 of VDDQ, 50.0 % to 93.75 % in steps of 0.69 %. The ladder
+draws about 37 uA. A six-level transmission-gate tree, code0 next to the ladder, selects the tap.
+Ten 30 um x 30 um cap_cmim decouple vref, seven to VDDQ and three to VSSQ, so that vref follows
+0.7 of any VDDQ ripple like a tap near the POD centre. vref settles to 1 mV within about 0.6 us of
+a full-scale code step, which the read centring must wait for.
+
+## Figures
+
+The sampler bench drives the pad through 27 ohm (the channel in parallel with ODT) and 200 fF, vref
+from the DAC at code 29 (70.1 %), and both samplers of one DQ from 50 ohm clock sources with 40 ps
+edges. Each sampler is loaded by the first rank of a demultiplexer. The pad alternates between
+vref - 10 mV and vref + 10 mV, with vref taken from the DAC's operating point in the same run.
+resolve_ps is the time from clk_rise crossing VDD/2 to the later of the rising output reaching
+90 % and the falling output reaching 10 % of VDD, worst over two cycles of each sign.
+dac_kickback_mv is the largest excursion of vref from its operating point while both samplers clock.
+
+| figure | ss | tt | ff | specification | design target |
+|---|---|---|---|---|---|
+| resolve_ps, worst of mismatch samples | 540.8, and no decision in sample 10 | | | ≤ 500 ps (ss) | ≤ 350 ps |
+| resolve_ps, no mismatch | RESOLVE_SS | RESOLVE_TT | RESOLVE_FF | | |
+| vref_min_pct | VMIN_SS | VMIN_TT | VMIN_FF | | 50 % |
+| vref_max_pct | VMAX_SS | VMAX_TT | VMAX_FF | | 94 % |
+| vref_lsb_mv | LSB_SS | LSB_TT | LSB_FF | | |
+| dac_kickback_mv | KICK_SS | KICK_TT | KICK_FF | | ≤ 2 mV |
+| demux_errors (2 cases, 24 bits each) | DEMUX_SS | DEMUX_TT | DEMUX_FF | 0 | |
+| demux_rise_word_ps | RWORD_SS | RWORD_TT | RWORD_FF | | |
+| demux_fall_word_ps | FWORD_SS | FWORD_TT | FWORD_FF | | |
+
+The mismatch row does not meet the specification. Of the 20 samples at ss, sample 10 made a
+wrong decision on a +10 mV input (its offset exceeds the input), seven more took longer than
+500 ps (501.0 to 540.8 ps, all on the -10 mV input) and eleven resolved within 500 ps (462.8 to
+497.5 ps worst of both signs). The figure of sample 20 was not kept from that run. The
+kickback in the same samples was 3.27 to 3.34 mV.
+
+Runs: `signoff sim -j 1 signoff/slice.toml sampler --corner ss --samples 20` (first row),
+`signoff sim -j 1 signoff/slice.toml sampler --corner CORNER --samples 0` and
+`signoff sim -j 1 signoff/slice.toml demux --corner CORNER` for tt, ss and ff.
+
+The demux bench runs both samplers of two rx_dq instances with the strobe divider, one pad at
+vref ± 10 mV (slow decisions) and one at full POD swing from 0.4 VDDQ to VDDQ (fast decisions),
+24 bits of PRBS7 each with data changing every UI. demux_errors counts the bits of three words
+that differ from those sent, over both cases, so a fast decision landing in another bit than a
+slow one shows as errors.
+
+## Open points
+
+- Kickback on vref exceeds the 2 mV target with one DQ (see the table). The sampler bench puts
+  one DQ on the DAC, as the transistor lane does. Eight DQ on one DAC kick vref several times as
+  hard, which needs local decoupling at each DQ or a much larger DAC capacitor.
+- The 3 mV offset target is not met (4.1 mV sigma in the design run above, which is not a bench).
+- The two signs of a 10 mV input resolve at different times because the pad, unlike vref, is not
+  stiff against the sampler's kickback. A matched 27 ohm, 200 fF filter in front of each
+  sampler's inn would balance them and is not built.
