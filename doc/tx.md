@@ -161,15 +161,16 @@ signoff writes.
 | 50 ohm to VDDQ, 200 fF | tt | 0 | 11.02 | 666 | 0.96 | 1.00 |
 | 50 ohm to VDDQ, 200 fF | ss | 0 | 11.38 | 639 | 0.95 | 0.94 |
 | 50 ohm to VDDQ, 200 fF | ff | 0 | 10.77 | 703 | 0.99 | 1.07 |
+| channel, 60 ohm to VDDQ at the far end | tt | 0 | 12.25 | 420 | 0.86 | 1.01 |
 | channel, 60 ohm to VDDQ at the far end | ss | 0 | 12.61 | 390 | 0.77 | 0.94 |
 
-Each row is `PYTHONPATH=. python3 benches/tx_dq.py` (with `channel` for the last row) at that corner,
+Each row is `PYTHONPATH=. python3 benches/tx_dq.py` (with `channel` for the last two rows) at that corner,
 schematic. At ss the far-end eye is above the design target of 300 mV and 0.65 UI, before supply noise and
 jitter.
 
 Latency is the start of bit d0 at the pad (the eye centre less half a UI) after the ck200 rising edge that
 latches its word. It is 10 UI of serialiser pipeline plus the delay of the last mux, the pre-driver and the
-slice, about 1.0 UI at tt (640 ps), 1.4 UI at ss and 0.8 UI at ff. The channel row adds the flight time.
+slice, about 1.0 UI at tt (640 ps), 1.4 UI at ss and 0.8 UI at ff. The channel rows add the flight time.
 These runs have no supply network, no neighbours and no clock jitter, so the lane's write eye will be
 smaller. 40 bits prove no error rate.
 
