@@ -1,7 +1,6 @@
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -373,7 +372,7 @@ def read_figures(time, waves, sent, release, vdd):
     return errors[alignment], alignment, READ_BITS
 
 
-def plot(time, far, sent, start, found, vddq):
+def plot(time, far, start, found):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -420,7 +419,7 @@ def main():
     report("write_eye_width_ui", found.width_ui)
     report("write_energy_pj", energy * 1e12)
     if os.environ.get("KAWDDR_PLOTS") == "1":
-        plot(time, waves["v(far)"], sent, start + write_alignment * UI, found, vddq)
+        plot(time, waves["v(far)"], start + write_alignment * UI, found)
 
 
 if __name__ == "__main__":
