@@ -111,6 +111,11 @@ demultiplexers. A run this short proves no error rate, and ngspice adds no devic
 The eye is drawn from the same run over the 64 written bits. Its threshold is the middle of the
 opening at the best phase (849 mV).
 
+The run used the first cuts of the blocks. The delay line has been resized since (larger unit caps
+and stage PMOS), which moves its delay at every code: at tt the strobe delay now reads 528, 781, 1065
+and 1368 ps at codes 0, 42, 85 and 127, so the sweep lands near code 66 for the same 1.5 UI. The lane
+has not been rerun to the end on the resized line.
+
 ### Run time
 
 The run took 44 minutes of CPU at tt (2650 s, of which the lane transient was 2500 s and the code
