@@ -46,36 +46,17 @@ def check_waveform(time, volts):
 
 # EDGES
 
-def crossings(time, volts, threshold, hysteresis=0.0):
-    """Rising and falling threshold crossings, each linearly interpolated between samples.
-
-    A crossing counts only once the signal has been beyond threshold -/+ hysteresis on the other
-    side, so a glitch near the threshold gives no extra edge.
-    """
+def crossings(time, volts, threshold):
+    """Rising and falling threshold crossings, each linearly interpolated between samples."""
     time, volts = check_waveform(time, volts)
     if not np.isfinite(threshold):
         raise TieError(f"threshold {threshold} is not finite")
     above = volts >= threshold
-    candidates = np.flatnonzero(above[1:] != above[:-1])
-    rising, falling = [], []
-    state = None
-    for index in candidates:
-        going_up = bool(above[index + 1])
-        if going_up == state:
-            continue
-        start = volts[:index + 1]
-        armed = (start <= threshold - hysteresis) if going_up else (start >= threshold + hysteresis)
-        if state is None and not armed.any():
-            continue
-        if hysteresis > 0 and state is not None:
-            since = volts[last_index + 1:index + 1]
-            if not ((since <= threshold - hysteresis) if going_up else (since >= threshold + hysteresis)).any():
-                continue
-        fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
-        instant = time[index] + fraction * (time[index + 1] - time[index])
-        (rising if going_up else falling).append(instant)
-        state, last_index = going_up, index
-    return np.array(rising), np.array(falling)
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+    instants = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return instants[rising], instants[~rising]
 
 
 def pair_edges(output_edges, input_edges, latency=None):

@@ -81,6 +81,8 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
   20 ns at 100 and 300 MHz after 5 ns of settling, at a 10 ps largest step. A 20 ps step moved the
   result by up to 5 % in development, a 10 ps step by under 1 % against 5 ps.
 
+A corner takes about five minutes of CPU time, most of it in the 10 MHz run.
+
 The extractor finds the rising and falling threshold crossings by linear interpolation, pairs
 each strobe edge with its DQS edge through the chain delay, takes the TIE against an ideal clock
 of the DQS period and fits a cos + b sin + offset + drift at the DQS edge times, for the TIE and
@@ -91,26 +93,25 @@ for the VDD ripple at the path. S is the ratio of the two phasors.
 Schematic (transistors with kit junction models and estimated wire loads), `psij` bench run by
 `signoff sim signoff/slice.toml psij --corner CORNER`.
 
-| corner | centring code | T_p0 rise / fall (ps) | S(0) rise / fall (ps/mV) | error_pct (%) | strobe_peak_ps_per_mv |
-|---|---|---|---|---|---|
-| tt (1.20 V, 27 °C) | 66 | 937 / 942 | −1.64 / −1.63 | 17.9 | 1.64 |
-| ss (1.14 V, 105 °C) | 21 | 942 / 938 | −1.82 / −1.79 | 17.8 | 1.82 |
-| ff (1.26 V, −40 °C) | 127 | 920 / 916 | −1.46 / −1.44 | 15.7 | 1.46 |
+| corner | code-0 delay (ps) | centring code | T_p0 rise / fall (ps) | S(0) rise / fall (ps/mV) | error_pct (%) | strobe_peak_ps_per_mv |
+|---|---|---|---|---|---|---|
+| tt (1.20 V, 27 °C) | 519 | 68 | 938 / 943 | −1.64 / −1.62 | 18.3 | 1.64 |
+| ss (1.14 V, 105 °C) | 727 | 24 | 937 / 936 | −1.80 / −1.77 | 17.2 | 1.80 |
+| ff (1.26 V, −40 °C) | 379 | 127 | 911 / 909 | −1.44 / −1.42 | 15.3 | 1.44 |
 
-The three corners were run while the delay line was still being sized. The ss run used the line
-of commit a38f29c, the ff run that of ff0734d, and the tt run that of ff0734d with the sampler of
-f48ecf9. At ff the line does not reach the 937.5 ps centre, so the bench takes code 127.
+All three corners ran on the delay line of commit acda751 and the sampler of commit f48ecf9.
+At ff the line does not reach the 937.5 ps centre, so the bench takes code 127, 27 ps short.
 
 S(f) at tt against the TIE, in ps/mV:
 
 | edge | f (MHz) | model | TIE | error (%) |
 |---|---|---|---|---|
-| rise | 10 | −1.640 − 0.044j | −1.662 − 0.043j | 1.3 |
-| rise | 100 | −1.559 − 0.429j | −1.518 − 0.523j | 6.4 |
-| rise | 300 | −0.989 − 1.030j | −0.802 − 1.211j | 17.9 |
-| fall | 10 | −1.629 − 0.045j | −1.647 − 0.047j | 1.1 |
-| fall | 100 | −1.545 − 0.437j | −1.511 − 0.531j | 6.2 |
-| fall | 300 | −0.959 − 1.044j | −0.774 − 1.216j | 17.6 |
+| rise | 10 | −1.635 − 0.044j | −1.621 − 0.045j | 0.8 |
+| rise | 100 | −1.553 − 0.430j | −1.487 − 0.521j | 7.1 |
+| rise | 300 | −0.981 − 1.031j | −0.784 − 1.206j | 18.3 |
+| fall | 10 | −1.617 − 0.045j | −1.607 − 0.048j | 0.7 |
+| fall | 100 | −1.533 − 0.435j | −1.479 − 0.525j | 6.7 |
+| fall | 300 | −0.950 − 1.039j | −0.755 − 1.207j | 18.1 |
 
 error_pct is the largest |S_model − S_TIE| / |S_TIE| over the three frequencies and both edges
 (the specification's row psij_agreement, at most 20 %). strobe_peak_ps_per_mv is the largest
@@ -123,15 +124,16 @@ The figure is written by the bench when `KAWDDR_PLOTS=1` is set.
 
 ## What the figures show
 
-- The dc parts agree within 2 %. The error grows with frequency and is mostly a phase error: at
-  300 MHz the TIE leads the model by about 10°. The sensitivity of each stage sits late in its own
+- The dc parts agree within 2 % at every corner. The error grows with frequency and is mostly a
+  phase error: at 300 MHz the TIE leads the model by about 10°, which leaves 2 to 5 points of
+  margin to the 20 % row. The sensitivity of each stage sits late in its own
   transition (the output crossing depends most on the supply near the crossing), while eq. 8
   averages the ripple evenly over the whole chain delay. The PSRR roll-off of the loaded line
   nodes adds 1 to 5° of lag per stage to the model, which the TIE does not show.
 - The rising stages carry the dc change. The falling stages show 0.02 to 0.09 ps/mV of their own,
   and their PSRR in the low state is about 0.01 at 300 MHz.
-- The code-0 strobe delay is 528 ps at tt (rise and fall alike), more than UI/2, so the earliest
-  reachable eye centre is at 937.5 ps and the chain is about 0.94 ns long. Its dc sensitivity is
+- The code-0 strobe delay is 519 ps at tt (379 ps at ff, 727 ps at ss), more than UI/2, so the
+  earliest reachable eye centre is at 937.5 ps and the chain is about 0.94 ns long. Its dc sensitivity is
   then 1.4 to 1.8 ps/mV over the corners, above the 1 ps/mV stretch row. A code-0 delay below UI/2
   would centre at 312.5 ps and cut the path and its sensitivity to about a third (design review
   finding DR1).
