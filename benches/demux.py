@@ -36,9 +36,6 @@ def main():
     parts = [
         ".param vref_level={0.7*vddq}",
         "Vdd vdd 0 {vdd}",
-        "Vref vref_source 0 {vref_level}",
-        "Rref vref_source vref 8k  $ output resistance of the vref DAC mid-scale",
-        "Cref vref 0 6p  $ the DAC's decoupling",
         f"Vclk_rise clk_rise_source 0 PULSE(0 {{vdd}} {START - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
         "Rclk_rise clk_rise_source clk_rise 50",
         f"Vclk_fall clk_fall_source 0 PULSE(0 {{vdd}} {START + UI - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
@@ -48,8 +45,12 @@ def main():
         "xdivider clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd 0 rx_strobe_divider",
     ]
     for case, (high, low) in CASES.items():
+        # each DQ gets its own vref, so the slow case sees one DQ's kickback as in the sampler bench
+        parts += [f"Vref_{case} vref_{case}_source 0 {{vref_level}}",
+                  f"Rref_{case} vref_{case}_source vref_{case} 8k  $ output resistance of the vref DAC mid-scale",
+                  f"Cref_{case} vref_{case} 0 13.5p  $ the DAC's decoupling"]
         parts += pad_source(f"pad_{case}", f"pad_{case}", high, low)
-        parts.append(f"x{case} pad_{case} vref clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall "
+        parts.append(f"x{case} pad_{case} vref_{case} clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall "
                      f"qr3_{case} qr2_{case} qr1_{case} qr0_{case} qf3_{case} qf2_{case} qf1_{case} qf0_{case} "
                      "vdd 0 rx_dq")
         for word in range(1, 5):
@@ -66,12 +67,13 @@ def main():
                     name = f"q{side}{bit}_{case}_w{word}"
                     measures.append(f".meas tran {name} find v(q{side}{bit}_{case}) at={when:.4e}")
                     expected[name] = PATTERN[8 * word + 2 * bit + offset]
-    # WORD DELAY from the strobe edge that releases word 1 to each output bit that changes
+    # WORD DELAY from the strobe edge that releases word 1 to each output bit that changes, fast case
+    # only, because a wrong slow bit must show as an error rather than as a failed measure
     releases = {"r": ("clk_fall", 9, START + UI + 8 * PERIOD), "f": ("clk_rise", 10, START + 9 * PERIOD)}
     delays = {"r": [], "f": []}
     for side, (clock, count, nominal) in releases.items():
         measures.append(f".meas tran release_{side} when v({clock})={{vdd/2}} rise={count}")
-        for case in CASES:
+        for case in ["fast"]:
             for bit in range(4):
                 offset = 0 if side == "r" else 1
                 before, after = PATTERN[2 * bit + offset], PATTERN[8 + 2 * bit + offset]
