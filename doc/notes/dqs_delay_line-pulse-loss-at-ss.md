@@ -10,5 +10,6 @@ times and the MIM cap rises from its best to its worst case.
 The caps are now 2.3 um (8.3 fF) and the stage PMOS 6.5 um, which keeps rise and fall of each
 loaded node balanced at ss. The line passes 800 MHz at ss with every cap on, and the delay bench
 gives at most 10 ps of rise-fall difference over all codes at ss. The range at ff drops to
-525 ps, which meets the specification's 500 ps but not the 570 ps design target. Eight loaded nodes cannot carry more range at 800 MHz
-with this spread between corners, so more range needs more loaded nodes.
+525 ps, which meets the specification's 500 ps but not the 570 ps design target. Eight loaded
+nodes cannot carry more range at 800 MHz with this spread between corners, so more range needs
+more loaded nodes.
