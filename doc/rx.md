@@ -108,14 +108,14 @@ dac_kickback_mv is the largest excursion of vref from its operating point while 
 | figure | ss | tt | ff | specification | design target |
 |---|---|---|---|---|---|
 | resolve_ps, worst of mismatch samples | 540.8, and no decision in sample 10 | | | ≤ 500 ps (ss) | ≤ 350 ps |
-| resolve_ps, no mismatch | RESOLVE_SS | RESOLVE_TT | RESOLVE_FF | | |
-| vref_min_pct | VMIN_SS | VMIN_TT | VMIN_FF | | 50 % |
-| vref_max_pct | VMAX_SS | VMAX_TT | VMAX_FF | | 94 % |
-| vref_lsb_mv | LSB_SS | LSB_TT | LSB_FF | | |
-| dac_kickback_mv | KICK_SS | KICK_TT | KICK_FF | | ≤ 2 mV |
-| demux_errors (2 cases, 24 bits each) | DEMUX_SS | DEMUX_TT | DEMUX_FF | 0 | |
-| demux_rise_word_ps | RWORD_SS | RWORD_TT | RWORD_FF | | |
-| demux_fall_word_ps | FWORD_SS | FWORD_TT | FWORD_FF | | |
+| resolve_ps, no mismatch | 471.8 | 328.2 | 245.8 | | |
+| vref_min_pct | 50.0 | 50.0 | 50.0 | | 50 % |
+| vref_max_pct | 93.75 | 93.75 | 93.75 | | 94 % |
+| vref_lsb_mv | 7.92 | 8.33 | 8.75 | | |
+| dac_kickback_mv | 3.29 | 4.05 | 4.92 | | ≤ 2 mV |
+| demux_errors (2 cases, 24 bits each) | 0 | 0 | 1 | 0 | |
+| demux_rise_word_ps | 985 | 704 | 506 | | |
+| demux_fall_word_ps | 835 | 597 | 434 | | |
 
 The mismatch row does not meet the specification. Of the 20 samples at ss, sample 10 made a
 wrong decision on a +10 mV input (its offset exceeds the input), seven more took longer than
@@ -133,6 +133,15 @@ vref ± 10 mV (slow decisions) and one at full POD swing from 0.4 VDDQ to VDDQ (
 that differ from those sent, over both cases, so a fast decision landing in another bit than a
 slow one shows as errors.
 
+At ff the slow case read the first bit of the burst (qr0 of word 0, sampled at r1) as 0, while the
+full-swing case read every bit correctly and the slow case every later bit. The first decision
+after start-up is the only one that begins from the SR latch's power-up state, and it was not
+examined further, so the cause is open. Every other bit of both cases landed in its own demux
+bit at every corner, which is the check that design-review finding DR8 asks for.
+
+The word delays grow to about 1 ns at ss because the ck4 clocks pass two toggle flip-flops. A word
+still changes at least 1.5 ns before the falling edge of ck4_rise where the logic takes it.
+
 ## Open points
 
 - Kickback on vref exceeds the 2 mV target with one DQ (see the table). The sampler bench puts
@@ -142,3 +151,7 @@ slow one shows as errors.
 - The two signs of a 10 mV input resolve at different times because the pad, unlike vref, is not
   stiff against the sampler's kickback. A matched 27 ohm, 200 fF filter in front of each
   sampler's inn would balance them and is not built.
+- The sampler row fails at ss: sample 10 decides a +10 mV input wrongly and seven samples take
+  501 to 541 ps. Meeting it needs lower offset and more speed together than the StrongARM sizing
+  here gives.
+- demux_errors is 1 at ff (the first bit of the slow case), see above.
