@@ -121,7 +121,10 @@ has not been rerun to the end on the resized line.
 The run took 44 minutes of CPU at tt (2650 s, of which the lane transient was 2500 s and the code
 sweeps about 150 s), against the plan's estimate of two to three minutes. The transient took 14,300
 time points (2,800 of them rejected) and 51,000 Newton iterations at about 36 ms each, for about
-6,000 PSP devices. This is above the 40 minutes that the configuration allows the testbench.
+6,000 PSP devices. This is above the 40 minutes that the configuration allows the testbench, and
+`signoff sim` at tt on the resized delay line stopped the testbench at 40 minutes, after the code
+sweeps (codes 30, 30, 28 and 66) and most of the lane transient, so it has no lane figures. Smooth gate
+sources in `neighbour_dq` would take out most of the remaining breakpoints (see the time-step note).
 
 ### Not run
 
