@@ -47,7 +47,9 @@ First review
      - rsil and the transistors together move a leg by up to 2.26 : 1 over corners, more than a base plus five
        fingers can trim, so ZQ times out at ss.
      - breaks the impedance rows at ss
-     - Six binary fingers, span of at least 2.3 : 1, LSB of 2 % or less at ff.
+     - Six binary fingers, span of at least 2.3 : 1, LSB of 2 % or less at ff. With binary fingers the span is
+       1 + 63w for a first step w, so a span of 2.3 : 1 needs w of at least 2.06 %. The fingers are 2.15 %, and
+       the step at the calibrated code is 1.9 % at ff (``zq`` bench, schematic).
      - ``zq`` bench ``span_ratio`` and ``lsb_pct`` at every corner, then the impedance rows.
    * - DR6
      - Delay-line caps behind series switches charge only to VDD - Vt, so rise and fall delays drift apart by
