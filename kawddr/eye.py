@@ -1,14 +1,15 @@
 """Eye of a bit stream folded over its unit interval."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from kawddr import waveform
 
 PHASES = 256  # per UI; the search runs from -0.5 to +1.5 UI around each bit
 
 
-class EyeError(ValueError):
+class EyeError(waveform.WaveformError):
     pass
 
 
@@ -23,28 +24,12 @@ class Eye:
 
 def read_waveform(path):
     """Time and voltage from a two-column text file (ngspice wrdata)."""
-    path = Path(path)
-    if not path.is_file():
-        raise EyeError(f"waveform {path} does not exist")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as problem:
-        raise EyeError(f"waveform {path} is not numeric: {problem}") from None
-    if table.shape[1] != 2 or table.shape[0] < 4:
-        raise EyeError(f"waveform {path} has shape {table.shape}, not rows of time and voltage")
-    return check_waveform(table[:, 0], table[:, 1])
+    time, (volts,) = waveform.read_waveform(path, error=EyeError)
+    return time, volts
 
 
 def check_waveform(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.shape != volts.shape or time.ndim != 1 or time.size < 4:
-        raise EyeError("time and voltage must be equal one-dimensional arrays of four points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise EyeError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise EyeError("waveform time does not increase")
-    return time, volts
+    return waveform.check_waveform(time, volts, error=EyeError)
 
 
 def fold(time, volts, start, ui, count):

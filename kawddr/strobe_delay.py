@@ -1,28 +1,16 @@
 """Edge delays of the strobe path and the delay-line figures taken from them."""
 import numpy as np
 
+from kawddr import waveform
 
-class MeasurementError(ValueError):
+
+class MeasurementError(waveform.WaveformError):
     pass
 
 
 def crossings(time, wave, level, rising):
     """Times where wave crosses level in one direction, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise MeasurementError("time and wave must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise MeasurementError("time or wave holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return waveform.crossings(time, wave, level, rising, error=MeasurementError)
 
 
 def paired_delays(inputs, outputs, largest):

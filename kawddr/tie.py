@@ -1,13 +1,13 @@
 """Time interval error of a clock edge train and its sensitivity to a supply ripple."""
 
-from pathlib import Path
-
 import numpy as np
+
+from kawddr import waveform
 
 MINIMUM_EDGES = 8
 
 
-class TieError(ValueError):
+class TieError(waveform.WaveformError):
     pass
 
 
@@ -15,33 +15,11 @@ class TieError(ValueError):
 
 def read_waveform(path, count=1):
     """Time and `count` voltage vectors from an ngspice wrdata file (a time column before each vector)."""
-    path = Path(path)
-    if not path.is_file():
-        raise TieError(f"waveform {path} does not exist")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as problem:
-        raise TieError(f"waveform {path} is not numeric: {problem}") from None
-    if table.shape[0] < 4 or table.shape[1] != 2 * count:
-        raise TieError(f"waveform {path} has shape {table.shape}, not rows of {count} time and voltage pairs")
-    time = table[:, 0]
-    for index in range(1, count):
-        if not np.array_equal(table[:, 2 * index], time):
-            raise TieError(f"waveform {path} has time columns that differ")
-    vectors = [check_waveform(time, table[:, 2 * index + 1])[1] for index in range(count)]
-    return time, vectors
+    return waveform.read_waveform(path, count, error=TieError)
 
 
 def check_waveform(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or time.size < 4:
-        raise TieError("time and voltage must be equal one-dimensional arrays of four points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise TieError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise TieError("waveform time does not increase")
-    return time, volts
+    return waveform.check_waveform(time, volts, error=TieError)
 
 
 # EDGES
@@ -49,14 +27,11 @@ def check_waveform(time, volts):
 def crossings(time, volts, threshold):
     """Rising and falling threshold crossings, each linearly interpolated between samples."""
     time, volts = check_waveform(time, volts)
-    if not np.isfinite(threshold):
-        raise TieError(f"threshold {threshold} is not finite")
-    above = volts >= threshold
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
-    instants = time[index] + fraction * (time[index + 1] - time[index])
-    rising = above[index + 1]
-    return instants[rising], instants[~rising]
+
+    # A sample exactly at the threshold counts as above here, so cross the mirrored wave downward.
+    rising = waveform.crossings(time, -volts, -threshold, False, error=TieError)
+    falling = waveform.crossings(time, -volts, -threshold, True, error=TieError)
+    return rising, falling
 
 
 def pair_edges(output_edges, input_edges, latency=None):
