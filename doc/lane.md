@@ -88,48 +88,52 @@ serialisers themselves, so that part of the clock power is not in the figure.
 
 ## Results
 
-All figures below come from the schematics (transistors with the kit's junction models and estimated
-wire loads) and one run of the `lane` testbench at tt with the corner header that signoff writes. The
-delay line is not drawn yet, so the run uses its schematic. It simulates 104 ns: 64 bits written and
-compared at the far end, 71 bits driven by the DRAM and 63 of them compared after the
-demultiplexers. A run this short proves no error rate, and ngspice adds no device noise in transient.
+The figures below come from the `lane` testbench at each corner inside one whole `signoff run` of the
+sign-off configuration on a clean clone, from the schematics (transistors with the kit's junction
+models and estimated wire loads). The delay line is not drawn yet, so the run uses its schematic. At
+tt it simulates 104 ns: 64 bits written and compared at the far end, 71 bits driven by the DRAM and 63
+of them compared after the demultiplexers. A run this short proves no error rate, and ngspice adds no
+device noise in transient.
 
-| figure | tt | specification |
-|---|---|---|
-| `zq_pu_code`, `zq_pd_code` | 30, 30 | |
-| `vref_code` | 28 (833 mV, read low level 465 mV) | |
-| `delay_code` | 62 (clk_rise at 1.5 UI) | |
-| `bit_errors` | 0 (0 written, 0 read) | 0 |
-| `bits_written`, `bits_read` | 64, 63 | 64, 63 |
-| `read_alignment_ui` | 1 | |
-| `write_eye_height_mv` | 398 | at least 200 at ss |
-| `write_eye_width_ui` | 0.79 | at least 0.55 at ss |
-| `write_energy_pj` | 1.32 | at most 15 |
+| figure | tt | ss | ff | specification |
+|---|---|---|---|---|
+| `zq_pu_code`, `zq_pd_code` | 30, 30 | stopped | stopped | |
+| `vref_code` | 28 | stopped | stopped | |
+| `delay_code` | 66 (clk_rise at 1.5 UI) | stopped | stopped | |
+| `bit_errors` | 0 (0 written, 0 read) | no figure | no figure | 0 |
+| `bits_written`, `bits_read` | 64, 63 | no figure | no figure | 64, 63 |
+| `read_alignment_ui` | 1 | no figure | no figure | |
+| `write_eye_height_mv` | 386 | no figure | no figure | at least 200 at ss |
+| `write_eye_width_ui` | 0.83 | no figure | no figure | at least 0.55 at ss |
+| `write_energy_pj` | 1.67 | no figure | no figure | at most 15 at tt |
+
+At ss and ff the testbench stops in its strobe code sweep, before the lane transient:
+
+- At ss, clk_rise loses edges at the top codes of the sweep (code 127), so the sweep has no delay there.
+- At ff the strobe delay is 388 ps at code 0 and 919 ps at code 127, so no code reaches the eye centre
+  at 1.5 UI (938 ps), and code 0 already lies past the centre at 0.5 UI.
+
+Both come from the strobe insertion delay (520 ps at tt against the plan's 250 ps at ss), which leaves
+the 1.5 UI eye as the only one that the line can reach. The ss write eye rows have no figure for this
+reason. A sweep that keeps the codes whose edges survive and takes the nearest reachable centre would
+let the ss and ff runs go on, but it has not been written or run.
 
 ![Write eye at the far-end pad, tt](img/write_eye.png)
 
-The eye is drawn from the same run over the 64 written bits. Its threshold is the middle of the
-opening at the best phase (849 mV).
-
-The run used the first cuts of the blocks. The delay line has been resized since (larger unit caps
-and stage PMOS), which moves its delay at every code: at tt the strobe delay now reads 528, 781, 1065
-and 1368 ps at codes 0, 42, 85 and 127, so the sweep lands near code 66 for the same 1.5 UI. The lane
-has not been rerun to the end on the resized line.
+The plot comes from an earlier run at tt on the first cut of the blocks (delay code 62, 398 mV and
+0.79 UI), made with `KAWDDR_PLOTS=1` before the delay line was resized. It has not been redrawn from
+the sign-off run above.
 
 ### Run time
 
-The run took 44 minutes of CPU at tt (2650 s, of which the lane transient was 2500 s and the code
-sweeps about 150 s), against the plan's estimate of two to three minutes. The transient took 14,300
-time points (2,800 of them rejected) and 51,000 Newton iterations at about 36 ms each, for about
-6,000 PSP devices. This is above the 40 minutes that the configuration allows the testbench, and
-`signoff sim` at tt on the resized delay line stopped the testbench at 40 minutes, after the code
-sweeps (codes 30, 30, 28 and 66) and most of the lane transient, so it has no lane figures. Smooth gate
-sources in `neighbour_dq` would take out most of the remaining breakpoints (see the time-step note).
+The lane at tt took about 42 minutes in the sign-off run, and an earlier direct run took 44 minutes of
+CPU (2650 s, of which the lane transient was 2500 s and the code sweeps about 150 s), against the
+plan's estimate of two to three minutes. That transient took 14,300 time points (2,800 of them
+rejected) and 51,000 Newton iterations at about 36 ms each, for about 5,400 PSP devices, so device
+evaluation dominates. The configuration allows the testbench 100 minutes.
 
 ### Not run
 
-- ss and ff were not run, so the write eye rows (stated at ss) and the PRBS row at every corner have
-  no lane figure yet.
 - The model comparison (`eye_height_error_pct`, `eye_width_error_pct`) is not printed, because the
   model is not written.
 - The codes come from the transistor sweeps above, not from the logic.
