@@ -11,49 +11,72 @@ Every figure below names the testbench that made it.
 package in series, with 200 fF of pad and ESD (120 fF pad, 80 fF ESD) at each end. Ground is node 0.
 DQS_t and DQS_c each get their own copy.
 
-Each part is a ladder of RLGC sections. A section has its external inductance and DC resistance in
-series with three parallel R-L pairs (corners at 0.3, 1.2 and 4.8 GHz) for the skin effect, and a
-shunt capacitance with two series R-C branches (corners at 0.5 and 4 GHz) for the dielectric loss.
-The R-L pairs follow sqrt(f) within 15 % from 0.4 to 6 GHz and bring the matching internal
-inductance with them, so the model stays causal. The R-C branches hold the conductance within 10 % of
-omega C tan(delta) from 0.4 to 4 GHz. No LTRA, TXL or CPL element is used, because LTRA
-stalls and TXL and CPL have no valid small-signal analysis in ngspice.
+Each part is cut into spans. A lossless T line carries the span's delay and impedance, and a lumped
+loss section in the middle of the span carries its loss. A loss section has the span's DC resistance
+in series with three parallel R-L pairs (corners at 0.3, 1.2 and 4.8 GHz) for the skin effect, and
+two series R-C branches to ground (corners at 0.5 and 4 GHz) for the dielectric loss. The R-L pairs
+follow sqrt(f) within 15 % from 0.4 to 6 GHz and bring the matching internal inductance with them,
+so the model stays causal. The R-C branches hold the conductance within 10 % of omega C tan(delta)
+from 0.4 to 4 GHz, where C is the span's line capacitance. No LTRA, TXL or CPL element is used,
+because LTRA stalls and TXL and CPL have no valid small-signal analysis in ngspice.
 
-| part | Z0 | delay | sections | R dc | R skin at 800 MHz | tan delta |
+| part | Z0 | delay | spans | R dc | R skin at 800 MHz | tan delta |
 |---|---|---|---|---|---|---|
-| controller package | 45 ohm | 60 ps | 6 of 10 ps | 0.30 ohm | 4.2 ohm | 0.02 |
-| board trace | 50 ohm | 500 ps | 40 of 12.5 ps | 1.60 ohm | 56 ohm | 0.02 |
-| DRAM package | 55 ohm | 50 ps | 5 of 10 ps | 0.25 ohm | 3.5 ohm | 0.02 |
+| controller package | 45 ohm | 60 ps | 1 of 60 ps | 0.30 ohm | 4.2 ohm | 0.02 |
+| board trace | 50 ohm | 500 ps | 10 of 50 ps | 1.60 ohm | 56 ohm | 0.02 |
+| DRAM package | 55 ohm | 50 ps | 1 of 50 ps | 0.25 ohm | 3.5 ohm | 0.02 |
 
-The longest section is a quarter of the 50 ps edge, so the ladder's cut-off (25 GHz) sits far above
-the edge's content. The 51 sections cost about 660 linear elements a channel, which the lane carries
-three times.
+The T lines carry `rel=10`. At the default, every reflection between the loss sections sets new
+breakpoints. With five board spans, the channel-only read deck took 17 times as many time points, and
+with ten it had not finished after 15 minutes, against half a second with `rel=10`.
+
+Loss lumped at a regular spacing makes S21 ripple where a span is half a wavelength long, which is
+10 GHz for the board's 50 ps spans. Against a ladder of the same line in 204 lumped RLGC sections
+(3 ps of board each), S21 stays within 0.26 dB up to 4 GHz and within 0.75 dB up to 8 GHz. These
+comparisons were run by hand outside the testbenches.
+
+A channel has 12 loss sections and 15 T lines, about 150 linear elements, and the lane carries three.
 
 ### Figures
 
-From `signoff sim signoff/slice.toml channel --corner tt` (model). The channel holds no
-temperature or process dependence, so ss and ff print the same figures.
+From `signoff sim signoff/slice.toml channel --corner tt` (model), repeated at ss with the same
+figures. The channel holds no temperature or process dependence.
 
 | figure | value | limit |
 |---|---|---|
-| insertion loss at 800 MHz, 50 ohm ports (`loss_db`) | 5.26 dB | 5.0 to 5.5 dB (specification, row channel_loss) |
+| insertion loss at 800 MHz, 50 ohm ports (`loss_db`) | 5.27 dB | 5.0 to 5.5 dB (specification, row channel_loss) |
 | pulse response, transient against inverse FFT of S21 (`pulse_error_pct`) | 0.03 % of the peak | |
-| pulse peak, one 625 ps bit of 1 V with 50 ps edges (`pulse_peak_v`) | 0.392 V at 1.32 ns | |
+| pulse peak, one 625 ps bit of 1 V with 50 ps edges (`pulse_peak_v`, `pulse_peak_ps`) | 0.397 V at 1.34 ns | |
 | DC gain, 50 ohm ports (`dc_gain`) | 0.979 | |
 
 The pulse check drives one UI (625 ps between the 50 % points, 50 ps edges) through 50 ohm into
 the channel and a 50 ohm load. The testbench runs an .ac sweep from 0 to 50 GHz in 50 MHz steps,
 multiplies S21/2 with the trapezoid's own spectrum and transforms back (kawddr/pulse.py), then
 compares with the transient over 10 ns. The 20 ns window of the transform holds the whole
-skin-effect tail. The first three post-cursors are 14 %, 5 % and 2.6 % of the main cursor (sampled one, two and three UI
-after the peak).
+skin-effect tail. The first three post-cursors are 13.3 %, 4.8 % and 2.5 % of the main cursor
+(sampled one, two and three UI after the peak of the testbench's transient at tt).
 
-![S21 of dq_channel](img/channel_loss.png)
+The testbench writes plots of S21 and of the pulse response to doc/img only when `KAWDDR_PLOTS=1` is
+set, so CI never rewrites them.
 
-![Pulse response of dq_channel](img/channel_pulse.png)
+### Change from the lumped ladder
 
-The images are written by the testbench only when `KAWDDR_PLOTS=1` is set, so CI never rewrites
-them. They were made at tt with `KAWDDR_PLOTS=1 signoff sim signoff/slice.toml channel --corner tt`.
+The channel used to be a ladder of 51 lumped RLGC sections (12.5 ps of board each) with the same loss
+branches. Its ringing far above the fitted band set the time step whenever the DRAM drove the bus (see
+the design note on the channel's T-line delay).
+
+| figure | 51-section ladder | T-line channel |
+|---|---|---|
+| `loss_db` | 5.255 dB | 5.273 dB |
+| `pulse_error_pct` | 0.028 % | 0.029 % |
+| `pulse_peak_v` | 0.392 V | 0.397 V |
+| `pulse_peak_ps` | 1320 ps | 1338 ps |
+| post-cursors 1 to 3 | 13.8, 5.0, 2.6 % | 13.3, 4.8, 2.5 % |
+| channel-only read deck, accepted time points a ns | 145 | 52 |
+| same deck, accepted and rejected time points a ns | 210 | 56 |
+
+The first four rows come from the channel testbench at tt. The deck rows come from a hand-run deck of
+the three channels alone, read by a DRAM-like driver, which the design note describes.
 
 ## DRAM end
 
