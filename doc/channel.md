@@ -57,7 +57,12 @@ skin-effect tail. The first three post-cursors are 13.3 %, 4.8 % and 2.5 % of th
 (sampled one, two and three UI after the peak of the testbench's transient at tt).
 
 The testbench writes plots of S21 and of the pulse response to doc/img only when `KAWDDR_PLOTS=1` is
-set, so CI never rewrites them.
+set, so CI never rewrites them. The two below come from the channel testbench at tt on the T-line
+channel.
+
+![Insertion loss of the DQ channel](img/channel_loss.png)
+
+![Pulse response, transient against the inverse FFT of S21](img/channel_pulse.png)
 
 ### Change from the lumped ladder
 
