@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import sys
 
 import numpy as np
@@ -253,14 +254,13 @@ def lane(codes, where):
     # turnaround
     turn = word_time(FIRST_WORD + WRITE_BITS // 8) + (TX_LATENCY_UI + TURN_UI) * UI
     on_off = lambda before, after: steps([(0, before), (turn, after)])
-    for slice_ in range(6):
-        odt = slice_ < 4
+    for group, odt in (("quad", True), ("pair", False)):
         for prefix in ("", "dqs_"):
-            lines += source(f"{prefix}odt{slice_}", f"{prefix}odt{slice_}",
+            lines += source(f"{prefix}odt_{group}", f"{prefix}odt_{group}",
                             on_off(0, "{vdd}" if odt else 0), STATIC_OHM)
-            lines += source(f"{prefix}pu_on{slice_}", f"{prefix}pu_on{slice_}",
+            lines += source(f"{prefix}pu_on_{group}", f"{prefix}pu_on_{group}",
                             on_off("{vdd}", "{vdd}" if odt else 0), STATIC_OHM)
-            lines += source(f"{prefix}pd_on{slice_}", f"{prefix}pd_on{slice_}", on_off("{vdd}", 0), STATIC_OHM)
+            lines += source(f"{prefix}pd_on_{group}", f"{prefix}pd_on_{group}", on_off("{vdd}", 0), STATIC_OHM)
 
     # read at the DRAM
     read_at = turn + DRAM_READ_AFTER
@@ -303,7 +303,7 @@ def lane(codes, where):
     ports += ["ck200", "ck200b", "ck400", "ck400b", "ck800", "ck800b"]
     ports += ["dqs_ck200", "dqs_ck200b", "dqs_ck400", "dqs_ck400b", "dqs_ck800", "dqs_ck800b"]
     for prefix in ("", "dqs_"):
-        ports += [f"{prefix}{name}{slice_}" for name in ("odt", "pu_on", "pd_on") for slice_ in range(5, -1, -1)]
+        ports += [f"{prefix}{name}_{group}" for name in ("odt", "pu_on", "pd_on") for group in ("quad", "pair")]
     ports += ["rcv_en", "div_rst"]
     ports += [f"pu_code{bit}" for bit in range(5, -1, -1)] + [f"pd_code{bit}" for bit in range(5, -1, -1)]
     ports += [f"vref_code{bit}" for bit in range(5, -1, -1)]
@@ -316,7 +316,7 @@ def lane(codes, where):
     probes = ["v(pad)", "v(far)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
                 "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
-    lines += [".options method=trap", ".control",
+    lines += [".options method=trap chgtol=1e-12", ".control",
               "save " + " ".join(probes + currents),
               f"tran 20p {stop:.6g}",
               "wrdata lane.txt " + " ".join(probes + currents), ".endc"]
@@ -420,6 +420,8 @@ def main():
     report("write_energy_pj", energy * 1e12)
     if os.environ.get("KAWDDR_PLOTS") == "1":
         plot(time, waves["v(far)"], start + write_alignment * UI, found)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_s", used.ru_utime + used.ru_stime)
 
 
 if __name__ == "__main__":

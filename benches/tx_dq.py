@@ -61,11 +61,11 @@ def main(channel):
     for name, code in (("pu_code", pu_code), ("pd_code", pd_code)):
         for k, bit in zip(range(5, -1, -1), zq.bits(code)):
             lines.append(f"r{name}{k} {'vddq' if bit else '0'} {name}{k} 1k")
-    for index in range(5, -1, -1):
-        lines += [f"rodt{index} 0 odt{index} 1k", f"rpu_on{index} vddq pu_on{index} 1k",
-                  f"rpd_on{index} vddq pd_on{index} 1k"]
+    for group in ("quad", "pair"):
+        lines += [f"rodt_{group} 0 odt_{group} 1k", f"rpu_on_{group} vddq pu_on_{group} 1k",
+                  f"rpd_on_{group} vddq pd_on_{group} 1k"]
     ports = [f"d{bit}" for bit in range(8)] + ["ck200", "ck200b", "ck400", "ck400b", "ck800", "ck800b"]
-    ports += [f"{name}{index}" for name in ("odt", "pu_on", "pd_on") for index in range(5, -1, -1)]
+    ports += [f"{name}_{group}" for name in ("odt", "pu_on", "pd_on") for group in ("quad", "pair")]
     ports += [f"pu_code{k}" for k in range(5, -1, -1)] + [f"pd_code{k}" for k in range(5, -1, -1)]
     lines.append("xdq " + " ".join(ports) + " pad vdd 0 vddq 0 tx_dq")
     if channel:

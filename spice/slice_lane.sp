@@ -4,11 +4,8 @@
 + d0 d1 d2 d3 d4 d5 d6 d7 dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 + ck200 ck200b ck400 ck400b ck800 ck800b
 + dqs_ck200 dqs_ck200b dqs_ck400 dqs_ck400b dqs_ck800 dqs_ck800b
-+ odt5 odt4 odt3 odt2 odt1 odt0 pu_on5 pu_on4 pu_on3 pu_on2 pu_on1 pu_on0
-+ pd_on5 pd_on4 pd_on3 pd_on2 pd_on1 pd_on0
-+ dqs_odt5 dqs_odt4 dqs_odt3 dqs_odt2 dqs_odt1 dqs_odt0
-+ dqs_pu_on5 dqs_pu_on4 dqs_pu_on3 dqs_pu_on2 dqs_pu_on1 dqs_pu_on0
-+ dqs_pd_on5 dqs_pd_on4 dqs_pd_on3 dqs_pd_on2 dqs_pd_on1 dqs_pd_on0
++ odt_quad odt_pair pu_on_quad pu_on_pair pd_on_quad pd_on_pair
++ dqs_odt_quad dqs_odt_pair dqs_pu_on_quad dqs_pu_on_pair dqs_pd_on_quad dqs_pd_on_pair
 + rcv_en div_rst
 + pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 + pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
@@ -30,15 +27,12 @@ Rgrid_dqs_vddq vddq_die vddq_dqs 0.05
 
 * WRITE
 Xtx_dq d0 d1 d2 d3 d4 d5 d6 d7 ck200 ck200b ck400 ck400b ck800 ck800b
-+ odt5 odt4 odt3 odt2 odt1 odt0 pu_on5 pu_on4 pu_on3 pu_on2 pu_on1 pu_on0
-+ pd_on5 pd_on4 pd_on3 pd_on2 pd_on1 pd_on0
++ odt_quad odt_pair pu_on_quad pu_on_pair pd_on_quad pd_on_pair
 + pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
 + dq_pad vdd_dq vss vddq_dq vssq tx_dq
 Xtx_dqs dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 + dqs_ck200 dqs_ck200b dqs_ck400 dqs_ck400b dqs_ck800 dqs_ck800b
-+ dqs_odt5 dqs_odt4 dqs_odt3 dqs_odt2 dqs_odt1 dqs_odt0
-+ dqs_pu_on5 dqs_pu_on4 dqs_pu_on3 dqs_pu_on2 dqs_pu_on1 dqs_pu_on0
-+ dqs_pd_on5 dqs_pd_on4 dqs_pd_on3 dqs_pd_on2 dqs_pd_on1 dqs_pd_on0
++ dqs_odt_quad dqs_odt_pair dqs_pu_on_quad dqs_pu_on_pair dqs_pd_on_quad dqs_pd_on_pair
 + pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
 + dqs_pad_t dqs_pad_c vdd_dqs vss vddq_dqs vssq tx_dqs
 

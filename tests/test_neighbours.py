@@ -4,7 +4,7 @@ from kawddr.prbs import prbs7
 from kawddr.spice import ROOT
 
 TEXT = (ROOT / "spice" / "neighbours.sp").read_text()
-POINT = re.compile(r"\{\((-?\d+)-offset\)\*ui\+start(?:([+-][\d.]+)\*\w+)?\} \{(vddq|0)\}")
+POINT = re.compile(r"\{\((-?\d+)-offset\)\*ui\+start(?:([+-][\d.]+)\*\w+)?\},? \{(vddq|0)\}")
 
 
 def source(name):
@@ -29,13 +29,13 @@ def test_read_neighbour_plays_prbs7():
 
 def test_write_neighbour_gates_follow_prbs7():
     bits = prbs7(3 * 127)
-    assert levels(source("Vpull_up"), len(bits)) == [bit == 1 for bit in bits]
-    assert levels(source("Vpull_down"), len(bits)) == [bit == 0 for bit in bits]
+    assert levels(source("Bpull_up"), len(bits)) == [bit == 1 for bit in bits]
+    assert levels(source("Bpull_down"), len(bits)) == [bit == 0 for bit in bits]
 
 
 def test_break_before_make():
-    up = {(k, edge, level) for k, edge, level in source("Vpull_up")}
-    down = {(k, edge, level) for k, edge, level in source("Vpull_down")}
+    up = {(k, edge, level) for k, edge, level in source("Bpull_up")}
+    down = {(k, edge, level) for k, edge, level in source("Bpull_down")}
     for k, edge, level in up:
         if edge == 1 and level:
             assert (k, -1, True) in down and (k, 0, False) in down
