@@ -25,10 +25,13 @@ def level(net, value):
     return f"rs_{net} {source} {net} 1k"
 
 
-def driver(name, d, odt, pu_on, pd_on, pad, supply="vddq", ground="0"):
+def driver(name, d, odt, pu_on, pd_on, pad, supply="vddq", ground="0", copies=1):
+    """A pre-driver and its slice; copies > 1 puts that many identical pairs in parallel (m on both instances)."""
     gates = f"{names('pu_g', 6, 0, '_' + name)} {names('pd_g', 6, 0, '_' + name)}"
-    return [f"xp_{name} {d} {odt} {pu_on} {pd_on} {names('pu_code', 5)} {names('pd_code', 5)}\n+ {gates} vddq 0 tx_predriver",
-            f"xt_{name} {gates} {pad} {supply} {ground} tx_slice"]
+    many = f" m={copies}" if copies > 1 else ""
+    return [f"xp_{name} {d} {odt} {pu_on} {pd_on} {names('pu_code', 5)} {names('pd_code', 5)}\n"
+            f"+ {gates} vddq 0 tx_predriver{many}",
+            f"xt_{name} {gates} {pad} {supply} {ground} tx_slice{many}"]
 
 
 def supplies():
@@ -45,26 +48,48 @@ def fixed_codes(pu_code, pd_code):
 
 
 def swept_codes(sides):
-    lines = []
+    """Six code bits from one swept source vcode: bit K is exactly VDDQ or 0 at each integer code.
+
+    The bits come from behavioural sources ahead of the same 1 kOhm source resistance as a fixed code.
+    """
+    whole = "floor(v(code) + 0.5)"
+    lines = ["vcode code 0 0"]
     for k in range(5, -1, -1):
-        lines.append(f"vcode{k} code{k} 0 0")
+        lines.append(f"bcode{k} code{k} 0 v = {{vddq}} * (floor({whole} / {2 ** k}) - 2 * floor({whole} / {2 ** (k + 1)}))")
         for side in sides:
             lines.append(f"rs_{side}_code{k} code{k} {side}_code{k} 1k")
     return lines
 
 
+# A .dc point starts Newton from the previous point's solution, and at the default reltol (1e-3) it may stop
+# some 30 uV short of where a fresh operating point lands; 1e-4 puts every point within print precision of it.
+CONTINUED = ".option reltol=1e-4"
+
+
 def sweep_control(probes):
-    """Unrolled operating points, one a code; each probe is (name, vector)."""
-    lines = [".control", "op", "set high = $&v(hi)"]
+    """One .dc sweep of vcode over every code, each point starting from the last; each probe is (name, vector).
+
+    The code bits are printed too, so that the bench can check them against each code.
+    """
+    lines = [CONTINUED, ".control", f"dc vcode 0 {CODES - 1} 1"]
+    vectors = [("code", "v(code)")] + [(f"bit{k}", f"v(code{k})") for k in range(5, -1, -1)] + list(probes)
+    for name, vector in vectors:
+        lines.append(f"let sweep_{name} = {vector}")
     for code in range(CODES):
-        for k, bit in zip(range(5, -1, -1), bits(code)):
-            lines.append(f"alter vcode{k} dc = " + ("$high" if bit else "0"))
-        lines.append("op")
-        for name, vector in probes:
-            lines.append(f"let probe = {vector}")
-            lines.append(f'echo "{name}_{code} = $&probe"')
+        for name, _ in vectors:
+            lines += [f"let probe = sweep_{name}[{code}]", f'echo "{name}_{code} = $&probe"']
     lines += [".endc"]
     return lines
+
+
+def check_codes(values):
+    """Every point of a code sweep at its integer code, with its six bits at exact logic levels."""
+    high = spice.corner()["vddq"]
+    for code in range(CODES):
+        found = spice.require(values, f"code_{code}", *[f"bit{k}_{code}" for k in range(5, -1, -1)])
+        wanted = [code] + [high * bit for bit in bits(code)]
+        if any(abs(x - y) > 1e-9 for x, y in zip(found, wanted)):
+            raise spice.SimulationError(f"code sweep point {code} has code and bits {found}, not {wanted}")
 
 
 def sweep():
@@ -78,6 +103,7 @@ def sweep():
               "rreference zq 0 240"]
     parts += sweep_control([("iup", "i(vup)"), ("idn", "i(vdn)"), ("vzq", "v(zq)")])
     values = spice.run(spice.deck("zq slice sweep", *parts, includes=["zq_replica.sp"]), "zq_sweep")
+    check_codes(values)
     half = spice.corner()["vddq"] / 2
     up = [half / abs(x) for x in spice.require(values, *[f"iup_{c}" for c in range(CODES)])]
     down = [half / abs(x) for x in spice.require(values, *[f"idn_{c}" for c in range(CODES)])]
@@ -92,6 +118,7 @@ def inner_search(pu_code):
               "rreference zq 0 240"]
     parts += sweep_control([("vinner", "v(inner)")])
     values = spice.run(spice.deck("zq pull-down search", *parts, includes=["zq_replica.sp"]), "zq_inner")
+    check_codes(values)
     return spice.require(values, *[f"vinner_{c}" for c in range(CODES)])
 
 
@@ -109,7 +136,10 @@ def calibrate():
 
 
 def driver_figures(pu_code, pd_code):
-    """Six slices at the codes, pulling up and then down, and the leakage of a slice with both sides off."""
+    """Six slices at the codes, pulling up and then down, and the leakage of a slice with both sides off.
+
+    A two-point .dc of d (high, then low) lets the second point start from the first.
+    """
     half = spice.corner()["vddq"] / 2
     parts = supplies() + fixed_codes(pu_code, pd_code)
     parts += ["vd d_source 0 0", "rs_d d_source d 1k", level("on", 1), level("off", 0)]
@@ -118,11 +148,11 @@ def driver_figures(pu_code, pd_code):
     parts += ["vpad pad 0 {vddq/2}"]
     parts += driver("leak", "d", "off", "off", "off", "leak_pad", supply="leak_vddq", ground="leak_vssq")
     parts += ["vleak_pad leak_pad 0 {vddq/2}", "vleak_vddq leak_vddq 0 {vddq}", "vleak_vssq leak_vssq 0 0"]
-    parts += [".control", "op", "set high = $&v(hi)"]
-    for state, value in (("high", "$high"), ("low", "0")):
-        parts += [f"alter vd dc = {value}", "op"]
-        for probe, vector in (("ipad", "i(vpad)"), ("leakup", "i(vleak_vddq)"), ("leakdown", "i(vleak_vssq)")):
-            parts += [f"let probe = {vector}", f'echo "{probe}_{state} = $&probe"']
+    parts += [CONTINUED, ".dc vd {vddq} 0 {-vddq}", ".control", "run"]
+    for probe, vector in (("ipad", "i(vpad)"), ("leakup", "i(vleak_vddq)"), ("leakdown", "i(vleak_vssq)")):
+        parts += [f"let sweep_{probe} = {vector}"]
+        for index, state in enumerate(("high", "low")):
+            parts += [f"let probe = sweep_{probe}[{index}]", f'echo "{probe}_{state} = $&probe"']
     parts += [".endc"]
     values = spice.run(spice.deck("zq driver at calibrated codes", *parts), "zq_driver")
     high, low = spice.require(values, "ipad_high", "ipad_low")
@@ -133,18 +163,17 @@ def driver_figures(pu_code, pd_code):
 def odt_figures(pu_code, pd_code):
     """ODT resistance and its largest change between UIs while d toggles every UI.
 
-    Four slices terminate with odt set, the other two are off on both sides.
+    Four slices terminate with odt set, the other two are off on both sides. Each group is one pre-driver and
+    slice pair with m=4 or m=2: its copies share every node, so the multiplier solves the same circuit with a
+    third of the devices.
     """
     half = spice.corner()["vddq"] / 2
     stop = SETTLE + WINDOWS * UI
     parts = supplies() + fixed_codes(pu_code, pd_code)
     parts += [f"vd d_source 0 pulse(0 {{vddq}} {SETTLE - 20e-12:.4g} 40p 40p {UI - 40e-12:.4g} {2 * UI:.4g})",
               "rs_d d_source d 1k", "cwire_d d 0 5f", level("on", 1), level("off", 0), level("odt", 1)]
-    for index in range(SLICES):
-        if index < ODT_SLICES:
-            parts += driver(f"s{index}", "d", "odt", "on", "on", "pad")
-        else:
-            parts += driver(f"s{index}", "d", "off", "off", "off", "pad")
+    parts += driver("odt", "d", "odt", "on", "on", "pad", copies=ODT_SLICES)
+    parts += driver("idle", "d", "off", "off", "off", "pad", copies=SLICES - ODT_SLICES)
     parts += ["vpad pad 0 {vddq/2}", f".tran 1p {stop:.4g}"]
     for window in range(WINDOWS):
         start = SETTLE + window * UI

@@ -76,8 +76,10 @@ step at the calibrated code, the larger of its two neighbouring steps, which is 
 | pull-down code 0 / code 63 (ohm) | 394 / 167 | 556 / 237 | 293 / 124 |
 | nominal code 32, pull-up / pull-down (ohm) | 235 / 234 | 328 / 330 | 162 / 174 |
 
-These are single slices at half VDDQ from the zq bench's operating-point sweep of all 64 codes, which it
-writes as slice_sweep.txt into its run folder.
+These are single slices at half VDDQ from the zq bench's sweep of all 64 codes, which it writes as
+slice_sweep.txt into its run folder. The sweep is one `.dc` of a single code source. Behavioural sources derive
+the six bits from it ahead of the 1 kOhm code inputs, at exact logic levels at each integer code, and each code
+starts from the previous code's solution.
 
 ## ZQ replicas
 
@@ -126,10 +128,10 @@ The zq bench sweeps one slice over all codes, takes pu_code as the code whose ZQ
 VDDQ/2 against the 240 ohm reference, and then pd_code as the code whose inner-node voltage lies nearest
 VDDQ/2. The logic's ZQ engine is not built yet, so this choice stands in for its search. Six slices at these
 codes give pullup_ohm and pulldown_ohm at half VDDQ. odt_ohm has four slices with odt set and two slices with
-pu_on = pd_on = 0, while d toggles every UI; odt_dmod_pct is the largest change of the UI-averaged ODT current
-over eight UIs. off_leak_ua is the larger supply current of a slice with both sides off and its pad at VDDQ/2.
-span_ratio is the smaller of the two sides' weakest to strongest ratios, and lsb_pct the larger step at the
-code nearest 240 ohm.
+pu_on = pd_on = 0 (one pre-driver and slice pair with m=4 and one with m=2), while d toggles every UI;
+odt_dmod_pct is the largest change of the UI-averaged ODT current over eight UIs. off_leak_ua is the larger
+supply current of a slice with both sides off and its pad at VDDQ/2. span_ratio is the smaller of the two
+sides' weakest to strongest ratios, and lsb_pct the larger step at the code nearest 240 ohm.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -143,9 +145,11 @@ code nearest 240 ohm.
 | odt_dmod_pct | 0.0002 | 0.0004 | 0.0001 |
 | off_leak_ua | 0.0006 | 0.0027 | 0.0002 |
 
-All from `signoff sim signoff/slice.toml zq --corner X`, schematic. The specification's rows (36 to 44 ohm,
-54 to 66 ohm) are met at every corner. The ODT current does not move with d because odt holds x low at the
-first gate of the pre-driver. At ss the calibrated codes sit two and one steps below the strongest code.
+All from `signoff sim signoff/slice.toml zq --corner X`, schematic. The bench takes 121 s of CPU at tt, 119 s
+at ss and 108 s at ff. It took 525 to 695 s with an `op` from scratch for each code and six separate ODT slices
+(doc/notes/zq-sweep-convergence.md). The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at every
+corner. The ODT current does not move with d because odt holds x low at the first gate of the pre-driver. At ss
+the calibrated codes sit two and one steps below the strongest code.
 
 ## Pattern and latency
 
