@@ -178,7 +178,7 @@ def strobe_deck(codes):
         lines.append(f"Xs{index} pad_t pad_c en {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
                      f"c2f{index} c4f{index} vd 0 rx_dqs")
     saves = " ".join(f"v(rise{index})" for index in range(len(codes)))
-    lines += [".options method=trap", ".control", f"tran 10p {start + 12 * UI:.6g}",
+    lines += [".options method=trap klu", ".control", f"tran 10p {start + 12 * UI:.6g}",
               f"wrdata strobe.txt v(drive_t,drive_c) v(pad_t,pad_c) {saves}", ".endc"]
     return lines, start + 4 * UI
 
@@ -316,10 +316,11 @@ def lane(codes, where):
     probes = ["v(pad)", "v(far)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
                 "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
-    lines += [".options method=trap chgtol=1e-12", ".control",
+    lines += [".options method=trap chgtol=1e-12 klu", ".control",
               "save " + " ".join(probes + currents),
               f"tran 20p {stop:.6g}",
-              "wrdata lane.txt " + " ".join(probes + currents), ".endc"]
+              "wrdata lane.txt " + " ".join(probes + currents),
+              "rusage time totiter traniter tranpoints trantrycut", ".endc"]
     spice.run(lane_deck("Lane: PRBS7 written through DQ0 and read back", *lines), "lane")
     time, columns = spice.read_columns(where["dir"] / "lane.txt", len(probes) + len(currents))
     return dict(zip(probes + currents, columns)), time, dict(first_read=first_read, release=release, turn=turn,

@@ -14,7 +14,7 @@ reads the next 63 bits of the same period back.
 | pads | `dq_pad`, `dqs_pad_t`, `dqs_pad_c` |
 | write words | `d0`..`d7` (DQ0), `dt0`..`dt7`, `dc0`..`dc7` (DQS true and complement), `d0` leaves first |
 | bench clocks | `ck200`, `ck400`, `ck800` and complements for DQ, `dqs_ck200` .. `dqs_ck800b` for DQS at +UI/2 |
-| enables | `odt5`..`odt0`, `pu_on5`..`pu_on0`, `pd_on5`..`pd_on0` for DQ and the same with `dqs_` for DQS, `rcv_en`, `div_rst` |
+| enables | `odt_quad`, `pu_on_quad`, `pd_on_quad` (the four slices that terminate on read), `odt_pair`, `pu_on_pair`, `pd_on_pair` (the other two) for DQ, the same with `dqs_` for DQS, `rcv_en`, `div_rst` |
 | codes | `pu_code5`..`pu_code0`, `pd_code5`..`pd_code0`, `vref_code5`..`vref_code0`, `row7`..`row0`, `col15`..`col0` |
 | read outputs | `qr3`..`qr0`, `qf3`..`qf0`, `ck4_rise`, `ck4_fall` |
 | supplies | `vddq_die` (on-die VDDQ, for the neighbour loads), `vdd`, `vss`, `vddq`, `vssq` (board side) |

@@ -108,7 +108,8 @@ rx_vref_dac, is outside the block). en switches all three slices off.
 | | vddq, vssq | supply | I/O supply |
 | tx_dq | d0..d7 | in | word, d0 first out, latched on ck200 rising |
 | | ck200, ck200b, ck400, ck400b, ck800, ck800b | in | bench clocks in phase, and complements |
-| | odt5..0, pu_on5..0, pd_on5..0 | in | per-slice controls |
+| | odt_quad, pu_on_quad, pd_on_quad | in | controls of the four slices that terminate on read |
+| | odt_pair, pu_on_pair, pd_on_pair | in | controls of the other two slices |
 | | pu_code5..0, pd_code5..0 | in | calibrated codes, shared by the six slices |
 | | pad | inout | DQ pad |
 | | vdd, vss, vddq, vssq | supply | core and I/O supplies |
@@ -177,6 +178,12 @@ latches its word. It is 10 UI of serialiser pipeline plus the delay of the last 
 slice, about 1.0 UI at tt (640 ps), 1.4 UI at ss and 0.8 UI at ff. The channel rows add the flight time.
 These runs have no supply network, no neighbours and no clock jitter, so the lane's write eye will be
 smaller. 40 bits prove no error rate.
+
+The six pre-driver and slice pairs in tx_dq share data and codes, and switch in two groups on read: the
+four that terminate and the two that only drive. Each group is therefore one pair with m=4 or m=2.
+`signoff sim signoff/slice.toml tx_dq --corner tt` printed the same figures to four digits with the grouped
+pairs as with six separate pairs (665.6 mV, 0.9599 UI, 0.9975 pJ/bit, 0 errors in 40 bits), in 652 s of CPU
+against 944 s, both on a machine busy with other simulations.
 
 ## Not done
 
