@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import sys
 from collections import deque
 
@@ -21,12 +22,23 @@ SUPPLY_OHM = 0.5            # source impedance of the rippled VDD
 LOGIC_OHM = 1e3             # output resistance of the logic driving codes, enable and reset
 SAMPLERS = 8                # rise and fall samplers of the byte on each strobe
 SETTLE = 5e-9
-STEP = 10e-12
+STEP = 10e-12               # largest step of the centring runs and the dc test
 RAIL = 0.15                 # a stage output sits within this fraction of VDD from a rail when static
 
 # Simulated length of each ripple run after SETTLE: one ripple period or more, at least 16 DQS cycles.
-# A 20 ps step moved the 10 MHz result by up to 5 %, a 10 ps step by under 1 % against 5 ps.
+# A shorter 10 MHz window moves S by 8 % or more (75 ns) and shorter 100 and 300 MHz windows by 1 %.
 TIE_LENGTH = {10e6: 100e-9, 100e6: 20e-9, 300e6: 20e-9}
+
+# Largest step of each ripple run. Against 10 ps (tt, schematic), a 20 ps step moved the 10 and
+# 100 MHz TIE by 0.5 % or less but error_pct by 3 % through the 300 MHz TIE, and the dc test by
+# 0.4 % in S(0) but error_pct by 1.2 %, so those two stay at 10 ps (doc/notes/psij-run-time.md).
+# A longer step gains nothing: the step control then holds the step near 15 ps anyway.
+TIE_STEP = {10e6: 20e-12, 100e6: 20e-12, 300e6: 10e-12}
+
+# The strobe delay grows about in proportion to the switched-in capacitance, close to
+# delay(0) * (1 + GROWTH * code) at every corner (tt: code 68 gives 1.81 times the code-0 delay).
+# It only sets the first code that the centring search tries.
+GROWTH = 0.0118
 
 SUPPLY_NODE = "vdd_path"
 RECEIVER = "xstrobe.xreceiver"  # instance names inside the rx_dqs level
@@ -132,9 +144,9 @@ def dqs_pulses():
             f"PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})")
 
 
-def transient(name, code, supply, stop, vectors, folder):
+def transient(name, code, supply, stop, vectors, folder, step=STEP):
     output = folder / f"{name}.txt"
-    control = [".control", f"save {' '.join(vectors)}", f"tran 1p {stop:.5e} 0 {STEP}",
+    control = [".control", f"save {' '.join(vectors)}", f"tran 1p {stop:.5e} 0 {step:.5e}",
                f"wrdata {output} {' '.join(vectors)}", ".endc"]
     run(deck(f"PSIJ of the strobe path: {name}", *bench(code, supply, dqs_pulses()), *control,
              includes=("rx_dqs.sp",)), name)
@@ -166,6 +178,41 @@ def strobe_delays(time, columns, vdd):
     return result
 
 
+def next_code(measured, target):
+    """Next code of the centring search, or None once the code nearest the target is known.
+
+    `measured` holds the strobe delay of every code tried (inf where the line loses edges, which
+    counts as too slow). The search ends on two adjacent codes either side of the target, or on the
+    largest code short of it. Between two codes either side it takes a secant step, and halves
+    while the slow one loses edges; with every code short it extrapolates, from code 0 alone by the
+    proportional growth of the line.
+    """
+    below = sorted(code for code, value in measured.items() if value < target)
+    above = [code for code, value in measured.items() if value >= target]
+    if not below:
+        return None
+    low = below[-1]
+    if above:
+        high = min(above)
+        if high - low <= 1:
+            return None
+        if np.isfinite(measured[high]):
+            guess = low + (target - measured[low]) / (measured[high] - measured[low]) * (high - low)
+        else:
+            guess = (low + high) / 2
+        return int(min(max(round(guess), low + 1), high - 1))
+    if low == LARGEST:
+        return None
+    if len(below) > 1 and measured[low] > measured[below[-2]]:
+        slope = (measured[low] - measured[below[-2]]) / (low - below[-2])
+        guess = low + (target - measured[low]) / slope
+    elif low == 0:
+        guess = (target / measured[0] - 1) / GROWTH
+    else:
+        guess = LARGEST
+    return int(min(max(round(guess), low + 1), LARGEST))
+
+
 def centring_code(vdd, folder):
     """Code whose strobe delay, mean of both edges, is nearest an eye centre after the DQS crossing.
 
@@ -190,23 +237,13 @@ def centring_code(vdd, folder):
         raise SimulationError("the strobe path loses edges at code 0")
     target = UI / 2 + max(0, np.ceil((delay(0) - UI / 2) / UI)) * UI
 
-    # secant steps while both ends pass every edge, halving while the slow end loses edges
-    low, high = 0, LARGEST
-    if delay(high) > target:
-        for _ in range(8):
-            if high - low <= 1:
-                break
-            if np.isfinite(delay(high)):
-                guess = low + round((target - delay(low)) / (delay(high) - delay(low)) * (high - low))
-            else:
-                guess = (low + high) // 2
-            guess = min(max(guess, low + 1), high - 1)
-            if delay(guess) < target:
-                low = guess
-            else:
-                high = guess
+    for _ in range(9):
+        guess = next_code(measured, target)
+        if guess is None:
+            break
+        delay(guess)
     code = min(measured, key=lambda code: abs(measured[code] - target))
-    print(f"code 0: strobe delay {measured[0] * 1e12:.1f} ps")
+    print(f"code 0: strobe delay {measured[0] * 1e12:.1f} ps; codes run: {' '.join(map(str, measured))}")
     return code, measured[code], target
 
 
@@ -234,15 +271,20 @@ def stage_delays(time, columns, threshold, launch, directions):
 
 
 def supply_steps(vdd):
-    """PWL of the dc test, one run with the supply stepped, and the window of launches at each level."""
-    hold = 8 * PERIOD
+    """PWL of the dc test, one run with the supply stepped, and the window of launches at each level.
+
+    Each level is held for one DQS period of settling, a window of four launches of each edge (one
+    cycle of the divide-by-4), and two periods for the last edges to leave the chain. Starting the
+    windows one period earlier or later moved no figure by more than 0.03 %.
+    """
+    hold = 7 * PERIOD
     points, windows, now = [f"0 {vdd:.6f}"], {}, 0.0
     for label, level in (("nom", vdd), ("max", vdd + DC_STEP), ("min", vdd - DC_STEP)):
         if label != "nom":
             points.append(f"{now:.5e} {points[-1].split()[1]}")
             now += RAMP
             points.append(f"{now:.5e} {level:.6f}")
-        windows[label] = (now + 2 * PERIOD, now + hold - 2 * PERIOD)
+        windows[label] = (now + PERIOD, now + hold - 2 * PERIOD)
         now += hold
     return f"PWL({' '.join(points)})", now, windows
 
@@ -292,7 +334,7 @@ def ripple_tie(code, frequency, vdd, latency, folder):
     vectors = ["v(dqs_t)", "v(dqs_c)", "v(clk_rise)", "v(clk_fall)", f"v({SUPPLY_NODE})"]
     supply = f"dc {{vdd}} sin({{vdd}} {RIPPLE} {frequency:g} 0 0 0)"
     time, columns = transient(f"tie_{frequency / 1e6:g}mhz", code, supply, SETTLE + TIE_LENGTH[frequency],
-                              vectors, folder)
+                              vectors, folder, TIE_STEP[frequency])
     found = {}
     for (edge, launch), output in zip(launches(time, columns).items(), columns[2:4]):
         arrivals, _ = tie.crossings(time, output, vdd / 2)
@@ -335,6 +377,8 @@ def main():
     print(f"centring code {code}: strobe delay {centre_delay * 1e12:.1f} ps against an eye centre at "
           f"{target * 1e12:.1f} ps")
 
+    spent = {"centring": cpu_seconds()}
+
     # PSRR OF EVERY STAGE IN EACH STATIC STATE
     every = list(dict.fromkeys(candidates["rise"] + candidates["fall"]))
     frequency, psrr_high, level_high = static_psrr(code, every, True, folder)
@@ -345,6 +389,8 @@ def main():
     for edge in OUTPUT:
         if nodes[edge][-1] != OUTPUT[edge]:
             raise SimulationError(f"{OUTPUT[edge]} does not reach both rails in the static states")
+
+    spent["psrr"] = cpu_seconds()
 
     # DC DELAY CHANGE AT THE SUPPLY EXTREMES
     vectors = ["v(dqs_t)", "v(dqs_c)"] + [f"v({node})" for node in every]
@@ -358,6 +404,8 @@ def main():
             delays[edge, label] = stage_delays(time, [columns[2 + i] for i in index], vdd / 2,
                                                launch[(launch > start) & (launch < end)],
                                                [bool(final[i] > vdd / 2) for i in index])
+
+    spent["dc test"] = cpu_seconds()
 
     # MODEL, EQS. 4 TO 8
     grid = np.logspace(6, np.log10(300e6), 200)
@@ -398,6 +446,8 @@ def main():
         for edge in OUTPUT:
             measured_points[edge].append(found[edge])
 
+    spent["ripple"] = cpu_seconds()
+
     # FIGURES
     for edge in OUTPUT:
         for frequency_hz, model_value, tie_value in zip(FREQUENCIES, model_points[edge], measured_points[edge]):
@@ -411,6 +461,16 @@ def main():
     report("strobe_peak_ps_per_mv", max(psij.peak(curves["rise"]), psij.peak(curves["fall"])))
     report("s_tie_rise_10mhz_ps_per_mv", abs(measured_points["rise"][0]))
     report("s_tie_fall_10mhz_ps_per_mv", abs(measured_points["fall"][0]))
+    marks = list(spent.values())
+    phases = ", ".join(f"{name} {now - before:.0f} s"
+                       for name, before, now in zip(spent, [0.0] + marks[:-1], marks))
+    print(f"cpu time {cpu_seconds():.0f} s ({phases})")
+
+
+def cpu_seconds():
+    """CPU time of this bench and of the ngspice runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":

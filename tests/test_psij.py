@@ -81,3 +81,60 @@ def test_peak_picks_the_largest_in_either_order():
     assert psij.peak([-0.9j, 0.3, 0.5]) == pytest.approx(0.9)
     with pytest.raises(psij.PsijError):
         psij.peak([])
+
+
+# CENTRING SEARCH OF THE PSIJ BENCH
+
+def _bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "psij.py"
+    spec = importlib.util.spec_from_file_location("psij_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _search(bench, delay, target):
+    measured = {0: delay(0)}
+    while (code := bench.next_code(measured, target)) is not None:
+        assert code not in measured and len(measured) < 12
+        measured[code] = delay(code)
+    return min(measured, key=lambda code: abs(measured[code] - target)), measured
+
+
+@pytest.mark.parametrize("start, growth, bend, lost", [(519.1e-12, 0.01193, 0.1, None), (727e-12, 0.0121, 0.1, None),
+                                                       (500e-12, 0.0095, 0.1, None), (450e-12, 0.016, 0.1, 110),
+                                                       (379e-12, 0.0125, 0.1, 121), (379e-12, 0.01104, 0.1, None),
+                                                       (400e-12, 0.0125, 1.5, None), (400e-12, 0.0125, -0.5, None)])
+def test_centring_search_ends_on_the_nearest_code(start, growth, bend, lost):
+    """Delay growing about in proportion to the code, bent by `bend`, losing edges from code `lost` on."""
+    bench = _bench()
+    target = 937.5e-12
+
+    def delay(code):
+        if lost is not None and code >= lost:
+            return np.inf
+        return start * (1 + growth * code * (1 + bend * (code / 127 - 0.5))) + 0.3e-12 * np.sin(code)
+
+    nearest = min(range(128), key=lambda code: abs(delay(code) - target))
+    found, measured = _search(bench, delay, target)
+    assert found == nearest
+
+    # it ends on the two codes either side of the target, or on the last code when that falls short
+    short = max(code for code in range(128) if delay(code) < target)
+    assert short in measured and (short == 127 or short + 1 in measured)
+    if lost is None and bend < 0.5 and abs(growth - bench.GROWTH) < 0.001:
+        assert len(measured) <= 4
+
+
+def test_centring_search_steps_by_hand():
+    bench = _bench()
+    target = 937.5e-12
+    assert bench.next_code({0: 500e-12, 66: 930e-12, 68: 945e-12}, target) == 67
+    assert bench.next_code({0: 500e-12, 67: 930e-12, 68: 945e-12}, target) is None
+    assert bench.next_code({0: 500e-12, 70: np.inf}, target) == 35  # a line losing edges is too slow
+    assert bench.next_code({0: 500e-12, 127: 900e-12}, target) is None  # the centre is out of reach
+    assert bench.next_code({0: 500e-12}, target) == round((target / 500e-12 - 1) / bench.GROWTH)
+    assert bench.next_code({0: 500e-12, 40: 700e-12}, target) == 88  # extrapolated, 5 ps a code

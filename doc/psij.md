@@ -69,19 +69,26 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
 - Centring code. DQ and DQS arrive edge-aligned, so the eye centres lie UI/2 + n UI after a DQS
   crossing. Read centring takes the earliest closed alignment, so the bench takes the earliest
   centre that the line reaches and finds the code whose strobe delay (mean of both edges) is
-  nearest to it, by secant steps on short transistor runs. Until the logic's trained code is
-  available, this stands in for it.
+  nearest to it, by secant steps on short transistor runs (6.45 ns each, 10 ps largest step). The
+  first code tried takes the delay as growing in proportion to the code, by 1.18 % of the code-0
+  delay a code, so the search usually ends after three runs, on two adjacent codes either side of
+  the centre. Until the logic's trained code is available, this stands in for it.
 - Stages are found from the netlists: the gate-to-drain path from dqs_t to the receiver output
   and from the line input to clk_rise and clk_fall, keeping the nodes that sit within 15 % of a
   rail in both static states.
-- dc test: one transient with VDD stepped from nominal to +60 mV and then −60 mV, each held for
-  eight DQS periods. Every node is crossed at half the nominal supply.
+- dc test: one transient with VDD stepped from nominal to +60 mV and then −60 mV (1 ns ramps),
+  each held for seven DQS periods, at a 10 ps largest step. Each stage delay is the mean over four
+  launches of each edge (one cycle of the divide-by-4), from one period after the level is reached.
+  Every node is crossed at half the nominal supply.
 - PSRR: .op and .ac from 1 MHz to 1 GHz with DQS held high, then held low.
 - TIE: one transient per ripple frequency with 50 mV on the VDD source, 100 ns at 10 MHz and
-  20 ns at 100 and 300 MHz after 5 ns of settling, at a 10 ps largest step. A 20 ps step moved the
-  result by up to 5 % in development, a 10 ps step by under 1 % against 5 ps.
+  20 ns at 100 and 300 MHz after 5 ns of settling, at a largest step of 20 ps at 10 and 100 MHz
+  and 10 ps at 300 MHz. Against 10 ps at tt, a 20 ps step moved the 10 and 100 MHz TIE by 0.5 %
+  or less, but moved error_pct by 3 % through the 300 MHz TIE (and by 1.2 % in the dc test, which
+  stays at 10 ps). The 10 MHz fit needs the whole ripple period: over 75 ns it reads 8 % low.
 
-A corner takes about five minutes of CPU time, most of it in the 10 MHz run.
+The bench prints its own CPU time (`cpu time`, with the centring, PSRR, dc and ripple parts). It
+takes 804 s at tt and 729 s at ss, most of it in the 10 MHz run (doc/notes/psij-run-time.md).
 
 The extractor finds the rising and falling threshold crossings by linear interpolation, pairs
 each strobe edge with its DQS edge through the chain delay, takes the TIE against an ideal clock
@@ -95,22 +102,25 @@ Schematic (transistors with kit junction models and estimated wire loads), `psij
 
 | corner | code-0 delay (ps) | centring code | T_p0 rise / fall (ps) | S(0) rise / fall (ps/mV) | error_pct (%) | strobe_peak_ps_per_mv |
 |---|---|---|---|---|---|---|
-| tt (1.20 V, 27 °C) | 519 | 68 | 938 / 943 | −1.64 / −1.62 | 18.3 | 1.64 |
-| ss (1.14 V, 105 °C) | 727 | 24 | 937 / 936 | −1.80 / −1.77 | 17.2 | 1.80 |
+| tt (1.20 V, 27 °C) | 519 | 68 | 938 / 942 | −1.64 / −1.62 | 18.3 | 1.64 |
+| ss (1.14 V, 105 °C) | 727 | 24 | 938 / 935 | −1.80 / −1.77 | 17.2 | 1.80 |
 | ff (1.26 V, −40 °C) | 379 | 127 | 911 / 909 | −1.44 / −1.42 | 15.3 | 1.44 |
 
-All three corners ran on the delay line of commit acda751 and the sampler of commit f48ecf9.
+All three corners ran on the delay line of commit acda751 and the sampler of commit f48ecf9. The tt
+and ss rows are from the bench as described above; the ff row is from the bench before its run-time
+cut (10 ps step in every run, dc levels held eight periods), which moved no tt or ss figure by more
+than 0.5 % (doc/notes/psij-run-time.md).
 At ff the line does not reach the 937.5 ps centre, so the bench takes code 127, 27 ps short.
 
 S(f) at tt against the TIE, in ps/mV:
 
 | edge | f (MHz) | model | TIE | error (%) |
 |---|---|---|---|---|
-| rise | 10 | −1.635 − 0.044j | −1.621 − 0.045j | 0.8 |
-| rise | 100 | −1.553 − 0.430j | −1.487 − 0.521j | 7.1 |
+| rise | 10 | −1.635 − 0.044j | −1.617 − 0.045j | 1.1 |
+| rise | 100 | −1.553 − 0.430j | −1.482 − 0.521j | 7.4 |
 | rise | 300 | −0.981 − 1.031j | −0.784 − 1.206j | 18.3 |
-| fall | 10 | −1.617 − 0.045j | −1.607 − 0.048j | 0.7 |
-| fall | 100 | −1.533 − 0.435j | −1.479 − 0.525j | 6.7 |
+| fall | 10 | −1.617 − 0.045j | −1.599 − 0.048j | 1.2 |
+| fall | 100 | −1.533 − 0.435j | −1.471 − 0.527j | 7.1 |
 | fall | 300 | −0.950 − 1.039j | −0.755 − 1.207j | 18.1 |
 
 error_pct is the largest |S_model − S_TIE| / |S_TIE| over the three frequencies and both edges

@@ -1,0 +1,80 @@
+# PSIJ bench: run time
+
+`signoff sim signoff/slice.toml psij --corner tt` took 1,201 s of CPU (user time, `/usr/bin/time -v`;
+schematic, delay line of acda751, on a machine shared with other benches). The runs of that
+reference, by ngspice log times:
+
+| run | simulated | largest step | CPU (s) |
+|---|---|---|---|
+| centring search, codes 0, 127, 63, 67, 68 | 5 × 6.45 ns | 10 ps | 207 |
+| PSRR, .op and .ac, DQS high and low | | | 26 |
+| dc test, three levels of 8 periods | 32 ns | 10 ps | 168 |
+| TIE at 10 MHz | 105 ns | 10 ps | 510 |
+| TIE at 100 MHz | 25 ns | 10 ps | 152 |
+| TIE at 300 MHz | 25 ns | 10 ps | 141 |
+
+A time point costs 47 to 50 ms, 90 % of it in the PSP model of the ~950 transistors (perf: psp103.osdi).
+A 10 ps step gives 110 points a ns. From about 20 ps on, the step control holds the step near 15 ps
+(64 points a ns) whatever the largest step, and the delays carry the integration error (code-0 strobe
+delay +5.5 ps at 20 ps, +10 ps at 40 ps). Each ngspice run also spends 4 to 9 s on netlist expansion
+and 3 to 5 s on the operating point.
+
+## Trials
+
+Each trial reran one deck of the reference at tt with its waveform kept, next to the deck at the
+reference's settings, and the bench's own code recomputed the figures with the other parts from
+the reference. Times are ngspice's own (one thread, so about its CPU time). Figures against the
+reference (error_pct 18.28, strobe_peak 1.636, s_tie rise and fall at 10 MHz 1.622 and 1.608):
+
+| change | time of the run | result |
+|---|---|---|
+| 10 MHz at 20 ps | 570 → 366 s | s_tie rise −0.26 %, fall −0.50 %: kept |
+| 100 MHz at 20 ps | 135 → 88 s | S at 100 MHz −0.3 to −0.5 %, no figure moves: kept |
+| 300 MHz at 20 ps | 139 → 89 s | error_pct +3.4 %: not kept |
+| 300 MHz at 15 ps | 139 → 98 s | error_pct +1.3 %: not kept |
+| dc test at 20 ps | 169 → 116 s | strobe_peak −0.38 %, error_pct −1.2 %: not kept |
+| dc test at 15 ps | 169 → 123 s | strobe_peak −0.15 %, error_pct −0.7 % |
+| dc test and 300 MHz at 15 ps | −87 s | error_pct +0.6 %, but only as the two errors above cancel: not kept |
+| 10 MHz, 50 ps with trtol=14 or reltol=2e-3 | 570 → 77 to 95 s | S of 3.0 and 2.3 ps/mV: wrong |
+| 10 MHz fit over 20 to 75 ns of the run | | |S| 1.33 to 1.49, 8 to 18 % low: the full period is needed |
+| 100 or 300 MHz fit over 10 or 15 ns | | S by up to 1.5 %, error_pct 18.44 to 18.61: not kept |
+| dc windows one period earlier or later | | every figure within 0.03 %: holds of 7 periods kept |
+| KLU solver | −5 % | strobe delays moved by up to 0.3 ps, against 0.5 ps of margin in the tt centring code: not kept |
+| both PSRR states in one deck | −1 to −4 s | same tables: not worth it |
+
+The centring search first tries the code that a delay growing in proportion to the code gives
+(1.18 % of the code-0 delay a code), then takes secant steps between the codes either side. It
+ends on the same two adjacent codes as before and so on the same code, with three runs at tt and
+ss instead of five.
+
+## Result
+
+The bench prints its CPU time as `cpu time`. Both corners were run once before and once after, same
+schematic and netlists:
+
+| corner | CPU before (s) | CPU after (s) | centring, PSRR, dc, ripple after (s) |
+|---|---|---|---|
+| tt | 1,201 | 804 | 115, 24, 154, 510 (10 MHz 318, 100 MHz 79, 300 MHz 114) |
+| ss | 969 | 729 | 109, 20, 125, 474 |
+
+| corner | figure | before | after |
+|---|---|---|---|
+| tt | centring_code | 68 | 68 |
+| tt | error_pct | 18.28 | 18.28 |
+| tt | strobe_peak_ps_per_mv | 1.636 | 1.636 |
+| tt | s_tie_rise_10mhz_ps_per_mv | 1.622 | 1.618 |
+| tt | s_tie_fall_10mhz_ps_per_mv | 1.608 | 1.600 |
+| ss | centring_code | 24 | 24 |
+| ss | error_pct | 17.23 | 17.22 |
+| ss | strobe_peak_ps_per_mv | 1.796 | 1.795 |
+| ss | s_tie_rise_10mhz_ps_per_mv | 1.799 | 1.796 |
+| ss | s_tie_fall_10mhz_ps_per_mv | 1.762 | 1.755 |
+
+At ss T_p0 moved from 937.4 / 935.7 ps to 937.9 / 935.2 ps, as the dc windows now start one period
+after each level is reached.
+
+The bench does not reach 5 CPU minutes. The 10 MHz run needs its whole 100 ns ripple period and
+takes 318 s alone at the largest step that holds its figures. The 300 MHz run and the dc test
+need their 10 ps step for error_pct (114 and 154 s), and the centring search needs code 0 and two
+adjacent codes (115 s). Going lower means giving up the 1 % on error_pct (20 ps everywhere: about
+710 s, error_pct +2.1 %) or the full 10 MHz period.
