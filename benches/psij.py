@@ -31,7 +31,7 @@ TIE_LENGTH = {10e6: 100e-9, 100e6: 20e-9, 300e6: 20e-9}
 
 # Largest step of each ripple run. Against 10 ps (tt, schematic), a 20 ps step moved the 10 and
 # 100 MHz TIE by 0.5 % or less but error_pct by 3 % through the 300 MHz TIE, and the dc test by
-# 0.4 % in S(0) but error_pct by 1.2 %, so those two stay at 10 ps (doc/notes/psij-run-time.md).
+# 0.4 % in S(0) but error_pct by 1.2 %, so those two stay at 10 ps.
 # A longer step gains nothing: the step control then holds the step near 15 ps anyway.
 TIE_STEP = {10e6: 20e-12, 100e6: 20e-12, 300e6: 10e-12}
 
