@@ -178,7 +178,7 @@ def strobe_deck(codes):
         lines.append(f"Xs{index} pad_t pad_c en {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
                      f"c2f{index} c4f{index} vd 0 rx_dqs")
     saves = " ".join(f"v(rise{index})" for index in range(len(codes)))
-    lines += [".options method=trap klu", ".control", f"tran 10p {start + 12 * UI:.6g}",
+    lines += [".options method=trap klu", ".control", f"tran 20p {start + 12 * UI:.6g}",
               f"wrdata strobe.txt v(drive_t,drive_c) v(pad_t,pad_c) {saves}", ".endc"]
     return lines, start + 4 * UI
 

@@ -126,11 +126,12 @@ the sign-off run above.
 
 ### Run time
 
-The lane at tt took about 42 minutes in the sign-off run, and an earlier direct run took 44 minutes of
-CPU (2650 s, of which the lane transient was 2500 s and the code sweeps about 150 s), against the
-plan's estimate of two to three minutes. That transient took 14,300 time points (2,800 of them
-rejected) and 51,000 Newton iterations at about 36 ms each, for about 5,400 PSP devices, so device
-evaluation dominates. The configuration allows the testbench 100 minutes.
+The lane at tt takes 1,050 to 1,170 s of CPU on a machine that runs other simulations beside it, of which
+the lane transient is 870 to 1,030 s (5,294 time points, 22,346 Newton iterations) and the stand-in code
+sweeps about 130 s. The testbench prints its own CPU time as `cpu_s`. This is not yet a run of a few
+minutes, and it is above the plan's ten minutes at tt. The changes that brought it down from 45 minutes,
+and the reference run at the default tolerance that keeps chgtol=1e-12, are in the design note on the
+lane's run time. The configuration allows the testbench 40 minutes.
 
 ### Not run
 
