@@ -83,7 +83,7 @@ those benches, because the logic that finds them is not written yet.
 ## Running
 
 Two commands set up a fresh machine and run the slice. The first runs the lane at the typical corner and prints
-its figures (about 45 minutes of CPU on one core), the second passes the tests: the unit tests of the
+its figures (about 18 to 20 minutes of CPU on one core), the second passes the tests: the unit tests of the
 measurements, then the whole sign-off run at every corner.
 
 ```
