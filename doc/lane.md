@@ -109,14 +109,16 @@ device noise in transient.
 
 At ss and ff the testbench stops in its strobe code sweep, before the lane transient:
 
-- At ss, clk_rise loses edges at the top codes of the sweep (code 127), so the sweep has no delay there.
-- At ff the strobe delay is 388 ps at code 0 and 919 ps at code 127, so no code reaches the eye centre
+- At ss, code 127 loses the first strobe pulse behind the channel in the delay line, and the sweep deck
+  ends at 7.8 ns, before the third clk_rise edge of that code (about 8.05 ns). clk_rise therefore shows
+  a single edge, and the testbench stops.
+- At ff the strobe delay is 386 ps at code 0 and 915 ps at code 127, so no code reaches the eye centre
   at 1.5 UI (938 ps), and code 0 already lies past the centre at 0.5 UI.
 
-Both come from the strobe insertion delay (520 ps at tt against the plan's 250 ps at ss), which leaves
-the 1.5 UI eye as the only one that the line can reach. The ss write eye rows have no figure for this
-reason. A sweep that keeps the codes whose edges survive and takes the nearest reachable centre would
-let the ss and ff runs go on, but it has not been written or run.
+Both come from the strobe path's coverage. The insertion delay (520 ps at tt against the plan's 250 ps at
+ss) leaves the 1.5 UI eye as the only one that the line can reach, and the slowest codes at ss load the
+line enough to swallow a short pulse. The ss write eye rows have no figure for this reason. These figures
+come from `signoff sim signoff/slice.toml lane` at ss and ff on the schematic.
 
 ![Write eye at the far-end pad, tt](img/write_eye.png)
 
