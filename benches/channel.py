@@ -29,7 +29,7 @@ def main():
     ac = deck("dq channel S21 with 50 ohm ports",
               PORTS.format(start=START, edge=EDGE, flat=UI - EDGE),
               f".ac lin {points} 0 {TOP:g}",
-              ".control", "run",
+              ".control", "set numdgt=15", "run",
               "meas ac far_db_800 find vdb(far) at=800e6",
               "let response_real = real(v(far))", "let response_imag = imag(v(far))",
               "wrdata channel_ac.txt response_real response_imag", ".endc",
@@ -44,7 +44,7 @@ def main():
     tran = deck("dq channel pulse response, one UI through 50 ohm",
                 PORTS.format(start=START, edge=EDGE, flat=UI - EDGE),
                 f".tran 1p {STOP:g} 0 1p",
-                ".control", "run",
+                ".control", "set numdgt=15", "run",
                 "meas tran far_peak max v(far)",
                 "wrdata channel_tran.txt v(far)", ".endc",
                 includes=["channel.sp"])

@@ -90,13 +90,14 @@ def main():
     values = run(deck("rx_dq demultiplexer bench", *parts, includes=("rx_dq.sp",)), "demux")
     levels = require(values, *expected)
     threshold = corner()["vdd"] / 2
-    errors = 0
+    errors = compared = 0
     for (name, bit), level in zip(expected.items(), levels):
+        compared += 1
         if (level > threshold) != bool(bit):
             errors += 1
             print(f"# {name}: read {level:.3f} V, sent {bit}", file=sys.stderr)
     report("demux_errors", errors)
-    report("demux_cases", len(CASES))
+    report("demux_bits_compared", compared)
     for side, word in [("r", "rise"), ("f", "fall")]:
         release, = require(values, f"release_{side}")
         latest = max(require(values, *delays[side]))

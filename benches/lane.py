@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from kawddr import delay_code, dram, eye, prbs, spice
+from kawddr.waveform import WaveformError, crossings
 from kawddr.spice import SimulationError, report, require
 
 UI = 625e-12
@@ -92,14 +93,6 @@ def clock(name, node, period, delay, invert):
             f"R{name} {node}_src {node} {CLOCK_OHM}"]
 
 
-def crossings(time, volts, level, rising=True):
-    above = volts > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def print_nodes(nodes):
     """Control lines that print each node voltage as `node = value`."""
     return [f"let {node} = v({node})" for node in nodes] + ["print " + " ".join(nodes)]
@@ -178,7 +171,7 @@ def strobe_deck(codes):
         lines.append(f"Xs{index} pad_t pad_c en {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
                      f"c2f{index} c4f{index} vd 0 rx_dqs")
     saves = " ".join(f"v(rise{index})" for index in range(len(codes)))
-    lines += [".options method=trap klu", ".control", f"tran 20p {start + 12 * UI:.6g}",
+    lines += [".options method=trap klu", ".control", "set numdgt=15", f"tran 20p {start + 12 * UI:.6g}",
               f"wrdata strobe.txt v(drive_t,drive_c) v(pad_t,pad_c) {saves}", ".endc"]
     return lines, start + 4 * UI
 
@@ -316,7 +309,7 @@ def lane(codes, where):
     probes = ["v(pad)", "v(far)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
                 "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
-    lines += [".options method=trap chgtol=1e-12 klu", ".control",
+    lines += [".options method=trap chgtol=1e-12 klu", ".control", "set numdgt=15",
               "save " + " ".join(probes + currents),
               f"tran 20p {stop:.6g}",
               "wrdata lane.txt " + " ".join(probes + currents),
@@ -342,10 +335,11 @@ def write_figures(time, waves, sent, vdd, vddq):
     best = None
     for alignment in (0, 1):
         found = eye.measure(time, far, written, far_edge[0] + alignment * UI, UI)
-        errors = sum(a != b for a, b in zip(found.bits, written))
+        pairs = list(zip(found.bits, written))
+        errors = sum(a != b for a, b in pairs)
         if best is None or errors < best[0]:
-            best = (errors, alignment, found)
-    errors, alignment, found = best
+            best = (errors, alignment, found, len(pairs))
+    errors, alignment, found, compared = best
 
     # energy over the written bits, DQS shared by eight DQ
     start = near_edge[0] + (alignment - 0.5) * UI
@@ -354,7 +348,7 @@ def write_figures(time, waves, sent, vdd, vddq):
     dq = vdd * integral("@r.xlane.rgrid_dq_vdd[i]") + vddq * integral("@r.xlane.rgrid_dq_vddq[i]")
     dqs = vdd * integral("@r.xlane.rgrid_dqs_vdd[i]") + vddq * integral("@r.xlane.rgrid_dqs_vddq[i]")
     energy = (dq + dqs / 8) / WRITE_BITS
-    return errors, alignment, found, energy, far_edge[0]
+    return errors, alignment, found, energy, far_edge[0], compared
 
 
 def read_figures(time, waves, sent, release, vdd):
@@ -365,12 +359,13 @@ def read_figures(time, waves, sent, release, vdd):
         received += [int(np.interp(instant, time, waves[f"v({name})"]) > vdd / 2) for name in RX_WORD_ORDER]
     # at alignment 1 the strobe samples one UI late, so the first byte starts at read bit 1
     stream = sent[WRITE_BITS:]
-    if len(received) < READ_BITS:
-        raise SimulationError(f"only {len(received)} bits left the demultiplexers")
-    errors = {alignment: sum(received[index] != stream[index + alignment] for index in range(READ_BITS))
+    compared = min(len(received), READ_BITS)
+    if compared == 0:
+        raise SimulationError("no bit left the demultiplexers")
+    errors = {alignment: sum(received[index] != stream[index + alignment] for index in range(compared))
               for alignment in (0, 1)}
     alignment = min(errors, key=errors.get)
-    return errors[alignment], alignment, READ_BITS
+    return errors[alignment], alignment, compared
 
 
 def plot(time, far, start, found):
@@ -407,13 +402,13 @@ def main():
 
     waves, time, plan = lane((pu_code, pd_code, vref_code, delay_code), where)
     sent = plan["sent"]
-    write_errors, write_alignment, found, energy, start = write_figures(time, waves, sent, vdd, vddq)
+    write_errors, write_alignment, found, energy, start, bits_written = write_figures(time, waves, sent, vdd, vddq)
     read_errors, read_alignment, bits_read = read_figures(time, waves, sent, plan["release"], vdd)
 
     report("bit_errors", write_errors + read_errors)
     report("write_bit_errors", write_errors)
     report("read_bit_errors", read_errors)
-    report("bits_written", WRITE_BITS)
+    report("bits_written", bits_written)
     report("bits_read", bits_read)
     report("read_alignment_ui", read_alignment)
     report("write_eye_height_mv", found.height_mv)
@@ -428,6 +423,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, eye.EyeError) as problem:
+    except (SimulationError, WaveformError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

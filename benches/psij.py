@@ -146,7 +146,7 @@ def dqs_pulses():
 
 def transient(name, code, supply, stop, vectors, folder, step=STEP):
     output = folder / f"{name}.txt"
-    control = [".control", f"save {' '.join(vectors)}", f"tran 1p {stop:.5e} 0 {step:.5e}",
+    control = [".control", "set numdgt=15", f"save {' '.join(vectors)}", f"tran 1p {stop:.5e} 0 {step:.5e}",
                f"wrdata {output} {' '.join(vectors)}", ".endc"]
     run(deck(f"PSIJ of the strobe path: {name}", *bench(code, supply, dqs_pulses()), *control,
              includes=("rx_dqs.sp",)), name)
@@ -297,7 +297,7 @@ def static_psrr(code, nodes, dqs_high, folder):
     name = f"psrr_dqs_{'high' if dqs_high else 'low'}"
     output = folder / f"{name}.txt"
     count = len(nodes)
-    control = [".control", "op",
+    control = [".control", "set numdgt=15", "op",
                *[f"let level{index} = v({node})" for index, node in enumerate(nodes)],
                *[f"print level{index}" for index in range(count)],
                "ac dec 40 1e6 1e9",

@@ -78,7 +78,7 @@ def main(channel):
     first = CLOCK_START + WARM_WORDS * WORD
     stop = first + (WORDS + LATENCY_WORDS + 1) * WORD
     name = "tx_dq_channel" if channel else "tx_dq"
-    lines += [".control", f"save v({probe}) i(vvdd) i(vvddq)", f"tran 5p {stop:.6g}",
+    lines += [".control", "set numdgt=15", f"save v({probe}) i(vvdd) i(vvddq)", f"tran 5p {stop:.6g}",
               f"wrdata {name}.txt v({probe}) i(vvdd) i(vvddq)", ".endc"]
     title = "tx_dq pattern through the channel into 60 ohm" if channel else "tx_dq pattern into 50 ohm and 200 fF"
     spice.run(spice.deck(title, *lines, includes=includes), name)
@@ -91,7 +91,8 @@ def main(channel):
     found = eye.measure(time, pad, sent, start, UI)
     start += (found.phase_ui - 0.5) * UI
     found = eye.measure(time, pad, sent, start, UI)
-    errors = sum(a != b for a, b in zip(found.bits, sent))
+    pairs = list(zip(found.bits, sent))
+    errors = sum(a != b for a, b in pairs)
     latency = (start - first) / UI + found.phase_ui - 0.5
 
     # ENERGY
@@ -102,7 +103,7 @@ def main(channel):
 
     spice.report("pu_code", pu_code)
     spice.report("pd_code", pd_code)
-    spice.report("bits_compared", len(sent))
+    spice.report("bits_compared", len(pairs))
     spice.report("bit_errors", errors)
     spice.report("latency_ui", latency)
     spice.report("eye_height_mv", found.height_mv)

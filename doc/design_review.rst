@@ -136,3 +136,119 @@ Second review
      - Start FIFO reads at a fixed clk_ser count after the read command, late enough for the slowest first byte
        and within the FIFO depth. Sweep the flight time over a clk_ser period in the logic bench.
      - Pending: the logic is not built yet.
+
+Review of the first lane
+------------------------
+
+The first lane's netlists, benches and waveforms were read by a further review, and the plan was revised
+after it (input preamplifier, coarse delay setting, read gate ahead of the delay line, ZQ code margin, VSSQ
+network, write DQS check, run time). The cases below are the ones it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV1
+     - The lane's strobe sweep deck ends at 7.8 ns. At ss the third ``clk_rise`` edge of code 127 comes at
+       about 8.05 ns, so the sweep stops with too few edges.
+     - blocks the lane at ss
+     - Run the sweep past the last pad edge plus the longest delay, and report a lost or shrunk pulse on its
+       own.
+     - Pending: the sweep is not lengthened yet. ``signoff/pending`` gives the stop at ss as the sweep shows it.
+   * - RV2
+     - ``bits_written`` and ``bits_read`` printed constants, and two block figures were list lengths, so the
+       rows on them could not fail.
+     - rows that cannot fail
+     - Every count is the number of bits decided and compared.
+     - ``lane`` (``bits_written``, ``bits_read``), ``tx_dq`` (``bits_compared``) and ``demux``
+       (``demux_bits_compared``).
+   * - RV3
+     - ``clk_rise`` and ``clk_fall`` carry one DQ's samplers in the lane, none in its sweep, and the divider
+       outputs and Vref lack the byte's loads.
+     - codes trained on the wrong load
+     - Put the whole byte's loads on every shared net in the lane and the block benches.
+     - Pending: the lane still carries one DQ on these nets.
+   * - RV4
+     - Sampler offset sigma is about 4.1 mV and seven of 20 ss samples take more than 500 ps.
+     - blocks sampler_resolve
+     - ``rx_preamp`` ahead of smaller samplers.
+     - Pending: ``rx_preamp`` is not built. ``sampler_resolve`` stays in ``signoff/pending``.
+   * - RV5
+     - The first sampler edge after idle kicks the pad 18 mV below Vref, which is the demux bench's wrong bit at
+       ff.
+     - blocks demux_decisions
+     - ``rx_preamp`` isolates the pad.
+     - Pending: ``demux_decisions`` stays in ``signoff/pending``.
+   * - RV6
+     - Each sampler steps Vref down by 3.3 to 4.9 mV for the whole burst, so the sampler bench's plus and minus
+       10 mV are not symmetric.
+     - wrong figure
+     - Measure about the Vref present while clocking, with eight DQ on the DAC.
+     - Pending: the sampler bench is not changed yet.
+   * - RV7
+     - At ff the line covers 386 to 915 ps and misses the eye centres at 312 and 938 ps.
+     - blocks prbs_corners at ff
+     - Coarse setting trained as an outer loop (DR12).
+     - Pending: ``prbs_corners`` stays in ``signoff/pending``.
+   * - RV8
+     - At ss the first read preamble pulse behind the channel leaves code 127 as a runt, and the delay bench,
+       which drives ideal pulses, cannot see it.
+     - blocks reads at ss top codes
+     - Limit the load a node, and add a delay-bench case with the channel and the preamble.
+     - Pending. The lane's sweep at ss shows the lost pulse.
+   * - RV9
+     - ZQ codes at ss are 61 and 62 of 63, so about one sigma of comparator offset times out a good reference.
+     - impedance rows under mismatch
+     - Four codes of margin at every corner, and the logic's codes in every bench.
+     - Pending: the logic is not built.
+   * - RV10
+     - VSSQ is ideal ground, and the neighbours have no pre-drivers and keep writing while the lane reads.
+     - optimistic supply noise
+     - VSSQ package network, neighbour pre-drivers, neighbours switched to ODT reads.
+     - Pending.
+   * - RV11
+     - Nothing checks the write DQS crossing against the DQ eye centre at the DRAM pad.
+     - unchecked write timing
+     - The lane prints the offset.
+     - Pending.
+   * - RV12
+     - With signoff's numdgt=10, wrdata writes repeated time stamps after some breakpoints, and the waveform
+       reader stops the bench.
+     - a bench can stop with no figure
+     - ``set numdgt=15`` in every deck that writes waveforms.
+     - Every bench that writes waveforms.
+   * - DR12
+     - Centres repeat every UI, so a 100 ps margin on a single line needs 825 ps at ff and a step near 29 ps at
+       ss, and a coarse stage folded into the fine code is not monotonic.
+     - blocks the centre margin or monotonicity
+     - Coarse setting trained as an outer loop, each fine sweep monotonic.
+     - Pending.
+   * - DR13
+     - The lane took 18 CPU seconds a bit, ten times the first estimate.
+     - CI time
+     - Grouped slices, T-line channel, breakpoint-free neighbour sources, chgtol=1e-12 with a reference run at
+       the default, KLU, codes from the model.
+     - ``lane`` prints ``cpu_s``. It is 1,050 to 1,170 s at tt, above the plan's ten minutes, and stands in
+       ``signoff/pending`` (``lane_run_time``). The codes from the model are pending.
+   * - DR14
+     - ZQ compares on a sampler whose offset is 1.4 to 3.8 % of resistance at one sigma.
+     - breaks the impedance rows under mismatch
+     - Chopped search in the logic or a full-size ZQ comparator.
+     - Pending.
+   * - DR15
+     - A read gate trained once on the delayed strobe moves with the sweep, so words start a cycle early at
+       high codes.
+     - blocks centring at tt and ss
+     - The gate is the receiver enable, trained on the undelayed preamble, and the divider reset is released
+       while the gate is closed.
+     - Pending: the logic is not built.
+   * - DR16
+     - Eight preamps turning on and half the pads falling draw about 170 fC from Vref, 13 mV on 13.5 pF.
+     - wrong figure, read margin
+     - Local decoupling at each preamp's Vref input, enable at the turnaround.
+     - Pending: ``rx_preamp`` is not built.

@@ -75,7 +75,7 @@ samples one UI late, which the strobe delay at code 0 forces (see the results).
 |---|---|
 | `bit_errors` | written plus read errors |
 | `write_bit_errors`, `read_bit_errors` | each on its own |
-| `bits_written`, `bits_read` | bits compared (64 and 63) |
+| `bits_written`, `bits_read` | bits decided and compared, counted as they are compared (64 and 63 when every bit arrives) |
 | `read_alignment_ui` | alignment of the read compare |
 | `write_eye_height_mv`, `write_eye_width_ui` | far-end pad, folded over the 64 written bits |
 | `write_energy_pj` | energy a written bit from the slice's own VDD and VDDQ: `tx_dq`, plus `tx_dqs` over eight |
