@@ -122,9 +122,9 @@ come from `signoff sim signoff/slice.toml lane` at ss and ff on the schematic.
 
 ![Write eye at the far-end pad, tt](img/write_eye.png)
 
-The plot comes from an earlier run at tt on the first cut of the blocks (delay code 62, 398 mV and
-0.79 UI), made with `KAWDDR_PLOTS=1` before the delay line was resized. It has not been redrawn from
-the sign-off run above.
+The plot comes from `signoff sim signoff/slice.toml lane --corner tt` on the schematic at commit 82718e4
+(codes 30, 30, 28 and 66, 384.3 mV and 0.831 UI over the 64 written bits). It was drawn afterwards from
+that run's saved far-end waveform by the testbench's own figure code with `KAWDDR_PLOTS=1`.
 
 ### Run time
 
