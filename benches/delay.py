@@ -12,13 +12,14 @@ PERIOD = 2 * UI
 EDGE = 40e-12
 FIRST = 200e-12     # first rising crossing of DQS
 WARM = 4            # cycles before the first measured code, so floating bottom plates settle
-TAIL = 3            # cycles after the last window, so its edges leave the line
 GROUP = 64          # codes per transient run
-STEP = 10e-12
+STEP = 10e-12       # fixed maximum step: a longer one moves every delay by ps (doc/notes/delay-run-time.md)
+RELTOL = 3e-3       # Newton tolerance: fewer iterations a time point, delays move by under 0.01 ps
 AHEAD = 450e-12     # code change ahead of the measured rising crossing, so a new cap's plate has discharged
 MARGIN = 150e-12
 SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
 LINE_NODE = "xstrobe.xline.n8"
+VECTORS = f"v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({LINE_NODE})"  # the only ones kept and read
 
 BITS = list(levels(0))
 
@@ -44,7 +45,9 @@ def code_sources(codes, starts):
 
 
 def strobe_deck(codes, starts, data):
-    stop = starts[-1] + TAIL * PERIOD
+    # the run ends at the next code change plus AHEAD: the last window's edges have left the line
+    # by then, and a late one is still seen by the check in measure
+    stop = starts[-1]
     delay = FIRST - EDGE / 2
     parts = [
         "Vdd vdd 0 {vdd}",
@@ -79,9 +82,11 @@ def strobe_deck(codes, starts, data):
         "Cck2_fall ck2_fall 0 40f",
         "Cck4_fall ck4_fall 0 40f",
 
+        f".options klu reltol={RELTOL}",
         ".control",
+        f"save {VECTORS}",
         f"tran {STEP} {stop:.5e} 0 {STEP}",
-        f"wrdata {data} v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({LINE_NODE})",
+        f"wrdata {data} {VECTORS}",
         ".endc",
     ]
     return deck("DQS strobe path: receiver, delay line, divider and sampler load", *parts, includes=("rx_dqs.sp",))
