@@ -13,7 +13,7 @@ EDGE = 40e-12
 FIRST = 200e-12     # first rising crossing of DQS
 WARM = 4            # cycles before the first measured code, so floating bottom plates settle
 GROUP = 64          # codes per transient run
-STEP = 10e-12       # fixed maximum step: a longer one moves every delay by ps (doc/notes/delay-run-time.md)
+STEP = 10e-12       # fixed maximum step: at 20 ps every delay moves by 3 to 4 ps
 RELTOL = 3e-3       # Newton tolerance: fewer iterations a time point, delays move by under 0.01 ps
 AHEAD = 450e-12     # code change ahead of the measured rising crossing, so a new cap's plate has discharged
 MARGIN = 150e-12
@@ -84,6 +84,7 @@ def strobe_deck(codes, starts, data):
 
         f".options klu reltol={RELTOL}",
         ".control",
+        "set numdgt=15",
         f"save {VECTORS}",
         f"tran {STEP} {stop:.5e} 0 {STEP}",
         f"wrdata {data} {VECTORS}",
