@@ -33,8 +33,8 @@ the TIE of the transistors under supply ripple.
 
 ## Results
 
-Every figure below was printed by one whole run of `signoff run signoff/slice.toml` on a clean clone
-(benches `lane`, `zq`, `sampler`, `demux`, `delay`, `psij`, `channel` and `pdn`). All of them come from the
+Every figure below was printed by one whole run of `.ci/run` (which calls `signoff run signoff/slice.toml`)
+on a clean clone of commit 92e3977 (benches `lane`, `zq`, `sampler`, `demux`, `delay`, `psij`, `channel` and `pdn`). All of them come from the
 schematics, transistors with the kit's junction models and estimated wire loads. Nothing is drawn or extracted
 yet, and the model is not written, so no figure comes from a layout or the model. A dash means that the bench
 does not run at that corner, and "no figure" that it stopped before printing (see `signoff/pending`).
@@ -43,19 +43,19 @@ does not run at that corner, and "no figure" that it stopped before printing (se
 |---|---|---|---|---|---|
 | PRBS7 bit errors, write and read | 0 | 0 (0 written, 0 read) | no figure | no figure | `lane` |
 | bits written / read and compared | 64 / 63 | 64 / 63 | no figure | no figure | `lane` |
-| write eye height at far-end pad | ≥ 200 mV at ss | 386 mV | no figure | no figure | `lane` |
+| write eye height at far-end pad | ≥ 200 mV at ss | 384 mV | no figure | no figure | `lane` |
 | write eye width at far-end pad | ≥ 0.55 UI at ss | 0.83 UI | no figure | no figure | `lane` |
-| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 1.67 pJ/bit | no figure | no figure | `lane` |
+| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 1.69 pJ/bit | no figure | no figure | `lane` |
 | driver pull-up after calibration | 36 to 44 Ω | 40.24 Ω | 39.93 Ω | 40.36 Ω | `zq` |
 | driver pull-down after calibration | 36 to 44 Ω | 40.44 Ω | 39.83 Ω | 40.19 Ω | `zq` |
 | ODT after calibration | 54 to 66 Ω | 60.36 Ω | 59.90 Ω | 60.54 Ω | `zq` |
 | sampler, 10 mV input, 20 mismatch samples | ≤ 500 ps at ss | 328 ps (nominal) | 472 ps nominal, samples up to 541 ps and one wrong decision | 246 ps (nominal) | `sampler` |
 | delay line range | ≥ 500 ps at ff | 837 ps | 1277 ps | 526 ps | `delay` |
-| delay line largest step | ≤ 20 ps at ss | 11.8 ps | 18.7 ps | 7.4 ps | `delay` |
+| delay line largest step | ≤ 20 ps at ss | 11.6 ps | 18.7 ps | 7.4 ps | `delay` |
 | delay line smallest step (monotonic) | > 0 | 3.0 ps | 2.5 ps | 2.0 ps | `delay` |
 | strobe PSIJ, model against TIE | ≤ 20 % | 18.3 % | 17.2 % | 15.3 % | `psij` |
 | strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 1.64 ps/mV | 1.80 ps/mV | 1.44 ps/mV | `psij` |
-| channel loss at 800 MHz | 5.0 to 5.5 dB | 5.26 dB | 5.26 dB | 5.26 dB | `channel` |
+| channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
 | read eye at 1e-12, model | ≥ 0.2 UI at ss | not built | not built | not built | |
 | model against transistors | within 20 % | not built | not built | not built | |
 
@@ -67,7 +67,7 @@ Figures of the plan's design targets and the design-review cases from the same r
 | ODT change with data toggling (R3) | ≤ 1 % | 0.0002 % | 0.0004 % | 0.0001 % | `zq` |
 | slice switched off, leakage (DR2) | ≤ 10 µA | 0.0006 µA | 0.0027 µA | 0.0002 µA | `zq` |
 | demux bits landing wrong (DR8) | 0 | 0 | 0 | 1 | `demux` |
-| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 8.1 ps | 11.1 ps | 3.3 ps | `delay` |
+| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 8.1 ps | 11.0 ps | 3.3 ps | `delay` |
 | strobe delay at code 0 | ≤ 250 ps at ss | 520 ps | 725 ps | 380 ps | `delay` |
 | Vref kickback, one sampler | ≤ 2 mV | 4.1 mV | 3.3 mV | 4.9 mV | `sampler` |
 | VDDQ noise, eight DQ reading PRBS7 (DR10) | ≤ 30 mV pk-pk at ss | – | 24.3 mV | – | `pdn` |
@@ -75,9 +75,11 @@ Figures of the plan's design targets and the design-review cases from the same r
 | VDD noise (estimated load current) | ≤ 30 mV pk-pk at ss | – | 9.1 mV | – | `pdn` |
 
 The lane at tt used ZQ codes 30 and 30, Vref code 28 and delay code 66, and its read bits compare at an
-alignment of 1 UI, because the strobe delay at code 0 reaches only the second read eye. It simulates 104 ns: 64 bits written and compared at the far-end pad, 71 bits driven by the DRAM
-end and 63 of them compared after the demultiplexers. A run this short proves no error rate, and ngspice adds no
-device noise in transient. The codes of the lane, `zq` and `psij` benches come from transistor code sweeps in
+alignment of 1 UI, because the strobe delay at code 0 reaches only the second read eye. It simulates 104 ns: 64
+bits written and compared at the far-end pad, 71 bits driven by the DRAM end and 63 of them compared after the
+demultiplexers. A run this short proves no error rate, and ngspice adds no device noise in transient. In that run
+the lane took 1,183 s of CPU at tt and the psij bench 762 to 830 s a corner, and the whole `.ci/run` took 36
+minutes on 8 cores. Neither bench is yet a run of a few minutes (see `signoff/pending`). The codes of the lane, `zq` and `psij` benches come from transistor code sweeps in
 those benches, because the logic that finds them is not written yet.
 
 ## Running
