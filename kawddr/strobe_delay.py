@@ -17,7 +17,8 @@ def paired_delays(inputs, outputs, largest):
     """Delay of every input edge to the output edge of the same order, for a chain that drops no edge.
 
     Input edges whose output has not come by the end are left out. Every delay must lie in
-    (0, largest), which catches an extra or a lost edge.
+    (0, largest), and no delay may differ from the one before by half an input spacing or more,
+    which catches an extra or a lost edge even where the shifted delay still lies in range.
     """
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
@@ -29,6 +30,13 @@ def paired_delays(inputs, outputs, largest):
     if np.any(delays <= 0) or np.any(delays >= largest):
         bad = int(np.nonzero((delays <= 0) | (delays >= largest))[0][0])
         raise MeasurementError(f"edge {bad} pairs to a delay of {delays[bad] * 1e12:.1f} ps")
+    if delays.size > 1:
+        jumps = np.abs(np.diff(delays))
+        spacing = np.diff(inputs).min()
+        if np.any(jumps >= spacing / 2):
+            bad = int(np.nonzero(jumps >= spacing / 2)[0][0]) + 1
+            raise MeasurementError(f"edge {bad} changes the delay by {jumps[bad - 1] * 1e12:.1f} ps, "
+                                   "so an output edge is lost or extra")
     return inputs[:outputs.size], delays
 
 

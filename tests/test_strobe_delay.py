@@ -49,6 +49,23 @@ def test_extra_output_edge_fails():
         paired_delays(inputs, np.array([1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9]), 2.5e-9)
 
 
+def test_lost_output_edge_fails():
+    # the third output edge is lost, so later edges pair one period late, still inside the allowed range
+    inputs = np.arange(6) * 1.25e-9
+    outputs = inputs + 0.9e-9
+    with pytest.raises(MeasurementError):
+        paired_delays(inputs, np.delete(outputs, 2), 3.75e-9)
+    edges, delays = paired_delays(inputs, outputs, 3.75e-9)
+    assert np.allclose(delays, 0.9e-9)
+
+
+def test_insertion_is_the_later_edge_in_both_orders():
+    early = np.array([300, 310, 320]) * 1e-12
+    late = np.array([302, 311, 322]) * 1e-12
+    assert figures(early, late)["insertion_ps"] == pytest.approx(302)
+    assert figures(late, early)["insertion_ps"] == pytest.approx(302)
+
+
 def test_missing_or_garbled_input_fails():
     with pytest.raises(MeasurementError):
         crossings([0.0, 1.0], [0.0], 0.5, True)
