@@ -101,13 +101,16 @@ through 24 ohm (the DRAM's 40 ohm driver against the 60 ohm ODT) into 200 fF of 
 rx_dqs carries eight rx_sampler instances on each clock (one instance with m=8, inputs held near
 vref) and the divider with its outputs loaded. The code bits come from PWL sources through 1 kohm.
 Every one of the 128 codes is simulated. Codes 0 to 63 and 64 to 127 each run as one transient with
-a fixed 10 ps step. Each code holds for two strobe cycles, or three where its estimated delay would
-keep the measured falling edge in the line at the next change (from two short runs at codes 0
-and 127). A code is set 450 ps before the DQS rising crossing that is measured, and the next
-falling crossing gives the fall delay. Each delay runs from the DQS differential crossing to the
-mid-supply crossing of the rising clock output, edges being paired in order, and the bench stops
-if the measured falling edge has not left n8 before the next code change. All rise and fall
-delays go to delay_codes.csv in the run folder. A corner takes 15 to 21 minutes of CPU.
+a fixed 10 ps maximum step (trapezoidal, KLU, reltol 3e-3). A run keeps only the five vectors that
+it reads, and it stops at the next code change after its last code. Each code holds for two strobe
+cycles, or three where its estimated delay would keep the measured falling edge in the line at the
+next change (from two short runs at codes 0 and 127). A code is set 450 ps before the DQS rising
+crossing that is measured, and the next falling crossing gives the fall delay. Each delay runs from
+the DQS differential crossing to the mid-supply crossing of the rising clock output, edges being
+paired in order, and the bench stops if the measured falling edge has not left n8 before the next
+code change. All rise and fall delays go to delay_codes.csv in the run folder. A corner takes 29
+minutes of CPU at ss, 24 at tt and 25 at ff. A longer step moves every delay by picoseconds
+(doc/notes/delay-run-time.md).
 
 ## Figures
 
@@ -136,6 +139,7 @@ Delay bench (`signoff sim signoff/slice.toml delay` at each corner), schematic, 
   with little margin, and the causes are in the design notes.
 - Range at ff: 526 ps against the 570 ps design target (the specification's 500 ps is met).
   Larger caps lose strobe pulses at ss with every cap on.
-- The delay bench takes 15 to 21 minutes a corner rather than a few, because every code needs two
-  to three 800 MHz cycles of a deck of about 1000 transistors.
+- The delay bench takes 29 minutes of CPU at ss against a 12-minute target. Every code needs two
+  to three 800 MHz cycles of a deck of about 1000 transistors at a 10 ps step. A 20 ps step
+  moves every delay by 3 to 4 ps and still saves less than half (doc/notes/delay-run-time.md).
 - The delay line is not drawn, so no figure here comes from an extracted layout.
