@@ -34,7 +34,7 @@ the TIE of the transistors under supply ripple.
 ## Results
 
 Every figure below was printed by one whole run of `.ci/run` (which calls `signoff run signoff/slice.toml`)
-on a clean clone of commit 92e3977 (benches `lane`, `zq`, `sampler`, `demux`, `delay`, `psij`, `channel` and `pdn`). All of them come from the
+on a clean clone of commit 63f81bb (benches `lane`, `zq`, `sampler`, `demux`, `delay`, `psij`, `channel` and `pdn`). All of them come from the
 schematics, transistors with the kit's junction models and estimated wire loads. Nothing is drawn or extracted
 yet, and the model is not written, so no figure comes from a layout or the model. A dash means that the bench
 does not run at that corner, and "no figure" that it stopped before printing (see `signoff/pending`).
@@ -78,7 +78,7 @@ The lane at tt used ZQ codes 30 and 30, Vref code 28 and delay code 66, and its 
 alignment of 1 UI, because the strobe delay at code 0 reaches only the second read eye. It simulates 104 ns: 64
 bits written and compared at the far-end pad, 71 bits driven by the DRAM end and 63 of them compared after the
 demultiplexers. A run this short proves no error rate, and ngspice adds no device noise in transient. In that run
-the lane took 1,183 s of CPU at tt and the psij bench 762 to 830 s a corner, and the whole `.ci/run` took 36
+the lane took 1,178 s of CPU at tt and the psij bench 766 to 844 s a corner, and the whole `.ci/run` took 34
 minutes on 8 cores. Neither bench is yet a run of a few minutes (see `signoff/pending`). The codes of the lane, `zq` and `psij` benches come from transistor code sweeps in
 those benches, because the logic that finds them is not written yet.
 

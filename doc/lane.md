@@ -89,7 +89,7 @@ serialisers themselves, so that part of the clock power is not in the figure.
 ## Results
 
 The figures below come from the `lane` testbench at each corner inside one whole `.ci/run` (and so
-`signoff run`) on a clean clone of commit 92e3977, from the schematics (transistors with the kit's junction
+`signoff run`) on a clean clone of commit 63f81bb, from the schematics (transistors with the kit's junction
 models and estimated wire loads). The delay line is not drawn yet, so the run uses its schematic. At
 tt it simulates 104 ns: 64 bits written and compared at the far end, 71 bits driven by the DRAM and 63
 of them compared after the demultiplexers. A run this short proves no error rate, and ngspice adds no
@@ -103,7 +103,7 @@ device noise in transient.
 | `bit_errors` | 0 (0 written, 0 read) | no figure | no figure | 0 |
 | `bits_written`, `bits_read` | 64, 63 | no figure | no figure | 64, 63 |
 | `read_alignment_ui` | 1 | no figure | no figure | |
-| `cpu_s` | 1,183 | | | |
+| `cpu_s` | 1,178 | | | |
 | `write_eye_height_mv` | 384 | no figure | no figure | at least 200 at ss |
 | `write_eye_width_ui` | 0.83 | no figure | no figure | at least 0.55 at ss |
 | `write_energy_pj` | 1.69 | no figure | no figure | at most 15 at tt |

@@ -88,7 +88,7 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
   stays at 10 ps). The 10 MHz fit needs the whole ripple period: over 75 ns it reads 8 % low.
 
 The bench prints its own CPU time (`cpu time`, with the centring, PSRR, dc and ripple parts). It
-takes 804 s at tt and 729 s at ss, most of it in the 10 MHz run (doc/notes/psij-run-time.md).
+takes 804 s at tt and 729 s at ss, most of it in the 10 MHz run (see the design note on the PSIJ bench's run time).
 
 The extractor finds the rising and falling threshold crossings by linear interpolation, pairs
 each strobe edge with its DQS edge through the chain delay, takes the TIE against an ideal clock
@@ -109,7 +109,7 @@ Schematic (transistors with kit junction models and estimated wire loads), `psij
 All three corners ran on the delay line of commit acda751 and the sampler of commit f48ecf9. The tt
 and ss rows are from the bench as described above; the ff row is from the bench before its run-time
 cut (10 ps step in every run, dc levels held eight periods), which moved no tt or ss figure by more
-than 0.5 % (doc/notes/psij-run-time.md).
+than 0.5 % (see the design note on the PSIJ bench's run time).
 At ff the line does not reach the 937.5 ps centre, so the bench takes code 127, 27 ps short.
 
 S(f) at tt against the TIE, in ps/mV:

@@ -110,7 +110,7 @@ the DQS differential crossing to the mid-supply crossing of the rising clock out
 paired in order, and the bench stops if the measured falling edge has not left n8 before the next
 code change. All rise and fall delays go to delay_codes.csv in the run folder. A corner takes 29
 minutes of CPU at ss, 24 at tt and 25 at ff. A longer step moves every delay by picoseconds
-(doc/notes/delay-run-time.md).
+(see the design note on the delay bench's run time).
 
 ## Figures
 
@@ -139,7 +139,7 @@ Delay bench (`signoff sim signoff/slice.toml delay` at each corner), schematic, 
   with little margin, and the causes are in the design notes.
 - Range at ff: 526 ps against the 570 ps design target (the specification's 500 ps is met).
   Larger caps lose strobe pulses at ss with every cap on.
-- The delay bench takes 29 minutes of CPU at ss against a 12-minute target. Every code needs two
+- The delay bench takes 29 minutes of CPU at ss, which with the lane sets the sign-off run's wall time. Every code needs two
   to three 800 MHz cycles of a deck of about 1000 transistors at a 10 ps step. A 20 ps step
-  moves every delay by 3 to 4 ps and still saves less than half (doc/notes/delay-run-time.md).
+  moves every delay by 3 to 4 ps and still saves less than half (see the design note on the delay bench's run time).
 - The delay line is not drawn, so no figure here comes from an extracted layout.

@@ -148,7 +148,7 @@ sides' weakest to strongest ratios, and lsb_pct the larger step at the code near
 
 All from `signoff sim signoff/slice.toml zq --corner X`, schematic. The bench takes 121 s of CPU at tt, 119 s
 at ss and 108 s at ff. It took 525 to 695 s with an `op` from scratch for each code and six separate ODT slices
-(doc/notes/zq-sweep-convergence.md). The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at every
+(see the design note on the zq sweep's convergence). The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at every
 corner. The ODT current does not move with d because odt holds x low at the first gate of the pre-driver. At ss
 the calibrated codes sit two and one steps below the strongest code.
 
