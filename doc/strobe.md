@@ -114,17 +114,17 @@ minutes of CPU at ss, 24 at tt and 25 at ff. A longer step moves every delay by 
 
 ## Figures
 
-Delay bench (`signoff sim signoff/slice.toml delay` at each corner), schematic, all 128 codes.
+Delay bench at each corner inside the clean-clone `.ci/run` of commit 63f81bb, schematic, all 128 codes.
 
 | figure | tt | ss | ff | specification or target |
 |---|---|---|---|---|
 | delay range, code 127 minus code 0 (ps) | 837 | 1277 | 526 | at least 500 at ff (specification), 570 at ff (target) |
-| largest step (ps) | 11.8 | 19.1 | 7.4 | at most 20 at ss (specification), 14 at ss (target) |
-| smallest step (ps) | 3.0 | 2.1 | 2.0 | above 0, monotonic (specification) |
-| largest rise-fall difference (ps) | 8.1 | 9.8 | 3.3 | at most 15 at ss (target, DR6) |
-| insertion delay at code 0 (ps) | 520 | 738 | 380 | at most 250 at ss (target) |
-| rise / fall delay at code 0 (ps) | 516 / 519 | 737 / 737 | 377 / 380 | |
-| rise / fall delay at code 127 (ps) | 1358 / 1357 | 2014 / 2023 | 907 / 905 | |
+| largest step (ps) | 11.6 | 18.7 | 7.4 | at most 20 at ss (specification), 14 at ss (target) |
+| smallest step (ps) | 3.0 | 2.5 | 2.0 | above 0, monotonic (specification) |
+| largest rise-fall difference (ps) | 8.1 | 11.0 | 3.3 | at most 15 at ss (target, DR6) |
+| insertion delay at code 0 (ps) | 519 | 725 | 380 | at most 250 at ss (target) |
+| rise / fall delay at code 0 (ps) | 516 / 519 | 724 / 725 | 377 / 380 | |
+| rise / fall delay at code 127 (ps) | 1358 / 1357 | 2001 / 2011 | 907 / 905 | |
 | code for 312.5 ps above code 0 | 51 | 34 | 80 |  |
 
 - range_ps is the smaller of the rise and fall ranges, max_step_ps and min_step_ps are the worse
