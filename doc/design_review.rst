@@ -233,7 +233,7 @@ network, write DQS check, run time). The cases below are the ones it found.
      - CI time
      - Grouped slices, T-line channel, breakpoint-free neighbour sources, chgtol=1e-12 with a reference run at
        the default, KLU, codes from the model.
-     - ``lane`` prints ``cpu_s``. It is 1,050 to 1,190 s at tt, above the plan's ten minutes, and stands in
+     - ``lane`` prints ``cpu_s``. It is 980 to 1,190 s at tt, above the plan's ten minutes, and stands in
        ``signoff/pending`` (``lane_run_time``). The codes from the model are pending.
    * - DR14
      - ZQ compares on a sampler whose offset is 1.4 to 3.8 % of resistance at one sigma.
