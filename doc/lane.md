@@ -130,7 +130,7 @@ that run's saved far-end waveform by the testbench's own figure code with `KAWDD
 ### Run time
 
 The lane at tt takes 980 to 1,190 s of CPU on a machine that runs other simulations beside it, of which
-the lane transient is 870 to 1,030 s (5,294 time points, 22,346 Newton iterations) and the stand-in code
+the lane transient is 870 to 1,190 s by ngspice's analysis time (5,294 time points, 22,346 Newton iterations) and the stand-in code
 sweeps about 130 s. The testbench prints its own CPU time as `cpu_s`. This is not yet a run of a few
 minutes, and it is above the plan's ten minutes at tt. The changes that brought it down from 45 minutes,
 and the reference run at the default tolerance that keeps chgtol=1e-12, are in the design note on the

@@ -2,7 +2,7 @@
 
 The lane testbench took about 45 minutes of CPU at tt (2,650 s, of which the transient was 2,500 s: 14,300
 time points and 51,000 Newton iterations at about 36 ms each). It now takes 980 to 1,190 s at tt (1,183, 1,178 and 980 s in three clean-clone CI runs), of
-which the lane transient is 870 to 1,030 s and the stand-in code sweeps about 130 s. That is still not
+which the lane transient is 870 to 1,190 s by ngspice's analysis time and the stand-in code sweeps about 130 s. That is still not
 a run of a few minutes, and it is above the plan's ten minutes at tt.
 
 ## Cause
