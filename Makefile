@@ -18,12 +18,9 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $*.sch
 	@test -s $@
 
-# rewrites the generated leaf schematics and the neighbour patterns in place
-.PHONY: schematics
-schematics:
-	$(PYTHON) tools/schematics/tx.py
-	$(PYTHON) tools/schematics/rx.py
-	$(PYTHON) tools/schematics/strobe.py
+# rewrites the neighbour gate patterns in place
+.PHONY: neighbours
+neighbours:
 	$(PYTHON) tools/neighbours.py
 
 test: netlists
