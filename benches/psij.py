@@ -24,6 +24,7 @@ SAMPLERS = 8                # rise and fall samplers of the byte on each strobe
 SETTLE = 5e-9
 STEP = 10e-12               # largest step of the centring runs and the dc test
 RAIL = 0.15                 # a stage output sits within this fraction of VDD from a rail when static
+GRID = np.logspace(6, np.log10(300e6), 200)
 
 # Simulated length of each ripple run after SETTLE: one ripple period or more, at least 16 DQS cycles.
 # A shorter 10 MHz window moves S by 8 % or more (75 ns) and shorter 100 and 300 MHz windows by 1 %.
@@ -213,12 +214,13 @@ def next_code(measured, target):
     return int(min(max(round(guess), low + 1), LARGEST))
 
 
-def centring_code(vdd, folder):
+def centring_code(vdd, folder, edges=None):
     """Code whose strobe delay, mean of both edges, is nearest an eye centre after the DQS crossing.
 
     DQ and DQS leave the DRAM edge-aligned over matched channels, so the read eyes are centred
     UI/2 + n UI after each DQS crossing. The code is found on a few short transistor runs. A code
-    whose line cannot pass every edge at 800 MHz counts as too slow.
+    whose line cannot pass every edge at 800 MHz counts as too slow. `edges`, when given, receives
+    the rise and fall delay of every code run.
     """
     vectors = ["v(dqs_t)", "v(dqs_c)", "v(clk_rise)", "v(clk_fall)"]
     measured = {}
@@ -227,7 +229,10 @@ def centring_code(vdd, folder):
         if code not in measured:
             time, columns = transient(f"code{code}", code, "{vdd}", FIRST + 5 * PERIOD, vectors, folder)
             try:
-                measured[code] = float(np.mean(list(strobe_delays(time, columns, vdd).values())))
+                found = strobe_delays(time, columns, vdd)
+                measured[code] = float(np.mean(list(found.values())))
+                if edges is not None:
+                    edges[code] = found
             except LostEdges:
                 measured[code] = np.inf
         return measured[code]
@@ -350,7 +355,8 @@ def plot(grid, curves, points, corner_name):
 
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
     for edge, colour in (("rise", "tab:blue"), ("fall", "tab:red")):
-        axes.semilogx(grid, np.abs(curves[edge]), color=colour, label=f"model, {edge}")
+        axes.semilogx(grid, np.abs(curves[edge]), color=colour, label=f"eq. 8, {edge}")
+        axes.semilogx(grid, np.abs(curves[edge, "stage"]), ":", color=colour, label=f"per stage, {edge}")
         axes.semilogx(FREQUENCIES, np.abs(points[edge]), "o", color=colour, label=f"TIE of transistors, {edge}")
     axes.set_xlabel("ripple frequency (Hz)")
     axes.set_ylabel("|S| (ps/mV)")
@@ -364,21 +370,10 @@ def plot(grid, curves, points, corner_name):
     figure.savefig(path, dpi=120)
 
 
-# MAIN
+def strobe_model(code, vdd, folder, candidates, spent):
+    """Sensitivity of each edge from PSRR, stage delays and the dc test, by eq. 8 and stage by stage.
 
-def main():
-    where = corner()
-    folder = where["dir"]
-    vdd = where["vdd"]
-    candidates = chain_candidates(where["netlist"].read_text())
-
-    # CENTRING CODE
-    code, centre_delay, target = centring_code(vdd, folder)
-    print(f"centring code {code}: strobe delay {centre_delay * 1e12:.1f} ps against an eye centre at "
-          f"{target * 1e12:.1f} ps")
-
-    spent = {"centring": cpu_seconds()}
-
+    Returns both forms at the ripple frequencies, both on a grid of 1 to 300 MHz, and T_p0."""
     # PSRR OF EVERY STAGE IN EACH STATIC STATE
     every = list(dict.fromkeys(candidates["rise"] + candidates["fall"]))
     frequency, psrr_high, level_high = static_psrr(code, every, True, folder)
@@ -408,8 +403,7 @@ def main():
     spent["dc test"] = cpu_seconds()
 
     # MODEL, EQS. 4 TO 8
-    grid = np.logspace(6, np.log10(300e6), 200)
-    model_points, curves, t_p0 = {}, {}, {}
+    model_points, stage_points, curves, t_p0 = {}, {}, {}, {}
     for edge in OUTPUT:
         index = [every.index(node) for node in nodes[edge]]
         final = level_high if edge == "rise" else level_low
@@ -425,12 +419,16 @@ def main():
         fall_norm = np.array([psij.normalised(row, peak) for row, peak in zip(psrr_fall, psrr_p)])
         t_p0[edge] = float(np.sum(delays[edge, "nom"]))
 
-        def model(points):
-            return psij.sensitivity(points, parts, interpolate(frequency, rise_norm, points),
-                                    interpolate(frequency, fall_norm, points), rising, t_p0[edge])
+        def model(points, each=False):
+            shapes = (interpolate(frequency, rise_norm, points), interpolate(frequency, fall_norm, points))
+            if each:
+                return psij.sensitivity_per_stage(points, parts, *shapes, rising, delays[edge, "nom"])
+            return psij.sensitivity(points, parts, *shapes, rising, t_p0[edge])
 
         model_points[edge] = model(np.array(FREQUENCIES))
-        curves[edge] = model(grid)
+        stage_points[edge] = model(np.array(FREQUENCIES), each=True)
+        curves[edge] = model(GRID)
+        curves[edge, "stage"] = model(GRID, each=True)
         print(f"{edge}: T_p0 {t_p0[edge] * 1e12:.1f} ps over {len(rising)} stages ({sum(rising)} rising), "
               f"S(0) {-sum(changes):.4f} ps/mV")
         shape = interpolate(frequency, np.where(np.array(rising)[:, None], rise_norm, fall_norm), [FREQUENCIES[-1]])
@@ -438,6 +436,25 @@ def main():
                                                         shape[:, 0]):
             print(f"  {node:20s} {'rise' if up else 'fall'}  delay {delay * 1e12:6.1f} ps  dc change {change:.4f}  "
                   f"dc part {part:.4f} ps/mV  PSRR' at 300 MHz {abs(value):.3f} {np.angle(value, deg=True):6.1f} deg")
+    return model_points, stage_points, curves, t_p0
+
+
+# MAIN
+
+def main():
+    where = corner()
+    folder = where["dir"]
+    vdd = where["vdd"]
+    candidates = chain_candidates(where["netlist"].read_text())
+
+    # CENTRING CODE
+    code, centre_delay, target = centring_code(vdd, folder)
+    print(f"centring code {code}: strobe delay {centre_delay * 1e12:.1f} ps against an eye centre at "
+          f"{target * 1e12:.1f} ps")
+
+    spent = {"centring": cpu_seconds()}
+
+    model_points, stage_points, curves, t_p0 = strobe_model(code, vdd, folder, candidates, spent)
 
     # TIE UNDER RIPPLE
     measured_points = {"rise": [], "fall": []}
@@ -449,16 +466,22 @@ def main():
     spent["ripple"] = cpu_seconds()
 
     # FIGURES
+    # error_pct judges eq. 8's single average; the per-stage form is printed beside it
+    print("edge  ripple   eq. 8 (ps/mV)      per stage (ps/mV)  TIE (ps/mV)        error eq. 8  per stage")
     for edge in OUTPUT:
-        for frequency_hz, model_value, tie_value in zip(FREQUENCIES, model_points[edge], measured_points[edge]):
-            print(f"{edge} {frequency_hz / 1e6:g} MHz: model {model_value:.4f}, TIE {tie_value:.4f} ps/mV, "
-                  f"error {abs(model_value - tie_value) / abs(tie_value) * 100:.1f} %")
+        for frequency_hz, model_value, stage_value, tie_value in zip(
+                FREQUENCIES, model_points[edge], stage_points[edge], measured_points[edge]):
+            error = [abs(value - tie_value) / abs(tie_value) * 100 for value in (model_value, stage_value)]
+            print(f"{edge:4s}  {frequency_hz / 1e6:3g} MHz  {model_value:.4f}  {stage_value:.4f}  {tie_value:.4f}  "
+                  f"{error[0]:5.1f} %  {error[1]:5.1f} %")
     if os.environ.get("KAWDDR_PLOTS") == "1":
-        plot(grid, curves, measured_points, where["name"])
+        plot(GRID, curves, measured_points, where["name"])
     report("centring_code", code)
     report("error_pct", psij.agreement_error([*model_points["rise"], *model_points["fall"]],
                                              [*measured_points["rise"], *measured_points["fall"]]))
     report("strobe_peak_ps_per_mv", max(psij.peak(curves["rise"]), psij.peak(curves["fall"])))
+    report("stage_error_pct", psij.agreement_error([*stage_points["rise"], *stage_points["fall"]],
+                                                   [*measured_points["rise"], *measured_points["fall"]]))
     report("s_tie_rise_10mhz_ps_per_mv", abs(measured_points["rise"][0]))
     report("s_tie_fall_10mhz_ps_per_mv", abs(measured_points["fall"][0]))
     marks = list(spent.values())

@@ -69,8 +69,8 @@ def normalised(psrr, psrr_p):
     return psrr / abs(psrr_p)
 
 
-def signed_sum(parts, psrr_rise, psrr_fall, rising, orphan_first=True):
-    """Sum of the local jitter of every stage, eq. 5, in the paper's sign (positive when early).
+def signed_terms(parts, psrr_rise, psrr_fall, rising, orphan_first=True):
+    """Local jitter of each stage, eq. 5's terms, in the paper's sign (positive when early).
 
     A rising stage adds (PSRR_p / Slope) PSRR'_rise(w), a falling stage subtracts
     (PSRR_p / Slope) PSRR'_fall(w), with PSRR'_rise measured with the stage input low and
@@ -82,15 +82,20 @@ def signed_sum(parts, psrr_rise, psrr_fall, rising, orphan_first=True):
     count = len(rising)
     if psrr_rise.shape != psrr_fall.shape or psrr_rise.shape[0] != count or len(parts) != count:
         raise PsijError("every stage needs a dc part and a rise and a fall PSRR over the same frequencies")
-    total = np.zeros(psrr_rise.shape[1], dtype=complex)
+    terms = np.zeros(psrr_rise.shape, dtype=complex)
     for k in range(count):
         if rising[k]:
-            total += parts[k] * psrr_rise[k]
+            terms[k] = parts[k] * psrr_rise[k]
         else:
-            total -= parts[k] * psrr_fall[k]
+            terms[k] = -parts[k] * psrr_fall[k]
     if orphan_first and count and not rising[0]:
-        total += parts[0] * psrr_rise[0]
-    return total
+        terms[0] += parts[0] * psrr_rise[0]
+    return terms
+
+
+def signed_sum(parts, psrr_rise, psrr_fall, rising, orphan_first=True):
+    """Sum of the local jitter of every stage, eq. 5, in the paper's sign (positive when early)."""
+    return signed_terms(parts, psrr_rise, psrr_fall, rising, orphan_first).sum(axis=0)
 
 
 def time_average(frequency, t_p0):
@@ -105,6 +110,32 @@ def sensitivity(frequency, parts, psrr_rise, psrr_fall, rising, t_p0):
     """S(f) in ps/mV, late positive: minus eq. 8."""
     total = signed_sum(parts, psrr_rise, psrr_fall, rising)
     result = -total * time_average(frequency, t_p0)
+    if not np.all(np.isfinite(result)):
+        raise PsijError("the sensitivity is not finite")
+    return result
+
+
+def stage_average(frequency, delays):
+    """exp(j w c_k) sinc(w tau_k / 2) of each stage, c_k its centre time after the chain's input edge.
+
+    Each row is the mean of exp(j w t) over the stage's own switching window, so the rows of equal
+    delays add up to the chain's count times eq. 4's single average."""
+    frequency = np.asarray(frequency, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise PsijError("every stage needs a positive, finite delay")
+    centres = np.cumsum(delays) - delays / 2
+    return (np.exp(2j * np.pi * frequency[None, :] * centres[:, None])
+            * np.sinc(frequency[None, :] * delays[:, None]))
+
+
+def sensitivity_per_stage(frequency, parts, psrr_rise, psrr_fall, rising, delays):
+    """S(f) in ps/mV, late positive, with each stage's term taken at its own centre time."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    terms = signed_terms(parts, psrr_rise, psrr_fall, rising)
+    if len(delays) != terms.shape[0]:
+        raise PsijError(f"{len(delays)} stage delays for {terms.shape[0]} stages")
+    result = -(terms * stage_average(frequency, delays)).sum(axis=0)
     if not np.all(np.isfinite(result)):
         raise PsijError("the sensitivity is not finite")
     return result

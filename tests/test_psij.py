@@ -138,3 +138,51 @@ def test_centring_search_steps_by_hand():
     assert bench.next_code({0: 500e-12, 127: 900e-12}, target) is None  # the centre is out of reach
     assert bench.next_code({0: 500e-12}, target) == round((target / 500e-12 - 1) / bench.GROWTH)
     assert bench.next_code({0: 500e-12, 40: 700e-12}, target) == 88  # extrapolated, 5 ps a code
+
+
+# PER-STAGE FORM
+# Stage delays 100, 150 and 250 ps put the stage centres at 50, 175 and 375 ps. At 100 MHz the
+# terms 0.24 - 0.06j, -0.03 - 0.015j and 0.36 - 0.04j, each times exp(j w c_k) sin(x_k)/x_k with
+# x_k = w tau_k / 2, sum to 0.572586 - 0.025519j, so S = -0.572586 + 0.025519j.
+DELAYS = [100e-12, 150e-12, 250e-12]
+
+
+def test_per_stage_known_answer():
+    parts = psij.dc_parts(CHANGES, DIRECTIONS)
+    found = psij.sensitivity_per_stage([100e6], parts, RISE, FALL, DIRECTIONS, DELAYS)
+    assert found[0] == pytest.approx(complex(-0.572586, 0.025519), abs=2e-6)
+
+
+def test_per_stage_equals_single_average_for_equal_stages():
+    frequency = np.array([10e6, 100e6, 300e6, 1e9])
+    unit = np.ones((4, frequency.size))
+    stages = [True] * 4
+    single = psij.sensitivity(frequency, [0.1] * 4, unit, unit, stages, 400e-12)
+    each = psij.sensitivity_per_stage(frequency, [0.1] * 4, unit, unit, stages, [100e-12] * 4)
+    assert each == pytest.approx(single, abs=1e-12)
+
+
+def test_per_stage_half_width_sinc():
+    # one stage of 500 ps at 1 GHz: sin(pi/2)/(pi/2) = 2/pi, phase w tau/2 = pi/2
+    found = psij.sensitivity_per_stage([1e9], [0.5], [[1.0]], [[0.0]], [True], [500e-12])
+    assert found[0] == pytest.approx(-0.5 * 2 / np.pi * 1j, abs=1e-9)
+
+
+def test_per_stage_later_stage_lags():
+    # only the second stage has a part, so its phase is w (tau_1 + tau_2 / 2), positive and growing
+    frequency = [100e6]
+    first = psij.sensitivity_per_stage(frequency, [0.0, 0.2], [[1.0], [1.0]], [[0.0], [0.0]],
+                                       [True, True], [100e-12, 100e-12])
+    later = psij.sensitivity_per_stage(frequency, [0.0, 0.2], [[1.0], [1.0]], [[0.0], [0.0]],
+                                       [True, True], [300e-12, 100e-12])
+    phase = lambda value: np.angle(-value[0])
+    assert phase(first) == pytest.approx(2 * np.pi * 100e6 * 150e-12, rel=1e-9)
+    assert phase(later) == pytest.approx(2 * np.pi * 100e6 * 350e-12, rel=1e-9)
+
+
+def test_per_stage_needs_a_delay_for_every_stage():
+    parts = psij.dc_parts(CHANGES, DIRECTIONS)
+    with pytest.raises(psij.PsijError):
+        psij.sensitivity_per_stage([100e6], parts, RISE, FALL, DIRECTIONS, DELAYS[:2])
+    with pytest.raises(psij.PsijError):
+        psij.sensitivity_per_stage([100e6], parts, RISE, FALL, DIRECTIONS, [100e-12, 0.0, 250e-12])
