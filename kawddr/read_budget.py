@@ -1,0 +1,114 @@
+"""Read timing eye at the sampler from the closure terms of each block, at a bit error ratio."""
+
+import math
+
+import numpy as np
+
+
+class BudgetError(ValueError):
+    pass
+
+
+# RANDOM JITTER
+
+def q_factor(ber):
+    """Q with 0.5 erfc(Q / sqrt 2) = ber, by bisection; 7.034 at 1e-12."""
+    if not 0 < ber < 0.5:
+        raise BudgetError(f"bit error ratio {ber} is not between 0 and 0.5")
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if 0.5 * math.erfc(middle / math.sqrt(2)) > ber:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def random_pkpk(sigma, ber):
+    """Peak-to-peak closure of Gaussian jitter: 2 Q sigma, 14.07 sigma at 1e-12."""
+    if not sigma >= 0:
+        raise BudgetError(f"jitter sigma {sigma} is negative or not a number")
+    return 2 * q_factor(ber) * sigma
+
+
+# DETERMINISTIC TERMS
+
+def duty_cycle_distortion(rise, fall):
+    """Strobe DCD: the two strobe edges' delays apart, whichever is later."""
+    return abs(rise - fall)
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BudgetError("no finite values to take a spread of")
+    return float(values.max() - values.min())
+
+
+def voltage_to_time(volts, slew):
+    """Timing closure of a threshold error at the data edge's slew (V/s), on both edges of the eye."""
+    if not slew > 0:
+        raise BudgetError(f"data slew {slew} is not positive")
+    if not volts >= 0:
+        raise BudgetError(f"threshold error {volts} is negative or not a number")
+    return volts / slew
+
+
+def supply_jitter(sensitivities_ps_per_mv, noise_pkpk_mv):
+    """PSIJ closure: the largest sensitivity times the supply's peak-to-peak noise."""
+    return max(abs(value) for value in sensitivities_ps_per_mv) * 1e-12 * noise_pkpk_mv
+
+
+# CHANNEL
+
+def pattern_wave(pulse, step, bits, ui):
+    """Sum of shifted pulse responses for a bit stream, each bit's pulse starting k UI later."""
+    pulse = np.asarray(pulse, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
+        raise BudgetError("the pulse response must be a finite 1-D table")
+    if not (step > 0 and ui > 0):
+        raise BudgetError("step and UI must be positive")
+    shift = ui / step
+    if abs(shift - round(shift)) > 1e-6:
+        raise BudgetError(f"the UI ({ui:g}) is not a whole number of pulse steps ({step:g})")
+    shift = int(round(shift))
+    wave = np.zeros(pulse.size + shift * bits.size)
+    for index, bit in enumerate(bits):
+        if bit:
+            wave[index * shift:index * shift + pulse.size] += bit * pulse
+    return np.arange(wave.size) * step, wave
+
+
+def crossing_spread(time, wave, level, ui, first, last):
+    """Spread of the crossings of level between first and last, each taken from its nearest UI boundary."""
+    above = wave > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    times = times[(times >= first) & (times <= last)]
+    if times.size < 4:
+        raise BudgetError(f"{times.size} crossings are too few for the channel ISI")
+    offsets = times - ui * np.round((times - times[0]) / ui)
+    return spread(offsets), times
+
+
+def edge_slew(time, wave, level, crossings):
+    """Mean magnitude of the slope at the given crossing times (V/s)."""
+    slope = np.gradient(wave, time)
+    values = np.abs(np.interp(crossings, time, slope))
+    if not np.all(values > 0):
+        raise BudgetError("a crossing has no slope")
+    return float(values.mean())
+
+
+# EYE
+
+def read_eye(terms, rj_sigma, ui, ber):
+    """Eye left of one UI after the deterministic terms add and the random jitter closes 2 Q sigma (dual Dirac)."""
+    for name, value in terms.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise BudgetError(f"closure term {name} = {value} is negative or not finite")
+    closure = sum(terms.values()) + random_pkpk(rj_sigma, ber)
+    return (ui - closure) / ui, closure
