@@ -97,7 +97,8 @@ BLOCKS = {
     "channel": {
         "step_s": Item(1e-13, 1e-11),
         "count": Item(100, 20000),
-        "edge_s": Item(5e-12, 300e-12),          # 0 to 100 % edge of the driving pulse
+        "start_s": Item(0, 1e-9),                # the driving pulse starts rising
+        "edge_s": Item(1e-12, 300e-12),          # 0 to 100 % edge of the driving pulse
         "source_ohm": Item(25, 70),
         "term_ohm": Item(30, 120),
         "dc_ohm": Item(0, 20),

@@ -1,0 +1,75 @@
+"""The real-number model of the slice, built with Verilator and run on the block parameters of a corner."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from kawddr import eye, parameters, prbs, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["parameter_file.sv", "write_path.sv", "pdn.sv", "slice_model.sv"]
+UI = 625e-12
+WRITE_BITS = 64
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def build(folder):
+    """Verilator executable of the model in folder/verilated, two compile jobs at most."""
+    target = Path(folder) / "verilated"
+    command = ["verilator", "--binary", "-j", "2", "-Wno-fatal", "--top-module", "slice_model",
+               "--Mdir", str(target), "-o", "slice_model", *[str(ROOT / "model" / name) for name in SOURCES]]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (Path(folder) / "verilator.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"verilator exited {done.returncode}; see {folder}/verilator.log")
+    return target / "slice_model"
+
+
+def run(folder, executable=None):
+    """Figures the model prints, after the loader has checked every parameter file."""
+    folder = Path(folder)
+    parameters.load_all(folder)
+    executable = executable or build(folder)
+    done = subprocess.run([str(executable), f"+params={folder}"], capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"the model exited {done.returncode}; see {folder}/model.log")
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = ([-+.\deE]+)\s*$", done.stdout):
+        figures[name] = float(value)
+    sent = re.search(r"(?m)^sent =((?: [01])+)\s*$", done.stdout)
+    if not sent or "first_bit_s" not in figures:
+        raise ModelError(f"the model printed no pattern; see {folder}/model.log")
+    figures["sent"] = [int(bit) for bit in sent.group(1).split()]
+    return figures
+
+
+def write_eye(folder, executable=None):
+    """Far-end write eye of DQ0 on PRBS7 (64 bits, as the lane writes), and the model's other figures."""
+    figures = run(folder, executable)
+    sent = prbs.prbs7(WRITE_BITS)
+    if figures["sent"] != sent:
+        raise ModelError("the model's pattern is not the lane's PRBS7")
+    time, (volts,) = waveform.read_waveform(Path(folder) / "far_end.txt", error=eye.EyeError)
+
+    # the first falling edge after the idle-high lead marks bit 0 near enough for the eye search
+    middle = 0.5 * (volts.max() + volts.min())
+    below = np.nonzero((time > figures["first_bit_s"]) & (volts < middle))[0]
+    if below.size == 0:
+        raise ModelError("the model's far end never falls")
+    start = time[below[0]]
+    found = eye.measure(time, volts, sent, start, UI)
+    found = eye.measure(time, volts, sent, start + (found.phase_ui - 0.5) * UI, UI)
+    return found, figures
+
+
+def eye_error_pct(model, transistors):
+    """Model against transistors in percent of the transistor figure, for the lane's comparison."""
+    if not (np.isfinite(model) and np.isfinite(transistors)) or transistors == 0:
+        raise ModelError(f"cannot compare {model} with {transistors}")
+    return 100.0 * abs(model - transistors) / abs(transistors)
