@@ -1,0 +1,329 @@
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kawddr import parameters, prbs, read_budget, spice, write_model
+from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run
+from kawddr.waveform import WaveformError, crossings
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pdn as pdn_bench  # noqa: E402
+import psij as strobe_bench  # noqa: E402
+import sampler as sampler_bench  # noqa: E402
+import zq  # noqa: E402
+
+UI = 625e-12
+EDGE = 40e-12
+CLOCK_OHM = 50.0
+CLOCK_START = 1e-9
+SLOTS = 28                  # serialiser output slots, the first four idle high
+LOAD_OHM = 50.0
+LOAD_FARAD = 200e-15
+TERM_OHM = 60.0             # DRAM termination on write
+PULSE_EDGE = 10e-12         # short source edge; the model adds the driver's own edge
+PULSE_START = 100e-12
+PULSE_STEP = 1e-12
+PULSE_STOP = 8e-9
+DRAM_EDGE = 50e-12          # 0-100 % edge of the DRAM driver on read
+
+# READ BUDGET ASSUMPTIONS
+BER = 1e-12
+DQS_JITTER = 10e-12         # rms random jitter on DQS from the DRAM
+SAMPLER_INPUT = 10e-3       # the sampler bench's input for a full decision within the clock phase
+OFFSET_SIGMA = 4.1e-3       # rx_sampler offset sigma from the sampler's 20-seed mismatch runs at ss
+OFFSET_SIGMAS = 3           # offset taken at 3 sigma for the worst of the byte's samplers
+VREF_TRACKING = 0.7         # share of a VDDQ move that the DAC's Vref follows; the signal follows all of it
+
+
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+# DRIVER
+
+def clock(invert):
+    low, high = ("{vdd}", 0) if invert else (0, "{vdd}")
+    return (f"pulse({low} {high} {CLOCK_START - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} "
+            f"{UI - EDGE:.6g} {2 * UI:.6g})")
+
+
+def steps(levels, changes):
+    text, last = [f"0 {{vdd*{levels[0]}}}"], levels[0]
+    for time, value in zip(changes, levels[1:]):
+        text += [f"{time:.6g} {{vdd*{last}}}", f"{time + EDGE:.6g} {{vdd*{value}}}"]
+        last = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def driver_block(folder, vddq):
+    """Codes, resistance, edges and launch delays of the last serialiser stage and six slices.
+
+    The final ser_latch_mux takes its two inputs from bench sources that change half a UI after each
+    ck800 rising edge, so either input has at least half a UI of set-up to the edge that takes it.
+    Each pad crossing belongs to the latest ck800 edge before it, which holds while the launch delay
+    stays below one UI; the spread check below catches a delay that wraps.
+    """
+    pu_code, pd_code, _, _ = zq.calibrate()
+    pu_ohm, pd_ohm, _ = zq.driver_figures(pu_code, pd_code)
+
+    pattern = [1] * 4 + prbs.prbs7(SLOTS - 4)
+    even, odd = pattern[0::2], pattern[1::2]
+    changes = [CLOCK_START + pair * 2 * UI + UI / 2 for pair in range(len(even) - 1)]
+    lines = zq.supplies() + zq.fixed_codes(pu_code, pd_code) + [
+        "vvdd vdd 0 {vdd}", "vterm term 0 {vddq}", zq.level("on", 1), zq.level("off", 0),
+        f"vck ck_source 0 {clock(False)}", f"rck ck_source ck {CLOCK_OHM:g}",
+        f"vckb ckb_source 0 {clock(True)}", f"rckb ckb_source ckb {CLOCK_OHM:g}",
+        f"vd0 d0_source 0 {steps(even, changes)}", f"rd0 d0_source d0 {CLOCK_OHM:g}",
+        f"vd1 d1_source 0 {steps(odd, changes)}", f"rd1 d1_source d1 {CLOCK_OHM:g}",
+        "xs800 d0 d1 ckb ck ser vdd 0 ser_latch_mux",
+        "cwire_ser ser 0 10f  $ estimated wire load to six pre-drivers",
+        *zq.driver("dq", "ser", "off", "on", "on", "pad", copies=zq.SLICES),
+        f"rload pad term {LOAD_OHM:g}", f"cload pad 0 {LOAD_FARAD:g}",
+    ]
+    stop = CLOCK_START + (SLOTS + 6) * UI
+    lines += [".control", "set numdgt=15", "save v(pad) v(ck) v(ckb)", f"tran 5p {stop:.6g}",
+              "wrdata model_driver.txt v(pad) v(ck) v(ckb)", ".endc"]
+    run(deck("last serialiser stage and six slices into 50 ohm and 200 fF", *lines), "model_driver", folder)
+    time, (pad, ck, ckb) = read_columns(folder / "model_driver.txt", 3)
+
+    # LEVELS AND EDGES
+    settled = time > CLOCK_START + 2 * UI
+    high, low = pad[settled].max(), pad[settled].min()
+    if not high - low > 0.2 * vddq:
+        raise SimulationError(f"the pad swings {high - low:.3f} V only")
+    middle = 0.5 * (high + low)
+    begin = CLOCK_START + 3 * UI
+    rises, falls = [found[found > begin] for found in (crossings(time, pad, middle, rising) for rising in (True, False))]
+
+    # either input may leave on the rising ck800 edge; both orders give the count of transitions
+    swapped = [pattern[slot ^ 1] for slot in range(SLOTS)]
+    counts = {sum(a != b for a, b in zip(order[3:], order[4:])) for order in (pattern, swapped)}
+    if rises.size + falls.size not in counts:
+        raise SimulationError(f"the pad makes {rises.size + falls.size} transitions, not the pattern's "
+                              f"{' or '.join(map(str, sorted(counts)))}")
+
+    def edge_time(rising, first, last):
+        lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+        start = crossings(time, pad, lower if rising else upper, rising)
+        end = crossings(time, pad, upper if rising else lower, rising)
+        widths = [end[end > t][0] - t for t in start if np.any(end > t) and first < t < last]
+        if not widths:
+            raise SimulationError("no complete pad edge")
+        return float(np.mean(widths))
+
+    # LAUNCH DELAYS BY CLOCK PHASE
+    edges = {True: crossings(time, ck - ckb, 0.0, True), False: crossings(time, ck - ckb, 0.0, False)}
+    delays = {}
+    for rising, found in ((True, rises), (False, falls)):
+        for instant in found:
+            latest = {phase: at[at < instant].max() for phase, at in edges.items() if np.any(at < instant)}
+            phase = max(latest, key=latest.get)
+            delays.setdefault((phase, rising), []).append(instant - latest[phase])
+    if len(delays) != 4:
+        raise SimulationError("the pattern does not give rising and falling edges on both clock phases")
+    if max(np.ptp(values) for values in delays.values()) > 30e-12:
+        raise SimulationError("a launch delay spreads by more than 30 ps; a delay near one UI wraps")
+    mean = {key: 1e12 * float(np.mean(values)) for key, values in delays.items()}
+
+    items = {"vddq_v": vddq, "pu_code": pu_code, "pd_code": pd_code, "pu_ohm": pu_ohm, "pd_ohm": pd_ohm,
+             "rise_ps": 1e12 * edge_time(True, begin, time[-1]), "fall_ps": 1e12 * edge_time(False, begin, time[-1]),
+             "delay_rise_even_ps": mean[True, True], "delay_fall_even_ps": mean[True, False],
+             "delay_rise_odd_ps": mean[False, True], "delay_fall_odd_ps": mean[False, False]}
+    parameters.write(folder / "driver.par", items)
+    return items
+
+
+# CHANNEL
+
+def channel_block(folder, vddq, source_ohm):
+    """Pulse response of one UI from a source of the driver's resistance into the DRAM termination."""
+    flat = UI - PULSE_EDGE
+    lines = ["vterm term 0 {vddq}",
+             f"vsource source 0 pulse(0 {{vddq}} {PULSE_START:.6g} {PULSE_EDGE:.6g} {PULSE_EDGE:.6g} {flat:.6g} 1)",
+             f"rsource source near {source_ohm:.6g}",
+             "xchannel near far dq_channel",
+             f"rterm far term {TERM_OHM:g}",
+             ".control", "set numdgt=15", f"tran {PULSE_STEP:g} {PULSE_STOP:g} 0 {PULSE_STEP:g}",
+             "meas tran far_low find v(far) at=0", "meas tran far_peak max v(far)",
+             "wrdata model_channel.txt v(far)", ".endc"]
+    values = run(deck("dq channel pulse from the driver's resistance into the DRAM termination", *lines,
+                      includes=["channel.sp"]), "model_channel", folder)
+    far_low, far_peak = require(values, "far_low", "far_peak")
+    time, (far,) = read_columns(folder / "model_channel.txt", 1)
+    grid = np.arange(0, PULSE_STOP, PULSE_STEP)
+    pulse = np.interp(grid, time, far) - far_low
+    if not far_peak - far_low > 0.1 * (vddq - far_low):
+        raise SimulationError(f"the far end rises {far_peak - far_low:.3f} V only")
+    dc_ohm = far_low * TERM_OHM / (vddq - far_low) - source_ohm
+    items = {"step_s": PULSE_STEP, "count": grid.size, "start_s": PULSE_START, "edge_s": PULSE_EDGE,
+             "source_ohm": source_ohm, "term_ohm": TERM_OHM, "dc_ohm": max(dc_ohm, 0.0),
+             "low_v": far_low, "high_v": vddq, "pulse": pulse}
+    parameters.write(folder / "channel.par", items)
+    return items
+
+
+# STROBE
+
+def strobe_block(folder, vdd, spent):
+    """Centring code with its delays and step, and the strobe PSIJ from PSRR in both forms."""
+    edges = {}
+    code, delay, target = strobe_bench.centring_code(vdd, folder, edges)
+    if 0 not in edges or code not in edges:
+        raise SimulationError("the centring search lost edges at code 0 or at its own code")
+    mean = {run_code: 0.5 * (found["rise"] + found["fall"]) for run_code, found in edges.items()}
+    neighbour = [other for other in (code - 1, code + 1) if other in mean]
+    if neighbour:
+        step = abs(mean[neighbour[0]] - mean[code])
+    elif code > 0:
+        step = (mean[code] - mean[0]) / code
+    else:
+        raise SimulationError("the centring search ran no code beside code 0")
+    spent["centring"] = cpu_seconds()
+
+    candidates = strobe_bench.chain_candidates(corner()["netlist"].read_text())
+    _, _, curves, t_p0 = strobe_bench.strobe_model(code, vdd, folder, candidates, spent)
+    average = max(np.abs(curves[edge]).max() for edge in strobe_bench.OUTPUT)
+    each = max(np.abs(curves[edge, "stage"]).max() for edge in strobe_bench.OUTPUT)
+    items = {"code": code, "code0_ps": 1e12 * mean[0], "target_ps": 1e12 * target,
+             "rise_ps": 1e12 * edges[code]["rise"], "fall_ps": 1e12 * edges[code]["fall"], "step_ps": 1e12 * step,
+             "t_p0_ps": 1e12 * float(np.mean(list(t_p0.values()))),
+             "average_ps_per_mv": average, "stage_ps_per_mv": each}
+    parameters.write(folder / "strobe.par", items)
+    return items
+
+
+# SAMPLER
+
+def sampler_block(folder, vddq):
+    levels = sampler_bench.transfer()
+    times, kickback = sampler_bench.resolve()
+    items = {"resolve_ps": 1e12 * max(times.values()), "kickback_mv": 1e3 * kickback,
+             "vref_fraction": levels[sampler_bench.CODE] / vddq, "vref_lsb_mv": 1e3 * (levels[-1] - levels[0]) / 63}
+    parameters.write(folder / "sampler.par", items)
+    return items
+
+
+# PDN
+
+def pdn_block(folder, vdd, pu_ohm):
+    """Package L and R and decap C and ESR of each network, from the die impedance and the banks alone.
+
+    The decap bank gives C at 20 MHz and its ESR at 300 MHz. The package inductance resonates with C
+    at the impedance peak, and the peak's height, L/(C (R + ESR)), gives the package resistance.
+    """
+    ((vddq_z, vddq_f), (vdd_z, vdd_f)), (vddq_nf, vdd_nf, vddq_esr, vdd_esr) = pdn_bench.impedance()
+    items = {}
+    for name, peak, frequency, nanofarad, esr in (("vddq", vddq_z, vddq_f, vddq_nf, vddq_esr),
+                                                  ("vdd", vdd_z, vdd_f, vdd_nf, vdd_esr)):
+        farad = 1e-9 * nanofarad
+        henry = 1 / ((2 * np.pi * frequency) ** 2 * farad)
+        package = henry / (farad * peak) - esr
+        if package <= 0:
+            raise SimulationError(f"{name}: the impedance peak ({peak:.3f} ohm) is above what the decap ESR allows")
+        items.update({f"{name}_nf": nanofarad, f"{name}_esr_ohm": esr, f"{name}_nh": 1e9 * henry,
+                      f"{name}_ohm": package})
+    dram = re.search(r"(?m)^\.subckt dram_dq .*\brdrive=([\d.]+)", (spice.ROOT / "spice" / "dram.sp").read_text())
+    if not dram:
+        raise SimulationError("spice/dram.sp does not set the DRAM driver's resistance")
+    items.update({"vdd_v": vdd, "odt_ohm": pu_ohm * zq.SLICES / zq.ODT_SLICES, "dram_ohm": float(dram.group(1)),
+                  "vdd_current_ma": 1e3 * pdn_bench.VDD_CURRENT, "vdd_ripple": pdn_bench.VDD_RIPPLE})
+    parameters.write(folder / "pdn.par", items)
+    return items
+
+
+# READ BUDGET
+
+def read_terms(blocks, noise):
+    """Closure terms of the read eye at the sampler, in seconds."""
+    channel, strobe, sampler, pdn = blocks["channel"], blocks["strobe"], blocks["sampler"], blocks["pdn"]
+
+    # the read crosses the same channel from a DRAM driver of the same order as ours; its edge is added
+    ramp = int(round(DRAM_EDGE / channel["step_s"]))
+    pulse = np.convolve(channel["pulse"], np.ones(ramp) / ramp)
+    bits = prbs.prbs7(prbs.PERIOD + 8)
+    time, wave = read_budget.pattern_wave(pulse, channel["step_s"], bits, UI)
+    middle = 0.5 * (channel["high_v"] - channel["low_v"])
+    first, last = 4 * UI, (len(bits) - 2) * UI
+    isi, instants = read_budget.crossing_spread(time, wave, middle, UI, first, last)
+    slew = read_budget.edge_slew(time, wave, middle, instants)
+
+    terms = {
+        "channel ISI (PRBS7)": isi,
+        "strobe PSIJ": read_budget.supply_jitter([strobe["average_ps_per_mv"], strobe["stage_ps_per_mv"]],
+                                                 noise["vdd_pkpk_mv"]),
+        "strobe DCD": 1e-12 * read_budget.duty_cycle_distortion(strobe["rise_ps"], strobe["fall_ps"]),
+        "sampler aperture": 2 * read_budget.voltage_to_time(SAMPLER_INPUT, slew),
+        "sampler offset": 2 * read_budget.voltage_to_time(OFFSET_SIGMAS * OFFSET_SIGMA, slew),
+        "delay step": 1e-12 * strobe["step_ps"],
+        "Vref step": read_budget.voltage_to_time(1e-3 * sampler["vref_lsb_mv"], slew),
+        "VDDQ to threshold": read_budget.voltage_to_time(
+            (1 - VREF_TRACKING) * 1e-3 * noise["vddq_pkpk_mv"], slew),
+    }
+    return terms, slew
+
+
+# MAIN
+
+def main():
+    where = corner()
+    folder = where["dir"]
+    vdd, vddq = where["vdd"], where["vddq"]
+    spent = {}
+
+    driver = driver_block(folder, vddq)
+    spent["driver"] = cpu_seconds()
+    channel_block(folder, vddq, 0.5 * (driver["pu_ohm"] + driver["pd_ohm"]))
+    spent["channel"] = cpu_seconds()
+    sampler_block(folder, vddq)
+    spent["sampler"] = cpu_seconds()
+    pdn_block(folder, vdd, driver["pu_ohm"])
+    spent["pdn"] = cpu_seconds()
+    strobe_block(folder, vdd, spent)
+
+    # MODEL
+    blocks = parameters.load_all(folder)
+    found, figures = write_model.write_eye(folder, write_model.build(folder))
+    spent["model"] = cpu_seconds()
+
+    # READ BUDGET
+    terms, slew = read_terms(blocks, figures)
+    eye_ui, closure = read_budget.read_eye(terms, DQS_JITTER, UI, BER)
+    print(f"read budget at BER {BER:g}, data slew {slew * 1e-9:.2f} mV/ps at the threshold")
+    for name, value in terms.items():
+        print(f"  {name:22s} {value * 1e12:7.1f} ps")
+    print(f"  {'DQS random jitter':22s} {read_budget.random_pkpk(DQS_JITTER, BER) * 1e12:7.1f} ps "
+          f"({2 * read_budget.q_factor(BER):.2f} x {DQS_JITTER * 1e12:g} ps rms)")
+    print(f"  {'total':22s} {closure * 1e12:7.1f} ps of {UI * 1e12:g} ps")
+    print(f"# read_eye_ui is a model estimate, not a simulation of the read: {DQS_JITTER * 1e12:g} ps rms "
+          f"Gaussian jitter on DQS, VDD noise {figures['vdd_pkpk_mv']:.1f} mV pk-pk and VDDQ noise "
+          f"{figures['vddq_pkpk_mv']:.1f} mV pk-pk from the model's supply networks with eight DQ reading PRBS7, "
+          f"the VDD load current an estimate, sampler offset {OFFSET_SIGMAS} x {OFFSET_SIGMA * 1e3:g} mV sigma "
+          f"from the sampler's mismatch runs, the read channel taken as the write channel with a 50 ps DRAM edge")
+
+    for name, value in blocks["driver"].items():
+        print(f"driver {name}: {value:.4g}")
+    for name in ("code", "code0_ps", "target_ps", "rise_ps", "fall_ps", "step_ps", "t_p0_ps"):
+        print(f"strobe {name}: {blocks['strobe'][name]:.4g}")
+    report("write_eye_height_mv", found.height_mv)
+    report("write_eye_width_ui", found.width_ui)
+    report("vddq_pkpk_mv", figures["vddq_pkpk_mv"])
+    report("vdd_pkpk_mv", figures["vdd_pkpk_mv"])
+    report("psij_average_ps_per_mv", blocks["strobe"]["average_ps_per_mv"])
+    report("psij_stage_ps_per_mv", blocks["strobe"]["stage_ps_per_mv"])
+    report("read_eye_ui", eye_ui)
+    marks = list(spent.values())
+    phases = ", ".join(f"{name} {now - before:.0f} s" for name, before, now in zip(spent, [0.0] + marks[:-1], marks))
+    print(f"cpu time {cpu_seconds():.0f} s ({phases})")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, WaveformError, parameters.ParameterError, read_budget.BudgetError,
+            write_model.ModelError, strobe_bench.psij.PsijError, strobe_bench.tie.TieError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
