@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kawddr import parameters, prbs, read_budget, spice, write_model
+from kawddr import parameters, prbs, read_budget, spice, supply_fit, write_model
 from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run
 from kawddr.waveform import WaveformError, crossings
 
@@ -19,7 +19,8 @@ UI = 625e-12
 EDGE = 40e-12
 CLOCK_OHM = 50.0
 CLOCK_START = 1e-9
-SLOTS = 28                  # serialiser output slots, the first four idle high
+IDLE_SLOTS = 4              # the pad idles high before the pattern
+PATTERN = "010100110001110010110100"  # rising and falling edges in even and odd slots, runs of one to three
 LOAD_OHM = 50.0
 LOAD_FARAD = 200e-15
 TERM_OHM = 60.0             # DRAM termination on write
@@ -64,13 +65,14 @@ def driver_block(folder, vddq):
 
     The final ser_latch_mux takes its two inputs from bench sources that change half a UI after each
     ck800 rising edge, so either input has at least half a UI of set-up to the edge that takes it.
-    Each pad crossing belongs to the latest ck800 edge before it, which holds while the launch delay
-    stays below one UI; the spread check below catches a delay that wraps.
+    Slot n of the output is due at CLOCK_START + n UI; a launch delay is a pad crossing less that
+    time, for even and odd slots and each direction.
     """
     pu_code, pd_code, _, _ = zq.calibrate()
     pu_ohm, pd_ohm, _ = zq.driver_figures(pu_code, pd_code)
 
-    pattern = [1] * 4 + prbs.prbs7(SLOTS - 4)
+    pattern = [1] * IDLE_SLOTS + [int(bit) for bit in PATTERN]
+    slots_total = len(pattern)
     even, odd = pattern[0::2], pattern[1::2]
     changes = [CLOCK_START + pair * 2 * UI + UI / 2 for pair in range(len(even) - 1)]
     lines = zq.supplies() + zq.fixed_codes(pu_code, pd_code) + [
@@ -84,11 +86,11 @@ def driver_block(folder, vddq):
         *zq.driver("dq", "ser", "off", "on", "on", "pad", copies=zq.SLICES),
         f"rload pad term {LOAD_OHM:g}", f"cload pad 0 {LOAD_FARAD:g}",
     ]
-    stop = CLOCK_START + (SLOTS + 6) * UI
-    lines += [".control", "set numdgt=15", "save v(pad) v(ck) v(ckb)", f"tran 5p {stop:.6g}",
-              "wrdata model_driver.txt v(pad) v(ck) v(ckb)", ".endc"]
+    stop = CLOCK_START + (slots_total + 6) * UI
+    lines += [".control", "set numdgt=15", "save v(pad)", f"tran 5p {stop:.6g}",
+              "wrdata model_driver.txt v(pad)", ".endc"]
     run(deck("last serialiser stage and six slices into 50 ohm and 200 fF", *lines), "model_driver", folder)
-    time, (pad, ck, ckb) = read_columns(folder / "model_driver.txt", 3)
+    time, (pad,) = read_columns(folder / "model_driver.txt", 1)
 
     # LEVELS AND EDGES
     settled = time > CLOCK_START + 2 * UI
@@ -96,15 +98,34 @@ def driver_block(folder, vddq):
     if not high - low > 0.2 * vddq:
         raise SimulationError(f"the pad swings {high - low:.3f} V only")
     middle = 0.5 * (high + low)
-    begin = CLOCK_START + 3 * UI
-    rises, falls = [found[found > begin] for found in (crossings(time, pad, middle, rising) for rising in (True, False))]
+    begin = CLOCK_START + IDLE_SLOTS * UI
+    instants = {rising: found[found > begin] for rising, found in
+                ((True, crossings(time, pad, middle, True)), (False, crossings(time, pad, middle, False)))}
+    measured = sorted([(t, True) for t in instants[True]] + [(t, False) for t in instants[False]])
 
-    # either input may leave on the rising ck800 edge; both orders give the count of transitions
-    swapped = [pattern[slot ^ 1] for slot in range(SLOTS)]
-    counts = {sum(a != b for a, b in zip(order[3:], order[4:])) for order in (pattern, swapped)}
-    if rises.size + falls.size not in counts:
-        raise SimulationError(f"the pad makes {rises.size + falls.size} transitions, not the pattern's "
-                              f"{' or '.join(map(str, sorted(counts)))}")
+    # TRANSITIONS BY SLOT
+    # Either input may leave first. Each order whose transitions match the pad's gives each crossing
+    # its slot, and the order with the tighter delays is taken.
+    swapped = [pattern[slot ^ 1] for slot in range(slots_total)]
+    best = None
+    for order in (pattern, swapped):
+        expected = [(slot, bool(order[slot])) for slot in range(IDLE_SLOTS, slots_total) if order[slot] != order[slot - 1]]
+        if [rising for _, rising in expected] != [rising for _, rising in measured]:
+            continue
+        delays = {}
+        for (slot, rising), (instant, _) in zip(expected, measured):
+            delays.setdefault((slot % 2 == 0, rising), []).append(instant - (CLOCK_START + slot * UI))
+        if len(delays) != 4:
+            raise SimulationError("the pattern does not give rising and falling edges in both slot phases")
+        spread = max(np.ptp(values) for values in delays.values())
+        if best is None or spread < best[0]:
+            best = (spread, delays)
+    if best is None:
+        raise SimulationError(f"the pad's {len(measured)} transitions follow neither order of the serialiser inputs")
+    spread, delays = best
+    if spread > 30e-12:
+        raise SimulationError(f"a launch delay spreads by {spread * 1e12:.1f} ps over its edges")
+    mean = {key: 1e12 * float(np.mean(values)) for key, values in delays.items()}
 
     def edge_time(rising, first, last):
         lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
@@ -114,20 +135,6 @@ def driver_block(folder, vddq):
         if not widths:
             raise SimulationError("no complete pad edge")
         return float(np.mean(widths))
-
-    # LAUNCH DELAYS BY CLOCK PHASE
-    edges = {True: crossings(time, ck - ckb, 0.0, True), False: crossings(time, ck - ckb, 0.0, False)}
-    delays = {}
-    for rising, found in ((True, rises), (False, falls)):
-        for instant in found:
-            latest = {phase: at[at < instant].max() for phase, at in edges.items() if np.any(at < instant)}
-            phase = max(latest, key=latest.get)
-            delays.setdefault((phase, rising), []).append(instant - latest[phase])
-    if len(delays) != 4:
-        raise SimulationError("the pattern does not give rising and falling edges on both clock phases")
-    if max(np.ptp(values) for values in delays.values()) > 30e-12:
-        raise SimulationError("a launch delay spreads by more than 30 ps; a delay near one UI wraps")
-    mean = {key: 1e12 * float(np.mean(values)) for key, values in delays.items()}
 
     items = {"vddq_v": vddq, "pu_code": pu_code, "pd_code": pd_code, "pu_ohm": pu_ohm, "pd_ohm": pd_ohm,
              "rise_ps": 1e12 * edge_time(True, begin, time[-1]), "fall_ps": 1e12 * edge_time(False, begin, time[-1]),
@@ -212,18 +219,17 @@ def sampler_block(folder, vddq):
 def pdn_block(folder, vdd, pu_ohm):
     """Package L and R and decap C and ESR of each network, from the die impedance and the banks alone.
 
-    The decap bank gives C at 20 MHz and its ESR at 300 MHz. The package inductance resonates with C
-    at the impedance peak, and the peak's height, L/(C (R + ESR)), gives the package resistance.
+    The decap bank gives C at 20 MHz and its ESR at 300 MHz, and L and R are fitted to the die
+    impedance from 10 MHz to 1 GHz.
     """
-    ((vddq_z, vddq_f), (vdd_z, vdd_f)), (vddq_nf, vdd_nf, vddq_esr, vdd_esr) = pdn_bench.impedance()
+    _, (vddq_nf, vdd_nf, vddq_esr, vdd_esr) = pdn_bench.impedance()
+    frequency, magnitudes = read_columns(folder / "pdn_impedance.txt", 2)
     items = {}
-    for name, peak, frequency, nanofarad, esr in (("vddq", vddq_z, vddq_f, vddq_nf, vddq_esr),
-                                                  ("vdd", vdd_z, vdd_f, vdd_nf, vdd_esr)):
-        farad = 1e-9 * nanofarad
-        henry = 1 / ((2 * np.pi * frequency) ** 2 * farad)
-        package = henry / (farad * peak) - esr
-        if package <= 0:
-            raise SimulationError(f"{name}: the impedance peak ({peak:.3f} ohm) is above what the decap ESR allows")
+    for name, magnitude, nanofarad, esr in (("vddq", magnitudes[0], vddq_nf, vddq_esr),
+                                            ("vdd", magnitudes[1], vdd_nf, vdd_esr)):
+        henry, package, rms = supply_fit.fit_package(frequency, magnitude, 1e-9 * nanofarad, esr)
+        print(f"{name} network: {1e9 * henry:.3f} nH and {1e3 * package:.1f} mohm to the board, "
+              f"{nanofarad:.3f} nF with {esr:.3f} ohm on the die, fit within {100 * rms:.1f} % rms")
         items.update({f"{name}_nf": nanofarad, f"{name}_esr_ohm": esr, f"{name}_nh": 1e9 * henry,
                       f"{name}_ohm": package})
     dram = re.search(r"(?m)^\.subckt dram_dq .*\brdrive=([\d.]+)", (spice.ROOT / "spice" / "dram.sp").read_text())
@@ -324,6 +330,6 @@ if __name__ == "__main__":
     try:
         main()
     except (SimulationError, WaveformError, parameters.ParameterError, read_budget.BudgetError,
-            write_model.ModelError, strobe_bench.psij.PsijError, strobe_bench.tie.TieError) as failure:
+            write_model.ModelError, supply_fit.FitError, strobe_bench.psij.PsijError, strobe_bench.tie.TieError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
