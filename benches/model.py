@@ -274,20 +274,26 @@ def read_terms(blocks, noise):
 
 # MAIN
 
+def write_blocks(folder, vdd, vddq, spent=None):
+    """Parameter files of the blocks that the real-number model reads, for this bench and the lane."""
+    spent = {} if spent is None else spent
+    driver = driver_block(folder, vddq)
+    spent["driver"] = cpu_seconds()
+    channel_block(folder, vddq, 0.5 * (driver["pu_ohm"] + driver["pd_ohm"]))
+    spent["channel"] = cpu_seconds()
+    pdn_block(folder, vdd, driver["pu_ohm"])
+    spent["pdn"] = cpu_seconds()
+
+
 def main():
     where = corner()
     folder = where["dir"]
     vdd, vddq = where["vdd"], where["vddq"]
     spent = {}
 
-    driver = driver_block(folder, vddq)
-    spent["driver"] = cpu_seconds()
-    channel_block(folder, vddq, 0.5 * (driver["pu_ohm"] + driver["pd_ohm"]))
-    spent["channel"] = cpu_seconds()
+    write_blocks(folder, vdd, vddq, spent)
     sampler_block(folder, vddq)
     spent["sampler"] = cpu_seconds()
-    pdn_block(folder, vdd, driver["pu_ohm"])
-    spent["pdn"] = cpu_seconds()
     strobe_block(folder, vdd, spent)
 
     # MODEL

@@ -10,6 +10,7 @@ from kawddr import eye, parameters, prbs, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["parameter_file.sv", "write_path.sv", "pdn.sv", "slice_model.sv"]
+BLOCKS = ["driver", "channel", "pdn"]   # the files that the model reads
 UI = 625e-12
 WRITE_BITS = 64
 
@@ -33,7 +34,8 @@ def build(folder):
 def run(folder, executable=None):
     """Figures the model prints, after the loader has checked every parameter file."""
     folder = Path(folder)
-    parameters.load_all(folder)
+    for name in BLOCKS:
+        parameters.load_block(folder, name)
     executable = executable or build(folder)
     done = subprocess.run([str(executable), f"+params={folder}"], capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
