@@ -298,7 +298,7 @@ def main():
 
     # MODEL
     blocks = parameters.load_all(folder)
-    found, figures = write_model.write_eye(folder, write_model.build(folder))
+    eyes, figures = write_model.write_eye(folder, write_model.build(folder))
     spent["model"] = cpu_seconds()
 
     # READ BUDGET
@@ -320,8 +320,10 @@ def main():
         print(f"driver {name}: {value:.4g}")
     for name in ("code", "code0_ps", "target_ps", "rise_ps", "fall_ps", "step_ps", "t_p0_ps"):
         print(f"strobe {name}: {blocks['strobe'][name]:.4g}")
-    report("write_eye_height_mv", found.height_mv)
-    report("write_eye_width_ui", found.width_ui)
+    report("write_eye_height_mv", eyes[0].height_mv)
+    report("write_eye_width_ui", eyes[0].width_ui)
+    report("write_eye_height_x8_mv", min(found.height_mv for found in eyes))
+    report("write_eye_width_x8_ui", min(found.width_ui for found in eyes))
     report("vddq_pkpk_mv", figures["vddq_pkpk_mv"])
     report("vdd_pkpk_mv", figures["vdd_pkpk_mv"])
     report("psij_average_ps_per_mv", blocks["strobe"]["average_ps_per_mv"])

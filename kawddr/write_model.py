@@ -13,6 +13,7 @@ SOURCES = ["parameter_file.sv", "write_path.sv", "pdn.sv", "slice_model.sv"]
 BLOCKS = ["driver", "channel", "pdn"]   # the files that the model reads
 UI = 625e-12
 WRITE_BITS = 64
+OFFSETS = [0, 18, 36, 54, 72, 90, 108, 126]   # PRBS7 phase of each DQ, as the model and the pdn bench play it
 
 
 class ModelError(RuntimeError):
@@ -44,30 +45,37 @@ def run(folder, executable=None):
     figures = {}
     for name, value in re.findall(r"(?m)^(\w+) = ([-+.\deE]+)\s*$", done.stdout):
         figures[name] = float(value)
-    sent = re.search(r"(?m)^sent =((?: [01])+)\s*$", done.stdout)
-    if not sent or "first_bit_s" not in figures:
-        raise ModelError(f"the model printed no pattern; see {folder}/model.log")
-    figures["sent"] = [int(bit) for bit in sent.group(1).split()]
+    figures["sent"] = []
+    for lane in range(len(OFFSETS)):
+        sent = re.search(rf"(?m)^sent_{lane} =((?: [01])+)\s*$", done.stdout)
+        if not sent:
+            raise ModelError(f"the model printed no pattern for DQ{lane}; see {folder}/model.log")
+        figures["sent"].append([int(bit) for bit in sent.group(1).split()])
+    if "first_bit_s" not in figures:
+        raise ModelError(f"the model printed no start; see {folder}/model.log")
     return figures
 
 
 def write_eye(folder, executable=None):
-    """Far-end write eye of DQ0 on PRBS7 (64 bits, as the lane writes), and the model's other figures."""
+    """Far-end write eye of each DQ on PRBS7 (64 bits; DQ0 as the lane writes it), and the model's other figures."""
     figures = run(folder, executable)
-    sent = prbs.prbs7(WRITE_BITS)
-    if figures["sent"] != sent:
-        raise ModelError("the model's pattern is not the lane's PRBS7")
-    time, (volts,) = waveform.read_waveform(Path(folder) / "far_end.txt", error=eye.EyeError)
+    time, waves = waveform.read_waveform(Path(folder) / "far_end.txt", len(OFFSETS), error=eye.EyeError)
+    eyes = []
+    for lane, (offset, volts) in enumerate(zip(OFFSETS, waves)):
+        sent = [prbs.prbs7(prbs.PERIOD)[(n + offset) % prbs.PERIOD] for n in range(WRITE_BITS)]
+        if figures["sent"][lane] != sent:
+            raise ModelError(f"the model's pattern on DQ{lane} is not PRBS7 from bit {offset}")
 
-    # the first falling edge after the idle-high lead marks bit 0 near enough for the eye search
-    middle = 0.5 * (volts.max() + volts.min())
-    below = np.nonzero((time > figures["first_bit_s"]) & (volts < middle))[0]
-    if below.size == 0:
-        raise ModelError("the model's far end never falls")
-    start = time[below[0]]
-    found = eye.measure(time, volts, sent, start, UI)
-    found = eye.measure(time, volts, sent, start + (found.phase_ui - 0.5) * UI, UI)
-    return found, figures
+        # the first edge after the idle-high lead lies within a UI of the first bit's start
+        middle = 0.5 * (volts.max() + volts.min())
+        first = next((index for index, bit in enumerate(sent) if bit == 0), None)
+        below = np.nonzero((time > figures["first_bit_s"]) & (volts < middle))[0]
+        if first is None or below.size == 0:
+            raise ModelError(f"the far end of DQ{lane} never falls")
+        start = time[below[0]] - first * UI
+        found = eye.measure(time, volts, sent, start, UI)
+        eyes.append(eye.measure(time, volts, sent, start + (found.phase_ui - 0.5) * UI, UI))
+    return eyes, figures
 
 
 def eye_error_pct(model, transistors):

@@ -1,4 +1,4 @@
-// Write eye of DQ0 and supply noise of eight DQ reading, on the block parameters of one corner.
+// Far ends of eight DQ writing and supply noise of eight DQ reading, on the block parameters of one corner.
 module slice_model;
   import parameter_file::*;
   import write_path::*;
@@ -33,10 +33,10 @@ module slice_model;
     driver output_stage;
     dram_termination termination;
     channel write_channel, read_channel;
-    lane dq0;
+    lane writers[DQ];
     lane readers[DQ];
     supply vddq_network, vdd_network;
-    bit pattern[$], burst[$];
+    bit pattern[$];
     int fd;
     real stop, current_start, vddq, vdd, odt_ohm, dram_ohm, read_low, vdd_load, ripple;
     real vddq_top, vddq_bottom, vdd_top, vdd_bottom, die_vddq, die_vdd;
@@ -51,21 +51,27 @@ module slice_model;
     output_stage = new(driver_file);
     termination = new(driver_file, channel_file);
     write_channel = new(channel_file, UI, output_stage.rise_time, output_stage.fall_time);
-    prbs7(WRITE_BITS, 0, pattern);
-    for (int n = 0; n < LEAD_BITS; n++) burst.push_back(1'b1);
-    foreach (pattern[n]) burst.push_back(pattern[n]);
-    for (int n = 0; n < LEAD_BITS; n++) burst.push_back(1'b1);
-    dq0 = new(burst, phases, write_channel, termination.low_level(output_stage.pull_down_ohm),
-              termination.high_level(output_stage.pull_up_ohm));
+    foreach (writers[k]) begin
+      automatic bit burst[$];
+      prbs7(WRITE_BITS, OFFSETS[k], pattern);
+      for (int n = 0; n < LEAD_BITS; n++) burst.push_back(1'b1);
+      foreach (pattern[n]) burst.push_back(pattern[n]);
+      for (int n = 0; n < LEAD_BITS; n++) burst.push_back(1'b1);
+      writers[k] = new(burst, phases, write_channel, termination.low_level(output_stage.pull_down_ohm),
+                       termination.high_level());
+      $write("sent_%0d =", k);
+      foreach (pattern[n]) $write(" %0d", pattern[n]);
+      $write("\n");
+    end
 
     fd = $fopen({folder, "/far_end.txt"}, "w");
     if (fd == 0) $fatal(1, "far_end.txt does not open");
-    stop = burst.size() * UI;
-    for (real now = 0; now < stop; now += SAMPLE) $fwrite(fd, "%.6e %.8e\n", now, dq0.far_end(now));
+    stop = (WRITE_BITS + 2 * LEAD_BITS) * UI;
+    for (real now = 0; now < stop; now += SAMPLE) begin
+      foreach (writers[k]) $fwrite(fd, "%.6e %.8e ", now, writers[k].far_end(now));
+      $fwrite(fd, "\n");
+    end
     $fclose(fd);
-    $write("sent =");
-    foreach (pattern[n]) $write(" %0d", pattern[n]);
-    $write("\n");
     $display("first_bit_s = %.6e", LEAD_BITS * UI);
 
     // READ: EIGHT DQ TERMINATED ON THE DIE

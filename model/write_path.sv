@@ -49,7 +49,7 @@ package write_path;
       line_ohm = channel_file.value("dc_ohm");
     endfunction
 
-    function real high_level(real pull_up_ohm);
+    function real high_level();
       return vddq;
     endfunction
 

@@ -46,23 +46,28 @@ def test_ideal_channel_eye(tmp_path, executable):
     # one at 1.2 V, zero at 1.2 * 40 / 100 = 0.48 V: 720 mV high; every edge crosses the middle on
     # the UI grid, so the eye is a whole UI wide there
     ideal_blocks(tmp_path)
-    found, figures = write_model.write_eye(tmp_path, executable)
+    eyes, figures = write_model.write_eye(tmp_path, executable)
+    found = eyes[0]
     assert found.height_mv == pytest.approx(720, abs=2)
     assert found.width_ui == pytest.approx(1.0, abs=0.01)
     assert figures["vddq_pkpk_mv"] > 0
+    assert len(eyes) == 8
+    assert min(other.height_mv for other in eyes) == pytest.approx(720, abs=2)
 
 
 def test_late_rising_edges_close_the_width(tmp_path, executable):
     # rising edges 62.5 ps later than falling ones: 0.1 UI less width
     ideal_blocks(tmp_path, rise_late_ps=62.5)
-    found, _ = write_model.write_eye(tmp_path, executable)
+    eyes, _ = write_model.write_eye(tmp_path, executable)
+    found = eyes[0]
     assert found.width_ui == pytest.approx(0.9, abs=0.01)
 
 
 def test_termination_sets_the_low_level(tmp_path, executable):
     # 120 ohm termination: zero at 1.2 * 40 / 160 = 0.3 V, 900 mV high
     ideal_blocks(tmp_path, term_ohm=120)
-    found, _ = write_model.write_eye(tmp_path, executable)
+    eyes, _ = write_model.write_eye(tmp_path, executable)
+    found = eyes[0]
     assert found.height_mv == pytest.approx(900, abs=2)
 
 
