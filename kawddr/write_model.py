@@ -1,6 +1,7 @@
 """The real-number model of the slice, built with Verilator and run on the block parameters of a corner."""
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -23,6 +24,8 @@ class ModelError(RuntimeError):
 def build(folder):
     """Verilator executable of the model in folder/verilated, two compile jobs at most."""
     target = Path(folder) / "verilated"
+    if shutil.which("verilator") is None:
+        raise ModelError("verilator is not on the PATH")
     command = ["verilator", "--binary", "-j", "2", "-Wno-fatal", "--top-module", "slice_model",
                "--Mdir", str(target), "-o", "slice_model", *[str(ROOT / "model" / name) for name in SOURCES]]
     done = subprocess.run(command, capture_output=True, text=True)

@@ -1,4 +1,4 @@
-import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -7,8 +7,6 @@ from kawddr import parameters, write_model
 
 UI = 625e-12
 STEP = 1e-12
-
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 
 
 def ideal_blocks(folder, term_ohm=60.0, pull_down_ohm=40.0, rise_late_ps=0.0):
@@ -83,3 +81,15 @@ def test_eye_error_in_percent_either_order():
     assert write_model.eye_error_pct(500, 400) == pytest.approx(25)
     with pytest.raises(write_model.ModelError):
         write_model.eye_error_pct(300, 0)
+
+
+def test_model_alone_stops_on_a_garbled_or_missing_item(tmp_path, executable):
+    # the SystemVerilog reader checks on its own, so a real never falls back to 0.0
+    ideal_blocks(tmp_path)
+    good = (tmp_path / "driver.par").read_text()
+    for text in (good.replace("pu_ohm 40", "pu_ohm 4O"), "\n".join(line for line in good.splitlines()
+                                                                  if not line.startswith("fall_ps"))):
+        (tmp_path / "driver.par").write_text(text)
+        done = subprocess.run([str(executable), f"+params={tmp_path}"], capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "driver.par" in done.stdout + done.stderr
