@@ -36,7 +36,6 @@ DQS_JITTER = 10e-12         # rms random jitter on DQS from the DRAM
 SAMPLER_INPUT = 10e-3       # the sampler bench's input for a full decision within the clock phase
 OFFSET_SIGMA = 4.1e-3       # rx_sampler offset sigma from the sampler's 20-seed mismatch runs at ss
 OFFSET_SIGMAS = 3           # offset taken at 3 sigma for the worst of the byte's samplers
-VREF_TRACKING = 0.7         # share of a VDDQ move that the DAC's Vref follows; the signal follows all of it
 
 
 def cpu_seconds():
@@ -243,6 +242,16 @@ def pdn_block(folder, vdd, pu_ohm):
 
 # READ BUDGET
 
+def threshold_share(sampler, pdn, channel):
+    """Share of die VDDQ noise that moves Vref against the pad on a read.
+
+    Vref is its DAC's fraction of die VDDQ. The pad sits on the divider of the ODT to die VDDQ and
+    the DRAM driver through the channel, so it follows die VDDQ by the driver side's share only.
+    """
+    driver_side = pdn["dram_ohm"] + channel["dc_ohm"]
+    return abs(sampler["vref_fraction"] - driver_side / (driver_side + pdn["odt_ohm"]))
+
+
 def read_terms(blocks, noise):
     """Closure terms of the read eye at the sampler, in seconds."""
     channel, strobe, sampler, pdn = blocks["channel"], blocks["strobe"], blocks["sampler"], blocks["pdn"]
@@ -267,7 +276,7 @@ def read_terms(blocks, noise):
         "delay step": 1e-12 * strobe["step_ps"],
         "Vref step": read_budget.voltage_to_time(1e-3 * sampler["vref_lsb_mv"], slew),
         "VDDQ to threshold": read_budget.voltage_to_time(
-            (1 - VREF_TRACKING) * 1e-3 * noise["vddq_pkpk_mv"], slew),
+            threshold_share(sampler, pdn, channel) * 1e-3 * noise["vddq_pkpk_mv"], slew),
     }
     return terms, slew
 

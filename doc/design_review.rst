@@ -56,7 +56,8 @@ First review
        95 to 230 ps at ss.
      - breaks read_eye at some codes
      - Switch on the bottom plate to VSS, top plate on the node, consecutive codes on alternate nodes.
-     - ``delay`` bench: rise and fall delay at every code and ``rise_fall_max_diff_ps``.
+     - ``delay`` bench: rise and fall delay at every code and ``rise_fall_max_diff_ps``; the ``model`` bench's
+       DCD term takes the rise and fall delay at the centring code.
    * - DR7
      - The last read word never leaves the demultiplexers, because ck4 stops with the strobe.
      - blocks the lane
@@ -79,13 +80,16 @@ First review
        63 to 112 mV pk-pk.
      - degrades read margin
      - At least 2 nF on-die with about 0.25 ohm effective series resistance.
-     - ``pdn`` bench with eight DQ reading PRBS, printing VDDQ and VDD pk-pk.
+     - ``pdn`` bench with eight DQ reading PRBS, printing VDDQ and VDD pk-pk; the ``model`` bench's read
+       budget carries the VDDQ-to-threshold term.
    * - DR11
      - A missing or garbled parameter file leaves model reals at 0.0, so read_eye passes on no simulation.
      - breaks rows silently
      - The loader checks every file and value and stops non-zero; the block script checks ngspice's exit and
        every measure.
-     - Pending: model-loader tests with a missing and a garbled file (the model is not built yet).
+     - ``tests/test_parameters.py`` (a missing file, a garbled value, a missing item, an implausible value, a
+       good file) and ``tests/test_write_model.py`` (the SystemVerilog reader alone on a garbled and a
+       missing item); the ``model`` bench.
 
 Second review
 -------------
