@@ -132,6 +132,32 @@ specification states on the extracted layout; these figures are from the schemat
 
 The figure is written by the bench when `KAWDDR_PLOTS=1` is set.
 
+### Per-stage form
+
+Beside eq. 8 the bench prints a second form, in which each stage's term of the signed sum is taken
+at its own centre time c_k (half its delay τ_k after the stages before it) instead of one average
+over the chain:
+
+    S_stage(f) = −Σ_k a_k(ω) exp(jωc_k) sinc(ωτ_k/2)
+
+With equal stage delays and equal terms it equals eq. 8. It is printed as `stage_error_pct` and
+in the table of each edge; error_pct and the row psij_agreement keep judging eq. 8. At tt (schematic,
+`psij` bench, commit 8e5cb3d, 468 s of CPU):
+
+| edge | f (MHz) | eq. 8 | per stage | TIE | error eq. 8 (%) | error per stage (%) |
+|---|---|---|---|---|---|---|
+| rise | 10 | −1.635 − 0.044j | −1.635 − 0.046j | −1.617 − 0.045j | 1.1 | 1.1 |
+| rise | 100 | −1.553 − 0.430j | −1.550 − 0.444j | −1.482 − 0.521j | 7.4 | 6.6 |
+| rise | 300 | −0.981 − 1.031j | −0.961 − 1.062j | −0.784 − 1.206j | 18.3 | 15.8 |
+| fall | 10 | −1.617 − 0.045j | −1.617 − 0.046j | −1.599 − 0.048j | 1.2 | 1.2 |
+| fall | 100 | −1.533 − 0.435j | −1.530 − 0.442j | −1.471 − 0.527j | 7.1 | 6.6 |
+| fall | 300 | −0.950 − 1.039j | −0.924 − 1.043j | −0.755 − 1.207j | 18.1 | 16.5 |
+
+The per-stage form takes 1.7 points off the largest error (16.55 % against 18.28 %) but keeps most
+of the phase difference. Weighted by each stage's dc change, the stage centres average 494 ps on
+both edges against T_p0/2 of 469 and 471 ps, so the per-stage form moves the response only about
+25 ps later (2.7° at 300 MHz).
+
 ## What the figures show
 
 - The dc parts agree within 2 % at every corner. The error grows with frequency and is mostly a
