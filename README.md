@@ -36,7 +36,7 @@ the TIE of the transistors under supply ripple.
 Every figure below was printed by one whole run of `.ci/run` (which calls `signoff run signoff/slice.toml`)
 on a clean clone of commit 63f81bb (benches `lane`, `zq`, `sampler`, `demux`, `delay`, `psij`, `channel` and `pdn`). All of them come from the
 schematics, transistors with the kit's junction models and estimated wire loads. Nothing is drawn or extracted
-yet, and the model is not written, so no figure comes from a layout or the model. A dash means that the bench
+yet, and the model was not written at that commit, so no figure comes from a layout or the model. A dash means that the bench
 does not run at that corner, and "no figure" that it stopped before printing (see `signoff/pending`).
 
 | figure | specification | tt | ss | ff | bench |
@@ -56,8 +56,8 @@ does not run at that corner, and "no figure" that it stopped before printing (se
 | strobe PSIJ, model against TIE | ≤ 20 % | 18.3 % | 17.2 % | 15.3 % | `psij` |
 | strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 1.64 ps/mV | 1.80 ps/mV | 1.44 ps/mV | `psij` |
 | channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
-| read eye at 1e-12, model | ≥ 0.2 UI at ss | not built | not built | not built | |
-| model against transistors | within 20 % | not built | not built | not built | |
+| read eye at 1e-12, model | ≥ 0.2 UI at ss | not in that run | not in that run | not in that run | `model` |
+| model against transistors | within 20 % | not in that run | not in that run | not in that run | `lane` |
 
 Figures of the plan's design targets and the design-review cases from the same run:
 

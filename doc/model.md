@@ -180,6 +180,14 @@ The ss read eye of 0.558 UI is 349 ps open, against the plan's estimate of 284 p
 takes half of the 276 ps of closure. The ISI is lower than the plan's 110 ps, and the sampler
 terms (31 ps) are above its 20 ps, because the sampler's offset sigma is above its 3 mV target.
 
+The model's supply noise reads low against the `pdn` bench on the transistors at ss (24.3 mV of
+VDDQ and 9.1 mV of VDD pk-pk in the results run of the project overview, against 19.1 and 7.3 mV
+here). The model has one C and one ESR for each decap bank, taken at 20 and 300 MHz, where the
+decap_unit's resistance varies with frequency, and its ODT currents come from ideal levels, not
+from the slices.
+With the bench's 9.1 mV of VDD noise the PSIJ term at ss would be 16.3 ps instead of 13.1 ps, and
+the read eye 0.553 UI.
+
 The write eye of DQ0 at tt is close to the lane's last transistor figures at tt (384 mV and
 0.83 UI, as the pending list states them). The lane does not yet print the comparison, so
 model_eye_height and model_eye_width stay pending.
