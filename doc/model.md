@@ -182,9 +182,9 @@ terms (31 ps) are above its 20 ps, because the sampler's offset sigma is above i
 
 The model's supply noise reads low against the `pdn` bench on the transistors at ss (24.3 mV of
 VDDQ and 9.1 mV of VDD pk-pk in the results run of the project overview, against 19.1 and 7.3 mV
-here). The model has one C and one ESR for each decap bank, taken at 20 and 300 MHz, where the
-decap_unit's resistance varies with frequency, and its ODT currents come from ideal levels, not
-from the slices.
+here). The model has one C and one ESR for each decap bank, taken at 20 and 300 MHz, and its ODT
+currents come from ideal levels, not from the slices. We have not yet run which of these makes
+the difference.
 With the bench's 9.1 mV of VDD noise the PSIJ term at ss would be 16.3 ps instead of 13.1 ps, and
 the read eye 0.553 UI.
 
