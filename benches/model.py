@@ -181,13 +181,12 @@ def strobe_block(folder, vdd, spent):
     if 0 not in edges or code not in edges:
         raise SimulationError("the centring search lost edges at code 0 or at its own code")
     mean = {run_code: 0.5 * (found["rise"] + found["fall"]) for run_code, found in edges.items()}
-    neighbour = [other for other in (code - 1, code + 1) if other in mean]
-    if neighbour:
-        step = abs(mean[neighbour[0]] - mean[code])
-    elif code > 0:
-        step = (mean[code] - mean[0]) / code
-    else:
-        raise SimulationError("the centring search ran no code beside code 0")
+    # the step per code from the nearest other code that the search ran, adjacent where it ended on two
+    others = [other for other in mean if other != code]
+    if not others:
+        raise SimulationError("the centring search ran only one code")
+    nearest = min(others, key=lambda other: abs(other - code))
+    step = abs(mean[code] - mean[nearest]) / abs(code - nearest)
     spent["centring"] = cpu_seconds()
 
     candidates = strobe_bench.chain_candidates(corner()["netlist"].read_text())
