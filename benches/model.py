@@ -108,7 +108,8 @@ def driver_block(folder, vddq):
     swapped = [pattern[slot ^ 1] for slot in range(slots_total)]
     best = None
     for order in (pattern, swapped):
-        expected = [(slot, bool(order[slot])) for slot in range(IDLE_SLOTS, slots_total) if order[slot] != order[slot - 1]]
+        expected = [(slot, bool(order[slot])) for slot in range(IDLE_SLOTS, slots_total)
+                    if order[slot] != order[slot - 1]]
         if [rising for _, rising in expected] != [rising for _, rising in measured]:
             continue
         delays = {}
@@ -166,7 +167,7 @@ def channel_block(folder, vddq, source_ohm):
         raise SimulationError(f"the far end rises {far_peak - far_low:.3f} V only")
     dc_ohm = far_low * TERM_OHM / (vddq - far_low) - source_ohm
     items = {"step_s": PULSE_STEP, "count": grid.size, "start_s": PULSE_START, "edge_s": PULSE_EDGE,
-             "source_ohm": source_ohm, "term_ohm": TERM_OHM, "dc_ohm": max(dc_ohm, 0.0),
+             "source_ohm": source_ohm, "term_ohm": TERM_OHM, "dc_ohm": dc_ohm,
              "low_v": far_low, "high_v": vddq, "pulse": pulse}
     parameters.write(folder / "channel.par", items)
     return items
@@ -324,10 +325,8 @@ def main():
           f"the VDD load current an estimate, sampler offset {OFFSET_SIGMAS} x {OFFSET_SIGMA * 1e3:g} mV sigma "
           f"from the sampler's mismatch runs, the read channel taken as the write channel with a 50 ps DRAM edge")
 
-    for name, value in blocks["driver"].items():
-        print(f"driver {name}: {value:.4g}")
-    for name in ("code", "code0_ps", "target_ps", "rise_ps", "fall_ps", "step_ps", "t_p0_ps"):
-        print(f"strobe {name}: {blocks['strobe'][name]:.4g}")
+    for block, items in blocks.items():
+        print(f"{block}: " + ", ".join(f"{name} {value:.4g}" for name, value in items.items() if np.ndim(value) == 0))
     report("write_eye_height_mv", eyes[0].height_mv)
     report("write_eye_width_ui", eyes[0].width_ui)
     report("write_eye_height_x8_mv", min(found.height_mv for found in eyes))
@@ -345,7 +344,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError, parameters.ParameterError, read_budget.BudgetError,
-            write_model.ModelError, supply_fit.FitError, strobe_bench.psij.PsijError, strobe_bench.tie.TieError) as failure:
+    except (SimulationError, WaveformError, parameters.ParameterError, read_budget.BudgetError, write_model.ModelError,
+            supply_fit.FitError, strobe_bench.psij.PsijError, strobe_bench.tie.TieError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

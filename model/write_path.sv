@@ -78,7 +78,8 @@ package write_path;
       swing = channel_file.value("high_v") - channel_file.value("low_v");
       channel_file.rows("pulse", pulse);
       shift = $rtoi(ui / step + 0.5);
-      if (shift * step - ui > 1e-3 * step || ui - shift * step > 1e-3 * step) $fatal(1, "the UI is not a whole number of pulse steps");
+      if (shift * step - ui > 1e-3 * step || ui - shift * step > 1e-3 * step)
+        $fatal(1, "the UI is not a whole number of pulse steps");
       for (int n = 0; n < pulse.size(); n++) begin
         real sum = 0.0;
         for (int m = n; m >= 0; m -= shift) sum += pulse[m];

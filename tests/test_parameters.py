@@ -56,7 +56,8 @@ def test_unknown_and_repeated_items_fail(tmp_path):
 
 
 def test_written_file_reads_back(tmp_path):
-    items = {"step_s": 5e-12, "count": 120, "start_s": 1e-10, "edge_s": 6e-11, "source_ohm": 40, "term_ohm": 60, "dc_ohm": 2,
+    items = {"step_s": 5e-12, "count": 120, "start_s": 1e-10, "edge_s": 6e-11, "source_ohm": 40, "term_ohm": 60,
+             "dc_ohm": 2,
              "low_v": 0.5, "high_v": 1.2, "pulse": np.linspace(0, 0.4, 120)}
     parameters.write(tmp_path / "channel.par", items)
     found = parameters.load_block(tmp_path, "channel")
