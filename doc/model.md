@@ -128,53 +128,55 @@ random jitter,
 
 ## Results
 
-Schematic, `signoff sim signoff/slice.toml model --corner X` at commit b9dda11. All model figures
-are estimates.
+Schematic, `signoff sim signoff/slice.toml model --corner X`, tt and ss at commit b9dda11 and ff
+at commit 2396400 (which takes the code step from the nearest code run, the same two adjacent codes
+at tt and ss). All model figures are estimates.
 
-| figure | tt (1.20 V, 27 °C) | ss (1.14 V, 105 °C) |
-|---|---|---|
-| write eye height at the far-end pad, DQ0 (mV) | 388.9 | 355.9 |
-| write eye width, DQ0 (UI) | 0.879 | 0.868 |
-| write eye height, worst of eight DQ (mV) | 387.2 | 355.1 |
-| write eye width, worst of eight DQ (UI) | 0.879 | 0.868 |
-| VDDQ noise, eight DQ reading (mV pk-pk) | 19.3 | 19.1 |
-| VDD noise, estimated load (mV pk-pk) | 6.7 | 7.3 |
-| peak strobe PSIJ, eq. 8 and per stage (ps/mV) | 1.636, 1.636 | 1.795, 1.795 |
-| read eye at 1e-12 (UI) | 0.568 | 0.558 |
-| CPU time of the bench (s) | 292 | 285 |
+| figure | tt (1.20 V, 27 °C) | ss (1.14 V, 105 °C) | ff (1.26 V, −40 °C) |
+|---|---|---|---|
+| write eye height at the far-end pad, DQ0 (mV) | 388.9 | 355.9 | 430.3 |
+| write eye width, DQ0 (UI) | 0.879 | 0.868 | 0.880 |
+| write eye height, worst of eight DQ (mV) | 387.2 | 355.1 | 428.0 |
+| write eye width, worst of eight DQ (UI) | 0.879 | 0.868 | 0.880 |
+| VDDQ noise, eight DQ reading (mV pk-pk) | 19.3 | 19.1 | 19.4 |
+| VDD noise, estimated load (mV pk-pk) | 6.7 | 7.3 | 6.1 |
+| peak strobe PSIJ, eq. 8 and per stage (ps/mV) | 1.636, 1.636 | 1.795, 1.795 | 1.436, 1.436 |
+| read eye at 1e-12 (UI) | 0.568 | 0.558 | 0.580 |
+| CPU time of the bench (s) | 292 | 285 | 351 |
 
 Read budget, in ps:
 
-| term | tt | ss |
-|---|---|---|
-| channel ISI (PRBS7) | 68.7 | 68.7 |
-| strobe PSIJ | 10.9 | 13.1 |
-| strobe DCD | 4.6 | 2.9 |
-| sampler aperture | 13.3 | 14.0 |
-| sampler offset | 16.4 | 17.2 |
-| delay step | 6.3 | 10.2 |
-| Vref step | 5.6 | 5.5 |
-| VDDQ to threshold | 3.7 | 3.8 |
-| DQS random jitter | 140.7 | 140.7 |
-| total | 270.2 | 276.0 |
+| term | tt | ss | ff |
+|---|---|---|---|
+| channel ISI (PRBS7) | 68.7 | 68.7 | 68.7 |
+| strobe PSIJ | 10.9 | 13.1 | 8.8 |
+| strobe DCD | 4.6 | 2.9 | 2.0 |
+| sampler aperture | 13.3 | 14.0 | 12.7 |
+| sampler offset | 16.4 | 17.2 | 15.6 |
+| delay step | 6.3 | 10.2 | 4.6 |
+| Vref step | 5.6 | 5.5 | 5.6 |
+| VDDQ to threshold | 3.7 | 3.8 | 3.6 |
+| DQS random jitter | 140.7 | 140.7 | 140.7 |
+| total | 270.2 | 276.0 | 262.2 |
 
-The data slew at the threshold is 1.50 mV/ps at tt and 1.43 mV/ps at ss. The block parameters that
+The data slew at the threshold is 1.50 mV/ps at tt, 1.43 mV/ps at ss and 1.58 mV/ps at ff. The block parameters that
 the bench printed:
 
-| parameter | tt | ss |
-|---|---|---|
-| pull-up and pull-down codes | 30, 29 | 61, 62 |
-| pull-up and pull-down resistance (ohm) | 40.2, 40.4 | 39.9, 39.8 |
-| pad rise and fall, 20-80 % into 50 ohm and 200 fF (ps) | 167, 107 | 197, 119 |
-| launch delay, even slots rise and fall (ps) | 626, 647 | 848, 873 |
-| launch delay, odd slots rise and fall (ps) | 621, 644 | 839, 864 |
-| centring code | 68 | 24 |
-| strobe delay at code 0 (ps) | 519 | 727 |
-| strobe rise and fall delay at the centring code (ps) | 938, 942 | 938, 935 |
-| code step at the centring code (ps) | 6.3 | 10.2 |
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| pull-up and pull-down codes | 30, 29 | 61, 62 | 6, 10 |
+| pull-up and pull-down resistance (ohm) | 40.2, 40.4 | 39.9, 39.8 | 40.4, 40.2 |
+| pad rise and fall, 20-80 % into 50 ohm and 200 fF (ps) | 167, 107 | 197, 119 | 133, 100 |
+| launch delay, even slots rise and fall (ps) | 626, 647 | 848, 873 | 479, 482 |
+| launch delay, odd slots rise and fall (ps) | 621, 644 | 839, 864 | 475, 481 |
+| centring code | 68 | 24 | 127 |
+| strobe delay at code 0 (ps) | 519 | 727 | 379 |
+| strobe rise and fall delay at the centring code (ps) | 938, 942 | 938, 935 | 911, 909 |
+| code step at the centring code (ps) | 6.3 | 10.2 | 4.6 (codes 125 to 127) |
 
-The supply networks fit to 0.251 nH and 50 mohm (VDDQ) and 0.498 nH and 100 mohm (VDD) at both
-corners, within 0.4 % rms of the die impedance.
+The supply networks fit to 0.251 nH and 50 mohm (VDDQ) and 0.498 nH and 100 mohm (VDD) at every
+corner, within 0.4 % rms of the die impedance. At ff the line does not reach the eye centre, so the
+centring code is 127, 27 ps short of it, as in the psij bench.
 
 The ss read eye of 0.558 UI is 349 ps open, against the plan's estimate of 284 ps. Random jitter
 takes half of the 276 ps of closure. The ISI is lower than the plan's 110 ps, and the sampler
