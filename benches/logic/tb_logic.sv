@@ -1,0 +1,393 @@
+`timescale 1ps / 1ps
+
+// Self-checking bench of phy_ctrl closed around the loop models, one case file a run.
+module tb_logic;
+  import loop_pkg::*;
+
+  localparam logic [3:0] CONTROL = 4'h0, STATUS = 4'h1, ZQ_CODES = 4'h2, VREF = 4'h3, DELAY = 4'h4,
+                         GATE = 4'h5, LATENCY = 4'h6, ERRORS = 4'h7, WORDS = 4'h8, SCRATCH = 4'h9,
+                         ID = 4'hA;
+  localparam int ZQ_CYCLES = 20000;        // clk_word cycles allowed for a calibration
+  localparam int TRAIN_CYCLES = 2000000;   // for a whole read training
+  localparam int READ_CYCLES = 200;
+
+  logic        clk_word = 1'b0, clk_ser = 1'b0, ck800 = 1'b0, rst_n = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0, reg_rdata;
+  logic        reg_write = 1'b0;
+  logic [63:0] wr_byte, rd_byte;
+  logic        rd_cmd, rd_clk, drive_en, odt_en, preamp_en, rcv_en, div_rst, flush_en, dqs_rcv;
+  logic [6:0]  pu_code, pd_code, zq_pu_code, zq_pd_code;
+  logic [5:0]  vref_code;
+  logic [7:0]  delay_row;
+  logic [15:0] delay_col;
+  logic [1:0]  coarse;
+  logic        zq_cmp, zq_en, zq_sel, zq_chop;
+  int          loaded = 0;
+
+  int checks = 0, failures = 0, timeouts_expected = 0;
+
+  phy_ctrl dut (.*);
+
+  zq_replica u_zq (
+    .zq_en, .zq_sel, .zq_chop, .pu_code(zq_pu_code), .pd_code(zq_pd_code), .loaded, .zq_cmp
+  );
+
+  read_path u_read (
+    .clk_ser, .ck800, .loaded, .drive_en, .wr_byte, .rd_cmd, .odt_en, .preamp_en, .rcv_en, .div_rst,
+    .flush_en, .vref_code, .delay_row, .delay_col, .coarse, .dqs_rcv, .rd_clk, .rd_byte
+  );
+
+  // CLOCKS: rising edges of all three coincide every clk_word period
+  initial begin
+    int phase = 0;
+    forever begin
+      #625;
+      phase = (phase + 1) % 16;
+      ck800    = phase % 2 == 0;
+      clk_ser  = phase % 8 < 4;
+      clk_word = phase < 8;
+    end
+  end
+
+  // REGISTER PORT
+  task automatic reg_set(logic [3:0] addr, logic [15:0] data);
+    @(negedge clk_word);
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk_word);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic reg_get(logic [3:0] addr, output logic [15:0] data);
+    @(negedge clk_word);
+    reg_addr = addr;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // waits until STATUS & mask is clear, counting clk_word cycles
+  task automatic wait_idle(logic [15:0] mask, int cycles, string what, output bit ok);
+    logic [15:0] status;
+    ok = 1'b0;
+    repeat (2) @(negedge clk_word);
+    for (int k = 0; k < cycles; k++) begin
+      reg_get(STATUS, status);
+      if ((status & mask) == 0) begin
+        ok = 1'b1;
+        return;
+      end
+    end
+    check(1'b0, $sformatf("%s still busy after %0d clk_word cycles", what, cycles));
+  endtask
+
+  function automatic void check(bit ok, string what);
+    checks++;
+    if (ok)
+      $display("check pass: %s", what);
+    else begin
+      failures++;
+      $display("check FAIL: %s", what);
+    end
+  endfunction
+
+  task automatic do_read(output logic [15:0] errors, output logic [15:0] words);
+    bit ok;
+    reg_set(CONTROL, 16'h0010);
+    wait_idle(16'h0008, READ_CYCLES, "read", ok);
+    reg_get(ERRORS, errors);
+    reg_get(WORDS, words);
+  endtask
+
+  task automatic do_write();
+    reg_set(CONTROL, 16'h0008);
+    repeat (10) @(negedge clk_word);
+  endtask
+
+  // EXPECTED READ CENTRE FROM THE MODEL
+
+  int  best_align, best_coarse, best_code, best_width;
+  bit  best_closed, best_found;
+  int  lo_of [4][3], hi_of [4][3];
+
+  function automatic void expected_centre();
+    int best_distance;
+    best_found = 1'b0;
+    best_closed = 1'b0;
+    best_distance = 1000;
+    best_width = 0;
+    for (int c = 0; c < 4; c++)
+      for (int a = 0; a < 3; a++) begin
+        real base = current.strobe_delay(c, 0);
+        real step = current.value["fine_step_ps"];
+        real from = a * UI_PS + current.value["eye_left_ps"];
+        real to = a * UI_PS + current.value["eye_right_ps"];
+        int  lo = 128, hi = -1;
+        for (int k = 127; k >= 0; k--)
+          if (base + k * step > from && base + k * step < to) lo = k;
+        for (int k = 0; k < 128; k++)
+          if (base + k * step > from && base + k * step < to) hi = k;
+        lo_of[c][a] = lo;
+        hi_of[c][a] = hi;
+      end
+    for (int c = 0; c < 4; c++)
+      for (int a = 0; a < 3; a++) begin
+        int lo = lo_of[c][a], hi = hi_of[c][a];
+        int centre = (lo + hi) / 2;
+        int distance = centre > 64 ? centre - 64 : 64 - centre;
+        if (lo > 0 && hi < 127 && lo <= hi &&
+            (!best_closed || a < best_align || (a == best_align && distance < best_distance))) begin
+          best_closed = 1'b1;
+          best_found = 1'b1;
+          best_align = a;
+          best_coarse = c;
+          best_code = centre;
+          best_distance = distance;
+        end
+      end
+    if (!best_closed)
+      for (int c = 0; c < 4; c++)
+        for (int a = 0; a < 3; a++) begin
+          int lo = lo_of[c][a], hi = hi_of[c][a];
+          if (lo <= hi && hi - lo + 1 > best_width) begin
+            best_found = 1'b1;
+            best_width = hi - lo + 1;
+            best_align = a;
+            best_coarse = c;
+            best_code = (lo + hi) / 2;
+          end
+        end
+  endfunction
+
+  function automatic int eye_vref_code();
+    return int'((current.value["eye_centre_mv"] / 1000.0 / current.value["vddq_v"] - 0.5) * 63.0 / 0.44);
+  endfunction
+
+  // gate position that training should find: two UI outside_before the first sample past the first edge
+  function automatic int expected_gate(output bit exact);
+    real edge_at = 8.0 * UI_PS + current.value["flight_ps"];
+    real fraction = edge_at - UI_PS * $floor(edge_at / UI_PS);
+    exact = fraction > 2.0 && fraction < UI_PS - 2.0;
+    return int'($floor(edge_at / UI_PS)) + 1 - 2;
+  endfunction
+
+  // CASES
+
+  task automatic zq_case();
+    logic [15:0] status, codes;
+    bit ok;
+    int pu, pd;
+    reg_set(CONTROL, 16'h0001);
+    wait_idle(16'h0001, ZQ_CYCLES, "ZQ calibration", ok);
+    reg_get(STATUS, status);
+    reg_get(ZQ_CODES, codes);
+    pu = int'(codes[6:0]);
+    pd = int'(codes[14:8]);
+    $display("zq codes: pull-up %0d, pull-down %0d, time-out %0d", pu, pd, status[1]);
+    if (current.outcome == "timeout") begin
+      check(status[1] == 1'b1, "time-out raised");
+      check(pu == 64 && pd == 64, $sformatf("reset codes kept (%0d, %0d)", pu, pd));
+      check(pu_code == 7'd64 && pd_code == 7'd64, "driver codes at the reset codes");
+      if (status[1])
+        timeouts_expected++;
+    end else begin
+      real offset = current.value["offset_mv"] / 1000.0;
+      int  ideal_pu = current.pullup_cross(0.0);
+      int  ideal_pd;
+      check(status[1] == 1'b0, "no time-out");
+      check(status[2] == 1'b1, "calibration done");
+      check(ideal_pu > 0, $sformatf("model has a pull-up crossing (code %0d)", ideal_pu));
+      check(pu >= ideal_pu - 1 && pu <= ideal_pu + 1, $sformatf("pull-up code %0d within one of %0d", pu, ideal_pu));
+      ideal_pd = current.pulldown_cross(pu, 0.0);
+      check(ideal_pd > 0, $sformatf("model has a pull-down crossing (code %0d)", ideal_pd));
+      check(pd >= ideal_pd - 1 && pd <= ideal_pd + 1, $sformatf("pull-down code %0d within one of %0d", pd, ideal_pd));
+      check(pu_code == 7'(pu) && pd_code == 7'(pd), "driver codes follow the calibration");
+      $display("zq legs at the codes: pull-up %.1f ohm, pull-down %.1f ohm",
+               current.leg(current.up_ohm, pu), current.leg(current.down_ohm, pd));
+      if (offset != 0.0) begin
+        int single = current.pullup_cross(-offset);
+        int moved = single > ideal_pu ? single - ideal_pu : ideal_pu - single;
+        check(moved >= 2, $sformatf("offset moves an unchopped pull-up search by %0d codes", moved));
+      end
+    end
+  endtask
+
+  task automatic read_case();
+    logic [15:0] status, delay, vref, errors, words;
+    bit ok;
+    int fine, crs, aln, vref_expected, lo, hi;
+    reg_set(CONTROL, 16'h0002);
+    wait_idle(16'h0010, TRAIN_CYCLES, "read training", ok);
+    reg_get(STATUS, status);
+    reg_get(DELAY, delay);
+    reg_get(VREF, vref);
+    fine = int'(delay[6:0]);
+    crs = int'(delay[9:8]);
+    aln = int'(delay[13:12]);
+    expected_centre();
+    vref_expected = eye_vref_code();
+    $display("trained: vref %0d, coarse %0d, fine %0d, alignment %0d, closed %0d; model: coarse %0d, fine %0d, alignment %0d, closed %0d, vref %0d",
+             vref[5:0], crs, fine, aln, status[6], best_coarse, best_code, best_align, best_closed, vref_expected);
+    for (int c = 0; c < 4; c++) begin
+      string runs = "";
+      for (int a = 0; a < 3; a++)
+        runs = {runs, lo_of[c][a] <= hi_of[c][a] ? $sformatf(", alignment %0d codes %0d to %0d", a, lo_of[c][a], hi_of[c][a])
+                                                  : $sformatf(", alignment %0d none", a)};
+      $display("model at coarse %0d: code-0 delay %.0f ps%s", c, current.strobe_delay(c, 0), runs);
+    end
+    check(!status[5], "gate trained");
+    check(!status[7], "a centre found");
+    check(status[8], "codes loaded");
+    check(best_found && (current.outcome == "closed") == best_closed, $sformatf("model run is %s as the case says", current.outcome));
+    check(status[6] == (current.outcome == "closed"), $sformatf("logic centred a %s run", current.outcome));
+    check(aln == best_align, $sformatf("alignment %0d is %0d", aln, best_align));
+    lo = lo_of[crs][aln];
+    hi = hi_of[crs][aln];
+    check(lo <= hi && fine >= (lo + hi) / 2 - 2 && fine <= (lo + hi) / 2 + 2,
+          $sformatf("fine code %0d within two of the run centre %0d at coarse %0d", fine, (lo + hi) / 2, crs));
+    if (best_closed) begin
+      int mine = (lo + hi) / 2;
+      int theirs = best_code;
+      int d_mine = mine > 64 ? mine - 64 : 64 - mine;
+      int d_best = theirs > 64 ? theirs - 64 : 64 - theirs;
+      check(lo > 0 && hi < 127 && d_mine <= d_best + 2, $sformatf("coarse %0d holds a closed run nearest mid-sweep", crs));
+    end else
+      check(hi - lo + 1 >= best_width - 2, $sformatf("coarse %0d holds the widest clipped run", crs));
+    check(int'(vref[5:0]) >= vref_expected - 2 && int'(vref[5:0]) <= vref_expected + 3,
+          $sformatf("Vref code %0d within the step of the eye centre %0d", vref[5:0], vref_expected));
+    do_read(errors, words);
+    check(errors == 0, $sformatf("read at the trained codes: %0d errors", errors));
+    check(words == 10, $sformatf("read at the trained codes: %0d words", words));
+    check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
+    check(u_read.short_bursts == 0, $sformatf("%0d bursts short of ten words in %0d", u_read.short_bursts, u_read.bursts));
+  endtask
+
+  task automatic gate_case();
+    logic [15:0] status, gate, errors, words;
+    bit ok, exact;
+    int want;
+    do_write();
+    reg_set(CONTROL, 16'h0004);
+    wait_idle(16'h0010, 10000, "gate training", ok);
+    reg_get(STATUS, status);
+    reg_get(GATE, gate);
+    want = expected_gate(exact);
+    check(!status[5], "gate trained");
+    check(exact ? int'(gate[5:0]) == want : (int'(gate[5:0]) == want || int'(gate[5:0]) == want - 1),
+          $sformatf("gate position %0d, model %0d", gate[5:0], want));
+    reg_set(VREF, 16'(eye_vref_code()));
+    for (int c = 0; c < 4; c++)
+      for (int k = 0; k < 3; k++) begin
+        int code = k == 0 ? 0 : (k == 1 ? 64 : 127);
+        reg_set(DELAY, 16'(c << 8 | code));
+        do_read(errors, words);
+        check(words == 10, $sformatf("coarse %0d fine %0d: %0d words", c, code, words));
+      end
+    check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
+    check(u_read.gates_opened == 12, $sformatf("%0d data gates opened", u_read.gates_opened));
+  endtask
+
+  task automatic prbs_case();
+    logic [15:0] status, errors, words;
+    bit ok;
+    int outside_before;
+    expected_centre();
+    check(best_found, "model has an eye to read at");
+    do_write();
+    reg_set(CONTROL, 16'h0004);
+    wait_idle(16'h0010, 10000, "gate training", ok);
+    reg_set(VREF, 16'(eye_vref_code()));
+    reg_set(DELAY, 16'(best_align << 12 | best_coarse << 8 | best_code));
+    outside_before = u_read.outside;
+    do_read(errors, words);
+    check(errors == 0 && u_read.outside == outside_before, $sformatf("clean loop: %0d errors, model %0d", errors, u_read.outside - outside_before));
+    check(words == 10, $sformatf("%0d words", words));
+    u_read.stored[3][10] = ~u_read.stored[3][10];
+    do_read(errors, words);
+    check(errors == 1, $sformatf("one bit flipped on DQ3: %0d errors", errors));
+    u_read.stored[6][40] = ~u_read.stored[6][40];
+    do_read(errors, words);
+    check(errors == 2, $sformatf("a second on DQ6: %0d errors", errors));
+    reg_set(DELAY, 16'(((best_align + 1) % 3) << 12 | best_coarse << 8 | best_code));
+    do_read(errors, words);
+    check(errors > 20, $sformatf("compare at the wrong alignment: %0d errors", errors));
+    check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble", u_read.gate_errors));
+  endtask
+
+  task automatic regs_case();
+    logic [15:0] value;
+    logic [15:0] resets [11];
+    logic [15:0] masks [11];
+    resets = '{16'h0000, 16'h0000, 16'h4040, 16'h001c, 16'h0000, 16'h0004, 16'h0096,
+               16'h0000, 16'h0000, 16'h0000, 16'h0100};
+    masks = '{16'h0000, 16'h0000, 16'h7f7f, 16'h003f, 16'h337f, 16'h003f, 16'h00ff,
+              16'h0000, 16'h0000, 16'hffff, 16'h0000};
+    for (int a = 0; a < 11; a++) begin
+      reg_get(4'(a), value);
+      check(value == resets[a], $sformatf("register %0d resets to %04h (%04h)", a, resets[a], value));
+    end
+    check(pu_code == 7'd64 && pd_code == 7'd64 && vref_code == 6'd28 && coarse == 2'd0, "codes out at reset");
+    for (int k = 0; k < 2; k++) begin
+      logic [15:0] pattern;
+      pattern = k == 0 ? 16'ha5a5 : 16'h5a5a;
+      for (int a = 1; a < 11; a++) begin
+        if (a == 6) continue;          // latency is written below with usable values
+        reg_set(4'(a), pattern);
+        reg_get(4'(a), value);
+        check(value == (masks[a] != 0 ? (pattern & masks[a]) : resets[a]),
+              $sformatf("register %0d after writing %04h reads %04h", a, pattern, value));
+      end
+    end
+    reg_set(LATENCY, 16'h0085);
+    reg_get(LATENCY, value);
+    check(value == 16'h0085, $sformatf("latency register reads %04h", value));
+    reg_set(ZQ_CODES, 16'h1b6e);
+    check(pu_code == 7'h6e && pd_code == 7'h1b, "driver codes follow ZQ_CODES");
+    reg_set(VREF, 16'h0021);
+    check(vref_code == 6'h21, "Vref code follows VREF");
+    for (int code = 0; code < 128; code++) begin
+      bit same = 1'b1;
+      reg_set(DELAY, 16'(2 << 8 | code));
+      for (int r = 0; r < 8; r++) same &= delay_row[r] == (code >= 16 * r);
+      for (int c = 0; c < 16; c++) same &= delay_col[c] == (c < code % 16);
+      if (!same || u_read.units_on(delay_row, delay_col) != code || coarse != 2'd2)
+        check(1'b0, $sformatf("fine code %0d drives %02h/%04h, %0d units", code, delay_row, delay_col,
+                              u_read.units_on(delay_row, delay_col)));
+    end
+    check(1'b1, "fine codes 0 to 127 switch on as many unit caps, row and column as the delay line decodes them");
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("case=%s", path))
+      $fatal(1, "logic bench: no +case=FILE");
+    current = new(path);
+    if (!current.load())
+      $fatal(1, "logic bench: case %s rejected", path);
+    loaded = 1;
+    $display("case %s (%s) from %s", current.name, current.kind, path);
+
+    repeat (10) @(posedge clk_word);
+    rst_n = 1'b1;
+    repeat (10) @(posedge clk_word);
+    if (current.kind != "regs") begin
+      reg_set(LATENCY, 16'((int'(current.value["latency"]) + 3) << 4 | int'(current.value["latency"])));
+    end
+
+    case (current.kind)
+      "zq":   zq_case();
+      "read": read_case();
+      "gate": gate_case();
+      "prbs": prbs_case();
+      "regs": regs_case();
+      default: ;
+    endcase
+
+    $display("case %s: %s, %0d checks, %0d failed, %0d time-outs raised where expected",
+             current.name, failures == 0 ? "pass" : "FAIL", checks, failures, timeouts_expected);
+    $display("result %s checks=%0d failures=%0d zq_timeouts=%0d", current.name, checks, failures, timeouts_expected);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,138 @@
+// ZQ calibration: chopped pull-up search on the pad node, then chopped pull-down search on the inner node.
+module zq_cal #(
+  parameter int SETTLE = 8           // clk_word cycles from a code step to the compare
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       zq_cmp,         // comparator output, asynchronous
+  output logic       zq_en,
+  output logic       zq_sel,         // 0 pad node, 1 inner node
+  output logic       zq_chop,        // comparator inputs swapped
+  output logic [6:0] replica_pu,
+  output logic [6:0] replica_pd,
+  output logic       busy,
+  output logic       timeout,
+  output logic       load,           // one-cycle pulse with the calibrated codes, none on a time-out
+  output logic [6:0] pu_code,
+  output logic [6:0] pd_code
+);
+
+  typedef enum logic [2:0] {IDLE, SETUP, FIRST, STEP, CHECK, FINISH} state_t;
+
+  state_t     state;
+  logic [1:0] pass;                  // pull-up, pull-up chopped, pull-down, pull-down chopped
+  logic [6:0] code, first_code, pu_found;
+  logic [3:0] wait_count;
+  logic       cmp_meta, cmp_sync;
+  logic       above, reached;
+
+  // The chopped pass reads the comparator inverted, so "above" always means the node is above VDDQ/2.
+  // The pull-up search ends when the pad node rises above it, the pull-down search when the inner
+  // node falls below it.
+  assign above   = cmp_sync ^ zq_chop;
+  assign reached = pass[1] ? !above : above;
+
+  function automatic logic [6:0] mean(input logic [6:0] a, input logic [6:0] b);
+    logic [7:0] sum;
+    sum = {1'b0, a} + {1'b0, b} + 8'd1;
+    return sum[7:1];
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cmp_meta <= 1'b0;
+      cmp_sync <= 1'b0;
+    end else begin
+      cmp_meta <= zq_cmp;
+      cmp_sync <= cmp_meta;
+    end
+
+  assign zq_sel     = pass[1];
+  assign zq_chop    = pass[0];
+  assign replica_pu = pass[1] ? pu_found : code;
+  assign replica_pd = pass[1] ? code : 7'd0;
+  assign busy       = state != IDLE;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state      <= IDLE;
+      pass       <= '0;
+      code       <= '0;
+      first_code <= '0;
+      pu_found   <= '0;
+      wait_count <= '0;
+      zq_en      <= 1'b0;
+      timeout    <= 1'b0;
+      load       <= 1'b0;
+      pu_code    <= 7'd64;
+      pd_code    <= 7'd64;
+    end else begin
+      load <= 1'b0;
+      case (state)
+        IDLE:
+          if (start) begin
+            pass    <= '0;
+            timeout <= 1'b0;
+            zq_en   <= 1'b1;
+            state   <= SETUP;
+          end
+
+        SETUP: begin
+          code       <= '0;
+          wait_count <= 4'(SETTLE);
+          state      <= FIRST;
+        end
+
+        // a comparator already in its end state at the weakest code is a fault, not a find
+        FIRST:
+          if (wait_count != 0)
+            wait_count <= wait_count - 4'd1;
+          else if (reached) begin
+            timeout <= 1'b1;
+            state   <= FINISH;
+          end else
+            state <= STEP;
+
+        STEP:
+          if (code == 7'd127) begin
+            timeout <= 1'b1;
+            state   <= FINISH;
+          end else begin
+            code       <= code + 7'd1;
+            wait_count <= 4'(SETTLE);
+            state      <= CHECK;
+          end
+
+        CHECK:
+          if (wait_count != 0)
+            wait_count <= wait_count - 4'd1;
+          else if (!reached)
+            state <= STEP;
+          else begin
+            pass <= pass + 2'd1;
+            state <= SETUP;
+            case (pass)
+              2'd0: first_code <= code;
+              2'd1: pu_found   <= mean(first_code, code);
+              2'd2: first_code <= code;
+              2'd3: begin
+                pu_code <= pu_found;
+                pd_code <= mean(first_code, code);
+                load    <= 1'b1;
+                state   <= FINISH;
+              end
+            endcase
+          end
+
+        FINISH: begin
+          zq_en <= 1'b0;
+          pass  <= '0;
+          state <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule
