@@ -5,7 +5,7 @@ PYTHON    ?= python3
 CONFIG    := signoff/slice.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij signoff clean
+.PHONY: all netlists test check lane psij logic signoff clean
 
 all: netlists
 
@@ -31,6 +31,10 @@ lane: netlists
 
 psij: netlists
 	signoff sim $(CONFIG) psij --corner tt
+
+# Verilator bench of the logic around the loop models and the Icarus reset test, built in build/logic
+logic:
+	PYTHONPATH=. $(PYTHON) benches/logic.py
 
 signoff: netlists
 	signoff run -j $(JOBS) $(CONFIG)

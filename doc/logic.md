@@ -1,0 +1,171 @@
+# Controller logic
+
+The slice's logic is `phy_ctrl` in rtl/, synthesisable SystemVerilog with one module a file. It
+calibrates the driver against the ZQ reference, trains the read gate and centres the read strobe in
+Vref and delay, generates and checks PRBS7 on all eight DQ, and moves bytes between the core clocks
+and the serialiser and strobe domains. The logic runs on clk_word (100 MHz) and clk_ser (200 MHz, in
+phase). The read gate, divider reset and flush are timed on ck800, both edges, so they move in steps of
+one UI.
+
+| module | function |
+|---|---|
+| phy_ctrl | top level, code muxing and the fine delay thermometer |
+| regs | register port on clk_word |
+| zq_cal | chopped pull-up search on the pad node, then chopped pull-down search on the inner node |
+| read_centring | gate training, then the Vref by delay error map per coarse setting and alignment |
+| read_gate | rcv_en, div_rst and flush_en on ck800, and the preamble samples for gate training |
+| burst_seq | read command, ODT and preamp enables, fixed-count FIFO read on clk_ser |
+| prbs_gen, prbs_check | PRBS7, 16 bits a clk_word per DQ; one checker per DQ and bit alignment |
+| serdes_16to8 | write 16:8 and read 8:16 between clk_word and clk_ser |
+| rd_fifo | four-word FIFO from rd_clk into clk_ser with a Gray write count |
+
+## Ports
+
+| port | dir | width | function |
+|---|---|---|---|
+| clk_word, clk_ser | in | 1 | 100 and 200 MHz, rising edges coincide |
+| ck800 | in | 1 | 800 MHz DQ clock from the serialiser tree, a rising edge on every clk_ser edge |
+| rd_clk | in | 1 | ck4 of the rise strobe divider, writes the read FIFO |
+| rst_n | in | 1 | asynchronous reset, active low |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 4, 16, 1, 16 | register port on clk_word, read data combinational |
+| wr_byte | out | 64 | write bytes on clk_ser, DQ d in bits 8d+7 to 8d, bit 0 first on the wire |
+| rd_byte | in | 64 | read bytes from the demultiplexers, same order, taken on rd_clk |
+| rd_cmd | out | 1 | read command, one clk_ser cycle |
+| drive_en | out | 1 | driver on for the write burst |
+| odt_en, preamp_en | out | 1 | termination and preamplifiers on from the read command to the end of the burst |
+| rcv_en | out | 1 | read gate, the DQS receiver enable |
+| div_rst | out | 1 | strobe divider reset, high when idle |
+| flush_en | out | 1 | one ck800 cycle of flush edges into the strobe path after the gate closes |
+| dqs_rcv | in | 1 | DQS receiver output ahead of the delay line, sampled for gate training |
+| pu_code, pd_code | out | 7 | calibrated driver codes |
+| vref_code | out | 6 | rx_vref_dac code |
+| delay_row, delay_col | out | 8, 16 | fine delay 0 to 127 as the dqs_delay_line thermometer |
+| coarse | out | 2 | coarse delay setting |
+| zq_cmp | in | 1 | ZQ comparator, asynchronous |
+| zq_en, zq_sel, zq_chop | out | 1 | replica on, node select (0 pad, 1 inner), comparator inputs swapped |
+| zq_pu_code, zq_pd_code | out | 7 | replica codes during the search |
+
+The fine code c switches row r on when c is at least 16r, and column k on when k is below c mod 16,
+so c unit caps are on in the order of the delay line's switch network. The bench checks this for
+all 128 codes against a decoder written from the cell.
+
+## Registers
+
+| address | name | access | fields | reset |
+|---|---|---|---|---|
+| 0 | CONTROL | write pulses | 0 ZQ, 1 full read training, 2 gate training, 3 write burst, 4 read burst | 0 |
+| 1 | STATUS | read | 0 ZQ busy, 1 ZQ time-out, 2 ZQ done, 3 read busy, 4 training busy, 5 gate failed, 6 centre from a closed run, 7 no centre, 8 trained | 0 |
+| 2 | ZQ_CODES | read, write | 6:0 pull-up, 14:8 pull-down | 64, 64 |
+| 3 | VREF | read, write | 5:0 Vref code | 28 |
+| 4 | DELAY | read, write | 6:0 fine, 9:8 coarse, 13:12 bit alignment | 0 |
+| 5 | GATE | read, write | 5:0 gate position in UI | 4 |
+| 6 | LATENCY | read, write | 3:0 DRAM read latency, 7:4 first FIFO read, both in clk_ser cycles | 6, 9 |
+| 7 | ERRORS | read | 9:0 errors of the last read burst at the DELAY alignment, eight DQ | 0 |
+| 8 | WORDS | read | 4:0 FIFO words written by the last read burst | 0 |
+| 9 | SCRATCH | read, write | 15:0 | 0 |
+| 10 | ID | read | 0x0100 | |
+
+A calibration or training that finishes loads its codes into the same registers, so a later host
+write overrides them. A ZQ time-out loads nothing.
+
+## ZQ calibration
+
+zq_cal runs four searches, each from code 0 upwards with eight clk_word cycles between a step and its
+compare. The first two step the pull-up on the pad node against the 240 ohm reference, the second with
+zq_chop set, and the pull-up code is their rounded mean. The last two step the pull-down on the inner
+node against a pull-up copy at that code, again plain and chopped. A chopped pass reads the comparator
+inverted, so both passes of a search end on the same side and the comparator offset cancels in the mean.
+
+A change counts only after a step. If the comparator already reads the end state at code 0, or has not
+changed by code 127, zq_timeout is set and the codes in force stay as they were, so an open, shorted,
+high or low reference times out instead of ending at a code.
+
+## Read training
+
+A full training writes one PRBS burst, trains the gate, then sweeps.
+
+- **Gate.** Eight training reads open rcv_en from two UI before the sample window to its end, with
+  div_rst held, and sample the receiver output at each of 32 UI. A UI reads low or high only if all
+  eight reads agree, which leaves the undriven strobe before the preamble as neither. The first UI that
+  reads high after one that reads low follows the first strobe edge, and the gate opens two UI before
+  it, which is inside the static preamble wherever the edge falls in its UI. Data reads release div_rst
+  two UI before the gate opens, close the gate 82 UI after it opens (in the postamble), send one ck800
+  cycle of flush edges and reassert div_rst 14 UI later, when the flush edges have left the longest delay.
+- **Map.** For each coarse setting, 32 Vref rows (even codes) are swept over fine codes 0 to 127, one
+  read burst a point. Each burst is compared at bit alignments 0, 1 and 2 UI at once, 64 bits on each
+  DQ. For each alignment the logic keeps the widest passing run of each row and the first and last
+  rows that pass.
+- **Centre.** The row midway between the first and last passing rows is swept again. If its widest run
+  fails at both ends it is a closed candidate, centred at its midpoint; otherwise it is a clipped
+  candidate. The earliest alignment with a closed candidate wins, and among coarse settings the one
+  whose centre lies nearest fine code 64. With no closed candidate anywhere, the widest clipped run is
+  centred with the end code as its missing edge.
+
+We judge closure on the centre row rather than on every row, because a clipped eye narrows towards its
+top and bottom into runs that fail at both ends, and those rows would otherwise pull the Vref centre
+to the eye's tip. This showed in the both-clipped case during bring-up.
+
+A read burst is 80 bits a DQ, so the checkers at alignment 2 still see 64 sent bits. FIFO reads start
+at a fixed count after the read command (LATENCY bits 7:4, by default three clk_ser cycles after the
+DRAM latency) and never wait on the pointers, so no delay code or flight time moves the data by a word.
+
+## Logic bench
+
+The `logic` bench (benches/logic.py, `make logic`) builds benches/logic/tb_logic.sv with Verilator,
+runs every case file in tests/cases/logic/ and the loader cases in tests/cases/logic/reject/, and runs
+the reset test in Icarus. It prints `failures`, `cases`, `zq_timeouts` and `unknown_outputs`, and
+lists every failed check by case.
+
+The loop models in model/loop/ close the bench's loops. The ZQ replica takes the pull-up and pull-down
+leg tables of tx_slice per code (codes past a 64-code table hold its last entry), the reference
+(resistor, open or short) and a comparator offset. The read path model is the DRAM, which keeps the
+last write burst, the strobe at the pad (preamble, 80 edges, postamble, noise when undriven), the
+receiver gated by rcv_en, flush edges joined after it, the delay line (insertion, coarse step and
+fine step times the unit caps that row and column switch on), the dividers and the samplers. A sample
+is right inside a diamond eye given by its time edges and its height about a Vref centre, and wrong
+outside. The model flags a gate that opens outside the static preamble or before the turnaround, that
+closes outside the postamble, a divider released with the gate open, and a burst short of ten words.
+
+Each case file is read by one loader, which stops the bench on a missing file, a missing, repeated,
+unknown or garbled value, or a value outside its plausible range. Leg tables must be complete and
+strictly stronger with each code.
+
+The leg tables in tests/cases/logic/legs/ were typed from the slice sweep of the zq bench,
+`signoff sim signoff/slice.toml zq --corner ss` and `--corner ff` at commit 9956e39, on the schematic.
+The strobe figures in the read cases follow the schematic so far: code 0 at 386, 520 and 725 ps at
+ff, tt and ss, a fine span of 529 ps at ff from the lane bench, and spans of 837 and 1277 ps at tt and
+ss as the review of the first lane gives them. The coarse step is about 315 ps at ff, scaled by the
+coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes are set per case.
+
+| case | what it checks | result |
+|---|---|---|
+| zq_ss, zq_ff | codes within one of the model's crossing, ss and ff leg tables | pull-up 61, pull-down 62 at ss; 7 and 11 at ff |
+| zq_offset_chopped | 10 mV comparator offset, ff legs; the offset moves one unchopped pass by 2 codes | 7 and 12, within one of the crossing |
+| zq_reference_high, _low, _open, _short | 1 kohm, 100 ohm, open and shorted reference | time-out raised, reset codes kept |
+| read_code0_inside_tt | code 0 inside the first eye, closed run one UI later | alignment 1, fine 64 |
+| read_code0_before_ff | code 0 before the first eye | alignment 0, fine 64 |
+| read_code0_past_eye_ss | code 0 past the whole first eye | alignment 1, fine 24 |
+| read_both_clipped | every run clipped, coarse stage adding nothing | widest clipped run, fine 31 (model 32) |
+| read_flight_0 to _4900 | flight 0, 1250, 2500, 3750 and 4900 ps | same centre, 0 errors, 10 words |
+| gate_flight_300_long_preamble, _2200, _4400 | gate at three flight times, then reads at coarse 0 to 3 and fine 0, 64, 127 | gate at 7, 10 and 14 UI as the model says; 10 words at all 12 codes |
+| prbs_loop | write, read back at the model's centre, one and two flipped bits, wrong alignment | 0, 1 and 2 errors; 266 at the wrong alignment |
+| registers | reset values, write and read back, read-only fields, codes out, all 128 thermometer codes | as written |
+| reject_* (7) | garbled, missing, implausible and unit-suffixed values, missing, garbled and zeroed leg tables | the loader stops the bench |
+| reset | every phy_ctrl output in reset and 100 ns after it, in Icarus | 0 unknown |
+
+In every read case the trained Vref code is 28 against the eye centre at code 28.6, the nearest even
+row. The run `signoff sim signoff/slice.toml logic --corner tt` at commit aaf9e15 printed
+failures = 0, cases = 29, zq_timeouts = 4 and unknown_outputs = 0 in 149 s of CPU, with about 9 s
+for each full training. These figures come from the RTL around the loop models, not from transistors.
+
+The planted fault tests/faults/zq_change_at_first_compare.patch lets the first compare count as a
+change. On a patched copy the bench printed failures = 6 and zq_timeouts = 2: the open and high
+references ended at a code instead of timing out.
+
+## Synthesis
+
+`yosys -p "read_slang rtl/*.sv --top phy_ctrl; synth -top phy_ctrl"` synthesises phy_ctrl with no
+problems reported and no latches, in 8,791 generic cells with 1,676 flip-flops. That is about twice
+the plan's 4,000 cells. The 24 checkers with their 16-bit popcounts and the 256-bit FIFO take most of
+it, and comparing the three alignments one after another would cut the checkers to eight at three
+times the sweep time. The stock OpenROAD flow has not run on the logic yet.
