@@ -92,9 +92,10 @@ def main():
     if not cases or not rejects:
         raise BenchError(f"no case files under {CASES}")
 
-    run_count = failures = timeouts = 0
+    run_count = failures = timeouts = crashed = 0
     for case in cases:
         checks, failed, raised = run_case(simulator, case)
+        crashed += checks == 0
         run_count += 1
         failures += failed
         timeouts += raised
@@ -113,6 +114,8 @@ def main():
     print(f"cases = {run_count}")
     print(f"zq_timeouts = {timeouts}")
     print(f"unknown_outputs = {unknown}")
+    if crashed:
+        raise BenchError(f"{crashed} cases ended without their result line")
 
 
 if __name__ == "__main__":

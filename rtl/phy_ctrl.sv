@@ -155,10 +155,10 @@ module phy_ctrl (
   end
 
   always_comb
-    for (int a = 0; a < 3; a++) begin
-      errors[a] = '0;
-      for (int d = 0; d < DQ; d++)
-        errors[a] = errors[a] + 10'(dq_errors[a][d]);
+    for (int k = 0; k < 3; k++) begin
+      errors[k] = '0;
+      for (int j = 0; j < DQ; j++)
+        errors[k] = errors[k] + 10'(dq_errors[k][j]);
     end
 
   burst_seq u_burst (

@@ -198,6 +198,11 @@ module read_centring (
               code         <= '0;
               bc_valid     <= 1'b0;
               bf_valid     <= 1'b0;
+              for (int a = 0; a < 3; a++) begin
+                an_seen[a]  <= 1'b0;
+                in_run[a]   <= 1'b0;
+                an_valid[a] <= 1'b0;
+              end
               state        <= POINT;
             end else
               state <= IDLE;
@@ -328,8 +333,11 @@ module read_centring (
             fix_align <= fix_align + 2'd1;
             state     <= CENTRE_SETUP;
           end else if (sweep_coarse != 2'd3) begin
-            for (int a = 0; a < 3; a++)
-              an_seen[a] <= 1'b0;
+            for (int a = 0; a < 3; a++) begin
+              an_seen[a]  <= 1'b0;
+              in_run[a]   <= 1'b0;
+              an_valid[a] <= 1'b0;
+            end
             sweep_coarse <= sweep_coarse + 2'd1;
             row          <= '0;
             code         <= '0;
