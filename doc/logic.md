@@ -145,6 +145,7 @@ coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes ar
 | read_code0_inside_tt | code 0 inside the first eye, closed run one UI later | alignment 1, fine 64 |
 | read_code0_before_ff | code 0 before the first eye | alignment 0, fine 64 |
 | read_code0_past_eye_ss | code 0 past the whole first eye | alignment 1, fine 24 |
+| read_late_eye_coarse1 | the only closed run lies at coarse setting 1 | coarse 1, alignment 0, fine 62 |
 | read_both_clipped | every run clipped, coarse stage adding nothing | widest clipped run, fine 31 (model 32) |
 | read_flight_0 to _4900 | flight 0, 1250, 2500, 3750 and 4900 ps | same centre, 0 errors, 10 words |
 | gate_flight_300_long_preamble, _2200, _4400 | gate at three flight times, then reads at coarse 0 to 3 and fine 0, 64, 127 | gate at 7, 10 and 14 UI as the model says; 10 words at all 12 codes |
@@ -154,9 +155,9 @@ coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes ar
 | reset | every phy_ctrl output in reset and 100 ns after it, in Icarus | 0 unknown |
 
 In every read case the trained Vref code is 28 against the eye centre at code 28.6, the nearest even
-row. The run `signoff sim signoff/slice.toml logic --corner tt` at commit aaf9e15 printed
-failures = 0, cases = 29, zq_timeouts = 4 and unknown_outputs = 0 in 149 s of CPU, with about 9 s
-for each full training. These figures come from the RTL around the loop models, not from transistors.
+row. The run `signoff sim signoff/slice.toml logic --corner tt` at commit 1cdfa8c printed
+failures = 0, cases = 30, zq_timeouts = 4 and unknown_outputs = 0 in 125 s of CPU, build included,
+with about 9 s for each full training. These figures come from the RTL around the loop models, not from transistors.
 
 The planted fault tests/faults/zq_change_at_first_compare.patch lets the first compare count as a
 change. On a patched copy the bench printed failures = 6 and zq_timeouts = 2: the open and high
@@ -165,7 +166,7 @@ references ended at a code instead of timing out.
 ## Synthesis
 
 `yosys -p "read_slang rtl/*.sv --top phy_ctrl; synth -top phy_ctrl"` synthesises phy_ctrl with no
-problems reported and no latches, in 8,791 generic cells with 1,676 flip-flops. That is about twice
+problems reported and no latches, in 8,792 generic cells with 1,676 flip-flops. That is about twice
 the plan's 4,000 cells. The 24 checkers with their 16-bit popcounts and the 256-bit FIFO take most of
 it, and comparing the three alignments one after another would cut the checkers to eight at three
 times the sweep time. The stock OpenROAD flow has not run on the logic yet.
