@@ -2,7 +2,7 @@
 module read_gate (
   input  logic        ck800,
   input  logic        rst_n,
-  input  logic        rd_cmd,        // clk_ser pulse, clk_ser edges fall on ck800 rising edges
+  input  logic        rd_cmd,        // one clk_ser cycle, whose edges coincide with ck800 rising edges
   input  logic        train,
   input  logic [7:0]  window,        // UI from the command to the first preamble sample
   input  logic [5:0]  gate_pos,      // UI from the first preamble sample to the gate opening
