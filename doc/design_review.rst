@@ -25,7 +25,8 @@ First review
      - blocks the lane at ss
      - Compare at a fixed latency once per bit alignment (0 and 1 UI), accept only runs closed by failing codes
        at both ends, take the earliest closed alignment.
-     - Pending: logic-bench cases with code 0 inside and before the eye (the logic is not built yet).
+     - ``logic`` bench: ``read_code0_inside_tt``, ``read_code0_before_ff`` and ``read_code0_past_eye_ss`` centre
+       at the earliest closed alignment. The lane rows at ss are pending.
    * - DR2
      - With four of six pull-ups on for ODT, the other two slices' base legs stay on and ODT reads 40 to 48 ohm.
      - breaks odt_ohm
@@ -37,12 +38,14 @@ First review
      - breaks logic_timeout
      - A change counts only after a step. Starting in the end state, or no change by the last code, raises
        ``zq_timeout`` and keeps the reset codes.
-     - Pending: logic-bench cases with open, high and low references.
+     - ``logic`` bench: open, shorted, high and low references each raise the time-out and keep the reset
+       codes (``logic_timeout``).
    * - DR4
      - Trimming the pull-down on the pad node with the 240 ohm reference still attached never reaches VDDQ/2.
      - breaks pulldown_ohm
      - Second replica on an inner node, pull-up copy at the found code against the pull-down under trim.
-     - ``zq`` bench ``pulldown_ohm`` at every corner. The logic-bench ZQ case on the two-node model is pending.
+     - ``zq`` bench ``pulldown_ohm`` at every corner, and the ``logic`` bench's ZQ cases on the two-node model
+       with the ss and ff leg tables.
    * - DR5
      - rsil and the transistors together move a leg by up to 2.26 : 1 over corners, more than a base plus five
        fingers can trim, so ZQ times out at ss.
@@ -107,14 +110,16 @@ Second review
      - blocks reads at some flight times
      - The controller gets outputs for direction, ODT, receiver enable and divider reset. The release is set in
        steps of one DQS cycle, trained before centring, and tested at several flight times.
-     - Pending: the logic is not built yet. The transistor lane places these signals from bench sources.
+     - ``logic`` bench: gate cases at three flight times and twelve delay settings, and every read of the
+       training cases, open the gate in the static preamble with the divider released. The transistor lane
+       still places these signals from bench sources.
    * - R2
      - With an edge-aligned strobe at ff and tt, the sweep starts inside the first eye and ends inside the
        second, so neither alignment has a run closed at both ends and no centre is found.
      - blocks centring at tt and ff
      - When no alignment has a closed run, centre the widest clipped run with the end code as its missing edge.
        Run centring at every corner with the extracted delays.
-     - Pending: logic-bench case with both runs clipped (the logic is not built yet).
+     - ``logic`` bench: ``read_both_clipped``.
    * - R3
      - ODT legs are NANDs of data and enable, so ODT switches off whenever the serialiser sends a 0, and one of
        DQS_t and DQS_c is never terminated.
@@ -128,14 +133,16 @@ Second review
      - loses the last byte of every read
      - Flush edges generated on chip after the postamble, downstream of the receiver, and a bench DQS that ends
        at a normal postamble.
-     - Still open and listed in ``signoff/pending``: the lane bench still runs the strobe one word longer (DR7).
+     - The logic drives ``flush_en``, and the ``logic`` bench's read path gets all ten words of every burst.
+       Still open and listed in ``signoff/pending``: no circuit makes the flush edges yet, so the lane bench
+       still runs the strobe one word longer (DR7).
    * - R5
      - A Gray-pointer FIFO read as soon as data shows can change latency by one clk_ser period during the delay
        sweep, so the fixed-latency compare fails at every later code and makes a false eye edge.
      - wrong centre or none
      - Start FIFO reads at a fixed clk_ser count after the read command, late enough for the slowest first byte
        and within the FIFO depth. Sweep the flight time over a clk_ser period in the logic bench.
-     - Pending: the logic is not built yet.
+     - ``logic`` bench: ``read_flight_0`` to ``read_flight_4900``.
 
 Review of the first lane
 ------------------------
@@ -227,7 +234,8 @@ network, write DQS check, run time). The cases below are the ones it found.
        ss, and a coarse stage folded into the fine code is not monotonic.
      - blocks the centre margin or monotonicity
      - Coarse setting trained as an outer loop, each fine sweep monotonic.
-     - Pending.
+     - The logic trains the coarse setting as an outer loop (``logic`` bench ``read_late_eye_coarse1``). The
+       rest is pending.
    * - DR13
      - The lane took 18 CPU seconds a bit, ten times the first estimate.
      - CI time
@@ -239,14 +247,17 @@ network, write DQS check, run time). The cases below are the ones it found.
      - ZQ compares on a sampler whose offset is 1.4 to 3.8 % of resistance at one sigma.
      - breaks the impedance rows under mismatch
      - Chopped search in the logic or a full-size ZQ comparator.
-     - Pending.
+     - ``zq_cal`` chops. ``logic`` bench ``zq_offset_chopped``: a 10 mV offset moves one plain pass by two
+       codes, and the chopped codes stay within one code of the crossing. The zq_replica mismatch run is
+       pending.
    * - DR15
      - A read gate trained once on the delayed strobe moves with the sweep, so words start a cycle early at
        high codes.
      - blocks centring at tt and ss
      - The gate is the receiver enable, trained on the undelayed preamble, and the divider reset is released
        while the gate is closed.
-     - Pending: the logic is not built.
+     - ``logic`` bench: gate cases at three flight times with reads at twelve delay settings, and the model's
+       gate check on every read of the training cases. The lane is pending.
    * - DR16
      - Eight preamps turning on and half the pads falling draw about 170 fC from Vref, 13 mV on 13.5 pF.
      - wrong figure, read margin
