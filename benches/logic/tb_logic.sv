@@ -216,12 +216,22 @@ module tb_logic;
   task automatic read_case();
     logic [15:0] status, delay, vref, errors, words;
     bit ok;
+    logic [15:0] first_delay, first_vref;
     int fine, crs, aln, vref_expected, lo, hi;
-    reg_set(CONTROL, 16'h0002);
-    wait_idle(16'h0010, TRAIN_CYCLES, "read training", ok);
-    reg_get(STATUS, status);
-    reg_get(DELAY, delay);
-    reg_get(VREF, vref);
+    int trainings = current.value.exists("trainings") ? int'(current.value["trainings"]) : 1;
+    for (int k = 0; k < trainings; k++) begin
+      reg_set(CONTROL, 16'h0002);
+      wait_idle(16'h0010, TRAIN_CYCLES, "read training", ok);
+      reg_get(STATUS, status);
+      reg_get(DELAY, delay);
+      reg_get(VREF, vref);
+      if (k == 0) begin
+        first_delay = delay;
+        first_vref = vref;
+      end else
+        check(delay == first_delay && vref == first_vref,
+              $sformatf("training %0d gives DELAY %04h and VREF %0d as the first did", k + 1, delay, vref));
+    end
     fine = int'(delay[6:0]);
     crs = int'(delay[9:8]);
     aln = int'(delay[13:12]);

@@ -141,7 +141,8 @@ package loop_pkg;
         end
         "read", "gate", "prbs": begin
           known = '{"vddq_v", "latency", "flight_ps", "preamble_ui", "postamble_ui", "insertion_ps",
-                    "fine_step_ps", "coarse_ps", "eye_left_ps", "eye_right_ps", "eye_centre_mv", "eye_height_mv"};
+                    "fine_step_ps", "coarse_ps", "eye_left_ps", "eye_right_ps", "eye_centre_mv", "eye_height_mv",
+                    "trainings"};
           need("vddq_v", 1.0, 1.4);
           need("latency", 2.0, 15.0);
           need("flight_ps", 0.0, 10000.0);
@@ -154,6 +155,7 @@ package loop_pkg;
           need("eye_right_ps", get("eye_left_ps") + 50.0, get("eye_left_ps") + UI_PS);
           need("eye_centre_mv", 500.0, 1200.0);
           need("eye_height_mv", 20.0, 600.0);
+          if (value.exists("trainings")) need("trainings", 1.0, 3.0);
           if (kind == "read" && outcome != "closed" && outcome != "clipped")
             fail("expect must be closed or clipped");
         end
