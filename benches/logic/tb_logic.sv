@@ -284,6 +284,7 @@ module tb_logic;
     reg_get(GATE, gate);
     want = expected_gate(exact);
     check(!status[5], "gate trained");
+    check(u_read.training_gates == 8, $sformatf("%0d training reads", u_read.training_gates));
     check(exact ? int'(gate[5:0]) == want : (int'(gate[5:0]) == want || int'(gate[5:0]) == want - 1),
           $sformatf("gate position %0d, model %0d", gate[5:0], want));
     reg_set(VREF, 16'(eye_vref_code()));

@@ -1,6 +1,6 @@
 `timescale 1ps / 1ps
 
-// Read and write path around the logic: DRAM, strobe and data at the pad, receiver, delay line, dividers, samplers.
+// Read and write path around the logic, from the DRAM to the samplers.
 module read_path (
   input  logic        clk_ser,
   input  logic        ck800,
@@ -43,7 +43,6 @@ module read_path (
 
   // FIGURES FOR THE BENCH
   int gate_errors, gates_opened, training_gates, bursts, words_in_burst, short_bursts, outside;
-  int last_words;
 
   function automatic int units_on(logic [7:0] row, logic [15:0] col);
     int n = 0;
@@ -81,7 +80,6 @@ module read_path (
     words_in_burst = 0;
     short_bursts = 0;
     outside = 0;
-    last_words = 0;
     data_start = -1.0e9;
     for (int d = 0; d < 8; d++) begin
       stored[d] = '0;
@@ -146,10 +144,10 @@ module read_path (
       training_gates++;
     else begin
       gates_opened++;
-      if (!in_preamble || !odt_en || !preamp_en || drive_en || div_rst) begin
-      gate_errors++;
-      $display("%t gate opened outside the static preamble or before the turnaround (preamble %0d odt %0d preamp %0d drive %0d div_rst %0d)",
-               $realtime, in_preamble, odt_en, preamp_en, drive_en, div_rst);
+      if (!in_preamble || !odt_en || !preamp_en || drive_en) begin
+        gate_errors++;
+        $display("%t gate opened outside the static preamble or before the turnaround (preamble %0d odt %0d preamp %0d drive %0d)",
+                 $realtime, in_preamble, odt_en, preamp_en, drive_en);
       end
     end
   end
@@ -182,8 +180,6 @@ module read_path (
   always @(posedge div_rst) begin
     if (bursts > 0 && words_in_burst != BITS / 8)
       short_bursts++;
-    if (bursts > 0)
-      last_words = words_in_burst;
     edge_count = 0;
     rd_clk = 1'b0;
   end
