@@ -86,13 +86,13 @@ A full training writes one PRBS burst, trains the gate, then sweeps.
 
 - **Gate.** Eight training reads open rcv_en from two UI before the sample window to its end, with
   div_rst held, and sample the receiver output at each of 32 UI. A UI reads low or high only if all
-  eight reads agree, which the noise of the undriven strobe before the preamble does by chance once in
-  128 UI, and the edge needs a high UI right after a low one. The first UI that
-  reads high after one that reads low follows the first strobe edge, and the gate opens two UI before
-  it, which is inside the static preamble wherever the edge falls in its UI. Data reads release div_rst
-  two UI before the gate opens and close the gate 82 UI after it opens, in the postamble. One ck800
-  cycle of flush edges follows, and div_rst is reasserted 14 UI after the gate closes, when the flush
-  edges have left the longest delay.
+  eight reads agree, which the noise of the undriven strobe does by chance once in 128 UI, and the edge
+  needs a high UI right after a low one. The first UI that reads high after one that reads low follows
+  the first strobe edge. The gate opens two UI before it, which lies inside a static preamble of two
+  UI or more wherever the edge falls in its UI. Data reads release div_rst two UI before the gate opens
+  and close the gate 82 UI after it opens, in the postamble. One ck800 cycle of flush edges follows,
+  and div_rst is reasserted 14 UI after the gate closes, when the flush edges have left the longest
+  delay.
 - **Map.** For each coarse setting, 32 Vref rows (even codes) are swept over fine codes 0 to 127, one
   read burst a point. Each burst is compared at bit alignments 0, 1 and 2 UI at once, 64 bits on each
   DQ. For each alignment the logic keeps the widest passing run of each row and the first and last
