@@ -157,8 +157,8 @@ coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes ar
 | reset | every phy_ctrl output in reset and 100 ns after it, in Icarus | 0 unknown |
 
 In every read case the trained Vref code is 28 against the eye centre at code 28.6, the nearest even
-row. The run `signoff sim signoff/slice.toml logic --corner tt` at commit b0ff637 printed
-failures = 0, cases = 30, zq_timeouts = 4 and unknown_outputs = 0 in 119 s of CPU, with the
+row. The run `signoff sim signoff/slice.toml logic --corner tt` at commit bae01c5 printed
+failures = 0, cases = 30, zq_timeouts = 4 and unknown_outputs = 0 in 107 s of CPU, with the
 Verilator objects of an earlier build kept. A clean Verilator build takes 31 s of CPU, and each full
 training about 9 s. The ss case trains twice and checks that the second training gives the same codes. These figures come from the RTL around the loop models, not from transistors.
 
