@@ -242,16 +242,6 @@ def pdn_block(folder, vdd, pu_ohm):
 
 # READ BUDGET
 
-def threshold_share(sampler, pdn, channel):
-    """Share of die VDDQ noise that moves Vref against the pad on a read.
-
-    Vref is its DAC's fraction of die VDDQ. The pad sits on the divider of the ODT to die VDDQ and
-    the DRAM driver through the channel, so it follows die VDDQ by the driver side's share only.
-    """
-    driver_side = pdn["dram_ohm"] + channel["dc_ohm"]
-    return abs(sampler["vref_fraction"] - driver_side / (driver_side + pdn["odt_ohm"]))
-
-
 def read_terms(blocks, noise):
     """Closure terms of the read eye at the sampler, in seconds."""
     channel, strobe, sampler, pdn = blocks["channel"], blocks["strobe"], blocks["sampler"], blocks["pdn"]
@@ -276,7 +266,8 @@ def read_terms(blocks, noise):
         "delay step": 1e-12 * strobe["step_ps"],
         "Vref step": read_budget.voltage_to_time(1e-3 * sampler["vref_lsb_mv"], slew),
         "VDDQ to threshold": read_budget.voltage_to_time(
-            threshold_share(sampler, pdn, channel) * 1e-3 * noise["vddq_pkpk_mv"], slew),
+            read_budget.threshold_share(sampler["vref_fraction"], pdn["dram_ohm"] + channel["dc_ohm"],
+                                        pdn["odt_ohm"]) * 1e-3 * noise["vddq_pkpk_mv"], slew),
     }
     return terms, slew
 

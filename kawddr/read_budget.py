@@ -55,6 +55,18 @@ def voltage_to_time(volts, slew):
     return volts / slew
 
 
+def threshold_share(vref_fraction, driver_ohm, odt_ohm):
+    """Share of die VDDQ noise that moves Vref against the pad on a read.
+
+    Vref is its DAC's fraction of die VDDQ. The pad sits on the divider of the ODT to die VDDQ and
+    the DRAM driver (with the channel's dc resistance), so it follows die VDDQ by the driver side's
+    share only.
+    """
+    if not (0 < vref_fraction < 1 and driver_ohm > 0 and odt_ohm > 0):
+        raise BudgetError(f"Vref fraction {vref_fraction}, {driver_ohm} and {odt_ohm} ohm do not make a read")
+    return abs(vref_fraction - driver_ohm / (driver_ohm + odt_ohm))
+
+
 def supply_jitter(sensitivities_ps_per_mv, noise_pkpk_mv):
     """PSIJ closure: the largest sensitivity times the supply's peak-to-peak noise."""
     return max(abs(value) for value in sensitivities_ps_per_mv) * 1e-12 * noise_pkpk_mv

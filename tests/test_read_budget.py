@@ -77,3 +77,12 @@ def test_tail_gives_isi():
 def test_pattern_wave_needs_whole_steps_per_ui():
     with pytest.raises(budget.BudgetError):
         budget.pattern_wave([0, 1, 0], 7e-12, [1, 0], UI)
+
+
+def test_threshold_share_by_hand():
+    # Vref at 0.7 of VDDQ; the pad follows 42 / (42 + 60) = 0.4118 of it, so 0.2882 moves against it
+    assert budget.threshold_share(0.7, 42.0, 60.0) == pytest.approx(0.28824, abs=1e-5)
+    # a DAC fraction below the pad's share moves the threshold the other way
+    assert budget.threshold_share(0.3, 42.0, 60.0) == pytest.approx(0.11176, abs=1e-5)
+    with pytest.raises(budget.BudgetError):
+        budget.threshold_share(0.7, 0.0, 60.0)
