@@ -26,8 +26,10 @@ The `model` bench (`benches/model.py`) runs in four steps at the corner that sig
 | sampler | Vref DAC transfer and the sampler bench's resolve deck at ±10 mV | resolve time, DAC kickback, Vref fraction at the bench's code, Vref LSB |
 | pdn | .ac of the VDDQ and VDD networks and of each decap bank alone | decap C and ESR, package L and R fitted to the die impedance from 10 MHz to 1 GHz, ODT and DRAM driver resistance, the pdn bench's estimated VDD load |
 
-The lane can build the same write model with `write_blocks(folder, vdd, vddq)` from the model bench,
-then `kawddr.write_model.write_eye(folder)` and `eye_error_pct(model, transistors)`.
+The lane can build the same write model in its own run folder: `write_blocks(folder, vdd, vddq)` of
+the model bench writes the driver, channel and supply files, `kawddr.write_model.write_eye(folder)`
+returns the eight DQ eyes (DQ0 first, on the lane's 64 bits) with the model's other figures, and
+`eye_error_pct(model, transistors)` gives the difference in percent of the transistor figure.
 
 ## Equations
 
