@@ -132,7 +132,8 @@ random jitter,
 
 Schematic, `signoff sim signoff/slice.toml model --corner X`, tt and ss at commit b9dda11 and ff
 at commit 2396400 (which takes the code step from the nearest code run, the same two adjacent codes
-at tt and ss). All model figures are estimates.
+at tt and ss). A last ss run on the merged branch (commit b2c9f41) printed the same figures in 292 s.
+All model figures are estimates.
 
 | figure | tt (1.20 V, 27 °C) | ss (1.14 V, 105 °C) | ff (1.26 V, −40 °C) |
 |---|---|---|---|
@@ -175,6 +176,8 @@ the bench printed:
 | strobe delay at code 0 (ps) | 519 | 727 | 379 |
 | strobe rise and fall delay at the centring code (ps) | 938, 942 | 938, 935 | 911, 909 |
 | code step at the centring code (ps) | 6.3 | 10.2 | 4.6 (codes 125 to 127) |
+| sampler resolve time at ±10 mV, nominal (ps) | 328 | 472 | |
+| Vref fraction at the bench's code, LSB (mV) | 0.701, 8.3 | 0.701, 7.9 | |
 
 The supply networks fit to 0.251 nH and 50 mohm (VDDQ) and 0.498 nH and 100 mohm (VDD) at every
 corner, within 0.4 % rms of the die impedance. At ff the line does not reach the eye centre, so the
