@@ -176,8 +176,8 @@ the bench printed:
 | strobe delay at code 0 (ps) | 519 | 727 | 379 |
 | strobe rise and fall delay at the centring code (ps) | 938, 942 | 938, 935 | 911, 909 |
 | code step at the centring code (ps) | 6.3 | 10.2 | 4.6 (codes 125 to 127) |
-| sampler resolve time at ±10 mV, nominal (ps) | 328 | 472 | |
-| Vref fraction at the bench's code, LSB (mV) | 0.701, 8.3 | 0.701, 7.9 | |
+| sampler resolve time at ±10 mV, nominal (ps) | 328 | 472 | not printed |
+| Vref fraction at the bench's code, LSB (mV) | 0.701, 8.3 | 0.701, 7.9 | not printed |
 
 The supply networks fit to 0.251 nH and 50 mohm (VDDQ) and 0.498 nH and 100 mohm (VDD) at every
 corner, within 0.4 % rms of the die impedance. At ff the line does not reach the eye centre, so the
