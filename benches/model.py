@@ -317,11 +317,11 @@ def main():
           f"from the sampler's mismatch runs, the read channel taken as the write channel with a 50 ps DRAM edge")
 
     # design review DR1: where code 0 lands against the read eyes after each DQS crossing
-    left, right = 0.5 * UI * (1 - eye_ui), 0.5 * UI * (1 + eye_ui)
-    print(f"strobe delay at code 0 {blocks['strobe']['code0_ps']:.0f} ps; read eyes at 1e-12 from "
-          f"{left * 1e12:.0f} to {right * 1e12:.0f} ps and from {(left + UI) * 1e12:.0f} to {(right + UI) * 1e12:.0f} ps "
-          f"after the DQS crossing; centring code {blocks['strobe']['code']:.0f} at "
-          f"{0.5 * (blocks['strobe']['rise_ps'] + blocks['strobe']['fall_ps']):.0f} ps")
+    strobe = blocks["strobe"]
+    left, right = 0.5e12 * UI * (1 - eye_ui), 0.5e12 * UI * (1 + eye_ui)
+    print(f"strobe delay at code 0 {strobe['code0_ps']:.0f} ps; read eyes at 1e-12 from {left:.0f} to "
+          f"{right:.0f} ps and from {left + UI * 1e12:.0f} to {right + UI * 1e12:.0f} ps after the DQS crossing; "
+          f"centring code {strobe['code']:.0f} at {0.5 * (strobe['rise_ps'] + strobe['fall_ps']):.0f} ps")
 
     for block, items in blocks.items():
         print(f"{block}: " + ", ".join(f"{name} {value:.4g}" for name, value in items.items() if np.ndim(value) == 0))
