@@ -5,14 +5,15 @@ PYTHON    ?= python3
 CONFIG    := signoff/slice.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij signoff clean
+.PHONY: all netlists test check lane psij signoff crossed zq-mismatch clean
 
 all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder
-build/netlist/%.spice: cells/%.sch cells/%.sym
+# xschem exits 1 without a netlist when HOME has no .xschem folder; a leaf's netlist holds its sub-symbols' too,
+# so every netlist follows every schematic
+build/netlist/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $*.sch
@@ -34,6 +35,26 @@ psij: netlists
 
 signoff: netlists
 	signoff run -j $(JOBS) $(CONFIG)
+
+# crossed corners, outside CI; a failing corner does not stop the others
+CROSSED         := corners/crossed.toml
+CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSED_BENCHES := zq
+
+crossed: netlists
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(CROSSED) $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner || status=1; \
+	done; done; exit $$status
+
+# fixed-seed mismatch samples of the ZQ replica and its comparator, outside CI
+MISMATCH         := corners/zq_mismatch.toml
+MISMATCH_SAMPLES ?= 10
+
+zq-mismatch: netlists
+	@status=0; for corner in ss ff; do \
+	  signoff sim $(MISMATCH) zq_mismatch --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	    --out build/signoff/zq_mismatch.$$corner || status=1; \
+	done; exit $$status
 
 # the README's test command: unit tests, then the whole sign-off run
 check: test signoff

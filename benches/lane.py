@@ -106,23 +106,27 @@ def code_bits(value, width=6):
 # The logic that finds ZQ, Vref and delay codes on the model is not written yet, so the lane takes them from
 # short transistor sweeps of the blocks here, before the lane run.
 
+ZQ_BITS = 7
+ZQ_CODES = 2 ** ZQ_BITS
+
+
 def sweep_zq(vddq):
     """Pull-up and pull-down codes of one tx_slice nearest 240 ohm against the bench reference."""
     lines = ["Vq vq 0 {vddq}", "Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vddq}",
              "Rhigh high_src high 100"]
-    for code in range(64):
-        bits = code_bits(code)
+    for code in range(ZQ_CODES):
+        bits = code_bits(code, ZQ_BITS)
         up = " ".join(["low"] + ["low" if bit else "high" for bit in bits])
-        lines += [f"Xup{code} {up} {' '.join(['low'] * 7)} up{code} vq 0 tx_slice",
+        lines += [f"Xup{code} {up} {' '.join(['low'] * (ZQ_BITS + 1))} up{code} vq 0 tx_slice",
                   f"Rup{code} up{code} 0 240"]
         down = " ".join(["high"] + ["high" if bit else "low" for bit in bits])
-        lines += [f"Xdown{code} {' '.join(['high'] * 7)} {down} down{code} vq 0 tx_slice",
+        lines += [f"Xdown{code} {' '.join(['high'] * (ZQ_BITS + 1))} {down} down{code} vq 0 tx_slice",
                   f"Rdown{code} down{code} vq 240"]
-    nodes = [f"up{code}" for code in range(64)] + [f"down{code}" for code in range(64)]
+    nodes = [f"up{code}" for code in range(ZQ_CODES)] + [f"down{code}" for code in range(ZQ_CODES)]
     lines += [".control", "op", *print_nodes(nodes), ".endc"]
     values = spice.run(lane_deck("ZQ code sweep of tx_slice against 240 ohm", *lines), "lane_zq")
-    up = np.array(require(values, *[f"up{code}" for code in range(64)]))
-    down = np.array(require(values, *[f"down{code}" for code in range(64)]))
+    up = np.array(require(values, *[f"up{code}" for code in range(ZQ_CODES)]))
+    down = np.array(require(values, *[f"down{code}" for code in range(ZQ_CODES)]))
     pull_up = 240 * (vddq - up) / up
     pull_down = 240 * down / (vddq - down)
     return int(np.argmin(abs(pull_up - 240))), int(np.argmin(abs(pull_down - 240)))
@@ -130,8 +134,8 @@ def sweep_zq(vddq):
 
 def sweep_vref(pull_up_code, vddq):
     """DAC code nearest the centre of the read levels: VDDQ and the DRAM's 40 ohm against the ODT."""
-    bits = code_bits(pull_up_code)
-    gates = " ".join(["low"] + ["low" if bit else "high" for bit in bits]) + " " + " ".join(["low"] * 7)
+    bits = code_bits(pull_up_code, ZQ_BITS)
+    gates = " ".join(["low"] + ["low" if bit else "high" for bit in bits]) + " " + " ".join(["low"] * (ZQ_BITS + 1))
     lines = ["Vq vq 0 {vddq}", "Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vddq}",
              "Rhigh high_src high 100", "Rdrive read 0 40"]
     lines += [f"Xodt{slice_} {gates} read vq 0 tx_slice" for slice_ in range(4)]
@@ -281,7 +285,7 @@ def lane(codes, where):
 
     # codes
     rows, cols = delay_bits(delay_code)
-    for name, bits in (("pu_code", code_bits(pu_code)), ("pd_code", code_bits(pd_code)),
+    for name, bits in (("pu_code", code_bits(pu_code, ZQ_BITS)), ("pd_code", code_bits(pd_code, ZQ_BITS)),
                        ("vref_code", code_bits(vref_code)), ("row", rows), ("col", cols)):
         for index, bit in enumerate(bits):
             lines += static(f"{name}{len(bits) - 1 - index}", f"{name}{len(bits) - 1 - index}", "{vdd}" if bit else 0)
@@ -298,7 +302,7 @@ def lane(codes, where):
     for prefix in ("", "dqs_"):
         ports += [f"{prefix}{name}_{group}" for name in ("odt", "pu_on", "pd_on") for group in ("quad", "pair")]
     ports += ["rcv_en", "div_rst"]
-    ports += [f"pu_code{bit}" for bit in range(5, -1, -1)] + [f"pd_code{bit}" for bit in range(5, -1, -1)]
+    ports += [f"pu_code{bit}" for bit in range(ZQ_BITS - 1, -1, -1)] + [f"pd_code{bit}" for bit in range(ZQ_BITS - 1, -1, -1)]
     ports += [f"vref_code{bit}" for bit in range(5, -1, -1)]
     ports += [f"row{bit}" for bit in range(7, -1, -1)] + [f"col{bit}" for bit in range(15, -1, -1)]
     ports += ["qr3", "qr2", "qr1", "qr0", "qf3", "qf2", "qf1", "qf0", "ck4_rise", "ck4_fall"]

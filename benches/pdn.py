@@ -11,6 +11,7 @@ START = 2e-9
 SETTLE = 1e-9
 STOP = START + (PERIOD + 4) * UI
 ODT_OHM = 60
+CODE_BITS = 7
 OFFSETS = (18, 36, 54, 72, 90, 108, 126)
 
 # Estimated VDD load of the read path (receivers, strobe path, samplers and demultiplexers of nine
@@ -28,9 +29,9 @@ Rpu_on logic_high pu_on 1k
 Rpd_on pd_on vssq 1k
 Rdata d vssq 1k
 {codes}
-Xpredriver d odt pu_on pd_on pc5 pc4 pc3 pc2 pc1 pc0 dc5 dc4 dc3 dc2 dc1 dc0
-+ pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 vddq vssq tx_predriver m=4
-Xslice pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pad vddq vssq tx_slice m=4
+Xpredriver d odt pu_on pd_on pc6 pc5 pc4 pc3 pc2 pc1 pc0 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ pu7 pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 vddq vssq tx_predriver m=4
+Xslice pu7 pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pad vddq vssq tx_slice m=4
 .ends odt_slice
 
 .subckt off_slice pad vddq vssq
@@ -39,16 +40,16 @@ Rpu_on pu_on vssq 1k
 Rpd_on pd_on vssq 1k
 Rdata d vssq 1k
 Rcodes codes vssq 1k
-Xpredriver d odt pu_on pd_on codes codes codes codes codes codes codes codes codes codes codes codes
-+ pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 vddq vssq tx_predriver m=2
-Xslice pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pad vddq vssq tx_slice m=2
+Xpredriver d odt pu_on pd_on codes codes codes codes codes codes codes codes codes codes codes codes codes codes
++ pu7 pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 vddq vssq tx_predriver m=2
+Xslice pu7 pu6 pu5 pu4 pu3 pu2 pu1 pu0 pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pad vddq vssq tx_slice m=2
 .ends off_slice
 """
 
 
 def code_resistors(code):
     lines = []
-    for bit in range(6):
+    for bit in range(CODE_BITS):
         high = (code >> bit) & 1
         lines.append(f"Rpc{bit} {'logic_high' if high else 'vssq'} pc{bit} 1k")
         lines.append(f"Rdc{bit} {'logic_high' if high else 'vssq'} dc{bit} 1k")
@@ -72,16 +73,16 @@ def slice_codes(vddq):
     corner, which is 240 ohm a slice, so six slices give the 40 ohm driver. The logic's calibration
     is not run here; the noise only needs the currents that calibrated codes give."""
     lines = ["Vsupply vddq 0 {vddq}", "Vhalf_up half_up 0 {vddq/2}", "Vhalf_down half_down 0 {vddq/2}",
-             "Rup_base up6 0 100", "Rup_off up_off 0 100", "Rdown_base down6 vddq 100", "Rdown_off down_off vddq 100",
-             "Xup up6 up5 up4 up3 up2 up1 up0 up_off up_off up_off up_off up_off up_off up_off half_up vddq 0 tx_slice m=4",
-             "Xdown down_off down_off down_off down_off down_off down_off down_off down6 down5 down4 down3 down2 down1 down0"
+             "Rup_base up7 0 100", "Rup_off up_off 0 100", "Rdown_base down7 vddq 100", "Rdown_off down_off vddq 100",
+             "Xup up7 up6 up5 up4 up3 up2 up1 up0 " + " ".join(["up_off"] * 8) + " half_up vddq 0 tx_slice m=4",
+             "Xdown " + " ".join(["down_off"] * 8) + " down7 down6 down5 down4 down3 down2 down1 down0"
              " half_down vddq 0 tx_slice m=4"]
-    for bit in range(6):
+    for bit in range(CODE_BITS):
         lines += [f"Vcode_up{bit} code_up{bit} 0 0", f"Rup{bit} code_up{bit} up{bit} 100",
                   f"Vcode_down{bit} code_down{bit} 0 0", f"Rdown{bit} code_down{bit} down{bit} 100"]
     control = [".control"]
-    for code in range(64):
-        for bit in range(6):
+    for code in range(2 ** CODE_BITS):
+        for bit in range(CODE_BITS):
             on = (code >> bit) & 1
             control += [f"alter vcode_up{bit} dc = {0 if on else vddq}", f"alter vcode_down{bit} dc = {vddq if on else 0}"]
         control += ["op", f"let up_current{code} = abs(i(vhalf_up))", f"let down_current{code} = abs(i(vhalf_down))",
@@ -91,9 +92,9 @@ def slice_codes(vddq):
                  "pdn_slice_codes")
     found = []
     for side in ("up", "down"):
-        currents = require(values, *[f"{side}_current{code}" for code in range(64)])
+        currents = require(values, *[f"{side}_current{code}" for code in range(2 ** CODE_BITS)])
         resistances = [vddq / 2 / current for current in currents]
-        code = min(range(64), key=lambda index: abs(resistances[index] - ODT_OHM))
+        code = min(range(2 ** CODE_BITS), key=lambda index: abs(resistances[index] - ODT_OHM))
         found += [code, resistances[code]]
     return found
 

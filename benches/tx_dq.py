@@ -39,7 +39,8 @@ def steps(initial, points):
 
 def main(channel):
     where = spice.corner()
-    pu_code, pd_code, _, _ = zq.calibrate()
+    codes = zq.calibrate()
+    pu_code, pd_code = codes["pu_code"], codes["pd_code"]
 
     # WORDS
     # Word n is latched by the ck200 edge at CLOCK_START + n * WORD; the warm-up words alternate.
@@ -59,14 +60,14 @@ def main(channel):
 
     # CONTROLS
     for name, code in (("pu_code", pu_code), ("pd_code", pd_code)):
-        for k, bit in zip(range(5, -1, -1), zq.bits(code)):
+        for k, bit in zip(range(zq.BITS - 1, -1, -1), zq.bits(code)):
             lines.append(f"r{name}{k} {'vddq' if bit else '0'} {name}{k} 1k")
     for group in ("quad", "pair"):
         lines += [f"rodt_{group} 0 odt_{group} 1k", f"rpu_on_{group} vddq pu_on_{group} 1k",
                   f"rpd_on_{group} vddq pd_on_{group} 1k"]
     ports = [f"d{bit}" for bit in range(8)] + ["ck200", "ck200b", "ck400", "ck400b", "ck800", "ck800b"]
     ports += [f"{name}_{group}" for name in ("odt", "pu_on", "pd_on") for group in ("quad", "pair")]
-    ports += [f"pu_code{k}" for k in range(5, -1, -1)] + [f"pd_code{k}" for k in range(5, -1, -1)]
+    ports += [f"pu_code{k}" for k in range(zq.BITS - 1, -1, -1)] + [f"pd_code{k}" for k in range(zq.BITS - 1, -1, -1)]
     lines.append("xdq " + " ".join(ports) + " pad vdd 0 vddq 0 tx_dq")
     if channel:
         lines += ["xchannel pad far dq_channel", f"rdram far term {DRAM_OHM:g}"]

@@ -15,7 +15,8 @@ PERIOD = 2.5e-9
 
 def main():
     vddq = spice.corner()["vddq"]
-    pu_code, pd_code, _, _ = zq.calibrate()
+    codes = zq.calibrate()
+    pu_code, pd_code = codes["pu_code"], codes["pd_code"]
 
     # SIX PRE-DRIVERS AND SLICES INTO THE LOAD
     lines = zq.supplies() + zq.fixed_codes(pu_code, pd_code)
@@ -29,8 +30,8 @@ def main():
     half, pad = 0.5 * vddq, PAD_LEVEL * vddq
     for name, node, level, edge in (("d_rise", "d", half, "rise"), ("d_fall", "d", half, "fall"),
                                     ("pad_rise", "pad", pad, "rise"), ("pad_fall", "pad", pad, "fall"),
-                                    ("up_engage", "pu_g6_s0", half, "fall"), ("up_release", "pu_g6_s0", half, "rise"),
-                                    ("down_engage", "pd_g6_s0", half, "rise"), ("down_release", "pd_g6_s0", half, "fall")):
+                                    ("up_engage", "pu_g7_s0", half, "fall"), ("up_release", "pu_g7_s0", half, "rise"),
+                                    ("down_engage", "pd_g7_s0", half, "rise"), ("down_release", "pd_g7_s0", half, "fall")):
         lines.append(f".meas tran {name} when v({node})={level:.5g} {edge}=2")
     values = spice.run(spice.deck("pre-driver and slice edges", *lines), "tx_predriver_edges")
     (d_rise, d_fall, pad_rise, pad_fall, up_engage, up_release,

@@ -2,7 +2,8 @@ import sys
 
 from kawddr import spice, trim
 
-CODES = 64
+BITS = 7
+CODES = 2 ** BITS
 REFERENCE = 240.0
 SLICES = 6
 ODT_SLICES = 4
@@ -16,7 +17,7 @@ def names(prefix, high, low=0, suffix=""):
 
 
 def bits(code):
-    return [(code >> k) & 1 for k in range(5, -1, -1)]
+    return [(code >> k) & 1 for k in range(BITS - 1, -1, -1)]
 
 
 def level(net, value):
@@ -27,34 +28,41 @@ def level(net, value):
 
 def driver(name, d, odt, pu_on, pd_on, pad, supply="vddq", ground="0", copies=1):
     """A pre-driver and its slice; copies > 1 puts that many identical pairs in parallel (m on both instances)."""
-    gates = f"{names('pu_g', 6, 0, '_' + name)} {names('pd_g', 6, 0, '_' + name)}"
+    gates = f"{names('pu_g', BITS, 0, '_' + name)} {names('pd_g', BITS, 0, '_' + name)}"
     many = f" m={copies}" if copies > 1 else ""
-    return [f"xp_{name} {d} {odt} {pu_on} {pd_on} {names('pu_code', 5)} {names('pd_code', 5)}\n"
+    return [f"xp_{name} {d} {odt} {pu_on} {pd_on} {names('pu_code', BITS - 1)} {names('pd_code', BITS - 1)}\n"
             f"+ {gates} vddq 0 tx_predriver{many}",
             f"xt_{name} {gates} {pad} {supply} {ground} tx_slice{many}"]
+
+
+def replica(sel, chop):
+    """The ZQ replica with its comparator, on the bench's 240 ohm reference."""
+    return [level("zq_sel", sel), level("zq_chop", chop),
+            f"xzq on zq_sel zq_chop {names('pu_code', BITS - 1)} {names('pd_code', BITS - 1)} zq inner zq_cmp vddq 0 zq_replica",
+            "rreference zq 0 240", "cload_cmp zq_cmp 0 5f"]
 
 
 def supplies():
     return ["vddq vddq 0 {vddq}", "vhi hi 0 {vddq}", "cwire_hi hi 0 10f"]
 
 
-def fixed_codes(pu_code, pd_code):
+def fixed_codes(pu_code, pd_code, sides=("pu", "pd")):
     lines = []
-    for k, bit in zip(range(5, -1, -1), bits(pu_code)):
-        lines.append(level(f"pu_code{k}", bit))
-    for k, bit in zip(range(5, -1, -1), bits(pd_code)):
-        lines.append(level(f"pd_code{k}", bit))
+    for side, code in (("pu", pu_code), ("pd", pd_code)):
+        if side in sides:
+            for k, bit in zip(range(BITS - 1, -1, -1), bits(code)):
+                lines.append(level(f"{side}_code{k}", bit))
     return lines
 
 
 def swept_codes(sides):
-    """Six code bits from one swept source vcode: bit K is exactly VDDQ or 0 at each integer code.
+    """Seven code bits from one swept source vcode: bit K is exactly VDDQ or 0 at each integer code.
 
     The bits come from behavioural sources ahead of the same 1 kOhm source resistance as a fixed code.
     """
     whole = "floor(v(code) + 0.5)"
     lines = ["vcode code 0 0"]
-    for k in range(5, -1, -1):
+    for k in range(BITS - 1, -1, -1):
         lines.append(f"bcode{k} code{k} 0 v = {{vddq}} * (floor({whole} / {2 ** k}) - 2 * floor({whole} / {2 ** (k + 1)}))")
         for side in sides:
             lines.append(f"rs_{side}_code{k} code{k} {side}_code{k} 1k")
@@ -72,7 +80,7 @@ def sweep_control(probes):
     The code bits are printed too, so that the bench can check them against each code.
     """
     lines = [CONTINUED, ".control", f"dc vcode 0 {CODES - 1} 1"]
-    vectors = [("code", "v(code)")] + [(f"bit{k}", f"v(code{k})") for k in range(5, -1, -1)] + list(probes)
+    vectors = [("code", "v(code)")] + [(f"bit{k}", f"v(code{k})") for k in range(BITS - 1, -1, -1)] + list(probes)
     for name, vector in vectors:
         lines.append(f"let sweep_{name} = {vector}")
     for code in range(CODES):
@@ -83,56 +91,68 @@ def sweep_control(probes):
 
 
 def check_codes(values):
-    """Every point of a code sweep at its integer code, with its six bits at exact logic levels."""
+    """Every point of a code sweep at its integer code, with its seven bits at exact logic levels."""
     high = spice.corner()["vddq"]
     for code in range(CODES):
-        found = spice.require(values, f"code_{code}", *[f"bit{k}_{code}" for k in range(5, -1, -1)])
+        found = spice.require(values, f"code_{code}", *[f"bit{k}_{code}" for k in range(BITS - 1, -1, -1)])
         wanted = [code] + [high * bit for bit in bits(code)]
         if any(abs(x - y) > 1e-9 for x, y in zip(found, wanted)):
             raise spice.SimulationError(f"code sweep point {code} has code and bits {found}, not {wanted}")
 
 
 def sweep():
-    """Single-slice resistance of each code, pull-up and pull-down, and the ZQ pad voltage of each pull-up code."""
+    """Single-slice resistance of each code, pull-up and pull-down."""
     parts = supplies() + swept_codes(["pu", "pd"])
     parts += [level("up_d", 1), level("dn_d", 0), level("on", 1), level("off", 0)]
     parts += driver("up", "up_d", "off", "on", "on", "up_pad")
     parts += driver("dn", "dn_d", "off", "on", "on", "dn_pad")
     parts += ["vup up_pad 0 {vddq/2}", "vdn dn_pad 0 {vddq/2}"]
-    parts += [f"xzq on {names('pu_code', 5)} {names('pd_code', 5)} zq inner vddq 0 zq_replica",
-              "rreference zq 0 240"]
-    parts += sweep_control([("iup", "i(vup)"), ("idn", "i(vdn)"), ("vzq", "v(zq)")])
-    values = spice.run(spice.deck("zq slice sweep", *parts, includes=["zq_replica.sp"]), "zq_sweep")
+    parts += sweep_control([("iup", "i(vup)"), ("idn", "i(vdn)")])
+    values = spice.run(spice.deck("zq slice sweep", *parts), "zq_sweep")
     check_codes(values)
     half = spice.corner()["vddq"] / 2
     up = [half / abs(x) for x in spice.require(values, *[f"iup_{c}" for c in range(CODES)])]
     down = [half / abs(x) for x in spice.require(values, *[f"idn_{c}" for c in range(CODES)])]
-    zq = spice.require(values, *[f"vzq_{c}" for c in range(CODES)])
-    return up, down, zq
+    return up, down
 
 
-def inner_search(pu_code):
-    """Inner-node voltage of each pull-down code against the pull-up copy at pu_code."""
-    parts = supplies() + fixed_codes(pu_code, 0)[:6] + swept_codes(["pd"]) + [level("on", 1)]
-    parts += [f"xzq on {names('pu_code', 5)} {names('pd_code', 5)} zq inner vddq 0 zq_replica",
-              "rreference zq 0 240"]
-    parts += sweep_control([("vinner", "v(inner)")])
-    values = spice.run(spice.deck("zq pull-down search", *parts, includes=["zq_replica.sp"]), "zq_inner")
+def search(side, chop, pu_code=0):
+    """Comparator output and replica node over every code of one side, as the logic's search steps through them.
+
+    The pull-up search sweeps pu_code with the comparator on the ZQ pad; the pull-down search holds the pull-up
+    copy at pu_code and sweeps pd_code with the comparator on the inner node.
+    """
+    node = "zq" if side == "pu" else "inner"
+    parts = supplies() + [level("on", 1)] + replica(sel=int(side == "pd"), chop=chop)
+    if side == "pu":
+        parts += swept_codes(["pu"]) + fixed_codes(0, 0, sides=("pd",))
+    else:
+        parts += fixed_codes(pu_code, 0, sides=("pu",)) + swept_codes(["pd"])
+    parts += sweep_control([("cmp", "v(zq_cmp)"), ("node", f"v({node})")])
+    values = spice.run(spice.deck(f"zq {side} search, chop {chop}", *parts, includes=["zq_replica.sp"]),
+                       f"zq_{side}_search_{chop}")
     check_codes(values)
-    return spice.require(values, *[f"vinner_{c}" for c in range(CODES)])
+    high = spice.corner()["vddq"]
+    decisions = [int(v > high / 2) for v in spice.require(values, *[f"cmp_{c}" for c in range(CODES)])]
+    start = 0 if side == "pu" else 1
+    return trim.first_flip(decisions, start), spice.require(values, *[f"node_{c}" for c in range(CODES)])
+
+
+def chopped(side, pu_code=0):
+    """Both chop states of one search and the code the logic keeps, their mean rounded half up."""
+    direct, _ = search(side, 0, pu_code)
+    swapped, _ = search(side, 1, pu_code)
+    if direct is None or swapped is None:
+        raise spice.SimulationError(f"ZQ {side} search timed out (chop 0: {direct}, chop 1: {swapped})")
+    return (direct + swapped + 1) // 2, direct, swapped
 
 
 def calibrate():
-    """Codes as the ZQ search would find them, with the slice sweep they came from.
-
-    The ZQ engine of the logic does not exist yet, so the bench takes the code whose replica node lies
-    nearest VDDQ/2, which is where the comparator would flip.
-    """
-    half = spice.corner()["vddq"] / 2
-    up, down, zq = sweep()
-    pu_code = trim.nearest_code(zq, half)
-    pd_code = trim.nearest_code(inner_search(pu_code), half)
-    return pu_code, pd_code, up, down
+    """Codes as the logic's chopped first-flip search finds them on the replica and its comparator."""
+    pu_code, pu_direct, pu_swapped = chopped("pu")
+    pd_code, pd_direct, pd_swapped = chopped("pd", pu_code)
+    return {"pu_code": pu_code, "pd_code": pd_code, "pu_direct": pu_direct, "pu_swapped": pu_swapped,
+            "pd_direct": pd_direct, "pd_swapped": pd_swapped}
 
 
 def driver_figures(pu_code, pd_code):
@@ -184,19 +204,34 @@ def odt_figures(pu_code, pd_code):
     return half / mean, 100 * (max(currents) - min(currents)) / mean
 
 
+def report_codes(codes):
+    for name in ("pu_code", "pd_code", "pu_direct", "pu_swapped", "pd_direct", "pd_swapped"):
+        spice.report(name, codes[name])
+    spice.report("code_margin", trim.code_margin([codes["pu_code"], codes["pd_code"]], CODES))
+
+
+def mismatch():
+    """One mismatch sample: the chopped search and the driver at the codes it found."""
+    codes = calibrate()
+    pullup, pulldown, _ = driver_figures(codes["pu_code"], codes["pd_code"])
+    report_codes(codes)
+    spice.report("pullup_ohm", pullup)
+    spice.report("pulldown_ohm", pulldown)
+
+
 def main():
-    pu_code, pd_code, up, down = calibrate()
+    up, down = sweep()
     rows = [f"{code} {up[code]:.2f} {down[code]:.2f}" for code in range(CODES)]
     (spice.corner()["dir"] / "slice_sweep.txt").write_text("code pullup_ohm pulldown_ohm\n" + "\n".join(rows) + "\n")
     span = min(trim.span_ratio(up), trim.span_ratio(down))
-    lsb = max(trim.step_pct(ohms, trim.nearest_code(ohms, REFERENCE)) for ohms in (up, down))
-    pullup, pulldown, leak = driver_figures(pu_code, pd_code)
-    odt, odt_change = odt_figures(pu_code, pd_code)
+    codes = calibrate()
+    lsb = max(trim.step_pct(ohms, code) for ohms, code in ((up, codes["pu_code"]), (down, codes["pd_code"])))
+    pullup, pulldown, leak = driver_figures(codes["pu_code"], codes["pd_code"])
+    odt, odt_change = odt_figures(codes["pu_code"], codes["pd_code"])
 
     spice.report("span_ratio", span)
     spice.report("lsb_pct", lsb)
-    spice.report("pu_code", pu_code)
-    spice.report("pd_code", pd_code)
+    report_codes(codes)
     spice.report("pullup_ohm", pullup)
     spice.report("pulldown_ohm", pulldown)
     spice.report("odt_ohm", odt)
@@ -206,7 +241,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        mismatch() if sys.argv[1:] == ["mismatch"] else main()
     except spice.SimulationError as error:
         print(f"zq bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+

@@ -33,3 +33,28 @@ def step_pct(ohms, code):
         raise ValueError(f"code {code} is outside the sweep of {len(ohms)} codes")
     neighbours = [other for other in (code - 1, code + 1) if 0 <= other < len(ohms)]
     return 100 * max(abs(ohms[other] - ohms[code]) / ohms[code] for other in neighbours)
+
+
+def first_flip(decisions, start):
+    """Code at which a stepped comparator first leaves the state start, or None for a time-out.
+
+    The search starts at code 0 and a change counts only after a step, so a comparator that is not in start at
+    code 0, or never changes, gives None. The logic stops at the first change, so later codes are not read.
+    """
+    decisions = list(decisions)
+    if len(decisions) < 2 or any(value not in (0, 1) for value in decisions + [start]):
+        raise ValueError("decisions must be two or more comparator outputs of 0 or 1")
+    if decisions[0] != start:
+        return None
+    for code in range(1, len(decisions)):
+        if decisions[code] != start:
+            return code
+    return None
+
+
+def code_margin(codes, count):
+    """Smallest distance of any code from either end of a range of count codes."""
+    codes = [int(code) for code in codes]
+    if not codes or count < 2 or any(not 0 <= code < count for code in codes):
+        raise ValueError(f"codes {codes} must lie in 0 to {count - 1}")
+    return min(min(code, count - 1 - code) for code in codes)

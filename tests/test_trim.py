@@ -47,3 +47,43 @@ def test_nearest_code_of_nothing_fails():
         trim.nearest_code([], 0.6)
     with pytest.raises(ValueError):
         trim.nearest_code([0.5, math.inf], 0.6)
+
+
+def test_first_flip_rising_and_falling():
+    assert trim.first_flip([0, 0, 0, 1, 1], 0) == 3
+    assert trim.first_flip([1, 1, 0, 0], 1) == 2
+    assert trim.first_flip([0, 1], 0) == 1
+
+
+def test_first_flip_takes_the_first_change_only():
+    assert trim.first_flip([0, 0, 1, 0, 1], 0) == 2
+
+
+def test_first_flip_times_out():
+    assert trim.first_flip([1, 1, 1, 1], 1) is None
+    assert trim.first_flip([0, 0, 0], 0) is None
+
+
+def test_first_flip_starting_in_the_end_state_times_out():
+    assert trim.first_flip([1, 1, 1, 0], 0) is None
+    assert trim.first_flip([0, 1, 1], 1) is None
+
+
+@pytest.mark.parametrize("bad", [[], [1], [0, 2, 1], [0, 0.5]])
+def test_first_flip_garbled_fails(bad):
+    with pytest.raises(ValueError):
+        trim.first_flip(bad, 0)
+
+
+def test_code_margin_takes_the_nearer_end_in_both_orders():
+    assert trim.code_margin([62, 61], 128) == 61
+    assert trim.code_margin([6, 120], 128) == 6
+    assert trim.code_margin([120, 6], 128) == 6
+    assert trim.code_margin([125, 40], 128) == 2
+    assert trim.code_margin([0], 128) == 0
+
+
+@pytest.mark.parametrize("codes", [[], [128], [-1], [3, 200]])
+def test_code_margin_outside_the_range_fails(codes):
+    with pytest.raises(ValueError):
+        trim.code_margin(codes, 128)
