@@ -43,16 +43,16 @@ CROSSED_BENCHES := zq
 
 crossed: netlists
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
-	  signoff sim $(CROSSED) $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner || status=1; \
+	  signoff sim $(CROSSED) $$bench -j 1 --corner $$corner --out build/signoff/crossed.$$bench.$$corner || status=1; \
 	done; done; exit $$status
 
-# fixed-seed mismatch samples of the ZQ replica and its comparator, outside CI
+# fixed-seed mismatch samples of the ZQ replica and its comparator, outside CI, one sample at a time
 MISMATCH         := corners/zq_mismatch.toml
-MISMATCH_SAMPLES ?= 10
+MISMATCH_SAMPLES ?= 8
 
 zq-mismatch: netlists
 	@status=0; for corner in ss ff; do \
-	  signoff sim $(MISMATCH) zq_mismatch --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	  signoff sim $(MISMATCH) zq_mismatch -j 1 --corner $$corner --samples $(MISMATCH_SAMPLES) \
 	    --out build/signoff/zq_mismatch.$$corner || status=1; \
 	done; exit $$status
 

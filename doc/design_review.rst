@@ -204,8 +204,12 @@ network, write DQS check, run time). The cases below are the ones it found.
    * - RV9
      - ZQ codes at ss are 61 and 62 of 63, so about one sigma of comparator offset times out a good reference.
      - impedance rows under mismatch
-     - Four codes of margin at every corner, and the logic's codes in every bench.
-     - Pending: the logic is not built.
+     - Four codes of margin at every corner: a seventh binary finger puts the ss codes at 61 and 62 of 127 and
+       keeps the ff codes at 7 and 11, with the LSB unchanged. The zq bench searches the replica and its
+       comparator as the logic will.
+     - ``zq`` bench ``code_margin`` (row ``zq_code_margin``) at tt, ss and ff, and at the crossed corners
+       (``make crossed``); replica mismatch samples at ss and ff (``make zq-mismatch``). The logic's codes in
+       the other benches are pending.
    * - RV10
      - VSSQ is ideal ground, and the neighbours have no pre-drivers and keep writing while the lane reads.
      - optimistic supply noise
@@ -239,7 +243,9 @@ network, write DQS check, run time). The cases below are the ones it found.
      - ZQ compares on a sampler whose offset is 1.4 to 3.8 % of resistance at one sigma.
      - breaks the impedance rows under mismatch
      - Chopped search in the logic or a full-size ZQ comparator.
-     - Pending.
+     - ``zq_comparator``, a full-size comparator with the chop swap for the logic's search, in ``zq_replica``;
+       the ``zq`` bench runs both chop states, and ``make zq-mismatch`` samples the replica with its comparator
+       at ss and ff. The logic-bench chop case is pending.
    * - DR15
      - A read gate trained once on the delayed strobe moves with the sweep, so words start a cycle early at
        high codes.

@@ -15,7 +15,7 @@ reads the next 63 bits of the same period back.
 | write words | `d0`..`d7` (DQ0), `dt0`..`dt7`, `dc0`..`dc7` (DQS true and complement), `d0` leaves first |
 | bench clocks | `ck200`, `ck400`, `ck800` and complements for DQ, `dqs_ck200` .. `dqs_ck800b` for DQS at +UI/2 |
 | enables | `odt_quad`, `pu_on_quad`, `pd_on_quad` (the four slices that terminate on read), `odt_pair`, `pu_on_pair`, `pd_on_pair` (the other two) for DQ, the same with `dqs_` for DQS, `rcv_en`, `div_rst` |
-| codes | `pu_code5`..`pu_code0`, `pd_code5`..`pd_code0`, `vref_code5`..`vref_code0`, `row7`..`row0`, `col15`..`col0` |
+| codes | `pu_code6`..`pu_code0`, `pd_code6`..`pd_code0`, `vref_code5`..`vref_code0`, `row7`..`row0`, `col15`..`col0` |
 | read outputs | `qr3`..`qr0`, `qf3`..`qf0`, `ck4_rise`, `ck4_fall` |
 | supplies | `vddq_die` (on-die VDDQ, for the neighbour loads), `vdd`, `vss`, `vddq`, `vssq` (board side) |
 
@@ -28,7 +28,7 @@ The testbench first finds the codes, then runs the lane once.
 
 | figure | from |
 |---|---|
-| `zq_pu_code`, `zq_pd_code` | one `tx_slice` against 240 ohm, all 64 codes, code nearest 240 ohm at the operating point |
+| `zq_pu_code`, `zq_pd_code` | one `tx_slice` against 240 ohm, all 128 codes, code nearest 240 ohm at the operating point |
 | `vref_code` | `rx_vref_dac`, all 64 codes, tap nearest the middle of VDDQ and the read low level (four ODT slices at `zq_pu_code` against the DRAM's 40 ohm) |
 | `delay_code` | `rx_dqs` behind the channel at codes 0, 42, 85 and 127, interpolated to put `clk_rise` half a UI (or 1.5 UI) after the strobe crossing at the pad |
 
