@@ -88,7 +88,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l47 lab=vddq}
 C {lab_pin.sym} 820 200 0 1 {name=l48 lab=vddq}
 N 820 230 820 270 {lab=rt}
 C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=Rb w=1e-6 l=192e-6 model=rppd body=vssq spiceprefix=X b=0 m=1}
-T {50 kohm: 13 uA at ss, 19 uA at ff} 840 290 0 0 0.15 0.15 {}
+T {50 kohm: about 11 uA at ss, 18 uA at ff} 840 290 0 0 0.15 0.15 {}
 N 820 330 820 370 {lab=nb}
 N 820 350 780 350 {lab=nb}
 N 780 350 780 400 {lab=nb}

@@ -4,17 +4,20 @@ The write path turns each 8-bit word from the logic into a 1.6 Gb/s NRZ stream a
 ser_latch_mux stages form an 8:1 tree on the bench clocks ck200, ck400 and ck800. The last stage drives six
 tx_predriver cells, and each of these drives one tx_slice. A slice is a 240 ohm POD driver with separate
 pull-up and pull-down legs, so six slices give the 40 ohm driver and four pull-ups give the 60 ohm ODT. DQS
-uses two copies of the same path (tx_dqs), and ZQ calibration uses slice replicas (zq_replica). Every cell is
-an xschem schematic of sg13_lv devices and rsil with estimated wire loads. All figures below come from the
-schematic (transistors). None comes from an extracted layout or the model.
+uses two copies of the same path (tx_dqs), and ZQ calibration uses slice replicas with their own comparator
+(zq_replica, zq_comparator). Every cell is an xschem schematic of sg13_lv devices and rsil with estimated wire
+loads, and units that repeat (legs, leg gates, finger enables, flip-flops) are sub-symbols placed as instance
+arrays. All figures below come from the schematic (transistors). None comes from an extracted layout or the
+model.
 
 ## Serialiser
 
-Each ser_latch_mux takes d0 and d1 into positive-edge flip-flops (transmission-gate master and slave with gated
-keepers). The d1 flop feeds a latch that is open while ck is low. The output mux, two transmission gates into
+Each ser_latch_mux takes d0 and d1 into two positive-edge flip-flops, one sub-symbol array xff[1:0]
+(transmission-gate master and slave with gated keepers). The d1 flop feeds a latch that is open while ck is low. The output mux, two transmission gates into
 an inverter, passes d0 while ck is low and the latched d1 while ck is high. Each mux input is therefore stable
 for half a cycle before it is selected, and the output changes on both clock edges. Each stage buffers ck and
-ckb with its own two-inverter chains.
+ckb with its own two-inverter chains. The redrawn cell was checked against the netlist of its former flat schematic in one
+transient at ff (both driven by the same clocks and data, 9 ns): the outputs agree within 1 pV.
 
 | stage | cells | ck, ckb pins | inputs |
 |---|---|---|---|
@@ -35,58 +38,112 @@ latched at E + 8 UI, follows without a gap.
 
 The data input and odt go through one NOR (x = not (d or odt)), so ODT holds x low and the data never reaches
 the legs. The pull-up legs are NAND gates of upgo with the static enables (pu_on for the base leg, pu_on and
-pu_codeK for finger K), driving the PMOS gates pu_g6 to pu_g0 (active low). The pull-down legs are NOR gates
-of dngo_b with the inverted static enables, driving pd_g6 to pd_g0 (active high). pu_on and pd_on switch a
-whole side off, base leg included.
+pu_codeK for finger K), driving the PMOS gates pu_g7 to pu_g0 (active low, pu_g7 the base leg). The pull-down
+legs are NOR gates of dngo_b with the inverted static enables, driving pd_g7 to pd_g0 (active high). pu_on and
+pd_on switch a whole side off, base leg included. The seven finger enables are one sub-symbol array
+(xcode[6:0]), and each leg gate is a NAND or NOR sub-symbol. Fingers 4, 5 and 6 take one, two and four gates
+of finger 4's size in parallel, as their legs do.
 
 Each side engages only after the other is released. upgo rises only once x and the base pull-down gate are
 both low, and dngo_b falls only once the delayed data (xd) and the base pull-up gate are both high. The
 pull-down release waits two inverters (xd), because under POD the rising pad edge starts as soon as the
-pull-down lets go. Leg gates are scaled with the leg they drive, down to minimum size.
+pull-down lets go. Leg gates are scaled with the leg they drive, down to minimum size. The seventh finger
+adds about half again to the gate load on upgo and dngo_b, so their gates are 1.5 times the six-finger sizes.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rise_delay_ps (d to pad) | 344 | 448 | 275 |
-| fall_delay_ps (d to pad) | 360 | 473 | 278 |
-| gap_rising_ps (pull-down released to pull-up engaged) | 141 | 202 | 101 |
-| gap_falling_ps (pull-up released to pull-down engaged) | 116 | 163 | 85 |
+| rise_delay_ps (d to pad) | 400 | | |
+| fall_delay_ps (d to pad) | 418 | | |
+| gap_rising_ps (pull-down released to pull-up engaged) | 151 | | |
+| gap_falling_ps (pull-up released to pull-down engaged) | 134 | | |
 
-These come from `PYTHONPATH=. python3 benches/tx_predriver.py` at each corner (schematic), run by hand like
-benches/tx_dq.py below. The bench drives six pre-drivers and slices at the calibrated codes into 50 ohm to
-VDDQ and 200 fF, with d driven through 200 ohm with 60 ps edges. Pad delays are taken at 72 % of VDDQ (the
-mid-level of that load), and the gaps between the base gates at half VDDQ.
+These come from `signoff sim signoff/slice.toml tx_predriver --corner tt` (schematic, commit 78ee19b). The
+bench drives six pre-drivers and slices at the calibrated codes into 50 ohm to VDDQ and 200 fF, with d driven
+through 200 ohm with 60 ps edges. Pad delays are taken at 72 % of VDDQ (the mid-level of that load), and the
+gaps between the base gates at half VDDQ. The bench took 200 s of CPU, most of it the calibration.
+
+The six-finger pre-driver and slice gave 344 and 360 ps and gaps of 141 and 116 ps at tt, so the seventh
+finger costs about 57 ps in each direction (see the design note on the seventh finger's delay). ss and ff
+have not been rerun with the seventh finger.
 
 ## Slice
 
-Each side of tx_slice has a base leg and six binary fingers. A leg is a transistor in series with rsil, with
+Each side of tx_slice has a base leg and seven binary fingers. A leg is a transistor in series with rsil, with
 the transistor at the supply and the rsil at the pad, and about half of the leg's resistance in each at tt.
 The base leg is 398 ohm at tt (199 ohm rsil) and finger K carries 2.15 % x 2^K of the base conductance, so
-code 0 (base only) is the weakest setting and code 63 is 2.35 times stronger.
+code 0 (base only) is the weakest setting and code 127 is 3.73 times stronger. Each leg is a sub-symbol with
+its transistor width and rsil size as parameters. Fingers 4, 5 and 6 are one, two and four copies of the
+finger-4 leg (an instance array each), and fingers 0 to 3 keep their own sizes, narrowed from binary by the
+measured narrow-width gain (see the design note on finger weights).
 
 The finger weight was chosen from the corner spread of a leg. A leg moves about 2.0 : 1 from ss to ff (rsil
-2.06 : 1, the transistor about 1.7 to 2.0 : 1), so the strongest code at ss must still reach 240 ohm while
-the code that reaches 240 ohm at ff must be far enough from code 0 for a step of 2 % or less. A binary
-finger set cannot give both a span of 2.3 and a first step (code 0 to 1) under 2 %, since that step equals
-the LSB weight and the span is one plus 63 times it. We therefore give the LSB as the relative resistance
-step at the calibrated code, the larger of its two neighbouring steps, which is what limits calibration.
+2.06 : 1, the transistor about 1.7 to 2.0 : 1), so the strongest usable code at ss must still reach 240 ohm
+while the code that reaches 240 ohm at ff must be far enough from code 0 for a step of 2 % or less.
+
+### Seventh finger
+
+The calibrated code must also sit at least four codes from either end at every corner, crossed corners
+included, so that comparator offset and replica mismatch cannot run the search off its end. With six fingers
+the calibrated codes were 61 and 62 of 63 at ss and 6 and 10 at ff. A re-centred six-finger trim would need
+the 240 ohm point to move from code 4 at ff to code 59 at ss, that is (1 + 59 w) / (1 + 4 w) of at least
+2.05 for the nominal corners alone, so w of at least 2.07 %, while the step at code 4 stays under 2 % only
+for w up to 2.17 %. That window leaves nothing for the crossed corners or for mismatch, so we added a seventh
+binary finger at the same weight instead.
+
+The seventh finger keeps the LSB and the ff codes where they were (7 and 11 by the comparator's first change,
+6 and 10 by the former nearest-code choice) and puts the ss codes near the middle of the trim (61 and 62 of
+127). Its cost is four finger-4 legs and four leg gates per side, one more code bit through the pre-driver,
+the larger gates on upgo and dngo_b, and about 57 ps of launch delay at tt.
+
+A binary finger set cannot give both a span of 2.3 and a first step (code 0 to 1) under 2 %, since that step
+equals the LSB weight. We therefore give the LSB as the relative resistance step at the calibrated code, the
+larger of its two neighbouring steps, which is what limits calibration.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pull-up code 0 / code 63 (ohm) | 397 / 169 | 554 / 235 | 273 / 116 |
-| pull-down code 0 / code 63 (ohm) | 394 / 167 | 556 / 237 | 293 / 124 |
-| nominal code 32, pull-up / pull-down (ohm) | 235 / 234 | 328 / 330 | 162 / 174 |
+| pull-up code 0 / code 127 (ohm) | 397.1 / 106.4 | 553.6 / 148.5 | 273.4 / 73.3 |
+| pull-down code 0 / code 127 (ohm) | 394.2 / 105.5 | 556.3 / 149.4 | 293.5 / 78.3 |
 
-These are single slices at half VDDQ from the zq bench's sweep of all 64 codes, which it writes as
-slice_sweep.txt into its run folder. The sweep is one `.dc` of a single code source. Behavioural sources derive
-the six bits from it ahead of the 1 kOhm code inputs, at exact logic levels at each integer code, and each code
-starts from the previous code's solution.
+These are single slices at half VDDQ from the zq bench's sweep of all 128 codes, which it writes as
+slice_sweep.txt into its run folder. The sweep is one `.dc` of a single code source. Behavioural sources in the
+bench derive the seven bits from it ahead of the 1 kOhm code inputs, at exact logic levels at each integer
+code, and each code starts from the previous code's solution.
 
 ## ZQ replicas
 
-zq_replica holds three pre-drivers and three slices. One slice pulls up at pu_code against the reference
-resistor on zq (240 ohm to VSSQ on the board). On the inner node a second pull-up at the same pu_code works
-against a pull-down at pd_code. Both nodes are compared with VDDQ/2 (the comparator, an rx_sampler against
-rx_vref_dac, is outside the block). en switches all three slices off.
+zq_replica holds three pre-drivers and three slices, a VDDQ/2 divider and the ZQ comparator. One slice pulls
+up at pu_code against the reference resistor on zq (240 ohm to VSSQ on the board). On the inner node a second
+pull-up at the same pu_code works against a pull-down at pd_code. en switches all three slices and the
+comparator's bias off.
+
+The comparator compares with VDDQ/2 from two equal rppd resistors (60 kohm each, 10 uA) with 150 fF of
+cap_cmim to each rail. We did not take rx_vref_dac at 50 %, because the DAC holds the trained read level
+(about 70 % of VDDQ) and would have to leave it, and settle back on its 13.5 pF, for every calibration.
+
+## ZQ comparator
+
+At VDDQ/2, 1 % of resistance moves the replica node by 2.9 mV at ss, so the comparator's offset must stay
+under 1 mV. zq_comparator is a full-size continuous comparator, and it also carries the input swap for the
+logic's chopped search, which cancels what offset is left.
+
+- Node select: zq_sel low puts the ZQ pad on the comparator, high the inner node (transmission gates).
+- Chop swap: zq_chop low puts the node on the positive input and vref on the negative one, high swaps them.
+- Input pair: NMOS 32u/4u (ng=8), in weak inversion so that a 0.57 V common mode leaves 0.17 V across the
+  tail at ss and -40 C. Its threshold difference is 0.49 mV sigma by the kit's 3.9 mV um.
+- Load: PMOS mirror 20u/6u, whose low gm against the pair keeps its mismatch at about a fifth.
+- Gain: a PMOS stage matched to the load with a 3.5u/2u sink, then two inverters.
+- Output unswap: zq_chop picks the other inverter, so zq_cmp is high while the selected node lies above
+  vref in either chop state and only the sign of the offset changes.
+- Bias: a 50 kohm rppd into an NMOS diode. The comparator draws 44 to 73 uA from VDDQ from ss to ff
+  (prototype operating points), about four times the bias current.
+
+The comparator reads a static node, so the bench evaluates it within each `.dc` point. The logic must wait for
+it after each code step; its settling is not simulated yet.
+
+Before the leaf was drawn, the same circuit as a SPICE prototype gave an input offset of -0.03 to 1.07 mV at
+ss and -40 C (16 fixed seeds, sigma 0.47 mV) and -0.18 to 1.53 mV at ff and 105 C (mean 0.50 mV, sigma 0.45
+mV), with the kit's mismatch libraries. The mean is a systematic offset of the gain stage, which the chop
+cancels. The mismatch run of the whole replica below is the figure that counts.
 
 ## Ports
 
@@ -99,58 +156,142 @@ rx_vref_dac, is outside the block). en switches all three slices off.
 | tx_predriver | d | in | serial data (1 pulls the pad up) |
 | | odt | in | 1 turns the enabled pull-ups on and the pull-downs off, whatever d |
 | | pu_on, pd_on | in | side enables, base leg included |
-| | pu_code5..0, pd_code5..0 | in | finger codes, static |
-| | pu_g6..0 | out | pull-up gates, active low, g6 the base leg |
-| | pd_g6..0 | out | pull-down gates, active high, g6 the base leg |
+| | pu_code6..0, pd_code6..0 | in | finger codes, static |
+| | pu_g7..0 | out | pull-up gates, active low, g7 the base leg |
+| | pd_g7..0 | out | pull-down gates, active high, g7 the base leg |
 | | vddq, vssq | supply | I/O supply |
-| tx_slice | pu_g6..0, pd_g6..0 | in | leg gates from tx_predriver |
+| tx_slice | pu_g7..0, pd_g7..0 | in | leg gates from tx_predriver |
 | | pad | inout | DQ pad |
 | | vddq, vssq | supply | I/O supply |
 | tx_dq | d0..d7 | in | word, d0 first out, latched on ck200 rising |
 | | ck200, ck200b, ck400, ck400b, ck800, ck800b | in | bench clocks in phase, and complements |
 | | odt_quad, pu_on_quad, pd_on_quad | in | controls of the four slices that terminate on read |
 | | odt_pair, pu_on_pair, pd_on_pair | in | controls of the other two slices |
-| | pu_code5..0, pd_code5..0 | in | calibrated codes, shared by the six slices |
+| | pu_code6..0, pd_code6..0 | in | calibrated codes, shared by the six slices |
 | | pad | inout | DQ pad |
 | | vdd, vss, vddq, vssq | supply | core and I/O supplies |
 | tx_dqs | dt0..dt7, dc0..dc7 | in | true and complement words |
 | | clocks, controls, codes | in | as tx_dq, shared by both halves |
 | | pad_t, pad_c | inout | DQS pads |
 | | vdd, vss, vddq, vssq | supply | core and I/O supplies |
-| zq_replica | en | in | replicas on |
-| | pu_code5..0, pd_code5..0 | in | codes under search |
+| zq_replica | en | in | replicas and comparator on |
+| | zq_sel, zq_chop | in | comparator on the inner node; comparator inputs swapped |
+| | pu_code6..0, pd_code6..0 | in | codes under search |
 | | zq | inout | ZQ pad, to the reference resistor |
 | | inner | out | pull-up copy against pull-down |
+| | zq_cmp | out | high while the selected node lies above VDDQ/2 |
+| | vddq, vssq | supply | I/O supply |
+| zq_comparator | zq, inner | in | replica nodes |
+| | vref | in | VDDQ/2 |
+| | sel, chop, en | in | node select, input swap, bias on |
+| | out | out | high while the selected node lies above vref |
 | | vddq, vssq | supply | I/O supply |
 
 ## Calibrated impedance
 
-The zq bench sweeps one slice over all codes, takes pu_code as the code whose ZQ-pad voltage lies nearest
-VDDQ/2 against the 240 ohm reference, and then pd_code as the code whose inner-node voltage lies nearest
-VDDQ/2. The logic's ZQ engine is not built yet, so this choice stands in for its search. Six slices at these
-codes give pullup_ohm and pulldown_ohm at half VDDQ. odt_ohm has four slices with odt set and two slices with
-pu_on = pd_on = 0 (one pre-driver and slice pair with m=4 and one with m=2), while d toggles every UI;
-odt_dmod_pct is the largest change of the UI-averaged ODT current over eight UIs. off_leak_ua is the larger
-supply current of a slice with both sides off and its pad at VDDQ/2. span_ratio is the smaller of the two
-sides' weakest to strongest ratios, and lsb_pct the larger step at the code nearest 240 ohm.
+The zq bench searches as the logic will. It sweeps the pull-up code of the replica from 0 to 127 in one `.dc`
+with the comparator on the ZQ pad and takes the first code at which zq_cmp leaves its starting state (low).
+A change counts only after a step, so a comparator that starts high, or never changes, is a time-out and the
+bench stops. It runs the search with zq_chop low and high and keeps the mean of the two codes, rounded half
+up (pu_direct, pu_swapped and pu_code). It then holds the pull-up copy at pu_code, sweeps the pull-down code
+with the comparator on the inner node, and takes the first code at which zq_cmp falls, again in both chop
+states (pd_direct, pd_swapped and pd_code). The first change lands on the first code past VDDQ/2, where the
+former nearest-code choice could land one code lower.
+
+Six slices at these codes give pullup_ohm and pulldown_ohm at half VDDQ. odt_ohm has four slices with odt set
+and two slices with pu_on = pd_on = 0 (one pre-driver and slice pair with m=4 and one with m=2), while d
+toggles every UI; odt_dmod_pct is the largest change of the UI-averaged ODT current over eight UIs.
+off_leak_ua is the larger supply current of a slice with both sides off and its pad at VDDQ/2. span_ratio is
+the smaller of the two sides' weakest to strongest ratios, lsb_pct the larger step at the calibrated codes,
+and code_margin the smallest distance of pu_code or pd_code from code 0 or code 127.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| span_ratio | 2.355 | 2.348 | 2.356 |
-| lsb_pct | 1.32 | 0.93 | 1.91 |
-| pu_code | 30 | 61 | 6 |
-| pd_code | 29 | 62 | 10 |
-| pullup_ohm | 40.24 | 39.93 | 40.36 |
-| pulldown_ohm | 40.44 | 39.83 | 40.19 |
-| odt_ohm | 60.36 | 59.90 | 60.54 |
-| odt_dmod_pct | 0.0002 | 0.0004 | 0.0001 |
-| off_leak_ua | 0.0006 | 0.0027 | 0.0002 |
+| span_ratio | 3.731 | 3.725 | 3.732 |
+| lsb_pct | 1.333 | 0.933 | 1.948 |
+| pu_code (chop low / high) | 31 (31 / 31) | 61 (61 / 61) | 7 (7 / 7) |
+| pd_code (chop low / high) | 31 (31 / 31) | 62 (62 / 62) | 11 (11 / 11) |
+| code_margin | 31 | 61 | 7 |
+| pullup_ohm | 39.72 | 39.94 | 39.59 |
+| pulldown_ohm | 39.40 | 39.82 | 39.42 |
+| odt_ohm | 59.57 | 59.91 | 59.38 |
+| odt_dmod_pct | 0.0006 | 0.0007 | 0.0003 |
+| off_leak_ua | 0.0010 | 0.0043 | 0.0003 |
 
-All from `signoff sim signoff/slice.toml zq --corner X`, schematic. The bench takes 121 s of CPU at tt, 119 s
-at ss and 108 s at ff. It took 525 to 695 s with an `op` from scratch for each code and six separate ODT slices
-(see the design note on the zq sweep's convergence). The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at every
-corner. The ODT current does not move with d because odt holds x low at the first gate of the pre-driver. At ss
-the calibrated codes sit two and one steps below the strongest code.
+All from `signoff sim signoff/slice.toml zq --corner X` at commit 78ee19b, schematic. The bench took 164 s of
+CPU at tt, 195 s at ss and 206 s at ff: a 128-code slice sweep, four 128-code replica searches, the
+driver and the ODT transient. The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at these corners.
+The ODT current does not move with d because odt holds x low at the first gate of the pre-driver.
+
+### Crossed corners
+
+corners/crossed.toml includes signoff/slice.toml, its benches and the locked limits, and adds four corners.
+`make crossed` runs the zq bench at each with `signoff sim corners/crossed.toml zq --corner NAME`; CI runs
+only the configurations in signoff/, so it does not run these.
+
+| corner | process | VDD, VDDQ | temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 C | wcs |
+| ff_hot | ff | 1.14 V | 105 C | bcs |
+| ss_bcs | ss | 1.14 V | 105 C | bcs |
+| ff_wcs | ff | 1.26 V | -40 C | wcs |
+
+The two crossed passive corners keep the transistors' own supply and temperature and cross only the
+resistors and capacitors.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| span_ratio | 3.705 | 3.734 | 3.723 | 3.733 |
+| lsb_pct | 1.272 | 1.351 | 1.066 | 1.724 |
+| pu_code (chop low / high) | 39 (39 / 39) | 28 (28 / 28) | 52 (52 / 51) | 14 (14 / 14) |
+| pd_code (chop low / high) | 42 (42 / 42) | 37 (37 / 37) | 56 (56 / 56) | 17 (17 / 17) |
+| code_margin | 39 | 28 | 52 | 14 |
+| pullup_ohm | 39.98 | 39.90 | 39.60 | 39.69 |
+| pulldown_ohm | 39.85 | 39.58 | 39.34 | 39.59 |
+| odt_ohm | 59.97 | 59.84 | 59.41 | 59.54 |
+| odt_dmod_pct | 0.0004 | 0.0016 | 0.0006 | 0.0004 |
+| off_leak_ua | 0.0000004 | 0.19 | 0.0043 | 0.0003 |
+
+These are from `make crossed` at commit 78ee19b (schematic), 755 s of CPU for the four corners. Every row of
+signoff/slice.toml that the zq bench feeds is met at all four, and none fails. The crossed corners all land
+between ff (codes 7 and 11) and ss (61 and 62), so the nominal extremes set the code margin, which is 7 at ff.
+At ss_bcs the two chop states differ by one code (52 and 51), the comparator's systematic offset at that
+corner, and the rounded mean keeps 52.
+
+### Mismatch
+
+`make zq-mismatch` runs corners/zq_mismatch.toml, which adds a zq_mismatch bench (`benches/zq.py mismatch`:
+the chopped search on one replica and comparator, then six slices at the codes it found) with eight fixed-seed
+samples at ss and at ff. It takes about half an hour of CPU and is not run by CI.
+
+| corner | seed | pu_code chop low / high | pu_code | pd_code chop low / high | pd_code | code_margin | pullup_ohm | pulldown_ohm |
+|---|---|---|---|---|---|---|---|---|
+| ss | 1 | 62 / 61 | 62 | 62 / 62 | 62 | 62 | 39.68 | 39.67 |
+| ss | 2 | 62 / 61 | 62 | 61 / 62 | 62 | 62 | 39.52 | 39.71 |
+| ss | 3 | 62 / 61 | 62 | 63 / 64 | 64 | 62 | 39.66 | 39.02 |
+| ss | 4 | 61 / 61 | 61 | 62 / 63 | 63 | 61 | 39.94 | 39.40 |
+| ss | 5 | 61 / 61 | 61 | 60 / 60 | 60 | 60 | 39.98 | 40.50 |
+| ss | 6 | 62 / 62 | 62 | 63 / 63 | 63 | 62 | 39.66 | 39.62 |
+| ss | 7 | 61 / 61 | 61 | 62 / 62 | 62 | 61 | 39.88 | 39.79 |
+| ss | 8 | 63 / 62 | 63 | 63 / 65 | 64 | 63 | 39.43 | 38.92 |
+| ff | 1 | 7 / 7 | 7 | 11 / 11 | 11 | 7 | 39.87 | 39.32 |
+| ff | 2 | 7 / 7 | 7 | 11 / 11 | 11 | 7 | 39.46 | 39.36 |
+| ff | 3 | 7 / 7 | 7 | 11 / 12 | 12 | 7 | 39.95 | 38.75 |
+| ff | 4 | 6 / 6 | 6 | 11 / 11 | 11 | 6 | 40.44 | 39.28 |
+| ff | 5 | 7 / 7 | 7 | 10 / 10 | 10 | 7 | 39.77 | 40.15 |
+| ff | 6 | 8 / 8 | 8 | 11 / 11 | 11 | 8 | 39.16 | 39.40 |
+| ff | 7 | 7 / 7 | 7 | 11 / 11 | 11 | 7 | 39.39 | 39.38 |
+| ff | 8 | 9 / 8 | 9 | 13 / 13 | 13 | 9 | 38.62 | 37.86 |
+
+These are the eight fixed seeds of `make zq-mismatch` at commit 88cd355 (schematic, the kit's mismatch
+libraries), 1,646 s of CPU for the sixteen samples. Each sample is one replica with its comparator, so the
+search sees the comparator's offset together with the mismatch of the replica's own legs, and the six
+driver slices are mismatched as well. The calibrated codes stay 60 to 64 at ss and 6 to 13 at ff, so the
+smallest code margin is 6 (ff, seed 4), and every sample gives 37.9 to 40.5 ohm against 36 to 44. The two
+chop states differ by one code in 9 of the 32 searches and by two in one, a pull-down search at ss (seed 8)
+across code 64, where finger 6 alone takes over from fingers 0 to 5 and the step depends on the fingers'
+mismatch. The comparator's own offset is not printed by the bench, so these runs bound it only to
+about a code.
 
 ## Pattern and latency
 
@@ -188,7 +329,8 @@ against 944 s, both on a machine busy with other simulations.
 ## Not done
 
 - The write eye at ss is taken from 40 bits into the channel model alone, not from the lane.
-- No Monte Carlo mismatch run of the finger weights or of the interlock.
+- The comparator's settling after a code step is not simulated, so the logic's wait per step is not set from
+  a figure yet.
+- The pre-driver delays and gaps with the seventh finger are measured at tt only.
 - PSIJ of the launch path (last ser_latch_mux, tx_predriver, tx_slice) is not extracted yet.
-- benches/tx_dq.py and benches/tx_predriver.py have no entry in signoff/slice.toml, so signoff does not run
-  them.
+- benches/tx_dq.py and benches/tx_predriver.py have entries in signoff/slice.toml but no rows.
