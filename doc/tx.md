@@ -299,8 +299,8 @@ benches/tx_dq.py calibrates as above, then sends two warm-up words and 40 bits o
 no argument the pad drives 50 ohm to VDDQ and 200 fF. With the argument `channel` the pad drives the DQ
 channel model into 60 ohm to VDDQ at the far end. It prints the bit errors against the sent bits, the
 latency, the eye and the energy per bit from the slice's own VDD and VDDQ (the termination's supply is
-separate). The bench is not in signoff/slice.toml yet, so it was run by hand with the corner header that
-signoff writes.
+separate). The six-finger rows below were run by hand with the corner header that signoff writes, before
+the bench had its entry in signoff/slice.toml.
 
 | load | corner | bit errors (of 40) | latency (UI) | eye height (mV) | eye width (UI) | energy (pJ/bit) |
 |---|---|---|---|---|---|---|
@@ -311,8 +311,14 @@ signoff writes.
 | channel, 60 ohm to VDDQ at the far end | ss | 0 | 12.61 | 390 | 0.77 | 0.94 |
 
 Each row is `PYTHONPATH=. python3 benches/tx_dq.py` (with `channel` for the last two rows) at that corner,
-schematic. At ss the far-end eye is above the design target of 300 mV and 0.65 UI, before supply noise and
-jitter.
+schematic, with the six-finger slices. At ss the far-end eye is above the design target of 300 mV and
+0.65 UI, before supply noise and jitter.
+
+With the seventh finger and the redrawn cells, `signoff sim signoff/slice.toml tx_dq --corner tt` (commit
+78ee19b, schematic, 312 s of CPU) gives 0 errors in 40 bits at codes 31 and 31, a latency of 11.11 UI, an eye
+of 673 mV and 0.951 UI, and 1.23 pJ/bit into 50 ohm and 200 fF. The latency grows by 0.09 UI (57 ps, the
+pre-driver's), and the energy by 23 %, from the gate and pad capacitance of finger 6. The other rows have not
+been rerun.
 
 Latency is the start of bit d0 at the pad (the eye centre less half a UI) after the ck200 rising edge that
 latches its word. It is 10 UI of serialiser pipeline plus the delay of the last mux, the pre-driver and the
