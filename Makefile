@@ -49,9 +49,12 @@ crossed: netlists
 # fixed-seed mismatch samples of the ZQ replica and its comparator, outside CI, one sample at a time
 MISMATCH         := corners/zq_mismatch.toml
 MISMATCH_SAMPLES ?= 8
+OFFSET_SAMPLES   ?= 40
 
 zq-mismatch: netlists
 	@status=0; for corner in ss ff; do \
+	  signoff sim $(MISMATCH) zq_offset -j 1 --corner $$corner --samples $(OFFSET_SAMPLES) \
+	    --out build/signoff/zq_offset.$$corner || status=1; \
 	  signoff sim $(MISMATCH) zq_mismatch -j 1 --corner $$corner --samples $(MISMATCH_SAMPLES) \
 	    --out build/signoff/zq_mismatch.$$corner || status=1; \
 	done; exit $$status

@@ -204,6 +204,32 @@ def odt_figures(pu_code, pd_code):
     return half / mean, 100 * (max(currents) - min(currents)) / mean
 
 
+def comparator_offset(chop):
+    """Input offset of zq_comparator alone, in mV: the ZQ-pad input at which it flips, less vref.
+
+    Both inputs come from bench sources through 1 kOhm, vref at VDDQ/2, and the pad input steps 20 uV at a time
+    across 10 mV about it.
+    """
+    half = spice.corner()["vddq"] / 2
+    parts = supplies() + [level("on", 1), level("sel", 0), level("chop", chop),
+                          "vref vref_source 0 {vddq/2}", "rs_vref vref_source vref 1k",
+                          "vnode node_source 0 {vddq/2}", "rs_node node_source node 1k",
+                          "xcmp node vref vref sel chop on out vddq 0 zq_comparator", "cload out 0 5f",
+                          CONTINUED, f".dc vnode {half - 5e-3:.6f} {half + 5e-3:.6f} 20u",
+                          f".meas dc trip when v(out)={half:.6f} cross=1"]
+    values = spice.run(spice.deck(f"zq comparator offset, chop {chop}", *parts), f"zq_offset_{chop}")
+    (trip,) = spice.require(values, "trip")
+    return 1e3 * (trip - half)
+
+
+def offsets():
+    """Comparator offset in each chop state and what the chopped search leaves of it."""
+    direct, swapped = comparator_offset(0), comparator_offset(1)
+    spice.report("cmp_offset_mv", direct)
+    spice.report("cmp_offset_swapped_mv", swapped)
+    spice.report("cmp_offset_chopped_mv", (direct + swapped) / 2)
+
+
 def report_codes(codes):
     for name in ("pu_code", "pd_code", "pu_direct", "pu_swapped", "pd_direct", "pd_swapped"):
         spice.report(name, codes[name])
@@ -237,11 +263,12 @@ def main():
     spice.report("odt_ohm", odt)
     spice.report("odt_dmod_pct", odt_change)
     spice.report("off_leak_ua", leak * 1e6)
+    offsets()
 
 
 if __name__ == "__main__":
     try:
-        mismatch() if sys.argv[1:] == ["mismatch"] else main()
+        {"mismatch": mismatch, "offset": offsets}.get(" ".join(sys.argv[1:]), main)()
     except spice.SimulationError as error:
         print(f"zq bench failed: {error}", file=sys.stderr)
         sys.exit(1)
