@@ -140,10 +140,24 @@ logic's chopped search, which cancels what offset is left.
 The comparator reads a static node, so the bench evaluates it within each `.dc` point. The logic must wait for
 it after each code step; its settling is not simulated yet.
 
-Before the leaf was drawn, the same circuit as a SPICE prototype gave an input offset of -0.03 to 1.07 mV at
-ss and -40 C (16 fixed seeds, sigma 0.47 mV) and -0.18 to 1.53 mV at ff and 105 C (mean 0.50 mV, sigma 0.45
-mV), with the kit's mismatch libraries. The mean is a systematic offset of the gain stage, which the chop
-cancels. The mismatch run of the whole replica below is the figure that counts.
+The zq bench (`benches/zq.py offset`, also at the end of every zq run) measures the leaf alone: both inputs
+from bench sources through 1 kOhm, vref at VDDQ/2, the ZQ-pad input stepped by 20 uV across 10 mV, once in
+each chop state. `make zq-mismatch` runs it on 40 fixed seeds at ss (0.57 V common mode) and at ff (0.63 V).
+
+| corner | offset mean (mV) | offset sigma (mV) | least, greatest (mV) | chopped, largest (mV) |
+|---|---|---|---|---|
+| ss | 0.37 | 0.55 | -0.81, 1.46 | 0.005 |
+| ff | 0.19 | 0.55 | -0.99, 1.23 | 0.004 |
+
+These are schematic figures at commit 52dbaf5 with the kit's mismatch libraries, 59 and 60 s of CPU. The
+sigma is under 1 mV at both ends of the common-mode range. The mean is a systematic offset of the gain
+stage. The chopped offset, the mean of the two chop states, is the sweep's resolution, because the swap
+changes nothing but which input each node reaches.
+
+| figure | signoff/slice.toml zq, nominal | own row in corners/zq_mismatch.toml |
+|---|---|---|
+| cmp_offset_mv | printed at every corner | zq_comparator_offset, sigma of 40 samples, at most 1 mV |
+| cmp_offset_chopped_mv | printed at every corner | zq_comparator_offset_chopped, every sample within 1 mV |
 
 ## Ports
 
@@ -217,10 +231,13 @@ and code_margin the smallest distance of pu_code or pd_code from code 0 or code 
 | odt_ohm | 59.57 | 59.91 | 59.38 |
 | odt_dmod_pct | 0.0006 | 0.0007 | 0.0003 |
 | off_leak_ua | 0.0010 | 0.0043 | 0.0003 |
+| cmp_offset_mv (chop low / high) | 0.314 / -0.310 | 0.431 / -0.430 | 0.248 / -0.250 |
+| cmp_offset_chopped_mv | 0.002 | 0.0005 | -0.001 |
 
-All from `signoff sim signoff/slice.toml zq --corner X` at commit 78ee19b, schematic. The bench took 164 s of
-CPU at tt, 195 s at ss and 206 s at ff: a 128-code slice sweep, four 128-code replica searches, the
-driver and the ODT transient. The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at these corners.
+All from `signoff sim signoff/slice.toml zq --corner X` at commit 52dbaf5, schematic; the same figures came at
+78ee19b, which did not print the offsets. The bench took 159 s of CPU at tt, 165 s at ss and 142 s at ff: a
+128-code slice sweep, four 128-code replica searches, the driver, the ODT transient and the two offset
+sweeps. The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at these corners.
 The ODT current does not move with d because odt holds x low at the first gate of the pre-driver.
 
 ### Crossed corners
@@ -255,14 +272,16 @@ resistors and capacitors.
 These are from `make crossed` at commit 78ee19b (schematic), 755 s of CPU for the four corners. Every row of
 signoff/slice.toml that the zq bench feeds is met at all four, and none fails. The crossed corners all land
 between ff (codes 7 and 11) and ss (61 and 62), so the nominal extremes set the code margin, which is 7 at ff.
-At ss_bcs the two chop states differ by one code (52 and 51), the comparator's systematic offset at that
-corner, and the rounded mean keeps 52.
+At ss_bcs the two chop states differ by one code (52 and 51), so one of those codes puts the pad within the
+comparator's systematic offset of VDDQ/2; the rounded mean keeps 52.
 
 ### Mismatch
 
-`make zq-mismatch` runs corners/zq_mismatch.toml, which adds a zq_mismatch bench (`benches/zq.py mismatch`:
-the chopped search on one replica and comparator, then six slices at the codes it found) with eight fixed-seed
-samples at ss and at ff. It takes about half an hour of CPU and is not run by CI.
+`make zq-mismatch` runs corners/zq_mismatch.toml, which adds two benches, one sample at a time: zq_offset
+(the comparator alone, 40 fixed seeds, above) and zq_mismatch (`benches/zq.py mismatch`: the chopped search
+on one replica and comparator, then six slices at the codes it found, eight fixed seeds), each at ss and at
+ff, with own rows for the comparator's offset, the code margin and the driver's resistance under mismatch.
+It takes about half an hour of CPU and is not run by CI.
 
 | corner | seed | pu_code chop low / high | pu_code | pd_code chop low / high | pd_code | code_margin | pullup_ohm | pulldown_ohm |
 |---|---|---|---|---|---|---|---|---|
@@ -290,8 +309,7 @@ driver slices are mismatched as well. The calibrated codes stay 60 to 64 at ss a
 smallest code margin is 6 (ff, seed 4), and every sample gives 37.9 to 40.5 ohm against 36 to 44. The two
 chop states differ by one code in 9 of the 32 searches and by two in one, a pull-down search at ss (seed 8)
 across code 64, where finger 6 alone takes over from fingers 0 to 5 and the step depends on the fingers'
-mismatch. The comparator's own offset is not printed by the bench, so these runs bound it only to
-about a code.
+mismatch. The comparator's own offset is measured on its own above.
 
 ## Pattern and latency
 
