@@ -222,31 +222,30 @@ def comparator_offset(chop):
     return 1e3 * (trip - half)
 
 
-def settling(pu_code, start=20e-9, stop=1e-6):
-    """Time from the pull-up code stepping onto pu_code, where the comparator first changes with chop low, to
-    zq_cmp rising: the smallest overdrive of the search.
-
-    Each code bit steps through its 1 kOhm source resistance with a 100 ps edge.
+def settling(offset_mv, overdrive=1e-3, start=20e-9, stop=1e-6):
+    """Time from the ZQ-pad input of zq_comparator stepping from 10 mV below vref to 1 mV past its offset, to the
+    output crossing VDDQ/2, with chop low. Both inputs come from bench sources through 1 kOhm, 100 ps edge.
     """
-    before, after = bits(pu_code - 1), bits(pu_code)
-    parts = supplies() + [level("on", 1)] + replica(sel=0, chop=0) + fixed_codes(0, 0, sides=("pd",))
-    for k, old, new in zip(range(BITS - 1, -1, -1), before, after):
-        parts += [f"vpu_code{k} pu_code{k}_source 0 pwl(0 {{vddq*{old}}} {start:.4g} {{vddq*{old}}} "
-                  f"{start + 100e-12:.4g} {{vddq*{new}}})", f"rs_pu_code{k} pu_code{k}_source pu_code{k} 1k"]
     half = spice.corner()["vddq"] / 2
-    parts += [f".tran 1n {stop:.4g}", f".meas tran cmp_rise when v(zq_cmp)={half:.6f} rise=1"]
-    values = spice.run(spice.deck("zq comparator settling after a code step", *parts, includes=["zq_replica.sp"]),
-                       "zq_settling")
+    low, high = half - 10e-3, half + offset_mv * 1e-3 + overdrive
+    parts = supplies() + [level("on", 1), level("sel", 0), level("chop", 0),
+                          "vref vref_source 0 {vddq/2}", "rs_vref vref_source vref 1k",
+                          f"vnode node_source 0 pwl(0 {low:.6f} {start:.4g} {low:.6f} {start + 100e-12:.4g} {high:.6f})",
+                          "rs_node node_source node 1k",
+                          "xcmp node vref vref sel chop on out vddq 0 zq_comparator", "cload out 0 5f",
+                          f".tran 1n {stop:.4g}", f".meas tran cmp_rise when v(out)={half:.6f} rise=1"]
+    values = spice.run(spice.deck("zq comparator settling, 1 mV past its offset", *parts), "zq_settling")
     (rise,) = spice.require(values, "cmp_rise")
     return (rise - start) * 1e9
 
 
 def offsets():
-    """Comparator offset in each chop state and what the chopped search leaves of it."""
+    """Comparator offset in each chop state, what the chopped search leaves of it, and its settling."""
     direct, swapped = comparator_offset(0), comparator_offset(1)
     spice.report("cmp_offset_mv", direct)
     spice.report("cmp_offset_swapped_mv", swapped)
     spice.report("cmp_offset_chopped_mv", (direct + swapped) / 2)
+    spice.report("cmp_settle_ns", settling(direct))
 
 
 def report_codes(codes):
@@ -283,7 +282,6 @@ def main():
     spice.report("odt_dmod_pct", odt_change)
     spice.report("off_leak_ua", leak * 1e6)
     offsets()
-    spice.report("cmp_settle_ns", settling(codes["pu_direct"]))
 
 
 if __name__ == "__main__":
