@@ -137,8 +137,14 @@ logic's chopped search, which cancels what offset is left.
 - Bias: a 50 kohm rppd into an NMOS diode. The comparator draws 44 to 73 uA from VDDQ from ss to ff
   (prototype operating points), about four times the bias current.
 
-The comparator reads a static node, so the bench evaluates it within each `.dc` point. The logic must wait for
-it after each code step; its settling is not simulated yet.
+The comparator reads a static node, so the search sweeps evaluate it within each `.dc` point. Its settling
+is a separate transient on the comparator alone: the ZQ-pad input steps (100 ps edge through 1 kOhm) from
+10 mV below vref to 1 mV past the comparator's offset, and the bench prints the time to the output crossing
+VDDQ/2 as cmp_settle_ns. It is 493 ns at tt, 487 ns at ss and 439 ns at ff, and 465 to 500 ns at ss and 424
+to 448 ns at ff over the 40 mismatch seeds. The gain stage's 20u/6u PMOS and the pair's small current set it,
+and a smaller overdrive takes longer still (at ss the replica node at code 61 lies only 0.48 mV above vref).
+The logic must therefore wait at least 500 ns (50 clk_word cycles) after each code step before it reads
+zq_cmp, or the gain stage must be made faster.
 
 The zq bench (`benches/zq.py offset`, also at the end of every zq run) measures the leaf alone: both inputs
 from bench sources through 1 kOhm, vref at VDDQ/2, the ZQ-pad input stepped by 20 uV across 10 mV, once in
@@ -149,7 +155,7 @@ each chop state. `make zq-mismatch` runs it on 40 fixed seeds at ss (0.57 V comm
 | ss | 0.37 | 0.55 | -0.81, 1.46 | 0.005 |
 | ff | 0.19 | 0.55 | -0.99, 1.23 | 0.004 |
 
-These are schematic figures at commit 52dbaf5 with the kit's mismatch libraries, 59 and 60 s of CPU. The
+These are schematic figures at commit 9b766bf with the kit's mismatch libraries. The
 sigma is under 1 mV at both ends of the common-mode range. The mean is a systematic offset of the gain
 stage. The chopped offset, the mean of the two chop states, is the sweep's resolution, because the swap
 changes nothing but which input each node reaches.
@@ -233,11 +239,12 @@ and code_margin the smallest distance of pu_code or pd_code from code 0 or code 
 | off_leak_ua | 0.0010 | 0.0043 | 0.0003 |
 | cmp_offset_mv (chop low / high) | 0.314 / -0.310 | 0.431 / -0.430 | 0.248 / -0.250 |
 | cmp_offset_chopped_mv | 0.002 | 0.0005 | -0.001 |
+| cmp_settle_ns | 493 | 487 | 439 |
 
-All from `signoff sim signoff/slice.toml zq --corner X` at commit 52dbaf5, schematic; the same figures came at
-78ee19b, which did not print the offsets. The bench took 159 s of CPU at tt, 165 s at ss and 142 s at ff: a
-128-code slice sweep, four 128-code replica searches, the driver, the ODT transient and the two offset
-sweeps. The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at these corners.
+All from `signoff sim signoff/slice.toml zq --corner X` at commit 9b766bf, schematic; the same figures came at
+78ee19b, which did not print the comparator's. The bench took 161 s of CPU at tt, 129 s at ss and 161 s at
+ff: a 128-code slice sweep, four 128-code replica searches, the driver, the ODT transient, the two offset
+sweeps and the settling transient. The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at these corners.
 The ODT current does not move with d because odt holds x low at the first gate of the pre-driver.
 
 ### Crossed corners
@@ -353,8 +360,8 @@ against 944 s, both on a machine busy with other simulations.
 ## Not done
 
 - The write eye at ss is taken from 40 bits into the channel model alone, not from the lane.
-- The comparator's settling after a code step is not simulated, so the logic's wait per step is not set from
-  a figure yet.
+- The comparator takes up to 500 ns to settle 1 mV past its offset, so the logic's search needs a
+  wait of at least 500 ns a step; a faster gain stage has not been tried.
 - The pre-driver delays and gaps with the seventh finger are measured at tt only.
 - PSIJ of the launch path (last ser_latch_mux, tx_predriver, tx_slice) is not extracted yet.
 - benches/tx_dq.py and benches/tx_predriver.py have entries in signoff/slice.toml but no rows.
