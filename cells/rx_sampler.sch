@@ -4,156 +4,209 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 60 0 0 {name=p2 lab=inn}
-C {ipin.sym} -200 120 0 0 {name=p3 lab=clk}
-C {opin.sym} -200 180 0 0 {name=p4 lab=outp}
-C {opin.sym} -200 240 0 0 {name=p5 lab=outn}
-C {iopin.sym} -200 300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 360 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mtail l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l1 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 380 0 0 0 {name=l2 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 420 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W 6u: moderate tail keeps the pair in saturation longer, integration gain against latch offset} 460 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=Minp l=0.2u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 1 {name=l5 sig_type=std_logic lab=da}
-C {lab_pin.sym} 740 0 0 0 {name=l6 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 780 30 0 1 {name=l7 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 780 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {W 28u L 0.2u: 5.6 um2 for 1.6 mV Vt sigma, high gm/I for integration gain} 820 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=Minn l=0.2u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 -30 0 1 {name=l9 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1100 0 0 0 {name=l10 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1140 30 0 1 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1140 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {W 28u L 0.2u: matched to Minp} 1180 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 0 0 0 {name=Mla l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l13 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1460 0 0 0 {name=l14 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1500 30 0 1 {name=l15 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1500 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {W 8u L 0.25u: 2 um2, latch offset 2.8 mV per device before integration gain} 1540 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 0 0 0 {name=Mlb l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 -30 0 1 {name=l17 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1820 0 0 0 {name=l18 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1860 30 0 1 {name=l19 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1860 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {W 8u L 0.25u: matched to Mla} 1900 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=Mpa l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2180 0 0 0 {name=l22 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2220 30 0 1 {name=l23 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2220 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {W 3u: PMOS latch, restores xa/xb to full swing} 2260 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=Mpb l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 0 0 0 {name=l26 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2580 30 0 1 {name=l27 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2580 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {W 3u: matched to Mpa} 2620 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 0 0 0 {name=Mra l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2900 0 0 0 {name=l30 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 2940 30 0 1 {name=l31 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2940 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {W 1.5u: precharge xa within the 625 ps low phase} 2980 40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mrb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 200 0 0 {name=l34 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 420 230 0 1 {name=l35 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 420 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {W 1.5u: precharge xb} 460 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 200 0 0 {name=Mrc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 170 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 200 0 0 {name=l38 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 780 230 0 1 {name=l39 sig_type=std_logic lab=da}
-C {lab_pin.sym} 780 200 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {W 1.5u: precharge da, larger pair drain than before} 820 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=Mrd l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 170 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 200 0 0 {name=l42 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1140 230 0 1 {name=l43 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1140 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {W 1.5u: precharge db} 1180 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=Msrp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 200 0 0 {name=l46 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1500 230 0 1 {name=l47 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1500 200 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {W 2u: pulls the output up; larger adds state-dependent load on xa (hysteresis)} 1540 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 200 0 0 {name=Msrp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 170 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 200 0 0 {name=l50 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1860 230 0 1 {name=l51 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1860 200 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {W 2u: holds the stored bit} 1900 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=Msrp3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l53 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2180 200 0 0 {name=l54 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2220 230 0 1 {name=l55 sig_type=std_logic lab=srp}
-C {lab_pin.sym} 2220 200 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W 2u: feedback, top of the stack} 2260 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 200 0 0 {name=Msrp4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 170 0 1 {name=l57 sig_type=std_logic lab=srp}
-C {lab_pin.sym} 2540 200 0 0 {name=l58 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2580 230 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2580 200 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {W 2u: bottom of the stack, on xa/xb} 2620 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 200 0 0 {name=Msrn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 170 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2900 200 0 0 {name=l62 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2940 230 0 1 {name=l63 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2940 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {W 2u: pulls the output up; larger adds state-dependent load on xa (hysteresis)} 2980 240 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=Msrn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 400 0 0 {name=l66 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420 430 0 1 {name=l67 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 420 400 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {W 2u: holds the stored bit} 460 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 400 0 0 {name=Msrn3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 370 0 1 {name=l69 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 740 400 0 0 {name=l70 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 780 430 0 1 {name=l71 sig_type=std_logic lab=srn}
-C {lab_pin.sym} 780 400 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {W 2u: feedback, top of the stack} 820 440 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=Msrn4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 370 0 1 {name=l73 sig_type=std_logic lab=srn}
-C {lab_pin.sym} 1100 400 0 0 {name=l74 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1140 430 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 400 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {W 2u: bottom of the stack, on xa/xb} 1180 440 0 0 0.16 0.16 {}
-C {capa.sym} 1480 400 0 0 {name=Cwire_xa m=1 value=2f}
-C {lab_pin.sym} 1480 370 0 1 {name=l77 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1480 430 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 440 0 0 0.16 0.16 {}
-C {capa.sym} 1840 400 0 0 {name=Cwire_xb m=1 value=2f}
-C {lab_pin.sym} 1840 370 0 1 {name=l79 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1840 430 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {estimated wire load} 1880 440 0 0 0.16 0.16 {}
-C {capa.sym} 2200 400 0 0 {name=Cwire_da m=1 value=1f}
-C {lab_pin.sym} 2200 370 0 1 {name=l81 sig_type=std_logic lab=da}
-C {lab_pin.sym} 2200 430 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {estimated wire load} 2240 440 0 0 0.16 0.16 {}
-C {capa.sym} 2560 400 0 0 {name=Cwire_db m=1 value=1f}
-C {lab_pin.sym} 2560 370 0 1 {name=l83 sig_type=std_logic lab=db}
-C {lab_pin.sym} 2560 430 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 440 0 0 0.16 0.16 {}
-C {capa.sym} 2920 400 0 0 {name=Cwire_tail m=1 value=1f}
-C {lab_pin.sym} 2920 370 0 1 {name=l85 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2920 430 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {estimated wire load} 2960 440 0 0 0.16 0.16 {}
-C {capa.sym} 400 600 0 0 {name=Cwire_outp m=1 value=3f}
-C {lab_pin.sym} 400 570 0 1 {name=l87 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 400 630 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {estimated wire load} 440 640 0 0 0.16 0.16 {}
-C {capa.sym} 760 600 0 0 {name=Cwire_outn m=1 value=3f}
-C {lab_pin.sym} 760 570 0 1 {name=l89 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 760 630 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {estimated wire load} 800 640 0 0 0.16 0.16 {}
-C {capa.sym} 1120 600 0 0 {name=Cwire_clk m=1 value=3f}
-C {lab_pin.sym} 1120 570 0 1 {name=l91 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1120 630 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {estimated wire load} 1160 640 0 0 0.16 0.16 {}
+T {PRECHARGE AND EQUALISE} 260 -620 0 0 0.3 0.3 {}
+T {STRONGARM} 260 -400 0 0 0.3 0.3 {}
+T {BUFFERS} 860 -400 0 0 0.3 0.3 {}
+T {SET-RESET LATCH} 1080 -420 0 0 0.3 0.3 {}
+T {WIRES} 260 330 0 0 0.3 0.3 {}
+C {ipin.sym} 0 -60 0 0 {name=p1 lab=inp}
+C {ipin.sym} 0 140 0 0 {name=p2 lab=inn}
+C {ipin.sym} 0 260 0 0 {name=p3 lab=clk}
+C {opin.sym} 1600 150 0 0 {name=p4 lab=outp}
+C {opin.sym} 1600 -250 0 0 {name=p5 lab=outn}
+C {iopin.sym} 0 -330 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 300 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -540 0 0 {name=Mra l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -540 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} 320 -570 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 320 -540 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 320 -510 0 1 {name=l4 lab=xa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -540 0 0 {name=Mrb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -540 0 0 {name=l5 lab=clk}
+C {lab_pin.sym} 480 -570 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 480 -540 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 480 -510 0 1 {name=l8 lab=xb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -540 0 0 {name=Mrc l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 -540 0 0 {name=l9 lab=clk}
+C {lab_pin.sym} 640 -570 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 640 -540 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 640 -510 0 1 {name=l12 lab=da}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -540 0 0 {name=Mrd l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -540 0 0 {name=l13 lab=clk}
+C {lab_pin.sym} 800 -570 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 800 -540 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 800 -510 0 1 {name=l16 lab=db}
+T {W 0.6u: precharge within the 625 ps low phase, kept small as strobe load} 280 -480 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -540 0 0 {name=Meqx l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -540 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} 960 -570 0 1 {name=l18 lab=xa}
+C {lab_pin.sym} 960 -540 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 960 -510 0 1 {name=l20 lab=xb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -540 0 0 {name=Meqd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -540 0 0 {name=l21 lab=clk}
+C {lab_pin.sym} 1120 -570 0 1 {name=l22 lab=da}
+C {lab_pin.sym} 1120 -540 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1120 -510 0 1 {name=l24 lab=db}
+T {equalisers: without them the loser's node stays a few mV low and the latch keeps 12 mV of hysteresis} 920 -480 0 0 0.16 0.16 {}
+N 0 -330 320 -330 {lab=vdd}
+N 320 -330 620 -330 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -300 0 0 {name=l25 lab=xb}
+C {lab_pin.sym} 320 -300 0 1 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=Mpb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -300 0 0 {name=l27 lab=xa}
+C {lab_pin.sym} 620 -300 0 1 {name=l28 lab=vdd}
+T {W 2u: restores xa, xb to full swing} 660 -320 0 0 0.16 0.16 {}
+N 320 -270 320 -250 {lab=xa}
+N 320 -250 320 -230 {lab=xa}
+C {lab_pin.sym} 320 -250 0 1 {name=l29 lab=xa}
+N 620 -270 620 -250 {lab=xb}
+N 620 -250 620 -230 {lab=xb}
+C {lab_pin.sym} 620 -250 0 1 {name=l30 lab=xb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=Mla l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -200 0 0 {name=l31 lab=xb}
+C {lab_pin.sym} 320 -200 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=Mlb l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -200 0 0 {name=l33 lab=xa}
+C {lab_pin.sym} 620 -200 0 1 {name=l34 lab=vss}
+T {W 4u L 0.2u: latch offset divided by the preamp gain} 660 -210 0 0 0.16 0.16 {}
+N 320 -170 320 -130 {lab=da}
+N 320 -130 320 -90 {lab=da}
+C {lab_pin.sym} 320 -130 0 1 {name=l35 lab=da}
+N 620 -170 620 -130 {lab=db}
+N 620 -130 620 -90 {lab=db}
+C {lab_pin.sym} 620 -130 0 1 {name=l36 lab=db}
+N 0 -60 280 -60 {lab=inp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=Minp l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -60 0 1 {name=l37 lab=vss}
+N 0 140 540 140 {lab=inn}
+N 540 140 540 -60 {lab=inn}
+N 540 -60 580 -60 {lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -60 0 0 {name=Minn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -60 0 1 {name=l38 lab=vss}
+T {W 8u: minimum length for speed, the preamp's gain of about 4 covers its offset} 660 -70 0 0 0.16 0.16 {}
+N 320 -30 320 0 {lab=tail}
+N 320 0 470 0 {lab=tail}
+N 470 0 620 0 {lab=tail}
+N 620 0 620 -30 {lab=tail}
+C {lab_pin.sym} 470 0 0 1 {name=l39 lab=tail}
+N 470 0 470 20 {lab=tail}
+N 0 260 400 260 {lab=clk}
+N 400 260 400 50 {lab=clk}
+N 400 50 430 50 {lab=clk}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 50 0 0 {name=Mtail l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 50 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 470 80 0 1 {name=l41 lab=vss}
+T {W 6u: the largest device on the strobe, fast enough at ss} 500 60 0 0 0.16 0.16 {}
+N 0 300 120 300 {lab=vss}
+C {lab_pin.sym} 120 300 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=Mia_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 920 -300 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=Mia_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -170 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 920 -200 0 1 {name=l46 lab=vss}
+N 880 -300 860 -300 {lab=xa}
+N 860 -300 860 -250 {lab=xa}
+N 860 -250 860 -200 {lab=xa}
+N 860 -200 880 -200 {lab=xa}
+C {lab_pin.sym} 860 -250 0 0 {name=l47 lab=xa}
+N 920 -270 920 -250 {lab=ia}
+N 920 -250 920 -230 {lab=ia}
+N 920 -250 1040 -250 {lab=ia}
+C {lab_pin.sym} 920 -250 0 1 {name=l48 lab=ia}
+T {inverters keep the latch load on xa, xb the same for either stored bit} 860 -140 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=Mib_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 920 100 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mib_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 230 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 920 200 0 1 {name=l52 lab=vss}
+N 880 100 860 100 {lab=xb}
+N 860 100 860 150 {lab=xb}
+N 860 150 860 200 {lab=xb}
+N 860 200 880 200 {lab=xb}
+C {lab_pin.sym} 860 150 0 0 {name=l53 lab=xb}
+N 920 130 920 150 {lab=ib}
+N 920 150 920 170 {lab=ib}
+N 920 150 1040 150 {lab=ib}
+C {lab_pin.sym} 920 150 0 1 {name=l54 lab=ib}
+N 1040 -250 1040 -200 {lab=ia}
+N 1040 -200 1080 -200 {lab=ia}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=Mset l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -170 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1120 -200 0 1 {name=l56 lab=vss}
+T {W 6u: overrides the 3u keeper PMOS} 1140 -160 0 0 0.16 0.16 {}
+N 1120 -230 1120 -360 {lab=outn}
+N 1120 -360 1400 -360 {lab=outn}
+N 1400 -360 1400 -250 {lab=outn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=Mkn_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -330 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1320 -300 0 1 {name=l58 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=Mkn_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -170 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1320 -200 0 1 {name=l60 lab=vss}
+N 1280 -300 1260 -300 {lab=outp}
+N 1260 -300 1260 -250 {lab=outp}
+N 1260 -250 1260 -200 {lab=outp}
+N 1260 -200 1280 -200 {lab=outp}
+C {lab_pin.sym} 1260 -250 0 0 {name=l61 lab=outp}
+N 1320 -270 1320 -250 {lab=outn}
+N 1320 -250 1320 -230 {lab=outn}
+N 1320 -250 1400 -250 {lab=outn}
+N 1400 -250 1500 -250 {lab=outn}
+N 1500 -250 1600 -250 {lab=outn}
+T {keepers: PMOS 3u drives the demultiplexer, NMOS 0.5u only holds} 1340 -160 0 0 0.16 0.16 {}
+N 1040 150 1040 200 {lab=ib}
+N 1040 200 1080 200 {lab=ib}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=Mreset l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 230 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1120 200 0 1 {name=l63 lab=vss}
+N 1120 170 1120 40 {lab=outp}
+N 1120 40 1400 40 {lab=outp}
+N 1400 40 1400 150 {lab=outp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=Mkp_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 1320 100 0 1 {name=l65 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=Mkp_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 1320 200 0 1 {name=l67 lab=vss}
+N 1280 100 1260 100 {lab=outn}
+N 1260 100 1260 150 {lab=outn}
+N 1260 150 1260 200 {lab=outn}
+N 1260 200 1280 200 {lab=outn}
+C {lab_pin.sym} 1260 150 0 0 {name=l68 lab=outn}
+N 1320 130 1320 150 {lab=outp}
+N 1320 150 1320 170 {lab=outp}
+N 1320 150 1400 150 {lab=outp}
+N 1400 150 1500 150 {lab=outp}
+N 1500 150 1600 150 {lab=outp}
+C {capa.sym} 1500 -220 0 0 {name=Cwire_outn m=1 value=3f}
+C {lab_pin.sym} 1500 -190 0 1 {name=l69 lab=vss}
+C {capa.sym} 1500 180 0 0 {name=Cwire_outp m=1 value=3f}
+C {lab_pin.sym} 1500 210 0 1 {name=l70 lab=vss}
+C {capa.sym} 280 400 0 0 {name=Cwire_xa m=1 value=2f}
+C {lab_pin.sym} 280 370 0 0 {name=l71 lab=xa}
+C {lab_pin.sym} 280 430 0 0 {name=l72 lab=vss}
+C {capa.sym} 400 400 0 0 {name=Cwire_xb m=1 value=2f}
+C {lab_pin.sym} 400 370 0 0 {name=l73 lab=xb}
+C {lab_pin.sym} 400 430 0 0 {name=l74 lab=vss}
+C {capa.sym} 520 400 0 0 {name=Cwire_da m=1 value=1f}
+C {lab_pin.sym} 520 370 0 0 {name=l75 lab=da}
+C {lab_pin.sym} 520 430 0 0 {name=l76 lab=vss}
+C {capa.sym} 640 400 0 0 {name=Cwire_db m=1 value=1f}
+C {lab_pin.sym} 640 370 0 0 {name=l77 lab=db}
+C {lab_pin.sym} 640 430 0 0 {name=l78 lab=vss}
+C {capa.sym} 760 400 0 0 {name=Cwire_tail m=1 value=1f}
+C {lab_pin.sym} 760 370 0 0 {name=l79 lab=tail}
+C {lab_pin.sym} 760 430 0 0 {name=l80 lab=vss}
+C {capa.sym} 880 400 0 0 {name=Cwire_ia m=1 value=1f}
+C {lab_pin.sym} 880 370 0 0 {name=l81 lab=ia}
+C {lab_pin.sym} 880 430 0 0 {name=l82 lab=vss}
+C {capa.sym} 1000 400 0 0 {name=Cwire_ib m=1 value=1f}
+C {lab_pin.sym} 1000 370 0 0 {name=l83 lab=ib}
+C {lab_pin.sym} 1000 430 0 0 {name=l84 lab=vss}
+C {capa.sym} 1120 400 0 0 {name=Cwire_clk m=1 value=3f}
+C {lab_pin.sym} 1120 370 0 0 {name=l85 lab=clk}
+C {lab_pin.sym} 1120 430 0 0 {name=l86 lab=vss}
+T {estimated wire loads} 280 460 0 0 0.16 0.16 {}

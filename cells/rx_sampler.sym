@@ -7,22 +7,25 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -20 -60 100 {}
-L 4 60 -20 60 100 {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -40 -60 60 {}
+L 4 60 -40 60 60 {}
+L 4 -60 30 -50 40 {}
+L 4 -60 50 -50 40 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=inp dir=in}
 T {inp} -55 -5 0 0 0.12 0.12 {}
 B 5 -62.5 17.5 -57.5 22.5 {name=inn dir=in}
 T {inn} -55 15 0 0 0.12 0.12 {}
 B 5 -62.5 37.5 -57.5 42.5 {name=clk dir=in}
-T {clk} -55 35 0 0 0.12 0.12 {}
+T {clk} -45 35 0 0 0.12 0.12 {}
 B 5 57.5 -2.5 62.5 2.5 {name=outp dir=out}
 T {outp} 55 -5 0 1 0.12 0.12 {}
 B 5 57.5 17.5 62.5 22.5 {name=outn dir=out}
 T {outn} 55 15 0 1 0.12 0.12 {}
-B 5 57.5 37.5 62.5 42.5 {name=vdd dir=inout}
-T {vdd} 55 35 0 1 0.12 0.12 {}
-B 5 57.5 57.5 62.5 62.5 {name=vss dir=inout}
-T {vss} 55 55 0 1 0.12 0.12 {}
-T {@symname} -40 85 0 0 0.15 0.15 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+T {vdd} 5 -35 0 0 0.12 0.12 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {vss} 5 45 0 0 0.12 0.12 {}
+T {@symname} -55 -35 0 0 0.12 0.12 {}
+T {@name} 5 -55 0 0 0.15 0.15 {}
