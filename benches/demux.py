@@ -11,10 +11,11 @@ WORDS = 3
 # first 24 bits of PRBS7 (x^7 + x^6 + 1, seed all ones)
 PATTERN = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0]
 
-# CASES: swing of the pad around vref, in volts or as a fraction of vddq
+# CASES: swing of the pad around vref, in volts or as a fraction of vddq, and the preamp enable time
 CASES = {
-    "slow": ("{vref_level+0.01}", "{vref_level-0.01}"),
-    "fast": ("{vddq}", "{0.4*vddq}"),
+    "slow": ("{vref_level+0.01}", "{vref_level-0.01}", 0),
+    "fast": ("{vddq}", "{0.4*vddq}", 0),
+    "idle": ("{vref_level+0.01}", "{vref_level-0.01}", START - 2e-9),
 }
 
 
@@ -36,6 +37,7 @@ def main():
     parts = [
         ".param vref_level={0.7*vddq}",
         "Vdd vdd 0 {vdd}",
+        "Vddq vddq 0 {vddq}",
         f"Vclk_rise clk_rise_source 0 PULSE(0 {{vdd}} {START - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
         "Rclk_rise clk_rise_source clk_rise 50",
         f"Vclk_fall clk_fall_source 0 PULSE(0 {{vdd}} {START + UI - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
@@ -44,15 +46,23 @@ def main():
         "Rrst rst_source rst 1k",
         "xdivider clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd 0 rx_strobe_divider",
     ]
-    for case, (high, low) in CASES.items():
-        # each DQ gets its own vref, so the slow case sees one DQ's kickback as in the sampler bench
+    for case, (high, low, enable) in CASES.items():
+        # each DQ gets its own vref, so one case's preamp cannot move another's threshold
         parts += [f"Vref_{case} vref_{case}_source 0 {{vref_level}}",
                   f"Rref_{case} vref_{case}_source vref_{case} 8k  $ output resistance of the vref DAC mid-scale",
                   f"Cref_{case} vref_{case} 0 13.5p  $ the DAC's decoupling"]
         parts += pad_source(f"pad_{case}", f"pad_{case}", high, low)
-        parts.append(f"x{case} pad_{case} vref_{case} clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall "
+        # The idle case holds its pad at +10 mV with the strobes idle and enables its preamp 2 ns before
+        # the first edge, as at a turnaround; the others enable at the start.
+        if enable:
+            parts.append(f"Ven_{case} en_{case}_source 0 PWL(0 0 {enable - EDGE / 2:.4e} 0 "
+                         f"{enable + EDGE / 2:.4e} {{vdd}})")
+        else:
+            parts.append(f"Ven_{case} en_{case}_source 0 {{vdd}}")
+        parts.append(f"Ren_{case} en_{case}_source en_{case} 1k")
+        parts.append(f"x{case} pad_{case} vref_{case} en_{case} clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall "
                      f"qr3_{case} qr2_{case} qr1_{case} qr0_{case} qf3_{case} qf2_{case} qf1_{case} qf0_{case} "
-                     "vdd 0 rx_dq")
+                     "vdd 0 vddq 0 rx_dq")
         for word in range(1, 5):
             parts.append(f"Cload_{case}_r{word} qr{word - 1}_{case} 0 10f  $ read FIFO input")
             parts.append(f"Cload_{case}_f{word} qf{word - 1}_{case} 0 10f  $ read FIFO input")

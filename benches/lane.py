@@ -254,6 +254,7 @@ def lane(codes, where):
             lines += source(f"{prefix}pu_on_{group}", f"{prefix}pu_on_{group}",
                             on_off("{vdd}", "{vdd}" if odt else 0), STATIC_OHM)
             lines += source(f"{prefix}pd_on_{group}", f"{prefix}pd_on_{group}", on_off("{vdd}", 0), STATIC_OHM)
+    lines += source("preamp_en", "preamp_en", on_off(0, "{vdd}"), STATIC_OHM)
 
     # read at the DRAM
     read_at = turn + DRAM_READ_AFTER
@@ -297,7 +298,7 @@ def lane(codes, where):
     ports += ["dqs_ck200", "dqs_ck200b", "dqs_ck400", "dqs_ck400b", "dqs_ck800", "dqs_ck800b"]
     for prefix in ("", "dqs_"):
         ports += [f"{prefix}{name}_{group}" for name in ("odt", "pu_on", "pd_on") for group in ("quad", "pair")]
-    ports += ["rcv_en", "div_rst"]
+    ports += ["rcv_en", "div_rst", "preamp_en"]
     ports += [f"pu_code{bit}" for bit in range(5, -1, -1)] + [f"pd_code{bit}" for bit in range(5, -1, -1)]
     ports += [f"vref_code{bit}" for bit in range(5, -1, -1)]
     ports += [f"row{bit}" for bit in range(7, -1, -1)] + [f"col{bit}" for bit in range(15, -1, -1)]

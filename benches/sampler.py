@@ -9,10 +9,14 @@ START = 1e-9  # first clk_rise edge
 CYCLES = 5
 CODE = 29  # tap 101 of 144, 70.1 % of vddq
 STEP = 0.01
+OTHERS = 7  # the byte's other DQ on the same vref and strobes
+BURST = 3e-9  # preamp enable and first falling pads of the burst run
+BURST_SPAN = 40e-9  # a 63-bit read burst and its preamble
+POD_LOW = 0.4  # DRAM 40 ohm against 60 ohm ODT, as a fraction of vddq
 
 # Resolve time: from clk_rise crossing vdd/2 at the sampler to the later of the rising output
-# crossing 90 % and the falling output crossing 10 % of vdd. The NAND latch sets one side first,
-# so the later of the two is the full-swing decision that the demultiplexer sees.
+# crossing 90 % and the falling output crossing 10 % of vdd, so it is the full-swing decision
+# that the demultiplexer sees.
 
 
 # The first rank of rx_demux as the samplers' load, with ck2 held low: d drives one transparent
@@ -48,6 +52,31 @@ def code_sources(code):
 DAC = "xdac code5 code4 code3 code2 code1 code0 vref vddq 0 rx_vref_dac"
 
 
+def clock(name, start, level="{vdd}"):
+    return [f"V{name} {name}_source 0 PULSE(0 {level} {start - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+            f"R{name} {name}_source {name} 50"]
+
+
+def dq_group(name, count, clk_rise, clk_fall):
+    """count DQ as in rx_dq from the pad on: preamp, its vref decoupling, both samplers and the demux inputs."""
+    times = f" m={count}" if count > 1 else ""
+    return [
+        f"Rpad_{name} pad_{name}_source pad_{name} {27 / count:.6g}  $ channel and ODT seen from the pad",
+        f"Cpad_{name} pad_{name} 0 {200 * count}f  $ pad and ESD of the channel end",
+        f"Cwire_pad_{name} pad_{name} 0 {10 * count}f  $ estimated wire load, as in rx_dq",
+        f"xpreamp_{name} pad_{name} vref en amp_p_{name} amp_n_{name} vdd 0 rx_preamp{times}",
+        f"xcvref_q_{name} vref vddq cap_cmim w=30e-6 l=30e-6 m={7 * count}",
+        f"xcvref_s_{name} vref 0 cap_cmim w=30e-6 l=30e-6 m={3 * count}",
+        f"Cwire_vref_{name} vref 0 {10 * count}f  $ estimated wire load, as in rx_dq",
+        f"Cwire_amp_p_{name} amp_p_{name} 0 {5 * count}f  $ estimated wire load, as in rx_dq",
+        f"Cwire_amp_n_{name} amp_n_{name} 0 {5 * count}f  $ estimated wire load, as in rx_dq",
+        f"xsampler_rise_{name} amp_p_{name} amp_n_{name} {clk_rise} rise_p_{name} rise_n_{name} vdd 0 rx_sampler{times}",
+        f"xsampler_fall_{name} amp_p_{name} amp_n_{name} {clk_fall} fall_p_{name} fall_n_{name} vdd 0 rx_sampler{times}",
+        f"xload_rise_{name} rise_p_{name} ck_low vdd 0 demux_input{times}",
+        f"xload_fall_{name} fall_p_{name} ck_low vdd 0 demux_input{times}",
+    ]
+
+
 def transfer():
     """vref at every code, one operating point each."""
     lines = ["Vddq vddq 0 {vddq}", *code_sources(0), DAC, ".control"]
@@ -60,55 +89,56 @@ def transfer():
 
 
 def pad_pattern():
-    """The pad alternates -STEP, +STEP, ... around vref, changing mid-way through clk_rise low."""
-    points = ["0 {vcm-%g}" % STEP]
+    """The pad alternates -step, +step, ... around vcm, changing mid-way through clk_rise low."""
+    points = ["0 {vcm-step}"]
     for cycle in range(1, CYCLES):
         change = START + (cycle - 1) * PERIOD + UI + UI / 2
-        before = "{vcm%+g}" % (STEP if cycle % 2 == 0 else -STEP)
-        after = "{vcm%+g}" % (STEP if cycle % 2 == 1 else -STEP)
+        before = "{vcm+step}" if cycle % 2 == 0 else "{vcm-step}"
+        after = "{vcm+step}" if cycle % 2 == 1 else "{vcm-step}"
         points += [f"{change:.4e} {before}", f"{change + EDGE:.4e} {after}"]
     return " ".join(points)
 
 
-def resolve():
+def resolve(vdd):
+    """One DQ under test and seven others on the DAC. Three runs: one DQ's samplers clocking on a still
+    pad (kickback), all clocking on a still pad (vref while clocking), then the pad at +-10 mV about that."""
+    stop = START + CYCLES * PERIOD
+    clocked = f"from={START - EDGE:.4e} to={stop:.4e}"
     parts = [
-        ".param vcm={0.7*vddq}",
+        ".param vcm={0.7*vddq} step=0 others=0",
         "Vdd vdd 0 {vdd}",
         "Vddq vddq 0 {vddq}",
         *code_sources(CODE),
         DAC,
-        f"Vpad pad_source 0 PWL({pad_pattern()})",
-        f"Vclk_rise clk_rise_source 0 PULSE(0 {{vdd}} {START - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        f"Vclk_fall clk_fall_source 0 PULSE(0 {{vdd}} {START + UI - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        *DEMUX_INPUT,
-        "* DQ under test as in rx_dq, each sampler loaded by a demultiplexer input",
-        "Rpad pad_source pad 27  $ channel and ODT seen from the pad",
-        "Cpad pad 0 200f  $ pad and ESD of the channel end",
-        "Rclk_rise clk_rise_source clk_rise 50",
-        "Rclk_fall clk_fall_source clk_fall 50",
+        "Ven en_source 0 {vdd}",
+        "Ren en_source en 1k",
         "Vck_low ck_low 0 0",
-        "xsampler_rise pad vref clk_rise rise_p rise_n vdd 0 rx_sampler",
-        "xsampler_fall pad vref clk_fall fall_p fall_n vdd 0 rx_sampler",
-        "xload_rise rise_p ck_low vdd 0 demux_input",
-        "xload_fall fall_p ck_low vdd 0 demux_input",
-        "Cwire_pad pad 0 10f  $ estimated wire load, as in rx_dq",
-        "Cwire_vref vref 0 10f  $ estimated wire load, as in rx_dq",
+        *clock("clk_rise", START),
+        *clock("clk_fall", START + UI),
+        *clock("other_rise", START, "{vdd*others}"),
+        *clock("other_fall", START + UI, "{vdd*others}"),
+        *DEMUX_INPUT,
+        f"Vpad_dut pad_dut_source 0 PWL({pad_pattern()})",
+        "Vpad_other pad_other_source 0 {vcm}",
+        # the rise sampler's clock passes a probe, so its clock charge can be read
+        "Vclk_probe clk_rise clk_rise_dut 0",
+        *dq_group("dut", 1, "clk_rise_dut", "clk_fall"),
+        *dq_group("other", OTHERS, "other_rise", "other_fall"),
     ]
 
-    names = {}
+    # resolve measures of the third run
+    measures, names = [], {}
     for cycle in range(2, CYCLES + 1):
         origin = START + (cycle - 1) * PERIOD - EDGE
-        high, low = ("rise_p", "rise_n") if cycle % 2 == 0 else ("rise_n", "rise_p")
-        parts += [
-            f".meas tran clock_{cycle} when v(clk_rise)={{vdd/2}} rise={cycle}",
-            f".meas tran high_{cycle} when v({high})={{0.9*vdd}} rise=1 from={origin:.4e}",
-            f".meas tran low_{cycle} when v({low})={{0.1*vdd}} fall=1 from={origin:.4e}",
+        high, low = ("rise_p_dut", "rise_n_dut") if cycle % 2 == 0 else ("rise_n_dut", "rise_p_dut")
+        measures += [
+            f"meas tran clock_{cycle} when v(clk_rise_dut)={vdd / 2:.6g} rise={cycle}",
+            f"meas tran high_{cycle} when v({high})={0.9 * vdd:.6g} rise=1 from={origin:.4e}",
+            f"meas tran low_{cycle} when v({low})={0.1 * vdd:.6g} fall=1 from={origin:.4e}",
         ]
         names[cycle] = (f"clock_{cycle}", f"high_{cycle}", f"low_{cycle}")
-    stop = START + CYCLES * PERIOD
+    edge = START + 2 * PERIOD
     parts += [
-        f".meas tran vref_top max v(vref) from={START - EDGE:.4e} to={stop:.4e}",
-        f".meas tran vref_bottom min v(vref) from={START - EDGE:.4e} to={stop:.4e}",
         ".control",
         "op",
         "let vref_rest = v(vref)",
@@ -116,26 +146,75 @@ def resolve():
         "alterparam vcm = $&vref_rest",
         "reset",
         f"tran 2p {stop:.4e}",
+        f"meas tran kick_top max v(vref) {clocked}",
+        f"meas tran kick_bottom min v(vref) {clocked}",
+        f"meas tran clock_charge integ i(Vclk_probe) from={edge - 2 * EDGE:.4e} to={edge + UI / 2:.4e}",
+        "alterparam others = 1",
+        "reset",
+        f"tran 2p {stop:.4e}",
+        f"meas tran vref_clocked avg v(vref) {clocked}",
+        "alterparam vcm = $&vref_clocked",
+        f"alterparam step = {STEP}",
+        "reset",
+        f"tran 2p {stop:.4e}",
+        *measures,
+        f"meas tran vref_during avg v(vref) {clocked}",
         ".endc",
     ]
-    values = run(deck("rx_sampler resolve and vref kickback", *parts), "resolve")
+    values = run(deck("rx_preamp and rx_sampler resolve, vref kickback", *parts), "resolve")
 
     times = {}
     for cycle, keys in names.items():
-        clock, high, low = require(values, *keys)
-        delay = max(high, low) - clock
+        clock_time, high, low = require(values, *keys)
+        delay = max(high, low) - clock_time
         if not 0 < delay < UI:
             raise SimulationError(f"cycle {cycle}: no correct full-swing decision within the clk high phase")
         times[cycle] = delay
-    rest, top, bottom = require(values, "vref_rest", "vref_top", "vref_bottom")
-    kickback = max(top - rest, rest - bottom)
-    return times, kickback
+    rest, top, bottom, charge, clocked_level, during = require(
+        values, "vref_rest", "kick_top", "kick_bottom", "clock_charge", "vref_clocked", "vref_during")
+    return dict(times=times, kickback=max(top - rest, rest - bottom), clock_charge=charge,
+                shift=clocked_level - rest, centring=clocked_level - during)
+
+
+def burst():
+    """Eight preamps switch on at the turnaround and the pads of four DQ fall at the same time; vref is
+    read from just before the enable to the end of the burst."""
+    stop = BURST + BURST_SPAN
+    fall = f"PWL(0 {{vddq}} {BURST:.4e} {{vddq}} {BURST + EDGE:.4e} {{{POD_LOW}*vddq}})"
+    parts = [
+        "Vdd vdd 0 {vdd}",
+        "Vddq vddq 0 {vddq}",
+        *code_sources(CODE),
+        DAC,
+        f"Ven en_source 0 PWL(0 0 {BURST - EDGE / 2:.4e} 0 {BURST + EDGE / 2:.4e} {{vdd}})",
+        "Ren en_source en 1k",
+        "Vck_low ck_low 0 0",
+        *clock("clk_rise", START),
+        *clock("clk_fall", START + UI),
+        *DEMUX_INPUT,
+        f"Vpad_falling pad_falling_source 0 {fall}",
+        "Vpad_high pad_high_source 0 {vddq}",
+        *dq_group("falling", 4, "clk_rise", "clk_fall"),
+        *dq_group("high", 4, "clk_rise", "clk_fall"),
+        ".control",
+        f"tran 10p {stop:.4e}",
+        f"meas tran vref_before find v(vref) at={BURST - EDGE:.4e}",
+        f"meas tran vref_burst_low min v(vref) from={BURST - EDGE:.4e} to={stop:.4e}",
+        f"meas tran vref_burst_high max v(vref) from={BURST - EDGE:.4e} to={stop:.4e}",
+        f"meas tran vref_burst_end find v(vref) at={stop - UI:.4e}",
+        ".endc",
+    ]
+    values = run(deck("vref at a burst start, eight DQ", *parts), "burst")
+    before, low, high, end = require(values, "vref_before", "vref_burst_low", "vref_burst_high", "vref_burst_end")
+    return max(before - low, high - before), end - before
 
 
 def main():
     where = corner()
     levels = transfer()
-    times, kickback = resolve()
+    found = resolve(where["vdd"])
+    shift, left = burst()
+    times = found["times"]
     positive = max(delay for cycle, delay in times.items() if cycle % 2 == 0)
     negative = max(delay for cycle, delay in times.items() if cycle % 2 == 1)
     report("resolve_pos_ps", positive * 1e12)
@@ -144,7 +223,12 @@ def main():
     report("vref_min_pct", 100 * min(levels) / where["vddq"])
     report("vref_max_pct", 100 * max(levels) / where["vddq"])
     report("vref_lsb_mv", 1e3 * (levels[-1] - levels[0]) / 63)
-    report("dac_kickback_mv", kickback * 1e3)
+    report("dac_kickback_mv", found["kickback"] * 1e3)
+    report("vref_clocked_shift_mv", found["shift"] * 1e3)
+    report("pad_centre_error_mv", found["centring"] * 1e3)
+    report("clk_cap_ff", found["clock_charge"] / where["vdd"] * 1e15)
+    report("vref_burst_shift_mv", shift * 1e3)
+    report("vref_burst_end_mv", left * 1e3)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* rx_dq: read path of one DQ, two samplers and their demultiplexers
+* rx_dq: read path of one DQ, preamplifier, two samplers and their demultiplexers
 *
 * BIT ORDER
 * After rst, r1 and f1 are the first clk_rise and clk_fall edges, and r(k), f(k) the k-th ones.
@@ -14,20 +14,30 @@
 * The rise demultiplexer runs on the fall divider's clocks and the fall demultiplexer on the rise
 * divider's, so every decision is taken one UI after its sampler fires.
 
-.subckt rx_dq pad vref clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0
-+ vdd vss
+.subckt rx_dq pad vref en clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0
++ vdd vss vddq vssq
+
+* PREAMPLIFIER
+xpreamp pad vref en amp_p amp_n vdd vss rx_preamp
+
+* Half the byte's pads falling at a burst start draw about 230 fC from vref through the preamp pairs.
+* Each DQ carries 13.5 pF of its own, split to VDDQ and VSSQ like the DAC's so vref keeps tracking VDDQ.
+XCvref_q vref vddq cap_cmim w=30e-6 l=30e-6 m=7
+XCvref_s vref vssq cap_cmim w=30e-6 l=30e-6 m=3
 
 * SAMPLERS
-xsampler_rise pad vref clk_rise rise_p rise_n vdd vss rx_sampler
-xsampler_fall pad vref clk_fall fall_p fall_n vdd vss rx_sampler
+xsampler_rise amp_p amp_n clk_rise rise_p rise_n vdd vss rx_sampler
+xsampler_fall amp_p amp_n clk_fall fall_p fall_n vdd vss rx_sampler
 
 * DEMULTIPLEXERS
 xdemux_rise rise_p ck2_fall ck4_fall qr3 qr2 qr1 qr0 vdd vss rx_demux
 xdemux_fall fall_p ck2_rise ck4_rise qf3 qf2 qf1 qf0 vdd vss rx_demux
 
 * ROUTE
-Cwire_pad pad vss 10f          $ estimated wire load, pad to both samplers
-Cwire_vref vref vss 10f        $ estimated wire load, vref spine to both samplers
+Cwire_pad pad vss 10f          $ estimated wire load, pad to the preamp
+Cwire_vref vref vss 10f        $ estimated wire load, vref spine to the preamp
+Cwire_amp_p amp_p vss 5f       $ estimated wire load, preamp to both samplers
+Cwire_amp_n amp_n vss 5f       $ estimated wire load, preamp to both samplers
 Cwire_rise_p rise_p vss 4f     $ estimated wire load
 Cwire_fall_p fall_p vss 4f     $ estimated wire load
 .ends rx_dq
