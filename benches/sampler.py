@@ -13,6 +13,7 @@ OTHERS = 7  # the byte's other DQ on the same vref and strobes
 BURST = 3e-9  # preamp enable and first falling pads of the burst run
 BURST_SPAN = 40e-9  # a 63-bit read burst and its preamble
 POD_LOW = 0.4  # DRAM 40 ohm against 60 ohm ODT, as a fraction of vddq
+AC_CODES = (0, CODE, 63)
 
 # Resolve time: from clk_rise crossing vdd/2 at the sampler to the later of the rising output
 # crossing 90 % and the falling output crossing 10 % of vdd, so it is the full-swing decision
@@ -86,6 +87,36 @@ def transfer():
     lines += [".endc"]
     values = run(deck("rx_vref_dac transfer", *lines), "dac")
     return require(values, *[f"vref_{code}" for code in range(64)])
+
+
+def preamp_ac(levels):
+    """Small-signal gain and bandwidth of the preamp into both samplers at the bottom, middle and top codes."""
+    parts = [
+        ".param vcm={0.7*vddq}",
+        "Vdd vdd 0 {vdd}",
+        "Vddq vddq 0 {vddq}",
+        "Ven en 0 {vdd}",
+        "Vck_low ck_low 0 0",
+        *DEMUX_INPUT,
+        "Vpad_dut pad_dut_source 0 dc {vcm} ac 1",
+        "Vref_level vref_source 0 {vcm}",
+        "Rref vref_source vref 8k  $ output resistance of the vref DAC mid-scale",
+        *dq_group("dut", 1, "ck_low", "ck_low"),
+        ".control",
+    ]
+    for code in AC_CODES:
+        parts += [
+            f"alterparam vcm = {levels[code]:.6g}",
+            "reset",
+            "ac dec 40 1e7 2e10",
+            "let gain = abs(v(amp_p_dut) - v(amp_n_dut)) / abs(v(pad_dut))",
+            f"meas ac gain_{code} find gain at=1e7",
+            f"let edge = gain_{code} / sqrt(2)",
+            f"meas ac bandwidth_{code} when gain=$&edge fall=1",
+        ]
+    parts.append(".endc")
+    values = run(deck("rx_preamp gain and bandwidth", *parts), "preamp_ac")
+    return {code: require(values, f"gain_{code}", f"bandwidth_{code}") for code in AC_CODES}
 
 
 def pad_pattern():
@@ -212,6 +243,7 @@ def burst():
 def main():
     where = corner()
     levels = transfer()
+    small = preamp_ac(levels)
     found = resolve(where["vdd"])
     shift, left = burst()
     times = found["times"]
@@ -223,6 +255,9 @@ def main():
     report("vref_min_pct", 100 * min(levels) / where["vddq"])
     report("vref_max_pct", 100 * max(levels) / where["vddq"])
     report("vref_lsb_mv", 1e3 * (levels[-1] - levels[0]) / 63)
+    for code, (gain, bandwidth) in small.items():
+        report(f"preamp_gain_code{code}", gain)
+        report(f"preamp_bw_code{code}_ghz", bandwidth * 1e-9)
     report("dac_kickback_mv", found["kickback"] * 1e3)
     report("vref_clocked_shift_mv", found["shift"] * 1e3)
     report("pad_centre_error_mv", found["centring"] * 1e3)

@@ -1,11 +1,16 @@
 # Read path
 
-Each DQ is read by two StrongARM samplers that share the pad and vref. The rise sampler fires on
-clk_rise and the fall sampler on clk_fall, both from the strobe delay line. Each sampler holds its
-decision in a NAND SR latch for a whole strobe period and feeds a 1:4 latch demultiplexer. The
+Each DQ is read by a continuous-time preamplifier (rx_preamp) that compares the pad with vref and
+drives two StrongARM samplers. The preamp's gain of about 4 sets the input-referred offset and
+keeps the samplers' kickback off the pad and off vref, so the samplers can be small. The rise
+sampler fires on clk_rise and the fall sampler on clk_fall, both from the strobe delay line. Each
+sampler holds its decision for a whole strobe period and feeds a 1:4 latch demultiplexer. The
 rise demultiplexer is clocked by the fall divider (ck2_fall, ck4_fall) and the fall demultiplexer
 by the rise divider, so every decision is taken into the first rank one UI after its sampler
-fired, whatever the decision's amplitude. One rx_vref_dac per byte sets vref from an rppd ladder.
+fired, whatever the decision's amplitude. One rx_vref_dac per byte sets vref from an rppd ladder,
+and each DQ adds 13.5 pF of its own decoupling on vref.
+
+The preamp is enabled at the turnaround and draws no current outside reads.
 
 All figures below come from the schematics (transistors with kit junction models and estimated
 wire loads). No block of the read path is drawn yet.
@@ -14,13 +19,15 @@ wire loads). No block of the read path is drawn yet.
 
 | block | ports | supply |
 |---|---|---|
-| rx_dq (spice) | pad vref clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 vdd vss | VDD |
+| rx_dq (spice) | pad vref en clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 vdd vss vddq vssq | VDD (vref decoupling to VDDQ and VSSQ) |
+| rx_preamp | inp inn en outp outn vdd vss | VDD |
 | rx_sampler | inp inn clk outp outn vdd vss | VDD |
 | rx_demux | d ck2 ck4 q3 q2 q1 q0 vdd vss | VDD |
 | rx_strobe_divider | clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
 | rx_vref_dac | code5 code4 code3 code2 code1 code0 vref vddq vssq | VDDQ |
 
-outp is high when inp was above inn at the clk edge. rst is active high.
+outp is high when inp was above inn at the clk edge. The preamp's outp is above its outn when inp
+is above inn. en and rst are active high.
 
 ## Bit order and timing
 
@@ -54,20 +61,36 @@ r(4j+1) like the fall demultiplexer's, so the two words of a byte cover the same
 
 ## Blocks
 
+### rx_preamp
+
+An NMOS pair (64 um / 0.4 um each) on an 80 um / 0.5 um tail drives two rppd loads of about
+2 kohm (2 um x 15 um). The tail mirrors a 40 uA reference, set by an 18 kohm rppd from vdd, eight
+times (about 320 uA at ss). A PMOS switch, driven by a local inverter from en, feeds the reference,
+and an NMOS holds the bias node at vss while en is low, so a disabled preamp draws no current and
+its outputs rest at vdd. The en input sees only two small gates.
+
+The input common mode is vref, 50 to 94 % of VDDQ. At the bottom of the range (0.57 V at ss) the
+tail keeps about 0.25 V of drain voltage. At the top the pair's drains come close to its gates,
+and the gain falls to about 1.6 at ss, where the Vref sweep of read centring only looks for the
+failing edge. The pair is 0.4 um long because at 0.2 um its mismatch was twice the area law
+(see the note on the pair length).
+
+The gain is set by the ratio of the load and reference resistors and by the pair's gm/Id, so it
+tracks the rppd corner.
+
 ### rx_sampler
 
-An NMOS input pair (28 um / 0.2 um each) on a 6 um clocked tail integrates onto the drains of an
-NMOS/PMOS cross-coupled latch (8 um / 0.25 um NMOS, 3 um PMOS). Four PMOS precharge the latch
-outputs xa, xb and the pair's drains while clk is low. xa and xb drive the NAND SR latch directly,
-through the PMOS and the bottom NMOS of each NAND stack, so the load on xa and xb does not depend
-on the bit that the latch holds.
+An NMOS input pair (8 um / 0.13 um) on a 6 um clocked tail integrates onto the drains of an
+NMOS/PMOS cross-coupled latch (4 um / 0.2 um NMOS, 2 um PMOS). Four 0.6 um PMOS precharge xa, xb,
+da and db while clk is low, and two 0.5 um PMOS equalise xa with xb and da with db, which removes
+a hysteresis of 12 mV that the small precharge devices left (see the note). xa and xb drive
+inverters, whose outputs pull one output of a keeper latch down through 6 um NMOS. The keepers
+(3 um PMOS, 0.5 um NMOS) hold the decision for the strobe period and pull the other output up, so
+the load on xa and xb does not depend on the stored bit.
 
-The offset is set as much by the latch NMOS as by the input pair, because the pair's integration
-gain before regeneration is only a few. The tail is kept moderate so that the pair stays in
-saturation longer, and the latch NMOS are long. A design run outside the benches (20 mismatch
-seeds at ss, inputs ramped by 1 mV a cycle through matched 27 ohm, 200 fF sources) gave 4.1 mV
-sigma and 9.2 mV at worst, above the 3 mV target. The sampler bench judges the resolve time with
-mismatch, which includes the offset.
+The sampler's own offset is divided by the preamp gain, so its devices stay small. Its clock
+input is part of the strobe load: the tail, four precharge and two equalising devices put
+18.5 fF on clk at ss (sampler bench, the charge of one rising edge over VDD). The strobe path must carry 8 x 18.5 fF on each of clk_rise and clk_fall.
 
 ### rx_demux
 
@@ -91,9 +114,15 @@ simulated.
 The ladder is 144 identical rppd units (1 um x 0.6 um): 72 below tap 0, 63 between taps and 9
 above tap 63, so tap k is (72 + k)/144 of VDDQ, 50.0 % to 93.75 % in steps of 0.69 %. The ladder
 draws about 37 uA. A six-level transmission-gate tree, code0 next to the ladder, selects the tap.
-Ten 30 um x 30 um cap_cmim decouple vref, seven to VDDQ and three to VSSQ, so that vref follows
-0.7 of any VDDQ ripple like a tap near the POD centre. vref settles to 1 mV within about 0.6 us of
-a full-scale code step, which the read centring must wait for.
+The schematic places the three ladder segments and each level of the tree (lower and upper input
+gates) as instance arrays. Ten 30 um x 30 um cap_cmim decouple vref, seven to VDDQ and three to
+VSSQ, so that vref follows 0.7 of any VDDQ ripple like a tap near the POD centre.
+
+Each DQ adds ten more units on vref in rx_dq in the same split, because half the byte's pads
+falling at a burst start draw about 230 fC through the preamp pairs (see the note on the vref
+shift). The byte's vref then carries 122 pF behind about 8 kohm, and vref settles to 1 mV within
+about 6 us of a full-scale code step and within about 3 us of the step of two codes that read
+centring takes.
 
 ## Figures
 

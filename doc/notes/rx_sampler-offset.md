@@ -15,3 +15,6 @@ The cell now uses a 6 um tail, a 28 um / 0.2 um input pair and 8 um / 0.25 um la
 same offset run gives 4.1 mV sigma (largest of 20 seeds 9.2 mV), and the 10 mV resolve time at
 ss without mismatch rises from about 420 ps to 472 ps. The 3 mV target would need still larger
 devices and a further loss of speed, which the 500 ps row does not leave room for.
+
+The offset is now set by rx_preamp (gain about 4) ahead of a smaller sampler, as the plan's
+revision asks. Its figures are in the read path document.

@@ -14,3 +14,6 @@ positive case slower and were not kept. A 27 ohm, 200 fF filter between vref and
 inn, which makes both inputs see the same kick, brought the two signs within 70 ps of each other
 and the worse one from 482 ps to 469 ps in a design run. It is not built. The bench reports both
 signs and takes the worse.
+
+The samplers now sit behind rx_preamp, whose continuous-time pair keeps their kick off the pad.
+The demux bench's first-edge-after-idle case checks the decision that this kick used to flip.

@@ -14,3 +14,8 @@ resistance the output settles to 1 mV within about 0.6 us after a full-scale cod
 The demux bench first put its two DQ on one vref with 6 pF. After the input pair grew, the kick of
 four samplers flipped the slow (10 mV) decisions at every corner while the full-swing case read
 correctly. Each DQ of that bench now has its own vref source with the DAC's 13.5 pF.
+
+Behind rx_preamp the samplers no longer reach vref directly. The sampler bench now measures the
+kick of one DQ's samplers through its preamp with eight preamps on the DAC, and the burst run
+checks the larger shift that the preamps themselves cause (see the note on the vref shift at a
+burst start).
