@@ -88,9 +88,9 @@ def main():
                 offset = 0 if side == "r" else 1
                 before, after = PATTERN[2 * bit + offset], PATTERN[8 + 2 * bit + offset]
                 if before != after:
+                    # either direction, so that inverted bits show as errors rather than a failed measure
                     name = f"change_q{side}{bit}_{case}"
-                    sense = "rise" if after else "fall"
-                    measures.append(f".meas tran {name} when v(q{side}{bit}_{case})={{vdd/2}} {sense}=1 "
+                    measures.append(f".meas tran {name} when v(q{side}{bit}_{case})={{vdd/2}} cross=1 "
                                     f"from={nominal - EDGE:.4e}")
                     delays[side].append(name)
     stop = START + (4 * WORDS + 5) * PERIOD
