@@ -7,7 +7,7 @@ E {}
 T {LOADS} 280 -300 0 0 0.3 0.3 {}
 T {INPUT PAIR} 280 -20 0 0 0.3 0.3 {}
 T {BIAS AND TAIL} 120 520 0 0 0.3 0.3 {}
-T {rppd W 2u L 15u, about 2 kohm: gain 3.6 to 4.4 at 0.7 VDDQ and 1.4 GHz into two samplers at ss} 660 -190 0 0 0.16 0.16 {}
+T {rppd W 2u L 15u, about 2 kohm: gain 3.7 (ss) to 5.5 (ff) at 0.7 VDDQ, 1.5 GHz into two samplers at ss} 660 -190 0 0 0.16 0.16 {}
 T {W 64u L 0.4u: 26 um2 for 0.9 mV offset sigma. L 0.2u mismatched twice as much at the same area} 660 10 0 0 0.16 0.16 {}
 T {rppd W 0.5u L 35u, about 18 kohm: 40 uA of reference while en is high} 170 310 0 0 0.16 0.16 {}
 T {the switch and pull-down leave no current in the preamp while en is low} 20 150 0 0 0.16 0.16 {}

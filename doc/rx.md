@@ -71,12 +71,13 @@ its outputs rest at vdd. The en input sees only two small gates.
 
 The input common mode is vref, 50 to 94 % of VDDQ. At the bottom of the range (0.57 V at ss) the
 tail keeps about 0.25 V of drain voltage. At the top the pair's drains come close to its gates,
-and the gain falls to about 1.6 at ss, where the Vref sweep of read centring only looks for the
-failing edge. The pair is 0.4 um long because at 0.2 um its mismatch was twice the area law
+and the gain falls to 2.3 at ss and to 1.0 at ff, where the Vref sweep of read centring only looks for the
+failing edge. The pair is 0.4 um long because at 0.2 um the same area mismatched almost twice as much
 (see the note on the pair length).
 
-The gain is set by the ratio of the load and reference resistors and by the pair's gm/Id, so it
-tracks the rppd corner.
+The gain depends on the ratio of the load and reference resistors, which cancels the rppd corner,
+and on the pair's gm/Id, which rises at low temperature (3.7 at ss, 4.5 at tt and 5.5 at ff at
+code 29).
 
 ### rx_sampler
 
@@ -126,61 +127,114 @@ centring takes.
 
 ## Figures
 
-The sampler bench drives the pad through 27 ohm (the channel in parallel with ODT) and 200 fF, vref
-from the DAC at code 29 (70.1 %), and both samplers of one DQ from 50 ohm clock sources with 40 ps
-edges. Each sampler is loaded by the first rank of a demultiplexer. The pad alternates between
-vref - 10 mV and vref + 10 mV, with vref taken from the DAC's operating point in the same run.
-resolve_ps is the time from clk_rise crossing VDD/2 to the later of the rising output reaching
-90 % and the falling output reaching 10 % of VDD, worst over two cycles of each sign.
-dac_kickback_mv is the largest excursion of vref from its operating point while both samplers clock.
+### Sampler bench
 
-| figure | ss | tt | ff | specification | design target |
-|---|---|---|---|---|---|
-| resolve_ps, worst of mismatch samples | 540.8, and no decision in sample 10 | | | ≤ 500 ps (ss) | ≤ 350 ps |
-| resolve_ps, no mismatch | 471.8 | 328.2 | 245.8 | | |
-| vref_min_pct | 50.0 | 50.0 | 50.0 | | 50 % |
-| vref_max_pct | 93.75 | 93.75 | 93.75 | | 94 % |
-| vref_lsb_mv | 7.92 | 8.33 | 8.75 | | |
-| dac_kickback_mv | 3.29 | 4.05 | 4.92 | | ≤ 2 mV |
-| demux_errors (2 cases, 24 bits each) | 0 | 0 | 1 | 0 | |
-| demux_rise_word_ps | 985 | 704 | 506 | | |
-| demux_fall_word_ps | 835 | 597 | 434 | | |
+The sampler bench drives the pad of the DQ under test through 27 ohm (the channel in parallel
+with ODT) and 200 fF, vref from the DAC at code 29 (70.1 %), and the strobes from 50 ohm clock
+sources with 40 ps edges. The byte's other seven DQ sit on the same vref and strobes as one
+grouped instance (m=7) of the same preamp, decoupling, samplers and demultiplexer inputs, with
+their pads held at vref. Each run has three transients:
 
-The mismatch row does not meet the specification. Of the 20 samples at ss, sample 10 made a
-wrong decision on a +10 mV input (its offset exceeds the input), seven more took longer than
-500 ps (501.0 to 540.8 ps, all on the -10 mV input) and eleven resolved within 500 ps (462.8 to
-497.5 ps worst of both signs). The figure of sample 20 was not kept from that run. The
-kickback in the same samples was 3.27 to 3.34 mV.
+- only the DQ under test clocks, pad still at vref: dac_kickback_mv is the largest excursion of
+  vref from its operating point, the kick of one DQ's samplers through its preamp;
+- every sampler clocks, pad still: vref_clocked_shift_mv is the mean of vref over the clocked
+  cycles less its operating point;
+- every sampler clocks, and the pad alternates between vref - 10 mV and vref + 10 mV about that
+  clocked mean. resolve_ps is the time from clk_rise crossing VDD/2 to the later of the rising
+  output reaching 90 % and the falling output reaching 10 % of VDD, worst over two cycles of each
+  sign. pad_centre_error_mv is the clocked mean less the mean vref of this last run.
 
-Runs: `signoff sim -j 1 signoff/slice.toml sampler --corner ss --samples 20` (first row),
-`signoff sim -j 1 signoff/slice.toml sampler --corner CORNER --samples 0` and
-`signoff sim -j 1 signoff/slice.toml demux --corner CORNER` for tt, ss and ff.
+clk_cap_ff is the charge that one sampler's clock input takes on a rising edge, over VDD.
+preamp_gain_codeN and preamp_bw_codeN_ghz come from an .ac run of the preamp into both samplers
+(clock low) at the DAC levels of codes 0, 29 and 63. A burst run then switches all eight preamps
+on at 3 ns through a 1 kohm enable source with 40 ps edges, while four of the eight pads fall from
+VDDQ to 0.4 VDDQ, and vref_burst_shift_mv is the largest move of vref from just before the enable
+to 40 ns after it.
 
-The demux bench runs both samplers of two rx_dq instances with the strobe divider, one pad at
-vref ± 10 mV (slow decisions) and one at full POD swing from 0.4 VDDQ to VDDQ (fast decisions),
-24 bits of PRBS7 each with data changing every UI. demux_errors counts the bits of three words
-that differ from those sent, over both cases, so a fast decision landing in another bit than a
-slow one shows as errors.
+The table gives the sampler bench's figures. The ss columns come from one run of 20 mismatch
+samples with the nominal run after them. The tt and ff columns come from one nominal run each.
 
-At ff the slow case read the first bit of the burst (qr0 of word 0, sampled at r1) as 0, while the
-full-swing case read every bit correctly and the slow case every later bit. The first decision
-after start-up is the only one that begins from the SR latch's power-up state, and it was not
-examined further, so the cause is open. Every other bit of both cases landed in its own demux
-bit at every corner, which is the check that design-review finding DR8 asks for.
+| figure | ss, 20 samples | ss | tt | ff | specification | design target |
+|---|---|---|---|---|---|---|
+| resolve_ps | 362.7 to 422.9 | 383.2 | 267.7 | 192.1 | ≤ 500 ps (ss) | ≤ 350 ps |
+| resolve_pos_ps / resolve_neg_ps | 362.3 to 422.9 / 321.8 to 388.8 | 383.2 / 339.3 | 267.7 / 235.4 | 192.1 / 169.4 | | |
+| dac_kickback_mv | 0.017 | 0.017 | 0.023 | 0.030 | | ≤ 2 mV |
+| vref_burst_shift_mv | 1.88 to 1.92 | 1.90 | 2.44 | 3.41 | | ≤ 2 mV (ss) |
+| vref_clocked_shift_mv | -0.007 | -0.007 | -0.008 | -0.008 | | |
+| clk_cap_ff | 18.2 to 18.7 | 18.5 | 19.3 | 20.3 | | |
+| preamp_gain_code0 / code29 / code63 | 3.62 to 3.70 at code 29 | 3.64 / 3.66 / 2.33 | 4.54 / 4.52 / 2.13 | 5.60 / 5.48 / 1.01 | | about 4 |
+| preamp_bw_code0 / code29 / code63 (GHz) | | 1.46 / 1.57 / 2.45 | 1.62 / 1.75 / 3.57 | 1.81 / 1.97 / none | | ≥ 1.2 GHz |
+| vref_min_pct / vref_max_pct | | 50.0 / 93.75 | 50.0 / 93.75 | 50.0 / 93.75 | | 50 / 94 % |
+| vref_lsb_mv | | 7.92 | 8.33 | 8.75 | | |
 
-The word delays grow to about 1 ns at ss because the ck4 clocks pass two toggle flip-flops. A word
-still changes at least 1.5 ns before the falling edge of ck4_rise where the logic takes it.
+Every sample resolves both signs within 500 ps, so the specification's sampler row is met on the
+schematic at ss. The worst sample (14) takes 422.9 ps on the +10 mV input, and the 350 ps design
+target is not met (383 ps without mismatch). The positive sign is slower because the rising
+output carries the demultiplexer input. The one-DQ kickback on vref is now tens of microvolts,
+because the preamp isolates vref from the samplers. The burst-start shift of 1.90 mV at ss meets
+the 2 mV target with 13.5 pF on each DQ, and most of it stays for the whole burst
+(vref_burst_end_mv -1.80 at ss).
+
+The input-referred offset was not measured by a bench. Design runs outside the benches on the
+same 20 ss seeds gave 0.9 mV sigma for the preamp alone (2.0 mV at worst). The sampler's own
+offset reaches the input divided by the preamp's gain of about 3.7 at ss.
+
+The preamp gain falls to 2.3 at code 63 (93.75 % of VDDQ) at ss, where the pair's drains come
+close to its gates. Its bandwidth into both samplers is 1.46 GHz or more at codes 0 and 29 at
+every corner. The .ac run has the samplers' clock low, so their input capacitance is that of the
+precharge phase.
+
+Runs, all on the schematic: `signoff sim -j 1 signoff/slice.toml sampler --corner ss --samples 20`
+(67 min of CPU, started at commit 0d1a840, whose bench gained its preamp .ac figures at commit
+c00c000 during the run, so samples 1 and 2 lack them; the DAC was the generated drawing, which
+netlists device for device the same as the hand drawing of commit 5261d98), and
+`signoff sim -j 1 signoff/slice.toml sampler --corner CORNER --samples 0` for tt and ff at commit
+c00c000 (tt, 151 s of CPU) and 6c9635d (ff, 171 s), where the bandwidth at code 63 is no longer printed because at ff the gain there is about 1 and has no -3 dB point in the sweep.
+
+### Demux bench
+
+The demux bench runs both samplers of three rx_dq instances with the strobe divider, each with its
+own vref source (8 kohm and 13.5 pF, as the DAC) and a 1 kohm enable source:
+
+- slow: pad at vref ± 10 mV, preamp enabled from the start;
+- fast: pad at full POD swing from 0.4 VDDQ to VDDQ;
+- idle: pad at vref ± 10 mV, strobes idle and the pad resting at the first bit (+10 mV) until the
+  first edge, with the preamp enabled 2 ns before that edge as at a turnaround.
+
+Each case carries 24 bits of PRBS7 with data changing every UI. PRBS7 starts with seven ones, so
+the first decision of the slow and idle cases is the +10 mV first edge after idle that the old
+sampler's kick on the pad flipped at ff. demux_errors counts the bits of three words that differ
+from those sent, over all cases, and demux_bits_compared the bits compared.
+
+| figure | ss | tt | ff | specification |
+|---|---|---|---|---|
+| demux_errors | 0 | 0 | 0 | 0 |
+| demux_bits_compared | 72 | 72 | 72 | |
+| demux_rise_word_ps | 1032 | 737 | 530 | |
+| demux_fall_word_ps | 882 | 630 | 457 | |
+
+Runs: `signoff sim -j 1 signoff/slice.toml demux --corner CORNER` on the schematic, ff at commit
+0d1a840 (225 s of CPU), tt at commit c00c000 (297 s) and ss at commit 6c9635d (261 s), whose word-delay measures take either direction of change.
+
+A word still changes well before the falling edge of ck4_rise, where the logic takes it.
+
+### Planted fault
+
+The fault tests/faults/preamp_outputs_crossed.patch crosses the preamp's outputs into both
+samplers of rx_dq, so every bit reads inverted. On a patched copy, with rx_dq and the demux bench as in commit 6c9635d, the demux bench
+at tt read all 72 bits wrong (demux_errors 72), so the demux_decisions row fails, while the clean
+runs above read none wrong. Before the word-delay measures took either direction of change, the
+same fault stopped the bench on a failed measure instead.
 
 ## Open points
 
-- Kickback on vref exceeds the 2 mV target with one DQ (see the table). The sampler bench puts
-  one DQ on the DAC, as the transistor lane does. Eight DQ on one DAC kick vref several times as
-  hard, which needs local decoupling at each DQ or a much larger DAC capacitor.
-- The 3 mV offset target is not met (4.1 mV sigma in the design run above, which is not a bench).
-- The two signs of a 10 mV input resolve at different times because the pad, unlike vref, is not
-  stiff against the sampler's kickback. A matched 27 ohm, 200 fF filter in front of each
-  sampler's inn would balance them and is not built.
-- The sampler row fails at ss: sample 10 decides a +10 mV input wrongly and seven samples take
-  501 to 541 ps. Meeting it needs lower offset and more speed together than the StrongARM sizing
-  here gives.
-- demux_errors is 1 at ff (the first bit of the slow case), see above.
+- The lane's vref still carries one DQ's preamp and decoupling, not the byte's eight.
+- The burst-start vref shift meets 2 mV only at ss, where the plan budgets it. At tt it is 2.4 mV
+  and at ff 3.4 mV, because the preamps draw more current and their pairs hold more charge there.
+- The 350 ps resolve target is not met at ss (383 ps nominal, 423 ps worst of 20 samples).
+- The preamp gain falls to 2.3 at the top Vref code at ss, 2.1 at tt and 1.0 at ff, which can
+  clip the upper edge of the Vref sweep in read centring.
+- The byte's 122 pF on vref slows the DAC's settling to about 1 us per time constant, which read
+  centring must wait for after each Vref step.
+- The preamp adds about 0.35 mA a DQ on VDD during reads (2.8 mA for the byte), more than the
+  0.1 pJ/bit of read-path bias that the energy budget assumes.

@@ -2,9 +2,9 @@
 
 With the preamp in front, the regenerative latch decides in about 100 ps at ss, and the NAND
 set-reset latch driven straight from xa and xb took another 300 ps to reach full swing. Widening
-the PMOS on xa and xb to speed it up brought back the stored-bit hysteresis of the first sampler
-(see the note on the SR latch load), because the output that has to flip feeds back into xa
-through the gate-drain capacitance of that PMOS.
+its PMOS on xa and xb would speed it up, but those devices load xa and xb through their
+gate-drain capacitance with the output that has to flip, which is the stored-bit dependence
+that the note on the SR latch load describes.
 
 The cell now buffers xa and xb with inverters (2 um / 1 um) and drives the outputs with 6 um NMOS
 pull-downs against cross-coupled keepers (3 um PMOS, 0.5 um NMOS). The load on xa and xb no
