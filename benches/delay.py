@@ -3,9 +3,11 @@ import sys
 
 import numpy as np
 
+from kawddr import dram
 from kawddr.delay_code import LARGEST, levels
 from kawddr.spice import SimulationError, corner, deck, read_columns, report, run
-from kawddr.strobe_delay import MeasurementError, crossings, delay_at, figures, nearest_code, paired_delays
+from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, nearest_code,
+                                 paired_delays)
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -18,10 +20,18 @@ RELTOL = 3e-3       # Newton tolerance: fewer iterations a time point, delays mo
 AHEAD = 450e-12     # code change ahead of the measured rising crossing, so a new cap's plate has discharged
 MARGIN = 150e-12
 SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
-LINE_NODE = "xstrobe.xline.n8"
+DEMULTIPLEXERS = 8  # demultiplexers of the byte on each divider output pair
+DATA_DELAY = 0.0    # pad to sampler input of DQ: rx_dq has no stage between them yet
+LINE_NODE = "xstrobe.xline.n16"
 VECTORS = f"v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({LINE_NODE})"  # the only ones kept and read
 
 BITS = list(levels(0))
+
+# read preamble behind the channel: codes judged on the first pulse, each in a burst of its own
+PREAMBLE_CODES = [(0, 0), (32, 0), (64, 0), (96, 0), (LARGEST, 0), (LARGEST, 1)]
+BURST_UI = 14       # preamble 2 UI, two strobe pulses, then low until the pulses have left the line
+READ_AT = 1e-9      # DRAM driver on: DQS_t low, DQS_c high, the static part of the preamble
+GATE_AT = 2.3e-9    # read gate opens in the static preamble, after the bus idled with the gate closed
 
 
 def window_starts(windows):
@@ -44,7 +54,23 @@ def code_sources(codes, starts):
     return parts
 
 
-def strobe_deck(codes, starts, data):
+def lane_load():
+    """The byte's samplers on each strobe and its demultiplexers on the divider outputs."""
+    return [
+        "Vdata data_source 0 {0.72*vddq}",
+        "Rdata data_source data 27",
+        "Vref vref_source 0 {0.7*vddq}",
+        "Rref vref_source vref 8k",
+        f"Xrise data vref clk_rise rise_p rise_n vdd vss rx_sampler m={SAMPLERS}",
+        f"Xfall data vref clk_fall fall_p fall_n vdd vss rx_sampler m={SAMPLERS}",
+
+        # the rise demultiplexers run on the fall divider and the fall ones on the rise divider
+        f"Xdemux_rise rise_p ck2_fall ck4_fall qr3 qr2 qr1 qr0 vdd vss rx_demux m={DEMULTIPLEXERS}",
+        f"Xdemux_fall fall_p ck2_rise ck4_rise qf3 qf2 qf1 qf0 vdd vss rx_demux m={DEMULTIPLEXERS}",
+    ]
+
+
+def strobe_deck(codes, starts, data, coarse=0):
     # the run ends at the next code change plus AHEAD: the last window's edges have left the line
     # by then, and a late one is still seen by the check in measure
     stop = starts[-1]
@@ -65,22 +91,13 @@ def strobe_deck(codes, starts, data):
         "Ren en_source en 1k",
         "Vrst rst_source 0 0",
         "Rrst rst_source rst 1k",
+        f"Vcoarse coarse_source 0 {{{coarse}*vdd}}",
+        "Rcoarse coarse_source coarse 1k",
         *code_sources(codes, starts),
 
-        "Xstrobe dqs_t dqs_c en " + " ".join(BITS)
+        "Xstrobe dqs_t dqs_c en coarse " + " ".join(BITS)
         + " rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_dqs",
-
-        # LANE LOAD: the byte's samplers on each strobe, data held near vref
-        "Vdata data_source 0 {0.72*vddq}",
-        "Rdata data_source data 27",
-        "Vref vref_source 0 {0.7*vddq}",
-        "Rref vref_source vref 8k",
-        f"Xrise data vref clk_rise rise_p rise_n vdd vss rx_sampler m={SAMPLERS}",
-        f"Xfall data vref clk_fall fall_p fall_n vdd vss rx_sampler m={SAMPLERS}",
-        "Cck2_rise ck2_rise 0 40f  $ demultiplexer clocks",
-        "Cck4_rise ck4_rise 0 40f",
-        "Cck2_fall ck2_fall 0 40f",
-        "Cck4_fall ck4_fall 0 40f",
+        *lane_load(),
 
         f".options klu reltol={RELTOL}",
         ".control",
@@ -93,12 +110,12 @@ def strobe_deck(codes, starts, data):
     return deck("DQS strobe path: receiver, delay line, divider and sampler load", *parts, includes=("rx_dqs.sp",))
 
 
-def measure(codes, windows, name):
+def measure(codes, windows, name, coarse=0):
     """Rise and fall delay of each code, and the delay from DQS to the last loaded node of the line."""
     where = corner()
     data = where["dir"] / f"{name}.data"
     starts = window_starts(windows)
-    run(strobe_deck(codes, starts, data.name), name)
+    run(strobe_deck(codes, starts, data.name, coarse), name)
     time, (true, complement, clk_rise, clk_fall, node) = read_columns(data, 5)
     differential = true - complement
     half = where["vdd"] / 2
@@ -120,6 +137,96 @@ def measure(codes, windows, name):
     if late:
         raise MeasurementError(f"code {late[0]}: the falling edge is still in the line at the next code change")
     return rise_at, fall_at, through
+
+
+def preamble_deck(data):
+    """rx_dqs behind the DQS channel, the DRAM driving one read preamble and two pulses for each code."""
+    vddq = corner()["vddq"]
+    bursts = len(PREAMBLE_CODES)
+    true = []
+    for _ in range(bursts):
+        true += [0, 0, 1, 0, 1] + [0] * (BURST_UI - 5)
+    starts = [READ_AT + burst * BURST_UI * UI for burst in range(bursts)]
+    changes = [(start, code, coarse) for start, (code, coarse) in zip(starts, PREAMBLE_CODES)]
+    stop = READ_AT + bursts * BURST_UI * UI
+
+    def code_source(name, value):
+        points = [f"0 {{{value(changes[0])}*vdd}}"]
+        for before, after in zip(changes[:-1], changes[1:]):
+            points.append(f"{after[0]:.5e} {{{value(before)}*vdd}} {after[0] + EDGE:.5e} {{{value(after)}*vdd}}")
+        return [f"V{name} {name}_source 0 PWL({' '.join(points)})", f"R{name} {name}_source {name} 1k"]
+
+    parts = [
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vq vq 0 {vddq}",
+
+        # DRAM: terminated idle bus, then its 40 ohm driver from READ_AT, through the lane's channel
+        f"Vdrive_t drive_t 0 {dram.pwl(true, READ_AT, UI, vddq)}",
+        f"Vdrive_c drive_c 0 {dram.pwl([1 - bit for bit in true], READ_AT, UI, vddq)}",
+        f"Xdram far_t far_c drive_t drive_c vq dram_dqs read_at={READ_AT:.5e}",
+        "Xch_t dqs_t far_t dq_channel",
+        "Xch_c dqs_c far_c dq_channel",
+        "Rodt_t dqs_t vq 60  $ ODT",
+        "Rodt_c dqs_c vq 60",
+
+        # read gate and divider reset from the logic: reset released while the gate is still closed
+        f"Ven en_source 0 PWL(0 0 {GATE_AT:.5e} 0 {GATE_AT + EDGE:.5e} {{vdd}})",
+        "Ren en_source en 1k",
+        f"Vrst rst_source 0 PWL(0 {{vdd}} {GATE_AT - 2 * UI:.5e} {{vdd}} {GATE_AT - 2 * UI + EDGE:.5e} 0)",
+        "Rrst rst_source rst 1k",
+        *[line for bit in BITS for line in code_source(bit, lambda change, bit=bit: levels(change[1])[bit])],
+        *code_source("coarse", lambda change: change[2]),
+
+        "Xstrobe dqs_t dqs_c en coarse " + " ".join(BITS)
+        + " rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_dqs",
+        *lane_load(),
+
+        ".options klu",
+        ".control",
+        "set numdgt=15",
+        "save v(dqs_t) v(dqs_c) v(clk_rise) v(en)",
+        f"tran {STEP} {stop:.5e} 0 {STEP}",
+        f"wrdata {data} v(dqs_t) v(dqs_c) v(clk_rise) v(en)",
+        ".endc",
+    ]
+    text = deck("DQS strobe path behind the channel: read preamble at several codes", *parts,
+                includes=("channel.sp", "dram.sp", "rx_dqs.sp"))
+    return text, starts
+
+
+def preamble_pulses():
+    """Width of the first clk_rise pulse of each burst, and the clk_rise edges seen while the gate was closed."""
+    where = corner()
+    data = where["dir"] / "delay_preamble.data"
+    text, starts = preamble_deck(data.name)
+    run(text, "delay_preamble")
+    time, (true, complement, clk_rise, enable) = read_columns(data, 4)
+    half = where["vdd"] / 2
+    up = crossings(time, clk_rise, half, True)
+    down = crossings(time, clk_rise, half, False)
+    opened = crossings(time, enable, half, True)
+    if opened.size != 1:
+        raise MeasurementError(f"the read gate opened {opened.size} times")
+    closed_edges = int(np.sum(up < opened[0]) + np.sum(down < opened[0]))
+
+    pad_up = crossings(time, true - complement, 0.0, True)
+    pad_up = pad_up[pad_up > opened[0]]
+    widths = []
+    for burst, (start, (code, coarse)) in enumerate(zip(starts, PREAMBLE_CODES)):
+        end = start + BURST_UI * UI
+        first_pad = pad_up[(pad_up > start) & (pad_up < end)]
+        if first_pad.size != 2:
+            raise MeasurementError(f"burst {burst}: {first_pad.size} strobe pulses at the pad, not 2")
+        later = up[up > first_pad[0]]
+        if later.size < 2 or later[1] > end + 6 * UI:
+            raise MeasurementError(f"code {code}, coarse {coarse}: the first preamble pulse is lost")
+        falls = down[down > later[0]]
+        width = falls[0] - later[0]
+        widths.append(width)
+        print(f"preamble code {code} coarse {coarse}: first pulse {width * 1e12:.1f} ps at clk_rise, "
+              f"{(later[0] - first_pad[0]) * 1e12:.1f} ps after the pad")
+    return np.array(widths), closed_edges
 
 
 def main():
@@ -149,6 +256,25 @@ def main():
     for name, value in figures(rise, fall).items():
         report(name, value)
     report("half_ui_code", nearest_code(rise, fall, UI / 2))
+
+    # coarse setting: the same fine line behind the inverter group, so its sweep ends are measured
+    coarse_low, coarse_high = (measure([code], [4], f"delay_coarse_{code}", coarse=1) for code in (0, LARGEST))
+    sweeps = {
+        0: (max(rise[0], fall[0]), min(rise[-1], fall[-1])),
+        1: (max(coarse_low[0][0], coarse_low[1][0]), min(coarse_high[0][0], coarse_high[1][0])),
+    }
+    for setting, (low, high) in sweeps.items():
+        print(f"coarse {setting}: fine sweep {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    report("coarse_step_ps", 1e12 * (sweeps[1][0] - sweeps[0][0]))
+    margin, setting, alignment = centre_margin(sweeps, UI, DATA_DELAY)
+    report("centre_margin_ps", 1e12 * margin)
+    report("centre_coarse", setting)
+    report("centre_alignment", alignment)
+
+    widths, closed_edges = preamble_pulses()
+    report("preamble_codes", len(widths))
+    report("preamble_pulse_ps", 1e12 * widths.min())
+    report("gate_closed_edges", closed_edges)
 
 
 if __name__ == "__main__":

@@ -7,12 +7,14 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
+L 4 -80 -40 80 -40 {}
 L 4 -80 560 80 560 {}
-L 4 -80 -20 -80 560 {}
-L 4 80 -20 80 560 {}
+L 4 -80 -40 -80 560 {}
+L 4 80 -40 80 560 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
 T {in} -75 -5 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=coarse dir=in}
+T {coarse} -75 -25 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=row7 dir=in}
 T {row7} -75 15 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=row6 dir=in}

@@ -1,7 +1,8 @@
 """Delay code of the DQS delay line and its row and column thermometer."""
 ROWS = 8
 COLUMNS = 16
-LARGEST = ROWS * COLUMNS - 1  # 127 unit caps; cell (row 7, column 15) is not fitted
+LARGEST = ROWS * COLUMNS - 1  # 127 unit caps; cell (row 7, column 15) is a dummy, never on
+PAIRS = (1, 15, 3, 13, 5, 11, 7, 9)  # first node of the pair that each row fills
 
 
 def levels(code):
@@ -22,16 +23,17 @@ def levels(code):
 
 
 def node(unit):
-    """Line node (1..8) that carries unit cap 0..126.
+    """Line node (1..16) that carries unit cap 0..126.
 
-    The first 64 units go to n1, n2, n7 and n8 in turn and the rest to n3, n4, n5 and n6, so consecutive
-    codes load odd and even nodes in turn, and the rise-fall skew that the first and last node pairs add
-    with load (of opposite sign) cancels as the code grows.
+    Row r fills one pair of adjacent nodes, even columns on the odd node and odd columns on the even
+    one, so consecutive codes load odd and even nodes in turn. The pairs are taken from both ends of the
+    line towards its middle, so the rise-fall skew that early and late nodes add with load (of opposite
+    sign) cancels as the code grows.
     """
     if not 0 <= unit < LARGEST:
         raise ValueError(f"unit cap {unit} is outside 0..{LARGEST - 1}")
-    order = (1, 2, 7, 8) if unit < 64 else (3, 4, 5, 6)
-    return order[unit % 4]
+    row, column = divmod(unit, COLUMNS)
+    return PAIRS[row] + column % 2
 
 
 def units_on(bits):

@@ -77,3 +77,27 @@ def nearest_code(rise, fall, added):
     """Code whose delay above code 0, averaged over both edges, is nearest to added (s)."""
     mean = (np.asarray(rise) + np.asarray(fall)) / 2
     return int(np.argmin(np.abs(mean - mean[0] - added)))
+
+
+def centre_margin(sweeps, ui, data_delay=0.0):
+    """Best distance of a read-eye centre from either end of a fine sweep, with the setting that gives it.
+
+    sweeps maps each coarse setting to the (earliest, latest) strobe delay of its fine sweep in s, taken
+    as the worse edge at each end. Eye centres lie at data_delay + ui/2 + k*ui after the DQS crossing.
+    Returns (margin, coarse, alignment k); the margin is negative where no centre lies inside any sweep.
+    """
+    if not sweeps:
+        raise MeasurementError("no fine sweep to judge")
+    best = None
+    for coarse, ends in sorted(sweeps.items()):
+        low, high = (float(end) for end in ends)
+        if not (np.isfinite(low) and np.isfinite(high)) or high <= low or low <= 0:
+            raise MeasurementError(f"coarse {coarse}: sweep from {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+        first = max(0, int(np.floor((low - data_delay - ui / 2) / ui)))
+        last = int(np.ceil((high - data_delay - ui / 2) / ui))
+        for alignment in range(first, last + 1):
+            centre = data_delay + ui / 2 + alignment * ui
+            margin = min(centre - low, high - centre)
+            if best is None or margin > best[0]:
+                best = (margin, coarse, alignment)
+    return best

@@ -27,8 +27,12 @@ def test_every_code_switches_exactly_its_count():
 def test_consecutive_codes_alternate_nodes():
     parities = [node(unit) % 2 for unit in range(LARGEST)]
     assert all(a != b for a, b in zip(parities, parities[1:]))
-    counts = [sum(node(unit) == n for unit in range(LARGEST)) for n in range(1, 9)]
-    assert counts == [16] * 5 + [15, 16, 16]
+    counts = [sum(node(unit) == n for unit in range(LARGEST)) for n in range(1, 17)]
+    assert counts == [8] * 9 + [7] + [8] * 6
+
+
+def test_known_nodes():
+    assert [node(unit) for unit in (0, 1, 15, 16, 17, 112, 126)] == [1, 2, 2, 15, 16, 9, 9]
 
 
 @pytest.mark.parametrize("code", [-1, 128, 1000])

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from kawddr.strobe_delay import MeasurementError, crossings, delay_at, figures, nearest_code, paired_delays
+from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, nearest_code,
+                                  paired_delays)
 
 STEP = 1e-12
 
@@ -111,3 +112,35 @@ def test_nearest_code():
     rise = 300e-12 + np.arange(128) * 5e-12
     assert nearest_code(rise, rise + 2e-12, 312.5e-12) in (62, 63)
     assert nearest_code(rise, rise, 100e-12) == 20
+
+
+UI = 625e-12
+
+
+def test_centre_margin_known_sweeps():
+    # fast corner as drawn before the coarse setting: 386 to 915 ps misses 312.5 and 937.5
+    margin, coarse, alignment = centre_margin({0: (386e-12, 915e-12)}, UI)
+    assert (coarse, alignment) == (0, 1)
+    assert margin == pytest.approx(-22.5e-12)
+    margin, coarse, alignment = centre_margin({0: (386e-12, 915e-12), 1: (700e-12, 1230e-12)}, UI)
+    assert (coarse, alignment) == (1, 1)
+    assert margin == pytest.approx(237.5e-12)
+
+
+def test_centre_margin_counts_the_data_path():
+    margin, coarse, alignment = centre_margin({0: (500e-12, 1000e-12)}, UI, data_delay=100e-12)
+    assert alignment == 1 and margin == pytest.approx(-37.5e-12)
+    margin, _, alignment = centre_margin({0: (500e-12, 1200e-12)}, UI, data_delay=100e-12)
+    assert alignment == 1 and margin == pytest.approx(162.5e-12)
+
+
+def test_centre_margin_order_does_not_matter():
+    sweeps = {1: (900e-12, 1500e-12), 0: (600e-12, 1100e-12)}
+    assert centre_margin(sweeps, UI) == centre_margin(dict(reversed(list(sweeps.items()))), UI)
+    assert centre_margin(sweeps, UI) == pytest.approx((162.5e-12, 0, 1))
+
+
+@pytest.mark.parametrize("sweeps", [{}, {0: (900e-12, 800e-12)}, {0: (np.nan, 1e-9)}, {0: (0.0, 1e-9)}])
+def test_centre_margin_bad_sweeps_fail(sweeps):
+    with pytest.raises(MeasurementError):
+        centre_margin(sweeps, UI)
