@@ -7,6 +7,7 @@ PERIOD = 2 * UI
 EDGE = 40e-12
 START = 3e-9  # first clk_rise edge; rst is released at 1.5 ns while both strobes idle low
 WORDS = 3
+OTHER_DQ = 6  # the byte's DQ beside the two cases of this bench
 
 # first 24 bits of PRBS7 (x^7 + x^6 + 1, seed all ones)
 PATTERN = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0]
@@ -43,6 +44,18 @@ def main():
         "Vrst rst_source 0 PWL(0 {vdd} 1.5n {vdd} 1.54n 0)",
         "Rrst rst_source rst 1k",
         "xdivider clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd 0 rx_strobe_divider",
+
+        # BYTE LOAD: the six other DQ's samplers and demultiplexers, and the strobe routes of rx_dqs
+        "Vrest rest_source 0 {0.72*vddq}",
+        "Rrest rest_source rest 27",
+        "Vrest_ref rest_ref_source 0 {vref_level}",
+        "Rrest_ref rest_ref_source rest_ref 8k",
+        f"xrest_rise rest rest_ref clk_rise rest_rise_p rest_rise_n vdd 0 rx_sampler m={OTHER_DQ}",
+        f"xrest_fall rest rest_ref clk_fall rest_fall_p rest_fall_n vdd 0 rx_sampler m={OTHER_DQ}",
+        f"xrest_demux_rise rest_rise_p ck2_fall ck4_fall rr3 rr2 rr1 rr0 vdd 0 rx_demux m={OTHER_DQ}",
+        f"xrest_demux_fall rest_fall_p ck2_rise ck4_rise rf3 rf2 rf1 rf0 vdd 0 rx_demux m={OTHER_DQ}",
+        *[f"Cwire_{net} {net} 0 60f  $ estimated route across the byte" for net in
+          ("clk_rise", "clk_fall", "ck2_rise", "ck4_rise", "ck2_fall", "ck4_fall")],
     ]
     for case, (high, low) in CASES.items():
         # each DQ gets its own vref, so the slow case sees one DQ's kickback as in the sampler bench

@@ -168,7 +168,7 @@ def strobe_deck(codes):
     for index, code in enumerate(codes):
         rows, cols = delay_bits(code)
         pins = " ".join("high" if bit else "low" for bit in rows + cols)
-        lines.append(f"Xs{index} pad_t pad_c en {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
+        lines.append(f"Xs{index} pad_t pad_c en low {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
                      f"c2f{index} c4f{index} vd 0 rx_dqs")
     saves = " ".join(f"v(rise{index})" for index in range(len(codes)))
     lines += [".options method=trap klu", ".control", "set numdgt=15", f"tran 20p {start + 12 * UI:.6g}",
@@ -281,6 +281,7 @@ def lane(codes, where):
 
     # codes
     rows, cols = delay_bits(delay_code)
+    lines += static("coarse", "coarse", 0)
     for name, bits in (("pu_code", code_bits(pu_code)), ("pd_code", code_bits(pd_code)),
                        ("vref_code", code_bits(vref_code)), ("row", rows), ("col", cols)):
         for index, bit in enumerate(bits):
@@ -300,7 +301,7 @@ def lane(codes, where):
     ports += ["rcv_en", "div_rst"]
     ports += [f"pu_code{bit}" for bit in range(5, -1, -1)] + [f"pd_code{bit}" for bit in range(5, -1, -1)]
     ports += [f"vref_code{bit}" for bit in range(5, -1, -1)]
-    ports += [f"row{bit}" for bit in range(7, -1, -1)] + [f"col{bit}" for bit in range(15, -1, -1)]
+    ports += ["coarse"] + [f"row{bit}" for bit in range(7, -1, -1)] + [f"col{bit}" for bit in range(15, -1, -1)]
     ports += ["qr3", "qr2", "qr1", "qr0", "qf3", "qf2", "qf1", "qf0", "ck4_rise", "ck4_fall"]
     ports += ["vddq_die", "vdd_board", "0", "vddq_board", "0"]
     lines.append("Xlane " + " ".join(ports) + " slice_lane")

@@ -61,6 +61,25 @@ def subcircuit(text, name):
     return match.group(1).split(), match.group(2).splitlines()
 
 
+def flattened(text, name):
+    """Ports and MOS lines of a subcircuit with its instances expanded, inner nodes named as ngspice names them."""
+    ports, lines = subcircuit(text, name)
+    devices = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and re.match(r"sg13_lv_[np]mos$", words[5]):
+            devices.append(line)
+        elif len(words) > 1 and words[0][0] in "xX" and re.search(rf"(?im)^\.subckt\s+{re.escape(words[-1])}\s", text):
+            inner_ports, inner = flattened(text, words[-1])
+            outer = dict(zip(inner_ports, words[1:-1]))
+            instance = words[0].lower()
+            for device in inner:
+                parts = device.split()
+                nodes = [outer.get(node, f"{instance}.{node}") for node in parts[1:5]]
+                devices.append(" ".join([f"{instance}.{parts[0]}", *nodes, *parts[5:]]))
+    return ports, devices
+
+
 def stage_path(lines, start, end, supplies=("vdd", "vss")):
     """Shortest gate-to-drain path from start to end through the MOS devices of a subcircuit."""
     drives = {}
@@ -92,7 +111,7 @@ def chain_candidates(netlist):
     for cell in ("rx_dqs_receiver", "dqs_delay_line", "rx_strobe_divider", "rx_sampler"):
         subcircuit(netlist, cell)
     _, receiver = subcircuit(netlist, "rx_dqs_receiver")
-    _, line = subcircuit(netlist, "dqs_delay_line")
+    _, line = flattened(netlist, "dqs_delay_line")
     front = [RECEIVER_OUT if node == "out" else f"{RECEIVER}.{node}"
              for node in stage_path(receiver, "dqs_t", "out")]
     return {edge: front + [node if node == output else f"{LINE}.{node}"
@@ -120,7 +139,8 @@ def bench(code, supply, dqs):
         f"Ren {SUPPLY_NODE} en {LOGIC_OHM}",
         f"Rrst rst 0 {LOGIC_OHM}",
         *[f"R{bit} {bit} {SUPPLY_NODE if level else 0} {LOGIC_OHM}" for bit, level in bits.items()],
-        "Xstrobe dqs_t dqs_c en " + " ".join(bits)
+        f"Rcoarse coarse 0 {LOGIC_OHM}",
+        "Xstrobe dqs_t dqs_c en coarse " + " ".join(bits)
         + f" rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall {SUPPLY_NODE} 0 rx_dqs",
 
         # LANE LOAD: the byte's samplers on each strobe, data held near vref
@@ -130,10 +150,8 @@ def bench(code, supply, dqs):
         "Rref vref_source vref 8k",
         f"Xrise data vref clk_rise rise_p rise_n {SUPPLY_NODE} 0 rx_sampler m={SAMPLERS}",
         f"Xfall data vref clk_fall fall_p fall_n {SUPPLY_NODE} 0 rx_sampler m={SAMPLERS}",
-        "Cck2_rise ck2_rise 0 40f  $ demultiplexer clocks",
-        "Cck4_rise ck4_rise 0 40f",
-        "Cck2_fall ck2_fall 0 40f",
-        "Cck4_fall ck4_fall 0 40f",
+        f"Xdemux_rise rise_p ck2_fall ck4_fall qr3 qr2 qr1 qr0 {SUPPLY_NODE} 0 rx_demux m={SAMPLERS}",
+        f"Xdemux_fall fall_p ck2_rise ck4_rise qf3 qf2 qf1 qf0 {SUPPLY_NODE} 0 rx_demux m={SAMPLERS}",
     ]
     return lines
 
