@@ -4,90 +4,98 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 0 0 0 {name=p0 lab=dqs_t}
-C {ipin.sym} -600 30 0 0 {name=p1 lab=dqs_c}
-C {ipin.sym} -600 60 0 0 {name=p2 lab=en}
-C {opin.sym} -400 90 0 0 {name=p3 lab=out}
-C {iopin.sym} -600 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -600 150 0 0 {name=p5 lab=vss}
-T {NMOS pair into a symmetric mirror load, push-pull node a, one inverter to out} -600 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} -20 300 2 0 {name=l2 lab=en}
-C {lab_pin.sym} 20 330 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
-T {W 4u tail, gate on en: about 0.5 mA at tt, off and no current when en is low} 60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 170 0 0 {name=l5 lab=d1}
-C {lab_pin.sym} -320 200 2 0 {name=l6 lab=dqs_c}
-C {lab_pin.sym} -280 230 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} -280 200 0 0 {name=l8 lab=vss}
-T {W 4u: 0.3 V drive at the POD crossing resolves in 80 ps} -240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=l9 lab=d2}
-C {lab_pin.sym} 280 200 2 0 {name=l10 lab=dqs_t}
-C {lab_pin.sym} 320 230 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
-T {W 4u: matched to M2} 360 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} -320 0 2 0 {name=l14 lab=d1}
-C {lab_pin.sym} -280 30 0 0 {name=l15 lab=d1}
-C {lab_pin.sym} -280 0 0 0 {name=l16 lab=vdd}
-T {W 2u diode: low swing on d1 keeps the pole high} -240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 280 0 2 0 {name=l18 lab=d2}
-C {lab_pin.sym} 320 30 0 0 {name=l19 lab=d2}
-C {lab_pin.sym} 320 0 0 0 {name=l20 lab=vdd}
-T {W 2u diode: matched to M4} 360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 400 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 370 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} -620 400 2 0 {name=l22 lab=d1}
-C {lab_pin.sym} -580 430 0 0 {name=l23 lab=a}
-C {lab_pin.sym} -580 400 0 0 {name=l24 lab=vdd}
-T {W 4u: mirror gain 2 pulls a up on a falling input} -540 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 580 0 2 0 {name=l26 lab=d2}
-C {lab_pin.sym} 620 30 0 0 {name=l27 lab=x}
-C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vdd}
-T {W 4u: mirror gain 2 into the NMOS mirror} 660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l29 lab=x}
-C {lab_pin.sym} 580 200 2 0 {name=l30 lab=x}
-C {lab_pin.sym} 620 230 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l32 lab=vss}
-T {W 2u diode} 660 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 0 {name=l33 lab=a}
-C {lab_pin.sym} -20 550 2 0 {name=l34 lab=x}
-C {lab_pin.sym} 20 580 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 20 550 0 0 {name=l36 lab=vss}
-T {W 3u: gain 1.5 equalises the fall of a with its rise (DCD)} 60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 600 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 570 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} -620 600 2 0 {name=l38 lab=en}
-C {lab_pin.sym} -580 630 0 0 {name=l39 lab=a}
-C {lab_pin.sym} -580 600 0 0 {name=l40 lab=vdd}
-T {W 0.5u: holds a high and out low while en is low} -540 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 670 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 280 700 2 0 {name=l42 lab=a}
-C {lab_pin.sym} 320 730 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 320 700 0 0 {name=l44 lab=vdd}
-T {W 4u: drives the first line stage} 360 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 850 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 820 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 280 850 2 0 {name=l46 lab=a}
-C {lab_pin.sym} 320 880 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 320 850 0 0 {name=l48 lab=vss}
-T {W 2u: P/N 2 for equal edges} 360 840 0 0 0.2 0.2 {}
-C {capa.sym} 800 600 0 0 {name=Cwire1 m=1 value=1f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 800 570 0 0 {name=l49 lab=a}
-C {lab_pin.sym} 800 630 0 0 {name=l50 lab=vss}
-T {estimated wire load, short local node} 840 590 0 0 0.2 0.2 {}
-C {capa.sym} 800 800 0 0 {name=Cwire2 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 800 770 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 800 830 0 0 {name=l52 lab=vss}
-T {estimated wire load, 20 um to the delay line} 840 790 0 0 0.2 0.2 {}
+T {DQS receiver: NMOS pair, mirrored loads into one push-pull node, one inverter; en is the read gate} -300 -560 0 0 0.3 0.3 {}
+C {ipin.sym} -300 -100 0 0 {name=p1 lab=dqs_t}
+C {ipin.sym} -300 -60 0 0 {name=p2 lab=dqs_c}
+C {ipin.sym} -300 60 0 0 {name=p3 lab=en}
+C {opin.sym} 900 -200 0 0 {name=p4 lab=out}
+C {iopin.sym} -300 -480 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 -450 0 0 {name=p6 lab=vss}
+T {INPUT PAIR} -100 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 1 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=dqs_c}
+C {lab_pin.sym} 220 -60 0 1 {name=l2 lab=dqs_t}
+N -300 -100 -200 -100 {lab=dqs_t}
+C {lab_pin.sym} -200 -100 0 1 {name=l1a lab=dqs_t}
+N -300 -60 -200 -60 {lab=dqs_c}
+C {lab_pin.sym} -200 -60 0 1 {name=l1b lab=dqs_c}
+C {lab_pin.sym} 20 -60 2 0 {name=l3 lab=vss}
+C {lab_pin.sym} 180 -60 0 0 {name=l4 lab=vss}
+N 20 -30 180 -30 {lab=tail}
+N 100 -30 100 30 {lab=tail}
+C {lab_pin.sym} 100 0 0 1 {name=l5 lab=tail}
+T {4u: enough gain at POD levels of 0.4 VDDQ to VDDQ} 230 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 60 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -300 60 60 60 {lab=en}
+C {lab_pin.sym} 100 60 2 0 {name=l6 lab=vss}
+C {lab_pin.sym} 100 90 0 0 {name=l7 lab=vss}
+T {read gate: no tail current while en is low} 120 80 0 0 0.15 0.15 {}
+T {DIODE LOADS} -100 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -260 0 1 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -290 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} -20 -260 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 220 -290 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 220 -260 2 0 {name=l11 lab=vdd}
+N -20 -230 -20 -160 {lab=d1}
+N -20 -160 20 -160 {lab=d1}
+N 20 -160 20 -90 {lab=d1}
+N 20 -260 20 -200 {lab=d1}
+N 20 -200 -20 -200 {lab=d1}
+C {lab_pin.sym} 20 -130 0 1 {name=l12 lab=d1}
+N 220 -230 220 -160 {lab=d2}
+N 180 -160 220 -160 {lab=d2}
+N 180 -160 180 -90 {lab=d2}
+N 180 -260 180 -200 {lab=d2}
+N 180 -200 220 -200 {lab=d2}
+C {lab_pin.sym} 180 -130 0 0 {name=l13 lab=d2}
+T {2u diodes; the mirrors copy them twice} 240 -240 0 0 0.15 0.15 {}
+T {MIRRORS: d1 pushes the node, d2 pulls it through an NMOS mirror of gain 1.5} 400 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -420 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -420 0 0 {name=l14 lab=d1}
+C {lab_pin.sym} 500 -450 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 500 -420 2 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -420 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -420 0 0 {name=l17 lab=d2}
+C {lab_pin.sym} 380 -450 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 380 -420 2 0 {name=l19 lab=vdd}
+N 380 -390 380 -300 {lab=x}
+C {lab_pin.sym} 380 -350 0 0 {name=l20 lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -270 0 1 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 -270 420 -320 {lab=x}
+N 380 -320 420 -320 {lab=x}
+C {lab_pin.sym} 380 -270 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 380 -240 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -270 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 -270 460 -270 {lab=x}
+C {lab_pin.sym} 500 -270 2 0 {name=l23 lab=vss}
+C {lab_pin.sym} 500 -240 0 0 {name=l24 lab=vss}
+N 500 -390 500 -300 {lab=a}
+N 500 -340 700 -340 {lab=a}
+C {lab_pin.sym} 560 -340 0 1 {name=l25 lab=a}
+T {4u and 3u: push and pull of the node near equal at every corner} 520 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -420 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 620 -450 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 620 -420 2 0 {name=l28 lab=vdd}
+N 620 -390 620 -340 {lab=a}
+T {0.5u: holds the node high, so out stays low while the gate is closed} 640 -460 0 0 0.15 0.15 {}
+T {OUTPUT} 700 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -230 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -170 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 -340 700 -170 {lab=a}
+N 700 -230 720 -230 {lab=a}
+N 700 -170 720 -170 {lab=a}
+C {lab_pin.sym} 760 -260 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 760 -230 2 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 760 -170 2 0 {name=l31 lab=vss}
+C {lab_pin.sym} 760 -140 0 0 {name=l32 lab=vss}
+N 760 -200 900 -200 {lab=out}
+T {2u/4u: drives the coarse section's two input gates} 780 -150 0 0 0.15 0.15 {}
+C {capa.sym} 640 -100 0 0 {name=Cwire1 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 640 -130 0 0 {name=l33 lab=a}
+C {lab_pin.sym} 640 -70 0 0 {name=l34 lab=vss}
+C {capa.sym} 840 -100 0 0 {name=Cwire2 m=1 value=3f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 840 -130 0 0 {name=l35 lab=out}
+C {lab_pin.sym} 840 -70 0 0 {name=l36 lab=vss}
