@@ -45,7 +45,7 @@ C {lab_pin.sym} -200 -40 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 40 0 0 {name=l2 lab=vss}
 N -160 0 160 0 {lab=line_in}
 C {lab_pin.sym} 0 0 0 1 {name=l3 lab=line_in}
-T {FINE LINE: row r fills the node pair shown, even columns on the first node, odd on the second} 160 -80 0 0 0.2 0.2 {}
+T {FINE LINE: row r puts its even columns on an early odd node and its odd columns on a late even node} 160 -80 0 0 0.2 0.2 {}
 C {dqs_delay_stage.sym} 200 0 0 0 {name=xstage1}
 N 240 0 360 0 {lab=n1}
 C {lab_pin.sym} 300 0 0 1 {name=ln1 lab=n1}
@@ -60,10 +60,10 @@ N 440 0 560 0 {lab=n2}
 C {lab_pin.sym} 500 0 0 1 {name=ln2 lab=n2}
 N 500 0 500 60 {lab=n2}
 C {dqs_delay_unit.sym} 500 100 0 0 {name=xunit2[7:0]}
-C {lab_pin.sym} 460 80 0 0 {name=lr2 lab=row0}
+C {lab_pin.sym} 460 80 0 0 {name=lr2 lab=row1}
 C {lab_pin.sym} 460 100 0 0 {name=lc2 lab=col15,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 460 120 0 0 {name=lx2 lab=row1}
-C {lab_pin.sym} 460 140 0 0 {name=lh2 lab=high0}
+C {lab_pin.sym} 460 120 0 0 {name=lx2 lab=row2}
+C {lab_pin.sym} 460 140 0 0 {name=lh2 lab=high1}
 C {dqs_delay_stage.sym} 600 0 0 0 {name=xstage3}
 N 640 0 760 0 {lab=n3}
 C {lab_pin.sym} 700 0 0 1 {name=ln3 lab=n3}
@@ -78,10 +78,10 @@ N 840 0 960 0 {lab=n4}
 C {lab_pin.sym} 900 0 0 1 {name=ln4 lab=n4}
 N 900 0 900 60 {lab=n4}
 C {dqs_delay_unit.sym} 900 100 0 0 {name=xunit4[7:0]}
-C {lab_pin.sym} 860 80 0 0 {name=lr4 lab=row2}
+C {lab_pin.sym} 860 80 0 0 {name=lr4 lab=row3}
 C {lab_pin.sym} 860 100 0 0 {name=lc4 lab=col15,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 860 120 0 0 {name=lx4 lab=row3}
-C {lab_pin.sym} 860 140 0 0 {name=lh4 lab=high2}
+C {lab_pin.sym} 860 120 0 0 {name=lx4 lab=row4}
+C {lab_pin.sym} 860 140 0 0 {name=lh4 lab=high3}
 C {dqs_delay_stage.sym} 1000 0 0 0 {name=xstage5}
 N 1040 0 1160 0 {lab=n5}
 C {lab_pin.sym} 1100 0 0 1 {name=ln5 lab=n5}
@@ -96,10 +96,10 @@ N 1240 0 1360 0 {lab=n6}
 C {lab_pin.sym} 1300 0 0 1 {name=ln6 lab=n6}
 N 1300 0 1300 60 {lab=n6}
 C {dqs_delay_unit.sym} 1300 100 0 0 {name=xunit6[7:0]}
-C {lab_pin.sym} 1260 80 0 0 {name=lr6 lab=row4}
+C {lab_pin.sym} 1260 80 0 0 {name=lr6 lab=row5}
 C {lab_pin.sym} 1260 100 0 0 {name=lc6 lab=col15,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 1260 120 0 0 {name=lx6 lab=row5}
-C {lab_pin.sym} 1260 140 0 0 {name=lh6 lab=high4}
+C {lab_pin.sym} 1260 120 0 0 {name=lx6 lab=row6}
+C {lab_pin.sym} 1260 140 0 0 {name=lh6 lab=high5}
 C {dqs_delay_stage.sym} 1400 0 0 0 {name=xstage7}
 N 1440 0 1560 0 {lab=n7}
 C {lab_pin.sym} 1500 0 0 1 {name=ln7 lab=n7}
@@ -114,10 +114,10 @@ N 1640 0 1760 0 {lab=n8}
 C {lab_pin.sym} 1700 0 0 1 {name=ln8 lab=n8}
 N 1700 0 1700 60 {lab=n8}
 C {dqs_delay_unit.sym} 1700 100 0 0 {name=xunit8[7:0]}
-C {lab_pin.sym} 1660 80 0 0 {name=lr8 lab=row6}
-C {lab_pin.sym} 1660 100 0 0 {name=lc8 lab=col15,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 1660 120 0 0 {name=lx8 lab=row7}
-C {lab_pin.sym} 1660 140 0 0 {name=lh8 lab=high6}
+C {lab_pin.sym} 1660 80 0 0 {name=lr8 lab=row7}
+C {lab_pin.sym} 1660 100 0 0 {name=lc8 lab=vss,col13,col11,col9,col7,col5,col3,col1}
+C {lab_pin.sym} 1660 120 0 0 {name=lx8 lab=vss}
+C {lab_pin.sym} 1660 140 0 0 {name=lh8 lab=vdd}
 C {dqs_delay_stage.sym} 1800 0 0 0 {name=xstage9}
 N 1840 0 1960 0 {lab=n9}
 C {lab_pin.sym} 1900 0 0 1 {name=ln9 lab=n9}
@@ -132,11 +132,11 @@ N 2040 0 2160 0 {lab=n10}
 C {lab_pin.sym} 2100 0 0 1 {name=ln10 lab=n10}
 N 2100 0 2100 60 {lab=n10}
 C {dqs_delay_unit.sym} 2100 100 0 0 {name=xunit10[7:0]}
-C {lab_pin.sym} 2060 80 0 0 {name=lr10 lab=row7}
-C {lab_pin.sym} 2060 100 0 0 {name=lc10 lab=vss,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 2060 120 0 0 {name=lx10 lab=vss}
-C {lab_pin.sym} 2060 140 0 0 {name=lh10 lab=vdd}
-T {column 15 of row 7 is a dummy, never on, so that every node carries eight cells} 2000 220 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2060 80 0 0 {name=lr10 lab=row6}
+C {lab_pin.sym} 2060 100 0 0 {name=lc10 lab=col15,col13,col11,col9,col7,col5,col3,col1}
+C {lab_pin.sym} 2060 120 0 0 {name=lx10 lab=row7}
+C {lab_pin.sym} 2060 140 0 0 {name=lh10 lab=high6}
+T {column 15 of row 7 is a dummy, never on, so that every node carries eight cells} 1600 220 0 0 0.15 0.15 {}
 C {dqs_delay_stage.sym} 2200 0 0 0 {name=xstage11}
 N 2240 0 2360 0 {lab=n11}
 C {lab_pin.sym} 2300 0 0 1 {name=ln11 lab=n11}
@@ -151,10 +151,10 @@ N 2440 0 2560 0 {lab=n12}
 C {lab_pin.sym} 2500 0 0 1 {name=ln12 lab=n12}
 N 2500 0 2500 60 {lab=n12}
 C {dqs_delay_unit.sym} 2500 100 0 0 {name=xunit12[7:0]}
-C {lab_pin.sym} 2460 80 0 0 {name=lr12 lab=row5}
+C {lab_pin.sym} 2460 80 0 0 {name=lr12 lab=row4}
 C {lab_pin.sym} 2460 100 0 0 {name=lc12 lab=col15,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 2460 120 0 0 {name=lx12 lab=row6}
-C {lab_pin.sym} 2460 140 0 0 {name=lh12 lab=high5}
+C {lab_pin.sym} 2460 120 0 0 {name=lx12 lab=row5}
+C {lab_pin.sym} 2460 140 0 0 {name=lh12 lab=high4}
 C {dqs_delay_stage.sym} 2600 0 0 0 {name=xstage13}
 N 2640 0 2760 0 {lab=n13}
 C {lab_pin.sym} 2700 0 0 1 {name=ln13 lab=n13}
@@ -169,10 +169,10 @@ N 2840 0 2960 0 {lab=n14}
 C {lab_pin.sym} 2900 0 0 1 {name=ln14 lab=n14}
 N 2900 0 2900 60 {lab=n14}
 C {dqs_delay_unit.sym} 2900 100 0 0 {name=xunit14[7:0]}
-C {lab_pin.sym} 2860 80 0 0 {name=lr14 lab=row3}
+C {lab_pin.sym} 2860 80 0 0 {name=lr14 lab=row2}
 C {lab_pin.sym} 2860 100 0 0 {name=lc14 lab=col15,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 2860 120 0 0 {name=lx14 lab=row4}
-C {lab_pin.sym} 2860 140 0 0 {name=lh14 lab=high3}
+C {lab_pin.sym} 2860 120 0 0 {name=lx14 lab=row3}
+C {lab_pin.sym} 2860 140 0 0 {name=lh14 lab=high2}
 C {dqs_delay_stage.sym} 3000 0 0 0 {name=xstage15}
 N 3040 0 3160 0 {lab=n15}
 C {lab_pin.sym} 3100 0 0 1 {name=ln15 lab=n15}
@@ -187,10 +187,10 @@ N 3240 0 3560 0 {lab=n16}
 C {lab_pin.sym} 3300 0 0 1 {name=ln16 lab=n16}
 N 3300 0 3300 60 {lab=n16}
 C {dqs_delay_unit.sym} 3300 100 0 0 {name=xunit16[7:0]}
-C {lab_pin.sym} 3260 80 0 0 {name=lr16 lab=row1}
+C {lab_pin.sym} 3260 80 0 0 {name=lr16 lab=row0}
 C {lab_pin.sym} 3260 100 0 0 {name=lc16 lab=col15,col13,col11,col9,col7,col5,col3,col1}
-C {lab_pin.sym} 3260 120 0 0 {name=lx16 lab=row2}
-C {lab_pin.sym} 3260 140 0 0 {name=lh16 lab=high1}
+C {lab_pin.sym} 3260 120 0 0 {name=lx16 lab=row1}
+C {lab_pin.sym} 3260 140 0 0 {name=lh16 lab=high0}
 T {OUTPUTS} 3560 -80 0 0 0.2 0.2 {}
 C {dqs_delay_driver.sym} 3600 0 0 0 {name=xdriver}
 N 3640 -20 3900 -20 {lab=clk_rise}

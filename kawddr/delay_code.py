@@ -2,7 +2,8 @@
 ROWS = 8
 COLUMNS = 16
 LARGEST = ROWS * COLUMNS - 1  # 127 unit caps; cell (row 7, column 15) is a dummy, never on
-PAIRS = (1, 15, 3, 13, 5, 11, 7, 9)  # first node of the pair that each row fills
+EVEN_COLUMNS = (1, 15, 3, 13, 5, 11, 7, 9)  # node of each row's even columns
+ODD_COLUMNS = (16, 2, 14, 4, 12, 6, 10, 8)  # node of each row's odd columns
 
 
 def levels(code):
@@ -25,15 +26,14 @@ def levels(code):
 def node(unit):
     """Line node (1..16) that carries unit cap 0..126.
 
-    Row r fills one pair of adjacent nodes, even columns on the odd node and odd columns on the even
-    one, so consecutive codes load odd and even nodes in turn. The pairs are taken from both ends of the
-    line towards its middle, so the rise-fall skew that early and late nodes add with load (of opposite
-    sign) cancels as the code grows.
+    Row r puts its even columns on an odd node near one end of the line and its odd columns on an
+    even node near the other end, so consecutive codes load odd and even nodes in turn, and the
+    rise-fall skew that early and late nodes add with load (of opposite sign) cancels every two codes.
     """
     if not 0 <= unit < LARGEST:
         raise ValueError(f"unit cap {unit} is outside 0..{LARGEST - 1}")
     row, column = divmod(unit, COLUMNS)
-    return PAIRS[row] + column % 2
+    return (ODD_COLUMNS if column % 2 else EVEN_COLUMNS)[row]
 
 
 def units_on(bits):

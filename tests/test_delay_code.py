@@ -28,11 +28,17 @@ def test_consecutive_codes_alternate_nodes():
     parities = [node(unit) % 2 for unit in range(LARGEST)]
     assert all(a != b for a, b in zip(parities, parities[1:]))
     counts = [sum(node(unit) == n for unit in range(LARGEST)) for n in range(1, 17)]
-    assert counts == [8] * 9 + [7] + [8] * 6
+    assert counts == [8] * 7 + [7] + [8] * 8
 
 
 def test_known_nodes():
-    assert [node(unit) for unit in (0, 1, 15, 16, 17, 112, 126)] == [1, 2, 2, 15, 16, 9, 9]
+    assert [node(unit) for unit in (0, 1, 15, 16, 17, 112, 125, 126)] == [1, 16, 16, 15, 2, 9, 8, 9]
+
+
+def test_each_row_spans_both_halves():
+    for row in range(8):
+        nodes = {node(16 * row + column) for column in range(16) if 16 * row + column < LARGEST}
+        assert len(nodes) == 2 and min(nodes) <= 8 < max(nodes)
 
 
 @pytest.mark.parametrize("code", [-1, 128, 1000])
