@@ -6,8 +6,8 @@ import numpy as np
 from kawddr import dram
 from kawddr.delay_code import LARGEST, levels
 from kawddr.spice import SimulationError, corner, deck, read_columns, report, run
-from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, nearest_code,
-                                 paired_delays)
+from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_pulses,
+                                 nearest_code, paired_delays)
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -212,21 +212,11 @@ def preamble_pulses():
 
     pad_up = crossings(time, true - complement, 0.0, True)
     pad_up = pad_up[pad_up > opened[0]]
-    widths = []
-    for burst, (start, (code, coarse)) in enumerate(zip(starts, PREAMBLE_CODES)):
-        end = start + BURST_UI * UI
-        first_pad = pad_up[(pad_up > start) & (pad_up < end)]
-        if first_pad.size != 2:
-            raise MeasurementError(f"burst {burst}: {first_pad.size} strobe pulses at the pad, not 2")
-        later = up[up > first_pad[0]]
-        if later.size < 2 or later[1] > end + 6 * UI:
-            raise MeasurementError(f"code {code}, coarse {coarse}: the first preamble pulse is lost")
-        falls = down[down > later[0]]
-        width = falls[0] - later[0]
-        widths.append(width)
-        print(f"preamble code {code} coarse {coarse}: first pulse {width * 1e12:.1f} ps at clk_rise, "
-              f"{(later[0] - first_pad[0]) * 1e12:.1f} ps after the pad")
-    return np.array(widths), closed_edges
+    bursts = [(start, start + BURST_UI * UI) for start in starts]
+    widths = first_pulses(pad_up, up, down, bursts, BURST_UI * UI)
+    for width, (code, coarse) in zip(widths, PREAMBLE_CODES):
+        print(f"preamble code {code} coarse {coarse}: first pulse {width * 1e12:.1f} ps at clk_rise")
+    return widths, closed_edges
 
 
 def main():

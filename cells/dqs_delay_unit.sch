@@ -20,7 +20,7 @@ C {lab_pin.sym} 0 -155 0 0 {name=l21 lab=plate}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -110 0 0 {name=MA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -110 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 0 -110 2 0 {name=l3 lab=vss}
-T {gate high: an off plate floats no higher than VDD - Vt, so every off cell is one junction} 30 -125 0 0 0.15 0.15 {}
+T {gate high: an off cell's plate floats near VDD - Vt, so every off cell loads the node with one junction} 30 -125 0 0 0.15 0.15 {}
 N 0 -80 0 -50 {lab=mid}
 N 0 -65 140 -65 {lab=mid}
 N 140 -65 140 -30 {lab=mid}

@@ -101,3 +101,28 @@ def centre_margin(sweeps, ui, data_delay=0.0):
             if best is None or margin > best[0]:
                 best = (margin, coarse, alignment)
     return best
+
+
+def first_pulses(pad_rises, out_rises, out_falls, bursts, span):
+    """Width of the first output pulse of each burst, for bursts of two strobe pulses.
+
+    bursts holds the (start, end) time of each burst at the pad. Each burst must hold two rising pad
+    crossings, and exactly two rising output crossings must follow its first one within span (s).
+    The width runs from the first output rise to the next output fall, which must come before the
+    second output rise.
+    """
+    pad_rises, out_rises, out_falls = (np.asarray(edges, dtype=float) for edges in (pad_rises, out_rises, out_falls))
+    widths = []
+    for index, (start, end) in enumerate(bursts):
+        pads = pad_rises[(pad_rises >= start) & (pad_rises < end)]
+        if pads.size != 2:
+            raise MeasurementError(f"burst {index}: {pads.size} strobe pulses at the pad, not 2")
+        outs = out_rises[(out_rises > pads[0]) & (out_rises < pads[0] + span)]
+        if outs.size != 2:
+            raise MeasurementError(f"burst {index}: {outs.size} output pulses for 2 at the pad, "
+                                   "so the first preamble pulse is lost or split")
+        falls = out_falls[(out_falls > outs[0]) & (out_falls < outs[1])]
+        if falls.size != 1:
+            raise MeasurementError(f"burst {index}: the first output pulse has {falls.size} falling edges")
+        widths.append(falls[0] - outs[0])
+    return np.array(widths)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, nearest_code,
-                                  paired_delays)
+from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_pulses,
+                                  nearest_code, paired_delays)
 
 STEP = 1e-12
 
@@ -144,3 +144,40 @@ def test_centre_margin_order_does_not_matter():
 def test_centre_margin_bad_sweeps_fail(sweeps):
     with pytest.raises(MeasurementError):
         centre_margin(sweeps, UI)
+
+
+def burst_edges(delay=1.2e-9, width=570e-12, lose=None):
+    """Pad and output edges of two bursts of two pulses 1.25 ns apart, the output delayed."""
+    pads, rises, falls = [], [], []
+    for start in (1e-9, 10e-9):
+        for pulse in range(2):
+            edge = start + 1.25e-9 + pulse * 1.25e-9
+            pads.append(edge)
+            if (start, pulse) != lose:
+                rises.append(edge + delay)
+                falls.append(edge + delay + width - (30e-12 if pulse == 0 else 0))
+    return pads, rises, falls, [(1e-9, 9e-9), (10e-9, 18e-9)]
+
+
+def test_first_pulses_known_widths():
+    pads, rises, falls, bursts = burst_edges()
+    assert first_pulses(pads, rises, falls, bursts, 8e-9) == pytest.approx([540e-12, 540e-12], abs=1e-15)
+
+
+def test_first_pulses_later_burst_order():
+    pads, rises, falls, bursts = burst_edges(delay=2.6e-9)
+    widths = first_pulses(pads, rises, falls, list(reversed(bursts)), 8e-9)
+    assert widths == pytest.approx([540e-12, 540e-12], abs=1e-15)
+
+
+@pytest.mark.parametrize("lose", [(1e-9, 0), (10e-9, 0), (10e-9, 1)])
+def test_first_pulses_lost_pulse_fails(lose):
+    pads, rises, falls, bursts = burst_edges(lose=lose)
+    with pytest.raises(MeasurementError):
+        first_pulses(pads, rises, falls, bursts, 8e-9)
+
+
+def test_first_pulses_missing_pad_pulse_fails():
+    pads, rises, falls, bursts = burst_edges()
+    with pytest.raises(MeasurementError):
+        first_pulses(pads[1:], rises, falls, bursts, 8e-9)
