@@ -1,59 +1,91 @@
 # Read strobe path
 
-The read strobe path turns the DRAM's differential DQS into the two sampling clocks of the byte.
-rx_dqs_receiver compares DQS_t with DQS_c and gives a full-swing strobe. dqs_delay_line delays it
-by a code from the logic and splits it into clk_rise, which rises after a rising DQS edge, and
-clk_fall, which rises after a falling DQS edge. Each clock drives the eight samplers of its edge
-and one half of rx_strobe_divider, which makes the demultiplexer clocks. The level rx_dqs
-(hand-written SPICE) holds the three blocks and the estimated route of both clocks across the byte.
+The read strobe path turns the DRAM's differential DQS into the two sampling clocks of the byte and
+the demultiplexer clocks. rx_dqs_receiver compares DQS_t with DQS_c and gives a full-swing strobe.
+Its enable is the read gate. dqs_delay_line delays the strobe by a coarse setting and a fine code
+from the logic and splits it into clk_rise, which rises after a rising DQS edge, and clk_fall, which
+rises after a falling DQS edge. Each clock drives the eight samplers of its edge and one half of
+rx_strobe_divider, whose four outputs clock the byte's sixteen demultiplexers. The level rx_dqs
+(hand-written SPICE) holds the three blocks and the routes of the six strobe nets across the byte.
 
 All figures below come from the schematics (transistors with kit junction models and estimated
-wire loads). The delay line is not drawn yet, so the specification's delay rows, which are stated
-on the extracted layout, are shown here on the schematic.
+wire loads). The delay line is not drawn in layout yet, so the specification's delay rows, which
+are stated on the extracted layout, are shown here on the schematic.
 
 ## Ports
 
 | block | ports | supply |
 |---|---|---|
-| rx_dqs (spice) | dqs_t dqs_c en row7..row0 col15..col0 rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
+| rx_dqs (spice) | dqs_t dqs_c en coarse row7..row0 col15..col0 rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
 | rx_dqs_receiver | dqs_t dqs_c en out vdd vss | VDD |
-| dqs_delay_line | in row7..row0 col15..col0 clk_rise clk_fall vdd vss | VDD |
+| dqs_delay_line | in coarse row7..row0 col15..col0 clk_rise clk_fall vdd vss | VDD |
 | rx_strobe_divider | clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
+| rx_demux | d ck2 ck4 q3 q2 q1 q0 vdd vss | VDD |
 
-- en is active high and is asserted in the read preamble. With en low the tail is off, no current
-  flows and out is held low, which matches the preamble level of DQS (DQS_t low).
+- en is the read gate, active high. With en low the tail is off, no current flows and out is held
+  low, which matches the preamble level of DQS (DQS_t low). The logic opens it in the static part
+  of the read preamble, timed on the undelayed strobe, so neither the coarse setting nor the fine
+  code moves it.
 - With en high and both inputs at the same level (bus idle and terminated) out is undefined, so en
-  must not be asserted before the DRAM drives the preamble.
-- Codes are static levels. A new code is settled about 400 ps after its bits change.
+  stays low until the DRAM drives the preamble.
+- rst is released while the gate is still closed, so the first gated edge starts the dividers.
+- coarse and the code bits are static levels. A new code is settled about 400 ps after its bits
+  change.
 
 ## Receiver
 
 An NMOS pair (4 um each) with a tail switch on en feeds two PMOS diode loads. Each diode is mirrored
 with a gain of 2, one side directly onto the output node and the other through an NMOS mirror of
-gain 1.5, so the node is pushed and pulled with near-equal strength. One inverter then gives out.
-The receiver takes about 85 ps at tt with POD levels of 0.4 VDDQ to VDDQ, and its two edges differ
-by less than 3 ps at every corner.
+gain 1.5, so the node is pushed and pulled with near-equal strength. A 0.5 um PMOS on en holds the
+node high while the gate is closed, and one inverter gives out.
 
 ## Delay line
 
-Eight inverters (Wn 3 um, Wp 6.5 um) drive the nodes n1 to n8. Each node carries 16 unit cells
-(one cell on n6 is not fitted, 127 in all). A cell is a 2.3 um by 2.3 um cap_cmim (8.3 fF) with
-its top plate on the node. Its bottom plate goes through a 0.3 um NMOS, whose gate is tied high,
-to a middle node. The middle node is pulled low by the cell's row and column switches in series
-or by the next row's switch, and held high by two 0.3 um PMOS otherwise. An on cell therefore
-has its bottom plate at ground and loads both edges with the whole cap (design-review case DR6).
-An off cell has its bottom plate floating above VDD - Vt and loads the node with one small
-junction only, whether its row is filling or not yet reached.
+The line is drawn as a hierarchy that the layout will follow.
 
-Unit caps go to the nodes in the order n1, n2, n7, n8 for codes 1 to 64 and n3, n4, n5, n6 beyond,
-so consecutive codes load odd and even nodes in turn. A cap on an odd node slows the falling
-output of that stage for a rising strobe and its rising output for a falling strobe, and a cap on
-an even node does the opposite, so rise and fall delay never part by more than one step.
+| sub-symbol | content |
+|---|---|
+| dqs_delay_coarse | select inverter, bypass NAND, gated chain of thirteen plain inverters, output NAND |
+| dqs_delay_stage | one line inverter (Wn 3 um, Wp 6.5 um) and its node's wire |
+| dqs_delay_unit | 2.4 um cap_cmim (9.0 fF), top plate on the node, bottom plate switch and its row and column switches |
+| dqs_delay_driver | two inverters to clk_rise and three to clk_fall |
 
-n8 is in phase with the strobe. clk_rise is taken from n8 through two inverters and clk_fall
-through three. The first inverter of the rise path is smaller than that of the fall path, which
-matches the two paths with the byte's load. Each output inverter (10 um and 20 um) drives eight
-sampler clocks, one divider input and 60 fF of route.
+The coarse section drives sixteen stages. The node of each stage carries eight unit cells, placed
+as one instance array (xunitK[7:0]) with the column bits as a bus. Seven minimum inverters make the
+hold-high level of each row from the next row's bit. The last node (n16) is in phase with the
+strobe and feeds the drivers.
+
+A cell's bottom plate goes through a 0.3 um NMOS, whose gate is tied high, to a middle node. The
+middle node is pulled low by the cell's row and column switches in series or by the next row's
+switch, and held high by two 0.3 um PMOS otherwise. An on cell therefore has its bottom plate at
+ground and loads both edges with the whole cap (design-review case DR6). An off cell has its bottom
+plate floating near VDD - Vt and loads the node with one small junction only.
+
+Row r puts its even columns on an odd node near one end of the line and its odd columns on an even
+node near the other end. Consecutive codes therefore load odd and even nodes in turn, so rise and
+fall delay never part by more than one step, and the skew that the two ends add with load (of
+opposite sign) cancels every two codes.
+
+| row | even columns, odd columns | row | even columns, odd columns |
+|---|---|---|---|
+| 0 | n1, n16 | 4 | n5, n12 |
+| 1 | n15, n2 | 5 | n11, n6 |
+| 2 | n3, n14 | 6 | n7, n10 |
+| 3 | n13, n4 | 7 | n9, n8 |
+
+Column 15 of row 7 (on n8) is a dummy cell with its column tied low, so every node carries eight
+cells and code 127 is the largest. With eight cells a node, a node at full code carries half the
+load of the earlier eight-node line, and the first pulse of a read preamble keeps its width at ss
+(design-review case RV8).
+
+## Coarse setting
+
+With coarse low the strobe passes through the bypass NAND and the output NAND. With coarse high it
+passes through a NAND gate, thirteen plain inverters, a second NAND gate and the output NAND, about
+300 ps more at ff. The gate NAND holds the chain still while it is bypassed. The logic trains the
+coarse setting as an outer loop, like the bit alignment, and never folds it into the fine code,
+because the coarse group and the fine line scale differently over the corners. Each fine sweep
+therefore stays monotonic.
 
 ## Delay code
 
@@ -67,79 +99,162 @@ column c is on when row r is asserted and either column c or row r + 1 is assert
 |---|---|---|---|---|
 | 0 | row0 | none | 0 | |
 | 1 | row0 | col0 | 1 | n1 |
-| 2 | row0 | col0, col1 | 2 | n2 |
-| 3 | row0 | col0..col2 | 3 | n7 |
-| 4 | row0 | col0..col3 | 4 | n8 |
-| 15 | row0 | col0..col14 | 15 | n7 |
-| 16 | row0, row1 | none | 16 | n8 |
-| 17 | row0, row1 | col0 | 17 | n1 |
-| 64 | row0..row4 | none | 64 | n8 |
-| 65 | row0..row4 | col0 | 65 | n3 |
-| 127 | row0..row7 | col0..col14 | 127 | n5 |
+| 2 | row0 | col0, col1 | 2 | n16 |
+| 16 | row0, row1 | none | 16 | n16 |
+| 17 | row0, row1 | col0 | 17 | n15 |
+| 64 | row0..row4 | none | 64 | n4 |
+| 65 | row0..row4 | col0 | 65 | n5 |
+| 127 | row0..row7 | col0..col14 | 127 | n9 |
+
+## Divider and demultiplexer clocks
+
+rx_strobe_divider divides each delayed strobe edge by two and by four with pairs of latches, a
+master with set (strobe_latch_set) and a slave with reset (strobe_latch_reset), each pair toggling
+on its clock. The rise half runs on clk_rise and the fall half on clk_fall. Each output has a
+buffer of three inverters (1 um, 3 um and 8 um NMOS), because it drives the clock inputs of eight
+demultiplexers and 60 fF of route. By estimate from the gate widths that is about 270 fF on ck2
+and 350 fF on ck4.
+
+rx_demux takes one sampler's stream with a ck2 stage of five latches and two ck4 stages of five.
+Each device of the fifteen latches is one instance array, and the cell holds no subcircuit,
+because ngspice accepts m= on a cell only then and every bench loads the byte with m=8. Its local
+inverters make the complements of ck2 (1 um NMOS) and ck4 (1.5 um NMOS), sized so that each
+complement follows its clock within about 25 ps at ss.
+
+## Loads on the strobe nets
+
+| net | load | where it sits |
+|---|---|---|
+| clk_rise, clk_fall | eight rx_sampler clock inputs | the lane's rx_dq instances; m=8 in the delay and psij benches, six more DQ in the demux bench |
+| clk_rise, clk_fall | divider input stage | rx_strobe_divider inside rx_dqs |
+| clk_rise, clk_fall | 60 fF of route past the eight DQ | rx_dqs.sp |
+| ck2_rise, ck4_rise, ck2_fall, ck4_fall | eight rx_demux clock inputs | the lane's rx_dq instances; m=8 in the delay and psij benches, six more DQ in the demux bench |
+| ck2_rise, ck4_rise, ck2_fall, ck4_fall | 60 fF of route to the eight DQ | rx_dqs.sp |
+
+The rise demultiplexers run on the fall divider and the fall ones on the rise divider, so every
+bench connects them that way.
 
 ## Stages
 
 The path is a plain chain of CMOS stages, so the PSRR of each can be taken in each static state.
-The states below hold while the strobe (out of the receiver) is low, and every node inverts with
-the strobe high.
+With coarse low the chain runs through the bypass. The states below hold while the strobe (out of
+the receiver) is low, and every node inverts with the strobe high.
 
 | stage | devices | input | output | output with strobe low |
 |---|---|---|---|---|
 | receiver input stage | M1 to M10 | dqs_t, dqs_c | a | high |
 | receiver output | M11, M12 | a | out (line in) | low |
-| line stage 1 to 8 | MP1/MN1 to MP8/MN8 | in, n1 .. n7 | n1 .. n8 | n1 high, n2 low, alternating, n8 low |
-| rise path 1 | MPR1, MNR1 | n8 | r1 | high |
-| rise path 2 | MPR2, MNR2 | r1 | clk_rise | low |
-| fall path 1 | MPF1, MNF1 | n8 | f1 | high |
-| fall path 2 | MPF2, MNF2 | f1 | f2 | low |
-| fall path 3 | MPF3, MNF3 | f2 | clk_fall | high |
+| bypass NAND | xcoarse MAP1, MAN1 | in | bypass | high |
+| output NAND | xcoarse MOP1, MON1 | bypass | line_in | low |
+| line stage 1 to 16 | xstage1 to xstage16 | line_in, n1 .. n15 | n1 .. n16 | n1 high, n2 low, alternating, n16 low |
+| rise path 1, 2 | xdriver MPR1/MNR1, MPR2/MNR2 | n16, r1 | r1, clk_rise | high, low |
+| fall path 1 to 3 | xdriver MPF1/MNF1 to MPF3/MNF3 | n16, f1, f2 | f1, f2, clk_fall | high, low, high |
+
+The psij bench finds this chain itself, expanding the line's sub-symbols as ngspice names their
+inner nodes.
 
 ## Testbench
 
 The delay bench drives DQS_t and DQS_c at 800 MHz between 0.4 VDDQ and VDDQ with 40 ps edges
 through 24 ohm (the DRAM's 40 ohm driver against the 60 ohm ODT) into 200 fF of pad and ESD.
-rx_dqs carries eight rx_sampler instances on each clock (one instance with m=8, inputs held near
-vref) and the divider with its outputs loaded. The code bits come from PWL sources through 1 kohm.
-Every one of the 128 codes is simulated. Codes 0 to 63 and 64 to 127 each run as one transient with
-a fixed 10 ps maximum step (trapezoidal, KLU, reltol 3e-3). A run keeps only the five vectors that
-it reads, and it stops at the next code change after its last code. Each code holds for two strobe
-cycles, or three where its estimated delay would keep the measured falling edge in the line at the
-next change (from two short runs at codes 0 and 127). A code is set 450 ps before the DQS rising
-crossing that is measured, and the next falling crossing gives the fall delay. Each delay runs from
-the DQS differential crossing to the mid-supply crossing of the rising clock output, edges being
-paired in order, and the bench stops if the measured falling edge has not left n8 before the next
-code change. All rise and fall delays go to delay_codes.csv in the run folder. A corner takes 29
-minutes of CPU at ss, 24 at tt and 25 at ff. A longer step moves every delay by picoseconds
-(see the design note on the delay bench's run time).
+rx_dqs carries the byte's loads: eight rx_sampler instances on each clock (one instance with m=8,
+inputs held near vref), the sampler outputs feeding eight rx_demux instances on each divider
+output pair (m=8). The code bits and the coarse bit come from PWL sources through 1 kohm.
+
+- Fine sweep. Every one of the 128 codes is simulated at coarse low. Codes 0 to 63 and 64 to 127
+  each run as one transient with a fixed 10 ps maximum step (trapezoidal, KLU, reltol 3e-3). Each
+  code holds for two strobe cycles, or three where its estimated delay would keep the measured
+  falling edge in the line at the next change. A code is set 450 ps before the DQS rising crossing
+  that is measured, and the next falling crossing gives the fall delay. Each delay runs from the
+  DQS differential crossing to the mid-supply crossing of the clock output. All rise and fall
+  delays go to delay_codes.csv in the run folder.
+- Coarse sweep ends. The coarse group sits ahead of the fine stages and drives them through the
+  same output NAND, so its fine sweep has the same steps. The bench measures codes 0 and 127 at
+  coarse high in two short runs of four cycles.
+- Eye centres. DQ and DQS leave the DRAM edge-aligned over matched channels, so the read eyes at
+  the sampler inputs are centred UI/2 + k UI after each DQS crossing at the pad, plus the data
+  path's own delay from the pad to the sampler input. rx_dq has no stage between them yet, so
+  that delay is zero until the preamplifier is in. For each coarse setting the sweep runs from the
+  later of the rise and fall delays at code 0 to the earlier at code 127. centre_margin_ps is the
+  largest distance of any centre from the nearer end of a sweep (`kawddr.strobe_delay.centre_margin`),
+  and centre_coarse and centre_alignment print the setting and the k that give it.
+- Read preamble. A separate transient puts rx_dqs behind the DQ channel of the lane on each DQS
+  pad, with the DRAM's driver (spice/dram.sp) and the 60 ohm ODT. The bus idles terminated with the
+  gate closed. The DRAM then drives the preamble, the divider reset is released, and the gate
+  opens in the static part of the preamble. Each code then gets a burst of its own: two UI of static preamble, two strobe
+  pulses, and the bus held low until the pulses have left the line, while the next code is set.
+  The bench judges the first clk_rise pulse of each burst and stops if it is lost or split
+  (`kawddr.strobe_delay.first_pulses`). preamble_pulse_ps is the narrowest first pulse, and
+  gate_closed_edges counts clk_rise edges while the gate was closed.
+
+## Redraw check
+
+The four blocks were redrawn by hand. Before the coarse section, the new load split and any
+resizing went in, each redrawn netlist was compared with the flat netlist it replaced using netgen
+and the kit's setup.
+
+| block | result |
+|---|---|
+| dqs_delay_line, eight stages of sixteen cells | 940 devices and 428 nets each. The circuits match uniquely once the flat netlist carries fifteen more NMOS: row 7's next-row switches, which the unit sub-symbol has with their gates tied low |
+| rx_dqs_receiver | match uniquely |
+| rx_strobe_divider | match uniquely, 121 devices |
+| rx_demux | match uniquely, 171 devices, first with a latch sub-symbol and again as drawn now, where the two upsized clock inverters are the only property errors |
 
 ## Figures
 
-Delay bench at each corner inside the clean-clone `.ci/run` of commit 63f81bb, schematic, all 128 codes.
+Delay bench on the schematic, all 128 codes at coarse low and the coarse sweep ends. The ss column
+of run A comes from the first row order, in which row 0 filled n1 and n2 and row 1 filled n15 and
+n16. Runs B and C have the order drawn now. Codes 0 and 127 switch the same cells in both orders, so
+range, insertion, the coarse step and the centre margin do not depend on it.
 
-| figure | tt | ss | ff | specification or target |
+| figure | ss, run A | ss, run B | ff, run C | specification or target |
 |---|---|---|---|---|
-| delay range, code 127 minus code 0 (ps) | 837 | 1277 | 526 | at least 500 at ff (specification), 570 at ff (target) |
-| largest step (ps) | 11.6 | 18.7 | 7.4 | at most 20 at ss (specification), 14 at ss (target) |
-| smallest step (ps) | 3.0 | 2.5 | 2.0 | above 0, monotonic (specification) |
-| largest rise-fall difference (ps) | 8.1 | 11.0 | 3.3 | at most 15 at ss (target, DR6) |
-| insertion delay at code 0 (ps) | 519 | 725 | 380 | at most 250 at ss (target) |
-| rise / fall delay at code 0 (ps) | 516 / 519 | 724 / 725 | 377 / 380 | |
-| rise / fall delay at code 127 (ps) | 1358 / 1357 | 2001 / 2011 | 907 / 905 | |
-| code for 312.5 ps above code 0 | 51 | 34 | 80 |  |
+| delay range, code 127 minus code 0 (ps) | 1339 | 1339 | 529.7 | at least 500 at ff (specification), 570 at ff (target) |
+| largest step (ps) | 18.5 | 19.7 | 7.4 | at most 20 at ss (specification), 14 at ss (target) |
+| smallest step (ps) | 4.2 | 4.5 | 2.0 | above 0, monotonic (specification) |
+| largest rise-fall difference (ps) | 16.6 | 15.2 | 4.5 | at most 15 at ss (DR6) |
+| insertion delay at code 0 (ps) | 1173 | 1173 | 613 | at most 250 at ss (target) |
+| rise / fall delay at code 0 (ps) | 1166 / 1173 | 1166 / 1173 | 609 / 613 | |
+| rise / fall delay at code 127 (ps) | 2510 / 2512 | 2511 / 2512 | 1142 / 1143 | |
+| coarse step at code 0 (ps) | 605 | 605 | 308 | 300 to 330 at ff |
+| eye-centre margin (ps), coarse setting, alignment | 409, 1, 3 | 409, 1, 3 | 205, 0, 1 | at least 100 at every corner |
+| narrowest first preamble pulse at clk_rise (ps), codes judged | 530, 6 | 530, 6 | 581, 6 | no pulse lost or shrunk |
+| clk_rise edges while the gate was closed | 0 | 0 | 0 | 0 |
+| code for 312.5 ps above code 0 | 32 | 32 | 77 | |
 
+- Run A: `signoff sim signoff/slice.toml delay --corner ss` at commit ced11e2, about 34 minutes on
+  one core from start to end.
+- Run B: the same at commit 5c7f92e, about 30 minutes.
+- Run C: the same at ff, commit 5c7f92e, about 28 minutes.
 - range_ps is the smaller of the rise and fall ranges, max_step_ps and min_step_ps are the worse
   of the two edges, and rise_fall_max_diff_ps is the largest |rise - fall| over all codes.
-- half_ui_code is the code whose delay above code 0 (mean of both edges) is nearest 312.5 ps.
+- In run A the rise-fall difference grew over row 0 to 16.6 ps at code 16, and row 1 took it back.
+  With each row on an early and a late node (runs B and C) it grows the other way, to 15.2 ps at
+  code 17 at ss, because a cap on n16, which feeds the output drivers, parts the clocks far more
+  than one on n1. The design note on the skew over a row has the next step.
+- In the read-preamble case at ss the first pulse leaves clk_rise 530 to 574 ps wide at codes 0,
+  32, 64, 96 and 127 at coarse low and code 127 at coarse high (run A), against 570 ps at the pad.
+
+## Insertion delay
+
+The receiver and the line at code 0 take 1173 ps at ss against the 250 ps target. The receiver
+and the fan-up to the byte's clock loads alone take about 3.6 FO4, 350 ps at ss, so no line can
+reach the target. The coarse bypass adds two NAND gates and the sixteen stages with every cell off
+add about 710 ps. Eight stages of sixteen cells were 450 ps faster, but lost the first read-preamble
+pulse at ss. The design note on the insertion delay has the split. Read centring therefore works
+on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 UI.
 
 ## Not met
 
-- Insertion delay: 738 ps at ss against the 250 ps design target at ss. The architecture cannot reach
-  it in this process, and design-review case DR1 assumed it.
-- Largest step at ss: 19.1 ps against the 14 ps design target. The specification's 20 ps is met
-  with little margin, and the causes are in the design notes.
-- Range at ff: 526 ps against the 570 ps design target (the specification's 500 ps is met).
-  Larger caps lose strobe pulses at ss with every cap on.
-- The delay bench takes 29 minutes of CPU at ss, which with the lane sets the sign-off run's wall time. Every code needs two
-  to three 800 MHz cycles of a deck of about 1000 transistors at a 10 ps step. A 20 ps step
-  moves every delay by 3 to 4 ps and still saves less than half (see the design note on the delay bench's run time).
-- The delay line is not drawn, so no figure here comes from an extracted layout.
+- Insertion delay: 1173 ps at ss against the 250 ps target (own row strobe_insertion).
+- Range at ff: 529.7 ps against the 570 ps design target. The specification's 500 ps is met.
+- The preamble case judges six bursts (codes 0, 32, 64, 96 and 127 at coarse low, code 127 at
+  coarse high), not every code, because a burst a code would add about 50 minutes at ss.
+- Rise-fall difference at ss: 15.2 ps against the 15 ps limit (run B, own row
+  delay_rise_fall_skew).
+- The delay bench takes 30 to 34 minutes at ss on one core, above the 29 minutes of the
+  eight-stage line. The byte's sixteen demultiplexers on the divider outputs, the two coarse runs
+  and the preamble case add to it.
+- The psij bench has not been run on this line. Its chain now runs through the coarse bypass and
+  sixteen stages, and its sensitivity grows with the longer delay.
+- No figure here comes from an extracted layout.
