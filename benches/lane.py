@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from kawddr import delay_code, dram, eye, prbs, spice
+from kawddr import delay_code, dram, eye, lane_timing, prbs, spice
 from kawddr.waveform import WaveformError, crossings
 from kawddr.spice import SimulationError, report, require
 
@@ -37,6 +37,12 @@ READ_PREAMBLE_UI = 4
 ENABLE_UI = 1.0             # receiver enable, into the preamble at the pad
 RELEASE_UI = 2.5            # divider reset release, into the preamble at the pad
 SETTLE_UI = 4
+
+# STROBE SWEEP
+SWEEP_PULSES = 3            # rising strobe edges after the preamble
+FLIGHT_LIMIT = 0.9e-9       # channel flight time the sweep deck allows for, against 750 ps at tt
+LONGEST_DELAY = 2.5e-9      # strobe delay the sweep deck allows for, against about 2.0 ns at ss and code 127
+SHRUNK = 0.9                # a clk_rise pulse below this fraction of VDD is reported
 
 
 def includes():
@@ -151,12 +157,13 @@ def sweep_vref(pull_up_code, vddq):
     return int(np.argmin(abs(taps - centre))), low
 
 
-def strobe_deck(codes):
-    """rx_dqs at each code on one DQS pad pair behind the channel, the DRAM driving a strobe."""
+def strobe_deck(codes, vref):
+    """rx_dqs at each code on one DQS pad pair behind the channel, the DRAM driving a strobe, each code
+    loaded with the samplers and demultiplexers of the whole byte."""
     start = 0.3e-9
     lines = ["Vq vq 0 {vddq}", "Vd vd 0 {vdd}"]
-    bits = [1] * 2 + [0] * 2 + [1 - index % 2 for index in range(8)]
-    complement = [1] * 4 + [index % 2 for index in range(8)]
+    bits = [1] * 2 + [0] * 2 + [1 - index % 2 for index in range(2 * SWEEP_PULSES)]
+    complement = [1] * 4 + [index % 2 for index in range(2 * SWEEP_PULSES)]
     lines += smooth_bits("drive_t", "drive_t", bits, start, "vddq")
     lines += smooth_bits("drive_c", "drive_c", complement, start, "vddq")
     lines += ["Xdram far_t far_c drive_t drive_c vq dram_dqs read_at=0.05n",
@@ -165,47 +172,84 @@ def strobe_deck(codes):
     lines += static("en", "en", "{vdd}")
     lines += source("rst", "rst", steps([(0, "{vdd}"), (start + 3 * UI, 0)]), STATIC_OHM)
     lines += ["Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vdd}", "Rhigh high_src high 100"]
+
+    # quiet DQ pads and Vref for the byte's samplers
+    lines += ["Rquiet quiet vq 7.5", "Cquiet quiet 0 1.6p"]
+    lines += static("vref", "vref", f"{vref:.6g}")
+    lines.append("Cvref vref 0 13.5p")
     for index, code in enumerate(codes):
         rows, cols = delay_bits(code)
         pins = " ".join("high" if bit else "low" for bit in rows + cols)
         lines.append(f"Xs{index} pad_t pad_c en {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
                      f"c2f{index} c4f{index} vd 0 rx_dqs")
+        lines += [f"Xsr{index} quiet vref rise{index} sr{index} srb{index} vd 0 rx_sampler m=8",
+                  f"Xsf{index} quiet vref fall{index} sf{index} sfb{index} vd 0 rx_sampler m=8",
+                  f"Xdr{index} sr{index} c2f{index} c4f{index} qr3_{index} qr2_{index} qr1_{index} qr0_{index} "
+                  f"vd 0 rx_demux m=8",
+                  f"Xdf{index} sf{index} c2r{index} c4r{index} qf3_{index} qf2_{index} qf1_{index} qf0_{index} "
+                  f"vd 0 rx_demux m=8",
+                  f"Cwire_sr{index} sr{index} 0 32f", f"Cwire_sf{index} sf{index} 0 32f",
+                  f"Cwire_rise{index} rise{index} 0 4f", f"Cwire_fall{index} fall{index} 0 4f"]
+    last_edge = start + (len(bits) - 2) * UI
+    stop = last_edge + FLIGHT_LIMIT + LONGEST_DELAY + 1.5 * UI
     saves = " ".join(f"v(rise{index})" for index in range(len(codes)))
-    lines += [".options method=trap klu", ".control", "set numdgt=15", f"tran 20p {start + 12 * UI:.6g}",
+    lines += [".options method=trap klu", ".control", "set numdgt=15", f"save v(drive_t) v(drive_c) v(pad_t) v(pad_c) {saves}",
+              f"tran 20p {stop:.6g}",
               f"wrdata strobe.txt v(drive_t,drive_c) v(pad_t,pad_c) {saves}", ".endc"]
-    return lines, start + 4 * UI
+    return lines, start + 4 * UI, stop
 
 
-def strobe_delays(codes, vdd, name):
+def strobe_delays(codes, vdd, vref, name):
     """Delay from the strobe crossing at the pad to clk_rise, at the third rising edge, and the flight time."""
-    lines, first_edge = strobe_deck(codes)
+    lines, first_edge, stop = strobe_deck(codes, vref)
     spice.run(lane_deck("Strobe path delay sweep", *lines), name)
     time, columns = spice.read_columns(spice.corner()["dir"] / "strobe.txt", 2 + len(codes))
     launched = crossings(time, columns[0], 0.0, rising=True)
     edges = crossings(time, columns[1], 0.0, rising=True)
     launched = launched[launched > first_edge - UI / 2]
     edges = edges[edges > first_edge - UI / 2]
-    if edges.size < 3 or launched.size < 3:
-        raise SimulationError("the strobe at the pad has too few rising edges")
+    if edges.size != SWEEP_PULSES or launched.size != SWEEP_PULSES:
+        raise SimulationError(f"the strobe shows {launched.size} rising edges at the DRAM and {edges.size} at the "
+                              f"pad, not {SWEEP_PULSES}")
     flight = edges[2] - launched[2]
-    delays = []
-    for column in columns[2:]:
-        # pair strobe and clk_rise edges in order, since the delay can pass a strobe period
+    if np.max(edges - launched) > FLIGHT_LIMIT:
+        raise SimulationError(f"a flight time of {np.max(edges - launched) * 1e12:.0f} ps passes the "
+                              f"{FLIGHT_LIMIT * 1e12:.0f} ps that the sweep deck allows for")
+    delays, lowest = [], vdd
+    for code, column in zip(codes, columns[2:]):
         rise = crossings(time, column, vdd / 2, rising=True)
         rise = rise[rise > edges[0]]
-        if rise.size < 3:
-            raise SimulationError("clk_rise has fewer than three edges")
+        if rise.size == 0:
+            raise SimulationError(f"code {code}: clk_rise never crosses half VDD after the first strobe edge, "
+                                  f"its highest level is {column[time > edges[0]].max():.3f} V of {vdd:.3f} V")
+        steady = lane_timing.steady_delay(edges, rise)
+        if steady > LONGEST_DELAY:
+            raise SimulationError(f"code {code}: a strobe delay of {steady * 1e12:.0f} ps passes the "
+                                  f"{LONGEST_DELAY * 1e12:.0f} ps that the sweep deck runs past the last pad edge")
+
+        # each pad edge's pulse, found one steady delay later
+        heights = lane_timing.pulse_heights(time, column, edges, steady, UI)
+        for edge, height in enumerate(heights, start=1):
+            if height < vdd / 2:
+                raise SimulationError(f"code {code}: the clk_rise pulse of strobe edge {edge} at the pad is lost, "
+                                      f"it reaches {height:.3f} V of {vdd:.3f} V")
+            if height < SHRUNK * vdd:
+                print(f"code {code}: the clk_rise pulse of strobe edge {edge} at the pad is shrunk, it reaches "
+                      f"{height:.3f} V of {vdd:.3f} V", file=sys.stderr)
+        lowest = min(lowest, heights.min())
+
+        # pair strobe and clk_rise edges in order, since the delay can pass a strobe period
         pairs = rise[:3] - edges[:3]
-        if np.ptp(pairs[1:]) > 20e-12 or np.any(pairs <= 0):
-            raise SimulationError(f"clk_rise does not follow the strobe: delays {np.round(pairs * 1e12)} ps")
+        if rise.size < 3 or np.ptp(pairs[1:]) > 20e-12 or np.any(pairs <= 0):
+            raise SimulationError(f"code {code}: clk_rise does not follow the strobe, delays {np.round(pairs * 1e12)} ps")
         delays.append(pairs[2])
-    return np.array(delays), flight
+    return np.array(delays), flight, lowest
 
 
-def sweep_delay(vdd):
+def sweep_delay(vdd, vref):
     """Delay code that puts clk_rise half a UI after the strobe crossing at the pad (or a whole UI later)."""
     coarse = [0, 42, 85, 127]
-    delays, flight = strobe_delays(coarse, vdd, "lane_delay")
+    delays, flight, lowest = strobe_delays(coarse, vdd, vref, "lane_delay")
     target = UI / 2
     while target < delays[0]:
         target += UI
@@ -214,7 +258,7 @@ def sweep_delay(vdd):
                               f"{target * 1e12:.0f} ps")
     if np.any(np.diff(delays) <= 0):
         raise SimulationError("strobe delay does not rise with the code")
-    return int(round(np.interp(target, delays, coarse))), flight
+    return int(round(np.interp(target, delays, coarse))), flight, lowest
 
 
 # LANE
@@ -286,12 +330,18 @@ def lane(codes, where):
         for index, bit in enumerate(bits):
             lines += static(f"{name}{len(bits) - 1 - index}", f"{name}{len(bits) - 1 - index}", "{vdd}" if bit else 0)
 
-    # neighbours on VDDQ, each at its own phase of the pattern
+    # neighbours on VDDQ and VSSQ, each at its own phase of the pattern, writing and then reading with the lane
     for neighbour in range(NEIGHBOURS):
-        lines.append(f"Xneighbour{neighbour} dram_vddq vddq_die 0 neighbour_dq offset={18 * (neighbour + 1)} "
-                     f"start={CLOCK_START + TX_LATENCY_UI * UI:.6g} pu_code={pu_code} pd_code={pd_code}")
+        lines.append(f"Xneighbour{neighbour} dram_vddq 0 vddq_die vssq_die neighbour_dq offset={18 * (neighbour + 1)} "
+                     f"start={CLOCK_START + TX_LATENCY_UI * UI:.6g} read_start={first_read:.6g} turn={turn:.6g} "
+                     f"read_at={read_at:.6g} pu_code={pu_code} pd_code={pd_code}")
 
-    ports = ["pad", "pad_t", "pad_c"]
+    # The seven other DQ read paths sit on one pad held at VDDQ by their DRAM terminations (60 ohm each, with
+    # their pads). They are there for their loads on the strobe clocks, divider outputs and Vref, and their
+    # data would need seven more channels and DRAM drivers; their supply current is in the neighbours.
+    lines += [f"Rterm_others others_pad dram_vddq {60 / NEIGHBOURS:.4g}", f"Cpad_others others_pad 0 {0.2 * NEIGHBOURS:.3g}p"]
+
+    ports = ["pad", "pad_t", "pad_c", "others_pad"]
     ports += [f"d{bit}" for bit in range(8)] + [f"dt{bit}" for bit in range(8)] + [f"dc{bit}" for bit in range(8)]
     ports += ["ck200", "ck200b", "ck400", "ck400b", "ck800", "ck800b"]
     ports += ["dqs_ck200", "dqs_ck200b", "dqs_ck400", "dqs_ck400b", "dqs_ck800", "dqs_ck800b"]
@@ -302,11 +352,11 @@ def lane(codes, where):
     ports += [f"vref_code{bit}" for bit in range(5, -1, -1)]
     ports += [f"row{bit}" for bit in range(7, -1, -1)] + [f"col{bit}" for bit in range(15, -1, -1)]
     ports += ["qr3", "qr2", "qr1", "qr0", "qf3", "qf2", "qf1", "qf0", "ck4_rise", "ck4_fall"]
-    ports += ["vddq_die", "vdd_board", "0", "vddq_board", "0"]
+    ports += ["vddq_die", "vssq_die", "vdd_board", "0", "vddq_board", "0"]
     lines.append("Xlane " + " ".join(ports) + " slice_lane")
 
     stop = first_read + flight + (count + SETTLE_UI) * UI
-    probes = ["v(pad)", "v(far)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
+    probes = ["v(pad)", "v(far)", "v(far_t)", "v(far_c)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
                 "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
     lines += [".options method=trap chgtol=1e-12 klu", ".control", "set numdgt=15",
@@ -349,6 +399,18 @@ def write_figures(time, waves, sent, vdd, vddq):
     dqs = vdd * integral("@r.xlane.rgrid_dqs_vdd[i]") + vddq * integral("@r.xlane.rgrid_dqs_vddq[i]")
     energy = (dq + dqs / 8) / WRITE_BITS
     return errors, alignment, found, energy, far_edge[0], compared
+
+
+def write_strobe_offsets(time, waves, first_centre):
+    """Signed offsets (s) of the write DQS crossings at the DRAM pad from the DQ eye centres there."""
+    strobe = waves["v(far_t)"] - waves["v(far_c)"]
+    moments = np.sort(np.concatenate([crossings(time, strobe, 0.0, rising=True),
+                                      crossings(time, strobe, 0.0, rising=False)]))
+    burst = (moments > first_centre - UI / 2) & (moments < first_centre + (WRITE_BITS - 0.5) * UI)
+    if np.count_nonzero(burst) < WRITE_BITS - 1:
+        raise SimulationError(f"the write strobe crosses {np.count_nonzero(burst)} times at the DRAM pad over "
+                              f"{WRITE_BITS} written bits")
+    return lane_timing.offsets_from_centres(moments[burst], first_centre, UI)
 
 
 def read_figures(time, waves, sent, release, vdd):
@@ -394,8 +456,9 @@ def main():
     vdd, vddq = where["vdd"], where["vddq"]
 
     pu_code, pd_code = sweep_zq(vddq)
-    vref_code, _ = sweep_vref(pu_code, vddq)
-    delay_code, where["flight"] = sweep_delay(vdd)
+    vref_code, low = sweep_vref(pu_code, vddq)
+    delay_code, where["flight"], lowest = sweep_delay(vdd, 0.5 * (vddq + low))
+    report("strobe_pulse_min_v", lowest)
     for name, value in (("zq_pu_code", pu_code), ("zq_pd_code", pd_code), ("vref_code", vref_code),
                         ("delay_code", delay_code)):
         report(name, value)
@@ -414,10 +477,18 @@ def main():
     report("write_eye_height_mv", found.height_mv)
     report("write_eye_width_ui", found.width_ui)
     report("write_energy_pj", energy * 1e12)
+    offsets = write_strobe_offsets(time, waves, start + (write_alignment + found.phase_ui) * UI)
+    report("write_dqs_crossings", offsets.size)
+    report("write_dqs_offset_ui", np.abs(offsets).max() / UI)
+    report("write_dqs_mean_offset_ps", offsets.mean() * 1e12)
     if os.environ.get("KAWDDR_PLOTS") == "1":
         plot(time, waves["v(far)"], start + write_alignment * UI, found)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report("cpu_s", used.ru_utime + used.ru_stime)
+
+    # user and system time of this process and of the ngspice runs it waited for
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_ngspice_s", children.ru_utime + children.ru_stime)
+    report("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
 
 
 if __name__ == "__main__":

@@ -111,8 +111,8 @@ def impedance():
     """Peak impedance seen from the die and its frequency for each network, and each decap bank alone."""
     vddq_units, vdd_units = bank_units()
     text = deck("die impedance of the VDDQ and VDD networks",
-                "Vboard_vddq board_vddq 0 {vddq}", "Xpdn_vddq board_vddq vddq_die pdn_vddq",
-                "Iprobe_vddq 0 vddq_die dc 0 ac 1",
+                "Vboard_vddq board_vddq 0 {vddq}", "Xpdn_vddq board_vddq vddq_die 0 vssq_die pdn_vddq",
+                "Iprobe_vddq vssq_die vddq_die dc 0 ac 1",
                 "Vboard_vdd board_vdd 0 {vdd}", "Xpdn_vdd board_vdd vdd_die pdn_vdd",
                 "Iprobe_vdd 0 vdd_die dc 0 ac 1",
                 "Vbank_vddq bank_vddq 0 dc {vddq} ac 1", f"Xbank_vddq bank_vddq 0 decap_unit m={vddq_units}",
@@ -124,8 +124,8 @@ def impedance():
                 "let vddq_bank_r = real(-1/i(vbank_vddq))", "let vdd_bank_r = real(-1/i(vbank_vdd))",
                 "meas ac vddq_bank_nf find vddq_bank_c at=20e6", "meas ac vdd_bank_nf find vdd_bank_c at=20e6",
                 "meas ac vddq_bank_ohm find vddq_bank_r at=300e6", "meas ac vdd_bank_ohm find vdd_bank_r at=300e6",
-                "meas ac vddq_z_peak max vm(vddq_die)", "meas ac vdd_z_peak max vm(vdd_die)",
-                "let vddq_z = vm(vddq_die)", "let vdd_z = vm(vdd_die)",
+                "let vddq_z = vm(vddq_die, vssq_die)", "let vdd_z = vm(vdd_die)",
+                "meas ac vddq_z_peak max vddq_z", "meas ac vdd_z_peak max vdd_z",
                 "wrdata pdn_impedance.txt vddq_z vdd_z",
                 ".endc",
                 includes=["pdn.sp"])
@@ -141,7 +141,8 @@ def read_burst(code, offsets, name):
     vddq = corner()["vddq"]
     drive = pwl(prbs7(PERIOD + 8), start=START, ui=UI, high=vddq, edge=50e-12)
     neighbours = "\n".join(
-        f"Xneighbour{index + 1} dram_vddq vddq_die 0 neighbour_dq_read offset={offset} start={START:g} pu_code={code}"
+        f"Xneighbour{index + 1} dram_vddq 0 vddq_die vssq_die neighbour_dq_read offset={offset} read_start={START:g} "
+        f"pu_code={code}"
         for index, offset in enumerate(offsets))
     window = f"from={START + SETTLE:g} to={STOP:g}"
 
@@ -153,12 +154,12 @@ def read_burst(code, offsets, name):
         "Vboard_vdd board_vdd 0 {vdd}",
         "Vdram dram_vddq 0 {vddq}",
         "Vlogic logic_high 0 {vddq}",
-        "Xpdn_vddq board_vddq vddq_die pdn_vddq",
+        "Xpdn_vddq board_vddq vddq_die 0 vssq_die pdn_vddq",
         "Xpdn_vdd board_vdd vdd_die pdn_vdd",
         "",
         "* DQ0 WITH FOUR ODT SLICES, TWO OFF, CHANNEL AND DRAM DRIVER",
-        "Xodt pad vddq_die 0 logic_high odt_slice",
-        "Xoff pad vddq_die 0 off_slice",
+        "Xodt pad vddq_die vssq_die logic_high odt_slice",
+        "Xoff pad vddq_die vssq_die off_slice",
         "Xchannel pad far dq_channel",
         f"Vdrive drive 0 {drive}",
         "Xdram far drive dram_vddq dram_dq read_at=-1n",
@@ -171,25 +172,28 @@ def read_burst(code, offsets, name):
         "",
         f".tran 10p {STOP:g}",
         ".control", "set numdgt=15", "run",
-        f"meas tran vddq_max max v(vddq_die) {window}",
-        f"meas tran vddq_min min v(vddq_die) {window}",
+        "let vddq_rail = v(vddq_die) - v(vssq_die)",
+        f"meas tran vddq_max max vddq_rail {window}",
+        f"meas tran vddq_min min vddq_rail {window}",
+        f"meas tran vssq_max max v(vssq_die) {window}",
+        f"meas tran vssq_min min v(vssq_die) {window}",
         f"meas tran vdd_max max v(vdd_die) {window}",
         f"meas tran vdd_min min v(vdd_die) {window}",
         f"meas tran vddq_current_avg avg i(vboard_vddq) {window}",
         f"meas tran vddq_current_max max i(vboard_vddq) {window}",
         f"meas tran vddq_current_min min i(vboard_vddq) {window}",
-        f"wrdata {name}.txt v(vddq_die) v(vdd_die) i(vboard_vddq)",
+        f"wrdata {name}.txt vddq_rail v(vdd_die) i(vboard_vddq) v(vssq_die)",
         ".endc",
         includes=["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp"])
     values = run(text, name)
     return require(values, "vddq_max", "vddq_min", "vdd_max", "vdd_min",
-                   "vddq_current_avg", "vddq_current_max", "vddq_current_min")
+                   "vddq_current_avg", "vddq_current_max", "vddq_current_min", "vssq_max", "vssq_min")
 
 
 def write_burst(pu_code, pd_code):
     """Die VDDQ while eight DQ write PRBS7 at different phases into the DRAM termination."""
     writers = "\n".join(
-        f"Xwriter{index} dram_vddq vddq_die 0 neighbour_dq offset={offset} start={START:g}"
+        f"Xwriter{index} dram_vddq 0 vddq_die vssq_die neighbour_dq offset={offset} start={START:g}"
         f" pu_code={pu_code} pd_code={pd_code}"
         for index, offset in enumerate((0,) + OFFSETS))
     window = f"from={START + SETTLE:g} to={STOP:g}"
@@ -197,27 +201,30 @@ def write_burst(pu_code, pd_code):
         "VDDQ noise with eight DQ writing PRBS7",
         "Vboard_vddq board_vddq 0 {vddq}",
         "Vdram dram_vddq 0 {vddq}",
-        "Xpdn_vddq board_vddq vddq_die pdn_vddq",
+        "Xpdn_vddq board_vddq vddq_die 0 vssq_die pdn_vddq",
         writers,
         f".tran 10p {STOP:g}",
         ".control", "run",
-        f"meas tran vddq_max max v(vddq_die) {window}",
-        f"meas tran vddq_min min v(vddq_die) {window}",
+        "let vddq_rail = v(vddq_die) - v(vssq_die)",
+        f"meas tran vddq_max max vddq_rail {window}",
+        f"meas tran vddq_min min vddq_rail {window}",
+        f"meas tran vssq_max max v(vssq_die) {window}",
+        f"meas tran vssq_min min v(vssq_die) {window}",
         ".endc",
-        includes=["pdn.sp", "neighbours.sp"])
-    return require(run(text, "pdn_write"), "vddq_max", "vddq_min")
+        includes=["dram.sp", "pdn.sp", "neighbours.sp"])
+    return require(run(text, "pdn_write"), "vddq_max", "vddq_min", "vssq_max", "vssq_min")
 
 
 def main():
     where = corner()
     ((vddq_z, vddq_f), (vdd_z, vdd_f)), banks = impedance()
     code, odt_ohm, pd_code, pd_ohm = slice_codes(where["vddq"])
-    vddq_max, vddq_min, vdd_max, vdd_min, current_avg, current_max, current_min = read_burst(
+    vddq_max, vddq_min, vdd_max, vdd_min, current_avg, current_max, current_min, vssq_max, vssq_min = read_burst(
         code, OFFSETS, "pdn_read")
 
     # Every neighbour on DQ0's phase: the ODT current swings its whole range at once (design review DR10)
     aligned = read_burst(code, [0] * len(OFFSETS), "pdn_read_aligned")
-    write_max, write_min = write_burst(code, pd_code)
+    write_max, write_min, write_vssq_max, write_vssq_min = write_burst(code, pd_code)
 
     for name, value in zip(("vddq_decap_nf", "vdd_decap_nf", "vddq_decap_esr_ohm", "vdd_decap_esr_ohm"), banks):
         report(name, value)
@@ -231,12 +238,14 @@ def main():
     report("pd_ohm", pd_ohm)
     report("vddq_pkpk_mv", 1e3 * (vddq_max - vddq_min))
     report("vdd_pkpk_mv", 1e3 * (vdd_max - vdd_min))
+    report("vssq_pkpk_mv", 1e3 * (vssq_max - vssq_min))
     report("vddq_droop_mv", 1e3 * (where["vddq"] - vddq_min))
     report("vddq_current_ma", -1e3 * current_avg)
     report("vddq_current_pkpk_ma", 1e3 * (current_max - current_min))
     report("vddq_aligned_pkpk_mv", 1e3 * (aligned[0] - aligned[1]))
     report("vddq_aligned_current_pkpk_ma", 1e3 * (aligned[5] - aligned[6]))
     report("vddq_write_pkpk_mv", 1e3 * (write_max - write_min))
+    report("vssq_write_pkpk_mv", 1e3 * (write_vssq_max - write_vssq_min))
 
     if os.environ.get("KAWDDR_PLOTS") == "1":
         plot(where)
@@ -250,10 +259,10 @@ def plot(where):
     folder = where["dir"]
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     for name, label in (("pdn_read", "PRBS7 at seven phases"), ("pdn_read_aligned", "all on one phase")):
-        time, (vddq, _, current) = read_columns(folder / f"{name}.txt", 3)
+        time, (vddq, _, current, _) = read_columns(folder / f"{name}.txt", 4)
         axes[0].plot(time * 1e9, vddq * 1e3, label=label, linewidth=0.8)
         axes[1].plot(time * 1e9, -current * 1e3, linewidth=0.8)
-    axes[0].set_ylabel("die VDDQ (mV)")
+    axes[0].set_ylabel("die VDDQ to VSSQ (mV)")
     axes[0].legend(loc="lower right")
     axes[0].set_title(f"eight DQ reading, pdn bench ({where['name']})")
     axes[1].set_ylabel("board VDDQ current (mA)")

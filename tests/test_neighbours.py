@@ -1,41 +1,47 @@
 import re
 
+import pytest
+
 from kawddr.prbs import prbs7
 from kawddr.spice import ROOT
 
 TEXT = (ROOT / "spice" / "neighbours.sp").read_text()
-POINT = re.compile(r"\{\((-?\d+)-offset\)\*ui\+start(?:([+-][\d.]+)\*\w+)?\},? \{(vddq|0)\}")
+POINT = re.compile(r"\{\((-?\d+)-offset\)\*ui\+(\w+?)(?:([+-][\d.]+)\*\w+)?\},? \{(vddq|0)\}")
 
 
-def source(name):
-    """(bit index, edge offset, level) points of one PWL source in spice/neighbours.sp."""
-    block = re.search(rf"(?m)^{name} .*\n((?:\+.*\n)+)", TEXT).group(1)
-    return [(int(k), float(e or 0), level == "vddq") for k, e, level in POINT.findall(block)]
+def source(name, subcircuit="neighbour_dq"):
+    """(bit index, start name, edge offset, level) points of one pwl source of a subcircuit in spice/neighbours.sp."""
+    body = re.search(rf"(?ms)^\.subckt {subcircuit} .*?^\.ends {subcircuit}", TEXT).group(0)
+    block = re.search(rf"(?m)^{name} .*\n((?:\+.*\n)+)", body).group(1)
+    return [(int(k), start, float(edge or 0), level == "vddq") for k, start, edge, level in POINT.findall(block)]
 
 
 def levels(points, bits):
-    """Level of each bit, read in the middle of the bit from the PWL points."""
+    """Level of each bit, read in the middle of the bit from the pwl points."""
     out = []
     for k in range(bits):
-        before = [level for index, edge, level in points if index + edge * 0.1 <= k + 0.5]
+        before = [level for index, _, edge, level in points if index + edge * 0.1 <= k + 0.5]
         out.append(before[-1])
     return out
 
 
-def test_read_neighbour_plays_prbs7():
+@pytest.mark.parametrize("name, subcircuit, start", [("Bdata", "neighbour_dq", "start"),
+                                                     ("Bdram", "neighbour_dq", "read_start"),
+                                                     ("Bdram", "neighbour_dq_read", "read_start")])
+def test_pattern_plays_prbs7(name, subcircuit, start):
     bits = prbs7(3 * 127)
-    assert levels(source("Vdram"), len(bits)) == [bit == 1 for bit in bits]
+    points = source(name, subcircuit)
+    assert {point[1] for point in points} == {start}
+    assert levels(points, len(bits)) == [bit == 1 for bit in bits]
 
 
-def test_write_neighbour_gates_follow_prbs7():
-    bits = prbs7(3 * 127)
-    assert levels(source("Bpull_up"), len(bits)) == [bit == 1 for bit in bits]
-    assert levels(source("Bpull_down"), len(bits)) == [bit == 0 for bit in bits]
+def test_edges_centred_on_boundaries():
+    points = source("Bdata")
+    changes = [(k, edge) for k, _, edge, _ in points[1:]]
+    assert all(edge in (-0.5, 0.5) for _, edge in changes)
+    assert [edge for _, edge in changes[:2]] == [-0.5, 0.5]
 
 
-def test_break_before_make():
-    up = {(k, edge, level) for k, edge, level in source("Bpull_up")}
-    down = {(k, edge, level) for k, edge, level in source("Bpull_down")}
-    for k, edge, level in up:
-        if edge == 1 and level:
-            assert (k, -1, True) in down and (k, 0, False) in down
+def test_no_breakpoint_source():
+    assert not re.search(r"(?m)^V\w+ .*pwl", TEXT, re.I)
+    assert not re.search(r"(?mi)^V\w+ \w+ \w+\s*$", TEXT)

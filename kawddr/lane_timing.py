@@ -1,0 +1,55 @@
+"""Strobe pulses through the read path and the write strobe's place in the DQ eye."""
+import numpy as np
+
+from kawddr import waveform
+
+
+class TimingError(waveform.WaveformError):
+    pass
+
+
+def pulse_heights(time, wave, edges, delay, ui):
+    """Highest level of the output pulse that each input edge launches, one delay later.
+
+    The pulse of edge k is looked for from half a UI before edges[k] + delay to 1.5 UI after it, which
+    holds a one-UI pulse and stops short of the next pulse of a strobe that toggles every UI.
+    """
+    time, wave = waveform.check_waveform(time, wave, error=TimingError)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise TimingError("no input edge to find a pulse for")
+    if not (np.isfinite(delay) and delay > 0 and ui > 0):
+        raise TimingError(f"delay {delay} and unit interval {ui} must be positive")
+    heights = []
+    for edge in edges:
+        begin, end = edge + delay - ui / 2, edge + delay + 1.5 * ui
+        if begin < time[0] or end > time[-1]:
+            raise TimingError(f"the waveform ends before the pulse of the edge at {edge * 1e9:.3f} ns")
+        inside = (time >= begin) & (time <= end)
+        heights.append(float(wave[inside].max()) if inside.any() else float(np.interp(begin, time, wave)))
+    return np.array(heights)
+
+
+def steady_delay(inputs, outputs):
+    """Delay of the last output edge after the last input edge, which a lost early pulse cannot shift."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size == 0 or outputs.size == 0:
+        raise TimingError("no input or no output edge")
+    delay = outputs[-1] - inputs[-1]
+    if delay <= 0:
+        raise TimingError(f"the last output edge comes {-delay * 1e12:.0f} ps before the last input edge")
+    return float(delay)
+
+
+def offsets_from_centres(crossings, first_centre, ui):
+    """Signed offset of each crossing from the nearest eye centre, the centres being first_centre + k * ui.
+
+    Positive means the crossing comes after the centre. The result lies in [-ui/2, ui/2).
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size == 0 or not np.all(np.isfinite(crossings)):
+        raise TimingError("no strobe crossing to place in the eye")
+    if not (np.isfinite(first_centre) and ui > 0):
+        raise TimingError(f"eye centre {first_centre} or unit interval {ui} is not usable")
+    return (crossings - first_centre + ui / 2) % ui - ui / 2

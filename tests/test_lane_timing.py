@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from kawddr.lane_timing import TimingError, offsets_from_centres, pulse_heights, steady_delay
+
+UI = 625e-12
+STEP = 1e-12
+
+
+def pulses(time, starts, heights, width=UI, edge=40e-12):
+    wave = np.zeros_like(time)
+    for start, height in zip(starts, heights):
+        up = np.clip((time - start) / edge + 0.5, 0, 1)
+        down = np.clip((time - start - width) / edge + 0.5, 0, 1)
+        wave = np.maximum(wave, height * (up - down))
+    return wave
+
+
+def test_heights_of_each_pulse_in_order():
+    time = np.arange(0, 12e-9, STEP)
+    edges = np.array([1e-9, 1e-9 + 2 * UI, 1e-9 + 4 * UI])
+    delay = 2.1e-9
+    first_small = pulses(time, edges + delay, [0.4, 1.1, 1.1])
+    last_small = pulses(time, edges + delay, [1.1, 1.1, 0.4])
+    assert np.allclose(pulse_heights(time, first_small, edges, delay, UI), [0.4, 1.1, 1.1], atol=1e-3)
+    assert np.allclose(pulse_heights(time, last_small, edges, delay, UI), [1.1, 1.1, 0.4], atol=1e-3)
+
+
+def test_lost_pulse_reads_low():
+    time = np.arange(0, 12e-9, STEP)
+    edges = np.array([1e-9, 1e-9 + 2 * UI, 1e-9 + 4 * UI])
+    wave = pulses(time, edges[1:] + 1.5e-9, [1.1, 1.1])
+    heights = pulse_heights(time, wave, edges, 1.5e-9, UI)
+    assert heights[0] < 0.01 and np.allclose(heights[1:], 1.1, atol=1e-3)
+
+
+def test_run_too_short_fails():
+    time = np.arange(0, 7.8e-9, STEP)
+    edges = np.array([3e-9, 3e-9 + 2 * UI, 3e-9 + 4 * UI])
+    wave = pulses(time, edges + 2e-9, [1.1, 1.1, 1.1])
+    with pytest.raises(TimingError):
+        pulse_heights(time, wave, edges, 2e-9, UI)
+
+
+def test_garbled_or_missing_input_fails():
+    time = np.arange(0, 8e-9, STEP)
+    wave = pulses(time, [3e-9], [1.1])
+    with pytest.raises(TimingError):
+        pulse_heights(time, wave, [], 1e-9, UI)
+    garbled = wave.copy()
+    garbled[100] = np.nan
+    with pytest.raises(TimingError):
+        pulse_heights(time, garbled, [1e-9], 1e-9, UI)
+    with pytest.raises(TimingError):
+        pulse_heights(time, wave, [1e-9], -1e-9, UI)
+
+
+def test_steady_delay_ignores_a_lost_first_pulse():
+    inputs = np.array([1e-9, 2.25e-9, 3.5e-9])
+    assert steady_delay(inputs, inputs + 2.05e-9) == pytest.approx(2.05e-9)
+    assert steady_delay(inputs, inputs[1:] + 2.05e-9) == pytest.approx(2.05e-9)
+    with pytest.raises(TimingError):
+        steady_delay(inputs, inputs - 0.1e-9)
+    with pytest.raises(TimingError):
+        steady_delay(inputs, [])
+
+
+def test_offsets_signed_and_wrapped():
+    centre = 10e-9
+    late = centre + np.arange(4) * UI + 0.05 * UI
+    early = centre + np.arange(4) * UI - 0.08 * UI
+    assert np.allclose(offsets_from_centres(late, centre, UI) / UI, 0.05)
+    assert np.allclose(offsets_from_centres(early, centre, UI) / UI, -0.08)
+    # a crossing 0.6 UI after one centre is 0.4 UI before the next
+    assert offsets_from_centres([centre + 0.6 * UI], centre, UI)[0] / UI == pytest.approx(-0.4)
+    # centres lie a whole UI apart, so half a UI of offset is the largest
+    assert offsets_from_centres([centre + 3.3 * UI], centre, UI)[0] / UI == pytest.approx(0.3)
+
+
+def test_offsets_reject_missing_input():
+    with pytest.raises(TimingError):
+        offsets_from_centres([], 1e-9, UI)
+    with pytest.raises(TimingError):
+        offsets_from_centres([np.nan], 1e-9, UI)
+    with pytest.raises(TimingError):
+        offsets_from_centres([1e-9], 1e-9, 0)
