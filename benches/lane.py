@@ -173,7 +173,7 @@ def strobe_deck(codes, vref):
     lines += source("rst", "rst", steps([(0, "{vdd}"), (start + 3 * UI, 0)]), STATIC_OHM)
     lines += ["Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vdd}", "Rhigh high_src high 100"]
 
-    # quiet DQ pads and Vref for the byte's samplers
+    # eight quiet DQ pads behind their 60 ohm DRAM terminations, and Vref
     lines += ["Rquiet quiet vq 7.5", "Cquiet quiet 0 1.6p"]
     lines += static("vref", "vref", f"{vref:.6g}")
     lines.append("Cvref vref 0 13.5p")
@@ -193,8 +193,8 @@ def strobe_deck(codes, vref):
     last_edge = start + (len(bits) - 2) * UI
     stop = last_edge + FLIGHT_LIMIT + LONGEST_DELAY + 1.5 * UI
     saves = " ".join(f"v(rise{index})" for index in range(len(codes)))
-    lines += [".options method=trap klu", ".control", "set numdgt=15", f"save v(drive_t) v(drive_c) v(pad_t) v(pad_c) {saves}",
-              f"tran 20p {stop:.6g}",
+    lines += [".options method=trap klu", ".control", "set numdgt=15",
+              f"save v(drive_t) v(drive_c) v(pad_t) v(pad_c) {saves}", f"tran 20p {stop:.6g}",
               f"wrdata strobe.txt v(drive_t,drive_c) v(pad_t,pad_c) {saves}", ".endc"]
     return lines, start + 4 * UI, stop
 

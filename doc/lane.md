@@ -2,25 +2,34 @@
 
 The lane is DQ0 of the byte slice with both DQS directions, every block as transistors. `slice_lane`
 (hand-written SPICE) holds `tx_dq`, `tx_dqs`, `rx_dq`, `rx_dqs` and `rx_vref_dac`, and takes its core
-and VDDQ supplies from the board through `pdn_vdd` and `pdn_vddq`, whose on-die decoupling is made of
-`decap_unit`. The DQ pad and both DQS pads reach the DRAM end through one `dq_channel` each. The
-testbench `lane` writes 64 bits of PRBS7 through the pads and the channel, turns the bus around and
-reads the next 63 bits of the same period back.
+supply from the board through `pdn_vdd` and its VDDQ and VSSQ through `pdn_vddq`, whose on-die
+decoupling is made of `decap_unit`. The DQ pad and both DQS pads reach the DRAM end through one
+`dq_channel` each. The testbench `lane` writes 64 bits of PRBS7 through the pads and the channel, turns
+the bus around and reads the next 63 bits of the same period back.
+
+The shared nets carry the whole byte. `clk_rise` and `clk_fall` drive the samplers of all eight DQ,
+the divider outputs drive all eight pairs of demultiplexers, and Vref feeds all sixteen samplers. The
+seven other read paths are leaf cell instances with m=7 inside `slice_lane` (rx_dq itself cannot take
+a multiplier, see the design note on the byte's read loads). Their common pad is held at VDDQ by the
+testbench through their DRAM terminations, because only their loads on the shared nets matter here,
+and their data would need seven more channels and DRAM drivers.
 
 ## Ports of slice_lane
 
 | group | ports |
 |---|---|
-| pads | `dq_pad`, `dqs_pad_t`, `dqs_pad_c` |
+| pads | `dq_pad`, `dqs_pad_t`, `dqs_pad_c`, `others_pad` (the common pad of the seven other read paths) |
 | write words | `d0`..`d7` (DQ0), `dt0`..`dt7`, `dc0`..`dc7` (DQS true and complement), `d0` leaves first |
 | bench clocks | `ck200`, `ck400`, `ck800` and complements for DQ, `dqs_ck200` .. `dqs_ck800b` for DQS at +UI/2 |
 | enables | `odt_quad`, `pu_on_quad`, `pd_on_quad` (the four slices that terminate on read), `odt_pair`, `pu_on_pair`, `pd_on_pair` (the other two) for DQ, the same with `dqs_` for DQS, `rcv_en`, `div_rst` |
 | codes | `pu_code5`..`pu_code0`, `pd_code5`..`pd_code0`, `vref_code5`..`vref_code0`, `row7`..`row0`, `col15`..`col0` |
 | read outputs | `qr3`..`qr0`, `qf3`..`qf0`, `ck4_rise`, `ck4_fall` |
-| supplies | `vddq_die` (on-die VDDQ, for the neighbour loads), `vdd`, `vss`, `vddq`, `vssq` (board side) |
+| supplies | `vddq_die`, `vssq_die` (on-die VDDQ and VSSQ, for the neighbour loads), `vdd`, `vss`, `vddq`, `vssq` (board side) |
 
 Each launch path (`tx_dq`, `tx_dqs`) has its own branch of the on-die grid (`Rgrid_*`, an estimated
-50 to 100 mOhm), so the testbench reads the current that each one draws.
+50 to 100 mOhm), so the testbench reads the current that each one draws. Every VDDQ block returns
+through die VSSQ, which reaches board ground through 0.25 nH and 50 mOhm of package, and the VDDQ decap
+bank sits between die VDDQ and die VSSQ.
 
 ## Testbench
 
@@ -30,15 +39,26 @@ The testbench first finds the codes, then runs the lane once.
 |---|---|
 | `zq_pu_code`, `zq_pd_code` | one `tx_slice` against 240 ohm, all 64 codes, code nearest 240 ohm at the operating point |
 | `vref_code` | `rx_vref_dac`, all 64 codes, tap nearest the middle of VDDQ and the read low level (four ODT slices at `zq_pu_code` against the DRAM's 40 ohm) |
-| `delay_code` | `rx_dqs` behind the channel at codes 0, 42, 85 and 127, interpolated to put `clk_rise` half a UI (or 1.5 UI) after the strobe crossing at the pad |
+| `delay_code` | `rx_dqs` behind the channel at codes 0, 42, 85 and 127, each loaded with the byte's samplers and demultiplexers (m=8), interpolated to put `clk_rise` half a UI (or 1.5 UI) after the strobe crossing at the pad |
 
 These sweeps stand in for the logic, whose ZQ calibration and read centring on the model are not
 written yet. The codes are printed with the figures of the run.
 
+The strobe sweep drives three strobe pulses after the preamble and runs to the last rising launch plus
+0.9 ns of flight, 2.5 ns of strobe delay and 1.5 UI. It stops with its own message when a code loses
+a clk_rise pulse (below half VDD one steady delay after a pad edge), naming the code, the edge and the
+level reached, and prints a pulse that stays below 90 % of VDD as shrunk. `strobe_pulse_min_v` is the
+lowest clk_rise pulse of the sweep.
+
 Bench clocks and the DRAM drive nodes are tanh edges of 40 ps (10 to 90 %) behind 50 ohm, and the
 codes and enables are static levels behind 1 kOhm. Smooth edges matter for run time: a PWL corner at
-every UI boundary cuts the time step, which roughly doubled the time points a nanosecond. Seven
-`neighbour_dq` loads switch their own phases of PRBS7 on the on-die VDDQ for the whole run.
+every UI boundary cuts the time step, which roughly doubled the time points a nanosecond.
+
+Seven `neighbour_dq` loads sit on die VDDQ and VSSQ, each at its own phase of PRBS7. Each has the
+lane's own grouping of pre-drivers and slices (`tx_predriver` and `tx_slice`, m=4 and m=2) at the ZQ
+codes, fed with its pattern through a behavioural pwl source, and drives a lossless line into the
+DRAM's 60 ohm. At the lane's turnaround the four pull-ups of each neighbour switch to ODT and the pair
+turns off, and at the lane's `read_at` the neighbour's DRAM end drives its own phase with 40 ohm.
 
 ### Sequence
 
@@ -79,9 +99,17 @@ samples one UI late, which the strobe delay at code 0 forces (see the results).
 | `read_alignment_ui` | alignment of the read compare |
 | `write_eye_height_mv`, `write_eye_width_ui` | far-end pad, folded over the 64 written bits |
 | `write_energy_pj` | energy a written bit from the slice's own VDD and VDDQ: `tx_dq`, plus `tx_dqs` over eight |
+| `write_dqs_offset_ui` | largest distance (absolute) of a write DQS crossing at the DRAM pad from the nearest DQ eye centre there, over the written burst |
+| `write_dqs_mean_offset_ps`, `write_dqs_crossings` | mean signed offset (positive when DQS is late) and the number of crossings taken |
+| `strobe_pulse_min_v` | lowest clk_rise pulse of the strobe sweep |
+| `cpu_s`, `cpu_ngspice_s` | user and system CPU time of the testbench process with its ngspice runs, and of the ngspice runs alone |
 
 The write energy takes the supply current of `tx_dq` and `tx_dqs` over the 64 written bits. The DRAM
-termination and the neighbours are outside it. The bench clock sources charge the clock pins of the
+termination and the neighbours are outside it.
+
+The DQ eye centre at the DRAM pad is that of the write-eye measurement, one per written bit. The DQS
+crossings are the zero crossings of `DQS_t - DQS_c` at the DRAM pad that fall within half a UI of
+those centres, 64 for 64 written bits, and each is placed against the nearest centre. The bench clock sources charge the clock pins of the
 serialisers themselves, so that part of the clock power is not in the figure.
 
 `KAWDDR_PLOTS=1` makes the testbench draw the write eye into `doc/img/write_eye.png`.
