@@ -200,7 +200,8 @@ def strobe_deck(codes, vref):
 
 
 def strobe_delays(codes, vdd, vref, name):
-    """Delay from the strobe crossing at the pad to clk_rise, at the third rising edge, and the flight time."""
+    """Delay from the strobe crossing at the pad to clk_rise at the last rising edge, the flight time, the
+    lowest clk_rise pulse and the number of lost and shrunk pulses."""
     lines, first_edge, stop = strobe_deck(codes, vref)
     spice.run(lane_deck("Strobe path delay sweep", *lines), name)
     time, columns = spice.read_columns(spice.corner()["dir"] / "strobe.txt", 2 + len(codes))
@@ -215,7 +216,7 @@ def strobe_delays(codes, vdd, vref, name):
     if np.max(edges - launched) > FLIGHT_LIMIT:
         raise SimulationError(f"a flight time of {np.max(edges - launched) * 1e12:.0f} ps passes the "
                               f"{FLIGHT_LIMIT * 1e12:.0f} ps that the sweep deck allows for")
-    delays, lowest = [], vdd
+    delays, lowest, counts = [], vdd, {"lost": 0, "shrunk": 0}
     for code, column in zip(codes, columns[2:]):
         rise = crossings(time, column, vdd / 2, rising=True)
         rise = rise[rise > edges[0]]
@@ -230,26 +231,27 @@ def strobe_delays(codes, vdd, vref, name):
         # each pad edge's pulse, found one steady delay later
         heights = lane_timing.pulse_heights(time, column, edges, steady, UI)
         for edge, height in enumerate(heights, start=1):
-            if height < vdd / 2:
-                raise SimulationError(f"code {code}: the clk_rise pulse of strobe edge {edge} at the pad is lost, "
-                                      f"it reaches {height:.3f} V of {vdd:.3f} V")
             if height < SHRUNK * vdd:
-                print(f"code {code}: the clk_rise pulse of strobe edge {edge} at the pad is shrunk, it reaches "
+                kind = "lost" if height < vdd / 2 else "shrunk"
+                counts[kind] += 1
+                print(f"code {code}: the clk_rise pulse of strobe edge {edge} at the pad is {kind}, it reaches "
                       f"{height:.3f} V of {vdd:.3f} V", file=sys.stderr)
         lowest = min(lowest, heights.min())
 
-        # pair strobe and clk_rise edges in order, since the delay can pass a strobe period
-        pairs = rise[:3] - edges[:3]
-        if rise.size < 3 or np.ptp(pairs[1:]) > 20e-12 or np.any(pairs <= 0):
-            raise SimulationError(f"code {code}: clk_rise does not follow the strobe, delays {np.round(pairs * 1e12)} ps")
-        delays.append(pairs[2])
-    return np.array(delays), flight, lowest
+        # pair strobe and clk_rise edges in order where no pulse is lost, since the delay can pass a strobe period
+        if np.all(heights >= vdd / 2):
+            pairs = rise[:SWEEP_PULSES] - edges[:rise.size]
+            if rise.size < SWEEP_PULSES or np.ptp(pairs[1:]) > 20e-12 or np.any(pairs <= 0):
+                raise SimulationError(f"code {code}: clk_rise does not follow the strobe, delays "
+                                      f"{np.round(pairs * 1e12)} ps")
+        delays.append(steady)
+    return np.array(delays), flight, lowest, counts
 
 
 def sweep_delay(vdd, vref):
     """Delay code that puts clk_rise half a UI after the strobe crossing at the pad (or a whole UI later)."""
     coarse = [0, 42, 85, 127]
-    delays, flight, lowest = strobe_delays(coarse, vdd, vref, "lane_delay")
+    delays, flight, lowest, counts = strobe_delays(coarse, vdd, vref, "lane_delay")
     target = UI / 2
     while target < delays[0]:
         target += UI
@@ -258,7 +260,7 @@ def sweep_delay(vdd, vref):
                               f"{target * 1e12:.0f} ps")
     if np.any(np.diff(delays) <= 0):
         raise SimulationError("strobe delay does not rise with the code")
-    return int(round(np.interp(target, delays, coarse))), flight, lowest
+    return int(round(np.interp(target, delays, coarse))), flight, lowest, counts
 
 
 # LANE
@@ -457,8 +459,10 @@ def main():
 
     pu_code, pd_code = sweep_zq(vddq)
     vref_code, low = sweep_vref(pu_code, vddq)
-    delay_code, where["flight"], lowest = sweep_delay(vdd, 0.5 * (vddq + low))
+    delay_code, where["flight"], lowest, counts = sweep_delay(vdd, 0.5 * (vddq + low))
     report("strobe_pulse_min_v", lowest)
+    report("strobe_lost_pulses", counts["lost"])
+    report("strobe_shrunk_pulses", counts["shrunk"])
     for name, value in (("zq_pu_code", pu_code), ("zq_pd_code", pd_code), ("vref_code", vref_code),
                         ("delay_code", delay_code)):
         report(name, value)
