@@ -37,9 +37,25 @@ def test_pattern_plays_prbs7(name, subcircuit, start):
 
 def test_edges_centred_on_boundaries():
     points = source("Bdata")
-    changes = [(k, edge) for k, _, edge, _ in points[1:]]
+    changes = [(k, edge) for k, _, edge, _ in points[1:-1]]
     assert all(edge in (-0.5, 0.5) for _, edge in changes)
     assert [edge for _, edge in changes[:2]] == [-0.5, 0.5]
+
+
+@pytest.mark.parametrize("name, subcircuit", [("Bdata", "neighbour_dq"), ("Bdram", "neighbour_dq"),
+                                              ("Bdram", "neighbour_dq_read")])
+def test_pattern_starts_and_ends_flat(name, subcircuit):
+    # a pwl function extends its first and last segments
+    points = source(name, subcircuit)
+    assert points[0][3] == points[1][3]
+    assert points[-1][3] == points[-2][3] and points[-1][0] > points[-2][0]
+
+
+def test_enables_start_and_end_flat():
+    for name in ("Bwrite", "Bread"):
+        line = re.search(rf"(?m)^{name} .*$", TEXT).group(0)
+        levels = re.findall(r"\{(vddq|0)\}", line)
+        assert len(levels) == 4 and levels[0] == levels[1] and levels[2] == levels[3] and levels[1] != levels[2]
 
 
 def test_no_breakpoint_source():

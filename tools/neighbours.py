@@ -22,7 +22,8 @@ def pattern_points(start, edge):
     for bit in range(1, BITS):
         if level[bit] != level[bit - 1]:
             points += [(time(bit, -0.5, edge, start), level[bit - 1]), (time(bit, 0.5, edge, start), level[bit])]
-    return points
+    # a pwl function extends its last segment, so the pattern ends on a flat one
+    return points + [(time(BITS + 1, 0, edge, start), level[-1])]
 
 
 def function(points, per_line):

@@ -116,38 +116,35 @@ serialisers themselves, so that part of the clock power is not in the figure.
 
 ## Results
 
-The figures below come from the `lane` testbench at each corner inside one whole `.ci/run` (and so
-`signoff run`) on a clean clone of commit 63f81bb, from the schematics (transistors with the kit's junction
-models and estimated wire loads). The delay line is not drawn yet, so the run uses its schematic. At
-tt it simulates 104 ns: 64 bits written and compared at the far end, 71 bits driven by the DRAM and 63
-of them compared after the demultiplexers. A run this short proves no error rate, and ngspice adds no
-device noise in transient.
+The figures below come from `signoff sim signoff/slice.toml lane` on the schematics (transistors with
+the kit's junction models and estimated wire loads), at tt on commit 6843deb and at ss on commit
+0221fdc, whose lane deck is the same. The delay line is not drawn yet, so the run uses its schematic.
+At tt it simulates 104 ns: 64 bits written and compared at the far end, 71 bits driven by the DRAM and
+63 of them compared after the demultiplexers. A run this short proves no error rate, and ngspice adds
+no device noise in transient.
 
-| figure | tt | ss | ff | specification |
-|---|---|---|---|---|
-| `zq_pu_code`, `zq_pd_code` | 30, 30 | stopped | stopped | |
-| `vref_code` | 28 | stopped | stopped | |
-| `delay_code` | 66 (clk_rise at 1.5 UI) | stopped | stopped | |
-| `bit_errors` | 0 (0 written, 0 read) | no figure | no figure | 0 |
-| `bits_written`, `bits_read` | 64, 63 | no figure | no figure | 64, 63 |
-| `read_alignment_ui` | 1 | no figure | no figure | |
-| `cpu_s` | 1,178 | | | |
-| `write_eye_height_mv` | 384 | no figure | no figure | at least 200 at ss |
-| `write_eye_width_ui` | 0.83 | no figure | no figure | at least 0.55 at ss |
-| `write_energy_pj` | 1.69 | no figure | no figure | at most 15 at tt |
+| figure | tt | ss | specification or target |
+|---|---|---|---|
+| `zq_pu_code`, `zq_pd_code` | 30, 30 | 61, 62 | |
+| `vref_code` | 28 | 28 | |
+| `delay_code` | 61 (clk_rise at 1.5 UI) | 17 (clk_rise at 1.5 UI) | |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses` | 0, 0 | 1, 0 (code 127, first pulse, 0.075 V) | 0, 0 |
+| `bit_errors` | 0 (0 written, 0 read) | 0 (0 written, 0 read) | 0 |
+| `bits_written`, `bits_read` | 64, 63 | 64, 63 | 64, 63 |
+| `read_alignment_ui` | 1 | 1 | |
+| `write_eye_height_mv` | 383 | 353 | at least 200 at ss |
+| `write_eye_width_ui` | 0.83 | 0.78 | at least 0.55 at ss |
+| `write_energy_pj` | 1.68 | 1.54 | at most 15 at tt |
+| `write_dqs_offset_ui` | 0.071 | 0.090 | at most 0.1 |
+| `write_dqs_mean_offset_ps` | −24.8 (DQS early) | −32.2 (DQS early) | |
+| `cpu_s` | 1,490 | 1,319 | 600 at tt, 900 at ss |
 
-At ss and ff the testbench stops in its strobe code sweep, before the lane transient:
+At ss the strobe sweep loses the first clk_rise pulse after the read preamble at code 127 (see the
+design note on the first strobe pulse at ss). The bench counts it, prints it with its code and level,
+and runs the lane at code 17, which keeps its pulses.
 
-- At ss, code 127 loses the first strobe pulse behind the channel in the delay line, and the sweep deck
-  ends at 7.8 ns, before the third clk_rise edge of that code (about 8.05 ns). clk_rise therefore shows
-  a single edge, and the testbench stops.
-- At ff the strobe delay is 386 ps at code 0 and 915 ps at code 127, so no code reaches the eye centre
-  at 1.5 UI (938 ps), and code 0 already lies past the centre at 0.5 UI.
-
-Both come from the strobe path's coverage. The insertion delay (520 ps at tt against the plan's 250 ps at
-ss) leaves the 1.5 UI eye as the only one that the line can reach, and the slowest codes at ss load the
-line enough to swallow a short pulse. The ss write eye rows have no figure for this reason. These figures
-come from `signoff sim signoff/slice.toml lane` at ss and ff on the schematic.
+At ff the earlier schematic gave 386 ps at code 0 and 915 ps at code 127, so no code reached the eye
+centre at 1.5 UI (938 ps) and the bench stopped in its sweep. FF_TEXT
 
 ![Write eye at the far-end pad, tt](img/write_eye.png)
 
@@ -157,12 +154,13 @@ that run's saved far-end waveform by the testbench's own figure code with `KAWDD
 
 ### Run time
 
-The lane at tt takes 980 to 1,190 s of CPU on a machine that runs other simulations beside it, of which
-the lane transient is 870 to 1,190 s by ngspice's analysis time (5,294 time points, 22,346 Newton iterations) and the stand-in code
-sweeps about 130 s. The testbench prints its own CPU time as `cpu_s`. This is not yet a run of a few
-minutes, and it is above the plan's ten minutes at tt. The changes that brought it down from 45 minutes,
-and the reference run at the default tolerance that keeps chgtol=1e-12, are in the design note on the
-lane's run time. The configuration allows the testbench 40 minutes.
+The testbench prints its own CPU time: `cpu_s` is the user and system time of the testbench process
+together with the ngspice runs it waits for, and `cpu_ngspice_s` the ngspice runs alone. It took
+1,490 s at tt and 1,319 s at ss on a machine that ran other simulations beside it, of which the lane
+transient was 1,276 s and 1,169 s by ngspice's analysis time (5,294 time points, 23,766 and 24,412
+Newton iterations) and the stand-in code sweeps about 210 s. That is above the plan's ten minutes at tt
+and fifteen at ss. The design note on the lane's run time has the history and what is left. The
+configuration allows the testbench 60 minutes, twice the longest run with room for a loaded machine.
 
 ### Not run
 

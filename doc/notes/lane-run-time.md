@@ -1,9 +1,9 @@
 # Lane: run time
 
 The lane testbench took about 45 minutes of CPU at tt (2,650 s, of which the transient was 2,500 s: 14,300
-time points and 51,000 Newton iterations at about 36 ms each). It now takes 980 to 1,190 s at tt (1,183, 1,178 and 980 s in three clean-clone CI runs), of
-which the lane transient is 870 to 1,190 s by ngspice's analysis time and the stand-in code sweeps about 130 s. That is still not
-a run of a few minutes, and it is above the plan's ten minutes at tt.
+time points and 51,000 Newton iterations at about 36 ms each). The changes below brought it to 980 to
+1,190 s at tt. With the byte's loads, the VSSQ network and the neighbour pre-drivers it takes 1,490 s at
+tt and 1,319 s at ss, above the ten minutes at tt and fifteen at ss that the plan accepts.
 
 ## Cause
 
@@ -55,8 +55,33 @@ iteration).
 - A 15 ns write-phase profile showed 52 points a ns, near the 50 a ns that the 20 ps step allows, and
   reltol=2e-3 left the time points unchanged.
 
+## Byte loads and neighbour pre-drivers
+
+The seven other read paths (m=7 leaf cells, 302 transistors), the neighbours' pre-drivers (two
+tx_predriver and two tx_slice a neighbour, 2,072 transistors for seven instead of 98) and the VSSQ
+network took the lane from about 3,600 to 5,900 transistors, counted from the leaf cells. The strobe
+sweep grew from 3,600 to 4,800, because each of its four codes now carries the byte's samplers and
+demultiplexers.
+
+| run | cpu_s | lane transient (s) | time points | Newton iterations | per iteration (ms) |
+|---|---|---|---|---|---|
+| tt, before (clean-clone CI) | 980 to 1,190 | 870 to 1,190 | 5,294 | 22,346 | 39 to 53 |
+| tt, commit 6843deb | 1,490 | 1,276 | 5,294 | 23,766 | 54 |
+| ss, commit 0221fdc | 1,319 | 1,169 | 5,294 | 24,412 | 48 |
+
+Every run is `signoff sim signoff/slice.toml lane` on the schematic beside five other workers' runs.
+`cpu_s` is the user and system time of the testbench process and the ngspice runs it waits for
+(`cpu_ngspice_s` is the ngspice part alone, the same to four digits). The time points are unchanged,
+because the 20 ps largest step sets them, and the iterations rose by 6 %. Each iteration costs about a
+fifth more for 60 % more transistors. The code sweeps (ZQ, Vref and the strobe at four codes) take
+about 210 s at tt, most of it the strobe sweep, which now runs 9.6 ns instead of 7.8 ns so that the
+slowest code's edges fall inside it.
+
 ## What is left
 
-The lane transient now takes 5,294 time points (51 a ns) and 22,346 Newton iterations. Fewer devices can
-only come from the design, and the serialiser trees hold 1,176 of the lane's transistors. The stand-in
-code sweeps (zq, Vref and strobe, about 130 s) go once the logic finds the codes on the model.
+The lane transient alone (1,276 s at tt) is twice the ten minutes that the plan accepts for the whole
+testbench. The stand-in code sweeps go once the logic finds the codes on the model, which leaves the
+transient. No tolerance was loosened beyond chgtol=1e-12 in this round, because each change needs its
+own reference run at the defaults. Fewer devices can only come from the design (the serialiser trees of
+DQ and DQS hold 1,176 transistors) or from lighter bench parts, and the neighbour pre-drivers are now
+the largest bench part.
