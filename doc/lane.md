@@ -45,10 +45,12 @@ These sweeps stand in for the logic, whose ZQ calibration and read centring on t
 written yet. The codes are printed with the figures of the run.
 
 The strobe sweep drives three strobe pulses after the preamble and runs to the last rising launch plus
-0.9 ns of flight, 2.5 ns of strobe delay and 1.5 UI. It stops with its own message when a code loses
-a clk_rise pulse (below half VDD one steady delay after a pad edge), naming the code, the edge and the
-level reached, and prints a pulse that stays below 90 % of VDD as shrunk. `strobe_pulse_min_v` is the
-lowest clk_rise pulse of the sweep.
+0.9 ns of flight, 2.5 ns of strobe delay and 1.5 UI, and it stops if the flight or a delay passes
+those allowances. For each code it finds the highest level of clk_rise one steady delay (that of the
+last pad edge) after each pad edge. A pulse below half VDD is lost and one below 90 % of VDD is shrunk.
+Each is printed with its code, edge and level and counted in `strobe_lost_pulses` and
+`strobe_shrunk_pulses`, and `strobe_pulse_min_v` is the lowest pulse of the sweep. The delay code is
+interpolated from the steady delays, so a code that loses its first pulse still gives its delay.
 
 Bench clocks and the DRAM drive nodes are tanh edges of 40 ps (10 to 90 %) behind 50 ohm, and the
 codes and enables are static levels behind 1 kOhm. Smooth edges matter for run time: a PWL corner at
@@ -101,27 +103,26 @@ samples one UI late, which the strobe delay at code 0 forces (see the results).
 | `write_energy_pj` | energy a written bit from the slice's own VDD and VDDQ: `tx_dq`, plus `tx_dqs` over eight |
 | `write_dqs_offset_ui` | largest distance (absolute) of a write DQS crossing at the DRAM pad from the nearest DQ eye centre there, over the written burst |
 | `write_dqs_mean_offset_ps`, `write_dqs_crossings` | mean signed offset (positive when DQS is late) and the number of crossings taken |
-| `strobe_pulse_min_v` | lowest clk_rise pulse of the strobe sweep |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses`, `strobe_pulse_min_v` | clk_rise pulses of the strobe sweep below half VDD and below 90 % of VDD, and the lowest pulse |
 | `cpu_s`, `cpu_ngspice_s` | user and system CPU time of the testbench process with its ngspice runs, and of the ngspice runs alone |
 
 The write energy takes the supply current of `tx_dq` and `tx_dqs` over the 64 written bits. The DRAM
-termination and the neighbours are outside it.
+termination and the neighbours are outside it. The bench clock sources charge the clock pins of the
+serialisers themselves, so that part of the clock power is not in the figure.
 
 The DQ eye centre at the DRAM pad is that of the write-eye measurement, one per written bit. The DQS
 crossings are the zero crossings of `DQS_t - DQS_c` at the DRAM pad that fall within half a UI of
-those centres, 64 for 64 written bits, and each is placed against the nearest centre. The bench clock sources charge the clock pins of the
-serialisers themselves, so that part of the clock power is not in the figure.
+those centres, 64 for 64 written bits, and each is placed against the nearest centre.
 
 `KAWDDR_PLOTS=1` makes the testbench draw the write eye into `doc/img/write_eye.png`.
 
 ## Results
 
 The figures below come from `signoff sim signoff/slice.toml lane` on the schematics (transistors with
-the kit's junction models and estimated wire loads), at tt on commit 6843deb and at ss on commit
-0221fdc, whose lane deck is the same. The delay line is not drawn yet, so the run uses its schematic.
-At tt it simulates 104 ns: 64 bits written and compared at the far end, 71 bits driven by the DRAM and
-63 of them compared after the demultiplexers. A run this short proves no error rate, and ngspice adds
-no device noise in transient.
+the kit's junction models and estimated wire loads) at commit 20458a1. The delay line is not drawn yet,
+so the run uses its schematic. At tt it simulates 104 ns: 64 bits written and compared at the far end,
+71 bits driven by the DRAM and 63 of them compared after the demultiplexers. A run this short proves no
+error rate, and ngspice adds no device noise in transient.
 
 | figure | tt | ss | specification or target |
 |---|---|---|---|
@@ -132,19 +133,27 @@ no device noise in transient.
 | `bit_errors` | 0 (0 written, 0 read) | 0 (0 written, 0 read) | 0 |
 | `bits_written`, `bits_read` | 64, 63 | 64, 63 | 64, 63 |
 | `read_alignment_ui` | 1 | 1 | |
-| `write_eye_height_mv` | 383 | 353 | at least 200 at ss |
+| `write_eye_height_mv` | 384 | 354 | at least 200 at ss |
 | `write_eye_width_ui` | 0.83 | 0.78 | at least 0.55 at ss |
 | `write_energy_pj` | 1.68 | 1.54 | at most 15 at tt |
-| `write_dqs_offset_ui` | 0.071 | 0.090 | at most 0.1 |
-| `write_dqs_mean_offset_ps` | −24.8 (DQS early) | −32.2 (DQS early) | |
-| `cpu_s` | 1,490 | 1,319 | 600 at tt, 900 at ss |
+| `write_dqs_offset_ui` | 0.070 | 0.091 | at most 0.1 |
+| `write_dqs_mean_offset_ps` | −24.3 (DQS early) | −32.3 (DQS early) | |
+| `cpu_s` | 1,250 | 1,201 | 600 at tt, 900 at ss |
 
 At ss the strobe sweep loses the first clk_rise pulse after the read preamble at code 127 (see the
 design note on the first strobe pulse at ss). The bench counts it, prints it with its code and level,
-and runs the lane at code 17, which keeps its pulses.
+and runs the lane at code 17, which keeps its pulses. The write DQS crossing at the DRAM pad lands
+within 0.1 UI of the DQ eye centre at both corners, with little room at ss, and on average it comes
+early.
 
-At ff the earlier schematic gave 386 ps at code 0 and 915 ps at code 127, so no code reached the eye
-centre at 1.5 UI (938 ps) and the bench stopped in its sweep. FF_TEXT
+The ff corner has not been run on this deck. On the earlier schematic it gave 386 ps at code 0 and
+915 ps at code 127, so no code reached the eye centre at 1.5 UI (938 ps) and the bench stopped in its
+sweep. The byte's loads add about 40 to 50 ps at code 0 at tt and ss. Whether they bring code 127 past that
+centre at ff is not known until the corner runs.
+
+The first runs with the neighbour pre-drivers (commits 6843deb and 0221fdc) are withdrawn, because
+their neighbour enables ran away outside the turnaround ramp (see the design note on the neighbour
+enables). Their strobe sweeps and codes do not involve the neighbours and agree with the figures above.
 
 ![Write eye at the far-end pad, tt](img/write_eye.png)
 
@@ -152,13 +161,33 @@ The plot comes from `signoff sim signoff/slice.toml lane --corner tt` on the sch
 (codes 30, 30, 28 and 66, 384.3 mV and 0.831 UI over the 64 written bits). It was drawn afterwards from
 that run's saved far-end waveform by the testbench's own figure code with `KAWDDR_PLOTS=1`.
 
+### Supply networks in the pdn testbench
+
+The pdn testbench uses the same `pdn_vddq` with its VSSQ path and the same neighbours. Its die VDDQ
+figures are now die VDDQ against die VSSQ, the rail that the VDDQ blocks see, and it prints the bounce
+of die VSSQ against board ground beside them. Its write burst runs eight `neighbour_dq` with their
+pre-drivers as transistors. The figures come from `signoff sim signoff/slice.toml pdn --corner ss` on
+the schematic at commit 20458a1.
+
+| figure (ss) | with VSSQ package | before (ideal VSSQ, no neighbour pre-drivers) | target |
+|---|---|---|---|
+| `vddq_z_peak_ohm`, `vddq_z_peak_mhz` | 0.74 ohm, 158 MHz | 0.48 ohm, 240 MHz | |
+| `vddq_pkpk_mv`, eight DQ reading | 29.7 | 24.3 | at most 30 |
+| `vssq_pkpk_mv`, eight DQ reading | 32.3 | | |
+| `vddq_aligned_pkpk_mv`, all on one phase | 64.5 | 50.6 | at most 30 (stretch), not met |
+| `vddq_write_pkpk_mv`, `vssq_write_pkpk_mv`, eight DQ writing | 14.0, 7.0 | 14.9 | |
+| `vdd_pkpk_mv`, estimated load | 9.1 | 9.1 | at most 30 |
+
+The second package path doubles the loop inductance between the bank and the board, so the bank's
+resonance drops to 158 MHz and its peak rises by half. The reading case stays just inside 30 mV.
+
 ### Run time
 
 The testbench prints its own CPU time: `cpu_s` is the user and system time of the testbench process
 together with the ngspice runs it waits for, and `cpu_ngspice_s` the ngspice runs alone. It took
-1,490 s at tt and 1,319 s at ss on a machine that ran other simulations beside it, of which the lane
-transient was 1,276 s and 1,169 s by ngspice's analysis time (5,294 time points, 23,766 and 24,412
-Newton iterations) and the stand-in code sweeps about 210 s. That is above the plan's ten minutes at tt
+1,250 s at tt and 1,201 s at ss on a machine that ran other simulations beside it, of which the lane
+transient was 1,041 s and 1,025 s by ngspice's analysis time (5,294 time points, 23,486 and 23,033
+Newton iterations) and the stand-in code sweeps about 180 to 210 s. That is above the plan's ten minutes at tt
 and fifteen at ss. The design note on the lane's run time has the history and what is left. The
 configuration allows the testbench 60 minutes, twice the longest run with room for a loaded machine.
 

@@ -2,8 +2,8 @@
 
 The lane testbench took about 45 minutes of CPU at tt (2,650 s, of which the transient was 2,500 s: 14,300
 time points and 51,000 Newton iterations at about 36 ms each). The changes below brought it to 980 to
-1,190 s at tt. With the byte's loads, the VSSQ network and the neighbour pre-drivers it takes 1,490 s at
-tt and 1,319 s at ss, above the ten minutes at tt and fifteen at ss that the plan accepts.
+1,190 s at tt. With the byte's loads, the VSSQ network and the neighbour pre-drivers it takes 1,250 s at
+tt and 1,201 s at ss, above the ten minutes at tt and fifteen at ss that the plan accepts.
 
 ## Cause
 
@@ -66,20 +66,20 @@ demultiplexers.
 | run | cpu_s | lane transient (s) | time points | Newton iterations | per iteration (ms) |
 |---|---|---|---|---|---|
 | tt, before (clean-clone CI) | 980 to 1,190 | 870 to 1,190 | 5,294 | 22,346 | 39 to 53 |
-| tt, commit 6843deb | 1,490 | 1,276 | 5,294 | 23,766 | 54 |
-| ss, commit 0221fdc | 1,319 | 1,169 | 5,294 | 24,412 | 48 |
+| tt, commit 20458a1 | 1,250 | 1,041 | 5,294 | 23,486 | 44 |
+| ss, commit 20458a1 | 1,201 | 1,025 | 5,294 | 23,033 | 45 |
 
 Every run is `signoff sim signoff/slice.toml lane` on the schematic beside five other workers' runs.
 `cpu_s` is the user and system time of the testbench process and the ngspice runs it waits for
 (`cpu_ngspice_s` is the ngspice part alone, the same to four digits). The time points are unchanged,
-because the 20 ps largest step sets them, and the iterations rose by 6 %. Each iteration costs about a
-fifth more for 60 % more transistors. The code sweeps (ZQ, Vref and the strobe at four codes) take
-about 210 s at tt, most of it the strobe sweep, which now runs 9.6 ns instead of 7.8 ns so that the
-slowest code's edges fall inside it.
+because the 20 ps largest step sets them, and the iterations changed little. Each iteration costs
+little more for 60 % more transistors, within the spread that the shared machine gives. The code
+sweeps (ZQ, Vref and the strobe at four codes) take 180 to 210 s, most of it the strobe sweep, which
+now runs 9.6 ns instead of 7.8 ns so that the slowest code's edges fall inside it.
 
 ## What is left
 
-The lane transient alone (1,276 s at tt) is twice the ten minutes that the plan accepts for the whole
+The lane transient alone (1,041 s at tt) is about twice the ten minutes that the plan accepts for the whole
 testbench. The stand-in code sweeps go once the logic finds the codes on the model, which leaves the
 transient. No tolerance was loosened beyond chgtol=1e-12 in this round, because each change needs its
 own reference run at the defaults. Fewer devices can only come from the design (the serialiser trees of

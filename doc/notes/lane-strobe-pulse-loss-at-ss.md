@@ -13,9 +13,9 @@ all three pulses (lowest 1.151 V). At tt every code keeps its pulses at 1.2 V.
 | 85 | 1,600 | 1,095 |
 | 127 | 2,007 | 1,398 |
 
-From `signoff sim signoff/slice.toml lane` on the schematic, at tt on commit 6843deb and at ss on
-commit 0221fdc. Before the byte's loads, code 0 gave about 725 ps at ss and 520 ps at tt, so the loads
-add about 48 ps and 38 ps.
+From the strobe sweep of `signoff sim signoff/slice.toml lane` on the schematic, at tt on commit 6843deb and
+at ss on commits 0221fdc and 20458a1. Before the byte's loads, code 0 gave about 725 ps at ss and 520 ps at
+tt, so the loads add about 48 ps and 38 ps.
 
 The loss comes with the byte's load on the strobe path's outputs, whose buffers were sized for one
 DQ's samplers, at the code where every loaded node of the delay line is slowest. Only the first pulse,
