@@ -79,7 +79,7 @@ now runs 9.6 ns instead of 7.8 ns so that the slowest code's edges fall inside i
 
 ## What is left
 
-The lane transient alone (1,041 s at tt) is about twice the ten minutes that the plan accepts for the whole
+The lane transient alone (1,041 s at tt) is well above the ten minutes that the plan accepts for the whole
 testbench. The stand-in code sweeps go once the logic finds the codes on the model, which leaves the
 transient. No tolerance was loosened beyond chgtol=1e-12 in this round, because each change needs its
 own reference run at the defaults. Fewer devices can only come from the design (the serialiser trees of
