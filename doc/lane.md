@@ -2,25 +2,34 @@
 
 The lane is DQ0 of the byte slice with both DQS directions, every block as transistors. `slice_lane`
 (hand-written SPICE) holds `tx_dq`, `tx_dqs`, `rx_dq`, `rx_dqs` and `rx_vref_dac`, and takes its core
-and VDDQ supplies from the board through `pdn_vdd` and `pdn_vddq`, whose on-die decoupling is made of
-`decap_unit`. The DQ pad and both DQS pads reach the DRAM end through one `dq_channel` each. The
-testbench `lane` writes 64 bits of PRBS7 through the pads and the channel, turns the bus around and
-reads the next 63 bits of the same period back.
+supply from the board through `pdn_vdd` and its VDDQ and VSSQ through `pdn_vddq`, whose on-die
+decoupling is made of `decap_unit`. The DQ pad and both DQS pads reach the DRAM end through one
+`dq_channel` each. The testbench `lane` writes 64 bits of PRBS7 through the pads and the channel, turns
+the bus around and reads the next 63 bits of the same period back.
+
+The shared nets carry the whole byte. `clk_rise` and `clk_fall` drive the samplers of all eight DQ,
+the divider outputs drive all eight pairs of demultiplexers, and Vref feeds all sixteen samplers. The
+seven other read paths are leaf cell instances with m=7 inside `slice_lane` (rx_dq itself cannot take
+a multiplier, see the design note on the byte's read loads). Their common pad is held at VDDQ by the
+testbench through their DRAM terminations, because only their loads on the shared nets matter here,
+and their data would need seven more channels and DRAM drivers.
 
 ## Ports of slice_lane
 
 | group | ports |
 |---|---|
-| pads | `dq_pad`, `dqs_pad_t`, `dqs_pad_c` |
+| pads | `dq_pad`, `dqs_pad_t`, `dqs_pad_c`, `others_pad` (the common pad of the seven other read paths) |
 | write words | `d0`..`d7` (DQ0), `dt0`..`dt7`, `dc0`..`dc7` (DQS true and complement), `d0` leaves first |
 | bench clocks | `ck200`, `ck400`, `ck800` and complements for DQ, `dqs_ck200` .. `dqs_ck800b` for DQS at +UI/2 |
 | enables | `odt_quad`, `pu_on_quad`, `pd_on_quad` (the four slices that terminate on read), `odt_pair`, `pu_on_pair`, `pd_on_pair` (the other two) for DQ, the same with `dqs_` for DQS, `rcv_en`, `div_rst` |
 | codes | `pu_code6`..`pu_code0`, `pd_code6`..`pd_code0`, `vref_code5`..`vref_code0`, `row7`..`row0`, `col15`..`col0` |
 | read outputs | `qr3`..`qr0`, `qf3`..`qf0`, `ck4_rise`, `ck4_fall` |
-| supplies | `vddq_die` (on-die VDDQ, for the neighbour loads), `vdd`, `vss`, `vddq`, `vssq` (board side) |
+| supplies | `vddq_die`, `vssq_die` (on-die VDDQ and VSSQ, for the neighbour loads), `vdd`, `vss`, `vddq`, `vssq` (board side) |
 
 Each launch path (`tx_dq`, `tx_dqs`) has its own branch of the on-die grid (`Rgrid_*`, an estimated
-50 to 100 mOhm), so the testbench reads the current that each one draws.
+50 to 100 mOhm), so the testbench reads the current that each one draws. Every VDDQ block returns
+through die VSSQ, which reaches board ground through 0.25 nH and 50 mOhm of package, and the VDDQ decap
+bank sits between die VDDQ and die VSSQ.
 
 ## Testbench
 
@@ -30,15 +39,28 @@ The testbench first finds the codes, then runs the lane once.
 |---|---|
 | `zq_pu_code`, `zq_pd_code` | one `tx_slice` against 240 ohm, all 128 codes, code nearest 240 ohm at the operating point |
 | `vref_code` | `rx_vref_dac`, all 64 codes, tap nearest the middle of VDDQ and the read low level (four ODT slices at `zq_pu_code` against the DRAM's 40 ohm) |
-| `delay_code` | `rx_dqs` behind the channel at codes 0, 42, 85 and 127, interpolated to put `clk_rise` half a UI (or 1.5 UI) after the strobe crossing at the pad |
+| `delay_code` | `rx_dqs` behind the channel at codes 0, 42, 85 and 127, each loaded with the byte's samplers and demultiplexers (m=8), interpolated to put `clk_rise` half a UI (or 1.5 UI) after the strobe crossing at the pad |
 
 These sweeps stand in for the logic, whose ZQ calibration and read centring on the model are not
 written yet. The codes are printed with the figures of the run.
 
+The strobe sweep drives three strobe pulses after the preamble and runs to the last rising launch plus
+0.9 ns of flight, 2.5 ns of strobe delay and 1.5 UI, and it stops if the flight or a delay passes
+those allowances. For each code it finds the highest level of clk_rise one steady delay (that of the
+last pad edge) after each pad edge. A pulse below half VDD is lost and one below 90 % of VDD is shrunk.
+Each is printed with its code, edge and level and counted in `strobe_lost_pulses` and
+`strobe_shrunk_pulses`, and `strobe_pulse_min_v` is the lowest pulse of the sweep. The delay code is
+interpolated from the steady delays, so a code that loses its first pulse still gives its delay.
+
 Bench clocks and the DRAM drive nodes are tanh edges of 40 ps (10 to 90 %) behind 50 ohm, and the
 codes and enables are static levels behind 1 kOhm. Smooth edges matter for run time: a PWL corner at
-every UI boundary cuts the time step, which roughly doubled the time points a nanosecond. Seven
-`neighbour_dq` loads switch their own phases of PRBS7 on the on-die VDDQ for the whole run.
+every UI boundary cuts the time step, which roughly doubled the time points a nanosecond.
+
+Seven `neighbour_dq` loads sit on die VDDQ and VSSQ, each at its own phase of PRBS7. Each has the
+lane's own grouping of pre-drivers and slices (`tx_predriver` and `tx_slice`, m=4 and m=2) at the ZQ
+codes, fed with its pattern through a behavioural pwl source, and drives a lossless line into the
+DRAM's 60 ohm. At the lane's turnaround the four pull-ups of each neighbour switch to ODT and the pair
+turns off, and at the lane's `read_at` the neighbour's DRAM end drives its own phase with 40 ohm.
 
 ### Sequence
 
@@ -79,47 +101,59 @@ samples one UI late, which the strobe delay at code 0 forces (see the results).
 | `read_alignment_ui` | alignment of the read compare |
 | `write_eye_height_mv`, `write_eye_width_ui` | far-end pad, folded over the 64 written bits |
 | `write_energy_pj` | energy a written bit from the slice's own VDD and VDDQ: `tx_dq`, plus `tx_dqs` over eight |
+| `write_dqs_offset_ui` | largest distance (absolute) of a write DQS crossing at the DRAM pad from the nearest DQ eye centre there, over the written burst |
+| `write_dqs_mean_offset_ps`, `write_dqs_crossings` | mean signed offset (positive when DQS is late) and the number of crossings taken |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses`, `strobe_pulse_min_v` | clk_rise pulses of the strobe sweep below half VDD and below 90 % of VDD, and the lowest pulse |
+| `cpu_s`, `cpu_ngspice_s` | user and system CPU time of the testbench process with its ngspice runs, and of the ngspice runs alone |
 
 The write energy takes the supply current of `tx_dq` and `tx_dqs` over the 64 written bits. The DRAM
 termination and the neighbours are outside it. The bench clock sources charge the clock pins of the
 serialisers themselves, so that part of the clock power is not in the figure.
 
+The DQ eye centre at the DRAM pad is that of the write-eye measurement, one per written bit. The DQS
+crossings are the zero crossings of `DQS_t - DQS_c` at the DRAM pad that fall within half a UI of
+those centres, 64 for 64 written bits, and each is placed against the nearest centre.
+
 `KAWDDR_PLOTS=1` makes the testbench draw the write eye into `doc/img/write_eye.png`.
 
 ## Results
 
-The figures below come from the `lane` testbench at each corner inside one whole `.ci/run` (and so
-`signoff run`) on a clean clone of commit 63f81bb, from the schematics (transistors with the kit's junction
-models and estimated wire loads). The delay line is not drawn yet, so the run uses its schematic. At
-tt it simulates 104 ns: 64 bits written and compared at the far end, 71 bits driven by the DRAM and 63
-of them compared after the demultiplexers. A run this short proves no error rate, and ngspice adds no
-device noise in transient.
+The figures below come from `signoff sim signoff/slice.toml lane` on the schematics (transistors with
+the kit's junction models and estimated wire loads) at commit 20458a1. The delay line is not drawn yet,
+so the run uses its schematic. At tt it simulates 104 ns: 64 bits written and compared at the far end,
+71 bits driven by the DRAM and 63 of them compared after the demultiplexers. A run this short proves no
+error rate, and ngspice adds no device noise in transient.
 
-| figure | tt | ss | ff | specification |
-|---|---|---|---|---|
-| `zq_pu_code`, `zq_pd_code` | 30, 30 | stopped | stopped | |
-| `vref_code` | 28 | stopped | stopped | |
-| `delay_code` | 66 (clk_rise at 1.5 UI) | stopped | stopped | |
-| `bit_errors` | 0 (0 written, 0 read) | no figure | no figure | 0 |
-| `bits_written`, `bits_read` | 64, 63 | no figure | no figure | 64, 63 |
-| `read_alignment_ui` | 1 | no figure | no figure | |
-| `cpu_s` | 1,178 | | | |
-| `write_eye_height_mv` | 384 | no figure | no figure | at least 200 at ss |
-| `write_eye_width_ui` | 0.83 | no figure | no figure | at least 0.55 at ss |
-| `write_energy_pj` | 1.69 | no figure | no figure | at most 15 at tt |
+| figure | tt | ss | specification or target |
+|---|---|---|---|
+| `zq_pu_code`, `zq_pd_code` | 30, 30 | 61, 62 | |
+| `vref_code` | 28 | 28 | |
+| `delay_code` | 61 (clk_rise at 1.5 UI) | 17 (clk_rise at 1.5 UI) | |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses` | 0, 0 | 1, 0 (code 127, first pulse, 0.075 V) | 0, 0 |
+| `bit_errors` | 0 (0 written, 0 read) | 0 (0 written, 0 read) | 0 |
+| `bits_written`, `bits_read` | 64, 63 | 64, 63 | 64, 63 |
+| `read_alignment_ui` | 1 | 1 | |
+| `write_eye_height_mv` | 384 | 354 | at least 200 at ss |
+| `write_eye_width_ui` | 0.83 | 0.78 | at least 0.55 at ss |
+| `write_energy_pj` | 1.68 | 1.54 | at most 15 at tt |
+| `write_dqs_offset_ui` | 0.070 | 0.091 | at most 0.1 |
+| `write_dqs_mean_offset_ps` | −24.3 (DQS early) | −32.3 (DQS early) | |
+| `cpu_s` | 1,250 | 1,201 | 600 at tt, 900 at ss |
 
-At ss and ff the testbench stops in its strobe code sweep, before the lane transient:
+At ss the strobe sweep loses the first clk_rise pulse after the read preamble at code 127 (see the
+design note on the first strobe pulse at ss). The bench counts it, prints it with its code and level,
+and runs the lane at code 17, which keeps its pulses. The write DQS crossing at the DRAM pad lands
+within 0.1 UI of the DQ eye centre at both corners, with little room at ss, and on average it comes
+early.
 
-- At ss, code 127 loses the first strobe pulse behind the channel in the delay line, and the sweep deck
-  ends at 7.8 ns, before the third clk_rise edge of that code (about 8.05 ns). clk_rise therefore shows
-  a single edge, and the testbench stops.
-- At ff the strobe delay is 386 ps at code 0 and 915 ps at code 127, so no code reaches the eye centre
-  at 1.5 UI (938 ps), and code 0 already lies past the centre at 0.5 UI.
+The ff corner has not been run on this deck. On the earlier schematic it gave 386 ps at code 0 and
+915 ps at code 127, so no code reached the eye centre at 1.5 UI (938 ps) and the bench stopped in its
+sweep. The byte's loads add about 40 to 50 ps at code 0 at tt and ss. Whether they bring code 127 past that
+centre at ff is not known until the corner runs.
 
-Both come from the strobe path's coverage. The insertion delay (520 ps at tt against the plan's 250 ps at
-ss) leaves the 1.5 UI eye as the only one that the line can reach, and the slowest codes at ss load the
-line enough to swallow a short pulse. The ss write eye rows have no figure for this reason. These figures
-come from `signoff sim signoff/slice.toml lane` at ss and ff on the schematic.
+The first runs with the neighbour pre-drivers (commits 6843deb and 0221fdc) are withdrawn, because
+their neighbour enables ran away outside the turnaround ramp (see the design note on the neighbour
+enables). Their strobe sweeps and codes do not involve the neighbours and agree with the figures above.
 
 ![Write eye at the far-end pad, tt](img/write_eye.png)
 
@@ -127,14 +161,35 @@ The plot comes from `signoff sim signoff/slice.toml lane --corner tt` on the sch
 (codes 30, 30, 28 and 66, 384.3 mV and 0.831 UI over the 64 written bits). It was drawn afterwards from
 that run's saved far-end waveform by the testbench's own figure code with `KAWDDR_PLOTS=1`.
 
+### Supply networks in the pdn testbench
+
+The pdn testbench uses the same `pdn_vddq` with its VSSQ path and the same neighbours. Its die VDDQ
+figures are now die VDDQ against die VSSQ, the rail that the VDDQ blocks see, and it prints the bounce
+of die VSSQ against board ground beside them. Its write burst runs eight `neighbour_dq` with their
+pre-drivers as transistors. The figures come from `signoff sim signoff/slice.toml pdn --corner ss` on
+the schematic at commit 20458a1.
+
+| figure (ss) | with VSSQ package | before (ideal VSSQ, no neighbour pre-drivers) | target |
+|---|---|---|---|
+| `vddq_z_peak_ohm`, `vddq_z_peak_mhz` | 0.74 ohm, 158 MHz | 0.48 ohm, 240 MHz | |
+| `vddq_pkpk_mv`, eight DQ reading | 29.7 | 24.3 | at most 30 |
+| `vssq_pkpk_mv`, eight DQ reading | 32.3 | | |
+| `vddq_aligned_pkpk_mv`, all on one phase | 64.5 | 50.6 | at most 30 (stretch), not met |
+| `vddq_write_pkpk_mv`, `vssq_write_pkpk_mv`, eight DQ writing | 14.0, 7.0 | 14.9 | |
+| `vdd_pkpk_mv`, estimated load | 9.1 | 9.1 | at most 30 |
+
+The second package path doubles the loop inductance between the bank and the board, so the bank's
+resonance drops to 158 MHz and its peak rises by half. The reading case stays just inside 30 mV.
+
 ### Run time
 
-The lane at tt takes 980 to 1,190 s of CPU on a machine that runs other simulations beside it, of which
-the lane transient is 870 to 1,190 s by ngspice's analysis time (5,294 time points, 22,346 Newton iterations) and the stand-in code
-sweeps about 130 s. The testbench prints its own CPU time as `cpu_s`. This is not yet a run of a few
-minutes, and it is above the plan's ten minutes at tt. The changes that brought it down from 45 minutes,
-and the reference run at the default tolerance that keeps chgtol=1e-12, are in the design note on the
-lane's run time. The configuration allows the testbench 40 minutes.
+The testbench prints its own CPU time: `cpu_s` is the user and system time of the testbench process
+together with the ngspice runs it waits for, and `cpu_ngspice_s` the ngspice runs alone. It took
+1,250 s at tt and 1,201 s at ss on a machine that ran other simulations beside it, of which the lane
+transient was 1,041 s and 1,025 s by ngspice's analysis time (5,294 time points, 23,486 and 23,033
+Newton iterations) and the stand-in code sweeps about 180 to 210 s. That is above the plan's ten minutes at tt
+and fifteen at ss. The design note on the lane's run time has the history and what is left. The
+configuration allows the testbench 60 minutes, twice the longest run with room for a loaded machine.
 
 ### Not run
 
