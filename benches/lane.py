@@ -35,7 +35,7 @@ TURN_UI = 2                 # driver off and ODT on, after the last bit leaves t
 DRAM_READ_AFTER = 1.5 * UI  # termination to driver, after the turnaround
 READ_PREAMBLE_UI = 4
 ENABLE_UI = 1.0             # receiver enable, into the preamble at the pad
-RELEASE_UI = 2.5            # divider reset release, into the preamble at the pad
+RELEASE_UI = -1.0           # divider reset release, two UI before the receiver enable
 SETTLE_UI = 4
 
 # STROBE SWEEP
@@ -323,7 +323,9 @@ def lane(codes, where):
               f"Xdram_dqs far_t far_c drive_t drive_c dram_vddq dram_dqs read_at={read_at:.6g}",
               "Xch_dq pad far dq_channel", "Xch_t pad_t far_t dq_channel", "Xch_c pad_c far_c dq_channel"]
 
-    # receiver enable and divider release in the read preamble, placed by the bench
+    # divider release, then receiver enable in the read preamble, placed by the bench
+    # The release comes while the gate is still closed, as phy_ctrl times it, so the first gated edge
+    # starts both dividers at every delay code.
     flight = where["flight"]
     enable = preamble + flight + ENABLE_UI * UI
     release = preamble + flight + RELEASE_UI * UI
