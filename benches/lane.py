@@ -41,7 +41,7 @@ SETTLE_UI = 4
 # STROBE SWEEP
 SWEEP_PULSES = 3            # rising strobe edges after the preamble
 FLIGHT_LIMIT = 0.9e-9       # channel flight time the sweep deck allows for, against 750 ps at tt
-LONGEST_DELAY = 2.5e-9      # strobe delay the sweep deck allows for, against about 2.0 ns at ss and code 127
+LONGEST_DELAY = 3.0e-9      # strobe delay the sweep deck allows for, against 2.54 ns at ss and code 127
 SHRUNK = 0.9                # a clk_rise pulse below this fraction of VDD is reported
 
 

@@ -45,7 +45,7 @@ These sweeps stand in for the logic, whose ZQ calibration and read centring on t
 written yet. The codes are printed with the figures of the run.
 
 The strobe sweep drives three strobe pulses after the preamble and runs to the last rising launch plus
-0.9 ns of flight, 2.5 ns of strobe delay and 1.5 UI, and it stops if the flight or a delay passes
+0.9 ns of flight, 3.0 ns of strobe delay and 1.5 UI, and it stops if the flight or a delay passes
 those allowances. For each code it finds the highest level of clk_rise one steady delay (that of the
 last pad edge) after each pad edge. A pulse below half VDD is lost and one below 90 % of VDD is shrunk.
 Each is printed with its code, edge and level and counted in `strobe_lost_pulses` and
