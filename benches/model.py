@@ -34,7 +34,7 @@ DRAM_EDGE = 50e-12          # 0-100 % edge of the DRAM driver on read
 BER = 1e-12
 DQS_JITTER = 10e-12         # rms random jitter on DQS from the DRAM
 SAMPLER_INPUT = 10e-3       # the sampler bench's input for a full decision within the clock phase
-OFFSET_SIGMA = 4.1e-3       # rx_sampler offset sigma from the sampler's 20-seed mismatch runs at ss
+OFFSET_SIGMA = 4.1e-3       # sampler offset sigma without the preamp (20 seeds at ss), kept as a bound
 OFFSET_SIGMAS = 3           # offset taken at 3 sigma for the worst of the byte's samplers
 
 
@@ -314,7 +314,7 @@ def main():
           f"Gaussian jitter on DQS, VDD noise {figures['vdd_pkpk_mv']:.1f} mV pk-pk and VDDQ noise "
           f"{figures['vddq_pkpk_mv']:.1f} mV pk-pk from the model's supply networks with eight DQ reading PRBS7, "
           f"the VDD load current an estimate, sampler offset {OFFSET_SIGMAS} x {OFFSET_SIGMA * 1e3:g} mV sigma "
-          f"from the sampler's mismatch runs, the read channel taken as the write channel with a 50 ps DRAM edge")
+          f"from the sampler's mismatch runs without the preamp, the read channel taken as the write channel with a 50 ps DRAM edge")
 
     # design review DR1: where code 0 lands against the read eyes after each DQS crossing
     strobe = blocks["strobe"]

@@ -117,9 +117,10 @@ random jitter,
 - DQS carries 10 ps rms of Gaussian random jitter from the DRAM, and no other term is random.
 - The read crosses the write channel backwards. The DRAM driver is taken as 40 ohm with a 50 ps edge,
   which is the bench's DRAM model, not a simulation of a DRAM.
-- The sampler offset σ is 4.1 mV from the sampler's 20-seed mismatch runs at ss (the note on the
-  sampler's offset). The bench does not run mismatch, so the figure is not measured at each corner.
-  The worst of the byte's sixteen samplers is taken at 3σ.
+- The sampler offset σ is 4.1 mV, from the 20-seed mismatch runs at ss of the sampler before the
+  preamp was added (the note on the sampler's offset). With the preamp the design runs give about
+  0.9 mV σ for the preamp alone, but no bench measures the input-referred offset yet, so the older
+  figure is kept as a bound. The worst of the byte's sixteen samplers is taken at 3σ.
 - The ISI is that of PRBS7, not a worst-case pattern.
 - Vref is its DAC's fraction of die VDDQ, and on a read the pad follows die VDDQ by the share of
   the DRAM side in the divider with the ODT (about 0.41), so 0.29 of the VDDQ noise moves the
