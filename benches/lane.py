@@ -24,6 +24,7 @@ LEVELS = ["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp",
 # SERIALISER AND DEMULTIPLEXER TIMING
 TX_LATENCY_UI = 10         # bit 0 of a word leaves the serialiser this long after the ck200 edge that latches it
 TX_DATA_LEAD_UI = 4        # word inputs change on the ck200 falling edge before
+READ_ALIGNMENTS = range(4)  # UI, within the EXTRA_BITS that the DRAM sends past the compared bits
 RX_READ_EDGE = 8           # byte j is read at clk_rise edge 4j + 8 after the release, mid-word for both words
 RX_WORD_ORDER = ["qr0", "qf0", "qr1", "qf1", "qr2", "qf2", "qr3", "qf3"]
 
@@ -429,13 +430,14 @@ def read_figures(time, waves, sent, release, vdd):
     received = []
     for instant in edges[RX_READ_EDGE - 1::4]:
         received += [int(np.interp(instant, time, waves[f"v({name})"]) > vdd / 2) for name in RX_WORD_ORDER]
-    # at alignment 1 the strobe samples one UI late, so the first byte starts at read bit 1
+    # at alignment k the strobe samples k UI late, so the first byte starts at read bit k. The
+    # sixteen-stage line puts the ss sample two UI late, past the 1 UI of the other corners.
     stream = sent[WRITE_BITS:]
     compared = min(len(received), READ_BITS)
     if compared == 0:
         raise SimulationError("no bit left the demultiplexers")
     errors = {alignment: sum(received[index] != stream[index + alignment] for index in range(compared))
-              for alignment in (0, 1)}
+              for alignment in READ_ALIGNMENTS}
     alignment = min(errors, key=errors.get)
     return errors[alignment], alignment, compared
 

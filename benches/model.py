@@ -67,7 +67,8 @@ def driver_block(folder, vddq):
     Slot n of the output is due at CLOCK_START + n UI; a launch delay is a pad crossing less that
     time, for even and odd slots and each direction.
     """
-    pu_code, pd_code, _, _ = zq.calibrate()
+    found = zq.calibrate()
+    pu_code, pd_code = found["pu_code"], found["pd_code"]
     pu_ohm, pd_ohm, _ = zq.driver_figures(pu_code, pd_code)
 
     pattern = [1] * IDLE_SLOTS + [int(bit) for bit in PATTERN]
@@ -206,8 +207,8 @@ def strobe_block(folder, vdd, spent):
 
 def sampler_block(folder, vddq):
     levels = sampler_bench.transfer()
-    times, kickback = sampler_bench.resolve()
-    items = {"resolve_ps": 1e12 * max(times.values()), "kickback_mv": 1e3 * kickback,
+    found = sampler_bench.resolve(corner()["vdd"])
+    items = {"resolve_ps": 1e12 * max(found["times"].values()), "kickback_mv": 1e3 * found["kickback"],
              "vref_fraction": levels[sampler_bench.CODE] / vddq, "vref_lsb_mv": 1e3 * (levels[-1] - levels[0]) / 63}
     parameters.write(folder / "sampler.par", items)
     return items
