@@ -170,7 +170,11 @@ network, write DQS check, run time). The cases below are the ones it found.
      - blocks the lane at ss
      - Run the sweep past the last pad edge plus the longest delay, and report a lost or shrunk pulse on its
        own.
-     - Pending: the sweep is not lengthened yet. ``signoff/pending`` gives the stop at ss as the sweep shows it.
+     - The sweep runs past the last pad edge plus 0.9 ns of flight and 3.0 ns of delay, and counts lost and
+       shrunk ``clk_rise`` pulses on their own (rows ``strobe_pulse_loss`` and ``strobe_pulse_shrink``). In
+       the clean-clone run of 8103f72 tt and ff lost and shrank none. At ss it stopped on the first 2.5 ns allowance (code
+       127 takes 2,543 ps on the sixteen-stage line); with 3.0 ns ``signoff sim`` at c8449bb lost and shrank
+       none.
    * - RV2
      - ``bits_written`` and ``bits_read`` printed constants, and two block figures were list lengths, so the
        rows on them could not fail.
@@ -183,35 +187,45 @@ network, write DQS check, run time). The cases below are the ones it found.
        outputs and Vref lack the byte's loads.
      - codes trained on the wrong load
      - Put the whole byte's loads on every shared net in the lane and the block benches.
-     - Pending: the lane still carries one DQ on these nets.
+     - The lane carries the seven other DQ's preamps, samplers, demultiplexers and Vref decoupling as m=7
+       cells on the strobe, divider and Vref nets, and its strobe sweep carries eight DQ's samplers and
+       demultiplexers (``lane``). The delay, psij and demux benches carry eight demultiplexers on each divider
+       output and eight samplers on each strobe clock, and the sampler bench eight preamps on the DAC.
    * - RV4
      - Sampler offset sigma is about 4.1 mV and seven of 20 ss samples take more than 500 ps.
      - blocks sampler_resolve
      - ``rx_preamp`` ahead of smaller samplers.
-     - Pending: ``rx_preamp`` is not built. ``sampler_resolve`` stays in ``signoff/pending``.
+     - ``rx_preamp`` ahead of smaller samplers. ``sampler`` at ss, 20 mismatch samples: 362.7 to 422.9 ps in
+       the clean-clone run of 8103f72, so ``sampler_resolve`` is met. The plan's 350 ps target is still missed.
    * - RV5
      - The first sampler edge after idle kicks the pad 18 mV below Vref, which is the demux bench's wrong bit at
        ff.
      - blocks demux_decisions
      - ``rx_preamp`` isolates the pad.
-     - Pending: ``demux_decisions`` stays in ``signoff/pending``.
+     - ``demux`` bench case with +10 mV on the first edge after idle, preamp in front: 0 wrong of 72 bits at tt,
+       ss and ff in the clean-clone run of 8103f72.
    * - RV6
      - Each sampler steps Vref down by 3.3 to 4.9 mV for the whole burst, so the sampler bench's plus and minus
        10 mV are not symmetric.
      - wrong figure
      - Measure about the Vref present while clocking, with eight DQ on the DAC.
-     - Pending: the sampler bench is not changed yet.
+     - ``sampler`` bench centres the pad on the Vref measured while clocking, with eight preamps on the DAC.
+       Kickback of one sampler 0.017 to 0.030 mV in the clean-clone run of 8103f72.
    * - RV7
      - At ff the line covers 386 to 915 ps and misses the eye centres at 312 and 938 ps.
      - blocks prbs_corners at ff
      - Coarse setting trained as an outer loop (DR12).
-     - Pending: ``prbs_corners`` stays in ``signoff/pending``.
+     - Own row ``delay_centre_margin`` (``delay`` bench): 302.5, 417.3 and 200.2 ps at tt, ss and ff in
+       the clean-clone run of 8103f72, at coarse settings 1, 1 and 0. The lane ties the coarse setting low and reads at ff
+       with 0 errors in the same run.
    * - RV8
      - At ss the first read preamble pulse behind the channel leaves code 127 as a runt, and the delay bench,
        which drives ideal pulses, cannot see it.
      - blocks reads at ss top codes
      - Limit the load a node, and add a delay-bench case with the channel and the preamble.
-     - Pending. The lane's sweep at ss shows the lost pulse.
+     - Sixteen stages of eight cells a node. ``delay`` bench read-preamble case behind the channel, six
+       codes: narrowest first pulse 532.7 ps at ss in the clean-clone run of 8103f72. The lane's sweep at ss lost no pulse
+       (``signoff sim`` at c8449bb). The case judges six codes, not every code.
    * - RV9
      - ZQ codes at ss are 61 and 62 of 63, so about one sigma of comparator offset times out a good reference.
      - impedance rows under mismatch
@@ -225,12 +239,15 @@ network, write DQS check, run time). The cases below are the ones it found.
      - VSSQ is ideal ground, and the neighbours have no pre-drivers and keep writing while the lane reads.
      - optimistic supply noise
      - VSSQ package network, neighbour pre-drivers, neighbours switched to ODT reads.
-     - Pending.
+     - VSSQ package network in ``spice/pdn.sp``, neighbour pre-drivers as transistors, neighbours switch to
+       ODT reads at the lane's turnaround. ``pdn`` at ss: VDDQ 29.61 mV, VDD 9.05 mV in the clean-clone run of 8103f72.
    * - RV11
      - Nothing checks the write DQS crossing against the DQ eye centre at the DRAM pad.
      - unchecked write timing
      - The lane prints the offset.
-     - Pending.
+     - Own row ``write_dqs_offset`` (``lane``): 0.079 UI at tt and 0.077 UI at ff in the clean-clone run of 8103f72,
+       0.1054 UI at ss with ``signoff sim`` at c8449bb, which misses the 0.1 UI and stands in
+       ``signoff/pending``.
    * - RV12
      - With signoff's numdgt=10, wrdata writes repeated time stamps after some breakpoints, and the waveform
        reader stops the bench.
@@ -243,14 +260,16 @@ network, write DQS check, run time). The cases below are the ones it found.
      - blocks the centre margin or monotonicity
      - Coarse setting trained as an outer loop, each fine sweep monotonic.
      - The logic trains the coarse setting as an outer loop (``logic`` bench ``read_late_eye_coarse1``). The
-       rest is pending.
+       ``delay`` bench runs each fine sweep at both coarse settings and prints the margin row (RV7). The lane
+       ties the coarse setting low.
    * - DR13
      - The lane took 18 CPU seconds a bit, ten times the first estimate.
      - CI time
      - Grouped slices, T-line channel, breakpoint-free neighbour sources, chgtol=1e-12 with a reference run at
        the default, KLU, codes from the model.
-     - ``lane`` prints ``cpu_s``. It is 980 to 1,190 s at tt, above the plan's ten minutes, and stands in
-       ``signoff/pending`` (``lane_run_time``). The codes from the model are pending.
+     - ``lane`` prints ``cpu_s`` and ``cpu_ngspice_s``: 1,487 s at tt and 1,569 s at ff in the clean-clone run of 8103f72,
+       1,615 s at ss with ``signoff sim`` at c8449bb. All are above the plan's ten and fifteen minutes and
+       stand in ``signoff/pending`` (``lane_run_time``). The codes from the model are pending.
    * - DR14
      - ZQ compares on a sampler whose offset is 1.4 to 3.8 % of resistance at one sigma.
      - breaks the impedance rows under mismatch
@@ -266,9 +285,12 @@ network, write DQS check, run time). The cases below are the ones it found.
      - The gate is the receiver enable, trained on the undelayed preamble, and the divider reset is released
        while the gate is closed.
      - ``logic`` bench: gate cases at three flight times with reads at twelve delay settings, and the model's
-       gate check on every read of the training cases. The lane is pending.
+       gate check on every read of the training cases. The lane releases the divider reset two UI before the
+       receiver enable, as ``phy_ctrl`` does, from bench sources. ``delay`` bench: no clock edge while the
+       gate is closed.
    * - DR16
      - Eight preamps turning on and half the pads falling draw about 170 fC from Vref, 13 mV on 13.5 pF.
      - wrong figure, read margin
      - Local decoupling at each preamp's Vref input, enable at the turnaround.
-     - Pending: ``rx_preamp`` is not built.
+     - Each DQ carries 13.5 pF of its own Vref decoupling. Own row ``vref_burst_shift`` (``sampler``): 1.90 mV
+       at ss in the clean-clone run of 8103f72 (2.44 mV at tt and 3.41 mV at ff, where no row applies).

@@ -6,9 +6,12 @@ direction. Core (VDD) and VDDQ are 1.2 V ±5 % over −40 to 105 °C junction te
 
 The write path is an 8:1 latch-mux serialiser tree on bench clock phases into a segmented POD driver, six
 240 Ω slices with separate pull-up and pull-down legs trimmed by a ZQ code. DQS uses the same driver. The read
-path has segmented on-die termination to VDDQ (four driver slices), an rppd ladder Vref DAC, two StrongARM
-samplers firing on the delayed DQS rise and fall, each feeding a 1:4 latch demultiplexer, and a DQS receiver into
-an inverter delay line with switched cap_cmim loads.
+path has segmented on-die termination to VDDQ (four driver slices), an rppd ladder Vref DAC, a continuous-time
+preamplifier per DQ ahead of two StrongARM samplers firing on the delayed DQS rise and fall, each feeding a 1:4
+latch demultiplexer, and a gated DQS receiver into an inverter delay line with switched cap_cmim loads and a
+bypassable coarse section. The controller logic (`rtl/`) calibrates the driver with a chopped ZQ search, trains
+the read gate and centres the strobe in Vref and delay, and a real-number model (`model/`) with a numpy budget
+estimates the read eye.
 
 Supply-induced jitter is budgeted from PSRR. The read strobe path gets a PSIJ sensitivity built from the dc delay
 change between supply extremes, the ac PSRR of each stage in each static state, the signed sum over the chain for
@@ -23,69 +26,80 @@ the TIE of the transistors under supply ripple.
         ck200 / ck400 / ck800 from the bench; DQS: same tree and slices at +UI/2, true and complement
 
  READ   DRAM 40 ohm driver == channel ==> pad -+- tx_slice x4 as ODT (60 ohm to VDDQ)
-                                               +-> rx_sampler (rise) -> rx_demux 1:4 -+
-        rx_vref_dac -- vref -------------------+-> rx_sampler (fall) -> rx_demux 1:4 -+-> 8 bits @ 200 Mb/s
-        DQS_t/c ==> rx_dqs_receiver -> dqs_delay_line -> clk_rise / clk_fall -> samplers
+                                               +-> rx_preamp -+-> rx_sampler (rise) -> rx_demux 1:4 -+
+        rx_vref_dac -- vref -------------------+-> rx_preamp  +-> rx_sampler (fall) -> rx_demux 1:4 -+-> 8 bits @ 200 Mb/s
+        DQS_t/c ==> rx_dqs_receiver (gate) -> dqs_delay_line (coarse, fine) -> clk_rise / clk_fall -> samplers
                                                      +-> rx_strobe_divider -> demux clocks
 
- SUPPLY VDDQ: 0.25 nH package, decap_unit on die, seven neighbour DQ as loads; VDD: 0.5 nH, decap_unit
+ ZQ     zq_replica: tx_slice copies against 240 ohm and on an inner node, zq_comparator with chop swap
+ SUPPLY VDDQ and VSSQ: 0.25 nH package each, decap_unit on die, seven neighbour DQ as loads; VDD: 0.5 nH
 ```
 
 ## Results
 
-Every figure below was printed by one whole run of `.ci/run` (which calls `signoff run signoff/slice.toml`)
-on a clean clone of commit 63f81bb (benches `lane`, `zq`, `sampler`, `demux`, `delay`, `psij`, `channel` and `pdn`). All of them come from the
-schematics, transistors with the kit's junction models and estimated wire loads. Nothing is drawn or extracted
-yet, and the model was not written at that commit, so no figure comes from a layout or the model. A dash means that the bench
-does not run at that corner, and "no figure" that it stopped before printing (see `signoff/pending`).
+Unless a row says otherwise, every figure below was printed by one whole run of `.ci/run` (which calls
+`signoff run signoff/slice.toml`) on a clean clone of commit 8103f72. Transistor figures come from the
+schematics, with the kit's junction models and estimated wire loads; nothing is drawn or extracted yet.
+The read eye comes from the model and is an estimate. In that run the lane stopped at ss on its strobe
+sweep's delay allowance, and the model bench stopped at ss on a call into the zq bench; the ss lane
+figures come from `signoff sim signoff/slice.toml lane --corner ss` at c8449bb instead, and read_eye has
+no figure from the merged slice yet (see `signoff/pending`).
 
-| figure | specification | tt | ss | ff | bench |
+| figure | specification | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, write and read | 0 | 0 (0 written, 0 read) | no figure | no figure | `lane` |
-| bits written / read and compared | 64 / 63 | 64 / 63 | no figure | no figure | `lane` |
-| write eye height at far-end pad | ≥ 200 mV at ss | 384 mV | no figure | no figure | `lane` |
-| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.83 UI | no figure | no figure | `lane` |
-| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 1.69 pJ/bit | no figure | no figure | `lane` |
-| driver pull-up after calibration | 36 to 44 Ω | 40.24 Ω | 39.93 Ω | 40.36 Ω | `zq` |
-| driver pull-down after calibration | 36 to 44 Ω | 40.44 Ω | 39.83 Ω | 40.19 Ω | `zq` |
-| ODT after calibration | 54 to 66 Ω | 60.36 Ω | 59.90 Ω | 60.54 Ω | `zq` |
-| sampler, 10 mV input, 20 mismatch samples | ≤ 500 ps at ss | 328 ps (nominal) | 472 ps nominal, samples up to 541 ps and one wrong decision | 246 ps (nominal) | `sampler` |
-| delay line range | ≥ 500 ps at ff | 837 ps | 1277 ps | 526 ps | `delay` |
-| delay line largest step | ≤ 20 ps at ss | 11.6 ps | 18.7 ps | 7.4 ps | `delay` |
-| delay line smallest step (monotonic) | > 0 | 3.0 ps | 2.5 ps | 2.0 ps | `delay` |
-| strobe PSIJ, model against TIE | ≤ 20 % | 18.3 % | 17.2 % | 15.3 % | `psij` |
-| strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 1.64 ps/mV | 1.80 ps/mV | 1.44 ps/mV | `psij` |
+| PRBS7 bit errors, write and read | 0 | 0 | 34 read errors (alignments 0 and 1 only, see below) | 0 | `lane`, schematic |
+| bits written / read and compared | 64 / 63 | 64 / 63 | 64 / 63 | 64 / 63 | `lane`, schematic |
+| write eye height at far-end pad | ≥ 200 mV at ss | 357 mV | 315 mV | 388 mV | `lane`, schematic |
+| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.816 UI | 0.749 UI | 0.827 UI | `lane`, schematic |
+| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 2.07 pJ/bit | 1.84 pJ/bit | 2.29 pJ/bit | `lane`, schematic |
+| driver pull-up after calibration | 36 to 44 Ω | 39.72 Ω | 39.94 Ω | 39.59 Ω | `zq`, schematic |
+| driver pull-down after calibration | 36 to 44 Ω | 39.40 Ω | 39.82 Ω | 39.42 Ω | `zq`, schematic |
+| ODT after calibration | 54 to 66 Ω | 59.57 Ω | 59.91 Ω | 59.38 Ω | `zq`, schematic |
+| preamp and sampler, 10 mV, 20 mismatch samples | ≤ 500 ps at ss | 267.7 ps (nominal) | 362.7 to 422.9 ps | 192.1 ps (nominal) | `sampler`, schematic |
+| delay line range | ≥ 500 ps at ff | 852 ps | 1339 ps | 530 ps | `delay`, schematic |
+| delay line largest step | ≤ 20 ps at ss | 12.0 ps | 19.7 ps | 7.4 ps | `delay`, schematic |
+| delay line smallest step (monotonic) | > 0 | 3.5 ps | 4.6 ps | 2.0 ps | `delay`, schematic |
+| strobe PSIJ, eq. 8 against TIE | ≤ 20 % | 9.2 % | 17.2 % | 10.7 % | `psij`, schematic |
+| strobe PSIJ, per-stage form against TIE | printed | 6.8 % | 14.6 % | 8.5 % | `psij`, schematic |
+| strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 1.60 ps/mV | 2.98 ps/mV | 1.48 ps/mV | `psij`, schematic |
 | channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
-| read eye at 1e-12, model | ≥ 0.2 UI at ss | not in that run | not in that run | not in that run | `model` |
-| model against transistors | within 20 % | not in that run | not in that run | not in that run | `lane` |
+| read eye at 1e-12 | ≥ 0.2 UI at ss | – | no figure | – | `model`, estimate |
+| model against transistors, write eye | within 20 % | not printed | not printed | not printed | `lane` |
+| logic bench failures / cases / ZQ time-outs | 0 / ≥ 6 / ≥ 1 | 0 / 30 / 4 | – | – | `logic`, RTL |
+| unknown outputs after reset (Icarus) | 0 | 0 | – | – | `logic`, RTL |
 
 Figures of the plan's design targets and the design-review cases from the same run:
 
 | figure | target | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| ZQ trim span (DR5) | ≥ 2.3 : 1 | 2.355 | 2.348 | 2.356 | `zq` |
-| ODT change with data toggling (R3) | ≤ 1 % | 0.0002 % | 0.0004 % | 0.0001 % | `zq` |
-| slice switched off, leakage (DR2) | ≤ 10 µA | 0.0006 µA | 0.0027 µA | 0.0002 µA | `zq` |
-| demux bits landing wrong (DR8) | 0 | 0 | 0 | 1 | `demux` |
-| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 8.1 ps | 11.0 ps | 3.3 ps | `delay` |
-| strobe delay at code 0 | ≤ 250 ps at ss | 520 ps | 725 ps | 380 ps | `delay` |
-| Vref kickback, one sampler | ≤ 2 mV | 4.1 mV | 3.3 mV | 4.9 mV | `sampler` |
-| VDDQ noise, eight DQ reading PRBS7 (DR10) | ≤ 30 mV pk-pk at ss | – | 24.3 mV | – | `pdn` |
-| VDDQ noise, all eight reading in phase | ≤ 30 mV pk-pk at ss | – | 50.6 mV | – | `pdn` |
+| ZQ trim span (DR5) | ≥ 2.3 : 1 | 3.731 | 3.725 | 3.732 | `zq` |
+| ZQ code margin from either end (RV9) | ≥ 4 codes | 31 | 61 | 7 | `zq` |
+| ODT change with data toggling (R3) | ≤ 1 % | 0.0006 % | 0.0007 % | 0.0003 % | `zq` |
+| slice switched off, leakage (DR2) | ≤ 10 µA | 0.0010 µA | 0.0043 µA | 0.0003 µA | `zq` |
+| demux bits landing wrong (DR8, RV5) | 0 | 0 of 72 | 0 of 72 | 0 of 72 | `demux` |
+| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 10.3 ps | 14.7 ps | 5.1 ps | `delay` |
+| strobe delay at code 0 | ≤ 250 ps at ss | 834 ps | 1165 ps | 609 ps | `delay` |
+| eye centre from either end of the fine sweep (RV7) | ≥ 100 ps | 302.5 ps | 417.3 ps | 200.2 ps | `delay` |
+| Vref kickback, one sampler | ≤ 2 mV | 0.023 mV | 0.017 mV | 0.030 mV | `sampler` |
+| Vref shift at a burst start, eight DQ (DR16) | ≤ 2 mV at ss | 2.44 mV | 1.90 mV | 3.41 mV | `sampler` |
+| write DQS offset from the DQ eye centre (RV11) | ≤ 0.1 UI | 0.079 UI | 0.105 UI | 0.077 UI | `lane` |
+| VDDQ noise, eight DQ reading PRBS7 (DR10) | ≤ 30 mV pk-pk at ss | – | 29.6 mV | – | `pdn` |
+| VDDQ noise, all eight reading in phase | ≤ 30 mV pk-pk at ss | – | 64.6 mV | – | `pdn` |
 | VDD noise (estimated load current) | ≤ 30 mV pk-pk at ss | – | 9.1 mV | – | `pdn` |
 
-The lane at tt used ZQ codes 30 and 30, Vref code 28 and delay code 66, and its read bits compare at an
-alignment of 1 UI, because the strobe delay at code 0 reaches only the second read eye. It simulates 104 ns: 64
-bits written and compared at the far-end pad, 71 bits driven by the DRAM end and 63 of them compared after the
-demultiplexers. A run this short proves no error rate, and ngspice adds no device noise in transient. In that run
-the lane took 1,178 s of CPU at tt and the psij bench 766 to 844 s a corner, and the whole `.ci/run` took 34
-minutes on 8 cores. Neither bench is yet a run of a few minutes (see `signoff/pending`). The codes of the lane, `zq` and `psij` benches come from transistor code sweeps in
-those benches, because the logic that finds them is not written yet.
+The lane used ZQ codes 30/30 at tt, 61/61 at ss and 6/10 at ff, Vref code 28, and delay codes 11, 36 and
+75 with the coarse setting low. Its read bits compared at an alignment of 1 UI at tt and ff. At ss the
+sixteen-stage line puts the sample two UI late, and the run at c8449bb compared alignments 0 and 1 only,
+so it counted 34 of 63 read bits wrong. The comparison now tries 0 to 3 UI. A lane run simulates 64 bits
+written and 63 read, which proves no error rate, and ngspice adds no device noise in transient. The lane
+took 1,487 s of CPU at tt and 1,569 s at ff in that run, and the whole `.ci/run` 65 minutes on 8 cores.
+The codes of the lane, `zq`, `pdn` and `psij` benches come from transistor runs in those benches; the logic
+finds its codes on its own loop models only.
 
 ## Running
 
 Two commands set up a fresh machine and run the slice. The first runs the lane at the typical corner and prints
-its figures (about 18 to 20 minutes of CPU on one core), the second passes the tests: the unit tests of the
+its figures (about 25 minutes of CPU on one core), the second passes the tests: the unit tests of the
 measurements, then the whole sign-off run at every corner.
 
 ```
@@ -95,14 +109,16 @@ python3 -m pip install -r requirements.txt && make check
 
 `.ci/run` installs what it needs on a clean machine and then calls `make check`.
 
-The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice 45, xschem and the
-IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/slice.toml` runs every bench at the typical, slow and fast
+The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice 45, xschem, Verilator,
+Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make crossed` and `make zq-mismatch` run the longer
+crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/tx.md`. `signoff run signoff/slice.toml` runs every bench at the typical, slow and fast
 corners and holds each figure to the specification. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending` with its reason, so the slice is not signed off yet.
 
 The datasheet is in sections: `doc/tx.md` (write path and ZQ), `doc/rx.md` (samplers, demultiplexers, divider
 and Vref DAC), `doc/strobe.md` (DQS receiver and delay line), `doc/channel.md` (channel, DRAM end and supply
-networks), `doc/psij.md` (PSIJ budget of the read strobe path) and `doc/lane.md` (the lane). The design review
+networks), `doc/psij.md` (PSIJ budget of the read strobe path), `doc/lane.md` (the lane), `doc/logic.md`
+(the controller logic) and `doc/model.md` (the real-number model and read budget). The design review
 table is `doc/design_review.rst`, and `doc/notes/` keeps the design failures met so far with their causes and fixes.
 
 ## Repository
@@ -112,7 +128,10 @@ table is `doc/design_review.rst`, and `doc/notes/` keeps the design failures met
 | `cells/` | leaf cells as xschem schematics and symbols |
 | `spice/` | hand-written levels above the leaves, the channel, the DRAM end and the supply networks |
 | `benches/` | command benches run by `signoff`, one per figure group |
-| `kawddr/` | measurements (eye, TIE, PSIJ, pulse response), PRBS and bench helpers |
+| `rtl/` | controller logic in SystemVerilog, one module a file |
+| `model/` | real-number models; `model/loop/` holds those the logic bench closes its loops around |
+| `kawddr/` | measurements (eye, TIE, PSIJ, pulse response), the model's loader and read budget, PRBS and bench helpers |
 | `tests/` | unit tests; `tests/cases/` holds the inputs that we wrote |
 | `doc/` | datasheet sections, design notes and the design review table |
 | `signoff/` | configuration, the copy of the locked limits and the list of open items |
+| `corners/` | configurations for the crossed corners and the ZQ mismatch run, outside CI |
