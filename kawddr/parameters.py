@@ -87,8 +87,8 @@ BLOCKS = {
         "pd_code": Item(0, 127),
         "pu_ohm": Item(25, 70),
         "pd_ohm": Item(25, 70),
-        "rise_ps": Item(5, 200),                 # 20 to 80 % at the pad
-        "fall_ps": Item(5, 200),
+        "rise_ps": Item(5, 320),                 # 20 to 80 % at the pad, at most half a UI
+        "fall_ps": Item(5, 320),
         "delay_rise_even_ps": Item(20, 1500),    # ck800 edge to the pad crossing half VDDQ
         "delay_fall_even_ps": Item(20, 1500),
         "delay_rise_odd_ps": Item(20, 1500),
