@@ -42,8 +42,9 @@ Unless a row says otherwise, every figure below was printed by one whole run of 
 schematics, with the kit's junction models and estimated wire loads; nothing is drawn or extracted yet.
 The read eye comes from the model and is an estimate. In that run the lane stopped at ss on its strobe
 sweep's delay allowance, and the model bench stopped at ss on a call into the zq bench; the ss lane
-figures come from `signoff sim signoff/slice.toml lane --corner ss` at c8449bb instead, and read_eye has
-no figure from the merged slice yet (see `signoff/pending`).
+figures come from `signoff sim signoff/slice.toml lane --corner ss` at c8449bb instead, and the read eye
+from `signoff sim signoff/slice.toml model --corner ss` at 31e70bf. The model's estimate assumes the bench's
+PDN noise, 10 ps rms random jitter on DQS and the sampler offset bound of `doc/model.md`.
 
 | figure | specification | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -63,7 +64,7 @@ no figure from the merged slice yet (see `signoff/pending`).
 | strobe PSIJ, per-stage form against TIE | printed | 6.8 % | 14.6 % | 8.5 % | `psij`, schematic |
 | strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 1.60 ps/mV | 2.98 ps/mV | 1.48 ps/mV | `psij`, schematic |
 | channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
-| read eye at 1e-12 | ≥ 0.2 UI at ss | – | no figure | – | `model`, estimate |
+| read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.540 UI (at 31e70bf) | – | `model`, estimate |
 | model against transistors, write eye | within 20 % | not printed | not printed | not printed | `lane` |
 | logic bench failures / cases / ZQ time-outs | 0 / ≥ 6 / ≥ 1 | 0 / 30 / 4 | – | – | `logic`, RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | – | – | `logic`, RTL |

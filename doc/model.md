@@ -148,6 +148,12 @@ All model figures are estimates.
 | read eye at 1e-12 (UI) | 0.568 | 0.558 | 0.580 |
 | CPU time of the bench (s) | 292 | 285 | 351 |
 
+These runs were on the blocks before the preamp, the seventh trim finger, the ZQ comparator and the
+sixteen-stage delay line came in. After them, one ss run (`signoff sim`, commit 31e70bf, schematic)
+printed a DQ0 write eye of 334.8 mV and 0.835 UI (334.3 mV and 0.835 UI worst of eight), VDDQ and VDD
+noise of 23.6 and 7.3 mV, a peak strobe PSIJ of 2.979 ps/mV in both forms, and a read eye of 0.540 UI.
+tt and ff were not run on the merged blocks.
+
 Read budget, in ps:
 
 | term | tt | ss | ff |
