@@ -216,8 +216,8 @@ network, write DQS check, run time). The cases below are the ones it found.
      - blocks prbs_corners at ff
      - Coarse setting trained as an outer loop (DR12).
      - Own row ``delay_centre_margin`` (``delay`` bench): 302.5, 417.3 and 200.2 ps at tt, ss and ff in
-       the clean-clone run of 8103f72, at coarse settings 1, 1 and 0. The lane ties the coarse setting low and reads at ff
-       with 0 errors in the same run.
+       the clean-clone run of 8103f72, at coarse settings 1, 1 and 0. The lane ties the coarse setting low
+       and reads with 0 errors at tt, ss and ff in the clean-clone run of 73abf8e.
    * - RV8
      - At ss the first read preamble pulse behind the channel leaves code 127 as a runt, and the delay bench,
        which drives ideal pulses, cannot see it.
@@ -246,8 +246,8 @@ network, write DQS check, run time). The cases below are the ones it found.
      - unchecked write timing
      - The lane prints the offset.
      - Own row ``write_dqs_offset`` (``lane``): 0.079 UI at tt and 0.077 UI at ff in the clean-clone run of 8103f72,
-       0.1054 UI at ss with ``signoff sim`` at c8449bb, which misses the 0.1 UI and stands in
-       ``signoff/pending``.
+       0.1054 UI at ss with ``signoff sim`` at c8449bb and in the clean-clone run of 73abf8e, which misses
+       the 0.1 UI and stands in ``signoff/pending``.
    * - RV12
      - With signoff's numdgt=10, wrdata writes repeated time stamps after some breakpoints, and the waveform
        reader stops the bench.

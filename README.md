@@ -41,14 +41,15 @@ Unless a row says otherwise, every figure below was printed by one whole run of 
 `signoff run signoff/slice.toml`) on a clean clone of commit 8103f72. Transistor figures come from the
 schematics, with the kit's junction models and estimated wire loads; nothing is drawn or extracted yet.
 The read eye comes from the model and is an estimate. In that run the lane stopped at ss on its strobe
-sweep's delay allowance, and the model bench stopped at ss on a call into the zq bench; the ss lane
-figures come from `signoff sim signoff/slice.toml lane --corner ss` at c8449bb instead, and the read eye
+sweep's delay allowance, and the model bench stopped at ss on a call into the zq bench. The ss lane
+figures come from the next clean-clone run, of 73abf8e, whose lane printed the same tt and ff figures
+and, at ss, the same write figures as `signoff sim` at c8449bb with every read bit right; the read eye
 from `signoff sim signoff/slice.toml model --corner ss` at 31e70bf. The model's estimate assumes the bench's
 PDN noise, 10 ps rms random jitter on DQS and the sampler offset bound of `doc/model.md`.
 
 | figure | specification | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, write and read | 0 | 0 | 34 read errors (alignments 0 and 1 only, see below) | 0 | `lane`, schematic |
+| PRBS7 bit errors, write and read | 0 | 0 | 0 (run of 73abf8e) | 0 | `lane`, schematic |
 | bits written / read and compared | 64 / 63 | 64 / 63 | 64 / 63 | 64 / 63 | `lane`, schematic |
 | write eye height at far-end pad | ≥ 200 mV at ss | 357 mV | 315 mV | 388 mV | `lane`, schematic |
 | write eye width at far-end pad | ≥ 0.55 UI at ss | 0.816 UI | 0.749 UI | 0.827 UI | `lane`, schematic |
@@ -89,11 +90,12 @@ Figures of the plan's design targets and the design-review cases from the same r
 | VDD noise (estimated load current) | ≤ 30 mV pk-pk at ss | – | 9.1 mV | – | `pdn` |
 
 The lane used ZQ codes 30/30 at tt, 61/61 at ss and 6/10 at ff, Vref code 28, and delay codes 11, 36 and
-75 with the coarse setting low. Its read bits compared at an alignment of 1 UI at tt and ff. At ss the
-sixteen-stage line puts the sample two UI late, and the run at c8449bb compared alignments 0 and 1 only,
-so it counted 34 of 63 read bits wrong. The comparison now tries 0 to 3 UI. A lane run simulates 64 bits
+75 with the coarse setting low. Its read bits compared at an alignment of 1 UI at tt and ff and 2 UI at
+ss, where the sixteen-stage line puts the sample two UI late (a run at c8449bb that compared alignments 0
+and 1 only counted 34 of 63 read bits wrong). A lane run simulates 64 bits
 written and 63 read, which proves no error rate, and ngspice adds no device noise in transient. The lane
-took 1,487 s of CPU at tt and 1,569 s at ff in that run, and the whole `.ci/run` 65 minutes on 8 cores.
+took 1,487 s of CPU at tt and 1,569 s at ff in the run of 8103f72 (1,755 to 1,826 s a corner in that of
+73abf8e), and the whole `.ci/run` 65 minutes on 8 cores.
 The codes of the lane, `zq`, `pdn` and `psij` benches come from transistor runs in those benches; the logic
 finds its codes on its own loop models only.
 

@@ -118,38 +118,40 @@ those centres, 64 for 64 written bits, and each is placed against the nearest ce
 
 ## Results
 
-The figures below come from `signoff sim signoff/slice.toml lane` on the schematics (transistors with
-the kit's junction models and estimated wire loads) at commit 20458a1. The delay line is not drawn yet,
-so the run uses its schematic. At tt it simulates 104 ns: 64 bits written and compared at the far end,
-71 bits driven by the DRAM and 63 of them compared after the demultiplexers. A run this short proves no
-error rate, and ngspice adds no device noise in transient.
+The figures below come from the clean-clone `.ci/run` of commit 73abf8e, on the schematics
+(transistors with the kit's junction models and estimated wire loads), with the preamp, the seventh trim
+finger, the ZQ comparator and the sixteen-stage delay line in place. The delay line is not drawn yet, so
+the run uses its schematic. Each corner simulates 64 bits written and compared at the far end, 71 bits
+driven by the DRAM and 63 of them compared after the demultiplexers. A run this short proves no error
+rate, and ngspice adds no device noise in transient.
 
-| figure | tt | ss | specification or target |
-|---|---|---|---|
-| `zq_pu_code`, `zq_pd_code` | 30, 30 | 61, 62 | |
-| `vref_code` | 28 | 28 | |
-| `delay_code` | 61 (clk_rise at 1.5 UI) | 17 (clk_rise at 1.5 UI) | |
-| `strobe_lost_pulses`, `strobe_shrunk_pulses` | 0, 0 | 1, 0 (code 127, first pulse, 0.075 V) | 0, 0 |
-| `bit_errors` | 0 (0 written, 0 read) | 0 (0 written, 0 read) | 0 |
-| `bits_written`, `bits_read` | 64, 63 | 64, 63 | 64, 63 |
-| `read_alignment_ui` | 1 | 1 | |
-| `write_eye_height_mv` | 384 | 354 | at least 200 at ss |
-| `write_eye_width_ui` | 0.83 | 0.78 | at least 0.55 at ss |
-| `write_energy_pj` | 1.68 | 1.54 | at most 15 at tt |
-| `write_dqs_offset_ui` | 0.070 | 0.091 | at most 0.1 |
-| `write_dqs_mean_offset_ps` | −24.3 (DQS early) | −32.3 (DQS early) | |
-| `cpu_s` | 1,250 | 1,201 | 600 at tt, 900 at ss |
+| figure | tt | ss | ff | specification or target |
+|---|---|---|---|---|
+| `zq_pu_code`, `zq_pd_code` | 30, 30 | 61, 61 | 6, 10 | |
+| `vref_code` | 28 | 28 | 28 | |
+| `delay_code` (coarse setting low) | 11 | 36 | 75 | |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses` | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| `bit_errors` | 0 | 0 | 0 | 0 |
+| `bits_written`, `bits_read` | 64, 63 | 64, 63 | 64, 63 | 64, 63 |
+| `read_alignment_ui` | 1 | 2 | 1 | |
+| `write_eye_height_mv` | 357 | 315 | 388 | at least 200 at ss |
+| `write_eye_width_ui` | 0.816 | 0.749 | 0.827 | at least 0.55 at ss |
+| `write_energy_pj` | 2.07 | 1.84 | 2.29 | at most 15 at tt |
+| `write_dqs_offset_ui` | 0.079 | 0.105 | 0.077 | at most 0.1 |
+| `cpu_s` | 1,755 | 1,767 | 1,826 | 600 at tt, 900 at ss |
 
-At ss the strobe sweep loses the first clk_rise pulse after the read preamble at code 127 (see the
-design note on the first strobe pulse at ss). The bench counts it, prints it with its code and level,
-and runs the lane at code 17, which keeps its pulses. The write DQS crossing at the DRAM pad lands
-within 0.1 UI of the DQ eye centre at both corners, with little room at ss, and on average it comes
-early.
+The sixteen-stage line takes 1,165 ps at code 0 at ss, so the ss sample lands two UI after the eye that
+the strobe edge launched, and the read comparison finds the bits at an alignment of 2 UI. An earlier ss
+run that compared alignments 0 and 1 only (`signoff sim` at c8449bb) counted 34 of 63 read bits wrong,
+and one before it stopped on the sweep's first 2.5 ns delay allowance (clean-clone run of 8103f72).
+No code lost or shrank a strobe pulse at any corner. The write DQS crossing at the DRAM pad comes early
+on average and misses 0.1 UI at ss by 0.005 UI. The seventh trim finger slowed the launch, and write
+energy rose from 1.68 to 2.07 pJ/bit at tt. The CPU times were taken with eight benches sharing eight
+cores.
 
-The ff corner has not been run on this deck. On the earlier schematic it gave 386 ps at code 0 and
-915 ps at code 127, so no code reached the eye centre at 1.5 UI (938 ps) and the bench stopped in its
-sweep. The byte's loads add about 40 to 50 ps at code 0 at tt and ss. Whether they bring code 127 past that
-centre at ff is not known until the corner runs.
+Before these blocks came in, the lane at commit 20458a1 gave 0 errors at tt and ss, 384 and 354 mV of
+write eye, 0.070 and 0.091 UI of write DQS offset, and 1,250 and 1,201 s of CPU, and at ss it lost the
+first clk_rise pulse at code 127 on the eight-stage line.
 
 The first runs with the neighbour pre-drivers (commits 6843deb and 0221fdc) are withdrawn, because
 their neighbour enables ran away outside the turnaround ramp (see the design note on the neighbour
