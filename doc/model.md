@@ -212,3 +212,6 @@ model_eye_height and model_eye_width stay pending.
 instead of 50 ohm. With it the model bench at ss (bench of commit c07cd96) prints a read eye of 0.115 UI (row read_eye at
 least 0.2 UI) and a DQ0 write eye of 93 mV and 0.49 UI. A loss tangent of 0.2 instead of 0.02 was
 tried first and left 0.334 UI, so it is not the entry.
+
+On the merged blocks (a copy of commit ed5fdca with the patch applied, `signoff sim` at ss) the read eye
+falls to 0.094 UI and the DQ0 write eye to 74.7 mV and 0.465 UI, so the row still catches it.
