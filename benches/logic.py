@@ -4,12 +4,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from kawddr import training
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-MODELS = [ROOT / "model" / "loop" / name for name in ("loop_pkg.sv", "zq_replica.sv", "read_path.sv")]
-BENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "tb_reset.sv"
 RESULT = re.compile(r"^result (\S+) checks=(\d+) failures=(\d+) zq_timeouts=(\d+)$", re.M)
 
@@ -32,15 +32,10 @@ def run(command, log):
 
 
 def build():
-    """Verilator build of the logic bench; -Os as Verilator sets it, two jobs, no host-specific code."""
-    BUILD.mkdir(parents=True, exist_ok=True)
-    command = [tool("verilator"), "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--timescale", "1ps/1ps", "--Mdir", str(BUILD / "obj"), "-o", "tb_logic", "--top-module", "tb_logic"]
-    done = run(command + [str(p) for p in MODELS + RTL + [BENCH]], BUILD / "build.log")
-    simulator = BUILD / "obj" / "tb_logic"
-    if done.returncode != 0 or not simulator.exists():
-        raise BenchError(f"Verilator build failed, see {BUILD / 'build.log'}")
-    return simulator
+    try:
+        return training.build(BUILD)
+    except training.TrainingError as error:
+        raise BenchError(str(error)) from None
 
 
 def run_case(simulator, case):

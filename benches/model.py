@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kawddr import parameters, prbs, read_budget, spice, supply_fit, write_model
+from kawddr import parameters, prbs, read_budget, spice, supply_fit, training, write_model
 from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run
 from kawddr.waveform import WaveformError, crossings
 
@@ -67,8 +67,7 @@ def driver_block(folder, vddq):
     Slot n of the output is due at CLOCK_START + n UI; a launch delay is a pad crossing less that
     time, for even and odd slots and each direction.
     """
-    found = zq.calibrate()
-    pu_code, pd_code = found["pu_code"], found["pd_code"]
+    pu_code, pd_code, _, _ = training.corner_zq(corner())
     pu_ohm, pd_ohm, _ = zq.driver_figures(pu_code, pd_code)
 
     pattern = [1] * IDLE_SLOTS + [int(bit) for bit in PATTERN]

@@ -2,6 +2,7 @@ import os
 import re
 import sys
 
+from kawddr import training
 from kawddr.dram import pwl
 from kawddr.prbs import PERIOD, prbs7
 from kawddr.spice import ROOT, SimulationError, corner, deck, read_columns, report, require, run
@@ -10,7 +11,6 @@ UI = 625e-12
 START = 2e-9
 SETTLE = 1e-9
 STOP = START + (PERIOD + 4) * UI
-ODT_OHM = 60
 CODE_BITS = 7
 OFFSETS = (18, 36, 54, 72, 90, 108, 126)
 
@@ -68,35 +68,11 @@ def vdd_load():
     return "pwl(" + " ".join(f"{t:.6g} {i:.6g}" for t, i in points) + ")"
 
 
-def slice_codes(vddq):
-    """Pull-up and pull-down codes whose four slices come closest to 60 ohm at half VDDQ at this
-    corner, which is 240 ohm a slice, so six slices give the 40 ohm driver. The logic's calibration
-    is not run here; the noise only needs the currents that calibrated codes give."""
-    lines = ["Vsupply vddq 0 {vddq}", "Vhalf_up half_up 0 {vddq/2}", "Vhalf_down half_down 0 {vddq/2}",
-             "Rup_base up7 0 100", "Rup_off up_off 0 100", "Rdown_base down7 vddq 100", "Rdown_off down_off vddq 100",
-             "Xup up7 up6 up5 up4 up3 up2 up1 up0 " + " ".join(["up_off"] * 8) + " half_up vddq 0 tx_slice m=4",
-             "Xdown " + " ".join(["down_off"] * 8) + " down7 down6 down5 down4 down3 down2 down1 down0"
-             " half_down vddq 0 tx_slice m=4"]
-    for bit in range(CODE_BITS):
-        lines += [f"Vcode_up{bit} code_up{bit} 0 0", f"Rup{bit} code_up{bit} up{bit} 100",
-                  f"Vcode_down{bit} code_down{bit} 0 0", f"Rdown{bit} code_down{bit} down{bit} 100"]
-    control = [".control"]
-    for code in range(2 ** CODE_BITS):
-        for bit in range(CODE_BITS):
-            on = (code >> bit) & 1
-            control += [f"alter vcode_up{bit} dc = {0 if on else vddq}", f"alter vcode_down{bit} dc = {vddq if on else 0}"]
-        control += ["op", f"let up_current{code} = abs(i(vhalf_up))", f"let down_current{code} = abs(i(vhalf_down))",
-                    f"print up_current{code}", f"print down_current{code}"]
-    control.append(".endc")
-    values = run(deck("resistance of four slices against the pull-up and pull-down codes", *lines, *control),
-                 "pdn_slice_codes")
-    found = []
-    for side in ("up", "down"):
-        currents = require(values, *[f"{side}_current{code}" for code in range(2 ** CODE_BITS)])
-        resistances = [vddq / 2 / current for current in currents]
-        code = min(range(2 ** CODE_BITS), key=lambda index: abs(resistances[index] - ODT_OHM))
-        found += [code, resistances[code]]
-    return found
+def slice_codes(where):
+    """Pull-up and pull-down codes that the logic's calibration finds on the replica model with the legs
+    of this corner, and the resistance of four slices at each (a quarter of one slice at half VDDQ)."""
+    pu_code, pd_code, up, down = training.corner_zq(where)
+    return pu_code, up[pu_code] / 4, pd_code, down[pd_code] / 4
 
 
 def bank_units():
@@ -219,7 +195,7 @@ def write_burst(pu_code, pd_code):
 def main():
     where = corner()
     ((vddq_z, vddq_f), (vdd_z, vdd_f)), banks = impedance()
-    code, odt_ohm, pd_code, pd_ohm = slice_codes(where["vddq"])
+    code, odt_ohm, pd_code, pd_ohm = slice_codes(where)
     vddq_max, vddq_min, vdd_max, vdd_min, current_avg, current_max, current_min, vssq_max, vssq_min = read_burst(
         code, OFFSETS, "pdn_read")
 

@@ -1,6 +1,6 @@
 import sys
 
-from kawddr import spice, trim
+from kawddr import spice, training, trim
 
 BITS = 7
 CODES = 2 ** BITS
@@ -248,8 +248,9 @@ def offsets():
     spice.report("cmp_settle_ns", settling(direct))
 
 
-def report_codes(codes):
-    for name in ("pu_code", "pd_code", "pu_direct", "pu_swapped", "pd_direct", "pd_swapped"):
+def report_codes(codes, searched=True):
+    names = ["pu_code", "pd_code"] + (["pu_direct", "pu_swapped", "pd_direct", "pd_swapped"] if searched else [])
+    for name in names:
         spice.report(name, codes[name])
     spice.report("code_margin", trim.code_margin([codes["pu_code"], codes["pd_code"]], CODES))
 
@@ -264,18 +265,20 @@ def mismatch():
 
 
 def main():
+    where = spice.corner()
     up, down = sweep()
     rows = [f"{code} {up[code]:.2f} {down[code]:.2f}" for code in range(CODES)]
-    (spice.corner()["dir"] / "slice_sweep.txt").write_text("code pullup_ohm pulldown_ohm\n" + "\n".join(rows) + "\n")
+    (where["dir"] / "slice_sweep.txt").write_text("code pullup_ohm pulldown_ohm\n" + "\n".join(rows) + "\n")
     span = min(trim.span_ratio(up), trim.span_ratio(down))
-    codes = calibrate()
-    lsb = max(trim.step_pct(ohms, code) for ohms, code in ((up, codes["pu_code"]), (down, codes["pd_code"])))
-    pullup, pulldown, leak = driver_figures(codes["pu_code"], codes["pd_code"])
-    odt, odt_change = odt_figures(codes["pu_code"], codes["pd_code"])
+    pu_code, pd_code = training.zq_codes(training.build(where["dir"] / "logic"), up, down, where)
+    codes = {"pu_code": pu_code, "pd_code": pd_code}
+    lsb = max(trim.step_pct(ohms, code) for ohms, code in ((up, pu_code), (down, pd_code)))
+    pullup, pulldown, leak = driver_figures(pu_code, pd_code)
+    odt, odt_change = odt_figures(pu_code, pd_code)
 
     spice.report("span_ratio", span)
     spice.report("lsb_pct", lsb)
-    report_codes(codes)
+    report_codes(codes, searched=False)
     spice.report("pullup_ohm", pullup)
     spice.report("pulldown_ohm", pulldown)
     spice.report("odt_ohm", odt)

@@ -50,6 +50,13 @@ module tb_logic;
     end
   end
 
+  // READ GATE OF THE LAST BURST, from the clk_ser edge that takes the read command
+  realtime command_at = 0.0, enable_at = 0.0, release_at = 0.0;
+
+  always @(posedge clk_ser) if (rd_cmd) command_at = $realtime;
+  always @(posedge rcv_en) enable_at = $realtime;
+  always @(negedge div_rst) release_at = $realtime;
+
   // REGISTER PORT
   task automatic reg_set(logic [3:0] addr, logic [15:0] data);
     @(negedge clk_word);
@@ -326,6 +333,29 @@ module tb_logic;
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble", u_read.gate_errors));
   endtask
 
+  // Read training at a corner: no outcome is expected, the codes and the gate times are printed for the bench.
+  task automatic train_case();
+    logic [15:0] status, delay, vref, errors, words;
+    bit ok;
+    reg_set(CONTROL, 16'h0002);
+    wait_idle(16'h0010, TRAIN_CYCLES, "read training", ok);
+    reg_get(STATUS, status);
+    reg_get(DELAY, delay);
+    reg_get(VREF, vref);
+    $display("trained: vref %0d, coarse %0d, fine %0d, alignment %0d, closed %0d",
+             vref[5:0], delay[9:8], delay[6:0], delay[13:12], status[6]);
+    check(!status[5], "gate trained");
+    check(!status[7], "a centre found");
+    check(status[8], "codes loaded");
+    do_read(errors, words);
+    check(errors == 0, $sformatf("read at the trained codes: %0d errors", errors));
+    check(words == 10, $sformatf("read at the trained codes: %0d words", words));
+    check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
+    check(enable_at > command_at && release_at > command_at, "last read opened the gate and released the dividers");
+    $display("read gate: receiver enable %.1f ps, divider release %.1f ps, first strobe edge %.1f ps after the read command",
+             enable_at - command_at, release_at - command_at, u_read.data_start - command_at);
+  endtask
+
   task automatic regs_case();
     logic [15:0] value;
     logic [15:0] resets [11];
@@ -392,6 +422,7 @@ module tb_logic;
       "gate": gate_case();
       "prbs": prbs_case();
       "regs": regs_case();
+      "train": train_case();
       default: ;
     endcase
 

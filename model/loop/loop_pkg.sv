@@ -118,6 +118,36 @@ package loop_pkg;
       return value.exists(key) ? value[key] : 0.0;
     endfunction
 
+    function void need_zq();
+      need("vddq_v", 1.0, 1.4);
+      need("offset_mv", -30.0, 30.0);
+      if (reference == "resistor") need("reference_ohm", 10.0, 100000.0);
+      if (up_ohm.size() != 64 && up_ohm.size() != 128)
+        fail($sformatf("leg table has %0d codes, not 64 or 128", up_ohm.size()));
+      foreach (up_ohm[k]) begin
+        if (up_ohm[k] < 20.0 || up_ohm[k] > 5000.0 || down_ohm[k] < 20.0 || down_ohm[k] > 5000.0)
+          fail($sformatf("leg code %0d: %g and %g ohm are implausible", k, up_ohm[k], down_ohm[k]));
+        if (k > 0 && (up_ohm[k] >= up_ohm[k - 1] || down_ohm[k] >= down_ohm[k - 1]))
+          fail($sformatf("leg code %0d is not stronger than code %0d", k, k - 1));
+      end
+    endfunction
+
+    function void need_read();
+      need("vddq_v", 1.0, 1.4);
+      need("latency", 2.0, 15.0);
+      need("flight_ps", 0.0, 10000.0);
+      need("preamble_ui", 2.0, 4.0);
+      need("postamble_ui", 1.0, 2.0);
+      need("insertion_ps", 50.0, 2000.0);
+      need("fine_step_ps", 1.0, 30.0);
+      need("coarse_ps", 0.0, 1000.0);
+      need("eye_left_ps", 0.0, 2000.0);
+      need("eye_right_ps", get("eye_left_ps") + 50.0, get("eye_left_ps") + UI_PS);
+      need("eye_centre_mv", 500.0, 1200.0);
+      need("eye_height_mv", 20.0, 600.0);
+      if (value.exists("trainings")) need("trainings", 1.0, 3.0);
+    endfunction
+
     // Every key of the kind present, finite and plausible; anything else stops the bench.
     function bit load();
       string known [$];
@@ -126,38 +156,18 @@ package loop_pkg;
       case (kind)
         "zq": begin
           known = '{"vddq_v", "offset_mv", "reference_ohm"};
-          need("vddq_v", 1.0, 1.4);
-          need("offset_mv", -30.0, 30.0);
-          if (reference == "resistor") need("reference_ohm", 10.0, 100000.0);
+          need_zq();
           if (outcome != "calibrate" && outcome != "timeout") fail("expect must be calibrate or timeout");
-          if (up_ohm.size() != 64 && up_ohm.size() != 128)
-            fail($sformatf("leg table has %0d codes, not 64 or 128", up_ohm.size()));
-          foreach (up_ohm[k]) begin
-            if (up_ohm[k] < 20.0 || up_ohm[k] > 5000.0 || down_ohm[k] < 20.0 || down_ohm[k] > 5000.0)
-              fail($sformatf("leg code %0d: %g and %g ohm are implausible", k, up_ohm[k], down_ohm[k]));
-            if (k > 0 && (up_ohm[k] >= up_ohm[k - 1] || down_ohm[k] >= down_ohm[k - 1]))
-              fail($sformatf("leg code %0d is not stronger than code %0d", k, k - 1));
-          end
         end
-        "read", "gate", "prbs": begin
+        "read", "gate", "prbs", "train": begin
           known = '{"vddq_v", "latency", "flight_ps", "preamble_ui", "postamble_ui", "insertion_ps",
                     "fine_step_ps", "coarse_ps", "eye_left_ps", "eye_right_ps", "eye_centre_mv", "eye_height_mv",
                     "trainings"};
-          need("vddq_v", 1.0, 1.4);
-          need("latency", 2.0, 15.0);
-          need("flight_ps", 0.0, 10000.0);
-          need("preamble_ui", 2.0, 4.0);
-          need("postamble_ui", 1.0, 2.0);
-          need("insertion_ps", 50.0, 2000.0);
-          need("fine_step_ps", 1.0, 30.0);
-          need("coarse_ps", 0.0, 1000.0);
-          need("eye_left_ps", 0.0, 2000.0);
-          need("eye_right_ps", get("eye_left_ps") + 50.0, get("eye_left_ps") + UI_PS);
-          need("eye_centre_mv", 500.0, 1200.0);
-          need("eye_height_mv", 20.0, 600.0);
-          if (value.exists("trainings")) need("trainings", 1.0, 3.0);
+          need_read();
           if (kind == "read" && outcome != "closed" && outcome != "clipped")
             fail("expect must be closed or clipped");
+          if (kind == "train" && outcome != "")
+            fail("a training run has no expected outcome");
         end
         "regs": ;
         default: fail($sformatf("unknown kind '%s'", kind));

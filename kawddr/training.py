@@ -1,0 +1,282 @@
+import importlib
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kawddr import delay_code, eye, prbs, read_budget, spice
+from kawddr.waveform import WaveformError
+
+UI = 625e-12
+REFERENCE_OHM = 240
+LATENCY = 6                 # clk_ser cycles, the LATENCY register at reset
+PREAMBLE_UI = 4             # the read preamble of the DRAM bench
+POSTAMBLE_UI = 1
+DAC_SPAN = 0.44             # of VDDQ over the 63 steps of the loop model's Vref DAC
+COARSE_SETTINGS = 2         # rx_dqs has one coarse bit
+
+BENCHES = spice.ROOT / "benches"
+MODELS = [spice.ROOT / "model" / "loop" / name for name in ("loop_pkg.sv", "zq_replica.sv", "read_path.sv")]
+BENCH = BENCHES / "logic" / "tb_logic.sv"
+
+NUMBER = r"[-+]?\d+(?:\.\d+)?"
+LINES = {
+    "zq codes:": (rf"zq codes: pull-up (\d+), pull-down (\d+), time-out ([01])", ("pu_code", "pd_code", "timeout")),
+    "trained:": (r"trained: vref (\d+), coarse (\d+), fine (\d+), alignment (\d+), closed ([01])",
+                 ("vref_code", "coarse", "delay_code", "alignment", "closed")),
+    "read gate:": (rf"read gate: receiver enable ({NUMBER}) ps, divider release ({NUMBER}) ps, "
+                   rf"first strobe edge ({NUMBER}) ps after the read command", ("enable_ps", "release_ps", "edge_ps")),
+    "result ": (r"result (\S+) checks=(\d+) failures=(\d+) zq_timeouts=(\d+)",
+                ("case", "checks", "failures", "zq_timeouts")),
+}
+
+
+class TrainingError(spice.SimulationError):
+    pass
+
+
+def bench(name):
+    """A bench module whose block runs training reuses."""
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    return importlib.import_module(name)
+
+
+# LOGIC BENCH
+
+def build(folder):
+    """Verilator build of tb_logic with the loop models and the logic, two jobs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    verilator = shutil.which("verilator")
+    if verilator is None:
+        raise TrainingError("verilator is not installed")
+    command = [verilator, "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--timescale", "1ps/1ps", "--Mdir", str(folder / "obj"), "-o", "tb_logic", "--top-module", "tb_logic"]
+    sources = MODELS + sorted((spice.ROOT / "rtl").glob("*.sv")) + [BENCH]
+    done = subprocess.run(command + [str(path) for path in sources], cwd=spice.ROOT, capture_output=True, text=True)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    simulator = folder / "obj" / "tb_logic"
+    if done.returncode != 0 or not simulator.exists():
+        raise TrainingError(f"Verilator build failed, see {folder / 'build.log'}")
+    return simulator
+
+
+def run_case(simulator, case):
+    """Output of tb_logic on one case file; a non-zero exit is an error."""
+    case = Path(case)
+    done = subprocess.run([str(simulator), f"+case={case}"], cwd=case.parent, capture_output=True, text=True)
+    log = case.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise TrainingError(f"tb_logic exited {done.returncode} on {case.name}, see {log}")
+    return done.stdout
+
+
+def parse(text, wanted):
+    """Values of the wanted output lines, each present once and whole, from a run with no failed check.
+
+    A ZQ time-out is an error too.
+    """
+    failed = [line for line in text.splitlines() if line.startswith("check FAIL")]
+    found = {}
+    for prefix in list(wanted) + ["result "]:
+        pattern, names = LINES[prefix]
+        lines = [line.strip() for line in text.splitlines() if line.startswith(prefix)]
+        if len(lines) != 1:
+            raise TrainingError(f"tb_logic printed {len(lines)} lines starting '{prefix.strip()}', not one")
+        match = re.fullmatch(pattern, lines[0])
+        if match is None:
+            raise TrainingError(f"tb_logic printed an unreadable line: {lines[0]}")
+        for name, word in zip(names, match.groups()):
+            found[name] = word if name == "case" else (float(word) if "." in word else int(word))
+    if failed or found["failures"] != 0 or found["checks"] == 0:
+        raise TrainingError(f"tb_logic case {found['case']}: {found['failures']} of {found['checks']} checks "
+                            f"failed{': ' + failed[0] if failed else ''}")
+    if found.get("timeout"):
+        raise TrainingError("the ZQ calibration timed out on the loop model")
+    return found
+
+
+# CASE FILES
+
+def write_case(path, name, kind, items):
+    """A loop-model case: its name and kind, then one key and value a line, numbers finite."""
+    lines = [f"case {name}", f"kind {kind}"]
+    for key, value in items.items():
+        if isinstance(value, str):
+            text = value
+        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+            text = f"{value:.6g}"
+        else:
+            raise TrainingError(f"case {name}: {key} = {value!r} is not a finite number")
+        if len(key.split()) != 1 or len(text.split()) != 1:
+            raise TrainingError(f"case {name}: '{key} {text}' is not one key and one value")
+        lines.append(f"{key} {text}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_legs(path, up, down, source):
+    """Leg table of one slice, pull-up and pull-down ohm for each code, under a line naming its run."""
+    up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.ndim != 1 or up.size not in (64, 128) or not np.all(np.isfinite(up + down)):
+        raise TrainingError(f"leg tables of {up.size} and {down.size} codes are not one finite table of 64 or 128")
+    lines = [f"# tx_slice legs at VDDQ/2 in ohm, code, pull-up, pull-down: {source}"]
+    lines += [f"leg {code} {up[code]:.2f} {down[code]:.2f}" for code in range(up.size)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# CODES
+
+def zq_codes(simulator, up, down, where):
+    """Pull-up and pull-down codes of zq_cal on the replica model with these legs at the corner.
+
+    The model's comparator has no offset; the chopped search cancels the transistor comparator's to
+    within what the zq bench prints as cmp_offset_chopped_mv.
+    """
+    folder = where["dir"]
+    legs = folder / "train_legs.txt"
+    write_legs(legs, up, down, f"tx_slice sweep of this run at {where['name']}")
+    case = folder / "train_zq.txt"
+    write_case(case, "train_zq", "zq", {"legs": str(legs), "vddq_v": where["vddq"], "reference": REFERENCE_OHM,
+                                        "offset_mv": 0.0, "expect": "calibrate"})
+    found = parse(run_case(simulator, case), ["zq codes:"])
+    return found["pu_code"], found["pd_code"]
+
+
+def corner_zq(where):
+    """ZQ codes of the logic at this corner, with the slice sweep whose legs they were found on."""
+    zq = bench("zq")
+    up, down = zq.sweep()
+    pu_code, pd_code = zq_codes(build(where["dir"] / "logic"), up, down, where)
+    return pu_code, pd_code, up, down
+
+
+def read_window(channel, fine_step, dac_lsb):
+    """Read eye edges (s, from the DQ edge at the pad) and height (V) from the channel pulse and the budget.
+
+    The DRAM edge, ISI, sampler aperture and offset, the fine step and the Vref step close the eye as in the
+    model bench. Strobe PSIJ, strobe duty-cycle distortion and VDDQ noise on the threshold are left out,
+    since they need the model's supply and PSIJ runs; they close the eye symmetrically and do not move its
+    centre.
+    """
+    model = bench("model")
+    step = channel["step_s"]
+    ramp = int(round(model.DRAM_EDGE / step))
+    pulse = np.convolve(channel["pulse"], np.ones(ramp) / ramp)
+    bits = prbs.prbs7(prbs.PERIOD + 8)
+    time, wave = read_budget.pattern_wave(pulse, step, bits, UI)
+    middle = 0.5 * (channel["high_v"] - channel["low_v"])
+    isi, instants = read_budget.crossing_spread(time, wave, middle, UI, 4 * UI, (len(bits) - 2) * UI)
+    slew = read_budget.edge_slew(time, wave, middle, instants)
+    terms = {
+        "channel ISI (PRBS7)": isi,
+        "sampler aperture": 2 * read_budget.voltage_to_time(model.SAMPLER_INPUT, slew),
+        "sampler offset": 2 * read_budget.voltage_to_time(model.OFFSET_SIGMAS * model.OFFSET_SIGMA, slew),
+        "delay step": fine_step,
+        "Vref step": read_budget.voltage_to_time(dac_lsb, slew),
+    }
+    _, closure = read_budget.read_eye(terms, model.DQS_JITTER, UI, model.BER)
+
+    # bit k's pulse starts k UI after bit 0's, which crosses the middle first at `arrival`
+    arrival = time[np.argmax(pulse > middle)]
+    skip = 8
+    found = eye.measure(time, wave, bits[skip:-skip], arrival + skip * UI, UI)
+    return closure / 2, UI - closure / 2, 1e-3 * found.height_mv
+
+
+def lane_codes(where):
+    """Codes that the logic finds on its loop models, built from transistor runs of the blocks at this corner.
+
+    Returns pu_code, pd_code, vref_code, delay_code (the fine code, row and column as kawddr.delay_code
+    maps it), coarse, alignment (UI), and the read gate of a read at these codes: enable_s and release_s
+    are the receiver enable's rise and the divider reset's release, and first_edge_s the first strobe
+    edge at the pad, each after the clk_ser and ck800 rising edge that takes the read command. That edge
+    comes (LATENCY - 1) clk_ser cycles plus flight_s before the first strobe edge, flight_s being the
+    time from the DRAM's drive to the pad. A bench that starts the DRAM's strobe on a ck800 rising edge
+    places the gate at its first pad edge less first_edge_s - enable_s.
+    """
+    zq, lane, delay, model = (bench(name) for name in ("zq", "lane", "delay", "model"))
+    folder, vdd, vddq = where["dir"], where["vdd"], where["vddq"]
+    simulator = build(folder / "logic")
+
+    # ZQ
+    up, down = zq.sweep()
+    pu_code, pd_code = zq_codes(simulator, up, down, where)
+
+    # READ LEVELS AND VREF DAC
+    old_vref, low = lane.sweep_vref(pu_code, vddq)
+    taps = dac_taps(folder / "lane_vref.log")
+    if np.any(np.diff(taps) <= 0):
+        raise TrainingError("the Vref DAC taps do not rise with the code")
+    centre = 0.5 * (vddq + low)
+    if not taps[0] < centre < taps[-1]:
+        raise TrainingError(f"the read levels' centre {centre:.3f} V lies outside the DAC's "
+                            f"{taps[0]:.3f} to {taps[-1]:.3f} V")
+    fractional = float(np.interp(centre, taps, np.arange(taps.size)))
+    dac_lsb = (taps[-1] - taps[0]) / (taps.size - 1)
+
+    # STROBE PATH
+    # The coarse runs take three cycles after the warm-up, which the slowest setting at ss needs to clear the line.
+    try:
+        delays, flight, _, counts = lane.strobe_delays([0, delay_code.LARGEST], vdd, centre, "train_strobe")
+        ends = [delay.measure([0], [3], f"train_coarse_{setting}", coarse=setting)
+                for setting in range(COARSE_SETTINGS)]
+    except WaveformError as error:
+        raise TrainingError(f"strobe delay: {error}") from None
+    if counts["lost"]:
+        raise TrainingError(f"the strobe deck lost {counts['lost']} clk_rise pulses")
+    insertion, fine_step = delays[0], (delays[1] - delays[0]) / delay_code.LARGEST
+    coarse_step = np.mean(ends[1][:2]) - np.mean(ends[0][:2])
+
+    # READ EYE
+    channel = model.channel_block(folder, vddq, dram_ohm())
+    try:
+        left, right, height = read_window(channel, fine_step, dac_lsb)
+    except (WaveformError, read_budget.BudgetError) as error:
+        raise TrainingError(f"read eye: {error}") from None
+
+    items = {"vddq_v": vddq, "latency": LATENCY, "flight_ps": 1e12 * flight, "preamble_ui": PREAMBLE_UI,
+             "postamble_ui": POSTAMBLE_UI, "insertion_ps": 1e12 * insertion, "fine_step_ps": 1e12 * fine_step,
+             "coarse_ps": 1e12 * coarse_step, "eye_left_ps": 1e12 * left, "eye_right_ps": 1e12 * right,
+             "eye_centre_mv": 1e3 * vddq * (0.5 + fractional * DAC_SPAN / 63),
+             "eye_height_mv": 1e3 * height * (vddq * DAC_SPAN / 63) / dac_lsb}
+    case = folder / "train_read.txt"
+    write_case(case, "train_read", "train", items)
+    found = parse(run_case(simulator, case), ["trained:", "read gate:"])
+    if found["coarse"] >= COARSE_SETTINGS:
+        raise TrainingError(f"read centring chose coarse setting {found['coarse']}, which rx_dqs does not have")
+
+    codes = {"pu_code": pu_code, "pd_code": pd_code, "vref_code": found["vref_code"],
+             "delay_code": found["delay_code"], "coarse": found["coarse"], "alignment": found["alignment"],
+             "enable_s": 1e-12 * found["enable_ps"], "release_s": 1e-12 * found["release_ps"],
+             "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": flight}
+    print(f"training at {where['name']}: " + ", ".join(f"{key} {value:.4g}" for key, value in items.items()))
+    print(f"training codes: pull-up {pu_code}, pull-down {pd_code}, vref {codes['vref_code']} (nearest tap "
+          f"{old_vref}), coarse {codes['coarse']}, fine {codes['delay_code']}, alignment {codes['alignment']}, "
+          f"{'closed' if found['closed'] else 'clipped'} run; receiver enable {found['enable_ps']:.0f} ps, "
+          f"divider release {found['release_ps']:.0f} ps, first strobe edge {found['edge_ps']:.0f} ps after the "
+          f"read command", flush=True)
+    return codes
+
+
+def dac_taps(log):
+    """The 64 rx_vref_dac levels that the Vref sweep deck prints as vrefK = value."""
+    log = Path(log)
+    found = {int(code): float(value) for code, value in
+             re.findall(rf"(?m)^vref(\d+) = ({NUMBER}(?:[eE][-+]?\d+)?)\s*$", log.read_text() if log.exists() else "")}
+    if sorted(found) != list(range(64)) or not all(math.isfinite(value) for value in found.values()):
+        raise TrainingError(f"{log} does not hold the 64 Vref DAC levels")
+    return np.array([found[code] for code in range(64)])
+
+
+def dram_ohm():
+    """Drive resistance of the DRAM's DQ driver in the DRAM bench."""
+    found = re.search(r"(?m)^\.subckt dram_dq .*\brdrive=([\d.]+)", (spice.ROOT / "spice" / "dram.sp").read_text())
+    if not found:
+        raise TrainingError("spice/dram.sp does not set the DRAM driver's resistance")
+    return float(found.group(1))

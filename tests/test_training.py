@@ -1,0 +1,118 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kawddr import training
+
+CASES = Path(__file__).parent / "cases" / "training"
+
+
+def output(name):
+    return (CASES / name).read_text()
+
+
+# CASE FILES
+
+def test_case_file_known_answer(tmp_path):
+    path = tmp_path / "case.txt"
+    training.write_case(path, "train_read", "train",
+                        {"vddq_v": 1.14, "latency": 6, "flight_ps": 712.3456789, "eye_centre_mv": 801.5})
+    assert path.read_text() == output("case_known.txt")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, True, "two words"])
+def test_case_file_refuses_a_bad_value(tmp_path, value):
+    with pytest.raises(training.TrainingError):
+        training.write_case(tmp_path / "case.txt", "bad", "train", {"flight_ps": value})
+
+
+def test_case_file_refuses_a_key_of_two_words(tmp_path):
+    with pytest.raises(training.TrainingError):
+        training.write_case(tmp_path / "case.txt", "bad", "train", {"flight ps": 1.0})
+
+
+def test_leg_file(tmp_path):
+    up, down = np.linspace(400, 100, 128), np.linspace(390, 101, 128)
+    path = tmp_path / "legs.txt"
+    training.write_legs(path, up, down, "a run")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("#") and lines[0].endswith("a run")
+    assert lines[1] == "leg 0 400.00 390.00"
+    assert lines[-1] == "leg 127 100.00 101.00"
+    assert len(lines) == 129
+
+
+@pytest.mark.parametrize("up, down", [(np.ones(127), np.ones(127)), (np.ones(128), np.ones(64)),
+                                      (np.full(128, np.nan), np.ones(128))])
+def test_leg_file_refuses_a_broken_table(tmp_path, up, down):
+    with pytest.raises(training.TrainingError):
+        training.write_legs(tmp_path / "legs.txt", up, down, "a run")
+
+
+# OUTPUT
+
+def test_output_known_answer():
+    found = training.parse(output("train_output.txt"), ["trained:", "read gate:"])
+    assert (found["vref_code"], found["coarse"], found["delay_code"], found["alignment"], found["closed"]) == \
+        (29, 1, 47, 2, 1)
+    assert found["enable_ps"] == pytest.approx(26875.0)
+    assert found["release_ps"] == pytest.approx(25625.0)
+    assert found["edge_ps"] == pytest.approx(28310.5)
+
+
+def test_zq_output_known_answer():
+    text = ("zq codes: pull-up 61, pull-down 62, time-out 0\n"
+            "result train_zq checks=7 failures=0 zq_timeouts=0\n")
+    found = training.parse(text, ["zq codes:"])
+    assert (found["pu_code"], found["pd_code"]) == (61, 62)
+
+
+@pytest.mark.parametrize("name, wanted", [
+    ("missing_gate.txt", ["trained:", "read gate:"]),
+    ("garbled_trained.txt", ["trained:", "read gate:"]),
+    ("failed_check.txt", ["trained:", "read gate:"]),
+    ("zq_timeout.txt", ["zq codes:"]),
+    ("train_output.txt", ["zq codes:"]),
+])
+def test_output_refused(name, wanted):
+    with pytest.raises(training.TrainingError):
+        training.parse(output(name), wanted)
+
+
+def test_output_with_a_line_twice_is_refused():
+    text = output("train_output.txt")
+    line = next(line for line in text.splitlines() if line.startswith("trained:"))
+    with pytest.raises(training.TrainingError):
+        training.parse(text + line + "\n", ["trained:", "read gate:"])
+
+
+def test_output_without_result_is_refused():
+    text = "\n".join(line for line in output("train_output.txt").splitlines() if not line.startswith("result"))
+    with pytest.raises(training.TrainingError):
+        training.parse(text, ["trained:", "read gate:"])
+
+
+# VREF DAC LEVELS
+
+def test_dac_taps_known_answer(tmp_path):
+    log = tmp_path / "vref.log"
+    log.write_text("read = 4.5e-01\n" + "".join(f"vref{code} = {0.6 + code * 0.008:.10e}\n" for code in range(64)))
+    taps = training.dac_taps(log)
+    assert taps[0] == pytest.approx(0.6) and taps[63] == pytest.approx(0.6 + 63 * 0.008)
+    assert np.all(np.diff(taps) > 0)
+
+
+@pytest.mark.parametrize("text", ["".join(f"vref{code} = 0.7\n" for code in range(63)),
+                                  "".join(f"vref{code} = 0.7\n" for code in range(63)) + "vref63 = 0.7V\n",
+                                  ""])
+def test_dac_taps_refused(tmp_path, text):
+    log = tmp_path / "vref.log"
+    log.write_text(text)
+    with pytest.raises(training.TrainingError):
+        training.dac_taps(log)
+
+
+def test_dac_taps_missing_file(tmp_path):
+    with pytest.raises(training.TrainingError):
+        training.dac_taps(tmp_path / "none.log")
