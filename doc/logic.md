@@ -132,8 +132,9 @@ Each case file is read by one loader, which stops the bench on a missing file, a
 unknown or garbled value, or a value outside its plausible range. Leg tables must be complete and
 strictly stronger with each code.
 
-The leg tables in tests/cases/logic/legs/ were typed from the slice sweep of the zq bench,
-`signoff sim signoff/slice.toml zq --corner ss` and `--corner ff` at commit 9956e39, on the schematic.
+The leg tables in tests/cases/logic/legs/ hold all 128 codes of the seven-bit tx_slice, written from
+the slice sweep of the zq bench, `signoff sim signoff/slice.toml zq --corner ss` and `--corner ff` at
+commit e109433, on the schematic.
 The strobe figures in the read cases follow the schematic so far: code 0 at 386, 520 and 725 ps at
 ff, tt and ss, a fine span of 529 ps at ff from the lane bench, and spans of 837 and 1277 ps at tt and
 ss as the review of the first lane gives them. The coarse step is about 315 ps at ff, scaled by the
@@ -143,7 +144,8 @@ coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes ar
 |---|---|---|
 | zq_ss, zq_ff | codes within one of the model's crossing, ss and ff leg tables | pull-up 61, pull-down 62 at ss; 7 and 11 at ff |
 | zq_offset_chopped | 10 mV comparator offset, ff legs; the offset moves one unchopped pass by 2 codes | 7 and 12, within one of the crossing |
-| zq_reference_high, _low, _open, _short | 1 kohm, 100 ohm, open and shorted reference | time-out raised, reset codes kept |
+| zq_reference_high, _open, _short | 1 kohm, open and shorted reference | time-out raised, reset codes kept |
+| zq_reference_low | 100 ohm reference, ff legs | miss: calibrates at 81 and 91 instead of timing out |
 | read_code0_inside_tt | code 0 inside the first eye, closed run one UI later | alignment 1, fine 64 |
 | read_code0_before_ff | code 0 before the first eye | alignment 0, fine 64 |
 | read_code0_past_eye_ss | code 0 past the whole first eye | alignment 1, fine 24 |
@@ -160,11 +162,53 @@ In every read case the trained Vref code is 28 against the eye centre at code 28
 row. The run `signoff sim signoff/slice.toml logic --corner tt` at commit bae01c5 printed
 failures = 0, cases = 30, zq_timeouts = 4 and unknown_outputs = 0 in 107 s of CPU, with the
 Verilator objects of an earlier build kept. A clean Verilator build takes 31 s of CPU, and each full
-training about 9 s. The ss case trains twice and checks that the second training gives the same codes. These figures come from the RTL around the loop models, not from transistors.
+training about 9 s. The ss case trains twice and checks that the second training gives the same codes. After the leg tables
+took the seven-bit slice, `make logic` at commit 90b5705 printed failures = 3, cases = 30,
+zq_timeouts = 3 and unknown_outputs = 0 in 152 s of CPU with a clean build. The three failed checks
+are the zq_reference_low case. Its 100 ohm reference was out of reach of the six-bit ff table, whose
+strongest pull-up was 116 ohm, but the seventh finger takes the ff pull-up to 73 ohm at code 127,
+so the search ends at pull-up 81 and pull-down 91. We keep the case as a listed miss (see the design
+note on a low ZQ reference in range). These figures come from the RTL around the loop models, not from transistors.
 
 The planted fault tests/faults/zq_change_at_first_compare.patch lets the first compare count as a
 change. On a patched copy the bench printed failures = 6 and zq_timeouts = 2: the open and high
 references ended at a code instead of timing out.
+
+## Training at the corner
+
+The transistor benches take their codes from the logic, run on the loop models with figures that
+transistor runs of the blocks give at the bench's own corner (kawddr/training.py). The loop models
+and the logic are built with Verilator once into the bench's run folder, and each training is a case
+file written into that folder and run through tb_logic. Nothing is written into tests/.
+
+| step | transistor run | case items |
+|---|---|---|
+| ZQ | the zq bench's slice sweep, one tx_slice with its pre-driver at half VDDQ, all 128 codes, both sides | leg table, VDDQ, 240 ohm reference, no comparator offset |
+| read levels | four ODT slices at the logic's pull-up code against the DRAM's 40 ohm, and the 64 rx_vref_dac taps, from the lane's Vref deck | eye centre |
+| strobe | the lane's strobe deck at codes 0 and 127 behind the channel with the byte's loads, and the delay bench's deck at code 0 with coarse low and high | insertion, fine step, coarse step, flight time |
+| read eye | the model bench's channel pulse from the DRAM's 40 ohm into 60 ohm, with the DRAM edge | eye edges and height |
+
+The eye edges come from the read budget of the model bench without its strobe PSIJ, strobe
+duty-cycle distortion and VDDQ-noise terms, which need the model's supply and PSIJ runs. Those
+terms close the eye about its centre, so the trained centre does not move with them, but the run
+widths the logic sees are wider than the model bench's read_eye_ui gives. The loop model's DAC is
+linear over 0.44 VDDQ, so the read levels' centre is placed at the fractional transistor tap that
+holds it, and the eye height is scaled by the ratio of the two DAC steps. The logic's Vref code
+then applies to rx_vref_dac directly.
+
+The case kind `train` runs one full read training and one read at the trained codes, with no
+expected outcome. It prints the codes and the gate of that read: the receiver enable's rise, the
+divider reset's release and the first strobe edge at the pad, each measured from the clk_ser edge
+that takes the read command. A bench that starts the DRAM's strobe on a ck800 rising edge places
+rcv_en and div_rst that far ahead of its own first pad edge. The ZQ step runs the `zq` kind, whose
+checks hold the codes to the model's crossing. A failed check, a ZQ time-out, a missing or unreadable
+output line, a coarse setting past the single coarse bit of rx_dqs, or a lost strobe pulse stops the
+bench.
+
+The zq and pdn benches and the model bench's driver block take their ZQ codes this way.
+`training.lane_codes()` gives the lane all of its codes and gate times. The psij bench still
+searches its own code at coarse low, because its stage chain follows the coarse bypass and the logic
+trains coarse high at tt.
 
 ## Synthesis
 

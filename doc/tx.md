@@ -209,14 +209,19 @@ changes nothing but which input each node reaches.
 
 ## Calibrated impedance
 
-The zq bench searches as the logic will. It sweeps the pull-up code of the replica from 0 to 127 in one `.dc`
-with the comparator on the ZQ pad and takes the first code at which zq_cmp leaves its starting state (low).
-A change counts only after a step, so a comparator that starts high, or never changes, is a time-out and the
-bench stops. It runs the search with zq_chop low and high and keeps the mean of the two codes, rounded half
-up (pu_direct, pu_swapped and pu_code). It then holds the pull-up copy at pu_code, sweeps the pull-down code
-with the comparator on the inner node, and takes the first code at which zq_cmp falls, again in both chop
-states (pd_direct, pd_swapped and pd_code). The first change lands on the first code past VDDQ/2, where the
-former nearest-code choice could land one code lower.
+The zq bench takes its codes from the logic. It writes the slice sweep as a leg table, runs zq_cal in
+phy_ctrl on the replica loop model with that table, the 240 ohm reference and VDDQ of its corner, and keeps
+the pull-up and pull-down codes that the chopped search ends on (pu_code and pd_code). A time-out, a
+failed check of the loop model or an unreadable line of its output stops the bench. The model's
+comparator has no offset, which the chopped search cancels in the circuit to the cmp_offset_chopped_mv
+printed below.
+
+The search on the transistor replica itself, which steps the pull-up code of the replica from 0 to 127
+in one `.dc` with the comparator on the ZQ pad and takes the first code at which zq_cmp leaves its
+starting state, in both chop states, and then the pull-down code against a pull-up copy on the inner node
+(pu_direct, pu_swapped, pd_direct and pd_swapped), now runs only in the mismatch samples, where the
+comparator's own offset matters. The logic's codes at e109433 equal the codes of that search at 9b766bf
+at all three corners.
 
 Six slices at these codes give pullup_ohm and pulldown_ohm at half VDDQ. odt_ohm has four slices with odt set
 and two slices with pu_on = pd_on = 0 (one pre-driver and slice pair with m=4 and one with m=2), while d
@@ -242,7 +247,9 @@ and code_margin the smallest distance of pu_code or pd_code from code 0 or code 
 | cmp_settle_ns | 493 | 487 | 439 |
 
 All from `signoff sim signoff/slice.toml zq --corner X` at commit 9b766bf, schematic; the same figures came at
-78ee19b, which did not print the comparator's. The bench took 161 s of CPU at tt, 129 s at ss and 161 s at
+78ee19b, which did not print the comparator's. At commit e109433, with the codes from the logic, the bench printed the
+same codes and the same figures at ss and ff, without the chop columns, in 118 s and 92 s of CPU on a loaded
+machine. At tt the logic found 31 and 31 on the same slice sweep in a run of the lane's training at e109433. The bench took 161 s of CPU at tt, 129 s at ss and 161 s at
 ff: a 128-code slice sweep, four 128-code replica searches, the driver, the ODT transient, the two offset
 sweeps and the settling transient. The specification's rows (36 to 44 ohm, 54 to 66 ohm) are met at these corners.
 The ODT current does not move with d because odt holds x low at the first gate of the pre-driver.

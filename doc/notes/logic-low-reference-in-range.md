@@ -1,0 +1,12 @@
+# Low ZQ reference within the trim at ff
+
+The logic bench case zq_reference_low puts a 100 ohm reference on the replica with the ff leg table and
+expects a time-out. With the leg tables of the seven-bit tx_slice (commit 90b5705) the search instead ends
+at pull-up 81 and pull-down 91, and the case fails three checks.
+
+The cause is the seventh trim finger. It widened the span to 3.73, and the ff pull-up reaches 73 ohm at code
+127 where the six-bit table stopped at 116 ohm. A 100 ohm reference therefore lies inside the ff trim, and
+zq_cal, which detects a bad reference only by running off an end of the trim, takes it as a valid one.
+
+We keep the case as a listed miss. A reference whose value lies inside the trim at some corner cannot be told
+from a good one by the search alone, and the logic has no other check on the reference yet.
