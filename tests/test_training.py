@@ -116,3 +116,37 @@ def test_dac_taps_refused(tmp_path, text):
 def test_dac_taps_missing_file(tmp_path):
     with pytest.raises(training.TrainingError):
         training.dac_taps(tmp_path / "none.log")
+
+
+# READ EYE
+
+def square_channel(height=0.6, delay=200e-12, step=1e-12, length=4000):
+    pulse = np.zeros(length)
+    start = int(round(delay / step))
+    pulse[start:start + int(round(training.UI / step))] = height
+    return {"step_s": step, "pulse": pulse, "low_v": 0.45, "high_v": 0.45 + height}
+
+
+def test_read_window_known_answer():
+    model = training.bench("model")
+    left, right, height = training.read_window(square_channel(), 10e-12, 8e-3)
+    slew = 0.6 / model.DRAM_EDGE
+    closure = (10e-12 + 2 * model.SAMPLER_INPUT / slew + 2 * model.OFFSET_SIGMAS * model.OFFSET_SIGMA / slew
+               + 8e-3 / slew + 2 * 7.034 * model.DQS_JITTER)
+    assert left == pytest.approx(closure / 2, abs=1e-12)
+    assert right == pytest.approx(training.UI - closure / 2, abs=1e-12)
+    assert height == pytest.approx(0.6, abs=0.01)
+
+
+def test_read_window_follows_the_fine_step():
+    fine = training.read_window(square_channel(), 10e-12, 8e-3)
+    coarse = training.read_window(square_channel(), 30e-12, 8e-3)
+    assert coarse[0] - fine[0] == pytest.approx(10e-12, abs=0.2e-12)
+    assert fine[1] - coarse[1] == pytest.approx(10e-12, abs=0.2e-12)
+
+
+def test_read_window_refuses_a_broken_pulse():
+    channel = square_channel()
+    channel["pulse"][300] = np.nan
+    with pytest.raises(training.read_budget.BudgetError):
+        training.read_window(channel, 10e-12, 8e-3)

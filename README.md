@@ -96,8 +96,9 @@ and 1 only counted 34 of 63 read bits wrong). A lane run simulates 64 bits
 written and 63 read, which proves no error rate, and ngspice adds no device noise in transient. The lane
 took 1,487 s of CPU at tt and 1,569 s at ff in the run of 8103f72 (1,755 to 1,826 s a corner in that of
 73abf8e), and the whole `.ci/run` 65 minutes on 8 cores.
-The codes of the lane, `zq`, `pdn` and `psij` benches come from transistor runs in those benches; the logic
-finds its codes on its own loop models only.
+The `zq` and `pdn` benches and the model bench's driver take their ZQ codes from the logic, run on its
+loop models with the slice legs of their corner. The lane and the `psij` bench still take their codes from
+transistor sweeps of their own.
 
 ## Running
 
