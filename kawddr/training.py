@@ -25,7 +25,7 @@ BENCH = BENCHES / "logic" / "tb_logic.sv"
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?"
 LINES = {
-    "zq codes:": (rf"zq codes: pull-up (\d+), pull-down (\d+), time-out ([01])", ("pu_code", "pd_code", "timeout")),
+    "zq codes:": (r"zq codes: pull-up (\d+), pull-down (\d+), time-out ([01])", ("pu_code", "pd_code", "timeout")),
     "trained:": (r"trained: vref (\d+), coarse (\d+), fine (\d+), alignment (\d+), closed ([01])",
                  ("vref_code", "coarse", "delay_code", "alignment", "closed")),
     "read gate:": (rf"read gate: receiver enable ({NUMBER}) ps, divider release ({NUMBER}) ps, "
@@ -209,6 +209,7 @@ def lane_codes(where):
     pu_code, pd_code = zq_codes(simulator, up, down, where)
 
     # READ LEVELS AND VREF DAC
+    # The taps come from the log of the lane's Vref deck, which prints all 64, rather than from a second run.
     old_vref, low = lane.sweep_vref(pu_code, vddq)
     taps = dac_taps(folder / "lane_vref.log")
     if np.any(np.diff(taps) <= 0):
@@ -254,7 +255,7 @@ def lane_codes(where):
     codes = {"pu_code": pu_code, "pd_code": pd_code, "vref_code": found["vref_code"],
              "delay_code": found["delay_code"], "coarse": found["coarse"], "alignment": found["alignment"],
              "enable_s": 1e-12 * found["enable_ps"], "release_s": 1e-12 * found["release_ps"],
-             "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": flight}
+             "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": float(flight)}
     print(f"training at {where['name']}: " + ", ".join(f"{key} {value:.4g}" for key, value in items.items()))
     print(f"training codes: pull-up {pu_code}, pull-down {pd_code}, vref {codes['vref_code']} (nearest tap "
           f"{old_vref}), coarse {codes['coarse']}, fine {codes['delay_code']}, alignment {codes['alignment']}, "

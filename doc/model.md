@@ -20,7 +20,7 @@ The `model` bench (`benches/model.py`) runs in four steps at the corner that sig
 
 | block | deck | parameters |
 |---|---|---|
-| driver | ZQ search of the zq bench, six slices at the found codes, then the last ser_latch_mux with six pre-driver and slice pairs into 50 ohm and 200 fF on a fixed 24-bit pattern | codes, pull-up and pull-down resistance, 20-80 % rise and fall at the pad, launch delay of even and odd slots for each direction |
+| driver | ZQ codes of the logic on the replica model with the zq bench's slice sweep, six slices at those codes, then the last ser_latch_mux with six pre-driver and slice pairs into 50 ohm and 200 fF on a fixed 24-bit pattern | codes, pull-up and pull-down resistance, 20-80 % rise and fall at the pad, launch delay of even and odd slots for each direction |
 | channel | dq_channel driven by a 10 ps edge through the driver's mean resistance, DRAM termination of 60 ohm to VDDQ, 8 ns at 1 ps | pulse response of one UI, the levels with the source low and high, the channel's dc resistance |
 | strobe | centring search of the psij bench, PSRR in both static states and the dc test at ±60 mV | centring code, code-0 delay, rise and fall delay at the code, code step, T_p0, peak PSIJ sensitivity by both forms |
 | sampler | Vref DAC transfer and the sampler bench's resolve deck at ±10 mV | resolve time, DAC kickback, Vref fraction at the bench's code, Vref LSB |
