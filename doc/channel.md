@@ -169,6 +169,13 @@ tx_predriver and tx_slice pairs in ODT, with the other two slices off. Seven nei
 offsets 18 to 126 read with it. The PRBS7 runs for 131 UI from 2 ns, and pk-pk is taken from 3 ns.
 The testbench takes about five minutes a corner.
 
+The ODT and pull-down codes come from the logic's calibration on the replica model, with the legs of
+the bench's own slice sweep at its corner, and odt_ohm and pd_ohm are a quarter of one slice's resistance
+at those codes in that sweep. Earlier runs took the codes whose four slices came nearest 60 ohm. In
+`signoff sim signoff/slice.toml pdn --corner ss` at commit bf48068 the logic gave 61 and 62, the codes
+of the earlier choice, at 59.91 and 59.73 ohm. That run printed vddq_pkpk_mv 29.61,
+vddq_aligned_pkpk_mv 64.57 and vdd_pkpk_mv 9.05 in 1,373 s of CPU.
+
 | figure | tt | ss | ff | design target |
 |---|---|---|---|---|
 | VDDQ decap (`vddq_decap_nf`) | 2.21 nF | 2.10 nF | 2.32 nF | at least 2 nF |
