@@ -5,7 +5,7 @@ PYTHON    ?= python3
 CONFIG    := signoff/slice.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij logic signoff crossed zq-mismatch clean
+.PHONY: all netlists test check lane psij logic signoff crossed zq-mismatch training clean
 
 all: netlists
 
@@ -61,6 +61,14 @@ zq-mismatch: netlists
 	    --out build/signoff/zq_offset.$$corner || status=1; \
 	  signoff sim $(MISMATCH) zq_mismatch -j 1 --corner $$corner --samples $(MISMATCH_SAMPLES) \
 	    --out build/signoff/zq_mismatch.$$corner || status=1; \
+	done; exit $$status
+
+# the logic's codes from the transistor blocks at each corner, outside CI
+TRAINING := corners/training.toml
+
+training: netlists
+	@status=0; for corner in tt ss ff; do \
+	  signoff sim $(TRAINING) training -j 1 --corner $$corner --out build/signoff/training.$$corner || status=1; \
 	done; exit $$status
 
 # the README's test command: unit tests, then the whole sign-off run

@@ -1,6 +1,7 @@
 import importlib
 import math
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -281,3 +282,22 @@ def dram_ohm():
     if not found:
         raise TrainingError("spice/dram.sp does not set the DRAM driver's resistance")
     return float(found.group(1))
+
+
+def main():
+    where = spice.corner()
+    codes = lane_codes(where)
+    for name in ("pu_code", "pd_code", "vref_code", "delay_code", "coarse", "alignment"):
+        spice.report(name, codes[name])
+    for name in ("enable", "release", "first_edge"):
+        spice.report(f"{name}_ps", 1e12 * codes[f"{name}_s"])
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    spice.report("cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"training failed: {error}", file=sys.stderr)
+        sys.exit(1)
