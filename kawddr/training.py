@@ -290,7 +290,7 @@ def main():
     for name in ("pu_code", "pd_code", "vref_code", "delay_code", "coarse", "alignment"):
         spice.report(name, codes[name])
     for name in ("enable", "release", "first_edge"):
-        spice.report(f"{name}_ps", 1e12 * codes[f"{name}_s"])
+        spice.report(f"{name}_ps", 1e12 * codes[f"{name}_s"], digits=6)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     spice.report("cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
 

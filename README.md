@@ -115,7 +115,8 @@ python3 -m pip install -r requirements.txt && make check
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice 45, xschem, Verilator,
 Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make crossed` and `make zq-mismatch` run the longer
-crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/tx.md`. `signoff run signoff/slice.toml` runs every bench at the typical, slow and fast
+crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/tx.md`. `make training` prints the codes that the logic finds
+from the transistor blocks at each corner, with its results in `doc/logic.md`. `signoff run signoff/slice.toml` runs every bench at the typical, slow and fast
 corners and holds each figure to the specification. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending` with its reason, so the slice is not signed off yet.
 

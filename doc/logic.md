@@ -205,6 +205,29 @@ checks hold the codes to the model's crossing. A failed check, a ZQ time-out, a 
 output line, a coarse setting past the single coarse bit of rx_dqs, or a lost strobe pulse stops the
 bench.
 
+`make training` runs `training.lane_codes()` at tt, ss and ff through corners/training.toml, outside
+CI. The table gives its codes beside those of the lane bench's own transistor sweeps (the lane
+datasheet, clean-clone run of 73abf8e), which keep the coarse setting low.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ZQ pull-up, pull-down | 31, 31 | 61, 62 | 7, 11 |
+| Vref code | 28 | 28 | 28 |
+| coarse, fine, alignment | 1, 41, 2 | 0, 34, 2 | 0, 72, 1 |
+| lane sweep: ZQ, Vref, fine at coarse low | 30, 30, 28, 11 | 61, 61, 28, 36 | 6, 10, 28, 75 |
+| case: insertion, fine step, coarse step (ps) | 865, 6.72, 422 | 1207, 10.54, 596 | 635, 4.18, 306 |
+| case: flight time, eye edges (ps) | 716, 126 to 499 | 715, 128 to 497 | 717, 124 to 501 |
+| receiver enable, divider release, first strobe edge (ps) | 25000, 23750, 25716 | 25000, 23750, 25715 | 25000, 23750, 25717 |
+| CPU (s) | 273 | 206 | 311 |
+
+These come from `signoff sim corners/training.toml training --corner X` at commit 5c6b80e, on the
+schematic, with the machine shared by other runs. The logic trains coarse high at tt, because the code-0
+delay of 865 ps lies inside the eye one UI after the crossing, so that run is clipped at code 0, and
+coarse high puts a closed run near mid-sweep. The model bench at tt (commit 178e81e) put its read eye
+from 134 to 491 ps after the crossing with its whole budget, against 126 to 499 ps here. Training takes
+more than the three CPU minutes it is meant to at every corner on this loaded machine. The strobe deck
+and the two coarse runs take most of it, the Verilator build about 38 s.
+
 The zq and pdn benches and the model bench's driver block take their ZQ codes this way.
 `training.lane_codes()` gives the lane all of its codes and gate times. The psij bench still
 searches its own code at coarse low, because its stage chain follows the coarse bypass and the logic
