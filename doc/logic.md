@@ -230,8 +230,9 @@ and the two coarse runs take most of it, the Verilator build about 38 s.
 
 The zq and pdn benches and the model bench's driver block take their ZQ codes this way.
 `training.lane_codes()` gives the lane all of its codes and gate times. The psij bench still
-searches its own code at coarse low, because its stage chain follows the coarse bypass and the logic
-trains coarse high at tt.
+searches its own code at coarse low. The logic trains coarse high at tt, and the psij bench's stage
+chain follows the coarse bypass. Through the coarse group it would have to read the nodes c[0] to
+c[12] of dqs_delay_coarse, and ngspice takes `v(x.c[0])` as an index into a vector.
 
 ## Synthesis
 
