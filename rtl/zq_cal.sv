@@ -1,6 +1,8 @@
 // ZQ calibration: chopped pull-up search on the pad node, then chopped pull-down search on the inner node.
 module zq_cal #(
-  parameter int SETTLE = 8           // clk_word cycles from a code step to the compare
+  parameter int SETTLE   = 8,        // clk_word cycles from a code step to the compare
+  parameter int CODE_MIN = 3,        // good references calibrate to codes 7 (ff) to 64 (ss with mismatch)
+  parameter int CODE_MAX = 72
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -37,6 +39,10 @@ module zq_cal #(
     logic [7:0] sum;
     sum = {1'b0, a} + {1'b0, b} + 8'd1;
     return sum[7:1];
+  endfunction
+
+  function automatic logic out_of_range(input logic [6:0] found);
+    return found < 7'(CODE_MIN) || found > 7'(CODE_MAX);
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
@@ -116,11 +122,17 @@ module zq_cal #(
               2'd0: first_code <= code;
               2'd1: pu_found   <= mean(first_code, code);
               2'd2: first_code <= code;
+              // A reference far off 240 ohm can still fall inside the trim at a strong corner, so a
+              // code outside the range of good references is a fault as well.
               2'd3: begin
-                pu_code <= pu_found;
-                pd_code <= mean(first_code, code);
-                load    <= 1'b1;
-                state   <= FINISH;
+                if (out_of_range(pu_found) || out_of_range(mean(first_code, code)))
+                  timeout <= 1'b1;
+                else begin
+                  pu_code <= pu_found;
+                  pd_code <= mean(first_code, code);
+                  load    <= 1'b1;
+                end
+                state <= FINISH;
               end
             endcase
           end

@@ -77,8 +77,11 @@ node against a pull-up copy at that code, again plain and chopped. A chopped pas
 inverted, so both passes of a search end on the same side and the comparator offset cancels in the mean.
 
 A change counts only after a step. If the comparator already reads the end state at code 0, or has not
-changed by code 127, zq_timeout is set and the codes in force stay as they were, so an open, shorted,
-high or low reference times out instead of ending at a code.
+changed by code 127, zq_timeout is set and the codes in force stay as they were, so an open, shorted
+or high reference times out instead of ending at a code. A low reference can still fall inside the
+seven-bit trim at a strong corner (100 ohm calibrates to 81 and 91 with the ff legs), so a code outside
+3 to 72 raises zq_timeout too. Good references calibrate to 7 (ff) to 64 (ss with mismatch), with the
+crossed corners between them.
 
 ## Read training
 
@@ -145,7 +148,7 @@ coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes ar
 | zq_ss, zq_ff | codes within one of the model's crossing, ss and ff leg tables | pull-up 61, pull-down 62 at ss; 7 and 11 at ff |
 | zq_offset_chopped | 10 mV comparator offset, ff legs; the offset moves one unchopped pass by 2 codes | 7 and 12, within one of the crossing |
 | zq_reference_high, _open, _short | 1 kohm, open and shorted reference | time-out raised, reset codes kept |
-| zq_reference_low | 100 ohm reference, ff legs | miss: calibrates at 81 and 91 instead of timing out |
+| zq_reference_low | 100 ohm reference, ff legs | time-out raised by the code range (codes 81 and 91), reset codes kept |
 | read_code0_inside_tt | code 0 inside the first eye, closed run one UI later | alignment 1, fine 64 |
 | read_code0_before_ff | code 0 before the first eye | alignment 0, fine 64 |
 | read_code0_past_eye_ss | code 0 past the whole first eye | alignment 1, fine 24 |
@@ -165,10 +168,11 @@ Verilator objects of an earlier build kept. A clean Verilator build takes 31 s o
 training about 9 s. The ss case trains twice and checks that the second training gives the same codes. After the leg tables
 took the seven-bit slice, `make logic` at commit 90b5705 printed failures = 3, cases = 30,
 zq_timeouts = 3 and unknown_outputs = 0 in 152 s of CPU with a clean build. The three failed checks
-are the zq_reference_low case. Its 100 ohm reference was out of reach of the six-bit ff table, whose
+were the zq_reference_low case. Its 100 ohm reference was out of reach of the six-bit ff table, whose
 strongest pull-up was 116 ohm, but the seventh finger takes the ff pull-up to 73 ohm at code 127,
-so the search ends at pull-up 81 and pull-down 91. We keep the case as a listed miss (see the design
-note on a low ZQ reference in range). These figures come from the RTL around the loop models, not from transistors.
+so the search ended at pull-up 81 and pull-down 91 (see the design note on a low ZQ reference in
+range). With the code range in zq_cal, `make logic` printed failures = 0, cases = 30, zq_timeouts = 4
+and unknown_outputs = 0 in 141 s of CPU. These figures come from the RTL around the loop models, not from transistors.
 
 The planted fault tests/faults/zq_change_at_first_compare.patch lets the first compare count as a
 change. On a patched copy the bench printed failures = 6 and zq_timeouts = 2: the open and high

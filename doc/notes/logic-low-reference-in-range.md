@@ -8,5 +8,9 @@ The cause is the seventh trim finger. It widened the span to 3.73, and the ff pu
 127 where the six-bit table stopped at 116 ohm. A 100 ohm reference therefore lies inside the ff trim, and
 zq_cal, which detects a bad reference only by running off an end of the trim, takes it as a valid one.
 
-We keep the case as a listed miss. A reference whose value lies inside the trim at some corner cannot be told
-from a good one by the search alone, and the logic has no other check on the reference yet.
+## Fix
+
+zq_cal now treats a calibrated code outside 3 to 72 as a fault and raises zq_timeout without loading the
+codes. Good references calibrate to 7 at ff and up to 64 at ss with mismatch (the zq mismatch runs), and
+the crossed corners land between the two, so the range leaves at least four codes on either side. With
+the fix the case raises the time-out again and the logic bench prints failures = 0.
