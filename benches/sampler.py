@@ -1,3 +1,4 @@
+import resource
 import sys
 
 from kawddr.spice import SimulationError, corner, deck, report, require, run
@@ -78,12 +79,13 @@ def dq_group(name, count, clk_rise, clk_fall):
     ]
 
 
-def transfer():
+def transfer(vddq):
     """vref at every code, one operating point each."""
-    lines = ["Vddq vddq 0 {vddq}", *code_sources(0), DAC, ".control"]
+    lines = ["Vddq vddq 0 {vddq}", *code_sources(0), DAC, ".control", "save v(vref)"]
     for code in range(64):
-        lines += [f"alterparam c{bit}={(code >> bit) & 1}" for bit in range(6)]
-        lines += ["reset", "op", f"let vref_{code} = v(vref)", f"print vref_{code}"]
+        # alter the code sources in place, as alterparam and reset would expand the DAC again for every code
+        lines += [f"alter vcode{bit} dc = {vddq * ((code >> bit) & 1):.6g}" for bit in range(6)]
+        lines += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}"]
     lines += [".endc"]
     values = run(deck("rx_vref_dac transfer", *lines), "dac")
     return require(values, *[f"vref_{code}" for code in range(64)])
@@ -133,10 +135,12 @@ def pad_pattern():
     return " ".join(points)
 
 
-def resolve(vdd):
+def resolve(vdd, sample=False):
     """One DQ under test and seven others on the DAC. Three runs: one DQ's samplers clocking on a still
-    pad (kickback), all clocking on a still pad (vref while clocking), then the pad at +-10 mV about that."""
+    pad (kickback), all clocking on a still pad (vref while clocking), then the pad at +-10 mV about that.
+    A mismatch sample skips the first run and ends the last one with its last measured clk_rise pulse."""
     stop = START + CYCLES * PERIOD
+    last = START + (CYCLES - 1) * PERIOD + UI
     clocked = f"from={START - EDGE:.4e} to={stop:.4e}"
     parts = [
         ".param vcm={0.7*vddq} step=0 others=0",
@@ -172,29 +176,46 @@ def resolve(vdd):
         ]
         names[cycle] = (f"clock_{cycle}", f"high_{cycle}", f"low_{cycle}")
     edge = START + 2 * PERIOD
+
+    # OPERATING POINT
     parts += [
         ".control",
+        "save v(vref) v(clk_rise_dut) v(rise_p_dut) v(rise_n_dut) vclk_probe#branch",
         "op",
         "let vref_rest = v(vref)",
         "print vref_rest",
         "alterparam vcm = $&vref_rest",
-        "reset",
-        f"tran 2p {stop:.4e}",
-        f"meas tran kick_top max v(vref) {clocked}",
-        f"meas tran kick_bottom min v(vref) {clocked}",
-        f"meas tran clock_charge integ i(Vclk_probe) from={edge - 2 * EDGE:.4e} to={edge + UI / 2:.4e}",
+    ]
+
+    # ONE DQ CLOCKING
+    if not sample:
+        parts += [
+            "reset",
+            f"tran 2p {stop:.4e}",
+            f"meas tran kick_top max v(vref) {clocked}",
+            f"meas tran kick_bottom min v(vref) {clocked}",
+            f"meas tran clock_charge integ i(Vclk_probe) from={edge - 2 * EDGE:.4e} to={edge + UI / 2:.4e}",
+        ]
+
+    # EVERY DQ CLOCKING, PAD STILL
+    parts += [
         "alterparam others = 1",
         "reset",
         f"tran 2p {stop:.4e}",
         f"meas tran vref_clocked avg v(vref) {clocked}",
+    ]
+
+    # PAD AT +-10 MV
+    parts += [
         "alterparam vcm = $&vref_clocked",
         f"alterparam step = {STEP}",
         "reset",
-        f"tran 2p {stop:.4e}",
+        f"tran 2p {last if sample else stop:.4e}",
         *measures,
-        f"meas tran vref_during avg v(vref) {clocked}",
-        ".endc",
     ]
+    if not sample:
+        parts.append(f"meas tran vref_during avg v(vref) {clocked}")
+    parts.append(".endc")
     values = run(deck("rx_preamp and rx_sampler resolve, vref kickback", *parts), "resolve")
 
     times = {}
@@ -204,10 +225,12 @@ def resolve(vdd):
         if not 0 < delay < UI:
             raise SimulationError(f"cycle {cycle}: no correct full-swing decision within the clk high phase")
         times[cycle] = delay
-    rest, top, bottom, charge, clocked_level, during = require(
-        values, "vref_rest", "kick_top", "kick_bottom", "clock_charge", "vref_clocked", "vref_during")
-    return dict(times=times, kickback=max(top - rest, rest - bottom), clock_charge=charge,
-                shift=clocked_level - rest, centring=clocked_level - during)
+    rest, clocked_level = require(values, "vref_rest", "vref_clocked")
+    found = dict(times=times, shift=clocked_level - rest)
+    if not sample:
+        top, bottom, charge, during = require(values, "kick_top", "kick_bottom", "clock_charge", "vref_during")
+        found.update(kickback=max(top - rest, rest - bottom), clock_charge=charge, centring=clocked_level - during)
+    return found
 
 
 def burst():
@@ -231,6 +254,7 @@ def burst():
         *dq_group("falling", 4, "clk_rise", "clk_fall"),
         *dq_group("high", 4, "clk_rise", "clk_fall"),
         ".control",
+        "save v(vref)",
         f"tran 10p {stop:.4e}",
         f"meas tran vref_before find v(vref) at={BURST - EDGE:.4e}",
         f"meas tran vref_burst_low min v(vref) from={BURST - EDGE:.4e} to={stop:.4e}",
@@ -245,26 +269,42 @@ def burst():
 
 def main():
     where = corner()
-    levels = transfer()
-    small = preamp_ac(levels)
-    found = resolve(where["vdd"])
-    shift, left = burst()
+
+    # A mismatch sample only feeds the resolve row, so it runs the resolve transients alone.
+    sample = bool(where["seed"])
+    found = resolve(where["vdd"], sample)
     times = found["times"]
     positive = max(delay for cycle, delay in times.items() if cycle % 2 == 0)
     negative = max(delay for cycle, delay in times.items() if cycle % 2 == 1)
     report("resolve_pos_ps", positive * 1e12)
     report("resolve_neg_ps", negative * 1e12)
     report("resolve_ps", max(positive, negative) * 1e12)
+    report("vref_clocked_shift_mv", found["shift"] * 1e3)
+    if not sample:
+        nominal(where, found)
+
+    # Printed as text, not as a figure, so that the samples still differ only by their measurements.
+    print(f"cpu time {cpu_seconds():.0f} s")
+
+
+def cpu_seconds():
+    """User and system time of this bench and of the ngspice runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def nominal(where, found):
+    levels = transfer(where["vddq"])
+    gains, bandwidths = preamp_ac(levels)
+    shift, left = burst()
     report("vref_min_pct", 100 * min(levels) / where["vddq"])
     report("vref_max_pct", 100 * max(levels) / where["vddq"])
     report("vref_lsb_mv", 1e3 * (levels[-1] - levels[0]) / 63)
-    gains, bandwidths = small
     for code, gain in gains.items():
         report(f"preamp_gain_code{code}", gain)
     for code, bandwidth in bandwidths.items():
         report(f"preamp_bw_code{code}_ghz", bandwidth * 1e-9)
     report("dac_kickback_mv", found["kickback"] * 1e3)
-    report("vref_clocked_shift_mv", found["shift"] * 1e3)
     report("pad_centre_error_mv", found["centring"] * 1e3)
     report("clk_cap_ff", found["clock_charge"] / where["vdd"] * 1e15)
     report("vref_burst_shift_mv", shift * 1e3)
