@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import sys
 
 from kawddr.dram import pwl
@@ -172,7 +173,7 @@ def read_burst(code, offsets, name):
         f"Iread vdd_die 0 {vdd_load()}",
         "",
         f".tran 10p {STOP:g}",
-        ".control", "set numdgt=15", "run",
+        ".control", "set numdgt=15", "save vddq_die vssq_die vdd_die vboard_vddq#branch", "run",
         "let vddq_rail = v(vddq_die) - v(vssq_die)",
         f"meas tran vddq_max max vddq_rail {window}",
         f"meas tran vddq_min min vddq_rail {window}",
@@ -191,21 +192,50 @@ def read_burst(code, offsets, name):
                    "vddq_current_avg", "vddq_current_max", "vddq_current_min", "vssq_max", "vssq_min")
 
 
+# Pre-drivers and slices of a writing neighbour as one group of six. Until turn the group of four and
+# the pair of neighbour_dq take the same data, codes and enable levels and drive the same pad, so the
+# write burst merges them and evaluates half the transistors.
+WRITING_GROUP = """Xpredriver data read high write pc6 pc5 pc4 pc3 pc2 pc1 pc0 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ pu_g7 pu_g6 pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 pd_g7 pd_g6 pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0
++ vddq vssq tx_predriver m=6
+Xslice pu_g7 pu_g6 pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 pd_g7 pd_g6 pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0
++ pad vddq vssq tx_slice m=6
+"""
+
+
+def writing_neighbour():
+    """neighbour_dq as neighbour_dq_write, with its two groups of pre-drivers and slices merged."""
+    text = (ROOT / "spice" / "neighbours.sp").read_text()
+    found = re.search(r"(?ms)^\.subckt neighbour_dq .*?^\.ends neighbour_dq$", text)
+    if not found:
+        raise SimulationError("spice/neighbours.sp holds no subcircuit neighbour_dq")
+    body = found.group(0)
+    groups = re.search(r"(?ms)^\* PRE-DRIVERS AND SLICES\n(.*?)\n\n", body)
+    lines = groups.group(1).replace("\n+", "") if groups else ""
+    instances = sorted(re.findall(r"(?m)^X\S+ .*? (tx_predriver|tx_slice) m=(\d+)$", lines))
+    if instances != [("tx_predriver", "2"), ("tx_predriver", "4"), ("tx_slice", "2"), ("tx_slice", "4")]:
+        raise SimulationError("neighbour_dq no longer holds a group of four and a pair of pre-drivers and slices")
+    body = body.replace(groups.group(1), WRITING_GROUP.rstrip("\n"))
+    return body.replace(".subckt neighbour_dq ", ".subckt neighbour_dq_write ").replace(".ends neighbour_dq",
+                                                                                          ".ends neighbour_dq_write")
+
+
 def write_burst(pu_code, pd_code):
     """Die VDDQ while eight DQ write PRBS7 at different phases into the DRAM termination."""
     writers = "\n".join(
-        f"Xwriter{index} dram_vddq 0 vddq_die vssq_die neighbour_dq offset={offset} start={START:g}"
+        f"Xwriter{index} dram_vddq 0 vddq_die vssq_die neighbour_dq_write offset={offset} start={START:g}"
         f" pu_code={pu_code} pd_code={pd_code}"
         for index, offset in enumerate((0,) + OFFSETS))
     window = f"from={START + SETTLE:g} to={STOP:g}"
     text = deck(
         "VDDQ noise with eight DQ writing PRBS7",
+        writing_neighbour(),
         "Vboard_vddq board_vddq 0 {vddq}",
         "Vdram dram_vddq 0 {vddq}",
         "Xpdn_vddq board_vddq vddq_die 0 vssq_die pdn_vddq",
         writers,
         f".tran 10p {STOP:g}",
-        ".control", "run",
+        ".control", "save vddq_die vssq_die", "run",
         "let vddq_rail = v(vddq_die) - v(vssq_die)",
         f"meas tran vddq_max max vddq_rail {window}",
         f"meas tran vddq_min min vddq_rail {window}",
@@ -248,8 +278,16 @@ def main():
     report("vddq_write_pkpk_mv", 1e3 * (write_max - write_min))
     report("vssq_write_pkpk_mv", 1e3 * (write_vssq_max - write_vssq_min))
 
+    print(f"cpu time {cpu_seconds():.0f} s")
+
     if os.environ.get("KAWDDR_PLOTS") == "1":
         plot(where)
+
+
+def cpu_seconds():
+    """User and system time of this bench and of the ngspice runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def plot(where):
