@@ -36,10 +36,11 @@ TIE_LENGTH = {10e6: 100e-9, 100e6: 20e-9, 300e6: 20e-9}
 # A longer step gains nothing: the step control then holds the step near 15 ps anyway.
 TIE_STEP = {10e6: 20e-12, 100e6: 20e-12, 300e6: 10e-12}
 
-# The strobe delay grows about in proportion to the switched-in capacitance, close to
-# delay(0) * (1 + GROWTH * code) at every corner (tt: code 68 gives 1.81 times the code-0 delay).
-# It only sets the first code that the centring search tries.
-GROWTH = 0.0118
+# The strobe delay grows about in proportion to the switched-in capacitance, as
+# delay(0) * (1 + growth * code), and the growth a code is larger where the code-0 delay is longer:
+# 0.674 % at ff, 0.711 % at tt and 0.852 % at ss (codes 80, 18 and 40 against 608.6, 831.6 and
+# 1164.8 ps at code 0). It only sets the first code that the centring search tries.
+GROWTH = ((608.6e-12, 0.00674), (831.6e-12, 0.00711), (1164.8e-12, 0.00852))
 
 SUPPLY_NODE = "vdd_path"
 RECEIVER = "xstrobe.xreceiver"  # instance names inside the rx_dqs level
@@ -197,6 +198,11 @@ def strobe_delays(time, columns, vdd):
     return result
 
 
+def growth(delay):
+    """Relative growth of the strobe delay a code, for a line whose code-0 delay is `delay`."""
+    return float(np.interp(delay, *zip(*GROWTH)))
+
+
 def next_code(measured, target):
     """Next code of the centring search, or None once the code nearest the target is known.
 
@@ -226,7 +232,7 @@ def next_code(measured, target):
         slope = (measured[low] - measured[below[-2]]) / (low - below[-2])
         guess = low + (target - measured[low]) / slope
     elif low == 0:
-        guess = (target / measured[0] - 1) / GROWTH
+        guess = (target / measured[0] - 1) / growth(measured[0])
     else:
         guess = LARGEST
     return int(min(max(round(guess), low + 1), LARGEST))

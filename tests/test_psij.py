@@ -125,8 +125,17 @@ def test_centring_search_ends_on_the_nearest_code(start, growth, bend, lost):
     # it ends on the two codes either side of the target, or on the last code when that falls short
     short = max(code for code in range(128) if delay(code) < target)
     assert short in measured and (short == 127 or short + 1 in measured)
-    if lost is None and bend < 0.5 and abs(growth - bench.GROWTH) < 0.001:
+    if lost is None and bend < 0.5 and abs(growth - bench.growth(start)) < 0.001:
         assert len(measured) <= 4
+
+
+@pytest.mark.parametrize("start, growth", [(608.6e-12, 0.00674), (831.6e-12, 0.00711), (1164.8e-12, 0.00852)])
+def test_centring_search_takes_three_runs_at_the_corners(start, growth):
+    bench = _bench()
+    target = 937.5e-12 if start < 937.5e-12 else 1562.5e-12
+    found, measured = _search(bench, lambda code: start * (1 + growth * code) + 0.3e-12 * np.sin(code), target)
+    assert len(measured) == 3
+    assert found == min(range(128), key=lambda code: abs(start * (1 + growth * code) + 0.3e-12 * np.sin(code) - target))
 
 
 def test_centring_search_steps_by_hand():
@@ -136,7 +145,7 @@ def test_centring_search_steps_by_hand():
     assert bench.next_code({0: 500e-12, 67: 930e-12, 68: 945e-12}, target) is None
     assert bench.next_code({0: 500e-12, 70: np.inf}, target) == 35  # a line losing edges is too slow
     assert bench.next_code({0: 500e-12, 127: 900e-12}, target) is None  # the centre is out of reach
-    assert bench.next_code({0: 500e-12}, target) == round((target / 500e-12 - 1) / bench.GROWTH)
+    assert bench.next_code({0: 700e-12}, target) == 49  # growth of 0.689 % a code between ff and tt
     assert bench.next_code({0: 500e-12, 40: 700e-12}, target) == 88  # extrapolated, 5 ps a code
 
 
