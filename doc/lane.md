@@ -168,8 +168,9 @@ that run's saved far-end waveform by the testbench's own figure code with `KAWDD
 The pdn testbench uses the same `pdn_vddq` with its VSSQ path and the same neighbours. Its die VDDQ
 figures are now die VDDQ against die VSSQ, the rail that the VDDQ blocks see, and it prints the bounce
 of die VSSQ against board ground beside them. Its write burst runs eight `neighbour_dq` with their
-pre-drivers as transistors. The figures come from `signoff sim signoff/slice.toml pdn --corner ss` on
-the schematic at commit 20458a1.
+pre-drivers as transistors, each with its group of four and its pair merged into one group of six
+while it writes (see the design note on the PDN bench's run time). The figures come from
+`signoff sim signoff/slice.toml pdn --corner ss` on the schematic at commit 20458a1.
 
 | figure (ss) | with VSSQ package | before (ideal VSSQ, no neighbour pre-drivers) | target |
 |---|---|---|---|

@@ -70,9 +70,11 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
   crossing. Read centring takes the earliest closed alignment, so the bench takes the earliest
   centre that the line reaches and finds the code whose strobe delay (mean of both edges) is
   nearest to it, by secant steps on short transistor runs (6.45 ns each, 10 ps largest step). The
-  first code tried takes the delay as growing in proportion to the code, by 1.18 % of the code-0
-  delay a code, so the search usually ends after three runs, on two adjacent codes either side of
-  the centre. Until the logic's trained code is available, this stands in for it.
+  first code tried takes the delay as growing in proportion to the code. The growth a code is
+  interpolated from the code-0 delay between the values of the sixteen-stage line at the three
+  corners (0.674 % at ff, 0.711 % at tt and 0.852 % at ss), so the search ends after three runs,
+  on two adjacent codes either side of the centre. Until the logic's trained code is available,
+  this stands in for it.
 - Stages are found from the netlists: the gate-to-drain path from dqs_t to the receiver output
   and from the line input to clk_rise and clk_fall, keeping the nodes that sit within 15 % of a
   rail in both static states.
@@ -88,7 +90,9 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
   stays at 10 ps). The 10 MHz fit needs the whole ripple period: over 75 ns it reads 8 % low.
 
 The bench prints its own CPU time (`cpu time`, with the centring, PSRR, dc and ripple parts). It
-takes 804 s at tt and 729 s at ss, most of it in the 10 MHz run (see the design note on the PSIJ bench's run time).
+took 890 s at tt at commit 9e0abad on a loaded machine, and 709 to 1,016 s a corner in the
+clean-clone runs of 8103f72 and 73abf8e, most of it in the 10 MHz run (see the design note on the
+PSIJ bench's run time).
 
 The extractor finds the rising and falling threshold crossings by linear interpolation, pairs
 each strobe edge with its DQS edge through the chain delay, takes the TIE against an ideal clock

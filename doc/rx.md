@@ -151,8 +151,15 @@ on at 3 ns through a 1 kohm enable source with 40 ps edges, while four of the ei
 VDDQ to 0.4 VDDQ, and vref_burst_shift_mv is the largest move of vref from just before the enable
 to 40 ns after it.
 
+A mismatch sample feeds only the resolve row, so it runs the operating point and the last two
+transients, the last one only to the end of its last measured clk_rise pulse, and prints
+resolve_pos_ps, resolve_neg_ps, resolve_ps and vref_clocked_shift_mv. The other figures come from
+the run without mismatch. A sample takes about 56 to 74 s of CPU at ss instead of 216 to 238 s
+(see the design note on the sampler bench's run time).
+
 The table gives the sampler bench's figures. The ss columns come from one run of 20 mismatch
-samples with the nominal run after them. The tt and ff columns come from one nominal run each.
+samples with the nominal run after them, made while every sample still ran the whole bench. The
+tt and ff columns come from one nominal run each.
 
 | figure | ss, 20 samples | ss | tt | ff | specification | design target |
 |---|---|---|---|---|---|---|

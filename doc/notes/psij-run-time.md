@@ -78,3 +78,38 @@ takes 318 s alone at the largest step that holds its figures. The 300 MHz run an
 need their 10 ps step for error_pct (114 and 154 s), and the centring search needs code 0 and two
 adjacent codes (115 s). Going lower means giving up the 1 % on error_pct (20 ps everywhere: about
 710 s, error_pct +2.1 %) or the full 10 MHz period.
+
+## Centring on the sixteen-stage line
+
+With the sixteen-stage line the strobe delay grows by 0.67 to 0.85 % of the code-0 delay a code,
+not 1.18 %, so the first guess fell well short and the search took five runs at tt and ff and four
+at ss (clean-clone runs of 8103f72 and 73abf8e: codes 0, 11, 20, 18, 17 at tt, 0, 29, 41, 40 at ss
+and 0, 46, 82, 80, 81 at ff). The first guess now takes the growth a code from the code-0 delay,
+interpolated between the three corners (0.674 % at ff, 0.711 % at tt, 0.852 % at ss). The search
+still ends on the same two adjacent codes, so the centring code and every figure stay as they were.
+
+`signoff sim signoff/slice.toml psij --corner tt -j 1` on the schematic, before on a copy of commit
+661ab13, after at commit 9e0abad, both with other workers' runs on the machine (load average 9 to
+12 on eight cores):
+
+| run | codes run | CPU (s) | centring, PSRR, dc, ripple (s) |
+|---|---|---|---|
+| before | 0, 11, 20, 18, 17 | 940 | 193, 28, 135, 583 |
+| after | 0, 18, 17 | 890 | 146, 35, 132, 577 |
+
+Both runs printed centring_code 18, error_pct 9.233, strobe_peak_ps_per_mv 1.601,
+stage_error_pct 6.846 and s_tie_rise_10mhz_ps_per_mv and s_tie_fall_10mhz_ps_per_mv of 1.627 and
+1.578, the figures of the clean-clone runs. The search alone, run at ss and ff with the bench's
+code on the netlists of those clean-clone runs, tried codes 0, 40, 41 at ss and 0, 80, 81 at ff
+and ended on codes 40 and 80 as before, in 136 and 142 s of CPU against 127 to 158 s and 181 to
+206 s for the centring part of the clean-clone runs.
+
+## What is left
+
+The bench still takes 890 s of CPU at tt on a loaded machine, where the clean-clone runs before
+this change took 709 to 1,016 s a corner, so it does not reach 10 minutes. The ripple runs are
+about 580 s of it at tt, most of that the 10 MHz run over its whole 100 ns period, and no change
+tried here or above cuts them with every figure within 1 %. Two smaller cuts were not built: the
+300 MHz ripple run could follow the dc test in one transient, and the 100 MHz run could follow the
+10 MHz one. Each would save one 5 ns settling and one netlist expansion, about 35 and 25 s a
+corner, and each needs its own reference run, as both change the history before a measured window.

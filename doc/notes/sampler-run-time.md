@@ -1,0 +1,64 @@
+# Sampler bench: run time
+
+The sampler row has 20 mismatch samples at ss, and each sample ran the whole bench: the DAC
+transfer (64 operating points), the preamp .ac run, the three resolve transients and the 43 ns
+burst. In the clean-clone run of 73abf8e a sample took 193 to 280 s and the 20 samples 77 CPU
+minutes, although the row reads only resolve_ps from them.
+
+## Where the time went
+
+Wall time of each ngspice run in one sample at ss before the change, on a machine shared with
+other runs:
+
+| run | time (s) | needed by the resolve row |
+|---|---|---|
+| DAC transfer, 64 operating points | 45 | no |
+| preamp .ac | 1 | no |
+| resolve: operating point and three 7.25 ns transients at 2 ps | 152 | two of the three transients |
+| vref at a burst start, 43 ns at 10 ps | 62 | no |
+
+The DAC transfer used alterparam and reset for every code, and each reset expanded the netlist of
+the DAC again. The first resolve transient (one DQ clocking, pad still) only gives the kickback and
+the clock charge, which no mismatch row reads.
+
+## Changes
+
+- A mismatch sample (the run has a seed) runs the operating point, the transient with every DQ
+  clocking on a still pad, which sets the pad's centre, and the +-10 mV transient. It prints
+  resolve_pos_ps, resolve_neg_ps, resolve_ps and vref_clocked_shift_mv. The run without a seed
+  still runs and prints everything.
+- In a sample the +-10 mV transient stops at the end of the clk_rise high phase of its last
+  measured cycle (6.625 ns instead of 7.25 ns). A decision later than that already fails the bench.
+- The DAC transfer alters the six code sources in place and runs an operating point for each code,
+  which takes 5 s instead of 45 s.
+- The resolve and burst decks save only the vectors that they measure.
+- The bench prints its CPU time as `cpu time`, user and system of itself and its ngspice runs. It
+  is printed as text, not as a figure, so that the samples still differ only by their measurements.
+
+## Runs
+
+`signoff sim signoff/slice.toml sampler --corner ss --samples 2 -j 1` on the schematic, before on a
+copy of commit 661ab13 with only the CPU print added, after at commit 81361be. Other ngspice runs
+shared the machine, with a load average of 10 to 12 on eight cores during the run before and about
+9 during the run after, so part of the difference in the nominal run is load. An earlier run of the
+same code took 74 s for sample 2 at the higher load.
+
+| run | sample 1 CPU (s) | sample 2 CPU (s) | nominal CPU (s) | signoff sim user time (s) |
+|---|---|---|---|---|
+| before | 238 | 216 | 158 | 611 |
+| after | 56 | 56 | 125 | 238 |
+
+A sample now takes a quarter to a third of its former CPU. The resolve figures of each sample are the
+same to four digits, since the same transients run on the same draw:
+
+| figure | sample 1 before | sample 1 after | sample 2 before | sample 2 after |
+|---|---|---|---|---|
+| resolve_pos_ps | 373.8 | 373.8 | 370.6 | 370.6 |
+| resolve_neg_ps | 346.6 | 346.6 | 388.8 | 388.8 |
+| resolve_ps | 373.8 | 373.8 | 388.8 | 388.8 |
+| vref_clocked_shift_mv | -0.006814 | -0.006814 | -0.006811 | -0.006811 |
+
+The nominal run at ss printed every figure as before, to four digits (resolve_ps 383.2,
+dac_kickback_mv 0.01728, vref_burst_shift_mv 1.899, vref_min_pct 50, vref_lsb_mv 7.916).
+Twenty samples should now take 19 to 25 CPU minutes instead of 77. The full run of 20 samples
+was not repeated.
