@@ -79,8 +79,9 @@ def dq_group(name, count, clk_rise, clk_fall):
     ]
 
 
-def transfer(vddq):
+def transfer():
     """vref at every code, one operating point each."""
+    vddq = corner()["vddq"]
     lines = ["Vddq vddq 0 {vddq}", *code_sources(0), DAC, ".control", "save v(vref)"]
     for code in range(64):
         # alter the code sources in place, as alterparam and reset would expand the DAC again for every code
@@ -294,7 +295,7 @@ def cpu_seconds():
 
 
 def nominal(where, found):
-    levels = transfer(where["vddq"])
+    levels = transfer()
     gains, bandwidths = preamp_ac(levels)
     shift, left = burst()
     report("vref_min_pct", 100 * min(levels) / where["vddq"])
