@@ -111,5 +111,7 @@ this change took 709 to 1,016 s a corner, so it does not reach 10 minutes. The r
 about 580 s of it at tt, most of that the 10 MHz run over its whole 100 ns period, and no change
 tried here or above cuts them with every figure within 1 %. Two smaller cuts were not built: the
 300 MHz ripple run could follow the dc test in one transient, and the 100 MHz run could follow the
-10 MHz one. Each would save one 5 ns settling and one netlist expansion, about 35 and 25 s a
-corner, and each needs its own reference run, as both change the history before a measured window.
+10 MHz one. Each would save one netlist expansion and operating point (7 to 14 s) and at most
+part of a 5 ns settling, since the supply must first come back from the dc test's last level and
+the ripple must start on the same phase against DQS. Each would need its own reference run, as
+both change the history before a measured window.
