@@ -84,7 +84,7 @@ def transfer():
     vddq = corner()["vddq"]
     lines = ["Vddq vddq 0 {vddq}", *code_sources(0), DAC, ".control", "save v(vref)"]
     for code in range(64):
-        # alter the code sources in place, as alterparam and reset would expand the DAC again for every code
+        # Alter the code sources in place, because alterparam and reset would expand the DAC again for every code.
         lines += [f"alter vcode{bit} dc = {vddq * ((code >> bit) & 1):.6g}" for bit in range(6)]
         lines += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}"]
     lines += [".endc"]
