@@ -62,3 +62,7 @@ The nominal run at ss printed every figure as before, to four digits (resolve_ps
 dac_kickback_mv 0.01728, vref_burst_shift_mv 1.899, vref_min_pct 50, vref_lsb_mv 7.916).
 Twenty samples should now take 19 to 25 CPU minutes instead of 77. The full run of 20 samples
 was not repeated.
+
+A nominal run at tt at commit 176c49e (`--samples 0`) printed the tt column of the read path
+document within its rounding (resolve_ps 267.7, preamp_gain_code29 4.521, dac_kickback_mv 0.02292,
+clk_cap_ff 19.27, vref_burst_shift_mv 2.436) in 160 s of CPU.
