@@ -194,7 +194,8 @@ def lane_codes(where):
     """Codes that the logic finds on its loop models, built from transistor runs of the blocks at this corner.
 
     Returns pu_code, pd_code, vref_code, delay_code (the fine code, row and column as kawddr.delay_code
-    maps it), coarse, alignment (UI), and the read gate of a read at these codes: enable_s and release_s
+    maps it), coarse, alignment (UI), the lowest clk_rise pulse and the lost and shrunk pulses of the
+    strobe deck at codes 0 and 127, and the read gate of a read at these codes: enable_s and release_s
     are the receiver enable's rise and the divider reset's release, and first_edge_s the first strobe
     edge at the pad, each after the clk_ser and ck800 rising edge that takes the read command. That edge
     comes (LATENCY - 1) clk_ser cycles plus flight_s before the first strobe edge, flight_s being the
@@ -225,7 +226,7 @@ def lane_codes(where):
     # STROBE PATH
     # The coarse runs take three cycles after the warm-up, which the slowest setting at ss needs to clear the line.
     try:
-        delays, flight, _, counts = lane.strobe_delays([0, delay_code.LARGEST], vdd, centre, "train_strobe")
+        delays, flight, lowest, counts = lane.strobe_delays([0, delay_code.LARGEST], vdd, centre, "train_strobe")
         ends = [delay.measure([0], [3], f"train_coarse_{setting}", coarse=setting)
                 for setting in range(COARSE_SETTINGS)]
     except WaveformError as error:
@@ -256,7 +257,9 @@ def lane_codes(where):
     codes = {"pu_code": pu_code, "pd_code": pd_code, "vref_code": found["vref_code"],
              "delay_code": found["delay_code"], "coarse": found["coarse"], "alignment": found["alignment"],
              "enable_s": 1e-12 * found["enable_ps"], "release_s": 1e-12 * found["release_ps"],
-             "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": float(flight)}
+             "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": float(flight),
+             "strobe_pulse_min_v": float(lowest), "strobe_lost_pulses": counts["lost"],
+             "strobe_shrunk_pulses": counts["shrunk"]}
     print(f"training at {where['name']}: " + ", ".join(f"{key} {value:.4g}" for key, value in items.items()))
     print(f"training codes: pull-up {pu_code}, pull-down {pd_code}, vref {codes['vref_code']} (nearest tap "
           f"{old_vref}), coarse {codes['coarse']}, fine {codes['delay_code']}, alignment {codes['alignment']}, "
