@@ -19,16 +19,16 @@ C {iopin.sym} 0 -260 0 0 {name=p10 lab=vssq}
 T {DATA AND BREAK-BEFORE-MAKE} 0 -1180 0 0 0.3 0.3 {}
 N 0 -1000 140 -1000 {lab=d}
 N 0 -960 140 -960 {lab=odt}
-C {tx_predriver_nor.sym} 200 -980 0 0 {name=xnorx wp=6u wn=2u c=2f}
+C {tx_predriver_nor.sym} 200 -980 0 0 {name=xnorx wp=8u wn=3u c=2f}
 C {lab_pin.sym} 180 -1030 0 0 {name=l1 lab=vddq}
 C {lab_pin.sym} 180 -930 0 0 {name=l2 lab=vssq}
-T {odt holds x low, so the pull-down never engages} 120 -900 0 0 0.15 0.15 {}
+T {8u/3u: x carries the wider upgo gate; odt holds x low, so the pull-down never engages} 120 -900 0 0 0.15 0.15 {}
 N 260 -980 300 -980 {lab=x}
 N 300 -980 340 -980 {lab=x}
 N 300 -980 300 -1120 {lab=x}
 N 300 -1120 540 -1120 {lab=x}
 C {lab_pin.sym} 300 -980 0 0 {name=l3 lab=x}
-C {tx_predriver_inv.sym} 400 -980 0 0 {name=xinvn wp=1.5u wn=0.75u c=1f}
+C {tx_predriver_inv.sym} 400 -980 0 0 {name=xinvn wp=3u wn=1.5u c=1f}
 C {lab_pin.sym} 390 -1030 0 0 {name=l4 lab=vddq}
 C {lab_pin.sym} 390 -930 0 0 {name=l5 lab=vssq}
 N 460 -980 500 -980 {lab=xn}
@@ -37,14 +37,14 @@ C {lab_pin.sym} 500 -980 0 0 {name=l6 lab=xn}
 C {tx_predriver_inv.sym} 600 -980 0 0 {name=xinvd wp=4u wn=2u c=1f}
 C {lab_pin.sym} 590 -1030 0 0 {name=l7 lab=vddq}
 C {lab_pin.sym} 590 -930 0 0 {name=l8 lab=vssq}
-T {two inverters hold the pull-down release back, since the POD rising edge starts when it lets go} 440 -900 0 0 0.15 0.15 {}
-C {tx_predriver_nor.sym} 600 -1100 0 0 {name=xnorup wp=12u wn=6u c=6f}
+T {two inverters hold the pull-down release back, since the POD rising edge starts when it lets go; 3u/1.5u sets the far-end duty cycle at ss} 440 -900 0 0 0.15 0.15 {}
+C {tx_predriver_nor.sym} 600 -1100 0 0 {name=xnorup wp=16u wn=6u c=6f}
 C {lab_pin.sym} 540 -1080 0 0 {name=l9 lab=pd_g[7]}
 C {lab_pin.sym} 580 -1150 0 0 {name=l10 lab=vddq}
 C {lab_pin.sym} 580 -1050 0 0 {name=l11 lab=vssq}
 N 660 -1100 760 -1100 {lab=upgo}
 C {lab_pin.sym} 760 -1100 0 1 {name=l12 lab=upgo}
-T {12u/6u: upgo carries fifteen NAND inputs, rises only once x and the base pull-down gate are low} 680 -1160 0 0 0.15 0.15 {}
+T {16u/6u: upgo carries fifteen NAND inputs, rises only once x and the base pull-down gate are low} 680 -1160 0 0 0.15 0.15 {}
 N 660 -980 700 -980 {lab=xd}
 N 700 -980 700 -920 {lab=xd}
 N 700 -920 760 -920 {lab=xd}
@@ -73,13 +73,13 @@ C {lab_pin.sym} 390 -500 0 0 {name=l28 lab=vddq}
 C {lab_pin.sym} 390 -400 0 0 {name=l29 lab=vssq}
 T {the base legs follow pu_on and pd_on alone} 300 -380 0 0 0.15 0.15 {}
 T {PULL-UP LEG GATES} 1200 -1300 0 0 0.3 0.3 {}
-C {tx_predriver_nand.sym} 1300 -1200 0 0 {name=xnu7 wp=5u wn=4u c=3f}
+C {tx_predriver_nand.sym} 1300 -1200 0 0 {name=xnu7 wp=7u wn=6u c=3f}
 C {lab_pin.sym} 1240 -1220 0 0 {name=l30 lab=upgo}
 C {lab_pin.sym} 1240 -1180 0 0 {name=l31 lab=pu_on}
 C {lab_pin.sym} 1360 -1200 0 1 {name=l32 lab=pu_g[7]}
 C {lab_pin.sym} 1280 -1250 0 0 {name=l33 lab=vddq}
 C {lab_pin.sym} 1280 -1150 0 0 {name=l34 lab=vssq}
-T {5u/4u: releases the 13u base PMOS in about 40 ps} 1380 -1220 0 0 0.15 0.15 {}
+T {7u/6u: pu_g7 carries the 13u base PMOS and the 15u dngo_b input} 1380 -1220 0 0 0.15 0.15 {}
 C {tx_predriver_nand.sym} 1300 -1080 0 0 {name=xnu6[3:0] wp=1.72u wn=1.38u c=1f}
 C {lab_pin.sym} 1240 -1100 0 0 {name=l35 lab=upgo}
 C {lab_pin.sym} 1240 -1060 0 0 {name=l36 lab=puen[6]}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 1360 -360 0 1 {name=l67 lab=pu_g[0]}
 C {lab_pin.sym} 1280 -410 0 0 {name=l68 lab=vddq}
 C {lab_pin.sym} 1280 -310 0 0 {name=l69 lab=vssq}
 T {PULL-DOWN LEG GATES} 1700 -1300 0 0 0.3 0.3 {}
-C {tx_predriver_nor.sym} 1800 -1200 0 0 {name=xnd7 wp=8u wn=2.5u c=3f}
+C {tx_predriver_nor.sym} 1800 -1200 0 0 {name=xnd7 wp=12u wn=5u c=3f}
 C {lab_pin.sym} 1740 -1220 0 0 {name=l70 lab=dngo_b}
 C {lab_pin.sym} 1740 -1180 0 0 {name=l71 lab=pdenb7}
 C {lab_pin.sym} 1860 -1200 0 1 {name=l72 lab=pd_g[7]}
 C {lab_pin.sym} 1780 -1250 0 0 {name=l73 lab=vddq}
 C {lab_pin.sym} 1780 -1150 0 0 {name=l74 lab=vssq}
-T {8u/2.5u: engages the base NMOS in about 40 ps} 1880 -1220 0 0 0.15 0.15 {}
+T {12u/5u: pd_g7 carries the 5u base NMOS and the 22u upgo input} 1880 -1220 0 0 0.15 0.15 {}
 C {tx_predriver_nor.sym} 1800 -1080 0 0 {name=xnd6[3:0] wp=2.75u wn=0.86u c=1f}
 C {lab_pin.sym} 1740 -1100 0 0 {name=l75 lab=dngo_b}
 C {lab_pin.sym} 1740 -1060 0 0 {name=l76 lab=pdenb[6]}
