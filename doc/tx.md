@@ -48,23 +48,31 @@ Each side engages only after the other is released. upgo rises only once x and t
 both low, and dngo_b falls only once the delayed data (xd) and the base pull-up gate are both high. The
 pull-down release waits two inverters (xd), because under POD the rising pad edge starts as soon as the
 pull-down lets go. Leg gates are scaled with the leg they drive, down to minimum size. The seventh finger
-adds about half again to the gate load on upgo and dngo_b, so their gates are 1.5 times the six-finger sizes.
+adds about half again to the gate load on upgo and dngo_b, so xnanddn is 1.5 times its six-finger size and
+xnorup (16u/6u) a little more.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| rise_delay_ps (d to pad) | 400 | | |
-| fall_delay_ps (d to pad) | 418 | | |
-| gap_rising_ps (pull-down released to pull-up engaged) | 151 | | |
-| gap_falling_ps (pull-up released to pull-down engaged) | 134 | | |
+The base gates pu_g7 and pd_g7 each carry an interlock input as well as their base leg (15u on pu_g7, 22u on
+pd_g7), so xnu7 (7u/6u) and xnd7 (12u/5u) are sized for both. x carries the wide xnorup, and its NOR is
+8u/3u. The first of the two release inverters (xinvn, 3u/1.5u) sets how soon the pull-down lets go, and with
+it the far-end duty cycle at ss. These sizes came from the write strobe's place in the DQ eye (see Write
+strobe below and the design note on the write strobe offset at ss).
 
-These come from `signoff sim signoff/slice.toml tx_predriver --corner tt` (schematic, commit 78ee19b). The
-bench drives six pre-drivers and slices at the calibrated codes into 50 ohm to VDDQ and 200 fF, with d driven
-through 200 ohm with 60 ps edges. Pad delays are taken at 72 % of VDDQ (the mid-level of that load), and the
-gaps between the base gates at half VDDQ. The bench took 200 s of CPU, most of it the calibration.
+| figure | tt, 78ee19b | tt | ss, 661ab13 | ss |
+|---|---|---|---|---|
+| rise_delay_ps (d to pad) | 400 | 376 | 507 | 474 |
+| fall_delay_ps (d to pad) | 418 | 397 | 541 | 514 |
+| gap_rising_ps (pull-down released to pull-up engaged) | 151 | 126 | 213 | 178 |
+| gap_falling_ps (pull-up released to pull-down engaged) | 134 | 109 | 186 | 152 |
+
+These come from `signoff sim signoff/slice.toml tx_predriver --corner tt` and `--corner ss` (schematic). The
+unlabelled columns are commit 7b14601. The bench drives six pre-drivers and slices at the calibrated codes
+into 50 ohm to VDDQ and 200 fF, with d driven through 200 ohm with 60 ps edges. Pad delays are taken at 72 %
+of VDDQ (the mid-level of that load), and the gaps between the base gates at half VDDQ. The bench took 219 s
+of CPU at tt and 135 s at ss at 7b14601, most of it the calibration.
 
 The six-finger pre-driver and slice gave 344 and 360 ps and gaps of 141 and 116 ps at tt, so the seventh
-finger costs about 57 ps in each direction (see the design note on the seventh finger's delay). ss and ff
-have not been rerun with the seventh finger.
+finger cost about 57 ps in each direction (see the design note on the seventh finger's delay), of which the
+resized interlock gives back about 22 ps. ff has not been rerun with the seventh finger.
 
 ## Slice
 
@@ -345,6 +353,19 @@ of 673 mV and 0.951 UI, and 1.23 pJ/bit into 50 ohm and 200 fF. The latency grow
 pre-driver's), and the energy by 23 %, from the gate and pad capacitance of finger 6. The other rows have not
 been rerun.
 
+With the resized interlock (commit 7b14601, schematic) the bench gives the figures below into 50 ohm and
+200 fF. The ss row before it was run by hand at 661ab13 with the corner header that signoff writes.
+
+| corner | commit | bit errors (of 40) | latency (UI) | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 78ee19b | 0 | 11.11 | 673 | 0.951 | 1.23 | 312 |
+| tt | 7b14601 | 0 | 11.09 | 673.5 | 0.948 | 1.38 | 302 |
+| ss | 661ab13 | 0 | 11.48 | 635.3 | 0.931 | 1.10 | 288 |
+| ss | 7b14601 | 0 | 11.46 | 635.6 | 0.924 | 1.25 | 282 |
+
+The wider interlock gates cost about 0.15 pJ/bit. The near-end eye into this load loses 0.003 UI at tt and
+0.007 UI at ss, while the far-end eye behind the channel widens at every corner (see Write strobe below).
+
 Latency is the start of bit d0 at the pad (the eye centre less half a UI) after the ck200 rising edge that
 latches its word. It is 10 UI of serialiser pipeline plus the delay of the last mux, the pre-driver and the
 slice, about 1.0 UI at tt (640 ps), 1.4 UI at ss and 0.8 UI at ff. The channel rows add the flight time.
@@ -357,11 +378,43 @@ four that terminate and the two that only drive. Each group is therefore one pai
 pairs as with six separate pairs (665.6 mV, 0.9599 UI, 0.9975 pJ/bit, 0 errors in 40 bits), in 652 s of CPU
 against 944 s, both on a machine busy with other simulations.
 
+## Write strobe
+
+tx_dqs is two copies of tx_dq on the same codes, one sending the true words and one the complement. Its
+clocks run UI/2 behind the DQ clocks, so its crossings leave half a UI after the DQ transitions and should
+reach the DRAM pad at the DQ eye centre. The lane prints the largest distance of a crossing from that centre
+over the written burst (write_dqs_offset_ui, at most 0.1 UI) and the mean (write_dqs_mean_offset_ps).
+
+The strobe toggles every UI after a static preamble, so its crossings fall where DQ's transitions after a
+single bit fall, and its first crossing where DQ's transitions after long runs fall. The DQ eye centre lies
+between the latest and the earliest of these, so the offset is about half the write path's far-end ISI on
+each side, and a duty-cycle error at the far end shows up as the difference between the two. The mean lies
+25 to 30 ps early at every corner, and the largest offsets are the first two crossings of the burst.
+
+| corner | commit | eye (mV, UI) | mean offset (ps) | first, second crossing (ps) | largest offset (UI) |
+|---|---|---|---|---|---|
+| tt | 661ab13 | 357.7, 0.815 | -27.7 | +46.6, -50.6 | 0.0810 |
+| ss | 661ab13 | 316.8, 0.747 | -28.6 | +65.5, -61.1 | 0.1048 |
+| ff | 661ab13 | 389.5, 0.829 | -26.1 | +46.4, -49.9 | 0.0798 |
+| tt | 7b14601 | 360.8, 0.835 | -24.9 | +49.1, -47.8 | 0.0785 |
+| ss | 7b14601 | 325.7, 0.787 | -30.1 | +52.2, -55.5 | 0.0888 |
+| ff | 7b14601 | 391.7, 0.838 | -25.8 | +47.1, -51.0 | 0.0816 |
+
+These come from a write-only deck run by hand on the schematic: tx_dq and tx_dqs with the lane's clocks,
+words and calibrated codes, the PDN, the three channels and the DRAM terminations, and the read side's pad
+loads switched off, but no neighbours. It takes the eye and the offsets at the far-end pads as the lane does
+(kawddr/lane_timing.offsets_from_centres), over the 64 written bits, in 270 to 400 s of CPU a corner. At
+661ab13 it gave 0.1048 UI at ss, where the lane gave 0.1054 UI at c8449bb, which has the same circuits.
+
+In the same runs the DQS serialiser edges sit UI/2 after the DQ ones within 0.6 ps at every corner, so the
+launch paths track. The change at 7b14601 is in the shared pre-driver (see Pre-driver above). It brings the
+rising and falling far-end ISI at ss from 118 and 136 ps to 111 and 112 ps.
+
 ## Not done
 
 - The write eye at ss is taken from 40 bits into the channel model alone, not from the lane.
 - The comparator takes up to 500 ns to settle 1 mV past its offset, so the logic's search needs a
   wait of at least 500 ns a step; a faster gain stage has not been tried.
-- The pre-driver delays and gaps with the seventh finger are measured at tt only.
+- The pre-driver delays and gaps with the seventh finger are measured at tt and ss only.
 - PSIJ of the launch path (last ser_latch_mux, tx_predriver, tx_slice) is not extracted yet.
 - benches/tx_dq.py and benches/tx_predriver.py have entries in signoff/slice.toml but no rows.
