@@ -410,9 +410,13 @@ In the same runs the DQS serialiser edges sit UI/2 after the DQ ones within 0.6 
 launch paths track. The change at 7b14601 is in the shared pre-driver (see Pre-driver above). It brings the
 rising and falling far-end ISI at ss from 118 and 136 ps to 111 and 112 ps.
 
+The lane itself at 7b14601 (`signoff sim signoff/slice.toml lane --corner ss`, schematic, 1,716 s of CPU)
+gives write_dqs_offset_ui 0.0876 and a mean of -30.1 ps over 64 crossings, with a write eye of 324.7 mV and
+0.790 UI, no bit errors and 2.14 pJ/bit of write energy, against 0.1054 UI, 315 mV, 0.749 UI and
+1.84 pJ/bit at c8449bb.
+
 ## Not done
 
-- The write eye at ss is taken from 40 bits into the channel model alone, not from the lane.
 - The comparator takes up to 500 ns to settle 1 mV past its offset, so the logic's search needs a
   wait of at least 500 ns a step; a faster gain stage has not been tried.
 - The pre-driver delays and gaps with the seventh finger are measured at tt and ss only.
