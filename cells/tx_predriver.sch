@@ -22,7 +22,7 @@ N 0 -960 140 -960 {lab=odt}
 C {tx_predriver_nor.sym} 200 -980 0 0 {name=xnorx wp=8u wn=3u c=2f}
 C {lab_pin.sym} 180 -1030 0 0 {name=l1 lab=vddq}
 C {lab_pin.sym} 180 -930 0 0 {name=l2 lab=vssq}
-T {8u/3u: x carries the wider upgo gate; odt holds x low, so the pull-down never engages} 120 -900 0 0 0.15 0.15 {}
+T {8u/3u for the wider xnorup. odt holds x low, so the pull-down never engages} 120 -900 0 0 0.15 0.15 {}
 N 260 -980 300 -980 {lab=x}
 N 300 -980 340 -980 {lab=x}
 N 300 -980 300 -1120 {lab=x}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 500 -980 0 0 {name=l6 lab=xn}
 C {tx_predriver_inv.sym} 600 -980 0 0 {name=xinvd wp=4u wn=2u c=1f}
 C {lab_pin.sym} 590 -1030 0 0 {name=l7 lab=vddq}
 C {lab_pin.sym} 590 -930 0 0 {name=l8 lab=vssq}
-T {two inverters hold the pull-down release back, since the POD rising edge starts when it lets go; 3u/1.5u sets the far-end duty cycle at ss} 440 -900 0 0 0.15 0.15 {}
+T {two inverters hold the pull-down release back, since the POD rising edge starts when it lets go. xinvn at 3u/1.5u sets the far-end duty cycle at ss} 440 -900 0 0 0.15 0.15 {}
 C {tx_predriver_nor.sym} 600 -1100 0 0 {name=xnorup wp=16u wn=6u c=6f}
 C {lab_pin.sym} 540 -1080 0 0 {name=l9 lab=pd_g[7]}
 C {lab_pin.sym} 580 -1150 0 0 {name=l10 lab=vddq}
