@@ -247,7 +247,8 @@ network, write DQS check, run time). The cases below are the ones it found.
      - The lane prints the offset.
      - Own row ``write_dqs_offset`` (``lane``): 0.079 UI at tt and 0.077 UI at ff in the clean-clone run of 8103f72,
        0.1054 UI at ss with ``signoff sim`` at c8449bb and in the clean-clone run of 73abf8e. After the
-       pre-driver's interlock was resized, 0.0876 UI at ss with ``signoff sim`` at 7b14601.
+       pre-driver's interlock was resized, 0.0790, 0.0876 and 0.0791 UI at tt, ss and ff with ``signoff sim``
+       on the pre-driver of 7b14601.
    * - RV12
      - With signoff's numdgt=10, wrdata writes repeated time stamps after some breakpoints, and the waveform
        reader stops the bench.

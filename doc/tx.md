@@ -410,10 +410,17 @@ In the same runs the DQS serialiser edges sit UI/2 after the DQ ones within 0.6 
 launch paths track. The change at 7b14601 is in the shared pre-driver (see Pre-driver above). It brings the
 rising and falling far-end ISI at ss from 118 and 136 ps to 111 and 112 ps.
 
-The lane itself at 7b14601 (`signoff sim signoff/slice.toml lane --corner ss`, schematic, 1,716 s of CPU)
-gives write_dqs_offset_ui 0.0876 and a mean of -30.1 ps over 64 crossings, with a write eye of 324.7 mV and
-0.790 UI, no bit errors and 2.14 pJ/bit of write energy, against 0.1054 UI, 315 mV, 0.749 UI and
-1.84 pJ/bit at c8449bb.
+The lane itself confirms it. Each row below is `signoff sim signoff/slice.toml lane --corner X` on the
+schematic with the pre-driver of 7b14601, 64 crossings and no bit errors at each corner.
+
+| corner | write_dqs_offset_ui | mean offset (ps) | write eye (mV, UI) | write energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.0790 | -24.5 | 359.9, 0.832 | 2.35 | 1,698 |
+| ss | 0.0876 | -30.1 | 324.7, 0.790 | 2.14 | 1,716 |
+| ff | 0.0791 | -24.9 | 390.4, 0.838 | 2.60 | 1,937 |
+
+Before the change the lane gave 0.1054 UI, 315 mV, 0.749 UI and 1.84 pJ/bit at ss (`signoff sim` at
+c8449bb), and 0.079 and 0.077 UI, 2.07 and 2.29 pJ/bit at tt and ff (clean-clone run of 73abf8e). The wider interlock gates add about 0.3 pJ/bit of write energy, against a row of at most 15.
 
 ## Not done
 

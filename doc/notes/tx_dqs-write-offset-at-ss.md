@@ -43,4 +43,5 @@ keep the same cells, codes and loads.
 In the same deck at 7b14601 the rising and falling ISI at ss are 111 and 112 ps, and the largest offset is
 0.0888 UI at ss, 0.0785 UI at tt and 0.0816 UI at ff. The far-end write eye widens at every corner. Rising
 edges now reach the threshold 16 to 18 ps before falling ones at tt and ff, so ff gives up 1 ps of its
-margin.
+margin. The lane on this pre-driver gives 0.0790, 0.0876 and 0.0791 UI at tt, ss and ff, for about
+0.3 pJ/bit more write energy.
