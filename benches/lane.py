@@ -5,9 +5,14 @@ import sys
 
 import numpy as np
 
-from kawddr import delay_code, dram, eye, lane_timing, prbs, spice
+from pathlib import Path
+
+from kawddr import delay_code, dram, eye, lane_timing, parameters, prbs, spice, supply_fit, write_model
 from kawddr.waveform import WaveformError, crossings
 from kawddr.spice import SimulationError, report, require
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model as model_bench  # noqa: E402
 
 UI = 625e-12
 WORD = 8 * UI
@@ -18,6 +23,9 @@ WRITE_BITS = 64
 READ_BITS = 63
 EXTRA_BITS = 8
 NEIGHBOURS = 7
+# The seven neighbours play two phases of PRBS7, four and three copies on one instance each. Their devices
+# drop from 2,072 to 592 for the same mean VDDQ and VSSQ current as seven single neighbours.
+NEIGHBOUR_GROUPS = [(18, 4), (90, 3)]   # PRBS7 offset, copies
 LEVELS = ["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp",
           "tx_dq.sp", "tx_dqs.sp", "rx_dq.sp", "rx_dqs.sp", "slice_lane.sp"]
 
@@ -44,6 +52,15 @@ SWEEP_PULSES = 3            # rising strobe edges after the preamble
 FLIGHT_LIMIT = 0.9e-9       # channel flight time the sweep deck allows for, against 750 ps at tt
 LONGEST_DELAY = 3.0e-9      # strobe delay the sweep deck allows for, against 2.54 ns at ss and code 127
 SHRUNK = 0.9                # a clk_rise pulse below this fraction of VDD is reported
+
+
+def schedule():
+    """Turnaround, DRAM read start, read preamble and first read bit at the DRAM, in seconds."""
+    turn = CLOCK_START + (FIRST_WORD + WRITE_BITS // 8) * WORD + (TX_LATENCY_UI + TURN_UI) * UI
+    read_at = turn + DRAM_READ_AFTER
+    preamble = read_at + 0.5 * UI
+    return {"turn": turn, "read_at": read_at, "preamble": preamble,
+            "first_read": preamble + READ_PREAMBLE_UI * UI}
 
 
 def includes():
@@ -110,8 +127,7 @@ def code_bits(value, width=6):
 
 
 # CODE SWEEPS
-# The logic that finds ZQ, Vref and delay codes on the model is not written yet, so the lane takes them from
-# short transistor sweeps of the blocks here, before the lane run.
+# The lane takes its codes from short transistor sweeps of the blocks here, before the lane run.
 
 ZQ_BITS = 7
 ZQ_CODES = 2 ** ZQ_BITS
@@ -268,11 +284,36 @@ def sweep_delay(vdd, vref):
     return int(round(np.interp(target, delays, coarse))), flight, lowest, counts
 
 
+def find_codes(where):
+    """Codes and read timing of the lane, under the keys that the logic's training gives them, and the
+    strobe sweep's pulse figures."""
+    vdd, vddq = where["vdd"], where["vddq"]
+    pu_code, pd_code = sweep_zq(vddq)
+    vref_code, low = sweep_vref(pu_code, vddq)
+    delay, flight, lowest, counts = sweep_delay(vdd, 0.5 * (vddq + low))
+    preamble = schedule()["preamble"]
+    return {"pu_code": pu_code, "pd_code": pd_code, "vref_code": vref_code, "delay_code": delay, "coarse": 0,
+            "alignment": None, "enable_s": preamble + flight + ENABLE_UI * UI,
+            "release_s": preamble + flight + RELEASE_UI * UI, "strobe_pulse_min_v": lowest,
+            "strobe_lost_pulses": counts["lost"], "strobe_shrunk_pulses": counts["shrunk"]}
+
+
+# MODEL
+
+def model_eye(where, codes):
+    """The model's far-end write eye of DQ0 on the lane's PRBS7, from block runs at the lane's ZQ codes."""
+    folder = where["dir"]
+    model_bench.write_blocks(folder, where["vdd"], where["vddq"], codes={"pu_code": codes["pu_code"],
+                                                                         "pd_code": codes["pd_code"]})
+    eyes, _ = write_model.write_eye(folder, write_model.build(folder))
+    return eyes[0]
+
+
 # LANE
 
 def lane(codes, where):
     vdd, vddq = where["vdd"], where["vddq"]
-    pu_code, pd_code, vref_code, delay_code = codes
+    pu_code, pd_code = codes["pu_code"], codes["pd_code"]
     sent = prbs.prbs7(WRITE_BITS + READ_BITS + EXTRA_BITS)
     word_time = lambda word: CLOCK_START + word * WORD
     # A node named like a parameter (vdd) on a subcircuit line of 100 ports or more is replaced by the value.
@@ -296,7 +337,8 @@ def lane(codes, where):
             lines += source(f"{name}{bit}", f"{name}{bit}", steps(points), CLOCK_OHM)
 
     # turnaround
-    turn = word_time(FIRST_WORD + WRITE_BITS // 8) + (TX_LATENCY_UI + TURN_UI) * UI
+    timing = schedule()
+    turn = timing["turn"]
     on_off = lambda before, after: steps([(0, before), (turn, after)])
     for group, odt in (("quad", True), ("pair", False)):
         for prefix in ("", "dqs_"):
@@ -308,9 +350,7 @@ def lane(codes, where):
     lines += source("preamp_en", "preamp_en", on_off(0, "{vdd}"), STATIC_OHM)
 
     # read at the DRAM
-    read_at = turn + DRAM_READ_AFTER
-    preamble = read_at + 0.5 * UI
-    first_read = preamble + READ_PREAMBLE_UI * UI
+    read_at, first_read = timing["read_at"], timing["first_read"]
     count = READ_BITS + EXTRA_BITS
     idle = int(np.ceil(first_read / UI)) + 1
     start = first_read - idle * UI
@@ -327,23 +367,21 @@ def lane(codes, where):
     # divider release, then receiver enable in the read preamble, placed by the bench
     # The release comes while the gate is still closed, as phy_ctrl times it, so the first gated edge
     # starts both dividers at every delay code.
-    flight = where["flight"]
-    enable = preamble + flight + ENABLE_UI * UI
-    release = preamble + flight + RELEASE_UI * UI
+    enable, release = codes["enable_s"], codes["release_s"]
     lines += source("rcv_en", "rcv_en", steps([(0, 0), (enable, "{vdd}")]), STATIC_OHM)
     lines += source("div_rst", "div_rst", steps([(0, "{vdd}"), (release, 0)]), STATIC_OHM)
 
     # codes
-    rows, cols = delay_bits(delay_code)
-    lines += static("coarse", "coarse", 0)
+    rows, cols = delay_bits(codes["delay_code"])
+    lines += static("coarse", "coarse", "{vdd}" if codes["coarse"] else 0)
     for name, bits in (("pu_code", code_bits(pu_code, ZQ_BITS)), ("pd_code", code_bits(pd_code, ZQ_BITS)),
-                       ("vref_code", code_bits(vref_code)), ("row", rows), ("col", cols)):
+                       ("vref_code", code_bits(codes["vref_code"])), ("row", rows), ("col", cols)):
         for index, bit in enumerate(bits):
             lines += static(f"{name}{len(bits) - 1 - index}", f"{name}{len(bits) - 1 - index}", "{vdd}" if bit else 0)
 
     # neighbours on VDDQ and VSSQ, each at its own phase of the pattern, writing and then reading with the lane
-    for neighbour in range(NEIGHBOURS):
-        lines.append(f"Xneighbour{neighbour} dram_vddq 0 vddq_die vssq_die neighbour_dq offset={18 * (neighbour + 1)} "
+    for group, (offset, copies) in enumerate(NEIGHBOUR_GROUPS):
+        lines.append(f"Xneighbour{group} dram_vddq 0 vddq_die vssq_die neighbour_dq offset={offset} copies={copies} "
                      f"start={CLOCK_START + TX_LATENCY_UI * UI:.6g} read_start={first_read:.6g} turn={turn:.6g} "
                      f"read_at={read_at:.6g} pu_code={pu_code} pd_code={pd_code}")
 
@@ -366,7 +404,7 @@ def lane(codes, where):
     ports += ["vddq_die", "vssq_die", "vdd_board", "0", "vddq_board", "0"]
     lines.append("Xlane " + " ".join(ports) + " slice_lane")
 
-    stop = first_read + flight + (count + SETTLE_UI) * UI
+    stop = enable + (READ_PREAMBLE_UI - ENABLE_UI + count + SETTLE_UI) * UI
     probes = ["v(pad)", "v(far)", "v(far_t)", "v(far_c)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
                 "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
@@ -424,7 +462,7 @@ def write_strobe_offsets(time, waves, first_centre):
     return lane_timing.offsets_from_centres(moments[burst], first_centre, UI)
 
 
-def read_figures(time, waves, sent, release, vdd):
+def read_figures(time, waves, sent, release, vdd, alignments=READ_ALIGNMENTS):
     edges = crossings(time, waves["v(xlane.clk_rise)"], vdd / 2, rising=True)
     edges = edges[edges > release]
     received = []
@@ -437,7 +475,7 @@ def read_figures(time, waves, sent, release, vdd):
     if compared == 0:
         raise SimulationError("no bit left the demultiplexers")
     errors = {alignment: sum(received[index] != stream[index + alignment] for index in range(compared))
-              for alignment in READ_ALIGNMENTS}
+              for alignment in alignments}
     alignment = min(errors, key=errors.get)
     return errors[alignment], alignment, compared
 
@@ -467,20 +505,22 @@ def main():
     where = spice.corner()
     vdd, vddq = where["vdd"], where["vddq"]
 
-    pu_code, pd_code = sweep_zq(vddq)
-    vref_code, low = sweep_vref(pu_code, vddq)
-    delay_code, where["flight"], lowest, counts = sweep_delay(vdd, 0.5 * (vddq + low))
-    report("strobe_pulse_min_v", lowest)
-    report("strobe_lost_pulses", counts["lost"])
-    report("strobe_shrunk_pulses", counts["shrunk"])
-    for name, value in (("zq_pu_code", pu_code), ("zq_pd_code", pd_code), ("vref_code", vref_code),
-                        ("delay_code", delay_code)):
-        report(name, value)
+    codes = find_codes(where)
+    for name in ("strobe_pulse_min_v", "strobe_lost_pulses", "strobe_shrunk_pulses"):
+        report(name, codes[name])
+    for name in ("pu_code", "pd_code"):
+        report(f"zq_{name}", codes[name])
+    for name in ("vref_code", "delay_code"):
+        report(name, codes[name])
 
-    waves, time, plan = lane((pu_code, pd_code, vref_code, delay_code), where)
+    # the model first, so that a model failure ends the bench before the long run
+    model = model_eye(where, codes)
+
+    waves, time, plan = lane(codes, where)
     sent = plan["sent"]
     write_errors, write_alignment, found, energy, start, bits_written = write_figures(time, waves, sent, vdd, vddq)
-    read_errors, read_alignment, bits_read = read_figures(time, waves, sent, plan["release"], vdd)
+    alignments = READ_ALIGNMENTS if codes["alignment"] is None else [codes["alignment"]]
+    read_errors, read_alignment, bits_read = read_figures(time, waves, sent, plan["release"], vdd, alignments)
 
     report("bit_errors", write_errors + read_errors)
     report("write_bit_errors", write_errors)
@@ -495,6 +535,10 @@ def main():
     report("write_dqs_crossings", offsets.size)
     report("write_dqs_offset_ui", np.abs(offsets).max() / UI)
     report("write_dqs_mean_offset_ps", offsets.mean() * 1e12)
+    report("model_write_eye_height_mv", model.height_mv)
+    report("model_write_eye_width_ui", model.width_ui)
+    report("eye_height_error_pct", write_model.eye_error_pct(model.height_mv, found.height_mv))
+    report("eye_width_error_pct", write_model.eye_error_pct(model.width_ui, found.width_ui))
     if os.environ.get("KAWDDR_PLOTS") == "1":
         plot(time, waves["v(far)"], start + write_alignment * UI, found)
 
@@ -508,6 +552,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError) as problem:
+    except (SimulationError, WaveformError, parameters.ParameterError, write_model.ModelError,
+            supply_fit.FitError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

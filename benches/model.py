@@ -59,15 +59,16 @@ def steps(levels, changes):
     return "pwl(" + " ".join(text) + ")"
 
 
-def driver_block(folder, vddq):
+def driver_block(folder, vddq, codes=None):
     """Codes, resistance, edges and launch delays of the last serialiser stage and six slices.
 
     The final ser_latch_mux takes its two inputs from bench sources that change half a UI after each
     ck800 rising edge, so either input has at least half a UI of set-up to the edge that takes it.
     Slot n of the output is due at CLOCK_START + n UI; a launch delay is a pad crossing less that
-    time, for even and odd slots and each direction.
+    time, for even and odd slots and each direction. The lane passes its own ZQ codes, so that the
+    model runs at the codes of the transistors that it is compared with.
     """
-    found = zq.calibrate()
+    found = zq.calibrate() if codes is None else codes
     pu_code, pd_code = found["pu_code"], found["pd_code"]
     pu_ohm, pd_ohm, _ = zq.driver_figures(pu_code, pd_code)
 
@@ -275,10 +276,10 @@ def read_terms(blocks, noise):
 
 # MAIN
 
-def write_blocks(folder, vdd, vddq, spent=None):
+def write_blocks(folder, vdd, vddq, spent=None, codes=None):
     """Parameter files of the blocks that the real-number model reads, for this bench and the lane."""
     spent = {} if spent is None else spent
-    driver = driver_block(folder, vddq)
+    driver = driver_block(folder, vddq, codes)
     spent["driver"] = cpu_seconds()
     channel_block(folder, vddq, 0.5 * (driver["pu_ohm"] + driver["pd_ohm"]))
     spent["channel"] = cpu_seconds()
