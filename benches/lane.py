@@ -23,9 +23,10 @@ WRITE_BITS = 64
 READ_BITS = 63
 EXTRA_BITS = 8
 NEIGHBOURS = 7
-# The seven neighbours play two phases of PRBS7, four and three copies on one instance each. Their devices
-# drop from 2,072 to 592 for the same mean VDDQ and VSSQ current as seven single neighbours.
-NEIGHBOUR_GROUPS = [(18, 4), (90, 3)]   # PRBS7 offset, copies
+# The seven neighbours play two phases of PRBS7, four and three copies on one instance each, which takes
+# their devices from 2,072 to 592. The two phases give the same count of ones and of transitions, within
+# 0.5 %, as the seven phases 18, 36 ... 126 over the lane's write and read bits.
+NEIGHBOUR_GROUPS = [(22, 4), (107, 3)]   # PRBS7 offset, copies
 LEVELS = ["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp",
           "tx_dq.sp", "tx_dqs.sp", "rx_dq.sp", "rx_dqs.sp", "slice_lane.sp"]
 
