@@ -2,10 +2,9 @@ import math
 import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
-
-from pathlib import Path
 
 from kawddr import delay_code, dram, eye, lane_timing, parameters, prbs, spice, supply_fit, write_model
 from kawddr.waveform import WaveformError, crossings
@@ -24,7 +23,7 @@ READ_BITS = 63
 EXTRA_BITS = 8
 NEIGHBOURS = 7
 # The seven neighbours play two phases of PRBS7, four and three copies on one instance each, which takes
-# their devices from 2,072 to 592. The two phases give the same count of ones and of transitions, within
+# their transistors from 2,912 to 832. The two phases give the same count of ones and of transitions, within
 # 0.5 %, as the seven phases 18, 36 ... 126 over the lane's write and read bits.
 NEIGHBOUR_GROUPS = [(22, 4), (107, 3)]   # PRBS7 offset, copies
 LEVELS = ["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp",
@@ -380,7 +379,7 @@ def lane(codes, where):
         for index, bit in enumerate(bits):
             lines += static(f"{name}{len(bits) - 1 - index}", f"{name}{len(bits) - 1 - index}", "{vdd}" if bit else 0)
 
-    # neighbours on VDDQ and VSSQ, each at its own phase of the pattern, writing and then reading with the lane
+    # neighbour groups on VDDQ and VSSQ, each at its own phase of the pattern, writing and then reading with the lane
     for group, (offset, copies) in enumerate(NEIGHBOUR_GROUPS):
         lines.append(f"Xneighbour{group} dram_vddq 0 vddq_die vssq_die neighbour_dq offset={offset} copies={copies} "
                      f"start={CLOCK_START + TX_LATENCY_UI * UI:.6g} read_start={first_read:.6g} turn={turn:.6g} "

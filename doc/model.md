@@ -26,9 +26,10 @@ The `model` bench (`benches/model.py`) runs in four steps at the corner that sig
 | sampler | Vref DAC transfer and the sampler bench's resolve deck at ±10 mV | resolve time, DAC kickback, Vref fraction at the bench's code, Vref LSB |
 | pdn | .ac of the VDDQ and VDD networks and of each decap bank alone | decap C and ESR, package L and R fitted to the die impedance from 10 MHz to 1 GHz, ODT and DRAM driver resistance, the pdn bench's estimated VDD load |
 
-The lane can build the same write model in its own run folder: `write_blocks(folder, vdd, vddq)` of
-the model bench writes the driver, channel and supply files, `kawddr.write_model.write_eye(folder)`
-returns the eight DQ eyes (DQ0 first, on the lane's 64 bits) with the model's other figures, and
+The lane builds the same write model in its own run folder: `write_blocks(folder, vdd, vddq,
+codes=...)` of the model bench writes the driver, channel and supply files at the lane's ZQ codes
+(without codes the driver block runs the ZQ search), `kawddr.write_model.write_eye(folder)` returns the
+eight DQ eyes (DQ0 first, on the lane's 64 bits) with the model's other figures, and
 `eye_error_pct(model, transistors)` gives the difference in percent of the transistor figure.
 
 ## Equations
@@ -202,9 +203,9 @@ the difference.
 With the bench's 9.1 mV of VDD noise the PSIJ term at ss would be 16.3 ps instead of 13.1 ps, and
 the read eye 0.553 UI.
 
-The write eye of DQ0 at tt is close to the lane's last transistor figures at tt (384 mV and
-0.83 UI, as the pending list states them). The lane does not yet print the comparison, so
-model_eye_height and model_eye_width stay pending.
+The lane now prints the comparison at its own codes. With `signoff sim` at 7438e1f the model's eye
+of DQ0 was 5.6 % higher and 7.6 % wider than the transistors' at tt, and 5.5 % higher and 12.1 % wider
+at ss MODEL_FF (see the lane's results).
 
 ## Planted fault
 

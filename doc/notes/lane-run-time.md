@@ -77,11 +77,95 @@ little more for 60 % more transistors, within the spread that the shared machine
 sweeps (ZQ, Vref and the strobe at four codes) take 180 to 210 s, most of it the strobe sweep, which
 now runs 9.6 ns instead of 7.8 ns so that the slowest code's edges fall inside it.
 
+## Grouped neighbours
+
+The seven neighbours are now two `neighbour_dq` instances with four and three copies. An instance with
+copies=n carries n times the multiplier of its pre-drivers and slices, its line, DRAM end and source
+resistors at 1/n and its pad capacitances at n times, so each of its nodes swings as in one neighbour.
+The two phases (PRBS7 offsets 22 and 107) give the same number of ones and of transitions as the seven
+phases 18, 36 ... 126 over the lane's write and read bits, within 0.5 %. In ngspice's expanded listing
+the lane deck holds 5,152 MOS transistors instead of 7,232, of which the neighbours hold 832 instead of
+2,912 (an m-instance counts once).
+
+We checked the currents once on a deck of the neighbours alone on `pdn_vddq`, with the lane's write and
+read times and codes 61 and 61 at ss (104 ns, 5,208 time points either way).
+
+| figure | seven neighbours | two groups | change |
+|---|---|---|---|
+| mean board VDDQ and VSSQ current over the write bits | 12.60 mA | 12.68 mA | +0.7 % |
+| mean board VDDQ and VSSQ current over the read bits | 40.46 mA | 40.16 mA | −0.8 % |
+| mean DRAM termination current over the write bits | 39.67 mA | 41.33 mA | +4.2 % |
+| rms of the board VDDQ current about its mean, write / read | 2.43 / 9.04 mA | 4.69 / 18.38 mA | ×1.9 / ×2.0 |
+| die VDDQ to die VSSQ peak to peak, write / read | 9.9 / 26.3 mV | 20.8 / 46.9 mV | ×2.1 / ×1.8 |
+| ngspice analysis time | 656 s | 184 s | ×0.28 |
+
+The mean currents agree within a few percent. The copies of a group switch together, so the ripple
+current and the die supply noise are about twice those of seven independent phases. The lane's die
+supply is therefore noisier than the byte's would be, which is on the safe side for its figures.
+
+On the first 24 ns of the lane deck at ss (1,238 time points), run one after the other, the seven
+neighbours took 470.7 s (1,661 Newton iterations for the operating point and 5,111 for the transient)
+and the two groups 306.2 s (685 and 5,024). An iteration became about 23 % cheaper, and the operating
+point needs less than half the iterations.
+
+## Where the time goes
+
+A deck of the three channels alone, driven by the bench's tanh sources for 104 ns, takes 1.5 s, but it
+sets the time step. It needed 5,208 time points at a 20 ps largest step, 4,754 at 40 ps and 5,411 at
+80 ps. With every line delay four times as long it needed 2,812 at 40 ps, while `rel` from 10 to 1000
+changed nothing. The shortest lossless lines (25 ps, the half spans at the ends of the board trace and
+the DRAM package) therefore hold the step near 25 ps. A larger step outside the write eye would gain
+little without longer spans, and ngspice keeps one largest step over a transient.
+
+On the same 24 ns deck we tried looser Newton tolerances.
+
+| options beside chgtol=1e-12 | Newton iterations of the transient | ngspice analysis time (s) |
+|---|---|---|
+| defaults | 5,024 | 306 |
+| reltol=2e-3 | 4,972 | 320 |
+| abstol=1e-10, vntol=1e-5 | 4,924 | 325 |
+
+Each saves 1 to 2 % of the iterations, less than the spread of the loaded machine, so neither is used
+and no reference run was needed. The operating point's first Newton solve meets a singular matrix at an
+internal node of a PSP transistor and falls back to dynamic gmin stepping. More iterations for the
+direct solve (itl1=1000) and rshunt=1e12 left it at 685 and 729 iterations, and source stepping
+(gminsteps=0) or spice3 gmin stepping (gminsteps=10) failed over to the transient operating point after
+about 1,900.
+
+## Runs of this round
+
+Every run is `signoff sim signoff/slice.toml lane` on the schematic, with the model's block runs at the
+lane's ZQ codes and the model's write eye printed beside the transistors'. The machine ran ten or more
+other ngspice processes on its eight cores throughout, so the CPU times are high by a margin that we
+cannot separate. The first row is the last run with seven single neighbours, for comparison.
+
+| commit | corner | cpu_s | ngspice analysis time (s) | time points | Newton iterations | eye height (mV) | eye width (UI) | energy (pJ/bit) | write DQS offset (UI) | bit errors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| c8449bb | ss | 1,615 | 1,330 | 5,293 | 23,713 | 315.0 | 0.7485 | 1.838 | 0.1054 | 34 (alignments 0 and 1 only) |
+| 7438e1f | ss | 1,336 | 1,270 | 5,293 | 22,475 | 315.7 | 0.7434 | 1.839 | 0.1112 | 0 |
+| 7438e1f | tt | 1,408 | 1,218 | 5,293 | 25,080 | 356.9 | 0.8112 | 2.075 | 0.0833 | 0 |
+RUN_FF
+
+The grouped neighbours moved the ss eye height by +0.2 %, the width by −0.7 % and the energy by less
+than 0.1 %. The write DQS offset grew by 0.006 UI at ss and 0.004 UI at tt against the clean-clone runs,
+most likely through the doubled supply ripple. At tt the operating point took 2,372 iterations.
+
+Run again on their own decks from the ss run, the code sweeps took 279 s of CPU (ZQ 104 s, Vref 9 s,
+strobe 166 s) and the model's block decks 36 s (the driver's resistance 13 s and its pad waveform 22 s),
+with about 20 s more to build and run the model. Taking the lane's ZQ codes spares the model its own ZQ
+search, four transistor runs of about 20 s each at ss.
+
+ngspice's analysis time follows the wall clock here rather than the process's CPU time. The tt lane
+deck reported 1,218 s, and 1,234 s passed between the deck's and the log's file times, while a sample
+of the ss lane process showed it with about three quarters of a core. On a loaded machine the analysis
+times above are therefore above the transient's share of `cpu_s`, which at ss was about 1,000 s.
+
 ## What is left
 
-The lane transient alone (1,041 s at tt) is well above the ten minutes that the plan accepts for the whole
-testbench. The stand-in code sweeps go once the logic finds the codes on the model, which leaves the
-transient. No tolerance was loosened beyond chgtol=1e-12 in this round, because each change needs its
-own reference run at the defaults. Fewer devices can only come from the design (the serialiser trees of
-DQ and DQS hold 1,176 transistors) or from lighter bench parts, and the neighbour pre-drivers are now
-the largest bench part.
+The lane transient alone is still about 1,000 s of CPU at ss on the loaded machine, against the ten
+minutes that the plan accepts, and `cpu_s` is 1,336 s at ss and 1,408 s at tt against 900 and 600 s.
+The time points are set by the 20 ps largest step and by the 25 ps lines of the channel, and each point
+takes about four Newton iterations whatever the tolerances. The remaining transistors are the slice's
+own (the DQS launch path alone holds 1,616), so a further cut needs longer line spans in the channel
+together with a larger step where no eye is measured, the logic's codes in place of the sweeps, and a
+quieter machine for the run.
