@@ -66,7 +66,7 @@ PDN noise, 10 ps rms random jitter on DQS and the sampler offset bound of `doc/m
 | strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 1.60 ps/mV | 2.98 ps/mV | 1.48 ps/mV | `psij`, schematic |
 | channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
 | read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.540 UI (at 31e70bf) | – | `model`, estimate |
-| model against transistors, write eye | within 20 % | not printed | not printed | not printed | `lane` |
+| model against transistors, write eye height / width | within 20 % | 5.6 / 7.6 % (at 7438e1f) | 5.5 / 12.1 % (at 7438e1f) | 7.8 / 6.6 % (at 7438e1f) | `lane`, model against schematic |
 | logic bench failures / cases / ZQ time-outs | 0 / ≥ 6 / ≥ 1 | 0 / 30 / 4 | – | – | `logic`, RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | – | – | `logic`, RTL |
 
@@ -95,7 +95,10 @@ ss, where the sixteen-stage line puts the sample two UI late (a run at c8449bb t
 and 1 only counted 34 of 63 read bits wrong). A lane run simulates 64 bits
 written and 63 read, which proves no error rate, and ngspice adds no device noise in transient. The lane
 took 1,487 s of CPU at tt and 1,569 s at ff in the run of 8103f72 (1,755 to 1,826 s a corner in that of
-73abf8e), and the whole `.ci/run` 65 minutes on 8 cores.
+73abf8e), and the whole `.ci/run` 65 minutes on 8 cores. With the seven neighbours in two groups and the
+model comparison added, `signoff sim` at 7438e1f took 1,408 s at tt, 1,336 s at ss and 1,621 s at ff
+beside other workers' runs, with the same errors and codes, the write eye and energy within 1 % and the
+write DQS offset 0.004 to 0.006 UI larger.
 The codes of the lane, `zq`, `pdn` and `psij` benches come from transistor runs in those benches; the logic
 finds its codes on its own loop models only.
 

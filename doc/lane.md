@@ -189,23 +189,26 @@ The codes are those of the table above.
 
 | figure | tt | ss | ff | specification or target |
 |---|---|---|---|---|
-| `bit_errors` (of 64 written and 63 read) | 0 | 0 | FF_ERR | 0 |
-| `read_alignment_ui` | 1 | 2 | FF_ALIGN | |
-| `write_eye_height_mv` | 356.9 | 315.7 | FF_H | at least 200 at ss |
-| `write_eye_width_ui` | 0.8112 | 0.7434 | FF_W | at least 0.55 at ss |
-| `write_energy_pj` | 2.075 | 1.839 | FF_E | at most 15 at tt |
-| `write_dqs_offset_ui` | 0.0833 | 0.1112 | FF_D | at most 0.1 |
-| `model_write_eye_height_mv` | 377.0 | 333.1 | FF_MH | |
-| `model_write_eye_width_ui` | 0.8724 | 0.8333 | FF_MW | |
-| `eye_height_error_pct` | 5.63 | 5.52 | FF_EH | at most 20 |
-| `eye_width_error_pct` | 7.56 | 12.09 | FF_EW | at most 20 |
-| `cpu_s` | 1,408 | 1,336 | FF_CPU | 600 at tt, 900 at ss |
+| `bit_errors` (of 64 written and 63 read) | 0 | 0 | 0 | 0 |
+| `read_alignment_ui` | 1 | 2 | 1 | |
+| `write_eye_height_mv` | 356.9 | 315.7 | 388.7 | at least 200 at ss |
+| `write_eye_width_ui` | 0.8112 | 0.7434 | 0.8255 | at least 0.55 at ss |
+| `write_energy_pj` | 2.075 | 1.839 | 2.295 | at most 15 at tt |
+| `write_dqs_offset_ui` | 0.0833 | 0.1112 | 0.0825 | at most 0.1 |
+| `model_write_eye_height_mv` | 377.0 | 333.1 | 418.8 | |
+| `model_write_eye_width_ui` | 0.8724 | 0.8333 | 0.8798 | |
+| `eye_height_error_pct` | 5.63 | 5.52 | 7.76 | at most 20 |
+| `eye_width_error_pct` | 7.56 | 12.09 | 6.57 | at most 20 |
+| `cpu_s` | 1,408 | 1,336 | 1,621 | 600 at tt, 900 at ss |
 
 Against the runs above, the grouped neighbours moved the write eye by less than 1 % in height and width
 at tt and ss and the energy by less than 0.3 %. The write DQS offset grew by 0.004 UI at tt and 0.006
 UI at ss, most likely from the doubled supply ripple of the grouped neighbours, which we did not
-separate from other causes. At ss it misses 0.1 UI by 0.011 UI. The model's eye is higher and wider than the transistors' at every corner. The
-model's width error is largest at ss, where the transistor eye closes most.
+separate from other causes. At ss it misses 0.1 UI by 0.011 UI. At ff the figures agree with the
+runs above within 0.3 %, and the write DQS offset grew by about 0.005 UI.
+
+The model's eye is higher and wider than the transistors' at every corner, by 5.5 to 7.8 % in height
+and 6.6 to 12.1 % in width. The width error is largest at ss, where the transistor eye closes most.
 
 ![Write eye at the far-end pad, tt](img/write_eye.png)
 
@@ -237,10 +240,11 @@ resonance drops to 158 MHz and its peak rises by half. The reading case stays ju
 
 The testbench prints its own CPU time: `cpu_s` is the user and system time of the testbench process
 together with the ngspice runs it waits for, and `cpu_ngspice_s` the ngspice runs alone. With the
-neighbours grouped it took 1,408 s at tt, 1,336 s at ss and FF_CPU s at ff (`signoff sim` at 7438e1f)
-on a machine that ran ten or more other ngspice processes on its eight cores. Of the ss run, the
-stand-in code sweeps took about 280 s and the model's block runs and build about 60 s, measured again
-on their own decks. That is above the plan's ten minutes at tt and fifteen at ss. The design note on
+neighbours grouped it took 1,408 s at tt, 1,336 s at ss and 1,621 s at ff (`signoff sim` at 7438e1f)
+beside other workers' runs, ten or more ngspice processes on eight cores during the tt and ss runs and
+about seven during the ff run. Of the ss run, the stand-in code sweeps took about 280 s and the
+model's block runs and build about 60 s, measured again on their own decks. The ff transient alone
+took 1,200 s of CPU on a full core. That is above the plan's ten minutes at tt and fifteen at ss. The design note on
 the lane's run time has the history, the profile and what is left. The configuration allows the
 testbench 60 minutes, twice the longest run with room for a loaded machine.
 

@@ -205,7 +205,7 @@ the read eye 0.553 UI.
 
 The lane now prints the comparison at its own codes. With `signoff sim` at 7438e1f the model's eye
 of DQ0 was 5.6 % higher and 7.6 % wider than the transistors' at tt, and 5.5 % higher and 12.1 % wider
-at ss MODEL_FF (see the lane's results).
+at ss, and 7.8 % higher and 6.6 % wider at ff (see the lane's results).
 
 ## Planted fault
 

@@ -144,7 +144,7 @@ cannot separate. The first row is the last run with seven single neighbours, for
 | c8449bb | ss | 1,615 | 1,330 | 5,293 | 23,713 | 315.0 | 0.7485 | 1.838 | 0.1054 | 34 (alignments 0 and 1 only) |
 | 7438e1f | ss | 1,336 | 1,270 | 5,293 | 22,475 | 315.7 | 0.7434 | 1.839 | 0.1112 | 0 |
 | 7438e1f | tt | 1,408 | 1,218 | 5,293 | 25,080 | 356.9 | 0.8112 | 2.075 | 0.0833 | 0 |
-RUN_FF
+| 7438e1f | ff | 1,621 | 1,180 | 5,293 | 25,056 | 388.7 | 0.8255 | 2.295 | 0.0825 | 0 |
 
 The grouped neighbours moved the ss eye height by +0.2 %, the width by −0.7 % and the energy by less
 than 0.1 %. The write DQS offset grew by 0.006 UI at ss and 0.004 UI at tt against the clean-clone runs,
