@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kawddr import delay_code, dram, eye, lane_timing, parameters, prbs, spice, supply_fit, write_model
+from kawddr import delay_code, dram, eye, lane_timing, parameters, prbs, spice, supply_fit, training, write_model
 from kawddr.waveform import WaveformError, crossings
 from kawddr.spice import SimulationError, report, require
 
@@ -43,8 +43,6 @@ OFF_WORD = FIRST_WORD + 9   # the last word sent, a postamble
 TURN_UI = 2                 # driver off and ODT on, after the last bit leaves the serialiser
 DRAM_READ_AFTER = 1.5 * UI  # termination to driver, after the turnaround
 READ_PREAMBLE_UI = 4
-ENABLE_UI = 1.0             # receiver enable, into the preamble at the pad
-RELEASE_UI = -1.0           # divider reset release, two UI before the receiver enable
 SETTLE_UI = 4
 
 # STROBE SWEEP
@@ -126,33 +124,10 @@ def code_bits(value, width=6):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-# CODE SWEEPS
-# The lane takes its codes from short transistor sweeps of the blocks here, before the lane run.
+# BLOCK DECKS FOR TRAINING
+# The logic's training reads the read levels, the Vref taps and the strobe delays from these decks.
 
 ZQ_BITS = 7
-ZQ_CODES = 2 ** ZQ_BITS
-
-
-def sweep_zq(vddq):
-    """Pull-up and pull-down codes of one tx_slice nearest 240 ohm against the bench reference."""
-    lines = ["Vq vq 0 {vddq}", "Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vddq}",
-             "Rhigh high_src high 100"]
-    for code in range(ZQ_CODES):
-        bits = code_bits(code, ZQ_BITS)
-        up = " ".join(["low"] + ["low" if bit else "high" for bit in bits])
-        lines += [f"Xup{code} {up} {' '.join(['low'] * (ZQ_BITS + 1))} up{code} vq 0 tx_slice",
-                  f"Rup{code} up{code} 0 240"]
-        down = " ".join(["high"] + ["high" if bit else "low" for bit in bits])
-        lines += [f"Xdown{code} {' '.join(['high'] * (ZQ_BITS + 1))} {down} down{code} vq 0 tx_slice",
-                  f"Rdown{code} down{code} vq 240"]
-    nodes = [f"up{code}" for code in range(ZQ_CODES)] + [f"down{code}" for code in range(ZQ_CODES)]
-    lines += [".control", "op", *print_nodes(nodes), ".endc"]
-    values = spice.run(lane_deck("ZQ code sweep of tx_slice against 240 ohm", *lines), "lane_zq")
-    up = np.array(require(values, *[f"up{code}" for code in range(ZQ_CODES)]))
-    down = np.array(require(values, *[f"down{code}" for code in range(ZQ_CODES)]))
-    pull_up = 240 * (vddq - up) / up
-    pull_down = 240 * down / (vddq - down)
-    return int(np.argmin(abs(pull_up - 240))), int(np.argmin(abs(pull_down - 240)))
 
 
 def sweep_vref(pull_up_code, vddq):
@@ -269,33 +244,17 @@ def strobe_delays(codes, vdd, vref, name):
     return np.array(delays), flight, lowest, counts
 
 
-def sweep_delay(vdd, vref):
-    """Delay code that puts clk_rise half a UI after the strobe crossing at the pad (or a whole UI later)."""
-    coarse = [0, 42, 85, 127]
-    delays, flight, lowest, counts = strobe_delays(coarse, vdd, vref, "lane_delay")
-    target = UI / 2
-    while target < delays[0]:
-        target += UI
-    if target > delays[-1]:
-        raise SimulationError(f"delay range {delays[0] * 1e12:.0f} to {delays[-1] * 1e12:.0f} ps misses "
-                              f"{target * 1e12:.0f} ps")
-    if np.any(np.diff(delays) <= 0):
-        raise SimulationError("strobe delay does not rise with the code")
-    return int(round(np.interp(target, delays, coarse))), flight, lowest, counts
-
-
 def find_codes(where):
-    """Codes and read timing of the lane, under the keys that the logic's training gives them, and the
-    strobe sweep's pulse figures."""
-    vdd, vddq = where["vdd"], where["vddq"]
-    pu_code, pd_code = sweep_zq(vddq)
-    vref_code, low = sweep_vref(pu_code, vddq)
-    delay, flight, lowest, counts = sweep_delay(vdd, 0.5 * (vddq + low))
-    preamble = schedule()["preamble"]
-    return {"pu_code": pu_code, "pd_code": pd_code, "vref_code": vref_code, "delay_code": delay, "coarse": 0,
-            "alignment": None, "enable_s": preamble + flight + ENABLE_UI * UI,
-            "release_s": preamble + flight + RELEASE_UI * UI, "strobe_pulse_min_v": lowest,
-            "strobe_lost_pulses": counts["lost"], "strobe_shrunk_pulses": counts["shrunk"]}
+    """Codes and read gate of the lane from the logic's training on its loop models at this corner.
+
+    Training gives the gate times after the read command and the first strobe edge at the pad on the
+    same scale; the lane keeps their distance to its own first edge at the pad, the first read bit at
+    the DRAM plus the flight time."""
+    codes = training.lane_codes(where)
+    first_edge = schedule()["first_read"] + codes["flight_s"]
+    for name in ("enable", "release"):
+        codes[f"{name}_s"] = first_edge - (codes["first_edge_s"] - codes[f"{name}_s"])
+    return codes
 
 
 # MODEL
@@ -404,7 +363,7 @@ def lane(codes, where):
     ports += ["vddq_die", "vssq_die", "vdd_board", "0", "vddq_board", "0"]
     lines.append("Xlane " + " ".join(ports) + " slice_lane")
 
-    stop = enable + (READ_PREAMBLE_UI - ENABLE_UI + count + SETTLE_UI) * UI
+    stop = first_read + codes["flight_s"] + (count + SETTLE_UI) * UI
     probes = ["v(pad)", "v(far)", "v(far_t)", "v(far_c)", "v(xlane.clk_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
                 "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
@@ -510,8 +469,9 @@ def main():
         report(name, codes[name])
     for name in ("pu_code", "pd_code"):
         report(f"zq_{name}", codes[name])
-    for name in ("vref_code", "delay_code"):
+    for name in ("vref_code", "delay_code", "coarse"):
         report(name, codes[name])
+    report("logic_alignment_ui", codes["alignment"])
 
     # the model first, so that a model failure ends the bench before the long run
     model = model_eye(where, codes)
@@ -519,8 +479,7 @@ def main():
     waves, time, plan = lane(codes, where)
     sent = plan["sent"]
     write_errors, write_alignment, found, energy, start, bits_written = write_figures(time, waves, sent, vdd, vddq)
-    alignments = READ_ALIGNMENTS if codes["alignment"] is None else [codes["alignment"]]
-    read_errors, read_alignment, bits_read = read_figures(time, waves, sent, plan["release"], vdd, alignments)
+    read_errors, read_alignment, bits_read = read_figures(time, waves, sent, plan["release"], vdd)
 
     report("bit_errors", write_errors + read_errors)
     report("write_bit_errors", write_errors)
