@@ -243,8 +243,10 @@ together with the ngspice runs it waits for, and `cpu_ngspice_s` the ngspice run
 neighbours grouped it took 1,408 s at tt, 1,336 s at ss and 1,621 s at ff (`signoff sim` at 7438e1f)
 beside other workers' runs, ten or more ngspice processes on eight cores during the tt and ss runs and
 about seven during the ff run. Of the ss run, the stand-in code sweeps took about 280 s and the
-model's block runs and build about 60 s, measured again on their own decks. The ff transient alone
-took 1,200 s of CPU on a full core. That is above the plan's ten minutes at tt and fifteen at ss. The design note on
+model's block runs and build about 60 s, measured again on their own decks. A repeat of the ss run at
+7477d3c on a quieter machine printed the same figures in 1,329 s, of which the lane transient took
+1,005 s and the code sweeps 265 s. The ff transient alone took 1,200 s of CPU on a full core. That is
+above the plan's ten minutes at tt and fifteen at ss. The design note on
 the lane's run time has the history, the profile and what is left. The configuration allows the
 testbench 60 minutes, twice the longest run with room for a loaded machine.
 

@@ -136,8 +136,9 @@ about 1,900.
 
 Every run is `signoff sim signoff/slice.toml lane` on the schematic, with the model's block runs at the
 lane's ZQ codes and the model's write eye printed beside the transistors'. The machine ran ten or more
-other ngspice processes on its eight cores throughout, so the CPU times are high by a margin that we
-cannot separate. The first row is the last run with seven single neighbours, for comparison.
+other ngspice processes on its eight cores during the first three runs of this round and about six
+during the ff run and the ss run of 7477d3c, which repeats the ss run on the same circuit. The first
+row is the last run with seven single neighbours, for comparison.
 
 | commit | corner | cpu_s | ngspice analysis time (s) | time points | Newton iterations | eye height (mV) | eye width (UI) | energy (pJ/bit) | write DQS offset (UI) | bit errors |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -145,6 +146,7 @@ cannot separate. The first row is the last run with seven single neighbours, for
 | 7438e1f | ss | 1,336 | 1,270 | 5,293 | 22,475 | 315.7 | 0.7434 | 1.839 | 0.1112 | 0 |
 | 7438e1f | tt | 1,408 | 1,218 | 5,293 | 25,080 | 356.9 | 0.8112 | 2.075 | 0.0833 | 0 |
 | 7438e1f | ff | 1,621 | 1,180 | 5,293 | 25,056 | 388.7 | 0.8255 | 2.295 | 0.0825 | 0 |
+| 7477d3c | ss | 1,329 | 987 | 5,293 | 22,475 | 315.7 | 0.7434 | 1.839 | 0.1112 | 0 |
 
 The grouped neighbours moved the ss eye height by +0.2 %, the width by −0.7 % and the energy by less
 than 0.1 %. The write DQS offset grew by 0.006 UI at ss and 0.004 UI at tt against the clean-clone runs,
@@ -157,13 +159,17 @@ search, four transistor runs of about 20 s each at ss.
 
 ngspice's analysis time follows the wall clock here rather than the process's CPU time. The tt lane
 deck reported 1,218 s, and 1,234 s passed between the deck's and the log's file times, while a sample
-of the ss lane process showed it with about three quarters of a core. On a loaded machine the analysis
-times above are therefore above the transient's share of `cpu_s`, which at ss was about 1,000 s.
+of the ss lane process of 7438e1f showed it with about three quarters of a core. In the ss run of
+7477d3c the lane deck had a full core and took 1,005 s of CPU by its last sample, against 987 s of
+analysis time. On the same machine the code sweeps took 265 s of CPU (ZQ 126 s, Vref 7 s, strobe
+128 s), sampled the same way, and the model about 60 s.
 
 ## What is left
 
-The lane transient alone is still about 1,000 s of CPU at ss on the loaded machine, against the ten
-minutes that the plan accepts, and `cpu_s` is 1,336 s at ss and 1,408 s at tt against 900 and 600 s.
+The lane transient alone takes about 1,000 s of CPU at ss and 1,200 s at ff, against the ten minutes
+that the plan accepts, and `cpu_s` is 1,329 to 1,336 s at ss and 1,408 s at tt against 900 and 600 s.
+An iteration costs about 45 ms at ss and 48 ms at ff on a full core, against about 56 ms with seven
+single neighbours at c8449bb.
 The time points are set by the 20 ps largest step and by the 25 ps lines of the channel, and each point
 takes about four Newton iterations whatever the tolerances. The remaining transistors are the slice's
 own (the DQS launch path alone holds 1,616), so a further cut needs longer line spans in the channel
