@@ -2,8 +2,10 @@
 
 The lane testbench took about 45 minutes of CPU at tt (2,650 s, of which the transient was 2,500 s: 14,300
 time points and 51,000 Newton iterations at about 36 ms each). The changes below brought it to 980 to
-1,190 s at tt. With the byte's loads, the VSSQ network and the neighbour pre-drivers it takes 1,250 s at
-tt and 1,201 s at ss, above the ten minutes at tt and fifteen at ss that the plan accepts.
+1,190 s at tt. With the byte's loads, the VSSQ network and the neighbour pre-drivers it took 1,250 s at
+tt and 1,201 s at ss. With the neighbours in two groups and the model comparison added it takes 1,408 s
+at tt, 1,329 s at ss and 1,621 s at ff, still above the ten minutes at tt and fifteen at ss that the
+plan accepts.
 
 ## Cause
 
@@ -125,8 +127,8 @@ On the same 24 ns deck we tried looser Newton tolerances.
 | reltol=2e-3 | 4,972 | 320 |
 | abstol=1e-10, vntol=1e-5 | 4,924 | 325 |
 
-Each saves 1 to 2 % of the iterations, less than the spread of the loaded machine, so neither is used
-and no reference run was needed. The operating point's first Newton solve meets a singular matrix at an
+Each saves 1 to 2 % of the iterations, less than the run-to-run spread of CPU time on this machine, so
+neither is used and no reference run was needed. The operating point's first Newton solve meets a singular matrix at an
 internal node of a PSP transistor and falls back to dynamic gmin stepping. More iterations for the
 direct solve (itl1=1000) and rshunt=1e12 left it at 685 and 729 iterations, and source stepping
 (gminsteps=0) or spice3 gmin stepping (gminsteps=10) failed over to the transient operating point after
@@ -169,9 +171,8 @@ analysis time. On the same machine the code sweeps took 265 s of CPU (ZQ 126 s, 
 The lane transient alone takes about 1,000 s of CPU at ss and 1,200 s at ff, against the ten minutes
 that the plan accepts, and `cpu_s` is 1,329 to 1,336 s at ss and 1,408 s at tt against 900 and 600 s.
 An iteration costs about 45 ms at ss and 48 ms at ff on a full core, against about 56 ms with seven
-single neighbours at c8449bb.
-The time points are set by the 20 ps largest step and by the 25 ps lines of the channel, and each point
+single neighbours at c8449bb (its `cpu_s` less about 280 s of sweeps). The time points are set by the 20 ps largest step and by the 25 ps lines of the channel, and each point
 takes about four Newton iterations whatever the tolerances. The remaining transistors are the slice's
 own (the DQS launch path alone holds 1,616), so a further cut needs longer line spans in the channel
-together with a larger step where no eye is measured, the logic's codes in place of the sweeps, and a
-quieter machine for the run.
+together with a larger step where no eye is measured, and the logic's codes in place of the sweeps. A
+quieter machine did not change the CPU time of the ss run.
