@@ -45,9 +45,9 @@ runs the lane once.
 These sweeps stand in for the logic's training. `find_codes(where)` in the testbench returns the codes
 and the read timing under the keys that the logic's `lane_codes` uses (`pu_code`, `pd_code`,
 `vref_code`, `delay_code`, `coarse`, `alignment`, `enable_s`, `release_s`), together with the strobe
-sweep's pulse figures. The sweeps leave `coarse` low and `alignment` open, so the read comparison
-searches its alignments; a given alignment is compared alone. The codes are printed with the figures of
-the run.
+sweep's pulse figures. The sweeps leave `coarse` low and `alignment` open, and the read comparison
+then searches its alignments. A given alignment is compared alone. The codes are printed with the
+figures of the run.
 
 The strobe sweep drives three strobe pulses after the preamble and runs to the last rising launch plus
 0.9 ns of flight, 3.0 ns of strobe delay and 1.5 UI, and it stops if the flight or a delay passes
