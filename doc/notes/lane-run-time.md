@@ -2,8 +2,10 @@
 
 The lane testbench took about 45 minutes of CPU at tt (2,650 s, of which the transient was 2,500 s: 14,300
 time points and 51,000 Newton iterations at about 36 ms each). The changes below brought it to 980 to
-1,190 s at tt. With the byte's loads, the VSSQ network and the neighbour pre-drivers it takes 1,250 s at
-tt and 1,201 s at ss, above the ten minutes at tt and fifteen at ss that the plan accepts.
+1,190 s at tt. With the byte's loads, the VSSQ network and the neighbour pre-drivers it took 1,250 s at
+tt and 1,201 s at ss. With the neighbours in two groups and the model comparison added it takes 1,408 s
+at tt, 1,329 s at ss and 1,621 s at ff, still above the ten minutes at tt and fifteen at ss that the
+plan accepts.
 
 ## Cause
 
@@ -125,8 +127,8 @@ On the same 24 ns deck we tried looser Newton tolerances.
 | reltol=2e-3 | 4,972 | 320 |
 | abstol=1e-10, vntol=1e-5 | 4,924 | 325 |
 
-Each saves 1 to 2 % of the iterations, less than the spread of the loaded machine, so neither is used
-and no reference run was needed. The operating point's first Newton solve meets a singular matrix at an
+Each saves 1 to 2 % of the iterations, less than the run-to-run spread of CPU time on this machine, so
+neither is used and no reference run was needed. The operating point's first Newton solve meets a singular matrix at an
 internal node of a PSP transistor and falls back to dynamic gmin stepping. More iterations for the
 direct solve (itl1=1000) and rshunt=1e12 left it at 685 and 729 iterations, and source stepping
 (gminsteps=0) or spice3 gmin stepping (gminsteps=10) failed over to the transient operating point after
@@ -136,8 +138,9 @@ about 1,900.
 
 Every run is `signoff sim signoff/slice.toml lane` on the schematic, with the model's block runs at the
 lane's ZQ codes and the model's write eye printed beside the transistors'. The machine ran ten or more
-other ngspice processes on its eight cores throughout, so the CPU times are high by a margin that we
-cannot separate. The first row is the last run with seven single neighbours, for comparison.
+other ngspice processes on its eight cores during the first three runs of this round and about six
+during the ff run and the ss run of 7477d3c, which repeats the ss run on the same circuit. The first
+row is the last run with seven single neighbours, for comparison.
 
 | commit | corner | cpu_s | ngspice analysis time (s) | time points | Newton iterations | eye height (mV) | eye width (UI) | energy (pJ/bit) | write DQS offset (UI) | bit errors |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -145,6 +148,7 @@ cannot separate. The first row is the last run with seven single neighbours, for
 | 7438e1f | ss | 1,336 | 1,270 | 5,293 | 22,475 | 315.7 | 0.7434 | 1.839 | 0.1112 | 0 |
 | 7438e1f | tt | 1,408 | 1,218 | 5,293 | 25,080 | 356.9 | 0.8112 | 2.075 | 0.0833 | 0 |
 | 7438e1f | ff | 1,621 | 1,180 | 5,293 | 25,056 | 388.7 | 0.8255 | 2.295 | 0.0825 | 0 |
+| 7477d3c | ss | 1,329 | 987 | 5,293 | 22,475 | 315.7 | 0.7434 | 1.839 | 0.1112 | 0 |
 
 The grouped neighbours moved the ss eye height by +0.2 %, the width by −0.7 % and the energy by less
 than 0.1 %. The write DQS offset grew by 0.006 UI at ss and 0.004 UI at tt against the clean-clone runs,
@@ -157,15 +161,18 @@ search, four transistor runs of about 20 s each at ss.
 
 ngspice's analysis time follows the wall clock here rather than the process's CPU time. The tt lane
 deck reported 1,218 s, and 1,234 s passed between the deck's and the log's file times, while a sample
-of the ss lane process showed it with about three quarters of a core. On a loaded machine the analysis
-times above are therefore above the transient's share of `cpu_s`, which at ss was about 1,000 s.
+of the ss lane process of 7438e1f showed it with about three quarters of a core. In the ss run of
+7477d3c the lane deck had a full core and took 1,005 s of CPU by its last sample, against 987 s of
+analysis time. On the same machine the code sweeps took 265 s of CPU (ZQ 126 s, Vref 7 s, strobe
+128 s), sampled the same way, and the model about 60 s.
 
 ## What is left
 
-The lane transient alone is still about 1,000 s of CPU at ss on the loaded machine, against the ten
-minutes that the plan accepts, and `cpu_s` is 1,336 s at ss and 1,408 s at tt against 900 and 600 s.
-The time points are set by the 20 ps largest step and by the 25 ps lines of the channel, and each point
+The lane transient alone takes about 1,000 s of CPU at ss and 1,200 s at ff, against the ten minutes
+that the plan accepts, and `cpu_s` is 1,329 to 1,336 s at ss and 1,408 s at tt against 900 and 600 s.
+An iteration costs about 45 ms at ss and 48 ms at ff on a full core, against about 56 ms with seven
+single neighbours at c8449bb (its `cpu_s` less about 280 s of sweeps). The time points are set by the 20 ps largest step and by the 25 ps lines of the channel, and each point
 takes about four Newton iterations whatever the tolerances. The remaining transistors are the slice's
 own (the DQS launch path alone holds 1,616), so a further cut needs longer line spans in the channel
-together with a larger step where no eye is measured, the logic's codes in place of the sweeps, and a
-quieter machine for the run.
+together with a larger step where no eye is measured, and the logic's codes in place of the sweeps. A
+quieter machine did not change the CPU time of the ss run.
