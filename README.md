@@ -100,8 +100,9 @@ model comparison added, `signoff sim` at 7438e1f took 1,408 s at tt, 1,336 s at 
 beside other workers' runs, with the same errors and codes, the write eye and energy within 1 % and the
 write DQS offset 0.004 to 0.006 UI larger.
 The `zq` and `pdn` benches and the model bench's driver take their ZQ codes from the logic, run on its
-loop models with the slice legs of their corner. The lane and the `psij` bench still take their codes from
-transistor sweeps of their own.
+loop models with the slice legs of their corner. The lane takes all its codes and its read gate from the
+logic's training on the model at its corner. The `psij` bench still searches its centring code on
+transistor runs of its own.
 
 ## Running
 

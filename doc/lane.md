@@ -33,29 +33,35 @@ bank sits between die VDDQ and die VSSQ.
 
 ## Testbench
 
-The testbench first finds the codes, then runs the model's write eye at the lane's ZQ codes, and then
-runs the lane once.
+The testbench first trains the slice on its model at the corner, then runs the model's write eye at
+the trained ZQ codes, and then runs the lane once with the trained codes and read gate.
+
+`find_codes(where)` calls the training of the logic (`kawddr/training.py`, described in the logic
+document under training at the corner). Training makes short transistor runs of the blocks at the
+corner, writes their figures into a case file of the loop models, and runs phy_ctrl on them in
+Verilator.
 
 | figure | from |
 |---|---|
-| `zq_pu_code`, `zq_pd_code` | one `tx_slice` against 240 ohm, all 128 codes, code nearest 240 ohm at the operating point |
-| `vref_code` | `rx_vref_dac`, all 64 codes, tap nearest the middle of VDDQ and the read low level (four ODT slices at `zq_pu_code` against the DRAM's 40 ohm) |
-| `delay_code` | `rx_dqs` behind the channel at codes 0, 42, 85 and 127, each loaded with the byte's samplers and demultiplexers (m=8), interpolated to put `clk_rise` half a UI (or 1.5 UI) after the strobe crossing at the pad |
+| `zq_pu_code`, `zq_pd_code` | zq_cal's chopped search on the replica model, with the legs of a 128-code `tx_slice` sweep at the corner |
+| `vref_code`, `delay_code`, `coarse`, `logic_alignment_ui` | read_centring on the read-path model: read levels and the 64 `rx_vref_dac` taps, the strobe delay of `rx_dqs` behind the channel at codes 0 and 127 with the byte's samplers and demultiplexers (m=8), the coarse step, and the read eye of the model's channel |
+| `rcv_en`, `div_rst` edges | phy_ctrl's read gate, trained on the undelayed preamble, as times from the first strobe edge at the pad |
 
-These sweeps stand in for the logic's training. `find_codes(where)` in the testbench returns the codes
-and the read timing under the keys that the logic's `lane_codes` uses (`pu_code`, `pd_code`,
-`vref_code`, `delay_code`, `coarse`, `alignment`, `enable_s`, `release_s`), together with the strobe
-sweep's pulse figures. The sweeps leave `coarse` low and `alignment` open, and the read comparison
-then searches its alignments. A given alignment is compared alone. The codes are printed with the
-figures of the run.
+The lane keeps the distance that training gives between each gate edge and the first strobe edge at
+the pad. At tt the gate opens 716 ps before that edge, inside the four UI of static preamble, and the
+dividers are released 1,966 ps before it, while the gate is closed. The read comparison still searches
+alignments 0 to 3 UI and prints the one it finds as `read_alignment_ui`, beside the logic's
+`logic_alignment_ui`, because the two count from different origins (the lane from its first compared
+read bit, the logic from its PRBS checker).
 
-The strobe sweep drives three strobe pulses after the preamble and runs to the last rising launch plus
-0.9 ns of flight, 3.0 ns of strobe delay and 1.5 UI, and it stops if the flight or a delay passes
-those allowances. For each code it finds the highest level of clk_rise one steady delay (that of the
-last pad edge) after each pad edge. A pulse below half VDD is lost and one below 90 % of VDD is shrunk.
-Each is printed with its code, edge and level and counted in `strobe_lost_pulses` and
-`strobe_shrunk_pulses`, and `strobe_pulse_min_v` is the lowest pulse of the sweep. The delay code is
-interpolated from the steady delays, so a code that loses its first pulse still gives its delay.
+The strobe deck of training runs codes 0 and 127 at coarse low. It drives three strobe pulses after the
+preamble and runs to the last rising launch plus 0.9 ns of flight, 3.0 ns of strobe delay and 1.5 UI,
+and it stops if the flight or a delay passes those allowances. For each code it finds the highest
+level of clk_rise one steady delay (that of the last pad edge) after each pad edge. A pulse below half
+VDD is lost and one below 90 % of VDD is shrunk. Each is printed with its code, edge and level and
+counted in `strobe_lost_pulses` and `strobe_shrunk_pulses`, and `strobe_pulse_min_v` is the lowest
+pulse of the deck. Training stops on a lost pulse, because the delays it hands to the loop model would
+then be wrong.
 
 Bench clocks and the DRAM drive nodes are tanh edges of 40 ps (10 to 90 %) behind 50 ohm, and the
 codes and enables are static levels behind 1 kOhm. Smooth edges matter for run time: a PWL corner at
@@ -125,7 +131,7 @@ samples one UI late, which the strobe delay at code 0 forces (see the results).
 | `write_energy_pj` | energy a written bit from the slice's own VDD and VDDQ: `tx_dq`, plus `tx_dqs` over eight |
 | `write_dqs_offset_ui` | largest distance (absolute) of a write DQS crossing at the DRAM pad from the nearest DQ eye centre there, over the written burst |
 | `write_dqs_mean_offset_ps`, `write_dqs_crossings` | mean signed offset (positive when DQS is late) and the number of crossings taken |
-| `strobe_lost_pulses`, `strobe_shrunk_pulses`, `strobe_pulse_min_v` | clk_rise pulses of the strobe sweep below half VDD and below 90 % of VDD, and the lowest pulse |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses`, `strobe_pulse_min_v` | clk_rise pulses of the training strobe deck below half VDD and below 90 % of VDD, and the lowest pulse |
 | `model_write_eye_height_mv`, `model_write_eye_width_ui` | the model's far-end write eye of DQ0 at the same corner, codes and pattern |
 | `eye_height_error_pct`, `eye_width_error_pct` | model against transistors, in percent of the transistor figure |
 | `cpu_s`, `cpu_ngspice_s` | user and system CPU time of the testbench process with its ngspice runs, and of the ngspice runs alone |
@@ -253,4 +259,3 @@ testbench 60 minutes, twice the longest run with room for a loaded machine.
 
 ### Not run
 
-- The codes come from the transistor sweeps above, not from the logic.
