@@ -1,13 +1,14 @@
 import csv
+import resource
 import sys
 
 import numpy as np
 
 from kawddr import dram
-from kawddr.delay_code import LARGEST, levels
+from kawddr.delay_code import LARGEST, NODES, bounded_codes, levels
 from kawddr.spice import SimulationError, corner, deck, read_columns, report, run
-from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_pulses,
-                                 nearest_code, paired_delays)
+from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_excursions,
+                                 first_pulses, nearest_code, paired_delays)
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -27,8 +28,11 @@ VECTORS = f"v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({LINE_NODE})"  # the onl
 
 BITS = list(levels(0))
 
-# read preamble behind the channel: codes judged on the first pulse, each in a burst of its own
-PREAMBLE_CODES = [(0, 0), (32, 0), (64, 0), (96, 0), (LARGEST, 0), (LARGEST, 1)]
+# read preamble behind the channel, a burst for each code: code 0 takes the first pulse after the gate
+# opens, which leaves clk_rise narrowest, and the top code at each setting bounds every code's height
+PREAMBLE_CODES = [(0, 0), (LARGEST, 0), (LARGEST, 1)]
+LINE_NODES = [f"xstrobe.xline.n{node}" for node in range(1, NODES + 1)]
+PREAMBLE_VECTORS = "v(dqs_t) v(dqs_c) v(clk_rise) v(en) " + " ".join(f"v({node})" for node in LINE_NODES)
 BURST_UI = 14       # preamble 2 UI, two strobe pulses, then low until the pulses have left the line
 READ_AT = 1e-9      # DRAM driver on: DQS_t low, DQS_c high, the static part of the preamble
 GATE_AT = 2.3e-9    # read gate opens in the static preamble, after the bus idled with the gate closed
@@ -185,23 +189,24 @@ def preamble_deck(data):
         ".options klu",
         ".control",
         "set numdgt=15",
-        "save v(dqs_t) v(dqs_c) v(clk_rise) v(en)",
+        f"save {PREAMBLE_VECTORS}",
         f"tran {STEP} {stop:.5e} 0 {STEP}",
-        f"wrdata {data} v(dqs_t) v(dqs_c) v(clk_rise) v(en)",
+        f"wrdata {data} {PREAMBLE_VECTORS}",
         ".endc",
     ]
-    text = deck("DQS strobe path behind the channel: read preamble at several codes", *parts,
+    text = deck("DQS strobe path behind the channel: read preamble at the top code", *parts,
                 includes=("channel.sp", "dram.sp", "rx_dqs.sp"))
     return text, starts
 
 
 def preamble_pulses():
-    """Width of the first clk_rise pulse of each burst, and the clk_rise edges seen while the gate was closed."""
+    """Width of the first clk_rise pulse of each burst, the first pulse's height at each line node in each
+    burst, and the clk_rise edges seen while the gate was closed."""
     where = corner()
     data = where["dir"] / "delay_preamble.data"
     text, starts = preamble_deck(data.name)
     run(text, "delay_preamble")
-    time, (true, complement, clk_rise, enable) = read_columns(data, 4)
+    time, (true, complement, clk_rise, enable, *nodes) = read_columns(data, 4 + NODES)
     half = where["vdd"] / 2
     up = crossings(time, clk_rise, half, True)
     down = crossings(time, clk_rise, half, False)
@@ -214,13 +219,37 @@ def preamble_pulses():
     pad_up = pad_up[pad_up > opened[0]]
     bursts = [(start, start + BURST_UI * UI) for start in starts]
     widths = first_pulses(pad_up, up, down, bursts, BURST_UI * UI)
-    for width, (code, coarse) in zip(widths, PREAMBLE_CODES):
-        print(f"preamble code {code} coarse {coarse}: first pulse {width * 1e12:.1f} ps at clk_rise")
-    return widths, closed_edges
+
+    # first pulse at each node: it starts at the pad's first rising crossing, and the second pulse
+    # reaches a node a period after the first, so a span of 1.5 UI holds the first one only
+    heights = []
+    for width, (start, end), (code, coarse) in zip(widths, bursts, PREAMBLE_CODES):
+        first = pad_up[(pad_up >= start) & (pad_up < end)][0]
+        burst_heights = first_excursions(time, nodes, first, 1.5 * UI, 0.1 * where["vdd"])
+        heights.append(burst_heights)
+        print(f"preamble code {code} coarse {coarse}: first pulse {width * 1e12:.1f} ps at clk_rise, "
+              "height at n1 to n16 " + " ".join(f"{height * 1e3:.0f}" for height in burst_heights) + " mV")
+    return widths, np.array(heights), closed_edges
+
+
+def cpu_seconds():
+    """User and system time of this process and of the ngspice runs it waited for, and of those runs alone."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice = children.ru_utime + children.ru_stime
+    return own.ru_utime + own.ru_stime + ngspice, ngspice
 
 
 def main():
     where = corner()
+    phases = {}
+    mark = cpu_seconds()[0]
+
+    def lap(name):
+        nonlocal mark
+        now = cpu_seconds()[0]
+        phases[name] = now - mark
+        mark = now
 
     # two cycles a code while the falling edge clears the line before the next change, three beyond
     # separate runs, because a jump from code 0 to 127 swallows the pulse in flight
@@ -228,6 +257,7 @@ def main():
     codes = np.arange(LARGEST + 1)
     estimate = low + (high - low) * codes / LARGEST
     windows = np.where(estimate + MARGIN < PERIOD + UI - AHEAD, 2, 3)
+    lap("span")
 
     rise, fall = [], []
     for first in range(0, len(codes), GROUP):
@@ -236,6 +266,7 @@ def main():
         rise += list(rise_part)
         fall += list(fall_part)
     rise, fall = np.array(rise), np.array(fall)
+    lap("fine")
 
     with open(where["dir"] / "delay_codes.csv", "w", newline="") as handle:
         table = csv.writer(handle)
@@ -249,6 +280,7 @@ def main():
 
     # coarse setting: the same fine line behind the inverter group, so its sweep ends are measured
     coarse_low, coarse_high = (measure([code], [4], f"delay_coarse_{code}", coarse=1) for code in (0, LARGEST))
+    lap("coarse")
     sweeps = {
         0: (max(rise[0], fall[0]), min(rise[-1], fall[-1])),
         1: (max(coarse_low[0][0], coarse_low[1][0]), min(coarse_high[0][0], coarse_high[1][0])),
@@ -261,10 +293,22 @@ def main():
     report("centre_coarse", setting)
     report("centre_alignment", alignment)
 
-    widths, closed_edges = preamble_pulses()
-    report("preamble_codes", len(widths))
+    widths, heights, closed_edges = preamble_pulses()
+    lap("preamble")
+
+    # a runt only shrinks through a stage, and more so with more load, so a code whose every node
+    # carries no more caps than at the judged code passes its first pulse at least as well
+    covered = {(coarse, other) for code, coarse in PREAMBLE_CODES for other in bounded_codes(code)}
+    report("preamble_codes", len(covered))
     report("preamble_pulse_ps", 1e12 * widths.min())
+    report("preamble_node_height_mv", 1e3 * heights.min())
     report("gate_closed_edges", closed_edges)
+
+    total, ngspice = cpu_seconds()
+    for name, seconds in phases.items():
+        report(f"cpu_{name}_s", seconds)
+    report("cpu_ngspice_s", ngspice)
+    report("cpu_s", total)
 
 
 if __name__ == "__main__":

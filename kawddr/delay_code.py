@@ -2,6 +2,7 @@
 ROWS = 8
 COLUMNS = 16
 LARGEST = ROWS * COLUMNS - 1  # 127 unit caps; cell (row 7, column 15) is a dummy, never on
+NODES = 16
 EVEN_COLUMNS = (1, 15, 3, 13, 5, 11, 7, 9)  # node of each row's even columns
 ODD_COLUMNS = (16, 2, 14, 4, 12, 6, 10, 8)  # node of each row's odd columns
 
@@ -49,3 +50,17 @@ def units_on(bits):
         if bits[f"row{row}"] and (bits[f"col{column}"] or next_row):
             on.add(unit)
     return on
+
+
+def node_loads(code):
+    """Number of unit caps switched on at each line node n1..n16 for a delay code."""
+    loads = [0] * NODES
+    for unit in units_on(levels(code)):
+        loads[node(unit) - 1] += 1
+    return loads
+
+
+def bounded_codes(code):
+    """Codes whose every line node carries no more switched-on caps than the same node at `code`."""
+    top = node_loads(code)
+    return [other for other in range(LARGEST + 1) if all(low <= high for low, high in zip(node_loads(other), top))]

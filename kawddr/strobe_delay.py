@@ -126,3 +126,30 @@ def first_pulses(pad_rises, out_rises, out_falls, bursts, span):
             raise MeasurementError(f"burst {index}: the first output pulse has {falls.size} falling edges")
         widths.append(falls[0] - outs[0])
     return np.array(widths)
+
+
+def first_excursions(time, waves, start, span, departure):
+    """Height (V) of the first pulse of each wave after start, measured from the wave's level at start.
+
+    A pulse begins where the wave first leaves that level by more than departure, upwards or downwards,
+    and its height is the largest distance from the level within span after that, so a second pulse
+    must not begin within span. A wave that never leaves its level has lost the pulse.
+    """
+    if not (np.isfinite(start) and span > 0 and departure > 0):
+        raise MeasurementError(f"start {start}, span {span} and departure {departure} must be finite and positive")
+    heights = []
+    for index, wave in enumerate(waves):
+        time_checked, wave = waveform.check_waveform(time, wave, error=MeasurementError)
+        if not time_checked[0] <= start < time_checked[-1]:
+            raise MeasurementError(f"start {start * 1e9:.3f} ns lies outside the waveform")
+        level = np.interp(start, time_checked, wave)
+        after = time_checked >= start
+        away = np.nonzero(after & (np.abs(wave - level) > departure))[0]
+        if away.size == 0:
+            raise MeasurementError(f"wave {index}: no pulse after {start * 1e9:.3f} ns")
+        begin = time_checked[away[0]]
+        if begin + span > time_checked[-1]:
+            raise MeasurementError(f"wave {index}: the pulse at {begin * 1e9:.3f} ns runs past the waveform")
+        inside = (time_checked >= begin) & (time_checked <= begin + span)
+        heights.append(np.abs(wave[inside] - level).max())
+    return np.array(heights)

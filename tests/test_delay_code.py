@@ -1,6 +1,6 @@
 import pytest
 
-from kawddr.delay_code import LARGEST, levels, node, units_on
+from kawddr.delay_code import LARGEST, NODES, bounded_codes, levels, node, node_loads, units_on
 
 
 def asserted(bits, prefix):
@@ -58,3 +58,20 @@ def test_missing_bit_fails():
     del bits["row1"]
     with pytest.raises(KeyError):
         units_on(bits)
+
+
+def test_node_loads_known_codes():
+    assert node_loads(0) == [0] * NODES
+    assert node_loads(2) == [1] + [0] * 14 + [1]
+    assert node_loads(LARGEST) == [8] * 7 + [7] + [8] * 8
+
+
+def test_top_code_bounds_every_code():
+    assert bounded_codes(LARGEST) == list(range(LARGEST + 1))
+
+
+def test_bounded_codes_stop_at_a_lighter_node():
+    # code 17 puts its seventeenth cap on n15, which carries none at code 16
+    assert bounded_codes(16) == list(range(17))
+    assert 17 not in bounded_codes(16) and 16 in bounded_codes(17)
+    assert bounded_codes(0) == [0]

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_pulses,
-                                  nearest_code, paired_delays)
+from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_excursions,
+                                  first_pulses, nearest_code, paired_delays)
 
 STEP = 1e-12
 
@@ -181,3 +181,41 @@ def test_first_pulses_missing_pad_pulse_fails():
     pads, rises, falls, bursts = burst_edges()
     with pytest.raises(MeasurementError):
         first_pulses(pads[1:], rises, falls, bursts, 8e-9)
+
+
+def pulse(time, start, width, height, rest=0.0, edge=40e-12):
+    """Trapezoid of the given width at half height, moving from rest by height (negative for a low pulse)."""
+    up = np.clip((time - start) / edge + 0.5, 0, 1)
+    down = np.clip((time - start - width) / edge + 0.5, 0, 1)
+    return rest + height * (up - down)
+
+
+def test_first_excursions_known_heights_both_polarities():
+    time = np.arange(0, 6e-9, STEP)
+    rising = pulse(time, 1.0e-9, 500e-12, 1.2) + pulse(time, 2.25e-9, 500e-12, 1.2)
+    falling = pulse(time, 1.3e-9, 400e-12, -0.45, rest=1.2) + pulse(time, 2.55e-9, 500e-12, -1.2)
+    heights = first_excursions(time, [rising, falling], 0.5e-9, 0.9e-9, 0.12)
+    assert heights == pytest.approx([1.2, 0.45], abs=1e-9)
+
+
+def test_first_excursions_take_the_first_pulse_not_the_larger_second():
+    time = np.arange(0, 6e-9, STEP)
+    wave = pulse(time, 1.0e-9, 300e-12, 0.3) + pulse(time, 2.25e-9, 500e-12, 1.2)
+    assert first_excursions(time, [wave], 0.5e-9, 0.9e-9, 0.12)[0] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_first_excursions_lost_or_garbled_pulse_fails():
+    time = np.arange(0, 6e-9, STEP)
+    flat = np.full_like(time, 1.2)
+    runt = pulse(time, 1.0e-9, 300e-12, -0.1, rest=1.2)
+    for waves in ([flat], [runt]):
+        with pytest.raises(MeasurementError):
+            first_excursions(time, waves, 0.5e-9, 0.9e-9, 0.12)
+    garbled = pulse(time, 1.0e-9, 500e-12, 1.2)
+    garbled[3000] = np.nan
+    with pytest.raises(MeasurementError):
+        first_excursions(time, [garbled], 0.5e-9, 0.9e-9, 0.12)
+    with pytest.raises(MeasurementError):
+        first_excursions(time[::-1], [garbled[::-1]], 0.5e-9, 0.9e-9, 0.12)
+    with pytest.raises(MeasurementError):
+        first_excursions(time, [pulse(time, 5.5e-9, 300e-12, 1.2)], 0.5e-9, 0.9e-9, 0.12)
