@@ -223,9 +223,11 @@ network, write DQS check, run time). The cases below are the ones it found.
        which drives ideal pulses, cannot see it.
      - blocks reads at ss top codes
      - Limit the load a node, and add a delay-bench case with the channel and the preamble.
-     - Sixteen stages of eight cells a node. ``delay`` bench read-preamble case behind the channel, six
-       codes: narrowest first pulse 532.7 ps at ss in the clean-clone run of 8103f72. The lane's sweep at ss lost no pulse
-       (``signoff sim`` at c8449bb). The case judges six codes, not every code.
+     - Sixteen stages of eight cells a node. ``delay`` bench read-preamble case behind the channel at code 0
+       and at code 127 with both coarse settings. The first pulse's height at each line node at code 127 bounds
+       every code (Read strobe path, Preamble pulse at every code): 1147 mV or more at every node and a
+       narrowest first pulse of 532.7 ps at ss (``signoff sim`` at 4ece3d0). The lane's sweep at ss lost no
+       pulse (``signoff sim`` at c8449bb).
    * - RV9
      - ZQ codes at ss are 61 and 62 of 63, so about one sigma of comparator offset times out a good reference.
      - impedance rows under mismatch

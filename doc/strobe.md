@@ -181,11 +181,36 @@ output pair (m=8). The code bits and the coarse bit come from PWL sources throug
 - Read preamble. A separate transient puts rx_dqs behind the DQ channel of the lane on each DQS
   pad, with the DRAM's driver (spice/dram.sp) and the 60 ohm ODT. The bus idles terminated with the
   gate closed. The DRAM then drives the preamble, the divider reset is released, and the gate
-  opens in the static part of the preamble. Each code then gets a burst of its own: two UI of static preamble, two strobe
-  pulses, and the bus held low until the pulses have left the line, while the next code is set.
-  The bench judges the first clk_rise pulse of each burst and stops if it is lost or split
-  (`kawddr.strobe_delay.first_pulses`). preamble_pulse_ps is the narrowest first pulse, and
+  opens in the static part of the preamble. Three bursts follow, at code 0 and coarse low, then at
+  code 127 with coarse low and with coarse high. A burst is two UI of static preamble and two strobe
+  pulses, and the bus is then held low until the pulses have left the line, while the next code is
+  set. The bench judges the first clk_rise pulse of each burst and stops if it is lost or split
+  (`kawddr.strobe_delay.first_pulses`). It also takes the height of that pulse at each of the
+  sixteen line nodes (`kawddr.strobe_delay.first_excursions`). preamble_pulse_ps is the narrowest
+  first pulse at clk_rise, preamble_node_height_mv the lowest first-pulse height at any node, and
   gate_closed_edges counts clk_rise edges while the gate was closed.
+
+### Preamble pulse at every code
+
+The first preamble pulse at code 127 bounds the pulse at every other code, so the bench judges
+every code from one burst at each coarse setting. The argument runs along the line.
+
+- At a given coarse setting the pulse reaches line_in the same way at every code, because the code
+  only switches cells on the sixteen nodes behind it.
+- An on cell loads its node with its whole cap and an off cell with one small junction. Every cell
+  that is on at some code is also on at code 127, node by node. `kawddr.delay_code.bounded_codes`
+  checks this from the switch network, and preamble_codes counts the codes it covers at the coarse
+  settings judged.
+- A stage that drives less load, or gets a larger input swing, gives an output swing at least as
+  large. So, stage by stage, the first pulse at each node is at least as high at any code as at
+  code 127.
+
+If the first pulse reaches full swing at all sixteen nodes at code 127, it therefore reaches full
+swing at every node at every code, and no code turns it into a runt. The bound holds for the height
+of the pulse, not for its width at clk_rise, because load moves the two edges of a pulse by
+different amounts. Code 0 keeps the first burst, since the first pulse after the gate opens came
+out narrowest at code 0 in the earlier six-burst case (532.7 ps at ss, against 556.5 to 577.5 ps
+at the later bursts, `signoff sim` at 661ab13).
 
 ## Redraw check
 
@@ -234,6 +259,11 @@ range, insertion, the coarse step and the centre margin do not depend on it.
   than one on n1. The design note on the skew over a row has the next step.
 - In the read-preamble case at ss the first pulse leaves clk_rise 530 to 574 ps wide at codes 0,
   32, 64, 96 and 127 at coarse low and code 127 at coarse high (run A), against 570 ps at the pad.
+- With three bursts (`signoff sim` at 4ece3d0, ss) the first pulse is 532.7 ps wide at code 0 and
+  556.5 and 577.5 ps at code 127 with coarse low and high, the same as in the six-burst case. At
+  code 127 its height is 1147 to 1165 mV at every node with coarse low and 1148 to 1167 mV with
+  coarse high (VDD 1.14 V), and preamble_codes is 256, every code at both settings. The other
+  figures of that run are the same to the last digit as in the run at 661ab13 before the change.
 
 ## Insertion delay
 
@@ -248,13 +278,11 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
 
 - Insertion delay: 1173 ps at ss against the 250 ps target (own row strobe_insertion).
 - Range at ff: 529.7 ps against the 570 ps design target. The specification's 500 ps is met.
-- The preamble case judges six bursts (codes 0, 32, 64, 96 and 127 at coarse low, code 127 at
-  coarse high), not every code, because a burst a code would add about 50 minutes at ss.
 - Rise-fall difference at ss: 15.2 ps against the 15 ps limit (run B, own row
   delay_rise_fall_skew).
-- The delay bench takes 30 to 34 minutes at ss on one core, above the 29 minutes of the
-  eight-stage line. The byte's sixteen demultiplexers on the divider outputs, the two coarse runs
-  and the preamble case add to it.
+- The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0), above the 22 minutes
+  that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
+  time has the profile.
 - The psij bench has not been run on this line. Its chain now runs through the coarse bypass and
   sixteen stages, and its sensitivity grows with the longer delay.
 - The demux bench at tt (commit da6c4f8) gives 1 wrong bit of 48 with the byte's loads and the
