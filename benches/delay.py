@@ -297,8 +297,11 @@ def main():
     lap("preamble")
 
     # a runt only shrinks through a stage, and more so with more load, so a code whose every node
-    # carries no more caps than at the judged code passes its first pulse at least as well
-    covered = {(coarse, other) for code, coarse in PREAMBLE_CODES for other in bounded_codes(code)}
+    # carries no more caps than at a judged code passes its first pulse at least as high; a burst
+    # whose first pulse stays below half VDD at any node covers no code
+    half = where["vdd"] / 2
+    covered = {(coarse, other) for (code, coarse), burst in zip(PREAMBLE_CODES, heights) if burst.min() >= half
+               for other in bounded_codes(code)}
     report("preamble_codes", len(covered))
     report("preamble_pulse_ps", 1e12 * widths.min())
     report("preamble_node_height_mv", 1e3 * heights.min())
