@@ -1,80 +1,103 @@
 # delay bench: run time
 
-The delay bench at ss (`signoff sim signoff/slice.toml delay --corner ss`, schematic) took 2,217 s
-and 1,967 s of CPU in two runs before this change, and 1,743 s after it, which with the lane still sets
-the wall time of the sign-off run. Other ngspice runs shared the eight cores: four during the first run, five to
-eight during the second, and about one during the run after the change. Part of the 11 to 21 % cut
-comes from the lighter load. By the work counts the cut is about 14 %: 3.5 % fewer time points,
-5 % fewer Newton iterations a point, and less than half the matrix time.
+The delay bench on the sixteen-stage line took 2,083 s of CPU at ss, 1,915 s at tt and 1,813 s at
+ff in the clean-clone run of 8103f72, against the 22 minutes (1,320 s) that half its 45 minutes
+allows. The cause is the fine sweep, which simulates 128 codes of two or three strobe cycles each
+with a 10 ps step. We cut the read-preamble case from six bursts to three and made the bench print
+its CPU time by phase. The bench now takes 1,869 s at ss, 1,847 s at tt and 1,823 s at ff, about
+31 minutes, and no change that keeps every printed figure within 1 % brings it near 15 minutes.
 
-| run (ss, schematic) | CPU | range | max step | min step | rise-fall | insertion | half-UI code |
-|---|---|---|---|---|---|---|---|
-| before (commit 1c32e4d) | 2,217 s, 1,967 s | 1277 | 18.74 | 2.451 | 11.05 | 725.4 | 34 |
-| after | 1,743 s | 1277 | 18.74 | 2.453 | 11.04 | 725.4 | 34 |
+## Profile
 
-No code's rise or fall delay moved by more than 0.010 ps. After the change, tt took 1,431 s and ff
-took 1,523 s, with four to eight other ngspice runs on the machine during ff. Both print the figures
-in doc/strobe.md within its rounding.
+Run at ss before the change (`signoff sim signoff/slice.toml delay --corner ss`, commit 661ab13,
+schematic, 2,042 s of CPU with a load average of about ten on the eight cores):
 
-| after, schematic | range | max step | min step | rise-fall | insertion | half-UI code |
-|---|---|---|---|---|---|---|
-| tt | 837.4 | 11.59 | 3.03 | 8.111 | 519.4 | 51 |
-| ff | 525.5 | 7.396 | 1.97 | 3.298 | 380 | 80 |
+| deck | simulated | time points |
+|---|---|---|
+| span runs, codes 0 and 127 | 8.95 ns each | 983 each |
+| fine sweep, codes 0 to 63 | 206.5 ns | 22,849 |
+| fine sweep, codes 64 to 127 | 245.2 ns | 27,065 |
+| coarse runs, codes 0 and 127 | 10.2 ns each | 1,119 each |
+| read preamble, six bursts | 53.5 ns | 5,556 |
 
-The ss column of doc/strobe.md predates this netlist. The run before this change already printed
-18.74, 2.451, 11.05 and 725.4 where that column says 19.1, 2.1, 9.8 and 738.
-
-## Where the time goes
-
-A corner is four transients, two span runs of 10 cycles and the groups of 135 and 182 cycles,
-337 strobe cycles in all. The 10 ps maximum step gives 111 points a ns and 46,848 points. Each
-point needs 3.4 Newton iterations, and each iteration evaluates about 1,040 PSP devices, most of
-them in the 127 cells of the line. Device load is 84 to 91 % of the transient. Factoring and solving
-the matrix with Sparse 1.3 is 10 to 11 %.
-
-## What was tried
-
-Short decks at ss were run with the same history as the reference: WARM, then codes 0 to 3 at two
-cycles each, or 124 to 127 at three.
-
-| change | points | iterations | rise / fall shift (ps) |
-|---|---|---|---|
-| none (10 ps step, codes 0 to 3) | 2089 | 7167 | 0 |
-| 5 ps step (codes 0 and 1) | 2939 of 14 ns | 8790 | -0.65 / -1.0 |
-| 20 ps step, LTE below it | 1177 + 30 rejected | 4574 | +3.1 to +3.4 / +3.9 to +4.2 |
-| 30 ps step | 892 + 86 | 3873 | +7.3 to +8.3 / +8.7 to +11.5 |
-| 50 ps step | 849 + 202 | 4234 | +8.6 to +9.7 / +10.2 to +12.9 |
-| 50 ps step, trtol=1 | 1818 + 708 | 8879 | +0.7 to +1.4 / +0.9 to +1.7 |
-| 50 ps step, gear | 1212 + 370 | 5952 | +12.4 to +13.6 / +14.5 to +15.4 |
-
-- The step error is in the integration, not in the crossing interpolation. Crossings taken from
-  the 5 ps run thinned to 10, 20 and 40 ps moved by at most 0.09, 0.32 and 1.5 ps, while a 20 ps
-  and a 50 ps step moved the delays by about 4 and 10 ps. If the error goes with the square of the
-  step, the 10 ps reference is itself about 0.9 ps slow on rise and 1.3 ps on fall, so a more
-  accurate run fails the 0.5 ps and 1 % comparison too (the 1 % of rise_fall_max_diff_ps is
-  0.11 ps). Even with no limit on accuracy, no step setting cut the iterations by more than 1.9
-  times.
-- Newton tolerance: reltol=3e-3 cuts iterations a point by 6 % at codes 0 to 3 and 4.7 % at codes
-  124 to 127, and the delays move by under 0.01 ps. reltol=1e-2 cuts 11 % and 7.6 %, and the
-  delays move by up to 0.05 ps. Below about 3 iterations a point, no tolerance helps.
-- History: each delay depends on the windows before it by 0.2 to 0.6 ps. Windows on a UI grid, so
-  that every other code measures its falling edge first (3 UI instead of 4 at codes 0 to 3, 9 %
-  fewer cycles over all codes), moved rise and fall by up to 0.2 ps in opposite directions. One
-  transient over codes 60 to 67 instead of the split at 64 moved codes 60 to 64 by up to 0.6 ps.
-  So the code order, the windows and the two groups stay as they are.
-- KLU instead of Sparse gives the same delays (within 1e-8 ps) and cuts the factor and solve time
-  from 10 to 11 % of the transient to 4 to 5 %.
+- The fine sweep holds 84 % of the 59,674 time points. At ss codes 0 to 30 take two cycles and
+  codes 31 to 127 three, 353 cycles and eight more to warm up.
+- A cycle takes about 138 points, 125 from the 10 ps step and the rest from the order and step cuts
+  at each DQS edge and code change. A span deck needs 3,320 Newton iterations for its 983 points
+  (3.4 a point), and the six-burst preamble deck needed 15,361 for 5,556 (2.8). Both counts come
+  from the same decks run by hand with `rusage`.
+- Each deck also finds its operating point with gmin stepping (737 iterations) and reads and
+  expands the netlist, which took 11 s and 9 s of wall time in the span deck run by hand.
+- In a 4 ns span deck run by hand, leaving out the samplers and demultiplexers cut the transient's
+  load time by 18 % and the operating point's time by 60 %. The line, the receiver and the divider
+  carry the rest.
 
 ## What changed
 
-- KLU, reltol=3e-3, and a `save` of the five vectors that are read (788 MB of memory to 105 MB).
-- No tail after the last window: a run stops at the next code change plus AHEAD, and by then the
-  last measured edge has left n8 (or the check fails). Span runs are 7 cycles instead of 10.
-  This cuts 12 of the 337 cycles.
+- The read-preamble case runs three bursts (code 0, and code 127 at each coarse setting) instead
+  of six. Code 127 bounds the first pulse's height at every code, as the read strobe path
+  document argues, so the case now covers every code at both settings. The deck simulates 27.3 ns
+  instead of 53.5 ns.
+- The bench prints cpu_span_s, cpu_fine_s, cpu_coarse_s, cpu_preamble_s, cpu_ngspice_s and cpu_s
+  (user and system time of the bench and its ngspice runs).
 
-## What a third of the time would need
+The span, fine and coarse decks are unchanged, so their figures are the same to the last digit.
 
-With the step, the code sequence and the windows fixed, the floor is about 325 cycles at about
-140 points and 3.2 iterations each. A bench of about 720 s at ss needs a third of that. A 20 ps step gives only
-1.6 times, and it moves every delay by 3 to 4 ps. Running the two span runs, then the two groups,
-side by side would cut the wall time to about 60 % with identical figures, but not the CPU.
+| commit | corner | CPU (s) | range | max step | min step | rise-fall | insertion | half-UI code | coarse step | centre margin | preamble pulse |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8103f72 (clean clone) | tt | 1,915 | 852 | 12.0 | 3.5 | 10.3 | 834 | | | 302.5 | |
+| 8103f72 (clean clone) | ff | 1,813 | 530 | 7.4 | 2.0 | 5.1 | 609 | | | 200.2 | |
+| 661ab13 | ss | 2,042 | 1339 | 19.74 | 4.64 | 14.73 | 1165 | 32 | 605.2 | 417.3 | 532.7 |
+| 4ece3d0 | ss | 1,869 | 1339 | 19.74 | 4.64 | 14.73 | 1165 | 32 | 605.2 | 417.3 | 532.7 |
+| 4ece3d0 | tt | 1,847 | 852.2 | 11.97 | 3.45 | 10.34 | 833.6 | 49 | 426.3 | 302.5 | 568.3 |
+| 8c4a02d | ff | 1,823 | 529.8 | 7.373 | 1.971 | 5.11 | 609 | 77 | 307.9 | 200.2 | 582.3 |
+
+- Runs after the change are `signoff sim` on the schematic, one corner at a time, at 4ece3d0 for
+  ss and tt and at 8c4a02d for ff. The two differ only in how a preamble burst counts its codes.
+  CPU is user and system time of the bench and its ngspice runs, with a load average of about ten.
+- At ss delay_codes.csv is the same file before and after the change. The 173 s cut is the
+  preamble deck's, which now has 2,838 time points. At tt and ff every figure matches the
+  clean-clone run within its rounding. There the CPU moved by -3.6 % and +0.6 %, within what the
+  load on the machine changes from run to run, so the cut at those corners is not resolved.
+- The preamble bursts that remain print the same first-pulse widths at ss as before: 532.7 ps at
+  code 0, and 556.5 and 577.5 ps at code 127 with coarse low and high.
+
+| phase, CPU (s) | ss | tt | ff |
+|---|---|---|---|
+| span runs | 88.85 | 112.5 | 77.71 |
+| fine sweep | 1,598 | 1,529 | 1,501 |
+| coarse runs | 90.73 | 96.57 | 137.4 |
+| read preamble | 91.8 | 108.7 | 106.3 |
+| whole bench | 1,869 | 1,847 | 1,823 |
+
+## What was tried and left
+
+- `bypass=1` in a span deck gave the same waveforms to the last digit and took as long, so
+  ngspice does not bypass the kit's PSP devices, which it loads as compiled models.
+- `abstol=1e-9` saved 3.3 % of the iterations of a span deck.
+- A looser reltol or a longer step would fail the 1 % comparison. At ff rise_fall_max_diff_ps is
+  about 5 ps, so 1 % is 0.05 ps. On the eight-stage line reltol=1e-2 moved delays by up to 0.05 ps
+  for 8 to 11 % fewer iterations, and a 20 ps step moved them by 3 to 4 ps.
+- Sharing a deck between the span and coarse runs would save only its operating point and netlist,
+  about 2 % of the bench, because a code or coarse jump swallows the pulse in flight and each case
+  needs its own warm-up. Ending the single-code runs at their last measured edge would save one or
+  two cycles a run, under 1 %.
+
+## What 15 minutes would need
+
+A code has to hold from 450 ps ahead of its measured rising crossing until its falling edge has
+left n16. At ss the falling edge takes 962 ps from the pad to n16 at code 0 and about 2,300 ps at
+code 127, so a code holds for 2.0 to 3.4 ns. Even windows on a UI grid with no margin would leave
+310 of the 353 cycles, and at the 4.4 s of CPU a cycle of the run above the fine sweep alone would
+still take about 1,400 s at ss. With the step, the tolerances, the windows and the loads held, the bench
+cannot reach 15 minutes. That needs fewer devices evaluated a point, which is the circuit, or a code
+sequence that changes codes while edges are in flight, which moves the figures.
+
+## The eight-stage line
+
+Before the sixteen-stage line, KLU, reltol=3e-3, a `save` of the five vectors read and no tail
+after the last window cut the bench at ss from 2,217 s and 1,967 s to 1,743 s, with no code's rise
+or fall delay moved by more than 0.010 ps. A 20 ps step moved every delay by 3 to 4 ps, and no step
+setting cut the iterations by more than 1.9 times. Windows on a UI grid moved rise and fall by up
+to 0.2 ps in opposite directions, and one transient over codes 60 to 67 instead of the split at 64
+moved codes 60 to 64 by up to 0.6 ps, so the code order, the windows and the two groups stayed.
