@@ -235,8 +235,9 @@ network, write DQS check, run time). The cases below are the ones it found.
        keeps the ff codes at 7 and 11, with the LSB unchanged. The zq bench searches the replica and its
        comparator as the logic will.
      - ``zq`` bench ``code_margin`` (row ``zq_code_margin``) at tt, ss and ff, and at the crossed corners
-       (``make crossed``); replica mismatch samples at ss and ff (``make zq-mismatch``). The logic's codes in
-       the other benches are pending.
+       (``make crossed``); replica mismatch samples at ss and ff (``make zq-mismatch``). The zq, pdn and lane
+       benches and the model's driver block take the codes of the logic's search on the replica model; the
+       psij bench still searches its own centring code.
    * - RV10
      - VSSQ is ideal ground, and the neighbours have no pre-drivers and keep writing while the lane reads.
      - optimistic supply noise
@@ -264,7 +265,8 @@ network, write DQS check, run time). The cases below are the ones it found.
      - Coarse setting trained as an outer loop, each fine sweep monotonic.
      - The logic trains the coarse setting as an outer loop (``logic`` bench ``read_late_eye_coarse1``). The
        ``delay`` bench runs each fine sweep at both coarse settings and prints the margin row (RV7). The lane
-       ties the coarse setting low.
+       runs at the coarse setting that the logic trains (high at tt, low at ss in ``signoff sim`` at the
+       merge of the training into the lane).
    * - DR13
      - The lane took 18 CPU seconds a bit, ten times the first estimate.
      - CI time
@@ -272,7 +274,9 @@ network, write DQS check, run time). The cases below are the ones it found.
        the default, KLU, codes from the model.
      - ``lane`` prints ``cpu_s`` and ``cpu_ngspice_s``: 1,487 s at tt and 1,569 s at ff in the clean-clone run of 8103f72,
        1,615 s at ss with ``signoff sim`` at c8449bb. All are above the plan's ten and fifteen minutes and
-       stand in ``signoff/pending`` (``lane_run_time``). The codes from the model are pending.
+       stand in ``signoff/pending`` (``lane_run_time``). With the neighbours in two groups and the codes
+       from the logic's training, 1,580 s at tt with ``signoff sim`` on a loaded machine; the transient
+       alone takes about 1,000 s at ss.
    * - DR14
      - ZQ compares on a sampler whose offset is 1.4 to 3.8 % of resistance at one sigma.
      - breaks the impedance rows under mismatch
