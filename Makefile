@@ -40,14 +40,15 @@ logic:
 signoff: netlists
 	signoff run -j $(JOBS) $(CONFIG)
 
-# crossed corners, outside CI; a failing corner does not stop the others
+# crossed corners, outside CI, shortest benches first; a failing corner does not stop the others.
+# Every bench runs nominal, because signoff sim would otherwise take the sampler row's twenty mismatch samples.
 CROSSED         := corners/crossed.toml
 CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
-CROSSED_BENCHES := zq
+CROSSED_BENCHES := channel zq tx_predriver sampler demux tx_dq pdn delay psij
 
 crossed: netlists
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
-	  signoff sim $(CROSSED) $$bench -j 1 --corner $$corner --out build/signoff/crossed.$$bench.$$corner || status=1; \
+	  signoff sim $(CROSSED) $$bench -j 1 --corner $$corner --samples 0 --out build/signoff/crossed.$$bench.$$corner || status=1; \
 	done; done; exit $$status
 
 # fixed-seed mismatch samples of the ZQ replica and its comparator, outside CI, one sample at a time
