@@ -114,14 +114,15 @@ python3 -m pip install -r requirements.txt && make check
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice 45, xschem, Verilator,
 Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make crossed` and `make zq-mismatch` run the longer
-crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/tx.md`. `signoff run signoff/slice.toml` runs every bench at the typical, slow and fast
+crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/corners.md` and `doc/tx.md`. `signoff run signoff/slice.toml` runs every bench at the typical, slow and fast
 corners and holds each figure to the specification. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending` with its reason, so the slice is not signed off yet.
 
 The datasheet is in sections: `doc/tx.md` (write path and ZQ), `doc/rx.md` (samplers, demultiplexers, divider
 and Vref DAC), `doc/strobe.md` (DQS receiver and delay line), `doc/channel.md` (channel, DRAM end and supply
 networks), `doc/psij.md` (PSIJ budget of the read strobe path), `doc/lane.md` (the lane), `doc/logic.md`
-(the controller logic) and `doc/model.md` (the real-number model and read budget). The design review
+(the controller logic), `doc/model.md` (the real-number model and read budget) and `doc/corners.md` (the
+block benches at the crossed corners). The design review
 table is `doc/design_review.rst`, and `doc/notes/` keeps the design failures met so far with their causes and fixes.
 
 ## Repository

@@ -250,8 +250,8 @@ The ODT current does not move with d because odt holds x low at the first gate o
 ### Crossed corners
 
 corners/crossed.toml includes signoff/slice.toml, its benches and the locked limits, and adds four corners.
-`make crossed` runs the zq bench at each with `signoff sim corners/crossed.toml zq --corner NAME`; CI runs
-only the configurations in signoff/, so it does not run these.
+`make crossed` runs the zq bench and the other block benches at each, and CI does not run them. The other
+benches' figures are in the datasheet section Crossed corners.
 
 | corner | process | VDD, VDDQ | temperature | res, cap |
 |---|---|---|---|---|
@@ -276,9 +276,11 @@ resistors and capacitors.
 | odt_dmod_pct | 0.0004 | 0.0016 | 0.0006 | 0.0004 |
 | off_leak_ua | 0.0000004 | 0.19 | 0.0043 | 0.0003 |
 
-These are from `make crossed` at commit 78ee19b (schematic), 755 s of CPU for the four corners. Every row of
-signoff/slice.toml that the zq bench feeds is met at all four, and none fails. The crossed corners all land
-between ff (codes 7 and 11) and ss (61 and 62), so the nominal extremes set the code margin, which is 7 at ff.
+These are from `make crossed` at commit 78ee19b (schematic), 755 s of CPU for the four corners. The zq runs
+at commit f0b5152 printed the same figures to the digits above, and add the comparator's offset and settling.
+Every row of signoff/slice.toml that the zq bench feeds is met at all four, and none fails. The crossed
+corners all land between ff (codes 7 and 11) and ss (61 and 62), so the nominal extremes set the code
+margin, which is 7 at ff.
 At ss_bcs the two chop states differ by one code (52 and 51), so one of those codes puts the pad within the
 comparator's systematic offset of VDDQ/2; the rounded mean keeps 52.
 

@@ -1,0 +1,163 @@
+# Crossed corners
+
+The locked corners pair slow transistors with the hot end, the low supply and the slow passives, and fast
+transistors with the cold end, the high supply and the fast passives. The specification's ranges allow
+other pairings, so we run each block's shortest bench at four crossed corners as well. They are defined
+in corners/crossed.toml, which includes signoff/slice.toml with its benches and the locked limits and adds
+the four corners. CI runs only the configurations in signoff/, so it does not run these.
+
+| corner | process | VDD, VDDQ | temperature | res, cap | what it crosses |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 C | wcs | slow transistors at the cold end |
+| ff_hot | ff | 1.14 V | 105 C | bcs | fast transistors hot at the low supply |
+| ss_bcs | ss | 1.14 V | 105 C | bcs | the passives against slow transistors |
+| ff_wcs | ff | 1.26 V | -40 C | wcs | the passives against fast transistors |
+
+## Running
+
+`make crossed` runs every bench of CROSSED_BENCHES at each crossed corner, one corner at a time with
+`signoff sim corners/crossed.toml BENCH -j 1 --samples 0 --corner NAME`. The sampler runs nominal, without
+the twenty mismatch samples of its resolve row. A failing corner does not stop the others, and the target
+fails at the end if any run failed.
+
+With `--corner`, signoff sim judges every row of a bench at the corner it is given, in place of the
+corners that the row names. We therefore read a row that names only ss as holding at ss_cold and ss_bcs,
+and a row that names only ff as holding at ff_hot and ff_wcs. A verdict that signoff sim prints for an
+ss row at an ff corner, or the reverse, is given below but is not counted as a miss, because the locked
+corners do not hold that row there either.
+
+## Results
+
+Every figure below was printed by `signoff sim corners/crossed.toml BENCH -j 1 --samples 0 --corner NAME`
+on 2026-12-20 at commit f0b5152, whose circuits and benches are those of 661ab13. They come from the
+schematics with the kit's junction models and estimated wire loads. The machine was shared with other
+simulations throughout, so CPU times are the user time of the run and its children.
+
+### Summary
+
+| bench | ss_cold | ff_hot | ss_bcs | ff_wcs | rows it feeds |
+|---|---|---|---|---|---|
+| channel | met | met | met | met | channel_loss |
+| zq | met | met | met | met | pullup_ohm, pulldown_ohm, odt_ohm, zq_trim_span, zq_code_margin, zq_slice_off_leakage, odt_with_data |
+| tx_predriver | no row | no row | no row | no row | none |
+| sampler | met | met (ss row printed as missed) | missed: vref_burst_shift | met (ss row printed as missed) | vref_kickback, vref_burst_shift (ss), sampler_resolve (ss, 20 samples) |
+| demux | met | met | met | met | demux_decisions |
+| tx_dq | no row | no row | no row | no row | none |
+| pdn | PDN_SS_COLD | PDN_FF_HOT | PDN_SS_BCS | PDN_FF_WCS | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss |
+| delay | DELAY_SS_COLD | DELAY_FF_HOT | DELAY_SS_BCS | DELAY_FF_WCS | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin |
+| psij | PSIJ_SS_COLD | PSIJ_FF_HOT | PSIJ_SS_BCS | PSIJ_FF_WCS | psij_agreement, psij_strobe (stretch) |
+
+### Channel
+
+The channel is the project's own model of plain R, L, C and T-line elements with no kit device, so it
+prints the same at every corner. The runs took 2 s of CPU each.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| loss_db | 5.273 | 5.273 | 5.273 | 5.273 | channel_loss, 5.0 to 5.5 dB, met |
+| pulse_peak_v, pulse_peak_ps | 0.3968, 1339 | 0.3968, 1339 | 0.3968, 1339 | 0.3968, 1339 | |
+
+### ZQ
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| pullup_ohm | 39.98 | 39.90 | 39.60 | 39.69 | pullup_ohm, 36 to 44 ohm, met |
+| pulldown_ohm | 39.85 | 39.58 | 39.34 | 39.59 | pulldown_ohm, 36 to 44 ohm, met |
+| odt_ohm | 59.97 | 59.84 | 59.41 | 59.54 | odt_ohm, 54 to 66 ohm, met |
+| span_ratio | 3.705 | 3.734 | 3.723 | 3.733 | zq_trim_span, at least 2.3, met |
+| code_margin (pu_code, pd_code) | 39 (39, 42) | 28 (28, 37) | 52 (52, 56) | 14 (14, 17) | zq_code_margin, at least 4 codes, met |
+| off_leak_ua | 0.0000004 | 0.1875 | 0.0043 | 0.0003 | zq_slice_off_leakage, at most 10 uA, met |
+| odt_dmod_pct | 0.0004 | 0.0016 | 0.0006 | 0.0004 | odt_with_data, at most 1 %, met |
+| cmp_offset_mv, chop low / high | 0.094 / -0.090 | 0.621 / -0.623 | 0.476 / -0.471 | 0.218 / -0.214 | |
+| cmp_settle_ns | 696.4 | 403.6 | 385.0 | 505.2 | |
+| CPU (s) | 349 | 146 | 174 | 207 | |
+
+These repeat the zq figures of the datasheet's write-path section to every digit printed there.
+
+### Pre-driver
+
+The tx_predriver bench has no row. It drives six pre-drivers and slices at the calibrated codes into
+50 ohm to VDDQ and 200 fF.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | tt (78ee19b) |
+|---|---|---|---|---|---|
+| rise_delay_ps | 491.2 | 377.1 | 506.4 | 325.8 | 400 |
+| fall_delay_ps | 544.5 | 369.5 | 542.3 | 315.9 | 418 |
+| gap_rising_ps | 203.4 | 137.9 | 212.2 | 108.5 | 151 |
+| gap_falling_ps | 179.8 | 123.0 | 186.1 | 97.5 | 134 |
+| CPU (s) | 386 | 151 | 166 | 174 | |
+
+Both gaps stay positive, so neither side engages before the other lets go at any crossed corner.
+
+### Sampler
+
+Nominal runs, without mismatch samples. sampler_resolve names ss with twenty samples, so
+`--samples 0` leaves it out and resolve_ps is held to its 500 ps here by hand.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| resolve_ps | 352.3 | 254.1 | 381.1 | 193.5 | sampler_resolve, at most 500 ps at ss, met at ss_cold and ss_bcs |
+| dac_kickback_mv | 0.018 | 0.025 | 0.020 | 0.025 | vref_kickback, at most 2 mV, met |
+| vref_burst_shift_mv | 1.638 | 3.545 | 2.297 | 2.892 | vref_burst_shift, at most 2 mV at ss, met at ss_cold, missed at ss_bcs |
+| vref_burst_end_mv | -1.537 | -3.341 | -2.170 | -2.665 | |
+| preamp_gain_code0 / code29 / code63 | 4.90 / 4.98 / 4.90 | 3.80 / 3.71 / 0.41 | 3.40 / 3.45 / 2.64 | 5.97 / 5.79 / 0.64 | |
+| preamp_bw_code0 / code29 (GHz) | 1.40 / 1.50 | 1.83 / 1.99 | 1.77 / 1.88 | 1.51 / 1.66 | |
+| clk_cap_ff | 18.4 | 20.0 | 18.5 | 20.2 | |
+| CPU (s) | 229 | 211 | 206 | 194 | |
+
+At ff_hot and ff_wcs signoff sim prints vref_burst_shift as missed, since `--corner` judges the ss row
+there too. The nominal ff corner gives 3.41 mV, which the row does not hold either. At the top of the
+DAC range (code 63, 93.75 % of VDDQ) the preamp gain falls to 0.41 at ff_hot and 0.64 at ff_wcs, against
+1.01 at ff. No row reads it, and the read level sits near code 29.
+
+### Demultiplexer
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| demux_errors (of demux_bits_compared) | 0 (72) | 0 (72) | 0 (72) | 0 (72) | demux_decisions, 0 bits, met |
+| demux_rise_word_ps | 1081 | 700.1 | 1094 | 564.6 | |
+| demux_fall_word_ps | 934.5 | 621.5 | 954.8 | 497.7 | |
+| CPU (s) | 393 | 383 | 416 | 411 | |
+
+### Write slice
+
+The tx_dq bench has no row. It calibrates the codes on its replica, then writes 40 bits into 50 ohm to
+VDDQ and 200 fF.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | tt (78ee19b) |
+|---|---|---|---|---|---|
+| pu_code, pd_code | 39, 42 | 28, 37 | 52, 56 | 14, 17 | 31, 31 |
+| bit_errors (of bits_compared) | 0 (40) | 0 (40) | 0 (40) | 0 (40) | 0 (40) |
+| latency_ui | 11.46 | 11.01 | 11.48 | 10.84 | 11.11 |
+| eye_height_mv | 644.5 | 633.6 | 644.1 | 701.1 | 673 |
+| eye_width_ui | 0.883 | 0.977 | 0.921 | 0.986 | 0.951 |
+| energy_pj | 1.052 | 1.149 | 1.068 | 1.353 | 1.23 |
+| CPU (s) | 450 | 272 | 293 | 310 | 312 |
+
+
+### Delay line
+
+All 128 codes at coarse low, the coarse sweep ends and the read-preamble case behind the channel.
+
+| figure | ss_cold | ss (8103f72) | row, limit |
+|---|---|---|---|
+| range_ps | 1339 | 1339 | delay_range, at least 500 ps at ff (an ff row), would be met |
+| max_step_ps | 18.86 | 19.7 | delay_step, at most 20 ps at ss, met |
+| min_step_ps | 4.654 | 4.6 | delay_monotonic, above 0, met |
+| rise_fall_max_diff_ps | 19.64 | 14.7 | delay_rise_fall_skew, at most 15 ps at ss, missed |
+| insertion_ps | 1105 | 1165 | strobe_insertion, at most 250 ps at ss, missed as at ss |
+| centre_margin_ps (coarse, alignment) | 494.8 (1, 3) | 417.3 | delay_centre_margin, at least 100 ps, met |
+| coarse_step_ps | 587.6 | | |
+| preamble_pulse_ps (codes judged) | 531.2 (6) | | no pulse lost |
+| gate_closed_edges | 0 | | |
+| CPU (s) | 2084 | | |
+
+The ss column is the README's, from the clean-clone run of 8103f72.
+
+## Misses
+
+MISSES
+
+## Not run
+
+NOT_RUN
