@@ -31,21 +31,21 @@ corners do not hold that row there either.
 Every figure below was printed by `signoff sim corners/crossed.toml BENCH -j 1 --samples 0 --corner NAME`
 on 2026-12-20 at commit f0b5152, whose circuits and benches are those of 661ab13. They come from the
 schematics with the kit's junction models and estimated wire loads. The machine was shared with other
-simulations throughout, so CPU times are the user time of the run and its children.
+simulations throughout. CPU times are the user and system time of each run and its children.
 
 ### Summary
 
-| bench | ss_cold | ff_hot | ss_bcs | ff_wcs | rows it feeds |
-|---|---|---|---|---|---|
-| channel | met | met | met | met | channel_loss |
-| zq | met | met | met | met | pullup_ohm, pulldown_ohm, odt_ohm, zq_trim_span, zq_code_margin, zq_slice_off_leakage, odt_with_data |
-| tx_predriver | no row | no row | no row | no row | none |
-| sampler | met | met (ss row printed as missed) | missed: vref_burst_shift | met (ss row printed as missed) | vref_kickback, vref_burst_shift (ss), sampler_resolve (ss, 20 samples) |
-| demux | met | met | met | met | demux_decisions |
-| tx_dq | no row | no row | no row | no row | none |
-| pdn | PDN_SS_COLD | PDN_FF_HOT | PDN_SS_BCS | PDN_FF_WCS | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss |
-| delay | DELAY_SS_COLD | DELAY_FF_HOT | DELAY_SS_BCS | DELAY_FF_WCS | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin |
-| psij | PSIJ_SS_COLD | PSIJ_FF_HOT | PSIJ_SS_BCS | PSIJ_FF_WCS | psij_agreement, psij_strobe (stretch) |
+| bench | ss_cold | ff_hot | ss_bcs | ff_wcs | rows it feeds | run |
+|---|---|---|---|---|---|---|
+| channel | met | met | met | met | channel_loss | f0b5152, 2026-12-20 |
+| zq | met | met | met | met | pullup_ohm, pulldown_ohm, odt_ohm, zq_trim_span, zq_code_margin, zq_slice_off_leakage, odt_with_data | f0b5152, 2026-12-20 |
+| tx_predriver | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
+| sampler | met | met (ss row printed as missed) | missed: vref_burst_shift | met (ss row printed as missed) | vref_kickback, vref_burst_shift (ss), sampler_resolve (ss, 20 samples) | f0b5152, 2026-12-20 |
+| demux | met | met | met | met | demux_decisions | f0b5152, 2026-12-20 |
+| tx_dq | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
+| pdn | not run | not run | met (stretch row missed as at ss) | not run | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss | f0b5152, 2026-12-20 |
+| delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | DELAY_FF_HOT | DELAY_SS_BCS | DELAY_FF_WCS | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20 |
+| psij | failed: no operating point | not run | not run | not run | psij_agreement, psij_strobe (stretch) | f0b5152, 2026-12-20 |
 
 ### Channel
 
@@ -135,6 +135,26 @@ VDDQ and 200 fF.
 | CPU (s) | 450 | 272 | 293 | 310 | 312 |
 
 
+### Supply networks
+
+DQ0 reads PRBS7 through the channel into four slices in ODT, with seven neighbour DQ reading beside it.
+
+| figure | ss_bcs | ss (8103f72) | row, limit |
+|---|---|---|---|
+| vddq_pkpk_mv | 28.31 | 29.6 | pdn_vddq_noise, at most 30 mV at ss, met |
+| vddq_aligned_pkpk_mv | 66.29 | 64.6 | pdn_vddq_noise_aligned, stretch, at most 30 mV at ss, missed as at ss |
+| vdd_pkpk_mv | 8.838 | 9.1 | pdn_vdd_noise, at most 30 mV at ss, met |
+| vssq_pkpk_mv | 34.04 | | |
+| vddq_decap_nf, vdd_decap_nf | 2.103, 0.516 | | |
+| vddq_decap_esr_ohm, vdd_decap_esr_ohm | 0.229, 0.934 | | |
+| vddq_z_peak_ohm (MHz) | 0.813 (158.5) | | |
+| odt_code, odt_ohm | 51, 60.04 | | |
+| CPU (s) | 1525 | | |
+
+The decap banks are MOS gate capacitance behind rppd, so the bcs passives change only their series
+resistance (0.229 ohm on VDDQ here), and the noise moves little. The stretch row misses here as it does
+at ss, and gates nothing.
+
 ### Delay line
 
 All 128 codes at coarse low, the coarse sweep ends and the read-preamble case behind the channel.
@@ -154,10 +174,56 @@ All 128 codes at coarse low, the coarse sweep ends and the read-preamble case be
 
 The ss column is the README's, from the clean-clone run of 8103f72.
 
+### Strobe PSIJ
+
+The psij bench stops at ss_cold, so it prints no figure for psij_agreement or psij_strobe there. Its
+transient runs converged: the strobe takes 1107.3 ps at code 0, and code 45 puts it at 1561.9 ps
+against an eye centre at 1562.5 ps. The next deck, the PSRR run with DQS held high, found no
+operating point. Every node was NaN after the first Newton iteration, dynamic and true gmin stepping
+and source stepping all failed, and ngspice named vdd_path. The bench exited non-zero on the error,
+and signoff sim reports both rows as not measured. The run took 1,220 s of CPU. We have not traced
+the cause. The miss is listed as crossed_psij_ss_cold in the open items.
+
 ## Misses
 
-MISSES
+Two rows are missed at a crossed corner of their own process, and one bench stops. Each is an open item
+under a key of its own, crossed_sampler_ss_bcs, crossed_delay_ss_cold and crossed_psij_ss_cold, and
+the two misses have a design note each.
+
+| bench, corner | row | figure | at ss (8103f72) | cause |
+|---|---|---|---|---|
+| sampler, ss_bcs | vref_burst_shift, at most 2 mV at ss | 2.297 mV | 1.90 mV | vref decoupling is cap_cmim at 0.9 of typical, against 1.1 at ss |
+| delay, ss_cold | delay_rise_fall_skew, at most 15 ps at ss | 19.64 ps | 14.7 ps | the skew built up over row 0, on n1 and n16 |
+| psij, ss_cold | psij_agreement, at most 20 % | none, no operating point | 17.2 % | not traced |
+
+- The vref shift is the 230 fC that eight preamp inputs draw at a burst start over the vref
+  decoupling, so it scales with the capacitor corner. 1.90 mV times 1.1 / 0.9 gives 2.32 mV. Thirteen
+  units a DQ in place of ten would give about 1.8 mV, at the cost of a 30 % longer DAC settling time.
+- The rise-fall difference swings over every row. Rows 1 to 7 peak at 14 to 15 ps, and row 0 reaches
+  19.6 ps at code 14. The fix that the strobe notes name, spreading the cells of the last two nodes
+  over all rows and trimming the drivers' code-0 offset, redraws the line.
+- strobe_insertion misses at ss_cold with 1105 ps, as it does at ss with 1165 ps, and is already an
+  open row.
+
+signoff sim also prints vref_burst_shift as missed at ff_hot (3.545 mV) and ff_wcs (2.892 mV), and the
+stretch row pdn_vddq_noise_aligned at ss_bcs. The first is an ss row, and the nominal ff corner prints
+3.41 mV for it. The second gates nothing. Neither is listed.
 
 ## Not run
 
-NOT_RUN
+These were not run. Each pdn and delay run takes 25 to 37 minutes of wall time and each psij run
+20 to 30 on the shared machine, two runs at a time, and no run was started after 19:00 UTC on
+2026-12-20.
+
+| bench | corners not run |
+|---|---|
+| pdn | ss_cold, ff_hot, ff_wcs |
+| delay | ss_bcs, ff_wcs |
+| psij | ss_bcs, ff_hot, ff_wcs |
+
+Of these, the pdn run at ss_cold matters most, because the VDDQ noise row holds with 0.4 mV to spare
+at ss, and then the delay runs at ff_wcs and ss_bcs, because the architecture asks for the eye-centre
+margin at the crossed corners too.
+
+The first sampler runs at ss_cold and ff_hot were stopped after five of twenty mismatch samples, because
+signoff sim takes the resolve row's samples unless `--samples 0` is given. The Makefile now passes it.
