@@ -179,8 +179,9 @@ The ss column is the README's, from the clean-clone run of 8103f72.
 The psij bench stops at ss_cold, so it prints no figure for psij_agreement or psij_strobe there. Its
 transient runs converged: the strobe takes 1107.3 ps at code 0, and code 45 puts it at 1561.9 ps
 against an eye centre at 1562.5 ps. The next deck, the PSRR run with DQS held high, found no
-operating point. Every node was NaN after the first Newton iteration, dynamic and true gmin stepping
-and source stepping all failed, and ngspice named vdd_path. The bench exited non-zero on the error,
+operating point. Newton's iterations ended with every node at NaN, dynamic and true gmin stepping and
+source stepping all failed, and ngspice named vdd_path. The transient runs start from DQS low, so this
+is the first operating point that the bench asks for with DQS high. The bench exited non-zero on the error,
 and signoff sim reports both rows as not measured. The run took 1,220 s of CPU. We have not traced
 the cause. The miss is listed as crossed_psij_ss_cold in the open items.
 

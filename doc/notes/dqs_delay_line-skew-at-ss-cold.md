@@ -11,7 +11,7 @@ at the start of the sweep (15.2 ps at code 17 in the strobe section's run at 5c7
 n16 parts the clocks far more than one on n1. We have not traced why the cold corner adds about 4 ps
 there.
 
-The fix is the step that the note on the skew over a row names: spread the cells of the last two
-nodes over all rows, and trim the code-0 offset of the output drivers. That redraws the line and its
-row order, which is not a small change, so we have not made it. The miss is listed as
+The fix is the step that the note on the skew over a row names. The cells of the last two nodes would
+be spread over all rows, and the code-0 offset of the output drivers trimmed. That redraws the line and
+its row order, which is not a small change, so we have not made it. The miss is listed as
 crossed_delay_ss_cold in the open items.
