@@ -44,7 +44,7 @@ simulations throughout. CPU times are the user and system time of each run and i
 | demux | met | met | met | met | demux_decisions | f0b5152, 2026-12-20 |
 | tx_dq | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
 | pdn | not run | not run | met (stretch row missed as at ss) | not run | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss | f0b5152, 2026-12-20 |
-| delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | DELAY_FF_HOT | DELAY_SS_BCS | DELAY_FF_WCS | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20 |
+| delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | met (ss row printed as missed) | not run | not run | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20 |
 | psij | failed: no operating point | not run | not run | not run | psij_agreement, psij_strobe (stretch) | f0b5152, 2026-12-20 |
 
 ### Channel
@@ -159,20 +159,21 @@ at ss, and gates nothing.
 
 All 128 codes at coarse low, the coarse sweep ends and the read-preamble case behind the channel.
 
-| figure | ss_cold | ss (8103f72) | row, limit |
-|---|---|---|---|
-| range_ps | 1339 | 1339 | delay_range, at least 500 ps at ff (an ff row), would be met |
-| max_step_ps | 18.86 | 19.7 | delay_step, at most 20 ps at ss, met |
-| min_step_ps | 4.654 | 4.6 | delay_monotonic, above 0, met |
-| rise_fall_max_diff_ps | 19.64 | 14.7 | delay_rise_fall_skew, at most 15 ps at ss, missed |
-| insertion_ps | 1105 | 1165 | strobe_insertion, at most 250 ps at ss, missed as at ss |
-| centre_margin_ps (coarse, alignment) | 494.8 (1, 3) | 417.3 | delay_centre_margin, at least 100 ps, met |
-| coarse_step_ps | 587.6 | | |
-| preamble_pulse_ps (codes judged) | 531.2 (6) | | no pulse lost |
-| gate_closed_edges | 0 | | |
-| CPU (s) | 2084 | | |
+| figure | ss_cold | ff_hot | ss (8103f72) | ff (8103f72) | row, limit |
+|---|---|---|---|---|---|
+| range_ps | 1339 | 650.4 | 1339 | 530 | delay_range, at least 500 ps at ff, met at ff_hot |
+| max_step_ps | 18.86 | 9.328 | 19.7 | 7.4 | delay_step, at most 20 ps at ss, met at ss_cold |
+| min_step_ps | 4.654 | 1.957 | 4.6 | 2.0 | delay_monotonic, above 0, met |
+| rise_fall_max_diff_ps | 19.64 | 5.229 | 14.7 | 5.1 | delay_rise_fall_skew, at most 15 ps at ss, missed at ss_cold |
+| insertion_ps | 1105 | 769.8 | 1165 | 609 | strobe_insertion, at most 250 ps at ss, missed at ss_cold as at ss |
+| centre_margin_ps (coarse, alignment) | 494.8 (1, 3) | 242.6 (1, 2) | 417.3 | 200.2 | delay_centre_margin, at least 100 ps, met |
+| coarse_step_ps | 587.6 | 389.9 | | | |
+| preamble_pulse_ps (codes judged) | 531.2 (6) | 583.2 (6) | | | no pulse lost |
+| gate_closed_edges | 0 | 0 | | | |
+| CPU (s) | 2084 | 1854 | | | |
 
-The ss column is the README's, from the clean-clone run of 8103f72.
+The ss and ff columns are the README's, from the clean-clone run of 8103f72. At ff_hot signoff sim
+also prints strobe_insertion as missed, an ss row that the nominal ff corner would miss too.
 
 ### Strobe PSIJ
 
