@@ -45,7 +45,7 @@ simulations throughout. CPU times are the user and system time of each run and i
 | tx_dq | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
 | pdn | not run | not run | met (stretch row missed as at ss) | not run | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss | f0b5152, 2026-12-20 |
 | delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | met (ss row printed as missed) | not run | not run | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20 |
-| psij | failed: no operating point | not run | not run | not run | psij_agreement, psij_strobe (stretch) | f0b5152, 2026-12-20 |
+| psij | failed: no operating point | not run | met (stretch row missed as at ss) | not run | psij_agreement, psij_strobe (stretch) | f0b5152, 2026-12-20 |
 
 ### Channel
 
@@ -177,6 +177,15 @@ also prints strobe_insertion as missed, an ss row that the nominal ff corner wou
 
 ### Strobe PSIJ
 
+| figure | ss_cold | ss_bcs | ss (8103f72) | row, limit |
+|---|---|---|---|---|
+| error_pct | none | 15.86 | 17.2 | psij_agreement, at most 20 %, met at ss_bcs |
+| stage_error_pct | none | 13.53 | 14.6 | |
+| strobe_peak_ps_per_mv | none | 2.984 | 2.98 | psij_strobe, stretch, at most 1 ps/mV, missed as at ss |
+| centring_code | 45 | 47 | | |
+| CPU (s) | 1220 | 1040 | | |
+
+The ss_bcs run was started by hand with the same command as `make crossed`, beside the last delay run.
 The psij bench stops at ss_cold, so it prints no figure for psij_agreement or psij_strobe there. Its
 transient runs converged: the strobe takes 1107.3 ps at code 0, and code 45 puts it at 1561.9 ps
 against an eye centre at 1562.5 ps. The next deck, the PSRR run with DQS held high, found no
@@ -207,9 +216,10 @@ the two misses have a design note each.
 - strobe_insertion misses at ss_cold with 1105 ps, as it does at ss with 1165 ps, and is already an
   open row.
 
-signoff sim also prints vref_burst_shift as missed at ff_hot (3.545 mV) and ff_wcs (2.892 mV), and the
-stretch row pdn_vddq_noise_aligned at ss_bcs. The first is an ss row, and the nominal ff corner prints
-3.41 mV for it. The second gates nothing. Neither is listed.
+signoff sim also prints vref_burst_shift as missed at ff_hot (3.545 mV) and ff_wcs (2.892 mV),
+strobe_insertion at ff_hot (769.8 ps), and the stretch rows pdn_vddq_noise_aligned and psij_strobe at
+ss_bcs. The first two are ss rows, and the nominal ff corner prints 3.41 mV and 609 ps for them. The
+stretch rows gate nothing and miss at ss too. None of these is listed.
 
 ## Not run
 
@@ -221,7 +231,7 @@ These were not run. Each pdn and delay run takes 25 to 37 minutes of wall time a
 |---|---|
 | pdn | ss_cold, ff_hot, ff_wcs |
 | delay | ss_bcs, ff_wcs |
-| psij | ss_bcs, ff_hot, ff_wcs |
+| psij | ff_hot, ff_wcs |
 
 Of these, the pdn run at ss_cold matters most, because the VDDQ noise row holds with 0.4 mV to spare
 at ss, and then the delay runs at ff_wcs and ss_bcs, because the architecture asks for the eye-centre
