@@ -1,0 +1,241 @@
+# Crossed corners
+
+The locked corners pair slow transistors with the hot end, the low supply and the slow passives, and fast
+transistors with the cold end, the high supply and the fast passives. The specification's ranges allow
+other pairings, so we run each block's shortest bench at four crossed corners as well. They are defined
+in corners/crossed.toml, which includes signoff/slice.toml with its benches and the locked limits and adds
+the four corners. CI runs only the configurations in signoff/, so it does not run these.
+
+| corner | process | VDD, VDDQ | temperature | res, cap | what it crosses |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 C | wcs | slow transistors at the cold end |
+| ff_hot | ff | 1.14 V | 105 C | bcs | fast transistors hot at the low supply |
+| ss_bcs | ss | 1.14 V | 105 C | bcs | the passives against slow transistors |
+| ff_wcs | ff | 1.26 V | -40 C | wcs | the passives against fast transistors |
+
+## Running
+
+`make crossed` runs every bench of CROSSED_BENCHES at each crossed corner, one corner at a time with
+`signoff sim corners/crossed.toml BENCH -j 1 --samples 0 --corner NAME`. The sampler runs nominal, without
+the twenty mismatch samples of its resolve row. A failing corner does not stop the others, and the target
+fails at the end if any run failed.
+
+With `--corner`, signoff sim judges every row of a bench at the corner it is given, in place of the
+corners that the row names. We therefore read a row that names only ss as holding at ss_cold and ss_bcs,
+and a row that names only ff as holding at ff_hot and ff_wcs. A verdict that signoff sim prints for an
+ss row at an ff corner, or the reverse, is given below but is not counted as a miss, because the locked
+corners do not hold that row there either.
+
+## Results
+
+Every figure below was printed by `signoff sim corners/crossed.toml BENCH -j 1 --samples 0 --corner NAME`
+on 2026-12-20 at commit f0b5152, whose circuits and benches are those of 661ab13. They come from the
+schematics with the kit's junction models and estimated wire loads. The machine was shared with other
+simulations throughout. CPU times are the user and system time of each run and its children.
+
+### Summary
+
+| bench | ss_cold | ff_hot | ss_bcs | ff_wcs | rows it feeds | run |
+|---|---|---|---|---|---|---|
+| channel | met | met | met | met | channel_loss | f0b5152, 2026-12-20 |
+| zq | met | met | met | met | pullup_ohm, pulldown_ohm, odt_ohm, zq_trim_span, zq_code_margin, zq_slice_off_leakage, odt_with_data | f0b5152, 2026-12-20 |
+| tx_predriver | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
+| sampler | met | met (ss row printed as missed) | missed: vref_burst_shift | met (ss row printed as missed) | vref_kickback, vref_burst_shift (ss), sampler_resolve (ss, 20 samples) | f0b5152, 2026-12-20 |
+| demux | met | met | met | met | demux_decisions | f0b5152, 2026-12-20 |
+| tx_dq | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
+| pdn | not run | not run | met (stretch row missed as at ss) | not run | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss | f0b5152, 2026-12-20 |
+| delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | met (ss row printed as missed) | not run | not run | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20 |
+| psij | failed: no operating point | not run | met (stretch row missed as at ss) | not run | psij_agreement, psij_strobe (stretch) | f0b5152, 2026-12-20 |
+
+### Channel
+
+The channel is the project's own model of plain R, L, C and T-line elements with no kit device, so it
+prints the same at every corner. The runs took 2 s of CPU each.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| loss_db | 5.273 | 5.273 | 5.273 | 5.273 | channel_loss, 5.0 to 5.5 dB, met |
+| pulse_peak_v, pulse_peak_ps | 0.3968, 1339 | 0.3968, 1339 | 0.3968, 1339 | 0.3968, 1339 | |
+
+### ZQ
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| pullup_ohm | 39.98 | 39.90 | 39.60 | 39.69 | pullup_ohm, 36 to 44 ohm, met |
+| pulldown_ohm | 39.85 | 39.58 | 39.34 | 39.59 | pulldown_ohm, 36 to 44 ohm, met |
+| odt_ohm | 59.97 | 59.84 | 59.41 | 59.54 | odt_ohm, 54 to 66 ohm, met |
+| span_ratio | 3.705 | 3.734 | 3.723 | 3.733 | zq_trim_span, at least 2.3, met |
+| code_margin (pu_code, pd_code) | 39 (39, 42) | 28 (28, 37) | 52 (52, 56) | 14 (14, 17) | zq_code_margin, at least 4 codes, met |
+| off_leak_ua | 0.0000004 | 0.1875 | 0.0043 | 0.0003 | zq_slice_off_leakage, at most 10 uA, met |
+| odt_dmod_pct | 0.0004 | 0.0016 | 0.0006 | 0.0004 | odt_with_data, at most 1 %, met |
+| cmp_offset_mv, chop low / high | 0.094 / -0.090 | 0.621 / -0.623 | 0.476 / -0.471 | 0.218 / -0.214 | |
+| cmp_settle_ns | 696.4 | 403.6 | 385.0 | 505.2 | |
+| CPU (s) | 349 | 146 | 174 | 207 | |
+
+These repeat the zq figures of the datasheet's write-path section to every digit printed there.
+
+### Pre-driver
+
+The tx_predriver bench has no row. It drives six pre-drivers and slices at the calibrated codes into
+50 ohm to VDDQ and 200 fF.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | tt (78ee19b) |
+|---|---|---|---|---|---|
+| rise_delay_ps | 491.2 | 377.1 | 506.4 | 325.8 | 400 |
+| fall_delay_ps | 544.5 | 369.5 | 542.3 | 315.9 | 418 |
+| gap_rising_ps | 203.4 | 137.9 | 212.2 | 108.5 | 151 |
+| gap_falling_ps | 179.8 | 123.0 | 186.1 | 97.5 | 134 |
+| CPU (s) | 386 | 151 | 166 | 174 | |
+
+Both gaps stay positive, so neither side engages before the other lets go at any crossed corner.
+
+### Sampler
+
+Nominal runs, without mismatch samples. sampler_resolve names ss with twenty samples, so
+`--samples 0` leaves it out and resolve_ps is held to its 500 ps here by hand.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| resolve_ps | 352.3 | 254.1 | 381.1 | 193.5 | sampler_resolve, at most 500 ps at ss, met at ss_cold and ss_bcs |
+| dac_kickback_mv | 0.018 | 0.025 | 0.020 | 0.025 | vref_kickback, at most 2 mV, met |
+| vref_burst_shift_mv | 1.638 | 3.545 | 2.297 | 2.892 | vref_burst_shift, at most 2 mV at ss, met at ss_cold, missed at ss_bcs |
+| vref_burst_end_mv | -1.537 | -3.341 | -2.170 | -2.665 | |
+| preamp_gain_code0 / code29 / code63 | 4.90 / 4.98 / 4.90 | 3.80 / 3.71 / 0.41 | 3.40 / 3.45 / 2.64 | 5.97 / 5.79 / 0.64 | |
+| preamp_bw_code0 / code29 (GHz) | 1.40 / 1.50 | 1.83 / 1.99 | 1.77 / 1.88 | 1.51 / 1.66 | |
+| clk_cap_ff | 18.4 | 20.0 | 18.5 | 20.2 | |
+| CPU (s) | 229 | 211 | 206 | 194 | |
+
+At ff_hot and ff_wcs signoff sim prints vref_burst_shift as missed, since `--corner` judges the ss row
+there too. The nominal ff corner gives 3.41 mV, which the row does not hold either. At the top of the
+DAC range (code 63, 93.75 % of VDDQ) the preamp gain falls to 0.41 at ff_hot and 0.64 at ff_wcs, against
+1.01 at ff. No row reads it, and the read level sits near code 29.
+
+### Demultiplexer
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | row, limit |
+|---|---|---|---|---|---|
+| demux_errors (of demux_bits_compared) | 0 (72) | 0 (72) | 0 (72) | 0 (72) | demux_decisions, 0 bits, met |
+| demux_rise_word_ps | 1081 | 700.1 | 1094 | 564.6 | |
+| demux_fall_word_ps | 934.5 | 621.5 | 954.8 | 497.7 | |
+| CPU (s) | 393 | 383 | 416 | 411 | |
+
+### Write slice
+
+The tx_dq bench has no row. It calibrates the codes on its replica, then writes 40 bits into 50 ohm to
+VDDQ and 200 fF.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs | tt (78ee19b) |
+|---|---|---|---|---|---|
+| pu_code, pd_code | 39, 42 | 28, 37 | 52, 56 | 14, 17 | 31, 31 |
+| bit_errors (of bits_compared) | 0 (40) | 0 (40) | 0 (40) | 0 (40) | 0 (40) |
+| latency_ui | 11.46 | 11.01 | 11.48 | 10.84 | 11.11 |
+| eye_height_mv | 644.5 | 633.6 | 644.1 | 701.1 | 673 |
+| eye_width_ui | 0.883 | 0.977 | 0.921 | 0.986 | 0.951 |
+| energy_pj | 1.052 | 1.149 | 1.068 | 1.353 | 1.23 |
+| CPU (s) | 450 | 272 | 293 | 310 | 312 |
+
+
+### Supply networks
+
+DQ0 reads PRBS7 through the channel into four slices in ODT, with seven neighbour DQ reading beside it.
+
+| figure | ss_bcs | ss (8103f72) | row, limit |
+|---|---|---|---|
+| vddq_pkpk_mv | 28.31 | 29.6 | pdn_vddq_noise, at most 30 mV at ss, met |
+| vddq_aligned_pkpk_mv | 66.29 | 64.6 | pdn_vddq_noise_aligned, stretch, at most 30 mV at ss, missed as at ss |
+| vdd_pkpk_mv | 8.838 | 9.1 | pdn_vdd_noise, at most 30 mV at ss, met |
+| vssq_pkpk_mv | 34.04 | | |
+| vddq_decap_nf, vdd_decap_nf | 2.103, 0.516 | | |
+| vddq_decap_esr_ohm, vdd_decap_esr_ohm | 0.229, 0.934 | | |
+| vddq_z_peak_ohm (MHz) | 0.813 (158.5) | | |
+| odt_code, odt_ohm | 51, 60.04 | | |
+| CPU (s) | 1525 | | |
+
+The decap banks are MOS gate capacitance behind rppd, so the bcs passives change only their series
+resistance (0.229 ohm on VDDQ here), and the noise moves little. The stretch row misses here as it does
+at ss, and gates nothing.
+
+### Delay line
+
+All 128 codes at coarse low, the coarse sweep ends and the read-preamble case behind the channel.
+
+| figure | ss_cold | ff_hot | ss (8103f72) | ff (8103f72) | row, limit |
+|---|---|---|---|---|---|
+| range_ps | 1339 | 650.4 | 1339 | 530 | delay_range, at least 500 ps at ff, met at ff_hot |
+| max_step_ps | 18.86 | 9.328 | 19.7 | 7.4 | delay_step, at most 20 ps at ss, met at ss_cold |
+| min_step_ps | 4.654 | 1.957 | 4.6 | 2.0 | delay_monotonic, above 0, met |
+| rise_fall_max_diff_ps | 19.64 | 5.229 | 14.7 | 5.1 | delay_rise_fall_skew, at most 15 ps at ss, missed at ss_cold |
+| insertion_ps | 1105 | 769.8 | 1165 | 609 | strobe_insertion, at most 250 ps at ss, missed at ss_cold as at ss |
+| centre_margin_ps (coarse, alignment) | 494.8 (1, 3) | 242.6 (1, 2) | 417.3 | 200.2 | delay_centre_margin, at least 100 ps, met |
+| coarse_step_ps | 587.6 | 389.9 | | | |
+| preamble_pulse_ps (codes judged) | 531.2 (6) | 583.2 (6) | | | no pulse lost |
+| gate_closed_edges | 0 | 0 | | | |
+| CPU (s) | 2084 | 1854 | | | |
+
+The ss and ff columns are the README's, from the clean-clone run of 8103f72. At ff_hot signoff sim
+also prints strobe_insertion as missed, an ss row that the nominal ff corner would miss too.
+
+### Strobe PSIJ
+
+| figure | ss_cold | ss_bcs | ss (8103f72) | row, limit |
+|---|---|---|---|---|
+| error_pct | none | 15.86 | 17.2 | psij_agreement, at most 20 %, met at ss_bcs |
+| stage_error_pct | none | 13.53 | 14.6 | |
+| strobe_peak_ps_per_mv | none | 2.984 | 2.98 | psij_strobe, stretch, at most 1 ps/mV, missed as at ss |
+| centring_code | 45 | 47 | | |
+| CPU (s) | 1220 | 1040 | | |
+
+The ss_bcs run was started by hand with the same command as `make crossed`, beside the last delay run.
+The psij bench stops at ss_cold, so it prints no figure for psij_agreement or psij_strobe there. Its
+transient runs converged: the strobe takes 1107.3 ps at code 0, and code 45 puts it at 1561.9 ps
+against an eye centre at 1562.5 ps. The next deck, the PSRR run with DQS held high, found no
+operating point. Newton's iterations ended with every node at NaN, dynamic and true gmin stepping and
+source stepping all failed, and ngspice named vdd_path. The transient runs start from DQS low, so this
+is the first operating point that the bench asks for with DQS high. The bench exited non-zero on the error,
+and signoff sim reports both rows as not measured. The run took 1,220 s of CPU. We have not traced
+the cause. The miss is listed as crossed_psij_ss_cold in the open items.
+
+## Misses
+
+Two rows are missed at a crossed corner of their own process, and one bench stops. Each is an open item
+under a key of its own, crossed_sampler_ss_bcs, crossed_delay_ss_cold and crossed_psij_ss_cold, and
+the two misses have a design note each.
+
+| bench, corner | row | figure | at ss (8103f72) | cause |
+|---|---|---|---|---|
+| sampler, ss_bcs | vref_burst_shift, at most 2 mV at ss | 2.297 mV | 1.90 mV | vref decoupling is cap_cmim at 0.9 of typical, against 1.1 at ss |
+| delay, ss_cold | delay_rise_fall_skew, at most 15 ps at ss | 19.64 ps | 14.7 ps | the skew built up over row 0, on n1 and n16 |
+| psij, ss_cold | psij_agreement, at most 20 % | none, no operating point | 17.2 % | not traced |
+
+- The vref shift is the 230 fC that eight preamp inputs draw at a burst start over the vref
+  decoupling, so it scales with the capacitor corner. 1.90 mV times 1.1 / 0.9 gives 2.32 mV. Thirteen
+  units a DQ in place of ten would give about 1.8 mV, at the cost of a 30 % longer DAC settling time.
+- The rise-fall difference swings over every row. Rows 1 to 7 peak at 14 to 15 ps, and row 0 reaches
+  19.6 ps at code 14. The fix that the strobe notes name, spreading the cells of the last two nodes
+  over all rows and trimming the drivers' code-0 offset, redraws the line.
+- strobe_insertion misses at ss_cold with 1105 ps, as it does at ss with 1165 ps, and is already an
+  open row.
+
+signoff sim also prints vref_burst_shift as missed at ff_hot (3.545 mV) and ff_wcs (2.892 mV),
+strobe_insertion at ff_hot (769.8 ps), and the stretch rows pdn_vddq_noise_aligned and psij_strobe at
+ss_bcs. The first two are ss rows, and the nominal ff corner prints 3.41 mV and 609 ps for them. The
+stretch rows gate nothing and miss at ss too. None of these is listed.
+
+## Not run
+
+These were not run. Each pdn and delay run takes 25 to 37 minutes of wall time and each psij run
+20 to 30 on the shared machine, two runs at a time, and no run was started after 19:00 UTC on
+2026-12-20.
+
+| bench | corners not run |
+|---|---|
+| pdn | ss_cold, ff_hot, ff_wcs |
+| delay | ss_bcs, ff_wcs |
+| psij | ff_hot, ff_wcs |
+
+Of these, the pdn run at ss_cold matters most, because the VDDQ noise row holds with 0.4 mV to spare
+at ss, and then the delay runs at ff_wcs and ss_bcs, because the architecture asks for the eye-centre
+margin at the crossed corners too.
+
+The first sampler runs at ss_cold and ff_hot were stopped after five of twenty mismatch samples, because
+signoff sim takes the resolve row's samples unless `--samples 0` is given. The Makefile now passes it.
