@@ -173,9 +173,9 @@ def read_burst(code, offsets, name):
 # write burst merges them and evaluates half the transistors.
 WRITING_GROUP = """Xpredriver data read high write pc6 pc5 pc4 pc3 pc2 pc1 pc0 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 + pu_g7 pu_g6 pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 pd_g7 pd_g6 pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0
-+ vddq vssq tx_predriver m=6
++ vddq vssq tx_predriver m={6*copies}
 Xslice pu_g7 pu_g6 pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 pd_g7 pd_g6 pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0
-+ pad vddq vssq tx_slice m=6
++ pad vddq vssq tx_slice m={6*copies}
 """
 
 
@@ -188,7 +188,7 @@ def writing_neighbour():
     body = found.group(0)
     groups = re.search(r"(?ms)^\* PRE-DRIVERS AND SLICES\n(.*?)\n\n", body)
     lines = groups.group(1).replace("\n+", "") if groups else ""
-    instances = sorted(re.findall(r"(?m)^X\S+ .*? (tx_predriver|tx_slice) m=(\d+)$", lines))
+    instances = sorted(re.findall(r"(?m)^X\S+ .*? (tx_predriver|tx_slice) m=\{(\d+)\*copies\}$", lines))
     if instances != [("tx_predriver", "2"), ("tx_predriver", "4"), ("tx_slice", "2"), ("tx_slice", "4")]:
         raise SimulationError("neighbour_dq no longer holds a group of four and a pair of pre-drivers and slices")
     body = body.replace(groups.group(1), WRITING_GROUP.rstrip("\n"))
