@@ -181,10 +181,15 @@ module tb_logic;
 
   // CASES
 
+  // a reference that starts the comparator in its end state must time out before the chopped pass
+  bit zq_chopped;
+  always @(posedge zq_chop) zq_chopped = 1'b1;
+
   task automatic zq_case();
     logic [15:0] status, codes;
     bit ok;
     int pu, pd;
+    zq_chopped = 1'b0;
     reg_set(CONTROL, 16'h0001);
     wait_idle(16'h0001, ZQ_CYCLES, "ZQ calibration", ok);
     reg_get(STATUS, status);
@@ -196,6 +201,8 @@ module tb_logic;
       check(status[1] == 1'b1, "time-out raised");
       check(pu == 64 && pd == 64, $sformatf("reset codes kept (%0d, %0d)", pu, pd));
       check(pu_code == 7'd64 && pd_code == 7'd64, "driver codes at the reset codes");
+      if (current.pad_v(0) > current.value["vddq_v"] / 2.0)
+        check(!zq_chopped, "time-out at the first compare, before the chopped pass");
       if (status[1])
         timeouts_expected++;
     end else begin

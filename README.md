@@ -37,23 +37,21 @@ the TIE of the transistors under supply ripple.
 
 ## Results
 
-Unless a row says otherwise, every figure below was printed by one whole run of `.ci/run` (which calls
-`signoff run signoff/slice.toml`) on a clean clone of commit 8103f72. Transistor figures come from the
-schematics, with the kit's junction models and estimated wire loads; nothing is drawn or extracted yet.
-The read eye comes from the model and is an estimate. In that run the lane stopped at ss on its strobe
-sweep's delay allowance, and the model bench stopped at ss on a call into the zq bench. The ss lane
-figures come from the next clean-clone run, of 73abf8e, whose lane printed the same tt and ff figures
-and, at ss, the same write figures as `signoff sim` at c8449bb with every read bit right; the read eye
-from `signoff sim signoff/slice.toml model --corner ss` at 31e70bf. The model's estimate assumes the bench's
-PDN noise, 10 ps rms random jitter on DQS and the sampler offset bound of `doc/model.md`.
+Every figure below was printed by one whole run of `.ci/run` (which calls `signoff run signoff/slice.toml`)
+on a clean clone of commit bdf9bd0, with an empty HOME. Transistor figures come from the schematics, with
+the kit's junction models and estimated wire loads; nothing is drawn or extracted yet. The read eye comes
+from the model and is an estimate. It assumes the bench's PDN noise, 10 ps rms random jitter on DQS and
+the sampler offset bound of `doc/model.md`. The lane, zq and pdn benches take their codes from the logic's
+training on the model at their corner.
 
 | figure | specification | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, write and read | 0 | 0 | 0 (run of 73abf8e) | 0 | `lane`, schematic |
+| PRBS7 bit errors, write and read | 0 | 0 | 0 | 0 | `lane`, schematic |
 | bits written / read and compared | 64 / 63 | 64 / 63 | 64 / 63 | 64 / 63 | `lane`, schematic |
-| write eye height at far-end pad | ≥ 200 mV at ss | 357 mV | 315 mV | 388 mV | `lane`, schematic |
-| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.816 UI | 0.749 UI | 0.827 UI | `lane`, schematic |
-| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 2.07 pJ/bit | 1.84 pJ/bit | 2.29 pJ/bit | `lane`, schematic |
+| write eye height at far-end pad | ≥ 200 mV at ss | 363 mV | 328 mV | 397 mV | `lane`, schematic |
+| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.825 UI | 0.787 UI | 0.841 UI | `lane`, schematic |
+| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 2.40 pJ/bit | 2.14 pJ/bit | 2.66 pJ/bit | `lane`, schematic |
+| model against transistors, write eye height / width | within 20 % | 6.4 / 5.1 % | 4.8 / 9.1 % | 7.6 / 5.4 % | `lane`, model against schematic |
 | driver pull-up after calibration | 36 to 44 Ω | 39.72 Ω | 39.94 Ω | 39.59 Ω | `zq`, schematic |
 | driver pull-down after calibration | 36 to 44 Ω | 39.40 Ω | 39.82 Ω | 39.42 Ω | `zq`, schematic |
 | ODT after calibration | 54 to 66 Ω | 59.57 Ω | 59.91 Ω | 59.38 Ω | `zq`, schematic |
@@ -65,8 +63,7 @@ PDN noise, 10 ps rms random jitter on DQS and the sampler offset bound of `doc/m
 | strobe PSIJ, per-stage form against TIE | printed | 6.8 % | 14.6 % | 8.5 % | `psij`, schematic |
 | strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 1.60 ps/mV | 2.98 ps/mV | 1.48 ps/mV | `psij`, schematic |
 | channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
-| read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.540 UI (at 31e70bf) | – | `model`, estimate |
-| model against transistors, write eye height / width | within 20 % | 5.6 / 7.6 % (at 7438e1f) | 5.5 / 12.1 % (at 7438e1f) | 7.8 / 6.6 % (at 7438e1f) | `lane`, model against schematic |
+| read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.540 UI | – | `model`, estimate |
 | logic bench failures / cases / ZQ time-outs | 0 / ≥ 6 / ≥ 1 | 0 / 30 / 4 | – | – | `logic`, RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | – | – | `logic`, RTL |
 
@@ -76,7 +73,7 @@ Figures of the plan's design targets and the design-review cases from the same r
 |---|---|---|---|---|---|
 | ZQ trim span (DR5) | ≥ 2.3 : 1 | 3.731 | 3.725 | 3.732 | `zq` |
 | ZQ code margin from either end (RV9) | ≥ 4 codes | 31 | 61 | 7 | `zq` |
-| ODT change with data toggling (R3) | ≤ 1 % | 0.0006 % | 0.0007 % | 0.0003 % | `zq` |
+| ODT change with data toggling (R3) | ≤ 1 % | 0.0006 % | 0.0008 % | 0.0003 % | `zq` |
 | slice switched off, leakage (DR2) | ≤ 10 µA | 0.0010 µA | 0.0043 µA | 0.0003 µA | `zq` |
 | demux bits landing wrong (DR8, RV5) | 0 | 0 of 72 | 0 of 72 | 0 of 72 | `demux` |
 | clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 10.3 ps | 14.7 ps | 5.1 ps | `delay` |
@@ -84,25 +81,19 @@ Figures of the plan's design targets and the design-review cases from the same r
 | eye centre from either end of the fine sweep (RV7) | ≥ 100 ps | 302.5 ps | 417.3 ps | 200.2 ps | `delay` |
 | Vref kickback, one sampler | ≤ 2 mV | 0.023 mV | 0.017 mV | 0.030 mV | `sampler` |
 | Vref shift at a burst start, eight DQ (DR16) | ≤ 2 mV at ss | 2.44 mV | 1.90 mV | 3.41 mV | `sampler` |
-| write DQS offset from the DQ eye centre (RV11) | ≤ 0.1 UI | 0.079 UI | 0.105 UI | 0.077 UI | `lane` |
+| write DQS offset from the DQ eye centre (RV11) | ≤ 0.1 UI | 0.082 UI | 0.091 UI | 0.083 UI | `lane` |
+| strobe pulses lost / shrunk in the training deck (RV1) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `lane` |
 | VDDQ noise, eight DQ reading PRBS7 (DR10) | ≤ 30 mV pk-pk at ss | – | 29.6 mV | – | `pdn` |
 | VDDQ noise, all eight reading in phase | ≤ 30 mV pk-pk at ss | – | 64.6 mV | – | `pdn` |
 | VDD noise (estimated load current) | ≤ 30 mV pk-pk at ss | – | 9.1 mV | – | `pdn` |
 
-The lane used ZQ codes 30/30 at tt, 61/61 at ss and 6/10 at ff, Vref code 28, and delay codes 11, 36 and
-75 with the coarse setting low. Its read bits compared at an alignment of 1 UI at tt and ff and 2 UI at
-ss, where the sixteen-stage line puts the sample two UI late (a run at c8449bb that compared alignments 0
-and 1 only counted 34 of 63 read bits wrong). A lane run simulates 64 bits
-written and 63 read, which proves no error rate, and ngspice adds no device noise in transient. The lane
-took 1,487 s of CPU at tt and 1,569 s at ff in the run of 8103f72 (1,755 to 1,826 s a corner in that of
-73abf8e), and the whole `.ci/run` 65 minutes on 8 cores. With the seven neighbours in two groups and the
-model comparison added, `signoff sim` at 7438e1f took 1,408 s at tt, 1,336 s at ss and 1,621 s at ff
-beside other workers' runs, with the same errors and codes, the write eye and energy within 1 % and the
-write DQS offset 0.004 to 0.006 UI larger.
-The `zq` and `pdn` benches and the model bench's driver take their ZQ codes from the logic, run on its
-loop models with the slice legs of their corner. The lane takes all its codes and its read gate from the
-logic's training on the model at its corner. The `psij` bench still searches its centring code on
-transistor runs of its own.
+Training gave the lane ZQ codes 31/31 at tt, 61/62 at ss and 7/11 at ff, Vref code 28, and fine delay
+codes 41, 34 and 72 with the coarse setting high at tt and low at ss and ff. The lane's read bits compared
+at 2 UI at tt and ss and 1 UI at ff, the alignment that the logic trained at each corner. A lane run
+simulates 64 bits written and 63 read, which proves no error rate, and ngspice adds no device noise in
+transient. In this run the lane took 1,518 s of CPU at tt, 1,423 s at ss and 1,579 s at ff, the delay
+bench up to 2,143 s (ss), and the whole `.ci/run` ELAPSED on 8 cores. Both are above the plan's
+figures and stand in `signoff/pending`.
 
 ## Running
 

@@ -175,8 +175,12 @@ range). With the code range in zq_cal, `make logic` printed failures = 0, cases 
 and unknown_outputs = 0 in 141 s of CPU. These figures come from the RTL around the loop models, not from transistors.
 
 The planted fault tests/faults/zq_change_at_first_compare.patch lets the first compare count as a
-change. On a patched copy the bench printed failures = 6 and zq_timeouts = 2: the open and high
-references ended at a code instead of timing out.
+change. Before the code range, a patched copy printed failures = 6 and zq_timeouts = 2, because the open
+and high references ended at a code instead of timing out. With the code range they still time out on a
+patched copy, at the end of the calibration, and the clean-clone `.ci/run` of bdf9bd0 found the fault
+no longer caught. The zq cases now also check that a reference which starts the comparator in its end
+state times out at the first compare, before the chopped pass. A patched copy then printed failures = 2
+(zq_reference_high and zq_reference_open) and zq_timeouts = 4, and the clean bench failures = 0.
 
 ## Training at the corner
 

@@ -14,3 +14,11 @@ zq_cal now treats a calibrated code outside 3 to 72 as a fault and raises zq_tim
 codes. Good references calibrate to 7 at ff and up to 64 at ss with mismatch (the zq mismatch runs), and
 the crossed corners land between the two, so the range leaves at least four codes on either side. With
 the fix the case raises the time-out again and the logic bench prints failures = 0.
+
+## Fault no longer caught
+
+The code range also times out an open or high reference when the first compare is taken as a change,
+the planted fault zq_change_at_first_compare, only later. The logic bench therefore saw no failure on the
+patched copy in the clean-clone `.ci/run` of bdf9bd0. The zq cases now check that a reference which
+starts the comparator in its end state times out before the chopped pass, which the patched copy fails
+in two cases.
