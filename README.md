@@ -38,7 +38,10 @@ the TIE of the transistors under supply ripple.
 ## Results
 
 Every figure below was printed by one whole run of `.ci/run` (which calls `signoff run signoff/slice.toml`)
-on a clean clone of commit bdf9bd0, with an empty HOME. Transistor figures come from the schematics, with
+on a clean clone of commit bdf9bd0, with an empty HOME. That run ended SIGNOFF FAIL: 37 of 44 spec items
+passed with the rest listed in `signoff/pending`, but the planted fault zq_change_at_first_compare was
+not caught once zq_cal's code range also timed out its references. The zq cases of the logic bench that
+catch it again came after that run and were run by hand, not yet in a whole run (see `doc/logic.md`). Transistor figures come from the schematics, with
 the kit's junction models and estimated wire loads; nothing is drawn or extracted yet. The read eye comes
 from the model and is an estimate. It assumes the bench's PDN noise, 10 ps rms random jitter on DQS and
 the sampler offset bound of `doc/model.md`. The lane, zq and pdn benches take their codes from the logic's
@@ -92,7 +95,7 @@ codes 41, 34 and 72 with the coarse setting high at tt and low at ss and ff. The
 at 2 UI at tt and ss and 1 UI at ff, the alignment that the logic trained at each corner. A lane run
 simulates 64 bits written and 63 read, which proves no error rate, and ngspice adds no device noise in
 transient. In this run the lane took 1,518 s of CPU at tt, 1,423 s at ss and 1,579 s at ff, the delay
-bench up to 2,143 s (ss), and the whole `.ci/run` ELAPSED on 8 cores. Both are above the plan's
+bench up to 2,143 s (ss), and the whole `.ci/run` 68 minutes on 8 cores. Both are above the plan's
 figures and stand in `signoff/pending`.
 
 ## Running
