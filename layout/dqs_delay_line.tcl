@@ -69,9 +69,13 @@ proc pin {name layer x y} {
 
 # DEVICES
 set fet {l 0.13 nf 1 m 1 viasrc 0 viadrn 0 viagate 0}
-set dev_mr  [device sg13_lv_nmos w $unit_mr {*}$fet topc 1 botc 0]
-set dev_mc  [device sg13_lv_nmos w $unit_mc {*}$fet topc 1 botc 0]
-set dev_mf  [device sg13_lv_nmos w $unit_mf {*}$fet topc 1 botc 0]
+# the generator hands back one cell for equal parameters, so equal sizes share a device
+foreach {name width} [list mr $unit_mr mc $unit_mc mf $unit_mf] {
+    if {![info exists by_width($width)]} {
+        set by_width($width) [device sg13_lv_nmos w $width {*}$fet topc 1 botc 0]
+    }
+    set dev_$name $by_width($width)
+}
 set dev_ma  [device sg13_lv_nmos w $unit_ma {*}$fet topc 1 botc 0]
 set dev_mq  [device sg13_lv_pmos w $unit_mp {*}$fet topc 0 botc 0]
 set dev_cap [device cap_cmim w $unit_cap l $unit_cap]
@@ -139,6 +143,9 @@ proc draw_unit {} {
     rect m1 3.5 [expr {$ya - 0.08}] 3.7 [expr {$loop + 0.2}]
     rect m1 3.5 [expr {$ya - 0.08}] [expr {$xa - 0.125}] [expr {$ya + 0.08}]
 
+    # stack: MR source to MC drain
+    rect m1 [expr {$xr + 0.125}] $nlo [expr {$xc - 0.125}] $nhi
+
     # high: PMOS sources
     rect m1 [expr {$xr + 0.125}] [expr {$yp - 0.12}] [expr {$xc - 0.125}] [expr {$yp + 0.12}]
 
@@ -172,6 +179,14 @@ proc draw_unit {} {
 
     # node: TopMetal1 over the cap contact
     rect m6 0.92 0 2.92 $uy
+
+    pin node m6 1.92 [expr {$uy / 2}]
+    pin row m2 1.8 1.0
+    pin col m2 2.85 1.6
+    pin next m2 0.6 1.0
+    pin high m2 2.325 1.0
+    pin vdd m1 1.0 [expr {$uy - 0.15}]
+    pin vss m1 1.0 0.15
 }
 
 draw_unit
@@ -182,4 +197,4 @@ drc catchup
 puts "DRC unit: [drc list count total]"
 drc listall why
 puts [drc listall why]
-save build/dqs_delay_unit.mag
+gds write $out_dir/dqs_delay_unit.gds
