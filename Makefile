@@ -5,7 +5,7 @@ PYTHON    ?= python3
 CONFIG    := signoff/slice.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij logic signoff crossed zq-mismatch training clean
+.PHONY: all netlists test check lane psij logic signoff crossed zq-mismatch training clean layout
 
 all: netlists
 
@@ -17,6 +17,17 @@ build/netlist/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sch cells/*.sy
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $*.sch
+	@test -s $@
+
+# the delay line's GDS from its Magic script; Magic exits 0 after a Tcl error, so the GDS is checked
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/dqs_delay_line.gds
+
+build/gds/dqs_delay_line.gds: layout/dqs_delay_line.tcl layout/dqs_delay_periph.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dqs_delay_line.tcl </dev/null
 	@test -s $@
 
 # rewrites the neighbour gate patterns in place

@@ -63,12 +63,3 @@ C {lab_pin.sym} 360 -70 2 0 {name=l22 lab=vss}
 C {lab_pin.sym} 360 -40 0 0 {name=l23 lab=vss}
 N 360 -100 700 -100 {lab=clk_fall}
 T {as clk_rise} 380 -160 0 0 0.15 0.15 {}
-C {capa.sym} -20 -20 0 0 {name=Cwire_r1 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} -20 -50 0 0 {name=l24 lab=r1}
-C {lab_pin.sym} -20 10 0 0 {name=l25 lab=vss}
-C {capa.sym} 60 -20 0 0 {name=Cwire_f1 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 60 -50 0 0 {name=l26 lab=f1}
-C {lab_pin.sym} 60 10 0 0 {name=l27 lab=vss}
-C {capa.sym} 240 -20 0 0 {name=Cwire_f2 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 240 -50 0 0 {name=l28 lab=f2}
-C {lab_pin.sym} 240 10 0 0 {name=l29 lab=vss}

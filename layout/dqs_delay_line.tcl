@@ -107,7 +107,7 @@ proc draw_unit {} {
     # taps sit on the cell's edge, where the flipped neighbour draws the same shapes
     rect m1 0 -0.15 $ux 0.3
     rect m1 0 [expr {$uy - 0.3}] $ux [expr {$uy + 0.15}]
-    rect psd 2.1 -0.15 2.6 0.15
+    rect psd 1.925 -0.15 2.775 0.15
     rect psc 2.27 -0.08 2.43 0.08
     rect nwell [expr {$xr - 0.715}] [expr {$ntop + 0.31}] [expr {$xc + 0.715}] [expr {$uy + 0.4}]
     rect nsd 2.1 [expr {$uy - 0.15}] 2.6 [expr {$uy + 0.15}]
