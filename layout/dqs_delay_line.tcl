@@ -209,9 +209,8 @@ proc draw_stage {} {
 
     rect m1 0 0 $ux 0.3
     rect m1 0 [expr {$stage_h - 0.6}] $ux $stage_h
-    rect nwell [expr {$xp - 0.715}] [expr {$pbot - 0.31}] [expr {$xp + 0.715}] $stage_h
-    rect nsd [expr {$xp - 0.3}] [expr {$stage_h - 0.55}] [expr {$xp + 0.3}] [expr {$stage_h - 0.25}]
-    rect nsc [expr {$xp - 0.23}] [expr {$stage_h - 0.48}] [expr {$xp + 0.23}] [expr {$stage_h - 0.32}]
+    # the well's tap is on the shared rail above, drawn by the periphery or by the top cell
+    rect nwell [expr {$xp - 0.715}] [expr {$pbot - 0.31}] [expr {$xp + 0.715}] [expr {$stage_h + 0.4}]
 
     place $dev_sn $xn [expr {$nbot + $stage_n / 2 + $top_gate}]
     place $dev_sp $xp [expr {$pbot + $stage_p / 2 - $top_gate}]
@@ -284,6 +283,7 @@ load dqs_delay_line
 set top [expr {$units * $unit_y}]
 set width [expr {$stages * $unit_x}]
 lassign $stage_in xin yin
+set drops {}
 
 for {set k 1} {$k <= $stages} {incr k} {
     set x0 [expr {($k - 1) * $unit_x}]
@@ -321,6 +321,7 @@ for {set k 1} {$k <= $stages} {incr k} {
     }
     foreach {dx line} $taps {
         set x [expr {$x0 + $dx}]
+        lappend drops $x $line
         set y [expr {-0.9 - $line * $bus_pitch}]
         rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] 0
         rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -328,96 +329,167 @@ for {set k 1} {$k <= $stages} {incr k} {
 }
 
 # PERIPHERY
-proc cell_size {cell} {
+# The coarse section and the drivers sit over the stage band, flipped so that their vdd rails lie on
+# the band's; the row-high inverters sit flipped under the code bus with their pins facing it.
+proc cell_box {cell} {
     load $cell
     select top cell
     set b [box values]
-    return [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+    load dqs_delay_line
+    return $b
 }
-lassign [cell_size dqs_delay_row_high] row_high_w row_high_h
-lassign [cell_size dqs_delay_coarse] coarse_w coarse_h
-lassign [cell_size dqs_delay_driver] driver_w driver_h
-load dqs_delay_line
+
+# places a cell with its bounding box's lower left corner at (x, y); flip is "", v or hv
+proc place_cell {cell x y flip} {
+    global cell_bbox
+    set cell_bbox($cell) [cell_box $cell]
+    place $cell $x $y
+    if {[string match *v* $flip]} { upsidedown }
+    if {[string match *h* $flip]} { sideways }
+    lassign [box values] x0 y0
+    set dx [expr {$x - $x0}]
+    set dy [expr {$y - $y0}]
+    if {$dx > 0} { move e [um $dx] } elseif {$dx < 0} { move w [um [expr {-$dx}]] }
+    if {$dy > 0} { move n [um $dy] } elseif {$dy < 0} { move s [um [expr {-$dy}]] }
+    set ::cell_at($cell) [list $x $y $flip]
+}
+
+# a point of a placed cell in the top cell's coordinates
+proc cell_point {cell px py} {
+    global cell_bbox cell_at
+    lassign $cell_bbox($cell) bx0 by0 bx1 by1
+    lassign $cell_at($cell) x y flip
+    set px [expr {[string match *h* $flip] ? $bx1 - $px : $px - $bx0}]
+    set py [expr {[string match *v* $flip] ? $by1 - $py : $py - $by0}]
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
+}
+
+proc pin_point {cell port} {
+    lassign $::pin($cell,$port) px py
+    return [cell_point $cell $px $py]
+}
+
+proc cell_height {cell} {
+    lassign [cell_box $cell] x0 y0 x1 y1
+    return [expr {$y1 - $y0}]
+}
+
+# Via2 on a 0.2 um Metal2 pin, then up to Metal5 with pads that keep clear of the cell's Metal3 tracks
+proc pin_stack {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    foreach {via metal} {via3 m3 via4 m4} {
+        rect $metal [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    rect m5 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+}
+
+set band [expr {$top + $stage_h - 0.6}]
+set vdd_rails [list [expr {$top + $stage_h - 0.3}]]
+for {set j 1} {$j < $units} {incr j 2} { lappend vdd_rails [expr {$j * $unit_y}] }
+
+# coarse section turned over at the left, out on Metal5 down to the first stage's input
+place_cell dqs_delay_coarse 0 $band hv
+lassign [cell_box dqs_delay_coarse] x0 y0 coarse_right coarse_top
+set coarse_top [expr {$band + $coarse_top - $y0}]
+lassign [pin_point dqs_delay_coarse out] x y
+set x 0.3
+pin_stack $x $y
+rect m5 0.05 [expr {$top + $yin - 0.31}] 0.55 [expr {$y + 0.15}]
+rect m5 0.05 [expr {$top + $yin - 0.31}] [expr {$xin + 0.15}] [expr {$top + $yin + 0.31}]
+
+# drivers turned over at the right, in on Metal5 up from n16
+lassign [cell_box dqs_delay_driver] x0 y0 x1 y1
+set driver_x [expr {$width - ($x1 - $x0)}]
+set driver_top [expr {$band + $y1 - $y0}]
+place_cell dqs_delay_driver $driver_x $band v
+lassign [pin_point dqs_delay_driver in] x y
+set x [expr {$driver_x + 0.3}]
+pin_stack $x $y
+set xn [expr {$width - $unit_x + 1.92}]
+topvia $xn [expr {$top + $yin}]
+rect m5 [expr {$xn - 0.36}] [expr {$top + $yin}] [expr {$xn + 0.36}] [expr {$y + 0.2}]
+rect m5 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$xn + 0.36}] [expr {$y + 0.2}]
+
+# well tap on the shared vdd rail between them
+rect nwell $coarse_right $band $driver_x [expr {$band + 0.8}]
+rect nsd [expr {$coarse_right + 0.3}] [expr {$band + 0.25}] [expr {$driver_x - 0.3}] [expr {$band + 0.55}]
+rect nsc [expr {$coarse_right + 0.37}] [expr {$band + 0.32}] [expr {$driver_x - 0.37}] [expr {$band + 0.48}]
+
+# vss of both over the gap between them
+set coarse_vss [expr {$coarse_top - 0.3}]
+set driver_vss [expr {$driver_top - 0.3}]
+rect m1 [expr {$coarse_right - 0.5}] [expr {$coarse_vss - 0.3}] [expr {$driver_x - 0.3}] [expr {$coarse_vss + 0.3}]
+rect m1 [expr {$driver_x - 0.8}] [expr {$coarse_vss - 0.3}] [expr {$driver_x - 0.3}] $driver_top
+rect m1 [expr {$driver_x - 0.8}] [expr {$driver_vss - 0.3}] [expr {$width + 0.7}] [expr {$driver_vss + 0.3}]
 
 # CODE BUS
-# row0..row7 then high0..high6 on Metal3 under the array, the row-high inverters at its left end
+# row0..row7 then high0..high6 on Metal3 under the array. The row-high inverters go where none of their
+# pins' Metal2 crosses a column's drop to a lower line.
 proc bus_y {line} { return [expr {-0.9 - $line * $::bus_pitch}] }
-set row_high_x [expr {-1.5 - $row_high_w}]
-set row_high_y -0.3
 for {set line 0} {$line < 15} {incr line} {
-    rect m3 $row_high_x [expr {[bus_y $line] - 0.1}] $width [expr {[bus_y $line] + 0.1}]
+    rect m3 0 [expr {[bus_y $line] - 0.1}] $width [expr {[bus_y $line] + 0.1}]
 }
-place dqs_delay_row_high $row_high_x $row_high_y
+set row_high_pins {}
 for {set k 0} {$k < 7} {incr k} {
-    foreach port [list row[expr {$k + 1}] high$k] line [list [expr {$k + 1}] [expr {8 + $k}]] {
-        lassign $pin(dqs_delay_row_high,$port) px py
-        set x [expr {$row_high_x + $px}]
-        set y [bus_y $line]
-        rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$row_high_y + $py}]
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
+    lappend row_high_pins row[expr {$k + 1}] [expr {$k + 1}] high$k [expr {8 + $k}]
 }
-rect m1 $row_high_x -0.3 0 0.3
-
-# coarse section left of stage 1, out on Metal5 to the first stage's input
-set coarse_x [expr {-1.5 - $coarse_w}]
-place dqs_delay_coarse $coarse_x $top
-lassign $pin(dqs_delay_coarse,out) px py
-set y [expr {$top + $py}]
-rect m2 [expr {$coarse_x + $px}] [expr {$y - 0.1}] -1.15 [expr {$y + 0.1}]
-stack -1.3 $y 2 5
-rect m5 -1.6 [expr {$top + $yin - 0.31}] -1.0 [expr {$y + 0.25}]
-rect m5 -1.6 [expr {$top + $yin - 0.31}] [expr {$xin + 0.15}] [expr {$top + $yin + 0.31}]
-rect m1 -1.6 $top 0 [expr {$top + 0.6}]
-
-# drivers right of stage 16, in from n16 on Metal5
-set driver_x [expr {$width + 1.5}]
-place dqs_delay_driver $driver_x $top
-lassign $pin(dqs_delay_driver,in) px py
-set y [expr {$top + $py}]
-topvia [expr {$width - $unit_x + 1.92}] [expr {$top + $yin}]
-rect m5 [expr {$width - $unit_x + 1.56}] [expr {$top + $yin - 0.31}] [expr {$width + 1.05}] [expr {$top + $yin + 0.31}]
-rect m5 [expr {$width + 0.45}] [expr {$top + $yin - 0.31}] [expr {$width + 1.05}] [expr {$y + 0.25}]
-stack [expr {$width + 0.75}] $y 2 5
-rect m2 [expr {$width + 0.6}] [expr {$y - 0.1}] [expr {$driver_x + $px}] [expr {$y + 0.1}]
-rect m1 $width $top $driver_x [expr {$top + 0.6}]
+lassign [cell_box dqs_delay_row_high] x0 y0 x1 y1
+set row_high_w [expr {$x1 - $x0}]
+set row_high_y [expr {[bus_y 14] - 0.5 - ($y1 - $y0)}]
+for {set offset 0.0} {$offset < $width - $row_high_w} {set offset [expr {$offset + 0.05}]} {
+    set clear 1
+    foreach {port line} $row_high_pins {
+        set x [expr {$offset + [lindex $pin(dqs_delay_row_high,$port) 0] - $x0}]
+        foreach {dx tap} $drops {
+            if {abs($x - $dx) < 0.45 && $line <= $tap + 1} { set clear 0 }
+        }
+    }
+    if {$clear} break
+}
+set row_high_x $offset
+place_cell dqs_delay_row_high $row_high_x $row_high_y v
+foreach {port line} $row_high_pins {
+    lassign [pin_point dqs_delay_row_high $port] x y
+    set yb [bus_y $line]
+    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yb + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
+}
+set row_high_top [expr {$row_high_y + $y1 - $y0}]
+rect m1 [expr {$row_high_x + 0.2}] [expr {$row_high_top - 0.6}] [expr {$row_high_x + 0.6}] 0
+lappend vdd_rails [expr {$row_high_y + 0.3}]
+rect m1 -0.9 $row_high_y [expr {$row_high_x + 0.6}] [expr {$row_high_y + 0.6}]
 
 # SUPPLIES
-# vdd on Metal2 at both ends, vss on Metal1 at the right end; the array's rails end at its edges
-set vdd_rails [list [expr {$top + $stage_h - 0.3}] [expr {$row_high_y + $row_high_h - 0.3}] [expr {$top + $coarse_h - 0.3}]]
-for {set j 1} {$j < $units} {incr j 2} { lappend vdd_rails [expr {$j * $unit_y}] }
-rect m1 -1.6 [expr {$row_high_y + $row_high_h - 0.6}] -0.3 [expr {$row_high_y + $row_high_h}]
-rect m1 -1.6 [expr {$top + $coarse_h - 0.6}] -0.3 [expr {$top + $coarse_h}]
+# vdd on Metal2 at the left end, vss on Metal1 and Metal2 at the right end
 foreach y $vdd_rails {
     rect m1 -0.9 [expr {$y - 0.3}] 0 [expr {$y + 0.3}]
     rect via1 -0.7 [expr {$y - 0.1}] -0.5 [expr {$y + 0.1}]
 }
-rect m2 -0.8 [expr {$row_high_y + $row_high_h - 0.6}] -0.4 [expr {$top + $coarse_h}]
-rect m1 $width [expr {$top + $stage_h - 0.6}] [expr {$width + 1.0}] [expr {$top + $stage_h}]
-rect m1 [expr {$width + 0.4}] [expr {$top + $driver_h - 0.6}] $driver_x [expr {$top + $driver_h}]
-foreach y [list [expr {$top + $stage_h - 0.3}] [expr {$top + $driver_h - 0.3}]] {
-    rect via1 [expr {$width + 0.6}] [expr {$y - 0.1}] [expr {$width + 0.8}] [expr {$y + 0.1}]
-}
-rect m2 [expr {$width + 0.5}] [expr {$top + $stage_h - 0.6}] [expr {$width + 0.9}] [expr {$top + $driver_h}]
+rect m2 -0.8 $row_high_y -0.4 [expr {$top + $stage_h}]
 for {set j 0} {$j <= $units} {incr j 2} {
     set y [expr {$j * $unit_y}]
-    rect m1 $width [expr {max(0, $y - 0.3)}] [expr {$width + 0.6}] [expr {$y + 0.3}]
+    rect m1 $width [expr {max(0, $y - 0.3)}] [expr {$width + 0.7}] [expr {$y + 0.3}]
 }
-rect m1 [expr {$width + 0.2}] 0 [expr {$width + 0.6}] [expr {$top + 0.3}]
+rect m1 [expr {$width + 0.2}] 0 [expr {$width + 0.7}] [expr {$top + 0.3}]
+foreach y [list $top $driver_vss] {
+    rect via1 [expr {$width + 0.35}] [expr {$y - 0.1}] [expr {$width + 0.55}] [expr {$y + 0.1}]
+}
+rect m2 [expr {$width + 0.25}] [expr {$top - 0.3}] [expr {$width + 0.65}] [expr {$driver_vss + 0.3}]
 
 # PORTS
 foreach port {in coarse} {
-    lassign $pin(dqs_delay_coarse,$port) px py
-    port_label $port m2 [expr {$coarse_x + $px}] [expr {$top + $py}]
+    lassign [pin_point dqs_delay_coarse $port] x y
+    port_label $port m2 $x $y
 }
-for {set r 0} {$r < 8} {incr r} { port_label row$r m3 [expr {$row_high_x + 0.2}] [bus_y $r] }
+for {set r 0} {$r < 8} {incr r} { port_label row$r m3 0.3 [bus_y $r] }
 for {set c 0} {$c < 16} {incr c} { port_label col$c m3 0.3 [unit_y [expr {$c / 2}] [expr {$c % 2 ? 2.1 : 1.6}]] }
 foreach port {clk_rise clk_fall} {
-    lassign $pin(dqs_delay_driver,$port) px py
-    port_label $port m2 [expr {$driver_x + $px}] [expr {$top + $py}]
+    lassign [pin_point dqs_delay_driver $port] x y
+    port_label $port m2 $x $y
 }
-port_label vdd m2 -0.6 [expr {$top + 5.0}]
-port_label vss m1 [expr {$width + 0.4}] [expr {$top / 2}]
+port_label vdd m2 -0.6 [expr {$top / 2}]
+port_label vss m1 [expr {$width + 0.45}] [expr {$top / 2}]
 
 # CHECK AND WRITE
 select top cell
@@ -426,8 +498,8 @@ drc catchup
 set errors [drc list count total]
 puts "Magic DRC errors in dqs_delay_line: $errors"
 if {$errors > 0} {
-    foreach {rule boxes} [drc listall why] { puts "  $rule: [llength $boxes] at [lindex $boxes 0]" }
-    quit -noprompt
+    foreach {rule boxes} [drc listall why] { puts "  $rule: [llength $boxes] at [lrange $boxes 0 3]" }
+    exit 1
 }
 file mkdir $out_dir
 gds write $out_dir/dqs_delay_line.gds
