@@ -1,21 +1,12 @@
-# Periphery cells of the DQS delay line: coarse section, clock drivers and row-high inverters.
-#
-# Every cell has its lower left corner at (0,0), vss on a Metal1 rail 0.6 um wide along the bottom
-# (y 0 to 0.6) and vdd on a Metal1 rail 0.6 um wide along the top, each with its substrate or well tap
-# under it. The n-well runs from 0.31 um below the PMOS row to the top edge over the full cell width.
-# Gates are columns: NMOS below, PMOS above, one gate net each, joined by a Metal1 bar across the gap
-# between the rows. Inputs land on that bar through Via1 at one of three levels in the gap, outputs
-# leave on the Metal2 strip over the right-hand diffusion. Neighbouring columns are joined on Metal2,
-# longer nets run on Metal3 at the same three levels. Metal3 is used only inside the gap.
-
 namespace eval periph {
     variable length 0.13
-    variable rail 0.6
-    variable pitch 1.2                  ;# column pitch, diffusion 0.81 um wide
-    variable margin 0.8                 ;# left edge to first diffusion, room for pin vias
-    variable devices
+    variable rail 0.6                   ;# vss and vdd rails on Metal1, um
+    variable pitch 1.2                  ;# gate columns, diffusion 0.81 um wide
+    variable margin 0.8                 ;# left edge to first diffusion, room for the pin vias
     variable cell
     variable probes 0
+    variable devices
+    variable frame
     array set devices {}
 }
 
@@ -30,7 +21,7 @@ proc periph::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via1 or Via2 with 0.05 um of metal around its 0.2 um square, centred at (x, y)
+# 0.2 um cut with 0.05 um of metal on each side, centred on (x, y)
 proc periph::via {cut x y} {
     switch $cut {
         via1 {set below metal1; set above metal2}
@@ -41,23 +32,32 @@ proc periph::via {cut x y} {
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# horizontal wire 0.2 um wide centred on y
 proc periph::hwire {layer x1 x2 y} {
     rect $layer $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
-proc periph::pin {cell port layer x1 y1 x2 y2} {
+# Port on a drawn rectangle; ::pin holds the middle of its side on the given cell edge
+proc periph::pin {port layer edge x1 y1 x2 y2} {
+    variable cell
     rect $layer $x1 $y1 $x2 $y2
     label $port c $layer
     port make
-    set ::pin($cell,$port) [list [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] $layer]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    switch $edge {
+        w {set x $x1}
+        e {set x $x2}
+        s {set y $y1}
+        n {set y $y2}
+    }
+    set ::pin($cell,$port) [list [um $x] [um $y] $layer]
 }
 
 # DEVICES
 
-# Generator cell of one device and the lower left corner of its diffusion in the cell's coordinates.
-# The NMOS carries its gate contact on top and the PMOS at the bottom, both facing the gap. The right
-# diffusion strip (the middle one for two fingers) gets Via1 and Metal2 when it is an output.
+# Generator cell of one device and the lower left corner of its diffusion in that cell.
+# The NMOS has its gate contact on top and the PMOS at the bottom, so both face the gap.
+# Only the right-hand strip (the middle one for two fingers) gets Via1 and Metal2.
 proc periph::device {type w nf via} {
     variable devices
     variable length
@@ -74,9 +74,11 @@ proc periph::device {type w nf via} {
         set contacts {topc 0 botc 1}
         set diffusion pdiff
     }
+
+    # generated in a scratch cell, measured in its own
     load periph_scratch -silent
     box values 0 0 0 0
-    set probe periph_probe[incr probes]
+    set probe probe[incr probes]
     magic::gencell sg13g2::$type $probe w $w l $length nf $nf guard 0 conn_gates 1 \
         {*}$contacts viasrc [expr {$via ? 100 : 0}] viadrn 0 viagate 0
     set def [instance list celldef $probe]
@@ -86,14 +88,15 @@ proc periph::device {type w nf via} {
     select area $diffusion
     lassign [select bbox] x y
     select clear
+
     load $cell
     set devices($key) [list $def $x $y]
     return $devices($key)
 }
 
-# Places a device with its diffusion's lower left corner at (x, y)
+# Magic's generator takes w for each finger
 proc periph::place {name type w nf via x y} {
-    lassign [device $type $w $nf $via] def dx dy
+    lassign [device $type [expr {$w / $nf}] $nf $via] def dx dy
     box values 0 0 0 0
     getcell $def child 0 0 parent [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
     identify $name
@@ -101,8 +104,7 @@ proc periph::place {name type w nf via x y} {
 
 # GATE COLUMNS
 
-# Vertical frame of a cell: NMOS tops at ntop, gap of the given height, PMOS bottoms above it.
-# Inputs land at the levels level(1..3) inside the gap.
+# NMOS tops at ntop, PMOS bottoms one gap higher; inputs land at three levels inside the gap
 proc periph::frame {wn wp gap} {
     variable rail
     variable frame
@@ -114,42 +116,44 @@ proc periph::frame {wn wp gap} {
     set frame(level,3) [expr {$frame(pbottom) - 0.3}]
 }
 
-# One column at diffusion left x: NMOS and PMOS on one gate bar with its input via at the given level.
-# rail lists which left strips go to their rail (n, p), outputs which right strips get Metal2 (n, p).
+# NMOS and PMOS with diffusion left at x on one gate bar. rails names the left strips that go to
+# their rail (n, p), outputs the right strips that get Metal2 (n, p); widths are totals.
 proc periph::column {name x wn wp nf level rails outputs} {
     variable frame
-    variable rail
     set ntop $frame(ntop)
     set pbottom $frame(pbottom)
     set height $frame(height)
-    place ${name}N sg13_lv_nmos $wn $nf [expr {"n" in $outputs}] $x [expr {$ntop - $wn}]
+    place ${name}N sg13_lv_nmos $wn $nf [expr {"n" in $outputs}] $x [expr {$ntop - $wn / $nf}]
     place ${name}P sg13_lv_pmos $wp $nf [expr {"p" in $outputs}] $x $pbottom
 
-    # gate bar and input, Metal2 of the input grown away from the gap's middle for its area
+    # gate bar and input via
     set y $frame(level,$level)
     rect metal1 [expr {$x - 0.05}] [expr {$ntop + 0.14}] [expr {$x + 0.535}] [expr {$pbottom - 0.14}]
     via via1 [expr {$x + 0.1}] $y
+
+    # Metal2 of the via grown out of the gap's middle, because a via pad alone is under Metal2's
+    # minimum area
     if {$level == 3} {
         rect metal2 [expr {$x - 0.05}] $y [expr {$x + 0.25}] [expr {$y + 0.35}]
     } else {
         rect metal2 [expr {$x - 0.05}] [expr {$y - 0.35}] [expr {$x + 0.25}] $y
     }
 
-    # rails, both outer strips for two fingers
+    # rails
     set strips [list [expr {$x + 0.02}]]
     if {$nf == 2} {
         lappend strips [expr {$x + 1.04}]
     }
     foreach left $strips {
         if {"n" in $rails} {
-            rect metal1 $left 0 [expr {$left + 0.26}] [expr {$ntop - $wn + 0.2}]
+            rect metal1 $left 0 [expr {$left + 0.26}] [expr {$ntop - $wn / $nf + 0.2}]
         }
         if {"p" in $rails} {
-            rect metal1 $left [expr {$pbottom + $wp - 0.2}] [expr {$left + 0.26}] $height
+            rect metal1 $left [expr {$pbottom + $wp / $nf - 0.2}] [expr {$left + 0.26}] $height
         }
     }
 
-    # output strip across the gap
+    # output across the gap
     if {"n" in $outputs && "p" in $outputs} {
         rect metal2 [expr {$x + 0.56}] [expr {$ntop - 0.2}] [expr {$x + 0.76}] [expr {$pbottom + 0.2}]
     }
@@ -159,7 +163,7 @@ proc periph::inverter {name x wn wp level {nf 1}} {
     column $name $x $wn $wp $nf $level {n p} {n p}
 }
 
-# NAND2 in two columns: b (next to vss) at x, a (next to the output) one pitch to the right
+# Input b drives the NMOS at vss (column at x), input a the one at the output (one pitch right)
 proc periph::nand {name x wn wp level_b level_a} {
     variable pitch
     variable frame
@@ -167,19 +171,19 @@ proc periph::nand {name x wn wp level_b level_a} {
     column ${name}B $x $wn $wp 1 $level_b {n p} {p}
     column ${name}A $xa $wn $wp 1 $level_a {p} {n p}
 
-    # stack node on Metal1, parallel PMOS drains on Metal2
+    # stack node on Metal1, PMOS drains on Metal2
     set y [expr {$frame(ntop) - $wn / 2.0}]
     rect metal1 [expr {$x + 0.6}] [expr {$y - 0.15}] [expr {$xa + 0.2}] [expr {$y + 0.15}]
     hwire metal2 [expr {$x + 0.56}] [expr {$xa + 0.76}] [expr {$frame(pbottom) + $wp / 2.0}]
 }
 
-# Metal2 from an output strip at column x to the input via of the column at next
+# Metal2 from the output of the column at x to the input of the column at next
 proc periph::hop {x next level} {
     variable frame
     hwire metal2 [expr {$x + 0.56}] [expr {$next + 0.2}] $frame(level,$level)
 }
 
-# Metal3 track between two points of one level, with Via2 at both ends
+# Metal3 along one level with Via2 at both ends
 proc periph::track {x1 x2 level} {
     variable frame
     set y $frame(level,$level)
@@ -188,7 +192,8 @@ proc periph::track {x1 x2 level} {
     hwire metal3 $x1 $x2 $y
 }
 
-# Rails, taps and n-well over the full width
+# Rails with the substrate tap under vss and the well tap under vdd; the n-well starts 0.31 um
+# below the PMOS and covers the full width up to the top edge
 proc periph::supplies {width} {
     variable rail
     variable frame
@@ -202,15 +207,14 @@ proc periph::supplies {width} {
     rect nsc 0.32 [expr {$height - 0.48}] [expr {$width - 0.32}] [expr {$height - 0.32}]
 }
 
-proc periph::supply_pins {cell width} {
+# last, so that the ports keep the schematic's order
+proc periph::supply_pins {width} {
     variable rail
     variable frame
     set height $frame(height)
-    pin $cell vdd metal1 0 [expr {$height - $rail}] $width $height
-    pin $cell vss metal1 0 0 $width $rail
+    pin vdd metal1 w 0 [expr {$height - $rail}] $width $height
+    pin vss metal1 w 0 0 $width $rail
 }
-
-# CELLS
 
 proc periph::start {name} {
     variable cell $name
@@ -218,15 +222,23 @@ proc periph::start {name} {
     box values 0 0 0 0
 }
 
-# Select inverter, bypass NAND, gate NAND, thirteen inverters, through NAND and output NAND
+proc periph::finish {} {
+    variable cell
+    load $cell
+    cellname delete periph_scratch
+}
+
+# CELLS
+
 proc draw_coarse {} {
-    set cell dqs_delay_coarse
-    periph::start $cell
+    periph::start dqs_delay_coarse
     periph::frame 5 4 1.7
     set pitch $periph::pitch
-    set x $periph::margin
+    set level1 $periph::frame(level,1)
+    set level2 $periph::frame(level,2)
 
-    set select $x
+    # select inverter, bypass NAND, gate NAND, thirteen inverters, through NAND, output NAND
+    set select $periph::margin
     periph::inverter MS $select 0.5 1 1
     set bypass [expr {$select + $pitch}]
     periph::nand MB $bypass 2 1.5 3 2
@@ -242,7 +254,7 @@ proc draw_coarse {} {
     periph::nand MO $output 5 4 3 3
     set width [expr {$output + $pitch + 0.81 + 0.6}]
 
-    # local nets on Metal2
+    # coarse_b, c0 to c13 and through on Metal2; c13 passes over the through NAND's coarse input
     periph::hop $select $bypass 3
     periph::hop [expr {$gate + $pitch}] $chain 3
     for {set k 1} {$k < 13} {incr k} {
@@ -253,86 +265,82 @@ proc draw_coarse {} {
 
     # in, coarse and bypass on Metal3
     periph::track 0.3 [expr {$gate + $pitch + 0.1}] 2
-    periph::via via2 [expr {$bypass + $pitch + 0.1}] $periph::frame(level,2)
+    periph::via via2 [expr {$bypass + $pitch + 0.1}] $level2
     periph::track [expr {$select + 0.1}] [expr {$through + 0.1}] 1
-    periph::via via2 [expr {$gate + 0.1}] $periph::frame(level,1)
+    periph::via via2 [expr {$gate + 0.1}] $level1
     periph::track [expr {$bypass + $pitch + 0.66}] [expr {$output + $pitch + 0.1}] 3
 
     periph::supplies $width
-
-    # pins
-    set level1 $periph::frame(level,1)
-    set level2 $periph::frame(level,2)
-    periph::pin $cell in metal2 0 [expr {$level2 - 0.1}] 0.7 [expr {$level2 + 0.1}]
-    periph::pin $cell coarse metal2 0 [expr {$level1 - 0.1}] [expr {$select + 0.2}] [expr {$level1 + 0.1}]
-    periph::pin $cell out metal2 [expr {$output + $pitch + 0.56}] [expr {$level2 - 0.1}] $width [expr {$level2 + 0.1}]
-    periph::supply_pins $cell $width
+    periph::pin in metal2 w 0 [expr {$level2 - 0.1}] 0.7 [expr {$level2 + 0.1}]
+    periph::pin coarse metal2 w 0 [expr {$level1 - 0.1}] [expr {$select + 0.2}] [expr {$level1 + 0.1}]
+    periph::pin out metal2 e [expr {$output + $pitch + 0.56}] [expr {$level2 - 0.1}] $width [expr {$level2 + 0.1}]
+    periph::supply_pins $width
+    periph::finish
 }
 
-# Two inverters to clk_rise, three to clk_fall; the last of each has two fingers
+# The last inverter of each chain has two fingers
 proc draw_driver {} {
-    set cell dqs_delay_driver
-    periph::start $cell
+    periph::start dqs_delay_driver
     periph::frame 5 10 1.7
     set pitch $periph::pitch
-    set wide [expr {$pitch + 0.51}]
-    set x $periph::margin
+    set level1 $periph::frame(level,1)
+    set level2 $periph::frame(level,2)
 
-    set rise1 $x
+    # two inverters to clk_rise, three to clk_fall
+    set rise1 $periph::margin
     periph::inverter MR1 $rise1 1.5 3 2
     set rise2 [expr {$rise1 + $pitch}]
-    periph::inverter MR2 $rise2 5 10 3 2
-    set fall1 [expr {$rise2 + $wide}]
+    periph::inverter MR2 $rise2 10 20 3 2
+    set fall1 [expr {$rise2 + $pitch + 0.51}]
     periph::inverter MF1 $fall1 1.5 3 2
     set fall2 [expr {$fall1 + $pitch}]
     periph::inverter MF2 $fall2 4 8 3
     set fall3 [expr {$fall2 + $pitch}]
-    periph::inverter MF3 $fall3 5 10 3 2
+    periph::inverter MF3 $fall3 10 20 3 2
     set width [expr {$fall3 + 1.32 + 1.2}]
 
+    # r1, f1 and f2 on Metal2
     periph::hop $rise1 $rise2 3
     periph::hop $fall1 $fall2 3
     periph::hop $fall2 $fall3 3
 
-    # in to both chains, clk_rise past the fall chain
+    # in to the fall chain and clk_rise past it on Metal3
     periph::track 0.3 [expr {$fall1 + 0.1}] 2
     periph::track [expr {$rise2 + 0.66}] [expr {$width - 0.3}] 1
 
     periph::supplies $width
-
-    # pins
-    set level1 $periph::frame(level,1)
-    set level2 $periph::frame(level,2)
-    periph::pin $cell in metal2 0 [expr {$level2 - 0.1}] [expr {$rise1 + 0.2}] [expr {$level2 + 0.1}]
-    periph::pin $cell clk_rise metal2 [expr {$width - 0.8}] [expr {$level1 - 0.1}] $width [expr {$level1 + 0.1}]
-    periph::pin $cell clk_fall metal2 [expr {$fall3 + 0.56}] [expr {$level2 - 0.1}] $width [expr {$level2 + 0.1}]
-    periph::supply_pins $cell $width
+    periph::pin in metal2 w 0 [expr {$level2 - 0.1}] [expr {$rise1 + 0.2}] [expr {$level2 + 0.1}]
+    periph::pin clk_rise metal2 e [expr {$width - 0.8}] [expr {$level1 - 0.1}] $width [expr {$level1 + 0.1}]
+    periph::pin clk_fall metal2 e [expr {$fall3 + 0.56}] [expr {$level2 - 0.1}] $width [expr {$level2 + 0.1}]
+    periph::supply_pins $width
+    periph::finish
 }
 
-# Seven minimum inverters, rowK+1 in and highK out, pins on the bottom edge
+# rowK+1 in, highK out, both on Metal2 down to the bottom edge
 proc draw_row_high {} {
-    set cell dqs_delay_row_high
-    periph::start $cell
+    periph::start dqs_delay_row_high
     periph::frame 0.5 0.5 1.0
     set pitch $periph::pitch
-    set level1 $periph::frame(level,1)
     set ntop $periph::frame(ntop)
+    set level1 $periph::frame(level,1)
 
-    # the NMOS row is framed for 0.5 um so that the 0.3 um output strip can grow to Metal1's minimum area
+    # The NMOS row is framed for 0.5 um, so the 0.3 um device's output strip can grow to
+    # Metal1's minimum area.
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {$periph::margin + $k * $pitch}]
         periph::inverter MH$k $x 0.3 0.5 1
         periph::rect metal1 [expr {$x + 0.51}] [expr {$ntop - 0.45}] [expr {$x + 0.81}] [expr {$ntop - 0.07}]
         periph::rect metal2 $x 0 [expr {$x + 0.2}] $level1
-        periph::rect metal2 [expr {$x + 0.56}] 0 [expr {$x + 0.76}] [expr {$periph::frame(ntop) - 0.1}]
+        periph::rect metal2 [expr {$x + 0.56}] 0 [expr {$x + 0.76}] [expr {$ntop - 0.1}]
     }
     set width [expr {$periph::margin + 6 * $pitch + 0.81 + 0.6}]
-    periph::supplies $width
 
+    periph::supplies $width
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {$periph::margin + $k * $pitch}]
-        periph::pin $cell row[expr {$k + 1}] metal2 $x 0 [expr {$x + 0.2}] 0.2
-        periph::pin $cell high$k metal2 [expr {$x + 0.56}] 0 [expr {$x + 0.76}] 0.2
+        periph::pin row[expr {$k + 1}] metal2 s $x 0 [expr {$x + 0.2}] 0.2
+        periph::pin high$k metal2 s [expr {$x + 0.56}] 0 [expr {$x + 0.76}] 0.2
     }
-    periph::supply_pins $cell $width
+    periph::supply_pins $width
+    periph::finish
 }
