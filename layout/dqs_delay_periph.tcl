@@ -5,6 +5,7 @@ namespace eval periph {
     variable margin 0.8                 ;# left edge to first diffusion, room for the pin vias
     variable cell
     variable probes 0
+    variable units
     variable devices
     variable frame
     array set devices {}
@@ -218,14 +219,18 @@ proc periph::supply_pins {width} {
 
 proc periph::start {name} {
     variable cell $name
+    variable units [units]
+    units microns
     load $cell -silent
     box values 0 0 0 0
 }
 
 proc periph::finish {} {
     variable cell
+    variable units
     load $cell
     cellname delete periph_scratch
+    units {*}$units
 }
 
 # CELLS
