@@ -478,15 +478,16 @@ foreach y [list $top $driver_vss] {
 rect m2 [expr {$width + 0.25}] [expr {$top - 0.3}] [expr {$width + 0.65}] [expr {$driver_vss + 0.3}]
 
 # PORTS
+# pins of the periphery sit on its cells' edges, which face outwards here
 foreach port {in coarse} {
     lassign [pin_point dqs_delay_coarse $port] x y
-    port_label $port m2 $x $y
+    port_label $port m2 [expr {$x - 0.15}] $y
 }
 for {set r 0} {$r < 8} {incr r} { port_label row$r m3 0.3 [bus_y $r] }
 for {set c 0} {$c < 16} {incr c} { port_label col$c m3 0.3 [unit_y [expr {$c / 2}] [expr {$c % 2 ? 2.1 : 1.6}]] }
 foreach port {clk_rise clk_fall} {
     lassign [pin_point dqs_delay_driver $port] x y
-    port_label $port m2 $x $y
+    port_label $port m2 [expr {$x - 0.15}] $y
 }
 port_label vdd m2 -0.6 [expr {$top / 2}]
 port_label vss m1 [expr {$width + 0.45}] [expr {$top / 2}]
