@@ -10,8 +10,14 @@ set stage_p    6.5
 set length     0.13
 
 # PITCHES
-set unit_x     4.6
-set unit_y     4.4
+# The unit's height follows its NMOS row, PMOS row and rails, or the cap's bottom plate if taller.
+# The cap sits left of the bottom plate switch, which needs its via 0.81 um from the cap.
+proc ceil_grid {v} { return [expr {ceil($v / 0.05 - 1e-6) * 0.05}] }
+set unit_n     [expr {max($unit_mr, $unit_mc, $unit_mf)}]
+set unit_y     [ceil_grid [expr {max($unit_cap + 1.44, 0.65 + $unit_n + 0.62 + $unit_mp + 0.95)}]]
+set cap_x      [expr {max(1.92, 0.72 + $unit_cap / 2)}]
+set plate_via  [expr {$cap_x + $unit_cap / 2 + 0.91}]
+set unit_x     [ceil_grid [expr {max(4.6, $plate_via + 0.27)}]]
 set stages     16
 set units      8
 set stage_h    8.9   ;# inverter band above the array
@@ -89,13 +95,13 @@ set dev_sp  [device sg13_lv_pmos w $stage_p {*}$fet topc 0 botc 1]
 # NMOS switches in one row over the VSS rail, the two hold-high PMOS above them in an n-well under the
 # VDD rail, the MIM cap over all of them with its bottom plate tab at the right.
 proc draw_unit {} {
-    global unit_x unit_y unit_mr unit_mf unit_ma unit_mp dev_mr dev_mc dev_mf dev_ma dev_mq dev_cap
+    global unit_x unit_y unit_mr unit_mc unit_mf unit_ma unit_mp unit_cap cap_x plate_via
+    global dev_mr dev_mc dev_mf dev_ma dev_mq dev_cap
     load dqs_delay_unit -silent
     set ux $unit_x
     set uy $unit_y
     set nbot 0.65
-    set yn [expr {$nbot + $unit_mr / 2}]
-    set ntop [expr {$nbot + $unit_mr}]
+    set ntop [expr {$nbot + max($unit_mr, $unit_mc, $unit_mf)}]
     set yp [expr {$ntop + 0.62 + $unit_mp / 2}]
     set ya [expr {$nbot + $unit_ma / 2}]
     set xf 0.6
@@ -113,22 +119,22 @@ proc draw_unit {} {
     rect nsd 2.1 [expr {$uy - 0.15}] 2.6 [expr {$uy + 0.15}]
     rect nsc 2.27 [expr {$uy - 0.08}] 2.43 [expr {$uy + 0.08}]
 
-    # devices
-    place $dev_mf $xf [expr {$yn + $::top_gate}]
-    place $dev_mr $xr [expr {$yn + $::top_gate}]
-    place $dev_mc $xc [expr {$yn + $::top_gate}]
-    place $dev_ma $xa [expr {$ya + $::top_gate}]
+    # devices, NMOS on one diffusion bottom
+    foreach dev [list $dev_mf $dev_mr $dev_mc $dev_ma] x [list $xf $xr $xc $xa] w [list $unit_mf $unit_mr $unit_mc $unit_ma] {
+        place $dev $x [expr {$nbot + $w / 2 + $::top_gate}]
+    }
     place $dev_mq $xr $yp
     place $dev_mq $xc $yp
-    place $dev_cap 1.92 [expr {$uy / 2}]
+    place $dev_cap $cap_x [expr {$uy / 2}]
 
     # gates: MR with MQ, MC with MH, pads for via1
-    set pad [expr {$ntop + 0.14}]
-    foreach x [list $xr $xc] {
-        rect poly [expr {$x - 0.065}] [expr {$pad + 0.1}] [expr {$x + 0.065}] [expr {$yp - $unit_mp / 2}]
+    foreach x [list $xf $xr $xc] w [list $unit_mf $unit_mr $unit_mc] {
+        set pad($x) [expr {$nbot + $w + 0.14}]
+        rect m1 [expr {$x - 0.18}] $pad($x) [expr {$x + 0.18}] [expr {$pad($x) + 0.26}]
+        rect via1 [expr {$x - 0.1}] [expr {$pad($x) + 0.03}] [expr {$x + 0.1}] [expr {$pad($x) + 0.23}]
     }
-    foreach x [list $xf $xr $xc] {
-        rect m1 [expr {$x - 0.18}] $pad [expr {$x + 0.18}] [expr {$pad + 0.26}]
+    foreach x [list $xr $xc] {
+        rect poly [expr {$x - 0.065}] [expr {$pad($x) + 0.1}] [expr {$x + 0.065}] [expr {$yp - $unit_mp / 2}]
     }
 
     # vss: MF and MC sources
@@ -137,8 +143,7 @@ proc draw_unit {} {
     rect m1 [expr {$xc + 0.125}] 0.2 [expr {$xc + 0.385}] $nlo
 
     # mid: MF and MR drains, both PMOS drains over the top, MA source
-    set nhi [expr {$ntop - 0.07}]
-    rect m1 [expr {$xf + 0.125}] $nlo [expr {$xr - 0.125}] $nhi
+    rect m1 [expr {$xf + 0.125}] $nlo [expr {$xr - 0.125}] [expr {$nbot + min($unit_mf, $unit_mr) - 0.07}]
     set loop [expr {$yp + $unit_mp / 2 + 0.23}]
     rect m1 1.1 $nlo 1.3 [expr {$loop + 0.2}]
     rect m1 1.1 [expr {$yp - 0.08}] [expr {$xr - 0.125}] [expr {$loop + 0.2}]
@@ -148,7 +153,7 @@ proc draw_unit {} {
     rect m1 3.5 [expr {$ya - 0.08}] [expr {$xa - 0.125}] [expr {$ya + 0.08}]
 
     # stack: MR source to MC drain
-    rect m1 [expr {$xr + 0.125}] $nlo [expr {$xc - 0.125}] $nhi
+    rect m1 [expr {$xr + 0.125}] $nlo [expr {$xc - 0.125}] [expr {$nbot + min($unit_mr, $unit_mc) - 0.07}]
 
     # high: PMOS sources
     rect m1 [expr {$xr + 0.125}] [expr {$yp - 0.12}] [expr {$xc - 0.125}] [expr {$yp + 0.12}]
@@ -158,23 +163,20 @@ proc draw_unit {} {
     rect m1 [expr {$xa - 0.13}] $apad [expr {$xa + 0.13}] [expr {$apad + 0.16}]
     rect m1 [expr {$xa - 0.1}] $apad [expr {$xa + 0.1}] $uy
 
-    # plate: MA drain up to the bottom plate tab
+    # plate: MA drain up to the bottom plate's tab
     rect m1 [expr {$xa + 0.105}] [expr {$ya - 0.25}] [expr {$xa + 0.4}] [expr {$ya + 0.11}]
     rect via1 [expr {$xa + 0.15}] [expr {$ya - 0.1}] [expr {$xa + 0.35}] [expr {$ya + 0.1}]
-    rect m2 4.25 [expr {$ya - 0.25}] 4.55 [expr {$ya + 0.25}]
+    rect m2 [expr {$xa + 0.1}] [expr {$ya - 0.25}] [expr {$xa + 0.4}] [expr {$ya + 0.25}]
     stack [expr {$xa + 0.25}] $ya 2 4
-    rect m4 3.9 [expr {$ya - 0.25}] 4.55 [expr {$ya + 0.25}]
-    rect via4 3.95 [expr {$ya - 0.1}] 4.15 [expr {$ya + 0.1}]
-    rect m5 3.7 [expr {$ya - 0.15}] 4.2 [expr {$ya + 0.15}]
+    rect m4 [expr {min($plate_via - 0.15, $xa - 0.25)}] [expr {$ya - 0.25}] [expr {max($plate_via + 0.15, $xa + 0.4)}] [expr {$ya + 0.25}]
+    rect via4 [expr {$plate_via - 0.1}] [expr {$ya - 0.1}] [expr {$plate_via + 0.1}] [expr {$ya + 0.1}]
+    rect m5 [expr {$cap_x + $unit_cap / 2 + 0.5}] [expr {$ya - 0.15}] [expr {$plate_via + 0.15}] [expr {$ya + 0.15}]
 
     # vertical lines: next, row, high; column stub over both column tracks
     rect m2 0.5 0 0.7 $uy
     rect m2 1.7 0 1.9 $uy
     rect m2 2.225 0 2.425 $uy
-    rect m2 2.75 1.4 2.95 [expr {$pad + 0.31}]
-    foreach x [list $xf $xr $xc] {
-        rect via1 [expr {$x - 0.1}] [expr {$pad + 0.03}] [expr {$x + 0.1}] [expr {$pad + 0.23}]
-    }
+    rect m2 2.75 1.4 2.95 [expr {max(2.3, $pad($xc) + 0.31)}]
     rect via1 2.225 [expr {$yp - 0.1}] 2.425 [expr {$yp + 0.1}]
 
     # column tracks
@@ -182,9 +184,10 @@ proc draw_unit {} {
     rect m3 0 2.0 $ux 2.2
 
     # node: TopMetal1 over the cap contact
-    rect m6 0.92 0 2.92 $uy
+    set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
+    rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] $uy
 
-    port_label node m6 1.92 [expr {$uy / 2}]
+    port_label node m6 $cap_x [expr {$uy / 2}]
     port_label row m2 1.8 1.0
     port_label col m2 2.85 1.6
     port_label next m2 0.6 1.0
@@ -197,7 +200,7 @@ proc draw_unit {} {
 # NMOS with its gate contact on top and PMOS with its gate contact at the bottom, so that both sources
 # reach their rails; the drains meet on the output stack up to the node on TopMetal1.
 proc draw_stage {} {
-    global unit_x stage_h stage_n stage_p dev_sn dev_sp top_gate
+    global unit_x stage_h stage_n stage_p dev_sn dev_sp top_gate cap_x unit_cap
     load dqs_delay_stage -silent
     set ux $unit_x
     set xn 1.0
@@ -219,8 +222,8 @@ proc draw_stage {} {
     rect m1 [expr {$xn - 0.385}] 0.2 [expr {$xn - 0.125}] [expr {$nbot + 0.07}]
     rect m1 [expr {$xp + 0.125}] [expr {$ptop - 0.2}] [expr {$xp + 0.385}] [expr {$stage_h - 0.5}]
     rect m1 [expr {$xn + 0.125}] 1.5 [expr {$xp - 0.125}] 2.0
-    stack 1.92 1.75 1 5
-    topvia 1.92 1.75
+    stack $cap_x 1.75 1 5
+    topvia $cap_x 1.75
 
     # input: both gate pads joined on Metal2
     set npad [expr {$ntop + 0.14}]
@@ -237,7 +240,8 @@ proc draw_stage {} {
     stack $xn $yin 2 5
 
     # node on TopMetal1, long enough for the next stage's input via
-    rect m6 0.92 0 2.92 [expr {$yin + 0.7}]
+    set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
+    rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] [expr {$yin + 0.7}]
     set ::stage_in [list $xn $yin]
 }
 
@@ -294,8 +298,8 @@ for {set k 1} {$k <= $stages} {incr k} {
 
     # input from the previous node on Metal5
     if {$k > 1} {
-        topvia [expr {$x0 - $unit_x + 1.92}] [expr {$top + $yin}]
-        rect m5 [expr {$x0 - $unit_x + 1.56}] [expr {$top + $yin - 0.31}] [expr {$x0 + $xin + 0.15}] [expr {$top + $yin + 0.31}]
+        topvia [expr {$x0 - $unit_x + $cap_x}] [expr {$top + $yin}]
+        rect m5 [expr {$x0 - $unit_x + $cap_x - 0.36}] [expr {$top + $yin - 0.31}] [expr {$x0 + $xin + 0.15}] [expr {$top + $yin + 0.31}]
     }
 
     # column bits: even column on odd stages, odd column on even stages; the last cell of n8 is a dummy
@@ -406,7 +410,7 @@ place_cell dqs_delay_driver $driver_x $band v
 lassign [pin_point dqs_delay_driver in] x y
 set x [expr {$driver_x + 0.3}]
 pin_stack $x $y
-set xn [expr {$width - $unit_x + 1.92}]
+set xn [expr {$width - $unit_x + $cap_x}]
 topvia $xn [expr {$top + $yin}]
 rect m5 [expr {$xn - 0.36}] [expr {$top + $yin}] [expr {$xn + 0.36}] [expr {$y + 0.2}]
 rect m5 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$xn + 0.36}] [expr {$y + 0.2}]
