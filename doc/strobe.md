@@ -9,7 +9,7 @@ rx_strobe_divider, whose four outputs clock the byte's sixteen demultiplexers. T
 (hand-written SPICE) holds the three blocks and the routes of the six strobe nets across the byte.
 
 All figures below come from the schematics (transistors with kit junction models and estimated
-wire loads). The delay line is not drawn in layout yet, so the specification's delay rows, which
+wire loads), except those of the section Delay line layout. The specification's delay rows, which
 are stated on the extracted layout, are shown here on the schematic.
 
 ## Ports
@@ -46,7 +46,7 @@ The line is drawn as a hierarchy that the layout will follow.
 | sub-symbol | content |
 |---|---|
 | dqs_delay_coarse | select inverter, bypass NAND, gated chain of thirteen plain inverters, output NAND |
-| dqs_delay_stage | one line inverter (Wn 3 um, Wp 6.5 um) and its node's wire |
+| dqs_delay_stage | one line inverter (Wn 3 um, Wp 6.5 um) |
 | dqs_delay_unit | 2.4 um cap_cmim (9.0 fF), top plate on the node, bottom plate switch and its row and column switches |
 | dqs_delay_driver | two inverters to clk_rise and three to clk_fall |
 
@@ -105,6 +105,60 @@ column c is on when row r is asserted and either column c or row r + 1 is assert
 | 64 | row0..row4 | none | 64 | n4 |
 | 65 | row0..row4 | col0 | 65 | n5 |
 | 127 | row0..row7 | col0..col14 | 127 | n9 |
+
+## Delay line layout
+
+The line is drawn by one Magic script, layout/dqs_delay_line.tcl, which `make layout` runs in batch
+to write build/gds/dqs_delay_line.gds. Devices come from the kit's generators and every wire is
+drawn by the script. The script ends with Magic's own DRC and writes no GDS when it counts an error.
+The unit's sizes are variables at the top of the script, and the unit's height and the cap's place
+follow them.
+
+We place the sixteen stages left to right in signal order, one column each:
+
+- The stage inverter sits at the top of its column and its node runs down on TopMetal1 over the
+  eight caps. The next stage's input comes off that strip on Metal5.
+- Unit j of a stage sits in unit row j. Every other unit row is flipped, so neighbouring rows share
+  their vss and vdd rails and the taps under them.
+- Each unit row carries two column wires on Metal3, col 2j and col 2j+1. A unit on an odd node taps
+  the first and a unit on an even node the second. The dummy cell of n8 has its column tied to vss.
+- row, next and high of a stage run down the column on Metal2 to a bus of fifteen Metal3 lines
+  (row0..row7, high0..high6) under the array. Stages 8 and 9 take next from vss and high from vdd
+  at the nearest rails. The seven row-high inverters sit under the bus.
+- The coarse section (turned over) stands above stages 1 to 6 and the drivers above stages 15 and
+  16, both on the stage band's vdd rail. line_in and n16 reach them on Metal5.
+
+| unit cell | drawn |
+|---|---|
+| cap | cap_cmim 2.4 um, bottom plate (Metal5, 3.6 um square) over the cell's transistors |
+| NMOS row | MF, MR, MC (1.5 um) over the vss rail, MA (0.3 um) at the right with the plate's via stack |
+| PMOS row | MQ, MH (0.3 um) in an n-well under the vdd rail, gates shared in poly with MR and MC |
+| taps | one substrate tap and one well tap on the cell's edges |
+| pitch | 4.6 um by 4.05 um |
+
+The figures below come from the layout at commit 500ea49, checked by signoff (drc, lvs and pex) on
+a configuration that lists dqs_delay_line alone.
+
+| figure | value |
+|---|---|
+| size | 75.2 um by 71.2 um, 5,354 um² |
+| devices | 996: 768 MOS and 128 caps in the units, 32 in the stages, 44 in the coarse section, 10 in the drivers, 14 in the row-high inverters |
+| unit cells | 128, one of them the dummy |
+| Magic DRC | 0 errors |
+| KLayout DRC (kit deck) | no violation |
+| LVS | 996 devices and 30 ports match |
+| wiring capacitance | 1,332 fF |
+| script run | 4 s |
+| extraction and match | 7 s (`signoff extract`) |
+
+Each inner node (n2 to n15) carries 11.6 fF of wiring where the schematic had 4 fF: 5.2 fF to its
+two neighbouring nodes, 2.8 fF to its units' bottom plates, 1.9 fF to vss and 1.5 fF to vdd. n1
+carries 10.6 fF and n16 12.7 fF, with one neighbour each and the periphery's wires instead. Note
+that neighbouring nodes switch in opposite directions, so their coupling counts up to twice while
+both edges overlap. Each bottom plate carries 2.3 fF: 1.2 fF to the plates of the neighbouring
+units, 0.35 fF to its own node, 0.26 fF to vss and 0.2 fF to the column wires. An off cell
+therefore loads its node with about 2 fF instead of one junction, and an on cell adds 0.35 fF to
+its 9.0 fF.
 
 ## Divider and demultiplexer clocks
 
