@@ -344,4 +344,4 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
   sixteen stages, and its sensitivity grows with the longer delay.
 - The demux bench at tt (commit da6c4f8) gives 1 wrong bit of 48 with the byte's loads and the
   buffered divider outputs. The design note on it says what is known.
-- No figure here comes from an extracted layout.
+- No delay figure here comes from an extracted layout.
