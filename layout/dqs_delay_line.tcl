@@ -143,17 +143,20 @@ proc draw_unit {} {
     rect m1 [expr {$xc + 0.125}] 0.2 [expr {$xc + 0.385}] $nlo
 
     # mid: MF and MR drains, both PMOS drains over the top, MA source
-    rect m1 [expr {$xf + 0.125}] $nlo [expr {$xr - 0.125}] [expr {$nbot + min($unit_mf, $unit_mr) - 0.07}]
+    rect m1 [expr {$xf + 0.125}] $nlo 1.3 [expr {$nbot + $unit_mf - 0.07}]
+    rect m1 1.1 $nlo [expr {$xr - 0.125}] [expr {$nbot + $unit_mr - 0.07}]
     set loop [expr {$yp + $unit_mp / 2 + 0.23}]
+    set plo [expr {$yp - $unit_mp / 2 + 0.07}]
     rect m1 1.1 $nlo 1.3 [expr {$loop + 0.2}]
-    rect m1 1.1 [expr {$yp - 0.08}] [expr {$xr - 0.125}] [expr {$loop + 0.2}]
+    rect m1 1.1 $plo [expr {$xr - 0.125}] [expr {$loop + 0.2}]
     rect m1 1.1 $loop 3.7 [expr {$loop + 0.2}]
-    rect m1 [expr {$xc + 0.125}] [expr {$yp - 0.08}] [expr {$xc + 0.385}] [expr {$loop + 0.2}]
-    rect m1 3.5 [expr {$ya - 0.08}] 3.7 [expr {$loop + 0.2}]
-    rect m1 3.5 [expr {$ya - 0.08}] [expr {$xa - 0.125}] [expr {$ya + 0.08}]
+    rect m1 [expr {$xc + 0.125}] $plo [expr {$xc + 0.385}] [expr {$loop + 0.2}]
+    rect m1 3.5 $nlo 3.7 [expr {$loop + 0.2}]
+    rect m1 3.5 $nlo [expr {$xa - 0.125}] [expr {$nbot + $unit_ma - 0.07}]
 
     # stack: MR source to MC drain
-    rect m1 [expr {$xr + 0.125}] $nlo [expr {$xc - 0.125}] [expr {$nbot + min($unit_mr, $unit_mc) - 0.07}]
+    rect m1 [expr {$xr + 0.125}] $nlo 2.425 [expr {$nbot + $unit_mr - 0.07}]
+    rect m1 2.225 $nlo [expr {$xc - 0.125}] [expr {$nbot + $unit_mc - 0.07}]
 
     # high: PMOS sources
     rect m1 [expr {$xr + 0.125}] [expr {$yp - 0.12}] [expr {$xc - 0.125}] [expr {$yp + 0.12}]
