@@ -24,7 +24,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/gds/dqs_delay_line.gds
 
-build/gds/dqs_delay_line.gds: layout/dqs_delay_line.tcl layout/dqs_delay_periph.tcl
+build/gds/dqs_delay_line.gds: layout/dqs_delay_line.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dqs_delay_line.tcl </dev/null
