@@ -136,7 +136,7 @@ We place the sixteen stages left to right in signal order, one column each:
 | taps | one substrate tap and one well tap on the cell's edges |
 | pitch | 4.6 um by 4.05 um |
 
-The figures below come from the layout at commit 500ea49, checked by signoff (drc, lvs and pex) on
+The figures below come from the layout at commit ef748c9, checked by signoff (drc, lvs and pex) on
 a configuration that lists dqs_delay_line alone.
 
 | figure | value |
@@ -149,7 +149,8 @@ a configuration that lists dqs_delay_line alone.
 | LVS | 996 devices and 30 ports match |
 | wiring capacitance | 1,332 fF |
 | script run | 4 s |
-| extraction and match | 7 s (`signoff extract`) |
+| extraction and match | 6 s (`signoff extract`) |
+| signoff drc, lvs and pex | 19 s, 6 s and 6 s |
 
 Each inner node (n2 to n15) carries 11.6 fF of wiring where the schematic had 4 fF: 5.2 fF to its
 two neighbouring nodes, 2.8 fF to its units' bottom plates, 1.9 fF to vss and 1.5 fF to vdd. n1
