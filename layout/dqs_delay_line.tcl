@@ -730,11 +730,6 @@ proc pin_point {cell port} {
     return [cell_point $cell $px $py]
 }
 
-proc cell_height {cell} {
-    lassign [cell_box $cell] x0 y0 x1 y1
-    return [expr {$y1 - $y0}]
-}
-
 # Via2 on a 0.2 um Metal2 pin, then up to Metal5 with pads that keep clear of the cell's Metal3 tracks
 proc pin_stack {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -751,11 +746,11 @@ for {set j 1} {$j < $units} {incr j 2} { lappend vdd_rails [expr {$j * $unit_y}]
 
 # coarse section turned over at the left, out on Metal5 down to the first stage's input
 place_cell dqs_delay_coarse 0 $band hv
-lassign [cell_box dqs_delay_coarse] x0 y0 coarse_right coarse_top
-set coarse_top [expr {$band + $coarse_top - $y0}]
-lassign [pin_point dqs_delay_coarse out] x y
-set x 0.3
-pin_stack $x $y
+lassign [cell_box dqs_delay_coarse] x0 y0 x1 y1
+set coarse_right [expr {$x1 - $x0}]
+set coarse_top [expr {$band + $y1 - $y0}]
+set y [lindex [pin_point dqs_delay_coarse out] 1]
+pin_stack 0.3 $y
 rect m5 0.05 [expr {$top + $yin - 0.31}] 0.55 [expr {$y + 0.15}]
 rect m5 0.05 [expr {$top + $yin - 0.31}] [expr {$xin + 0.15}] [expr {$top + $yin + 0.31}]
 
@@ -764,7 +759,7 @@ lassign [cell_box dqs_delay_driver] x0 y0 x1 y1
 set driver_x [expr {$width - ($x1 - $x0)}]
 set driver_top [expr {$band + $y1 - $y0}]
 place_cell dqs_delay_driver $driver_x $band v
-lassign [pin_point dqs_delay_driver in] x y
+set y [lindex [pin_point dqs_delay_driver in] 1]
 set x [expr {$driver_x + 0.3}]
 pin_stack $x $y
 set xn [expr {$width - $unit_x + $cap_x}]
