@@ -20,7 +20,7 @@ set plate_via  [expr {$cap_x + $unit_cap / 2 + 0.91}]
 set unit_x     [ceil_grid [expr {max(4.6, $plate_via + 0.27)}]]
 set stages     16
 set units      8
-set stage_h    8.9   ;# inverter band above the array
+set stage_h    [ceil_grid [expr {0.95 + $stage_p + 0.85}]]   ;# inverter band above the array
 set bus_pitch  0.5
 
 set out_dir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "build/gds"}]
@@ -77,7 +77,7 @@ proc port_label {name layer x y} {
 }
 
 # DEVICES
-set fet {l 0.13 nf 1 m 1 viasrc 0 viadrn 0 viagate 0}
+set fet [list l $length nf 1 m 1 viasrc 0 viadrn 0 viagate 0]
 # the generator hands back one cell for equal parameters, so equal sizes share a device
 foreach {name width} [list mr $unit_mr mc $unit_mc mf $unit_mf] {
     if {![info exists by_width($width)]} {
@@ -628,7 +628,7 @@ proc unit_y {row y} {
     return [expr {$row * $unit_y + $y}]
 }
 
-# stage k (1..16) sits on row r of the code, its units on the next row and the row's hold-high level
+# code row of stage k (1..16): row 0 on n1 and n16, row 7 on n8 and n9
 proc stage_row {k} { return [expr {$k <= 8 ? $k - 1 : 16 - $k}] }
 
 draw_unit
@@ -671,7 +671,7 @@ for {set k 1} {$k <= $stages} {incr k} {
         rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 
-    # row, next and high from the bus; rows 7 and 8 have no next row
+    # row, next and high from the bus; stages 8 and 9 sit on row 7, which has no next row
     set r [stage_row $k]
     set taps [list 1.8 [expr {$r}]]
     if {$r < 7} {
