@@ -136,24 +136,24 @@ We place the sixteen stages left to right in signal order, one column each:
 | taps | one substrate tap and one well tap on the cell's edges |
 | pitch | 4.6 um by 4.05 um |
 
-The figures below come from the layout at commit ef748c9, checked by signoff (drc, lvs and pex) on
+The figures below come from the layout at commit 7cafdd1, checked by signoff (drc, lvs and pex) on
 a configuration that lists dqs_delay_line alone.
 
 | figure | value |
 |---|---|
-| size | 75.2 um by 71.2 um, 5,354 um² |
+| size | 75.2 um by 70.6 um, 5,309 um² |
 | devices | 996: 768 MOS and 128 caps in the units, 32 in the stages, 44 in the coarse section, 10 in the drivers, 14 in the row-high inverters |
 | unit cells | 128, one of them the dummy |
 | Magic DRC | 0 errors |
 | KLayout DRC (kit deck) | no violation |
 | LVS | 996 devices and 30 ports match |
-| wiring capacitance | 1,332 fF |
+| wiring capacitance | 1,331 fF |
 | script run | 4 s |
 | extraction and match | 6 s (`signoff extract`) |
 | signoff drc, lvs and pex | 19 s, 6 s and 6 s |
 
 Each inner node (n2 to n15) carries 11.6 fF of wiring where the schematic had 4 fF: 5.2 fF to its
-two neighbouring nodes, 2.8 fF to its units' bottom plates, 1.9 fF to vss and 1.5 fF to vdd. n1
+two neighbouring nodes, 2.8 fF to its units' bottom plates, 1.8 fF to vss and 1.6 fF to vdd. n1
 carries 10.6 fF and n16 12.7 fF, with one neighbour each and the periphery's wires instead. Note
 that neighbouring nodes switch in opposite directions, so their coupling counts up to twice while
 both edges overlap. Each bottom plate carries 2.3 fF: 1.2 fF to the plates of the neighbouring
