@@ -11,10 +11,13 @@ set length     0.13
 
 # PITCHES
 # The unit's height follows its NMOS row, PMOS row and rails, or the cap's bottom plate if taller.
+# Bottom plates of a column stand plate_gap apart. At 0.45 um their coupling to an on neighbour
+# loaded each off cell with 0.37 fF more, which the line's range pays for.
 # The cap sits left of the bottom plate switch, which needs its via 0.81 um from the cap.
 proc ceil_grid {v} { return [expr {ceil($v / 0.05 - 1e-6) * 0.05}] }
+set plate_gap  0.95
 set unit_n     [expr {max($unit_mr, $unit_mc, $unit_mf)}]
-set unit_y     [ceil_grid [expr {max($unit_cap + 1.44, 0.65 + $unit_n + 0.62 + $unit_mp + 0.95)}]]
+set unit_y     [ceil_grid [expr {max($unit_cap + 1.2 + $plate_gap, 0.65 + $unit_n + 0.62 + $unit_mp + 0.95)}]]
 set cap_x      [expr {max(1.92, 0.72 + $unit_cap / 2)}]
 set plate_via  [expr {$cap_x + $unit_cap / 2 + 0.91}]
 set unit_x     [ceil_grid [expr {max(4.6, $plate_via + 0.27)}]]
