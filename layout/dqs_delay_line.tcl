@@ -193,6 +193,10 @@ proc draw_unit {} {
     set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
     rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] $uy
 
+    # Metal4 under the bottom plate, tied to the node at the stage. It keeps the plate's field off the
+    # fixed wires below, whose load on an off cell cost the line 90 ps of range at ff.
+    rect m4 0.3 0 [expr {$plate_via - 0.4}] $uy
+
     port_label node m6 $cap_x [expr {$uy / 2}]
     port_label row m2 1.8 1.0
     port_label col m2 2.85 1.6
@@ -206,7 +210,7 @@ proc draw_unit {} {
 # NMOS with its gate contact on top and PMOS with its gate contact at the bottom, so that both sources
 # reach their rails; the drains meet on the output stack up to the node on TopMetal1.
 proc draw_stage {} {
-    global unit_x stage_h stage_n stage_p dev_sn dev_sp top_gate cap_x unit_cap
+    global unit_x stage_h stage_n stage_p dev_sn dev_sp top_gate cap_x unit_cap plate_via
     load dqs_delay_stage -silent
     set ux $unit_x
     set xn 1.0
@@ -230,6 +234,7 @@ proc draw_stage {} {
     rect m1 [expr {$xn + 0.125}] 1.5 [expr {$xp - 0.125}] 2.0
     stack $cap_x 1.75 1 5
     topvia $cap_x 1.75
+    rect m4 0.3 0 [expr {$plate_via - 0.4}] 1.75
 
     # input: both gate pads joined on Metal2
     set npad [expr {$ntop + 0.14}]
