@@ -25,17 +25,17 @@ N 0 -80 0 -50 {lab=mid}
 N 0 -65 140 -65 {lab=mid}
 N 140 -65 140 -30 {lab=mid}
 C {lab_pin.sym} 140 -65 0 1 {name=l20 lab=mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -20 0 0 {name=MR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -20 0 0 {name=MR l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -20 0 0 {name=l4 lab=row}
 C {lab_pin.sym} 0 -20 2 0 {name=l5 lab=vss}
 N 0 10 0 40 {lab=stack}
 C {lab_pin.sym} 0 25 0 0 {name=l22 lab=stack}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 70 0 0 {name=MC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 70 0 0 {name=MC l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 70 0 0 {name=l6 lab=col}
 C {lab_pin.sym} 0 70 2 0 {name=l7 lab=vss}
 C {lab_pin.sym} 0 100 0 0 {name=l8 lab=vss}
-T {1.5u each: a new plate discharges through the stack in under 400 ps at ss} -260 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MF l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.5u each, and the next-row switch: a filled row passes from this stack to that switch with only 0.2 kohm less in series, so a row end steps like the others at ss} -260 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MF l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 0 0 0 {name=l9 lab=next}
 C {lab_pin.sym} 140 0 2 0 {name=l10 lab=vss}
 C {lab_pin.sym} 140 30 0 0 {name=l11 lab=vss}
