@@ -1,9 +1,9 @@
 # SIZES
 set unit_cap   2.4   ;# cap_cmim side
 set unit_ma    0.3   ;# bottom plate switch
-set unit_mr    1.5   ;# row switch
-set unit_mc    1.5   ;# column switch
-set unit_mf    1.5   ;# next-row switch
+set unit_mr    4.5   ;# row switch
+set unit_mc    4.5   ;# column switch
+set unit_mf    4.5   ;# next-row switch
 set unit_mp    0.3   ;# hold-high PMOS, MQ and MH
 set stage_n    3.0
 set stage_p    6.5
@@ -128,7 +128,8 @@ proc draw_unit {} {
     }
     place $dev_mq $xr $yp
     place $dev_mq $xc $yp
-    place $dev_cap $cap_x [expr {$uy / 2}]
+    set cap_y [expr {$::plate_gap / 2 + 0.6 + $unit_cap / 2}]
+    place $dev_cap $cap_x $cap_y
 
     # gates: MR with MQ, MC with MH, pads for via1
     foreach x [list $xf $xr $xc] w [list $unit_mf $unit_mr $unit_mc] {
@@ -195,9 +196,10 @@ proc draw_unit {} {
 
     # Metal4 under the bottom plate, tied to the node at the stage. It keeps the plate's field off the
     # fixed wires below, whose load on an off cell cost the line 90 ps of range at ff.
-    rect m4 0.3 0 [expr {$plate_via - 0.4}] $uy
+    rect m4 0.3 [expr {$cap_y - $unit_cap / 2 - 0.6}] [expr {$plate_via - 0.4}] [expr {$cap_y + $unit_cap / 2 + 0.6}]
+    rect m4 0.3 0 0.7 $uy
 
-    port_label node m6 $cap_x [expr {$uy / 2}]
+    port_label node m6 $cap_x $cap_y
     port_label row m2 1.8 1.0
     port_label col m2 2.85 1.6
     port_label next m2 0.6 1.0
