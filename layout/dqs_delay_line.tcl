@@ -190,9 +190,15 @@ proc draw_unit {} {
     rect m3 0 1.5 $ux 1.7
     rect m3 0 2.0 $ux 2.2
 
-    # node: TopMetal1 over the cap contact
+    # node: TopMetal1 over the cap contact only, down to the Metal4 spine beside it. A TopMetal1 strip
+    # down the whole column coupled 11 fF to each neighbouring node, which switches the other way.
     set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
-    rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] $uy
+    set contact [expr {$unit_cap / 2 - 0.2}]
+    set tv [expr {$cap_y + $contact + 1.17 + 0.31}]
+    rect m6 [expr {$cap_x - $half}] [expr {$cap_y - $contact}] [expr {$cap_x + $half}] [expr {$tv + 0.63}]
+    topvia $cap_x $tv
+    rect via4 [expr {$cap_x - 0.1}] [expr {$tv - 0.1}] [expr {$cap_x + 0.1}] [expr {$tv + 0.1}]
+    rect m4 0.3 [expr {$tv - 0.25}] [expr {$cap_x + 0.15}] [expr {$tv + 0.25}]
 
     # Metal4 under the bottom plate, tied to the node at the stage. It keeps the plate's field off the
     # fixed wires below, whose load on an off cell cost the line 90 ps of range at ff.
@@ -253,8 +259,10 @@ proc draw_stage {} {
     stack $xn $yin 2 5
 
     # node on TopMetal1, long enough for the next stage's input via
+    # it reaches down to the top unit's TopMetal1
     set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
-    rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] [expr {$yin + 0.7}]
+    set foot [expr {$::plate_gap / 2 + 0.6 + 0.2}]
+    rect m6 [expr {$cap_x - $half}] [expr {-$foot}] [expr {$cap_x + $half}] [expr {$yin + 0.7}]
     set ::stage_in [list $xn $yin]
 }
 
