@@ -190,19 +190,25 @@ proc draw_unit {} {
     rect m3 0 1.5 $ux 1.7
     rect m3 0 2.0 $ux 2.2
 
-    # node: TopMetal1 over the cap contact only, down to the Metal4 spine beside it. A TopMetal1 strip
-    # down the whole column coupled 11 fF to each neighbouring node, which switches the other way.
+    # node: TopMetal1 over the cap contact only, down to the Metal4 spine beside it, where the unit is
+    # tall enough; a TopMetal1 strip down a tall column coupled 11 fF to each neighbouring node, which
+    # switches the other way
     set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
     set contact [expr {$unit_cap / 2 - 0.2}]
     set tv [expr {$cap_y + $contact + 1.17 + 0.31}]
-    rect m6 [expr {$cap_x - $half}] [expr {$cap_y - $contact}] [expr {$cap_x + $half}] [expr {$tv + 0.63}]
-    topvia $cap_x $tv
-    rect via4 [expr {$cap_x - 0.1}] [expr {$tv - 0.1}] [expr {$cap_x + 0.1}] [expr {$tv + 0.1}]
-    rect m4 0.3 [expr {$tv - 0.25}] [expr {$cap_x + 0.15}] [expr {$tv + 0.25}]
+    if {$uy >= $tv + 0.63 + 0.82} {
+        rect m6 [expr {$cap_x - $half}] [expr {$cap_y - $contact}] [expr {$cap_x + $half}] [expr {$tv + 0.63}]
+        topvia $cap_x $tv
+        rect via4 [expr {$cap_x - 0.1}] [expr {$tv - 0.1}] [expr {$cap_x + 0.1}] [expr {$tv + 0.1}]
+        rect m4 0.3 [expr {$tv - 0.25}] [expr {$cap_x + 0.15}] [expr {$tv + 0.25}]
+    } else {
+        rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] $uy
+    }
 
     # Metal4 under the bottom plate, tied to the node at the stage. It keeps the plate's field off the
     # fixed wires below, whose load on an off cell cost the line 90 ps of range at ff.
-    rect m4 0.3 [expr {$cap_y - $unit_cap / 2 - 0.6}] [expr {$plate_via - 0.4}] [expr {$cap_y + $unit_cap / 2 + 0.6}]
+    set shield_right [expr {min($plate_via - 0.15, $xa - 0.25) - 0.25}]
+    rect m4 0.3 [expr {$cap_y - $unit_cap / 2 - 0.6}] $shield_right [expr {$cap_y + $unit_cap / 2 + 0.6}]
     rect m4 0.3 0 0.7 $uy
 
     port_label node m6 $cap_x $cap_y
@@ -242,7 +248,7 @@ proc draw_stage {} {
     rect m1 [expr {$xn + 0.125}] 1.5 [expr {$xp - 0.125}] 2.0
     stack $cap_x 1.75 1 5
     topvia $cap_x 1.75
-    rect m4 0.3 0 [expr {$plate_via - 0.4}] 1.75
+    rect m4 0.3 0 [expr {min($plate_via - 0.15, 3.9) - 0.25}] 1.75
 
     # input: both gate pads joined on Metal2
     set npad [expr {$ntop + 0.14}]
