@@ -111,13 +111,14 @@ column c is on when row r is asserted and either column c or row r + 1 is assert
 The line is drawn by one Magic script, layout/dqs_delay_line.tcl, which `make layout` runs in batch
 to write build/gds/dqs_delay_line.gds. Devices come from the kit's generators and every wire is
 drawn by the script. The script ends with Magic's own DRC and writes no GDS when it counts an error.
-The unit's sizes are variables at the top of the script, and the unit's height and the cap's place
-follow them.
+The unit's sizes are variables at the top of the script, and the unit's height, the cap's place and
+the node's wiring follow them.
 
 We place the sixteen stages left to right in signal order, one column each:
 
-- The stage inverter sits at the top of its column and its node runs down on TopMetal1 over the
-  eight caps. The next stage's input comes off that strip on Metal5.
+- The stage inverter sits at the top of its column. Its node runs down the column on a Metal4
+  spine, with a TopMetal1 patch over each cap and a Metal4 shield under each bottom plate. The next
+  stage's input comes off the node on Metal5.
 - Unit j of a stage sits in unit row j. Every other unit row is flipped, so neighbouring rows share
   their vss and vdd rails and the taps under them.
 - Each unit row carries two column wires on Metal3, col 2j and col 2j+1. A unit on an odd node taps
@@ -130,36 +131,44 @@ We place the sixteen stages left to right in signal order, one column each:
 
 | unit cell | drawn |
 |---|---|
-| cap | cap_cmim 2.4 um, bottom plate (Metal5, 3.6 um square) over the cell's transistors |
-| NMOS row | MF, MR, MC (1.5 um) over the vss rail, MA (0.3 um) at the right with the plate's via stack |
+| cap | cap_cmim 2.4 um at the cell's foot, bottom plate (Metal5, 3.6 um square) over the switches |
+| NMOS row | MF, MR, MC (4.5 um, one finger) over the vss rail, MA (0.3 um) at the right with the plate's via stack |
 | PMOS row | MQ, MH (0.3 um) in an n-well under the vdd rail, gates shared in poly with MR and MC |
+| node | TopMetal1 over the cap's contact, down to the Metal4 spine; Metal4 shield under the plate |
 | taps | one substrate tap and one well tap on the cell's edges |
-| pitch | 4.6 um by 4.05 um |
+| pitch | 4.6 um by 7.05 um |
 
-The figures below come from the layout at commit 7cafdd1, checked by signoff (drc, lvs and pex) on
-a configuration that lists dqs_delay_line alone.
+The shield keeps the bottom plate's field off the fixed wires under it. Without it an off cell's
+plate coupled about 0.7 fF to vss, the code bus and the supplies, which loaded code 0 and cost 90 ps
+of range at ff. The shield turns most of that into 1.5 fF from plate to node, which only adds to the
+cap. The design note on the plate's wiring has the runs.
+
+The figures below come from the layout at commit 5106915, checked by signoff (drc, lvs and pex) on
+a configuration that lists dqs_delay_line alone. The range and insertion come from the line bench of
+the line's own configuration (benches/line.py, extracted netlist, `signoff sim` at ff).
 
 | figure | value |
 |---|---|
-| size | 75.2 um by 70.6 um, 5,309 um² |
+| size | 75.2 um by 94.6 um, 7,114 um² |
 | devices | 996: 768 MOS and 128 caps in the units, 32 in the stages, 44 in the coarse section, 10 in the drivers, 14 in the row-high inverters |
 | unit cells | 128, one of them the dummy |
 | Magic DRC | 0 errors |
 | KLayout DRC (kit deck) | no violation |
 | LVS | 996 devices and 30 ports match |
-| wiring capacitance | 1,331 fF |
-| script run | 4 s |
+| wiring capacitance | 2,110 fF |
+| range at ff | 551.6 ps (rise 555.7 ps) |
+| insertion at ff, DQS to clock | 826.7 ps |
+| script run | 3 to 4 s |
 | extraction and match | 6 s (`signoff extract`) |
-| signoff drc, lvs and pex | 19 s, 6 s and 6 s |
+| signoff drc, lvs and pex | 15 s, 6 s and 6 s |
 
-Each inner node (n2 to n15) carries 11.6 fF of wiring where the schematic had 4 fF: 5.2 fF to its
-two neighbouring nodes, 2.8 fF to its units' bottom plates, 1.8 fF to vss and 1.6 fF to vdd. n1
-carries 10.6 fF and n16 12.7 fF, with one neighbour each and the periphery's wires instead. Note
-that neighbouring nodes switch in opposite directions, so their coupling counts up to twice while
-both edges overlap. Each bottom plate carries 2.3 fF: 1.2 fF to the plates of the neighbouring
-units, 0.35 fF to its own node, 0.26 fF to vss and 0.2 fF to the column wires. An off cell
-therefore loads its node with about 2 fF instead of one junction, and an on cell adds 0.35 fF to
-its 9.0 fF.
+Each inner node (n2 to n15) carries 32.3 fF of wiring where the schematic had 4 fF: 12.0 fF to its
+units' bottom plates through the shields, 8.7 fF to its two neighbouring nodes, 3.6 fF to the
+column wires under the shields, 3.0 fF to vss, 2.0 fF to vdd and 1.3 fF to the row lines. n1 carries
+30.4 fF and n16 32.8 fF, with one neighbour each and the periphery's wires instead. Note that
+neighbouring nodes switch in opposite directions, so their coupling counts up to twice while both
+edges overlap. Each bottom plate carries 2.6 fF: 1.5 fF to its own node, 0.6 fF to the plates of
+the neighbouring units, 0.25 fF to vss and 0.2 fF to everything else.
 
 ## Divider and demultiplexer clocks
 
