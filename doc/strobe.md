@@ -145,7 +145,7 @@ cap. The design note on the plate's wiring has the runs.
 
 The figures below come from the layout at commit 5106915, checked by signoff (drc, lvs and pex) on
 a configuration that lists dqs_delay_line alone. The range and insertion come from the line bench of
-the line's own configuration (benches/line.py, extracted netlist, `signoff sim` at ff).
+the line's own configuration (benches/line.py at 2a5d812, extracted netlist, `signoff sim` at ff).
 
 | figure | value |
 |---|---|
