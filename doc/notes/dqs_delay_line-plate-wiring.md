@@ -1,9 +1,10 @@
 # Delay line: the bottom plate's wiring and the range
 
-The first drawn line spanned 449.7 ps from code 0 to code 127 at ff (line bench at 1b7698c,
-extracted netlist, layout at a7f628b), against 500 ps, where the schematic gave 530 ps. Every run
-below is that bench at ff; its version at 2a5d812 gives the same figures on the layout at 5106915. Its insertion from DQS rose from
-609 ps on the schematic to 704 ps.
+The first drawn line spanned 449.7 ps from code 0 to code 127 at ff, against 500 ps, where the
+schematic gave 530 ps (delay bench, clean-clone run of e40b4bc). Its insertion from DQS was 704 ps.
+That run and every run below is the line bench at 1b7698c on the extracted netlist at ff, with the
+layout at a7f628b unless named. The bench's version at 2a5d812 gives the same figures on the layout
+at 5106915.
 
 To find the cause we reran the line bench at ff on copies of that extracted netlist with one group of
 its capacitors removed. These are diagnostic runs of netlists that no layout gives.
