@@ -11,9 +11,8 @@ set length     0.13
 
 # PITCHES
 # The unit's height follows its NMOS row, PMOS row and rails, or the cap's bottom plate if taller.
-# Bottom plates of a column stand plate_gap apart. At 0.45 um their coupling to an on neighbour
-# loaded each off cell with 0.37 fF more, which the line's range pays for.
-# The cap sits left of the bottom plate switch, which needs its via 0.81 um from the cap.
+# The cap sits at the unit's foot, so the bottom plates of two flipped rows stand plate_gap apart
+# across their shared edge, and left of the bottom plate switch, whose via keeps 0.81 um from the cap.
 proc ceil_grid {v} { return [expr {ceil($v / 0.05 - 1e-6) * 0.05}] }
 set plate_gap  0.95
 set unit_n     [expr {max($unit_mr, $unit_mc, $unit_mf)}]

@@ -18,9 +18,10 @@ its capacitors removed. These are diagnostic runs of netlists that no layout giv
 | on the bottom plate, middle and stack nodes of every unit | 533.9 | 597.3 |
 
 The plate's coupling to vss, the code bus and the supplies loads every off cell, so it slows code 0
-and leaves code 127, where the plates sit at ground, as it was. Moving the plates of a column from
-0.45 um to 0.95 um apart took 0.37 fF of plate-to-plate coupling off each plate and gave 1 ps,
-because neighbouring off plates move together.
+and leaves code 127, where the plates sit at ground, as it was. The coupling between plates matters
+little, because neighbouring off plates move together: with plates 0.8 um apart (1.04 fF between
+neighbours, layout 0cbc1e5) the bench gave 448.7 ps (signoff run at 6c08067), and with 0.95 um
+(0.86 fF) 449.7 ps.
 
 The fix is a Metal4 shield under each bottom plate, tied to the node through a Metal4 spine down the
 column. The plate then couples 1.5 fF to its own node, in parallel with the cap, and about 0.3 fF to
