@@ -94,8 +94,8 @@ set dev_sn  [device sg13_lv_nmos w $stage_n {*}$fet topc 1 botc 0]
 set dev_sp  [device sg13_lv_pmos w $stage_p {*}$fet topc 0 botc 1]
 
 # UNIT CELL
-# NMOS switches in one row over the VSS rail, the two hold-high PMOS above them in an n-well under the
-# VDD rail, the MIM cap over all of them with its bottom plate tab at the right.
+# NMOS switches in one row over the vss rail, the two hold-high PMOS above them in an n-well under the
+# vdd rail, the MIM cap over the switches with its bottom plate's tab at the right.
 proc draw_unit {} {
     global unit_x unit_y unit_mr unit_mc unit_mf unit_ma unit_mp unit_cap cap_x plate_via
     global dev_mr dev_mc dev_mf dev_ma dev_mq dev_cap
