@@ -29,8 +29,10 @@ are stated on the extracted layout, are shown here on the schematic.
 - With en high and both inputs at the same level (bus idle and terminated) out is undefined, so en
   stays low until the DRAM drives the preamble.
 - rst is released while the gate is still closed, so the first gated edge starts the dividers.
-- coarse and the code bits are static levels. A new code is settled about 400 ps after its bits
-  change.
+- coarse and the code bits are static levels, and the logic changes every bit of a code on one
+  clock edge. A new code has settled by the first strobe edge that reaches the line 450 ps after its
+  bits change (within 0.2 ps of the held code at ss). In training the strobe is idle while the code
+  changes, and the first edge of the next read comes at least one read latency later.
 
 ## Receiver
 
@@ -47,7 +49,7 @@ The line is drawn as a hierarchy that the layout will follow.
 |---|---|
 | dqs_delay_coarse | select inverter, bypass NAND, gated chain of thirteen plain inverters, output NAND |
 | dqs_delay_stage | one line inverter (Wn 3 um, Wp 6.5 um) and its node's wire |
-| dqs_delay_unit | 2.4 um cap_cmim (9.0 fF), top plate on the node, bottom plate switch and its row and column switches |
+| dqs_delay_unit | 2.4 um cap_cmim (9.0 fF), top plate on the node, 0.3 um bottom plate switch, 4.5 um row, column and next-row switches |
 | dqs_delay_driver | two inverters to clk_rise and three to clk_fall |
 
 The coarse section drives sixteen stages. The node of each stage carries eight unit cells, placed
@@ -60,6 +62,14 @@ middle node is pulled low by the cell's row and column switches in series or by 
 switch, and held high by two 0.3 um PMOS otherwise. An on cell therefore has its bottom plate at
 ground and loads both edges with the whole cap (design-review case DR6). An off cell has its bottom
 plate floating near VDD - Vt and loads the node with one small junction only.
+
+The row, column and next-row switches are 4.5 um each. A cell in the row that is filling reaches
+ground through the row and column switches in series, and once its row is full through the
+next-row switch, with its column switch in parallel while that column bit is asserted. Each cap
+loads its node a little more with less resistance in series, so the three paths must stay close.
+At 4.5 um they differ by 210 ohm or less at ss, against 630 ohm with the earlier 1.5 um switches,
+which made the step at each row end stand out (see Row ends below). The plate switch stays at the
+minimum width, because its junction loads the node through every off cell.
 
 Row r puts its even columns on an odd node near one end of the line and its odd columns on an even
 node near the other end. Consecutive codes therefore load odd and even nodes in turn, so rise and
@@ -105,6 +115,40 @@ column c is on when row r is asserted and either column c or row r + 1 is assert
 | 64 | row0..row4 | none | 64 | n4 |
 | 65 | row0..row4 | col0 | 65 | n5 |
 | 127 | row0..row7 | col0..col14 | 127 | n9 |
+
+## Row ends
+
+With the 1.5 um switches of e40b4bc the delay bench gave its largest step at ss where row 0 filled
+(code 15 to 16, 19.74 ps rise and 18.41 ps fall) and the next largest where row 1 filled (31 to 32,
+16.5 ps), while the row ends higher up stepped less than the codes beside them (7.9 ps from 111 to
+112). `benches/delay_settle.py` tells a code change that has not settled from a steady difference.
+It runs the delay bench's strobe path and byte loads, holds each code of a list for a number of
+strobe cycles, changes every bit at once 450 ps ahead of a rising DQS crossing as the bench does,
+and prints the delays of every cycle whose edges have left the line before the next change. The
+step on the first cycle after a change is the one the bench reads, and the step on the last is the
+settled one.
+
+| change at ss | first cycle, 1.5 um (ps) | settled, 1.5 um (ps) | first cycle, 4.5 um (ps) | settled, 4.5 um (ps) |
+|---|---|---|---|---|
+| 0 to 1 | 7.45 / 4.51 | 7.39 / 4.63 | | |
+| 14 to 15 | | | 9.25 / 10.62 | 9.17 / 10.80 |
+| 15 to 16 | 19.52 / 18.51 | 19.41 / 18.61 | 14.51 / 13.05 | 14.69 / 12.92 |
+| 16 to 17 | | | 9.55 / 8.67 | 9.39 / 8.81 |
+| 110 to 111 | 10.69 / 11.52 | 10.86 / 11.38 | 10.25 / 11.32 | 10.41 / 11.18 |
+| 111 to 112 | 7.85 / 6.29 | 7.97 / 6.15 | 11.10 / 9.87 | 11.24 / 9.72 |
+| 112 to 113 | 10.05 / 9.54 | | 9.88 / 9.50 | |
+
+- Steps are rise / fall. Codes 0, 1, 15 and 16 of the 1.5 um unit were held for eight cycles, 0
+  and 15 from the start of their runs. Every other code was held for three or four cycles, after
+  four cycles at the first code to warm up. An empty cell was not run, and the last code of a run
+  has one readable cycle only.
+- The runs used the netlists of 0d60833 (1.5 um, the same cells as e40b4bc) and of the 4.5 um unit,
+  with the corner header of the delay bench at ss.
+
+A change and its settled value agree within 0.2 ps, so the delay bench reads settled codes and the
+row-end steps come from the decode. The design note on the row-end steps has the cause. At 4.5 um
+the step where row 0 fills is still about 4 ps above its neighbours, which 9 um switches did not
+remove (13.24 / 11.54 ps), so we kept 4.5 um.
 
 ## Divider and demultiplexer clocks
 

@@ -1,0 +1,28 @@
+# dqs_delay_line: the largest steps sat at the row ends
+
+At ss the delay bench gave its largest step at the change from code 15 to 16 (19.74 ps rise,
+18.41 ps fall) and the next largest at 31 to 32 (16.5 ps), against 9 to 12 ps for the codes
+beside them and 20 ps allowed (clean-clone run of e40b4bc, schematic). The row ends higher up went
+the other way, with 111 to 112 at 7.9 ps.
+
+We first took it for a code change that had not settled. At a row end the column bits fall while
+the next row bit rises, and the bench reads the new code 450 ps later. A deck of our own
+(`benches/delay_settle.py`) held code 15 for eight cycles, changed to 16 as the bench does and held
+16 for eight more. The step read on the first cycle after the change was 19.52 / 18.51 ps (rise /
+fall) and on the last 19.41 / 18.61 ps, and from 110 over 111 to 113 the first cycle and the held cycles agreed
+within 0.17 ps. The row-end steps are therefore a steady-state effect of the decode.
+
+The cause is the switch path of an on cell. In the row that is filling, the bottom plate reaches
+ground through the plate switch and the row and column switches in series. Once the row is full it
+goes through the plate switch and the next-row switch, and in the full rows the column switch adds
+a parallel path whenever its column bit is asserted. With 1.5 um switches (630 ohm each at ss,
+105 C) the fifteen cells of row 0 lose 630 ohm at code 16 and each loads its node a little more.
+Higher up, the full rows below lose their parallel column paths at each row end, which cancels the
+gain and then outweighs it.
+
+The row, column and next-row switches are now 4.5 um, so every path differs by 210 ohm or less.
+In the same deck the step from 15 to 16 came to 14.51 / 13.05 ps and from 111 to 112 to
+11.10 / 9.87 ps, with the codes beside them at 8.7 to 11.3 ps. 9 um switches brought 15 to 16 to
+13.24 ps only, and a 1 um plate switch to 12.72 ps, but its larger junction on every off plate
+added 106 ps to the delay at code 14, so both stay as they are. The rest of the bump, about 4 ps,
+did not go with the switch width, and we have not traced it.
