@@ -274,28 +274,36 @@ and the kit's setup.
 
 Delay bench on the schematic, all 128 codes at coarse low and the coarse sweep ends. The ss column
 of run A comes from the first row order, in which row 0 filled n1 and n2 and row 1 filled n15 and
-n16. Runs B and C have the order drawn now. Codes 0 and 127 switch the same cells in both orders, so
-range, insertion, the coarse step and the centre margin do not depend on it.
+n16. Runs B and C have the order drawn now, and run D has it with the 4.5 um switches of the unit.
+Codes 0 and 127 switch the same cells in both orders, so range, insertion, the coarse step and the
+centre margin of runs A and B do not depend on it.
 
-| figure | ss, run A | ss, run B | ff, run C | specification or target |
-|---|---|---|---|---|
-| delay range, code 127 minus code 0 (ps) | 1339 | 1339 | 529.7 | at least 500 at ff (specification), 570 at ff (target) |
-| largest step (ps) | 18.5 | 19.7 | 7.4 | at most 20 at ss (specification), 14 at ss (target) |
-| smallest step (ps) | 4.2 | 4.5 | 2.0 | above 0, monotonic (specification) |
-| largest rise-fall difference (ps) | 16.6 | 15.2 | 4.5 | at most 15 at ss (DR6) |
-| insertion delay at code 0 (ps) | 1173 | 1173 | 613 | at most 250 at ss (target) |
-| rise / fall delay at code 0 (ps) | 1166 / 1173 | 1166 / 1173 | 609 / 613 | |
-| rise / fall delay at code 127 (ps) | 2510 / 2512 | 2511 / 2512 | 1142 / 1143 | |
-| coarse step at code 0 (ps) | 605 | 605 | 308 | 300 to 330 at ff |
-| eye-centre margin (ps), coarse setting, alignment | 409, 1, 3 | 409, 1, 3 | 205, 0, 1 | at least 100 at every corner |
-| narrowest first preamble pulse at clk_rise (ps), codes judged | 530, 6 | 530, 6 | 581, 6 | no pulse lost or shrunk |
-| clk_rise edges while the gate was closed | 0 | 0 | 0 | 0 |
-| code for 312.5 ps above code 0 | 32 | 32 | 77 | |
+| figure | ss, run A | ss, run B | ff, run C | ss, run D | specification or target |
+|---|---|---|---|---|---|
+| delay range, code 127 minus code 0 (ps) | 1339 | 1339 | 529.7 | 1367 | at least 500 at ff (specification), 570 at ff (target) |
+| largest step (ps) | 18.5 | 19.7 | 7.4 | 14.67 | at most 20 at ss (specification), 14 at ss (target) |
+| smallest step (ps) | 4.2 | 4.5 | 2.0 | 5.245 | above 0, monotonic (specification) |
+| largest rise-fall difference (ps) | 16.6 | 15.2 | 4.5 | 12.62 | at most 15 at ss (DR6) |
+| insertion delay at code 0 (ps) | 1173 | 1173 | 613 | 1165 | at most 250 at ss (target) |
+| rise / fall delay at code 0 (ps) | 1166 / 1173 | 1166 / 1173 | 609 / 613 | 1157 / 1165 | |
+| rise / fall delay at code 127 (ps) | 2510 / 2512 | 2511 / 2512 | 1142 / 1143 | 2530 / 2532 | |
+| coarse step at code 0 (ps) | 605 | 605 | 308 | 605.2 | 300 to 330 at ff |
+| eye-centre margin (ps), coarse setting, alignment | 409, 1, 3 | 409, 1, 3 | 205, 0, 1 | 551.9, 1, 3 | at least 100 at every corner |
+| narrowest first preamble pulse at clk_rise (ps), codes judged | 530, 6 | 530, 6 | 581, 6 | 531.8, 256 | no pulse lost or shrunk |
+| clk_rise edges while the gate was closed | 0 | 0 | 0 | 0 | 0 |
+| code for 312.5 ps above code 0 | 32 | 32 | 77 | 31 | |
 
 - Run A: `signoff sim signoff/slice.toml delay --corner ss` at commit ced11e2, about 34 minutes on
   one core from start to end.
 - Run B: the same at commit 5c7f92e, about 30 minutes.
 - Run C: the same at ff, commit 5c7f92e, about 28 minutes.
+- Run D: `signoff sim signoff/slice.toml delay --corner ss -j 1` at commit 3f6b6f3, 3,079 s of CPU
+  (2,559 s of it in the fine sweep) with three other simulations on the machine. Its largest step
+  is the rise step from 15 to 16, and the largest away from a row end is 13.68 ps (fall, 115 to 116).
+  The clean-clone run of e40b4bc, with the 1.5 um switches, gave 1339 ps of range, 19.74 ps largest
+  step, 4.64 ps smallest step, 14.73 ps rise-fall difference and 532.7 ps preamble pulse at ss, and
+  the same insertion, coarse step and centre margin as run D. The centre margins of runs A to C
+  came before the data path's delay to the samplers (134.6 ps at ss) was added to the eye centres.
 - range_ps is the smaller of the rise and fall ranges, max_step_ps and min_step_ps are the worse
   of the two edges, and rise_fall_max_diff_ps is the largest |rise - fall| over all codes.
 - In run A the rise-fall difference grew over row 0 to 16.6 ps at code 16, and row 1 took it back.
@@ -323,10 +331,8 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
 
 - Insertion delay: 1173 ps at ss against the 250 ps target (own row strobe_insertion).
 - Range at ff: 529.7 ps against the 570 ps design target. The specification's 500 ps is met.
-- Rise-fall difference at ss: 15.2 ps against the 15 ps limit (run B, own row
-  delay_rise_fall_skew).
-- The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0), above the 22 minutes
-  that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
+- The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0, and 3,079 s in run D
+  beside three other simulations), above the 22 minutes that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
   time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
   6.4 ps at ss, because a cap switched on while its node is high does not settle within the cycle,
   so the bench keeps two or three cycles a code.
