@@ -12,9 +12,9 @@ C {ipin.sym} -300 -210 0 0 {name=p4 lab=next}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=high}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=node}
-T {2.4u: 9 fF, 500 ps of range at ff over sixteen nodes, under 20 ps a step at ss} 30 -215 0 0 0.15 0.15 {}
+T {2.6u: 10.6 fF, so the range at ff stays above 500 ps with about 1 fF of wiring on each bottom plate, which an off cell puts in series with its cap} 30 -215 0 0 0.15 0.15 {}
 N 0 -170 0 -140 {lab=plate}
 C {lab_pin.sym} 0 -155 0 0 {name=l21 lab=plate}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -110 0 0 {name=MA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
