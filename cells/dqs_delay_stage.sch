@@ -20,7 +20,7 @@ T {6.5u: P/N 2.2 balances the node's edges at ss} 30 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -40 0 0 {name=MN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -40 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} 0 -10 0 0 {name=l4 lab=vss}
-T {3u: eight cells of 8.3 fF add about 33 ps at ff, short against the first read-preamble pulse at ss} 30 -30 0 0 0.15 0.15 {}
+T {3u: eight cells of 10.6 fF add about 40 ps at ff, short against the first read-preamble pulse at ss} 30 -30 0 0 0.15 0.15 {}
 C {capa.sym} 120 -50 0 0 {name=Cwire m=1 value=4f footprint=1206 device="estimated wire load"}
 N 120 -100 120 -80 {lab=out}
 C {lab_pin.sym} 120 -20 0 0 {name=l5 lab=vss}

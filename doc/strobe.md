@@ -49,7 +49,7 @@ The line is drawn as a hierarchy that the layout will follow.
 |---|---|
 | dqs_delay_coarse | select inverter, bypass NAND, gated chain of thirteen plain inverters, output NAND |
 | dqs_delay_stage | one line inverter (Wn 3 um, Wp 6.5 um) and its node's wire |
-| dqs_delay_unit | 2.4 um cap_cmim (9.0 fF), top plate on the node, 0.3 um bottom plate switch, 4.5 um row, column and next-row switches |
+| dqs_delay_unit | 2.6 um cap_cmim (10.6 fF), top plate on the node, 0.3 um bottom plate switch, 4.5 um row, column and next-row switches |
 | dqs_delay_driver | two inverters to clk_rise and three to clk_fall |
 
 The coarse section drives sixteen stages. The node of each stage carries eight unit cells, placed
@@ -149,6 +149,50 @@ A change and its settled value agree within 0.2 ps, so the delay bench reads set
 row-end steps come from the decode. The design note on the row-end steps has the cause. At 4.5 um
 the step where row 0 fills is still about 4 ps above its neighbours, which 9 um switches did not
 remove (13.24 / 11.54 ps), so we kept 4.5 um.
+
+## Unit wiring
+
+Extraction adds each unit's own wiring to the line: the bottom plate's Metal5 and its via stack down
+to the plate switch, and the top plate's TopMetal1 strap to the node wire. From the area and fringe
+coefficients of the kit's Magic extraction, a 2.4 um MIM with 0.6 um of Metal5 around it has about
+0.1 fF of area and 0.4 fF of fringe capacitance to the substrate on its bottom plate, and the via
+stack and the Metal1 to the switch add about 0.3 fF. A TopMetal1 strap of the minimum 1.64 um width
+from the top plate to the node wire adds about 0.6 fF, mostly fringe. We take 1 fF on each bottom
+plate and 1 fF from each top plate to ground as the estimate, and 2 fF each as a pessimistic bound.
+`benches/delay_settle.py` puts them into a copy of the cells as explicit capacitors in every unit
+(--plate-wire, --node-wire).
+
+The plate's share costs range, because an off cell loads its node with the MIM in series with all
+that sits on its floating plate, so every fF there narrows the difference between an off and an on
+cell. The node's share adds a fixed load to every stage and slows the line at every code.
+
+| unit, wiring per unit | range at ff (ps) | step 15 to 16 at ss (ps) | largest step 114 to 117 at ss (ps) | rise - fall at code 17, ss (ps) | code 0 at ff, rise / fall (ps) |
+|---|---|---|---|---|---|
+| 2.4 um, none | 541.7 | 14.51 / 13.05 | 13.68 (delay bench, 115 to 116) | 13.07 | 603.9 / 609.0 |
+| 2.4 um, 1 fF and 1 fF | 479.5 | 12.67 / 11.53 | | 7.67 | 752.0 / 756.4 |
+| 2.4 um, 2 fF and 2 fF | 430.0 | 11.18 / 10.26 | 10.18 (124 to 127) | 4.50 | 886.1 / 890.4 |
+| 2.6 um, none | 628.5 | 17.37 / 15.25 | 16.36 | 18.69 | 604.0 / 609.1 |
+| 2.6 um, 1 fF and 1 fF | 565.7 | 15.44 / 13.71 | 14.05 | 11.84 | 753.6 / 758.2 |
+
+- Every figure comes from `benches/delay_settle.py` on the schematic with the delay bench's
+  headers at ss and ff, except the largest step of the 2.4 um unit without wiring, which is run
+  D's. Range is the smaller of the rise and fall ranges from code 0 (held three cycles) to code
+  127 (held four). Steps are rise / fall on the first cycle after the change, as the bench reads
+  them, or the larger of the two where one figure is given.
+- All runs have the 4.5 um switches.
+
+With the estimate the 2.4 um unit loses 62 ps of range at ff and falls below the 500 ps of the
+specification, so the unit cap is now 2.6 um (10.6 fF). With the estimated wiring it keeps 565.7 ps
+of range at ff, 13 % above the limit, and its largest step at ss in the codes run stays at or below
+15.44 ps, under the 18 ps that leaves 10 % of margin. On the schematic alone its steps reach 17.37 ps
+on the first cycle (17.59 ps held), and its rise-fall difference at code 17 reaches 18.69 ps against
+the 15 ps of delay_rise_fall_skew, which the wiring brings down to 11.84 ps. The delay bench has not
+been run with the 2.6 um unit, so run D stays the last whole sweep.
+
+The wiring also slows the line at every code. With the estimate, code 0 comes about 150 ps later at
+ff and code 14 about 300 ps later at ss, and code 117 reaches 2785 ps at ss. The delay bench's
+three-cycle window then no longer holds the slowest codes' falling edge at ss, so the bench needs a
+fourth cycle for them once it simulates the extracted line.
 
 ## Divider and demultiplexer clocks
 
