@@ -189,6 +189,11 @@ on the first cycle (17.59 ps held), and its rise-fall difference at code 17 reac
 the 15 ps of delay_rise_fall_skew, which the wiring brings down to 11.84 ps. The delay bench has not
 been run with the 2.6 um unit, so run D stays the last whole sweep.
 
+The delay bench's read-preamble deck, run alone with the 2.6 um unit at ss (schematic, no wiring),
+gives a narrowest first pulse of 526.3 ps at clk_rise (531.8 ps in run D), every node's first
+pulse at 1134 mV or more with VDD at 1.14 V, and no clk_rise edge while the gate was closed. The
+first preamble pulse therefore still reaches every node at full swing at code 127 (case RV8).
+
 The wiring also slows the line at every code. With the estimate, code 0 comes about 150 ps later at
 ff and code 14 about 300 ps later at ss, and code 117 reaches 2785 ps at ss. The delay bench's
 three-cycle window then no longer holds the slowest codes' falling edge at ss, so the bench needs a

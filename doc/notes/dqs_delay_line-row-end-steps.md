@@ -26,3 +26,10 @@ In the same deck the step from 15 to 16 came to 14.51 / 13.05 ps and from 111 to
 13.24 ps only, and a 1 um plate switch to 12.72 ps, but its larger junction on every off plate
 added 106 ps to the delay at code 14, so both stay as they are. The rest of the bump, about 4 ps,
 did not go with the switch width, and we have not traced it.
+
+With the 4.5 um switches the delay bench at ss gave a largest step of 14.67 ps, at 15 to 16, and
+1367 ps of range (signoff sim at 3f6b6f3, schematic). The unit's wiring, estimated at 1 fF on each
+bottom plate and 1 fF on each top plate, then took the range at ff from 541.7 to 479.5 ps, because an
+off cell puts its plate's wiring in series with its cap. The cap went from 2.4 to 2.6 um, which
+gives 565.7 ps at ff and a largest step of 15.44 ps at ss in the codes run with that wiring. The read
+strobe path document has the table.
