@@ -157,10 +157,19 @@ to the plate switch, and the top plate's TopMetal1 strap to the node wire. From 
 coefficients of the kit's Magic extraction, a 2.4 um MIM with 0.6 um of Metal5 around it has about
 0.1 fF of area and 0.4 fF of fringe capacitance to the substrate on its bottom plate, and the via
 stack and the Metal1 to the switch add about 0.3 fF. A TopMetal1 strap of the minimum 1.64 um width
-from the top plate to the node wire adds about 0.6 fF, mostly fringe. We take 1 fF on each bottom
+from the top plate to the node wire adds about 0.6 fF, mostly fringe. The 2.6 um cap adds under
+0.1 fF to the plate's share. We take 1 fF on each bottom
 plate and 1 fF from each top plate to ground as the estimate, and 2 fF each as a pessimistic bound.
 `benches/delay_settle.py` puts them into a copy of the cells as explicit capacitors in every unit
-(--plate-wire, --node-wire).
+(--plate-wire, --node-wire). It is run by hand from the folder of a delay bench run, one deck at a
+time, for example
+
+    SPICE_USERINIT_DIR=build/signoff/slice.sim.delay/spice PYTHONPATH=. python3 benches/delay_settle.py \
+      RUN/header.spice RUN/cells.spice build/settle 14:3,15:3,16:3,17:3 --plate-wire 1e-15 --node-wire 1e-15
+
+where RUN is the bench's folder at the corner (build/signoff/slice.sim.delay/spec/delay/ss) and each
+CODE:CYCLES holds a code for that many strobe cycles after four cycles to warm up. Give --vdd at
+other corners than ss.
 
 The plate's share costs range, because an off cell loads its node with the MIM in series with all
 that sits on its floating plate, so every fF there narrows the difference between an off and an on
@@ -173,6 +182,7 @@ cell. The node's share adds a fixed load to every stage and slows the line at ev
 | 2.4 um, 2 fF and 2 fF | 430.0 | 11.18 / 10.26 | 10.18 (124 to 127) | 4.50 | 886.1 / 890.4 |
 | 2.6 um, none | 628.5 | 17.37 / 15.25 | 16.36 | 18.69 | 604.0 / 609.1 |
 | 2.6 um, 1 fF and 1 fF | 565.7 | 15.44 / 13.71 | 14.05 | 11.84 | 753.6 / 758.2 |
+| 2.6 um, 2 fF and 2 fF | 514.7 | | | | 890.8 / 894.6 |
 
 - Every figure comes from `benches/delay_settle.py` on the schematic with the delay bench's
   headers at ss and ff, except the largest step of the 2.4 um unit without wiring, which is run
@@ -183,16 +193,17 @@ cell. The node's share adds a fixed load to every stage and slows the line at ev
 
 With the estimate the 2.4 um unit loses 62 ps of range at ff and falls below the 500 ps of the
 specification, so the unit cap is now 2.6 um (10.6 fF). With the estimated wiring it keeps 565.7 ps
-of range at ff, 13 % above the limit, and its largest step at ss in the codes run stays at or below
+of range at ff, 13 % above the limit (514.7 ps at the pessimistic bound), and its largest step at ss in the codes run stays at or below
 15.44 ps, under the 18 ps that leaves 10 % of margin. On the schematic alone its steps reach 17.37 ps
 on the first cycle (17.59 ps held), and its rise-fall difference at code 17 reaches 18.69 ps against
 the 15 ps of delay_rise_fall_skew, which the wiring brings down to 11.84 ps. The delay bench has not
 been run with the 2.6 um unit, so run D stays the last whole sweep.
 
-The delay bench's read-preamble deck, run alone with the 2.6 um unit at ss (schematic, no wiring),
-gives a narrowest first pulse of 526.3 ps at clk_rise (531.8 ps in run D), every node's first
-pulse at 1134 mV or more with VDD at 1.14 V, and no clk_rise edge while the gate was closed. The
-first preamble pulse therefore still reaches every node at full swing at code 127 (case RV8).
+The delay bench's read-preamble deck, run alone with the 2.6 um unit at ss (netlists of 68adcd0,
+schematic, no wiring), gives a narrowest first pulse of 526.3 ps at clk_rise (531.8 ps in run D),
+every node's first pulse at 1134 mV or more with VDD at 1.14 V, and no clk_rise edge while the gate
+was closed. The first preamble pulse therefore still reaches every node at full swing at code 127
+(case RV8).
 
 The wiring also slows the line at every code. With the estimate, code 0 comes about 150 ps later at
 ff and code 14 about 300 ps later at ss, and code 117 reaches 2785 ps at ss. The delay bench's
@@ -379,7 +390,11 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
 ## Not met
 
 - Insertion delay: 1173 ps at ss against the 250 ps target (own row strobe_insertion).
-- Range at ff: 529.7 ps against the 570 ps design target. The specification's 500 ps is met.
+- Range at ff: with the 2.6 um unit 628.5 ps on the schematic and 565.7 ps with the estimated unit
+  wiring (held codes 0 and 127), against the 570 ps design target. The specification's 500 ps is
+  met by both.
+- Rise-fall difference at ss with the 2.6 um unit on the schematic: 18.69 ps at code 17 against the
+  15 ps of delay_rise_fall_skew (own row in the open items). With the estimated wiring it is 11.84 ps.
 - The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0, and 3,079 s in run D
   beside three other simulations), above the 22 minutes that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
   time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to

@@ -9,8 +9,8 @@ We first took it for a code change that had not settled. At a row end the column
 the next row bit rises, and the bench reads the new code 450 ps later. A deck of our own
 (`benches/delay_settle.py`) held code 15 for eight cycles, changed to 16 as the bench does and held
 16 for eight more. The step read on the first cycle after the change was 19.52 / 18.51 ps (rise /
-fall) and on the last 19.41 / 18.61 ps, and from 110 over 111 to 113 the first cycle and the held cycles agreed
-within 0.17 ps. The row-end steps are therefore a steady-state effect of the decode.
+fall) and on the last 19.41 / 18.61 ps, and from 110 over 111 to 113 the first cycle and the held
+cycles agreed within 0.17 ps. The row-end steps are therefore a steady-state effect of the decode.
 
 The cause is the switch path of an on cell. In the row that is filling, the bottom plate reaches
 ground through the plate switch and the row and column switches in series. Once the row is full it
@@ -23,8 +23,8 @@ gain and then outweighs it.
 The row, column and next-row switches are now 4.5 um, so every path differs by 210 ohm or less.
 In the same deck the step from 15 to 16 came to 14.51 / 13.05 ps and from 111 to 112 to
 11.10 / 9.87 ps, with the codes beside them at 8.7 to 11.3 ps. 9 um switches brought 15 to 16 to
-13.24 ps only, and a 1 um plate switch to 12.72 ps, but its larger junction on every off plate
-added 106 ps to the delay at code 14, so both stay as they are. The rest of the bump, about 4 ps,
+13.24 ps only. A 1 um plate switch beside the 4.5 um switches gave 12.72 ps, but its larger junction
+on every off plate added 106 ps to the delay at code 14, so the plate switch stays at 0.3 um. The rest of the bump, about 4 ps,
 did not go with the switch width, and we have not traced it.
 
 With the 4.5 um switches the delay bench at ss gave a largest step of 14.67 ps, at 15 to 16, and
