@@ -190,6 +190,8 @@ cell. The node's share adds a fixed load to every stage and slows the line at ev
   127 (held four). Steps are rise / fall on the first cycle after the change, as the bench reads
   them, or the larger of the two where one figure is given.
 - All runs have the 4.5 um switches.
+- At the next row ends the 2.6 um unit steps 15.74 ps (31 to 32) and 16.07 ps (47 to 48) on the
+  schematic at ss, and 14.15 and 14.25 ps with 1 fF and 1 fF of wiring.
 
 With the estimate the 2.4 um unit loses 62 ps of range at ff and falls below the 500 ps of the
 specification, so the unit cap is now 2.6 um (10.6 fF). With the estimated wiring it keeps 565.7 ps
