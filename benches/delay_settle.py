@@ -3,7 +3,6 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from benches.delay import lane_load
 from kawddr.delay_code import levels
