@@ -3,7 +3,6 @@ import resource
 import sys
 from pathlib import Path
 
-
 from benches.delay import lane_load
 from kawddr.delay_code import levels
 from kawddr.spice import ROOT, SimulationError, read_columns, run
