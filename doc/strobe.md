@@ -29,8 +29,10 @@ are stated on the extracted layout, are shown here on the schematic.
 - With en high and both inputs at the same level (bus idle and terminated) out is undefined, so en
   stays low until the DRAM drives the preamble.
 - rst is released while the gate is still closed, so the first gated edge starts the dividers.
-- coarse and the code bits are static levels. A new code is settled about 400 ps after its bits
-  change.
+- coarse and the code bits are static levels, and the logic changes every bit of a code on one
+  clock edge. A new code has settled by the first strobe edge that reaches the line 450 ps after its
+  bits change (within 0.2 ps of the held code at ss). In training the strobe is idle while the code
+  changes, and the first edge of the next read comes at least one read latency later.
 
 ## Receiver
 
@@ -47,7 +49,7 @@ The line is drawn as a hierarchy that the layout will follow.
 |---|---|
 | dqs_delay_coarse | select inverter, bypass NAND, gated chain of thirteen plain inverters, output NAND |
 | dqs_delay_stage | one line inverter (Wn 3 um, Wp 6.5 um) |
-| dqs_delay_unit | 2.4 um cap_cmim (9.0 fF), top plate on the node, bottom plate switch and its row and column switches |
+| dqs_delay_unit | 2.4 um cap_cmim (9.0 fF), top plate on the node, 0.3 um bottom plate switch, 4.5 um row, column and next-row switches |
 | dqs_delay_driver | two inverters to clk_rise and three to clk_fall |
 
 The coarse section drives sixteen stages. The node of each stage carries eight unit cells, placed
@@ -60,6 +62,14 @@ middle node is pulled low by the cell's row and column switches in series or by 
 switch, and held high by two 0.3 um PMOS otherwise. An on cell therefore has its bottom plate at
 ground and loads both edges with the whole cap (design-review case DR6). An off cell has its bottom
 plate floating near VDD - Vt and loads the node with one small junction only.
+
+The row, column and next-row switches are 4.5 um each. A cell in the row that is filling reaches
+ground through the row and column switches in series, and once its row is full through the
+next-row switch, with its column switch in parallel while that column bit is asserted. Each cap
+loads its node a little more with less resistance in series, so the three paths must stay close.
+At 4.5 um they differ by 210 ohm or less at ss, against 630 ohm with the earlier 1.5 um switches,
+which made the step at each row end stand out (see Row ends below). The plate switch stays at the
+minimum width, because its junction loads the node through every off cell.
 
 Row r puts its even columns on an odd node near one end of the line and its odd columns on an even
 node near the other end. Consecutive codes therefore load odd and even nodes in turn, so rise and
@@ -169,6 +179,95 @@ column wires under the shields, 3.0 fF to vss, 2.0 fF to vdd and 1.3 fF to the r
 neighbouring nodes switch in opposite directions, so their coupling counts up to twice while both
 edges overlap. Each bottom plate carries 2.6 fF: 1.5 fF to its own node, 0.6 fF to the plates of
 the neighbouring units, 0.25 fF to vss and 0.2 fF to everything else.
+
+## Row ends
+
+With the 1.5 um switches of e40b4bc the delay bench gave its largest step at ss where row 0 filled
+(code 15 to 16, 19.74 ps rise and 18.41 ps fall) and the next largest where row 1 filled (31 to 32,
+16.5 ps), while the row ends higher up stepped less than the codes beside them (7.9 ps from 111 to
+112). `benches/delay_settle.py` tells a code change that has not settled from a steady difference.
+It runs the delay bench's strobe path and byte loads, holds each code of a list for a number of
+strobe cycles, changes every bit at once 450 ps ahead of a rising DQS crossing as the bench does,
+and prints the delays of every cycle whose edges have left the line before the next change. The
+step on the first cycle after a change is the one the bench reads, and the step on the last is the
+settled one.
+
+| change at ss | first cycle, 1.5 um (ps) | settled, 1.5 um (ps) | first cycle, 4.5 um (ps) | settled, 4.5 um (ps) |
+|---|---|---|---|---|
+| 0 to 1 | 7.45 / 4.51 | 7.39 / 4.63 | | |
+| 14 to 15 | | | 9.25 / 10.62 | 9.17 / 10.80 |
+| 15 to 16 | 19.52 / 18.51 | 19.41 / 18.61 | 14.51 / 13.05 | 14.69 / 12.92 |
+| 16 to 17 | | | 9.55 / 8.67 | 9.39 / 8.81 |
+| 110 to 111 | 10.69 / 11.52 | 10.86 / 11.38 | 10.25 / 11.32 | 10.41 / 11.18 |
+| 111 to 112 | 7.85 / 6.29 | 7.97 / 6.15 | 11.10 / 9.87 | 11.24 / 9.72 |
+| 112 to 113 | 10.05 / 9.54 | | 9.88 / 9.50 | |
+
+- Steps are rise / fall. Codes 0, 1, 15 and 16 of the 1.5 um unit were held for eight cycles, 0
+  and 15 from the start of their runs. Every other code was held for three or four cycles, after
+  four cycles at the first code to warm up. An empty cell was not run, and the last code of a run
+  has one readable cycle only.
+- The runs used the netlists of 0d60833 (1.5 um, the same cells as e40b4bc) and of the 4.5 um unit,
+  with the corner header of the delay bench at ss.
+
+A change and its settled value agree within 0.2 ps, so the delay bench reads settled codes and the
+row-end steps come from the decode. The design note on the row-end steps has the cause. At 4.5 um
+the step where row 0 fills is still about 4 ps above its neighbours, which 9 um switches did not
+remove (13.24 / 11.54 ps), so we kept 4.5 um.
+
+## Unit wiring
+
+Extraction adds each unit's own wiring to the line: the bottom plate's Metal5 and its via stack down
+to the plate switch, and the top plate's TopMetal1 strap to the node wire. From the area and fringe
+coefficients of the kit's Magic extraction, a 2.4 um MIM with 0.6 um of Metal5 around it has about
+0.1 fF of area and 0.4 fF of fringe capacitance to the substrate on its bottom plate, and the via
+stack and the Metal1 to the switch add about 0.3 fF. A TopMetal1 strap of the minimum 1.64 um width
+from the top plate to the node wire adds about 0.6 fF, mostly fringe. The 2.6 um cap adds under
+0.1 fF to the plate's share. We take 1 fF on each bottom
+plate and 1 fF from each top plate to ground as the estimate, and 2 fF each as a pessimistic bound.
+`benches/delay_settle.py` puts them into a copy of the cells as explicit capacitors in every unit
+(--plate-wire, --node-wire). It is run by hand from the folder of a delay bench run, one deck at a
+time, for example
+
+    SPICE_USERINIT_DIR=build/signoff/slice.sim.delay/spice PYTHONPATH=. python3 benches/delay_settle.py \
+      RUN/header.spice RUN/cells.spice build/settle 14:3,15:3,16:3,17:3 --plate-wire 1e-15 --node-wire 1e-15
+
+where RUN is the bench's folder at the corner (build/signoff/slice.sim.delay/spec/delay/ss) and each
+CODE:CYCLES holds a code for that many strobe cycles after four cycles to warm up. Give --vdd at
+other corners than ss.
+
+The plate's share costs range, because an off cell loads its node with the MIM in series with all
+that sits on its floating plate, so every fF there narrows the difference between an off and an on
+cell. The node's share adds a fixed load to every stage and slows the line at every code.
+
+| unit, wiring per unit | range at ff (ps) | step 15 to 16 at ss (ps) | largest step 114 to 117 at ss (ps) | rise - fall at code 17, ss (ps) | code 0 at ff, rise / fall (ps) |
+|---|---|---|---|---|---|
+| 2.4 um, none | 541.7 | 14.51 / 13.05 | 13.68 (delay bench, 115 to 116) | 13.07 | 603.9 / 609.0 |
+| 2.4 um, 1 fF and 1 fF | 479.5 | 12.67 / 11.53 | | 7.67 | 752.0 / 756.4 |
+| 2.4 um, 2 fF and 2 fF | 430.0 | 11.18 / 10.26 | 10.18 (124 to 127) | 4.50 | 886.1 / 890.4 |
+| 2.6 um, none | 628.5 | 17.37 / 15.25 | 16.36 | 18.69 | 604.0 / 609.1 |
+| 2.6 um, 1 fF and 1 fF | 565.7 | 15.44 / 13.71 | 14.05 | 11.84 | 753.6 / 758.2 |
+| 2.6 um, 2 fF and 2 fF | 514.7 | | | | 890.8 / 894.6 |
+
+- Every figure comes from `benches/delay_settle.py` on the schematic with the delay bench's
+  headers at ss and ff, except the largest step of the 2.4 um unit without wiring, which is run
+  D's. Range is the smaller of the rise and fall ranges from code 0 (held three cycles) to code
+  127 (held four). Steps are rise / fall on the first cycle after the change, as the bench reads
+  them, or the larger of the two where one figure is given.
+- All runs have the 4.5 um switches.
+- At the next row ends the 2.6 um unit steps 15.74 ps (31 to 32) and 16.07 ps (47 to 48) on the
+  schematic at ss, and 14.15 and 14.25 ps with 1 fF and 1 fF of wiring.
+
+With the estimate alone the 2.4 um unit would lose 62 ps of range at ff and fall below the 500 ps
+of the specification, and a 2.6 um cap (10.6 fF) was tried for it. On the schematic the 2.6 um unit
+steps up to 17.37 ps at ss and its rise-fall difference at code 17 reaches 18.69 ps against the 15 ps
+of delay_rise_fall_skew. The drawn line then showed that the estimate was too pessimistic for the
+bottom plate: with the Metal4 shield under each plate most of the plate's wiring is coupling to its
+own node, which adds to the cap, and the extracted 2.4 um line keeps 551.6 ps of range at ff (see
+Delay line layout). We therefore keep the 2.4 um cap.
+
+The wiring also slows the line at every code. With the estimate, code 0 comes about 150 ps later at
+ff and code 14 about 300 ps later at ss, and code 117 reaches 2785 ps at ss, so the delay bench's
+windows must be checked for the slowest codes' falling edge on the extracted line.
 
 ## Divider and demultiplexer clocks
 
@@ -294,28 +393,36 @@ and the kit's setup.
 
 Delay bench on the schematic, all 128 codes at coarse low and the coarse sweep ends. The ss column
 of run A comes from the first row order, in which row 0 filled n1 and n2 and row 1 filled n15 and
-n16. Runs B and C have the order drawn now. Codes 0 and 127 switch the same cells in both orders, so
-range, insertion, the coarse step and the centre margin do not depend on it.
+n16. Runs B and C have the order drawn now, and run D has it with the 4.5 um switches of the unit.
+Codes 0 and 127 switch the same cells in both orders, so range, insertion, the coarse step and the
+centre margin of runs A and B do not depend on it.
 
-| figure | ss, run A | ss, run B | ff, run C | specification or target |
-|---|---|---|---|---|
-| delay range, code 127 minus code 0 (ps) | 1339 | 1339 | 529.7 | at least 500 at ff (specification), 570 at ff (target) |
-| largest step (ps) | 18.5 | 19.7 | 7.4 | at most 20 at ss (specification), 14 at ss (target) |
-| smallest step (ps) | 4.2 | 4.5 | 2.0 | above 0, monotonic (specification) |
-| largest rise-fall difference (ps) | 16.6 | 15.2 | 4.5 | at most 15 at ss (DR6) |
-| insertion delay at code 0 (ps) | 1173 | 1173 | 613 | at most 250 at ss (target) |
-| rise / fall delay at code 0 (ps) | 1166 / 1173 | 1166 / 1173 | 609 / 613 | |
-| rise / fall delay at code 127 (ps) | 2510 / 2512 | 2511 / 2512 | 1142 / 1143 | |
-| coarse step at code 0 (ps) | 605 | 605 | 308 | 300 to 330 at ff |
-| eye-centre margin (ps), coarse setting, alignment | 409, 1, 3 | 409, 1, 3 | 205, 0, 1 | at least 100 at every corner |
-| narrowest first preamble pulse at clk_rise (ps), codes judged | 530, 6 | 530, 6 | 581, 6 | no pulse lost or shrunk |
-| clk_rise edges while the gate was closed | 0 | 0 | 0 | 0 |
-| code for 312.5 ps above code 0 | 32 | 32 | 77 | |
+| figure | ss, run A | ss, run B | ff, run C | ss, run D | specification or target |
+|---|---|---|---|---|---|
+| delay range, code 127 minus code 0 (ps) | 1339 | 1339 | 529.7 | 1367 | at least 500 at ff (specification), 570 at ff (target) |
+| largest step (ps) | 18.5 | 19.7 | 7.4 | 14.67 | at most 20 at ss (specification), 14 at ss (target) |
+| smallest step (ps) | 4.2 | 4.5 | 2.0 | 5.245 | above 0, monotonic (specification) |
+| largest rise-fall difference (ps) | 16.6 | 15.2 | 4.5 | 12.62 | at most 15 at ss (DR6) |
+| insertion delay at code 0 (ps) | 1173 | 1173 | 613 | 1165 | at most 250 at ss (target) |
+| rise / fall delay at code 0 (ps) | 1166 / 1173 | 1166 / 1173 | 609 / 613 | 1157 / 1165 | |
+| rise / fall delay at code 127 (ps) | 2510 / 2512 | 2511 / 2512 | 1142 / 1143 | 2530 / 2532 | |
+| coarse step at code 0 (ps) | 605 | 605 | 308 | 605.2 | 300 to 330 at ff |
+| eye-centre margin (ps), coarse setting, alignment | 409, 1, 3 | 409, 1, 3 | 205, 0, 1 | 551.9, 1, 3 | at least 100 at every corner |
+| narrowest first preamble pulse at clk_rise (ps), codes judged | 530, 6 | 530, 6 | 581, 6 | 531.8, 256 | no pulse lost or shrunk |
+| clk_rise edges while the gate was closed | 0 | 0 | 0 | 0 | 0 |
+| code for 312.5 ps above code 0 | 32 | 32 | 77 | 31 | |
 
 - Run A: `signoff sim signoff/slice.toml delay --corner ss` at commit ced11e2, about 34 minutes on
   one core from start to end.
 - Run B: the same at commit 5c7f92e, about 30 minutes.
 - Run C: the same at ff, commit 5c7f92e, about 28 minutes.
+- Run D: `signoff sim signoff/slice.toml delay --corner ss -j 1` at commit 3f6b6f3, 3,079 s of CPU
+  (2,559 s of it in the fine sweep) with three other simulations on the machine. Its largest step
+  is the rise step from 15 to 16, and the largest away from a row end is 13.68 ps (fall, 115 to 116).
+  The clean-clone run of e40b4bc, with the 1.5 um switches, gave 1339 ps of range, 19.74 ps largest
+  step, 4.64 ps smallest step, 14.73 ps rise-fall difference and 532.7 ps preamble pulse at ss, and
+  the same insertion, coarse step and centre margin as run D. The centre margins of runs A to C
+  came before the data path's delay to the samplers (134.6 ps at ss) was added to the eye centres.
 - range_ps is the smaller of the rise and fall ranges, max_step_ps and min_step_ps are the worse
   of the two edges, and rise_fall_max_diff_ps is the largest |rise - fall| over all codes.
 - In run A the rise-fall difference grew over row 0 to 16.6 ps at code 16, and row 1 took it back.
@@ -342,11 +449,13 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
 ## Not met
 
 - Insertion delay: 1173 ps at ss against the 250 ps target (own row strobe_insertion).
-- Range at ff: 529.7 ps against the 570 ps design target. The specification's 500 ps is met.
-- Rise-fall difference at ss: 15.2 ps against the 15 ps limit (run B, own row
-  delay_rise_fall_skew).
-- The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0), above the 22 minutes
-  that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
+- Range at ff: with the 2.6 um unit 628.5 ps on the schematic and 565.7 ps with the estimated unit
+  wiring (held codes 0 and 127), against the 570 ps design target. The specification's 500 ps is
+  met by both.
+- Rise-fall difference at ss with the 2.6 um unit on the schematic: 18.69 ps at code 17 against the
+  15 ps of delay_rise_fall_skew (own row in the open items). With the estimated wiring it is 11.84 ps.
+- The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0, and 3,079 s in run D
+  beside three other simulations), above the 22 minutes that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
   time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
   6.4 ps at ss, because a cap switched on while its node is high does not settle within the cycle,
   so the bench keeps two or three cycles a code.
