@@ -449,11 +449,8 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
 ## Not met
 
 - Insertion delay: 1173 ps at ss against the 250 ps target (own row strobe_insertion).
-- Range at ff: with the 2.6 um unit 628.5 ps on the schematic and 565.7 ps with the estimated unit
-  wiring (held codes 0 and 127), against the 570 ps design target. The specification's 500 ps is
-  met by both.
-- Rise-fall difference at ss with the 2.6 um unit on the schematic: 18.69 ps at code 17 against the
-  15 ps of delay_rise_fall_skew (own row in the open items). With the estimated wiring it is 11.84 ps.
+- Range at ff: 551.6 ps on the extracted line (line bench), against the 570 ps design target.
+  The specification's 500 ps is met.
 - The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0, and 3,079 s in run D
   beside three other simulations), above the 22 minutes that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
   time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
