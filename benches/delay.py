@@ -6,6 +6,7 @@ import numpy as np
 
 from kawddr import dram, read_timing
 from kawddr.delay_code import LARGEST, NODES, bounded_codes, levels
+from kawddr.netlist import NetlistError, inner_net
 from kawddr.spice import SimulationError, corner, deck, read_columns, report, run
 from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_excursions,
                                  first_pulses, nearest_code, paired_delays)
@@ -22,19 +23,25 @@ AHEAD = 450e-12     # code change ahead of the measured rising crossing, so a ne
 MARGIN = 150e-12
 SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
 DEMULTIPLEXERS = 8  # demultiplexers of the byte on each divider output pair
-LINE_NODE = "xstrobe.xline.n16"
-VECTORS = f"v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({LINE_NODE})"  # the only ones kept and read
+LINE = "xstrobe.xline"
 
 BITS = list(levels(0))
 
 # read preamble behind the channel, a burst for each code: code 0 takes the first pulse after the gate
 # opens, which leaves clk_rise narrowest, and the top code at each setting bounds every code's height
 PREAMBLE_CODES = [(0, 0), (LARGEST, 0), (LARGEST, 1)]
-LINE_NODES = [f"xstrobe.xline.n{node}" for node in range(1, NODES + 1)]
-PREAMBLE_VECTORS = "v(dqs_t) v(dqs_c) v(clk_rise) v(en) " + " ".join(f"v({node})" for node in LINE_NODES)
 BURST_UI = 14       # preamble 2 UI, two strobe pulses, then low until the pulses have left the line
 READ_AT = 1e-9      # DRAM driver on: DQS_t low, DQS_c high, the static part of the preamble
 GATE_AT = 2.3e-9    # read gate opens in the static preamble, after the bus idled with the gate closed
+
+
+def line_nodes():
+    """The line's nodes n1 to n16 as the simulated netlist names them, from the schematic or the layout."""
+    text = corner()["netlist"].read_text()
+    try:
+        return [f"{LINE}.{inner_net(text, 'dqs_delay_line', f'n{node}')}" for node in range(1, NODES + 1)]
+    except NetlistError as failure:
+        raise SimulationError(str(failure)) from None
 
 
 def window_starts(windows):
@@ -78,6 +85,7 @@ def strobe_deck(codes, starts, data, coarse=0):
     # by then, and a late one is still seen by the check in measure
     stop = starts[-1]
     delay = FIRST - EDGE / 2
+    vectors = f"v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({line_nodes()[-1]})"  # the only ones kept and read
     parts = [
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -105,9 +113,9 @@ def strobe_deck(codes, starts, data, coarse=0):
         f".options klu reltol={RELTOL}",
         ".control",
         "set numdgt=15",
-        f"save {VECTORS}",
+        f"save {vectors}",
         f"tran {STEP} {stop:.5e} 0 {STEP}",
-        f"wrdata {data} {VECTORS}",
+        f"wrdata {data} {vectors}",
         ".endc",
     ]
     return deck("DQS strobe path: receiver, delay line, divider and sampler load", *parts, includes=("rx_dqs.sp",))
@@ -152,6 +160,7 @@ def preamble_deck(data):
     starts = [READ_AT + burst * BURST_UI * UI for burst in range(bursts)]
     changes = [(start, code, coarse) for start, (code, coarse) in zip(starts, PREAMBLE_CODES)]
     stop = READ_AT + bursts * BURST_UI * UI
+    vectors = "v(dqs_t) v(dqs_c) v(clk_rise) v(en) " + " ".join(f"v({node})" for node in line_nodes())
 
     def code_source(name, value):
         points = [f"0 {{{value(changes[0])}*vdd}}"]
@@ -188,9 +197,9 @@ def preamble_deck(data):
         ".options klu",
         ".control",
         "set numdgt=15",
-        f"save {PREAMBLE_VECTORS}",
+        f"save {vectors}",
         f"tran {STEP} {stop:.5e} 0 {STEP}",
-        f"wrdata {data} {PREAMBLE_VECTORS}",
+        f"wrdata {data} {vectors}",
         ".endc",
     ]
     text = deck("DQS strobe path behind the channel: read preamble at the top code", *parts,

@@ -9,6 +9,7 @@ import numpy as np
 
 from kawddr import psij, tie, training
 from kawddr.delay_code import LARGEST, levels
+from kawddr.netlist import NetlistError, inner_net
 from kawddr.spice import ROOT, SimulationError, corner, deck, report, run
 
 UI = 625e-12
@@ -57,7 +58,8 @@ RECEIVER = "xstrobe.xreceiver"  # instance names inside the rx_dqs level
 LINE = "xstrobe.xline"
 RECEIVER_OUT = "xstrobe.strobe"
 OUTPUT = {"rise": "clk_rise", "fall": "clk_fall"}
-COARSE_IDLE = {0: "xcoarse.c0", 1: "xcoarse.bypass"}  # first node of the branch that each setting holds still
+COARSE_IDLE = {0: "xcoarse.c0", 1: "xcoarse.bypass"}  # first node of the branch that each setting holds still,
+                                                       # named as in the schematic
 
 
 class LostEdges(SimulationError):
@@ -125,10 +127,14 @@ def chain_candidates(netlist, coarse=0):
         subcircuit(netlist, cell)
     _, receiver = subcircuit(netlist, "rx_dqs_receiver")
     _, line = flattened(netlist, "dqs_delay_line")
+    try:
+        idle = inner_net(netlist, "dqs_delay_line", COARSE_IDLE[coarse])
+    except NetlistError as failure:
+        raise SimulationError(str(failure)) from None
     front = [RECEIVER_OUT if node == "out" else f"{RECEIVER}.{node}"
              for node in stage_path(receiver, "dqs_t", "out")]
     return {edge: front + [node if node == output else f"{LINE}.{node}"
-                           for node in stage_path(line, "in", output, blocked=(COARSE_IDLE[coarse],))]
+                           for node in stage_path(line, "in", output, blocked=(idle,))]
             for edge, output in OUTPUT.items()}
 
 

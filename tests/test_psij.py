@@ -224,3 +224,37 @@ def test_stage_path_follows_the_coarse_setting():
     assert bench.stage_path(COARSE, "in", "out", blocked=("c0",)) == ["bypass", "out"]
     with pytest.raises(bench.SimulationError):
         bench.stage_path(COARSE, "in", "out", blocked=("bypass", "c0"))
+
+
+# CHAIN OF THE LINE, SCHEMATIC AND EXTRACTED
+# The same small strobe path in the schematic's hierarchy and flat, as an extraction names it. Each
+# coarse setting must take its own branch in both, so a name that only the schematic has would show.
+
+def _line_cases():
+    from pathlib import Path
+
+    folder = Path(__file__).resolve().parent / "cases" / "line_netlist"
+    return (folder / "schematic.spice").read_text(), (folder / "extracted.spice").read_text()
+
+
+def test_chain_candidates_follow_the_coarse_setting_in_both_netlists():
+    bench = _bench()
+    schematic, extracted = _line_cases()
+    for coarse, branch in ((0, ["bypass"]), (1, ["c0", "c1", "through"])):
+        hierarchical = bench.chain_candidates(schematic, coarse)
+        flat = bench.chain_candidates(extracted, coarse)
+        for edge in ("rise", "fall"):
+            inner = [node for node in hierarchical[edge] if node.startswith("xstrobe.xline.xcoarse.")]
+            assert inner == [f"xstrobe.xline.xcoarse.{node}" for node in branch]
+            assert flat[edge] == [node.replace("xline.xcoarse.", "xline.xcoarse_").replace("xline.xdriver.",
+                                                                                            "xline.xdriver_")
+                                  for node in hierarchical[edge]]
+        assert hierarchical["rise"][-2:] == ["xstrobe.xline.xdriver.r1", "clk_rise"]
+        assert flat["fall"][-3:] == ["xstrobe.xline.xdriver_f1", "xstrobe.xline.xdriver_f2", "clk_fall"]
+
+
+def test_chain_candidates_fail_without_the_idle_node():
+    bench = _bench()
+    _, extracted = _line_cases()
+    with pytest.raises(bench.SimulationError):
+        bench.chain_candidates(extracted.replace("xcoarse_c0", "a_1200_340#"), 0)
