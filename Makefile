@@ -3,9 +3,10 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 PYTHON    ?= python3
 CONFIG    := signoff/slice.toml
+LINE      := signoff/dqs_delay_line.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij logic signoff crossed zq-mismatch training clean
+.PHONY: all netlists test check lane psij logic signoff views crossed zq-mismatch training clean
 
 all: netlists
 
@@ -37,8 +38,19 @@ psij: netlists
 logic:
 	PYTHONPATH=. $(PYTHON) benches/logic.py
 
-signoff: netlists
-	signoff run -j $(JOBS) $(CONFIG)
+# the delay line's own configuration first, for its layout checks and short bench; each verdict stands,
+# so a failing first run does not stop the second
+signoff: netlists layout
+	@status=0; \
+	signoff run -j $(JOBS) $(LINE) || status=1; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	exit $$status
+
+# the delay line's layout as a picture, with the kit's layer colours
+PYTHON_EXE ?= python3
+
+views: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/dqs_delay_line.gds doc/img/dqs_delay_line_layout.png
 
 # crossed corners, outside CI, shortest benches first; a failing corner does not stop the others.
 # Every bench runs nominal, because signoff sim would otherwise take the sampler row's twenty mismatch samples.
