@@ -16,11 +16,12 @@ WARM = 4            # cycles before the measured ones, so floating bottom plates
 STEP = 10e-12       # the delay bench's step and tolerance, so both benches see the same edges
 RELTOL = 3e-3
 SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
+DEMULTIPLEXERS = 8  # demultiplexers of the byte on each divider output pair
 CODES = (0, LARGEST)
 VECTORS = "v(dqs_t) v(dqs_c) v(strobe) v(clk_rise) v(clk_fall)"
 
 # the receiver that drives the line and the loads that the byte puts on its outputs, as schematics
-NEIGHBOURS = ("rx_dqs_receiver", "rx_sampler", "rx_strobe_divider")
+NEIGHBOURS = ("rx_dqs_receiver", "rx_sampler", "rx_strobe_divider", "rx_demux")
 
 
 def neighbour_includes():
@@ -69,6 +70,10 @@ def line_deck(code, data):
         "Rref vref_source vref 8k",
         "Cwire_rise clk_rise vss 60f  $ route past the eight samplers",
         "Cwire_fall clk_fall vss 60f",
+
+        # the rise demultiplexers run on the fall divider and the fall ones on the rise divider
+        f"Xdemux_rise rise_p ck2_fall ck4_fall qr3 qr2 qr1 qr0 vdd vss rx_demux m={DEMULTIPLEXERS}",
+        f"Xdemux_fall fall_p ck2_rise ck4_rise qf3 qf2 qf1 qf0 vdd vss rx_demux m={DEMULTIPLEXERS}",
         "Cwire_ck2_rise ck2_rise vss 60f  $ divider routes to the demultiplexers",
         "Cwire_ck4_rise ck4_rise vss 60f",
         "Cwire_ck2_fall ck2_fall vss 60f",
