@@ -1,9 +1,9 @@
 # SIZES
 set unit_cap   2.4   ;# cap_cmim side
 set unit_ma    0.3   ;# bottom plate switch
-set unit_mr    1.5   ;# row switch
-set unit_mc    1.5   ;# column switch
-set unit_mf    1.5   ;# next-row switch
+set unit_mr    4.5   ;# row switch
+set unit_mc    4.5   ;# column switch
+set unit_mf    4.5   ;# next-row switch
 set unit_mp    0.3   ;# hold-high PMOS, MQ and MH
 set stage_n    3.0
 set stage_p    6.5
@@ -11,10 +11,12 @@ set length     0.13
 
 # PITCHES
 # The unit's height follows its NMOS row, PMOS row and rails, or the cap's bottom plate if taller.
-# The cap sits left of the bottom plate switch, which needs its via 0.81 um from the cap.
+# The cap sits at the unit's foot, so the bottom plates of two flipped rows stand plate_gap apart
+# across their shared edge, and left of the bottom plate switch, whose via keeps 0.81 um from the cap.
 proc ceil_grid {v} { return [expr {ceil($v / 0.05 - 1e-6) * 0.05}] }
+set plate_gap  0.95
 set unit_n     [expr {max($unit_mr, $unit_mc, $unit_mf)}]
-set unit_y     [ceil_grid [expr {max($unit_cap + 1.44, 0.65 + $unit_n + 0.62 + $unit_mp + 0.95)}]]
+set unit_y     [ceil_grid [expr {max($unit_cap + 1.2 + $plate_gap, 0.65 + $unit_n + 0.62 + $unit_mp + 0.95)}]]
 set cap_x      [expr {max(1.92, 0.72 + $unit_cap / 2)}]
 set plate_via  [expr {$cap_x + $unit_cap / 2 + 0.91}]
 set unit_x     [ceil_grid [expr {max(4.6, $plate_via + 0.27)}]]
@@ -92,8 +94,8 @@ set dev_sn  [device sg13_lv_nmos w $stage_n {*}$fet topc 1 botc 0]
 set dev_sp  [device sg13_lv_pmos w $stage_p {*}$fet topc 0 botc 1]
 
 # UNIT CELL
-# NMOS switches in one row over the VSS rail, the two hold-high PMOS above them in an n-well under the
-# VDD rail, the MIM cap over all of them with its bottom plate tab at the right.
+# NMOS switches in one row over the vss rail, the two hold-high PMOS above them in an n-well under the
+# vdd rail, the MIM cap over the switches with its bottom plate's tab at the right.
 proc draw_unit {} {
     global unit_x unit_y unit_mr unit_mc unit_mf unit_ma unit_mp unit_cap cap_x plate_via
     global dev_mr dev_mc dev_mf dev_ma dev_mq dev_cap
@@ -125,7 +127,8 @@ proc draw_unit {} {
     }
     place $dev_mq $xr $yp
     place $dev_mq $xc $yp
-    place $dev_cap $cap_x [expr {$uy / 2}]
+    set cap_y [expr {$::plate_gap / 2 + 0.6 + $unit_cap / 2}]
+    place $dev_cap $cap_x $cap_y
 
     # gates: MR with MQ, MC with MH, pads for via1
     foreach x [list $xf $xr $xc] w [list $unit_mf $unit_mr $unit_mc] {
@@ -186,11 +189,28 @@ proc draw_unit {} {
     rect m3 0 1.5 $ux 1.7
     rect m3 0 2.0 $ux 2.2
 
-    # node: TopMetal1 over the cap contact
+    # node: TopMetal1 over the cap contact only, down to the Metal4 spine beside it, where the unit is
+    # tall enough; a TopMetal1 strip down a tall column coupled 11 fF to each neighbouring node, which
+    # switches the other way
     set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
-    rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] $uy
+    set contact [expr {$unit_cap / 2 - 0.2}]
+    set tv [expr {$cap_y + $contact + 1.17 + 0.31}]
+    if {$uy >= $tv + 0.63 + 0.82} {
+        rect m6 [expr {$cap_x - $half}] [expr {$cap_y - $contact}] [expr {$cap_x + $half}] [expr {$tv + 0.63}]
+        topvia $cap_x $tv
+        rect via4 [expr {$cap_x - 0.1}] [expr {$tv - 0.1}] [expr {$cap_x + 0.1}] [expr {$tv + 0.1}]
+        rect m4 0.3 [expr {$tv - 0.25}] [expr {$cap_x + 0.15}] [expr {$tv + 0.25}]
+    } else {
+        rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] $uy
+    }
 
-    port_label node m6 $cap_x [expr {$uy / 2}]
+    # Metal4 under the bottom plate, tied to the node at the stage. It keeps the plate's field off the
+    # fixed wires below, whose load on an off cell cost the line 90 ps of range at ff.
+    set shield_right [expr {min($plate_via - 0.15, $xa - 0.25) - 0.25}]
+    rect m4 0.3 [expr {$cap_y - $unit_cap / 2 - 0.6}] $shield_right [expr {$cap_y + $unit_cap / 2 + 0.6}]
+    rect m4 0.3 0 0.7 $uy
+
+    port_label node m6 $cap_x $cap_y
     port_label row m2 1.8 1.0
     port_label col m2 2.85 1.6
     port_label next m2 0.6 1.0
@@ -203,7 +223,7 @@ proc draw_unit {} {
 # NMOS with its gate contact on top and PMOS with its gate contact at the bottom, so that both sources
 # reach their rails; the drains meet on the output stack up to the node on TopMetal1.
 proc draw_stage {} {
-    global unit_x stage_h stage_n stage_p dev_sn dev_sp top_gate cap_x unit_cap
+    global unit_x stage_h stage_n stage_p dev_sn dev_sp top_gate cap_x unit_cap plate_via
     load dqs_delay_stage -silent
     set ux $unit_x
     set xn 1.0
@@ -227,6 +247,7 @@ proc draw_stage {} {
     rect m1 [expr {$xn + 0.125}] 1.5 [expr {$xp - 0.125}] 2.0
     stack $cap_x 1.75 1 5
     topvia $cap_x 1.75
+    rect m4 0.3 0 [expr {min($plate_via - 0.15, 3.9) - 0.25}] 1.75
 
     # input: both gate pads joined on Metal2
     set npad [expr {$ntop + 0.14}]
@@ -243,8 +264,10 @@ proc draw_stage {} {
     stack $xn $yin 2 5
 
     # node on TopMetal1, long enough for the next stage's input via
+    # it reaches down to the top unit's TopMetal1
     set half [expr {max($unit_cap / 2 - 0.2, 0.82)}]
-    rect m6 [expr {$cap_x - $half}] 0 [expr {$cap_x + $half}] [expr {$yin + 0.7}]
+    set foot [expr {$::plate_gap / 2 + 0.6 + 0.2}]
+    rect m6 [expr {$cap_x - $half}] [expr {-$foot}] [expr {$cap_x + $half}] [expr {$yin + 0.7}]
     set ::stage_in [list $xn $yin]
 }
 
