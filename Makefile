@@ -39,10 +39,10 @@ neighbours:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-lane: netlists
+lane: netlists layout
 	signoff sim $(CONFIG) lane --corner tt
 
-psij: netlists
+psij: netlists layout
 	signoff sim $(CONFIG) psij --corner tt
 
 # Verilator bench of the logic around the loop models and the Icarus reset test, built in build/logic
@@ -69,7 +69,7 @@ CROSSED         := corners/crossed.toml
 CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSED_BENCHES := channel zq tx_predriver sampler demux tx_dq pdn delay psij
 
-crossed: netlists
+crossed: netlists layout
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim $(CROSSED) $$bench -j 1 --corner $$corner --samples 0 --out build/signoff/crossed.$$bench.$$corner || status=1; \
 	done; done; exit $$status
@@ -90,7 +90,7 @@ zq-mismatch: netlists
 # the logic's codes from the transistor blocks at each corner, outside CI
 TRAINING := corners/training.toml
 
-training: netlists
+training: netlists layout
 	@status=0; for corner in tt ss ff; do \
 	  signoff sim $(TRAINING) training -j 1 --corner $$corner --out build/signoff/training.$$corner || status=1; \
 	done; exit $$status
