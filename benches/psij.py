@@ -25,7 +25,11 @@ LOGIC_OHM = 1e3             # output resistance of the logic driving codes, enab
 SAMPLERS = 8                # rise and fall samplers of the byte on each strobe
 SETTLE = 5e-9
 STATE_RAMP = 1e-9           # supply ramp from zero at the start of the state run
-STATE_HOLD = 4e-9           # each DQS level of the state run, longer than the slowest strobe path
+STATE_HOLD = 8e-9           # each DQS level of the state run, longer than the slowest strobe path
+
+# An off unit's middle node recharges through its 0.3 um hold-high PMOS after each line edge has coupled
+# it down through the cap. On the extracted line at tt it still moved 48 mV in the last 0.5 ns of a 4 ns
+# hold and settled to 25 mV about 1 ns later, so the hold is 8 ns.
 STATE_STEP = 50e-12         # largest step of the state run, which only seeds the operating points
 SETTLED = 25e-3             # largest drift of any node over the last 0.5 ns of a held state
 OPTRAN = "optran 0 0 0 20p 6n 2n"   # transient operating point, supplies ramped over 2 ns, 6 ns at most
