@@ -22,5 +22,5 @@ while they move is not a settled state.
 ## Fix
 
 Each DQS level of the state run is held 8 ns instead of 4 ns (STATE_HOLD in benches/psij.py), which
-leaves margin for the slower PMOS at ss. The state run is one short transient, so this adds about
-30 s of CPU a corner.
+leaves margin for the slower PMOS at ss. The state run took 30 s of CPU at tt with 4 ns holds (ngspice alone, on
+the deck of the failed run), so the longer holds should add about as much again a corner.
