@@ -3,9 +3,10 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 PYTHON    ?= python3
 CONFIG    := signoff/slice.toml
+LINE      := signoff/dqs_delay_line.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij logic signoff crossed zq-mismatch training clean layout
+.PHONY: all netlists test check lane psij logic signoff views crossed zq-mismatch training clean layout
 
 all: netlists
 
@@ -38,18 +39,29 @@ neighbours:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-lane: netlists
+lane: netlists layout
 	signoff sim $(CONFIG) lane --corner tt
 
-psij: netlists
+psij: netlists layout
 	signoff sim $(CONFIG) psij --corner tt
 
 # Verilator bench of the logic around the loop models and the Icarus reset test, built in build/logic
 logic:
 	PYTHONPATH=. $(PYTHON) benches/logic.py
 
-signoff: netlists
-	signoff run -j $(JOBS) $(CONFIG)
+# the delay line's own configuration first, for its layout checks and short bench; each verdict stands,
+# so a failing first run does not stop the second
+signoff: netlists layout
+	@status=0; \
+	signoff run -j $(JOBS) $(LINE) || status=1; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	exit $$status
+
+# the delay line's layout as a picture, with the kit's layer colours
+PYTHON_EXE ?= python3
+
+views: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/dqs_delay_line.gds doc/img/dqs_delay_line_layout.png
 
 # crossed corners, outside CI, shortest benches first; a failing corner does not stop the others.
 # Every bench runs nominal, because signoff sim would otherwise take the sampler row's twenty mismatch samples.
@@ -57,7 +69,7 @@ CROSSED         := corners/crossed.toml
 CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSED_BENCHES := channel zq tx_predriver sampler demux tx_dq pdn delay psij
 
-crossed: netlists
+crossed: netlists layout
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim $(CROSSED) $$bench -j 1 --corner $$corner --samples 0 --out build/signoff/crossed.$$bench.$$corner || status=1; \
 	done; done; exit $$status
@@ -78,7 +90,7 @@ zq-mismatch: netlists
 # the logic's codes from the transistor blocks at each corner, outside CI
 TRAINING := corners/training.toml
 
-training: netlists
+training: netlists layout
 	@status=0; for corner in tt ss ff; do \
 	  signoff sim $(TRAINING) training -j 1 --corner $$corner --out build/signoff/training.$$corner || status=1; \
 	done; exit $$status

@@ -9,6 +9,7 @@ import numpy as np
 
 from kawddr import psij, tie, training
 from kawddr.delay_code import LARGEST, levels
+from kawddr.netlist import NetlistError, inner_net
 from kawddr.spice import ROOT, SimulationError, corner, deck, report, run
 
 UI = 625e-12
@@ -24,7 +25,11 @@ LOGIC_OHM = 1e3             # output resistance of the logic driving codes, enab
 SAMPLERS = 8                # rise and fall samplers of the byte on each strobe
 SETTLE = 5e-9
 STATE_RAMP = 1e-9           # supply ramp from zero at the start of the state run
-STATE_HOLD = 4e-9           # each DQS level of the state run, longer than the slowest strobe path
+STATE_HOLD = 8e-9           # each DQS level of the state run, longer than the slowest strobe path
+
+# An off unit's middle node recharges through its 0.3 um hold-high PMOS after each line edge has coupled
+# it down through the cap. On the extracted line at tt it still moved 48 mV in the last 0.5 ns of a 4 ns
+# hold and settled to 25 mV about 1 ns later, so the hold is 8 ns.
 STATE_STEP = 50e-12         # largest step of the state run, which only seeds the operating points
 SETTLED = 25e-3             # largest drift of any node over the last 0.5 ns of a held state
 OPTRAN = "optran 0 0 0 20p 6n 2n"   # transient operating point, supplies ramped over 2 ns, 6 ns at most
@@ -57,7 +62,8 @@ RECEIVER = "xstrobe.xreceiver"  # instance names inside the rx_dqs level
 LINE = "xstrobe.xline"
 RECEIVER_OUT = "xstrobe.strobe"
 OUTPUT = {"rise": "clk_rise", "fall": "clk_fall"}
-COARSE_IDLE = {0: "xcoarse.c0", 1: "xcoarse.bypass"}  # first node of the branch that each setting holds still
+COARSE_IDLE = {0: "xcoarse.c0", 1: "xcoarse.bypass"}  # first node of the branch that each setting holds still,
+                                                       # named as in the schematic
 
 
 class LostEdges(SimulationError):
@@ -125,10 +131,14 @@ def chain_candidates(netlist, coarse=0):
         subcircuit(netlist, cell)
     _, receiver = subcircuit(netlist, "rx_dqs_receiver")
     _, line = flattened(netlist, "dqs_delay_line")
+    try:
+        idle = inner_net(netlist, "dqs_delay_line", COARSE_IDLE[coarse])
+    except NetlistError as failure:
+        raise SimulationError(str(failure)) from None
     front = [RECEIVER_OUT if node == "out" else f"{RECEIVER}.{node}"
              for node in stage_path(receiver, "dqs_t", "out")]
     return {edge: front + [node if node == output else f"{LINE}.{node}"
-                           for node in stage_path(line, "in", output, blocked=(COARSE_IDLE[coarse],))]
+                           for node in stage_path(line, "in", output, blocked=(idle,))]
             for edge, output in OUTPUT.items()}
 
 
