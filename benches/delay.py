@@ -259,12 +259,13 @@ def main():
         phases[name] = now - mark
         mark = now
 
-    # two cycles a code while the falling edge clears the line before the next change, three beyond
+    # at least two cycles a code, and as many more as the falling edge needs to clear the line before the
+    # next change; the extracted line at ss takes four for its slowest codes
     # separate runs, because a jump from code 0 to 127 swallows the pulse in flight
-    low, high = (measure([code], [3], f"delay_span_{code}")[2][0] for code in (0, LARGEST))
+    low, high = (measure([code], [4], f"delay_span_{code}")[2][0] for code in (0, LARGEST))
     codes = np.arange(LARGEST + 1)
     estimate = low + (high - low) * codes / LARGEST
-    windows = np.where(estimate + MARGIN < PERIOD + UI - AHEAD, 2, 3)
+    windows = np.maximum(2, np.ceil((estimate + MARGIN - UI + AHEAD) / PERIOD).astype(int) + 1)
     lap("span")
 
     rise, fall = [], []
@@ -287,7 +288,7 @@ def main():
     report("half_ui_code", nearest_code(rise, fall, UI / 2))
 
     # coarse setting: the same fine line behind the inverter group, so its sweep ends are measured
-    coarse_low, coarse_high = (measure([code], [4], f"delay_coarse_{code}", coarse=1) for code in (0, LARGEST))
+    coarse_low, coarse_high = (measure([code], [5], f"delay_coarse_{code}", coarse=1) for code in (0, LARGEST))
     lap("coarse")
     sweeps = {
         0: (max(rise[0], fall[0]), min(rise[-1], fall[-1])),

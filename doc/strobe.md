@@ -326,14 +326,15 @@ output pair (m=8). The code bits and the coarse bit come from PWL sources throug
 
 - Fine sweep. Every one of the 128 codes is simulated at coarse low. Codes 0 to 63 and 64 to 127
   each run as one transient with a fixed 10 ps maximum step (trapezoidal, KLU, reltol 3e-3). Each
-  code holds for two strobe cycles, or three where its estimated delay would keep the measured
-  falling edge in the line at the next change. A code is set 450 ps before the DQS rising crossing
+  code holds for two strobe cycles, or for as many more as its estimated delay needs to take the
+  measured falling edge out of the line before the next change (four for the slowest codes of the
+  extracted line at ss). The estimate comes from two runs at codes 0 and 127, four cycles each. A code is set 450 ps before the DQS rising crossing
   that is measured, and the next falling crossing gives the fall delay. Each delay runs from the
   DQS differential crossing to the mid-supply crossing of the clock output. All rise and fall
   delays go to delay_codes.csv in the run folder.
 - Coarse sweep ends. The coarse group sits ahead of the fine stages and drives them through the
   same output NAND, so its fine sweep has the same steps. The bench measures codes 0 and 127 at
-  coarse high in two short runs of four cycles.
+  coarse high in two short runs of five cycles.
 - Eye centres. DQ and DQS leave the DRAM edge-aligned over matched channels, so the read eyes at
   the sampler inputs are centred UI/2 + k UI after each DQS crossing at the pad, plus the data
   path's own delay from the pad to the sampler input. The bench measures that delay through
@@ -455,7 +456,7 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
   beside three other simulations), above the 22 minutes that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
   time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
   6.4 ps at ss, because a cap switched on while its node is high does not settle within the cycle,
-  so the bench keeps two or three cycles a code.
+  so the bench keeps two or more cycles a code.
 - The psij bench has not been run on this line. Its chain now runs through the coarse bypass and
   sixteen stages, and its sensitivity grows with the longer delay.
 - The demux bench at tt (commit da6c4f8) gives 1 wrong bit of 48 with the byte's loads and the
