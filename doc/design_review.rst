@@ -434,3 +434,70 @@ schematic, unless a clean-clone run is named.
      - The wait is defined at 0.7 mV past the trip point, the model decides after the same wait, and its
        pull-down search runs against the transistor loop's pull-up code.
      - ``zq_loop`` at ss and ff.
+
+The drawn delay line
+--------------------
+
+The delay line was drawn in Magic, checked by signoff on its own configuration and put back into the slice
+as its extracted netlist. The cases met on the way follow. The line bench is the short bench of that
+configuration (the line at codes 0 and 127 behind the receiver, with the byte's loads).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DL1
+     - The largest step at ss sat where row 0 fills (code 15 to 16, 19.74 of 20 ps), and 16.5 ps where row 1
+       fills. A cell of the filling row reaches ground through two 1.5 um switches in series and, once the
+       row is full, through the next-row switch alone. The code change itself had settled.
+     - own row at its limit
+     - Row, column and next-row switches 4.5 um.
+     - ``benches/delay_settle.py`` (first cycle against a held code within 0.2 ps). ``delay`` at ss (3f6b6f3,
+       schematic): largest step 14.67 ps.
+   * - DL2
+     - On the first drawn line each off cell's bottom plate coupled about 0.7 fF to the code bus and the
+       supplies, which loaded every off cell and left 449.7 ps of range at ff against 500 ps.
+     - own row fails
+     - A Metal4 shield under each bottom plate, tied to the node, so most of the plate's wiring adds to its
+       own cap.
+     - Line bench at ff on the extracted line: 551.6 ps (5106915). The 2.6 um cap tried against the
+       estimated wiring was dropped, because it raised the rise-fall difference to 18.69 ps at ss on the
+       schematic.
+   * - DL3
+     - A full-height TopMetal1 node strip coupled 11 fF to each neighbouring node, which switches the other
+       way.
+     - slows the line at every code
+     - TopMetal1 only over each cap, the caps of a node joined by a Metal4 spine.
+     - Line bench at ff: insertion 870.3 to 826.7 ps.
+   * - DL4
+     - The psij chain finder blocked the idle coarse branch by its schematic name (xcoarse.c0); on the flat
+       extracted netlist the name is xcoarse_c0, and at coarse high it would have measured the bypass.
+     - wrong figure
+     - Inner nets are read from the simulated netlist (``kawddr.netlist.inner_net``); a net missing in both
+       forms fails the bench. The delay bench reads n1 to n16 the same way.
+     - ``tests/test_psij.py`` on a hand-made netlist in both forms. ``psij`` at tt on the extracted line
+       (86ff2b5): 16.09 % at coarse low and code 70.
+   * - DL5
+     - The psij state run did not settle on the extracted line (49.7 mV), because the middle nodes of off
+       units recharge through the 0.3 um hold-high PMOS.
+     - bench stops
+     - Each DQS level is held 8 ns in the state run.
+     - ``psij`` at tt on the extracted line (86ff2b5).
+   * - DL6
+     - On the extracted line at ss the slowest codes keep their falling edge in the line past the third
+       strobe cycle, so the delay bench's window of three cycles would stop it.
+     - bench stops
+     - Each code holds for as many cycles as its estimated delay needs (four for the slowest codes at ss),
+       and the span and coarse runs hold four and five.
+     - ``delay`` at ss in the clean-clone run of the merged line.
+   * - DL7
+     - The stage and driver schematics carried capa.sym estimated wire loads, which LVS refuses as ideal
+       elements.
+     - LVS fails
+     - The estimates came off when the line was drawn; the extraction gives the wiring.
+     - ``signoff run signoff/dqs_delay_line.toml``: 996 devices and 30 ports match.
