@@ -44,8 +44,8 @@ simulations throughout. CPU times are the user and system time of each run and i
 | demux | met | met | met | met | demux_decisions | f0b5152, 2026-12-20 |
 | tx_dq | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
 | pdn | met | met | met | missed: pdn_vddq_noise (an ss row) | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss | 495696d, 2026-12-21 |
-| delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | met (ss row printed as missed) | not run | not run | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20 |
-| psij | met (stretch row missed as at ss) | met (stretch row missed as at ff) | met (stretch row missed as at ss) | not run | psij_agreement, psij_strobe (stretch) | ss_cold, ff_hot 460bee2, 2026-12-21; ss_bcs f0b5152, 2026-12-20 |
+| delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | met (ss row printed as missed) | met but strobe_insertion (as at ss) | met (ss row printed as missed) | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20; ss_bcs, ff_wcs 0d60833, 2026-12-21 |
+| psij | met (stretch row missed as at ss) | met (stretch row missed as at ff) | met (stretch row missed as at ss) | met (stretch row missed as at ff) | psij_agreement, psij_strobe (stretch) | ss_cold, ff_hot 460bee2, 2026-12-21; ss_bcs f0b5152, 2026-12-20; ff_wcs 0d60833, 2026-12-21 |
 
 ### Channel
 
@@ -197,11 +197,24 @@ All 128 codes at coarse low, the coarse sweep ends and the read-preamble case be
 The ss and ff columns are the README's, from the clean-clone run of 8103f72. At ff_hot signoff sim
 also prints strobe_insertion as missed, an ss row that the nominal ff corner would miss too.
 
-The delay bench was not run at ss_bcs and ff_wcs, and not rerun at ss_cold, on 2026-12-21 either.
-These runs were to follow a shorter sweep of one strobe cycle a code, which moved the odd codes' rise
-delays by up to 6.4 ps at ss and was not kept (the design note on the delay bench's run time). At two
-or three cycles a code the run at ss with signoff sim at f354284 reached the bench's 45-minute limit,
-with the machine at a load average of 7 to 13, so the ss_cold figures above stay those of f0b5152.
+The delay bench ran at ss_bcs and ff_wcs with `signoff sim corners/crossed.toml delay -j 1 --corner NAME
+--samples 0` at commit 0d60833 on 2026-12-21, on the schematic with the 1.5 um unit switches and the
+estimated wire loads, before the line was drawn.
+
+| figure | ss_bcs (0d60833) | ff_wcs (0d60833) | row, limit |
+|---|---|---|---|
+| range_ps | 1119 | 634.5 | delay_range, at least 500 ps at ff, met at ff_wcs |
+| max_step_ps | 15.15 | 9.41 | delay_step, at most 20 ps at ss, met at ss_bcs |
+| min_step_ps | 4.482 | 2.209 | delay_monotonic, above 0, met |
+| rise_fall_max_diff_ps | 9.13 | 5.377 | delay_rise_fall_skew, at most 15 ps at ss, met at ss_bcs |
+| insertion_ps | 1165 | 609.1 | strobe_insertion, at most 250 ps at ss, missed at ss_bcs as at ss |
+| centre_margin_ps (coarse, alignment) | 537.4 (1, 3) | 206.1 (0, 1) | delay_centre_margin, at least 100 ps, met |
+| preamble_pulse_ps (codes judged) | 539.2 (256) | 580.4 (256) | no pulse lost |
+| gate_closed_edges | 0 | 0 | |
+| CPU (s) | 3359 | 2646 | |
+
+The ss_cold figures above stay those of f0b5152, and no crossed corner has been run on the extracted
+line yet.
 
 ### Strobe PSIJ
 
@@ -209,17 +222,20 @@ The psij bench now runs on the strobe path at the coarse setting and fine code t
 at the corner, and seeds every operating point from a settled state run, so it no longer stops at
 ss_cold. The ss_cold and ff_hot runs are `signoff sim corners/crossed.toml psij -j 1 --corner NAME
 --samples 0` at commit 460bee2 on 2026-12-21 (schematic). The ss_bcs column is the earlier run of
-f0b5152 on the bench's own centring code at coarse low, and is not comparable.
+f0b5152 on the bench's own centring code at coarse low, and is not comparable. The ff_wcs run is
+`signoff sim corners/crossed.toml psij -j 1 --corner ff_wcs --samples 0` at 0d60833 (schematic, before
+the line was drawn); its CPU time split as 837 s of training, 55 s of PSRR, 245 s of dc test and 856 s
+of ripple runs.
 
-| figure | ss_cold (460bee2) | ff_hot (460bee2) | ss_bcs (f0b5152) | row, limit |
-|---|---|---|---|---|
-| coarse, fine code | 0, 39 | 1, 72 | 0, 47 (own search) | |
-| T_p0 rise / fall (ps) | 1501.9 / 1494.5 | 1514.1 / 1518.7 | | |
-| error_pct | 12.09 | 13.84 | 15.86 | psij_agreement, at most 20 %, met |
-| stage_error_pct | 12.07 | 9.503 | 13.53 | |
-| strobe_peak_ps_per_mv | 3.602 | 2.374 | 2.984 | psij_strobe, stretch, at most 1 ps/mV, missed as at ss and ff |
-| s_tie_rise_10mhz_ps_per_mv, fall | 3.617, 3.541 | 2.398, 2.385 | | |
-| CPU (s) | 1446 | 1120 | 1040 | |
+| figure | ss_cold (460bee2) | ff_hot (460bee2) | ss_bcs (f0b5152) | ff_wcs (0d60833) | row, limit |
+|---|---|---|---|---|---|
+| coarse, fine code | 0, 39 | 1, 72 | 0, 47 (own search) | 0, 80 | |
+| T_p0 rise / fall (ps) | 1501.9 / 1494.5 | 1514.1 / 1518.7 | | 1001.0 / 997.6 | |
+| error_pct | 12.09 | 13.84 | 15.86 | 11.41 | psij_agreement, at most 20 %, met |
+| stage_error_pct | 12.07 | 9.503 | 13.53 | 9.204 | |
+| strobe_peak_ps_per_mv | 3.602 | 2.374 | 2.984 | 1.599 | psij_strobe, stretch, at most 1 ps/mV, missed as at ss and ff |
+| s_tie_rise_10mhz_ps_per_mv, fall | 3.617, 3.541 | 2.398, 2.385 | | 1.611, 1.596 | |
+| CPU (s) | 1446 | 1120 | 1040 | 1992 | |
 
 At both corners the PSRR operating points converged from the nodeset of the state run, with no
 fallback. The largest error is at 300 MHz, where the TIE leads eq. 8 by about 7° at ss_cold (rise
