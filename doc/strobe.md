@@ -180,6 +180,8 @@ neighbouring nodes switch in opposite directions, so their coupling counts up to
 edges overlap. Each bottom plate carries 2.6 fF: 1.5 fF to its own node, 0.6 fF to the plates of
 the neighbouring units, 0.25 fF to vss and 0.2 fF to everything else.
 
+![The delay line's layout, drawn from the GDS by tools/plot_layout.py (make views)](img/dqs_delay_line_layout.png)
+
 ## Row ends
 
 With the 1.5 um switches of e40b4bc the delay bench gave its largest step at ss where row 0 filled
