@@ -64,6 +64,19 @@ def code_sources(codes, starts):
     return parts
 
 
+def dqs_drive():
+    """DQS from the DRAM driver (40 ohm) against the 60 ohm ODT, as its Thevenin equivalent, into pad and ESD."""
+    delay = FIRST - EDGE / 2
+    return [
+        f"Vdqs_t dqs_t_source 0 PULSE({{0.4*vddq}} {{vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        f"Vdqs_c dqs_c_source 0 PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        "Rdqs_t dqs_t_source dqs_t 24",
+        "Rdqs_c dqs_c_source dqs_c 24",
+        "Cpad_t dqs_t 0 200f",
+        "Cpad_c dqs_c 0 200f",
+    ]
+
+
 def lane_load():
     """The byte's samplers on each strobe and its demultiplexers on the divider outputs."""
     return [
@@ -84,19 +97,12 @@ def strobe_deck(codes, starts, data, coarse=0):
     # the run ends at the next code change plus AHEAD: the last window's edges have left the line
     # by then, and a late one is still seen by the check in measure
     stop = starts[-1]
-    delay = FIRST - EDGE / 2
     vectors = f"v(dqs_t) v(dqs_c) v(clk_rise) v(clk_fall) v({line_nodes()[-1]})"  # the only ones kept and read
     parts = [
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
 
-        # DQS from the DRAM driver (40 ohm) against the 60 ohm ODT, as its Thevenin equivalent
-        f"Vdqs_t dqs_t_source 0 PULSE({{0.4*vddq}} {{vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        f"Vdqs_c dqs_c_source 0 PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        "Rdqs_t dqs_t_source dqs_t 24",
-        "Rdqs_c dqs_c_source dqs_c 24",
-        "Cpad_t dqs_t 0 200f  $ pad and ESD",
-        "Cpad_c dqs_c 0 200f  $ pad and ESD",
+        *dqs_drive(),
 
         "Ven en_source 0 {vdd}",
         "Ren en_source en 1k",

@@ -3,17 +3,11 @@ import resource
 import sys
 from pathlib import Path
 
-from benches.delay import lane_load
+from benches.delay import EDGE, FIRST, PERIOD, RELTOL, STEP, dqs_drive, lane_load
 from kawddr.delay_code import levels
 from kawddr.spice import ROOT, SimulationError, read_columns, run
 from kawddr.strobe_delay import MeasurementError, crossings, paired_delays
 
-UI = 625e-12
-PERIOD = 2 * UI
-EDGE = 40e-12
-FIRST = 200e-12     # first rising crossing of DQS
-STEP = 10e-12       # the delay bench's step and tolerance
-RELTOL = 3e-3
 AHEAD = 450e-12     # the delay bench's code change ahead of the measured rising crossing
 WARM = 4            # cycles before the first code is read, so floating plates leave their operating point
 BITS = list(levels(0))
@@ -38,7 +32,6 @@ def code_sources(schedule):
 def settle_deck(header, netlist, schedule, data):
     """The delay bench's strobe path and byte loads, each code of the schedule held for its cycles."""
     stop = FIRST + (WARM + sum(cycles for _, cycles in schedule)) * PERIOD
-    delay = FIRST - EDGE / 2
     lines = [
         "* DQS strobe path: codes held and changed as the delay bench changes them",
         f".include {header}",
@@ -46,12 +39,7 @@ def settle_deck(header, netlist, schedule, data):
         f".include {ROOT / 'spice' / 'rx_dqs.sp'}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        f"Vdqs_t dqs_t_source 0 PULSE({{0.4*vddq}} {{vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        f"Vdqs_c dqs_c_source 0 PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        "Rdqs_t dqs_t_source dqs_t 24",
-        "Rdqs_c dqs_c_source dqs_c 24",
-        "Cpad_t dqs_t 0 200f",
-        "Cpad_c dqs_c 0 200f",
+        *dqs_drive(),
         "Ven en_source 0 {vdd}",
         "Ren en_source en 1k",
         "Vrst rst 0 0",

@@ -3,20 +3,12 @@ import sys
 
 import numpy as np
 
+from benches.delay import FIRST, PERIOD, RELTOL, STEP, WARM, dqs_drive, lane_load
 from kawddr.delay_code import LARGEST, levels
 from kawddr.spice import ROOT, SimulationError, corner, deck, read_columns, report, run
 from kawddr.strobe_delay import MeasurementError, crossings, paired_delays
 
-UI = 625e-12
-PERIOD = 2 * UI
-EDGE = 40e-12
-FIRST = 200e-12     # first rising crossing of DQS
-CYCLES = 8          # DQS cycles a run
-WARM = 4            # cycles before the measured ones, so floating bottom plates settle
-STEP = 10e-12       # the delay bench's step and tolerance, so both benches see the same edges
-RELTOL = 3e-3
-SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
-DEMULTIPLEXERS = 8  # demultiplexers of the byte on each divider output pair
+CYCLES = 8          # DQS cycles a run, the first WARM of them not measured
 CODES = (0, LARGEST)
 VECTORS = "v(dqs_t) v(dqs_c) v(strobe) v(clk_rise) v(clk_fall)"
 
@@ -35,21 +27,13 @@ def neighbour_includes():
 
 
 def line_deck(code, data):
-    delay = FIRST - EDGE / 2
     stop = FIRST + CYCLES * PERIOD
     bits = levels(code)
     parts = [
         *neighbour_includes(),
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-
-        # DQS from the DRAM driver (40 ohm) against the 60 ohm ODT, as its Thevenin equivalent
-        f"Vdqs_t dqs_t_source 0 PULSE({{0.4*vddq}} {{vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        f"Vdqs_c dqs_c_source 0 PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-        "Rdqs_t dqs_t_source dqs_t 24",
-        "Rdqs_c dqs_c_source dqs_c 24",
-        "Cpad_t dqs_t 0 200f  $ pad and ESD",
-        "Cpad_c dqs_c 0 200f  $ pad and ESD",
+        *dqs_drive(),
 
         # the logic's enable, reset, coarse setting and code, each through 1 kohm
         "Ren en vdd 1k",
@@ -61,19 +45,10 @@ def line_deck(code, data):
         "Xline strobe coarse " + " ".join(bits) + " clk_rise clk_fall vdd vss dqs_delay_line",
 
         # BYTE LOAD
-        f"Xrise data vref clk_rise rise_p rise_n vdd vss rx_sampler m={SAMPLERS}",
-        f"Xfall data vref clk_fall fall_p fall_n vdd vss rx_sampler m={SAMPLERS}",
         "Xdivider clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_strobe_divider",
-        "Vdata data_source 0 {0.72*vddq}",
-        "Rdata data_source data 27",
-        "Vref vref_source 0 {0.7*vddq}",
-        "Rref vref_source vref 8k",
+        *lane_load(),
         "Cwire_rise clk_rise vss 60f  $ route past the eight samplers",
         "Cwire_fall clk_fall vss 60f",
-
-        # the rise demultiplexers run on the fall divider and the fall ones on the rise divider
-        f"Xdemux_rise rise_p ck2_fall ck4_fall qr3 qr2 qr1 qr0 vdd vss rx_demux m={DEMULTIPLEXERS}",
-        f"Xdemux_fall fall_p ck2_rise ck4_rise qf3 qf2 qf1 qf0 vdd vss rx_demux m={DEMULTIPLEXERS}",
         "Cwire_ck2_rise ck2_rise vss 60f  $ divider routes to the demultiplexers",
         "Cwire_ck4_rise ck4_rise vss 60f",
         "Cwire_ck2_fall ck2_fall vss 60f",
