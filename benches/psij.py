@@ -10,6 +10,7 @@ import numpy as np
 from kawddr import psij, tie, training
 from kawddr.delay_code import LARGEST, levels
 from kawddr.netlist import NetlistError, inner_net
+from kawddr.netlist import subcircuit as netlist_subcircuit
 from kawddr.spice import ROOT, SimulationError, corner, deck, report, run
 
 UI = 625e-12
@@ -73,11 +74,10 @@ class LostEdges(SimulationError):
 # NETLIST
 
 def subcircuit(text, name):
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text)
-    if not match:
-        raise SimulationError(f"subcircuit {name} is not in the netlist")
-    return match.group(1).split(), match.group(2).splitlines()
+    try:
+        return netlist_subcircuit(text, name)
+    except NetlistError as failure:
+        raise SimulationError(str(failure)) from None
 
 
 def flattened(text, name):
