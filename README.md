@@ -132,10 +132,16 @@ python3 -m pip install -r requirements.txt && make check
 `.ci/run` installs what it needs on a clean machine and then calls `make check`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice 45, xschem, Verilator,
-Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make crossed` and `make zq-mismatch` run the longer
+Icarus Verilog, Magic, netgen, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. `make layout`
+draws the DQS delay line in Magic from `layout/dqs_delay_line.tcl` into `build/gds/dqs_delay_line.gds` in a few
+seconds; the script runs Magic's DRC and writes no GDS on an error. Neither the GDS nor the extracted netlist is
+committed. `make views` redraws `doc/img/dqs_delay_line_layout.png` from the GDS. `make crossed` and `make zq-mismatch` run the longer
 crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/corners.md` and `doc/tx.md`. `make training` prints the codes that the logic finds
-from the transistor blocks at each corner, with its results in `doc/logic.md`. `signoff run signoff/slice.toml` runs every bench at the typical, slow and fast
-corners and holds each figure to the specification. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+from the transistor blocks at each corner, with its results in `doc/logic.md`. `make signoff` builds the layout
+and runs two configurations. `signoff/dqs_delay_line.toml` holds the delay line alone: the kit's DRC deck, LVS
+against its schematic, the extraction, its short `line` bench at ff and its layout fault.
+`signoff/slice.toml` runs every bench at the typical, slow and fast corners and holds each figure to the
+specification; every bench that carries the delay line simulates its extracted netlist. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending` with its reason, so the slice is not signed off yet.
 
 The datasheet is in sections: `doc/tx.md` (write path and ZQ), `doc/rx.md` (samplers, demultiplexers, divider
@@ -159,3 +165,5 @@ table is `doc/design_review.rst`, and `doc/notes/` keeps the design failures met
 | `doc/` | datasheet sections, design notes and the design review table |
 | `signoff/` | configuration, the copy of the locked limits and the list of open items |
 | `corners/` | configurations for the crossed corners and the ZQ mismatch run, outside CI |
+| `layout/` | the Magic script of the drawn DQS delay line |
+| `tools/` | the layout view and the neighbour pattern generator |
