@@ -47,7 +47,7 @@ READ_TOGGLES = max(READ_ALIGNMENTS)    # strobe edges ahead of bit 0, one a UI
 # STROBE SWEEP
 SWEEP_PULSES = 3            # rising strobe edges after the preamble
 FLIGHT_LIMIT = 0.9e-9       # channel flight time the sweep deck allows for, against 750 ps at tt
-LONGEST_DELAY = 3.6e-9      # strobe delay the sweep deck allows for, against 3.14 ns at ss, coarse high and code 127
+LONGEST_DELAY = 4.5e-9      # strobe delay the sweep deck allows for, against 3.72 ns at ss, coarse high and code 127 on the extracted line
 COARSE_SETTINGS = (0, 1)    # the sweep deck runs each code at both, since training can pick either
 SHRUNK = 0.9                # a clk_rise pulse below this fraction of VDD is reported
 
