@@ -47,6 +47,7 @@ READ_TOGGLES = max(READ_ALIGNMENTS)    # strobe edges ahead of bit 0, one a UI
 # STROBE SWEEP
 SWEEP_PULSES = 3            # rising strobe edges after the preamble
 FLIGHT_LIMIT = 0.9e-9       # channel flight time the sweep deck allows for, against 750 ps at tt
+FOLLOW_SPREAD = 0.1 * UI    # largest spread of the later strobe-to-clk_rise delays of one code
 LONGEST_DELAY = 4.5e-9      # strobe delay the sweep deck allows for, against 3.72 ns at ss, coarse high and code 127 on the extracted line
 COARSE_SETTINGS = (0, 1)    # the sweep deck runs each code at both, since training can pick either
 SHRUNK = 0.9                # a clk_rise pulse below this fraction of VDD is reported
@@ -264,10 +265,13 @@ def strobe_delays(codes, vdd, vref, name):
                       f"{height:.3f} V of {vdd:.3f} V", file=sys.stderr)
         lowest = min(lowest, heights.min())
 
-        # pair strobe and clk_rise edges in order where no pulse is lost, since the delay can pass a strobe period
+        # pair strobe and clk_rise edges in order where no pulse is lost, since the delay can pass a strobe period.
+        # A lost or extra edge moves a pair by a UI or more; the first pulses after the static preamble still
+        # settle by a few tens of ps at ss on the extracted line (21 ps from the second to the third at coarse high
+        # and code 127), which the delay of the last one takes as the steady delay
         if np.all(heights >= vdd / 2):
             pairs = rise[:SWEEP_PULSES] - edges[:rise.size]
-            if rise.size < SWEEP_PULSES or np.ptp(pairs[1:]) > 20e-12 or np.any(pairs <= 0):
+            if rise.size < SWEEP_PULSES or np.ptp(pairs[1:]) > FOLLOW_SPREAD or np.any(pairs <= 0):
                 raise SimulationError(f"{label}: clk_rise does not follow the strobe, delays "
                                       f"{np.round(pairs * 1e12)} ps")
         if coarse == COARSE_SETTINGS[0]:
