@@ -8,9 +8,10 @@ rises after a falling DQS edge. Each clock drives the eight samplers of its edge
 rx_strobe_divider, whose four outputs clock the byte's sixteen demultiplexers. The level rx_dqs
 (hand-written SPICE) holds the three blocks and the routes of the six strobe nets across the byte.
 
-All figures below come from the schematics (transistors with kit junction models and estimated
-wire loads), except those of the section Delay line layout. The specification's delay rows, which
-are stated on the extracted layout, are shown here on the schematic.
+The delay line is drawn, and every bench that carries it simulates its extracted netlist (capacitance
+only). The section Schematic and extracted line gives the delay rows on both. The other figures below
+come from the schematics (transistors with kit junction models and estimated wire loads), as each
+names its run.
 
 ## Ports
 
@@ -181,6 +182,33 @@ edges overlap. Each bottom plate carries 2.6 fF: 1.5 fF to its own node, 0.6 fF 
 the neighbouring units, 0.25 fF to vss and 0.2 fF to everything else.
 
 ![The delay line's layout, drawn from the GDS by tools/plot_layout.py (make views)](img/dqs_delay_line_layout.png)
+
+## Schematic and extracted line
+
+The delay bench at every corner in the clean-clone run of 9671df1 simulated the extracted line; the
+schematic columns are the clean-clone run of e40b4bc (1.5 um unit switches, estimated wire loads;
+skew and insertion from bdf9bd0) and run D at ss (4.5 um switches, estimated wire loads). The
+extracted line carries 2,110 fF of wiring, 32.3 fF on each inner node where the schematic had 4 fF.
+
+| figure | tt, schematic | tt, extracted | ss, schematic (run D) | ss, extracted | ff, schematic | ff, extracted | row, limit |
+|---|---|---|---|---|---|---|---|
+| range (ps) | 852 | 883.8 | 1367 | 1370 | 530 | 551.6 | delay_range, at least 500 at ff |
+| largest step (ps) | 12.0 | 9.117 | 14.67 | 14.66 | 7.4 | 5.663 | delay_step, at most 20 at ss |
+| smallest step (ps) | 3.5 | 4.682 | 5.245 | 7.132 | 2.0 | 2.957 | delay_monotonic, above 0 |
+| rise-fall difference (ps) | 10.3 | 7.175 | 12.62 | 11.83 | 5.1 | 3.694 | delay_rise_fall_skew, at most 15 at ss |
+| insertion at code 0 (ps) | 834 | 1157 | 1165 | 1650 | 609 | 826.7 | strobe_insertion, at most 250 at ss (missed) |
+| coarse step (ps) | | 484.8 | 605.2 | 701 | | 344.1 | |
+| eye-centre margin (ps), coarse, alignment | 415.0 | 362.9, 0, 2 | 551.9, 1, 3 | 672.4, 0, 3 | 112.4 | 202.5, 0, 1 | delay_centre_margin, at least 100 |
+| narrowest first preamble pulse (ps) | | 570.4 | 531.8 | 505.8 | | 581.7 | no pulse lost |
+| CPU of the delay bench (s) | | 3,018 | 3,079 | 3,335 | | 2,546 | |
+
+The extracted step at ss keeps 27 % of margin to the specification's 20 ps, and the range at ff 10 %
+above its 500 ps. The node wiring adds about 40 % to the insertion delay at every corner, because it
+loads every stage whatever the code, while the switched part of each unit grows only by the plate's
+shield coupling. At ss the insertion of 1650 ps puts the centre of alignment 2 47 ps after code 0 at
+coarse low. The logic's alignments end at 2, so it centres that eye near the start of the sweep
+(code 8 at coarse low in the lane at ss, `signoff sim` at 9effa22), while the bench's own centre
+margin takes alignment 3, which the logic does not reach.
 
 ## Row ends
 
@@ -451,16 +479,12 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
 
 ## Not met
 
-- Insertion delay: 1173 ps at ss against the 250 ps target (own row strobe_insertion).
-- Range at ff: 551.6 ps on the extracted line (line bench), against the 570 ps design target.
-  The specification's 500 ps is met.
-- The delay bench takes 1,869 s of CPU at ss (`signoff sim` at 4ece3d0, and 3,079 s in run D
-  beside three other simulations), above the 22 minutes that half its 45 minutes allows. Its fine sweep alone takes 1,598 s. The design note on its run
-  time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
-  6.4 ps at ss, because a cap switched on while its node is high does not settle within the cycle,
-  so the bench keeps two or more cycles a code.
-- The psij bench has not been run on this line. Its chain now runs through the coarse bypass and
-  sixteen stages, and its sensitivity grows with the longer delay.
-- The demux bench at tt (commit da6c4f8) gives 1 wrong bit of 48 with the byte's loads and the
-  buffered divider outputs. The design note on it says what is known.
-- No delay figure here comes from an extracted layout.
+- Insertion delay: 1650 ps at ss on the extracted line against the 250 ps target (own row
+  strobe_insertion, clean-clone run of 9671df1).
+- Range at ff: 551.6 ps on the extracted line, against the 570 ps design target. The
+  specification's 500 ps is met.
+- The delay bench took 3,018, 3,335 and 2,546 s of CPU at tt, ss and ff on the extracted line in the
+  clean-clone run of 9671df1, above the 22 minutes that half its 45 minutes allows. The design note on
+  its run time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
+  6.4 ps at ss on the 1.5 um unit, because a cap switched on while its node is high does not settle
+  within the cycle, so the bench keeps two or more cycles a code.
