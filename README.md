@@ -37,14 +37,21 @@ the TIE of the transistors under supply ripple.
 
 ## Results
 
-Most figures below were printed by one whole run of `.ci/run` (which calls `signoff run signoff/slice.toml`)
-on a clean clone of commit 0d0b9a9, with an empty HOME. That run did not reach its verdict. The psij bench
-stopped at once at every corner, because its cell list lacked zq_comparator, which the logic's training now
-simulates, and the delay bench could not end inside its 45-minute time-out on a full machine, so the run
-was stopped after 50 minutes. Both are mended in the configuration of e40b4bc, and a second clean-clone run
-of e40b4bc gave the delay and psij figures marked with it below. That run was still in its delay bench and
-its faults when these figures were taken, so its verdict is not given here. Transistor figures come from the schematics, with the kit's junction models and estimated wire loads;
-nothing is drawn or extracted yet.
+Most figures below were printed by one whole run of `.ci/run` (which calls `make check`) on a clean clone of
+commit 9671df1 with an empty HOME, the first in which the delay line is drawn and every bench that carries it
+(delay, lane, psij, model) simulates its extracted netlist. That run took 81 minutes and ended in SIGNOFF PASS
+for the line's own configuration (the kit's DRC deck with no violation, LVS with 996 devices and 30 ports
+matching, 2,110 fF of extracted wiring, the line bench and the layout fault) and in SIGNOFF FAIL for the slice:
+at ss the lane and psij benches stopped in their strobe sweep, because code 127 at coarse high takes 3.72 ns
+on the extracted line and the sweep deck ran only 3.6 ns past the last pad edge. Commit 9effa22 mends that
+(the deck runs 4.5 ns past it, and the later delays of a code may spread by 0.1 UI while the first pulses
+after the preamble settle), and the ss columns of the lane and psij rows come from `signoff sim
+signoff/slice.toml lane` and `psij` at ss on a clean clone of 9effa22. No whole run of 9effa22 or later was
+made. Every other item of the slice was met or is listed in `signoff/pending`, and its five faults were caught.
+Transistor figures come from the schematics with the kit's junction models and estimated wire loads, except
+that the delay line is the extracted layout (capacitance only) wherever a bench carries it. signoff prints
+those rows as met on the schematic, because the receiver, divider and loads beside the line in the same bench
+are schematics.
 
 The read eye comes from the model and is an estimate. It assumes 10 ps rms random jitter on DQS and the
 supply noise of the model's own supply networks (at ss 9.0 mV of VDD, against 9.05 mV in the pdn bench on
@@ -55,29 +62,30 @@ codes from the logic's training on the model at their corner.
 
 | figure | specification | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, write and read | 0 | 0 | 0 | 0 | `lane`, schematic |
-| bits written / read and compared | 64 / 63 | 64 / 63 | 64 / 63 | 64 / 63 | `lane`, schematic |
-| write eye height at far-end pad | ≥ 200 mV at ss | 363 mV | 328 mV | 397 mV | `lane`, schematic |
-| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.825 UI | 0.784 UI | 0.841 UI | `lane`, schematic |
-| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 2.40 pJ/bit | 2.15 pJ/bit | 2.66 pJ/bit | `lane`, schematic |
-| model against transistors, write eye height / width | within 20 % | 6.4 / 5.1 % | 4.9 / 9.4 % | 7.5 / 5.4 % | `lane`, model against schematic |
+| PRBS7 bit errors, write and read | 0 | 0 | 0 | 0 | `lane`, schematic with the extracted line (ss: 9effa22) |
+| bits written / read and compared | 64 / 63 | 64 / 63 | 64 / 63 | 64 / 63 | as above |
+| write eye height at far-end pad | ≥ 200 mV at ss | 363 mV | 328 mV | 397 mV | as above |
+| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.825 UI | 0.784 UI | 0.841 UI | as above |
+| write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 2.40 pJ/bit | 2.15 pJ/bit | 2.66 pJ/bit | as above |
+| model against transistors, write eye height / width | within 20 % | 6.4 / 5.1 % | 4.9 / 9.4 % | 7.5 / 5.4 % | `lane`, model against transistors |
 | driver pull-up after calibration | 36 to 44 Ω | 39.72 Ω | 39.57 Ω | 39.59 Ω | `zq`, schematic |
 | driver pull-down after calibration | 36 to 44 Ω | 39.40 Ω | 39.47 Ω | 39.42 Ω | `zq`, schematic |
 | ODT after calibration | 54 to 66 Ω | 59.57 Ω | 59.35 Ω | 59.38 Ω | `zq`, schematic |
 | preamp and sampler, 10 mV, 20 mismatch samples | ≤ 500 ps at ss | 267.7 ps (nominal) | 363.2 to 422.7 ps | 192.1 ps (nominal) | `sampler`, schematic |
-| delay line range | ≥ 500 ps at ff | 852 ps | 1339 ps | 530 ps | `delay`, schematic, run of e40b4bc |
-| delay line largest step | ≤ 20 ps at ss | 12.0 ps | 19.7 ps | 7.4 ps | as above |
-| delay line smallest step (monotonic) | > 0 | 3.5 ps | 4.6 ps | 2.0 ps | as above |
-| strobe PSIJ, eq. 8 against TIE | ≤ 20 % | 13.4 % | 18.6 % | 10.3 % | `psij`, schematic, run of e40b4bc |
-| strobe PSIJ, per-stage form against TIE | printed | 11.4 % | 16.4 % | 8.2 % | as above |
-| strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 2.80 ps/mV | 3.12 ps/mV | 1.54 ps/mV | as above |
+| delay line range | ≥ 500 ps at ff | 884 ps | 1370 ps | 552 ps | `delay`, extracted line |
+| delay line largest step | ≤ 20 ps at ss | 9.1 ps | 14.7 ps | 5.7 ps | as above |
+| delay line smallest step (monotonic) | > 0 | 4.7 ps | 7.1 ps | 3.0 ps | as above |
+| delay line range, the line alone (line bench) | ≥ 500 ps at ff | – | – | 552 ps | `line`, extracted line |
+| strobe PSIJ, eq. 8 against TIE | ≤ 20 % | 16.1 % | 12.3 % | 8.6 % | `psij`, extracted line (ss: 9effa22) |
+| strobe PSIJ, per-stage form against TIE | printed | 14.9 % | 11.0 % | 6.8 % | as above |
+| strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 2.88 ps/mV | 3.30 ps/mV | 1.57 ps/mV | as above |
 | channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
-| read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.566 UI | – | `model`, estimate |
+| read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.545 UI | – | `model`, estimate, extracted line |
 | logic bench failures / cases / ZQ time-outs | 0 / ≥ 6 / ≥ 1 | 0 / 35 / 4 | – | – | `logic`, RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | – | – | `logic`, RTL |
 
-The psij figures of e40b4bc are taken at the codes that training now gives (coarse high and code 57 at tt,
-coarse low and codes 47 and 89 at ss and ff).
+The psij figures are taken at the codes that training gives on the extracted line (coarse low and codes 70,
+8 and 41 at tt, ss and ff).
 
 Figures of the plan's design targets and the design-review cases from the same run:
 
@@ -90,33 +98,34 @@ Figures of the plan's design targets and the design-review cases from the same r
 | ODT change with data toggling (R3) | ≤ 1 % | 0.0006 % | 0.0008 % | 0.0003 % | `zq` |
 | slice switched off, leakage (DR2) | ≤ 10 µA | 0.0010 µA | 0.0043 µA | 0.0003 µA | `zq` |
 | demux bits landing wrong (DR8, RV5) | 0 | 0 of 72 | 0 of 72 | 0 of 72 | `demux` |
-| read sampling instant from the eye centre at the samplers (RC3) | ≤ 0.1 UI | 0.024 UI | 0.041 UI | 0.042 UI | `lane` |
-| read setup / hold at the samplers | printed | 193 / 223 ps | 184 / 235 ps | 187 / 239 ps | `lane` |
+| read sampling instant from the eye centre at the samplers (RC3) | ≤ 0.1 UI | 0.017 UI | 0.097 UI | 0.001 UI | `lane` (ss: 9effa22) |
+| read setup / hold at the samplers | printed | 202 / 224 ps | 269 / 148 ps | 213 / 214 ps | `lane` |
 | DQ path delay, pad to samplers (RC3) | printed | – | 134.6 ps | – | `model` |
 | write mask opening, 0.55 UI box (RC11, stretch) | ≥ 200 mV at ss | 121 mV | 100 mV | 130 mV | `lane` |
 | write mask width, 200 mV box | printed | 0.370 UI | 0.317 UI | 0.396 UI | `lane` |
-| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 10.3 ps | 14.7 ps | 5.1 ps | `delay`, bdf9bd0 |
-| strobe delay at code 0 | ≤ 250 ps at ss | 834 ps | 1165 ps | 609 ps | `delay`, bdf9bd0 |
+| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 7.2 ps | 11.8 ps | 3.7 ps | `delay`, extracted line |
+| strobe delay at code 0 | ≤ 250 ps at ss | 1157 ps | 1650 ps | 827 ps | `delay`, extracted line |
 | Vref kickback, one sampler | ≤ 2 mV | 0.018 mV | 0.014 mV | 0.024 mV | `sampler` |
 | Vref shift at a burst start, eight DQ (DR16) | ≤ 2 mV at ss | 1.93 mV | 1.50 mV | 2.70 mV | `sampler` |
-| write DQS offset from the DQ eye centre (RV11) | ≤ 0.1 UI | 0.082 UI | 0.091 UI | 0.083 UI | `lane` |
+| write DQS offset from the DQ eye centre (RV11) | ≤ 0.1 UI | 0.083 UI | 0.091 UI | 0.083 UI | `lane` |
 | strobe pulses lost / shrunk in the training deck (RV1) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `lane` |
 | VDDQ noise, eight DQ reading PRBS7 (DR10) | ≤ 30 mV pk-pk at ss | – | 29.8 mV | – | `pdn` |
 | VDDQ noise, all eight reading in phase | ≤ 30 mV pk-pk at ss | – | 64.9 mV | – | `pdn` |
 | VDD noise (estimated load current) | ≤ 30 mV pk-pk at ss | – | 9.1 mV | – | `pdn` |
 
-The delay bench's eye-centre margin now takes the DQ path's delay into account. With it the margin at ff
-is 112.4 ps (run of e40b4bc, 91.8 ps of DQ path delay), against 200.2 ps with the eye at the pad, and
-415.0 ps at tt and 551.9 ps at ss in the same run. The skew over codes was 10.3, 14.7 and 5.1 ps at tt,
-ss and ff there.
+The delay bench's eye-centre margin on the extracted line is 362.9, 672.4 and 202.5 ps at tt, ss and ff
+(alignments 2, 3 and 1). The logic's alignments end at 2, so at ss it centres alignment 2, whose eye lies
+47 ps after code 0 at coarse low; training gives code 8 there and the lane reads 0.097 UI from the eye
+centre, within the 0.1 UI of read_centre_offset by 0.003 UI. The extracted node wiring adds about 40 % to
+the strobe delay at code 0 at every corner (`doc/strobe.md`, Schematic and extracted line).
 
 Training gave the lane ZQ codes 31/31 at tt, 62/63 at ss and 7/11 at ff, Vref code 28, and fine delay
-codes 57, 47 and 89 with the coarse setting high at tt and low at ss and ff. The lane compared read bits
-64 to 126 at 2 UI at tt and ss and 1 UI at ff, the alignment that the logic trained at each corner, and
-decided each written bit at its far-end DQS crossing. A lane run simulates 64 bits written and 63 read,
-which proves no error rate, and ngspice adds no device noise in transient. In this run the lane took
-2,320 s of CPU at tt, 2,140 s at ss and 2,381 s at ff, with eight runs sharing eight cores. The lane,
-delay, psij, model and pdn run times are above the plan's budget and stand in `signoff/pending`.
+codes 70, 8 and 41 with the coarse setting low at every corner. The lane compared read bits 64 to 126 at
+2 UI at tt and ss and 1 UI at ff, the alignment that the logic trained at each corner, and decided each
+written bit at its far-end DQS crossing. A lane run simulates 64 bits written and 63 read, which proves no
+error rate, and ngspice adds no device noise in transient. The lane took 2,254 s of CPU at tt and 2,293 s
+at ff in the clean-clone run, and 1,994 s at ss with signoff sim. The lane, delay, psij, model and pdn run
+times and the whole run's 81 minutes are above the plan's budget and stand in `signoff/pending`.
 
 ## Running
 
