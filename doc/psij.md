@@ -100,6 +100,19 @@ the TIE and for the VDD ripple at the path. S is the ratio of the two phasors.
 
 ## Results
 
+With the extracted delay line (capacitance only) in place of its schematic, the bench gave the figures
+below. tt and ff come from the clean-clone run of 9671df1 and ss from `signoff sim` at 9effa22, each at
+the coarse setting and fine code that training gives on the extracted line.
+
+| corner | coarse, fine code | T_p0 rise / fall (ps) | S(0) rise / fall (ps/mV) | error_pct (%) | stage_error_pct (%) | strobe_peak_ps_per_mv | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, extracted line | 0, 70 | 1635.8 / 1637.7 | −2.880 / −2.863 | 16.09 | 14.88 | 2.88 | 1,701 |
+| ss, extracted line | 0, 8 | 1726.5 / 1721.0 | −3.303 / −3.276 | 12.32 | 10.95 | 3.304 | 1,589 |
+| ff, extracted line | 0, 41 | 1000.2 / 998.6 | −1.566 / −1.551 | 8.596 | 6.78 | 1.566 | 1,744 |
+
+The schematic runs that follow came before the line was drawn.
+
+
 Schematic (transistors with kit junction models and estimated wire loads), `psij` bench run by
 `signoff sim signoff/slice.toml psij -j 1 --corner CORNER` on a machine shared with six other runs.
 The tt run is the reference of the ripple-run cut at commit 0200c25, with 20 ns at 100 and 300 MHz
