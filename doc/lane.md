@@ -185,6 +185,27 @@ those centres, 64 for 64 written bits, and each is placed against the nearest ce
 
 ## Results
 
+### Extracted delay line
+
+With the delay line's extracted netlist in place of its schematic, the lane gave the figures below (tt
+and ff from the clean-clone run of 9671df1, ss from `signoff sim signoff/slice.toml lane --corner ss` at
+9effa22). Each corner simulates 64 bits written and 63 read and compared, which proves no error rate.
+
+| figure | tt | ss | ff | specification or target |
+|---|---|---|---|---|
+| bit errors, bits written / read | 0, 64 / 63 | 0, 64 / 63 | 0, 64 / 63 | 0 |
+| trained coarse, fine code, alignment | 0, 70, 2 UI | 0, 8, 2 UI | 0, 41, 1 UI | |
+| read sampling instant from the eye centre | 0.017 UI | 0.097 UI | 0.001 UI | at most 0.1 UI |
+| read setup / hold at the samplers | 202 / 224 ps | 269 / 148 ps | 213 / 214 ps | |
+| write eye height, width | 363 mV, 0.825 UI | 328 mV, 0.784 UI | 397 mV, 0.841 UI | 200 mV, 0.55 UI at ss |
+| write DQS offset | 0.083 UI | 0.091 UI | 0.083 UI | at most 0.1 UI |
+| CPU (s) | 2,254 | 1,994 | 2,293 | 900 a corner (plan) |
+
+At ss the extracted line's strobe delay at code 0 (1650 ps) lies only 47 ps ahead of the centre of
+alignment 2 at coarse low, the last alignment the logic trains, so training centres a run that begins
+at code 0 and the sampling instant sits 0.097 UI from the eye centre, late by most of the row's
+0.1 UI. The write path does not carry the line, and its figures are those of the schematic runs.
+
 ### Clean-clone run
 
 The figures below come from the clean-clone `.ci/run` of commit 0d0b9a9 on the schematics, after the
