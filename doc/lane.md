@@ -202,8 +202,8 @@ and ff from the clean-clone run of 9671df1, ss from `signoff sim signoff/slice.t
 | CPU (s) | 2,254 | 1,994 | 2,293 | 900 a corner (plan) |
 
 At ss the extracted line's strobe delay at code 0 (1650 ps) lies only 47 ps ahead of the centre of
-alignment 2 at coarse low, the last alignment the logic trains, so training centres a run that begins
-at code 0 and the sampling instant sits 0.097 UI from the eye centre, late by most of the row's
+alignment 2 at coarse low, the last alignment the logic trains, so training centres that eye near the
+start of the sweep (code 8), and the sampling instant sits 0.097 UI from the eye centre, late by most of the row's
 0.1 UI. The write path does not carry the line, and its figures are those of the schematic runs.
 
 ### Clean-clone run
