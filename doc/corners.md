@@ -44,7 +44,7 @@ simulations throughout. CPU times are the user and system time of each run and i
 | demux | met | met | met | met | demux_decisions | f0b5152, 2026-12-20 |
 | tx_dq | no row | no row | no row | no row | none | f0b5152, 2026-12-20 |
 | pdn | met | met | met | missed: pdn_vddq_noise (an ss row) | pdn_vddq_noise, pdn_vddq_noise_aligned (stretch), pdn_vdd_noise, all ss | 495696d, 2026-12-21 |
-| delay | missed: delay_rise_fall_skew, strobe_insertion (as at ss) | met (ss row printed as missed) | met but strobe_insertion (as at ss) | met (ss row printed as missed) | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20; ss_bcs, ff_wcs 0d60833, 2026-12-21 |
+| delay | missed: strobe_insertion (as at ss); delay_rise_fall_skew met on the extracted line | met (ss row printed as missed) | met but strobe_insertion (as at ss) | met (ss row printed as missed) | delay_range (ff), delay_step (ss), delay_monotonic, delay_rise_fall_skew (ss), strobe_insertion (ss), delay_centre_margin | f0b5152, 2026-12-20; ss_bcs, ff_wcs 0d60833, 2026-12-21; ss_cold extracted 577c8b4, 2026-12-21 |
 | psij | met (stretch row missed as at ss) | met (stretch row missed as at ff) | met (stretch row missed as at ss) | met (stretch row missed as at ff) | psij_agreement, psij_strobe (stretch) | ss_cold, ff_hot 460bee2, 2026-12-21; ss_bcs f0b5152, 2026-12-20; ff_wcs 0d60833, 2026-12-21 |
 
 ### Channel
@@ -213,8 +213,26 @@ estimated wire loads, before the line was drawn.
 | gate_closed_edges | 0 | 0 | |
 | CPU (s) | 3359 | 2646 | |
 
-The ss_cold figures above stay those of f0b5152, and no crossed corner has been run on the extracted
-line yet.
+The delay bench then ran at ss_cold on the extracted line (`signoff sim corners/crossed.toml delay -j 1
+--corner ss_cold --samples 0` at commit 577c8b4 on 2026-12-21, the line's extracted netlist with the
+4.5 um switches, the receiver, divider and loads on the schematic).
+
+| figure | ss_cold, extracted line (577c8b4) | row, limit |
+|---|---|---|
+| range_ps | 1376 | delay_range, at least 500 ps at ff |
+| max_step_ps | 14.36 | delay_step, at most 20 ps at ss, met at ss_cold |
+| min_step_ps | 7.536 | delay_monotonic, above 0, met |
+| rise_fall_max_diff_ps | 10.59 | delay_rise_fall_skew, at most 15 ps at ss, met at ss_cold |
+| insertion_ps | 1569 | strobe_insertion, at most 250 ps at ss, missed at ss_cold as at ss |
+| centre_margin_ps (coarse, alignment) | 655.4 (1, 4) | delay_centre_margin, at least 100 ps, met |
+| preamble_pulse_ps (codes judged) | 534.7 (256) | no pulse lost |
+| gate_closed_edges | 0 | |
+| CPU (s) | 3815 | |
+
+The rise-fall difference at ss_cold, 19.64 ps on the schematic of f0b5152, is 10.59 ps on the extracted
+line, whose 4.5 um row and column switches took the row-end effect out. The centre margin is taken at
+alignment 4, which the logic does not train (it trains alignments 0 to 2), so it describes the line and not
+the trained read. The other crossed corners have not been run on the extracted line.
 
 ### Strobe PSIJ
 
@@ -247,27 +265,26 @@ ss_cold and 333, 50, 162 and 575 s at ff_hot.
 
 ## Misses
 
-One row is missed at a crossed corner of its own process. It is an open item under a key of its
-own, crossed_delay_ss_cold, with a design note. The sampler's miss at ss_bcs is mended (see below the
-table). The psij bench, which stopped at ss_cold at f0b5152 for want of an operating point, now runs
+The delay bench's miss at ss_cold (delay_rise_fall_skew, 19.64 ps on the schematic of f0b5152) is
+gone on the extracted line (10.59 ps at 577c8b4), and its open item crossed_delay_ss_cold is closed.
+The sampler's miss at ss_bcs is mended (see below the table). The psij bench, which stopped at ss_cold at f0b5152 for want of an operating point, now runs
 there and meets psij_agreement (see the design note on the PSIJ bench's operating point). The pdn
 bench's VDDQ noise exceeds the plan's 30 mV at ff_wcs, where the row (an ss row) does not hold it, and
 it stands as crossed_pdn_ff_wcs.
 
 | bench, corner | row | figure | at ss (8103f72) | cause |
 |---|---|---|---|---|
-| delay, ss_cold | delay_rise_fall_skew, at most 15 ps at ss | 19.64 ps | 14.7 ps | the skew built up over row 0, on n1 and n16 |
 | pdn, ff_wcs | pdn_vddq_noise, at most 30 mV at ss | 31.75 mV | 29.61 mV | VDDQ at 1.26 V drives about 10 % more ODT current swing |
 
 - The sampler missed vref_burst_shift at ss_bcs with 2.297 mV and ten decoupling units a DQ. The
   shift is the 230 fC that eight preamp inputs draw at a burst start over the vref decoupling, so it
   scales with the capacitor corner (1.90 mV times 1.1 / 0.9 gives 2.32 mV). Thirteen units a DQ give
   1.817 mV at ss_bcs and 1.50 mV at ss, at the cost of a 30 % longer DAC settling time.
-- The rise-fall difference swings over every row. Rows 1 to 7 peak at 14 to 15 ps, and row 0 reaches
-  19.6 ps at code 14. The fix that the strobe notes name, spreading the cells of the last two nodes
-  over all rows and trimming the drivers' code-0 offset, redraws the line.
-- strobe_insertion misses at ss_cold with 1105 ps, as it does at ss with 1165 ps, and is already an
-  open row.
+- On the schematic of f0b5152 the rise-fall difference swung over every row, with row 0 reaching
+  19.6 ps at code 14. The drawn line's wider row and column switches brought it to 10.59 ps at
+  ss_cold (extracted, 577c8b4).
+- strobe_insertion misses at ss_cold with 1105 ps on the schematic and 1569 ps on the extracted line,
+  as it does at ss, and is already an open row.
 - VDDQ noise scales with the ODT current, so the high supply of ff_wcs takes it over 30 mV. More
   decap_unit or a lower series resistance would lower it, and each changes the lane's and the
   model's supply networks as well, so it was not done here.
@@ -285,7 +302,7 @@ the shared machine, two runs at a time, and no run of these was started after 19
 
 | bench | corners not run |
 |---|---|
-| delay | ss_bcs, ff_wcs |
+| delay | ff_hot, ss_bcs, ff_wcs on the extracted line |
 | psij | ff_wcs |
 
 The psij runs of 2026-12-21 ran one at a time, 21 to 29 minutes of wall time each, after tt, ss and
