@@ -36,9 +36,19 @@ LINES = {
                  ("vref_code", "coarse", "delay_code", "alignment", "closed")),
     "read gate:": (rf"read gate: receiver enable ({NUMBER}) ps, divider release ({NUMBER}) ps, "
                    rf"first strobe edge ({NUMBER}) ps after the read command", ("enable_ps", "release_ps", "edge_ps")),
+    "read sequence:": (rf"read sequence: odt_en ({NUMBER}) to ({NUMBER}) ps, preamp_en ({NUMBER}) to ({NUMBER}) ps, "
+                       rf"rcv_en ({NUMBER}) to ({NUMBER}) ps, div_rst low ({NUMBER}) to ({NUMBER}) ps, "
+                       rf"flush_en ({NUMBER}) to ({NUMBER}) ps after the read command; "
+                       rf"drive_en falls ({NUMBER}) ps after the clk_ser edge of the last write byte",
+                       ("odt_on_ps", "odt_off_ps", "preamp_on_ps", "preamp_off_ps", "enable_ps", "disable_ps",
+                        "release_ps", "reset_ps", "flush_on_ps", "flush_off_ps", "drive_off_ps")),
     "result ": (r"result (\S+) checks=(\d+) failures=(\d+) zq_timeouts=(\d+)",
                 ("case", "checks", "failures", "zq_timeouts")),
 }
+
+
+# The read sequence runs on ck800 in steps of one UI, so each of its times is a whole number of UI.
+WHOLE_UI = {"read sequence:"}
 
 
 class TrainingError(spice.SimulationError):
@@ -100,6 +110,10 @@ def parse(text, wanted):
             raise TrainingError(f"tb_logic printed an unreadable line: {lines[0]}")
         for name, word in zip(names, match.groups()):
             found[name] = word if name == "case" else (float(word) if "." in word else int(word))
+            steps = found[name] / (UI * 1e12) if prefix in WHOLE_UI else 0
+            if abs(steps - round(steps)) > 1e-6:
+                raise TrainingError(f"tb_logic printed {name.removesuffix('_ps')} at {found[name]} ps, "
+                                    f"not a whole number of UI")
     if failed or found["failures"] != 0 or found["checks"] == 0:
         raise TrainingError(f"tb_logic case {found['case']}: {found['failures']} of {found['checks']} checks "
                             f"failed{': ' + failed[0] if failed else ''}")
@@ -269,14 +283,15 @@ def lane_codes(where):
 
     Returns pu_code, pd_code, vref_code, delay_code (the fine code, row and column as kawddr.delay_code
     maps it), coarse, alignment (UI), the lowest clk_rise pulse and the lost and shrunk pulses of the
-    strobe deck at codes 0 and 127, and the read gate of a read at these codes: enable_s and release_s
-    are the receiver enable's rise and the divider reset's release, and first_edge_s the first strobe
-    edge at the pad, each after the clk_ser and ck800 rising edge that takes the read command. That edge
-    comes (LATENCY - 1) clk_ser cycles plus flight_s before the first data bit, flight_s being the time
-    from the DRAM's drive to the pad. The read preamble is PREAMBLE_UI of static low and then one strobe
-    edge a UI for largest_alignment UI, the first at first_edge_s, so that delayed edge j samples data bit
-    j + alignment for every bit of the burst. A bench that starts the DRAM's strobe on a ck800 rising edge
-    places the gate at its first pad edge less first_edge_s - enable_s. dq_path_delay_s is the DQ path's
+    strobe deck at codes 0 and 127, and the read sequence of a read at these codes. Each time of the
+    sequence is a whole number of UI after the clk_ser and ck800 rising edge that takes the read command:
+    odt_on_s and odt_off_s, preamp_on_s and preamp_off_s, enable_s and disable_s (the receiver enable),
+    release_s and reset_s (the divider reset's fall and rise), flush_on_s and flush_off_s. drive_off_s is
+    the fall of drive_en after the clk_ser edge that presents the last byte of a write. first_edge_s is the
+    first strobe edge at the pad after the same command edge, which comes (latency - 1) clk_ser cycles plus
+    flight_s before the first data bit, flight_s being the time from the DRAM's drive to the pad. The read
+    preamble is PREAMBLE_UI of static low and then one strobe edge a UI for largest_alignment UI, so that
+    delayed edge j samples data bit j + alignment for every bit of the burst. dq_path_delay_s is the DQ path's
     delay from the pad to the samplers, which the read eye includes, and vref_settle_s and
     vref_row_settle_s the DAC's settling after the largest Vref step and after a row step.
     """
@@ -336,24 +351,28 @@ def lane_codes(where):
              "eye_height_mv": 1e3 * height * (vddq * DAC_SPAN / 63) / dac_lsb, "vref_settle_ns": 1e9 * settle_jump}
     case = folder / "train_read.txt"
     write_case(case, "train_read", "train", items)
-    found = parse(run_case(simulator, case), ["trained:", "read gate:"])
+    found = parse(run_case(simulator, case), ["trained:", "read gate:", "read sequence:"])
     if found["coarse"] >= COARSE_SETTINGS:
         raise TrainingError(f"read centring chose coarse setting {found['coarse']}, which rx_dqs does not have")
 
     codes = {"pu_code": pu_code, "pd_code": pd_code, "vref_code": found["vref_code"],
              "delay_code": found["delay_code"], "coarse": found["coarse"], "alignment": found["alignment"],
-             "enable_s": 1e-12 * found["enable_ps"], "release_s": 1e-12 * found["release_ps"],
-             "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": float(flight),
+             "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": float(flight), "latency": LATENCY,
              "strobe_pulse_min_v": float(lowest), "strobe_lost_pulses": counts["lost"],
              "strobe_shrunk_pulses": counts["shrunk"], "largest_alignment": largest_alignment(),
              "dq_path_delay_s": float(path_delay), "vref_settle_s": float(settle_jump),
              "vref_row_settle_s": float(settle_row)}
+    codes.update({name.replace("_ps", "_s"): 1e-12 * found[name] for name in LINES["read sequence:"][1]})
     print(f"training at {where['name']}: " + ", ".join(f"{key} {value:.4g}" for key, value in items.items()))
     print(f"training codes: pull-up {pu_code}, pull-down {pd_code}, vref {codes['vref_code']} (nearest tap "
           f"{old_vref}), coarse {codes['coarse']}, fine {codes['delay_code']}, alignment {codes['alignment']}, "
           f"{'closed' if found['closed'] else 'clipped'} run; receiver enable {found['enable_ps']:.0f} ps, "
           f"divider release {found['release_ps']:.0f} ps, first strobe edge {found['edge_ps']:.0f} ps after the "
           f"read command", flush=True)
+    print("training read sequence, UI after the read command: " + ", ".join(
+        f"{name.removesuffix('_ps')} {found[name] / (UI * 1e12):.0f}" for name in LINES["read sequence:"][1][:-1])
+        + f"; drive_en falls {found['drive_off_ps'] / (UI * 1e12):.0f} UI after the last write byte's clk_ser edge",
+        flush=True)
     return codes
 
 
@@ -383,7 +402,7 @@ def main():
     spice.report("dq_path_delay_ps", 1e12 * codes["dq_path_delay_s"])
     spice.report("vref_settle_ns", 1e9 * codes["vref_settle_s"])
     spice.report("vref_row_settle_ns", 1e9 * codes["vref_row_settle_s"])
-    for name in ("enable", "release", "first_edge"):
+    for name in ("odt_on", "odt_off", "enable", "disable", "release", "reset", "first_edge"):
         spice.report(f"{name}_ps", 1e12 * codes[f"{name}_s"], digits=6)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     spice.report("cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))

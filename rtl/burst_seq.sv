@@ -1,4 +1,4 @@
-// Read burst sequencer on clk_ser: read command, turnaround enables and the fixed-count FIFO read.
+// Read burst sequencer on clk_ser: read command and the fixed-count FIFO read.
 module burst_seq (
   input  logic       clk_ser,
   input  logic       rst_n,
@@ -10,8 +10,6 @@ module burst_seq (
   input  logic [4:0] written,        // FIFO write count
   output logic       mid,
   output logic       rd_cmd,
-  output logic       odt_en,
-  output logic       preamp_en,
   output logic       pop,
   output logic       done_toggle,
   output logic [4:0] words           // FIFO words written by the last burst
@@ -32,8 +30,6 @@ module burst_seq (
       busy           <= 1'b0;
       count          <= '0;
       rd_cmd         <= 1'b0;
-      odt_en         <= 1'b0;
-      preamp_en      <= 1'b0;
       pop            <= 1'b0;
       done_toggle    <= 1'b0;
       words          <= '0;
@@ -47,16 +43,12 @@ module burst_seq (
         busy           <= 1'b1;
         count          <= '0;
         rd_cmd         <= 1'b1;
-        odt_en         <= 1'b1;
-        preamp_en      <= 1'b1;
         written_at_cmd <= written;
       end else if (busy) begin
         count <= count + 6'd1;
         pop   <= !train && (count + 6'd1 >= 6'(fifo_start)) && (count + 6'd1 < 6'(fifo_start) + 6'(BYTES));
         if (count == last) begin
           busy        <= 1'b0;
-          odt_en      <= 1'b0;
-          preamp_en   <= 1'b0;
           words       <= written - written_at_cmd;
           done_toggle <= ~done_toggle;
         end

@@ -165,7 +165,7 @@ module phy_ctrl (
 
   burst_seq u_burst (
     .clk_ser, .rst_n, .word_tick, .read_req(read_go), .train, .latency, .fifo_start, .written,
-    .mid, .rd_cmd, .odt_en, .preamp_en, .pop, .done_toggle, .words
+    .mid, .rd_cmd, .pop, .done_toggle, .words
   );
 
   always_ff @(posedge clk_ser or negedge rst_n)
@@ -188,7 +188,7 @@ module phy_ctrl (
   // The DRAM's read latency runs to the first data bit, so the preamble's toggles come ahead of it.
   read_gate #(.TOGGLES(LARGEST_ALIGNMENT)) u_gate (
     .ck800, .rst_n, .rd_cmd, .train, .window((8'(latency - 4'd1) << 3) - 8'(LARGEST_ALIGNMENT)), .gate_pos, .dqs_rcv,
-    .rcv_en, .div_rst, .flush_en, .samples
+    .odt_en, .preamp_en, .rcv_en, .div_rst, .flush_en, .samples
   );
 
 endmodule

@@ -1,4 +1,4 @@
-// Read gate, divider reset and flush on ck800 in steps of one UI, and the preamble samples for gate training.
+// Read gate, turnaround enables, divider reset and flush on ck800 in steps of one UI, and the preamble samples for gate training.
 module read_gate #(
   parameter int TOGGLES = 0          // UI of strobe edges in the preamble ahead of the first data bit
 ) (
@@ -9,6 +9,8 @@ module read_gate #(
   input  logic [7:0]  window,        // UI from the command to the first preamble sample
   input  logic [5:0]  gate_pos,      // UI from the first preamble sample to the gate opening
   input  logic        dqs_rcv,       // receiver output ahead of the delay line
+  output logic        odt_en,
+  output logic        preamp_en,
   output logic        rcv_en,
   output logic        div_rst,
   output logic        flush_en,
@@ -21,11 +23,12 @@ module read_gate #(
   localparam int FLUSH  = 2;         // UI of flush, one rising and one falling edge
   localparam int DRAIN  = 12;        // UI for the flush edges to leave the longest delay setting
   localparam int FINISH = 160;       // UI after the window start when the timer stops
+  localparam int AHEAD  = 3;         // UI from the termination and preamps on to the window start
 
   logic [9:0] ui, ui_next;           // position of a rising ck800 edge, UI after the command edge
   logic       cmd_seen, running, fresh, active_next;
-  logic [9:0] open_at, close_at, release_at, hold_at, flush_at, stop_at;
-  logic       gate_rise, gate_fall, release_rise, release_fall, flush_rise, flush_fall;
+  logic [9:0] open_at, close_at, release_at, hold_at, flush_at, stop_at, on_at, off_at;
+  logic       gate_rise, gate_fall, release_rise, release_fall, flush_rise, flush_fall, on_rise, on_fall;
   logic [15:0] even_samples, odd_samples;
 
   assign fresh       = rd_cmd && !cmd_seen;
@@ -38,6 +41,11 @@ module read_gate #(
   assign flush_at   = close_at;
   assign hold_at    = close_at + 10'(FLUSH + DRAIN);
   assign stop_at    = 10'(window) + 10'(FINISH);
+
+  // Termination and preamps stay on through the drain, then off at the parity of their turn-on, so that
+  // one copy carries the whole interval.
+  assign on_at  = 10'(window) - 10'(AHEAD);
+  assign off_at = hold_at + 10'(hold_at[0] ^ on_at[0]);
 
   // An interval [from, to) of even length starts on a rising edge, or on the falling edge one UI after it.
   function automatic logic in_span(input logic [9:0] u, input logic [9:0] from, input logic [9:0] to);
@@ -53,6 +61,7 @@ module read_gate #(
       gate_rise    <= 1'b0;
       release_rise <= 1'b0;
       flush_rise   <= 1'b0;
+      on_rise      <= 1'b0;
       even_samples <= '0;
     end else begin
       cmd_seen     <= rd_cmd;
@@ -62,6 +71,7 @@ module read_gate #(
       gate_rise    <= active_next && in_span(ui_next, open_at, close_at);
       release_rise <= active_next && !train && in_span(ui_next, release_at, hold_at);
       flush_rise   <= active_next && !train && in_span(ui_next, flush_at, flush_at + 10'(FLUSH));
+      on_rise      <= active_next && in_span(ui_next, on_at, off_at);
       if (active_next && train && ui_next >= 10'(window) && ui_next < 10'(window) + 10'(SPAN))
         even_samples[4'((ui_next - 10'(window)) >> 1)] <= dqs_rcv;
     end
@@ -72,19 +82,23 @@ module read_gate #(
       gate_fall    <= 1'b0;
       release_fall <= 1'b0;
       flush_fall   <= 1'b0;
+      on_fall      <= 1'b0;
       odd_samples  <= '0;
     end else begin
       gate_fall    <= gate_rise;
       release_fall <= release_rise;
       flush_fall   <= flush_rise;
+      on_fall      <= on_rise;
       if (running && train && ui >= 10'(window) && ui < 10'(window) + 10'(SPAN))
         odd_samples[4'((ui - 10'(window)) >> 1)] <= dqs_rcv;
     end
 
   // The odd-UI copy is selected by a setting that holds for the whole burst, so the mux cannot glitch.
-  assign rcv_en   = open_at[0]    ? gate_fall    : gate_rise;
-  assign div_rst  = !(release_at[0] ? release_fall : release_rise);
-  assign flush_en = flush_at[0]   ? flush_fall   : flush_rise;
+  assign odt_en    = on_at[0]      ? on_fall      : on_rise;
+  assign preamp_en = odt_en;
+  assign rcv_en    = open_at[0]    ? gate_fall    : gate_rise;
+  assign div_rst   = !(release_at[0] ? release_fall : release_rise);
+  assign flush_en  = flush_at[0]   ? flush_fall   : flush_rise;
 
   always_comb
     for (int k = 0; k < SPAN / 2; k++) begin

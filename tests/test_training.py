@@ -88,6 +88,32 @@ def test_output_known_answer():
     assert found["edge_ps"] == pytest.approx(28310.5)
 
 
+def test_read_sequence_known_answer():
+    found = training.parse(output("train_output.txt"), ["trained:", "read gate:", "read sequence:"])
+    assert [found[name] for name in ("odt_on_ps", "odt_off_ps", "preamp_on_ps", "preamp_off_ps", "enable_ps",
+                                     "disable_ps", "release_ps", "reset_ps", "flush_on_ps", "flush_off_ps",
+                                     "drive_off_ps")] == \
+        pytest.approx([16250, 88125, 16250, 88125, 26875, 79375, 25625, 88125, 79375, 80625, 5000])
+
+
+@pytest.mark.parametrize("name", ["sequence_off_grid.txt", "sequence_garbled.txt", "sequence_missing.txt"])
+def test_read_sequence_refused(name):
+    with pytest.raises(training.TrainingError):
+        training.parse(output(name), ["trained:", "read gate:", "read sequence:"])
+
+
+def test_read_sequence_twice_is_refused():
+    text = output("train_output.txt")
+    line = next(line for line in text.splitlines() if line.startswith("read sequence:"))
+    with pytest.raises(training.TrainingError):
+        training.parse(text + line + "\n", ["trained:", "read gate:", "read sequence:"])
+
+
+def test_gate_line_needs_no_whole_ui():
+    found = training.parse(output("sequence_off_grid.txt"), ["trained:", "read gate:"])
+    assert found["edge_ps"] == pytest.approx(28310.5)
+
+
 def test_zq_output_known_answer():
     text = ("zq codes: pull-up 61, pull-down 62, time-out 0\n"
             "result train_zq checks=7 failures=0 zq_timeouts=0\n")

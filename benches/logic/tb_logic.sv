@@ -51,12 +51,33 @@ module tb_logic;
     end
   end
 
-  // READ GATE OF THE LAST BURST, from the clk_ser edge that takes the read command
+  // READ SEQUENCE OF THE LAST BURST, from the clk_ser edge that takes the read command
   realtime command_at = 0.0, enable_at = 0.0, release_at = 0.0;
+  realtime odt_on_at = 0.0, odt_off_at = 0.0, preamp_on_at = 0.0, preamp_off_at = 0.0, disable_at = 0.0;
+  realtime reset_at = 0.0, flush_on_at = 0.0, flush_off_at = 0.0;
 
   always @(posedge clk_ser) if (rd_cmd) command_at = $realtime;
   always @(posedge rcv_en) enable_at = $realtime;
+  always @(negedge rcv_en) disable_at = $realtime;
   always @(negedge div_rst) release_at = $realtime;
+  always @(posedge div_rst) reset_at = $realtime;
+  always @(posedge odt_en) odt_on_at = $realtime;
+  always @(negedge odt_en) odt_off_at = $realtime;
+  always @(posedge preamp_en) preamp_on_at = $realtime;
+  always @(negedge preamp_en) preamp_off_at = $realtime;
+  always @(posedge flush_en) flush_on_at = $realtime;
+  always @(negedge flush_en) flush_off_at = $realtime;
+
+  // END OF THE LAST WRITE: the clk_ser edge that presents its last byte, and drive_en's fall
+  realtime last_byte_at = 0.0, drive_off_at = 0.0;
+
+  always @(posedge clk_ser) begin
+    #1;
+    if (drive_en)
+      last_byte_at = $realtime - 1;
+  end
+
+  always @(negedge drive_en) drive_off_at = $realtime;
 
   // REGISTER PORT
   task automatic reg_set(logic [3:0] addr, logic [15:0] data);
@@ -122,6 +143,15 @@ module tb_logic;
         missed++;
     check(missed == 0, $sformatf("%0d of bits 0 to 63 of the last burst not sampled by exactly one edge (bit 0 by %0d)",
                                  missed, u_read.sampled[0]));
+  endfunction
+
+  // termination and preamps on over every data gate of the run, each falling after its gate closes
+  function automatic void check_turnarounds();
+    check(u_read.turnaround_errors == 0, $sformatf("%0d turnaround faults over %0d data gates", u_read.turnaround_errors,
+                                                   u_read.gates_opened));
+    check(u_read.odt_turnarounds == u_read.gates_opened && u_read.preamp_turnarounds == u_read.gates_opened,
+          $sformatf("termination and preamps off after %0d and %0d of %0d data gates", u_read.odt_turnarounds,
+                    u_read.preamp_turnarounds, u_read.gates_opened));
   endfunction
 
   task automatic do_write();
@@ -319,6 +349,7 @@ module tb_logic;
     check(u_read.short_bursts == 0, $sformatf("%0d bursts short of ten words in %0d", u_read.short_bursts, u_read.bursts));
     check(u_read.unsettled == 0, $sformatf("%0d decisions before Vref settled", u_read.unsettled));
     check_sampled();
+    check_turnarounds();
   endtask
 
   task automatic gate_case();
@@ -345,6 +376,7 @@ module tb_logic;
       end
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
     check(u_read.gates_opened == 12, $sformatf("%0d data gates opened", u_read.gates_opened));
+    check_turnarounds();
   endtask
 
   task automatic prbs_case();
@@ -373,6 +405,7 @@ module tb_logic;
     check(errors > 20, $sformatf("compare at the wrong alignment: %0d errors", errors));
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble", u_read.gate_errors));
     check(u_read.unsettled == 0, $sformatf("%0d decisions before Vref settled", u_read.unsettled));
+    check_turnarounds();
   endtask
 
   // Read training at a corner: no outcome is expected, the codes and the gate times are printed for the bench.
@@ -395,11 +428,20 @@ module tb_logic;
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
     check(u_read.unsettled == 0, $sformatf("%0d decisions before Vref settled", u_read.unsettled));
     check_sampled();
+    check_turnarounds();
     check(enable_at > command_at && release_at > command_at, "last read opened the gate and released the dividers");
+    check(command_at < odt_on_at && odt_on_at < odt_off_at && command_at < preamp_on_at && preamp_on_at < preamp_off_at &&
+          enable_at < disable_at && release_at < reset_at && command_at < flush_on_at && flush_on_at < flush_off_at,
+          "last read raised and dropped every enable of its sequence");
+    check(last_byte_at > 0.0 && drive_off_at > last_byte_at, "a write of this run ended");
     $display("read gate: receiver enable %.1f ps, divider release %.1f ps, first strobe edge %.1f ps after the read command",
              enable_at - command_at, release_at - command_at, u_read.first_edge - command_at);
     $display("first data bit %.1f ps after the read command, %0d UI of preamble toggles ahead of it",
              u_read.data_start - command_at, dut.LARGEST_ALIGNMENT);
+    $display("read sequence: odt_en %.1f to %.1f ps, preamp_en %.1f to %.1f ps, rcv_en %.1f to %.1f ps, div_rst low %.1f to %.1f ps, flush_en %.1f to %.1f ps after the read command; drive_en falls %.1f ps after the clk_ser edge of the last write byte",
+             odt_on_at - command_at, odt_off_at - command_at, preamp_on_at - command_at, preamp_off_at - command_at,
+             enable_at - command_at, disable_at - command_at, release_at - command_at, reset_at - command_at,
+             flush_on_at - command_at, flush_off_at - command_at, drive_off_at - last_byte_at);
   endtask
 
   task automatic regs_case();

@@ -47,6 +47,9 @@ module read_path (
 
   // FIGURES FOR THE BENCH
   int gate_errors, gates_opened, training_gates, bursts, words_in_burst, short_bursts, outside;
+  int turnaround_errors;             // termination or preamps off, or the driver on, over an open data gate
+  int odt_turnarounds, preamp_turnarounds;  // data gates after which each enable fell
+  logic odt_gate, preamp_gate;       // a data gate has closed since the enable rose
   int unsettled;                     // decisions taken with Vref more than a quarter LSB from its code
   int sampled [BITS];                // strobe edges that sampled each bit of the last data burst
 
@@ -80,6 +83,11 @@ module read_path (
     write_index = 0;
     drive_seen = 1'b0;
     gate_errors = 0;
+    turnaround_errors = 0;
+    odt_turnarounds = 0;
+    preamp_turnarounds = 0;
+    odt_gate = 1'b0;
+    preamp_gate = 1'b0;
     gates_opened = 0;
     training_gates = 0;
     bursts = 0;
@@ -177,6 +185,41 @@ module read_path (
     if (rcv_en) begin
       gate_errors++;
       $display("%t divider reset released with the gate open", $realtime);
+    end
+
+  // TERMINATION AND PREAMPS OVER A DATA GATE
+  // Both enables are on at the gate's opening (checked above), stay on while it is open and fall after it closes.
+  always @(posedge odt_en) odt_gate = 1'b0;
+  always @(posedge preamp_en) preamp_gate = 1'b0;
+
+  always @(negedge rcv_en)
+    if (!div_rst) begin
+      odt_gate = odt_en;
+      preamp_gate = preamp_en;
+    end
+
+  always @(negedge odt_en) begin
+    if (rcv_en) begin
+      turnaround_errors++;
+      $display("%t termination off with the gate open", $realtime);
+    end else if (odt_gate)
+      odt_turnarounds++;
+    odt_gate = 1'b0;
+  end
+
+  always @(negedge preamp_en) begin
+    if (rcv_en) begin
+      turnaround_errors++;
+      $display("%t preamps off with the gate open", $realtime);
+    end else if (preamp_gate)
+      preamp_turnarounds++;
+    preamp_gate = 1'b0;
+  end
+
+  always @(posedge drive_en)
+    if (rcv_en && !div_rst) begin
+      turnaround_errors++;
+      $display("%t driver on with a data gate open", $realtime);
     end
 
   // STROBE PATH: flush edges join after the receiver, ahead of the delay line
