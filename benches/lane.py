@@ -39,10 +39,14 @@ RX_WORD_ORDER = ["qr0", "qf0", "qr1", "qf1", "qr2", "qf2", "qr3", "qf3"]
 CLOCK_START = 0.3e-9        # first rising edge of ck200, ck400 and ck800
 FIRST_WORD = 1              # word 0 is the write preamble
 OFF_WORD = FIRST_WORD + 9   # the last word sent, a postamble
-TURN_UI = 2                 # driver off and ODT on, after the last bit leaves the serialiser
-DRAM_READ_AFTER = 1.5 * UI  # termination to driver, after the turnaround
-READ_PREAMBLE_UI = 4                   # static part, where the gate opens
-READ_TOGGLES = max(READ_ALIGNMENTS)    # strobe edges ahead of bit 0, one a UI
+LAST_WORD = FIRST_WORD + WRITE_BITS // 8 - 1
+DRAM_READ_AHEAD = 0.5 * UI  # termination to driver, ahead of the static preamble
+READ_PREAMBLE_UI = training.PREAMBLE_UI  # static part, where the gate opens
+READ_TOGGLES = max(READ_ALIGNMENTS)      # strobe edges ahead of bit 0, one a UI
+
+# the logic's read sequence, each a time after the read command
+SEQUENCE = ["odt_on", "odt_off", "preamp_on", "preamp_off", "enable", "disable", "release", "reset",
+            "flush_on", "flush_off"]
 
 # STROBE SWEEP
 SWEEP_PULSES = 3            # rising strobe edges after the preamble
@@ -61,14 +65,34 @@ MASK_WINDOW_UI = 0.55
 MASK_HEIGHT_V = 0.2
 
 
-def schedule():
-    """Turnaround, DRAM read start, read preamble and first read bit at the DRAM, in seconds."""
-    turn = CLOCK_START + (FIRST_WORD + WRITE_BITS // 8) * WORD + (TX_LATENCY_UI + TURN_UI) * UI
-    read_at = turn + DRAM_READ_AFTER
-    preamble = read_at + 0.5 * UI
-    return {"turn": turn, "read_at": read_at, "preamble": preamble,
-            "first_edge": preamble + READ_PREAMBLE_UI * UI,
-            "first_read": preamble + (READ_PREAMBLE_UI + READ_TOGGLES) * UI}
+def schedule(codes):
+    """Times (s) of the lane's sequence: the write's end, the read command, the logic's enables after it and
+    the DRAM's read.
+
+    drive_en falls codes["drive_off_s"] after the ck200 edge that latches the last written word and reaches
+    the slices TX_LATENCY_UI later, through the serialiser, half a UI later still on DQS, whose serialiser
+    runs on the DQS clocks. The read command is the earliest ck200 rising edge whose termination comes on
+    after both drivers are off. The DRAM drives bit 0 (latency - 1) ck200 cycles after the command, and its
+    strobe reaches the pad one flight time after each drive edge, as in the logic's read-path model.
+    """
+    last_word = CLOCK_START + LAST_WORD * WORD
+    turn = last_word + codes["drive_off_s"] + TX_LATENCY_UI * UI
+    dqs_turn = turn + UI / 2
+    edges = math.ceil((dqs_turn - codes["odt_on_s"] - CLOCK_START) / WORD - 1e-6)
+    command = CLOCK_START + max(edges, 0) * WORD
+    first_read = command + (codes["latency"] - 1) * WORD
+    preamble = first_read - (READ_PREAMBLE_UI + READ_TOGGLES) * UI
+    times = {"last_word": last_word, "turn": turn, "dqs_turn": dqs_turn, "command": command,
+             "read_at": preamble - DRAM_READ_AHEAD, "preamble": preamble,
+             "first_edge": preamble + READ_PREAMBLE_UI * UI, "first_read": first_read,
+             "last_read": first_read + codes["burst_bits"] * UI,
+             "postamble_end": first_read + (codes["burst_bits"] + training.POSTAMBLE_UI) * UI}
+    for name in SEQUENCE:
+        times[name] = command + codes[f"{name}_s"]
+    if not (dqs_turn <= times["odt_on"] < dqs_turn + WORD):
+        raise SimulationError(f"the termination comes on {(times['odt_on'] - dqs_turn) * 1e12:.0f} ps after the "
+                              f"DQS driver turns off, not within one ck200 cycle after it")
+    return times
 
 
 def read_origin(alignment):
@@ -115,6 +139,40 @@ def steps(points, edge=EDGE):
     for (time, value), (_, before) in zip(points[1:], points[:-1]):
         text.append(f"{time - edge / 2:.6g} {before} {time + edge / 2:.6g} {value}")
     return "pwl(" + " ".join(text) + ")"
+
+
+def on_during(spans):
+    """PWL of an enable that is high over the given [start, end) spans, merged where they touch, and low
+    elsewhere."""
+    merged = []
+    for begin, end in sorted(spans):
+        if merged and begin <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([begin, end])
+    points = [(0, "{vdd}" if merged and merged[0][0] <= 0 else 0)]
+    for begin, end in merged:
+        if begin > 0:
+            points.append((begin, "{vdd}"))
+        if math.isfinite(end):
+            points.append((end, 0))
+    return steps(points)
+
+
+def print_sequence(timing, flight, stop):
+    """The lane's sequence in ns and in UI from the read command's ck200 edge."""
+    command = timing["command"]
+    events = [("last written word latched", timing["last_word"]), ("DQ drivers off", timing["turn"]),
+              ("DQS drivers off", timing["dqs_turn"])]
+    events += [(name, timing[name]) for name in SEQUENCE]
+    events += [("DRAM termination to driver", timing["read_at"]), ("static preamble at the pad", timing["preamble"] + flight),
+               ("first preamble toggle at the pad", timing["first_edge"] + flight),
+               ("first data bit at the pad", timing["first_read"] + flight),
+               ("postamble at the pad", timing["last_read"] + flight),
+               ("postamble end at the pad", timing["postamble_end"] + flight), ("end of the run", stop)]
+    print(f"lane sequence: read command at {command * 1e9:.4f} ns; " + ", ".join(
+        f"{name} {moment * 1e9:.4f} ns ({(moment - command) / UI:+.2f} UI)" for name, moment in events
+        if math.isfinite(moment)), flush=True)
 
 
 def smooth_bits(name, node, bits, start, high):
@@ -280,15 +338,13 @@ def strobe_delays(codes, vdd, vref, name):
 
 
 def find_codes(where):
-    """Codes and read gate of the lane from the logic's training on its loop models at this corner.
-
-    Training gives the gate times after the read command and the first strobe edge at the pad on the
-    same scale; the lane keeps their distance to its own first edge at the pad, the first preamble toggle
-    at the DRAM plus the flight time."""
+    """Codes and read sequence of the lane from the logic's training on its loop models at this corner,
+    with the DRAM's burst length from the logic."""
     codes = training.lane_codes(where)
-    first_edge = schedule()["first_edge"] + codes["flight_s"]
-    for name in ("enable", "release"):
-        codes[f"{name}_s"] = first_edge - (codes["first_edge_s"] - codes[f"{name}_s"])
+    codes["burst_bits"] = 8 * training.rtl_parameter("BYTES", "burst_seq.sv")
+    if codes["largest_alignment"] != READ_TOGGLES:
+        raise SimulationError(f"the logic trains alignments up to {codes['largest_alignment']} UI, the DRAM bench "
+                              f"toggles {READ_TOGGLES} UI ahead of bit 0")
     return codes
 
 
@@ -308,7 +364,7 @@ def model_eye(where, codes):
 def lane(codes, where):
     vdd, vddq = where["vdd"], where["vddq"]
     pu_code, pd_code = codes["pu_code"], codes["pd_code"]
-    sent = prbs.prbs7(WRITE_BITS + read_strobe_bits(codes["alignment"]))
+    sent = prbs.prbs7(WRITE_BITS + codes["burst_bits"])
     word_time = lambda word: CLOCK_START + word * WORD
     # A node named like a parameter (vdd) on a subcircuit line of 100 ports or more is replaced by the value.
     lines = ["Vvdd vdd_board 0 {vdd}", "Vvddq vddq_board 0 {vddq}", "Vdram dram_vddq 0 {vddq}"]
@@ -330,42 +386,35 @@ def lane(codes, where):
             points = [(time, f"{{vdd*{value}}}") for time, value in points]
             lines += source(f"{name}{bit}", f"{name}{bit}", steps(points), CLOCK_OHM)
 
-    # turnaround
-    timing = schedule()
-    turn = timing["turn"]
-    on_off = lambda before, after: steps([(0, before), (turn, after)])
-    for group, odt in (("quad", True), ("pair", False)):
-        for prefix in ("", "dqs_"):
-            lines += source(f"{prefix}odt_{group}", f"{prefix}odt_{group}",
-                            on_off(0, "{vdd}" if odt else 0), STATIC_OHM)
-            lines += source(f"{prefix}pu_on_{group}", f"{prefix}pu_on_{group}",
-                            on_off("{vdd}", "{vdd}" if odt else 0), STATIC_OHM)
-            lines += source(f"{prefix}pd_on_{group}", f"{prefix}pd_on_{group}", on_off("{vdd}", 0), STATIC_OHM)
-    lines += source("preamp_en", "preamp_en", on_off(0, "{vdd}"), STATIC_OHM)
+    # turnaround: drive_en through the serialisers, termination and receiver at the logic's own times
+    timing = schedule(codes)
+    turn, first_read = timing["turn"], timing["first_read"]
+    termination = (timing["odt_on"], timing["odt_off"])
+    for prefix, off in (("", turn), ("dqs_", timing["dqs_turn"])):
+        drive = (0.0, off)
+        for group, spans in (("quad", {"odt": [termination], "pu_on": [drive, termination], "pd_on": [drive]}),
+                             ("pair", {"odt": [], "pu_on": [drive], "pd_on": [drive]})):
+            for name, on in spans.items():
+                lines += source(f"{prefix}{name}_{group}", f"{prefix}{name}_{group}", on_during(on), STATIC_OHM)
+    lines += source("preamp_en", "preamp_en", on_during([(timing["preamp_on"], timing["preamp_off"])]), STATIC_OHM)
+    lines += source("rcv_en", "rcv_en", on_during([(timing["enable"], timing["disable"])]), STATIC_OHM)
+    lines += source("div_rst", "div_rst", on_during([(0.0, timing["release"]), (timing["reset"], math.inf)]),
+                    STATIC_OHM)
 
-    # read at the DRAM
-    # The strobe runs on past bit 62 only until the last compared byte leaves the demultiplexers at the
-    # trained alignment, so the DRAM stops one to eight UI later than a normal postamble would.
-    read_at, first_read = timing["read_at"], timing["first_read"]
-    count = read_strobe_bits(codes["alignment"])
+    # read at the DRAM: the logic's whole burst, then a normal postamble, the strobe held low to the end
+    read_at = timing["read_at"]
+    count = codes["burst_bits"]
     idle = int(np.ceil(first_read / UI)) + 1
     start = first_read - idle * UI
     read_bits = sent[WRITE_BITS:WRITE_BITS + count]
-    strobe = dram.strobe(count, READ_PREAMBLE_UI, READ_TOGGLES)
+    strobe = dram.strobe(count, READ_PREAMBLE_UI, READ_TOGGLES) + [0] * training.POSTAMBLE_UI
     lead = [1] * (idle - READ_PREAMBLE_UI - READ_TOGGLES)
-    lines += smooth_bits("drive_dq", "drive_dq", [1] * idle + read_bits + [1] * 4, start, "vddq")
-    lines += smooth_bits("drive_t", "drive_t", lead + strobe + [0] * 4, start, "vddq")
-    lines += smooth_bits("drive_c", "drive_c", lead + [1 - bit for bit in strobe] + [1] * 4, start, "vddq")
+    lines += smooth_bits("drive_dq", "drive_dq", [1] * idle + read_bits + [1], start, "vddq")
+    lines += smooth_bits("drive_t", "drive_t", lead + strobe, start, "vddq")
+    lines += smooth_bits("drive_c", "drive_c", lead + [1 - bit for bit in strobe], start, "vddq")
     lines += [f"Xdram_dq far drive_dq dram_vddq dram_dq read_at={read_at:.6g}",
               f"Xdram_dqs far_t far_c drive_t drive_c dram_vddq dram_dqs read_at={read_at:.6g}",
               "Xch_dq pad far dq_channel", "Xch_t pad_t far_t dq_channel", "Xch_c pad_c far_c dq_channel"]
-
-    # divider release, then receiver enable in the read preamble, placed by the bench
-    # The release comes while the gate is still closed, as phy_ctrl times it, so the first gated edge
-    # starts both dividers at every delay code.
-    enable, release = codes["enable_s"], codes["release_s"]
-    lines += source("rcv_en", "rcv_en", steps([(0, 0), (enable, "{vdd}")]), STATIC_OHM)
-    lines += source("div_rst", "div_rst", steps([(0, "{vdd}"), (release, 0)]), STATIC_OHM)
 
     # codes
     rows, cols = delay_bits(codes["delay_code"])
@@ -379,7 +428,7 @@ def lane(codes, where):
     for group, (offset, copies) in enumerate(NEIGHBOUR_GROUPS):
         lines.append(f"Xneighbour{group} dram_vddq 0 vddq_die vssq_die neighbour_dq offset={offset} copies={copies} "
                      f"start={CLOCK_START + TX_LATENCY_UI * UI:.6g} read_start={first_read:.6g} turn={turn:.6g} "
-                     f"read_at={read_at:.6g} pu_code={pu_code} pd_code={pd_code}")
+                     f"odt_on={timing['odt_on']:.6g} read_at={read_at:.6g} pu_code={pu_code} pd_code={pd_code}")
 
     # The seven other DQ read paths sit on one pad held at VDDQ by their DRAM terminations (60 ohm each, with
     # their pads). They are there for their loads on the strobe clocks, divider outputs and Vref, and their
@@ -400,8 +449,13 @@ def lane(codes, where):
     ports += ["vddq_die", "vssq_die", "vdd_board", "0", "vddq_board", "0"]
     lines.append("Xlane " + " ".join(ports) + " slice_lane")
 
-    # the last strobe edge reaches clk_rise about alignment + 0.7 UI after it leaves the DRAM
-    stop = first_read + codes["flight_s"] + (count - 1 + codes["alignment"] + 2) * UI
+    # The run ends one UI after the gate closes in the postamble, or later if the last compared byte leaves
+    # the demultiplexers later: the strobe edge that takes it reaches clk_rise about alignment + 0.7 UI
+    # after it reaches the pad.
+    needed = read_strobe_bits(codes["alignment"])
+    stop = max(timing["disable"] + UI,
+               first_read + codes["flight_s"] + (needed - 1 + codes["alignment"] + 2) * UI)
+    print_sequence(timing, codes["flight_s"], stop)
     probes = ["v(pad)", "v(far)", "v(far_t)", "v(far_c)", "v(xlane.clk_rise)", "v(xlane.clk_fall)",
               "v(xlane.xrx_dq.amp_p)", "v(xlane.xrx_dq.amp_n)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
@@ -411,10 +465,14 @@ def lane(codes, where):
               f"tran {LARGEST_STEP:.3g} {stop:.6g} 0 {LARGEST_STEP:.3g}",
               "wrdata lane.txt " + " ".join(probes + currents),
               "rusage time totiter traniter tranpoints trantrycut", ".endc"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(lane_deck("Lane: PRBS7 written through DQ0 and read back", *lines), "lane")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     time, columns = spice.read_columns(where["dir"] / "lane.txt", len(probes) + len(currents))
-    return dict(zip(probes + currents, columns)), time, dict(first_read=first_read, release=release, turn=turn,
-                                                             sent=sent, read_count=count)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return dict(zip(probes + currents, columns)), time, dict(first_read=first_read, release=timing["release"],
+                                                             turn=turn, sent=sent, read_count=count, cpu=cpu,
+                                                             stop=stop)
 
 
 def write_figures(time, waves, sent, vdd, vddq):
@@ -567,6 +625,8 @@ def main():
     report("bits_written", write["compared"])
     report("bits_read", read["compared"])
     report("read_strobe_ui", plan["read_count"])
+    for name in ("flush_on", "flush_off"):
+        report(f"{name}_ui", codes[f"{name}_s"] / UI, digits=4)
     report("read_setup_ps", setup * 1e12)
     report("read_hold_ps", hold * 1e12)
     report("read_centre_offset_ui", abs(setup - hold) / 2 / UI)
@@ -590,6 +650,7 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_ngspice_s", children.ru_utime + children.ru_stime)
+    report("cpu_lane_transient_s", plan["cpu"])
     report("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
 
 

@@ -61,3 +61,13 @@ def test_enables_start_and_end_flat():
 def test_no_breakpoint_source():
     assert not re.search(r"(?m)^V\w+ .*pwl", TEXT, re.I)
     assert not re.search(r"(?mi)^V\w+ \w+ \w+\s*$", TEXT)
+
+
+def test_quad_pull_ups_on_over_the_write_and_from_the_termination():
+    body = re.search(r"(?ms)^Bquad .*?\)$", TEXT).group(0)
+    times = re.findall(r"\{(turn|odt_on)([+-]edge/2|\+1)\}", body)
+    levels = re.findall(r"\{(vddq|0)\}", body)
+    assert times == [("turn", "-edge/2"), ("turn", "+edge/2"), ("odt_on", "-edge/2"), ("odt_on", "+edge/2"),
+                     ("odt_on", "+1")]
+    assert levels == ["vddq", "vddq", "0", "0", "vddq", "vddq"]
+    assert re.search(r"(?m)^Xpredriver_quad data read quad_on write ", TEXT)
