@@ -61,7 +61,7 @@ module phy_ctrl (
   logic [9:0]  last_errors;
   logic [4:0]  written, words;
   logic        word_tick, mid, pop, byte_valid, done_toggle, done_seen;
-  logic        write_go, read_go, wr_valid, read_busy;
+  logic        write_go, read_go, wr_valid, read_busy, drive_word, drive_held;
   logic [2:0]  wr_count;
   logic [127:0] wr_word, rd_word;
   logic        rd_valid;
@@ -176,9 +176,20 @@ module phy_ctrl (
 
   serdes_16to8 u_serdes (
     .clk_word, .clk_ser, .rst_n, .mid,
-    .wr_word, .wr_valid, .wr_byte, .drive_en,
+    .wr_word, .wr_valid, .wr_byte, .drive_en(drive_word),
     .rd_byte(fifo_data), .rd_byte_valid(byte_valid), .rd_start(rd_cmd), .rd_word, .rd_valid
   );
+
+  // WRITE POSTAMBLE
+  // The serialiser's enable falls on the clk_ser edge after the last byte, as that byte enters the
+  // serialiser. The driver is held one clk_ser cycle longer, so the last bit leaves the pad first.
+  always_ff @(posedge clk_ser or negedge rst_n)
+    if (!rst_n)
+      drive_held <= 1'b0;
+    else
+      drive_held <= drive_word;
+
+  assign drive_en = drive_word || drive_held;
 
   rd_fifo u_fifo (
     .rd_clk, .clk_ser, .rst_n, .rd_data(rd_byte), .start(rd_cmd), .pop, .data(fifo_data), .written

@@ -73,7 +73,7 @@ module tb_logic;
 
   always @(posedge clk_ser) begin
     #1;
-    if (drive_en)
+    if (dut.drive_word)
       last_byte_at = $realtime - 1;
   end
 
