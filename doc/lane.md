@@ -34,7 +34,7 @@ bank sits between die VDDQ and die VSSQ.
 ## Testbench
 
 The testbench first trains the slice on its model at the corner, then runs the model's write eye at
-the trained ZQ codes, and then runs the lane once with the trained codes and read gate.
+the trained ZQ codes, and then runs the lane once with the trained codes and the logic's read sequence.
 
 `find_codes(where)` calls the training of the logic (`kawddr/training.py`, described in the logic
 document under training at the corner). Training makes short transistor runs of the blocks at the
@@ -45,18 +45,16 @@ Verilator.
 |---|---|
 | `zq_pu_code`, `zq_pd_code` | zq_cal's chopped search on the replica model, with the legs of a 128-code `tx_slice` sweep at the corner |
 | `vref_code`, `delay_code`, `coarse`, `logic_alignment_ui` | read_centring on the read-path model: read levels and the 64 `rx_vref_dac` taps, the strobe delay of `rx_dqs` behind the channel at codes 0 and 127 with the byte's samplers and demultiplexers (m=8), the coarse step, and the read eye of the model's channel |
-| `rcv_en`, `div_rst` edges | phy_ctrl's read gate, trained on the undelayed preamble, as times from the first strobe edge at the pad |
+| read sequence | phy_ctrl's `odt_en`, `preamp_en`, `rcv_en`, `div_rst` and `flush_en` edges of a read at the trained codes, in whole UI after its read command, with the gate trained on the undelayed preamble, and the fall of `drive_en` after the last byte of a write |
 
-The lane keeps the distance that training gives between each gate edge and the first strobe edge at
-the pad. At ss the gate opens 715 ps before that edge, inside the four UI of static preamble, and the
-dividers are released 1,965 ps before it, while the gate is closed.
-
-The bench DRAM's read preamble is four UI of static low, where the gate opens, followed by two UI of
-toggles, as many edges as the largest alignment (2 UI) that read_centring can pick. Delayed strobe edge
-j samples data bit j + alignment, so with the toggles every bit of the burst has its sampling edge at
-every trainable alignment. The strobe runs on after bit 62 only until the clk_rise edge that takes the
-last compared byte out of the demultiplexers, which is 6 UI at alignments 1 and 2 and 14 UI at
-alignment 0. These edges serve the demultiplexers only.
+The lane takes its read sequence from the same training run (see Sequence below). The bench DRAM's
+read preamble is four UI of static low, where the gate opens, followed by two UI of toggles, as many
+edges as the largest alignment (2 UI) that read_centring can pick. Delayed strobe edge j samples data
+bit j + alignment, so with the toggles every bit of the burst has its sampling edge at every trainable
+alignment. The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
+its strobe at a normal postamble of one UI (`POSTAMBLE_UI` of the training). The last compared byte
+then leaves the demultiplexers on the burst's own edges at every alignment: at alignment 0 it needs
+strobe edge 78 of the 82.
 
 The strobe deck of training runs every code that training asks for at both coarse settings, because
 training can pick either. Training asks for codes 0 and 127, so the deck runs four strobe paths, and
@@ -83,8 +81,9 @@ offset 22 and three at offset 107. A neighbour has the lane's own grouping of pr
 (`tx_predriver` and `tx_slice`, m=4 and m=2) at the ZQ codes, fed with its pattern through a
 behavioural pwl source, and drives a lossless line into the DRAM's 60 ohm. An instance of n copies
 multiplies its devices and pad capacitance by n and divides its line impedance, DRAM end and source
-resistors by n. At the lane's turnaround the four pull-ups of each neighbour switch to ODT and the pair
-turns off, and at the lane's `read_at` the neighbour's DRAM end drives its own phase with 40 ohm.
+resistors by n. Both groups of each neighbour turn off with the lane's DQ driver (`turn`), its four
+pull-ups switch to ODT with the lane's termination (`odt_on`), and at the lane's `read_at` the
+neighbour's DRAM end drives its own phase with 40 ohm.
 
 The two offsets give the same number of ones and transitions as seven neighbours at offsets 18, 36 ...
 126 over the lane's bits, within 0.5 %. On a deck of the neighbours alone the mean VDDQ and VSSQ current
@@ -103,7 +102,23 @@ DQ0, which plays PRBS7 from bit 0 over 64 bits as the lane does. The error of ea
 
 ### Sequence
 
-Times are at the serialiser inputs (ck200 edges) or at the DRAM pins, at every corner.
+The write runs on the bench's ck200 grid, and the read takes every enable from phy_ctrl's own read
+sequence in the training run at the corner. Training prints each edge of one read at the trained codes
+in whole UI after the clk_ser and ck800 edge that takes its read command, and the fall of drive_en
+after the clk_ser edge that presents the last byte of a write. The lane places its read command on a
+rising edge of its own ck200 and each enable that many UI after it.
+
+drive_en reaches the slices through the serialiser, so the testbench applies its latency
+(`TX_LATENCY_UI`, 10 UI) to it, and half a UI more on DQS, whose serialiser runs on the DQS clocks.
+The logic holds drive_en for one clk_ser cycle after the last byte has entered the serialiser, so the
+DQ driver turns off eight UI after written bit 63 has left the serialiser. The data reaches the pad
+about 725 ps after the serialiser at tt, and without the extra cycle the driver turned off as bit 63
+reached the pad (see the design note on the write postamble). odt_en, preamp_en, rcv_en and
+div_rst reach the slices at the logic's times. The read command is the earliest ck200 rising edge at
+which the termination comes on after both drivers are off. The DRAM drives bit 0 (latency − 1) ck200
+cycles after the command, the read latency of the logic, and the flight time from the training's
+strobe deck brings it to the pad, as in the logic's read-path model. The enables therefore sit where
+the logic put them against the strobe.
 
 | time | event |
 |---|---|
@@ -112,16 +127,43 @@ Times are at the serialiser inputs (ck200 edges) or at the DRAM pins, at every c
 | 0.3 ns | word 0 latched: the write preamble (DQS low) |
 | 5.3 to 40.3 ns | words 1 to 8 latched: bits 0 to 63 of PRBS7, DQS toggling at the centre of each bit |
 | 11.55 ns | bit 0 leaves the serialiser (10 UI after its ck200 edge) |
-| 45.3 ns | word 9 latched: postamble (DQS low, DQ ones) |
-| 52.8 ns | turnaround: DQ and DQS drivers off, four slices of each pad to ODT |
-| 53.74 ns | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
-| 54.05 ns | DRAM read preamble, DQS_t low for 4 UI |
-| 56.55 ns | first preamble toggle, DQS rising, then one edge a UI |
-| 57.80 ns | DRAM read bit 0 (bit 64 of the period), DQS rising with it |
-| first toggle + flight − 715 ps | `rcv_en` high (training's gate at ss) |
-| first toggle + flight − 1,965 ps | `div_rst` released, while the gate is closed |
-| 57.80 ns + 69 UI | DRAM strobe stops at alignments 1 and 2 (77 UI at alignment 0), DQS low |
-| + 4 UI | end of the run |
+| 40.3 ns | read command, on the ck200 rising edge that latches word 8 |
+
+The read then runs as below, in UI after the read command's edge. Times at the pad add the flight
+time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the tt lane run below.
+
+| UI | event |
+|---|---|
+| 17 to 18 | written bit 63 leaves the serialiser (word 8 latched at 0) |
+| 16 | drive_en falls in the logic |
+| 26 | DQ drivers off (drive_en plus `TX_LATENCY_UI`) |
+| 26.5 | DQS drivers off |
+| 27 | odt_en and preamp_en rise: four slices of each pad to ODT, the pair off, preamps on |
+| 33.5 | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
+| 34 | DRAM read preamble, DQS_t low for 4 UI |
+| 34 + flight | static preamble at the pad |
+| 36 | div_rst falls, while the gate is closed |
+| 38 | rcv_en rises, in the static preamble at the pad |
+| 38 + flight | first preamble toggle at the pad, then one strobe edge a UI |
+| 40 + flight | read bit 0 (bit 64 of the period) at the pad, DQS rising with it |
+| 120 + flight | read bit 79 ends, postamble (DQS_t low) at the pad |
+| 121 + flight | postamble ends at the pad, the bench DRAM holds DQS_t low to the end of the run |
+| 122 | rcv_en falls, in the postamble at the pad, and flush_en rises (not wired in the lane) |
+| 123 | end of the run |
+| 124 | flush_en falls |
+| 136 | div_rst rises |
+| 137 | odt_en and preamp_en fall |
+
+The termination and preamps come on three UI ahead of the gate training window (`AHEAD` of
+read_gate), seven UI plus the flight time before the DRAM's static preamble reaches the pad and 13 UI
+plus the flight time before read bit 0, against the 2 ns that the demux bench gives a preamp before its
+first edge. With the reset latency of six ck200 cycles odt_en rises 27 UI after the command, so a read
+whose command edge is the one at which drive_en falls turns the termination on 17 UI after the driver
+is off. The run ends one UI after the gate closes, or later where the last compared byte leaves the
+demultiplexers later (never at alignments 0 to 2), so the edges after it (flush, divider reset,
+termination and preamps off) lie past the end of the run. The testbench prints the whole sequence in
+ns and UI in a line starting `lane sequence:`, and the flush times as `flush_on_ui` and
+`flush_off_ui`, which no row reads yet.
 
 ### Figures
 
@@ -161,7 +203,8 @@ of the data eye at the sampler inputs.
 | `write_bit_errors`, `read_bit_errors` | each on its own |
 | `bits_written`, `bits_read` | bits decided and compared, counted as they are compared (64 and 63 when every bit arrives) |
 | `logic_alignment_ui` | the alignment that training found, at which the read bits are compared |
-| `read_strobe_ui` | strobed UI that the DRAM drives from bit 0 on |
+| `read_strobe_ui` | strobed UI that the DRAM drives from bit 0 on, the logic's burst |
+| `flush_on_ui`, `flush_off_ui` | flush_en's rise and fall after the read command, not wired in the lane |
 | `read_setup_ps`, `read_hold_ps`, `read_centre_offset_ui` | sides of the read sampling instant in the eye at the sampler inputs, and its distance from the centre |
 | `write_eye_height_mv`, `write_eye_width_ui` | far-end pad, folded over the 64 written bits, at the best phase |
 | `write_mask_opening_mv`, `write_mask_width_ui` | far-end pad, folded about each bit's DQS crossing: a 0.55 UI box and a 200 mV box |
@@ -171,7 +214,7 @@ of the data eye at the sampler inputs.
 | `strobe_lost_pulses`, `strobe_shrunk_pulses`, `strobe_pulse_min_v` | clk_rise pulses of the training strobe deck below half VDD and below 90 % of VDD, and the lowest pulse |
 | `model_write_eye_height_mv`, `model_write_eye_width_ui` | the model's far-end write eye of DQ0 at the same corner, codes and pattern |
 | `eye_height_error_pct`, `eye_width_error_pct` | model against transistors, in percent of the transistor figure |
-| `cpu_s`, `cpu_ngspice_s` | user and system CPU time of the testbench process with its ngspice runs, and of the ngspice runs alone |
+| `cpu_s`, `cpu_ngspice_s`, `cpu_lane_transient_s` | user and system CPU time of the testbench process with its ngspice runs, of the ngspice runs alone, and of the lane transient alone |
 
 The write energy takes the supply current of `tx_dq` and `tx_dqs` over the 64 written bits. The DRAM
 termination and the neighbours are outside it. The bench clock sources charge the clock pins of the

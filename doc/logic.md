@@ -4,8 +4,8 @@ The slice's logic is `phy_ctrl` in rtl/, synthesisable SystemVerilog with one mo
 calibrates the driver against the ZQ reference, trains the read gate and centres the read strobe in
 Vref and delay, generates and checks PRBS7 on all eight DQ, and moves bytes between the core clocks
 and the serialiser and strobe domains. The logic runs on clk_word (100 MHz) and clk_ser (200 MHz, in
-phase). The read gate, divider reset and flush are timed on ck800, both edges, so they move in steps of
-one UI.
+phase). The read gate, the termination and preamp enables, the divider reset and the flush are timed
+on ck800, both edges, so they move in steps of one UI.
 
 | module | function |
 |---|---|
@@ -13,8 +13,8 @@ one UI.
 | regs | register port on clk_word |
 | zq_cal | chopped pull-up search on the pad node, then chopped pull-down search on the inner node |
 | read_centring | gate training, then the Vref by delay error map per coarse setting and alignment |
-| read_gate | rcv_en, div_rst and flush_en on ck800, and the preamble samples for gate training |
-| burst_seq | read command, ODT and preamp enables, fixed-count FIFO read on clk_ser |
+| read_gate | odt_en, preamp_en, rcv_en, div_rst and flush_en on ck800, and the preamble samples for gate training |
+| burst_seq | read command and fixed-count FIFO read on clk_ser |
 | prbs_gen, prbs_check | PRBS7, 16 bits a clk_word per DQ; one checker per DQ and bit alignment |
 | serdes_16to8 | write 16:8 and read 8:16 between clk_word and clk_ser |
 | rd_fifo | four-word FIFO from rd_clk into clk_ser with a Gray write count |
@@ -31,8 +31,8 @@ one UI.
 | wr_byte | out | 64 | write bytes on clk_ser, DQ d in bits 8d+7 to 8d, bit 0 first on the wire |
 | rd_byte | in | 64 | read bytes from the demultiplexers, same order, taken on rd_clk |
 | rd_cmd | out | 1 | read command, one clk_ser cycle |
-| drive_en | out | 1 | driver on for the write burst |
-| odt_en, preamp_en | out | 1 | termination and preamplifiers on from the read command to the end of the burst |
+| drive_en | out | 1 | driver on for the write burst and one clk_ser cycle after it, so the last bit leaves the pad first |
+| odt_en, preamp_en | out | 1 | termination and preamplifiers on from three UI before the gate training window to the divider reset after the drain |
 | rcv_en | out | 1 | read gate, the DQS receiver enable |
 | div_rst | out | 1 | strobe divider reset, high when idle |
 | flush_en | out | 1 | one ck800 cycle of flush edges into the strobe path after the gate closes |
@@ -103,7 +103,9 @@ A full training writes one PRBS burst, trains the gate, then sweeps.
   UI or more wherever the edge falls in its UI. Data reads release div_rst two UI before the gate opens
   and close the gate 84 UI after it opens, in the postamble. One ck800 cycle of flush edges follows,
   and div_rst is reasserted 14 UI after the gate closes, when the flush edges have left the longest
-  delay.
+  delay. odt_en and preamp_en rise three UI (AHEAD) before the training window, on every read,
+  training reads included, and fall with div_rst, or one UI later so that they fall on the edge of
+  their rise's parity.
 - **Map.** For each of the two coarse settings of rx_dqs (COARSE_SETTINGS of phy_ctrl, although the
   coarse output has two bits), 32 Vref rows (even codes) are swept over fine codes 0 to 127, one
   read burst a point. Each burst is compared at bit alignments 0, 1 and 2 UI at once, 64 bits on each
@@ -181,7 +183,9 @@ diamond eye given by its time edges at the sampler inputs and its height about a
 wrong outside. Vref follows each code change as a first-order step whose time constant brings a
 62-code step within a quarter LSB in vref_settle_ns. The model flags a gate that opens outside the
 static preamble or before the turnaround, that closes outside the postamble, a divider released with
-the gate open, and a burst short of ten words. It counts the decisions taken with Vref more than a
+the gate open, and a burst short of ten words. It flags odt_en or preamp_en falling while a gate is
+open and drive_en rising over a data gate, and counts the data gates after which each enable fell;
+every read, gate, PRBS and training case checks that each data gate had both. It counts the decisions taken with Vref more than a
 quarter LSB from its code, and the strobe edges that sampled each bit of the last burst. Every read
 and training case checks that no decision was unsettled and that bits 0 to 63 of its last burst were
 each sampled exactly once, and the host waits 1.5 times vref_settle_ns after its own Vref writes.
@@ -292,8 +296,11 @@ then applies to rx_vref_dac directly.
 The case kind `train` runs one full read training and one read at the trained codes, with no
 expected outcome. It prints the codes and the gate of that read: the receiver enable's rise, the
 divider reset's release and the first strobe edge at the pad (the first of the preamble's toggles),
-each measured from the clk_ser edge that takes the read command. A bench that starts the DRAM's strobe on a ck800 rising edge places
-rcv_en and div_rst that far ahead of its own first pad edge. The ZQ step runs the `zq` kind, whose
+each measured from the clk_ser edge that takes the read command. A second line, `read sequence:`, gives
+the rise and fall of odt_en, preamp_en, rcv_en and flush_en and the fall and rise of div_rst of the same
+read from the same edge, and the fall of drive_en after the clk_ser edge that presents the last byte
+of the training's write. Every time of that line is a whole number of UI, and the parser refuses it
+otherwise. The lane places each enable that far after its own read command. The ZQ step runs the `zq` kind, whose
 checks hold the codes to the model's crossing. A failed check, a ZQ time-out, a missing or unreadable
 output line, a coarse setting past the single coarse bit of rx_dqs, or a lost strobe pulse stops the
 bench.
@@ -343,7 +350,7 @@ At ff no run is closed any more (the design note on the clipped run at ff). The 
 now the first of the two toggles ahead of bit 0, 1250 ps before bit 0's edge.
 
 The zq and pdn benches and the model bench's driver block take their ZQ codes this way.
-`training.lane_codes()` gives the lane all of its codes and gate times. The psij bench still
+`training.lane_codes()` gives the lane all of its codes and its read sequence. The psij bench still
 searches its own code at coarse low. The logic trains coarse high at tt, and the psij bench's stage
 chain follows the coarse bypass. Through the coarse group it would have to read the nodes c[0] to
 c[12] of dqs_delay_coarse, and ngspice takes `v(x.c[0])` as an index into a vector.
