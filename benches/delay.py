@@ -77,6 +77,15 @@ def dqs_drive():
     ]
 
 
+def strobe_controls():
+    """flush_en low and the byte's ck800 running, its rising edges at the DQS_t rising crossings."""
+    return [
+        "Rflush flush_en vss 1k",
+        f"Vck800 ck800_source 0 PULSE(0 {{vdd}} {FIRST - EDGE / 2:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        "Rck800 ck800_source ck800 100",
+    ]
+
+
 def lane_load():
     """The byte's samplers on each strobe and its demultiplexers on the divider outputs."""
     return [
@@ -112,7 +121,8 @@ def strobe_deck(codes, starts, data, coarse=0):
         "Rcoarse coarse_source coarse 1k",
         *code_sources(codes, starts),
 
-        "Xstrobe dqs_t dqs_c en coarse " + " ".join(BITS)
+        *strobe_controls(),
+        "Xstrobe dqs_t dqs_c en flush_en ck800 coarse " + " ".join(BITS)
         + " rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_dqs",
         *lane_load(),
 
@@ -196,7 +206,8 @@ def preamble_deck(data):
         *[line for bit in BITS for line in code_source(bit, lambda change, bit=bit: levels(change[1])[bit])],
         *code_source("coarse", lambda change: change[2]),
 
-        "Xstrobe dqs_t dqs_c en coarse " + " ".join(BITS)
+        *strobe_controls(),
+        "Xstrobe dqs_t dqs_c en flush_en ck800 coarse " + " ".join(BITS)
         + " rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_dqs",
         *lane_load(),
 

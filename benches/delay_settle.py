@@ -3,7 +3,7 @@ import resource
 import sys
 from pathlib import Path
 
-from benches.delay import EDGE, FIRST, PERIOD, RELTOL, STEP, dqs_drive, lane_load
+from benches.delay import EDGE, FIRST, PERIOD, RELTOL, STEP, dqs_drive, lane_load, strobe_controls
 from kawddr.delay_code import levels
 from kawddr.spice import ROOT, SimulationError, read_columns, run
 from kawddr.strobe_delay import MeasurementError, crossings, paired_delays
@@ -45,7 +45,8 @@ def settle_deck(header, netlist, schedule, data):
         "Vrst rst 0 0",
         "Vcoarse coarse 0 0",
         *code_sources(schedule),
-        "Xstrobe dqs_t dqs_c en coarse " + " ".join(BITS)
+        *strobe_controls(),
+        "Xstrobe dqs_t dqs_c en flush_en ck800 coarse " + " ".join(BITS)
         + " rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss rx_dqs",
         *lane_load(),
         f".options klu reltol={RELTOL}",

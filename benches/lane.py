@@ -192,6 +192,8 @@ def strobe_deck(settings, vref):
               "Xch_t pad_t far_t dq_channel", "Xch_c pad_c far_c dq_channel",
               "Rodt_t pad_t vq 60", "Rodt_c pad_c vq 60"]
     lines += static("en", "en", "{vdd}")
+    lines += static("flush", "flush_en", 0)
+    lines += clock("ck800", "ck800", 2 * UI, start, False)
     lines += source("rst", "rst", steps([(0, "{vdd}"), (start + 3 * UI, 0)]), STATIC_OHM)
     lines += ["Vlow low_src 0 0", "Rlow low_src low 100", "Vhigh high_src 0 {vdd}", "Rhigh high_src high 100"]
 
@@ -202,7 +204,7 @@ def strobe_deck(settings, vref):
     for index, (coarse, code) in enumerate(settings):
         rows, cols = delay_bits(code)
         pins = " ".join("high" if bit else "low" for bit in [coarse] + rows + cols)
-        lines.append(f"Xs{index} pad_t pad_c en {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
+        lines.append(f"Xs{index} pad_t pad_c en flush_en ck800 {pins} rst rise{index} fall{index} c2r{index} c4r{index} "
                      f"c2f{index} c4f{index} vd 0 rx_dqs")
         lines += [f"Xsr{index} quiet vref rise{index} sr{index} srb{index} vd 0 rx_sampler m=8",
                   f"Xsf{index} quiet vref fall{index} sf{index} sfb{index} vd 0 rx_sampler m=8",
@@ -386,13 +388,16 @@ def lane(codes, where):
     # data would need seven more channels and DRAM drivers; their supply current is in the neighbours.
     lines += [f"Rterm_others others_pad dram_vddq {60 / NEIGHBOURS:.4g}", f"Cpad_others others_pad 0 {0.2 * NEIGHBOURS:.3g}p"]
 
+    # no flush edges yet: the DRAM's strobe runs on past the last compared bit
+    lines += static("flush", "flush_en", 0)
+
     ports = ["pad", "pad_t", "pad_c", "others_pad"]
     ports += [f"d{bit}" for bit in range(8)] + [f"dt{bit}" for bit in range(8)] + [f"dc{bit}" for bit in range(8)]
     ports += ["ck200", "ck200b", "ck400", "ck400b", "ck800", "ck800b"]
     ports += ["dqs_ck200", "dqs_ck200b", "dqs_ck400", "dqs_ck400b", "dqs_ck800", "dqs_ck800b"]
     for prefix in ("", "dqs_"):
         ports += [f"{prefix}{name}_{group}" for name in ("odt", "pu_on", "pd_on") for group in ("quad", "pair")]
-    ports += ["rcv_en", "div_rst", "preamp_en"]
+    ports += ["rcv_en", "flush_en", "div_rst", "preamp_en"]
     ports += [f"pu_code{bit}" for bit in range(ZQ_BITS - 1, -1, -1)] + [f"pd_code{bit}" for bit in range(ZQ_BITS - 1, -1, -1)]
     ports += [f"vref_code{bit}" for bit in range(5, -1, -1)]
     ports += ["coarse"] + [f"row{bit}" for bit in range(7, -1, -1)] + [f"col{bit}" for bit in range(15, -1, -1)]

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from benches.delay import FIRST, PERIOD, RELTOL, STEP, WARM, dqs_drive, lane_load
+from benches.delay import FIRST, PERIOD, RELTOL, STEP, WARM, dqs_drive, lane_load, strobe_controls
 from kawddr.delay_code import LARGEST, levels
 from kawddr.spice import ROOT, SimulationError, corner, deck, read_columns, report, run
 from kawddr.strobe_delay import MeasurementError, crossings, paired_delays
@@ -12,8 +12,8 @@ CYCLES = 8          # DQS cycles a run, the first WARM of them not measured
 CODES = (0, LARGEST)
 VECTORS = "v(dqs_t) v(dqs_c) v(strobe) v(clk_rise) v(clk_fall)"
 
-# the receiver that drives the line and the loads that the byte puts on its outputs, as schematics
-NEIGHBOURS = ("rx_dqs_receiver", "rx_sampler", "rx_strobe_divider", "rx_demux")
+# the receiver and flush stage that drive the line and the loads that the byte puts on its outputs, as schematics
+NEIGHBOURS = ("rx_dqs_receiver", "dqs_flush", "rx_sampler", "rx_strobe_divider", "rx_demux")
 
 
 def neighbour_includes():
@@ -41,7 +41,9 @@ def line_deck(code, data):
         "Rcoarse coarse 0 1k",
         *[f"R{bit} {bit} {'vdd' if level else 'vss'} 1k" for bit, level in bits.items()],
 
-        "Xreceiver dqs_t dqs_c en strobe vdd vss rx_dqs_receiver",
+        *strobe_controls(),
+        "Xreceiver dqs_t dqs_c en strobe_b vdd vss rx_dqs_receiver",
+        "Xflush strobe_b flush_en ck800 strobe vdd vss dqs_flush",
         "Xline strobe coarse " + " ".join(bits) + " clk_rise clk_fall vdd vss dqs_delay_line",
 
         # BYTE LOAD

@@ -60,8 +60,10 @@ GROWTH = ((608.6e-12, 0.00674), (831.6e-12, 0.00711), (1164.8e-12, 0.00852))
 
 SUPPLY_NODE = "vdd_path"
 RECEIVER = "xstrobe.xreceiver"  # instance names inside the rx_dqs level
+FLUSH = "xstrobe.xflush"
 LINE = "xstrobe.xline"
-RECEIVER_OUT = "xstrobe.strobe"
+RECEIVER_OUT = "xstrobe.strobe_b"
+STROBE = "xstrobe.strobe"
 OUTPUT = {"rise": "clk_rise", "fall": "clk_fall"}
 COARSE_IDLE = {0: "xcoarse.c0", 1: "xcoarse.bypass"}  # first node of the branch that each setting holds still,
                                                        # named as in the schematic
@@ -127,16 +129,19 @@ def stage_path(lines, start, end, supplies=("vdd", "vss"), blocked=()):
 
 def chain_candidates(netlist, coarse=0):
     """Every node on the receiver and delay-line path to each strobe output, in order, at a coarse setting."""
-    for cell in ("rx_dqs_receiver", "dqs_delay_line", "rx_strobe_divider", "rx_sampler"):
+    for cell in ("rx_dqs_receiver", "dqs_flush", "dqs_delay_line", "rx_strobe_divider", "rx_sampler"):
         subcircuit(netlist, cell)
     _, receiver = subcircuit(netlist, "rx_dqs_receiver")
+    _, flush = subcircuit(netlist, "dqs_flush")
     _, line = flattened(netlist, "dqs_delay_line")
     try:
         idle = inner_net(netlist, "dqs_delay_line", COARSE_IDLE[coarse])
     except NetlistError as failure:
         raise SimulationError(str(failure)) from None
-    front = [RECEIVER_OUT if node == "out" else f"{RECEIVER}.{node}"
-             for node in stage_path(receiver, "dqs_t", "out")]
+    front = [RECEIVER_OUT if node == "out_b" else f"{RECEIVER}.{node}"
+             for node in stage_path(receiver, "dqs_t", "out_b")]
+    front += [STROBE if node == "strobe" else f"{FLUSH}.{node}"
+              for node in stage_path(flush, "strobe_b", "strobe")]
     return {edge: front + [node if node == output else f"{LINE}.{node}"
                            for node in stage_path(line, "in", output, blocked=(idle,))]
             for edge, output in OUTPUT.items()}
@@ -163,7 +168,12 @@ def bench(code, supply, dqs, coarse=0):
         f"Rrst rst 0 {LOGIC_OHM}",
         *[f"R{bit} {bit} {SUPPLY_NODE if level else 0} {LOGIC_OHM}" for bit, level in bits.items()],
         f"Rcoarse coarse {SUPPLY_NODE if coarse else 0} {LOGIC_OHM}",
-        "Xstrobe dqs_t dqs_c en coarse " + " ".join(bits)
+        f"Rflush flush_en 0 {LOGIC_OHM}",
+
+        # the byte's ck800, rising at the DQS_t rising crossings, from a clean clock
+        f"Vck800 ck800_source 0 PULSE(0 {{vdd}} {FIRST - EDGE / 2:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        "Rck800 ck800_source ck800 100",
+        "Xstrobe dqs_t dqs_c en flush_en ck800 coarse " + " ".join(bits)
         + f" rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall {SUPPLY_NODE} 0 rx_dqs",
 
         # LANE LOAD: the byte's samplers on each strobe, data held near vref

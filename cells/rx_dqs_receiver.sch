@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {DQS receiver: NMOS pair, mirrored loads into one push-pull node, one inverter; en is the read gate} -300 -560 0 0 0.3 0.3 {}
+T {DQS receiver: NMOS pair, mirrored loads into one push-pull node out_b, low while DQS_t is high; en is the read gate; dqs_flush is its output stage} -300 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=dqs_t}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=dqs_c}
 C {ipin.sym} -300 60 0 0 {name=p3 lab=en}
-C {opin.sym} 900 -200 0 0 {name=p4 lab=out}
+C {opin.sym} 900 -340 0 0 {name=p4 lab=out_b}
 C {iopin.sym} -300 -480 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -450 0 0 {name=p6 lab=vss}
 T {INPUT PAIR} -100 -160 0 0 0.2 0.2 {}
@@ -71,31 +71,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 480 -270 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model
 N 420 -270 460 -270 {lab=x}
 C {lab_pin.sym} 500 -270 2 0 {name=l23 lab=vss}
 C {lab_pin.sym} 500 -240 0 0 {name=l24 lab=vss}
-N 500 -390 500 -300 {lab=a}
-N 500 -340 700 -340 {lab=a}
-C {lab_pin.sym} 560 -340 0 1 {name=l25 lab=a}
+N 500 -390 500 -300 {lab=out_b}
+N 500 -340 900 -340 {lab=out_b}
+C {lab_pin.sym} 560 -340 0 1 {name=l25 lab=out_b}
 T {4u and 3u: push and pull of the node near equal at every corner} 520 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -420 0 0 {name=l26 lab=en}
 C {lab_pin.sym} 620 -450 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 620 -420 2 0 {name=l28 lab=vdd}
-N 620 -390 620 -340 {lab=a}
-T {0.5u: holds the node high, so out stays low while the gate is closed} 640 -460 0 0 0.15 0.15 {}
-T {OUTPUT} 700 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -230 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -170 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 700 -340 700 -170 {lab=a}
-N 700 -230 720 -230 {lab=a}
-N 700 -170 720 -170 {lab=a}
-C {lab_pin.sym} 760 -260 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 760 -230 2 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 760 -170 2 0 {name=l31 lab=vss}
-C {lab_pin.sym} 760 -140 0 0 {name=l32 lab=vss}
-N 760 -200 900 -200 {lab=out}
-T {2u/4u: drives the coarse section's two input gates} 780 -150 0 0 0.15 0.15 {}
+N 620 -390 620 -340 {lab=out_b}
+T {0.5u: holds the node high, so the strobe stays low while the gate is closed} 640 -460 0 0 0.15 0.15 {}
 C {capa.sym} 640 -100 0 0 {name=Cwire1 m=1 value=1f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 640 -130 0 0 {name=l33 lab=a}
+C {lab_pin.sym} 640 -130 0 0 {name=l33 lab=out_b}
 C {lab_pin.sym} 640 -70 0 0 {name=l34 lab=vss}
-C {capa.sym} 840 -100 0 0 {name=Cwire2 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 840 -130 0 0 {name=l35 lab=out}
-C {lab_pin.sym} 840 -70 0 0 {name=l36 lab=vss}

@@ -17,8 +17,8 @@ B 5 -82.5 17.5 -77.5 22.5 {name=dqs_c dir=in}
 T {dqs_c} -75 15 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=en dir=in}
 T {en} -75 35 0 0 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
-T {out} 75 -5 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=out_b dir=out}
+T {out_b} 75 -5 0 1 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=vdd dir=inout}
 T {vdd} -75 55 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}

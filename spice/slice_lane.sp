@@ -7,7 +7,7 @@
 + dqs_ck200 dqs_ck200b dqs_ck400 dqs_ck400b dqs_ck800 dqs_ck800b
 + odt_quad odt_pair pu_on_quad pu_on_pair pd_on_quad pd_on_pair
 + dqs_odt_quad dqs_odt_pair dqs_pu_on_quad dqs_pu_on_pair dqs_pd_on_quad dqs_pd_on_pair
-+ rcv_en div_rst preamp_en
++ rcv_en flush_en div_rst preamp_en
 + pu_code6 pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 + pd_code6 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
 + vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
@@ -39,7 +39,7 @@ Xtx_dqs dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 
 * READ
 Xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref vddq_die vssq_die rx_vref_dac
-Xrx_dqs dqs_pad_t dqs_pad_c rcv_en coarse row7 row6 row5 row4 row3 row2 row1 row0
+Xrx_dqs dqs_pad_t dqs_pad_c rcv_en flush_en ck800 coarse row7 row6 row5 row4 row3 row2 row1 row0
 + col15 col14 col13 col12 col11 col10 col9 col8 col7 col6 col5 col4 col3 col2 col1 col0
 + div_rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd_die vss rx_dqs
 Xrx_dq dq_pad vref preamp_en clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall

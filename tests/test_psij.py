@@ -249,6 +249,7 @@ def test_chain_candidates_follow_the_coarse_setting_in_both_netlists():
             assert flat[edge] == [node.replace("xline.xcoarse.", "xline.xcoarse_").replace("xline.xdriver.",
                                                                                             "xline.xdriver_")
                                   for node in hierarchical[edge]]
+        assert hierarchical["rise"][:2] == ["xstrobe.strobe_b", "xstrobe.strobe"]
         assert hierarchical["rise"][-2:] == ["xstrobe.xline.xdriver.r1", "clk_rise"]
         assert flat["fall"][-3:] == ["xstrobe.xline.xdriver_f1", "xstrobe.xline.xdriver_f2", "clk_fall"]
 

@@ -1,10 +1,18 @@
-* Strobe path of two stages and one unit cap, in the schematic's hierarchy
+* Strobe path of two stages, the flush stage and one unit cap, in the schematic's hierarchy
 
-.subckt rx_dqs_receiver dqs_t dqs_c en out vdd vss
-XMP1 first dqs_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMN1 first dqs_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMP2 out first vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMN2 out first vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.subckt rx_dqs_receiver dqs_t dqs_c en out_b vdd vss
+XMP1 out_b dqs_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMN1 out_b dqs_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+
+.subckt dqs_flush strobe_b flush_en ck800 strobe vdd vss
+XMgpa flush_b flush_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMgna flush_b flush_en gate_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMgnb gate_mid ck800 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMopa strobe strobe_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMopb strobe flush_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMona strobe strobe_b out_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMonb out_mid flush_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 .ends
 
 .subckt dqs_delay_line in coarse row0 col0 clk_rise clk_fall vdd vss
