@@ -18,7 +18,7 @@ module read_gate #(
   localparam int BURST  = TOGGLES + 80;  // UI of strobe edges a burst, preamble toggles included
   localparam int SPAN   = 32;        // UI sampled in training
   localparam int LEAD   = 2;         // UI from the divider release to the gate, and from the gate to the first edge
-  localparam int FLUSH  = 2;         // UI of flush, one rising and one falling edge
+  localparam int FLUSH  = 6;         // UI of flush, three ck800 pulses after the DRAM's last edge
   localparam int DRAIN  = 12;        // UI for the flush edges to leave the longest delay setting
   localparam int FINISH = 160;       // UI after the window start when the timer stops
 

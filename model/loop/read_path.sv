@@ -38,6 +38,7 @@ module read_path (
   logic dqs_driven, dqs_level, noise;
   logic in_preamble, in_postamble;  // in_preamble: its static part only
   logic strobe, strobe_delayed;
+  logic flush_held;                  // flush_en as the flush stage's latch holds it
   int   edge_count;
   logic [7:0] assembling [8];
   int   lfsr;
@@ -180,7 +181,13 @@ module read_path (
     end
 
   // STROBE PATH: flush edges join after the receiver, ahead of the delay line
-  assign strobe = dqs_rcv || (flush_en && ck800);
+  // flush_en is latched while ck800 is low, as dqs_flush does, so every flush pulse is a whole ck800
+  // high phase whichever ck800 edge flush_en changes on
+  always_latch
+    if (!ck800)
+      flush_held = flush_en;
+
+  assign strobe = dqs_rcv || (flush_held && ck800);
 
   always @(strobe) begin
     automatic logic level = strobe;

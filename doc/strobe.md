@@ -1,12 +1,13 @@
 # Read strobe path
 
 The read strobe path turns the DRAM's differential DQS into the two sampling clocks of the byte and
-the demultiplexer clocks. rx_dqs_receiver compares DQS_t with DQS_c and gives a full-swing strobe.
-Its enable is the read gate. dqs_delay_line delays the strobe by a coarse setting and a fine code
+the demultiplexer clocks. rx_dqs_receiver compares DQS_t with DQS_c, and dqs_flush, its output
+stage, gives a full-swing strobe into which it can join flush pulses after a burst. The receiver's
+enable is the read gate. dqs_delay_line delays the strobe by a coarse setting and a fine code
 from the logic and splits it into clk_rise, which rises after a rising DQS edge, and clk_fall, which
 rises after a falling DQS edge. Each clock drives the eight samplers of its edge and one half of
 rx_strobe_divider, whose four outputs clock the byte's sixteen demultiplexers. The level rx_dqs
-(hand-written SPICE) holds the three blocks and the routes of the six strobe nets across the byte.
+(hand-written SPICE) holds the four blocks and the routes of the six strobe nets across the byte.
 
 The delay line is drawn, and every bench that carries it simulates its extracted netlist (capacitance
 only). The section Schematic and extracted line gives the delay rows on both. The other figures below
@@ -17,18 +18,21 @@ names its run.
 
 | block | ports | supply |
 |---|---|---|
-| rx_dqs (spice) | dqs_t dqs_c en coarse row7..row0 col15..col0 rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
-| rx_dqs_receiver | dqs_t dqs_c en out vdd vss | VDD |
+| rx_dqs (spice) | dqs_t dqs_c en flush_en ck800 coarse row7..row0 col15..col0 rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
+| rx_dqs_receiver | dqs_t dqs_c en out_b vdd vss | VDD |
+| dqs_flush | strobe_b flush_en ck800 strobe vdd vss | VDD |
 | dqs_delay_line | in coarse row7..row0 col15..col0 clk_rise clk_fall vdd vss | VDD |
 | rx_strobe_divider | clk_rise clk_fall rst ck2_rise ck4_rise ck2_fall ck4_fall vdd vss | VDD |
 | rx_demux | d ck2 ck4 q3 q2 q1 q0 vdd vss | VDD |
 
-- en is the read gate, active high. With en low the tail is off, no current flows and out is held
-  low, which matches the preamble level of DQS (DQS_t low). The logic opens it in the static part
+- en is the read gate, active high. With en low the tail is off, no current flows and out_b is held
+  high, so the strobe is low, which matches the preamble level of DQS (DQS_t low). The logic opens it in the static part
   of the read preamble, timed on the undelayed strobe, so neither the coarse setting nor the fine
   code moves it.
-- With en high and both inputs at the same level (bus idle and terminated) out is undefined, so en
+- With en high and both inputs at the same level (bus idle and terminated) out_b is undefined, so en
   stays low until the DRAM drives the preamble.
+- flush_en is asserted by read_gate for FLUSH UI after the gate closes, and ck800 is the byte's
+  800 MHz DQ clock. Each ck800 high phase in that window becomes one strobe pulse.
 - rst is released while the gate is still closed, so the first gated edge starts the dividers.
 - coarse and the code bits are static levels, and the logic changes every bit of a code on one
   clock edge. A new code has settled by the first strobe edge that reaches the line 450 ps after its
@@ -40,7 +44,44 @@ names its run.
 An NMOS pair (4 um each) with a tail switch on en feeds two PMOS diode loads. Each diode is mirrored
 with a gain of 2, one side directly onto the output node and the other through an NMOS mirror of
 gain 1.5, so the node is pushed and pulled with near-equal strength. A 0.5 um PMOS on en holds the
-node high while the gate is closed, and one inverter gives out.
+node high while the gate is closed. That node is the receiver's output out_b, low while DQS_t is
+high, and dqs_flush drives the line from it.
+
+## Flush stage
+
+dqs_flush is the strobe path's output stage. It takes the place of the inverter that used to end the
+receiver, so the strobe passes the same number of stages, and it joins the flush pulses into the
+strobe ahead of the delay line:
+
+    strobe = NOT out_b OR (flush_en AND ck800)
+
+After the postamble the DRAM's strobe stops low and out_b is held high, so the flush pulses are the
+only edges that reach the line, the dividers and the demultiplexers.
+
+- Output stage. A NAND of out_b and flush_b drives the line input. The out_b PMOS keeps the former
+  inverter's 4 um, so the rising strobe keeps its drive. The two series NMOS are 4 um each, twice
+  the former 2 um, with out_b on the device next to the output. The flush_b PMOS is 2 um, because
+  only the flush pulses use it.
+- Latch. A transmission-gate latch (0.5 um NMOS, 1 um PMOS, weak 0.3/0.5 um feedback) passes
+  flush_en while ck800 is low and holds it while ck800 is high. Each flush pulse is therefore a
+  whole ck800 high phase, whichever ck800 edge flush_en changes on. read_gate changes flush_en on
+  the rising edge for an even gate position and on the falling edge for an odd one. Without the
+  latch a change on the rising edge would leave a runt pulse as wide as the logic's clock to output.
+- Flush NAND. A 2 um NAND of the latched flush_en and ck800 gives flush_b, which drives both flush
+  gates of the output stage. ck800 sits at the foot of its stack, away from flush_b.
+- During a burst flush_en is low and flush_b is held high by its PMOS, so ck800 only switches the
+  latch, the clock inverter and the foot device. Every bench that times the strobe path (delay,
+  psij, line, the lane's strobe sweep) runs ck800 at 800 MHz with its rising edges at the DQS_t
+  rising crossings, so that coupling is in its figures. The psij bench takes ck800 from a clean
+  source, so the clock's own supply sensitivity is not in it.
+
+read_gate asserts flush_en for FLUSH = 6 UI from the ck800 edge that closes the gate, which gives
+three pulses. The logic takes ten words a burst. The tenth ends two strobe edges before the DRAM's
+last one at every alignment, and the lane reads byte j at clk_rise edge 4j + 8 after the release,
+so the tenth word is read on the fifth edge after the DRAM's last. The partial eleventh word holds
+the last bits of the burst at alignments 0 and 1, which lie past the 64 bits that the checkers
+compare. div_rst stays released for DRAIN = 12 UI after the flush window, while the flush pulses
+cross the longest delay setting.
 
 ## Delay line
 
@@ -335,8 +376,8 @@ the receiver) is low, and every node inverts with the strobe high.
 
 | stage | devices | input | output | output with strobe low |
 |---|---|---|---|---|
-| receiver input stage | M1 to M10 | dqs_t, dqs_c | a | high |
-| receiver output | M11, M12 | a | out (line in) | low |
+| receiver input stage | M1 to M10 | dqs_t, dqs_c | out_b | high |
+| flush output stage | xflush Mopa, Mona | out_b | strobe (line in) | low |
 | bypass NAND | xcoarse MAP1, MAN1 | in | bypass | high |
 | output NAND | xcoarse MOP1, MON1 | bypass | line_in | low |
 | line stage 1 to 16 | xstage1 to xstage16 | line_in, n1 .. n15 | n1 .. n16 | n1 high, n2 low, alternating, n16 low |
@@ -406,6 +447,32 @@ of the pulse, not for its width at clk_rise, because load moves the two edges of
 different amounts. Code 0 keeps the first burst, since the first pulse after the gate opens came
 out narrowest at code 0 in the earlier six-burst case (532.7 ps at ss, against 556.5 to 577.5 ps
 at the later bursts, `signoff sim` at 661ab13).
+
+### Flush
+
+The flush bench (benches/flush.py) puts two rx_dqs instances, at coarse low code 0 and at coarse
+high code 127, behind the DQS channel and the DRAM driver, each with the byte's samplers and
+demultiplexers (m=8) as the lane's strobe sweep loads it. The DRAM sends one UI of idle bus, three
+UI of static preamble, two toggles, sixteen bits and a one-UI postamble, and then releases the bus.
+It reads FLUSH, DRAIN and LEAD from read_gate and runs twice at each corner.
+
+- Probe run. A burst of four edges gives the flight time and each setting's strobe delay, and a
+  third instance with the receiver's former output inverter in place of dqs_flush gives the added
+  insertion at coarse low code 0 (added_insertion_rise_ps, added_insertion_fall_ps).
+- Flush run. The DRAM is moved so that its pad edges fall midway between ck800 edges. The divider
+  reset is released two UI before the gate opens in the static preamble, the gate closes on the
+  rising ck800 edge in the postamble, and flush_en follows for FLUSH UI, each 100 ps after its ck800
+  edge as a logic flop gives it. A rising edge is the case that would leave a runt without the
+  latch. Each sampler sees a PRBS7 phase centred on its own strobe's sampling instants, chosen so
+  that the last word differs from the word before in seven bits.
+
+The bench counts the clk_rise and clk_fall pulses after the postamble with their heights
+(flush_pulses, flush_pulse_min_v, flush_runt_pulses) against the ck800 pulses that the latched
+flush_en allows, and reads the last whole word at clk_rise edge 4j + 8 as the lane does
+(last_word_bits, last_word_errors, last_word_unread). It also prints the clk_rise edge from which
+the demultiplexer outputs hold that word, and whether the next ck4_rise rise, which writes the read
+FIFO, finds it there. A lost pulse, a runt, a wrong bit or a read edge missing before the divider
+reset makes the bench exit non-zero.
 
 ## Redraw check
 
