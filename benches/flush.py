@@ -349,17 +349,14 @@ def main():
         errors += wrong
         compared += len(wanted_bits)
 
-        # the first clk_rise edge from which the outputs hold the word, and the first rd_clk rise after it
+        # the first clk_rise edge from which the outputs hold the word, and the rd_clk rises
         earliest = read
         while earliest > 4 * word and outputs(rise_all[earliest - 1]) == bits:
             earliest -= 1
         writes = crossings(time, waves[f"v(c4r{index})"], vdd / 2, rising=True)
-        writes = writes[writes > rise_all[earliest] - UI]
-        write_note = "no rd_clk rise follows"
-        if writes.size:
-            edges_before = np.count_nonzero(rise_all < writes[0]) + np.count_nonzero(fall_all < writes[0])
-            write_note = (f"rd_clk (ck4_rise) rises after strobe edge {edges_before} with "
-                          f"{'the word' if outputs(writes[0]) == bits else 'another word'} at the outputs")
+        writes = [int(np.count_nonzero(rise_all < moment)) for moment in writes[writes > release]]
+        write_note = ("rd_clk (ck4_rise) rises after clk_rise edges " + ", ".join(map(str, writes))
+                      if writes else "rd_clk (ck4_rise) never rises")
         print(f"{label}: last word on strobe edges {8 * word + 1} to {8 * word + 8} (burst bits "
               f"{8 * word - TOGGLES} to {8 * word + 7 - TOGGLES} plus the alignment), "
               f"{''.join(map(str, bits))} against {''.join(map(str, wanted_bits))} sent, {wrong} errors; read "
