@@ -6,7 +6,7 @@ CONFIG    := signoff/slice.toml
 LINE      := signoff/dqs_delay_line.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij logic signoff views crossed zq-mismatch training clean layout
+.PHONY: all netlists test check lane psij logic flow signoff views crossed zq-mismatch training clean layout
 
 all: netlists
 
@@ -48,6 +48,10 @@ psij: netlists layout
 # Verilator bench of the logic around the loop models and the Icarus reset test, built in build/logic
 logic:
 	PYTHONPATH=. $(PYTHON) benches/logic.py
+
+# phy_ctrl through the stock OpenROAD flow on two threads, built in build/flow, and its figures
+flow:
+	PYTHONPATH=. $(PYTHON) benches/flow.py
 
 # the delay line's own configuration first, for its layout checks and short bench; each verdict stands,
 # so a failing first run does not stop the second

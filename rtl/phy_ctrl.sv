@@ -57,7 +57,7 @@ module phy_ctrl (
   logic [1:0]  sweep_coarse, coarse_found, coarse_reg, align_found, align_reg;
   logic [3:0]  latency, fifo_start;
   logic [31:0] samples;
-  logic [9:0]  errors [LARGEST_ALIGNMENT + 1];
+  logic [9:0]  errors [LARGEST_ALIGNMENT + 1];   // one where an alignment had an error
   logic [9:0]  last_errors;
   logic [4:0]  written, words;
   logic        word_tick, mid, pop, byte_valid, done_toggle, done_seen;
@@ -66,7 +66,11 @@ module phy_ctrl (
   logic [127:0] wr_word, rd_word;
   logic        rd_valid;
   logic [63:0] fifo_data;
-  logic [6:0]  dq_errors [LARGEST_ALIGNMENT + 1][DQ];
+  logic [LARGEST_ALIGNMENT:0][15:0] mismatch [DQ];
+  logic [16*DQ-1:0] byte_mismatch [LARGEST_ALIGNMENT + 1];
+  logic [16*DQ-1:0] counted_mismatch;
+  logic [LARGEST_ALIGNMENT:0] failed;            // an error at that alignment in the last read
+  logic [9:0]  error_count;                      // errors at the register's alignment in the last read
 
   // REGISTERS
   regs u_regs (
@@ -140,28 +144,51 @@ module phy_ctrl (
       else if (read_done)
         read_busy <= 1'b0;
       if (done_toggle != done_seen)
-        last_errors <= errors[align_reg];
+        last_errors <= error_count;
     end
 
-  genvar d, a;
+  genvar d;
   for (d = 0; d < DQ; d++) begin : g_dq
     prbs_gen u_gen (
       .clk(clk_word), .rst_n, .load(write_go), .seed(seed(d)), .step(wr_valid), .word(wr_word[16*d +: 16])
     );
-    for (a = 0; a <= LARGEST_ALIGNMENT; a++) begin : g_align
-      prbs_check #(.ALIGN(a), .LEAD(LARGEST_ALIGNMENT)) u_check (
-        .clk(clk_word), .rst_n, .load(read_go), .seed(seed(d)), .valid(rd_valid), .word(rd_word[16*d +: 16]),
-        .errors(dq_errors[a][d])
-      );
-    end
+    prbs_check #(.LEAD(LARGEST_ALIGNMENT)) u_check (
+      .clk(clk_word), .rst_n, .load(read_go), .seed(seed(d)), .valid(rd_valid), .word(rd_word[16*d +: 16]),
+      .mismatch(mismatch[d])
+    );
   end
 
-  always_comb
-    for (int k = 0; k <= LARGEST_ALIGNMENT; k++) begin
-      errors[k] = '0;
+  // ERROR MAP
+  // Centring asks only whether an alignment had errors, so only the register's alignment is counted.
+  function automatic logic [7:0] ones(input logic [16*DQ-1:0] v);
+    ones = '0;
+    for (int k = 0; k < 16 * DQ; k++)
+      ones = ones + 8'(v[k]);
+  endfunction
+
+  always_comb begin
+    for (int k = 0; k <= LARGEST_ALIGNMENT; k++)
       for (int j = 0; j < DQ; j++)
-        errors[k] = errors[k] + 10'(dq_errors[k][j]);
+        byte_mismatch[k][16*j +: 16] = mismatch[j][k];
+    counted_mismatch = align_reg <= 2'(LARGEST_ALIGNMENT) ? byte_mismatch[align_reg] : '0;
+  end
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      failed      <= '0;
+      error_count <= '0;
+    end else if (read_go) begin
+      failed      <= '0;
+      error_count <= '0;
+    end else begin
+      for (int k = 0; k <= LARGEST_ALIGNMENT; k++)
+        failed[k] <= failed[k] || |byte_mismatch[k];
+      error_count <= error_count + 10'(ones(counted_mismatch));
     end
+
+  always_comb
+    for (int k = 0; k <= LARGEST_ALIGNMENT; k++)
+      errors[k] = 10'(failed[k]);
 
   burst_seq u_burst (
     .clk_ser, .rst_n, .word_tick, .read_req(read_go), .train, .latency, .fifo_start, .written,

@@ -1,0 +1,10 @@
+#!/usr/bin/env bash
+# phy_ctrl through the stock ORFS flow on ihp-sg13g2, built in build/flow of the project.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
+
+work=$root/build/flow
+mkdir -p "$work"
+exec make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
+  NUM_CORES="${NUM_CORES:-2}" "${@:-finish}"
