@@ -18,8 +18,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 export TNS_END_PERCENT    = 100
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.65
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(PROJECT_ROOT)/flow/make_tracks.tcl
 
 # CLOCK TREE

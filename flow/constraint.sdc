@@ -67,8 +67,8 @@ set_false_path -hold -from [get_clocks rd_clk] -to [get_clocks clk_ser]
 # The word-clock settings of the read gate (gate_pos, latency, train) change only while it idles, at
 # least one clk_ser cycle ahead of the read command that starts it, so they have four ck800 cycles.
 # The preamble samples are read on clk_word only after read_done, more than a clk_word cycle after the
-# window closes.
-set_multicycle_path -setup 4 -from [get_clocks clk_word] -to [get_clocks ck800]
-set_multicycle_path -hold 3 -from [get_clocks clk_word] -to [get_clocks ck800]
-set_multicycle_path -setup 8 -from [get_clocks ck800] -to [get_clocks clk_word]
-set_multicycle_path -hold 7 -from [get_clocks ck800] -to [get_clocks clk_word]
+# window closes, so they have two clk_word cycles.
+set_multicycle_path -setup -end 4 -from [get_clocks clk_word] -to [get_clocks ck800]
+set_multicycle_path -hold  -end 3 -from [get_clocks clk_word] -to [get_clocks ck800]
+set_multicycle_path -setup -end 2 -from [get_clocks ck800] -to [get_clocks clk_word]
+set_multicycle_path -hold  -end 1 -from [get_clocks ck800] -to [get_clocks clk_word]
