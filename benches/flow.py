@@ -68,18 +68,22 @@ def route_violations(text):
 
 
 def design_size(metrics):
-    """Logic cells and their area after routing, fill and taps left out."""
+    """Cells and their area after routing, by class, with fill and taps left out."""
     try:
         stages = json.loads(metrics)
-        cells = stages["finish__design__instance__count__stdcell"]
-        area = stages["finish__design__instance__area__stdcell"]
-        fill = stages.get("finish__design__instance__count__class:fill_cell", 0)
-        fill_area = stages.get("finish__design__instance__area__class:fill_cell", 0)
-        taps = stages.get("finish__design__instance__count__class:tap_cell", 0)
-        tap_area = stages.get("finish__design__instance__area__class:tap_cell", 0)
-    except (ValueError, KeyError, TypeError) as error:
-        raise FlowError(f"the final metrics lack the cell count: {error}") from None
-    return cells - fill - taps, area - fill_area - tap_area
+    except ValueError as error:
+        raise FlowError(f"the final metrics are not JSON: {error}") from None
+    prefix = "finish__design__instance__"
+    classes = {key[len(prefix) + len("count__class:"):] for key in stages if key.startswith(prefix + "count__class:")}
+    if not {"sequential_cell", "multi_input_combinational_cell"} <= classes:
+        raise FlowError(f"the final metrics lack the cell classes ({sorted(classes)} found)")
+    kept = classes - {"fill_cell", "tap_cell", "endcap_cell"}
+    try:
+        cells = sum(stages[f"{prefix}count__class:{name}"] for name in kept)
+        area = sum(stages[f"{prefix}area__class:{name}"] for name in kept)
+    except (KeyError, TypeError) as error:
+        raise FlowError(f"the final metrics lack a class's count or area: {error}") from None
+    return cells, area
 
 
 def figures(work):

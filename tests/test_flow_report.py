@@ -92,6 +92,6 @@ def test_missing_report_fails(tmp_path):
 
 def test_metrics_without_cell_count_fail(tmp_path):
     work = copy_case(tmp_path)
-    (work / "logs" / DESIGN / "6_report.json").write_text('{"finish__design__instance__area__stdcell": 1.0}')
+    (work / "logs" / DESIGN / "6_report.json").write_text('{"finish__design__instance__count__stdcell": 9000}')
     with pytest.raises(flow.FlowError):
         flow.figures(work)
