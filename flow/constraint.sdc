@@ -1,7 +1,7 @@
 current_design phy_ctrl
 
 # CLOCKS
-# clk_word, clk_ser and ck800 come from one tree and rise together; rd_clk is the read strobe's ck4.
+# clk_word, clk_ser and ck800 come from one tree and rise together. rd_clk is the read strobe's ck4.
 create_clock -name clk_word -period 10.0 [get_ports clk_word]
 create_clock -name clk_ser  -period 5.0  [get_ports clk_ser]
 create_clock -name ck800    -period 1.25 [get_ports ck800]

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# phy_ctrl through the stock ORFS flow on ihp-sg13g2, built in build/flow of the project.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
