@@ -149,7 +149,7 @@ def chain_candidates(netlist, coarse=0):
 
 # DECKS
 
-def bench(code, supply, dqs, coarse=0):
+def bench(code, supply, dqs, coarse=0, clock=False):
     bits = levels(code)
     lines = [
         f"Vsup vsup 0 {supply}",
@@ -170,8 +170,10 @@ def bench(code, supply, dqs, coarse=0):
         f"Rcoarse coarse {SUPPLY_NODE if coarse else 0} {LOGIC_OHM}",
         f"Rflush flush_en 0 {LOGIC_OHM}",
 
-        # the byte's ck800, rising at the DQS_t rising crossings, from a clean clock
-        f"Vck800 ck800_source 0 PULSE(0 {{vdd}} {FIRST - EDGE / 2:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+        # the byte's ck800 from a clean clock, rising at the DQS_t rising crossings where DQS toggles, and
+        # low in the static states, whose runs must settle
+        f"Vck800 ck800_source 0 PULSE(0 {{vdd}} {FIRST - EDGE / 2:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})"
+        if clock else "Vck800 ck800_source 0 0",
         "Rck800 ck800_source ck800 100",
         "Xstrobe dqs_t dqs_c en flush_en ck800 coarse " + " ".join(bits)
         + f" rst clk_rise clk_fall ck2_rise ck4_rise ck2_fall ck4_fall {SUPPLY_NODE} 0 rx_dqs",
@@ -200,7 +202,7 @@ def transient(name, code, supply, stop, vectors, folder, step=STEP, coarse=0, st
     output = folder / f"{name}.txt"
     control = [".control", "set numdgt=15", f"save {' '.join(vectors)}", f"tran 1p {stop:.5e} 0 {step:.5e}",
                f"wrdata {output} {' '.join(vectors)}", ".endc"]
-    run(deck(f"PSIJ of the strobe path: {name}", *bench(code, supply, dqs_pulses(), coarse),
+    run(deck(f"PSIJ of the strobe path: {name}", *bench(code, supply, dqs_pulses(), coarse, clock=True),
              *(nodeset(state) if state else []), *control, includes=("rx_dqs.sp",)), name)
     return tie.read_waveform(output, len(vectors))
 

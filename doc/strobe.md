@@ -65,8 +65,9 @@ only edges that reach the line, the dividers and the demultiplexers.
 - Latch. A transmission-gate latch (0.5 um NMOS, 1 um PMOS, weak 0.3/0.5 um feedback) passes
   flush_en while ck800 is low and holds it while ck800 is high. Each flush pulse is therefore a
   whole ck800 high phase, whichever ck800 edge flush_en changes on. read_gate changes flush_en on
-  the rising edge for an even gate position and on the falling edge for an odd one. Without the
-  latch a change on the rising edge would leave a runt pulse as wide as the logic's clock to output.
+  the rising edge when the gate closes on an even UI and on the falling edge when it closes on an
+  odd one. Without the latch a change on the rising edge would leave a runt pulse as wide as the
+  logic's clock to output.
 - Flush NAND. A 2 um NAND of the latched flush_en and ck800 gives flush_b, which drives both flush
   gates of the output stage. ck800 sits at the foot of its stack, away from flush_b.
 - During a burst flush_en is low and flush_b is held high by its PMOS, so ck800 only switches the
@@ -372,7 +373,8 @@ bench connects them that way.
 
 The path is a plain chain of CMOS stages, so the PSRR of each can be taken in each static state.
 With coarse low the chain runs through the bypass. The states below hold while the strobe (out of
-the receiver) is low, and every node inverts with the strobe high.
+dqs_flush) is low, and every node inverts with the strobe high. flush_b stays high during a burst,
+so the flush output stage acts as an inverter on out_b.
 
 | stage | devices | input | output | output with strobe low |
 |---|---|---|---|---|

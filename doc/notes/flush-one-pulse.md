@@ -2,8 +2,8 @@
 
 With FLUSH = 2 UI in read_gate, flush_en gave one ck800 pulse. The first flush bench run at tt passed
 that pulse to clk_rise and clk_fall at full height at coarse low code 0 and coarse high code 127, but
-the byte of the last word was never read: it needs clk_rise edge 12 after the release on a burst of
-two toggles and two words, and the strobe gave 6. The demultiplexers take a word out on the divided
+the byte of the last word was never read: on a burst of two toggles and eight bits it needs clk_rise
+edge 12 after the release, and the strobe gave 6. The demultiplexers take a word out on the divided
 clocks, so the edges that the DRAM's strobe stops short of are counted in fours of clk_rise, not in
 one or two.
 
