@@ -228,6 +228,35 @@ those centres, 64 for 64 written bits, and each is placed against the nearest ce
 
 ## Results
 
+### Read sequence from the logic
+
+With the read sequence taken from phy_ctrl (termination, preamps, gate and divider reset at the
+logic's times, the driver held one clk_ser cycle after the write, the DRAM's whole 80-bit burst and a
+one-UI postamble), `signoff sim signoff/slice.toml lane --corner tt` at 8addf9a gave the figures
+below, on the schematics with the extracted delay line. The run simulates 64 bits written and 63 read
+and compared, which proves no error rate. ss and ff were not run with this sequence.
+
+| figure | tt | before (clean-clone run of 9671df1) | specification or target |
+|---|---|---|---|
+| bit errors, bits written / read | 0, 64 / 63 | 0, 64 / 63 | 0 |
+| trained coarse, fine code, alignment | 0, 70, 2 UI | 0, 70, 2 UI | |
+| read scan, errors at alignments 0, 1, 2 (not judged) | 34, 36, 0 | | |
+| read sampling instant from the eye centre | 0.0168 UI | 0.017 UI | at most 0.1 UI |
+| read setup / hold at the samplers | 202.4 / 223.4 ps | 202 / 224 ps | |
+| write eye height, width | 363.4 mV, 0.8249 UI | 363 mV, 0.825 UI | 200 mV, 0.55 UI at ss |
+| write mask opening (0.55 UI box), width (200 mV box) | 121.0 mV, 0.370 UI | | 200 mV at ss (stretch) |
+| write DQS offset, mean | 0.0823 UI, −26.0 ps | 0.083 UI | at most 0.1 UI |
+| write energy | 2.401 pJ/bit | | at most 15 at tt |
+| model eye height, width error | 6.41, 5.10 % | | at most 20 % |
+| CPU (s): whole bench, lane transient | 2,470, 1,825 | 2,254 | 900 a corner (plan) |
+
+The read comes out as before, and the turnaround moved no read figure by more than 1 ps. The lane
+transient now ends 123 UI after its read command at 117.2 ns, about 14 ns later than before, and took
+5,962 time points and 24,998 transient iterations (1,814 s of analysis) against about 5,260 points
+before. The first run of this sequence (at 1a45dca) turned the driver off as written bit 63 reached
+the pad, counted it wrong and closed the folded write eye to 3.3 mV, which the design note on the
+write postamble describes.
+
 ### Extracted delay line
 
 With the delay line's extracted netlist in place of its schematic, the lane gave the figures below (tt
