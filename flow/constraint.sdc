@@ -26,7 +26,7 @@ set_output_delay -clock clk_word -max 2.0 $word_outputs
 set_output_delay -clock clk_word -min 0.0 $word_outputs
 
 # SERIAL CLOCK PORTS
-set ser_outputs [get_ports {wr_byte* rd_cmd drive_en odt_en preamp_en}]
+set ser_outputs [get_ports {wr_byte* rd_cmd drive_en}]
 set_output_delay -clock clk_ser -max 1.0 $ser_outputs
 set_output_delay -clock clk_ser -min 0.0 $ser_outputs
 
@@ -35,9 +35,9 @@ set_input_delay -clock rd_clk -max 1.0 [get_ports rd_byte*]
 set_input_delay -clock rd_clk -min 0.3 [get_ports rd_byte*]
 
 # UI-STEP ENABLES
-# The receiver and the divider take these in UI steps rather than on a ck800 edge, so each is bounded
+# The termination, preamps, receiver and divider take these in UI steps rather than on a ck800 edge, so each is bounded
 # from its register's clock pin instead of against a ck800 edge outside.
-set ui_outputs [get_ports {rcv_en div_rst flush_en}]
+set ui_outputs [get_ports {odt_en preamp_en rcv_en div_rst flush_en}]
 set_output_delay -clock ck800 0.0 $ui_outputs
 set_max_delay 0.9 -ignore_clock_latency -from [get_clocks ck800] -to $ui_outputs
 set_false_path -hold -to $ui_outputs

@@ -29,11 +29,19 @@ module read_gate #(
   logic       cmd_seen, running, fresh, active_next;
   logic [9:0] open_at, close_at, release_at, hold_at, flush_at, stop_at, on_at, off_at;
   logic       gate_rise, gate_fall, release_rise, release_fall, flush_rise, flush_fall, on_rise, on_fall;
+  logic       sample_rise, sample_fall, dqs_rise, dqs_fall;
   logic [15:0] even_samples, odd_samples;
+
+  // SPANS
+  localparam int GATE = 0, RELEASE = 1, FLUSHING = 2, ON = 3, SAMPLE = 4, SPANS = 5;
+  logic [9:0] from_at [SPANS], to_at [SPANS];
+  logic [9:0] set_ui [SPANS], clear_ui [SPANS], stop_ui;
+  logic       span_on [SPANS], at_start [SPANS];
+  logic       span [SPANS];
 
   assign fresh       = rd_cmd && !cmd_seen;
   assign ui_next     = fresh ? 10'd2 : ui + 10'd2;
-  assign active_next = fresh || (running && ui_next < stop_at);
+  assign active_next = fresh || (running && ui != stop_ui);
 
   assign open_at    = train ? 10'(window) - 10'(LEAD) : 10'(window) + 10'(gate_pos);
   assign close_at   = train ? 10'(window) + 10'(SPAN) : open_at + 10'(LEAD + BURST);
@@ -48,9 +56,53 @@ module read_gate #(
   assign off_at = hold_at + 10'(hold_at[0] ^ on_at[0]);
 
   // An interval [from, to) of even length starts on a rising edge, or on the falling edge one UI after it.
-  function automatic logic in_span(input logic [9:0] u, input logic [9:0] from, input logic [9:0] to);
-    return u >= {from[9:1], 1'b0} && u < {to[9:1], 1'b0};
+  // The preamble samples start at the first rising edge at or after the window.
+  function automatic logic [9:0] even_below(input logic [9:0] u);
+    return {u[9:1], 1'b0};
   endfunction
+
+  function automatic logic [9:0] even_above(input logic [9:0] u);
+    return even_below(u + 10'd1);
+  endfunction
+
+  always_comb begin
+    from_at[GATE]     = even_below(open_at);
+    to_at[GATE]       = even_below(close_at);
+    from_at[RELEASE]  = even_below(release_at);
+    to_at[RELEASE]    = even_below(hold_at);
+    from_at[FLUSHING] = even_below(flush_at);
+    to_at[FLUSHING]   = even_below(flush_at + 10'(FLUSH));
+    from_at[ON]       = even_below(on_at);
+    to_at[ON]         = even_below(off_at);
+    from_at[SAMPLE]   = even_above(10'(window));
+    to_at[SAMPLE]     = even_above(10'(window) + 10'(SPAN));
+  end
+
+  // POINTS
+  // The settings hold while the gate idles, so each span's ends are registered every cycle and the UI
+  // count meets them by equality: the adders and comparators stay out of the cycle that follows rd_cmd.
+  always_ff @(posedge ck800 or negedge rst_n)
+    if (!rst_n) begin
+      stop_ui <= '0;
+      for (int s = 0; s < SPANS; s++) begin
+        set_ui[s]   <= '0;
+        clear_ui[s] <= '0;
+        span_on[s]  <= 1'b0;
+        at_start[s] <= 1'b0;
+      end
+    end else begin
+      stop_ui <= even_above(stop_at) - 10'd2;
+      for (int s = 0; s < SPANS; s++) begin
+        set_ui[s]   <= from_at[s] - 10'd2;
+        clear_ui[s] <= to_at[s] - 10'd2;
+        at_start[s] <= from_at[s] <= 10'd2 && to_at[s] > 10'd2;
+      end
+      span_on[GATE]     <= 1'b1;
+      span_on[RELEASE]  <= !train;
+      span_on[FLUSHING] <= !train;
+      span_on[ON]       <= 1'b1;
+      span_on[SAMPLE]   <= train;
+    end
 
   // RISING EDGES
   always_ff @(posedge ck800 or negedge rst_n)
@@ -58,23 +110,36 @@ module read_gate #(
       cmd_seen     <= 1'b0;
       running      <= 1'b0;
       ui           <= '0;
-      gate_rise    <= 1'b0;
-      release_rise <= 1'b0;
-      flush_rise   <= 1'b0;
-      on_rise      <= 1'b0;
+      dqs_rise     <= 1'b0;
       even_samples <= '0;
+      for (int s = 0; s < SPANS; s++)
+        span[s] <= 1'b0;
     end else begin
-      cmd_seen     <= rd_cmd;
-      running      <= active_next;
+      cmd_seen <= rd_cmd;
+      running  <= active_next;
       if (active_next)
         ui <= ui_next;
-      gate_rise    <= active_next && in_span(ui_next, open_at, close_at);
-      release_rise <= active_next && !train && in_span(ui_next, release_at, hold_at);
-      flush_rise   <= active_next && !train && in_span(ui_next, flush_at, flush_at + 10'(FLUSH));
-      on_rise      <= active_next && in_span(ui_next, on_at, off_at);
-      if (active_next && train && ui_next >= 10'(window) && ui_next < 10'(window) + 10'(SPAN))
-        even_samples[4'((ui_next - 10'(window)) >> 1)] <= dqs_rcv;
+      for (int s = 0; s < SPANS; s++)
+        if (!active_next || !span_on[s])
+          span[s] <= 1'b0;
+        else if (fresh)
+          span[s] <= at_start[s];
+        else if (ui == clear_ui[s])
+          span[s] <= 1'b0;
+        else if (ui == set_ui[s])
+          span[s] <= 1'b1;
+
+      // each sample is shifted in one cycle after it is taken, when its UI is known to lie in the window
+      dqs_rise <= dqs_rcv;
+      if (sample_rise)
+        even_samples <= {dqs_rise, even_samples[15:1]};
     end
+
+  assign gate_rise    = span[GATE];
+  assign release_rise = span[RELEASE];
+  assign flush_rise   = span[FLUSHING];
+  assign on_rise      = span[ON];
+  assign sample_rise  = span[SAMPLE];
 
   // FALLING EDGES
   always_ff @(negedge ck800 or negedge rst_n)
@@ -83,14 +148,18 @@ module read_gate #(
       release_fall <= 1'b0;
       flush_fall   <= 1'b0;
       on_fall      <= 1'b0;
+      sample_fall  <= 1'b0;
+      dqs_fall     <= 1'b0;
       odd_samples  <= '0;
     end else begin
       gate_fall    <= gate_rise;
       release_fall <= release_rise;
       flush_fall   <= flush_rise;
       on_fall      <= on_rise;
-      if (running && train && ui >= 10'(window) && ui < 10'(window) + 10'(SPAN))
-        odd_samples[4'((ui - 10'(window)) >> 1)] <= dqs_rcv;
+      sample_fall  <= sample_rise;
+      dqs_fall     <= dqs_rcv;
+      if (sample_fall)
+        odd_samples <= {dqs_fall, odd_samples[15:1]};
     end
 
   // The odd-UI copy is selected by a setting that holds for the whole burst, so the mux cannot glitch.
