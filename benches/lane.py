@@ -437,8 +437,8 @@ def lane(codes, where):
     # data would need seven more channels and DRAM drivers; their supply current is in the neighbours.
     lines += [f"Rterm_others others_pad dram_vddq {60 / NEIGHBOURS:.4g}", f"Cpad_others others_pad 0 {0.2 * NEIGHBOURS:.3g}p"]
 
-    # no flush edges yet: the DRAM's strobe runs on past the last compared bit
-    lines += static("flush", "flush_en", 0)
+    # flush at the logic's times; its edges leave the line after the run ends, and the flush bench judges them
+    lines += source("flush", "flush_en", on_during([(timing["flush_on"], timing["flush_off"])]), STATIC_OHM)
 
     ports = ["pad", "pad_t", "pad_c", "others_pad"]
     ports += [f"d{bit}" for bit in range(8)] + [f"dt{bit}" for bit in range(8)] + [f"dc{bit}" for bit in range(8)]
