@@ -88,23 +88,24 @@ Flush bench (see Testbench), schematic cells with the extracted delay line:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| added insertion at coarse low code 0, rise / fall (ps) | 9.5 / -5.7 | 14.1 / -5.0 | FF_ADDED |
-| strobe delay at coarse low code 0, rise / fall (ps) | 1212.7 / 1229.7 | 1717.1 / 1721.4 | FF_LOW |
-| strobe delay at coarse high code 127, rise / fall (ps) | 2581.7 / 2609.8 | 3780.2 / 3804.0 | FF_HIGH |
-| flush pulses at clk_rise and at clk_fall, each setting | 3 and 3 | 3 and 3 | FF_PULSES |
-| lowest flush pulse at clk_rise or clk_fall (V) | 1.200 of 1.200 | 1.140 of 1.140 | FF_LOWEST |
-| last word, errors in bits over both settings | 0 in 16 | 0 in 16 | FF_WORD |
-| clk_rise edge from which the outputs hold the last word | 11 | 11 | FF_HOLD |
-| CPU (s) | 424 | 449 | FF_CPU |
+| added insertion at coarse low code 0, rise / fall (ps) | 9.5 / -5.7 | 14.1 / -5.0 | 8.0 / -5.0 |
+| strobe delay at coarse low code 0, rise / fall (ps) | 1212.7 / 1229.7 | 1717.1 / 1721.4 | 868.2 / 887.8 |
+| strobe delay at coarse high code 127, rise / fall (ps) | 2581.7 / 2609.8 | 3780.2 / 3804.0 | 1763.2 / 1791.8 |
+| flush pulses at clk_rise and at clk_fall, each setting | 3 and 3 | 3 and 3 | 3 and 3 |
+| lowest flush pulse at clk_rise or clk_fall (V) | 1.200 of 1.200 | 1.140 of 1.140 | 1.260 of 1.260 |
+| last word, errors in bits over both settings | 0 in 16 | 0 in 16 | 0 in 16 |
+| clk_rise edge from which the outputs hold the last word | 11 | 11 | 11 |
+| CPU (s) | 424 | 449 | 513 |
 
 - tt: `signoff sim signoff/slice.toml flush --corner tt -j 1` at commit 9798f80, ss the same at
-  commit 4386e7f (the bench unchanged but for one printed line). FF_RUN
+  commit 4386e7f and ff at commit 01d1704 (the bench unchanged since aa6c369 but for one printed
+  line).
 - The added insertion is the delay with dqs_flush less the delay with the former 4/2 um inverter on
-  the same line and loads. The rising strobe is about 9 ps slower because the output node carries
-  two more drains, and the falling one is faster through the two 4 um NMOS. The insertion at code 0,
-  the later of the two edges, came down by 5.7 ps at tt.
+  the same line and loads. The rising strobe is 8 to 14 ps slower because the output node carries
+  two more drains, and the falling one is 5 to 6 ps faster through the two 4 um NMOS. The insertion
+  at code 0, the later of the two edges, came down by 5.0 to 5.7 ps.
 - The demultiplexer outputs take the last word after clk_rise edge 10 and hold it from edge 11,
-  one edge before the lane reads it, at both settings and at tt and ss. rd_clk (ck4_rise) rises
+  one edge before the lane reads it, at both settings and every corner. rd_clk (ck4_rise) rises
   after clk_rise edges 2, 6 and 10, and at tt the fall demultiplexer's outputs change on the rise
   after edge 10, so the read FIFO's write edge coincides with the fall outputs taking each word. The lane does not take words on rd_clk,
   and no bench checks that edge against the demultiplexer outputs yet.
