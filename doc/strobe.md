@@ -107,13 +107,13 @@ Flush bench (see Testbench), schematic cells with the extracted delay line:
 - The demultiplexer outputs take the last word after clk_rise edge 10 and hold it from edge 11,
   one edge before the lane reads it, at both settings and every corner. rd_clk (ck4_rise) rises
   after clk_rise edges 2, 6 and 10, and at tt the fall demultiplexer's outputs change on the rise
-  after edge 10, so the read FIFO's write edge coincides with the fall outputs taking each word. The lane does not take words on rd_clk,
-  and no bench checks that edge against the demultiplexer outputs yet.
+  after edge 10, so the read FIFO's write edge coincides with the fall outputs taking each word.
+  The lane does not take words on rd_clk, and no bench checks that edge against the outputs yet.
 - The psij bench finds the flush stage in its chain, xstrobe.strobe_b and then xstrobe.strobe (39.3
   ps rising and 37.7 ps falling at tt), and lists it in the per-stage form. At tt it trained coarse
   low and code 68 and gave 2.866 ps/mV at its peak, error_pct 15.46 % and stage_error_pct 14.27 %,
   in 1,860 s of CPU (`signoff sim signoff/slice.toml psij --corner tt -j 1` at commit 4386e7f).
-  Its static states, dc test and PSRR runs hold ck800 low, and its toggling runs run it.
+  Its static states and PSRR runs hold ck800 low, and its runs with DQS toggling run it.
 
 ## Delay line
 
