@@ -65,7 +65,7 @@ First review
      - The last read word never leaves the demultiplexers, because ck4 stops with the strobe.
      - blocks the lane
      - The DRAM bench runs DQS and data one more word (8 UI) after bit 62; the first 63 bits are compared.
-     - ``lane`` bench ``bits_read``. See also R4, which removes the need for the extra word.
+     - ``lane`` bench ``bits_read``. R4's flush edges took the place of the extra word.
    * - DR8
      - The rise demultiplexer's first rank closes on the same edge that fires its sampler, so at ff a fast and a
        slow decision land in different bits.
@@ -115,8 +115,11 @@ Second review
      - The controller gets outputs for direction, ODT, receiver enable and divider reset. The release is set in
        steps of one DQS cycle, trained before centring, and tested at several flight times.
      - ``logic`` bench: gate cases at three flight times and twelve delay settings, and every read of the
-       training cases, open the gate in the static preamble with the divider released. The transistor lane
-       still places these signals from bench sources.
+       training cases, open the gate in the static preamble with the divider released; its read-path model
+       counts termination and preamps off over a gate and a driver on over a data gate. read_gate times odt_en,
+       preamp_en, rcv_en, div_rst and flush_en in UI from ck800, and the ``lane`` bench takes every one of them,
+       and drive_en's fall, from the logic's training run at the corner, placed after the lane's own read command
+       (lane at tt, signoff sim at 8addf9a: 0 errors, 64 bits written and 63 read).
    * - R2
      - With an edge-aligned strobe at ff and tt, the sweep starts inside the first eye and ends inside the
        second, so neither alignment has a run closed at both ends and no centre is found.
@@ -137,9 +140,11 @@ Second review
      - loses the last byte of every read
      - Flush edges generated on chip after the postamble, downstream of the receiver, and a bench DQS that ends
        at a normal postamble.
-     - The logic drives ``flush_en``, and the ``logic`` bench's read path gets all ten words of every burst.
-       Still open and listed in ``signoff/pending``: no circuit makes the flush edges yet, so the lane bench
-       still runs the strobe one word longer (DR7).
+     - dqs_flush, the receiver's output stage, joins flush_en (latched while ck800 is low) and ck800 into the
+       strobe ahead of the delay line, and read_gate flushes 6 UI (three pulses). The ``flush`` bench ends a
+       burst at a normal postamble and reads the last word with 0 errors at coarse low code 0 and coarse high
+       code 127 (tt, ss and ff, signoff sim at 9798f80, 4386e7f and 01d1704); the ``logic`` bench's read path
+       gets all ten words; the ``lane`` bench's DRAM sends the logic's burst and ends at a normal postamble.
    * - R5
      - A Gray-pointer FIFO read as soon as data shows can change latency by one clk_ser period during the delay
        sweep, so the fixed-latency compare fails at every later code and makes a false eye edge.

@@ -28,8 +28,8 @@ the TIE of the transistors under supply ripple.
  READ   DRAM 40 ohm driver == channel ==> pad -+- tx_slice x4 as ODT (60 ohm to VDDQ)
                                                +-> rx_preamp -+-> rx_sampler (rise) -> rx_demux 1:4 -+
         rx_vref_dac -- vref -------------------+-> rx_preamp  +-> rx_sampler (fall) -> rx_demux 1:4 -+-> 8 bits @ 200 Mb/s
-        DQS_t/c ==> rx_dqs_receiver (gate) -> dqs_delay_line (coarse, fine) -> clk_rise / clk_fall -> samplers
-                                                     +-> rx_strobe_divider -> demux clocks
+        DQS_t/c ==> rx_dqs_receiver (gate) -> dqs_flush (flush_en, ck800) -> dqs_delay_line (coarse, fine) -> clk_rise / clk_fall -> samplers
+                                                                         +-> rx_strobe_divider -> demux clocks
 
  ZQ     zq_replica: tx_slice copies against 240 ohm and on an inner node, zq_comparator with chop swap
  SUPPLY VDDQ and VSSQ: 0.25 nH package each, decap_unit on die, seven neighbour DQ as loads; VDD: 0.5 nH
@@ -48,6 +48,16 @@ on the extracted line and the sweep deck ran only 3.6 ns past the last pad edge.
 after the preamble settle), and the ss columns of the lane and psij rows come from `signoff sim
 signoff/slice.toml lane` and `psij` at ss on a clean clone of 9effa22. No whole run of 9effa22 or later was
 made. Every other item of the slice was met or is listed in `signoff/pending`, and its five faults were caught.
+
+Since that run the lane takes its whole read sequence from phy_ctrl: read_gate times the termination, the
+preamps, the read gate, the divider reset and the flush in UI from ck800, and the lane places each edge, and
+the driver's turn-off, at the times of the logic's training run at the corner, after its own read command. Its
+DRAM sends the logic's 80-bit burst and ends the strobe at a normal postamble (lane at tt, signoff sim at
+8addf9a: 0 errors, 64 bits written and 63 read, 2,470 CPU s). The flush edges come from dqs_flush, which ends
+the receiver, and the flush bench reads the last word of a burst with 0 errors at tt, ss and ff. The logic goes
+through the stock OpenROAD flow (`make flow`, doc/flow.md): routed with no violation and hold met at both
+corners, it misses setup in the read gate's ck800 logic (-2.939 ns at slow and -0.6925 ns at fast, signoff sim
+at 217d4b3), which stands in `signoff/pending`.
 Transistor figures come from the schematics with the kit's junction models and estimated wire loads, except
 that the delay line is the extracted layout (capacitance only) wherever a bench carries it. signoff prints
 those rows as met on the schematic, because the receiver, divider and loads beside the line in the same bench
@@ -146,7 +156,10 @@ draws the DQS delay line in Magic from `layout/dqs_delay_line.tcl` into `build/g
 seconds; the script runs Magic's DRC and writes no GDS on an error. Neither the GDS nor the extracted netlist is
 committed. `make views` redraws `doc/img/dqs_delay_line_layout.png` from the GDS. `make crossed` and `make zq-mismatch` run the longer
 crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/corners.md` and `doc/tx.md`. `make training` prints the codes that the logic finds
-from the transistor blocks at each corner, with its results in `doc/logic.md`. `make signoff` builds the layout
+from the transistor blocks at each corner, with its results in `doc/logic.md`. `make flow` runs phy_ctrl through the
+stock OpenROAD flow on ihp-sg13g2 from `$FLOW_HOME` into `build/flow` and prints its slack at the slow and fast
+corners, derate, route violations, cells, area and CPU time, as the `flow` bench does in sign-off (OpenROAD and
+Yosys are needed for it). `make signoff` builds the layout
 and runs two configurations. `signoff/dqs_delay_line.toml` holds the delay line alone: the kit's DRC deck, LVS
 against its schematic, the extraction, its short `line` bench at ff and its layout fault.
 `signoff/slice.toml` runs every bench at the typical, slow and fast corners and holds each figure to the
@@ -156,7 +169,7 @@ item that failed is listed in `signoff/pending` with its reason, so the slice is
 The datasheet is in sections: `doc/tx.md` (write path and ZQ), `doc/rx.md` (samplers, demultiplexers, divider
 and Vref DAC), `doc/strobe.md` (DQS receiver and delay line), `doc/channel.md` (channel, DRAM end and supply
 networks), `doc/psij.md` (PSIJ budget of the read strobe path), `doc/lane.md` (the lane), `doc/logic.md`
-(the controller logic), `doc/model.md` (the real-number model and read budget) and `doc/corners.md` (the
+(the controller logic), `doc/flow.md` (the logic through the OpenROAD flow), `doc/model.md` (the real-number model and read budget) and `doc/corners.md` (the
 block benches at the crossed corners). The design review
 table is `doc/design_review.rst`, and `doc/notes/` keeps the design failures met so far with their causes and fixes.
 
@@ -175,4 +188,5 @@ table is `doc/design_review.rst`, and `doc/notes/` keeps the design failures met
 | `signoff/` | configuration, the copy of the locked limits and the list of open items |
 | `corners/` | configurations for the crossed corners and the ZQ mismatch run, outside CI |
 | `layout/` | the Magic script of the drawn DQS delay line |
+| `flow/` | the OpenROAD flow's design files for phy_ctrl and its run script |
 | `tools/` | the layout view and the neighbour pattern generator |

@@ -35,7 +35,7 @@ on ck800, both edges, so they move in steps of one UI.
 | odt_en, preamp_en | out | 1 | termination and preamplifiers on from three UI before the gate training window to the divider reset after the drain |
 | rcv_en | out | 1 | read gate, the DQS receiver enable |
 | div_rst | out | 1 | strobe divider reset, high when idle |
-| flush_en | out | 1 | one ck800 cycle of flush edges into the strobe path after the gate closes |
+| flush_en | out | 1 | three ck800 cycles (6 UI) of flush edges into the strobe path after the gate closes |
 | dqs_rcv | in | 1 | DQS receiver output ahead of the delay line, sampled for gate training |
 | pu_code, pd_code | out | 7 | calibrated driver codes |
 | vref_code | out | 6 | rx_vref_dac code |
@@ -101,9 +101,9 @@ A full training writes one PRBS burst, trains the gate, then sweeps.
   needs a high UI right after a low one. The first UI that reads high after one that reads low follows
   the first strobe edge. The gate opens two UI before it, which lies inside a static preamble of two
   UI or more wherever the edge falls in its UI. Data reads release div_rst two UI before the gate opens
-  and close the gate 84 UI after it opens, in the postamble. One ck800 cycle of flush edges follows,
-  and div_rst is reasserted 14 UI after the gate closes, when the flush edges have left the longest
-  delay. odt_en and preamp_en rise three UI (AHEAD) before the training window, on every read,
+  and close the gate 84 UI after it opens, in the postamble. Three ck800 cycles of flush edges follow
+  (FLUSH, 6 UI), and div_rst is reasserted 18 UI after the gate closes, when the flush edges have left
+  the longest delay. odt_en and preamp_en rise three UI (AHEAD) before the training window, on every read,
   training reads included, and fall with div_rst, or one UI later so that they fall on the edge of
   their rise's parity.
 - **Map.** For each of the two coarse settings of rx_dqs (COARSE_SETTINGS of phy_ctrl, although the

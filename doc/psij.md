@@ -70,8 +70,8 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
 - Codes. The bench takes the coarse setting and the fine code from the logic's read training on
   its loop models at the corner (`kawddr/training.py`), as the lane takes them, so the path is the
   one that the lane samples with. The training's block runs are part of the bench's CPU time.
-- Stages are found from the netlists: the gate-to-drain path from dqs_t to the receiver output
-  and from the line input to clk_rise and clk_fall, through the gated chain of dqs_delay_coarse
+- Stages are found from the netlists: the gate-to-drain path from dqs_t through the receiver and
+  the flush stage (dqs_flush, which ends the receiver) and from the line input to clk_rise and clk_fall, through the gated chain of dqs_delay_coarse
   when the coarse setting is high and through its bypass when it is low, keeping the nodes that
   sit within 15 % of a rail in both static states.
 - State run. The byte's latch loads have no defined dc state, so every later deck starts from a

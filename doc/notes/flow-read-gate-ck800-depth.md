@@ -17,10 +17,19 @@ The word-clock settings (`window`, `gate_pos`, `train`) do not need that cycle. 
 while the gate idles, so the constraints give them four ck800 cycles. The UI counter and rd_cmd do
 need it.
 
+## Fix, first step
+
+The read gate now registers each span's ends every ck800 cycle (the settings hold while it idles) and
+sets and clears each enable where the UI counter equals them, and the preamble samples are shifted
+in one cycle after they are taken, so the adders, the range compares and the sample decode are gone
+from the cycle (a24ac77). The logic bench passes, and the train case at tt prints the same sequence
+as before. At global routing the slow corner still gave -1.39 ns (flow bench run at a24ac77), with
+the UI counter itself as the worst path (ui[3] to ui[8]: its increment, the stop compare and the
+enable). At the slow corner a ck800 cycle leaves room for about three sg13g2 gates after the 0.31 ns
+clock-to-output of a register.
+
 ## Fix (open)
 
-The read gate should register each point once per burst (they are constant while it runs) and
-count the UI with a counter whose compares are equalities against registered points, setting and
-clearing each enable at its UI. The sample enables should come from their own counter started at
-the window. This is a change to the read gate itself, whose sequence outputs other work is
-changing, so the flow's setup rows stay open until it is made.
+Count clk_ser cycles on clk_ser, where an event's cycle is met by equality with five nanoseconds to
+spare, and keep on ck800 only a two-bit UI phase and the shift registers that place each edge in its
+UI. Until then the two setup rows of the flow stay open.
