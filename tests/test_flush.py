@@ -4,19 +4,11 @@ import pytest
 from benches import flush
 from kawddr.spice import SimulationError
 from kawddr.waveform import WaveformError
+from test_lane_timing import pulses
 
 UI = flush.UI
 STEP = 1e-12
 VDD = 1.2
-
-
-def pulses(time, starts, heights, width=UI, edge=40e-12):
-    wave = np.zeros_like(time)
-    for start, height in zip(starts, heights):
-        up = np.clip((time - start) / edge + 0.5, 0, 1)
-        down = np.clip((time - start - width) / edge + 0.5, 0, 1)
-        wave = np.maximum(wave, height * (up - down))
-    return wave
 
 
 def square(time, period, start):
