@@ -55,9 +55,9 @@ the driver's turn-off, at the times of the logic's training run at the corner, a
 DRAM sends the logic's 80-bit burst and ends the strobe at a normal postamble (lane at tt, signoff sim at
 8addf9a: 0 errors, 64 bits written and 63 read, 2,470 CPU s). The flush edges come from dqs_flush, which ends
 the receiver, and the flush bench reads the last word of a burst with 0 errors at tt, ss and ff. The logic goes
-through the stock OpenROAD flow (`make flow`, doc/flow.md): routed with no violation and hold met at both
-corners, it misses setup in the read gate's ck800 logic (-2.939 ns at slow and -0.6925 ns at fast, signoff sim
-at 217d4b3), which stands in `signoff/pending`.
+through the stock OpenROAD flow (`make flow`, doc/flow.md): routed with no violation, hold met at both corners
+and setup met at fast (+0.2653 ns), it misses setup at slow in the read gate's ck800 logic (-1.156 ns, signoff
+sim at a24ac77, 11,850 cells, 5,381 CPU s), which stands in `signoff/pending`.
 Transistor figures come from the schematics with the kit's junction models and estimated wire loads, except
 that the delay line is the extracted layout (capacitance only) wherever a bench carries it. signoff prints
 those rows as met on the schematic, because the receiver, divider and loads beside the line in the same bench

@@ -107,8 +107,10 @@ the two figures below were read by the corrected parser from the same run's metr
 Every path group meets setup at both corners except the read gate's own ck800 registers. At slow
 the worst path runs from rd_cmd into even_samples[7], and at fast from ui[3] into
 odd_samples[15]. The design note on the read gate's ck800 depth gives the cause. Its first step
-(span ends registered and met by equality, a24ac77) brought the slow corner to -1.39 ns at global
-routing, with the UI counter as the worst path, and the change that remains moves the count to clk_ser. The hold checks are met after 89 hold buffers at the clock tree. The detailed
+(span ends registered and met by equality, a24ac77) brought the routed slack to -1.156 ns at slow and
++0.2653 ns at fast (flow bench, signoff sim at a24ac77: hold 0.1218 and 0.0582 ns, no route violation,
+11,850 cells, 174,100 um2, 5,381 CPU s), with the UI counter as the worst path at slow, and the change
+that remains moves the count to clk_ser. The table above is the run of 217d4b3. The hold checks are met after 89 hold buffers at the clock tree. The detailed
 router ended with no violation, and check_antennas found none after one diode was placed.
 
 The CPU time went to detailed routing (3,653 s), global routing (525 s, of which 299 s pin access),

@@ -23,7 +23,8 @@ The read gate now registers each span's ends every ck800 cycle (the settings hol
 sets and clears each enable where the UI counter equals them, and the preamble samples are shifted
 in one cycle after they are taken, so the adders, the range compares and the sample decode are gone
 from the cycle (a24ac77). The logic bench passes, and the train case at tt prints the same sequence
-as before. At global routing the slow corner still gave -1.39 ns (flow bench run at a24ac77), with
+as before. Routed, the slow corner still gives -1.156 ns and the fast corner +0.2653 ns (flow bench,
+signoff sim at a24ac77; -1.39 ns at slow after global routing), with
 the UI counter itself as the worst path (ui[3] to ui[8]: its increment, the stop compare and the
 enable). At the slow corner a ck800 cycle leaves room for about three sg13g2 gates after the 0.31 ns
 clock-to-output of a register.
