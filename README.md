@@ -52,8 +52,13 @@ made. Every other item of the slice was met or is listed in `signoff/pending`, a
 Since that run the lane takes its whole read sequence from phy_ctrl: read_gate times the termination, the
 preamps, the read gate, the divider reset and the flush in UI from ck800, and the lane places each edge, and
 the driver's turn-off, at the times of the logic's training run at the corner, after its own read command. Its
-DRAM sends the logic's 80-bit burst and ends the strobe at a normal postamble (lane at tt, signoff sim at
-8addf9a: 0 errors, 64 bits written and 63 read, 2,470 CPU s). The flush edges come from dqs_flush, which ends
+DRAM sends the logic's 80-bit burst and ends the strobe at a normal postamble. In the clean-clone run of
+9ab6f79 (started 14:42 UTC on 2026-12-21, with the flush stage) the lane had 0 errors in 64 written and 63 read
+bits at tt, ss and ff (2,531, 2,421 and 2,554 CPU s), with the read sampling instant 0.03437, 0.1029 and
+0.01372 UI from the eye centre; the ss figure misses its 0.1 UI and is listed. The same run's delay bench
+gives a rise-fall difference of 22.09 ps at ss against 15 ps, up from 11.83 ps, because the flush stage's
+NAND delays the rising strobe edge more than the former inverter did, and it is listed too. The model's read
+eye is 0.523 UI at ss, and psij_agreement 15.46, 11.97 and 8.475 % at tt, ss and ff, in the same run. The flush edges come from dqs_flush, which ends
 the receiver, and the flush bench reads the last word of a burst with 0 errors at tt, ss and ff. The logic goes
 through the stock OpenROAD flow (`make flow`, doc/flow.md): routed with no violation, hold met at both corners
 and setup met at fast (+0.2653 ns), it misses setup at slow in the read gate's ck800 logic (-1.156 ns, signoff

@@ -130,7 +130,9 @@ the logic put them against the strobe.
 | 40.3 ns | read command, on the ck200 rising edge that latches word 8 |
 
 The read then runs as below, in UI after the read command's edge. Times at the pad add the flight
-time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the tt lane run below.
+time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the tt lane run below, except
+flush_en's fall and the edges after it, which are those of the logic with its three-pulse flush (the
+train case on the same tt inputs at a24ac77).
 
 | UI | event |
 |---|---|
@@ -148,11 +150,11 @@ time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the tt
 | 40 + flight | read bit 0 (bit 64 of the period) at the pad, DQS rising with it |
 | 120 + flight | read bit 79 ends, postamble (DQS_t low) at the pad |
 | 121 + flight | postamble ends at the pad, the bench DRAM holds DQS_t low to the end of the run |
-| 122 | rcv_en falls, in the postamble at the pad, and flush_en rises (not wired in the lane) |
+| 122 | rcv_en falls, in the postamble at the pad, and flush_en rises |
 | 123 | end of the run |
-| 124 | flush_en falls |
-| 136 | div_rst rises |
-| 137 | odt_en and preamp_en fall |
+| 128 | flush_en falls, after three ck800 pulses |
+| 140 | div_rst rises |
+| 141 | odt_en and preamp_en fall |
 
 The termination and preamps come on three UI ahead of the gate training window (`AHEAD` of
 read_gate), seven UI plus the flight time before the DRAM's static preamble reaches the pad and 13 UI
@@ -160,10 +162,11 @@ plus the flight time before read bit 0, against the 2 ns that the demux bench gi
 first edge. With the reset latency of six ck200 cycles odt_en rises 27 UI after the command, so a read
 whose command edge is the one at which drive_en falls turns the termination on 17 UI after the driver
 is off. The run ends one UI after the gate closes, or later where the last compared byte leaves the
-demultiplexers later (never at alignments 0 to 2), so the edges after it (flush, divider reset,
-termination and preamps off) lie past the end of the run. The testbench prints the whole sequence in
+demultiplexers later (never at alignments 0 to 2). flush_en is driven at the logic's times, but the
+flush edges leave the delay line after the end of the run, and the divider reset and the termination and
+preamps off lie past it too. The flush bench judges the flush edges and the last word. The testbench prints the whole sequence in
 ns and UI in a line starting `lane sequence:`, and the flush times as `flush_on_ui` and
-`flush_off_ui`, which no row reads yet.
+`flush_off_ui`, which no row reads.
 
 ### Figures
 
@@ -204,7 +207,7 @@ of the data eye at the sampler inputs.
 | `bits_written`, `bits_read` | bits decided and compared, counted as they are compared (64 and 63 when every bit arrives) |
 | `logic_alignment_ui` | the alignment that training found, at which the read bits are compared |
 | `read_strobe_ui` | strobed UI that the DRAM drives from bit 0 on, the logic's burst |
-| `flush_on_ui`, `flush_off_ui` | flush_en's rise and fall after the read command, not wired in the lane |
+| `flush_on_ui`, `flush_off_ui` | flush_en's rise and fall after the read command |
 | `read_setup_ps`, `read_hold_ps`, `read_centre_offset_ui` | sides of the read sampling instant in the eye at the sampler inputs, and its distance from the centre |
 | `write_eye_height_mv`, `write_eye_width_ui` | far-end pad, folded over the 64 written bits, at the best phase |
 | `write_mask_opening_mv`, `write_mask_width_ui` | far-end pad, folded about each bit's DQS crossing: a 0.55 UI box and a 200 mV box |
