@@ -12,7 +12,7 @@ module read_centring #(
   output logic        train,         // the read in flight is a gate training read
   input  logic        read_done,
   input  logic [31:0] samples,
-  input  logic [9:0]  errors [LARGEST_ALIGNMENT + 1],  // byte errors of the last read at each alignment
+  input  logic [9:0]  errors [LARGEST_ALIGNMENT + 1],  // non-zero where the last read failed at that alignment
   output logic        sweep,         // the codes below drive the slice
   output logic [5:0]  sweep_vref,
   output logic [6:0]  sweep_fine,

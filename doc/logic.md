@@ -15,7 +15,7 @@ on ck800, both edges, so they move in steps of one UI.
 | read_centring | gate training, then the Vref by delay error map per coarse setting and alignment |
 | read_gate | odt_en, preamp_en, rcv_en, div_rst and flush_en on ck800, and the preamble samples for gate training |
 | burst_seq | read command and fixed-count FIFO read on clk_ser |
-| prbs_gen, prbs_check | PRBS7, 16 bits a clk_word per DQ; one checker per DQ and bit alignment |
+| prbs_gen, prbs_check | PRBS7, 16 bits a clk_word per DQ; one PRBS stream per DQ, read at each bit alignment's offset, with an error flag an alignment |
 | serdes_16to8 | write 16:8 and read 8:16 between clk_word and clk_ser |
 | rd_fifo | four-word FIFO from rd_clk into clk_ser with a Gray write count |
 
@@ -358,7 +358,6 @@ c[12] of dqs_delay_coarse, and ngspice takes `v(x.c[0])` as an index into a vect
 ## Synthesis
 
 `yosys -p "read_slang rtl/*.sv --top phy_ctrl; synth -top phy_ctrl"` synthesises phy_ctrl with no
-problems reported and no latches, in 8,792 generic cells with 1,676 flip-flops. That is about twice
-the plan's 4,000 cells. The 24 checkers with their 16-bit popcounts and the 256-bit FIFO take most of
-it, and comparing the three alignments one after another would cut the checkers to eight at three
-times the sweep time. The stock OpenROAD flow has not run on the logic yet.
+problems reported and no latches. With one PRBS stream a DQ serving all three alignments and an error
+flag an alignment, mapped with the kit's typical Liberty it came from 10,258 to 7,435 cells and from 1,676
+to 1,381 flip-flops, against the plan's 4,000 cells, and the flow maps it to 11,850 cells (doc/flow.md).
