@@ -260,6 +260,26 @@ before. The first run of this sequence (at 1a45dca) turned the driver off as wri
 the pad, counted it wrong and closed the folded write eye to 3.3 mV, which the design note on the
 write postamble describes.
 
+### Last whole run
+
+The clean-clone `.ci/run` of 9ab6f79 (2026-12-21) ran the lane with the read sequence from phy_ctrl,
+the logic's whole burst with a normal postamble and the flush stage in the strobe path. Each corner
+simulates 64 bits written and 63 read and compared, which proves no error rate.
+
+| figure | tt | ss | ff | specification or target |
+|---|---|---|---|---|
+| bit errors, bits written / read | 0, 64 / 63 | 0, 64 / 63 | 0, 64 / 63 | 0 |
+| trained coarse, fine code, alignment | 0, 68, 2 UI | 0, 8, 2 UI | 0, 40, 1 UI | |
+| read sampling instant from the eye centre | 0.03437 UI | 0.1029 UI | 0.01372 UI | at most 0.1 UI (missed at ss) |
+| read setup / hold at the samplers | 200.4 / 243.4 ps | 282.2 / 153.5 ps | 208.3 / 225.5 ps | |
+| write eye height, width | 363.3 mV, 0.8249 UI | 328 mV, 0.7846 UI | 396.9 mV, 0.8402 UI | 200 mV, 0.55 UI at ss |
+| write DQS offset | 0.08192 UI | 0.09145 UI | 0.08207 UI | at most 0.1 UI |
+| write energy | 2.401 pJ/bit | 2.153 pJ/bit | 2.658 pJ/bit | |
+| CPU (s), lane transient | 2,531, 1,736 | 2,421, 1,689 | 2,554, 1,749 | 900 a corner (plan) |
+
+At ss the sampling instant is late by 64 ps, because the trained alignment-2 run is clipped at code 0
+(see the strobe document); it stands in the open items. The tables below are earlier runs.
+
 ### Extracted delay line
 
 With the delay line's extracted netlist in place of its schematic, the lane gave the figures below (tt

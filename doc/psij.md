@@ -110,6 +110,15 @@ the coarse setting and fine code that training gives on the extracted line.
 | ss, extracted line | 0, 8 | 1726.5 / 1721.0 | −3.303 / −3.276 | 12.32 | 10.95 | 3.304 | 1,589 |
 | ff, extracted line | 0, 41 | 1000.2 / 998.6 | −1.566 / −1.551 | 8.596 | 6.78 | 1.566 | 1,744 |
 
+The clean-clone `.ci/run` of 9ab6f79, the last whole run, adds the flush stage (dqs_flush) to the
+path, which the chain finder lists after the receiver.
+
+| corner | coarse, fine code | error_pct (%) | stage_error_pct (%) | strobe_peak_ps_per_mv | CPU (s) |
+|---|---|---|---|---|---|
+| tt, extracted line, flush stage | 0, 68 | 15.46 | 14.27 | 2.866 | 1,843 |
+| ss, extracted line, flush stage | 0, 8 | 11.97 | 10.88 | 3.324 | 1,608 |
+| ff, extracted line, flush stage | 0, 40 | 8.475 | 6.699 | 1.568 | 1,799 |
+
 The schematic runs that follow came before the line was drawn.
 
 

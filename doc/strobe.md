@@ -256,6 +256,28 @@ the neighbouring units, 0.25 fF to vss and 0.2 fF to everything else.
 
 ![The delay line's layout, drawn from the GDS by tools/plot_layout.py (make views)](img/dqs_delay_line_layout.png)
 
+## Extracted line with the flush stage
+
+The clean-clone `.ci/run` of 9ab6f79 (2026-12-21) is the last whole run, the first with dqs_flush in
+place of the receiver's output inverter. Its delay bench simulated the extracted line at every corner.
+
+| figure | tt | ss | ff | row, limit |
+|---|---|---|---|---|
+| range (ps) | 883.7 | 1369 | 551.5 | delay_range, at least 500 at ff |
+| largest step (ps) | 9.019 | 14.63 | 5.467 | delay_step, at most 20 at ss |
+| smallest step (ps) | 4.679 | 7.122 | 2.915 | delay_monotonic, above 0 |
+| rise-fall difference (ps) | 9.436 | 22.09 | 7.537 | delay_rise_fall_skew, at most 15 at ss (missed) |
+| insertion at code 0 (ps) | 1158 | 1655 | 828.8 | strobe_insertion, at most 250 at ss (missed) |
+| coarse step (ps) | 484.2 | 694.6 | 342.7 | |
+| eye-centre margin (ps), coarse, alignment | 366.1, 0, 2 | 667.2, 0, 3 | 200.5, 0, 1 | delay_centre_margin, at least 100 |
+| narrowest first preamble pulse (ps) | 552.4 | 456.8 | 567.5 | no pulse lost |
+| CPU of the delay bench (s) | 3,453 | 3,815 | 2,820 | |
+
+The rise-fall difference at ss grew from 11.83 ps (9671df1, table below) to 22.09 ps. The flush stage's
+output NAND delays the rising strobe edge by 14.1 ps and advances the falling one by 5.0 ps at ss against
+the former inverter (flush bench, `signoff sim` at 4386e7f), and its sizes have not been balanced yet.
+The tables below are the runs before the flush stage.
+
 ## Schematic and extracted line
 
 The delay bench at every corner in the clean-clone run of 9671df1 simulated the extracted line; the
