@@ -84,6 +84,19 @@ The flow's own synthesis, with its area script and buffering, maps the same logi
 
 ## Results
 
+The last whole run, the clean-clone `.ci/run` of 9ab6f79 (2026-12-21), gave these figures, with the read
+gate's span ends registered and met by equality. They are those of the `signoff sim` run at a24ac77, whose
+logic and constraints are the same.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | -1.156 | 0.2653 |
+| worst hold slack (ns) | 0.1218 | 0.0582 |
+
+Derate 5 % early and late, 0 detailed-route violations, 11,850 cells, 174,100 um2 of cells, and
+4,854 s of CPU for the bench. Setup at slow stays open in the read gate's UI counter. The tables that
+follow are the first run, before that change.
+
 The figures below come from the routed layout of one run of the flow bench
 (`signoff sim signoff/slice.toml flow -j 1` at 217d4b3, two threads), timed by OpenSTA with
 OpenRCX parasitics and the SDC's derates in force. The bench's parser for cells and area was
