@@ -135,5 +135,5 @@ we stopped it, against 91 patterns on the cells' grid.
 
 ![Routed phy_ctrl](img/phy_ctrl_layout.png)
 
-The picture is drawn from the run's 6_final.gds by the project's layout plotter:
+The picture is drawn from the 6_final.gds of the flow bench in the clean-clone run of 9ab6f79 by the project's layout plotter:
 `$PYTHON_EXE tools/plot_layout.py build/flow/results/ihp-sg13g2/phy_ctrl/base/6_final.gds doc/img/phy_ctrl_layout.png --width 600`.
