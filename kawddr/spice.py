@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -61,6 +62,28 @@ def run(text, name, folder=None):
     for key, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})", output):
         values[key.lower()] = float(value)
     return values
+
+
+def run_side_by_side(jobs, workers=3):
+    """Run independent decks, each (text, name), as separate one-thread ngspice processes in folders of their own
+    under the run folder, at most `workers` at once; the measures of each in order. Every deck runs to its end
+    before the first failure is raised."""
+    jobs = list(jobs)
+    if not jobs or workers < 1:
+        raise SimulationError(f"{len(jobs)} decks on {workers} workers")
+    base = Path(corner()["dir"])
+    with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        futures = [pool.submit(run, text, name, base / name) for text, name in jobs]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append(future.result())
+            except SimulationError as error:
+                outcomes.append(error)
+    for outcome in outcomes:
+        if isinstance(outcome, SimulationError):
+            raise outcome
+    return outcomes
 
 
 def require(values, *names):
