@@ -6,7 +6,7 @@ CONFIG    := signoff/slice.toml
 LINE      := signoff/dqs_delay_line.toml
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists test check lane psij logic flow signoff views crossed zq-mismatch training clean layout
+.PHONY: all netlists test check lane psij logic flow signoff views crossed zq-mismatch training flush clean layout
 
 all: netlists
 
@@ -53,12 +53,16 @@ logic:
 flow:
 	PYTHONPATH=. $(PYTHON) benches/flow.py
 
-# the delay line's own configuration first, for its layout checks and short bench; each verdict stands,
-# so a failing first run does not stop the second
+# the delay line's own configuration beside the slice's; each verdict stands, so a failing run does not
+# stop the other. The line's few short runs take two of the workers while the slice's longest benches start.
+LINE_JOBS := 2
+
 signoff: netlists layout
-	@status=0; \
-	signoff run -j $(JOBS) $(LINE) || status=1; \
+	@signoff run -j $(LINE_JOBS) $(LINE) > build/signoff-line.log 2>&1 & line=$$!; \
+	status=0; \
 	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	wait $$line || status=1; \
+	cat build/signoff-line.log; \
 	exit $$status
 
 # the delay line's layout as a picture, with the kit's layer colours
@@ -89,6 +93,14 @@ zq-mismatch: netlists
 	    --out build/signoff/zq_offset.$$corner || status=1; \
 	  signoff sim $(MISMATCH) zq_mismatch -j 1 --corner $$corner --samples $(MISMATCH_SAMPLES) \
 	    --out build/signoff/zq_mismatch.$$corner || status=1; \
+	done; exit $$status
+
+# the flush stage's own bench at each corner, outside CI; the lane judges the flush in CI
+FLUSH := corners/flush.toml
+
+flush: netlists layout
+	@status=0; for corner in tt ss ff; do \
+	  signoff sim $(FLUSH) flush -j 1 --corner $$corner --out build/signoff/flush.$$corner || status=1; \
 	done; exit $$status
 
 # the logic's codes from the transistor blocks at each corner, outside CI
