@@ -16,7 +16,10 @@ UI = 625e-12
 REFERENCE_OHM = 240
 LATENCY = 6                 # clk_ser cycles, the LATENCY register at reset
 PREAMBLE_UI = 4             # static part of the DRAM bench's read preamble, toggles follow
-POSTAMBLE_UI = 1
+POSTAMBLE_UI = 3            # the DRAM bench then turns its strobe driver off
+# The bound that the routed logic must hold from the dqs_rcv port to its sampling flop plus the gate flop to
+# rcv_en; the routed figure is about 1.2 ns at slow today, so the flow must bring it under.
+ROUND_TRIP = 1.0e-9
 DAC_SPAN = 0.44             # of VDDQ over the 63 steps of the loop model's Vref DAC
 COARSE_SETTINGS = 2         # rx_dqs has one coarse bit
 CLK_WORD = 10e-9
@@ -134,9 +137,14 @@ def rtl_parameter(name, file):
 
 
 def largest_alignment():
-    """The largest bit alignment (UI) that read centring can pick, which the DRAM's read preamble must toggle
-    for ahead of its first data bit."""
+    """The largest bit alignment (UI) that read centring can pick."""
     return rtl_parameter("LARGEST_ALIGNMENT", "phy_ctrl.sv")
+
+
+def read_toggles():
+    """Strobe edges of the DRAM's read preamble ahead of its first data bit, one a UI, at least
+    largest_alignment()."""
+    return rtl_parameter("READ_TOGGLES", "phy_ctrl.sv")
 
 
 def vref_waits():
@@ -282,18 +290,23 @@ def lane_codes(where):
     """Codes that the logic finds on its loop models, built from transistor runs of the blocks at this corner.
 
     Returns pu_code, pd_code, vref_code, delay_code (the fine code, row and column as kawddr.delay_code
-    maps it), coarse, alignment (UI), the lowest clk_rise pulse and the lost and shrunk pulses of the
-    strobe deck at codes 0 and 127, and the read sequence of a read at these codes. Each time of the
-    sequence is a whole number of UI after the clk_ser and ck800 rising edge that takes the read command:
-    odt_on_s and odt_off_s, preamp_on_s and preamp_off_s, enable_s and disable_s (the receiver enable),
-    release_s and reset_s (the divider reset's fall and rise), flush_on_s and flush_off_s. drive_off_s is
-    the fall of drive_en after the clk_ser edge that presents the last byte of a write. first_edge_s is the
-    first strobe edge at the pad after the same command edge, which comes (latency - 1) clk_ser cycles plus
-    flight_s before the first data bit, flight_s being the time from the DRAM's drive to the pad. The read
-    preamble is PREAMBLE_UI of static low and then one strobe edge a UI for largest_alignment UI, so that
-    delayed edge j samples data bit j + alignment for every bit of the burst. dq_path_delay_s is the DQ path's
-    delay from the pad to the samplers, which the read eye includes, and vref_settle_s and
-    vref_row_settle_s the DAC's settling after the largest Vref step and after a row step.
+    maps it), coarse, alignment (UI, 0 to largest_alignment), the lowest clk_rise pulse and the lost and
+    shrunk pulses of the strobe deck at codes 0 and 127, and the read sequence of a read at these codes.
+    Each time of the sequence is a whole number of UI after the clk_ser and ck800 rising edge that takes the
+    read command: odt_on_s and odt_off_s, preamp_on_s and preamp_off_s, enable_s and disable_s (the receiver
+    enable), release_s and reset_s (the divider reset's fall and rise), flush_on_s and flush_off_s.
+    drive_off_s is the fall of drive_en after the clk_ser edge that presents the last byte of a write.
+    These are the times at the logic's outputs. round_trip_s (ROUND_TRIP) is the bound on the routed round
+    trip, which the lane adds to the receiver enable's rise and fall.
+
+    first_edge_s is the first strobe edge at the pad after the same command edge. The first data bit comes
+    (latency - 1) clk_ser cycles plus flight_s after that edge, flight_s being the time from the DRAM's drive
+    to the pad. The read preamble is PREAMBLE_UI of static low and then read_toggles strobe edges, one a UI
+    and the first a rising edge, ahead of bit 0. The postamble is POSTAMBLE_UI of low, after which the DRAM
+    turns its strobe driver off. At alignment a, delayed edge j samples data bit j + a - read_toggles, so
+    every bit of the burst has its edge. dq_path_delay_s is the DQ path's delay from the pad to the
+    samplers, which the read eye includes, and vref_settle_s and vref_row_settle_s the DAC's settling after
+    the largest Vref step and after a row step.
     """
     zq, lane, delay, model = (bench(name) for name in ("zq", "lane", "delay", "model"))
     folder, vdd, vddq = where["dir"], where["vdd"], where["vddq"]
@@ -345,7 +358,8 @@ def lane_codes(where):
         raise TrainingError(f"read eye: {error}") from None
 
     items = {"vddq_v": vddq, "latency": LATENCY, "flight_ps": 1e12 * flight, "preamble_ui": PREAMBLE_UI,
-             "preamble_toggle_ui": largest_alignment(), "postamble_ui": POSTAMBLE_UI, "insertion_ps": 1e12 * insertion, "fine_step_ps": 1e12 * fine_step,
+             "preamble_toggle_ui": read_toggles(), "postamble_ui": POSTAMBLE_UI, "round_trip_ps": 1e12 * ROUND_TRIP,
+             "insertion_ps": 1e12 * insertion, "fine_step_ps": 1e12 * fine_step,
              "coarse_ps": 1e12 * coarse_step, "eye_left_ps": 1e12 * left, "eye_right_ps": 1e12 * right,
              "eye_centre_mv": 1e3 * vddq * (0.5 + fractional * DAC_SPAN / 63),
              "eye_height_mv": 1e3 * height * (vddq * DAC_SPAN / 63) / dac_lsb, "vref_settle_ns": 1e9 * settle_jump}
@@ -360,6 +374,7 @@ def lane_codes(where):
              "first_edge_s": 1e-12 * found["edge_ps"], "flight_s": float(flight), "latency": LATENCY,
              "strobe_pulse_min_v": float(lowest), "strobe_lost_pulses": counts["lost"],
              "strobe_shrunk_pulses": counts["shrunk"], "largest_alignment": largest_alignment(),
+             "read_toggles": read_toggles(), "round_trip_s": ROUND_TRIP,
              "dq_path_delay_s": float(path_delay), "vref_settle_s": float(settle_jump),
              "vref_row_settle_s": float(settle_row)}
     codes.update({name.replace("_ps", "_s"): 1e-12 * found[name] for name in LINES["read sequence:"][1]})
@@ -397,8 +412,10 @@ def dram_ohm():
 def main():
     where = spice.corner()
     codes = lane_codes(where)
-    for name in ("pu_code", "pd_code", "vref_code", "delay_code", "coarse", "alignment", "largest_alignment"):
+    for name in ("pu_code", "pd_code", "vref_code", "delay_code", "coarse", "alignment", "largest_alignment",
+                 "read_toggles"):
         spice.report(name, codes[name])
+    spice.report("round_trip_ps", 1e12 * codes["round_trip_s"])
     spice.report("dq_path_delay_ps", 1e12 * codes["dq_path_delay_s"])
     spice.report("vref_settle_ns", 1e9 * codes["vref_settle_s"])
     spice.report("vref_row_settle_ns", 1e9 * codes["vref_row_settle_s"])

@@ -15,14 +15,14 @@ module burst_seq (
   output logic [4:0] words           // FIFO words written by the last burst
 );
 
-  localparam int BYTES = 10;         // 80 bits a burst on each DQ
+  localparam int BYTES = 10;         // words read of the eleven written, received bits 0 to 79
 
   logic       tick_seen, busy;
   logic [5:0] count, last;
   logic [4:0] written_at_cmd;
 
   assign mid  = word_tick != tick_seen;
-  assign last = 6'(latency) + 6'd17;   // the read gate has finished its flush by then
+  assign last = 6'(latency) + 6'd19;   // the flush's last FIFO write has crossed into clk_ser by then
 
   always_ff @(posedge clk_ser or negedge rst_n)
     if (!rst_n) begin

@@ -40,7 +40,9 @@ module phy_ctrl (
 
   localparam int DQ = 8;
   localparam int WRITE_WORDS = 5;
-  localparam int LARGEST_ALIGNMENT = 2;  // UI, also the toggling read preamble that the DRAM must send
+  localparam int LARGEST_ALIGNMENT = 3;  // UI
+  localparam int READ_TOGGLES = 4;       // strobe edges of the read preamble ahead of bit 0, at least LARGEST_ALIGNMENT
+  localparam int GATE_AHEAD = 3;         // UI from the gate opening to the first preamble sample that reads high
   localparam int COARSE_SETTINGS = 2;    // rx_dqs has one coarse bit, so training sweeps two settings
 
   function automatic logic [6:0] seed(input int dq);
@@ -93,7 +95,9 @@ module phy_ctrl (
   );
 
   // READ TRAINING
-  read_centring #(.LARGEST_ALIGNMENT(LARGEST_ALIGNMENT), .COARSE_SETTINGS(COARSE_SETTINGS)) u_centring (
+  read_centring #(
+    .LARGEST_ALIGNMENT(LARGEST_ALIGNMENT), .COARSE_SETTINGS(COARSE_SETTINGS), .GATE_AHEAD(GATE_AHEAD)
+  ) u_centring (
     .clk(clk_word), .rst_n, .start_train(train_start), .start_gate(gate_start),
     .write_req, .read_req, .train, .read_done, .samples, .errors,
     .sweep, .sweep_vref, .sweep_fine, .sweep_coarse,
@@ -152,7 +156,7 @@ module phy_ctrl (
     prbs_gen u_gen (
       .clk(clk_word), .rst_n, .load(write_go), .seed(seed(d)), .step(wr_valid), .word(wr_word[16*d +: 16])
     );
-    prbs_check #(.LEAD(LARGEST_ALIGNMENT)) u_check (
+    prbs_check #(.LEAD(READ_TOGGLES), .LARGEST_ALIGNMENT(LARGEST_ALIGNMENT)) u_check (
       .clk(clk_word), .rst_n, .load(read_go), .seed(seed(d)), .valid(rd_valid), .word(rd_word[16*d +: 16]),
       .mismatch(mismatch[d])
     );
@@ -219,13 +223,14 @@ module phy_ctrl (
   assign drive_en = drive_word || drive_held;
 
   rd_fifo u_fifo (
-    .rd_clk, .clk_ser, .rst_n, .rd_data(rd_byte), .start(rd_cmd), .pop, .data(fifo_data), .written
+    .rd_clk, .clk_ser, .rst_n, .div_rst, .rd_data(rd_byte), .start(rd_cmd), .pop, .data(fifo_data), .written
   );
 
   // READ GATE
   // The DRAM's read latency runs to the first data bit, so the preamble's toggles come ahead of it.
-  read_gate #(.TOGGLES(LARGEST_ALIGNMENT)) u_gate (
-    .ck800, .rst_n, .rd_cmd, .train, .window((8'(latency - 4'd1) << 3) - 8'(LARGEST_ALIGNMENT)), .gate_pos, .dqs_rcv,
+  // Four toggles keep the window an even number of UI, which the preamble samples need.
+  read_gate #(.TOGGLES(READ_TOGGLES), .GATE_AHEAD(GATE_AHEAD)) u_gate (
+    .ck800, .rst_n, .rd_cmd, .train, .window((8'(latency - 4'd1) << 3) - 8'(READ_TOGGLES)), .gate_pos, .dqs_rcv,
     .odt_en, .preamp_en, .rcv_en, .div_rst, .flush_en, .samples
   );
 

@@ -1,7 +1,8 @@
 // PRBS7 checker of one DQ at every bit alignment, marking the compared bits in error over 64 received bits.
 module prbs_check #(
-  parameter int LEAD  = 0,     // received bits ahead of the first one compared, the preamble's toggles
-  parameter int BITS  = 64
+  parameter int LEAD = 0,                  // received bits ahead of the first one compared, the preamble's toggles
+  parameter int LARGEST_ALIGNMENT = LEAD,
+  parameter int BITS = 64
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -9,13 +10,13 @@ module prbs_check #(
   input  logic [6:0]  seed,
   input  logic        valid,
   input  logic [15:0] word,
-  output logic [LEAD:0][15:0] mismatch   // at alignment a, received bit k against sent bit k + a - LEAD
+  output logic [LARGEST_ALIGNMENT:0][15:0] mismatch   // at alignment a, received bit k against sent bit k + a - LEAD
 );
 
   logic [6:0]  state;
   logic [2:0]  count;
   logic [15:0] compared;
-  logic [15 + LEAD:0] expected;             // sent bits from the one that received bit 0 meets at alignment 0
+  logic [15 + LARGEST_ALIGNMENT:0] expected;  // sent bits from the one that received bit 0 meets at alignment 0
 
   localparam int WORDS = (LEAD + BITS + 15) / 16;
 
@@ -29,13 +30,13 @@ module prbs_check #(
   always_comb begin
     logic [6:0] s;
     s = state;
-    for (int k = 0; k < 16 + LEAD; k++) begin
+    for (int k = 0; k < 16 + LARGEST_ALIGNMENT; k++) begin
       expected[k] = s[6] ^ s[5];
       s = {s[5:0], s[6] ^ s[5]};
     end
     for (int k = 0; k < 16; k++)
       compared[k] = 16 * int'(count) + k >= LEAD && 16 * int'(count) + k < LEAD + BITS;
-    for (int a = 0; a <= LEAD; a++)
+    for (int a = 0; a <= LARGEST_ALIGNMENT; a++)
       mismatch[a] = valid && count < 3'(WORDS) ? (word ^ expected[a +: 16]) & compared : '0;
   end
 

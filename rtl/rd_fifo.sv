@@ -3,6 +3,7 @@ module rd_fifo (
   input  logic        rd_clk,
   input  logic        clk_ser,
   input  logic        rst_n,
+  input  logic        div_rst,   // strobe divider reset, high between bursts
   input  logic [63:0] rd_data,
   input  logic        start,     // read command: the read address takes the write count
   input  logic        pop,
@@ -14,6 +15,7 @@ module rd_fifo (
   logic [4:0]  wr_bin, wr_gray;
   logic [4:0]  gray_meta, gray_sync;
   logic [1:0]  rd_addr;
+  logic        skip;
 
   function automatic logic [4:0] to_binary(input logic [4:0] g);
     for (int k = 4; k >= 0; k--)
@@ -21,11 +23,20 @@ module rd_fifo (
   endfunction
 
   // WRITE SIDE
-  always_ff @(posedge rd_clk or negedge rst_n)
+  // rd_clk rises on the clk_rise edges at which the fall demultiplexer's outputs change, so words are
+  // written on its falling edge, two UI later. The first falling edge of a burst comes before any word
+  // is complete and writes nothing.
+  always_ff @(negedge rd_clk or posedge div_rst)
+    if (div_rst)
+      skip <= 1'b1;
+    else
+      skip <= 1'b0;
+
+  always_ff @(negedge rd_clk or negedge rst_n)
     if (!rst_n) begin
       wr_bin  <= '0;
       wr_gray <= '0;
-    end else begin
+    end else if (!skip) begin
       mem[wr_bin[1:0]] <= rd_data;
       wr_bin  <= wr_bin + 5'd1;
       wr_gray <= (wr_bin + 5'd1) ^ ((wr_bin + 5'd1) >> 1);

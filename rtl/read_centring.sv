@@ -1,7 +1,8 @@
 // Read training: gate on the undelayed preamble, then the Vref by delay error map per coarse setting and alignment.
 module read_centring #(
-  parameter int LARGEST_ALIGNMENT = 2,
-  parameter int COARSE_SETTINGS = 2
+  parameter int LARGEST_ALIGNMENT = 3,
+  parameter int COARSE_SETTINGS = 2,
+  parameter int GATE_AHEAD = 3       // UI from the gate opening to the first sample past the first edge
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -197,11 +198,12 @@ module read_centring #(
               state <= GATE_READ;
           end
 
-        // Open two UI before the first edge: inside the static preamble wherever the edge falls in its UI.
+        // The gate opens two to three UI before the first edge, wherever the edge falls in its UI, so that the
+        // receiver enable's round trip through the routed logic still lands in the static preamble.
         GATE_PICK: begin
           train <= 1'b0;
-          if (edge_found && edge_pos >= 6'd2) begin
-            gate_pos  <= edge_pos - 6'd2;
+          if (edge_found && edge_pos >= 6'(GATE_AHEAD)) begin
+            gate_pos  <= edge_pos - 6'(GATE_AHEAD);
             gate_load <= 1'b1;
             if (centring) begin
               sweep        <= 1'b1;

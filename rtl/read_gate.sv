@@ -1,6 +1,7 @@
 // Read gate, turnaround enables, divider reset and flush on ck800 in steps of one UI, and the preamble samples for gate training.
 module read_gate #(
-  parameter int TOGGLES = 0          // UI of strobe edges in the preamble ahead of the first data bit
+  parameter int TOGGLES = 0,         // UI of strobe edges in the preamble ahead of the first data bit
+  parameter int GATE_AHEAD = 3       // UI from the gate opening to the first preamble sample that reads high
 ) (
   input  logic        ck800,
   input  logic        rst_n,
@@ -19,8 +20,8 @@ module read_gate #(
 
   localparam int BURST  = TOGGLES + 80;  // UI of strobe edges a burst, preamble toggles included
   localparam int SPAN   = 32;        // UI sampled in training
-  localparam int LEAD   = 2;         // UI from the divider release to the gate, and from the gate to the first edge
-  localparam int FLUSH  = 6;         // UI of flush, three ck800 pulses after the DRAM's last edge
+  localparam int LEAD   = 2;         // UI from the divider release to the gate
+  localparam int FLUSH  = 12;        // UI of flush, six ck800 pulses after the DRAM's last edge
   localparam int DRAIN  = 12;        // UI for the flush edges to leave the longest delay setting
   localparam int FINISH = 160;       // UI after the window start when the timer stops
   localparam int AHEAD  = 3;         // UI from the termination and preamps on to the window start
@@ -44,7 +45,7 @@ module read_gate #(
   assign active_next = fresh || (running && ui != stop_ui);
 
   assign open_at    = train ? 10'(window) - 10'(LEAD) : 10'(window) + 10'(gate_pos);
-  assign close_at   = train ? 10'(window) + 10'(SPAN) : open_at + 10'(LEAD + BURST);
+  assign close_at   = train ? 10'(window) + 10'(SPAN) : open_at + 10'(GATE_AHEAD + BURST);
   assign release_at = open_at - 10'(LEAD);
   assign flush_at   = close_at;
   assign hold_at    = close_at + 10'(FLUSH + DRAIN);
@@ -55,8 +56,9 @@ module read_gate #(
   assign on_at  = 10'(window) - 10'(AHEAD);
   assign off_at = hold_at + 10'(hold_at[0] ^ on_at[0]);
 
-  // An interval [from, to) of even length starts on a rising edge, or on the falling edge one UI after it.
-  // The preamble samples start at the first rising edge at or after the window.
+  // Each span runs between even UI on the rising flop, and its falling copy runs one UI later. An interval
+  // [from, to) is one copy when both ends have the same parity, and the union or the overlap of the two
+  // copies when they differ. The preamble samples start at the first rising edge at or after the window.
   function automatic logic [9:0] even_below(input logic [9:0] u);
     return {u[9:1], 1'b0};
   endfunction
@@ -162,12 +164,23 @@ module read_gate #(
         odd_samples <= {dqs_fall, odd_samples[15:1]};
     end
 
-  // The odd-UI copy is selected by a setting that holds for the whole burst, so the mux cannot glitch.
-  assign odt_en    = on_at[0]      ? on_fall      : on_rise;
+  // OUTPUTS
+  // The parities select for the whole burst, and the two copies never change on the same edge, so the
+  // outputs cannot glitch.
+  function automatic logic interval(input logic rise, input logic fall, input logic from_odd, input logic to_odd);
+    case ({from_odd, to_odd})
+      2'b00:   return rise;
+      2'b11:   return fall;
+      2'b01:   return rise || fall;
+      default: return rise && fall;
+    endcase
+  endfunction
+
+  assign odt_en    = interval(on_rise, on_fall, on_at[0], off_at[0]);
   assign preamp_en = odt_en;
-  assign rcv_en    = open_at[0]    ? gate_fall    : gate_rise;
-  assign div_rst   = !(release_at[0] ? release_fall : release_rise);
-  assign flush_en  = flush_at[0]   ? flush_fall   : flush_rise;
+  assign rcv_en    = interval(gate_rise, gate_fall, open_at[0], close_at[0]);
+  assign div_rst   = !interval(release_rise, release_fall, release_at[0], hold_at[0]);
+  assign flush_en  = interval(flush_rise, flush_fall, flush_at[0], flush_at[0]);
 
   always_comb
     for (int k = 0; k < SPAN / 2; k++) begin

@@ -77,6 +77,33 @@ def test_zq_wait_follows_the_rtl():
     assert training.zq_wait_ns() == pytest.approx(1490.0)
 
 
+# READ PREAMBLE AND ALIGNMENTS
+
+def test_read_toggles_and_alignments_follow_the_rtl():
+    assert training.read_toggles() == 4
+    assert training.largest_alignment() == 3
+
+
+def test_round_trip_bound():
+    assert training.ROUND_TRIP == pytest.approx(1.0e-9)
+    assert training.POSTAMBLE_UI == 3
+
+
+@pytest.mark.parametrize("text", ["  localparam int READ_TOGGLES = 4;\n  localparam int READ_TOGGLES = 4;\n",
+                                  "  localparam int READ_TOGGLES = four;\n", ""])
+def test_rtl_parameter_refused(tmp_path, monkeypatch, text):
+    (tmp_path / "phy_ctrl.sv").write_text(text)
+    monkeypatch.setattr(training, "RTL", tmp_path)
+    with pytest.raises(training.TrainingError):
+        training.read_toggles()
+
+
+def test_rtl_parameter_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(training, "RTL", tmp_path)
+    with pytest.raises(training.TrainingError):
+        training.read_toggles()
+
+
 # OUTPUT
 
 def test_output_known_answer():

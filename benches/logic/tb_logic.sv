@@ -10,6 +10,7 @@ module tb_logic;
   localparam int ZQ_CYCLES = 100000;       // clk_word cycles allowed for a calibration
   localparam int TRAIN_CYCLES = 2000000;   // for a whole read training
   localparam int READ_CYCLES = 200;
+  localparam int BURST_WORDS = 11;         // FIFO writes of a data burst after the skipped first one
   localparam real CLK_WORD_NS = 10.0;
 
   logic        clk_word = 1'b0, clk_ser = 1'b0, ck800 = 1'b0, rst_n = 1'b0;
@@ -79,6 +80,39 @@ module tb_logic;
 
   always @(negedge drive_en) drive_off_at = $realtime;
 
+  // WORDS REGISTER AFTER EVERY BURST
+  // A training read holds the dividers in reset, so it writes no word.
+  int  data_bursts = 0, wrong_words = 0;
+  bit  training_burst;
+  logic done_level = 1'b0;
+
+  always @(posedge clk_ser) begin
+    #1;
+    if (dut.rd_cmd)
+      training_burst = dut.train;
+    if (dut.done_toggle != done_level) begin
+      done_level = dut.done_toggle;
+      if (!training_burst) begin
+        data_bursts++;
+        if (dut.words != 5'(BURST_WORDS)) begin
+          wrong_words++;
+          if (wrong_words <= 4)
+            $display("%t data burst %0d wrote %0d words", $realtime, data_bursts, dut.words);
+        end
+      end else if (dut.words != 0)
+        wrong_words++;
+    end
+  end
+
+  function automatic void check_words();
+    check(wrong_words == 0 && data_bursts > 0,
+          $sformatf("WORDS reads %0d after every data burst: %0d of %0d data bursts differ, or a training read wrote",
+                    BURST_WORDS, wrong_words, data_bursts));
+    check(u_read.wrong_bursts == 0,
+          $sformatf("%0d of %0d bursts at the dividers not of the DRAM's and the flush's edges and %0d writes (last: %0d edges, %0d writes)",
+                    u_read.wrong_bursts, u_read.bursts, BURST_WORDS, u_read.last_edges, u_read.last_writes));
+  endfunction
+
   // REGISTER PORT
   task automatic reg_set(logic [3:0] addr, logic [15:0] data);
     @(negedge clk_word);
@@ -135,14 +169,14 @@ module tb_logic;
     #(1500.0 * current.value["vref_settle_ns"]);
   endtask
 
-  // every bit that the lane compares has exactly one strobe edge, the first bits of a burst included
+  // every bit of the burst has exactly one strobe edge, the first and the last included
   function automatic void check_sampled();
     int missed = 0;
-    for (int k = 0; k < 64; k++)
+    for (int k = 0; k < u_read.BITS; k++)
       if (u_read.sampled[k] != 1)
         missed++;
-    check(missed == 0, $sformatf("%0d of bits 0 to 63 of the last burst not sampled by exactly one edge (bit 0 by %0d)",
-                                 missed, u_read.sampled[0]));
+    check(missed == 0, $sformatf("%0d of bits 0 to %0d of the last burst not sampled by exactly one edge (bit 0 by %0d, bit %0d by %0d)",
+                                 missed, u_read.BITS - 1, u_read.sampled[0], u_read.BITS - 1, u_read.sampled[u_read.BITS - 1]));
   endfunction
 
   // termination and preamps on over every data gate of the run, each falling after its gate closes
@@ -163,7 +197,7 @@ module tb_logic;
 
   int  best_align, best_coarse, best_code, best_width;
   bit  best_closed, best_found;
-  int  lo_of [4][3], hi_of [4][3];
+  int  lo_of [4][4], hi_of [4][4];
 
   function automatic void expected_centre();
     int best_distance;
@@ -172,7 +206,7 @@ module tb_logic;
     best_distance = 1000;
     best_width = 0;
     for (int c = 0; c < dut.COARSE_SETTINGS; c++)
-      for (int a = 0; a < 3; a++) begin
+      for (int a = 0; a <= dut.LARGEST_ALIGNMENT; a++) begin
         real base = current.strobe_delay(c, 0);
         real step = current.value["fine_step_ps"];
         real from = a * UI_PS + current.value["eye_left_ps"];
@@ -186,7 +220,7 @@ module tb_logic;
         hi_of[c][a] = hi;
       end
     for (int c = 0; c < dut.COARSE_SETTINGS; c++)
-      for (int a = 0; a < 3; a++) begin
+      for (int a = 0; a <= dut.LARGEST_ALIGNMENT; a++) begin
         int lo = lo_of[c][a], hi = hi_of[c][a];
         int centre = (lo + hi) / 2;
         int distance = centre > 64 ? centre - 64 : 64 - centre;
@@ -202,7 +236,7 @@ module tb_logic;
       end
     if (!best_closed)
       for (int c = 0; c < dut.COARSE_SETTINGS; c++)
-        for (int a = 0; a < 3; a++) begin
+        for (int a = 0; a <= dut.LARGEST_ALIGNMENT; a++) begin
           int lo = lo_of[c][a], hi = hi_of[c][a];
           if (lo <= hi && hi - lo + 1 > best_width) begin
             best_found = 1'b1;
@@ -218,12 +252,12 @@ module tb_logic;
     return int'((current.value["eye_centre_mv"] / 1000.0 / current.value["vddq_v"] - 0.5) * 63.0 / 0.44);
   endfunction
 
-  // gate position that training should find: two UI before the first sample past the first edge
+  // gate position that training should find: three UI before the first sample past the first edge
   function automatic int expected_gate(output bit exact);
     real edge_at = 8.0 * UI_PS + current.value["flight_ps"];
     real fraction = edge_at - UI_PS * $floor(edge_at / UI_PS);
     exact = fraction > 2.0 && fraction < UI_PS - 2.0;
-    return int'($floor(edge_at / UI_PS)) + 1 - 2;
+    return int'($floor(edge_at / UI_PS)) + 1 - 3;
   endfunction
 
   // CASES
@@ -316,7 +350,7 @@ module tb_logic;
              vref[5:0], crs, fine, aln, status[6], best_coarse, best_code, best_align, best_closed, vref_expected);
     for (int c = 0; c < dut.COARSE_SETTINGS; c++) begin
       string runs = "";
-      for (int a = 0; a < 3; a++)
+      for (int a = 0; a <= dut.LARGEST_ALIGNMENT; a++)
         runs = {runs, lo_of[c][a] <= hi_of[c][a] ? $sformatf(", alignment %0d codes %0d to %0d", a, lo_of[c][a], hi_of[c][a])
                                                   : $sformatf(", alignment %0d none", a)};
       $display("model at coarse %0d: code-0 delay %.0f ps%s", c, current.strobe_delay(c, 0), runs);
@@ -344,10 +378,10 @@ module tb_logic;
     check(vref_code == vref[5:0], $sformatf("Vref code %0d on the DAC is the register's", vref_code));
     do_read(errors, words);
     check(errors == 0, $sformatf("read at the trained codes: %0d errors", errors));
-    check(words == 10, $sformatf("read at the trained codes: %0d words", words));
+    check(words == BURST_WORDS, $sformatf("read at the trained codes: %0d words", words));
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
-    check(u_read.short_bursts == 0, $sformatf("%0d bursts short of ten words in %0d", u_read.short_bursts, u_read.bursts));
     check(u_read.unsettled == 0, $sformatf("%0d decisions before Vref settled", u_read.unsettled));
+    check_words();
     check_sampled();
     check_turnarounds();
   endtask
@@ -372,10 +406,11 @@ module tb_logic;
         int code = k == 0 ? 0 : (k == 1 ? 64 : 127);
         reg_set(DELAY, 16'(c << 8 | code));
         do_read(errors, words);
-        check(words == 10, $sformatf("coarse %0d fine %0d: %0d words", c, code, words));
+        check(words == BURST_WORDS, $sformatf("coarse %0d fine %0d: %0d words", c, code, words));
       end
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
     check(u_read.gates_opened == 12, $sformatf("%0d data gates opened", u_read.gates_opened));
+    check_words();
     check_turnarounds();
   endtask
 
@@ -393,18 +428,19 @@ module tb_logic;
     outside_before = u_read.outside;
     do_read(errors, words);
     check(errors == 0 && u_read.outside == outside_before, $sformatf("clean loop: %0d errors, model %0d", errors, u_read.outside - outside_before));
-    check(words == 10, $sformatf("%0d words", words));
+    check(words == BURST_WORDS, $sformatf("%0d words", words));
     u_read.stored[3][10] = ~u_read.stored[3][10];
     do_read(errors, words);
     check(errors == 1, $sformatf("one bit flipped on DQ3: %0d errors", errors));
     u_read.stored[6][40] = ~u_read.stored[6][40];
     do_read(errors, words);
     check(errors == 2, $sformatf("a second on DQ6: %0d errors", errors));
-    reg_set(DELAY, 16'(((best_align + 1) % 3) << 12 | best_coarse << 8 | best_code));
+    reg_set(DELAY, 16'(((best_align + 1) % (dut.LARGEST_ALIGNMENT + 1)) << 12 | best_coarse << 8 | best_code));
     do_read(errors, words);
     check(errors > 20, $sformatf("compare at the wrong alignment: %0d errors", errors));
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble", u_read.gate_errors));
     check(u_read.unsettled == 0, $sformatf("%0d decisions before Vref settled", u_read.unsettled));
+    check_words();
     check_turnarounds();
   endtask
 
@@ -424,9 +460,10 @@ module tb_logic;
     check(status[8], "codes loaded");
     do_read(errors, words);
     check(errors == 0, $sformatf("read at the trained codes: %0d errors", errors));
-    check(words == 10, $sformatf("read at the trained codes: %0d words", words));
+    check(words == BURST_WORDS, $sformatf("read at the trained codes: %0d words", words));
     check(u_read.gate_errors == 0, $sformatf("%0d gates out of the preamble or postamble in %0d", u_read.gate_errors, u_read.gates_opened));
     check(u_read.unsettled == 0, $sformatf("%0d decisions before Vref settled", u_read.unsettled));
+    check_words();
     check_sampled();
     check_turnarounds();
     check(enable_at > command_at && release_at > command_at, "last read opened the gate and released the dividers");
@@ -437,7 +474,7 @@ module tb_logic;
     $display("read gate: receiver enable %.1f ps, divider release %.1f ps, first strobe edge %.1f ps after the read command",
              enable_at - command_at, release_at - command_at, u_read.first_edge - command_at);
     $display("first data bit %.1f ps after the read command, %0d UI of preamble toggles ahead of it",
-             u_read.data_start - command_at, dut.LARGEST_ALIGNMENT);
+             u_read.data_start - command_at, dut.READ_TOGGLES);
     $display("read sequence: odt_en %.1f to %.1f ps, preamp_en %.1f to %.1f ps, rcv_en %.1f to %.1f ps, div_rst low %.1f to %.1f ps, flush_en %.1f to %.1f ps after the read command; drive_en falls %.1f ps after the clk_ser edge of the last write byte",
              odt_on_at - command_at, odt_off_at - command_at, preamp_on_at - command_at, preamp_off_at - command_at,
              enable_at - command_at, disable_at - command_at, release_at - command_at, reset_at - command_at,
@@ -494,9 +531,9 @@ module tb_logic;
     current = new(path);
     if (!current.load())
       $fatal(1, "logic bench: case %s rejected", path);
-    if (current.kind != "zq" && current.kind != "regs" && int'(current.value["preamble_toggle_ui"]) != dut.LARGEST_ALIGNMENT)
-      $fatal(1, "logic bench: case %s has %0d UI of preamble toggles, the logic's largest alignment is %0d",
-             path, int'(current.value["preamble_toggle_ui"]), dut.LARGEST_ALIGNMENT);
+    if (current.kind != "zq" && current.kind != "regs" && int'(current.value["preamble_toggle_ui"]) != dut.READ_TOGGLES)
+      $fatal(1, "logic bench: case %s has %0d UI of preamble toggles, the logic expects %0d",
+             path, int'(current.value["preamble_toggle_ui"]), dut.READ_TOGGLES);
     loaded = 1;
     $display("case %s (%s) from %s", current.name, current.kind, path);
 

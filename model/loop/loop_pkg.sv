@@ -167,9 +167,10 @@ package loop_pkg;
       need("vddq_v", 1.0, 1.4);
       need("latency", 2.0, 15.0);
       need("flight_ps", 0.0, 10000.0);
-      need("preamble_ui", 2.0, 4.0);
-      need("preamble_toggle_ui", 0.0, 3.0);
-      need("postamble_ui", 1.0, 2.0);
+      need("preamble_ui", 2.0, 8.0);
+      need("preamble_toggle_ui", 0.0, 8.0);
+      need("postamble_ui", 1.0, 4.0);
+      need("round_trip_ps", 0.0, 2000.0);
       need("insertion_ps", 50.0, 2000.0);
       need("fine_step_ps", 1.0, 30.0);
       need("coarse_ps", 0.0, 1000.0);
@@ -194,7 +195,7 @@ package loop_pkg;
         end
         "read", "gate", "prbs", "train": begin
           known = '{"vddq_v", "latency", "flight_ps", "preamble_ui", "preamble_toggle_ui", "postamble_ui",
-                    "insertion_ps", "fine_step_ps", "coarse_ps", "eye_left_ps", "eye_right_ps", "eye_centre_mv",
+                    "round_trip_ps", "insertion_ps", "fine_step_ps", "coarse_ps", "eye_left_ps", "eye_right_ps", "eye_centre_mv",
                     "eye_height_mv", "vref_settle_ns", "trainings"};
           need_read();
           if (kind == "read" && outcome != "closed" && outcome != "clipped")

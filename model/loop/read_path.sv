@@ -26,6 +26,7 @@ module read_path (
   import loop_pkg::*;
 
   localparam int BITS = 80;
+  localparam int WORDS = BITS / 8 + 1;  // FIFO writes a burst: the preamble's toggles push the last bits into an eleventh word
 
   // DRAM
   logic [BITS-1:0] stored [8];
@@ -37,17 +38,20 @@ module read_path (
   real  first_edge;                  // pad time of the first strobe edge, in the preamble's toggles
   logic dqs_driven, dqs_level, noise;
   logic in_preamble, in_postamble;  // in_preamble: its static part only
+  logic gate;                        // rcv_en at the receiver, round_trip_ps after the logic drives it
   logic strobe, strobe_delayed;
   logic flush_held;                  // flush_en as the flush stage's latch holds it
-  int   edge_count;
-  logic [7:0] assembling [8];
+  int   edge_count, flush_pulses, writes;
+  logic [7:0] assembling [8], complete [8];
   int   lfsr;
 
   // VREF AT THE PREAMP INPUTS
   real vref_from, vref_to, vref_changed;
 
   // FIGURES FOR THE BENCH
-  int gate_errors, gates_opened, training_gates, bursts, words_in_burst, short_bursts, outside;
+  int gate_errors, gates_opened, training_gates, bursts, outside;
+  int wrong_bursts;                  // data bursts with other than WORDS FIFO writes, or edges beyond the DRAM's and the flush's
+  int last_edges, last_writes;       // of the last data burst
   int turnaround_errors;             // termination or preamps off, or the driver on, over an open data gate
   int odt_turnarounds, preamp_turnarounds;  // data gates after which each enable fell
   logic odt_gate, preamp_gate;       // a data gate has closed since the enable rose
@@ -77,8 +81,13 @@ module read_path (
     noise = 1'b0;
     in_preamble = 1'b0;
     in_postamble = 1'b0;
+    gate = 1'b0;
     strobe_delayed = 1'b0;
     edge_count = 0;
+    flush_pulses = 0;
+    writes = 0;
+    last_edges = 0;
+    last_writes = 0;
     rd_clk = 1'b0;
     rd_byte = '0;
     write_index = 0;
@@ -92,8 +101,7 @@ module read_path (
     gates_opened = 0;
     training_gates = 0;
     bursts = 0;
-    words_in_burst = 0;
-    short_bursts = 0;
+    wrong_bursts = 0;
     outside = 0;
     unsettled = 0;
     data_start = -1.0e9;
@@ -104,6 +112,7 @@ module read_path (
     for (int d = 0; d < 8; d++) begin
       stored[d] = '0;
       assembling[d] = '0;
+      complete[d] = '0;
     end
   end
 
@@ -152,18 +161,31 @@ module read_path (
     end
   end
 
+  // RECEIVER ENABLE
+  // The enable reaches the receiver late by the round trip through the routed logic (the dqs_rcv port to
+  // its sampling flop and the gate flop to rcv_en), all of it placed on rcv_en. Every check below judges
+  // the enable as the receiver sees it.
+  always @(rcv_en) begin
+    automatic logic level = rcv_en;
+    automatic real  delay = current == null ? 0.0 : current.get("round_trip_ps");
+    fork begin
+      #(delay);
+      gate = level;
+    end join_none
+  end
+
   // undriven strobe reads as noise while the receiver is enabled
   always begin
-    wait (rcv_en && !dqs_driven);
+    wait (gate && !dqs_driven);
     noise = random_bit();
     #97;
   end
 
-  assign dqs_rcv = rcv_en && (dqs_driven ? dqs_level : noise);
+  assign dqs_rcv = gate && (dqs_driven ? dqs_level : noise);
 
   // TURNAROUND AND GATE CHECKS
   // A training read opens the gate early with the dividers held in reset; only data reads are checked.
-  always @(posedge rcv_en) begin
+  always @(posedge gate) begin
     if (div_rst)
       training_gates++;
     else begin
@@ -176,14 +198,14 @@ module read_path (
     end
   end
 
-  always @(negedge rcv_en)
+  always @(negedge gate)
     if (!div_rst && !in_postamble) begin
       gate_errors++;
       $display("%t gate closed outside the postamble", $realtime);
     end
 
   always @(negedge div_rst)
-    if (rcv_en) begin
+    if (gate) begin
       gate_errors++;
       $display("%t divider reset released with the gate open", $realtime);
     end
@@ -193,14 +215,14 @@ module read_path (
   always @(posedge odt_en) odt_gate = 1'b0;
   always @(posedge preamp_en) preamp_gate = 1'b0;
 
-  always @(negedge rcv_en)
+  always @(negedge gate)
     if (!div_rst) begin
       odt_gate = odt_en;
       preamp_gate = preamp_en;
     end
 
   always @(negedge odt_en) begin
-    if (rcv_en) begin
+    if (gate) begin
       turnaround_errors++;
       $display("%t termination off with the gate open", $realtime);
     end else if (odt_gate)
@@ -209,7 +231,7 @@ module read_path (
   end
 
   always @(negedge preamp_en) begin
-    if (rcv_en) begin
+    if (gate) begin
       turnaround_errors++;
       $display("%t preamps off with the gate open", $realtime);
     end else if (preamp_gate)
@@ -218,7 +240,7 @@ module read_path (
   end
 
   always @(posedge drive_en)
-    if (rcv_en && !div_rst) begin
+    if (gate && !div_rst) begin
       turnaround_errors++;
       $display("%t driver on with a data gate open", $realtime);
     end
@@ -231,6 +253,10 @@ module read_path (
       flush_held = flush_en;
 
   assign strobe = dqs_rcv || (flush_held && ck800);
+
+  always @(posedge ck800)
+    if (flush_held && !div_rst)
+      flush_pulses++;
 
   always @(strobe) begin
     automatic logic level = strobe;
@@ -257,16 +283,25 @@ module read_path (
     end
 
   // DIVIDERS, SAMPLERS AND DEMULTIPLEXERS
+  // Edges count from 0 at the first after the release. rd_clk rises on strobe edges 2, 10, 18 ... (clk_rise
+  // edges 2, 6, 10 ...), where the demultiplexers' outputs change to the word completed before, and falls
+  // four edges later, so word n is on rd_byte from edge 8n + 10 and written at edge 8n + 14. The first
+  // rising edge carries no word and shows the half-filled first rank.
   always @(posedge div_rst) begin
-    if (bursts > 0 && words_in_burst != BITS / 8)
-      short_bursts++;
+    if (bursts > 0) begin
+      last_edges = edge_count;
+      last_writes = writes;
+      if (writes != WORDS || edge_count != int'(current.value["preamble_toggle_ui"]) + BITS + 2 * flush_pulses)
+        wrong_bursts++;
+    end
     edge_count = 0;
     rd_clk = 1'b0;
   end
 
   always @(negedge div_rst) begin
     bursts++;
-    words_in_burst = 0;
+    flush_pulses = 0;
+    writes = 0;
     for (int k = 0; k < BITS; k++)
       sampled[k] = 0;
   end
@@ -291,19 +326,23 @@ module read_path (
           decision = stored[d][bit_index];
         else begin
           decision = !stored[d][bit_index];
-          if (edge_count < 64)
-            outside++;
+          outside++;
         end
         assembling[d][edge_count % 8] = decision;
       end
+
       if (edge_count % 8 == 7)
+        complete = assembling;
+      if (edge_count % 8 == 2) begin
         for (int d = 0; d < 8; d++)
-          rd_byte[8 * d +: 8] = assembling[d];
-      if (edge_count > 0 && edge_count % 8 == 0) begin
+          for (int k = 0; k < 8; k++)
+            rd_byte[8 * d + k] = edge_count < 8 ? random_bit() : complete[d][k];
         rd_clk = 1'b1;
-        words_in_burst++;
-      end else if (edge_count % 8 == 4)
+      end else if (edge_count % 8 == 6) begin
         rd_clk = 1'b0;
+        if (edge_count > 8)
+          writes++;
+      end
       edge_count++;
     end
   end
