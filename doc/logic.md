@@ -25,7 +25,7 @@ on ck800, both edges, so they move in steps of one UI.
 |---|---|---|---|
 | clk_word, clk_ser | in | 1 | 100 and 200 MHz, rising edges coincide |
 | ck800 | in | 1 | 800 MHz DQ clock from the serialiser tree, a rising edge on every clk_ser edge |
-| rd_clk | in | 1 | ck4 of the rise strobe divider, writes the read FIFO |
+| rd_clk | in | 1 | ck4 of the rise strobe divider, writes the read FIFO on its falling edge |
 | rst_n | in | 1 | asynchronous reset, active low |
 | reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 4, 16, 1, 16 | register port on clk_word, read data combinational |
 | wr_byte | out | 64 | write bytes on clk_ser, DQ d in bits 8d+7 to 8d, bit 0 first on the wire |
@@ -34,8 +34,8 @@ on ck800, both edges, so they move in steps of one UI.
 | drive_en | out | 1 | driver on for the write burst and one clk_ser cycle after it, so the last bit leaves the pad first |
 | odt_en, preamp_en | out | 1 | termination and preamplifiers on from three UI before the gate training window to the divider reset after the drain |
 | rcv_en | out | 1 | read gate, the DQS receiver enable |
-| div_rst | out | 1 | strobe divider reset, high when idle |
-| flush_en | out | 1 | three ck800 cycles (6 UI) of flush edges into the strobe path after the gate closes |
+| div_rst | out | 1 | strobe divider reset, high when idle; it also arms the FIFO's skip of the first rd_clk fall |
+| flush_en | out | 1 | six ck800 cycles (12 UI) of flush edges into the strobe path after the gate closes |
 | dqs_rcv | in | 1 | DQS receiver output ahead of the delay line, sampled for gate training |
 | pu_code, pd_code | out | 7 | calibrated driver codes |
 | vref_code | out | 6 | rx_vref_dac code |
@@ -57,11 +57,11 @@ all 128 codes against a decoder written from the cell.
 | 1 | STATUS | read | 0 ZQ busy, 1 ZQ time-out, 2 ZQ done, 3 read busy, 4 training busy, 5 gate failed, 6 centre from a closed run, 7 no centre, 8 trained | 0 |
 | 2 | ZQ_CODES | read, write | 6:0 pull-up, 14:8 pull-down | 64, 64 |
 | 3 | VREF | read, write | 5:0 Vref code | 28 |
-| 4 | DELAY | read, write | 6:0 fine, 9:8 coarse, 13:12 bit alignment | 0 |
+| 4 | DELAY | read, write | 6:0 fine, 9:8 coarse, 13:12 bit alignment (0 to 3) | 0 |
 | 5 | GATE | read, write | 5:0 gate position in UI | 4 |
 | 6 | LATENCY | read, write | 3:0 DRAM read latency, 7:4 first FIFO read, both in clk_ser cycles | 6, 9 |
 | 7 | ERRORS | read | 9:0 errors of the last read burst at the DELAY alignment, eight DQ | 0 |
-| 8 | WORDS | read | 4:0 FIFO words written by the last read burst | 0 |
+| 8 | WORDS | read | 4:0 FIFO words written by the last read burst, 11 for a data burst | 0 |
 | 9 | SCRATCH | read, write | 15:0 | 0 |
 | 10 | ID | read | 0x0100 | |
 
@@ -99,16 +99,16 @@ A full training writes one PRBS burst, trains the gate, then sweeps.
   div_rst held, and sample the receiver output at each of 32 UI. A UI reads low or high only if all
   eight reads agree, which the noise of the undriven strobe does by chance once in 128 UI, and the edge
   needs a high UI right after a low one. The first UI that reads high after one that reads low follows
-  the first strobe edge. The gate opens two UI before it, which lies inside a static preamble of two
-  UI or more wherever the edge falls in its UI. Data reads release div_rst two UI before the gate opens
-  and close the gate 84 UI after it opens, in the postamble. Three ck800 cycles of flush edges follow
-  (FLUSH, 6 UI), and div_rst is reasserted 18 UI after the gate closes, when the flush edges have left
-  the longest delay. odt_en and preamp_en rise three UI (AHEAD) before the training window, on every read,
+  the first strobe edge. The gate opens three UI before that sample (GATE_AHEAD), so two to three UI
+  before the edge wherever it falls in its UI, inside the four UI of static preamble. Data reads release
+  div_rst two UI before the gate opens and close the gate 87 UI after it opens, in the postamble. Six
+  ck800 cycles of flush edges follow (FLUSH, 12 UI), and div_rst is reasserted 24 UI after the gate
+  closes, when the flush edges have left the longest delay. odt_en and preamp_en rise three UI (AHEAD) before the training window, on every read,
   training reads included, and fall with div_rst, or one UI later so that they fall on the edge of
   their rise's parity.
 - **Map.** For each of the two coarse settings of rx_dqs (COARSE_SETTINGS of phy_ctrl, although the
   coarse output has two bits), 32 Vref rows (even codes) are swept over fine codes 0 to 127, one
-  read burst a point. Each burst is compared at bit alignments 0, 1 and 2 UI at once, 64 bits on each
+  read burst a point. Each burst is compared at bit alignments 0 to 3 UI at once, 64 bits on each
   DQ. For each alignment the logic keeps the widest passing run of each row and the first and last
   rows that pass. The first read of a row waits for the Vref DAC to settle (below).
 - **Centre.** The row midway between the first and last passing rows is swept again. If its widest run
@@ -123,23 +123,81 @@ to the eye's tip. This showed in the both-clipped case during bring-up.
 
 ### Read preamble and bit alignment
 
-The DRAM's read preamble is a static low of at least two UI, where the gate opens, followed by one
-strobe edge a UI for LARGEST_ALIGNMENT UI (a localparam of phy_ctrl, 2), and then bit 0 with its own
-edge. The read latency runs to bit 0, so the gate training window starts LARGEST_ALIGNMENT UI ahead
-of it. At alignment a, delayed strobe edge j samples bit j + a, counting edge 0 as bit 0's, so the
-toggles ahead of bit 0 sample the first bits and every bit of the burst has exactly one edge.
+The DRAM's read preamble is a static low of four UI, where the gate opens, followed by READ_TOGGLES
+strobe edges (a localparam of phy_ctrl, 4), one a UI, and then bit 0 with its own edge. Read centring
+trains alignments 0 to LARGEST_ALIGNMENT (3), because at ss the extracted line's code 0 lies past the
+centre of alignment 2 and only alignment 3 gives a closed run there. The read latency runs to bit 0,
+so the gate training window starts READ_TOGGLES UI ahead of it. The window must be a whole number of
+ck800 cycles, because the preamble samples start on a rising edge and gate training adds the gate
+position to the window. Three toggles would make it odd. At alignment a, delayed strobe edge j
+samples bit j + a - 4, so every bit of the burst has exactly one edge.
 
 | item | value |
 |---|---|
-| static preamble | 2 UI or more (the lane's DRAM sends 4) |
-| toggles ahead of bit 0 | LARGEST_ALIGNMENT UI, the first a rising edge |
-| received bit k | sent bit k + a - LARGEST_ALIGNMENT |
-| bits compared on each DQ | received bits 2 to 65, sent bits a to a + 63 |
-| strobe edges the gate passes | LARGEST_ALIGNMENT + 80 |
+| static preamble | 4 UI |
+| toggles ahead of bit 0 | READ_TOGGLES, 4, the first a rising edge |
+| alignments | 0 to LARGEST_ALIGNMENT, 3 |
+| received bit k | sent bit k + a - 4 |
+| bits compared on each DQ | received bits 4 to 67, sent bits a to a + 63 |
+| strobe edges the gate passes | 84 |
+| postamble | 3 UI (1.5 tCK), then the DRAM's strobe driver is off |
 
-A read burst is 80 bits a DQ, so the checkers at alignment 2 still see 64 sent bits. FIFO reads start
-at a fixed count after the read command (LATENCY bits 7:4, by default three clk_ser cycles after the
-DRAM latency) and never wait on the pointers, so no delay code or flight time moves the data by a word.
+FIFO reads start at a fixed count after the read command (LATENCY bits 7:4, by default three clk_ser
+cycles after the DRAM latency) and never wait on the pointers, so no delay code or flight time moves
+the data by a word. The checkers read the first ten words, received bits 0 to 79, and need bits up to
+67, so the eleventh word of a burst is written but not read.
+
+### Gate timing and round trip
+
+The gate flops sit at the ports, but the receiver sees rcv_en late by a round trip: the dqs_rcv port
+to its sampling flop, which makes training find the edge late, plus the gate flop to rcv_en. We hold
+the sum to a bound of 1,000 ps (`ROUND_TRIP` in kawddr/training.py). The routed figure is about
+1.2 ns at slow today, so the flow must bring it under. The loop model delays rcv_en by round_trip_ps
+from the case file, and the lane adds the bound to the enable's rise and fall.
+
+The table gives the gate in UI from the first strobe edge at the pad (E). The first preamble sample
+that reads high lies 0 to 1 UI after the edge, so the logic opens the gate 2 to 3 UI ahead of it.
+
+| event | at the logic | at the receiver, 1,000 ps late | must lie |
+|---|---|---|---|
+| static preamble | E - 4 to E | | |
+| divider release | E - 5 to E - 4 | | before the opening |
+| gate opens | E - 3 to E - 2 | E - 1.4 to E - 0.4 | inside the static preamble |
+| last strobe edge | E + 83 | | |
+| gate closes | E + 84 to E + 85 | E + 85.6 to E + 86.6 | inside the postamble, E + 84 to E + 87 |
+| flush edges | from E + 85 to E + 87, six pulses | | after the last edge |
+
+At both ends of the round trip the enable keeps 250 ps from the first edge and from the end of the
+postamble, and 1,250 ps would use up both. A close at zero round trip falls 1 to 2 UI after the last
+edge. The old postamble of one UI would let a late close pass undriven strobe, which the loop model
+reads as noise, so the bench DRAM's postamble is three UI.
+
+The gate's span of 87 UI is odd, so it cannot be one copy of the rising-edge flop. read_gate builds
+each output from its rising and falling copies by the parity of both ends, the union when the opening
+is even and the overlap when it is odd. The divider reset, whose span is odd too, is built the same
+way.
+
+### Read FIFO
+
+rd_clk is ck4 of the rise divider. Counting the first gated clk_rise edge as 1, it rises on clk_rise
+edges 2, 6, 10 and so on, the edges at which the fall demultiplexer's outputs change, and falls two
+UI later on edges 4, 8, 12. rd_fifo therefore writes on the falling edge. The first fall of a burst
+comes before any word is complete, so a flag that div_rst sets and that fall clears skips its write.
+Word n, received bits 8n to 8n + 7 counted from the first gated edge, is then written on clk_rise edge
+4n + 8.
+
+With four toggles the burst's 80 data bits are received bits 4 - a to 83 - a and need eleven words
+(bits 0 to 87) at every alignment below 4. The DRAM's 84 edges give 42 clk_rise edges, and word 10
+is written on clk_rise edge 48, so the flush gives six pulses. Every data burst then writes exactly
+eleven words after the skipped fall.
+
+Word j is read on the clk_ser edge 72 + 8j UI after the read command and written 50 + 8j UI plus the
+flight f and the strobe delay D after it, the flush words up to 3 UI later. The read follows its write
+by 22 - (f + D) UI and comes 10 + f + D UI before word j + 4 overwrites it. f + D lies between 0 and
+about 14 UI (flight up to 4.9 ns, strobe delay up to 3.6 ns at ss with coarse high and code 127), which
+leaves at least 8 UI after the latest write and 10 UI before the earliest overwrite. burst_seq takes
+the word count latency + 20 clk_ser cycles after it raises rd_cmd, after the last write has crossed
+the Gray synchroniser for any f + D below 51 UI.
 
 ### Vref settling
 
@@ -174,21 +232,28 @@ the table is interpolated in that variable, extrapolated along it below its smal
 at its largest.
 A case may set inner_pu_code, which puts the inner node's pull-up copy at that code whatever zq_cal
 drives, so that the model's pull-down search can follow a pull-up code found on transistors. The read path model is the DRAM, which keeps the
-last write burst, the strobe at the pad (preamble, 80 edges, postamble, noise when undriven), the
-receiver gated by rcv_en, flush edges joined after it, the delay line (insertion, coarse step and
-fine step times the unit caps that row and column switch on), the dividers and the samplers. The
-strobe's preamble is preamble_ui of static low and then preamble_toggle_ui toggles ahead of bit 0, and
-the bench stops if the toggles differ from the logic's LARGEST_ALIGNMENT. A sample is right inside a
+last write burst, the strobe at the pad (preamble, 80 edges, postamble, then undriven), the receiver
+gated by rcv_en delayed by round_trip_ps, flush edges joined after it, the delay line (insertion,
+coarse step and fine step times the unit caps that row and column switch on), the dividers and the
+samplers. The strobe's preamble is preamble_ui of static low and then preamble_toggle_ui toggles
+ahead of bit 0, and the bench stops if the toggles differ from the logic's READ_TOGGLES. After
+postamble_ui of low the strobe is undriven and reads as noise through an open gate, so a late close
+adds edges. The dividers count every delayed edge from the release, and rd_clk and rd_byte take the
+divider's phase: rd_clk rises on edges 2, 10, 18 and so on with the word completed before on rd_byte,
+and falls four edges later, the first rise carrying random bits. A sample is right inside a
 diamond eye given by its time edges at the sampler inputs and its height about a Vref centre, and
 wrong outside. Vref follows each code change as a first-order step whose time constant brings a
 62-code step within a quarter LSB in vref_settle_ns. The model flags a gate that opens outside the
 static preamble or before the turnaround, that closes outside the postamble, a divider released with
-the gate open, and a burst short of ten words. It flags odt_en or preamp_en falling while a gate is
+the gate open, and a data burst whose dividers saw other edges than the DRAM's and the flush pulses' or
+whose rd_clk fell other than eleven times after its first fall. It flags odt_en or preamp_en falling while a gate is
 open and drive_en rising over a data gate, and counts the data gates after which each enable fell;
 every read, gate, PRBS and training case checks that each data gate had both. It counts the decisions taken with Vref more than a
 quarter LSB from its code, and the strobe edges that sampled each bit of the last burst. Every read
-and training case checks that no decision was unsettled and that bits 0 to 63 of its last burst were
+and training case checks that no decision was unsettled and that all 80 bits of its last burst were
 each sampled exactly once, and the host waits 1.5 times vref_settle_ns after its own Vref writes.
+Every read, gate, PRBS and training case reads WORDS after each data burst through the bench's probe
+and checks that it is 11, and 0 after each training read.
 
 Each case file is read by one loader, which stops the bench on a missing file, a missing, repeated,
 unknown or garbled value, or a value outside its plausible range. Leg tables must be complete and
@@ -212,12 +277,14 @@ coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes ar
 | read_code0_inside_tt | code 0 inside the first eye, closed run one UI later | alignment 1, fine 64 |
 | read_code0_before_ff | code 0 before the first eye | alignment 0, fine 64 |
 | read_code0_past_eye_ss | code 0 past the whole first eye | alignment 1, fine 24 |
-| read_alignment_2_ss | ss insertion of 1207 ps, the first two eyes before code 0 or clipped by it | alignment 2, fine 52, bits 0 to 63 each sampled once |
+| read_alignment_2_ss | ss insertion of 1207 ps, the first two eyes before code 0 or clipped by it | alignment 2, fine 52, bits 0 to 79 each sampled once |
+| read_alignment_3_ss | the extracted line's code 0 behind the channel at ss (1,719 ps, past the centre of alignment 2's eye at 1,513 to 1,881 ps), 10.54 ps steps, flight 717 ps, round trip 1,000 ps | alignment 3, closed run 40 to 74, fine 57 |
 | read_late_eye_coarse1 | the only closed run lies at coarse setting 1 | coarse 1, alignment 0, fine 62 |
 | read_both_clipped | every run clipped, coarse stage adding nothing | widest clipped run, fine 32 |
-| read_flight_0 to _4900 | flight 0, 1250, 2500, 3750 and 4900 ps | same centre, 0 errors, 10 words |
+| read_flight_0 to _4900 | flight 0, 1250, 2500, 3750 and 4900 ps, round trip 0, 1,000, 0, 1,000 and 1,000 ps | same centre, 0 errors, 11 words |
 | read_vref_slow_settling | Vref settling of 48 us for the largest step, against the 75 us wait | no decision before Vref settled, alignment 1, fine 38 |
-| gate_flight_300_long_preamble, _2200, _4400 | gate at three flight times, then reads at coarse 0 to 3 and fine 0, 64, 127 | gate at 7, 10 and 14 UI as the model says; 10 words at all 12 codes |
+| gate_flight_300_long_preamble, _2200, _4400 | gate at three flight times with no round trip (a six-UI static preamble at 300 ps), then reads at coarse 0 to 3 and fine 0, 64, 127 | gate at 6, 9 and 13 UI as the model says; 11 words at all 12 codes |
+| gate_flight_300_round_trip, _2200_round_trip, _4400_round_trip | the same with a round trip of 1,000 ps | the same |
 | prbs_loop | write, read back at the model's centre, one and two flipped bits, wrong alignment | 0, 1 and 2 errors; 266 at the wrong alignment |
 | registers | reset values, write and read back, read-only fields, codes out, all 128 thermometer codes | as written |
 | reject_* (9) | garbled, missing, implausible and unit-suffixed values, missing, garbled and zeroed leg tables, a garbled and a missing settling table | the loader stops the bench |
@@ -268,6 +335,25 @@ codes. With SETTLE set back to 8 cycles in a copy, zq_ff and zq_offset_chopped l
 late (9 and 16 against settled crossings of 7 and 13 or 14), and zq_ss and zq_slow_comparator timed out,
 because the model holds the settling at 8 mV (122 ns at ss) for every larger overdrive; failures = 14.
 These are `python3 benches/logic.py` runs of copies of the worktree; the fault runs that CI makes are signoff's.
+
+With four toggles, the third alignment, the gate three UI ahead, the round trip in the loop model and
+the FIFO on rd_clk's falling edge, `PYTHONPATH=. python3 benches/logic.py` at commit 3a127d6 printed
+failures = 0, cases = 39, zq_timeouts = 4 and unknown_outputs = 0 in 353 s of CPU with a clean
+Verilator build. The four new cases are read_alignment_3_ss and the three gate cases with a round trip
+of 1,000 ps. Patched copies of the same commit printed failures = 2 with zq_change_at_first_compare
+(zq_reference_high and zq_reference_open), 22 with zq_chop_inverted_twice and 26 with
+vref_load_dropped (the Vref check and 512 errors at the trained codes in each of the thirteen read
+cases), each with cases = 39 and zq_timeouts = 4.
+
+| event | at the logic | at the receiver, 1,000 ps late |
+|---|---|---|
+| rcv_en rise, after the first strobe edge at the pad | -2.15 UI | -0.55 UI |
+| rcv_en fall, after the last strobe edge | 1.85 UI | 3.45 UI |
+
+These come from a train case with the tt strobe and eye figures of the second table below and a flight
+of 717 ps, run through tb_logic at the same commit on the loop model, which gave rcv_en from 21,875 to 76,250 ps, div_rst low from 20,625 to 91,250 ps,
+flush_en from 76,250 to 83,750 ps, odt_en and preamp_en from 15,625 to 91,875 ps and the first strobe
+edge at 23,217 ps, all after the read command.
 
 ## Training at the corner
 
@@ -350,7 +436,9 @@ At ff no run is closed any more (the design note on the clipped run at ff). The 
 now the first of the two toggles ahead of bit 0, 1250 ps before bit 0's edge.
 
 The zq and pdn benches and the model bench's driver block take their ZQ codes this way.
-`training.lane_codes()` gives the lane all of its codes and its read sequence. The psij bench still
+`training.lane_codes()` gives the lane all of its codes and its read sequence, and with them
+read_toggles, largest_alignment and round_trip_s. The tables above come from runs before the fourth
+toggle, the third alignment and the round trip, and `make training` has not been run since. The psij bench still
 searches its own code at coarse low. The logic trains coarse high at tt, and the psij bench's stage
 chain follows the coarse bypass. Through the coarse group it would have to read the nodes c[0] to
 c[12] of dqs_delay_coarse, and ngspice takes `v(x.c[0])` as an index into a vector.
@@ -361,3 +449,5 @@ c[12] of dqs_delay_coarse, and ngspice takes `v(x.c[0])` as an index into a vect
 problems reported and no latches. With one PRBS stream a DQ serving all three alignments and an error
 flag an alignment, mapped with the kit's typical Liberty it came from 10,258 to 7,435 cells and from 1,676
 to 1,381 flip-flops, against the plan's 4,000 cells, and the flow maps it to 11,850 cells (doc/flow.md).
+With the fourth alignment, the same command at commit 3a127d6 reported no problems and no latches,
+with 7,605 of yosys's generic cells and 1,481 flip-flops before any Liberty mapping.
