@@ -103,9 +103,9 @@ A full training writes one PRBS burst, trains the gate, then sweeps.
   before the edge wherever it falls in its UI, inside the four UI of static preamble. Data reads release
   div_rst two UI before the gate opens and close the gate 87 UI after it opens, in the postamble. Six
   ck800 cycles of flush edges follow (FLUSH, 12 UI), and div_rst is reasserted 24 UI after the gate
-  closes, when the flush edges have left the longest delay. odt_en and preamp_en rise three UI (AHEAD) before the training window, on every read,
-  training reads included, and fall with div_rst, or one UI later so that they fall on the edge of
-  their rise's parity.
+  closes, when the flush edges have left the longest delay. odt_en and preamp_en rise three UI (AHEAD)
+  before the training window, on every read, training reads included, and fall with div_rst, or one UI
+  later so that they fall on the edge of their rise's parity.
 - **Map.** For each of the two coarse settings of rx_dqs (COARSE_SETTINGS of phy_ctrl, although the
   coarse output has two bits), 32 Vref rows (even codes) are swept over fine codes 0 to 127, one
   read burst a point. Each burst is compared at bit alignments 0 to 3 UI at once, 64 bits on each
@@ -149,9 +149,9 @@ the data by a word. The checkers read the first ten words, received bits 0 to 79
 
 ### Gate timing and round trip
 
-The gate flops sit at the ports, but the receiver sees rcv_en late by a round trip: the dqs_rcv port
-to its sampling flop, which makes training find the edge late, plus the gate flop to rcv_en. We hold
-the sum to a bound of 1,000 ps (`ROUND_TRIP` in kawddr/training.py). The routed figure is about
+The receiver sees rcv_en late by a round trip through the routed logic, made of the dqs_rcv port to
+its sampling flop, which makes training find the edge late, and the gate flop to rcv_en. We hold the
+sum to a bound of 1,000 ps (`ROUND_TRIP` in kawddr/training.py). The routed figure is about
 1.2 ns at slow today, so the flow must bring it under. The loop model delays rcv_en by round_trip_ps
 from the case file, and the lane adds the bound to the enable's rise and fall.
 
@@ -161,7 +161,7 @@ that reads high lies 0 to 1 UI after the edge, so the logic opens the gate 2 to 
 | event | at the logic | at the receiver, 1,000 ps late | must lie |
 |---|---|---|---|
 | static preamble | E - 4 to E | | |
-| divider release | E - 5 to E - 4 | | before the opening |
+| divider release | E - 5 to E - 4 | | before the opening, with the gate closed |
 | gate opens | E - 3 to E - 2 | E - 1.4 to E - 0.4 | inside the static preamble |
 | last strobe edge | E + 83 | | |
 | gate closes | E + 84 to E + 85 | E + 85.6 to E + 86.6 | inside the postamble, E + 84 to E + 87 |
@@ -191,8 +191,9 @@ With four toggles the burst's 80 data bits are received bits 4 - a to 83 - a and
 is written on clk_rise edge 48, so the flush gives six pulses. Every data burst then writes exactly
 eleven words after the skipped fall.
 
-Word j is read on the clk_ser edge 72 + 8j UI after the read command and written 50 + 8j UI plus the
-flight f and the strobe delay D after it, the flush words up to 3 UI later. The read follows its write
+With latency 6 and the first FIFO read at 9, word j is read on the clk_ser edge 72 + 8j UI after the
+read command and written 50 + 8j UI plus the flight f and the strobe delay D after it, the flush words
+up to 3 UI later. The read follows its write
 by 22 - (f + D) UI and comes 10 + f + D UI before word j + 4 overwrites it. f + D lies between 0 and
 about 14 UI (flight up to 4.9 ns, strobe delay up to 3.6 ns at ss with coarse high and code 127), which
 leaves at least 8 UI after the latest write and 10 UI before the earliest overwrite. burst_seq takes
