@@ -63,6 +63,12 @@ set_false_path -hold -from [get_ports dqs_rcv]
 set_max_delay 2.5 -ignore_clock_latency -from [get_clocks rd_clk] -to [get_clocks clk_ser]
 set_false_path -hold -from [get_clocks rd_clk] -to [get_clocks clk_ser]
 
+# FIFO SKIP FLAG
+# div_rst sets the FIFO's skip flag asynchronously. It falls while the strobe divider still holds rd_clk low
+# and rises after the flush has drained, so rd_clk is idle whenever the flag's set changes, and the path
+# keeps no recovery or removal check.
+set_false_path -from [get_clocks ck800] -to [get_clocks rd_clk]
+
 # READ GATE SETTINGS
 # The word-clock settings of the read gate (gate_pos, latency, train) change only while it idles, at
 # least one clk_ser cycle ahead of the read command that starts it, so they have four ck800 cycles.
