@@ -2,11 +2,12 @@ import re
 import resource
 import sys
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
 from kawddr import parameters, prbs, read_budget, read_timing, spice, supply_fit, training, write_model
-from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run
+from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run, run_side_by_side
 from kawddr.waveform import WaveformError, crossings
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -48,11 +49,29 @@ RESOLVE_WINDOW = 500e-12    # the specification's sampler resolve time
 RAMP_SPAN = 8e-3            # offset ramp from -8 to +8 mV about vref
 RAMP_SLOPE = 0.4e-3         # per UI, so 0.8 mV between two decisions of one sampler
 RECEIVERS = 8               # one a DQ, each with its own mismatch
+OFFSET_START = RECEIVER_START - UI / 2
+RAMP_UI = 2 * RAMP_SPAN / RAMP_SLOPE
+
+WORKERS = 3                 # ngspice runs side by side, one thread each
 
 
 def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime
                for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def own_folder(name):
+    """Folder of a deck that ran side by side."""
+    return Path(corner()["dir"]) / name
+
+
+def side_by_side(jobs):
+    """Measures of independent decks, each (text, name), run side by side in folders of their own."""
+    began = monotonic()
+    outcomes = run_side_by_side(jobs, WORKERS)
+    print(f"{', '.join(name for _, name in jobs)} side by side on {WORKERS} workers: "
+          f"{monotonic() - began:.0f} s of wall time")
+    return outcomes
 
 
 # DRIVER
@@ -71,22 +90,32 @@ def steps(levels, changes):
     return "pwl(" + " ".join(text) + ")"
 
 
-def driver_block(folder, vddq, codes=None):
-    """Codes, resistance, edges and launch delays of the last serialiser stage and six slices.
+def driver_codes(codes=None):
+    """ZQ codes and the single-slice resistance of six slices at them.
 
-    The final ser_latch_mux takes its two inputs from bench sources that change half a UI after each
-    ck800 rising edge, so either input has at least half a UI of set-up to the edge that takes it.
-    Slot n of the output is due at CLOCK_START + n UI; a launch delay is a pad crossing less that
-    time, for even and odd slots and each direction. The lane passes its own ZQ codes, so that the
-    model runs at the codes of the transistors that it is compared with.
+    The lane passes its own ZQ codes, so that the model runs at the codes of the transistors that it
+    is compared with.
     """
     if codes is None:
         pu_code, pd_code, _, _ = training.corner_zq(corner())
     else:
         pu_code, pd_code = codes["pu_code"], codes["pd_code"]
     pu_ohm, pd_ohm, _ = zq.driver_figures(pu_code, pd_code)
+    return {"pu_code": pu_code, "pd_code": pd_code, "pu_ohm": pu_ohm, "pd_ohm": pd_ohm}
 
-    pattern = [1] * IDLE_SLOTS + [int(bit) for bit in PATTERN]
+
+def driver_pattern():
+    return [1] * IDLE_SLOTS + [int(bit) for bit in PATTERN]
+
+
+def driver_deck(codes):
+    """Deck of the last serialiser stage and six slices at the codes, as (text, name).
+
+    The final ser_latch_mux takes its two inputs from bench sources that change half a UI after each
+    ck800 rising edge, so either input has at least half a UI of set-up to the edge that takes it.
+    """
+    pu_code, pd_code = codes["pu_code"], codes["pd_code"]
+    pattern = driver_pattern()
     slots_total = len(pattern)
     even, odd = pattern[0::2], pattern[1::2]
     changes = [CLOCK_START + pair * 2 * UI + UI / 2 for pair in range(len(even) - 1)]
@@ -104,8 +133,19 @@ def driver_block(folder, vddq, codes=None):
     stop = CLOCK_START + (slots_total + 6) * UI
     lines += [".control", "set numdgt=15", "save v(pad)", f"tran 5p {stop:.6g}",
               "wrdata model_driver.txt v(pad)", ".endc"]
-    run(deck("last serialiser stage and six slices into 50 ohm and 200 fF", *lines), "model_driver", folder)
-    time, (pad,) = read_columns(folder / "model_driver.txt", 1)
+    return deck("last serialiser stage and six slices into 50 ohm and 200 fF", *lines), "model_driver"
+
+
+def driver_block(folder, vddq, codes):
+    """Resistance, edges and launch delays of the last serialiser stage and six slices from the finished
+    driver deck.
+
+    Slot n of the output is due at CLOCK_START + n UI; a launch delay is a pad crossing less that
+    time, for even and odd slots and each direction.
+    """
+    pattern = driver_pattern()
+    slots_total = len(pattern)
+    time, (pad,) = read_columns(own_folder("model_driver") / "model_driver.txt", 1)
 
     # LEVELS AND EDGES
     settled = time > CLOCK_START + 2 * UI
@@ -152,7 +192,7 @@ def driver_block(folder, vddq, codes=None):
             raise SimulationError("no complete pad edge")
         return float(np.mean(widths))
 
-    items = {"vddq_v": vddq, "pu_code": pu_code, "pd_code": pd_code, "pu_ohm": pu_ohm, "pd_ohm": pd_ohm,
+    items = {"vddq_v": vddq, **codes,
              "rise_ps": 1e12 * edge_time(True, begin, time[-1]), "fall_ps": 1e12 * edge_time(False, begin, time[-1]),
              "delay_rise_even_ps": mean[True, True], "delay_fall_even_ps": mean[True, False],
              "delay_rise_odd_ps": mean[False, True], "delay_fall_odd_ps": mean[False, False]}
@@ -162,8 +202,8 @@ def driver_block(folder, vddq, codes=None):
 
 # CHANNEL
 
-def channel_block(folder, vddq, source_ohm):
-    """Pulse response of one UI from a source of the driver's resistance into the DRAM termination."""
+def channel_deck(source_ohm):
+    """Deck of the dq channel's pulse from a source of the driver's resistance, as (text, name)."""
     flat = UI - PULSE_EDGE
     lines = ["vterm term 0 {vddq}",
              f"vsource source 0 pulse(0 {{vddq}} {PULSE_START:.6g} {PULSE_EDGE:.6g} {PULSE_EDGE:.6g} {flat:.6g} 1)",
@@ -173,10 +213,14 @@ def channel_block(folder, vddq, source_ohm):
              ".control", "set numdgt=15", f"tran {PULSE_STEP:g} {PULSE_STOP:g} 0 {PULSE_STEP:g}",
              "meas tran far_low find v(far) at=0", "meas tran far_peak max v(far)",
              "wrdata model_channel.txt v(far)", ".endc"]
-    values = run(deck("dq channel pulse from the driver's resistance into the DRAM termination", *lines,
-                      includes=["channel.sp"]), "model_channel", folder)
+    return deck("dq channel pulse from the driver's resistance into the DRAM termination", *lines,
+                includes=["channel.sp"]), "model_channel"
+
+
+def channel_block(folder, vddq, source_ohm, values):
+    """Pulse response of one UI into the DRAM termination from the finished channel deck and its measures."""
     far_low, far_peak = require(values, "far_low", "far_peak")
-    time, (far,) = read_columns(folder / "model_channel.txt", 1)
+    time, (far,) = read_columns(own_folder("model_channel") / "model_channel.txt", 1)
     grid = np.arange(0, PULSE_STOP, PULSE_STEP)
     pulse = np.interp(grid, time, far) - far_low
     if not far_peak - far_low > 0.1 * (vddq - far_low):
@@ -191,8 +235,12 @@ def channel_block(folder, vddq, source_ohm):
 
 # STROBE
 
-def strobe_block(folder, vdd, spent):
-    """Centring code with its delays and step, and the strobe PSIJ from PSRR in both forms."""
+def strobe_block(folder, vdd, spent, beside=()):
+    """Centring code with its delays and step, and the strobe PSIJ from PSRR in both forms.
+
+    The decks of `beside`, each (text, name), run side by side with the dc test, and their measures
+    are returned after the block's items.
+    """
     edges = {}
     code, delay, target = strobe_bench.centring_code(vdd, folder, edges)
     if 0 not in edges or code not in edges:
@@ -207,7 +255,7 @@ def strobe_block(folder, vdd, spent):
     spent["centring"] = cpu_seconds()
 
     candidates = strobe_bench.chain_candidates(corner()["netlist"].read_text())
-    _, _, curves, t_p0 = strobe_bench.strobe_model(code, vdd, folder, candidates, spent)
+    _, _, curves, t_p0, outcomes = strobe_bench.strobe_model(code, vdd, folder, candidates, spent, beside=beside)
     average = max(np.abs(curves[edge]).max() for edge in strobe_bench.OUTPUT)
     each = max(np.abs(curves[edge, "stage"]).max() for edge in strobe_bench.OUTPUT)
     items = {"code": code, "code0_ps": 1e12 * mean[0], "target_ps": 1e12 * target,
@@ -215,7 +263,7 @@ def strobe_block(folder, vdd, spent):
              "t_p0_ps": 1e12 * float(np.mean(list(t_p0.values()))),
              "average_ps_per_mv": average, "stage_ps_per_mv": each}
     parameters.write(folder / "strobe.par", items)
-    return items
+    return items, outcomes
 
 
 # RECEIVER
@@ -291,38 +339,45 @@ def vref_dac(vddq):
     return low, high, level, (probe - level) / 1e-6
 
 
-def resolve_runs(vdd, vref, vref_ohm):
-    """Resolve time of the rise sampler behind its preamp at each overdrive, both signs, no mismatch.
+def resolve_levels():
+    return [-OVERDRIVES[0]] + [sign * drive for drive in OVERDRIVES for sign in (1, -1, 1, -1)]
+
+
+def resolve_deck(vdd, vref, vref_ohm):
+    """Deck of the rise sampler behind its preamp at each overdrive, both signs, no mismatch, as (text, name).
 
     The pad alternates sign at every clk_rise edge, half a UI before it, and the byte's other seven DQ
     sit on the same strobes and vref with their pads at vref.
     """
     period = 2 * UI
-    levels = [-OVERDRIVES[0]] + [sign * drive for drive in OVERDRIVES for sign in (1, -1, 1, -1)]
+    levels = resolve_levels()
     points = [f"0 {vref + levels[0]:.6g}"]
     for edge in range(1, len(levels)):
         change = RECEIVER_START + edge * period - UI / 2
         points += [f"{change:.6g} {vref + levels[edge - 1]:.6g}", f"{change + RECEIVER_EDGE:.6g} {vref + levels[edge]:.6g}"]
     stop = RECEIVER_START + len(levels) * period
-    measures, names = [], []
+    measures = []
     for edge in range(1, len(levels)):
         origin = RECEIVER_START + edge * period - RECEIVER_EDGE
         high, low = ("rise_p_dut", "rise_n_dut") if levels[edge] > 0 else ("rise_n_dut", "rise_p_dut")
         measures += [f"meas tran clock_{edge} when v(clk_rise)={vdd / 2:.6g} rise={edge + 1}",
                      f"meas tran high_{edge} when v({high})={0.9 * vdd:.6g} rise=1 from={origin:.6g}",
                      f"meas tran low_{edge} when v({low})={0.1 * vdd:.6g} fall=1 from={origin:.6g}"]
-        names.append((edge, f"clock_{edge}", f"high_{edge}", f"low_{edge}"))
     lines = receiver_bench(vref, vref_ohm) + [
         f"Vpad pad_source 0 pwl({' '.join(points)})",
         f"Vpad_other pad_other_source 0 {vref:.6g}",
         *receiver_group("other", 7, "pad_other_source"),
         *receiver_group("dut", 1),
         ".control", "save v(clk_rise) v(rise_p_dut) v(rise_n_dut)", f"tran 2p {stop:.6g}", *measures, ".endc"]
-    values = run(deck("rx_preamp and rx_sampler resolve at two overdrives, eight DQ on the strobes", *lines),
-                 "model_resolve")
+    return deck("rx_preamp and rx_sampler resolve at two overdrives, eight DQ on the strobes", *lines), "model_resolve"
+
+
+def resolve_times(values):
+    """Resolve time at each overdrive, the slower sign, from the measures of the resolve deck."""
+    levels = resolve_levels()
     times = {}
-    for edge, *keys in names:
-        clock_time, high, low = require(values, *keys)
+    for edge in range(1, len(levels)):
+        clock_time, high, low = require(values, f"clock_{edge}", f"high_{edge}", f"low_{edge}")
         delay = max(high, low) - clock_time
         if not 0 < delay < 2 * UI:
             raise SimulationError(f"edge {edge}: no full-swing decision of {levels[edge] * 1e3:+g} mV before the next edge")
@@ -331,12 +386,20 @@ def resolve_runs(vdd, vref, vref_ohm):
     return times
 
 
-def offset_runs(folder, vref, vref_ohm):
-    """Input-referred offset of each of the byte's sixteen samplers behind its preamp, under the kit's mismatch.
+def offset_vectors():
+    vectors = ["v(clk_rise)", "v(clk_fall)"]
+    for index in range(RECEIVERS):
+        vectors += [f"v(pad_dq{index})-v(vref)", f"v(rise_p_dq{index})-v(rise_n_dq{index})",
+                    f"v(fall_p_dq{index})-v(fall_n_dq{index})"]
+    return vectors
+
+
+def offset_deck(folder, vref, vref_ohm):
+    """Deck of the byte's eight DQ under the kit's mismatch with their pads ramping through vref, as (text, name).
 
     The corner's header is taken with its MOS section swapped for the same corner with mismatch, so every
-    device of the eight receivers draws its own deviation from the header's fixed seed. The pads ramp
-    through vref together, and each sampler's threshold is read from its decisions.
+    device of the eight receivers draws its own deviation from the header's fixed seed. The swapped
+    header is written in `folder`.
     """
     header = corner()["header"].read_text()
     swapped, count = re.subn(r"(?m)^(\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w\w)\s*$", r"\1_mismatch", header)
@@ -345,30 +408,30 @@ def offset_runs(folder, vref, vref_ohm):
     mismatch = Path(folder) / "model_mismatch_header.spice"
     mismatch.write_text(swapped)
 
-    start = RECEIVER_START - UI / 2
-    ramp_ui = 2 * RAMP_SPAN / RAMP_SLOPE
-    stop = start + (ramp_ui + 2) * UI
+    stop = OFFSET_START + (RAMP_UI + 2) * UI
     lines = receiver_bench(vref, vref_ohm) + [
-        f"Vpad pad_source 0 pwl(0 {vref - RAMP_SPAN:.6g} {start:.6g} {vref - RAMP_SPAN:.6g} "
-        f"{start + ramp_ui * UI:.6g} {vref + RAMP_SPAN:.6g})"]
-    vectors = ["v(clk_rise)", "v(clk_fall)"]
+        f"Vpad pad_source 0 pwl(0 {vref - RAMP_SPAN:.6g} {OFFSET_START:.6g} {vref - RAMP_SPAN:.6g} "
+        f"{OFFSET_START + RAMP_UI * UI:.6g} {vref + RAMP_SPAN:.6g})"]
+    vectors = offset_vectors()
     for index in range(RECEIVERS):
         lines += receiver_group(f"dq{index}", 1)
-        vectors += [f"v(pad_dq{index})-v(vref)", f"v(rise_p_dq{index})-v(rise_n_dq{index})",
-                    f"v(fall_p_dq{index})-v(fall_n_dq{index})"]
     saves = sorted({node for vector in vectors for node in re.findall(r"v\((\w+)\)", vector)})
     lines += [".control", "set numdgt=15", "save " + " ".join(f"v({node})" for node in saves),
               f"tran 5p {stop:.6g}", "wrdata model_offset.txt " + " ".join(vectors), ".endc"]
     text = deck("rx_preamp and rx_sampler offsets of eight DQ under mismatch, pads ramping through vref", *lines)
-    run(text.replace(f".include {corner()['header']}", f".include {mismatch}", 1), "model_offset", folder)
+    return text.replace(f".include {corner()['header']}", f".include {mismatch}", 1), "model_offset"
 
-    time, columns = read_columns(Path(folder) / "model_offset.txt", len(vectors))
+
+def sampler_offsets():
+    """Input-referred offset of each of the byte's sixteen samplers behind its preamp, read from the decisions
+    of the finished offset deck."""
+    time, columns = read_columns(own_folder("model_offset") / "model_offset.txt", len(offset_vectors()))
     vdd = corner()["vdd"]
-    offsets = []
+    found = []
     for clock, first in ((columns[0], 0), (columns[1], 1)):
         edges = crossings(time, clock, vdd / 2, True)
-        edges = edges[(edges > start) & (edges < time[-1] - 2 * UI)]
-        if edges.size < ramp_ui / 2 - 2:
+        edges = edges[(edges > OFFSET_START) & (edges < time[-1] - 2 * UI)]
+        if edges.size < RAMP_UI / 2 - 2:
             raise SimulationError(f"{edges.size} strobe edges in the offset ramp, too few")
         for index in range(RECEIVERS):
             pad, decision = columns[2 + 3 * index], columns[3 + 3 * index + first]
@@ -377,17 +440,25 @@ def offset_runs(folder, vref, vref_ohm):
             held = np.interp(edges + 2 * UI - 2 * RECEIVER_EDGE, time, decision)
             if np.any(np.abs(held) < vdd / 2):
                 raise SimulationError(f"a sampler of DQ{index} holds no full-swing decision before its next edge")
-            offsets.append(read_budget.decision_threshold(inputs, held > 0, 4 * RAMP_SLOPE))
-    return np.array(offsets)
+            found.append(read_budget.decision_threshold(inputs, held > 0, 4 * RAMP_SLOPE))
+    return np.array(found)
 
 
-def receiver_block(folder, vdd, vddq):
-    """Aperture and input-referred offset of the preamp and samplers, and the Vref DAC's step and level."""
-    low, high, vref, vref_ohm = vref_dac(vddq)
-    times = resolve_runs(vdd, vref, vref_ohm)
+def receiver_decks(folder, vdd, vddq):
+    """The Vref DAC's levels and output resistance, and the resolve and offset decks at its read code."""
+    dac = vref_dac(vddq)
+    _, _, vref, vref_ohm = dac
+    return dac, [offset_deck(folder, vref, vref_ohm), resolve_deck(vdd, vref, vref_ohm)]
+
+
+def receiver_block(folder, vddq, dac, resolve_values):
+    """Aperture and input-referred offset of the preamp and samplers, and the Vref DAC's step and level, from the
+    finished resolve and offset decks."""
+    low, high, vref, vref_ohm = dac
+    times = resolve_times(resolve_values)
     drives = sorted(times)
     aperture, tau = read_budget.aperture_voltage(drives, [times[drive] for drive in drives], RESOLVE_WINDOW)
-    offsets = offset_runs(folder, vref, vref_ohm)
+    offsets = sampler_offsets()
     mean, sigma, _ = read_budget.offset_bound(offsets, OFFSET_SIGMAS)
     print("receiver offsets under mismatch (mV, rise samplers of DQ0 to DQ7, then fall samplers): "
           + " ".join(f"{1e3 * value:+.2f}" for value in offsets))
@@ -462,27 +533,43 @@ def read_terms(blocks, noise):
 
 # MAIN
 
+def write_decks(folder, vdd, codes=None):
+    """Driver codes and the pdn block, then the driver and channel decks of the write model."""
+    driver = driver_codes(codes)
+    pdn_block(folder, vdd, driver["pu_ohm"])
+    source_ohm = 0.5 * (driver["pu_ohm"] + driver["pd_ohm"])
+    return driver, source_ohm, [driver_deck(driver), channel_deck(source_ohm)]
+
+
 def write_blocks(folder, vdd, vddq, spent=None, codes=None):
     """Parameter files of the blocks that the real-number model reads, for this bench and the lane."""
     spent = {} if spent is None else spent
-    driver = driver_block(folder, vddq, codes)
-    spent["driver"] = cpu_seconds()
-    channel_block(folder, vddq, 0.5 * (driver["pu_ohm"] + driver["pd_ohm"]))
-    spent["channel"] = cpu_seconds()
-    pdn_block(folder, vdd, driver["pu_ohm"])
-    spent["pdn"] = cpu_seconds()
+    driver, source_ohm, decks = write_decks(folder, vdd, codes)
+    _, channel_values = side_by_side(decks)
+    driver_block(folder, vddq, driver)
+    channel_block(folder, vddq, source_ohm, channel_values)
+    spent["driver, channel and pdn"] = cpu_seconds()
 
 
 def main():
+    began = monotonic()
     where = corner()
     folder = where["dir"]
     vdd, vddq = where["vdd"], where["vddq"]
     spent = {}
 
-    write_blocks(folder, vdd, vddq, spent)
-    receiver_block(folder, vdd, vddq)
-    spent["receiver"] = cpu_seconds()
-    strobe_block(folder, vdd, spent)
+    # BLOCK DECKS
+    # The write and receiver decks run beside the strobe block's dc test, the longest deck.
+    driver, source_ohm, write = write_decks(folder, vdd)
+    dac, receiver = receiver_decks(folder, vdd, vddq)
+    spent["codes, pdn and vref"] = cpu_seconds()
+    decks = receiver + write
+    _, outcomes = strobe_block(folder, vdd, spent, decks)
+    values = {name: found for (_, name), found in zip(decks, outcomes)}
+    spent["dc test and blocks"] = cpu_seconds()
+    driver_block(folder, vddq, driver)
+    channel_block(folder, vddq, source_ohm, values["model_channel"])
+    receiver_block(folder, vddq, dac, values["model_resolve"])
 
     # MODEL
     blocks = parameters.load_all(folder)
@@ -531,7 +618,7 @@ def main():
     report("dq_path_delay_ps", 1e12 * data_delay)
     marks = list(spent.values())
     phases = ", ".join(f"{name} {now - before:.0f} s" for name, before, now in zip(spent, [0.0] + marks[:-1], marks))
-    print(f"cpu time {cpu_seconds():.0f} s ({phases})")
+    print(f"cpu time {cpu_seconds():.0f} s ({phases}), wall time {monotonic() - began:.0f} s")
 
 
 if __name__ == "__main__":

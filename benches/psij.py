@@ -4,6 +4,7 @@ import resource
 import sys
 from collections import deque
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -11,7 +12,7 @@ from kawddr import psij, tie, training
 from kawddr.delay_code import LARGEST, levels
 from kawddr.netlist import NetlistError, inner_net
 from kawddr.netlist import subcircuit as netlist_subcircuit
-from kawddr.spice import ROOT, SimulationError, corner, deck, report, run
+from kawddr.spice import ROOT, SimulationError, corner, deck, report, run, run_side_by_side
 
 UI = 625e-12
 PERIOD = 2 * UI             # DQS at 800 MHz
@@ -37,6 +38,7 @@ OPTRAN = "optran 0 0 0 20p 6n 2n"   # transient operating point, supplies ramped
 STEP = 10e-12               # largest step of the centring runs and the dc test
 RAIL = 0.15                 # a stage output sits within this fraction of VDD from a rail when static
 GRID = np.logspace(6, np.log10(300e6), 200)
+WORKERS = 3                 # ngspice runs side by side, one thread each
 
 # Simulated length of each ripple run after SETTLE, the fewest whole ripple cycles that hold eight
 # DQS cycles, and whether its fit takes a drift term. The 10 MHz TIE drifts slowly (a fit without the
@@ -197,14 +199,34 @@ def dqs_pulses():
             f"PULSE({{vddq}} {{0.4*vddq}} {delay:.5e} {EDGE} {EDGE} {UI - EDGE} {PERIOD})")
 
 
-def transient(name, code, supply, stop, vectors, folder, step=STEP, coarse=0, state=None):
-    """Waveforms of one run with DQS toggling, from the operating point at the settled DQS-low state if given."""
-    output = folder / f"{name}.txt"
+def transient_deck(name, code, supply, stop, vectors, step=STEP, coarse=0, state=None):
+    """Deck of one run with DQS toggling, from the operating point at the settled DQS-low state if given.
+
+    It writes its waveforms as name.txt in the folder it runs in."""
     control = [".control", "set numdgt=15", f"save {' '.join(vectors)}", f"tran 1p {stop:.5e} 0 {step:.5e}",
-               f"wrdata {output} {' '.join(vectors)}", ".endc"]
-    run(deck(f"PSIJ of the strobe path: {name}", *bench(code, supply, dqs_pulses(), coarse, clock=True),
-             *(nodeset(state) if state else []), *control, includes=("rx_dqs.sp",)), name)
-    return tie.read_waveform(output, len(vectors))
+               f"wrdata {name}.txt {' '.join(vectors)}", ".endc"]
+    return deck(f"PSIJ of the strobe path: {name}", *bench(code, supply, dqs_pulses(), coarse, clock=True),
+                *(nodeset(state) if state else []), *control, includes=("rx_dqs.sp",))
+
+
+def transient(name, code, supply, stop, vectors, folder, step=STEP, coarse=0, state=None):
+    """Waveforms of one run with DQS toggling, run in `folder`."""
+    run(transient_deck(name, code, supply, stop, vectors, step, coarse, state), name, folder)
+    return tie.read_waveform(Path(folder) / f"{name}.txt", len(vectors))
+
+
+def side_by_side(jobs):
+    """Measures of independent decks, each (text, name), run side by side in folders of their own."""
+    began = monotonic()
+    outcomes = run_side_by_side(jobs, WORKERS)
+    print(f"{', '.join(name for _, name in jobs)} side by side on {WORKERS} workers: "
+          f"{monotonic() - began:.0f} s of wall time")
+    return outcomes
+
+
+def own_folder(name):
+    """Folder of a deck that ran side by side."""
+    return Path(corner()["dir"]) / name
 
 
 def launches(time, columns):
@@ -428,48 +450,99 @@ def nodeset(state):
     return [".nodeset " + " ".join(items[index:index + 16]) for index in range(0, len(items), 16)]
 
 
-def static_psrr(code, nodes, dqs_high, folder, state, coarse=0):
-    """Operating level and PSRR (node ripple over VDD ripple) of every node, DQS held in one state.
+PSRR_ATTEMPTS = ("nodeset", "supply ramp")
 
-    The operating point starts from the settled state of static_states. Where that fails, it is
-    taken once more by a transient with the supplies ramped (optran), which is bounded in time.
+
+def psrr_name(dqs_high):
+    return f"psrr_dqs_{'high' if dqs_high else 'low'}"
+
+
+def psrr_deck(code, nodes, dqs_high, state, coarse=0, attempt="nodeset"):
+    """Deck of the operating point and .ac PSRR of every node, DQS held in one state.
+
+    The operating point starts from `state`, the settled state of static_states, or with the
+    supplies ramped by a transient (optran), which is bounded in time. The table goes to
+    psrr_dqs_high.txt or psrr_dqs_low.txt in the folder it runs in.
     """
     high, low = "dc {vddq}", "dc {0.4*vddq}"
-    name = f"psrr_dqs_{'high' if dqs_high else 'low'}"
-    output = folder / f"{name}.txt"
-    count = len(nodes)
+    name = psrr_name(dqs_high)
     analyses = ["op",
                 *[f"let level{index} = v({node})" for index, node in enumerate(nodes)],
-                *[f"print level{index}" for index in range(count)],
+                *[f"print level{index}" for index in range(len(nodes))],
                 "ac dec 40 1e6 1e9",
                 *[f"let psrr{index} = v({node})/v({SUPPLY_NODE})" for index, node in enumerate(nodes)],
-                f"wrdata {output} {' '.join(f'psrr{index}' for index in range(count))}"]
-    attempts = {"nodeset": ([*nodeset(state)], []), "supply ramp": ([], [OPTRAN])}
-    for attempt, (netlist, options) in attempts.items():
+                f"wrdata {name}.txt {' '.join(f'psrr{index}' for index in range(len(nodes)))}"]
+    netlist, options = ([*nodeset(state)], []) if attempt == "nodeset" else ([], [OPTRAN])
+    return deck(f"PSIJ of the strobe path: {name}",
+                *bench(code, "dc {vdd} ac 1", (high, low) if dqs_high else (low, high), coarse),
+                *netlist, ".control", "set numdgt=15", *options, *analyses, ".endc", includes=("rx_dqs.sp",))
+
+
+def psrr_table(folder, name, values, nodes):
+    """Frequency, PSRR of every node and its operating level from a finished PSRR deck in `folder`."""
+    count = len(nodes)
+    output = Path(folder) / f"{name}.txt"
+    if not output.is_file():
+        raise SimulationError(f"{name}: no PSRR table")
+    table = np.loadtxt(output, ndmin=2)
+    if table.shape[1] != 3 * count or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{name}: PSRR table has {table.shape[1]} columns, not {3 * count}, "
+                              f"or a value that is not finite")
+    missing = [node for index, node in enumerate(nodes) if f"level{index}" not in values]
+    if missing:
+        raise SimulationError(f"{name}: operating point of {missing[0]} missing")
+    psrr = np.array([table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)])
+    states = np.array([values[f"level{index}"] for index in range(count)])
+    return table[:, 0], psrr, states
+
+
+def static_psrr(code, nodes, dqs_high, folder, state, coarse=0, attempts=PSRR_ATTEMPTS):
+    """Operating level and PSRR (node ripple over VDD ripple) of every node, DQS held in one state.
+
+    Each attempt of `attempts` is run in `folder` until one gives a whole table.
+    """
+    name = psrr_name(dqs_high)
+    for attempt in attempts:
+        output = Path(folder) / f"{name}.txt"
         if output.is_file():
             output.unlink()
         try:
-            values = run(deck(f"PSIJ of the strobe path: {name}",
-                              *bench(code, "dc {vdd} ac 1", (high, low) if dqs_high else (low, high), coarse),
-                              *netlist, ".control", "set numdgt=15", *options, *analyses, ".endc",
-                              includes=("rx_dqs.sp",)), name)
-            if not output.is_file():
-                raise SimulationError(f"{name}: no PSRR table")
-            table = np.loadtxt(output, ndmin=2)
-            if table.shape[1] != 3 * count or not np.all(np.isfinite(table)):
-                raise SimulationError(f"{name}: PSRR table has {table.shape[1]} columns, not {3 * count}, "
-                                      f"or a value that is not finite")
-            missing = [node for index, node in enumerate(nodes) if f"level{index}" not in values]
-            if missing:
-                raise SimulationError(f"{name}: operating point of {missing[0]} missing")
+            values = run(psrr_deck(code, nodes, dqs_high, state, coarse, attempt), name, folder)
+            found = psrr_table(folder, name, values, nodes)
         except SimulationError as failure:
             print(f"{name}: operating point from the {attempt} failed: {failure}")
             continue
         print(f"{name}: operating point from the {attempt}")
-        psrr = np.array([table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)])
-        states = np.array([values[f"level{index}"] for index in range(count)])
-        return table[:, 0], psrr, states
+        return found
     raise SimulationError(f"{name}: no operating point, from the nodeset or with the supplies ramped")
+
+
+def psrr_states(code, nodes, folder, states, coarse=0):
+    """PSRR tables with DQS held high and held low, both decks side by side from their nodesets.
+
+    A state whose table is incomplete is run once more with the supplies ramped. Where a deck
+    fails outright, both states are run again one after the other, because a failed batch does
+    not say which deck failed.
+    """
+    jobs = [(psrr_deck(code, nodes, dqs_high, states["high" if dqs_high else "low"], coarse), psrr_name(dqs_high))
+            for dqs_high in (True, False)]
+    try:
+        outcomes = side_by_side(jobs)
+    except SimulationError as failure:
+        print(f"PSRR decks side by side: {failure}")
+        return [static_psrr(code, nodes, dqs_high, folder, states["high" if dqs_high else "low"], coarse)
+                for dqs_high in (True, False)]
+    found = []
+    for dqs_high, values in zip((True, False), outcomes):
+        name = psrr_name(dqs_high)
+        try:
+            found.append(psrr_table(own_folder(name), name, values, nodes))
+            print(f"{name}: operating point from the nodeset")
+        except SimulationError as failure:
+            print(f"{name}: operating point from the nodeset failed: {failure}")
+            found.append(static_psrr(code, nodes, dqs_high, own_folder(name), states["high" if dqs_high else "low"],
+                                     coarse, PSRR_ATTEMPTS[1:]))
+    return found
 
 
 def interpolate(frequency, values, points):
@@ -480,12 +553,25 @@ def interpolate(frequency, values, points):
 
 # TIE PART
 
-def ripple_tie(code, frequency, vdd, latency, folder, coarse, state):
-    """Sensitivity from TIE of clk_rise and clk_fall under ripple on the path's VDD, each against its DQS edge."""
-    vectors = ["v(dqs_t)", "v(dqs_c)", "v(clk_rise)", "v(clk_fall)", f"v({SUPPLY_NODE})"]
+RIPPLE_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(clk_rise)", "v(clk_fall)", f"v({SUPPLY_NODE})"]
+
+
+def ripple_name(frequency):
+    return f"tie_{frequency / 1e6:g}mhz"
+
+
+def ripple_deck(code, frequency, coarse, state):
+    """Deck of one ripple run on the path's VDD, as (text, name)."""
     supply = f"dc {{vdd}} sin({{vdd}} {RIPPLE} {frequency:g} 0 0 0)"
-    time, columns = transient(f"tie_{frequency / 1e6:g}mhz", code, supply, SETTLE + TIE_LENGTH[frequency],
-                              vectors, folder, TIE_STEP[frequency], coarse, state)
+    name = ripple_name(frequency)
+    return transient_deck(name, code, supply, SETTLE + TIE_LENGTH[frequency], RIPPLE_VECTORS, TIE_STEP[frequency],
+                          coarse, state), name
+
+
+def ripple_tie(frequency, vdd, latency, folder):
+    """Sensitivity from TIE of clk_rise and clk_fall under ripple on the path's VDD, each against its DQS edge,
+    from the finished ripple run in `folder`."""
+    time, columns = tie.read_waveform(Path(folder) / f"{ripple_name(frequency)}.txt", len(RIPPLE_VECTORS))
     found = {}
     for (edge, launch), output in zip(launches(time, columns).items(), columns[2:4]):
         arrivals, _ = tie.crossings(time, output, vdd / 2)
@@ -516,16 +602,16 @@ def plot(grid, curves, points, corner_name):
     figure.savefig(path, dpi=120)
 
 
-def strobe_model(code, vdd, folder, candidates, spent, coarse=0, seed=None):
+def strobe_model(code, vdd, folder, candidates, spent, coarse=0, seed=None, beside=()):
     """Sensitivity of each edge from PSRR, stage delays and the dc test, by eq. 8 and stage by stage.
 
-    `seed` is the result of static_states for this code, run here when not given. Returns both forms
-    at the ripple frequencies, both on a grid of 1 to 300 MHz, and T_p0."""
+    `seed` is the result of static_states for this code, run here when not given. The decks of
+    `beside`, each (text, name), run side by side with the dc test. Returns both forms at the ripple
+    frequencies, both on a grid of 1 to 300 MHz, T_p0 and the measures of each deck of `beside`."""
     # PSRR OF EVERY STAGE IN EACH STATIC STATE
     every = list(dict.fromkeys(candidates["rise"] + candidates["fall"]))
     states, path = seed or static_states(code, vdd, folder, coarse)
-    frequency, psrr_high, level_high = static_psrr(code, every, True, folder, states["high"], coarse)
-    _, psrr_low, level_low = static_psrr(code, every, False, folder, states["low"], coarse)
+    (frequency, psrr_high, level_high), (_, psrr_low, level_low) = psrr_states(code, every, folder, states, coarse)
     logic = [min(abs(level), abs(vdd - level)) < RAIL * vdd and min(abs(other), abs(vdd - other)) < RAIL * vdd
              and (level > vdd / 2) != (other > vdd / 2) for level, other in zip(level_high, level_low)]
     nodes = {edge: [node for node in candidates[edge] if logic[every.index(node)]] for edge in OUTPUT}
@@ -538,7 +624,9 @@ def strobe_model(code, vdd, folder, candidates, spent, coarse=0, seed=None):
     # DC DELAY CHANGE AT THE SUPPLY EXTREMES
     vectors = ["v(dqs_t)", "v(dqs_c)"] + [f"v({node})" for node in every]
     steps, stop, windows = supply_steps(vdd, path)
-    time, columns = transient("dc_steps", code, steps, stop, vectors, folder, coarse=coarse, state=states["low"])
+    dc_deck = transient_deck("dc_steps", code, steps, stop, vectors, coarse=coarse, state=states["low"])
+    _, *outcomes = side_by_side([(dc_deck, "dc_steps"), *beside])
+    time, columns = tie.read_waveform(own_folder("dc_steps") / "dc_steps.txt", len(vectors))
     delays = {}
     for edge, launch in launches(time, columns).items():
         final = level_high if edge == "rise" else level_low
@@ -547,8 +635,6 @@ def strobe_model(code, vdd, folder, candidates, spent, coarse=0, seed=None):
             delays[edge, label] = stage_delays(time, [columns[2 + i] for i in index], vdd / 2,
                                                launch[(launch > start) & (launch < end)],
                                                [bool(final[i] > vdd / 2) for i in index])
-
-    spent["dc test"] = cpu_seconds()
 
     # MODEL, EQS. 4 TO 8
     model_points, stage_points, curves, t_p0 = {}, {}, {}, {}
@@ -584,12 +670,13 @@ def strobe_model(code, vdd, folder, candidates, spent, coarse=0, seed=None):
                                                         shape[:, 0]):
             print(f"  {node:20s} {'rise' if up else 'fall'}  delay {delay * 1e12:6.1f} ps  dc change {change:.4f}  "
                   f"dc part {part:.4f} ps/mV  PSRR' at 300 MHz {abs(value):.3f} {np.angle(value, deg=True):6.1f} deg")
-    return model_points, stage_points, curves, t_p0
+    return model_points, stage_points, curves, t_p0, outcomes
 
 
 # MAIN
 
 def main():
+    began = monotonic()
     where = corner()
     folder = where["dir"]
     vdd = where["vdd"]
@@ -603,16 +690,17 @@ def main():
     spent = {"training": cpu_seconds()}
 
     seed = static_states(code, vdd, folder, coarse)
-    model_points, stage_points, curves, t_p0 = strobe_model(code, vdd, folder, candidates, spent, coarse, seed)
+    ripple = [ripple_deck(code, frequency_hz, coarse, seed[0]["low"]) for frequency_hz in FREQUENCIES]
+    model_points, stage_points, curves, t_p0, _ = strobe_model(code, vdd, folder, candidates, spent, coarse, seed,
+                                                               ripple)
+    spent["dc test and ripple"] = cpu_seconds()
 
     # TIE UNDER RIPPLE
     measured_points = {"rise": [], "fall": []}
     for frequency_hz in FREQUENCIES:
-        found = ripple_tie(code, frequency_hz, vdd, t_p0, folder, coarse, seed[0]["low"])
+        found = ripple_tie(frequency_hz, vdd, t_p0, own_folder(ripple_name(frequency_hz)))
         for edge in OUTPUT:
             measured_points[edge].append(found[edge])
-
-    spent["ripple"] = cpu_seconds()
 
     # FIGURES
     # error_pct judges eq. 8's single average; the per-stage form is printed beside it
@@ -637,7 +725,7 @@ def main():
     marks = list(spent.values())
     phases = ", ".join(f"{name} {now - before:.0f} s"
                        for name, before, now in zip(spent, [0.0] + marks[:-1], marks))
-    print(f"cpu time {cpu_seconds():.0f} s ({phases})")
+    print(f"cpu time {cpu_seconds():.0f} s ({phases}), wall time {monotonic() - began:.0f} s")
 
 
 def cpu_seconds():
