@@ -259,3 +259,36 @@ def test_chain_candidates_fail_without_the_idle_node():
     _, extracted = _line_cases()
     with pytest.raises(bench.SimulationError):
         bench.chain_candidates(extracted.replace("xcoarse_c0", "a_1200_340#"), 0)
+
+
+# PSRR TABLE OF THE PSIJ BENCH
+# Two nodes at 1 MHz and 1 GHz, each written by wrdata as frequency, real and imaginary part.
+
+def _psrr_cases():
+    from pathlib import Path
+
+    return Path(__file__).resolve().parent / "cases" / "psrr"
+
+
+def test_psrr_table_known_answer():
+    bench = _bench()
+    frequency, psrr, levels = bench.psrr_table(_psrr_cases(), "psrr_dqs_high", {"level0": 1.14, "level1": 0.02},
+                                               ["a", "b"])
+    assert frequency == pytest.approx([1e6, 1e9])
+    assert psrr[0] == pytest.approx([0.5 + 0.1j, 0.4 + 0.2j])
+    assert psrr[1] == pytest.approx([0.01 - 0.02j, 0.03 - 0.04j])
+    assert levels == pytest.approx([1.14, 0.02])
+
+
+def test_psrr_table_fails_on_a_bad_or_missing_input(tmp_path):
+    bench = _bench()
+    with pytest.raises(bench.SimulationError):
+        bench.psrr_table(_psrr_cases(), "psrr_dqs_low", {"level0": 1.14, "level1": 0.02}, ["a", "b"])
+    with pytest.raises(bench.SimulationError):
+        bench.psrr_table(_psrr_cases(), "psrr_dqs_high", {"level0": 1.14}, ["a", "b"])
+    with pytest.raises(bench.SimulationError):
+        bench.psrr_table(tmp_path, "psrr_dqs_high", {"level0": 1.14, "level1": 0.02}, ["a", "b"])
+    (tmp_path / "psrr_dqs_high.txt").write_text(
+        (_psrr_cases() / "psrr_dqs_high.txt").read_text().replace("4.000000e-01", "nan"))
+    with pytest.raises(bench.SimulationError):
+        bench.psrr_table(tmp_path, "psrr_dqs_high", {"level0": 1.14, "level1": 0.02}, ["a", "b"])
