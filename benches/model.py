@@ -217,8 +217,15 @@ def channel_deck(source_ohm):
                 includes=["channel.sp"]), "model_channel"
 
 
-def channel_block(folder, vddq, source_ohm, values):
-    """Pulse response of one UI into the DRAM termination from the finished channel deck and its measures."""
+def channel_block(folder, vddq, source_ohm, values=None):
+    """Pulse response of one UI from a source of the driver's resistance into the DRAM termination.
+
+    `values` holds the measures of the channel deck where it has run side by side, and the deck runs
+    here where it has not.
+    """
+    if values is None:
+        text, name = channel_deck(source_ohm)
+        values = run(text, name, own_folder(name))
     far_low, far_peak = require(values, "far_low", "far_peak")
     time, (far,) = read_columns(own_folder("model_channel") / "model_channel.txt", 1)
     grid = np.arange(0, PULSE_STOP, PULSE_STEP)
