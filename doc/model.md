@@ -26,9 +26,18 @@ The `model` bench (`benches/model.py`) runs in four steps at the corner that sig
 | receiver | rx_vref_dac operating points at codes 0, 29 and 63 and with 1 µA into vref; the rise sampler behind its rx_preamp, the demultiplexers' first rank as load, with the pad alternating ±10 and ±5 mV about vref, the byte's other seven DQ on the same strobes and vref; eight DQ under the kit's mismatch with their pads ramping through vref | resolve time at each overdrive, the aperture voltage, input-referred offset mean and sigma over sixteen samplers, Vref fraction at code 29, Vref LSB, the DAC's output resistance |
 | pdn | .ac of the VDDQ and VDD networks and of each decap bank alone | decap C and ESR, package L and R fitted to the die impedance from 10 MHz to 1 GHz, ODT and DRAM driver resistance, the pdn bench's estimated VDD load |
 
+The decks run in the order of their dependencies. The short ones that others wait for come first,
+one after the other: the ZQ codes and the six slices' resistance at them, the pdn impedance and the
+Vref DAC's operating points. The strobe block's centring search and state run follow, because each
+of their runs takes the last one's result. The two PSRR decks then run side by side, and the dc
+test, the longest deck, runs beside the offset, resolve, driver and channel decks. At most three
+ngspice runs go at once (`WORKERS`), each of one thread and in its own folder under the run folder,
+and every deck is the same as when they ran one after the other, so no figure moves.
+
 The lane builds the same write model in its own run folder: `write_blocks(folder, vdd, vddq,
 codes=...)` of the model bench writes the driver, channel and supply files at the lane's ZQ codes
-(without codes the driver block runs the ZQ search), `kawddr.write_model.write_eye(folder)` returns the
+(without codes the driver block runs the ZQ search) with the driver and channel decks side by side,
+`kawddr.write_model.write_eye(folder)` returns the
 eight DQ eyes (DQ0 first, on the lane's 64 bits) with the model's other figures, and
 `eye_error_pct(model, transistors)` gives the difference in percent of the transistor figure.
 

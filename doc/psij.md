@@ -76,7 +76,7 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
   sit within 15 % of a rail in both static states.
 - State run. The byte's latch loads have no defined dc state, so every later deck starts from a
   .nodeset of a settled state: one transient without an operating point (uic) ramps VDD up from
-  zero, then holds DQS high and low for 4 ns each at a 50 ps largest step. A PSRR deck whose
+  zero, then holds DQS high and low for 8 ns each at a 50 ps largest step. A PSRR deck whose
   operating point still fails is run once more with ngspice's transient operating point and the
   supplies ramped (optran, at most 6 ns), and the bench stops if that fails too. The state run also
   gives the path delay, which sets how long the dc test holds each level.
@@ -92,6 +92,12 @@ eight rx_sampler on each strobe output and 40 fF on each divider output.
   takes a drift term and needs its whole period. The 100 and 300 MHz fits take none, because over
   one or three cycles a drift term trades off against the sine (see the design note on the PSIJ
   bench's run time).
+- Side by side. Once the state run has settled, the decks that follow need nothing from each
+  other. The two PSRR decks run side by side, and then the dc test and the three ripple runs, at
+  most three ngspice runs at once (`WORKERS`), each of one thread and in its own folder under the
+  run folder. Each deck is the same as when they ran one after the other, so no figure moves and
+  only the wall time falls. Where a PSRR deck fails outright, both are run again one after the
+  other with the fallback above, because a failed batch does not say which deck failed.
 
 The extractor finds the rising and falling threshold crossings by linear interpolation, pairs
 each strobe edge with its DQS edge through the chain delay, takes the TIE against an ideal clock
