@@ -162,9 +162,45 @@ bench stops if they lie more than 1.6 mV apart or if a sampler decides only one 
 
 ## Results
 
-Schematic, `signoff sim signoff/slice.toml model --corner ss -j 1` at 495696d. The read_eye row holds
-at ss only, so CI runs this bench at ss, and tt and ff were not run on the present blocks. All model
-figures are estimates.
+The read_eye row holds at ss only, so CI runs this bench at ss. All model figures are estimates.
+
+`signoff sim signoff/slice.toml model --corner ss` at 4d74665 ran the extracted delay line and the
+schematic of every other block, with the decks side by side. It gave a read eye of 0.523 UI, the
+figure of the clean-clone run of 9ab6f79, whose decks ran one after the other.
+
+| figure (ss, 1.14 V, 105 °C) | value |
+|---|---|
+| write eye at the far-end pad, DQ0, height and width | 344.2 mV, 0.858 UI |
+| write eye, worst of eight DQ, height and width | 343.6 mV, 0.858 UI |
+| VDDQ noise, eight DQ reading (pk-pk) | 23.74 mV |
+| VDD noise, estimated load (pk-pk) | 9.00 mV |
+| peak strobe PSIJ, eq. 8 and per stage | 4.169, 4.169 ps/mV |
+| centring code, strobe rise and fall delay there, code step | 50; 2194, 2173 ps; 10.45 ps |
+| read eye at 1e-12 | 0.523 UI |
+| CPU time of the bench | 848 s |
+| wall time of the bench | 707 s |
+
+The read budget closed 298.1 ps of the UI. Against the older run below, the strobe PSIJ term is
+37.5 ps (4.169 ps/mV × 9.0 mV) and the strobe DCD 20.6 ps. Code 0 of the extracted line lands
+at 1,657 ps, past the eye centre 2.5 UI after the crossing, so the centring search ends on the
+centre 3.5 UI after it (code 50 at 2,183 ps) on a longer path. The other terms moved by 0.1 ps or
+less.
+
+The run went on two cores (three workers pinned to them) beside other simulations:
+
+| part | decks | wall time (s) | CPU (s) |
+|---|---|---|---|
+| ZQ codes and slices, pdn impedance, Vref DAC | one after the other | 94 | 116 |
+| centring search, codes 0, 38, 51 and 50 | one after the other | 280 | 278 |
+| state run and PSRR, DQS high and low | state run, then the PSRR decks side by side | 47 | 48 |
+| dc test beside the offset, resolve, driver and channel decks | side by side | 236 | 348 |
+| real-number model, read budget and DQ path deck | one after the other | 50 | 58 |
+
+In the last batch the dc test took 236 s, the offset deck 130 s, the driver deck 45 s, the resolve
+deck 36 s and the channel deck 1 s, so the dc test sets its time.
+
+Schematic, `signoff sim signoff/slice.toml model --corner ss -j 1` at 495696d, before the line was
+extracted and the logic trained alignment 3:
 
 | figure (ss, 1.14 V, 105 °C) | value |
 |---|---|

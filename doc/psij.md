@@ -125,6 +125,37 @@ path, which the chain finder lists after the receiver.
 | ss, extracted line, flush stage | 0, 8 | 11.97 | 10.88 | 3.324 | 1,608 |
 | ff, extracted line, flush stage | 0, 40 | 8.475 | 6.699 | 1.568 | 1,799 |
 
+With four read toggles and LARGEST_ALIGNMENT 3 the logic trains alignment 3 at ss, a closed run at
+coarse low and fine code 57, and the path grows by about 0.54 ns. `signoff sim signoff/slice.toml
+psij --corner ss` at 4d74665, extracted line, gave the row below. psij_agreement misses at this
+path, at 300 MHz on both edges, where f·T_p0 is 0.68 (see the design note on PSIJ agreement on the
+alignment-3 path).
+
+| corner | coarse, fine code | T_p0 rise / fall (ps) | S(0) rise / fall (ps/mV) | error_pct (%) | stage_error_pct (%) | strobe_peak_ps_per_mv | CPU (s) | wall time (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss, extracted line, alignment 3 | 0, 57 | 2265.4 / 2253.6 | −4.298 / −4.246 | 22.12 | 22.12 | 4.298 | 1,592 | 1,224 |
+
+s_tie_rise_10mhz_ps_per_mv and s_tie_fall_10mhz_ps_per_mv were 4.323 and 4.243, and the
+stretch row psij_strobe misses by a factor of 4.3.
+
+### Decks side by side
+
+The same run, on two cores (three workers pinned to them) of a machine that other simulations kept
+at a load of about 10:
+
+| part | decks | wall time (s) | CPU (s) |
+|---|---|---|---|
+| training on the loop models | one after the other | 545 | 561 |
+| state run | one | 38 | |
+| PSRR, DQS high and low | side by side | 13 | 61 with the state run |
+| dc test and ripple runs at 10, 100 and 300 MHz | side by side | 616 | 960 |
+
+Within the last batch the 10 MHz run took 617 s from start to end, the dc test 397 s, the 100 MHz
+run 149 s and the 300 MHz run 185 s, which started when the 100 MHz run ended. Run one after the
+other the batch would have taken its 960 s of CPU. With a core for each worker the 10 MHz run, the
+longest deck, sets the batch's time. Every deck is the one that ran before, except that each writes
+its waveforms into its own folder, so no figure moves.
+
 The schematic runs that follow came before the line was drawn.
 
 
@@ -146,8 +177,8 @@ gives the lane its codes. error_pct is the largest |S_model − S_TIE| / |S_TIE|
 frequencies and both edges (the specification's row psij_agreement, at most 20 %).
 strobe_peak_ps_per_mv is the largest |S_model| from 1 to 300 MHz (the stretch row psij_strobe, at
 most 1 ps/mV, which the specification states on the extracted layout; these figures are from the
-schematic). The bench prints its CPU time with the training, state run and PSRR, dc test and
-ripple parts. At tt they were 408, 48, 222 and 916 s, at ss 370, 41, 199 and 580 s, and at ff
+schematic). The bench then printed its CPU time with the training, state run and PSRR, dc test and
+ripple parts, and it now prints the dc test and ripple runs as one part, beside its wall time. At tt they were 408, 48, 222 and 916 s, at ss 370, 41, 199 and 580 s, and at ff
 506, 51, 244 and 847 s. The three corners took 4,434 s together, against the 1,500 s that the plan
 allows the bench over three corners, so the run time stands in the open items.
 
@@ -197,9 +228,11 @@ against 12.09 %).
   a fifth (design review finding DR1).
 - The rising stages carry the dc change. The falling stages show 0.02 to 0.07 ps/mV of their own,
   and their PSRR in the low state is about 0.01 at 300 MHz.
+- On the alignment-3 path at ss the falling stages carry about a fifth of S(0) (up to 0.11 ps/mV
+  each), and eq. 8 misses the TIE at 300 MHz by 22 %.
 
 ## Not done
 
-- The extracted delay line is not in this bench yet. The figures are from the schematic.
+- The delay line is extracted (capacitance only). Every other block of the path is still its schematic.
 - The DQ and DQS launch paths and the two-slope differential form (Section III-C, eq. 11) are not
   built yet.
