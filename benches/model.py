@@ -452,7 +452,7 @@ def sampler_offsets():
 
 
 def receiver_decks(folder, vdd, vddq):
-    """The Vref DAC's levels and output resistance, and the resolve and offset decks at its read code."""
+    """The Vref DAC's levels and output resistance, and the offset and resolve decks at its read code."""
     dac = vref_dac(vddq)
     _, _, vref, vref_ohm = dac
     return dac, [offset_deck(folder, vref, vref_ohm), resolve_deck(vdd, vref, vref_ohm)]
