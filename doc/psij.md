@@ -156,6 +156,12 @@ other the batch would have taken its 960 s of CPU. With a core for each worker t
 longest deck, sets the batch's time. Every deck is the one that ran before, except that each writes
 its waveforms into its own folder, so no figure moves.
 
+The same bench on a copy of commit 7a8f061, before the logic's alignment 3, trained coarse low and
+code 8 at ss and gave error_pct 11.97, stage_error_pct 10.88 and strobe_peak_ps_per_mv 3.324, the
+figures of the clean-clone run of 9ab6f79, whose decks ran one after the other. It took 1,328 s of
+CPU and 1,042 s of wall time, 560 s of it in the batch of the dc test and ripple runs, on the same
+two cores.
+
 The schematic runs that follow came before the line was drawn.
 
 
