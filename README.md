@@ -149,11 +149,13 @@ its figures (about 40 minutes of CPU on one core), the second passes the tests: 
 measurements, then the whole sign-off run at every corner.
 
 ```
-python3 -m pip install -r requirements.txt && make lane
-python3 -m pip install -r requirements.txt && make check
+python3 -m venv build/venv && build/venv/bin/pip install -q -r requirements.txt && PATH="$PWD/build/venv/bin:$PATH" make lane
+python3 -m venv build/venv && build/venv/bin/pip install -q -r requirements.txt && PATH="$PWD/build/venv/bin:$PATH" make check
 ```
 
-`.ci/run` installs what it needs on a clean machine and then calls `make check`.
+Both make the virtual environment in `build/venv` that `.ci/run` makes, because the system Python of these
+machines is externally managed and refuses `pip install`. `.ci/run` also installs the system packages that a
+clean machine lacks and then calls `make check`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice 45, xschem, Verilator,
 Icarus Verilog, Magic, netgen, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. `make layout`
