@@ -1,15 +1,16 @@
 import csv
 import resource
 import sys
+import time as clock
 
 import numpy as np
 
-from kawddr import dram, read_timing
+from kawddr import dram, read_timing, training
 from kawddr.delay_code import LARGEST, NODES, bounded_codes, levels
 from kawddr.netlist import NetlistError, inner_net
-from kawddr.spice import SimulationError, corner, deck, read_columns, report, run
-from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_excursions,
-                                 first_pulses, nearest_code, paired_delays)
+from kawddr.spice import SimulationError, corner, deck, read_columns, report, run, run_side_by_side
+from kawddr.strobe_delay import (MeasurementError, centre_margin, coarse_sweep, crossings, delay_at, figures,
+                                 first_excursions, first_pulses, nearest_code, paired_delays)
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -24,6 +25,7 @@ MARGIN = 150e-12
 SAMPLERS = 8        # rise and fall samplers of the byte on each strobe
 DEMULTIPLEXERS = 8  # demultiplexers of the byte on each divider output pair
 LINE = "xstrobe.xline"
+WORKERS = 2         # decks at once, one ngspice thread each
 
 BITS = list(levels(0))
 
@@ -137,12 +139,21 @@ def strobe_deck(codes, starts, data, coarse=0):
     return deck("DQS strobe path: receiver, delay line, divider and sampler load", *parts, includes=("rx_dqs.sp",))
 
 
+def strobe_job(codes, windows, name, coarse=0):
+    """A strobe deck and its name, to run in a folder of its own."""
+    return strobe_deck(codes, window_starts(windows), f"{name}.data", coarse), name
+
+
 def measure(codes, windows, name, coarse=0):
     """Rise and fall delay of each code, and the delay from DQS to the last loaded node of the line."""
+    run(*strobe_job(codes, windows, name, coarse))
+    return strobe_delays(codes, windows, corner()["dir"] / f"{name}.data")
+
+
+def strobe_delays(codes, windows, data):
+    """Rise and fall delay of each code, and the delay to the last loaded node, from a strobe deck's data."""
     where = corner()
-    data = where["dir"] / f"{name}.data"
     starts = window_starts(windows)
-    run(strobe_deck(codes, starts, data.name, coarse), name)
     time, (true, complement, clk_rise, clk_fall, node) = read_columns(data, 5)
     differential = true - complement
     half = where["vdd"] / 2
@@ -224,13 +235,10 @@ def preamble_deck(data):
     return text, starts
 
 
-def preamble_pulses():
+def preamble_pulses(data, starts):
     """Width of the first clk_rise pulse of each burst, the first pulse's height at each line node in each
     burst, and the clk_rise edges seen while the gate was closed."""
     where = corner()
-    data = where["dir"] / "delay_preamble.data"
-    text, starts = preamble_deck(data.name)
-    run(text, "delay_preamble")
     time, (true, complement, clk_rise, enable, *nodes) = read_columns(data, 4 + NODES)
     half = where["vdd"] / 2
     up = crossings(time, clk_rise, half, True)
@@ -267,8 +275,10 @@ def cpu_seconds():
 
 def main():
     where = corner()
+    folder = where["dir"]
     phases = {}
     mark = cpu_seconds()[0]
+    began = clock.monotonic()
 
     def lap(name):
         nonlocal mark
@@ -276,25 +286,50 @@ def main():
         phases[name] = now - mark
         mark = now
 
+    coarse_settings = training.rtl_parameter("COARSE_SETTINGS", "phy_ctrl.sv")
+    if coarse_settings != 2:
+        raise SimulationError(f"the logic trains {coarse_settings} coarse settings, rx_dqs has two")
+    largest_alignment = training.largest_alignment()
+
+    data_delay, _, _ = read_timing.dq_path_delay()
+    report("dq_path_delay_ps", 1e12 * data_delay)
+    lap("dq_path")
+
+    # SPAN RUNS
     # at least two cycles a code, and as many more as the falling edge needs to clear the line before the
     # next change; the extracted line at ss takes four for its slowest codes
     # separate runs, because a jump from code 0 to 127 swallows the pulse in flight
-    low, high = (measure([code], [4], f"delay_span_{code}")[2][0] for code in (0, LARGEST))
+    spans = [([code], [4], f"delay_span_{code}", 0) for code in (0, LARGEST)]
+    run_side_by_side([strobe_job(*span) for span in spans], WORKERS)
+    low, high = (strobe_delays(codes, windows, folder / name / f"{name}.data")[2][0]
+                 for codes, windows, name, _ in spans)
     codes = np.arange(LARGEST + 1)
     estimate = low + (high - low) * codes / LARGEST
     windows = np.maximum(2, np.ceil((estimate + MARGIN - UI + AHEAD) / PERIOD).astype(int) + 1)
     lap("span")
 
-    rise, fall = [], []
-    for first in range(0, len(codes), GROUP):
+    # SWEEP, COARSE AND PREAMBLE DECKS SIDE BY SIDE
+    # The last code group goes first because it is the longest, so the shorter decks fill the other worker.
+    groups = []
+    for first in reversed(range(0, len(codes), GROUP)):
         group = [int(code) for code in codes[first:first + GROUP]]
-        rise_part, fall_part, _ = measure(group, windows[first:first + GROUP], f"delay_{group[0]}_{group[-1]}")
+        groups.append((group, list(windows[first:first + GROUP]), f"delay_{group[0]}_{group[-1]}", 0))
+
+    # coarse setting: the same fine line behind the inverter group, so its sweep ends are measured
+    coarse_runs = [([code], [5], f"delay_coarse_{code}", 1) for code in (0, LARGEST)]
+    preamble_text, preamble_starts = preamble_deck("delay_preamble.data")
+    jobs = [strobe_job(*deck_run) for deck_run in groups + coarse_runs] + [(preamble_text, "delay_preamble")]
+    run_side_by_side(jobs, WORKERS)
+    lap("decks")
+
+    rise, fall = [], []
+    for group, group_windows, name, _ in sorted(groups):
+        rise_part, fall_part, _ = strobe_delays(group, group_windows, folder / name / f"{name}.data")
         rise += list(rise_part)
         fall += list(fall_part)
     rise, fall = np.array(rise), np.array(fall)
-    lap("fine")
 
-    with open(where["dir"] / "delay_codes.csv", "w", newline="") as handle:
+    with open(folder / "delay_codes.csv", "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["code", "rise_ps", "fall_ps"])
         for code in codes:
@@ -304,26 +339,29 @@ def main():
         report(name, value)
     report("half_ui_code", nearest_code(rise, fall, UI / 2))
 
-    # coarse setting: the same fine line behind the inverter group, so its sweep ends are measured
-    coarse_low, coarse_high = (measure([code], [5], f"delay_coarse_{code}", coarse=1) for code in (0, LARGEST))
-    lap("coarse")
-    sweeps = {
-        0: (max(rise[0], fall[0]), min(rise[-1], fall[-1])),
-        1: (max(coarse_low[0][0], coarse_low[1][0]), min(coarse_high[0][0], coarse_high[1][0])),
-    }
-    for setting, (low, high) in sweeps.items():
-        print(f"coarse {setting}: fine sweep {low * 1e12:.1f} to {high * 1e12:.1f} ps")
-    report("coarse_step_ps", 1e12 * (sweeps[1][0] - sweeps[0][0]))
-    data_delay, _, _ = read_timing.dq_path_delay()
-    report("dq_path_delay_ps", 1e12 * data_delay)
-    lap("dq_path")
-    margin, setting, alignment = centre_margin(sweeps, UI, data_delay)
+    # READ CENTRING
+    coarse_low, coarse_high = (strobe_delays(codes_run, windows_run, folder / name / f"{name}.data")
+                               for codes_run, windows_run, name, _ in coarse_runs)
+    sweeps = {0: (rise, fall),
+              1: coarse_sweep(rise, fall, (coarse_low[0][0], coarse_low[1][0]), (coarse_high[0][0], coarse_high[1][0]))}
+    for setting, (setting_rise, setting_fall) in sweeps.items():
+        print(f"coarse {setting}: fine sweep {max(setting_rise[0], setting_fall[0]) * 1e12:.1f} to "
+              f"{min(setting_rise[-1], setting_fall[-1]) * 1e12:.1f} ps")
+    report("coarse_step_ps", 1e12 * (max(coarse_low[0][0], coarse_low[1][0]) - max(rise[0], fall[0])))
+
+    margin, (setting, alignment, centre, closed), runs = centre_margin(sweeps, UI, data_delay, largest_alignment)
+    for (run_setting, run_alignment), found in runs.items():
+        print(f"coarse {run_setting} alignment {run_alignment}: "
+              + (f"codes {found[0]} to {found[1]}" if found else "no passing code"))
+    print(f"trained: coarse {setting}, alignment {alignment}, code {centre}, {'closed' if closed else 'clipped'} run")
+    report("largest_alignment", largest_alignment)
     report("centre_margin_ps", 1e12 * margin)
     report("centre_coarse", setting)
     report("centre_alignment", alignment)
 
-    widths, heights, closed_edges = preamble_pulses()
-    lap("preamble")
+    # READ PREAMBLE
+    widths, heights, closed_edges = preamble_pulses(folder / "delay_preamble" / "delay_preamble.data",
+                                                    preamble_starts)
 
     # a runt only shrinks through a stage, and more so with more load, so a code whose every node
     # carries no more caps than at a judged code passes its first pulse at least as high; a burst
@@ -341,6 +379,7 @@ def main():
         report(f"cpu_{name}_s", seconds)
     report("cpu_ngspice_s", ngspice)
     report("cpu_s", total)
+    report("wall_s", clock.monotonic() - began)
 
 
 if __name__ == "__main__":

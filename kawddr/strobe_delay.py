@@ -79,28 +79,127 @@ def nearest_code(rise, fall, added):
     return int(np.argmin(np.abs(mean - mean[0] - added)))
 
 
-def centre_margin(sweeps, ui, data_delay=0.0):
-    """Best distance of a read-eye centre from either end of a fine sweep, with the setting that gives it.
+def coarse_sweep(rise, fall, start, end):
+    """Rise and fall delay (s) of every code at a coarse setting measured at its first and last code only.
 
-    sweeps maps each coarse setting to the (earliest, latest) strobe delay of its fine sweep in s, taken
-    as the worse edge at each end. Eye centres lie at data_delay + ui/2 + k*ui after the DQS crossing.
-    Returns (margin, coarse, alignment k); the margin is negative where no centre lies inside any sweep.
+    rise and fall are the delays of every code at coarse low, and start and end the (rise, fall) delays at
+    the setting's first and last code. The coarse group sits ahead of the fine stages, so the setting adds
+    a near-constant shift to each edge, taken here as linear in the code between its two measured ends.
+    """
+    rise, fall = (np.asarray(edge, dtype=float) for edge in (rise, fall))
+    try:
+        ends = np.asarray([start, end], dtype=float)
+    except ValueError:
+        raise MeasurementError(f"coarse sweep ends {start!r} and {end!r} are not (rise, fall) pairs") from None
+    if rise.shape != fall.shape or rise.ndim != 1 or rise.size < 2 or ends.shape != (2, 2):
+        raise MeasurementError("a coarse sweep needs equal 1-D rise and fall delays and two (rise, fall) ends")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall)) and np.all(np.isfinite(ends))):
+        raise MeasurementError("a delay of the coarse sweep is not finite")
+    weight = np.arange(rise.size) / (rise.size - 1)
+    shifted = []
+    for edge, index in ((rise, 0), (fall, 1)):
+        first, last = ends[0][index] - edge[0], ends[1][index] - edge[-1]
+        shifted.append(edge + first + (last - first) * weight)
+    return shifted[0], shifted[1]
+
+
+def widest_run(passes):
+    """First and last code of the widest run of passing codes, or None where no code passes.
+
+    A run ends at a failing code or at the last code, and a later run replaces the kept one only when it
+    is wider, so the earliest of equal runs is kept.
+    """
+    passes = np.asarray(passes)
+    if passes.ndim != 1 or passes.size < 2 or passes.dtype != bool:
+        raise MeasurementError("passes must be a 1-D boolean array over two codes or more")
+    best, start = None, None
+    for code, passing in enumerate(passes):
+        if passing and start is None:
+            start = code
+        if start is not None and (not passing or code == passes.size - 1):
+            last = code if passing else code - 1
+            if best is None or last - start > best[1] - best[0]:
+                best = (start, last)
+            start = None
+    return best
+
+
+def trained_pick(runs, last_code):
+    """Coarse setting, alignment, centre code and closed flag that read centring takes from its runs.
+
+    runs maps every (coarse, alignment) of the sweep to the (first, last) code of its widest passing run,
+    or to None. A run is closed when it touches neither code 0 nor last_code. The earliest alignment with
+    a closed run wins, and at equal alignment the centre nearest the middle code, the first found on a tie.
+    Without a closed run the widest clipped run wins, again the first found on a tie.
+    """
+    if not runs:
+        raise MeasurementError("no run to pick from")
+    keys = sorted(runs)
+    settings = sorted({coarse for coarse, _ in keys})
+    alignments = sorted({alignment for _, alignment in keys})
+    grid = [(coarse, alignment) for coarse in range(len(settings)) for alignment in range(len(alignments))]
+    if keys != grid:
+        raise MeasurementError(f"runs cover {keys}, not every coarse setting and alignment from 0")
+    middle = (last_code + 1) // 2
+    closed, clipped = None, None
+    for key in keys:
+        run = runs[key]
+        if run is None:
+            continue
+        if (len(run) != 2 or any(isinstance(code, bool) or not isinstance(code, (int, np.integer)) for code in run)
+                or not 0 <= run[0] <= run[1] <= last_code):
+            raise MeasurementError(f"coarse {key[0]} alignment {key[1]}: run {run!r} is not two codes in order")
+        first, last = int(run[0]), int(run[1])
+        centre = (first + last) // 2
+        if first != 0 and last != last_code:
+            distance = abs(centre - middle)
+            if closed is None or key[1] < closed[1] or (key[1] == closed[1] and distance < abs(closed[2] - middle)):
+                closed = (*key, centre, True)
+        elif clipped is None or last - first > clipped[4]:
+            clipped = (*key, centre, False, last - first)
+    if closed is not None:
+        return closed
+    if clipped is not None:
+        return clipped[:4]
+    raise MeasurementError("no code passes at any coarse setting and alignment, so training fails")
+
+
+def centre_margin(sweeps, ui, data_delay, largest_alignment):
+    """Distance of the trained read-eye centre from the nearer end of its fine sweep, with the pick it comes from.
+
+    sweeps maps each coarse setting to the (rise, fall) delays in s of every code. The eye of alignment k
+    at the sampler inputs spans data_delay + k*ui to one UI later, and a code passes when both its edges
+    lie inside it. Runs of alignments 0 to largest_alignment are picked as read centring picks them, and
+    the margin is taken from that alignment's eye centre to the later edge at the first code and the
+    earlier edge at the last code. Returns (margin, pick, runs), the margin negative where the centre
+    lies outside the sweep.
     """
     if not sweeps:
         raise MeasurementError("no fine sweep to judge")
-    best = None
-    for coarse, ends in sorted(sweeps.items()):
-        low, high = (float(end) for end in ends)
-        if not (np.isfinite(low) and np.isfinite(high)) or high <= low or low <= 0:
+    if isinstance(largest_alignment, bool) or not isinstance(largest_alignment, int) or largest_alignment < 0:
+        raise MeasurementError(f"largest alignment {largest_alignment!r} is not a whole number of UI")
+    runs, ends, sizes = {}, {}, set()
+    for coarse, (rise, fall) in sorted(sweeps.items()):
+        rise, fall = (np.asarray(edge, dtype=float) for edge in (rise, fall))
+        if rise.shape != fall.shape or rise.ndim != 1 or rise.size < 2:
+            raise MeasurementError(f"coarse {coarse}: rise and fall must be equal 1-D arrays over two codes or more")
+        if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))) or min(rise.min(), fall.min()) <= 0:
+            raise MeasurementError(f"coarse {coarse}: a delay is not finite and positive")
+        low, high = max(rise[0], fall[0]), min(rise[-1], fall[-1])
+        if high <= low:
             raise MeasurementError(f"coarse {coarse}: sweep from {low * 1e12:.1f} to {high * 1e12:.1f} ps")
-        first = max(0, int(np.floor((low - data_delay - ui / 2) / ui)))
-        last = int(np.ceil((high - data_delay - ui / 2) / ui))
-        for alignment in range(first, last + 1):
-            centre = data_delay + ui / 2 + alignment * ui
-            margin = min(centre - low, high - centre)
-            if best is None or margin > best[0]:
-                best = (margin, coarse, alignment)
-    return best
+        ends[coarse] = (low, high)
+        sizes.add(rise.size)
+        early, late = np.minimum(rise, fall), np.maximum(rise, fall)
+        for alignment in range(largest_alignment + 1):
+            left = data_delay + alignment * ui
+            runs[coarse, alignment] = widest_run((early > left) & (late < left + ui))
+    if len(sizes) != 1:
+        raise MeasurementError(f"the coarse settings sweep {sorted(sizes)} codes, not one count")
+    pick = trained_pick(runs, sizes.pop() - 1)
+    low, high = ends[pick[0]]
+    centre = data_delay + ui / 2 + pick[1] * ui
+    return min(centre - low, high - centre), pick, runs
 
 
 def first_pulses(pad_rises, out_rises, out_falls, bursts, span):

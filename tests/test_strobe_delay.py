@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from kawddr.strobe_delay import (MeasurementError, centre_margin, crossings, delay_at, figures, first_excursions,
-                                  first_pulses, nearest_code, paired_delays)
+from kawddr.strobe_delay import (MeasurementError, centre_margin, coarse_sweep, crossings, delay_at, figures,
+                                  first_excursions, first_pulses, nearest_code, paired_delays, trained_pick,
+                                  widest_run)
 
 STEP = 1e-12
 
@@ -117,33 +118,156 @@ def test_nearest_code():
 UI = 625e-12
 
 
-def test_centre_margin_known_sweeps():
-    # fast corner as drawn before the coarse setting: 386 to 915 ps misses 312.5 and 937.5
-    margin, coarse, alignment = centre_margin({0: (386e-12, 915e-12)}, UI)
-    assert (coarse, alignment) == (0, 1)
-    assert margin == pytest.approx(-22.5e-12)
-    margin, coarse, alignment = centre_margin({0: (386e-12, 915e-12), 1: (700e-12, 1230e-12)}, UI)
-    assert (coarse, alignment) == (1, 1)
-    assert margin == pytest.approx(237.5e-12)
+def linear(low, high, skew=0.0):
+    """Rise and fall delays of 128 codes rising evenly from low to high, fall later by skew."""
+    rise = np.linspace(low, high, 128)
+    return rise, rise + skew
 
 
-def test_centre_margin_counts_the_data_path():
-    margin, coarse, alignment = centre_margin({0: (500e-12, 1000e-12)}, UI, data_delay=100e-12)
-    assert alignment == 1 and margin == pytest.approx(-37.5e-12)
-    margin, _, alignment = centre_margin({0: (500e-12, 1200e-12)}, UI, data_delay=100e-12)
-    assert alignment == 1 and margin == pytest.approx(162.5e-12)
+def test_widest_run_known_runs():
+    passes = np.zeros(128, dtype=bool)
+    passes[10:20] = True
+    passes[40:45] = True
+    assert widest_run(passes) == (10, 19)
+    passes[100:] = True
+    assert widest_run(passes) == (100, 127)
+    assert widest_run(np.zeros(128, dtype=bool)) is None
+    assert widest_run(np.ones(128, dtype=bool)) == (0, 127)
 
 
-def test_centre_margin_order_does_not_matter():
-    sweeps = {1: (900e-12, 1500e-12), 0: (600e-12, 1100e-12)}
-    assert centre_margin(sweeps, UI) == centre_margin(dict(reversed(list(sweeps.items()))), UI)
-    assert centre_margin(sweeps, UI) == pytest.approx((162.5e-12, 0, 1))
+def test_widest_run_keeps_the_earlier_of_equal_runs():
+    passes = np.zeros(128, dtype=bool)
+    passes[20:30] = True
+    passes[60:70] = True
+    assert widest_run(passes) == (20, 29)
+    passes[59] = True
+    assert widest_run(passes) == (59, 69)
 
 
-@pytest.mark.parametrize("sweeps", [{}, {0: (900e-12, 800e-12)}, {0: (np.nan, 1e-9)}, {0: (0.0, 1e-9)}])
+@pytest.mark.parametrize("passes", [np.ones(128), np.ones((2, 64), dtype=bool), np.ones(1, dtype=bool), []])
+def test_widest_run_garbled_input_fails(passes):
+    with pytest.raises(MeasurementError):
+        widest_run(passes)
+
+
+def test_trained_pick_known_answer():
+    runs = {(0, 0): None, (0, 1): (0, 30), (0, 2): (39, 73), (1, 0): None, (1, 1): None, (1, 2): (0, 12)}
+    assert trained_pick(runs, 127) == (0, 2, 56, True)
+
+
+def test_trained_pick_earlier_closed_alignment_wins_over_a_later_centred_one():
+    runs = {(0, 0): None, (0, 1): (2, 30), (0, 2): (50, 80), (1, 0): None, (1, 1): None, (1, 2): None}
+    assert trained_pick(runs, 127) == (0, 1, 16, True)
+    runs = {(0, 0): None, (0, 1): None, (0, 2): (50, 80), (1, 0): None, (1, 1): (2, 30), (1, 2): None}
+    assert trained_pick(runs, 127) == (1, 1, 16, True)
+
+
+def test_trained_pick_centre_nearest_the_middle_in_both_orders():
+    near, far = (40, 80), (5, 45)
+    assert trained_pick({(0, 0): near, (1, 0): far}, 127) == (0, 0, 60, True)
+    assert trained_pick({(0, 0): far, (1, 0): near}, 127) == (1, 0, 60, True)
+    assert trained_pick({(0, 0): (60, 64), (1, 0): (64, 68)}, 127) == (0, 0, 62, True)
+
+
+def test_trained_pick_closed_run_beats_a_wider_clipped_one():
+    assert trained_pick({(0, 0): (0, 100), (0, 1): (90, 110)}, 127) == (0, 1, 100, True)
+
+
+def test_trained_pick_widest_clipped_run_in_both_orders():
+    wide, narrow = (0, 60), (100, 127)
+    assert trained_pick({(0, 0): wide, (1, 0): narrow}, 127) == (0, 0, 30, False)
+    assert trained_pick({(0, 0): narrow, (1, 0): wide}, 127) == (1, 0, 30, False)
+    assert trained_pick({(0, 0): (0, 20), (1, 0): (107, 127)}, 127) == (0, 0, 10, False)
+
+
+@pytest.mark.parametrize("runs", [
+    {},
+    {(0, 0): None, (0, 1): None},
+    {(0, 0): (10, 20), (0, 2): (30, 40)},
+    {(0, 1): (10, 20)},
+    {(0, 0): (20, 10)},
+    {(0, 0): (10, 128)},
+    {(0, 0): (10.0, 20)},
+    {(0, 0): (10,)},
+    {(0, 0): (-1, 20)},
+])
+def test_trained_pick_missing_or_garbled_runs_fail(runs):
+    with pytest.raises(MeasurementError):
+        trained_pick(runs, 127)
+
+
+def test_centre_margin_the_logic_alignments_decide():
+    # slow corner of the extracted line: alignment 2's eye is clipped at code 0, alignment 3's is closed
+    sweeps = {0: linear(1650e-12, 3024e-12, 5e-12), 1: linear(2345e-12, 3719e-12, 5e-12)}
+    margin, pick, runs = centre_margin(sweeps, UI, 134.6e-12, 2)
+    assert pick[:2] == (0, 2) and not pick[3]
+    assert margin == pytest.approx(1697.1e-12 - 1655e-12)
+    assert runs[0, 2][0] == 0 and runs[1, 2] is None and sorted(runs) == [(c, a) for c in (0, 1) for a in (0, 1, 2)]
+    margin, pick, _ = centre_margin(sweeps, UI, 134.6e-12, 3)
+    assert pick[:2] == (0, 3) and pick[3]
+    assert margin == pytest.approx(2322.1e-12 - 1655e-12)
+
+
+def test_centre_margin_takes_the_earlier_closed_alignment_not_the_larger_margin():
+    sweeps = {0: linear(550e-12, 2100e-12)}
+    margin, pick, _ = centre_margin(sweeps, UI, 0.0, 2)
+    assert pick[:2] == (0, 1) and pick[3]
+    assert margin == pytest.approx(387.5e-12)
+
+
+def test_centre_margin_coarse_settings_in_both_orders():
+    clipped, closed = linear(500e-12, 1150e-12), linear(550e-12, 1350e-12)
+    for sweeps, setting in (({0: clipped, 1: closed}, 1), ({0: closed, 1: clipped}, 0)):
+        margin, pick, _ = centre_margin(sweeps, UI, 0.0, 1)
+        assert pick[:2] == (setting, 1) and pick[3]
+        assert margin == pytest.approx(387.5e-12)
+
+
+def test_centre_margin_clipped_eye_outside_the_sweep_is_negative():
+    margin, pick, _ = centre_margin({0: linear(1000e-12, 1500e-12)}, UI, 0.0, 2)
+    assert pick == (0, 1, 31, False)
+    assert margin == pytest.approx(-62.5e-12)
+
+
+@pytest.mark.parametrize("sweeps", [
+    {},
+    {0: linear(900e-12, 800e-12)},
+    {0: (np.full(128, np.nan), np.full(128, 1e-9))},
+    {0: linear(0.0, 1e-9)},
+    {0: (np.linspace(1e-9, 2e-9, 128), np.linspace(1e-9, 2e-9, 127))},
+    {0: linear(1e-9, 2e-9), 1: (np.linspace(1e-9, 2e-9, 64), np.linspace(1e-9, 2e-9, 64))},
+    {0: linear(1e-9, 2e-9), 2: linear(1e-9, 2e-9)},
+])
 def test_centre_margin_bad_sweeps_fail(sweeps):
     with pytest.raises(MeasurementError):
-        centre_margin(sweeps, UI)
+        centre_margin(sweeps, UI, 100e-12, 3)
+
+
+def test_centre_margin_needs_a_whole_largest_alignment():
+    for largest in (2.0, -1, True, None):
+        with pytest.raises(MeasurementError):
+            centre_margin({0: linear(1e-9, 2e-9)}, UI, 100e-12, largest)
+
+
+def test_centre_margin_fails_where_no_code_passes():
+    with pytest.raises(MeasurementError):
+        centre_margin({0: linear(3e-9, 3.5e-9)}, UI, 100e-12, 2)
+
+
+def test_coarse_sweep_keeps_both_measured_ends():
+    rise, fall = linear(1e-9, 2e-9, 4e-12)
+    shifted_rise, shifted_fall = coarse_sweep(rise, fall, (1.6e-9, 1.61e-9), (2.62e-9, 2.6e-9))
+    assert shifted_rise[[0, -1]] == pytest.approx([1.6e-9, 2.62e-9], abs=1e-18)
+    assert shifted_fall[[0, -1]] == pytest.approx([1.61e-9, 2.6e-9], abs=1e-18)
+    assert shifted_rise[63] - rise[63] == pytest.approx(0.6e-9 + 0.02e-9 * 63 / 127, abs=1e-18)
+    assert shifted_fall[63] - fall[63] == pytest.approx(0.606e-9 - 0.01e-9 * 63 / 127, abs=1e-18)
+
+
+@pytest.mark.parametrize("ends", [((1e-9,), (2e-9, 2e-9)), ((np.nan, 1e-9), (2e-9, 2e-9))])
+def test_coarse_sweep_garbled_ends_fail(ends):
+    rise, fall = linear(1e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        coarse_sweep(rise, fall, *ends)
 
 
 def burst_edges(delay=1.2e-9, width=570e-12, lose=None):
