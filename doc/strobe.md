@@ -273,10 +273,45 @@ place of the receiver's output inverter. Its delay bench simulated the extracted
 | narrowest first preamble pulse (ps) | 552.4 | 456.8 | 567.5 | no pulse lost |
 | CPU of the delay bench (s) | 3,453 | 3,815 | 2,820 | |
 
-The rise-fall difference at ss grew from 11.83 ps (9671df1, table below) to 22.09 ps. The flush stage's
+The centre margins of this run come from the earlier search over every alignment that the sweeps
+span, which the next section replaces. The rise-fall difference at ss grew from 11.83 ps (9671df1,
+table below) to 22.09 ps. The flush stage's
 output NAND delays the rising strobe edge by 14.1 ps and advances the falling one by 5.0 ps at ss against
 the former inverter (flush bench, `signoff sim` at 4386e7f), and its sizes have not been balanced yet.
 The tables below are the runs before the flush stage.
+
+## Centre margin at the logic's alignments
+
+The delay bench now picks the centre as read_centring does, over the alignments that phy_ctrl
+trains, and runs its decks two at a time. We ran it at ss on the extracted line, first at 1bff208
+with LARGEST_ALIGNMENT 2 and again at a1d9f8f, where the logic trains alignment 3.
+
+| figure | ss, 9ab6f79 (clean clone) | ss, 1bff208 | ss, a1d9f8f | row, limit |
+|---|---|---|---|---|
+| largest alignment trained | 2 | 2 | 3 | |
+| range (ps) | 1369 | 1369 | 1369 | delay_range, at least 500 at ff |
+| largest step (ps) | 14.63 | 14.63 | 14.63 | delay_step, at most 20 at ss |
+| smallest step (ps) | 7.122 | 7.122 | 7.122 | delay_monotonic, above 0 |
+| rise-fall difference (ps) | 22.09 | 22.09 | 22.09 | delay_rise_fall_skew, at most 15 at ss (missed) |
+| insertion at code 0 (ps) | 1655 | 1655 | 1655 | strobe_insertion, at most 250 at ss (missed) |
+| coarse step (ps) | 694.6 | 694.6 | 694.6 | |
+| narrowest first preamble pulse (ps) | 456.8 | 456.8 | 456.8 | no pulse lost |
+| trained run, coarse low | | alignment 2, codes 0 to 34, clipped | alignment 3, codes 36 to 91, closed | |
+| eye-centre margin (ps), coarse, alignment | 667.2, 0, 3 (every alignment) | 42.22, 0, 2 | 667.2, 0, 3 | delay_centre_margin, at least 100 |
+| CPU of the delay bench (s) | 3,815 | 3,617 | 3,227 | |
+| wall time of the delay bench (s) | 3,815 or more | 1,922 | 1,647 | |
+
+- Both runs are `signoff sim signoff/slice.toml delay --corner ss` with other simulations keeping the
+  load average at 8 to 10 on the eight cores, so their CPU figures differ by the load.
+- Every figure but the centre margin is the same to the last printed digit in all three runs, so
+  the decks side by side move nothing.
+- At 1bff208 training finds no closed run, so it takes the clipped run of alignment 2 (code 17),
+  whose eye centre lies 42.22 ps after code 0. The design note on the centre past the trained
+  alignments has the case.
+- At a1d9f8f alignment 3 closes at coarse low (the eye from 2,009.6 to 2,634.6 ps at the samplers)
+  and training takes code 63. At coarse high alignment 3 gives codes 0 to 27, clipped. Design-review
+  case RS2 gives codes of about 39 to 73 for the narrower data eye, which lie inside the bench's
+  whole-UI run.
 
 ## Schematic and extracted line
 
@@ -301,9 +336,9 @@ The extracted step at ss keeps 27 % of margin to the specification's 20 ps, and 
 above its 500 ps. The node wiring adds about 40 % to the insertion delay at every corner, because it
 loads every stage whatever the code, while the switched part of each unit grows only by the plate's
 shield coupling. At ss the insertion of 1650 ps puts the centre of alignment 2 47 ps after code 0 at
-coarse low. The logic's alignments end at 2, so it centres that eye near the start of the sweep
-(code 8 at coarse low in the lane at ss, `signoff sim` at 9effa22), while the bench's own centre
-margin takes alignment 3, which the logic does not reach.
+coarse low. With alignments up to 2 the logic therefore centred a clipped run near the start of the
+sweep (code 8 at coarse low in the lane at ss, `signoff sim` at 9effa22), and it now trains
+alignment 3 for a closed run.
 
 ## Row ends
 
@@ -458,17 +493,36 @@ output pair (m=8). The code bits and the coarse bit come from PWL sources throug
   that is measured, and the next falling crossing gives the fall delay. Each delay runs from the
   DQS differential crossing to the mid-supply crossing of the clock output. All rise and fall
   delays go to delay_codes.csv in the run folder.
+- Decks side by side. The two span runs go first, side by side, because the sweep's windows come
+  from them. The two code groups, the two coarse runs and the read-preamble deck need no result of
+  one another, so they follow as separate one-thread ngspice runs, two at a time, each in a folder
+  of its own under the run folder (`kawddr.spice.run_side_by_side`). The group of codes 64 to 127
+  starts first because it is the longest, and the shorter decks fill the other core. The decks are
+  the ones the bench ran one after the other before.
 - Coarse sweep ends. The coarse group sits ahead of the fine stages and drives them through the
   same output NAND, so its fine sweep has the same steps. The bench measures codes 0 and 127 at
   coarse high in two short runs of five cycles.
-- Eye centres. DQ and DQS leave the DRAM edge-aligned over matched channels, so the read eyes at
-  the sampler inputs are centred UI/2 + k UI after each DQS crossing at the pad, plus the data
-  path's own delay from the pad to the sampler input. The bench measures that delay through
-  rx_preamp with both samplers as load (`kawddr.read_timing`) and prints it as dq_path_delay_ps.
-  For each coarse setting the sweep runs from the
-  later of the rise and fall delays at code 0 to the earlier at code 127. centre_margin_ps is the
-  largest distance of any centre from the nearer end of a sweep (`kawddr.strobe_delay.centre_margin`),
-  and centre_coarse and centre_alignment print the setting and the k that give it.
+- Read eyes. DQ and DQS leave the DRAM edge-aligned over matched channels, so the read eye of
+  alignment k at the sampler inputs spans k UI to (k + 1) UI after each DQS crossing at the pad,
+  plus the data path's own delay from the pad to the sampler input. The bench measures that delay
+  through rx_preamp with both samplers as load (`kawddr.read_timing`) and prints it as
+  dq_path_delay_ps. The bench carries no data, so it takes each eye as the whole UI, and a code
+  passes at an alignment when both its rise and fall delays lie inside that eye. At coarse high
+  only codes 0 and 127 are simulated, and each edge of the coarse-low sweep is shifted by the
+  measured shift at those codes, linear in the code between them (`kawddr.strobe_delay.coarse_sweep`).
+- Trained centre. For each coarse setting the sweep runs from the later of the rise and fall delays
+  at code 0 to the earlier at code 127. At each coarse setting and each alignment from 0 to the
+  logic's LARGEST_ALIGNMENT, which the bench reads from phy_ctrl, the bench keeps the widest run of
+  passing codes and picks as read_centring does (`kawddr.strobe_delay.trained_pick`). The earliest
+  alignment with a run that touches neither code 0 nor code 127 wins, and among closed runs of that
+  alignment the one whose centre code lies nearest code 64. Without a closed run the widest clipped
+  run wins. Ties go to the first found, coarse low before coarse high. centre_margin_ps is the
+  distance of the picked alignment's eye centre from the nearer end of its sweep, and centre_coarse
+  and centre_alignment print the pick. The log lists every run, the trained code and whether its
+  run is closed.
+- The data eye is narrower than the UI, so training sees each run shorter by half the eye's
+  closure at each end. Where an eye edge lies within that distance of a sweep end, the bench calls
+  a run clipped that training finds closed, and the two picks can differ.
 - Read preamble. A separate transient puts rx_dqs behind the DQ channel of the lane on each DQS
   pad, with the DRAM's driver (spice/dram.sp) and the 60 ohm ODT. The bus idles terminated with the
   gate closed. The DRAM then drives the preamble, the divider reset is released, and the gate
@@ -606,7 +660,8 @@ on the third or fourth eye at ss, and the logic's alignment loop covers 0 to 3 U
 - Range at ff: 551.6 ps on the extracted line, against the 570 ps design target. The
   specification's 500 ps is met.
 - The delay bench took 3,018, 3,335 and 2,546 s of CPU at tt, ss and ff on the extracted line in the
-  clean-clone run of 9671df1, above the 22 minutes that half its 45 minutes allows. The design note on
-  its run time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
+  clean-clone run of 9671df1, above the 22 minutes that half its 45 minutes allows. With its decks two
+  at a time it took 3,227 s of CPU and 27 minutes of wall time at ss (a1d9f8f) on a loaded machine.
+  The design note on its run time has the profile. A sweep of one cycle a code moved the odd codes' rise delays by up to
   6.4 ps at ss on the 1.5 um unit, because a cap switched on while its node is high does not settle
   within the cycle, so the bench keeps two or more cycles a code.

@@ -12,6 +12,48 @@ A sweep of one strobe cycle a code, with each code change placed where its node 
 largest step from 19.74 to 22.51 ps, over the 20 ps of delay_step. The bench therefore stays at two
 or three cycles a code, and its run time stays an open item.
 
+## Decks side by side
+
+The bench's decks are independent once the two span runs have given the sweep's windows, so they
+now run as separate one-thread ngspice runs, two at a time, each in its own folder under the run
+folder. The span runs go first as a pair. The code groups 64 to 127 and 0 to 63 follow, the longer
+first, and the two coarse runs and the read-preamble deck take the core that the shorter group
+frees. The decks are the same decks, so no figure moves.
+
+Run at ss: `signoff sim signoff/slice.toml delay --corner ss` at 1bff208, extracted line, with
+other simulations keeping the machine's load average at 8 to 10 on its eight cores. The reference
+is the delay bench at ss in the clean-clone run of 9ab6f79, which ran its decks one after the other.
+
+| figure | 9ab6f79, one deck at a time | 1bff208, two decks at a time |
+|---|---|---|
+| range_ps | 1369 | 1369 |
+| max_step_ps | 14.63 | 14.63 |
+| min_step_ps | 7.122 | 7.122 |
+| rise_fall_max_diff_ps | 22.09 | 22.09 |
+| insertion_ps | 1655 | 1655 |
+| coarse_step_ps | 694.6 | 694.6 |
+| preamble_pulse_ps | 456.8 | 456.8 |
+| CPU of the bench (s) | 3,815 | 3,617 |
+| wall time (s) | 3,815 or more, one deck at a time | 1,922 |
+
+| deck, 1bff208 at ss | wall time (s) | start after the DQ path deck's (s) |
+|---|---|---|
+| DQ path | 30 | 0 |
+| span runs, codes 0 and 127 | 79 and 75 | 31 |
+| codes 64 to 127 | 1,681 | 113 |
+| codes 0 to 63 | 1,563 | 113 |
+| coarse runs, codes 0 and 127 | 76 and 92 | 1,676 and 1,752 |
+| read preamble | 127 | 1,794 |
+
+- The wall time is set by the longer code group, which holds 30,465 of the 57,530 time points of
+  the sweep. The two groups end within 2 minutes of each other, and the coarse and preamble decks
+  fill that gap and add about 2 minutes after it.
+- The bench now prints cpu_dq_path_s, cpu_span_s and cpu_decks_s, because the sweep, coarse and
+  preamble decks share one phase, and wall_s.
+- The CPU does not come down, because the decks are the same. On a machine that gives the bench
+  its two cores, its wall time would be about the longer group's CPU plus the span runs, a little
+  over half the bench's CPU (an estimate; this run shared the cores).
+
 ## One strobe cycle a code
 
 Inside a row the next code raises one column bit and switches one unit cap, on one node. The sweep
