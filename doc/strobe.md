@@ -285,28 +285,28 @@ The tables below are the runs before the flush stage.
 The delay bench now picks the centre as read_centring does, over the alignments that phy_ctrl
 trains, and runs its decks two at a time. We ran it at ss on the extracted line, first at 1bff208
 with LARGEST_ALIGNMENT 2 and again at a1d9f8f, where the logic trains alignment 3, and then at tt
-at a1d9f8f.
+and ff at a1d9f8f.
 
-| figure | ss, 9ab6f79 (clean clone) | ss, 1bff208 | ss, a1d9f8f | tt, a1d9f8f | row, limit |
-|---|---|---|---|---|---|
-| largest alignment trained | 2 | 2 | 3 | 3 | |
-| range (ps) | 1369 | 1369 | 1369 | 883.7 | delay_range, at least 500 at ff |
-| largest step (ps) | 14.63 | 14.63 | 14.63 | 9.019 | delay_step, at most 20 at ss |
-| smallest step (ps) | 7.122 | 7.122 | 7.122 | 4.679 | delay_monotonic, above 0 |
-| rise-fall difference (ps) | 22.09 | 22.09 | 22.09 | 9.436 | delay_rise_fall_skew, at most 15 at ss (missed) |
-| insertion at code 0 (ps) | 1655 | 1655 | 1655 | 1158 | strobe_insertion, at most 250 at ss (missed) |
-| coarse step (ps) | 694.6 | 694.6 | 694.6 | 484.2 | |
-| narrowest first preamble pulse (ps) | 456.8 | 456.8 | 456.8 | 552.4 | no pulse lost |
-| trained run, coarse low | | alignment 2, codes 0 to 34, clipped | alignment 3, codes 36 to 91, closed | alignment 2, codes 32 to 119, closed | |
-| eye-centre margin (ps), coarse, alignment | 667.2, 0, 3 (every alignment) | 42.22, 0, 2 | 667.2, 0, 3 | 366.1, 0, 2 | delay_centre_margin, at least 100 |
-| CPU of the delay bench (s) | 3,815 | 3,617 | 3,227 | 2,746 | |
-| wall time of the delay bench (s) | 3,815 or more | 1,922 | 1,647 | 1,415 | |
+| figure | ss, 9ab6f79 (clean clone) | ss, 1bff208 | ss, a1d9f8f | tt, a1d9f8f | ff, a1d9f8f | row, limit |
+|---|---|---|---|---|---|---|
+| largest alignment trained | 2 | 2 | 3 | 3 | 3 | |
+| range (ps) | 1369 | 1369 | 1369 | 883.7 | 551.5 | delay_range, at least 500 at ff |
+| largest step (ps) | 14.63 | 14.63 | 14.63 | 9.019 | 5.467 | delay_step, at most 20 at ss |
+| smallest step (ps) | 7.122 | 7.122 | 7.122 | 4.679 | 2.915 | delay_monotonic, above 0 |
+| rise-fall difference (ps) | 22.09 | 22.09 | 22.09 | 9.436 | 7.537 | delay_rise_fall_skew, at most 15 at ss (missed) |
+| insertion at code 0 (ps) | 1655 | 1655 | 1655 | 1158 | 828.8 | strobe_insertion, at most 250 at ss (missed) |
+| coarse step (ps) | 694.6 | 694.6 | 694.6 | 484.2 | 342.7 | |
+| narrowest first preamble pulse (ps) | 456.8 | 456.8 | 456.8 | 552.4 | 567.5 | no pulse lost |
+| trained run, coarse low | | alignment 2, codes 0 to 34, clipped | alignment 3, codes 36 to 91, closed | alignment 2, codes 32 to 119, closed | alignment 1, codes 0 to 118, clipped | |
+| eye-centre margin (ps), coarse, alignment | 667.2, 0, 3 (every alignment) | 42.22, 0, 2 | 667.2, 0, 3 | 366.1, 0, 2 | 200.5, 0, 1 | delay_centre_margin, at least 100 |
+| CPU of the delay bench (s) | 3,815 | 3,617 | 3,227 | 2,746 | 2,438 | |
+| wall time of the delay bench (s) | 3,815 or more | 1,922 | 1,647 | 1,415 | 1,271 | |
 
 - Our runs are `signoff sim signoff/slice.toml delay --corner CORNER` with other simulations keeping
   the load average at 8 to 10 on the eight cores, so their CPU figures differ by the load.
 - Every figure but the centre margin is the same to the last printed digit in the three ss runs, so
-  the decks side by side move nothing. At tt every figure, the centre margin included, equals the
-  clean-clone run of 9ab6f79, which took 3,453 s of CPU there one deck at a time.
+  the decks side by side move nothing. At tt and ff every figure, the centre margin included, equals
+  the clean-clone run of 9ab6f79, which took 3,453 and 2,820 s of CPU there one deck at a time.
 - At 1bff208 training finds no closed run, so it takes the clipped run of alignment 2 (code 17),
   whose eye centre lies 42.22 ps after code 0. The design note on the centre past the trained
   alignments has the case.
@@ -316,6 +316,9 @@ at a1d9f8f.
   whole-UI run.
 - At tt alignment 2 closes at coarse low and training takes code 75. Its eye ends 54 ps before
   code 127, and the narrower data eye ends earlier still, so training sees the run closed too.
+- At ff no run closes. Training takes the widest clipped run, alignment 1 at coarse low (codes 0 to
+  118, code 59), and the eye centre lies 200.5 ps after code 0. The sampling point there is the
+  lane's read_centre_offset row to judge.
 
 ## Schematic and extracted line
 

@@ -51,9 +51,10 @@ is the delay bench at ss in the clean-clone run of 9ab6f79, which ran its decks 
 - The bench now prints cpu_dq_path_s, cpu_span_s and cpu_decks_s, because the sweep, coarse and
   preamble decks share one phase, and wall_s.
 - With the logic's alignment 3 merged (a1d9f8f) the bench took 3,227 s of CPU and 1,647 s of wall
-  time at ss (codes 64 to 127 in 1,532 s, codes 0 to 63 in 1,259 s), and 2,746 s and 1,415 s at tt,
-  where the clean-clone run of 9ab6f79 took 3,453 s of CPU one deck at a time. Every figure but the
-  centre margin at ss is the same to the last printed digit, and at tt the centre margin too.
+  time at ss (codes 64 to 127 in 1,532 s, codes 0 to 63 in 1,259 s), 2,746 s and 1,415 s at tt and
+  2,438 s and 1,271 s at ff, where the clean-clone run of 9ab6f79 took 3,453 and 2,820 s of CPU one
+  deck at a time. Every figure but the centre margin at ss is the same to the last printed digit,
+  and at tt and ff the centre margin too.
 - The CPU does not come down, because the decks are the same. On a machine that gives the bench
   its two cores, its wall time would be about the longer group's CPU plus the span runs, a little
   over half the bench's CPU (an estimate; this run shared the cores).
