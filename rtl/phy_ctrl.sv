@@ -41,7 +41,9 @@ module phy_ctrl (
   localparam int DQ = 8;
   localparam int WRITE_WORDS = 5;
   localparam int LARGEST_ALIGNMENT = 3;  // UI
-  localparam int READ_TOGGLES = 4;       // strobe edges of the read preamble ahead of bit 0, at least LARGEST_ALIGNMENT
+  // The first strobe pulse after the static preamble comes out of the channel narrow, about 100 ps early at
+  // ss, so bit 0 is sampled by edge READ_TOGGLES - alignment, the fourth edge or later, and never by that pulse.
+  localparam int READ_TOGGLES = 6;       // strobe edges of the read preamble ahead of bit 0, even
   localparam int GATE_AHEAD = 3;         // UI from the gate opening to the first preamble sample that reads high
   localparam int COARSE_SETTINGS = 2;    // rx_dqs has one coarse bit, so training sweeps two settings
 
@@ -228,7 +230,7 @@ module phy_ctrl (
 
   // READ GATE
   // The DRAM's read latency runs to the first data bit, so the preamble's toggles come ahead of it.
-  // Four toggles keep the window an even number of UI, which the preamble samples need.
+  // An even toggle count keeps the window an even number of UI, which the preamble samples need.
   read_gate #(.TOGGLES(READ_TOGGLES), .GATE_AHEAD(GATE_AHEAD)) u_gate (
     .ck800, .rst_n, .rd_cmd, .train, .window((8'(latency - 4'd1) << 3) - 8'(READ_TOGGLES)), .gate_pos, .dqs_rcv,
     .odt_en, .preamp_en, .rcv_en, .div_rst, .flush_en, .samples
