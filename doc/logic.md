@@ -101,7 +101,7 @@ A full training writes one PRBS burst, trains the gate, then sweeps.
   needs a high UI right after a low one. The first UI that reads high after one that reads low follows
   the first strobe edge. The gate opens three UI before that sample (GATE_AHEAD), so two to three UI
   before the edge wherever it falls in its UI, inside the four UI of static preamble. Data reads release
-  div_rst two UI before the gate opens and close the gate 87 UI after it opens, in the postamble. Six
+  div_rst two UI before the gate opens and close the gate 89 UI after it opens, in the postamble. Six
   ck800 cycles of flush edges follow (FLUSH, 12 UI), and div_rst is reasserted 24 UI after the gate
   closes, when the flush edges have left the longest delay. odt_en and preamp_en rise three UI (AHEAD)
   before the training window, on every read, training reads included, and fall with div_rst, or one UI
@@ -124,28 +124,33 @@ to the eye's tip. This showed in the both-clipped case during bring-up.
 ### Read preamble and bit alignment
 
 The DRAM's read preamble is a static low of four UI, where the gate opens, followed by READ_TOGGLES
-strobe edges (a localparam of phy_ctrl, 4), one a UI, and then bit 0 with its own edge. Read centring
+strobe edges (a localparam of phy_ctrl, 6), one a UI, and then bit 0 with its own edge. Read centring
 trains alignments 0 to LARGEST_ALIGNMENT (3), because at ss the extracted line's code 0 lies past the
 centre of alignment 2 and only alignment 3 gives a closed run there. The read latency runs to bit 0,
 so the gate training window starts READ_TOGGLES UI ahead of it. The window must be a whole number of
 ck800 cycles, because the preamble samples start on a rising edge and gate training adds the gate
-position to the window. Three toggles would make it odd. At alignment a, delayed strobe edge j
-samples bit j + a - 4, so every bit of the burst has exactly one edge.
+position to the window, so the toggle count is even. At alignment a, delayed strobe edge j samples
+bit j + a - 6, so every bit of the burst has exactly one edge.
+
+The first strobe pulse after the static preamble leaves the channel and the strobe path narrow. At ss
+clk_fall 0 comes about 100 ps ahead of the steady grid. With four toggles, alignment 3 sampled bit 0 on
+that edge and the lane read 0.1003 UI from the eye centre at ss (design note on the first falling edge
+at alignment 3). Six toggles put bit 0 on edge 6 - a, the fourth edge or later, at every alignment.
 
 | item | value |
 |---|---|
 | static preamble | 4 UI |
-| toggles ahead of bit 0 | READ_TOGGLES, 4, the first a rising edge |
+| toggles ahead of bit 0 | READ_TOGGLES, 6, the first a rising edge |
 | alignments | 0 to LARGEST_ALIGNMENT, 3 |
-| received bit k | sent bit k + a - 4 |
-| bits compared on each DQ | received bits 4 to 67, sent bits a to a + 63 |
-| strobe edges the gate passes | 84 |
+| received bit k | sent bit k + a - 6 |
+| bits compared on each DQ | received bits 6 to 69, sent bits a to a + 63 |
+| strobe edges the gate passes | 86 |
 | postamble | 3 UI (1.5 tCK), then the DRAM's strobe driver is off |
 
 FIFO reads start at a fixed count after the read command (LATENCY bits 7:4, by default three clk_ser
 cycles after the DRAM latency) and never wait on the pointers, so no delay code or flight time moves
 the data by a word. The checkers read the first ten words, received bits 0 to 79, and need bits up to
-67, so the eleventh word of a burst is written but not read.
+69, so the eleventh word of a burst is written but not read.
 
 ### Gate timing and round trip
 
@@ -163,16 +168,16 @@ that reads high lies 0 to 1 UI after the edge, so the logic opens the gate 2 to 
 | static preamble | E - 4 to E | | |
 | divider release | E - 5 to E - 4 | | before the opening, with the gate closed |
 | gate opens | E - 3 to E - 2 | E - 1.4 to E - 0.4 | inside the static preamble |
-| last strobe edge | E + 83 | | |
-| gate closes | E + 84 to E + 85 | E + 85.6 to E + 86.6 | inside the postamble, E + 84 to E + 87 |
-| flush edges | from E + 85 to E + 87, six pulses | | after the last edge |
+| last strobe edge | E + 85 | | |
+| gate closes | E + 86 to E + 87 | E + 87.6 to E + 88.6 | inside the postamble, E + 86 to E + 89 |
+| flush edges | from E + 87 to E + 89, six pulses | | after the last edge |
 
 At both ends of the round trip the enable keeps 250 ps from the first edge and from the end of the
 postamble, and 1,250 ps would use up both. A close at zero round trip falls 1 to 2 UI after the last
 edge. The old postamble of one UI would let a late close pass undriven strobe, which the loop model
 reads as noise, so the bench DRAM's postamble is three UI.
 
-The gate's span of 87 UI is odd, so it cannot be one copy of the rising-edge flop. read_gate builds
+The gate's span of 89 UI is odd, so it cannot be one copy of the rising-edge flop. read_gate builds
 each output from its rising and falling copies by the parity of both ends, the union when the opening
 is even and the overlap when it is odd. The divider reset, whose span is odd too, is built the same
 way.
@@ -186,19 +191,19 @@ comes before any word is complete, so a flag that div_rst sets and that fall cle
 Word n, received bits 8n to 8n + 7 counted from the first gated edge, is then written on clk_rise edge
 4n + 8.
 
-With four toggles the burst's 80 data bits are received bits 4 - a to 83 - a and need eleven words
-(bits 0 to 87) at every alignment below 4. The DRAM's 84 edges give 42 clk_rise edges, and word 10
-is written on clk_rise edge 48, so the flush gives six pulses. Every data burst then writes exactly
-eleven words after the skipped fall.
+With six toggles the burst's 80 data bits are received bits 6 - a to 85 - a and need eleven words
+(bits 0 to 87) at every alignment. The DRAM's 86 edges give 43 clk_rise edges, and word 10 is written
+on clk_rise edge 48, so the flush gives six pulses (49 clk_rise edges, the last of which writes
+nothing). Every data burst then writes exactly eleven words after the skipped fall.
 
 With latency 6 and the first FIFO read at 9, word j is read on the clk_ser edge 72 + 8j UI after the
-read command and written 50 + 8j UI plus the flight f and the strobe delay D after it, the flush words
-up to 3 UI later. The read follows its write
-by 22 - (f + D) UI and comes 10 + f + D UI before word j + 4 overwrites it. f + D lies between 0 and
-about 14 UI (flight up to 4.9 ns, strobe delay up to 3.6 ns at ss with coarse high and code 127), which
-leaves at least 8 UI after the latest write and 10 UI before the earliest overwrite. burst_seq takes
-the word count latency + 20 clk_ser cycles after it raises rd_cmd, after the last write has crossed
-the Gray synchroniser for any f + D below 51 UI.
+read command and written 48 + 8j UI plus the flight f and the strobe delay D after it (six toggles
+start the strobe two UI earlier than four did), the flush words up to 3 UI later. The read follows its
+write by 24 - (f + D) UI and comes 8 + f + D UI before word j + 4 overwrites it. f + D lies between 0
+and about 14 UI (flight up to 4.9 ns, strobe delay up to 3.6 ns at ss with coarse high and code 127),
+which leaves at least 10 UI after the latest write and 8 UI before the earliest overwrite. burst_seq
+takes the word count latency + 20 clk_ser cycles after it raises rd_cmd, after the last write has
+crossed the Gray synchroniser for any f + D below 53 UI.
 
 ### Vref settling
 
@@ -345,6 +350,10 @@ of 1,000 ps. Patched copies of the same commit printed failures = 2 with zq_chan
 (zq_reference_high and zq_reference_open), 22 with zq_chop_inverted_twice and 26 with
 vref_load_dropped (the Vref check and 512 errors at the trained codes in each of the thirteen read
 cases), each with cases = 39 and zq_timeouts = 4.
+
+With six toggles the same bench at commit f7d3715 printed failures = 0, cases = 39, zq_timeouts = 4
+and unknown_outputs = 0. The case files' preamble_toggle_ui follows READ_TOGGLES, and no expected code
+or gate position changed, because the window and the first toggle move together.
 
 | event | at the logic | at the receiver, 1,000 ps late |
 |---|---|---|
