@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from benches.lane import READ_ALIGNMENTS, RX_READ_EDGE, RX_WORD_ORDER, clock, smooth_bits
-from kawddr import prbs
+from benches.lane import RX_WORD_ORDER, clock, smooth_bits
+from kawddr import prbs, training
 from kawddr.delay_code import LARGEST, levels
 from kawddr.spice import ROOT, SimulationError, corner, deck, read_columns, report, run
 from kawddr.waveform import WaveformError, crossings
@@ -21,12 +21,12 @@ LARGEST_STEP = 40e-12      # edges are counted and bits decided here, no delay i
 # DRAM READ BURST, in UI at the DRAM
 IDLE_UI = 1                 # bus terminated, both pads high
 PREAMBLE_UI = 3             # static part, where the gate opens
-TOGGLES = max(READ_ALIGNMENTS)
-DATA_UI = 16                # two words, so the burst ends on a word boundary as the ten words of a read do
+DATA_UI = 16                # two words, so the burst leaves the same part of a word as the 80 bits of a read do
 PROBE_UI = 4                # toggles of the probe burst, which only measures the strobe delays
-POSTAMBLE_UI = 1
 FLIGHT_GUESS = 0.75e-9      # places the probe run's gate; the flush run takes the flight it measured
 LONGEST_DELAY = 4.5e-9      # strobe delay the probe run allows for, against 3.72 ns at ss, coarse high and code 127
+
+RX_WORD_EDGE = 8            # word n is written at clk_rise edge 4n + 8 after the release
 
 # coarse setting and fine code of each strobe path on the pads
 SETTINGS = ((0, 0), (1, LARGEST))
@@ -46,14 +46,14 @@ def gate_timing(text=None):
     return found
 
 
-def pattern(count):
-    """DQ bits by strobe edge, the first phase of PRBS7 whose last word differs from the word before it in
-    seven bits (the longest run that PRBS7 allows), so a word left in the demultiplexers shows, and holds
-    both levels."""
-    sequence = prbs.prbs7(prbs.PERIOD + count)
-    last = 8 * (DATA_UI // 8 - 1)
+def pattern(edges, idle):
+    """DQ bits by strobe edge: `edges` bits of PRBS7 and then `idle` ones of the terminated bus. The phase is
+    the first whose last word, which the flush edges complete, differs from the word before it in seven bits
+    or more and holds both levels, so a word left in the demultiplexers shows."""
+    sequence = prbs.prbs7(prbs.PERIOD + edges)
+    last = 8 * ((edges - 1) // 8)
     for offset in range(prbs.PERIOD):
-        bits = sequence[offset:offset + count]
+        bits = list(sequence[offset:offset + edges]) + [1] * idle
         differing = sum(bits[last + k] != bits[last + k - 8] for k in range(8))
         if differing >= 7 and 0 < sum(bits[last:last + 8]) < 8:
             return bits
@@ -61,10 +61,10 @@ def pattern(count):
 
 
 def strobe_bits(edges):
-    """DQS_t and DQS_c levels at the DRAM, one a UI from the drive start."""
+    """DQS_t and DQS_c levels at the DRAM, one a UI from the drive start, up to the end of the postamble."""
     toggles = [1 - index % 2 for index in range(edges)]
-    true = [1] * IDLE_UI + [0] * PREAMBLE_UI + toggles + [0] * POSTAMBLE_UI + [1]
-    complement = [1] * IDLE_UI + [1] * PREAMBLE_UI + [1 - bit for bit in toggles] + [1] * POSTAMBLE_UI + [1]
+    true = [1] * IDLE_UI + [0] * PREAMBLE_UI + toggles + [0] * training.POSTAMBLE_UI
+    complement = [1] * IDLE_UI + [1] * PREAMBLE_UI + [1 - bit for bit in toggles] + [1] * training.POSTAMBLE_UI
     return true, complement
 
 
@@ -127,10 +127,11 @@ def burst_deck(name, edges, drive_start, gate, flush, data, stop, reference=Fals
     None; data the first sampling instant and bits of each setting's DQ, or None for a quiet DQ.
     """
     true, complement = strobe_bits(edges)
+    release = drive_start + len(true) * UI
     lines = ["Vq vq 0 {vddq}", "Vd vd 0 {vdd}"]
     lines += smooth_bits("drive_t", "drive_t", true, drive_start, "vddq")
     lines += smooth_bits("drive_c", "drive_c", complement, drive_start, "vddq")
-    lines += ["Xdram far_t far_c drive_t drive_c vq dram_dqs read_at=0.05n",
+    lines += [f"Xdram far_t far_c drive_t drive_c vq dram_dqs read_at=0.05n release_at={release:.6g}",
               "Xch_t pad_t far_t dq_channel", "Xch_c pad_c far_c dq_channel",
               "Rodt_t pad_t vq 60", "Rodt_c pad_c vq 60"]
     lines += clock("ck800", "ck800", 2 * UI, CLOCK_START, False)
@@ -241,9 +242,11 @@ def main():
     vdd = where["vdd"]
     timing = gate_timing()
     flush_ui, drain_ui, lead_ui = timing["FLUSH"], timing["DRAIN"], timing["LEAD"]
-    edges_sent = TOGGLES + DATA_UI
-    print(f"read gate: LEAD {lead_ui} UI, FLUSH {flush_ui} UI, DRAIN {drain_ui} UI; burst of {TOGGLES} preamble "
-          f"toggles and {DATA_UI} bits, postamble {POSTAMBLE_UI} UI", flush=True)
+    toggles = training.read_toggles()
+    edges_sent = toggles + DATA_UI
+    print(f"read gate: LEAD {lead_ui} UI, FLUSH {flush_ui} UI, DRAIN {drain_ui} UI; burst of {toggles} preamble "
+          f"toggles and {DATA_UI} bits, postamble {training.POSTAMBLE_UI} UI, then the DRAM lets go of DQS",
+          flush=True)
 
     # PROBE RUN
     # A short burst, no flush and a quiet DQ: the flight, each setting's strobe delay and the former
@@ -286,7 +289,7 @@ def main():
     flush = (ck800_edge(close), ck800_edge(close + flush_ui * UI))
     if round((close - CLOCK_START) / UI) % 2:
         raise SimulationError("the gate does not close on a rising ck800 edge")
-    sent = pattern(edges_sent + flush_ui + 4)
+    sent = pattern(edges_sent, flush_ui + 4)
     data = []
     for index in range(len(SETTINGS)):
         data.append((first_pad + delays[index][0], sent))
@@ -329,11 +332,10 @@ def main():
                   file=sys.stderr)
 
         # LAST WORD
-        # The logic takes ten words a burst, and the tenth ends two strobe edges before the DRAM's last one
-        # at every alignment, as the last whole word here does. The partial word after it holds only bits
-        # past the 64 that the checkers compare. The lane reads byte j at clk_rise edge 4j + RX_READ_EDGE.
-        word = DATA_UI // 8 - 1
-        read = 4 * word + RX_READ_EDGE - 1
+        # The last word of a read holds the burst's last strobe edges and the first flush edges, and the
+        # burst here leaves the same part of a word, so its last word is made the same way.
+        word = (edges_sent - 1) // 8
+        read = 4 * word + RX_WORD_EDGE - 1
         needed = 2 * read - (edges_sent - 1)
         if read >= rise_all.size or rise_all[read] > gate["hold"]:
             print(f"{label}: the last word needs clk_rise edge {read + 1} after the release, {needed} strobe "
@@ -358,7 +360,8 @@ def main():
         write_note = ("rd_clk (ck4_rise) rises after clk_rise edges " + ", ".join(map(str, writes))
                       if writes else "rd_clk (ck4_rise) never rises")
         print(f"{label}: last word on strobe edges {8 * word + 1} to {8 * word + 8} (burst bits "
-              f"{8 * word - TOGGLES} to {8 * word + 7 - TOGGLES} plus the alignment), "
+              f"{8 * word - toggles} to {8 * word + 7 - toggles} plus the alignment, the last "
+              f"{8 * word + 8 - edges_sent} on flush edges), "
               f"{''.join(map(str, bits))} against {''.join(map(str, wanted_bits))} sent, {wrong} errors; read "
               f"at clk_rise edge {read + 1}, strobe edge {2 * read + 1}, {needed} edges after the DRAM's last; the "
               f"outputs hold it from clk_rise edge {earliest + 1}; {write_note}", flush=True)

@@ -19,7 +19,6 @@ EDGE = 40e-12
 CLOCK_OHM = 50.0
 STATIC_OHM = 1e3
 WRITE_BITS = 64
-READ_BITS = 63
 NEIGHBOURS = 7
 # The seven neighbours play two phases of PRBS7, four and three copies on one instance each, which takes
 # their transistors from 2,912 to 832. The two phases give the same count of ones and of transitions, within
@@ -31,9 +30,10 @@ LEVELS = ["channel.sp", "dram.sp", "pdn.sp", "neighbours.sp",
 # SERIALISER AND DEMULTIPLEXER TIMING
 TX_LATENCY_UI = 10         # bit 0 of a word leaves the serialiser this long after the ck200 edge that latches it
 TX_DATA_LEAD_UI = 4        # word inputs change on the ck200 falling edge before
-READ_ALIGNMENTS = range(3)  # UI, the bit alignments that read_centring can pick
-RX_READ_EDGE = 8           # byte j is read at clk_rise edge 4j + 8 after the release, mid-word for both words
 RX_WORD_ORDER = ["qr0", "qf0", "qr1", "qf1", "qr2", "qf2", "qr3", "qf3"]
+# The run goes on this long after the last FIFO write, so the write edge that an extra word would bring
+# falls inside it.
+FIFO_WATCH = WORD + UI
 
 # SEQUENCE
 CLOCK_START = 0.3e-9        # first rising edge of ck200, ck400 and ck800
@@ -42,7 +42,6 @@ OFF_WORD = FIRST_WORD + 9   # the last word sent, a postamble
 LAST_WORD = FIRST_WORD + WRITE_BITS // 8 - 1
 DRAM_READ_AHEAD = 0.5 * UI  # termination to driver, ahead of the static preamble
 READ_PREAMBLE_UI = training.PREAMBLE_UI  # static part, where the gate opens
-READ_TOGGLES = max(READ_ALIGNMENTS)      # strobe edges ahead of bit 0, one a UI
 
 # the logic's read sequence, each a time after the read command
 SEQUENCE = ["odt_on", "odt_off", "preamp_on", "preamp_off", "enable", "disable", "release", "reset",
@@ -73,7 +72,10 @@ def schedule(codes):
     the slices TX_LATENCY_UI later, through the serialiser, half a UI later still on DQS, whose serialiser
     runs on the DQS clocks. The read command is the earliest ck200 rising edge whose termination comes on
     after both drivers are off. The DRAM drives bit 0 (latency - 1) ck200 cycles after the command, and its
-    strobe reaches the pad one flight time after each drive edge, as in the logic's read-path model.
+    strobe reaches the pad one flight time after each drive edge, as in the logic's read-path model. Its
+    drivers let go of the bus once the postamble ends. rcv_en opens and closes codes["round_trip_s"] after
+    the logic's edges (gate_open and gate_close), the bound on the gate's round trip from the strobe port
+    to the sampling flop and from the gate flop to the pad; every other enable keeps the logic's time.
     """
     last_word = CLOCK_START + LAST_WORD * WORD
     turn = last_word + codes["drive_off_s"] + TX_LATENCY_UI * UI
@@ -81,34 +83,29 @@ def schedule(codes):
     edges = math.ceil((dqs_turn - codes["odt_on_s"] - CLOCK_START) / WORD - 1e-6)
     command = CLOCK_START + max(edges, 0) * WORD
     first_read = command + (codes["latency"] - 1) * WORD
-    preamble = first_read - (READ_PREAMBLE_UI + READ_TOGGLES) * UI
+    preamble = first_read - (READ_PREAMBLE_UI + codes["read_toggles"]) * UI
+    last_read = first_read + codes["burst_bits"] * UI
     times = {"last_word": last_word, "turn": turn, "dqs_turn": dqs_turn, "command": command,
              "read_at": preamble - DRAM_READ_AHEAD, "preamble": preamble,
-             "first_edge": preamble + READ_PREAMBLE_UI * UI, "first_read": first_read,
-             "last_read": first_read + codes["burst_bits"] * UI,
-             "postamble_end": first_read + (codes["burst_bits"] + training.POSTAMBLE_UI) * UI}
+             "first_edge": preamble + READ_PREAMBLE_UI * UI, "first_read": first_read, "last_read": last_read,
+             "dram_release": last_read + training.POSTAMBLE_UI * UI}
     for name in SEQUENCE:
         times[name] = command + codes[f"{name}_s"]
+    times["gate_open"] = times["enable"] + codes["round_trip_s"]
+    times["gate_close"] = times["disable"] + codes["round_trip_s"]
     if not (dqs_turn <= times["odt_on"] < dqs_turn + WORD):
         raise SimulationError(f"the termination comes on {(times['odt_on'] - dqs_turn) * 1e12:.0f} ps after the "
                               f"DQS driver turns off, not within one ck200 cycle after it")
     return times
 
 
-def read_origin(alignment):
+def read_origin(alignment, toggles):
     """Received bit, counted from the first strobe edge after the divider release, that holds read bit 0.
 
-    Delayed strobe edge j samples data bit j + alignment, and the first edge is READ_TOGGLES UI ahead
-    of bit 0.
+    Delayed strobe edge j samples data bit j + alignment, and the first edge comes `toggles` UI ahead of
+    bit 0.
     """
-    return READ_TOGGLES - alignment
-
-
-def read_strobe_bits(alignment):
-    """Strobed UI from bit 0 on, up to the clk_rise edge that takes the last compared byte out."""
-    last_byte = (read_origin(alignment) + READ_BITS - 1) // 8
-    last_edge = 2 * (4 * last_byte + RX_READ_EDGE - 1)    # strobe edges counted from 0, rising on even ones
-    return last_edge + 1 - READ_TOGGLES
+    return toggles - alignment
 
 
 def includes():
@@ -165,14 +162,30 @@ def print_sequence(timing, flight, stop):
     events = [("last written word latched", timing["last_word"]), ("DQ drivers off", timing["turn"]),
               ("DQS drivers off", timing["dqs_turn"])]
     events += [(name, timing[name]) for name in SEQUENCE]
+    events += [("rcv_en rises", timing["gate_open"]), ("rcv_en falls", timing["gate_close"])]
     events += [("DRAM termination to driver", timing["read_at"]), ("static preamble at the pad", timing["preamble"] + flight),
                ("first preamble toggle at the pad", timing["first_edge"] + flight),
                ("first data bit at the pad", timing["first_read"] + flight),
                ("postamble at the pad", timing["last_read"] + flight),
-               ("postamble end at the pad", timing["postamble_end"] + flight), ("end of the run", stop)]
+               ("DRAM drivers off", timing["dram_release"]),
+               ("DRAM drivers off at the pad", timing["dram_release"] + flight), ("end of the run", stop)]
     print(f"lane sequence: read command at {command * 1e9:.4f} ns; " + ", ".join(
         f"{name} {moment * 1e9:.4f} ns ({(moment - command) / UI:+.2f} UI)" for name, moment in events
         if math.isfinite(moment)), flush=True)
+
+
+def print_gate(timing, codes, stop):
+    """rcv_en at the logic's times and where the lane places it, and the close against the DRAM's release
+    of DQS at the pad."""
+    command, late = timing["command"], codes["round_trip_s"]
+    released = timing["dram_release"] + codes["flight_s"]
+    print(f"read gate: the logic opens rcv_en {(timing['enable'] - command) / UI:.2f} UI and closes it "
+          f"{(timing['disable'] - command) / UI:.2f} UI after the read command; with the round trip of "
+          f"{late * 1e12:.0f} ps the lane places them at {(timing['gate_open'] - command) / UI:.2f} and "
+          f"{(timing['gate_close'] - command) / UI:.2f} UI, and the close comes "
+          f"{(released - timing['gate_close']) * 1e12:.0f} ps before the DRAM lets go of DQS at the pad; "
+          f"flush_en {(timing['flush_on'] - command) / UI:.2f} to {(timing['flush_off'] - command) / UI:.2f} UI; "
+          f"the run ends at {(stop - command) / UI:.2f} UI", flush=True)
 
 
 def smooth_bits(name, node, bits, start, high):
@@ -344,9 +357,9 @@ def find_codes(where):
     with the DRAM's burst length from the logic."""
     codes = training.lane_codes(where)
     codes["burst_bits"] = 8 * training.rtl_parameter("BYTES", "burst_seq.sv")
-    if codes["largest_alignment"] != READ_TOGGLES:
-        raise SimulationError(f"the logic trains alignments up to {codes['largest_alignment']} UI, the DRAM bench "
-                              f"toggles {READ_TOGGLES} UI ahead of bit 0")
+    if codes["read_toggles"] < codes["largest_alignment"]:
+        raise SimulationError(f"the logic trains alignments up to {codes['largest_alignment']} UI, and the DRAM "
+                              f"toggles only {codes['read_toggles']} UI ahead of bit 0")
     return codes
 
 
@@ -399,23 +412,24 @@ def lane(codes, where):
             for name, on in spans.items():
                 lines += source(f"{prefix}{name}_{group}", f"{prefix}{name}_{group}", on_during(on), STATIC_OHM)
     lines += source("preamp_en", "preamp_en", on_during([(timing["preamp_on"], timing["preamp_off"])]), STATIC_OHM)
-    lines += source("rcv_en", "rcv_en", on_during([(timing["enable"], timing["disable"])]), STATIC_OHM)
+    lines += source("rcv_en", "rcv_en", on_during([(timing["gate_open"], timing["gate_close"])]), STATIC_OHM)
     lines += source("div_rst", "div_rst", on_during([(0.0, timing["release"]), (timing["reset"], math.inf)]),
                     STATIC_OHM)
 
-    # read at the DRAM: the logic's whole burst, then a normal postamble, the strobe held low to the end
-    read_at = timing["read_at"]
-    count = codes["burst_bits"]
+    # read at the DRAM: the logic's whole burst and a normal postamble, after which both drivers let go of
+    # the bus and only the controller's termination holds it
+    read_at, release = timing["read_at"], timing["dram_release"]
+    count, toggles = codes["burst_bits"], codes["read_toggles"]
     idle = int(np.ceil(first_read / UI)) + 1
     start = first_read - idle * UI
     read_bits = sent[WRITE_BITS:WRITE_BITS + count]
-    strobe = dram.strobe(count, READ_PREAMBLE_UI, READ_TOGGLES) + [0] * training.POSTAMBLE_UI
-    lead = [1] * (idle - READ_PREAMBLE_UI - READ_TOGGLES)
+    strobe = dram.strobe(count, READ_PREAMBLE_UI, toggles) + [0] * training.POSTAMBLE_UI
+    lead = [1] * (idle - READ_PREAMBLE_UI - toggles)
     lines += smooth_bits("drive_dq", "drive_dq", [1] * idle + read_bits + [1], start, "vddq")
     lines += smooth_bits("drive_t", "drive_t", lead + strobe, start, "vddq")
     lines += smooth_bits("drive_c", "drive_c", lead + [1 - bit for bit in strobe], start, "vddq")
-    lines += [f"Xdram_dq far drive_dq dram_vddq dram_dq read_at={read_at:.6g}",
-              f"Xdram_dqs far_t far_c drive_t drive_c dram_vddq dram_dqs read_at={read_at:.6g}",
+    lines += [f"Xdram_dq far drive_dq dram_vddq dram_dq read_at={read_at:.6g} release_at={release:.6g}",
+              f"Xdram_dqs far_t far_c drive_t drive_c dram_vddq dram_dqs read_at={read_at:.6g} release_at={release:.6g}",
               "Xch_dq pad far dq_channel", "Xch_t pad_t far_t dq_channel", "Xch_c pad_c far_c dq_channel"]
 
     # codes
@@ -437,7 +451,7 @@ def lane(codes, where):
     # data would need seven more channels and DRAM drivers; their supply current is in the neighbours.
     lines += [f"Rterm_others others_pad dram_vddq {60 / NEIGHBOURS:.4g}", f"Cpad_others others_pad 0 {0.2 * NEIGHBOURS:.3g}p"]
 
-    # flush at the logic's times; its edges leave the line after the run ends, and the flush bench judges them
+    # flush at the logic's times
     lines += source("flush", "flush_en", on_during([(timing["flush_on"], timing["flush_off"])]), STATIC_OHM)
 
     ports = ["pad", "pad_t", "pad_c", "others_pad"]
@@ -454,15 +468,13 @@ def lane(codes, where):
     ports += ["vddq_die", "vssq_die", "vdd_board", "0", "vddq_board", "0"]
     lines.append("Xlane " + " ".join(ports) + " slice_lane")
 
-    # The run ends one UI after the gate closes in the postamble, or later if the last compared byte leaves
-    # the demultiplexers later: the strobe edge that takes it reaches clk_rise about alignment + 0.7 UI
-    # after it reaches the pad.
-    needed = read_strobe_bits(codes["alignment"])
-    stop = max(timing["disable"] + UI,
-               first_read + codes["flight_s"] + (needed - 1 + codes["alignment"] + 2) * UI)
+    # The last flush pulse starts by flush_en's fall and reaches clk_rise about alignment + 0.7 UI later,
+    # and its ck4_rise edge writes the last word. The run allows two UI more for that and then FIFO_WATCH.
+    stop = max(timing["gate_close"] + UI, timing["flush_off"] + (codes["alignment"] + 3) * UI + FIFO_WATCH)
     print_sequence(timing, codes["flight_s"], stop)
+    print_gate(timing, codes, stop)
     probes = ["v(pad)", "v(far)", "v(far_t)", "v(far_c)", "v(xlane.clk_rise)", "v(xlane.clk_fall)",
-              "v(xlane.xrx_dq.amp_p)", "v(xlane.xrx_dq.amp_n)"] + [f"v({name})" for name in RX_WORD_ORDER]
+              "v(xlane.xrx_dq.amp_p)", "v(xlane.xrx_dq.amp_n)", "v(ck4_rise)"] + [f"v({name})" for name in RX_WORD_ORDER]
     currents = ["@r.xlane.rgrid_dq_vdd[i]", "@r.xlane.rgrid_dq_vddq[i]",
                 "@r.xlane.rgrid_dqs_vdd[i]", "@r.xlane.rgrid_dqs_vddq[i]"]
     lines += [".options method=trap chgtol=1e-12 klu", ".control", "set numdgt=15",
@@ -528,41 +540,68 @@ def write_strobe_offsets(time, waves, first_centre):
     return lane_timing.offsets_from_centres(moments[burst], first_centre, UI)
 
 
-def received_bits(time, waves, release, vdd):
-    """Read bits in strobe order from the first clk_rise edge after the divider release, with the
-    instant at which each was sampled (clk_rise for even bits, clk_fall for odd ones)."""
+def fifo_words(codes):
+    """Words of a read burst after the skipped write: the preamble toggles and the burst bits."""
+    return math.ceil((codes["read_toggles"] + codes["burst_bits"]) / 8)
+
+
+def fifo_writes(time, waves, release, vdd, expected):
+    """The read FIFO's write edges, the falling crossings of ck4_rise after the divider release with the
+    first of a burst skipped, and the word that the demultiplexer outputs hold at each in RX_WORD_ORDER.
+
+    A run that ends less than FIFO_WATCH after its last write fails unless it already shows more than the
+    expected words, because a write beyond them could have been missed.
+    """
+    edges = crossings(time, waves["v(ck4_rise)"], vdd / 2, rising=False)
+    edges = edges[edges > release]
+    if edges.size == 0:
+        raise SimulationError("ck4_rise never falls after the divider release, so the FIFO takes no word")
+    if time[-1] - edges[-1] < FIFO_WATCH and edges.size - 1 <= expected:
+        raise SimulationError(f"the run ends {(time[-1] - edges[-1]) * 1e12:.0f} ps after the last FIFO write, "
+                              f"too soon for an extra write to show")
+    edges = edges[1:]
+    words = [[int(np.interp(edge, time, waves[f"v({name})"]) > vdd / 2) for name in RX_WORD_ORDER]
+             for edge in edges]
+    return edges, words
+
+
+def sampling_instants(time, waves, release, vdd, count):
+    """Instants at which the first `count` received bits were sampled, counted from the first clk_rise
+    edge after the divider release: clk_rise for even bits, clk_fall for odd ones."""
     rise = crossings(time, waves["v(xlane.clk_rise)"], vdd / 2, rising=True)
     rise = rise[rise > release]
     if rise.size == 0:
         raise SimulationError("clk_rise never rises after the divider release")
     fall = crossings(time, waves["v(xlane.clk_fall)"], vdd / 2, rising=True)
     fall = fall[fall > rise[0]]
-    received = []
-    for instant in rise[RX_READ_EDGE - 1::4]:
-        received += [int(np.interp(instant, time, waves[f"v({name})"]) > vdd / 2) for name in RX_WORD_ORDER]
-    instants = [(rise if index % 2 == 0 else fall)[index // 2] for index in range(len(received))
-                if index // 2 < (rise.size if index % 2 == 0 else fall.size)]
-    return received, np.array(instants)
+    if rise.size < (count + 1) // 2 or fall.size < count // 2:
+        raise SimulationError(f"clk_rise rises {rise.size} and clk_fall {fall.size} times after the release, "
+                              f"fewer than {count} received bits need")
+    return np.array([(rise if index % 2 == 0 else fall)[index // 2] for index in range(count)])
 
 
-def read_figures(time, waves, sent, release, vdd, alignment):
-    """Errors over read bits 0 to READ_BITS - 1 (sequence bits 64 to 126) at the trained alignment, the
-    bits compared, the sampling instants of the compared bits and the errors at every alignment."""
-    received, instants = received_bits(time, waves, release, vdd)
-    stream = sent[WRITE_BITS:WRITE_BITS + READ_BITS]
+def read_figures(time, waves, sent, release, vdd, codes):
+    """Errors over the whole read burst at the trained alignment, the bits compared, the FIFO's words and
+    write edges, the sampling instants of the compared bits and the errors at every alignment."""
+    burst, toggles = codes["burst_bits"], codes["read_toggles"]
+    edges, words = fifo_writes(time, waves, release, vdd, fifo_words(codes))
+    received = [bit for word in words for bit in word]
+    stream = sent[WRITE_BITS:WRITE_BITS + burst]
 
     def compare(trial):
-        origin = read_origin(trial)
-        pairs = [(received[origin + index], stream[index]) for index in range(READ_BITS)
-                 if origin + index < len(received)]
+        origin = read_origin(trial, toggles)
+        pairs = [(received[origin + index], stream[index]) for index in range(burst)
+                 if 0 <= origin + index < len(received)]
         return sum(got != wanted for got, wanted in pairs), len(pairs)
 
-    errors, compared = compare(alignment)
-    if compared == 0:
-        raise SimulationError("no read bit left the demultiplexers")
-    origin = read_origin(alignment)
-    scan = {trial: compare(trial) for trial in READ_ALIGNMENTS}
-    return dict(errors=errors, compared=compared, scan=scan, instants=instants[origin:origin + compared])
+    origin = read_origin(codes["alignment"], toggles)
+    if origin < 0 or origin + burst > len(received):
+        raise SimulationError(f"the FIFO takes {len(words)} words after the skipped write, and the burst at "
+                              f"alignment {codes['alignment']} UI needs received bits {origin} to {origin + burst - 1}")
+    errors, compared = compare(codes["alignment"])
+    scan = {trial: compare(trial) for trial in range(codes["largest_alignment"] + 1)}
+    instants = sampling_instants(time, waves, release, vdd, origin + burst)[origin:]
+    return dict(errors=errors, compared=compared, scan=scan, instants=instants, words=len(words), edges=edges)
 
 
 def read_sides(time, waves, instants):
@@ -609,8 +648,10 @@ def main():
     for name in ("vref_code", "delay_code", "coarse"):
         report(name, codes[name])
     report("logic_alignment_ui", codes["alignment"])
-    if codes["alignment"] not in READ_ALIGNMENTS:
-        raise SimulationError(f"the logic trained alignment {codes['alignment']}, outside {list(READ_ALIGNMENTS)}")
+    alignments = range(codes["largest_alignment"] + 1)
+    if codes["alignment"] not in alignments:
+        raise SimulationError(f"the logic trained alignment {codes['alignment']}, outside {list(alignments)}")
+    report("gate_round_trip_ps", codes["round_trip_s"] * 1e12)
 
     # the model first, so that a model failure ends the bench before the long run
     model = model_eye(where, codes)
@@ -618,10 +659,22 @@ def main():
     waves, time, plan = lane(codes, where)
     sent = plan["sent"]
     write = write_figures(time, waves, sent, vdd, vddq)
-    read = read_figures(time, waves, sent, plan["release"], vdd, codes["alignment"])
+    read = read_figures(time, waves, sent, plan["release"], vdd, codes)
     for trial, (errors, compared) in read["scan"].items():
         print(f"read scan, not judged: alignment {trial} UI, {errors} errors in {compared} bits")
     setup, hold = read_sides(time, waves, read["instants"])
+
+    # FIFO
+    words = fifo_words(codes)
+    outputs = [waves[f"v({name})"] for name in RX_WORD_ORDER]
+    fifo_setup, fifo_hold, open_sides = lane_timing.fifo_sides(time, outputs, read["edges"], vdd / 2)
+    rise = crossings(time, waves["v(xlane.clk_rise)"], vdd / 2, rising=True)
+    rise = rise[rise > plan["release"]]
+    print(f"read FIFO: {read['words']} writes after the skipped one, where {words} words hold the "
+          f"{codes['read_toggles']} preamble toggles and the {codes['burst_bits']} bits of the burst; written after "
+          f"clk_rise edges " + ", ".join(str(np.count_nonzero(rise < edge)) for edge in read["edges"])
+          + (f"; {open_sides} of the setup and hold sides meet no output crossing and run to the start or end "
+             f"of the run" if open_sides else ""), flush=True)
     found, receiver = write["eye"], write["mask"]
 
     report("bit_errors", write["errors"] + read["errors"])
@@ -632,6 +685,9 @@ def main():
     report("read_strobe_ui", plan["read_count"])
     for name in ("flush_on", "flush_off"):
         report(f"{name}_ui", codes[f"{name}_s"] / UI, digits=4)
+    report("fifo_words", read["words"])
+    report("fifo_setup_ps", fifo_setup * 1e12)
+    report("fifo_hold_ps", fifo_hold * 1e12)
     report("read_setup_ps", setup * 1e12)
     report("read_hold_ps", hold * 1e12)
     report("read_centre_offset_ui", abs(setup - hold) / 2 / UI)

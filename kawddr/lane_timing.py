@@ -81,3 +81,35 @@ def sampling_sides(crossings, instants, ui):
         raise TimingError(f"the data crosses {len(setup)} times before and {len(hold)} times after the "
                           f"{instants.size} sampling instants")
     return float(min(setup)), float(min(hold))
+
+
+def fifo_sides(time, outputs, edges, threshold):
+    """Setup and hold of a register that takes several outputs at each of its write edges, worst over
+    the outputs and the edges.
+
+    Setup is the time from the last crossing of any output before an edge, hold the time from the edge
+    to the first crossing after it. A side with no crossing runs to the waveform's start or end, and
+    the third value counts those sides, so a caller can say that a figure is bounded by the run.
+    """
+    time = np.asarray(time, dtype=float)
+    if not outputs:
+        raise TimingError("no output to time against the write edges")
+    moments = []
+    for wave in outputs:
+        time, wave = waveform.check_waveform(time, wave, error=TimingError)
+        for rising in (True, False):
+            moments.append(waveform.crossings(time, wave, threshold, rising, error=TimingError))
+    moments = np.sort(np.concatenate(moments))
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise TimingError("no write edge to time the outputs against")
+    if edges.min() <= time[0] or edges.max() >= time[-1]:
+        raise TimingError("a write edge lies outside the waveform")
+    setup, hold, open_sides = [], [], 0
+    for edge in edges:
+        before = moments[moments <= edge]
+        after = moments[moments > edge]
+        setup.append(edge - (before[-1] if before.size else time[0]))
+        hold.append((after[0] if after.size else time[-1]) - edge)
+        open_sides += (before.size == 0) + (after.size == 0)
+    return float(min(setup)), float(min(hold)), int(open_sides)

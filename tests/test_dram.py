@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from kawddr.dram import pwl, strobe
@@ -50,3 +54,40 @@ def test_edge_longer_than_ui_fails():
         strobe(0)
     with pytest.raises(ValueError):
         strobe(4, toggles=-1)
+
+
+# DRIVER RELEASE
+
+DECK = """DRAM driver release
+.include {root}/spice/dram.sp
+Vq vq 0 1.2
+Vd drive 0 0
+Rodt pad vq 60
+Xdram pad drive vq dram_dq read_at=1n {release}
+.control
+tran 10p 5n
+meas tran terminated find v(pad) at=0.5n
+meas tran reading find v(pad) at=2.5n
+meas tran released find v(pad) at=4.5n
+.endc
+.end
+"""
+
+
+def pad_levels(tmp_path, release):
+    deck = tmp_path / "release.cir"
+    deck.write_text(DECK.format(root=Path(__file__).resolve().parent.parent, release=release))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = dict(re.findall(r"(?m)^(terminated|reading|released)\s+=\s+(\S+)", done.stdout))
+    assert sorted(found) == ["reading", "released", "terminated"], done.stdout
+    return [float(found[name]) for name in ("terminated", "reading", "released")]
+
+
+def test_driver_lets_go_of_the_pad_at_its_release(tmp_path):
+    # terminated before the read, 40 ohm low against the 60 ohm termination while reading, open after
+    assert pad_levels(tmp_path, "release_at=3n") == pytest.approx([1.2, 0.48, 1.2], abs=1e-3)
+
+
+def test_driver_without_a_release_keeps_driving(tmp_path):
+    assert pad_levels(tmp_path, "") == pytest.approx([1.2, 0.48, 0.48], abs=1e-3)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from kawddr.lane_timing import TimingError, offsets_from_centres, pulse_heights, sampling_sides, steady_delay
+from kawddr.lane_timing import (TimingError, fifo_sides, offsets_from_centres, pulse_heights, sampling_sides,
+                                steady_delay)
 
 UI = 625e-12
 STEP = 1e-12
@@ -122,3 +123,71 @@ def test_sampling_sides_reject_missing_input():
         sampling_sides(boundaries, [np.nan], UI)
     with pytest.raises(TimingError):
         sampling_sides(boundaries[:1], boundaries[5:6] + 0.5 * UI, UI)
+
+
+# FIFO WRITE EDGES
+
+def held_words(time, changes, level=1.2, edge=40e-12):
+    """An output that steps to each (moment, value) with a linear edge centred on the moment."""
+    wave = np.zeros_like(time)
+    for moment, value in changes:
+        ramp = np.clip((time - moment) / edge + 0.5, 0, 1)
+        wave = wave + (value * level - wave) * ramp
+    return wave
+
+
+def test_fifo_sides_known_answer():
+    time = np.arange(0, 20e-9, STEP)
+    edges = 2e-9 + 8 * UI * np.arange(1, 3)
+    # one output changes 1.5 ns ahead of each edge, another 2 ns after each
+    first = held_words(time, [(edges[0] - 1.5e-9, 1), (edges[1] - 1.5e-9, 0)])
+    second = held_words(time, [(edges[0] + 2e-9, 1), (edges[1] + 2e-9, 0)])
+    setup, hold, open_sides = fifo_sides(time, [first, second], edges, 0.6)
+    assert setup == pytest.approx(1.5e-9, abs=2e-12)
+    assert hold == pytest.approx(2e-9, abs=2e-12)
+    assert open_sides == 0
+
+
+@pytest.mark.parametrize("early, late", [(1.2e-9, 0.8e-9), (0.8e-9, 1.2e-9)])
+def test_fifo_sides_take_the_worst_edge_in_either_order(early, late):
+    time = np.arange(0, 20e-9, STEP)
+    edges = 2e-9 + 8 * UI * np.arange(1, 3)
+    setup_wave = held_words(time, [(edges[0] - early, 1), (edges[1] - late, 0)])
+    hold_wave = held_words(time, [(edges[0] + late, 1), (edges[1] + early, 0)])
+    setup, hold, _ = fifo_sides(time, [setup_wave, hold_wave], edges, 0.6)
+    assert setup == pytest.approx(min(early, late), abs=2e-12)
+    assert hold == pytest.approx(min(early, late), abs=2e-12)
+    # the worst output sets the figure whichever comes first in the list
+    assert fifo_sides(time, [hold_wave, setup_wave], edges, 0.6)[:2] == (setup, hold)
+
+
+def test_fifo_sides_run_to_the_ends_without_a_crossing():
+    time = np.arange(0, 10e-9, STEP)
+    wave = held_words(time, [(3e-9, 1)])
+    setup, hold, open_sides = fifo_sides(time, [wave], [5e-9], 0.6)
+    assert setup == pytest.approx(2e-9, abs=2e-12)
+    assert hold == pytest.approx(time[-1] - 5e-9)
+    assert open_sides == 1
+
+
+def test_fifo_sides_crossing_on_the_edge_gives_no_setup():
+    time = np.arange(0, 10e-9, STEP)
+    wave = held_words(time, [(3e-9, 1), (5e-9, 0)])
+    assert fifo_sides(time, [wave], [5e-9], 0.6)[0] == pytest.approx(0, abs=2e-12)
+
+
+def test_fifo_sides_reject_missing_or_garbled_input():
+    time = np.arange(0, 10e-9, STEP)
+    wave = held_words(time, [(3e-9, 1)])
+    with pytest.raises(TimingError):
+        fifo_sides(time, [], [5e-9], 0.6)
+    with pytest.raises(TimingError):
+        fifo_sides(time, [wave], [], 0.6)
+    with pytest.raises(TimingError):
+        fifo_sides(time, [wave], [12e-9], 0.6)
+    garbled = wave.copy()
+    garbled[2000] = np.nan
+    with pytest.raises(TimingError):
+        fifo_sides(time, [wave, garbled], [5e-9], 0.6)
+    with pytest.raises(TimingError):
+        fifo_sides(time, [wave[:-1]], [5e-9], 0.6)

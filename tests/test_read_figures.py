@@ -17,70 +17,113 @@ VDD = 1.2
 RELEASE = 1e-9
 FIRST_EDGE = 2e-9
 STEP = 5e-12
+BURST = 80
+TOGGLES = 4
+PULSES = 48                 # 42 from the strobe and six flush pulses
+SENT = prbs7(lane.WRITE_BITS + BURST)
+STREAM = SENT[lane.WRITE_BITS:]
 
 
-def read_waves(received, pulses):
-    """clk_rise and clk_fall pulses from FIRST_EDGE, and demultiplexer outputs that hold each byte of
-    `received` for two UI either side of the clk_rise edge that reads it."""
-    time = np.arange(0, FIRST_EDGE + (2 * pulses + 6) * UI, STEP)
+def codes(alignment):
+    return {"burst_bits": BURST, "read_toggles": TOGGLES, "alignment": alignment, "largest_alignment": 3}
+
+
+def read_waves(received, pulses=PULSES, tail=12 * UI):
+    """clk_rise and clk_fall pulses from FIRST_EDGE, ck4_rise rising on clk_rise edges 2, 6, 10 ... and
+    falling on edges 4, 8, 12 ..., and demultiplexer outputs that take word n of `received` on the rise
+    before its write edge and hold it to the next rise. The run ends `tail` after the last clk_rise edge."""
+    time = np.arange(0, FIRST_EDGE + 2 * UI * (pulses - 1) + tail, STEP)
     rise = FIRST_EDGE + 2 * UI * np.arange(pulses)
-    waves = {"v(xlane.clk_rise)": np.zeros_like(time), "v(xlane.clk_fall)": np.zeros_like(time)}
+    waves = {name: np.zeros_like(time) for name in ("v(xlane.clk_rise)", "v(xlane.clk_fall)", "v(ck4_rise)")}
     for edge in rise:
         waves["v(xlane.clk_rise)"][(time >= edge) & (time < edge + UI)] = VDD
         waves["v(xlane.clk_fall)"][(time >= edge + UI) & (time < edge + 2 * UI)] = VDD
+    for index in range(1, pulses, 4):
+        end = rise[index + 2] if index + 2 < pulses else np.inf
+        waves["v(ck4_rise)"][(time >= rise[index]) & (time < end)] = VDD
     for name in lane.RX_WORD_ORDER:
         waves[f"v({name})"] = np.zeros_like(time)
-    for byte, edge in enumerate(rise[lane.RX_READ_EDGE - 1::4]):
-        held = (time >= edge - 2 * UI) & (time < edge + 2 * UI)
+    for word, index in enumerate(range(5, pulses, 4)):
+        end = rise[index + 4] if index + 4 < pulses else np.inf
+        held = (time >= rise[index]) & (time < end)
         for position, name in enumerate(lane.RX_WORD_ORDER):
-            if 8 * byte + position < len(received) and received[8 * byte + position]:
+            if 8 * word + position < len(received) and received[8 * word + position]:
                 waves[f"v({name})"][held] = VDD
     return time, waves
 
 
-SENT = prbs7(lane.WRITE_BITS + lane.read_strobe_bits(0))
-STREAM = SENT[lane.WRITE_BITS:]
-
-
 def arrived(alignment, shift=0):
-    """Bits in strobe order at this alignment, `shift` UI late; the bus idles high before bit 0."""
-    origin = lane.read_origin(alignment) + shift
-    return [STREAM[index - origin] if index >= origin else 1 for index in range(len(STREAM))]
+    """Bits in strobe order at this alignment, `shift` UI late; DQ idles high before and after the burst."""
+    origin = lane.read_origin(alignment, TOGGLES) + shift
+    return [STREAM[index - origin] if 0 <= index - origin < BURST else 1 for index in range(2 * PULSES)]
 
 
-@pytest.mark.parametrize("alignment", [0, 1, 2])
-def test_trained_alignment_reads_bits_64_to_126(alignment):
-    pulses = (lane.READ_TOGGLES + lane.read_strobe_bits(alignment)) // 2 + 1
-    time, waves = read_waves(arrived(alignment), pulses)
-    found = lane.read_figures(time, waves, SENT, RELEASE, VDD, alignment)
+@pytest.mark.parametrize("alignment", [0, 1, 2, 3])
+def test_trained_alignment_reads_the_whole_burst(alignment):
+    time, waves = read_waves(arrived(alignment))
+    found = lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(alignment))
     assert found["errors"] == 0
-    assert found["compared"] == lane.READ_BITS
-    # the first compared bit is sampled by strobe edge READ_TOGGLES - alignment
-    origin = lane.read_origin(alignment)
+    assert found["compared"] == BURST
+    assert found["words"] == 11
+    # data bit 0 is sampled by strobe edge TOGGLES - alignment, data bit 79 by the edge 79 later
+    origin = TOGGLES - alignment
+    assert found["instants"].size == BURST
     assert found["instants"][0] == pytest.approx(FIRST_EDGE + origin * UI, abs=STEP)
-    assert found["instants"].size == lane.READ_BITS
+    assert found["instants"][-1] == pytest.approx(FIRST_EDGE + (origin + BURST - 1) * UI, abs=STEP)
+
+
+@pytest.mark.parametrize("bit", [0, BURST - 1])
+def test_first_and_last_data_bits_are_compared(bit):
+    received = arrived(1)
+    received[lane.read_origin(1, TOGGLES) + bit] ^= 1
+    time, waves = read_waves(received)
+    assert lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(1))["errors"] == 1
 
 
 @pytest.mark.parametrize("shift", [1, -1])
 def test_stream_one_ui_off_fails_at_the_trained_alignment(shift):
-    pulses = (lane.READ_TOGGLES + lane.read_strobe_bits(0)) // 2 + 1
-    time, waves = read_waves(arrived(1, shift), pulses)
-    found = lane.read_figures(time, waves, SENT, RELEASE, VDD, 1)
+    time, waves = read_waves(arrived(1, shift))
+    found = lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(1))
     assert found["errors"] > 10
     # the scan still finds the stream at the neighbouring alignment, and is printed only
-    assert found["scan"][1 - shift][0] == 0
+    assert found["scan"][1 - shift] == (0, BURST)
 
 
-def test_short_strobe_compares_fewer_bits():
-    # a strobe that stops a byte early leaves the last byte in the demultiplexers
-    pulses = (lane.READ_TOGGLES + lane.read_strobe_bits(2)) // 2 + 1 - 4
-    time, waves = read_waves(arrived(2), pulses)
-    found = lane.read_figures(time, waves, SENT, RELEASE, VDD, 2)
-    assert found["compared"] == lane.READ_BITS - 7
+def test_extra_write_is_counted():
+    time, waves = read_waves(arrived(2), pulses=PULSES + 4)
+    found = lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(2))
+    assert found["words"] == 12
+    assert found["compared"] == BURST
+
+
+@pytest.mark.parametrize("pulses", [PULSES - 1, PULSES - 4])
+def test_missing_write_fails(pulses):
+    time, waves = read_waves(arrived(2), pulses=pulses)
+    with pytest.raises(SimulationError):
+        lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(2))
+
+
+def test_run_too_short_to_show_an_extra_write_fails():
+    time, waves = read_waves(arrived(2), tail=6 * UI)
+    with pytest.raises(SimulationError):
+        lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(2))
+
+
+def test_no_write_edge_fails():
+    time, waves = read_waves(arrived(2))
+    waves["v(ck4_rise)"][:] = 0
+    with pytest.raises(SimulationError):
+        lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(2))
 
 
 def test_no_strobe_fails():
-    time, waves = read_waves(arrived(2), 40)
+    time, waves = read_waves(arrived(2))
     waves["v(xlane.clk_rise)"][:] = 0
     with pytest.raises(SimulationError):
-        lane.read_figures(time, waves, SENT, RELEASE, VDD, 2)
+        lane.read_figures(time, waves, SENT, RELEASE, VDD, codes(2))
+
+
+def test_fifo_words_follow_the_toggles():
+    assert lane.fifo_words(codes(0)) == 11
+    assert lane.fifo_words({"read_toggles": 2, "burst_bits": BURST}) == 11
+    assert lane.fifo_words({"read_toggles": 0, "burst_bits": BURST}) == 10
