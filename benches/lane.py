@@ -43,6 +43,10 @@ LAST_WORD = FIRST_WORD + WRITE_BITS // 8 - 1
 DRAM_READ_AHEAD = 0.5 * UI  # termination to driver, ahead of the static preamble
 READ_PREAMBLE_UI = training.PREAMBLE_UI  # static part, where the gate opens
 
+# flush_en reaches the flush latch this long after the logic's ck800 edge, as a flop gives it. On the edge
+# itself it would race the latch that the same ck800 edge closes.
+FLUSH_CLOCK_TO_OUTPUT = 100e-12
+
 # the logic's read sequence, each a time after the read command
 SEQUENCE = ["odt_on", "odt_off", "preamp_on", "preamp_off", "enable", "disable", "release", "reset",
             "flush_on", "flush_off"]
@@ -183,8 +187,10 @@ def print_gate(timing, codes, stop):
           f"{(timing['disable'] - command) / UI:.2f} UI after the read command; with the round trip of "
           f"{late * 1e12:.0f} ps the lane places them at {(timing['gate_open'] - command) / UI:.2f} and "
           f"{(timing['gate_close'] - command) / UI:.2f} UI, and the close comes "
-          f"{(released - timing['gate_close']) * 1e12:.0f} ps before the DRAM lets go of DQS at the pad; "
-          f"flush_en {(timing['flush_on'] - command) / UI:.2f} to {(timing['flush_off'] - command) / UI:.2f} UI; "
+          f"{abs(released - timing['gate_close']) * 1e12:.0f} ps "
+          f"{'before' if released >= timing['gate_close'] else 'after'} the DRAM lets go of DQS at the pad; "
+          f"flush_en {(timing['flush_on'] - command) / UI:.2f} to {(timing['flush_off'] - command) / UI:.2f} UI "
+          f"and {FLUSH_CLOCK_TO_OUTPUT * 1e12:.0f} ps; "
           f"the run ends at {(stop - command) / UI:.2f} UI", flush=True)
 
 
@@ -452,7 +458,8 @@ def lane(codes, where):
     lines += [f"Rterm_others others_pad dram_vddq {60 / NEIGHBOURS:.4g}", f"Cpad_others others_pad 0 {0.2 * NEIGHBOURS:.3g}p"]
 
     # flush at the logic's times
-    lines += source("flush", "flush_en", on_during([(timing["flush_on"], timing["flush_off"])]), STATIC_OHM)
+    flush = (timing["flush_on"] + FLUSH_CLOCK_TO_OUTPUT, timing["flush_off"] + FLUSH_CLOCK_TO_OUTPUT)
+    lines += source("flush", "flush_en", on_during([flush]), STATIC_OHM)
 
     ports = ["pad", "pad_t", "pad_c", "others_pad"]
     ports += [f"d{bit}" for bit in range(8)] + [f"dt{bit}" for bit in range(8)] + [f"dc{bit}" for bit in range(8)]

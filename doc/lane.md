@@ -5,7 +5,8 @@ The lane is DQ0 of the byte slice with both DQS directions, every block as trans
 supply from the board through `pdn_vdd` and its VDDQ and VSSQ through `pdn_vddq`, whose on-die
 decoupling is made of `decap_unit`. The DQ pad and both DQS pads reach the DRAM end through one
 `dq_channel` each. The testbench `lane` writes 64 bits of PRBS7 through the pads and the channel, turns
-the bus around and reads the next 63 bits of the same period back.
+the bus around and reads back the logic's whole burst of 80 bits, which continues the same sequence,
+taking each word at the read FIFO's write edge.
 
 The shared nets carry the whole byte. `clk_rise` and `clk_fall` drive the samplers of all eight DQ,
 the divider outputs drive all eight pairs of demultiplexers, and Vref feeds all sixteen samplers. The
@@ -47,14 +48,17 @@ Verilator.
 | `vref_code`, `delay_code`, `coarse`, `logic_alignment_ui` | read_centring on the read-path model: read levels and the 64 `rx_vref_dac` taps, the strobe delay of `rx_dqs` behind the channel at codes 0 and 127 with the byte's samplers and demultiplexers (m=8), the coarse step, and the read eye of the model's channel |
 | read sequence | phy_ctrl's `odt_en`, `preamp_en`, `rcv_en`, `div_rst` and `flush_en` edges of a read at the trained codes, in whole UI after its read command, with the gate trained on the undelayed preamble, and the fall of `drive_en` after the last byte of a write |
 
-The lane takes its read sequence from the same training run (see Sequence below). The bench DRAM's
-read preamble is four UI of static low, where the gate opens, followed by two UI of toggles, as many
-edges as the largest alignment (2 UI) that read_centring can pick. Delayed strobe edge j samples data
+The lane takes its read sequence from the same training run (see Sequence below). The bench DRAM
+reads as a DRAM does. Its read preamble is four UI of static low (`PREAMBLE_UI` of the training), where
+the gate opens, followed by as many toggles as phy_ctrl's `READ_TOGGLES` (4), one more than the largest
+alignment that read_centring can pick (`LARGEST_ALIGNMENT`, 3 UI). Delayed strobe edge j samples data
 bit j + alignment, so with the toggles every bit of the burst has its sampling edge at every trainable
 alignment. The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
-its strobe at a normal postamble of one UI (`POSTAMBLE_UI` of the training). The last compared byte
-then leaves the demultiplexers on the burst's own edges at every alignment: at alignment 0 it needs
-strobe edge 78 of the 82.
+its strobe with a postamble of `POSTAMBLE_UI` of the training (3 UI, 1.5 tCK) low. Its DQS and DQ
+drivers then fade out over 200 ps (`release_at` of `dram_dq`), and both DQS legs settle to the
+controller's termination. A gate that closes after that release sees both legs at the same level, so
+a late close shows as extra strobe edges and extra FIFO writes. The testbench takes the toggle count
+and the largest alignment from the logic and keeps no copy of either.
 
 The strobe deck of training runs every code that training asks for at both coarse settings, because
 training can pick either. Training asks for codes 0 and 127, so the deck runs four strobe paths, and
@@ -113,8 +117,12 @@ drive_en reaches the slices through the serialiser, so the testbench applies its
 The logic holds drive_en for one clk_ser cycle after the last byte has entered the serialiser, so the
 DQ driver turns off eight UI after written bit 63 has left the serialiser. The data reaches the pad
 about 725 ps after the serialiser at tt, and without the extra cycle the driver turned off as bit 63
-reached the pad (see the design note on the write postamble). odt_en, preamp_en, rcv_en and
-div_rst reach the slices at the logic's times. The read command is the earliest ck200 rising edge at
+reached the pad (see the design note on the write postamble). odt_en, preamp_en and div_rst reach
+the slices at the logic's times. rcv_en opens and closes `round_trip_s` of the training (1.0 ns)
+later than the logic's times. That is the stated bound on the gate's round trip, from the strobe
+port to the flop that samples the preamble and from the gate flop to rcv_en, which the flow holds.
+flush_en follows its ck800 edge by 100 ps, a flop's clock to output. Placed on the edge itself it
+would race the flush latch, which the same ck800 edge closes, and give one flush pulse more or less. The read command is the earliest ck200 rising edge at
 which the termination comes on after both drivers are off. The DRAM drives bit 0 (latency − 1) ck200
 cycles after the command, the read latency of the logic, and the flight time from the training's
 strobe deck brings it to the pad, as in the logic's read-path model. The enables therefore sit where
@@ -186,12 +194,32 @@ centred on the crossings, that fits between the lowest one and the highest zero 
 holds the opening at 200 mV or more at ss, where the review's fold gave 137 mV and 0.40 UI, so the gap
 to the mask shows while the specification's rows are taken as before.
 
-Read bits are taken from `qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3` at every fourth `clk_rise` edge from the
-eighth after the divider release, which is mid-word for both demultiplexers. The first edge after the
-release is the first preamble toggle, so received bit 2 − a holds read bit 0 at the logic's trained
-alignment a. The testbench compares exactly read bits 0 to 62 (sequence bits 64 to 126) at that
-alignment and at no other. It prints the errors at every alignment from 0 to 2 UI beside them, in
-lines starting `read scan, not judged:`, which no row reads.
+### Read FIFO
+
+The read FIFO (rd_fifo) writes on the falling edge of `ck4_rise` and skips the first write of a
+burst, which holds no new word. Word n holds the received bits 8n to 8n + 7, counted in strobe order
+from the first `clk_rise` edge after the divider release with the preamble toggles included, and it is
+written at `clk_rise` edge 4n + 8. The testbench takes every falling crossing of `ck4_rise` at half VDD
+after the release, drops the first, and reads `qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3` at each of the others.
+
+- The 4 toggles and the 80 bits fill eleven words, ceil((4 + 80) / 8). The last holds the burst's last
+  four strobe edges and the first four flush edges, and the other two flush pulses write it, which is
+  why the flush is six pulses (12 UI).
+- The run goes on until the last word is written and then one word and one UI longer, so the write
+  edge that an extra word would bring falls inside it. A run that ends sooner fails unless it already
+  shows more than eleven words.
+- `fifo_words` counts the writes after the skipped one. A row holds it at exactly 11, so a missing
+  flush pulse, a lost strobe edge or extra edges from a late gate all fail it. The testbench stops only
+  when too few words exist to compare the burst.
+- Received bit k holds data bit k + a − 4 at the trained alignment a, so every data bit from 0 to 79
+  is compared exactly once, at that alignment and no other. `bits_read` counts them. The errors at
+  every alignment from 0 to 3 UI are printed beside them, in lines starting `read scan, not judged:`,
+  which no row reads.
+- At each of the eleven write edges the setup side is the time from the last crossing of half VDD by
+  any of the eight outputs before the edge, and the hold side the time to the first crossing after it.
+  `fifo_setup_ps` and `fifo_hold_ps` are the worst over the outputs and the words. A side that meets no
+  crossing runs to the start or end of the run, and the testbench says so. Both rows ask for 500 ps,
+  which leaves room for the logic's clock tree and the flop's own setup and hold.
 
 The read sampling instant of each compared bit is the `clk_rise` (even bits) or `clk_fall` (odd bits)
 rising crossing of half VDD. The preamp outputs' crossings (`amp_p − amp_n` through zero) are folded
@@ -204,7 +232,10 @@ of the data eye at the sampler inputs.
 |---|---|
 | `bit_errors` | written plus read errors |
 | `write_bit_errors`, `read_bit_errors` | each on its own |
-| `bits_written`, `bits_read` | bits decided and compared, counted as they are compared (64 and 63 when every bit arrives) |
+| `bits_written`, `bits_read` | bits decided and compared, counted as they are compared (64 and 80 when every bit arrives) |
+| `fifo_words` | read FIFO writes after the skipped one (11 for a whole burst) |
+| `fifo_setup_ps`, `fifo_hold_ps` | worst setup and hold of the eight demultiplexer outputs at the FIFO's write edges |
+| `gate_round_trip_ps` | the bound by which rcv_en is placed after the logic's times |
 | `logic_alignment_ui` | the alignment that training found, at which the read bits are compared |
 | `read_strobe_ui` | strobed UI that the DRAM drives from bit 0 on, the logic's burst |
 | `flush_on_ui`, `flush_off_ui` | flush_en's rise and fall after the read command |
