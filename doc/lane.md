@@ -135,46 +135,52 @@ the logic put them against the strobe.
 | 0.3 ns | word 0 latched: the write preamble (DQS low) |
 | 5.3 to 40.3 ns | words 1 to 8 latched: bits 0 to 63 of PRBS7, DQS toggling at the centre of each bit |
 | 11.55 ns | bit 0 leaves the serialiser (10 UI after its ck200 edge) |
-| 40.3 ns | read command, on the ck200 rising edge that latches word 8 |
+| 45.3 ns | read command, on the ck200 rising edge after the one that latches word 8 |
 
 The read then runs as below, in UI after the read command's edge. Times at the pad add the flight
-time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the tt lane run below, except
-flush_en's fall and the edges after it, which are those of the logic with its three-pulse flush (the
-train case on the same tt inputs at a24ac77).
+time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the training at every corner
+in the runs of d770262 below, which agree to the UI at tt, ss and ff.
 
 | UI | event |
 |---|---|
-| 17 to 18 | written bit 63 leaves the serialiser (word 8 latched at 0) |
-| 16 | drive_en falls in the logic |
-| 26 | DQ drivers off (drive_en plus `TX_LATENCY_UI`) |
-| 26.5 | DQS drivers off |
-| 27 | odt_en and preamp_en rise: four slices of each pad to ODT, the pair off, preamps on |
-| 33.5 | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
-| 34 | DRAM read preamble, DQS_t low for 4 UI |
-| 34 + flight | static preamble at the pad |
-| 36 | div_rst falls, while the gate is closed |
-| 38 | rcv_en rises, in the static preamble at the pad |
-| 38 + flight | first preamble toggle at the pad, then one strobe edge a UI |
-| 40 + flight | read bit 0 (bit 64 of the period) at the pad, DQS rising with it |
+| 8 | drive_en falls in the logic, 16 UI after the ck200 edge that latches word 8 |
+| 9 to 10 | written bit 63 leaves the serialiser |
+| 18 | DQ drivers off (drive_en plus `TX_LATENCY_UI`) |
+| 18.5 | DQS drivers off |
+| 25 | odt_en and preamp_en rise: four slices of each pad to ODT, the pair off, preamps on |
+| 31.5 | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
+| 32 | DRAM read preamble, DQS_t low for 4 UI |
+| 33 | div_rst falls, while the gate is closed |
+| 35 | rcv_en rises in the logic |
+| 36.6 | rcv_en rises at the receiver, one round trip (1.0 ns) after the logic, in the static preamble at the pad |
+| 36 + flight | first preamble toggle at the pad, then one strobe edge a UI |
+| 40 + flight | read bit 0 (bit 64 of the sequence) at the pad, DQS rising with it |
 | 120 + flight | read bit 79 ends, postamble (DQS_t low) at the pad |
-| 121 + flight | postamble ends at the pad, the bench DRAM holds DQS_t low to the end of the run |
-| 122 | rcv_en falls, in the postamble at the pad, and flush_en rises |
-| 123 | end of the run |
-| 128 | flush_en falls, after three ck800 pulses |
-| 140 | div_rst rises |
-| 141 | odt_en and preamp_en fall |
+| 122 | rcv_en falls in the logic, and flush_en rises (100 ps after the ck800 edge) |
+| 123 | postamble ends at the DRAM, whose DQS and DQ drivers fade out over 200 ps |
+| 123.6 | rcv_en falls at the receiver, 0.55 UI before the DRAM lets go of DQS at the pad at tt |
+| 124 to 134 | six flush pulses, on the ck800 high phases from 124 |
+| 134 | flush_en falls |
+| 146 | div_rst rises |
+| 147 | odt_en and preamp_en fall |
+| 148 to 149 | end of the run, alignment + 3 UI and a word and a UI after flush_en falls |
 
 The termination and preamps come on three UI ahead of the gate training window (`AHEAD` of
-read_gate), seven UI plus the flight time before the DRAM's static preamble reaches the pad and 13 UI
+read_gate), seven UI plus the flight time before the DRAM's static preamble reaches the pad and 15 UI
 plus the flight time before read bit 0, against the 2 ns that the demux bench gives a preamp before its
-first edge. With the reset latency of six ck200 cycles odt_en rises 27 UI after the command, so a read
-whose command edge is the one at which drive_en falls turns the termination on 17 UI after the driver
-is off. The run ends one UI after the gate closes, or later where the last compared byte leaves the
-demultiplexers later (never at alignments 0 to 2). flush_en is driven at the logic's times, but the
-flush edges leave the delay line after the end of the run, and the divider reset and the termination and
-preamps off lie past it too. The flush bench judges the flush edges and the last word. The testbench prints the whole sequence in
-ns and UI in a line starting `lane sequence:`, and the flush times as `flush_on_ui` and
-`flush_off_ui`, which no row reads.
+first edge. Because odt_en rises 25 UI after the command (27 UI with two toggles), the command edge
+that latches word 8 would turn the termination on before the drivers are off, and the read command
+moves to the next ck200 edge. The gate opens three UI ahead of the first preamble sample that reads high, which is two
+to three UI ahead of the first toggle at the pad, depending on where the flight time falls within a UI.
+It closes 87 UI after it opens, and the DRAM's strobe runs 87 UI from its first toggle to its release,
+so the round trip takes the same share from both ends. With the flight at tt (1.15 UI) the gate opens
+343 ps ahead of the first toggle at the pad and closes 343 ps ahead of the DRAM's release there. A
+flight just past a whole UI would leave about 256 ps at each end. The flush pulses reach the
+strobe path while the gate is still open, which does no harm, because the receiver's output stays high
+through the postamble's low. The testbench prints the whole sequence in ns and UI in a line starting
+`lane sequence:`, the gate at the logic's times and at the receiver with its margin to the DRAM's
+release in a line starting `read gate:`, and the flush times as `flush_on_ui` and `flush_off_ui`,
+which no row reads.
 
 ### Figures
 
