@@ -81,3 +81,21 @@ def test_gate_timing_reads_the_localparams():
 def test_gate_timing_without_flush_fails():
     with pytest.raises(SimulationError):
         flush.gate_timing("  localparam int LEAD   = 2;\n  localparam int DRAIN  = 12;\n")
+
+
+# BURST PATTERN
+
+@pytest.mark.parametrize("edges", [20, 18])
+def test_pattern_marks_the_last_word_and_idles_high(edges):
+    bits = flush.pattern(edges, 16)
+    assert len(bits) == edges + 16
+    assert bits[edges:] == [1] * 16
+    last = 8 * ((edges - 1) // 8)
+    assert sum(bits[last + k] != bits[last + k - 8] for k in range(8)) >= 7
+    assert 0 < sum(bits[last:last + 8]) < 8
+
+
+def test_strobe_ends_low_at_the_postamble():
+    true, complement = flush.strobe_bits(4)
+    assert true[-1] == 0 and complement[-1] == 1
+    assert true[flush.IDLE_UI + flush.PREAMBLE_UI:][:4] == [1, 0, 1, 0]
