@@ -268,9 +268,51 @@ those centres, 64 for 64 written bits, and each is placed against the nearest ce
 
 ## Results
 
+### Whole burst into the FIFO
+
+The figures below come from `signoff sim signoff/slice.toml lane --corner CORNER` at d770262, one run a
+corner side by side, on the schematic cells with the extracted delay line. The logic trains alignments
+0 to 3 with four preamble toggles, rcv_en sits one round trip (1.0 ns) after the logic's times, the
+DRAM lets go of the bus after a three-UI postamble, and six flush pulses write the last word. Each corner
+simulates 64 bits written and 80 read and compared, which proves no error rate.
+
+| figure | tt | ss | ff | specification or target |
+|---|---|---|---|---|
+| `zq_pu_code`, `zq_pd_code` | 31, 31 | 62, 63 | 7, 11 | |
+| `vref_code`, `coarse`, `delay_code`, `logic_alignment_ui` | 28, 0, 68, 2 | 28, 0, 57, 3 | 28, 0, 40, 1 | |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses`, `strobe_pulse_min_v` | 0, 0, 1.20 | 0, 0, 1.14 | 0, 0, 1.26 | 0, 0 |
+| `bit_errors` | 0 | 0 | 0 | 0 |
+| `bits_written`, `bits_read` | 64, 80 | 64, 80 | 64, 80 | 64, 63 or more |
+| read scan, errors at alignments 0, 1, 2, 3 (not judged) | 42, 41, 0, 41 | 36, 42, 41, 0 | 41, 0, 41, 42 | |
+| `fifo_words` | 11 | 11 | 11 | exactly 11 |
+| `fifo_setup_ps`, `fifo_hold_ps` | 2,250, 2,180 | 2,149, 2,291 | 2,325, 2,041 | at least 500 each |
+| `read_setup_ps`, `read_hold_ps` | 199.9, 245.1 | 111.2, 236.6 | 212.6, 224.5 | |
+| `read_centre_offset_ui` | 0.03615 | 0.1003 | 0.009473 | at most 0.1 (missed at ss) |
+| `write_eye_height_mv`, `write_eye_width_ui` | 363.3, 0.8249 | 328.0, 0.7846 | 396.9, 0.8402 | at least 200, 0.55 at ss |
+| `write_mask_opening_mv`, `write_mask_width_ui` | 120.3, 0.3684 | 99.47, 0.3164 | 129.1, 0.3953 | at least 200 at ss (stretch) |
+| `write_energy_pj` | 2.401 | 2.153 | 2.658 | at most 15 at tt |
+| `write_dqs_offset_ui`, `write_dqs_mean_offset_ps` | 0.08192, −26.23 | 0.09145, −29.47 | 0.08207, −23.91 | at most 0.1 |
+| `eye_height_error_pct`, `eye_width_error_pct` | 6.434, 5.095 | 4.934, 9.356 | 7.586, 5.436 | at most 20 |
+| `cpu_s`, `cpu_lane_transient_s` | 2,482, 1,775 | 2,506, 1,793 | 2,447, 1,763 | 900 a corner (plan) |
+
+- At every corner the FIFO is written after clk_rise edges 8, 12 ... 48, eleven words after the
+  skipped write at edge 4, and every data bit is compared once at the trained alignment. The last
+  write's hold side meets no crossing before the end of the run, and the testbench says so. The worst
+  hold comes from an earlier word.
+- The FIFO's setup and hold leave more than 1.5 ns each over the rows' 500 ps at every corner.
+- The gate closes 342 ps (ss, ff) and 343 ps (tt) before the DRAM's release reaches the pad, and no
+  extra strobe edge or FIFO write appears.
+- At ss `read_centre_offset` misses by 0.0003 UI. Read bit 0 is sampled by the first falling strobe
+  edge after the static preamble at alignment 3, and that edge comes about 100 ps early (see the design
+  note on read bit 0 at alignment 3). Without bit 0 the offset would be about 0.054 UI.
+- The lane transient now runs to 148 UI after its read command (149 at ss), 137.8 ns at tt against
+  117.2 ns before, and took 7,017 time points and 29,398 iterations at tt (1,909 s of analysis in
+  ngspice's count) with the three corners and other simulations sharing the machine.
+
 ### Read sequence from the logic
 
-With the read sequence taken from phy_ctrl (termination, preamps, gate and divider reset at the
+The tables from here on are earlier runs, with two preamble toggles, a one-UI postamble and 63 bits
+compared. With the read sequence taken from phy_ctrl (termination, preamps, gate and divider reset at the
 logic's times, the driver held one clk_ser cycle after the write, the DRAM's whole 80-bit burst and a
 one-UI postamble), `signoff sim signoff/slice.toml lane --corner tt` at 8addf9a gave the figures
 below, on the schematics with the extracted delay line. The run simulates 64 bits written and 63 read
@@ -528,3 +570,7 @@ the energy by 0.3 % or less but predates the read centre offset and the mask fig
 at the default chgtol was made for those. The crossed corners and the extracted delay line were not run
 in the lane.
 
+
+With the whole burst, the crossed corners were not run, and no whole lane run placed rcv_en at the
+logic's own times for comparison. The burst deck of the design note on read bit 0 at alignment 3 made
+that comparison on the strobe path alone at ss.
