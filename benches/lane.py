@@ -79,7 +79,7 @@ def schedule(codes):
     strobe reaches the pad one flight time after each drive edge, as in the logic's read-path model. Its
     drivers let go of the bus once the postamble ends. rcv_en opens and closes codes["round_trip_s"] after
     the logic's edges (gate_open and gate_close), the bound on the gate's round trip from the strobe port
-    to the sampling flop and from the gate flop to the pad; every other enable keeps the logic's time.
+    to the sampling flop and from the gate flop to rcv_en. Every other enable keeps the logic's time.
     """
     last_word = CLOCK_START + LAST_WORD * WORD
     turn = last_word + codes["drive_off_s"] + TX_LATENCY_UI * UI
