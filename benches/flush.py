@@ -359,9 +359,8 @@ def main():
         writes = [int(np.count_nonzero(rise_all < moment)) for moment in writes[writes > release]]
         write_note = ("rd_clk (ck4_rise) rises after clk_rise edges " + ", ".join(map(str, writes))
                       if writes else "rd_clk (ck4_rise) never rises")
-        print(f"{label}: last word on strobe edges {8 * word + 1} to {8 * word + 8} (burst bits "
-              f"{8 * word - toggles} to {8 * word + 7 - toggles} plus the alignment, the last "
-              f"{8 * word + 8 - edges_sent} on flush edges), "
+        print(f"{label}: last word on strobe edges {8 * word + 1} to {8 * word + 8}, the last "
+              f"{8 * word + 8 - edges_sent} of them flush edges, "
               f"{''.join(map(str, bits))} against {''.join(map(str, wanted_bits))} sent, {wrong} errors; read "
               f"at clk_rise edge {read + 1}, strobe edge {2 * read + 1}, {needed} edges after the DRAM's last; the "
               f"outputs hold it from clk_rise edge {earliest + 1}; {write_note}", flush=True)
