@@ -12,7 +12,16 @@ The cause is the first strobe pulse. After four UI of static low the channel del
 pulse, and the strobe path narrows it further, so the first clk_rise pulse is 427 ps wide at ss against
 644 ps in steady state, and clk_fall 0 comes about 100 ps ahead of the steady grid. At tt the same pulse
 is 514 ps wide and clk_fall 0 is about 46 ps early. At alignment 2 or below, bit 0 falls on the third
-edge or later, which has nearly settled. Bit 0 also follows the long idle-high run before the burst, so
+edge or later, which has nearly settled.
+
+Against the grid of the settled edges (a straight line through edges 10 to 29 of each clock), the first
+edges of the ss lane run lie as below. Positive is late.
+
+| edge | clk_rise | clk_fall |
+|---|---|---|
+| 0 | +139.6 ps | −78.0 ps |
+| 1 | +25.5 ps | −3.8 ps |
+| 2 | +6.4 ps | −4.2 ps | Bit 0 also follows the long idle-high run before the burst, so
 its own crossing comes late, which cuts the setup side a little more.
 
 The late gate is not the cause. A burst deck of rx_dqs behind the channel at ss, coarse low and code 57,
@@ -26,7 +35,8 @@ The lane judges what the logic trained and keeps bit 0 in the figure. The fix be
 sequence or the strobe path, and it is not made here:
 
 - Six preamble toggles (`READ_TOGGLES` 6, still even, so the window and the burst stay whole even UI)
-  would put bit 0 at alignment 3 on edge 3, the second falling edge after the static preamble.
+  would put bit 0 at alignment 3 on edge 3, the second falling edge after the static preamble, which
+  lies 3.8 ps off the grid at ss.
 - A toggling start of the preamble, or a shorter static part, would let the channel settle before the
   first sampled edge.
 - Read centring on the loop model could include the first edges' settling, so that training sees the
