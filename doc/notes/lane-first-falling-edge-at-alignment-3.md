@@ -15,9 +15,10 @@ is 514 ps wide and clk_fall 0 is about 46 ps early. At alignment 2 or below, bit
 edge or later, which has nearly settled.
 
 Against the grid of the settled edges (a straight line through edges 10 to 29 of each clock), the first
-edges of the ss lane run lie as below. Positive is late.
+edges of the ss lane run lie as below. Strobe edge 2k becomes clk_rise edge k and strobe edge 2k + 1
+becomes clk_fall edge k. Positive is late.
 
-| edge | clk_rise | clk_fall |
+| clock edge | clk_rise | clk_fall |
 |---|---|---|
 | 0 | +139.6 ps | −78.0 ps |
 | 1 | +25.5 ps | −3.8 ps |
