@@ -303,7 +303,7 @@ simulates 64 bits written and 80 read and compared, which proves no error rate.
 - The gate closes 342 ps (ss, ff) and 343 ps (tt) before the DRAM's release reaches the pad, and no
   extra strobe edge or FIFO write appears.
 - At ss `read_centre_offset` misses by 0.0003 UI. Read bit 0 is sampled by the first falling strobe
-  edge after the static preamble at alignment 3, and that edge comes about 100 ps early (see the design
+  edge after the static preamble at alignment 3, and that edge comes 78 ps early (see the design
   note on read bit 0 at alignment 3). Without bit 0 the offset would be about 0.054 UI.
 - The lane transient now runs to 148 UI after its read command (149 at ss), 137.8 ns at tt against
   117.2 ns before, and took 7,017 time points and 29,398 iterations at tt (1,909 s of analysis in

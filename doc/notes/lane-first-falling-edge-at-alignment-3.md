@@ -10,9 +10,9 @@ is 274 ps. Without bit 0 the offset would be about 0.054 UI.
 
 The cause is the first strobe pulse. After four UI of static low the channel delivers a narrow first
 pulse, and the strobe path narrows it further, so the first clk_rise pulse is 427 ps wide at ss against
-644 ps in steady state, and clk_fall 0 comes about 100 ps ahead of the steady grid. At tt the same pulse
-is 514 ps wide and clk_fall 0 is about 46 ps early. At alignment 2 or below, bit 0 falls on the third
-edge or later, which has nearly settled.
+644 ps in steady state, and clk_fall 0 comes 78 ps ahead of the settled grid. At tt the same pulse is
+514 ps wide and clk_fall 0 is 30 ps early. At alignment 2 or below, bit 0 falls on the third edge or
+later, which has nearly settled.
 
 Against the grid of the settled edges (a straight line through edges 10 to 29 of each clock), the first
 edges of the ss lane run lie as below. Strobe edge 2k becomes clk_rise edge k and strobe edge 2k + 1
@@ -22,8 +22,10 @@ becomes clk_fall edge k. Positive is late.
 |---|---|---|
 | 0 | +139.6 ps | −78.0 ps |
 | 1 | +25.5 ps | −3.8 ps |
-| 2 | +6.4 ps | −4.2 ps | Bit 0 also follows the long idle-high run before the burst, so
-its own crossing comes late, which cuts the setup side a little more.
+| 2 | +6.4 ps | −4.2 ps |
+
+Bit 0 also follows the long idle-high run before the burst, so its own crossing comes late, which cuts
+the setup side a little more.
 
 The late gate is not the cause. A burst deck of rx_dqs behind the channel at ss, coarse low and code 57,
 with the gate opened 342 ps ahead of the first toggle (as the lane places it after the 1.0 ns round
