@@ -300,6 +300,10 @@ simulates 64 bits written and 80 read and compared, which proves no error rate.
   write's hold side meets no crossing before the end of the run, and the testbench says so. The worst
   hold comes from an earlier word.
 - The FIFO's setup and hold leave more than 1.5 ns each over the rows' 500 ps at every corner.
+- The flush bench, which no row reads, follows the same toggles, postamble and flush. Run with
+  `signoff sim signoff/slice.toml flush --corner CORNER` at cd8a6a2 on tt, ss and ff, it gave six
+  flush pulses at both of its settings, no runt, and the last word (four burst edges and four flush
+  edges) without error at every corner.
 - The gate closes 342 ps (ss, ff) and 343 ps (tt) before the DRAM's release reaches the pad, and no
   extra strobe edge or FIFO write appears.
 - At ss `read_centre_offset` misses by 0.0003 UI. Read bit 0 is sampled by the first falling strobe
