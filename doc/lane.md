@@ -51,14 +51,17 @@ Verilator.
 The lane takes its read sequence from the same training run (see Sequence below). The bench DRAM
 reads as a DRAM does. Its read preamble is four UI of static low (`PREAMBLE_UI` of the training), where
 the gate opens, followed by as many toggles as phy_ctrl's `READ_TOGGLES` (4), one more than the largest
-alignment that read_centring can pick (`LARGEST_ALIGNMENT`, 3 UI). Delayed strobe edge j samples data
-bit j + alignment, so with the toggles every bit of the burst has its sampling edge at every trainable
-alignment. The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
+alignment that read_centring can pick (`LARGEST_ALIGNMENT`, 3 UI). Counting from the first toggle,
+delayed strobe edge j samples data bit j + alignment − 4, so every bit of the burst has its sampling
+edge at every trainable alignment. The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
 its strobe with a postamble of `POSTAMBLE_UI` of the training (3 UI, 1.5 tCK) low. Its DQS and DQ
 drivers then fade out over 200 ps (`release_at` of `dram_dq`), and both DQS legs settle to the
-controller's termination. A gate that closes after that release sees both legs at the same level, so
-a late close shows as extra strobe edges and extra FIFO writes. The testbench takes the toggle count
-and the largest alignment from the logic and keeps no copy of either.
+controller's termination. A gate that is still open then sees a difference within a few tens of mV of
+zero, and the receiver shows a late close only if it toggles on it. In our runs it did not (see the
+design note on a late gate close), so `fifo_words` catches lost and extra strobe or flush edges, while
+the late close itself is seen in the margin that the testbench prints between the gate's close and the
+DRAM's release at the pad. The testbench takes the toggle count and the largest alignment from the
+logic and keeps no copy of either.
 
 The strobe deck of training runs every code that training asks for at both coarse settings, because
 training can pick either. Training asks for codes 0 and 127, so the deck runs four strobe paths, and
@@ -215,7 +218,7 @@ after the release, drops the first, and reads `qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3` 
   edge that an extra word would bring falls inside it. A run that ends sooner fails unless it already
   shows more than eleven words.
 - `fifo_words` counts the writes after the skipped one. A row holds it at exactly 11, so a missing
-  flush pulse, a lost strobe edge or extra edges from a late gate all fail it. The testbench stops only
+  flush pulse, a lost strobe edge or an extra pulse fail it. The testbench stops only
   when too few words exist to compare the burst.
 - Received bit k holds data bit k + a − 4 at the trained alignment a, so every data bit from 0 to 79
   is compared exactly once, at that alignment and no other. `bits_read` counts them. The errors at
