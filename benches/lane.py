@@ -178,6 +178,14 @@ def print_sequence(timing, flight, stop):
         if math.isfinite(moment)), flush=True)
 
 
+def gate_margins(timing, flight):
+    """Time (s) from rcv_en's rise at the receiver to the first preamble toggle at the pad, and from its
+    fall to the DRAM's release of DQS at the pad. A negative margin is a gate that opens after the first
+    toggle or closes after the release."""
+    return (timing["first_edge"] + flight - timing["gate_open"],
+            timing["dram_release"] + flight - timing["gate_close"])
+
+
 def print_gate(timing, codes, stop):
     """rcv_en at the logic's times and where the lane places it, and the close against the DRAM's release
     of DQS at the pad."""
@@ -659,6 +667,9 @@ def main():
     if codes["alignment"] not in alignments:
         raise SimulationError(f"the logic trained alignment {codes['alignment']}, outside {list(alignments)}")
     report("gate_round_trip_ps", codes["round_trip_s"] * 1e12)
+    opening, closing = gate_margins(schedule(codes), codes["flight_s"])
+    report("gate_open_margin_ps", opening * 1e12)
+    report("gate_close_margin_ps", closing * 1e12)
 
     # the model first, so that a model failure ends the bench before the long run
     model = model_eye(where, codes)

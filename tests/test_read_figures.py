@@ -127,3 +127,31 @@ def test_fifo_words_follow_the_toggles():
     assert lane.fifo_words(codes(0)) == 11
     assert lane.fifo_words({"read_toggles": 2, "burst_bits": BURST}) == 11
     assert lane.fifo_words({"read_toggles": 0, "burst_bits": BURST}) == 10
+
+
+# READ GATE AGAINST THE STROBE AT THE PAD
+
+def gate_codes(round_trip):
+    names = ["odt_on", "odt_off", "preamp_on", "preamp_off", "enable", "disable", "release", "reset",
+             "flush_on", "flush_off"]
+    times = dict(zip(names, [25, 147, 25, 147, 35, 122, 33, 146, 122, 134]))
+    found = {f"{name}_s": ui * UI for name, ui in times.items()}
+    found.update(drive_off_s=16 * UI, latency=6, read_toggles=TOGGLES, burst_bits=BURST, round_trip_s=round_trip)
+    return found
+
+
+def test_gate_margins_known_answer():
+    # the first toggle reaches the pad 37.15 UI after the command and the release 124.15 UI after it
+    flight = 1.15 * UI
+    opening, closing = lane.gate_margins(lane.schedule(gate_codes(1e-9)), flight)
+    assert opening == pytest.approx(37.15 * UI - 35 * UI - 1e-9)
+    assert closing == pytest.approx(124.15 * UI - 122 * UI - 1e-9)
+
+
+def test_gate_margins_go_negative_for_a_late_gate():
+    opening, closing = lane.gate_margins(lane.schedule(gate_codes(2e-9)), 1.15 * UI)
+    assert opening < 0 and closing < 0
+    # a longer flight moves both ends of the strobe later, so the open margin grows with the close margin
+    later = lane.gate_margins(lane.schedule(gate_codes(2e-9)), 1.5 * UI)
+    assert later[0] - opening == pytest.approx(0.35 * UI)
+    assert later[1] - closing == pytest.approx(0.35 * UI)

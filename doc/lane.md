@@ -245,6 +245,7 @@ of the data eye at the sampler inputs.
 | `fifo_words` | read FIFO writes after the skipped one (11 for a whole burst) |
 | `fifo_setup_ps`, `fifo_hold_ps` | worst setup and hold of the eight demultiplexer outputs at the FIFO's write edges |
 | `gate_round_trip_ps` | the bound by which rcv_en is placed after the logic's times |
+| `gate_open_margin_ps`, `gate_close_margin_ps` | rcv_en at the receiver ahead of the first preamble toggle at the pad, and ahead of the DRAM's release of DQS there (negative when late) |
 | `logic_alignment_ui` | the alignment that training found, at which the read bits are compared |
 | `read_strobe_ui` | strobed UI that the DRAM drives from bit 0 on, the logic's burst |
 | `flush_on_ui`, `flush_off_ui` | flush_en's rise and fall after the read command |
@@ -308,7 +309,10 @@ simulates 64 bits written and 80 read and compared, which proves no error rate.
   flush pulses at both of its settings, no runt, and the last word (four burst edges and four flush
   edges) without error at every corner.
 - The gate closes 342 ps (ss, ff) and 343 ps (tt) before the DRAM's release reaches the pad, and no
-  extra strobe edge or FIFO write appears.
+  extra strobe edge or FIFO write appears. It opens by the same margin ahead of the first toggle,
+  because the gate's span and the strobe's both run 87 UI. The runs printed these in their `read gate:`
+  line. The figures `gate_open_margin_ps` and `gate_close_margin_ps` were added after them and have not
+  been run.
 - At ss `read_centre_offset` misses by 0.0003 UI. Read bit 0 is sampled by the first falling strobe
   edge after the static preamble at alignment 3, and that edge comes 78 ps early (see the design
   note on read bit 0 at alignment 3). Without bit 0 the offset would be about 0.054 UI.

@@ -25,6 +25,7 @@ which would shift the divider and the last words. A noiseless transient can't sh
 
 - `fifo_words` is kept for what it does catch: a lost strobe edge, a missing flush pulse or an extra
   pulse.
-- The lane prints, in its `read gate:` line, where rcv_en closes against the DRAM's release at the pad
-  after the round trip (342 ps before it at ss and ff, 343 ps at tt). A row on that margin, or on the
-  flow's round trip against the postamble, would judge the late close itself.
+- The lane prints where rcv_en closes against the DRAM's release at the pad after the round trip, as
+  `gate_close_margin_ps` (342 ps before it at ss and ff, 343 ps at tt, from the runs' `read gate:`
+  line), and where it opens against the first toggle, as `gate_open_margin_ps`. A row on those
+  margins, or on the flow's round trip against the postamble, would judge the late close itself.
