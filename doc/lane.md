@@ -310,9 +310,12 @@ simulates 64 bits written and 80 read and compared, which proves no error rate.
   edges) without error at every corner.
 - The gate closes 342 ps (ss, ff) and 343 ps (tt) before the DRAM's release reaches the pad, and no
   extra strobe edge or FIFO write appears. It opens by the same margin ahead of the first toggle,
-  because the gate's span and the strobe's both run 87 UI. The runs printed these in their `read gate:`
-  line. The figures `gate_open_margin_ps` and `gate_close_margin_ps` were added after them and have not
-  been run.
+  because the gate's span and the strobe's both run 87 UI. The runs at 849eab5 print both as
+  `gate_open_margin_ps` and `gate_close_margin_ps` (343.1 ps at tt, 342 at ss, 341.5 at ff).
+- The three corners were run again at 849eab5, which adds the two margin figures and changes no
+  other part of the lane testbench. Every other figure came out the same to the printed digits, and
+  the CPU times were 2,177, 2,116 and 2,083 s (lane transient 1,578, 1,538 and 1,502 s) at tt, ss and
+  ff on a quieter machine.
 - At ss `read_centre_offset` misses by 0.0003 UI. Read bit 0 is sampled by the first falling strobe
   edge after the static preamble at alignment 3, and that edge comes 78 ps early (see the design
   note on read bit 0 at alignment 3). Without bit 0 the offset would be about 0.054 UI.

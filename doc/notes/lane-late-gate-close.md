@@ -26,6 +26,6 @@ which would shift the divider and the last words. A noiseless transient can't sh
 - `fifo_words` is kept for what it does catch: a lost strobe edge, a missing flush pulse or an extra
   pulse.
 - The lane prints where rcv_en closes against the DRAM's release at the pad after the round trip, as
-  `gate_close_margin_ps` (342 ps before it at ss and ff, 343 ps at tt, from the runs' `read gate:`
-  line), and where it opens against the first toggle, as `gate_open_margin_ps`. A row on those
+  `gate_close_margin_ps` (343.1 ps at tt, 342 ps at ss, 341.5 ps at ff in the lane runs of 849eab5),
+  and where it opens against the first toggle, as `gate_open_margin_ps`, which is the same. A row on those
   margins, or on the flow's round trip against the postamble, would judge the late close itself.
