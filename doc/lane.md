@@ -5,7 +5,8 @@ The lane is DQ0 of the byte slice with both DQS directions, every block as trans
 supply from the board through `pdn_vdd` and its VDDQ and VSSQ through `pdn_vddq`, whose on-die
 decoupling is made of `decap_unit`. The DQ pad and both DQS pads reach the DRAM end through one
 `dq_channel` each. The testbench `lane` writes 64 bits of PRBS7 through the pads and the channel, turns
-the bus around and reads the next 63 bits of the same period back.
+the bus around and reads back the logic's whole burst of 80 bits, which continues the same sequence,
+taking each word at the read FIFO's write edge.
 
 The shared nets carry the whole byte. `clk_rise` and `clk_fall` drive the samplers of all eight DQ,
 the divider outputs drive all eight pairs of demultiplexers, and Vref feeds all sixteen samplers. The
@@ -47,14 +48,20 @@ Verilator.
 | `vref_code`, `delay_code`, `coarse`, `logic_alignment_ui` | read_centring on the read-path model: read levels and the 64 `rx_vref_dac` taps, the strobe delay of `rx_dqs` behind the channel at codes 0 and 127 with the byte's samplers and demultiplexers (m=8), the coarse step, and the read eye of the model's channel |
 | read sequence | phy_ctrl's `odt_en`, `preamp_en`, `rcv_en`, `div_rst` and `flush_en` edges of a read at the trained codes, in whole UI after its read command, with the gate trained on the undelayed preamble, and the fall of `drive_en` after the last byte of a write |
 
-The lane takes its read sequence from the same training run (see Sequence below). The bench DRAM's
-read preamble is four UI of static low, where the gate opens, followed by two UI of toggles, as many
-edges as the largest alignment (2 UI) that read_centring can pick. Delayed strobe edge j samples data
-bit j + alignment, so with the toggles every bit of the burst has its sampling edge at every trainable
-alignment. The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
-its strobe at a normal postamble of one UI (`POSTAMBLE_UI` of the training). The last compared byte
-then leaves the demultiplexers on the burst's own edges at every alignment: at alignment 0 it needs
-strobe edge 78 of the 82.
+The lane takes its read sequence from the same training run (see Sequence below). The bench DRAM
+reads as a DRAM does. Its read preamble is four UI of static low (`PREAMBLE_UI` of the training), where
+the gate opens, followed by as many toggles as phy_ctrl's `READ_TOGGLES` (4), one more than the largest
+alignment that read_centring can pick (`LARGEST_ALIGNMENT`, 3 UI). Counting from the first toggle,
+delayed strobe edge j samples data bit j + alignment − 4, so every bit of the burst has its sampling
+edge at every trainable alignment. The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
+its strobe with a postamble of `POSTAMBLE_UI` of the training (3 UI, 1.5 tCK) low. Its DQS and DQ
+drivers then fade out over 200 ps (`release_at` of `dram_dq`), and both DQS legs settle to the
+controller's termination. A gate that is still open then sees a difference within a few tens of mV of
+zero, and the receiver shows a late close only if it toggles on it. In our runs it did not (see the
+design note on a late gate close), so `fifo_words` catches lost and extra strobe or flush edges, while
+the late close itself is seen in the margin that the testbench prints between the gate's close and the
+DRAM's release at the pad. The testbench takes the toggle count and the largest alignment from the
+logic and keeps no copy of either.
 
 The strobe deck of training runs every code that training asks for at both coarse settings, because
 training can pick either. Training asks for codes 0 and 127, so the deck runs four strobe paths, and
@@ -113,8 +120,12 @@ drive_en reaches the slices through the serialiser, so the testbench applies its
 The logic holds drive_en for one clk_ser cycle after the last byte has entered the serialiser, so the
 DQ driver turns off eight UI after written bit 63 has left the serialiser. The data reaches the pad
 about 725 ps after the serialiser at tt, and without the extra cycle the driver turned off as bit 63
-reached the pad (see the design note on the write postamble). odt_en, preamp_en, rcv_en and
-div_rst reach the slices at the logic's times. The read command is the earliest ck200 rising edge at
+reached the pad (see the design note on the write postamble). odt_en, preamp_en and div_rst reach
+the slices at the logic's times. rcv_en opens and closes `round_trip_s` of the training (1.0 ns)
+later than the logic's times. That is the stated bound on the gate's round trip, from the strobe
+port to the flop that samples the preamble and from the gate flop to rcv_en, which the flow holds.
+flush_en follows its ck800 edge by 100 ps, a flop's clock to output. Placed on the edge itself it
+would race the flush latch, which the same ck800 edge closes, and give one flush pulse more or less. The read command is the earliest ck200 rising edge at
 which the termination comes on after both drivers are off. The DRAM drives bit 0 (latency − 1) ck200
 cycles after the command, the read latency of the logic, and the flight time from the training's
 strobe deck brings it to the pad, as in the logic's read-path model. The enables therefore sit where
@@ -127,46 +138,52 @@ the logic put them against the strobe.
 | 0.3 ns | word 0 latched: the write preamble (DQS low) |
 | 5.3 to 40.3 ns | words 1 to 8 latched: bits 0 to 63 of PRBS7, DQS toggling at the centre of each bit |
 | 11.55 ns | bit 0 leaves the serialiser (10 UI after its ck200 edge) |
-| 40.3 ns | read command, on the ck200 rising edge that latches word 8 |
+| 45.3 ns | read command, on the ck200 rising edge after the one that latches word 8 |
 
 The read then runs as below, in UI after the read command's edge. Times at the pad add the flight
-time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the tt lane run below, except
-flush_en's fall and the edges after it, which are those of the logic with its three-pulse flush (the
-train case on the same tt inputs at a24ac77).
+time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the training at every corner
+in the runs of d770262 below, which agree to the UI at tt, ss and ff.
 
 | UI | event |
 |---|---|
-| 17 to 18 | written bit 63 leaves the serialiser (word 8 latched at 0) |
-| 16 | drive_en falls in the logic |
-| 26 | DQ drivers off (drive_en plus `TX_LATENCY_UI`) |
-| 26.5 | DQS drivers off |
-| 27 | odt_en and preamp_en rise: four slices of each pad to ODT, the pair off, preamps on |
-| 33.5 | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
-| 34 | DRAM read preamble, DQS_t low for 4 UI |
-| 34 + flight | static preamble at the pad |
-| 36 | div_rst falls, while the gate is closed |
-| 38 | rcv_en rises, in the static preamble at the pad |
-| 38 + flight | first preamble toggle at the pad, then one strobe edge a UI |
-| 40 + flight | read bit 0 (bit 64 of the period) at the pad, DQS rising with it |
+| 8 | drive_en falls in the logic, 16 UI after the ck200 edge that latches word 8 |
+| 9 to 10 | written bit 63 leaves the serialiser |
+| 18 | DQ drivers off (drive_en plus `TX_LATENCY_UI`) |
+| 18.5 | DQS drivers off |
+| 25 | odt_en and preamp_en rise: four slices of each pad to ODT, the pair off, preamps on |
+| 31.5 | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
+| 32 | DRAM read preamble, DQS_t low for 4 UI |
+| 33 | div_rst falls, while the gate is closed |
+| 35 | rcv_en rises in the logic |
+| 36.6 | rcv_en rises at the receiver, one round trip (1.0 ns) after the logic, in the static preamble at the pad |
+| 36 + flight | first preamble toggle at the pad, then one strobe edge a UI |
+| 40 + flight | read bit 0 (bit 64 of the sequence) at the pad, DQS rising with it |
 | 120 + flight | read bit 79 ends, postamble (DQS_t low) at the pad |
-| 121 + flight | postamble ends at the pad, the bench DRAM holds DQS_t low to the end of the run |
-| 122 | rcv_en falls, in the postamble at the pad, and flush_en rises |
-| 123 | end of the run |
-| 128 | flush_en falls, after three ck800 pulses |
-| 140 | div_rst rises |
-| 141 | odt_en and preamp_en fall |
+| 122 | rcv_en falls in the logic, and flush_en rises (100 ps after the ck800 edge) |
+| 123 | postamble ends at the DRAM, whose DQS and DQ drivers fade out over 200 ps |
+| 123.6 | rcv_en falls at the receiver, 0.55 UI before the DRAM lets go of DQS at the pad at tt |
+| 124 to 134 | six flush pulses, on the ck800 high phases from 124 |
+| 134 | flush_en falls |
+| 146 | div_rst rises |
+| 147 | odt_en and preamp_en fall |
+| 148 to 149 | end of the run, alignment + 3 UI and a word and a UI after flush_en falls |
 
 The termination and preamps come on three UI ahead of the gate training window (`AHEAD` of
-read_gate), seven UI plus the flight time before the DRAM's static preamble reaches the pad and 13 UI
+read_gate), seven UI plus the flight time before the DRAM's static preamble reaches the pad and 15 UI
 plus the flight time before read bit 0, against the 2 ns that the demux bench gives a preamp before its
-first edge. With the reset latency of six ck200 cycles odt_en rises 27 UI after the command, so a read
-whose command edge is the one at which drive_en falls turns the termination on 17 UI after the driver
-is off. The run ends one UI after the gate closes, or later where the last compared byte leaves the
-demultiplexers later (never at alignments 0 to 2). flush_en is driven at the logic's times, but the
-flush edges leave the delay line after the end of the run, and the divider reset and the termination and
-preamps off lie past it too. The flush bench judges the flush edges and the last word. The testbench prints the whole sequence in
-ns and UI in a line starting `lane sequence:`, and the flush times as `flush_on_ui` and
-`flush_off_ui`, which no row reads.
+first edge. Because odt_en rises 25 UI after the command (27 UI with two toggles), the command edge
+that latches word 8 would turn the termination on before the drivers are off, and the read command
+moves to the next ck200 edge. The gate opens three UI ahead of the first preamble sample that reads high, which is two
+to three UI ahead of the first toggle at the pad, depending on where the flight time falls within a UI.
+It closes 87 UI after it opens, and the DRAM's strobe runs 87 UI from its first toggle to its release,
+so the round trip takes the same share from both ends. With the flight at tt (1.15 UI) the gate opens
+343 ps ahead of the first toggle at the pad and closes 343 ps ahead of the DRAM's release there. A
+flight just past a whole UI would leave about 256 ps at each end. The flush pulses reach the
+strobe path while the gate is still open, which does no harm, because the receiver's output stays high
+through the postamble's low. The testbench prints the whole sequence in ns and UI in a line starting
+`lane sequence:`, the gate at the logic's times and at the receiver with its margin to the DRAM's
+release in a line starting `read gate:`, and the flush times as `flush_on_ui` and `flush_off_ui`,
+which no row reads.
 
 ### Figures
 
@@ -186,12 +203,32 @@ centred on the crossings, that fits between the lowest one and the highest zero 
 holds the opening at 200 mV or more at ss, where the review's fold gave 137 mV and 0.40 UI, so the gap
 to the mask shows while the specification's rows are taken as before.
 
-Read bits are taken from `qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3` at every fourth `clk_rise` edge from the
-eighth after the divider release, which is mid-word for both demultiplexers. The first edge after the
-release is the first preamble toggle, so received bit 2 − a holds read bit 0 at the logic's trained
-alignment a. The testbench compares exactly read bits 0 to 62 (sequence bits 64 to 126) at that
-alignment and at no other. It prints the errors at every alignment from 0 to 2 UI beside them, in
-lines starting `read scan, not judged:`, which no row reads.
+### Read FIFO
+
+The read FIFO (rd_fifo) writes on the falling edge of `ck4_rise` and skips the first write of a
+burst, which holds no new word. Word n holds the received bits 8n to 8n + 7, counted in strobe order
+from the first `clk_rise` edge after the divider release with the preamble toggles included, and it is
+written at `clk_rise` edge 4n + 8. The testbench takes every falling crossing of `ck4_rise` at half VDD
+after the release, drops the first, and reads `qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3` at each of the others.
+
+- The 4 toggles and the 80 bits fill eleven words, ceil((4 + 80) / 8). The last holds the burst's last
+  four strobe edges and the first four flush edges, and the other two flush pulses write it, which is
+  why the flush is six pulses (12 UI).
+- The run goes on until the last word is written and then one word and one UI longer, so the write
+  edge that an extra word would bring falls inside it. A run that ends sooner fails unless it already
+  shows more than eleven words.
+- `fifo_words` counts the writes after the skipped one. A row holds it at exactly 11, so a missing
+  flush pulse, a lost strobe edge or an extra pulse fail it. The testbench stops only
+  when too few words exist to compare the burst.
+- Received bit k holds data bit k + a − 4 at the trained alignment a, so every data bit from 0 to 79
+  is compared exactly once, at that alignment and no other. `bits_read` counts them. The errors at
+  every alignment from 0 to 3 UI are printed beside them, in lines starting `read scan, not judged:`,
+  which no row reads.
+- At each of the eleven write edges the setup side is the time from the last crossing of half VDD by
+  any of the eight outputs before the edge, and the hold side the time to the first crossing after it.
+  `fifo_setup_ps` and `fifo_hold_ps` are the worst over the outputs and the words. A side that meets no
+  crossing runs to the start or end of the run, and the testbench says so. Both rows ask for 500 ps,
+  which leaves room for the logic's clock tree and the flop's own setup and hold.
 
 The read sampling instant of each compared bit is the `clk_rise` (even bits) or `clk_fall` (odd bits)
 rising crossing of half VDD. The preamp outputs' crossings (`amp_p − amp_n` through zero) are folded
@@ -204,7 +241,11 @@ of the data eye at the sampler inputs.
 |---|---|
 | `bit_errors` | written plus read errors |
 | `write_bit_errors`, `read_bit_errors` | each on its own |
-| `bits_written`, `bits_read` | bits decided and compared, counted as they are compared (64 and 63 when every bit arrives) |
+| `bits_written`, `bits_read` | bits decided and compared, counted as they are compared (64 and 80 when every bit arrives) |
+| `fifo_words` | read FIFO writes after the skipped one (11 for a whole burst) |
+| `fifo_setup_ps`, `fifo_hold_ps` | worst setup and hold of the eight demultiplexer outputs at the FIFO's write edges |
+| `gate_round_trip_ps` | the bound by which rcv_en is placed after the logic's times |
+| `gate_open_margin_ps`, `gate_close_margin_ps` | rcv_en at the receiver ahead of the first preamble toggle at the pad, and ahead of the DRAM's release of DQS there (negative when late) |
 | `logic_alignment_ui` | the alignment that training found, at which the read bits are compared |
 | `read_strobe_ui` | strobed UI that the DRAM drives from bit 0 on, the logic's burst |
 | `flush_on_ui`, `flush_off_ui` | flush_en's rise and fall after the read command |
@@ -231,9 +272,61 @@ those centres, 64 for 64 written bits, and each is placed against the nearest ce
 
 ## Results
 
+### Whole burst into the FIFO
+
+The figures below come from `signoff sim signoff/slice.toml lane --corner CORNER` at d770262, one run a
+corner side by side, on the schematic cells with the extracted delay line. The logic trains alignments
+0 to 3 with four preamble toggles, rcv_en sits one round trip (1.0 ns) after the logic's times, the
+DRAM lets go of the bus after a three-UI postamble, and six flush pulses write the last word. Each corner
+simulates 64 bits written and 80 read and compared, which proves no error rate.
+
+| figure | tt | ss | ff | specification or target |
+|---|---|---|---|---|
+| `zq_pu_code`, `zq_pd_code` | 31, 31 | 62, 63 | 7, 11 | |
+| `vref_code`, `coarse`, `delay_code`, `logic_alignment_ui` | 28, 0, 68, 2 | 28, 0, 57, 3 | 28, 0, 40, 1 | |
+| `strobe_lost_pulses`, `strobe_shrunk_pulses`, `strobe_pulse_min_v` | 0, 0, 1.20 | 0, 0, 1.14 | 0, 0, 1.26 | 0, 0 |
+| `bit_errors` | 0 | 0 | 0 | 0 |
+| `bits_written`, `bits_read` | 64, 80 | 64, 80 | 64, 80 | 64, 63 or more |
+| read scan, errors at alignments 0, 1, 2, 3 (not judged) | 42, 41, 0, 41 | 36, 42, 41, 0 | 41, 0, 41, 42 | |
+| `fifo_words` | 11 | 11 | 11 | exactly 11 |
+| `fifo_setup_ps`, `fifo_hold_ps` | 2,250, 2,180 | 2,149, 2,291 | 2,325, 2,041 | at least 500 each |
+| `read_setup_ps`, `read_hold_ps` | 199.9, 245.1 | 111.2, 236.6 | 212.6, 224.5 | |
+| `read_centre_offset_ui` | 0.03615 | 0.1003 | 0.009473 | at most 0.1 (missed at ss) |
+| `write_eye_height_mv`, `write_eye_width_ui` | 363.3, 0.8249 | 328.0, 0.7846 | 396.9, 0.8402 | at least 200, 0.55 at ss |
+| `write_mask_opening_mv`, `write_mask_width_ui` | 120.3, 0.3684 | 99.47, 0.3164 | 129.1, 0.3953 | at least 200 at ss (stretch) |
+| `write_energy_pj` | 2.401 | 2.153 | 2.658 | at most 15 at tt |
+| `write_dqs_offset_ui`, `write_dqs_mean_offset_ps` | 0.08192, −26.23 | 0.09145, −29.47 | 0.08207, −23.91 | at most 0.1 |
+| `eye_height_error_pct`, `eye_width_error_pct` | 6.434, 5.095 | 4.934, 9.356 | 7.586, 5.436 | at most 20 |
+| `cpu_s`, `cpu_lane_transient_s` | 2,482, 1,775 | 2,506, 1,793 | 2,447, 1,763 | 900 a corner (plan) |
+
+- At every corner the FIFO is written after clk_rise edges 8, 12 ... 48, eleven words after the
+  skipped write at edge 4, and every data bit is compared once at the trained alignment. The last
+  write's hold side meets no crossing before the end of the run, and the testbench says so. The worst
+  hold comes from an earlier word.
+- The FIFO's setup and hold leave more than 1.5 ns each over the rows' 500 ps at every corner.
+- The flush bench, which no row reads, follows the same toggles, postamble and flush. Run with
+  `signoff sim signoff/slice.toml flush --corner CORNER` at cd8a6a2 on tt, ss and ff, it gave six
+  flush pulses at both of its settings, no runt, and the last word (four burst edges and four flush
+  edges) without error at every corner.
+- The gate closes 342 ps (ss, ff) and 343 ps (tt) before the DRAM's release reaches the pad, and no
+  extra strobe edge or FIFO write appears. It opens by the same margin ahead of the first toggle,
+  because the gate's span and the strobe's both run 87 UI. The runs at 849eab5 print both as
+  `gate_open_margin_ps` and `gate_close_margin_ps` (343.1 ps at tt, 342 at ss, 341.5 at ff).
+- The three corners were run again at 849eab5, which adds the two margin figures and changes no
+  other part of the lane testbench. Every other figure came out the same to the printed digits, and
+  the CPU times were 2,177, 2,116 and 2,083 s (lane transient 1,578, 1,538 and 1,502 s) at tt, ss and
+  ff on a quieter machine.
+- At ss `read_centre_offset` misses by 0.0003 UI. Read bit 0 is sampled by the first falling strobe
+  edge after the static preamble at alignment 3, and that edge comes 78 ps early (see the design
+  note on read bit 0 at alignment 3). Without bit 0 the offset would be about 0.054 UI.
+- The lane transient now runs to 148 UI after its read command (149 at ss), 137.8 ns at tt against
+  117.2 ns before, and took 7,017 time points and 29,398 iterations at tt (1,909 s of analysis in
+  ngspice's count) with the three corners and other simulations sharing the machine.
+
 ### Read sequence from the logic
 
-With the read sequence taken from phy_ctrl (termination, preamps, gate and divider reset at the
+The tables from here on are earlier runs, with two preamble toggles, a one-UI postamble and 63 bits
+compared. With the read sequence taken from phy_ctrl (termination, preamps, gate and divider reset at the
 logic's times, the driver held one clk_ser cycle after the write, the DRAM's whole 80-bit burst and a
 one-UI postamble), `signoff sim signoff/slice.toml lane --corner tt` at 8addf9a gave the figures
 below, on the schematics with the extracted delay line. The run simulates 64 bits written and 63 read
@@ -491,3 +584,7 @@ the energy by 0.3 % or less but predates the read centre offset and the mask fig
 at the default chgtol was made for those. The crossed corners and the extracted delay line were not run
 in the lane.
 
+
+With the whole burst, the crossed corners were not run, and no whole lane run placed rcv_en at the
+logic's own times for comparison. The burst deck of the design note on read bit 0 at alignment 3 made
+that comparison on the strobe path alone at ss.
