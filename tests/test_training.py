@@ -80,8 +80,14 @@ def test_zq_wait_follows_the_rtl():
 # READ PREAMBLE AND ALIGNMENTS
 
 def test_read_toggles_and_alignments_follow_the_rtl():
-    assert training.read_toggles() == 4
+    assert training.read_toggles() == 6
     assert training.largest_alignment() == 3
+
+
+def test_bit_0_never_meets_the_first_strobe_pulse():
+    # an even window, and bit 0 on edge READ_TOGGLES - alignment, the fourth edge or later
+    assert training.read_toggles() % 2 == 0
+    assert training.read_toggles() - training.largest_alignment() >= 3
 
 
 def test_round_trip_bound():
