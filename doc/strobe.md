@@ -76,13 +76,22 @@ only edges that reach the line, the dividers and the demultiplexers.
   rising crossings, so that coupling is in its figures. The psij bench takes ck800 from a clean
   source, so the clock's own supply sensitivity is not in it.
 
-read_gate asserts flush_en for FLUSH = 6 UI from the ck800 edge that closes the gate, which gives
-three pulses. The logic takes ten words a burst. The tenth ends two strobe edges before the DRAM's
-last one at every alignment, and the lane reads byte j at clk_rise edge 4j + 8 after the release,
-so the tenth word is read on the fifth edge after the DRAM's last. The partial eleventh word holds
-the last bits of the burst at alignments 0 and 1, which lie past the 64 bits that the checkers
-compare. div_rst stays released for DRAIN = 12 UI after the flush window, while the flush pulses
-cross the longest delay setting.
+read_gate asserts flush_en for FLUSH = 12 UI from the ck800 edge that closes the gate, which gives
+six pulses. With the read preamble's toggles ahead of bit 0 the burst's 80 bits need eleven FIFO
+words, and the eleventh is written on clk_rise edge 48, which the DRAM's 43 clk_rise edges and six
+flush pulses reach (design note on the eleventh word). rd_fifo writes on the falling edge of rd_clk
+(ck4_rise), two UI after the fall demultiplexer's outputs change, and the lane takes every word at
+that edge and judges its setup and hold (doc/lane.md). div_rst stays released for DRAIN = 12 UI after
+the flush window, while the flush pulses cross the longest delay setting.
+
+The flush bench now runs outside CI (`make flush`, corners/flush.toml), because the lane carries every
+burst through the flush stage into the FIFO. With six pulses, four toggles and the DRAM releasing DQS
+after a 3 UI postamble, `signoff sim corners/flush.toml flush` at commit cd8a6a2 gave six flush
+pulses with no runt at tt, ss and ff, 0 errors in the 16 bits of the last word at each corner, added
+insertion of 9.455 / -6.74, 13.37 / -3.87 and 8.026 / -4.018 ps (rise / fall), and 400, 358 and
+444 s of CPU.
+
+The runs below came before, with three flush pulses and the FIFO on rd_clk's rising edge.
 
 Flush bench (see Testbench), schematic cells with the extracted delay line:
 
@@ -107,8 +116,8 @@ Flush bench (see Testbench), schematic cells with the extracted delay line:
 - The demultiplexer outputs take the last word after clk_rise edge 10 and hold it from edge 11,
   one edge before the lane reads it, at both settings and every corner. rd_clk (ck4_rise) rises
   after clk_rise edges 2, 6 and 10, and at tt the fall demultiplexer's outputs change on the rise
-  after edge 10, so the read FIFO's write edge coincides with the fall outputs taking each word.
-  The lane does not take words on rd_clk, and no bench checks that edge against the outputs yet.
+  after edge 10, so the read FIFO's write edge coincided with the fall outputs taking each word. The
+  FIFO now writes on the falling edge, which the lane judges.
 - The psij bench finds the flush stage in its chain, xstrobe.strobe_b and then xstrobe.strobe (39.3
   ps rising and 37.7 ps falling at tt), and lists it in the per-stage form. At tt it trained coarse
   low and code 68 and gave 2.866 ps/mV at its peak, error_pct 15.46 % and stage_error_pct 14.27 %,
