@@ -50,10 +50,11 @@ Verilator.
 
 The lane takes its read sequence from the same training run (see Sequence below). The bench DRAM
 reads as a DRAM does. Its read preamble is four UI of static low (`PREAMBLE_UI` of the training), where
-the gate opens, followed by as many toggles as phy_ctrl's `READ_TOGGLES` (4), one more than the largest
-alignment that read_centring can pick (`LARGEST_ALIGNMENT`, 3 UI). Counting from the first toggle,
-delayed strobe edge j samples data bit j + alignment − 4, so every bit of the burst has its sampling
-edge at every trainable alignment. The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
+the gate opens, followed by as many toggles as phy_ctrl's `READ_TOGGLES` (6), three more than the
+largest alignment that read_centring can pick (`LARGEST_ALIGNMENT`, 3 UI). Counting from the first
+toggle, delayed strobe edge j samples data bit j + alignment − 6, so every bit of the burst has its
+sampling edge at every trainable alignment, and bit 0 is never sampled by the first strobe pulse, which
+leaves the channel narrow (design note on the first falling edge at alignment 3). The DRAM sends the logic's whole burst of 80 bits (ten bytes, `BYTES` of burst_seq) and ends
 its strobe with a postamble of `POSTAMBLE_UI` of the training (3 UI, 1.5 tCK) low. Its DQS and DQ
 drivers then fade out over 200 ps (`release_at` of `dram_dq`), and both DQS legs settle to the
 controller's termination. A gate that is still open then sees a difference within a few tens of mV of
@@ -142,7 +143,7 @@ the logic put them against the strobe.
 
 The read then runs as below, in UI after the read command's edge. Times at the pad add the flight
 time to the DRAM's drive (716.9 ps at tt). The logic's times are those of the training at every corner
-in the runs of d770262 below, which agree to the UI at tt, ss and ff.
+in the runs of f7d3715 below, which agree to the UI at tt, ss and ff.
 
 | UI | event |
 |---|---|
@@ -150,13 +151,13 @@ in the runs of d770262 below, which agree to the UI at tt, ss and ff.
 | 9 to 10 | written bit 63 leaves the serialiser |
 | 18 | DQ drivers off (drive_en plus `TX_LATENCY_UI`) |
 | 18.5 | DQS drivers off |
-| 25 | odt_en and preamp_en rise: four slices of each pad to ODT, the pair off, preamps on |
-| 31.5 | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
-| 32 | DRAM read preamble, DQS_t low for 4 UI |
-| 33 | div_rst falls, while the gate is closed |
-| 35 | rcv_en rises in the logic |
-| 36.6 | rcv_en rises at the receiver, one round trip (1.0 ns) after the logic, in the static preamble at the pad |
-| 36 + flight | first preamble toggle at the pad, then one strobe edge a UI |
+| 23 | odt_en and preamp_en rise: four slices of each pad to ODT, the pair off, preamps on |
+| 29.5 | DRAM termination fades out and its 40 ohm driver fades in (200 ps) |
+| 30 | DRAM read preamble, DQS_t low for 4 UI |
+| 31 | div_rst falls, while the gate is closed |
+| 33 | rcv_en rises in the logic |
+| 34.6 | rcv_en rises at the receiver, one round trip (1.0 ns) after the logic, in the static preamble at the pad |
+| 34 + flight | first of six preamble toggles at the pad, then one strobe edge a UI |
 | 40 + flight | read bit 0 (bit 64 of the sequence) at the pad, DQS rising with it |
 | 120 + flight | read bit 79 ends, postamble (DQS_t low) at the pad |
 | 122 | rcv_en falls in the logic, and flush_en rises (100 ps after the ck800 edge) |
@@ -171,11 +172,11 @@ in the runs of d770262 below, which agree to the UI at tt, ss and ff.
 The termination and preamps come on three UI ahead of the gate training window (`AHEAD` of
 read_gate), seven UI plus the flight time before the DRAM's static preamble reaches the pad and 15 UI
 plus the flight time before read bit 0, against the 2 ns that the demux bench gives a preamp before its
-first edge. Because odt_en rises 25 UI after the command (27 UI with two toggles), the command edge
+first edge. Because odt_en rises 23 UI after the command (25 with four toggles, 27 with two), the command edge
 that latches word 8 would turn the termination on before the drivers are off, and the read command
 moves to the next ck200 edge. The gate opens three UI ahead of the first preamble sample that reads high, which is two
 to three UI ahead of the first toggle at the pad, depending on where the flight time falls within a UI.
-It closes 87 UI after it opens, and the DRAM's strobe runs 87 UI from its first toggle to its release,
+It closes 89 UI after it opens, and the DRAM's strobe runs 89 UI from its first toggle to its release,
 so the round trip takes the same share from both ends. With the flight at tt (1.15 UI) the gate opens
 343 ps ahead of the first toggle at the pad and closes 343 ps ahead of the DRAM's release there. A
 flight just past a whole UI would leave about 256 ps at each end. The flush pulses reach the
@@ -211,9 +212,9 @@ from the first `clk_rise` edge after the divider release with the preamble toggl
 written at `clk_rise` edge 4n + 8. The testbench takes every falling crossing of `ck4_rise` at half VDD
 after the release, drops the first, and reads `qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3` at each of the others.
 
-- The 4 toggles and the 80 bits fill eleven words, ceil((4 + 80) / 8). The last holds the burst's last
-  four strobe edges and the first four flush edges, and the other two flush pulses write it, which is
-  why the flush is six pulses (12 UI).
+- The 6 toggles and the 80 bits fill eleven words, ceil((6 + 80) / 8). The last holds the burst's last
+  six strobe edges and the first two flush edges, and the later flush pulses write it, which is why the
+  flush is six pulses (12 UI).
 - The run goes on until the last word is written and then one word and one UI longer, so the write
   edge that an extra word would bring falls inside it. A run that ends sooner fails unless it already
   shows more than eleven words.
@@ -274,9 +275,29 @@ those centres, 64 for 64 written bits, and each is placed against the nearest ce
 
 ### Whole burst into the FIFO
 
+With six read toggles, `signoff sim signoff/slice.toml lane --corner CORNER` at f7d3715 (three corners
+side by side, schematic cells with the extracted delay line) gave the figures below. Training found the
+same codes and alignments as with four toggles. Each corner simulates 64 bits written and 80 read and
+compared, which proves no error rate.
+
+| figure | tt | ss | ff | specification or target |
+|---|---|---|---|---|
+| `vref_code`, `coarse`, `delay_code`, `logic_alignment_ui` | 28, 0, 68, 2 | 28, 0, 57, 3 | 28, 0, 40, 1 | |
+| `bit_errors` | 0 | 0 | 0 | 0 |
+| `bits_written`, `bits_read` | 64, 80 | 64, 80 | 64, 80 | 64, 63 or more |
+| `fifo_words` | 11 | 11 | 11 | exactly 11 |
+| `fifo_setup_ps`, `fifo_hold_ps` | 2,252, 2,182 | 2,151, 2,216 | 2,326, 2,044 | at least 500 each |
+| `read_setup_ps`, `read_hold_ps` | 193.2, 244.2 | 169.8, 236.4 | 212.7, 224.7 | |
+| `read_centre_offset_ui` | 0.04079 | 0.05329 | 0.009604 | at most 0.1 |
+| `gate_close_margin_ps` (close to the DRAM's release at the pad) | 343 | 342 | 342 | at least 0 |
+| `cpu_s`, `cpu_lane_transient_s` | 2,291, 1,713 | 2,187, 1,653 | 2,169, 1,612 | 900 a corner (plan) |
+
+The write figures are those of the table below to the printed digits, since the write does not see the
+read preamble. At ss the worst setup now comes from bit 63 (169.8 ps), not bit 0.
+
 The figures below come from `signoff sim signoff/slice.toml lane --corner CORNER` at d770262, one run a
 corner side by side, on the schematic cells with the extracted delay line. The logic trains alignments
-0 to 3 with four preamble toggles, rcv_en sits one round trip (1.0 ns) after the logic's times, the
+0 to 3 with four preamble toggles (before the change to six), rcv_en sits one round trip (1.0 ns) after the logic's times, the
 DRAM lets go of the bus after a three-UI postamble, and six flush pulses write the last word. Each corner
 simulates 64 bits written and 80 read and compared, which proves no error rate.
 
@@ -304,13 +325,13 @@ simulates 64 bits written and 80 read and compared, which proves no error rate.
   write's hold side meets no crossing before the end of the run, and the testbench says so. The worst
   hold comes from an earlier word.
 - The FIFO's setup and hold leave more than 1.5 ns each over the rows' 500 ps at every corner.
-- The flush bench, which no row reads, follows the same toggles, postamble and flush. Run with
+- The flush bench, which runs outside CI, follows the same toggles, postamble and flush. Run with
   `signoff sim signoff/slice.toml flush --corner CORNER` at cd8a6a2 on tt, ss and ff, it gave six
   flush pulses at both of its settings, no runt, and the last word (four burst edges and four flush
   edges) without error at every corner.
 - The gate closes 342 ps (ss, ff) and 343 ps (tt) before the DRAM's release reaches the pad, and no
   extra strobe edge or FIFO write appears. It opens by the same margin ahead of the first toggle,
-  because the gate's span and the strobe's both run 87 UI. The runs at 849eab5 print both as
+  because the gate's span and the strobe's both run 87 UI with four toggles. The runs at 849eab5 print both as
   `gate_open_margin_ps` and `gate_close_margin_ps` (343.1 ps at tt, 342 at ss, 341.5 at ff).
 - The three corners were run again at 849eab5, which adds the two margin figures and changes no
   other part of the lane testbench. Every other figure came out the same to the printed digits, and
