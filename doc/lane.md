@@ -293,7 +293,8 @@ compared, which proves no error rate.
 | `cpu_s`, `cpu_lane_transient_s` | 2,291, 1,713 | 2,187, 1,653 | 2,169, 1,612 | 900 a corner (plan) |
 
 The write figures are those of the table below to the printed digits, since the write does not see the
-read preamble. At ss the worst setup now comes from bit 63 (169.8 ps), not bit 0.
+read preamble. At ss the worst setup is now 169.8 ps, against 111.2 ps for bit 0 and 169 ps for the next
+worst bit with four toggles.
 
 The figures below come from `signoff sim signoff/slice.toml lane --corner CORNER` at d770262, one run a
 corner side by side, on the schematic cells with the extracted delay line. The logic trains alignments
