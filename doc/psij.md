@@ -129,7 +129,8 @@ With four read toggles and LARGEST_ALIGNMENT 3 the logic trains alignment 3 at s
 coarse low and fine code 57, and the path grows by about 0.54 ns. `signoff sim signoff/slice.toml
 psij --corner ss` at 4d74665, extracted line, gave the row below. psij_agreement misses at this
 path, at 300 MHz on both edges, where f·T_p0 is 0.68 (see the design note on PSIJ agreement on the
-alignment-3 path).
+alignment-3 path). With the six read toggles used since, training at ss gives the same alignment 3,
+coarse low and code 57 (lane at f7d3715), so the path and this figure stand.
 
 | corner | coarse, fine code | T_p0 rise / fall (ps) | S(0) rise / fall (ps/mV) | error_pct (%) | stage_error_pct (%) | strobe_peak_ps_per_mv | CPU (s) | wall time (s) |
 |---|---|---|---|---|---|---|---|---|
