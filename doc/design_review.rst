@@ -506,3 +506,98 @@ configuration (the line at codes 0 and 127 behind the receiver, with the byte's 
      - LVS fails
      - The estimates came off when the line was drawn; the extraction gives the wiring.
      - ``signoff run signoff/dqs_delay_line.toml``: 996 devices and 30 ports match.
+
+The read burst whole at every corner
+------------------------------------
+
+The drawn and routed slice was read again (the clean-clone run of 78711d3 among its inputs), and then the
+revised plan and its work order. The cases below are those that concern the read burst, the FIFO, the
+gate and the run's order. Runs named by commit are ``signoff sim`` runs of one bench at one corner on the
+schematic cells with the extracted delay line, unless the whole run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RS1
+     - A whole clean-clone run took 64 min 54 s alone and 105 min beside other simulations, with the flow
+       started 38th of 47 runs and the delay bench's code groups, the model's blocks and psij's ripple runs
+       one after the other.
+     - slows every landing
+     - Locked rows longest bench first and the own rows in the same order; the line's configuration runs
+       beside the slice's in ``make check``; the independent decks of the delay, model and psij benches run
+       side by side as one-thread ngspice runs (``kawddr.spice.run_side_by_side``). No deck changed.
+     - Delay at ss (a1d9f8f): 1,647 s of wall time for 3,227 s of CPU, every figure as in the run of
+       9ab6f79. psij at ss before the logic change (7a8f061): error_pct 11.97 % as in 9ab6f79.
+       WHOLE_RUN_RS1
+   * - RS2
+     - At ss the last trained alignment (2) lies before the extracted line's code 0, so training centred a
+       run clipped at code 0 and the lane read 0.1029 UI from the eye centre.
+     - a row missed at ss
+     - LARGEST_ALIGNMENT 3 with an even toggle count. With four toggles the lane at ss gave 0.1003 UI,
+       because bit 0 met the first falling edge after the static preamble, which leaves the channel about
+       100 ps early (design note on the first falling edge at alignment 3); READ_TOGGLES is 6, so bit 0
+       meets edge 6 - a, the fourth or later.
+     - Logic bench case ``read_alignment_3_ss`` (closed run, code 57). Lane at f7d3715: read_centre_offset
+       0.05329, 0.04079 and 0.009604 UI at ss, tt and ff (alignments 3, 2 and 1). psij at the new ss path
+       (4d74665): 22.12 % against 20 %, listed with its cause in ``signoff/pending``.
+   * - RS3
+     - delay_centre_margin searched every alignment that the sweeps span, so it passed at ss on an
+       alignment that the logic did not train.
+     - a row that can't fail for its case
+     - The search takes alignments 0 to LARGEST_ALIGNMENT, read from the RTL, and picks as read_centring's
+       CANDIDATE state does (``kawddr.strobe_delay.trained_pick``).
+     - ``tests/test_strobe_delay.py``. Delay at ss: 42.22 ps with the alignments ending at 2 (1bff208),
+       667.2 ps at alignment 3 (a1d9f8f); 366.1 and 200.5 ps at tt and ff.
+   * - RS4
+     - No row read the flush bench and the lane ended before the flush edges; rd_clk rose on the edges that
+       change the fall demultiplexer's outputs, so the FIFO wrote a stale word and never the last one cleanly.
+     - a word lost, a part unjudged
+     - rd_fifo writes on rd_clk's falling edge and skips the first write of a burst; the loop model writes at
+       the divider's phase. The lane runs until the last word is in the FIFO and a word longer, takes each
+       word at its write edge and compares all 80 bits; own rows read_fifo_words, read_fifo_setup and
+       read_fifo_hold. The flush bench runs outside CI (``make flush``).
+     - Lane at f7d3715, ss, tt and ff: 0 errors in 64 written and 80 read bits, 11 words, FIFO setup 2,151,
+       2,252 and 2,326 ps and hold 2,216, 2,182 and 2,044 ps.
+   * - RS7
+     - Gate training opened the gate 1 to 2 UI before the first edge, and the lane placed the enables at
+       ideal times, while the routed round trip is about 1.2 ns.
+     - a gate that opens late on silicon
+     - The gate opens three UI ahead (GATE_AHEAD); the loop model and the lane place rcv_en one round-trip
+       bound (1.0 ns) late; the bench DRAM's postamble is 3 UI and its drivers then let go of the bus. The
+       bound stands as ``gate_round_trip`` in ``signoff/pending`` until the flow prints and holds it.
+     - Logic bench cases ``gate_flight_300_round_trip``, ``gate_flight_2200_round_trip`` and
+       ``gate_flight_4400_round_trip`` beside the same flights at zero round trip. GATE_MARGINS
+   * - RP1
+     - Three toggles make the window odd and break gate training; every gate span was a rising flop and its
+       falling copy of even length.
+     - breaks gate training
+     - An even toggle count, and each output built from its rising and falling copies by the parity of both
+       its ends (read_gate's ``interval``).
+     - Logic bench at 3a127d6 and f7d3715, 39 cases, 0 failures; a copy with the single-copy select failed
+       12 of 12 gates in two gate cases.
+   * - RP2
+     - A bound on the gate ports fixes nothing while the lane opens and closes the gate at ideal times.
+     - a late gate unseen
+     - As RS7. A noiseless transient can't show a late close as extra edges, because the receiver holds its
+       state when both DQS legs settle to the termination (design note on a late gate close).
+     - Lane ``gate_open_margin_ps`` and ``gate_close_margin_ps``. GATE_MARGINS
+   * - RP3
+     - Neither the lane nor the checkers compared the burst's last word, and a FIFO row over the writes that
+       happen can't see a missing one.
+     - the lost word passes
+     - The lane requires exactly eleven words after the skipped write, not the ten of the plan: with the
+       toggles ahead of bit 0 the 80 data bits need an eleventh word, and the flush gives six pulses so that
+       it is written (design note on the eleventh word).
+     - Lane rows read_fifo_words (11 at ss, tt and ff, f7d3715); a logic-bench copy with a three-pulse flush
+       wrote ten words.
+   * - RP4
+     - A gate of 55 minutes for this work could not be met.
+     - gates that can't be met as written
+     - The whole run alone on 8 cores, against 65 minutes.
+     - WHOLE_RUN_RP4
