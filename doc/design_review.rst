@@ -533,8 +533,9 @@ schematic cells with the extracted delay line, unless the whole run is named.
        beside the slice's in ``make check``; the independent decks of the delay, model and psij benches run
        side by side as one-thread ngspice runs (``kawddr.spice.run_side_by_side``). No deck changed.
      - Delay at ss (a1d9f8f): 1,647 s of wall time for 3,227 s of CPU, every figure as in the run of
-       9ab6f79. psij at ss before the logic change (7a8f061): error_pct 11.97 % as in 9ab6f79.
-       WHOLE_RUN_RS1
+       9ab6f79. psij at ss before the logic change (7a8f061): error_pct 11.97 % as in 9ab6f79. The
+       clean-clone run of a466666 took 72 min 1 s on 8 cores with nothing else running, against the 65
+       minutes of the plan; it ran the longer lane read and the line's configuration beside the slice's.
    * - RS2
      - At ss the last trained alignment (2) lies before the extracted line's code 0, so training centred a
        run clipped at code 0 and the lane read 0.1029 UI from the eye centre.
@@ -572,7 +573,9 @@ schematic cells with the extracted delay line, unless the whole run is named.
        bound (1.0 ns) late; the bench DRAM's postamble is 3 UI and its drivers then let go of the bus. The
        bound stands as ``gate_round_trip`` in ``signoff/pending`` until the flow prints and holds it.
      - Logic bench cases ``gate_flight_300_round_trip``, ``gate_flight_2200_round_trip`` and
-       ``gate_flight_4400_round_trip`` beside the same flights at zero round trip. GATE_MARGINS
+       ``gate_flight_4400_round_trip`` beside the same flights at zero round trip. Own rows
+       read_gate_open_margin and read_gate_close_margin: 341.5 to 343 ps at every corner in the clean-clone
+       run of a466666.
    * - RP1
      - Three toggles make the window odd and break gate training; every gate span was a rising flop and its
        falling copy of even length.
@@ -586,7 +589,7 @@ schematic cells with the extracted delay line, unless the whole run is named.
      - a late gate unseen
      - As RS7. A noiseless transient can't show a late close as extra edges, because the receiver holds its
        state when both DQS legs settle to the termination (design note on a late gate close).
-     - Lane ``gate_open_margin_ps`` and ``gate_close_margin_ps``. GATE_MARGINS
+     - Rows read_gate_open_margin and read_gate_close_margin (clean-clone run of a466666).
    * - RP3
      - Neither the lane nor the checkers compared the burst's last word, and a FIFO row over the writes that
        happen can't see a missing one.
@@ -600,4 +603,4 @@ schematic cells with the extracted delay line, unless the whole run is named.
      - A gate of 55 minutes for this work could not be met.
      - gates that can't be met as written
      - The whole run alone on 8 cores, against 65 minutes.
-     - WHOLE_RUN_RP4
+     - Clean-clone run of a466666 alone: 72 min 1 s, SIGNOFF OPEN. Over the gate, listed as ci_run_time.
