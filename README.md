@@ -37,36 +37,23 @@ the TIE of the transistors under supply ripple.
 
 ## Results
 
-Most figures below were printed by one whole run of `.ci/run` (which calls `make check`) on a clean clone of
-commit 9671df1 with an empty HOME, the first in which the delay line is drawn and every bench that carries it
-(delay, lane, psij, model) simulates its extracted netlist. That run took 81 minutes and ended in SIGNOFF PASS
-for the line's own configuration (the kit's DRC deck with no violation, LVS with 996 devices and 30 ports
-matching, 2,110 fF of extracted wiring, the line bench and the layout fault) and in SIGNOFF FAIL for the slice:
-at ss the lane and psij benches stopped in their strobe sweep, because code 127 at coarse high takes 3.72 ns
-on the extracted line and the sweep deck ran only 3.6 ns past the last pad edge. Commit 9effa22 mends that
-(the deck runs 4.5 ns past it, and the later delays of a code may spread by 0.1 UI while the first pulses
-after the preamble settle), and the ss columns of the lane and psij rows come from `signoff sim
-signoff/slice.toml lane` and `psij` at ss on a clean clone of 9effa22. No whole run of 9effa22 or later was
-made. Every other item of the slice was met or is listed in `signoff/pending`, and its five faults were caught.
+The figures below were printed by one whole run of `.ci/run` (which calls `make check`) on a clean clone of
+commit a466666 with an empty HOME and nothing else on the machine's 8 cores, 2026-12-21. It took 72 min 1 s.
+The delay line's own configuration ended in SIGNOFF PASS (the kit's DRC deck with no violation, LVS with
+996 devices and 30 ports matching, the line bench at ff and the layout fault), and the slice's in SIGNOFF
+OPEN: 48 of 52 items passed, the five faults were caught, and the four items that missed are listed in
+`signoff/pending` (strobe_insertion and delay_rise_fall_skew at ss, psij_agreement at ss and
+flow_setup_slow). Only SIGNOFF PASS is signed off, so the slice is not signed off yet.
 
-Since that run the lane takes its whole read sequence from phy_ctrl: read_gate times the termination, the
-preamps, the read gate, the divider reset and the flush in UI from ck800, and the lane places each edge, and
-the driver's turn-off, at the times of the logic's training run at the corner, after its own read command. Its
-DRAM sends the logic's 80-bit burst and ends the strobe at a normal postamble. In the clean-clone run of
-9ab6f79 (started 14:42 UTC on 2026-12-21, with the flush stage) the lane had 0 errors in 64 written and 63 read
-bits at tt, ss and ff (2,531, 2,421 and 2,554 CPU s), with the read sampling instant 0.03437, 0.1029 and
-0.01372 UI from the eye centre; the ss figure misses its 0.1 UI and is listed. The same run's delay bench
-gives a rise-fall difference of 22.09 ps at ss against 15 ps, up from 11.83 ps, because the flush stage's
-NAND delays the rising strobe edge more than the former inverter did, and it is listed too. The model's read
-eye is 0.523 UI at ss, and psij_agreement 15.46, 11.97 and 8.475 % at tt, ss and ff, in the same run. The flush edges come from dqs_flush, which ends
-the receiver, and the flush bench reads the last word of a burst with 0 errors at tt, ss and ff. The logic goes
-through the stock OpenROAD flow (`make flow`, doc/flow.md): routed with no violation, hold met at both corners
-and setup met at fast (+0.2653 ns), it misses setup at slow in the read gate's ck800 logic (-1.156 ns, signoff
-sim at a24ac77, 11,850 cells, 5,381 CPU s), which stands in `signoff/pending`.
-Transistor figures come from the schematics with the kit's junction models and estimated wire loads, except
-that the delay line is the extracted layout (capacitance only) wherever a bench carries it. signoff prints
-those rows as met on the schematic, because the receiver, divider and loads beside the line in the same bench
-are schematics.
+The lane takes its whole read sequence from phy_ctrl's training at the corner, with rcv_en placed one
+round-trip bound (1.0 ns) after the logic's edges. The bench DRAM sends a four-UI static preamble, six
+strobe toggles, the logic's 80-bit burst and a three-UI postamble, and then lets go of the bus. The logic
+trains alignments 0 to 3. The lane takes every word that the read FIFO writes on the falling edge of
+ck4_rise, eleven after the skipped first write, and compares all 80 bits of the burst at the trained
+alignment. Transistor figures come from the schematics with the kit's junction models and estimated wire
+loads, except that the delay line is the extracted layout (capacitance only) wherever a bench carries it.
+signoff prints those rows as met on the schematic, because the receiver, divider and loads beside the line
+in the same bench are schematics.
 
 The read eye comes from the model and is an estimate. It assumes 10 ps rms random jitter on DQS and the
 supply noise of the model's own supply networks (at ss 9.0 mV of VDD, against 9.05 mV in the pdn bench on
@@ -77,30 +64,33 @@ codes from the logic's training on the model at their corner.
 
 | figure | specification | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, write and read | 0 | 0 | 0 | 0 | `lane`, schematic with the extracted line (ss: 9effa22) |
-| bits written / read and compared | 64 / 63 | 64 / 63 | 64 / 63 | 64 / 63 | as above |
+| PRBS7 bit errors, write and read | 0 | 0 | 0 | 0 | `lane`, schematic with the extracted line |
+| bits written / read and compared | 64 / 63 | 64 / 80 | 64 / 80 | 64 / 80 | as above |
 | write eye height at far-end pad | ≥ 200 mV at ss | 363 mV | 328 mV | 397 mV | as above |
-| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.825 UI | 0.784 UI | 0.841 UI | as above |
+| write eye width at far-end pad | ≥ 0.55 UI at ss | 0.825 UI | 0.785 UI | 0.840 UI | as above |
 | write energy, DQS over eight bits | ≤ 15 pJ/bit at tt | 2.40 pJ/bit | 2.15 pJ/bit | 2.66 pJ/bit | as above |
-| model against transistors, write eye height / width | within 20 % | 6.4 / 5.1 % | 4.9 / 9.4 % | 7.5 / 5.4 % | `lane`, model against transistors |
+| model against transistors, write eye height / width | within 20 % | 6.4 / 5.1 % | 4.9 / 9.4 % | 7.6 / 5.4 % | `lane`, model against transistors |
 | driver pull-up after calibration | 36 to 44 Ω | 39.72 Ω | 39.57 Ω | 39.59 Ω | `zq`, schematic |
 | driver pull-down after calibration | 36 to 44 Ω | 39.40 Ω | 39.47 Ω | 39.42 Ω | `zq`, schematic |
 | ODT after calibration | 54 to 66 Ω | 59.57 Ω | 59.35 Ω | 59.38 Ω | `zq`, schematic |
 | preamp and sampler, 10 mV, 20 mismatch samples | ≤ 500 ps at ss | 267.7 ps (nominal) | 363.2 to 422.7 ps | 192.1 ps (nominal) | `sampler`, schematic |
-| delay line range | ≥ 500 ps at ff | 884 ps | 1370 ps | 552 ps | `delay`, extracted line |
-| delay line largest step | ≤ 20 ps at ss | 9.1 ps | 14.7 ps | 5.7 ps | as above |
-| delay line smallest step (monotonic) | > 0 | 4.7 ps | 7.1 ps | 3.0 ps | as above |
+| delay line range | ≥ 500 ps at ff | 884 ps | 1369 ps | 552 ps | `delay`, extracted line |
+| delay line largest step | ≤ 20 ps at ss | 9.0 ps | 14.6 ps | 5.5 ps | as above |
+| delay line smallest step (monotonic) | > 0 | 4.7 ps | 7.1 ps | 2.9 ps | as above |
 | delay line range, the line alone (line bench) | ≥ 500 ps at ff | – | – | 552 ps | `line`, extracted line |
-| strobe PSIJ, eq. 8 against TIE | ≤ 20 % | 16.1 % | 12.3 % | 8.6 % | `psij`, extracted line (ss: 9effa22) |
-| strobe PSIJ, per-stage form against TIE | printed | 14.9 % | 11.0 % | 6.8 % | as above |
-| strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 2.88 ps/mV | 3.30 ps/mV | 1.57 ps/mV | as above |
+| strobe PSIJ, eq. 8 against TIE | ≤ 20 % | 15.46 % | 22.12 % (missed) | 8.48 % | `psij`, extracted line |
+| strobe PSIJ, per-stage form against TIE | printed | 14.27 % | 22.12 % | 6.70 % | as above |
+| strobe PSIJ peak, 1 to 300 MHz (stretch) | ≤ 1 ps/mV | 2.87 ps/mV | 4.30 ps/mV | 1.57 ps/mV | as above |
 | channel loss at 800 MHz | 5.0 to 5.5 dB | 5.27 dB | 5.27 dB | 5.27 dB | `channel` |
-| read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.545 UI | – | `model`, estimate, extracted line |
-| logic bench failures / cases / ZQ time-outs | 0 / ≥ 6 / ≥ 1 | 0 / 35 / 4 | – | – | `logic`, RTL |
+| read eye at 1e-12 | ≥ 0.2 UI at ss | – | 0.523 UI | – | `model`, estimate, extracted line |
+| logic bench failures / cases / ZQ time-outs | 0 / ≥ 6 / ≥ 1 | 0 / 39 / 4 | – | – | `logic`, RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | – | – | `logic`, RTL |
+| routed setup slack at slow / fast, 5 % derate | ≥ 0 ns | −0.814 / +0.379 ns (slow missed) | – | – | `flow` |
+| routed hold slack at slow / fast, route violations | ≥ 0 ns, 0 | +0.160 / +0.054 ns, 0 | – | – | `flow` |
 
-The psij figures are taken at the codes that training gives on the extracted line (coarse low and codes 70,
-8 and 41 at tt, ss and ff).
+The psij figures are taken at the codes that training gives on the extracted line (coarse low and codes 68,
+57 and 40 at tt, ss and ff). At ss training now centres alignment 3, a path of 2.265 ns, where eq. 8's single
+sinc of the chain delay misses TIE by 22 % at 300 MHz (design note on PSIJ agreement on the alignment-3 path).
 
 Figures of the plan's design targets and the design-review cases from the same run:
 
@@ -113,34 +103,31 @@ Figures of the plan's design targets and the design-review cases from the same r
 | ODT change with data toggling (R3) | ≤ 1 % | 0.0006 % | 0.0008 % | 0.0003 % | `zq` |
 | slice switched off, leakage (DR2) | ≤ 10 µA | 0.0010 µA | 0.0043 µA | 0.0003 µA | `zq` |
 | demux bits landing wrong (DR8, RV5) | 0 | 0 of 72 | 0 of 72 | 0 of 72 | `demux` |
-| read sampling instant from the eye centre at the samplers (RC3) | ≤ 0.1 UI | 0.017 UI | 0.097 UI | 0.001 UI | `lane` (ss: 9effa22) |
-| read setup / hold at the samplers | printed | 202 / 224 ps | 269 / 148 ps | 213 / 214 ps | `lane` |
+| read sampling instant from the eye centre at the samplers (RC3) | ≤ 0.1 UI | 0.041 UI | 0.053 UI | 0.010 UI | `lane` |
+| read setup / hold at the samplers | printed | 193 / 244 ps | 170 / 236 ps | 213 / 225 ps | `lane` |
+| FIFO words after the skipped write (RS4, RP3) | 11 | 11 | 11 | 11 | `lane` |
+| FIFO setup / hold at its write edge (RS4) | ≥ 500 ps | 2252 / 2182 ps | 2151 / 2216 ps | 2326 / 2044 ps | `lane` |
+| rcv_en, one round trip late, ahead of the first toggle and of the DRAM's release (RS7) | ≥ 0 ps | 343 ps | 342 ps | 342 ps | `lane` |
+| eye centre from the sweep's ends, at the logic's pick (RS3) | ≥ 100 ps | 366 ps | 667 ps | 201 ps | `delay`, extracted line |
 | DQ path delay, pad to samplers (RC3) | printed | – | 134.6 ps | – | `model` |
-| write mask opening, 0.55 UI box (RC11, stretch) | ≥ 200 mV at ss | 121 mV | 100 mV | 130 mV | `lane` |
-| write mask width, 200 mV box | printed | 0.370 UI | 0.317 UI | 0.396 UI | `lane` |
-| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 7.2 ps | 11.8 ps | 3.7 ps | `delay`, extracted line |
-| strobe delay at code 0 | ≤ 250 ps at ss | 1157 ps | 1650 ps | 827 ps | `delay`, extracted line |
+| write mask opening, 0.55 UI box (RC11, stretch) | ≥ 200 mV at ss | 120 mV | 99 mV | 129 mV | `lane` |
+| write mask width, 200 mV box | printed | 0.368 UI | 0.316 UI | 0.395 UI | `lane` |
+| clk_rise to clk_fall skew over codes (DR6) | ≤ 15 ps at ss | 9.4 ps | 22.1 ps (missed) | 7.5 ps | `delay`, extracted line |
+| strobe delay at code 0 | ≤ 250 ps at ss | 1158 ps | 1655 ps (missed) | 829 ps | `delay`, extracted line |
 | Vref kickback, one sampler | ≤ 2 mV | 0.018 mV | 0.014 mV | 0.024 mV | `sampler` |
 | Vref shift at a burst start, eight DQ (DR16) | ≤ 2 mV at ss | 1.93 mV | 1.50 mV | 2.70 mV | `sampler` |
-| write DQS offset from the DQ eye centre (RV11) | ≤ 0.1 UI | 0.083 UI | 0.091 UI | 0.083 UI | `lane` |
+| write DQS offset from the DQ eye centre (RV11) | ≤ 0.1 UI | 0.082 UI | 0.091 UI | 0.082 UI | `lane` |
 | strobe pulses lost / shrunk in the training deck (RV1) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `lane` |
 | VDDQ noise, eight DQ reading PRBS7 (DR10) | ≤ 30 mV pk-pk at ss | – | 29.8 mV | – | `pdn` |
 | VDDQ noise, all eight reading in phase | ≤ 30 mV pk-pk at ss | – | 64.9 mV | – | `pdn` |
 | VDD noise (estimated load current) | ≤ 30 mV pk-pk at ss | – | 9.1 mV | – | `pdn` |
 
-The delay bench's eye-centre margin on the extracted line is 362.9, 672.4 and 202.5 ps at tt, ss and ff
-(alignments 2, 3 and 1). The logic's alignments end at 2, so at ss it centres alignment 2, whose eye lies
-47 ps after code 0 at coarse low; training gives code 8 there and the lane reads 0.097 UI from the eye
-centre, within the 0.1 UI of read_centre_offset by 0.003 UI. The extracted node wiring adds about 40 % to
-the strobe delay at code 0 at every corner (`doc/strobe.md`, Schematic and extracted line).
-
-Training gave the lane ZQ codes 31/31 at tt, 62/63 at ss and 7/11 at ff, Vref code 28, and fine delay
-codes 70, 8 and 41 with the coarse setting low at every corner. The lane compared read bits 64 to 126 at
-2 UI at tt and ss and 1 UI at ff, the alignment that the logic trained at each corner, and decided each
-written bit at its far-end DQS crossing. A lane run simulates 64 bits written and 63 read, which proves no
-error rate, and ngspice adds no device noise in transient. The lane took 2,254 s of CPU at tt and 2,293 s
-at ff in the clean-clone run, and 1,994 s at ss with signoff sim. The lane, delay, psij, model and pdn run
-times and the whole run's 81 minutes are above the plan's budget and stand in `signoff/pending`.
+Training gave the lane ZQ codes 31/31 at tt, 62/63 at ss and 7/11 at ff, Vref code 28, coarse low, fine
+delay codes 68, 57 and 40, and alignments 2, 3 and 1, each a closed run but ff's. The lane compared all 80
+read bits at the trained alignment and decided each written bit at its far-end DQS crossing. A lane run
+simulates 64 bits written and 80 read, which proves no error rate, and ngspice adds no device noise in
+transient. The lane took 2,413, 2,308 and 2,393 s of CPU at tt, ss and ff. The lane, delay, psij, model and
+flow run times and the whole run's 72 minutes are above the plan's budget and stand in `signoff/pending`.
 
 ## Running
 
