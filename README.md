@@ -149,7 +149,7 @@ Icarus Verilog, Magic, netgen, KLayout's Python module and the IHP SG13G2 kit un
 draws the DQS delay line in Magic from `layout/dqs_delay_line.tcl` into `build/gds/dqs_delay_line.gds` in a few
 seconds; the script runs Magic's DRC and writes no GDS on an error. Neither the GDS nor the extracted netlist is
 committed. `make views` redraws `doc/img/dqs_delay_line_layout.png` from the GDS. `make crossed` and `make zq-mismatch` run the longer
-crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/corners.md` and `doc/tx.md`. `make training` prints the codes that the logic finds
+crossed-corner and ZQ mismatch runs outside CI; their results are in `doc/corners.md` and `doc/tx.md`. `make flush` runs the flush stage's own bench at tt, ss and ff outside CI (the lane carries every burst through it in CI). `make training` prints the codes that the logic finds
 from the transistor blocks at each corner, with its results in `doc/logic.md`. `make flow` runs phy_ctrl through the
 stock OpenROAD flow on ihp-sg13g2 from `$FLOW_HOME` into `build/flow` and prints its slack at the slow and fast
 corners, derate, route violations, cells, area and CPU time, as the `flow` bench does in sign-off (OpenROAD and
@@ -157,7 +157,7 @@ Yosys are needed for it). `make signoff` builds the layout
 and runs two configurations. `signoff/dqs_delay_line.toml` holds the delay line alone: the kit's DRC deck, LVS
 against its schematic, the extraction, its short `line` bench at ff and its layout fault.
 `signoff/slice.toml` runs every bench at the typical, slow and fast corners and holds each figure to the
-specification; every bench that carries the delay line simulates its extracted netlist. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+specification, and `make check` runs the two configurations side by side; every bench that carries the delay line simulates its extracted netlist. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending` with its reason, so the slice is not signed off yet.
 
 The datasheet is in sections: `doc/tx.md` (write path and ZQ), `doc/rx.md` (samplers, demultiplexers, divider
