@@ -84,7 +84,22 @@ The flow's own synthesis, with its area script and buffering, maps the same logi
 
 ## Results
 
-The last whole run, the clean-clone `.ci/run` of 9ab6f79 (2026-12-21), gave these figures, with the read
+The last whole run, the clean-clone `.ci/run` of a466666 (2026-12-21), routed the logic with four read
+alignments, six preamble toggles, the read FIFO on rd_clk's falling edge with its skip flag, and the read
+gate's outputs built from both copies by the parity of their ends.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | -0.8144 | 0.3792 |
+| worst hold slack (ns) | 0.16 | 0.0542 |
+
+Derate 5 % early and late, 0 detailed-route violations, 13,550 cells, 192,200 um2 of cells, and
+4,375 s of CPU for the bench. Setup at slow stays open in the read gate's UI counter. The FIFO's skip flag
+is set asynchronously by div_rst, which changes only while rd_clk is idle, so the constraints keep no
+recovery check from ck800 to rd_clk. Without that exception a flow bench run of the same logic reported a
+recovery path from the release flop to the skip flag at -1.56 ns after global routing at slow.
+
+The run before, the clean-clone `.ci/run` of 9ab6f79 (2026-12-21), gave these figures, with the read
 gate's span ends registered and met by equality. They are those of the `signoff sim` run at a24ac77, whose
 logic and constraints are the same.
 
