@@ -87,10 +87,9 @@ the flush window, while the flush pulses cross the longest delay setting.
 The flush bench now runs outside CI (`make flush`, corners/flush.toml), because the lane carries every
 burst through the flush stage into the FIFO. With six pulses, four toggles and the DRAM releasing DQS
 after a 3 UI postamble, `signoff sim signoff/slice.toml flush` at commit cd8a6a2 (before the bench
-moved to corners/flush.toml) gave six flush
-pulses with no runt at tt, ss and ff, 0 errors in the 16 bits of the last word at each corner, added
-insertion of 9.455 / -6.74, 13.37 / -3.87 and 8.026 / -4.018 ps (rise / fall), and 400, 358 and
-444 s of CPU.
+moved to corners/flush.toml) gave six flush pulses with no runt at tt, ss and ff, 0 errors in the 16
+bits of the last word at each corner, added insertion of 9.455 / -6.74, 13.37 / -3.87 and
+8.026 / -4.018 ps (rise / fall), and 400, 358 and 444 s of CPU.
 
 The runs below came before, with three flush pulses and the FIFO on rd_clk's rising edge.
 
