@@ -7,7 +7,7 @@ from time import monotonic
 import numpy as np
 
 from kawddr import parameters, prbs, read_budget, read_timing, spice, supply_fit, training, write_model
-from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run, run_side_by_side
+from kawddr.spice import SimulationError, corner, deck, read_columns, report, require, run, side_by_side, deck_folder
 from kawddr.waveform import WaveformError, crossings
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -58,20 +58,6 @@ WORKERS = 3                 # ngspice runs side by side, one thread each
 def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime
                for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
-def own_folder(name):
-    """Folder of a deck that ran side by side."""
-    return Path(corner()["dir"]) / name
-
-
-def side_by_side(jobs):
-    """Measures of independent decks, each (text, name), run side by side in folders of their own."""
-    began = monotonic()
-    outcomes = run_side_by_side(jobs, WORKERS)
-    print(f"{', '.join(name for _, name in jobs)} side by side on {WORKERS} workers: "
-          f"{monotonic() - began:.0f} s of wall time")
-    return outcomes
 
 
 # DRIVER
@@ -145,7 +131,7 @@ def driver_block(folder, vddq, codes):
     """
     pattern = driver_pattern()
     slots_total = len(pattern)
-    time, (pad,) = read_columns(own_folder("model_driver") / "model_driver.txt", 1)
+    time, (pad,) = read_columns(deck_folder("model_driver") / "model_driver.txt", 1)
 
     # LEVELS AND EDGES
     settled = time > CLOCK_START + 2 * UI
@@ -225,9 +211,9 @@ def channel_block(folder, vddq, source_ohm, values=None):
     """
     if values is None:
         text, name = channel_deck(source_ohm)
-        values = run(text, name, own_folder(name))
+        values = run(text, name, deck_folder(name))
     far_low, far_peak = require(values, "far_low", "far_peak")
-    time, (far,) = read_columns(own_folder("model_channel") / "model_channel.txt", 1)
+    time, (far,) = read_columns(deck_folder("model_channel") / "model_channel.txt", 1)
     grid = np.arange(0, PULSE_STOP, PULSE_STEP)
     pulse = np.interp(grid, time, far) - far_low
     if not far_peak - far_low > 0.1 * (vddq - far_low):
@@ -432,7 +418,7 @@ def offset_deck(folder, vref, vref_ohm):
 def sampler_offsets():
     """Input-referred offset of each of the byte's sixteen samplers behind its preamp, read from the decisions
     of the finished offset deck."""
-    time, columns = read_columns(own_folder("model_offset") / "model_offset.txt", len(offset_vectors()))
+    time, columns = read_columns(deck_folder("model_offset") / "model_offset.txt", len(offset_vectors()))
     vdd = corner()["vdd"]
     found = []
     for clock, first in ((columns[0], 0), (columns[1], 1)):
@@ -552,7 +538,7 @@ def write_blocks(folder, vdd, vddq, spent=None, codes=None):
     """Parameter files of the blocks that the real-number model reads, for this bench and the lane."""
     spent = {} if spent is None else spent
     driver, source_ohm, decks = write_decks(folder, vdd, codes)
-    _, channel_values = side_by_side(decks)
+    _, channel_values = side_by_side(decks, WORKERS)
     driver_block(folder, vddq, driver)
     channel_block(folder, vddq, source_ohm, channel_values)
     spent["driver, channel and pdn"] = cpu_seconds()

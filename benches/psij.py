@@ -12,7 +12,7 @@ from kawddr import psij, tie, training
 from kawddr.delay_code import LARGEST, levels
 from kawddr.netlist import NetlistError, inner_net
 from kawddr.netlist import subcircuit as netlist_subcircuit
-from kawddr.spice import ROOT, SimulationError, corner, deck, report, run, run_side_by_side
+from kawddr.spice import ROOT, SimulationError, corner, deck, report, run, side_by_side, deck_folder
 
 UI = 625e-12
 PERIOD = 2 * UI             # DQS at 800 MHz
@@ -213,20 +213,6 @@ def transient(name, code, supply, stop, vectors, folder, step=STEP, coarse=0, st
     """Waveforms of one run with DQS toggling, run in `folder`."""
     run(transient_deck(name, code, supply, stop, vectors, step, coarse, state), name, folder)
     return tie.read_waveform(Path(folder) / f"{name}.txt", len(vectors))
-
-
-def side_by_side(jobs):
-    """Measures of independent decks, each (text, name), run side by side in folders of their own."""
-    began = monotonic()
-    outcomes = run_side_by_side(jobs, WORKERS)
-    print(f"{', '.join(name for _, name in jobs)} side by side on {WORKERS} workers: "
-          f"{monotonic() - began:.0f} s of wall time")
-    return outcomes
-
-
-def own_folder(name):
-    """Folder of a deck that ran side by side."""
-    return Path(corner()["dir"]) / name
 
 
 def launches(time, columns):
@@ -527,7 +513,7 @@ def psrr_states(code, nodes, folder, states, coarse=0):
     jobs = [(psrr_deck(code, nodes, dqs_high, states["high" if dqs_high else "low"], coarse), psrr_name(dqs_high))
             for dqs_high in (True, False)]
     try:
-        outcomes = side_by_side(jobs)
+        outcomes = side_by_side(jobs, WORKERS)
     except SimulationError as failure:
         print(f"PSRR decks side by side: {failure}")
         return [static_psrr(code, nodes, dqs_high, folder, states["high" if dqs_high else "low"], coarse)
@@ -536,11 +522,11 @@ def psrr_states(code, nodes, folder, states, coarse=0):
     for dqs_high, values in zip((True, False), outcomes):
         name = psrr_name(dqs_high)
         try:
-            found.append(psrr_table(own_folder(name), name, values, nodes))
+            found.append(psrr_table(deck_folder(name), name, values, nodes))
             print(f"{name}: operating point from the nodeset")
         except SimulationError as failure:
             print(f"{name}: operating point from the nodeset failed: {failure}")
-            found.append(static_psrr(code, nodes, dqs_high, own_folder(name), states["high" if dqs_high else "low"],
+            found.append(static_psrr(code, nodes, dqs_high, deck_folder(name), states["high" if dqs_high else "low"],
                                      coarse, PSRR_ATTEMPTS[1:]))
     return found
 
@@ -625,8 +611,8 @@ def strobe_model(code, vdd, folder, candidates, spent, coarse=0, seed=None, besi
     vectors = ["v(dqs_t)", "v(dqs_c)"] + [f"v({node})" for node in every]
     steps, stop, windows = supply_steps(vdd, path)
     dc_deck = transient_deck("dc_steps", code, steps, stop, vectors, coarse=coarse, state=states["low"])
-    _, *outcomes = side_by_side([(dc_deck, "dc_steps"), *beside])
-    time, columns = tie.read_waveform(own_folder("dc_steps") / "dc_steps.txt", len(vectors))
+    _, *outcomes = side_by_side([(dc_deck, "dc_steps"), *beside], WORKERS)
+    time, columns = tie.read_waveform(deck_folder("dc_steps") / "dc_steps.txt", len(vectors))
     delays = {}
     for edge, launch in launches(time, columns).items():
         final = level_high if edge == "rise" else level_low
@@ -698,7 +684,7 @@ def main():
     # TIE UNDER RIPPLE
     measured_points = {"rise": [], "fall": []}
     for frequency_hz in FREQUENCIES:
-        found = ripple_tie(frequency_hz, vdd, t_p0, own_folder(ripple_name(frequency_hz)))
+        found = ripple_tie(frequency_hz, vdd, t_p0, deck_folder(ripple_name(frequency_hz)))
         for edge in OUTPUT:
             measured_points[edge].append(found[edge])
 

@@ -4,6 +4,7 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -84,6 +85,20 @@ def run_side_by_side(jobs, workers=3):
         if isinstance(outcome, SimulationError):
             raise outcome
     return outcomes
+
+
+def side_by_side(jobs, workers):
+    """run_side_by_side, printing the decks and the wall time that they took together."""
+    began = monotonic()
+    outcomes = run_side_by_side(jobs, workers)
+    print(f"{', '.join(name for _, name in jobs)} side by side on {workers} workers: "
+          f"{monotonic() - began:.0f} s of wall time", flush=True)
+    return outcomes
+
+
+def deck_folder(name):
+    """Folder of a deck that ran side by side."""
+    return Path(corner()["dir"]) / name
 
 
 def require(values, *names):
