@@ -38,8 +38,8 @@ First review
      - breaks logic_timeout
      - A change counts only after a step. Starting in the end state, or no change by the last code, raises
        ``zq_timeout`` and keeps the reset codes.
-     - ``logic`` bench: open, shorted, high and low references each raise the time-out and keep the reset
-       codes (``logic_timeout``).
+     - ``logic`` bench: open and shorted references, 1 kohm with the ss legs and 100 ohm with the ff legs
+       each raise the time-out and keep the reset codes (``logic_timeout``).
    * - DR4
      - Trimming the pull-down on the pad node with the 240 ohm reference still attached never reaches VDDQ/2.
      - breaks pulldown_ohm

@@ -85,11 +85,16 @@ the node lies to its trip point, so the wait is set for a stated overdrive: 0.7 
 leaves less overdrive than that may be read one code later, in the circuit and in the loop model alike.
 
 A change counts only after a step. If the comparator already reads the end state at code 0, or has not
-changed by code 127, zq_timeout is set and the codes in force stay as they were, so an open, shorted
-or high reference times out instead of ending at a code. A low reference can still fall inside the
-seven-bit trim at a strong corner (100 ohm calibrates to 81 and 91 with the ff legs), so a code outside
-3 to 72 raises zq_timeout too. Good references calibrate to 7 (ff) to 64 (ss with mismatch), with the
-crossed corners between them.
+changed by code 127, zq_timeout is set and the codes in force stay as they were. A code outside 3 to 72
+raises zq_timeout too, because a wrong reference can still fall inside the seven-bit trim (100 ohm
+calibrates to 81 and 91 with the ff legs). So an open or shorted reference, or one that leaves a code
+outside 3 to 72, times out. A wrong reference that the trim can still reach at the corner, high or low,
+ends at codes inside the window and calibrates the driver to that wrong value without a time-out: no
+code window tells it from a process corner. Good references calibrate to 7 (ff) to 64 (ss with mismatch),
+with the crossed corners between them.
+
+The codes meet the impedance rows at the temperature and VDDQ at which zq_cal ran, and nothing tracks
+them afterwards, so ZQ calibration must be run again (CONTROL bit 0) after either has moved.
 
 ## Read training
 
