@@ -86,8 +86,8 @@ leaves less overdrive than that may be read one code later, in the circuit and i
 
 A change counts only after a step. If the comparator already reads the end state at code 0, or has not
 changed by code 127, zq_timeout is set and the codes in force stay as they were. A code outside 3 to 72
-raises zq_timeout too, because a wrong reference can still fall inside the seven-bit trim (100 ohm
-calibrates to 81 and 91 with the ff legs). So an open or shorted reference, or one that leaves a code
+raises zq_timeout too, because a wrong reference can still fall inside the seven-bit trim (with the ff
+legs the search for 100 ohm ends at 81 and 91). So an open or shorted reference, or one that leaves a code
 outside 3 to 72, times out. A wrong reference that the trim can still reach at the corner, high or low,
 ends at codes inside the window and calibrates the driver to that wrong value without a time-out: no
 code window tells it from a process corner. Good references calibrate to 7 (ff) to 64 (ss with mismatch),
