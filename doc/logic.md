@@ -283,7 +283,7 @@ coarse stage's spread over corners to 420 ps at tt and 592 ps at ss. The eyes ar
 | zq_ss, zq_ff | ss and ff legs and settling, trip points of +0.43 and -0.43 mV: codes equal to the model's decided 1,490 ns after each step, and within one of the settled crossing | pull-up 61, pull-down 62 at ss; 7 and 11 at ff |
 | zq_offset_chopped | +10 and -10 mV trip points, ff legs; the two chop states' crossings lie 2 or more codes apart | 7 and 12 |
 | zq_slow_comparator | ss legs, settling 2.2 times slower than the ss table (1,036 ns rising at 0.7 mV, chop low) | 61 and 62, as the model and the settled crossing |
-| zq_reference_high, _open, _short | 1 kohm, open and shorted reference | time-out raised, reset codes kept |
+| zq_reference_high, _open, _short | 1 kohm reference with the ss legs, open and shorted reference | time-out raised, reset codes kept |
 | zq_reference_low | 100 ohm reference, ff legs | time-out raised by the code range (codes 81 and 91), reset codes kept |
 | read_code0_inside_tt | code 0 inside the first eye, closed run one UI later | alignment 1, fine 64 |
 | read_code0_before_ff | code 0 before the first eye | alignment 0, fine 64 |
